@@ -35,28 +35,28 @@
 * Na: NOR pull-down from the signal. Chain tests at tt: 1 um cells gave 112 ps of period a cell,
 * 1.5 um 105 ps, 2 um 100 ps; wider adds input load about as fast as drive (the floor of two
 * inverting stages), so 2 um; sets the y-rising edge with Pi
-XNa nb a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XNa nb a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Nd: holds nb low when disabled; static, minimum width (adds least capacitance to nb)
-XNd nb dis vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNd nb dis vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Pd: disable header, static gate: twice Pa so its series resistance costs the falling edge
 * little; its gate is on the static cdis bus, so its width loads no signal
-XPd m dis vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15
+XPd m dis vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * Pa: signal PMOS in the series stack; 2.5x Na so the two-device pull-up matches Na
-XPa nb a m vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15
+XPa nb a m vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * Nm: pulls m low while disabled, so m never floats when the first disabled cell's input
 * toggles (a floating m charged over many periods and drifted the period); minimum width
-XNm m dis vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNm m dis vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Ni, Pi: output inverter; drives the next cell and the tap inverter (fan-out about 1.3);
 * PMOS/NMOS 1.83 balances the cell's rising and falling delays with the NOR's slopes (in the
 * ring at tt: 53.4 ps each way, within 0.3 ps)
-XNi y nb vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15
-XPi y nb vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15
+XNi y nb vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18
+XPi y nb vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
 .ends dco_coarse_or2
 
 * ---- code inverter (complements of s1, s2): static, so twice minimum length, minimum width
 .subckt dco_coarse_cinv a y vdd vss
-XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
-XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3
+XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends dco_coarse_cinv
 
 .subckt dco_coarse en fb out
@@ -73,14 +73,14 @@ XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3
 * first band step equals the others (one run a band at tt, mid fine: band 1 - band 0 = 105.6 ps,
 * 10 - 9 = 106.4 ps, 24 - 23 = 107.7 ps, 47 - 46 = 106.6 ps); larger NANDs load the fine
 * stage's output and slow it more than they gain.
-XNAfb tap_0 fb x_nand vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15
-XNAen x_nand en vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15
+XNAfb tap_0 fb x_nand vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XNAen x_nand en vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * Pull-up from fb: 7 um balances the NAND's two delays and cell 0's (tap_0's rising edge
 * should look like any other tap's): at tt, 9 um gave +2.4 ps (NAND) and -3.5 ps (cell 0),
 * 7 um -2.4 ps and -2.4 ps
-XPAfb tap_0 fb vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15
+XPAfb tap_0 fb vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * Pull-up from en: only holds tap_0 high while stopped; minimum width (least load on tap_0)
-XPAen tap_0 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XPAen tap_0 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- 47 OR cells; cell i: input tap_i, output tap_(i+1), disabled by cdis_i
 Xor0 tap_0 cdis_0 tap_1 vdd vss dco_coarse_or2
@@ -154,236 +154,236 @@ Xs2b5 s2_5 s2b_5 vdd vss dco_coarse_cinv
 * NMOS 0.84 um, PMOS 1.9 um: input about a third of the next cell's, so they slow the
 * chain little (larger ones, 1.2/2.7 um, cut 17 ps from the selector but added 5 ps to every
 * cell); the PMOS/NMOS ratio, with the group inverter's, balances the selector's two delays
-XBn0 tb_0 tap_0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp0 tb_0 tap_0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn1 tb_1 tap_1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp1 tb_1 tap_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn2 tb_2 tap_2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp2 tb_2 tap_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn3 tb_3 tap_3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp3 tb_3 tap_3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn4 tb_4 tap_4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp4 tb_4 tap_4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn5 tb_5 tap_5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp5 tb_5 tap_5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn6 tb_6 tap_6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp6 tb_6 tap_6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn7 tb_7 tap_7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp7 tb_7 tap_7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn8 tb_8 tap_8 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp8 tb_8 tap_8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn9 tb_9 tap_9 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp9 tb_9 tap_9 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn10 tb_10 tap_10 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp10 tb_10 tap_10 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn11 tb_11 tap_11 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp11 tb_11 tap_11 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn12 tb_12 tap_12 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp12 tb_12 tap_12 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn13 tb_13 tap_13 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp13 tb_13 tap_13 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn14 tb_14 tap_14 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp14 tb_14 tap_14 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn15 tb_15 tap_15 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp15 tb_15 tap_15 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn16 tb_16 tap_16 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp16 tb_16 tap_16 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn17 tb_17 tap_17 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp17 tb_17 tap_17 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn18 tb_18 tap_18 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp18 tb_18 tap_18 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn19 tb_19 tap_19 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp19 tb_19 tap_19 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn20 tb_20 tap_20 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp20 tb_20 tap_20 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn21 tb_21 tap_21 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp21 tb_21 tap_21 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn22 tb_22 tap_22 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp22 tb_22 tap_22 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn23 tb_23 tap_23 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp23 tb_23 tap_23 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn24 tb_24 tap_24 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp24 tb_24 tap_24 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn25 tb_25 tap_25 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp25 tb_25 tap_25 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn26 tb_26 tap_26 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp26 tb_26 tap_26 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn27 tb_27 tap_27 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp27 tb_27 tap_27 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn28 tb_28 tap_28 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp28 tb_28 tap_28 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn29 tb_29 tap_29 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp29 tb_29 tap_29 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn30 tb_30 tap_30 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp30 tb_30 tap_30 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn31 tb_31 tap_31 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp31 tb_31 tap_31 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn32 tb_32 tap_32 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp32 tb_32 tap_32 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn33 tb_33 tap_33 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp33 tb_33 tap_33 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn34 tb_34 tap_34 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp34 tb_34 tap_34 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn35 tb_35 tap_35 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp35 tb_35 tap_35 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn36 tb_36 tap_36 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp36 tb_36 tap_36 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn37 tb_37 tap_37 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp37 tb_37 tap_37 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn38 tb_38 tap_38 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp38 tb_38 tap_38 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn39 tb_39 tap_39 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp39 tb_39 tap_39 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn40 tb_40 tap_40 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp40 tb_40 tap_40 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn41 tb_41 tap_41 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp41 tb_41 tap_41 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn42 tb_42 tap_42 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp42 tb_42 tap_42 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn43 tb_43 tap_43 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp43 tb_43 tap_43 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn44 tb_44 tap_44 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp44 tb_44 tap_44 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn45 tb_45 tap_45 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp45 tb_45 tap_45 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn46 tb_46 tap_46 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp46 tb_46 tap_46 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
-XBn47 tb_47 tap_47 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XBp47 tb_47 tap_47 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
+XBn0 tb_0 tap_0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp0 tb_0 tap_0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn1 tb_1 tap_1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp1 tb_1 tap_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn2 tb_2 tap_2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp2 tb_2 tap_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn3 tb_3 tap_3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp3 tb_3 tap_3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn4 tb_4 tap_4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp4 tb_4 tap_4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn5 tb_5 tap_5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp5 tb_5 tap_5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn6 tb_6 tap_6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp6 tb_6 tap_6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn7 tb_7 tap_7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp7 tb_7 tap_7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn8 tb_8 tap_8 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp8 tb_8 tap_8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn9 tb_9 tap_9 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp9 tb_9 tap_9 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn10 tb_10 tap_10 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp10 tb_10 tap_10 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn11 tb_11 tap_11 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp11 tb_11 tap_11 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn12 tb_12 tap_12 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp12 tb_12 tap_12 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn13 tb_13 tap_13 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp13 tb_13 tap_13 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn14 tb_14 tap_14 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp14 tb_14 tap_14 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn15 tb_15 tap_15 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp15 tb_15 tap_15 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn16 tb_16 tap_16 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp16 tb_16 tap_16 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn17 tb_17 tap_17 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp17 tb_17 tap_17 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn18 tb_18 tap_18 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp18 tb_18 tap_18 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn19 tb_19 tap_19 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp19 tb_19 tap_19 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn20 tb_20 tap_20 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp20 tb_20 tap_20 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn21 tb_21 tap_21 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp21 tb_21 tap_21 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn22 tb_22 tap_22 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp22 tb_22 tap_22 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn23 tb_23 tap_23 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp23 tb_23 tap_23 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn24 tb_24 tap_24 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp24 tb_24 tap_24 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn25 tb_25 tap_25 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp25 tb_25 tap_25 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn26 tb_26 tap_26 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp26 tb_26 tap_26 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn27 tb_27 tap_27 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp27 tb_27 tap_27 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn28 tb_28 tap_28 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp28 tb_28 tap_28 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn29 tb_29 tap_29 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp29 tb_29 tap_29 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn30 tb_30 tap_30 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp30 tb_30 tap_30 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn31 tb_31 tap_31 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp31 tb_31 tap_31 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn32 tb_32 tap_32 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp32 tb_32 tap_32 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn33 tb_33 tap_33 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp33 tb_33 tap_33 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn34 tb_34 tap_34 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp34 tb_34 tap_34 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn35 tb_35 tap_35 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp35 tb_35 tap_35 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn36 tb_36 tap_36 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp36 tb_36 tap_36 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn37 tb_37 tap_37 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp37 tb_37 tap_37 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn38 tb_38 tap_38 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp38 tb_38 tap_38 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn39 tb_39 tap_39 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp39 tb_39 tap_39 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn40 tb_40 tap_40 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp40 tb_40 tap_40 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn41 tb_41 tap_41 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp41 tb_41 tap_41 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn42 tb_42 tap_42 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp42 tb_42 tap_42 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn43 tb_43 tap_43 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp43 tb_43 tap_43 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn44 tb_44 tap_44 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp44 tb_44 tap_44 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn45 tb_45 tap_45 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp45 tb_45 tap_45 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn46 tb_46 tap_46 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp46 tb_46 tap_46 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XBn47 tb_47 tap_47 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBp47 tb_47 tap_47 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
 
 * ---- 8:1 selectors: tb_k -> trunk1_g through a transmission gate on s1_j (k = 8g + j)
 * NMOS 0.84 um, PMOS 2.6 um: the PMOS passes the high end, and the ratio evens
 * the trunk's rise and fall; sizes trade the gate's resistance against the diffusion of eight
 * gates on every trunk
-XT1n0 tb_0 s1_0 trunk1_0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p0 tb_0 s1b_0 trunk1_0 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n1 tb_1 s1_1 trunk1_0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p1 tb_1 s1b_1 trunk1_0 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n2 tb_2 s1_2 trunk1_0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p2 tb_2 s1b_2 trunk1_0 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n3 tb_3 s1_3 trunk1_0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p3 tb_3 s1b_3 trunk1_0 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n4 tb_4 s1_4 trunk1_0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p4 tb_4 s1b_4 trunk1_0 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n5 tb_5 s1_5 trunk1_0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p5 tb_5 s1b_5 trunk1_0 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n6 tb_6 s1_6 trunk1_0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p6 tb_6 s1b_6 trunk1_0 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n7 tb_7 s1_7 trunk1_0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p7 tb_7 s1b_7 trunk1_0 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n8 tb_8 s1_0 trunk1_1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p8 tb_8 s1b_0 trunk1_1 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n9 tb_9 s1_1 trunk1_1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p9 tb_9 s1b_1 trunk1_1 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n10 tb_10 s1_2 trunk1_1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p10 tb_10 s1b_2 trunk1_1 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n11 tb_11 s1_3 trunk1_1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p11 tb_11 s1b_3 trunk1_1 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n12 tb_12 s1_4 trunk1_1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p12 tb_12 s1b_4 trunk1_1 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n13 tb_13 s1_5 trunk1_1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p13 tb_13 s1b_5 trunk1_1 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n14 tb_14 s1_6 trunk1_1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p14 tb_14 s1b_6 trunk1_1 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n15 tb_15 s1_7 trunk1_1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p15 tb_15 s1b_7 trunk1_1 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n16 tb_16 s1_0 trunk1_2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p16 tb_16 s1b_0 trunk1_2 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n17 tb_17 s1_1 trunk1_2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p17 tb_17 s1b_1 trunk1_2 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n18 tb_18 s1_2 trunk1_2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p18 tb_18 s1b_2 trunk1_2 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n19 tb_19 s1_3 trunk1_2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p19 tb_19 s1b_3 trunk1_2 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n20 tb_20 s1_4 trunk1_2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p20 tb_20 s1b_4 trunk1_2 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n21 tb_21 s1_5 trunk1_2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p21 tb_21 s1b_5 trunk1_2 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n22 tb_22 s1_6 trunk1_2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p22 tb_22 s1b_6 trunk1_2 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n23 tb_23 s1_7 trunk1_2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p23 tb_23 s1b_7 trunk1_2 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n24 tb_24 s1_0 trunk1_3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p24 tb_24 s1b_0 trunk1_3 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n25 tb_25 s1_1 trunk1_3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p25 tb_25 s1b_1 trunk1_3 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n26 tb_26 s1_2 trunk1_3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p26 tb_26 s1b_2 trunk1_3 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n27 tb_27 s1_3 trunk1_3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p27 tb_27 s1b_3 trunk1_3 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n28 tb_28 s1_4 trunk1_3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p28 tb_28 s1b_4 trunk1_3 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n29 tb_29 s1_5 trunk1_3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p29 tb_29 s1b_5 trunk1_3 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n30 tb_30 s1_6 trunk1_3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p30 tb_30 s1b_6 trunk1_3 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n31 tb_31 s1_7 trunk1_3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p31 tb_31 s1b_7 trunk1_3 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n32 tb_32 s1_0 trunk1_4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p32 tb_32 s1b_0 trunk1_4 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n33 tb_33 s1_1 trunk1_4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p33 tb_33 s1b_1 trunk1_4 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n34 tb_34 s1_2 trunk1_4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p34 tb_34 s1b_2 trunk1_4 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n35 tb_35 s1_3 trunk1_4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p35 tb_35 s1b_3 trunk1_4 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n36 tb_36 s1_4 trunk1_4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p36 tb_36 s1b_4 trunk1_4 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n37 tb_37 s1_5 trunk1_4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p37 tb_37 s1b_5 trunk1_4 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n38 tb_38 s1_6 trunk1_4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p38 tb_38 s1b_6 trunk1_4 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n39 tb_39 s1_7 trunk1_4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p39 tb_39 s1b_7 trunk1_4 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n40 tb_40 s1_0 trunk1_5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p40 tb_40 s1b_0 trunk1_5 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n41 tb_41 s1_1 trunk1_5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p41 tb_41 s1b_1 trunk1_5 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n42 tb_42 s1_2 trunk1_5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p42 tb_42 s1b_2 trunk1_5 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n43 tb_43 s1_3 trunk1_5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p43 tb_43 s1b_3 trunk1_5 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n44 tb_44 s1_4 trunk1_5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p44 tb_44 s1b_4 trunk1_5 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n45 tb_45 s1_5 trunk1_5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p45 tb_45 s1b_5 trunk1_5 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n46 tb_46 s1_6 trunk1_5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p46 tb_46 s1b_6 trunk1_5 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
-XT1n47 tb_47 s1_7 trunk1_5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XT1p47 tb_47 s1b_7 trunk1_5 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
+XT1n0 tb_0 s1_0 trunk1_0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p0 tb_0 s1b_0 trunk1_0 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n1 tb_1 s1_1 trunk1_0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p1 tb_1 s1b_1 trunk1_0 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n2 tb_2 s1_2 trunk1_0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p2 tb_2 s1b_2 trunk1_0 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n3 tb_3 s1_3 trunk1_0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p3 tb_3 s1b_3 trunk1_0 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n4 tb_4 s1_4 trunk1_0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p4 tb_4 s1b_4 trunk1_0 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n5 tb_5 s1_5 trunk1_0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p5 tb_5 s1b_5 trunk1_0 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n6 tb_6 s1_6 trunk1_0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p6 tb_6 s1b_6 trunk1_0 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n7 tb_7 s1_7 trunk1_0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p7 tb_7 s1b_7 trunk1_0 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n8 tb_8 s1_0 trunk1_1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p8 tb_8 s1b_0 trunk1_1 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n9 tb_9 s1_1 trunk1_1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p9 tb_9 s1b_1 trunk1_1 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n10 tb_10 s1_2 trunk1_1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p10 tb_10 s1b_2 trunk1_1 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n11 tb_11 s1_3 trunk1_1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p11 tb_11 s1b_3 trunk1_1 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n12 tb_12 s1_4 trunk1_1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p12 tb_12 s1b_4 trunk1_1 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n13 tb_13 s1_5 trunk1_1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p13 tb_13 s1b_5 trunk1_1 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n14 tb_14 s1_6 trunk1_1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p14 tb_14 s1b_6 trunk1_1 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n15 tb_15 s1_7 trunk1_1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p15 tb_15 s1b_7 trunk1_1 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n16 tb_16 s1_0 trunk1_2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p16 tb_16 s1b_0 trunk1_2 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n17 tb_17 s1_1 trunk1_2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p17 tb_17 s1b_1 trunk1_2 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n18 tb_18 s1_2 trunk1_2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p18 tb_18 s1b_2 trunk1_2 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n19 tb_19 s1_3 trunk1_2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p19 tb_19 s1b_3 trunk1_2 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n20 tb_20 s1_4 trunk1_2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p20 tb_20 s1b_4 trunk1_2 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n21 tb_21 s1_5 trunk1_2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p21 tb_21 s1b_5 trunk1_2 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n22 tb_22 s1_6 trunk1_2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p22 tb_22 s1b_6 trunk1_2 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n23 tb_23 s1_7 trunk1_2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p23 tb_23 s1b_7 trunk1_2 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n24 tb_24 s1_0 trunk1_3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p24 tb_24 s1b_0 trunk1_3 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n25 tb_25 s1_1 trunk1_3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p25 tb_25 s1b_1 trunk1_3 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n26 tb_26 s1_2 trunk1_3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p26 tb_26 s1b_2 trunk1_3 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n27 tb_27 s1_3 trunk1_3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p27 tb_27 s1b_3 trunk1_3 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n28 tb_28 s1_4 trunk1_3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p28 tb_28 s1b_4 trunk1_3 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n29 tb_29 s1_5 trunk1_3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p29 tb_29 s1b_5 trunk1_3 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n30 tb_30 s1_6 trunk1_3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p30 tb_30 s1b_6 trunk1_3 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n31 tb_31 s1_7 trunk1_3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p31 tb_31 s1b_7 trunk1_3 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n32 tb_32 s1_0 trunk1_4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p32 tb_32 s1b_0 trunk1_4 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n33 tb_33 s1_1 trunk1_4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p33 tb_33 s1b_1 trunk1_4 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n34 tb_34 s1_2 trunk1_4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p34 tb_34 s1b_2 trunk1_4 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n35 tb_35 s1_3 trunk1_4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p35 tb_35 s1b_3 trunk1_4 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n36 tb_36 s1_4 trunk1_4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p36 tb_36 s1b_4 trunk1_4 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n37 tb_37 s1_5 trunk1_4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p37 tb_37 s1b_5 trunk1_4 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n38 tb_38 s1_6 trunk1_4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p38 tb_38 s1b_6 trunk1_4 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n39 tb_39 s1_7 trunk1_4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p39 tb_39 s1b_7 trunk1_4 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n40 tb_40 s1_0 trunk1_5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p40 tb_40 s1b_0 trunk1_5 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n41 tb_41 s1_1 trunk1_5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p41 tb_41 s1b_1 trunk1_5 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n42 tb_42 s1_2 trunk1_5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p42 tb_42 s1b_2 trunk1_5 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n43 tb_43 s1_3 trunk1_5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p43 tb_43 s1b_3 trunk1_5 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n44 tb_44 s1_4 trunk1_5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p44 tb_44 s1b_4 trunk1_5 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n45 tb_45 s1_5 trunk1_5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p45 tb_45 s1b_5 trunk1_5 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n46 tb_46 s1_6 trunk1_5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p46 tb_46 s1b_6 trunk1_5 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XT1n47 tb_47 s1_7 trunk1_5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1p47 tb_47 s1b_7 trunk1_5 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 
 * ---- group inverters: restore each 8:1 trunk's slow edge before the second level
 * NMOS 1.75 um, PMOS 3.4 um: drive the 6:1 gate, the 6:1 trunk and the fine
 * stage's input; input load small against the trunk's diffusion (2.5/5 um were no faster); the
 * ratio, with the tap inverter's, balances rise and fall (selector 172 ps, skew under 1 ps)
-XGn0 g_0 trunk1_0 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15
-XGp0 g_0 trunk1_0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15
-XGn1 g_1 trunk1_1 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15
-XGp1 g_1 trunk1_1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15
-XGn2 g_2 trunk1_2 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15
-XGp2 g_2 trunk1_2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15
-XGn3 g_3 trunk1_3 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15
-XGp3 g_3 trunk1_3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15
-XGn4 g_4 trunk1_4 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15
-XGp4 g_4 trunk1_4 vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15
-XGn5 g_5 trunk1_5 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15
-XGp5 g_5 trunk1_5 vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15
+XGn0 g_0 trunk1_0 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+XGp0 g_0 trunk1_0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
+XGn1 g_1 trunk1_1 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+XGp1 g_1 trunk1_1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
+XGn2 g_2 trunk1_2 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+XGp2 g_2 trunk1_2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
+XGn3 g_3 trunk1_3 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+XGp3 g_3 trunk1_3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
+XGn4 g_4 trunk1_4 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+XGp4 g_4 trunk1_4 vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
+XGn5 g_5 trunk1_5 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+XGp5 g_5 trunk1_5 vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
 
 * ---- 6:1 selector: g_g -> out (the 6:1 trunk) through a transmission gate on s2_g
 * NMOS 1 um, PMOS 3 um: larger than the 8:1 gates (six on the trunk, not
 * eight), same ratio
-XT2n0 g_0 s2_0 out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XT2p0 g_0 s2b_0 out vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
-XT2n1 g_1 s2_1 out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XT2p1 g_1 s2b_1 out vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
-XT2n2 g_2 s2_2 out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XT2p2 g_2 s2b_2 out vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
-XT2n3 g_3 s2_3 out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XT2p3 g_3 s2b_3 out vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
-XT2n4 g_4 s2_4 out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XT2p4 g_4 s2b_4 out vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
-XT2n5 g_5 s2_5 out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XT2p5 g_5 s2b_5 out vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
+XT2n0 g_0 s2_0 out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2p0 g_0 s2b_0 out vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XT2n1 g_1 s2_1 out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2p1 g_1 s2b_1 out vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XT2n2 g_2 s2_2 out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2p2 g_2 s2b_2 out vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XT2n3 g_3 s2_3 out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2p3 g_3 s2b_3 out vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XT2n4 g_4 s2_4 out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2p4 g_4 s2b_4 out vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XT2n5 g_5 s2_5 out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2p5 g_5 s2b_5 out vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ---- estimated wire capacitors (0.1 fF/um)
 * ring feedback wire fb: from the fine stage's output back along the DCO to the NAND, about

@@ -48,21 +48,21 @@
 .subckt mmd_back x ck rst q qb vdd vss wnq=0.42 wpq=0.84
 * stage 2: reset cut in series with the precharge pMOS, 1.5x the 0.84 um nMOS pair so the
 * two-pMOS stack precharges y within half an input period at 1.5 GHz
-XP2r a2 rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XP2c y ck a2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+XP2r a2 rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XP2c y ck a2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * evaluate pair: strong (0.84 um) so y falls well before stage 3 can droop qb (TSPC glitch)
-XN2x y x b2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XN2c b2 ck vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XN2x y x b2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN2c b2 ck vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * reset pull-down of y: minimum width is enough, the precharge path is cut while rst = 1
-XN2r y rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN2r y rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * stage 3: pull-up 0.84 um for a fast rising qb; pull-down stack at minimum width, kept weaker
 * than stage 2 so the droop of qb while y discharges stays small
-XP3 qb y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XN3y qb y c3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN3c c3 ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP3 qb y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN3y qb y c3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN3c c3 ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * output inverter q = NOT qb, sized by the caller for its load
-XPq q qb vdd vdd sky130_fd_pr__pfet_01v8 w={wpq} l=0.15
-XNq q qb vss vss sky130_fd_pr__nfet_01v8 w={wnq} l=0.15
+XPq q qb vdd vdd sky130_fd_pr__pfet_01v8 w={wpq} l=0.15 ad={0.29*wpq} as={0.29*wpq} pd={2*(wpq+0.29)} ps={2*(wpq+0.29)}
+XNq q qb vss vss sky130_fd_pr__nfet_01v8 w={wnq} l=0.15 ad={0.29*wnq} as={0.29*wnq} pd={2*(wnq+0.29)} ps={2*(wnq+0.29)}
 .ends mmd_back
 
 * Back end with keepers, for the flops whose clock phases last many input periods (cell 2 and
@@ -74,68 +74,68 @@ XNq q qb vss vss sky130_fd_pr__nfet_01v8 w={wnq} l=0.15
 * 1 uA at ff, 125 C).
 .subckt mmd_back_k x ck rst q qb vdd vss wnq=0.42 wpq=0.84
 * stage 2, stage 3 and the output inverter as in mmd_back (same sizes, same reasons)
-XP2r a2 rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XP2c y ck a2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XN2x y x b2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XN2c b2 ck vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XN2r y rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP3 qb y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XN3y qb y c3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN3c c3 ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPq q qb vdd vdd sky130_fd_pr__pfet_01v8 w={wpq} l=0.15
-XNq q qb vss vss sky130_fd_pr__nfet_01v8 w={wnq} l=0.15
+XP2r a2 rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XP2c y ck a2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XN2x y x b2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN2c b2 ck vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN2r y rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP3 qb y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN3y qb y c3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN3c c3 ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPq q qb vdd vdd sky130_fd_pr__pfet_01v8 w={wpq} l=0.15 ad={0.29*wpq} as={0.29*wpq} pd={2*(wpq+0.29)} ps={2*(wpq+0.29)}
+XNq q qb vss vss sky130_fd_pr__nfet_01v8 w={wnq} l=0.15 ad={0.29*wnq} as={0.29*wnq} pd={2*(wnq+0.29)} ps={2*(wnq+0.29)}
 * keeper of y (high, stored 1): long and narrow so the evaluate pair overturns it 15x over
-XKyp y qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0
+XKyp y qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * keeper of x (low, stored 1): after the edge the stage-1 inputs may change so that nothing
 * drives x low, and the clocked pMOS of stage 1 leaks it up until the evaluate nMOS discharges y
 * (seen at ff, 125 C, 100 MHz). Gated by y and, through b2, by ck: off while stage 1 is
 * transparent. At an edge that stores 0 it pulls x for the few ps until y has fallen, so it is
 * long (l = 2) to keep that droop small.
-XKxn x y b2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.0
+XKxn x y b2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * keeper of qb: weak inverter from q, long channels (5x to 8x weaker than stage 3)
-XKqp qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0
-XKqn qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0
+XKqp qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKqn qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends mmd_back_k
 
 * Stage 1, g = d (x = NOT d while ck is low).
 .subckt mmd_s1_inv d ck x vdd vss
 * pMOS pair in series (data, clock): 1.26 um each to charge x within half a period at 1.5 GHz
-XP1d a1 d vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XP1c x ck a1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+XP1d a1 d vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XP1c x ck a1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * single nMOS: 0.42 um pulls x low faster than the two-pMOS stack pulls it up
-XN1d x d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN1d x d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends mmd_s1_inv
 
 * Stage 1, g = a AND b (x = NOT(a AND b) while ck is low).
 .subckt mmd_s1_nand a b ck x vdd vss
 * parallel data pMOS then the clock pMOS: 1.26 um, as in mmd_s1_inv
-XP1a a1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XP1b a1 b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XP1c x ck a1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+XP1a a1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XP1b a1 b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XP1c x ck a1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * two nMOS in series: 0.84 um each, the same strength as one 0.42 um device
-XN1a x a n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XN1b n1 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XN1a x a n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN1b n1 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends mmd_s1_nand
 
 * Stage 1, g = a AND (b OR c) (x = NOT g while ck is low).
 .subckt mmd_s1_aoi a b c ck x vdd vss
 * pull-up: pMOS a in parallel with the series pair b, c, then the clock pMOS; 1.26 um for a and
 * the clock pMOS, 1.68 um for the b-c pair (three devices in series on that path)
-XP1a a1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XP1b a2 b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XP1c a1 c a2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XP1k x ck a1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+XP1a a1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XP1b a2 b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XP1c a1 c a2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XP1k x ck a1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * pull-down: nMOS a in series with b parallel c; 0.84 um each (two in series)
-XN1a x a n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XN1b n1 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XN1c n1 c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XN1a x a n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN1b n1 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN1c n1 c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends mmd_s1_aoi
 
 * Static inverter (buffers).
 .subckt mmd_inv a y vdd vss wn=0.42 wp=0.84
 * pMOS twice the nMOS for a mid-rail threshold; widths set per instance for the load
-XP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15
-XN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends mmd_inv
 
 * ---------------------------------------------------------------------------------------------
