@@ -17,11 +17,18 @@ cycles); its stop time is only a bound.
 Three runs a corner:
   1. band 0: the fastest code (fine all 0: fmax, t_min), then the fine stages swept one at a time
      with the others at mid (F1 0..4, F2 0..32, F3 0..16; mid = F1 2, F2 16, F3 8), all 1.
+     Each sweep starts with one unread period at its first code: the period right after many
+     units switch reads up to 0.3 ps long (F3 8 -> 0, blocks bench at tt: a first F3 step of
+     0.09 ps against 0.44 ps).
+     Between the F2 and F3 sweeps the code returns from F2 32 to mid, so 16 F2 units switch off
+     at once, and stays there 4 periods: f2_settle_ps is the second period's error against the
+     f1:2 state (the same code, reached by F1 cells switching on).
   2. band 47, fine all 1: the slowest code (fmin, t_max), and the crossing times of all 48 taps,
      which give every OR cell's rising and falling delay in one run (and the NAND's and the
      selector's, for the balance figures coarse_*_skew_ps).
   3. the band whose mid-fine period is nearest 468.75 MHz (estimated from runs 1 and 2): mid,
-     each stage's two ends, mid again: the stages' ranges at the operating point.
+     each stage's two ends, mid again, each code after a change held one unread period first:
+     the stages' ranges at the operating point.
 Band periods at mid fine: band 0 is measured in run 1; band k in 1..46 is band B (run 3) plus
 the cells' delays between tap B and tap k (run 2); band 47 is run 2's period less the fine
 stage's all-1 offset at band 0. A cell's delay does not depend on the band or the fine code, and
@@ -58,18 +65,28 @@ F_BITS = {"f1": 4, "f2": 32, "f3": 16}
 MID = {"f1": 2, "f2": 16, "f3": 8}
 LOAD_F = {"mmd": 5e-15, "outbuf": 5e-15}   # stand-ins for the divider and buffer inputs
 TARGET_MHZ = 468.75                       # the loop's test point (N = 9.375)
-# Time step: ngspice's default reltol (1e-3) and a 10 ps max step. Checked at tt against
+# Band 47: ngspice's default reltol (1e-3) and a 10 ps max step. Checked at tt against
 # reltol 1e-4 with 5 ps and 2.5 ps steps (band 47, all fine bits 1): T_max 7104.5 ps against
 # 7084.1 ps (5 ps) and 7077.7 ps (2.5 ps, earlier sizes: 7077.3 at 5 ps), the mean cell step
 # 107.1 ps against 106.6 ps: periods read 0.3 % long, steps 0.5 % large (both on the safe side
 # of fmax and the margins), for 2.4 times fewer time points.
-MAX_STEP = {"band0": 10e-12, "band47": 10e-12, "bandB": 10e-12}  # ngspice max time step (s)
+# Band 0 and band B, where fine steps are read, take 4 ps: at ff with 10 ps (reltol 1e-4) one
+# period's noise is still about +-0.1 ps (F2 steps 2.51 to 2.81 ps, f2_settle_ps 0.14 ps), with
+# 4 ps about +-0.02 ps (F2 steps 2.65 to 2.73 ps, f2_settle_ps 0.02 ps); band-0 deck at ff.
+MAX_STEP = {"band0": 4e-12, "band47": 10e-12, "bandB": 4e-12}  # ngspice max time step (s)
 SEQ_CLK_DELAY = 30e-12   # sequencer clock to output (after tap_0's 50 % crossing)
 DAC_EDGE = 20e-12        # code edges from the sequencer (0-100 %)
 EN_AT = 0.2e-9           # en rises here in every run
 GUARD_PERIOD = {"band0": 4e-9, "band47": 25e-9, "bandB": 8e-9}  # tstop per clock (a bound only)
-SIM_OPTIONS = "method=trap reltol=1e-3 klu"
+# reltol 1e-4 where fine steps are read. The band-0 deck at tt, one netlist at both tolerances:
+# at 1e-3 a period's numerical noise is about +-0.1 ps (F3 steps 0.0 to 0.63 ps for a 0.41 ps
+# mean, the largest F2 step 4.0 ps for a 3.4 ps mean), as large as the f2_settle_ps target;
+# at 1e-4 about +-0.03 ps (F2 steps 3.25 to 3.68 ps), for 2.3 times the run time. Band 47
+# keeps 1e-3 (see above).
+SIM_OPTIONS = {"band0": "method=trap reltol=1e-4 klu", "band47": "method=trap reltol=1e-3 klu",
+               "bandB": "method=trap reltol=1e-4 klu"}
 MON_BITS = 7             # sequencer state index written out in binary for the check
+F2_OFF_HOLD = 4          # periods held at mid after F2 32 -> 16, before the F3 sweep
 
 # ngspice 45 replaces a node named like a .param ("vdd") on an instance line of more than about
 # 100 nodes by the text "{vdd}", which leaves the dco's supply floating: the supply node of these
@@ -137,24 +154,31 @@ def sweep_states(f3_every_code: bool = True) -> list[State]:
         codes = range(F_BITS[stage] + 1)
         if stage == "f3" and not f3_every_code:
             codes = (0, MID["f3"], F_BITS["f3"])
+        first = dict(MID)
+        first[stage] = 0
+        st.append(State(**first, tag="settle"))   # the first period after a change is not read
         for n in codes:
             code = dict(MID)
             code[stage] = n
             st.append(State(**code, tag=f"{stage}:{n}"))
+        if stage == "f2":
+            # F2 32 -> 16: 16 units switch off at once (f2_settle_ps)
+            st += [State(**MID, tag=f"f2off:{k}") for k in range(1, F2_OFF_HOLD + 1)]
     st.append(State(**one, tag="all1"))
     st += [State(**one, tag="pad"), State(**one, tag="done")]
     return st
 
 
 def range_states() -> list[State]:
-    """Run 3's sequence: mid, each stage's two ends (others at mid), mid again."""
+    """Run 3's sequence: mid, each stage's two ends (others at mid), mid again; every code
+    after a change is held one unread period first (many units switch at each)."""
     st = [State(**MID, tag="init"), State(**MID, tag="mid")]
     for stage in ("f1", "f2", "f3"):
         for n in (0, F_BITS[stage]):
             code = dict(MID)
             code[stage] = n
-            st.append(State(**code, tag=f"{stage}:{n}"))
-    st.append(State(**MID, tag="mid"))
+            st += [State(**code, tag="settle"), State(**code, tag=f"{stage}:{n}")]
+    st += [State(**MID, tag="settle"), State(**MID, tag="mid")]
     st += [State(**MID, tag="pad"), State(**MID, tag="done")]
     return st
 
@@ -167,7 +191,8 @@ def slow_states() -> list[State]:
 
 # ------------------------------------------------------------------ deck
 def ring_body(ctx: Ctx, band: int, states: list[State], clock_node: str, probes: list[str],
-              max_step: float, tstop: float, out_file: str) -> str:
+              max_step: float, tstop: float, out_file: str,
+              options: str = SIM_OPTIONS["band0"]) -> str:
     vdd = ctx.vdd
     lv = band_levels(band)
     L = [f"* DCO ring, band {band}, {len(states)} sequencer states",
@@ -196,7 +221,7 @@ def ring_body(ctx: Ctx, band: int, states: list[State], clock_node: str, probes:
           'state_file="states.txt" reset_state=0)',
           f".model dco_dac dac_bridge(out_low=0 out_high={vdd:.4g} t_rise={DAC_EDGE:.3g} "
           f"t_fall={DAC_EDGE:.3g})",
-          f".options {SIM_OPTIONS}",
+          f".options {options}",
           f".tran {max_step:.3g} {tstop:.4g} 0 {max_step:.3g}",
           ".control",
           "set wr_singlescale",
@@ -220,9 +245,11 @@ class Run:
 
 
 def run_ring(ctx: Ctx, name: str, band: int, states: list[State], clock_node: str,
-             probes: list[str], max_step: float, guard_period: float) -> Run:
+             probes: list[str], max_step: float, guard_period: float,
+             options: str = SIM_OPTIONS["band0"]) -> Run:
     tstop = EN_AT + guard_period * (len(states) + 1)
-    body = ring_body(ctx, band, states, clock_node, probes, max_step, tstop, f"{name}.txt")
+    body = ring_body(ctx, band, states, clock_node, probes, max_step, tstop, f"{name}.txt",
+                     options)
     folder = ctx.dir / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "states.txt").write_text(state_file_text(states))
@@ -370,6 +397,19 @@ def largest_backstep(periods) -> float:
     return float(max(0.0, -d.min())) if d.size else 0.0
 
 
+def settle_error(after, settled) -> float:
+    """Period error two periods after a code change: |after[1] - mean(settled)|, where `after`
+    holds the periods under the new code in order (after[0] is the first one) and `settled` the
+    periods of the same code reached another way (units switched on, which is immediate)."""
+    after = np.asarray(after, dtype=float)
+    settled = np.asarray(settled, dtype=float)
+    if after.size < 2:
+        raise ValueError(f"need 2 periods after the change, found {after.size}")
+    if settled.size == 0:
+        raise ValueError("no settled period of the same code")
+    return float(abs(after[1] - settled.mean()))
+
+
 def noise_spread(groups: list[list[float]]) -> float:
     """Largest spread (max - min) among groups of periods of one code."""
     spreads = [max(g) - min(g) for g in groups if len(g) >= 2]
@@ -408,18 +448,20 @@ def _run(ctx: Ctx, results: dict) -> dict:
     full = not ctx.sampled   # mismatch samples: F3 ends only, no band-B run (see the docstring)
     # run 1: band 0, fmax and the fine sweeps
     r1 = run_ring(ctx, "dco_band0", 0, sweep_states(full), tap0, [csel, "out", tap0],
-                  MAX_STEP["band0"], GUARD_PERIOD["band0"])
+                  MAX_STEP["band0"], GUARD_PERIOD["band0"], SIM_OPTIONS["band0"])
     tags1 = _periods_by_tag(r1, csel)
     t_min = float(np.mean(tags1["fmax"]))
     sw = {s: _sweep(tags1, s) for s in (("f1", "f2", "f3") if full else ("f1", "f2"))}
     mid_b0 = [tags1[f"{s}:{MID[s]}"][0] for s in ("f1", "f2", "f3")]
+    f2_off = [tags1[f"f2off:{k}"][0] for k in range(1, F2_OFF_HOLD + 1)]
+    f2_settle = settle_error(f2_off, mid_b0[:1])   # f1:2: mid reached by F1 cells switching on
     t0_mid = float(np.mean(mid_b0))
     t0_all1 = float(np.mean(tags1["all1"]))
 
     # run 2: band 47, fine all 1: fmin and the taps
     taps = [f"xdco.xcoarse.tap_{k}" for k in range(N_BANDS)]
     r2 = run_ring(ctx, "dco_band47", N_BANDS - 1, slow_states(), csel, [csel, "out"] + taps,
-                  MAX_STEP["band47"], GUARD_PERIOD["band47"])
+                  MAX_STEP["band47"], GUARD_PERIOD["band47"], SIM_OPTIONS["band47"])
     falls = M.crossings(r2.t, r2.wave[csel], ctx.vdd / 2, "fall")
     if falls.size < 2:
         raise SimError("band 47: fewer than 2 falling edges at the fine stage's input")
@@ -441,7 +483,7 @@ def _run(ctx: Ctx, results: dict) -> dict:
         est = t0_mid + (d_sum - d_sum[0])
         band_b = min(N_BANDS - 2, max(1, nearest_band(est, TARGET_MHZ * 1e6)))
         r3 = run_ring(ctx, "dco_bandB", band_b, range_states(), tap0, [csel, "out", tap0],
-                      MAX_STEP["bandB"], GUARD_PERIOD["bandB"])
+                      MAX_STEP["bandB"], GUARD_PERIOD["bandB"], SIM_OPTIONS["bandB"])
         tags3 = _periods_by_tag(r3, csel)
         tb_mid = float(np.mean(tags3["mid"]))
         periods = band_periods(t0_mid, band_b, tb_mid, d_fall, d_rise)
@@ -504,6 +546,7 @@ def _run(ctx: Ctx, results: dict) -> dict:
         "coarse_sel_skew_ps": (sel_r - sel_f) * ps,
         "coarse_nand_delay_ps": 0.5 * (nand_r + nand_f) * ps,
         "coarse_sel_delay_ps": 0.5 * (sel_r + sel_f) * ps,
+        "f2_settle_ps": f2_settle * ps,
         "dco_noise_ps": noise * ps,
         "dco_lsb_over_noise": f3_lsb / max(noise, 1e-16),
     })

@@ -176,6 +176,10 @@ def test_sequences_cover_each_stage_once():
             assert (s.f2, s.f3) == (16, 8)
     rt = [s.tag for s in pd.range_states()]
     assert rt.count("mid") == 2 and rt[-1] == "done"
+    rs = pd.range_states()
+    for i, s in enumerate(rs):
+        if s.tag not in ("init", "settle", "pad", "done") and i > 1:
+            assert rs[i - 1].tag == "settle" and rs[i - 1].bits() == s.bits()
 
 
 def test_edge_skews_plain_and_inverted():
@@ -189,7 +193,42 @@ def test_edge_skews_plain_and_inverted():
         pd.edge_skews(t, a, b, VDD, 3.5 * NS)
 
 
+def test_each_sweep_starts_with_an_unread_period():
+    sts = pd.sweep_states()
+    for stage in ("f1", "f2", "f3"):
+        i = [s.tag for s in sts].index(f"{stage}:0")
+        assert sts[i - 1].tag == "settle"
+        assert (sts[i - 1].f1, sts[i - 1].f2, sts[i - 1].f3) == (sts[i].f1, sts[i].f2, sts[i].f3)
+
+
 def test_reduced_sequence_for_samples():
     tags = [s.tag for s in pd.sweep_states(f3_every_code=False)]
     assert [t for t in tags if t.startswith("f3:")] == ["f3:0", "f3:8", "f3:16"]
     assert [t for t in tags if t.startswith("f2:")] == [f"f2:{c}" for c in range(33)]
+
+
+# ---- F2 settling after 16 units switch off (design review R15) --------------------------------
+@pytest.mark.parametrize("case", ["memoryless", "floating"])
+def test_settle_error_second_period(case):
+    c = json.loads((CASES / "dco_f2_settle.json").read_text())[case]
+    got = pd.settle_error(np.array(c["after"]) * PS, np.array(c["settled"]) * PS)
+    assert got == pytest.approx(c["expected"] * PS, abs=1e-4 * PS)
+
+
+def test_settle_error_needs_two_periods_and_a_reference():
+    with pytest.raises(ValueError, match="2 periods"):
+        pd.settle_error([1.0 * NS], [1.0 * NS])
+    with pytest.raises(ValueError, match="settled"):
+        pd.settle_error([1.0 * NS, 1.0 * NS], [])
+
+
+def test_sweep_holds_mid_after_f2_top():
+    for full in (True, False):
+        sts = pd.sweep_states(f3_every_code=full)
+        tags = [s.tag for s in sts]
+        i = tags.index("f2:32")
+        hold = sts[i + 1:i + 1 + pd.F2_OFF_HOLD]
+        assert [s.tag for s in hold] == [f"f2off:{k}" for k in range(1, pd.F2_OFF_HOLD + 1)]
+        assert all((s.f1, s.f2, s.f3) == (2, 16, 8) for s in hold)
+        assert tags[i + 1 + pd.F2_OFF_HOLD:i + 3 + pd.F2_OFF_HOLD] == ["settle", "f3:0"]
+        assert len(sts) <= 2 ** pd.MON_BITS
