@@ -6,7 +6,10 @@ takes one value a cycle from a sweep: 1 ps steps across +-20 ps around the refer
 coarser points out to +-3 ns. Should the flip lie outside the 1 ps span, a second, short sweep
 at 1 ps around it fixes it to 1 ps (decisions beyond 20 ps would then be wrong anyway). The order of the sweep is a fixed shuffle, so a decision that is
 merely held from the previous cycle shows up as a wrong or non-monotonic decision. `late` is read
-at R_k + 16 ns, after the retiming flop took the decision at R_k + 10 ns.
+at R_k + 16 ns, after the retiming flop took the decision at R_k + 10 ns. The reference comes
+through the kit buffer's Thevenin driver (logara/drive.py), ck through an inverter pair sized as
+the DTC's output stage; the timings are those of the 50 % crossings at the ports, the planned
+ones plus the paths' fixed skew, which is read from the run.
 
 Two cycles also carry a second `ck` edge (the divider edge early, then a stray edge while the
 reference is high): the detector is armed once a cycle, so those must still read early
@@ -20,13 +23,19 @@ from __future__ import annotations
 
 import numpy as np
 
+from logara import drive
 from logara import measure as M
 from logara.spice import Ctx, SimError, read_wrdata, run_deck
 
 PERIOD_NS = 20.0          # reference period (50 MHz)
 FIRST_EDGE_NS = 5.0       # R_0; cycle 0 is a warm-up (arm latch and flop start unknown)
-REF_EDGE_PS = 100.0       # reference 0-100 % rise and fall (a buffered 50 MHz clock)
-CK_EDGE_PS = 60.0         # ck 0-100 % rise and fall (DTC output inverter edges)
+CK_EDGE_PS = 60.0         # ck source's 0-100 % ramps, before the DTC output stage
+DTC_O1 = (2.0, 5.6)       # DTC output stage (wn, wp in um), as in spice/dtc.sp
+DTC_O2 = (3.0, 8.4)
+C_CK_WIRE = "5f"          # DTC-to-detector wire
+CK_LEAD_PS = 44.5         # ck's source leads by the DTC stage's delay less the ref driver's
+                          # (44.6 ps at tt, from this part's run): port timings near the planned
+MAX_SKEW_SPREAD_PS = 0.5  # the ports' skew may move this much from cycle to cycle (dense cycles)
 CK_PULSE_NS = 2.0         # ck high time (MMD pulse 1.5-4 ns in the architecture)
 SAMPLE_AT_NS = 16.0       # late is read at R_k + 16 ns
 DENSE_PS = 20             # 1 ps steps over +-DENSE_PS
@@ -113,6 +122,31 @@ def decisions_right(timings_ps, decisions, guard_ps: float = GUARD_PS) -> tuple[
     return (1 if n == 0 else 0), n
 
 
+def port_skew(ref_cross, ck_cross, ref_mids, ck_mids, max_spread_ps: float = MAX_SKEW_SPREAD_PS,
+              window: float = 1e-9) -> float:
+    """Mean of (ck port - ref port) - (ck source - ref source) over the cycles, in ps.
+
+    ref_mids, ck_mids: the sources' 50 % points (one pair a cycle); ref_cross, ck_cross: rising
+    50 % crossings at the ports. Each source edge takes the first port crossing within `window`
+    after it. Fails when a cycle has none or the skew spreads more than max_spread_ps.
+    """
+    rc, cc = np.asarray(ref_cross, dtype=float), np.asarray(ck_cross, dtype=float)
+    skews = []
+    for rm, cm in zip(np.asarray(ref_mids, dtype=float), np.asarray(ck_mids, dtype=float)):
+        r = rc[(rc >= rm) & (rc < rm + window)]
+        c = cc[(cc >= cm) & (cc < cm + window)]
+        if r.size == 0 or c.size == 0:
+            raise SimError(f"no port edge within {window * 1e9:g} ns of the source edges at "
+                           f"{rm:.6g} s")
+        skews.append((c[0] - r[0]) - (cm - rm))
+    if not skews:
+        raise SimError("no cycle to read the ports' skew from")
+    sk = np.array(skews) * 1e12
+    if sk.max() - sk.min() > max_spread_ps:
+        raise SimError(f"the ports' skew spreads {sk.max() - sk.min():.2f} ps over the cycles")
+    return float(sk.mean())
+
+
 # ------------------------------------------------------------------ deck
 def _pwl(points: list[tuple[float, float]]) -> str:
     lines, row = [], []
@@ -135,13 +169,13 @@ def _ck_level(x: float, up0: float, up1: float) -> str:
     return f"{{vdd*{(x - up0) / (up1 - up0):.6f}}}"
 
 
-def build_deck(timings_ps: np.ndarray, max_step_ps: float = MAX_STEP_PS,
+def build_deck(timings_ps: np.ndarray, drv: drive.Driver, max_step_ps: float = MAX_STEP_PS,
                fine_step_ps: float = FINE_STEP_PS):
-    """Return (body, ref_edges_s, n_cycles) for the sweep; cycle k >= 1 carries timing k-1."""
+    """Return (body, ref_edges_s, n_cycles) for the sweep; cycle k >= 1 carries timing k-1.
+    The times are the sources' 50 % points; ck's source leads its timing by CK_LEAD_PS."""
     n = 1 + len(timings_ps) + len(DOUBLE_EDGES_PS)
     per = PERIOD_NS * 1e-9
-    r = FIRST_EDGE_NS * 1e-9 + per * np.arange(n)  # 50 % crossings of the ref rising edges
-    tr_ref = REF_EDGE_PS * 1e-12
+    r = FIRST_EDGE_NS * 1e-9 + per * np.arange(n)  # 50 % points of the ref source's rising edges
     tr_ck = CK_EDGE_PS * 1e-12
     ck_edges: list[list[float]] = [[0.0]]
     ck_edges += [[d * 1e-12] for d in timings_ps]
@@ -149,7 +183,7 @@ def build_deck(timings_ps: np.ndarray, max_step_ps: float = MAX_STEP_PS,
     pts = [(0.0, "0")]
     for k in range(n):
         for j, d in enumerate(ck_edges[k]):
-            mid = r[k] + d
+            mid = r[k] + d - CK_LEAD_PS * 1e-12
             # the stray edge of a double-edge cycle is a 0.3 ns pulse after a 0.3 ns dip
             width = CK_PULSE_NS * 1e-9 if len(ck_edges[k]) == 1 or j == 1 else \
                 ck_edges[k][1] - d - 0.3e-9
@@ -158,8 +192,9 @@ def build_deck(timings_ps: np.ndarray, max_step_ps: float = MAX_STEP_PS,
             dn1 = dn0 + tr_ck
             # extra PWL points (breakpoints) every fine_step_ps over the sampling window force
             # small time steps while the sense amplifier evaluates, and only then
+            # from the source's edge to the end of the evaluation after ck's port edge
             w0 = mid + FINE_WINDOW_PS[0] * 1e-12
-            w1 = min(mid + FINE_WINDOW_PS[1] * 1e-12, dn0 - 1e-12)
+            w1 = min(mid + (CK_LEAD_PS + FINE_WINDOW_PS[1]) * 1e-12, dn0 - 1e-12)
             fine = np.arange(w0, w1, fine_step_ps * 1e-12)
             gap = 0.5e-12  # fine points closer than this to a corner of the edge are left out
             fine = fine[(np.abs(fine - up0) > gap) & (np.abs(fine - up1) > gap)]
@@ -170,16 +205,18 @@ def build_deck(timings_ps: np.ndarray, max_step_ps: float = MAX_STEP_PS,
             pts += [(x, "{vdd}") for x in fine if x > up1]
             pts += [(dn0, "{vdd}"), (dn1, "0")]
     tstop = r[-1] + SAMPLE_AT_NS * 1e-9 + 1e-9
-    ref_td = FIRST_EDGE_NS * 1e-9 - tr_ref / 2
     body = f"""
 * bbpd sweep: {n} reference cycles, ck-to-ref timing stepped once a cycle
 Vsup vdd 0 {{vdd}}
 Vpd vpd 0 {{vdd}}
-Vref ref 0 PULSE(0 {{vdd}} {ref_td:.6e} {tr_ref:.3e} {tr_ref:.3e} {per / 2 - tr_ref:.6e} {per:.6e})
-Vck ck 0 PWL(
+* ---- ref from the logic's clock buffer
+{drv.comment()}{drv.drive("ref", drv.pulse(r[0], per, per / 2))}\
+* ---- ck from the DTC's output stage
+Vck ck_src 0 PWL(
 {_pwl(pts)}
 + )
 Xdut ck ref late vpd 0 bbpd
+{drive.inverter_pair("ck_src", "ck", "o", DTC_O1, DTC_O2)}Cckw ck 0 {C_CK_WIRE}
 * the late output drives about 20 fF of wire and logic input
 Cl late 0 20f
 .options method=trap
@@ -187,31 +224,43 @@ Cl late 0 20f
 .control
 set wr_singlescale
 run
-wrdata bbpd.txt v(late) i(Vpd)
+wrdata bbpd.txt v(late) i(Vpd) v(ref) v(ck)
 .endc
 """
     return body, r, n
 
 
-def simulate(ctx: Ctx, timings: np.ndarray, name: str = "bbpd",
+def simulate(ctx: Ctx, timings: np.ndarray, drv: drive.Driver, name: str = "bbpd",
              fine_step_ps: float = FINE_STEP_PS):
-    """Run the sweep; return (sweep decisions, double-edge decisions, power in mW)."""
-    body, r, n = build_deck(timings, fine_step_ps=fine_step_ps)
+    """Run the sweep; return (sweep decisions, double-edge decisions, power in mW, the ports'
+    skew in ps: port timing less planned timing)."""
+    body, r, n = build_deck(timings, drv, fine_step_ps=fine_step_ps)
     folder = run_deck(ctx, name, body)
     data = read_wrdata(folder / "bbpd.txt")
+    if data.shape[1] != 5:
+        raise SimError(f"{name}: expected 5 columns, got {data.shape[1]}")
     t, v_late, i_pd = data[:, 0], data[:, 1], data[:, 2]
+    half = ctx.vdd / 2
+    # the skew from the dense cycles, whose edges both fall where the time step is fine
+    timings = np.asarray(timings, dtype=float)
+    dense = np.abs(timings) <= DENSE_PS
+    r_sweep = r[1:1 + len(timings)][dense]
+    skew = port_skew(M.crossings(t, data[:, 3], half, "rise"),
+                     M.crossings(t, data[:, 4], half, "rise"),
+                     r_sweep, r_sweep + (timings[dense] - CK_LEAD_PS) * 1e-12) - CK_LEAD_PS
     at = r + SAMPLE_AT_NS * 1e-9
     lv = logic_levels(t, v_late, at, ctx.vdd)
     try:
         power = 1e3 * M.supply_power(t, -i_pd, ctx.vdd, r[1], r[-1])
     except ValueError as err:
         raise SimError(f"bbpd power: {err}") from err
-    return lv[1:1 + len(timings)], lv[1 + len(timings):], power
+    return lv[1:1 + len(timings)], lv[1 + len(timings):], power, skew
 
 
 def run(ctx: Ctx, results: dict) -> dict[str, float]:
+    drv = drive.for_bench(ctx, results)
     timings = sweep_timings()
-    sweep, double, power = simulate(ctx, timings)
+    sweep, double, power, skew = simulate(ctx, timings, drv)
     offset, band, resolution = flip_from_sweep(timings, sweep)
     all_t, all_d = timings, sweep
     if resolution > 1.0 + 1e-9:
@@ -221,17 +270,21 @@ def run(ctx: Ctx, results: dict) -> dict[str, float]:
         refine = refine[~np.isin(refine, timings)]
         rng = np.random.default_rng(SEED + 1)
         refine = refine[rng.permutation(refine.size)]
-        sweep2, double2, _ = simulate(ctx, refine, name="bbpd_refine")
+        sweep2, double2, _, skew2 = simulate(ctx, refine, drv, name="bbpd_refine")
+        if abs(skew2 - skew) > MAX_SKEW_SPREAD_PS:
+            raise SimError(f"the ports' skew moved from {skew:.2f} to {skew2:.2f} ps")
         all_t = np.concatenate((timings, refine))
         all_d = np.concatenate((sweep, sweep2))
         double = np.concatenate((double, double2))
         offset, band, resolution = flip_from_sweep(all_t, all_d)
         if resolution > 1.0 + 1e-9:
             raise SimError(f"flip resolution {resolution:.2f} ps is coarser than 1 ps")
-    ok, _ = decisions_right(all_t, all_d)
+    # the figures are timings at the ports: the sources' timings plus the paths' skew
+    print(f"# bbpd: ck-to-ref skew from the sources to the ports {skew:.2f} ps", flush=True)
+    ok, _ = decisions_right(all_t + skew, all_d)
     rearm_ok = int(all(x == 0 for x in double))
     return {
-        "bbpd_offset_ps": offset,
+        "bbpd_offset_ps": offset + skew,
         "bbpd_metastable_ps": band,
         "bbpd_power_mw": power,
         "bbpd_decisions_ok": float(ok),

@@ -7,24 +7,29 @@ and netlist; three decks, one transient each:
 
 1. dtc_fine: the leaf's own input stage `dtc_front` (fine bits) and one `dtc_row` (8 taps).
    33 input edges, one fine code each (all 32 codes, code 16 twice), 1.5 ns apart; each code is
-   set once the fine node has fallen and settles 0.75 ns before its edge. Gives F(f), the arrival at taps 2..7 (mean) for each fine code, and
-   a first estimate of the tap delay (to size the next deck's timing).
+   set once the fine node has fallen and settles 0.75 ns before its edge. Gives F(f), the
+   arrival at taps 2..7 (mean) for each fine code, and a first estimate of the tap delay and of
+   the arrival at tap 0 (to time the next decks).
 2. dtc_scan: the whole leaf, fine code 16, a train of short input pulses (1.2 ns period at tt,
    scaled with the tap delay). The line carries several pulses at once; every node settles
-   between them, and every pulse meets the same history, so each tap's arrival is the same as for
-   a lone edge. Every pulse gives the arrival at all 72 tap nodes. The column and row selects step
-   through intervals long enough for one clean passage: each row node records, for each column,
-   a pulse going through tap -> tap buffer -> column switch -> row node (L1, all 72 paths); `out`
-   records, for each row, row node -> row buffer -> row switch -> O1 -> O2 (L2, all 9 rows). A
-   passage counts only if the selects it used did not change while it ran and the nodes it
-   starts from were settled (within 2 % of the rail; the row node restores slowly, 350 ps
-   10-90 %, and a select change can leave it half-way); the columns step by one; a tap
-   crossing counts only away from select changes (they couple into the tap buffers by 0.3 ps).
-   Also the supply energy per pulse (power at 50 MHz).
+   between them. Every pulse gives the arrival at all 72 tap nodes; the tap arrivals are taken
+   from pulses that met no select change on their way (the selects are held until two pulses
+   have crossed the line: a change while a pulse crosses a tap couples into that tap's buffer and
+   moves the pulse by up to 1 ps). Then the column and row selects step through intervals long
+   enough for one clean passage: each row node records, for each column, a pulse going through
+   tap -> tap buffer -> column switch -> row node (L1, all 72 paths); `out` records, for each
+   row, row node -> row buffer -> row switch -> O1 -> O2 (L2, all 9 rows). A passage counts only
+   if the selects it used did not change while it ran, the line was full (every path is read
+   with the same neighbours switching) and the nodes it starts from were settled (within 2 % of
+   the rail: the row node restores slowly, 350 ps 10-90 %, and a select change can leave it
+   half-way); the columns step by one. Also the supply energy per pulse (power at 50 MHz).
 3. dtc_edges (corner runs only, not mismatch samples: no sampled row reads its figures): the code
    stepped 0.3, 0.6, 1.0 and 2.0 ns after an input edge (for information), and, on a line left
    quiet for 10 ns after an edge, at the product's launch time (R + 10 ns), for steps of 0.3 to
    2.4 ns and across a selector row; counts of extra rising edges at `out`.
+
+Code lines come through the kit buffer's Thevenin driver (logara/drive.py), `in` through two
+inverters sized as the divider's output stage; every timing starts at the leaf's `in` port.
 
 What is measured and what is composed (the brief allows this when every code cannot be timed
 directly within the part's time share): the delay of code (t, f) is composed as
@@ -35,9 +40,11 @@ measured crossing difference of the leaf's own nodes; what is composed is their 
 sample the fine deck's input stage is its own random draw, independent of the scan's, so the
 composed converter is the fine-deck front with the scan's line and selector.
 
-Time step: 10 ps fixed (trap) in dtc_fine and dtc_scan (checked against 5 ps during design:
-tap and selector figures within about 0.5 %, INL within 0.1 ps), 25 ps in dtc_edges, which only
-counts edges.
+Time step: 10 ps fixed (trap) in dtc_fine and dtc_scan, checked against 5 ps at tt (range, tap
+and LSB 0.3 % apart; INL 1.38 against 1.19 ps, the coarser step reading high by the time grid's
+noise; span/tap 0.004 apart); 25 ps in dtc_edges, which only counts edges. The train's own
+error shows at tt without mismatch: nominally equal selector paths read within about 0.4 ps
+(rms) of each other.
 """
 from __future__ import annotations
 
@@ -46,7 +53,7 @@ import resource
 
 import numpy as np
 
-from logara import measure
+from logara import drive, measure
 from logara.spice import Ctx, SimError, read_wrdata, run_deck
 
 NROW, NCOL, NTAP, NFINE = 9, 8, 72, 32
@@ -54,12 +61,14 @@ NCODE = NTAP * NFINE              # 2304
 FINE_SCAN = 16                    # fine code held during the scan
 CTRL = ([f"dsel1_{i}" for i in range(NROW)] + [f"dsel2_{i}" for i in range(NCOL)]
         + [f"dcap_{i}" for i in range(5)])
-TR = 30e-12                       # code and input edge ramps
+TR = 30e-12                       # input source ramps, before the divider's output stage
+MMD_BO1 = (0.42, 0.84)            # the divider's output stage (wn, wp in um), as in spice/mmd.sp
+MMD_BO2 = (1.26, 2.52)
 STEP_FINE = "10p"
 STEP_SCAN = "10p"
 STEP_EDGES = "25p"
 C_CK = "2f"                       # the detector's ck input (bbpd: one 0.64 um nfet + 0.84 um pfet)
-TAP_TT = 76e-12                   # nominal tap at tt, only to scale the fine deck's timing
+TAP_TT = 76e-12                   # nominal tap at tt; the scan's timing scales with tap/TAP_TT
 
 
 # ------------------------------------------------------------------------------------------------
@@ -83,23 +92,29 @@ def levels(tap: int, fine: int) -> dict[str, int]:
     return out
 
 
-def control_pwl(changes, vdd: float, names=CTRL, tr: float = TR) -> dict[str, str]:
-    """PWL text for each code input. changes: [(time, tap, fine)], time increasing, the first
-    applying from t = 0; a line ramps (tr) only where its level changes."""
+def control_sources(changes, drv: drive.Driver, names=CTRL) -> str:
+    """Deck lines driving each code input through the buffer's driver. changes: [(time, tap,
+    fine)], time increasing, the first applying from t = 0; a line's source starts its ramp at
+    the time of a change only where its level changes."""
     if not changes:
         raise ValueError("no code given")
+    lead = max(drv.ramp_rise, drv.ramp_fall) / 2
     times = [c[0] for c in changes]
-    if any(b - a < 2 * tr for a, b in zip(times, times[1:])):
+    if any(b - a < 4 * lead for a, b in zip(times, times[1:])):
         raise ValueError("code changes closer than two ramps")
-    out = {}
+    out = []
     for name in names:
         lv = [levels(t, f)[name] for _, t, f in changes]
-        pts = [(0.0, lv[0])]
-        for (time, _, _), prev, new in zip(changes[1:], lv, lv[1:]):
-            if new != prev:
-                pts += [(time, prev), (time + tr, new)]
-        out[name] = " ".join(f"{t:.6e} {v * vdd:.4g}" for t, v in pts)
-    return out
+        steps = [(time + (drv.ramp_rise if new else drv.ramp_fall) / 2, new)
+                 for (time, _, _), new in zip(changes[1:], lv[1:])]
+        out.append(drv.drive(name, drv.pwl(steps, lv[0])))
+    return drv.comment() + "".join(out)
+
+
+def input_source(pwl: str) -> str:
+    """Deck lines of the input: a PWL source through the divider's output stage."""
+    return (f"Vin in_src 0 PWL({pwl})\nVbo vbo 0 {{vdd}}\n"
+            + drive.inverter_pair("in_src", "in", "bo", MMD_BO1, MMD_BO2, "vbo"))
 
 
 def pulse_pwl(rises, width: float, vdd: float, tr: float = TR) -> str:
@@ -250,7 +265,7 @@ def pulse_energy_power(t, i, vdd: float, quiet: tuple[float, float], busy: tuple
 # ------------------------------------------------------------------------------------------------
 # deck 1: fine codes on the input stage and one row
 
-def _fine_deck(ctx: Ctx):
+def _fine_deck(ctx: Ctx, drv: drive.Driver):
     vdd = ctx.vdd
     per, width, t0 = 1.5e-9, 0.4e-9, 0.3e-9
     order = [(7 * k) % NFINE for k in range(NFINE)] + [FINE_SCAN]
@@ -258,23 +273,25 @@ def _fine_deck(ctx: Ctx):
     # each code is set 0.75 ns before its edge, once f has fallen (the fine switches and the
     # complement inverters have settled long before the edge, as with the product's 10 ns)
     changes = [(0.0, 0, order[0])] + [(r - 0.75e-9, 0, f) for r, f in zip(rises[1:], order[1:])]
-    pwl = control_pwl(changes, vdd, names=[f"dcap_{i}" for i in range(5)])
     tstop = rises[-1] + 1.0e-9
     cols = " ".join(["c1"] + ["c0"] * 7)
     colb = " ".join(["cb1"] + ["cb0"] * 7)
     lines = [
         "* fine codes: the leaf's input stage and one row of taps",
         "Vdd vdd 0 {vdd}",
-        f"Vin in 0 PWL({pulse_pwl(rises, width, vdd)})",
         "XFR in f " + " ".join(f"dcap_{i}" for i in range(5)) + " vdd 0 dtc_front",
         f"XR0 f e0 {cols} {colb} c1 cb1 fin vdd 0 dtc_row",
         "* the next row's first inverter loads tap 7 as in the leaf",
         "XN e0 en vdd 0 dtc_inv",
-        "* final node: nine row switches and O1 in the leaf, about 12 fF",
-        "Cfin fin 0 12f",
-        "Vc1 c1 0 {vdd}", "Vc0 c0 0 0", "Vcb1 cb1 0 0", "Vcb0 cb0 0 {vdd}",
+        "* drivers after the leaf's devices, so the leaf's mismatch draws come first",
+        input_source(pulse_pwl(rises, width, vdd)),
+        "* final node: nine row switches and O1 in the leaf, about 60 fF",
+        "Cfin fin 0 60f",
+        control_sources(changes, drv, names=[f"dcap_{i}" for i in range(5)]),
+        "* column selects of the row, as the leaf's select drivers hold them",
+        drv.drive("c1", "DC {vdd}") + drv.drive("c0", "DC 0") + drv.drive("cb1", "DC 0")
+        + drv.drive("cb0", "DC {vdd}"),
     ]
-    lines += [f"V{n} {n} 0 PWL({p})" for n, p in pwl.items()]
     taps = " ".join(f"v(xr0.n{c})" for c in range(7)) + " v(e0)"
     lines += [
         ".options method=trap",
@@ -286,8 +303,8 @@ def _fine_deck(ctx: Ctx):
     return "\n".join(lines) + "\n", rises, order
 
 
-def run_fine(ctx: Ctx) -> dict:
-    body, rises, order = _fine_deck(ctx)
+def run_fine(ctx: Ctx, drv: drive.Driver) -> dict:
+    body, rises, order = _fine_deck(ctx, drv)
     folder = run_deck(ctx, "dtc_fine", body)
     x = read_wrdata(folder / "dtc_fine.txt")
     t, half = x[:, 0], ctx.vdd / 2
@@ -316,10 +333,10 @@ def run_fine(ctx: Ctx) -> dict:
 # ------------------------------------------------------------------------------------------------
 # deck 2: the whole leaf, fast pulse train, selector paths
 
-def scan_plan(tap: float, front: float) -> dict:
+def scan_plan(tap: float, front: float, code_edge: float = TR) -> dict:
     """Timing of the scan for a tap delay estimate and the arrival at tap 0 (s).
 
-    First the input train runs with the selects held until three pulses have crossed the whole
+    First the input train runs with the selects held until two pulses have crossed the whole
     line: their tap arrivals are the clean ones (a select change while a pulse crosses a tap
     couples into that tap's buffer and moves the pulse by up to 1 ps, which it keeps down the
     line). Then nine intervals, each holding one row (out sees that row) and one column (all 9 row
@@ -329,7 +346,7 @@ def scan_plan(tap: float, front: float) -> dict:
     (while the line fills, a path reads up to 1.5 ps short)."""
     k = max(tap / TAP_TT, 0.5)
     per, width, t0 = 1.2e-9 * k, 0.45e-9 * k, 0.3e-9
-    settle = TR + 0.3e-9 * k                # select ramp, two driver inverters, switch turn-on
+    settle = code_edge + 0.3e-9 * k         # select edge, two driver inverters, switch turn-on
     margin = 0.03e-9 * k
     path = 0.4e-9 * k                       # tap -> row node -> out, with room
     interval = per + settle + path + 2 * margin
@@ -355,18 +372,17 @@ def scan_plan(tap: float, front: float) -> dict:
             "l1": (0.02e-9 * k, per * 0.9), "l2": (0.05e-9 * k, per * 0.95)}
 
 
-def _scan_deck(ctx: Ctx, plan: dict) -> str:
+def _scan_deck(ctx: Ctx, plan: dict, drv: drive.Driver) -> str:
     vdd = ctx.vdd
-    pwl = control_pwl(plan["changes"], vdd)
     ports = " ".join(CTRL)
     lines = [
         "* scan: whole leaf, pulse train, selects stepped through intervals",
         "Vdd vdd 0 {vdd}",
-        f"Vin in 0 PWL({pulse_pwl(plan['rises'], plan['width'], vdd)})",
         f"X1 in out {ports} vdd 0 dtc",
         f"Cck out 0 {C_CK}",
+        input_source(pulse_pwl(plan['rises'], plan['width'], vdd)),
+        control_sources(plan["changes"], drv),
     ]
-    lines += [f"V{n} {n} 0 PWL({p})" for n, p in pwl.items()]
     probes = ["v(in)", "v(out)", "i(vdd)"] + [f"v({tap_node(t)})" for t in range(NTAP)]
     probes += [f"v(x1.xr{r}.o)" for r in range(NROW)] + ["v(x1.fin)"]
     lines += [
@@ -379,9 +395,10 @@ def _scan_deck(ctx: Ctx, plan: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
-def run_scan(ctx: Ctx, tap_est: float, front: float) -> dict:
-    plan = scan_plan(tap_est, front)
-    folder = run_deck(ctx, "dtc_scan", _scan_deck(ctx, plan))
+def run_scan(ctx: Ctx, drv: drive.Driver, tap_est: float, front: float) -> dict:
+    # a select line's port edge: the buffer's slower edge into its stated load
+    plan = scan_plan(tap_est, front, max(drv.edge_rise, drv.edge_fall))
+    folder = run_deck(ctx, "dtc_scan", _scan_deck(ctx, plan, drv))
     x = read_wrdata(folder / "dtc_scan.txt")
     t, half = x[:, 0], ctx.vdd / 2
     tin = measure.crossings(t, x[:, 1], half, "rise")
@@ -394,7 +411,7 @@ def run_scan(ctx: Ctx, tap_est: float, front: float) -> dict:
     vfin, vout = x[:, 4 + NTAP + NROW], x[:, 2]
     tol = plan["tol"] * ctx.vdd
 
-    # A_t: arrival at every tap for every edge that reached it before the end
+    # A_t: arrival at every tap, from the pulses that met no select change on the way
     changes = plan["changes"]
     ctimes = [c[0] for c in changes[1:]]
     m, st = plan["margin"], plan["settle"]
@@ -432,7 +449,6 @@ def run_scan(ctx: Ctx, tap_est: float, front: float) -> dict:
     spread_l1 = max(max(v) - min(v) for v in l1_vals.values())
     # L2: out after a clean row-node passage of row r, with the row held from the tap on
     l2_vals: dict[int, list[float]] = {}
-    direct = []
     for r in range(NROW):
         if not clean_rows[r]:
             continue
@@ -442,20 +458,19 @@ def run_scan(ctx: Ctx, tap_est: float, front: float) -> dict:
             if (select_at(changes, s)[0] == r and stable(ctimes, s, xo, m, st)
                     and settled(t, vfin, xr, 0.0, tol) and settled(t, vout, xr, 0.0, tol)):
                 l2_vals.setdefault(r, []).append(xo - xr)
-                direct.append((r, s, xo))
     missing = [r for r in range(NROW) if r not in l2_vals]
     if missing:
         raise SimError(f"dtc_scan: no clean passage row node -> out for rows {missing}")
     l2 = np.array([np.mean(l2_vals[r]) for r in range(NROW)])
     spread_l2 = max(max(v) - min(v) for v in l2_vals.values())
-    # every out edge must be a clean passage or come from a select change (counted, not used)
+    # power: supply energy per pulse over whole train periods once the line is full (codes spread
+    # over the range, fine code 16, select changes included), leakage before the first edge
     busy0 = changes[1][0]
     npulse = sum(1 for r in plan["rises"] if busy0 <= r < plan["end"] - plan["per"])
-    ncyc = npulse
-    busy = (busy0, busy0 + ncyc * plan["per"])
-    e_pulse, p50 = pulse_energy_power(t, idd, ctx.vdd, plan["quiet"], busy, plan["per"], ncyc)
+    busy = (busy0, busy0 + npulse * plan["per"])
+    e_pulse, p50 = pulse_energy_power(t, idd, ctx.vdd, plan["quiet"], busy, plan["per"], npulse)
     return {"arrival": arrival, "l1": l1, "l2": l2, "spread_a": spread_a,
-            "spread_l1": float(spread_l1), "spread_l2": float(spread_l2), "direct": direct,
+            "spread_l1": float(spread_l1), "spread_l2": float(spread_l2),
             "e_pulse": e_pulse, "power": p50, "plan": plan}
 
 
@@ -516,9 +531,8 @@ def edges_plan(lsb: float, tap: float, front: float, path: float) -> dict:
             "prod_codes": prod_codes, "base": base, "tstop": tstop}
 
 
-def _edges_deck(ctx: Ctx, plan: dict) -> str:
+def _edges_deck(ctx: Ctx, plan: dict, drv: drive.Driver) -> str:
     vdd = ctx.vdd
-    pwl = control_pwl(plan["changes"], vdd)
     pts = [(0.0, 0.0)]
     for r, w in zip(plan["rises"], plan["widths"]):
         pts += [(r - TR / 2, 0.0), (r + TR / 2, vdd), (r + w - TR / 2, vdd), (r + w + TR / 2, 0.0)]
@@ -526,11 +540,11 @@ def _edges_deck(ctx: Ctx, plan: dict) -> str:
     lines = [
         "* extra edges at out when the code changes after an input edge",
         "Vdd vdd 0 {vdd}",
-        f"Vin in 0 PWL({vin})",
         f"X1 in out {' '.join(CTRL)} vdd 0 dtc",
         f"Cck out 0 {C_CK}",
+        input_source(vin),
+        control_sources(plan["changes"], drv),
     ]
-    lines += [f"V{n} {n} 0 PWL({p})" for n, p in pwl.items()]
     lines += [
         ".options method=trap",
         f".tran {STEP_EDGES} {plan['tstop']:.6e} 0 {STEP_EDGES}",
@@ -541,9 +555,10 @@ def _edges_deck(ctx: Ctx, plan: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
-def run_edges(ctx: Ctx, lsb: float, tap: float, front: float, path: float) -> dict:
+def run_edges(ctx: Ctx, drv: drive.Driver, lsb: float, tap: float, front: float,
+              path: float) -> dict:
     plan = edges_plan(lsb, tap, front, path)
-    folder = run_deck(ctx, "dtc_edges", _edges_deck(ctx, plan))
+    folder = run_deck(ctx, "dtc_edges", _edges_deck(ctx, plan, drv))
     x = read_wrdata(folder / "dtc_edges.txt")
     t, vdd = x[:, 0], ctx.vdd
     tin = measure.crossings(t, x[:, 1], vdd / 2, "rise")
@@ -571,10 +586,11 @@ def _cpu() -> float:
 
 
 def run(ctx: Ctx, results: dict) -> dict:
+    drv = drive.for_bench(ctx, results)
     c0 = _cpu()
-    fine = run_fine(ctx)
+    fine = run_fine(ctx, drv)
     c1 = _cpu()
-    scan = run_scan(ctx, fine["tap_est"], fine["front"])
+    scan = run_scan(ctx, drv, fine["tap_est"], fine["front"])
     c2 = _cpu()
     print(f"# dtc: ngspice cpu: dtc_fine {c1 - c0:.1f} s, dtc_scan {c2 - c1:.1f} s", flush=True)
     d = compose_delays(scan["arrival"], fine["fine"], scan["l1"], scan["l2"])
@@ -592,6 +608,8 @@ def run(ctx: Ctx, results: dict) -> dict:
           f"path (72 + 9); fine span over local tap {span_ratios(d).min():.4f}.."
           f"{span_ratios(d).max():.4f}; energy per pulse {scan['e_pulse'] * 1e15:.1f} fJ", flush=True)
     out = {
+        # the composed delay of every code (ps, code order), for the model's DTC table and plots
+        "_dtc_delay_ps": d.reshape(-1) * 1e12,
         "dtc_range_ns": (d[-1, -1] - d[0, 0]) * 1e9,
         "dtc_inl_ps": inl.peak * 1e12,
         "dtc_lsb_ps": inl.gain * 1e12,
@@ -602,7 +620,7 @@ def run(ctx: Ctx, results: dict) -> dict:
     if not ctx.sampled:
         c3 = _cpu()
         path = float(np.mean(scan["l1"]) + np.mean(scan["l2"]))
-        edges = run_edges(ctx, inl.gain, tap, fine["front"], path)
+        edges = run_edges(ctx, drv, inl.gain, tap, fine["front"], path)
         print(f"# dtc: ngspice cpu: dtc_edges {_cpu() - c3:.1f} s", flush=True)
         print(f"# dtc: early launches, rising edges per event {edges['early_counts']}"
               f" (events {[(k, round(tau * 1e9, 2), o, n) for k, tau, o, n in edges['plan']['events']]})"

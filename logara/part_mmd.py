@@ -24,10 +24,11 @@ Figures (each from this corner's ngspice runs; a figure that cannot be measured 
                       its own deck (maximum step 10 ns); the states are handed on by .ic of every
                       circuit node at the end of the previous deck (uic).
 
-The input clock is a piecewise-linear source with 60 ps linear ramps (0 to 100 %), like the ring's
-edges; it stops high, as the ring does when dco_en is low. p changes 2.25 input periods after each
-output edge (the reference edge R follows the divider edge by the DTC delay; the logic's outputs
-follow R), with 100 ps ramps. The leaf samples p four input periods before an output edge, and
+The input clock is a piecewise-linear source with 60 ps linear ramps (0 to 100 %) through two
+inverters sized as the ring's last stage; it stops high, as the ring does when dco_en is low.
+p and rst come through the kit buffer's Thevenin driver (logara/drive.py); p changes 2.25 input
+periods after each output edge (the reference edge R follows the divider edge by the DTC delay;
+the logic's outputs follow R). Edges are counted at the leaf's clk port. The leaf samples p four input periods before an output edge, and
 the ratio sampled there sets the output cycle that starts at that edge; the expected ratio of each
 output cycle is therefore the ratio applied at that sampling instant.
 
@@ -46,7 +47,7 @@ from pathlib import Path
 
 import numpy as np
 
-from logara import measure
+from logara import drive, measure
 from logara.spice import Ctx, SimError, read_wrdata, run_deck
 
 F_LOOP = 468.75e6                     # the loop's operating point (N = 9.375 from 50 MHz)
@@ -54,7 +55,8 @@ F_LOOP = 468.75e6                     # the loop's operating point (N = 9.375 fr
 # fmax search starts here (or at the DCO part's measured fmax when that ran first).
 F_BAND = {"tt": 1.1e9, "ss": 0.8e9, "ff": 1.5e9}
 T_CLK_EDGE = 60e-12                   # clock ramps, 0 to 100 %
-T_LOGIC_EDGE = 100e-12                # p and rst ramps
+RING_STAGE = (1.0, 2.0)               # the ring's last stage (wn, wp in um) drives clk
+C_RING = "5f"                         # the output buffer's input and the ring node's wire
 P_DELAY_PERIODS = 2.25                # p changes this many input periods after an output edge
 FIRST_EDGE = 9                        # out rises on the 9th rising clock edge after reset
 SAMPLE_LEAD = 4                       # p is sampled 4 input periods before an output edge
@@ -126,19 +128,6 @@ def clock_points(falls, rises) -> list[tuple[float, str]]:
     return pts
 
 
-def step_points(changes, initial: int) -> list[tuple[float, str]]:
-    """PWL points of a logic level (0/1) that starts at initial and takes the value v at time t
-    for each (t, v) in changes, with T_LOGIC_EDGE ramps."""
-    level = {0: "0", 1: "{vdd}"}
-    pts = [(0.0, level[initial])]
-    cur = initial
-    for t, v in changes:
-        if v != cur:
-            pts += [(t - T_LOGIC_EDGE / 2, level[cur]), (t + T_LOGIC_EDGE / 2, level[v])]
-            cur = v
-    return pts
-
-
 def ratio_schedule(rises, seq, first_edge: int = FIRST_EDGE,
                    delay_periods: float = P_DELAY_PERIODS) -> tuple[list, np.ndarray]:
     """Changes of the ratio for output cycles seq[0], seq[1], ... of an ideal divider.
@@ -159,14 +148,27 @@ def ratio_schedule(rises, seq, first_edge: int = FIRST_EDGE,
     return sched, idx
 
 
-def p_sources(sched) -> str:
-    """Three PWL sources p_0..p_2 following a ratio schedule [(t, N), ...]."""
+def p_sources(sched, drv: drive.Driver) -> str:
+    """p_0..p_2 following a ratio schedule [(t, N), ...], each through the buffer's driver."""
     out = []
     for bit in range(3):
         init = ratio_bits(sched[0][1])[bit]
         changes = [(t, ratio_bits(n)[bit]) for t, n in sched[1:]]
-        out.append(f"Vp{bit} p_{bit} 0 {pwl_text(step_points(changes, init))}")
-    return "\n".join(out)
+        out.append(drv.drive(f"p_{bit}", drv.pwl(changes, init)))
+    return "".join(out)
+
+
+def clock_source(clk: str) -> str:
+    """Deck lines of the clock: source text (PWL or a level) through the ring's last stage."""
+    return (f"Vclk clk_src 0 {clk}\nVring vring 0 {{vdd}}\n"
+            + drive.inverter_pair("clk_src", "clk", "r", RING_STAGE, RING_STAGE, "vring")
+            + f"Cring clk 0 {C_RING}\n")
+
+
+def sources(drv: drive.Driver, clk: str, rst_changes, rst_init: int, sched) -> str:
+    """Every input of the leaf: the clock, rst and p."""
+    return (clock_source(clk) + drv.comment() + drv.drive("rst", drv.pwl(rst_changes, rst_init))
+            + p_sources(sched, drv))
 
 
 def dut_lines() -> str:
@@ -399,22 +401,20 @@ def _wave_run(ctx: Ctx, name: str, sources: str, t_stop: float, tmax: float,
     return data
 
 
-def _ratio_run(ctx: Ctx, name: str, freq: float, seq, tmax: float,
+def _ratio_run(ctx: Ctx, drv: drive.Driver, name: str, freq: float, seq, tmax: float,
                t_rst: float = 1e-9, t_clk: float = 3e-9):
     """From reset: rst falls at t_rst, the clock starts at t_clk at freq; output cycles seq."""
     n_rises = FIRST_EDGE + sum(seq) + 2
     falls, rises = clock_edges(t_clk, [1.0 / freq] * n_rises)
     sched, idx = ratio_schedule(rises, seq)
     t_stop = rises[idx[-1]] + max(1.5 / freq, 1e-9)
-    src = (f"Vclk clk 0 {pwl_text(clock_points(falls, rises))}\n"
-           f"Vrst rst 0 {pwl_text(step_points([(t_rst, 0)], 1))}\n"
-           f"{p_sources(sched)}")
+    src = sources(drv, pwl_text(clock_points(falls, rises)), [(t_rst, 0)], 1, sched)
     data = _wave_run(ctx, name, src, t_stop, tmax)
     return data, sched
 
 
-def _main(ctx: Ctx) -> dict[str, float]:
-    data, sched = _ratio_run(ctx, "mmd_main", F_LOOP, MAIN_SEQ, TMAX_SLOW)
+def _main(ctx: Ctx, drv: drive.Driver) -> dict[str, float]:
+    data, sched = _ratio_run(ctx, drv, "mmd_main", F_LOOP, MAIN_SEQ, TMAX_SLOW)
     clk = _edges(data, 1, ctx.vdd)
     out = _edges(data, 2, ctx.vdd)
     outf = _edges(data, 2, ctx.vdd, "fall")
@@ -440,10 +440,11 @@ def _main(ctx: Ctx) -> dict[str, float]:
     }
 
 
-def fmax_trial(ctx: Ctx, name: str, freq: float, tmax: float) -> tuple[bool, str]:
+def fmax_trial(ctx: Ctx, drv: drive.Driver, name: str, freq: float, tmax: float
+               ) -> tuple[bool, str]:
     """One fmax trial: from reset at freq through FMAX_SEQ. Passes when every cycle counts its
     ratio, out rises on the 9th rising clock edge and clk2 counts two clock edges a period."""
-    data, sched = _ratio_run(ctx, name, freq, FMAX_SEQ, tmax)
+    data, sched = _ratio_run(ctx, drv, name, freq, FMAX_SEQ, tmax)
     clk = _edges(data, 1, ctx.vdd)
     out = _edges(data, 2, ctx.vdd)
     clk2 = _edges(data, 3, ctx.vdd)
@@ -461,7 +462,7 @@ def fmax_trial(ctx: Ctx, name: str, freq: float, tmax: float) -> tuple[bool, str
     return True, "pass"
 
 
-def _fmax(ctx: Ctx, results: dict) -> dict[str, float]:
+def _fmax(ctx: Ctx, drv: drive.Driver, results: dict) -> dict[str, float]:
     f_band = F_BAND.get(ctx.corner, F_BAND["tt"])
     tmax = TMAX_FAST_PER_HZ / f_band
     f_start = f_band
@@ -472,7 +473,7 @@ def _fmax(ctx: Ctx, results: dict) -> dict[str, float]:
 
     def trial(f):
         runs["k"] += 1
-        ok, _ = fmax_trial(ctx, f"mmd_fmax_{runs['k']}", f, tmax)
+        ok, _ = fmax_trial(ctx, drv, f"mmd_fmax_{runs['k']}", f, tmax)
         return ok
 
     lo, hi, tried = search_fmax(trial, f_start)
@@ -480,26 +481,25 @@ def _fmax(ctx: Ctx, results: dict) -> dict[str, float]:
             "_mmd_fmax_tried": tried}
 
 
-def _restart(ctx: Ctx) -> dict[str, float]:
+def _restart(ctx: Ctx, drv: drive.Driver) -> dict[str, float]:
     temp = f".temp {RESTART_TEMP:g}\n"
     freq = F_LOOP
     bits_sched = [(0.0, RESTART_N)]
-    p_src = p_sources(bits_sched)
     # 1. run: out of reset, 13 clock periods (the divider stops mid-cycle), clock stops high,
     #    rst rises 5 ns later; the state 1 ns after that is handed on.
     falls, rises = clock_edges(3e-9, [1.0 / freq] * RESTART_RUN_PERIODS)
     t_stop_clk = rises[-1]
     t_rst_on = t_stop_clk + 5e-9
     t1 = t_rst_on + 1e-9
-    src = (f"Vclk clk 0 {pwl_text(clock_points(falls, rises))}\n"
-           f"Vrst rst 0 {pwl_text(step_points([(1e-9, 0), (t_rst_on, 1)], 1))}\n{p_src}")
+    src = sources(drv, pwl_text(clock_points(falls, rises)), [(1e-9, 0), (t_rst_on, 1)], 1,
+                  bits_sched)
     name = "mmd_restart_run"
     tran = f".tran {TMAX_SLOW:.3e} {t1:.6e} {t1 - 0.2e-9:.6e} {TMAX_SLOW:.3e}"
     folder = run_deck(ctx, name, _deck(src, tran, _raw_save(name), temp))
     ic1 = node_ic_lines(folder / f"{name}.raw")
     # 2. hold: rst high, clock stopped high, 10 us from the state above
     name = "mmd_restart_hold"
-    src = f"Vclk clk 0 {{vdd}}\nVrst rst 0 {{vdd}}\n{p_src}"
+    src = sources(drv, "{vdd}", [], 1, bits_sched)
     tran = f".tran 10n {HOLD_S:.6e} {HOLD_S - 20e-9:.6e} 10n uic"
     folder = run_deck(ctx, name, _deck(src, tran, _raw_save(name), temp + ic1))
     ic2 = node_ic_lines(folder / f"{name}.raw")
@@ -507,8 +507,7 @@ def _restart(ctx: Ctx) -> dict[str, float]:
     n_rises = FIRST_EDGE + RESTART_N * RESTART_CYCLES + 2
     falls, rises = clock_edges(1e-9 + RESTART_GAP_S, [1.0 / freq] * n_rises)
     t_stop = rises[FIRST_EDGE - 1 + RESTART_N * RESTART_CYCLES] + max(1.5 / freq, 1e-9)
-    src = (f"Vclk clk 0 {pwl_text(clock_points(falls, rises))}\n"
-           f"Vrst rst 0 {pwl_text(step_points([(1e-9, 0)], 1))}\n{p_src}")
+    src = sources(drv, pwl_text(clock_points(falls, rises)), [(1e-9, 0)], 1, bits_sched)
     data = _wave_run(ctx, "mmd_restart", src, t_stop, TMAX_SLOW, extra=temp + ic2,
                      tran_extra=" uic")
     clk = _edges(data, 1, ctx.vdd)
@@ -526,15 +525,16 @@ def run(ctx: Ctx, results: dict) -> dict[str, float]:
     """The part's figures at this corner. In a mismatch sample only the 468.75 MHz run is made
     (its four figures): the fmax search and the 125 C restart are corner checks."""
     figures: dict[str, float] = {}
+    drv = drive.for_bench(ctx, results)
     try:
-        figures.update(_main(ctx))
+        figures.update(_main(ctx, drv))
         if not ctx.sampled:
-            figures.update(_fmax(ctx, results))
+            figures.update(_fmax(ctx, drv, results))
             tried = figures["_mmd_fmax_tried"]
             print("# mmd fmax trials: " + ", ".join(
                 f"{f / 1e6:.0f} MHz {'pass' if ok else 'fail'}" for f, ok in sorted(tried.items())),
                 flush=True)
-            figures.update(_restart(ctx))
+            figures.update(_restart(ctx, drv))
             print(f"# mmd restart at {RESTART_TEMP:g} C: {figures['_mmd_restart_reason']}",
                   flush=True)
     except ValueError as err:

@@ -19,6 +19,8 @@ hit once (8 phases by a falling oe, 8 by a rising oe). Every pulse at the load n
 of a period or not reaching 10 %/90 % of the supply counts as a runt. The same run measures the
 buffer's input capacitance from the charge its `in` pin draws over an edge.
 
+The ring's codes, en and oe come through the kit buffer's Thevenin driver (logara/drive.py).
+
 Figures: duty_400_pct, duty_600_pct, outbuf_f400_mhz, outbuf_f600_mhz, outbuf_edge_ps,
 outbuf_power_mw, outbuf_runts, outbuf_cin_ff, outbuf_ring_duty_400_pct, outbuf_ring_duty_600_pct.
 """
@@ -26,6 +28,7 @@ from __future__ import annotations
 
 import numpy as np
 
+from logara import drive
 from logara import measure as M
 from logara.part_dco import band_levels  # noqa: F401  (the ring's band codes, one definition)
 from logara.spice import Ctx, SimError, read_wrdata, run_deck
@@ -46,8 +49,8 @@ MAX_STEP = 10e-12              # ring runs: duty and period converged, see below
 EN_AT = 0.2e-9                 # en rises here
 SKIP_PERIODS = 1.0             # periods after (re)start before the measured window opens
 DUTY_PERIODS = 2               # whole periods measured in each segment (noiseless: all alike)
-STOP_NS = 1.0                  # the ring stands stopped this long between segments
-CODE_EDGE = 20e-12             # code and en source edges (0-100 %)
+STOP_NS = 2.0                  # the ring stands stopped this long between segments (code
+                               # lines' port edges take up to a few hundred ps)
 RUNT_FRACTION = 0.4            # a pulse shorter than this share of a period is a runt
 N_TOGGLES = 16
 TOGGLE_PERIODS = 3 + 1.0 / 16  # oe toggles every this many ring periods
@@ -186,19 +189,6 @@ def input_cap_ff(t, i_in, vdd: float, t0: float, t1: float) -> float:
 
 
 # ------------------------------------------------------------------ decks
-def _pwl_levels(changes: list[tuple[float, int]], init: int) -> str:
-    """PWL text of a logic source: init at 0, then a CODE_EDGE ramp to each new level."""
-    pts = [f"0 {'{vdd}' if init else '0'}"]
-    level = init
-    for tc, lv in changes:
-        if lv == level:
-            continue
-        pts.append(f"{tc:.6e} {'{vdd}' if level else '0'}")
-        pts.append(f"{tc + CODE_EDGE:.6e} {'{vdd}' if lv else '0'}")
-        level = lv
-    return "PWL(" + " ".join(pts) + ")"
-
-
 def _ring_nodes() -> list[str]:
     return (["en", "ring"] + [f"cdis_{i}" for i in range(N_CELLS)]
             + [f"s1_{i}" for i in range(8)] + [f"s2_{i}" for i in range(6)]
@@ -206,7 +196,7 @@ def _ring_nodes() -> list[str]:
 
 
 def ring_deck(segments: list[tuple[int, dict, float]], oe: bool, out_file: str,
-              with_buffer: bool = True):
+              drv: drive.Driver, with_buffer: bool = True):
     """Deck body: the ring runs each (band, fine code, duration) in turn, stopped for STOP_NS
     between them while the codes change. Returns (body, [(start, end) of each segment])."""
     times, t = [], EN_AT
@@ -223,17 +213,17 @@ def ring_deck(segments: list[tuple[int, dict, float]], oe: bool, out_file: str,
         en_changes.append((t0, 1))
         if k < len(times) - 1:
             en_changes.append((t1, 0))
-    L.append(f"Ven en 0 {_pwl_levels(en_changes, 0)}")
+    L.append(drv.comment() + drv.drive("en", drv.pwl(en_changes, 0, start=True)))
     for name in levels[0]:
         changes = []
         for k in range(1, len(levels)):
             t_change = times[k - 1][1] + 0.5 * STOP_NS * 1e-9
             changes.append((t_change, levels[k][name]))
-        L.append(f"V{name} {name} 0 {_pwl_levels(changes, levels[0][name])}")
+        L.append(drv.drive(name, drv.pwl(changes, levels[0][name], start=True)))
     L.append("Xdco " + " ".join(_ring_nodes()) + " dco")
     L.append(f"Cmmd ring 0 {MMD_LOAD_F:.3g} $ the divider's input on the ring node")
     if with_buffer:
-        L.append(f"Voe oe 0 {'{vdd}' if oe else '0'}")
+        L.append(drv.drive("oe", f"DC {'{vdd}' if oe else '0'}"))
         L.append("Xbuf ring oe out vbuf 0 outbuf")
         L.append(f"Cload out 0 {LOAD_PF}p $ the clock tree")
         probes = "v(ring) v(out) i(Vbuf)"
@@ -245,9 +235,11 @@ def ring_deck(segments: list[tuple[int, dict, float]], oe: bool, out_file: str,
     return "\n".join(L) + "\n", times
 
 
-def gate_deck(period: float, toggles: np.ndarray, tstop: float, out_file: str) -> str:
-    """Ring-like source at `period` driving the buffer; oe starts high and toggles at `toggles`."""
-    changes = [(x - CODE_EDGE / 2, k % 2) for k, x in enumerate(toggles)]  # 0, 1, 0, ...
+def gate_deck(period: float, toggles: np.ndarray, tstop: float, out_file: str,
+              drv: drive.Driver) -> str:
+    """Ring-like source at `period` driving the buffer; oe starts high and its source crosses
+    half-way at `toggles`."""
+    changes = [(x, k % 2) for k, x in enumerate(toggles)]  # 0, 1, 0, ...
     edge = 0.1 * period
     return f"""* oe gate: ring-like source (pulse and two inverters) at {period * 1e9:.4f} ns
 Vsrc vsrc 0 {{vdd}}
@@ -260,8 +252,7 @@ X2p ring p1 vsrc vsrc sky130_fd_pr__pfet_01v8 w=2 l=0.15
 X2n ring p1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
 Cring ring 0 10f $ the ring node's own wire and the divider's input
 Vsense ring in 0
-Voe oe 0 {_pwl_levels(changes, 1)}
-Xbuf in oe out vbuf 0 outbuf
+{drv.comment()}{drv.drive("oe", drv.pwl(changes, 1))}Xbuf in oe out vbuf 0 outbuf
 Cload out 0 {LOAD_PF}p
 .options method=trap
 .tran {GATE_MAX_STEP:.3g} {tstop:.6e} 0 {GATE_MAX_STEP:.3g}
@@ -274,12 +265,12 @@ wrdata {out_file} v(in) v(out) v(oe) i(Vsense)
 
 
 # ------------------------------------------------------------------ the part
-def _find_bands(ctx: Ctx) -> tuple[np.ndarray, float]:
+def _find_bands(ctx: Ctx, drv: drive.Driver) -> tuple[np.ndarray, float]:
     """Short ring run when the DCO part left no band table: band 0 (mid, then zero fine) and
     band 16 (mid fine); returns (48 mid-fine band periods in ns, t_min in ns)."""
     zero = {s: 0 for s in F_BITS}
     segs = [(0, dict(MID), 6e-9), (0, zero, 5e-9), (16, dict(MID), 12e-9)]
-    body, times = ring_deck(segs, oe=False, out_file="bands.txt")
+    body, times = ring_deck(segs, oe=False, out_file="bands.txt", drv=drv)
     folder = run_deck(ctx, "outbuf_bands", body, levels=["dco"])
     d = read_wrdata(folder / "bands.txt")
     t, v = d[:, 0], d[:, 1]
@@ -297,6 +288,7 @@ def _find_bands(ctx: Ctx) -> tuple[np.ndarray, float]:
 
 def run(ctx: Ctx, results: dict) -> dict[str, float]:
     vdd = ctx.vdd
+    drv = drive.for_bench(ctx, results)
     steps = None
     if "_dco_band_period_ns" in results and "t_min_ns" in results:
         bands, t_min = np.asarray(results["_dco_band_period_ns"]), float(results["t_min_ns"])
@@ -304,13 +296,13 @@ def run(ctx: Ctx, results: dict) -> dict[str, float]:
         if isinstance(fine, dict) and all(f"{s}_step" in fine for s in F_BITS):
             steps = {s: fine[f"{s}_step"] for s in F_BITS}
     else:
-        bands, t_min = _find_bands(ctx)
+        bands, t_min = _find_bands(ctx, drv)
     segs = []
     for f in TARGETS_MHZ:
         band, code, est_ns = choose_code(bands, t_min, f, steps)
         est = 1.1 * est_ns * 1e-9  # 10 % margin on the table's prediction
         segs.append((band, code, (SKIP_PERIODS + DUTY_PERIODS + 1.5) * est))
-    body, times = ring_deck(segs, oe=True, out_file="ring.txt")
+    body, times = ring_deck(segs, oe=True, out_file="ring.txt", drv=drv)
     folder = run_deck(ctx, "outbuf_ring", body, levels=["dco"])
     d = read_wrdata(folder / "ring.txt")
     t, v_ring, v_out, i_buf = d[:, 0], d[:, 1], d[:, 2], -d[:, 3]
@@ -342,7 +334,7 @@ def run(ctx: Ctx, results: dict) -> dict[str, float]:
     t_first = 0.1e-9 + 4.3 * period600
     toggles = toggle_times(t_first, period600)
     tstop = toggles[-1] + 6 * period600
-    folder = run_deck(ctx, "outbuf_gate", gate_deck(period600, toggles, tstop, "gate.txt"))
+    folder = run_deck(ctx, "outbuf_gate", gate_deck(period600, toggles, tstop, "gate.txt", drv))
     g = read_wrdata(folder / "gate.txt")
     t, v_in, v_out, v_oe, i_in = g[:, 0], g[:, 1], g[:, 2], g[:, 3], g[:, 4]
     try:

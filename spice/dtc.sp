@@ -19,29 +19,39 @@
 *   The tap and row buffers isolate the line from the selector: a selected switch loads only its
 *   buffer, never a line node, so the tap delays do not depend on the code (no staircase).
 *
-* Fine loads and their tracking of the tap delay (review R8). A fine unit is a transmission gate,
-* one MIM unit (the same 1 x 1 um unit as the tap loads) and a small MOS gate load
-* (nfet 0.5 um + pfet 1.0 um gates). The fine node f is driven by F, 6.3 parallel copies of the
-* line inverter, and sees a RISING edge for a rising input. Measured in this project's sizing
-* runs (tt/ss/ff): a MIM unit alone on a line node moves by +27 % / -23 % against the tap delay
-* over the corners (MIM corner spread), a MOS gate load on a rising node by -14 % / +14 % and
-* the transmission gate plus MIM is nearly flat; the unit above keeps the full fine span within
-* about 2.5 % of one tap delay at tt, ss and ff (span/tap 0.997 / 0.976 / 0.998), and its steps
-* are linear to 0.25-0.45 ps. The 6.3 sets the span to one tap at tt.
-* Bit i is 2^i units: its transistor widths are 2^i times the unit's and it has 2^i MIM units,
-* so the binary weights are exact copies of one unit.
+* Fine loads and their tracking of the tap delay (review R8). A tap here is two thirds transistor
+* delay (an unloaded inverter pair alone is 2/3 of it) and one third MIM load, and the MIM unit
+* moves by +31 % / -25 % (cap high / low) between the corners, the transistors much less: a fine
+* load of MIM alone would stray from one tap by about +17 % at ss and -19 % at ff (measured, sizing
+* runs of this project). A fine unit is therefore a transmission gate, one MIM unit (the same
+* 1 x 1 um unit as the tap loads) and a MOS gate load (nfet 0.55 um + pfet 1.1 um gates), on a
+* fine node f that RISES for a rising input: measured against the tap delay over tt/ss/ff, a MIM
+* on a rising node moves +12 % / -15 %, a gate load -14 % / +14 %, the switch plus MIM about 0 %.
+* f is driven by F, three parallel copies of the line inverter, so the fine steps scale with the
+* line's own device; eight units are always in (base load, for linearity). Measured (fine-code
+* runs of the blocks bench, 10 ps step): full fine span (32 LSB) over one tap 0.998 / 1.016 / 0.975
+* at tt / ss / ff; fine codes linear to 0.29 / 0.49 / 0.25 ps peak.
+* Bit i is 2^i units: 2^i fingers of each unit device and 2^i MIM units, with 2^i-fold gate
+* drivers (see dtc_capdrv), so the binary weights are exact copies of one unit.
+*
+* Mismatch (16-sample rows): the selector paths are the largest part. The tap and row buffers and
+* both switch levels are sized for it (tap buffer 2.0/5.6, column switch 2.0, row buffer 3.0/8.4,
+* row switch 3.0 um): measured spread of one path's delay about 1.1 ps (tap -> row node) and
+* 0.6-1.2 ps (row node -> out), against 2.0 and 1.9 ps with 0.84-1.5 um devices; tap-to-tap spread
+* of the line 0.7 ps (1.5/4.2 um inverters: 0.9 ps). INL over 5 samples at tt: 4.8 to 6.1 ps.
 *
 * Devices: SKY130 sky130_fd_pr__nfet_01v8 / pfet_01v8 and sky130_fd_pr__cap_mim_m3_1 only.
 * Every transistor carries drain/source areas and perimeters of a single-finger layout (diffusion
-* 0.29 um long) so its junction capacitance is counted; the MIM bottom plate (c1, metal3) is on
-* vss everywhere, so its parasitic is shorted.
+* 0.29 um long; k-fold devices as k fingers) so its junction capacitance is counted; the MIM
+* bottom plate (c1, metal3) is on vss everywhere, so its parasitic is shorted.
 * Wires (undrawn block): C elements at 0.1 fF/um, each with the wire it stands for.
-* Sizes: tap delay about 54 / 71 / 97 ps at ff / tt / ss, so the range is about 3.9 ns at ff
-* (row dtc_range needs 2.75 ns); LSB = tap/32, about 2.2 ps at tt.
+* Sizes: tap delay about 57 / 75 / 99 ps at ff / tt / ss, so the range is about 4.1 ns at ff
+* (row dtc_range needs 2.75 ns); LSB = tap/32, about 2.3 ps at tt. Power about 0.8 mW at 50 MHz.
 
 * ---- line inverter ----------------------------------------------------------------------------
-* 1.5/4.2 um: with one MIM unit on each node a tap (two stages) is about 72 ps at tt; wider than
-* minimum so that threshold mismatch, which adds up along the line, stays small (the tap INL).
+* 2.0/5.6 um: with one MIM unit on each node and the tap buffer a tap (two stages) is about 75 ps
+* at tt; wider than minimum so that threshold mismatch, which adds up along the line, stays small
+* (tap-to-tap spread 0.7 ps, the line's share of the INL about 3-4 ps in the 16 samples).
 .subckt dtc_inv a y vdd vss
 * pfet 2.8 times the nfet: equal pull-up and pull-down, so a pulse keeps its width along the line
 * although the tap node carries the tap buffer and the middle node does not (measured: width
@@ -54,7 +64,8 @@ XMN y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.
 * The selects reach the switch gates through these two inverters, so a switch gate is held by a
 * known driver whatever drives the input pin, and a passing edge, which couples into the gate
 * through the switch's channel, moves the gate by little and for a short time (tens of mV, 40 ps).
-* 0.84/1.68 um: a column line carries 9 switch gates and 60 um of wire (about 17 fF).
+* 1.26/3.5 um: a column line carries 9 switch gates (2 um each) and 60 um of wire (about 35 fF);
+* it settles within 0.3 ns of a select change.
 .subckt dtc_seldrv a t tb vdd vss
 XP1 tb a vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XN1 tb a vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -69,7 +80,8 @@ XN2 t tb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.
 * the large bits would weigh less than their units (measured with minimum complement inverters:
 * the 16-unit bit weighed 15.1 LSB, code 15 -> 16 stepped 0.15 ps instead of 2.4 ps). Here every
 * unit's gates have their own share of the driver (0.5/1.0 um a unit, k fingers), so every unit
-* sees the same gate bounce and the weights stay binary.
+* sees the same gate bounce and the weights stay binary (after the fix: code 15 -> 16 steps as
+* every other code).
 .subckt dtc_capdrv a t tb vdd vss k=1
 * p: minimum inverter, the only load on the dcap pin (about 2 fF)
 XP0 p a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -95,14 +107,17 @@ XCn out vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 * row turn so that all taps are loaded alike) at 0.1 fF/um
 Cwm m vss 0.6f
 Cwn out vss 0.6f
-* tap buffer: isolates the line node from the selector; 0.84/1.68 um keeps its delay and mismatch
-* small while adding only about 3 fF to the tap node
+* tap buffer: isolates the line node from the selector (a selected switch never loads a line
+* node); 2.0/5.6 um drives the row node through the switch with little mismatch (0.84/1.68 um:
+* 2.0 ps spread of the tap -> row node delay; 2.0/5.6 um: about 1 ps); adds about 9 fF to the tap
+* node, part of the tap load
 XTBP tb out vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
 XTBN tb out vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * tap buffer to its switch: 1 um of wire
 Cwtb tb vss 0.1f
-* column switch (transmission gate, full swing both ways): 0.84 um each, on-resistance about
-* 2 kOhm against the 15 fF row node
+* column switch (transmission gate, full swing both ways): 2.0 um each, on-resistance about
+* 1 kOhm against the row node (8 switches, wire and row buffer, about 40 fF); smaller switches
+* let their resistance mismatch through into the row node's delay
 XT1N tb cs o vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT1P tb csb o vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends dtc_tap
@@ -120,13 +135,15 @@ XT7 n6 out c7 cb7 o vdd vss dtc_tap
 * row node: along the 8 taps of the row (8 x 4 um) to the row buffer, 35 um
 Cwo o vss 3.5f
 * row buffer: isolates the row node from the row switch, so the row node's delay does not depend
-* on which row is selected; 1.5/3.0 um drives the trunk and the final node in about 40 ps
+* on which row is selected; 3.0/8.4 um: its threshold mismatch against the row node's slow edge
+* and its drive into the trunk and the final node (about 60 fF) vary little from row to row
 XRBP rb o vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
 XRBN rb o vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * row trunk to the row switches at the middle of the 9 rows: every trunk is routed to 30 um
 * (equal trunks: the farthest row is about 27 um away)
 Cwrb rb vss 3.0f
-* row switch: 1.0 um each, on-resistance about 1.7 kOhm against the 12 fF final node
+* row switch: 3.0 um each, on-resistance about 0.6 kOhm against the final node (9 switches, O1,
+* wire: about 60 fF); row -> out spread 0.35 ps in a one-row study, 1.9 ps with 1.0 um switches
 XT2N rb rs fin vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XT2P rb rsb fin vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends dtc_row
@@ -301,10 +318,11 @@ XEND e8 eend vdd vss dtc_inv
 * ---- final node and output ------------------------------------------------------------------------
 * final node: the 9 row switches sit together at the middle, 10 um to O1
 Cwfin fin vss 1f
-* O1: 1.5/3.0 um, restores the edge after the two switch levels
+* O1: 2.0/5.6 um, restores the edge after the two switch levels (common to all paths, so its
+* mismatch does not enter the INL)
 XO1P o1 fin vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
 XO1N o1 fin vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* O2: 3/6 um, drives the wire to the detector and its clock input (about 7 fF) with a fast edge
+* O2: 3.0/8.4 um, drives the wire to the detector and its clock input (about 7 fF) with a fast edge
 XO2P out o1 vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
 XO2N out o1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * output wire to the detector's ck input: 50 um

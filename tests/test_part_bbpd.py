@@ -12,11 +12,15 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from logara import drive  # noqa: E402
 from logara import part_bbpd as pb  # noqa: E402
 from logara.spice import SimError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 VDD = 1.8
+DRV = drive.Driver(cell=drive.CELL, corner="tt", vdd=VDD, load_f=20e-15, r_high=3000.0,
+                   r_low=1200.0, edge_rise=150e-12, edge_fall=80e-12, ramp_rise=60e-12,
+                   ramp_fall=40e-12)
 
 
 def sweep(name):
@@ -105,7 +109,7 @@ def test_sweep_timings_fixed_and_complete():
 
 def _ck_crossings(body: str, vdd: float = VDD) -> np.ndarray:
     """Rising 50 % crossings of the ck PWL in a deck body ({vdd} expressions evaluated)."""
-    m = re.search(r"Vck ck 0 PWL\((.*?)\+ \)", body, re.S)
+    m = re.search(r"Vck ck_src 0 PWL\((.*?)\+ \)", body, re.S)
     assert m, "no ck PWL in the deck"
     toks = []
     for line in m.group(1).splitlines():
@@ -126,20 +130,37 @@ def _ck_crossings(body: str, vdd: float = VDD) -> np.ndarray:
 
 def test_deck_places_ck_edges_at_sweep_timings():
     timings = np.array([-7.0, 0.0, 3.0, 250.0])
-    body, r, n = pb.build_deck(timings)
+    body, r, n = pb.build_deck(timings, DRV)
     assert n == 1 + timings.size + len(pb.DOUBLE_EDGES_PS)
     cross = _ck_crossings(body)
     # warm-up edge at R_0, one edge per sweep cycle, two edges in each double-edge cycle
     assert cross.size == 1 + timings.size + 2 * len(pb.DOUBLE_EDGES_PS)
-    got = (cross[1:1 + timings.size] - r[1:1 + timings.size]) * 1e12
+    # the source leads by the DTC stage's delay less the ref driver's
+    got = (cross[1:1 + timings.size] - r[1:1 + timings.size]) * 1e12 + pb.CK_LEAD_PS
     assert got == pytest.approx(timings, abs=1e-3)
-    dbl = (cross[1 + timings.size:] - np.repeat(r[1 + timings.size:], 2)) * 1e12
+    dbl = (cross[1 + timings.size:] - np.repeat(r[1 + timings.size:], 2)) * 1e12 + pb.CK_LEAD_PS
     assert dbl == pytest.approx(np.ravel(pb.DOUBLE_EDGES_PS), abs=1e-3)
 
 
 def test_deck_reference_edge_centred():
-    body, r, _ = pb.build_deck(np.array([0.0]))
-    m = re.search(r"Vref ref 0 PULSE\(0 \{vdd\} (\S+) (\S+) (\S+) (\S+) (\S+)\)", body)
+    body, r, _ = pb.build_deck(np.array([0.0]), DRV)
+    m = re.search(r"Vref_drv ref_drv 0 PULSE\(0 1.8 (\S+) (\S+) (\S+) (\S+) (\S+)\)", body)
     td, tr = float(m.group(1)), float(m.group(2))
     assert td + tr / 2 == pytest.approx(r[0], abs=1e-15)
     assert float(m.group(5)) == pytest.approx(pb.PERIOD_NS * 1e-9)
+    # the reference reaches the port through the buffer's resistance, ck through the DTC's
+    # output stage
+    assert "Bref_drv ref_drv ref I = " in body
+    assert re.search(r"^Xo2p ck o_m vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 ", body, re.M)
+
+
+def test_port_skew_reads_the_fixed_offset_and_refuses_a_spread():
+    ref_mid = np.array([5e-9, 25e-9, 45e-9])
+    ck_mid = ref_mid + np.array([-3e-12, 0.0, 4e-12])
+    ref = ref_mid + 30e-12
+    ck = ck_mid + 42e-12
+    assert pb.port_skew(ref, ck, ref_mid, ck_mid) == pytest.approx(12.0)
+    with pytest.raises(SimError):
+        pb.port_skew(ref, ck + np.array([0, 0, 2e-12]), ref_mid, ck_mid)
+    with pytest.raises(SimError):
+        pb.port_skew(ref[:2], ck, ref_mid, ck_mid)

@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from logara import measure  # noqa: E402
+from logara import drive, measure  # noqa: E402
 from logara import part_dtc as pd  # noqa: E402
 from logara.spice import SimError  # noqa: E402
 
@@ -39,17 +39,24 @@ def test_split_and_levels_follow_the_code_convention():
         pd.levels(72, 0)
 
 
-def test_control_pwl_ramps_only_the_lines_that_change():
+def test_control_sources_ramp_only_the_lines_that_change():
+    drv = drive.Driver(cell=drive.CELL, corner="tt", vdd=1.8, load_f=20e-15, r_high=3000.0,
+                       r_low=1200.0, edge_rise=150e-12, edge_fall=80e-12, ramp_rise=60e-12,
+                       ramp_fall=40e-12)
     ch = [(0.0, 0, 0), (1e-9, 1, 0), (2e-9, 9, 31)]
-    p = pd.control_pwl(ch, 1.8)
-    # column 0 -> 1 at 1 ns, 1 -> 1 at 2 ns (row 0 -> 1)
-    assert p["dsel2_0"] == "0.000000e+00 1.8 1.000000e-09 1.8 1.030000e-09 0"
-    assert p["dsel2_1"] == "0.000000e+00 0 1.000000e-09 0 1.030000e-09 1.8"
-    assert p["dsel1_1"] == "0.000000e+00 0 2.000000e-09 0 2.030000e-09 1.8"
-    assert p["dcap_4"] == "0.000000e+00 0 2.000000e-09 0 2.030000e-09 1.8"
-    assert p["dsel2_7"] == "0.000000e+00 0"
+    text = pd.control_sources(ch, drv)
+    src = {ln.split()[0][1:-4]: ln.split(" 0 ", 1)[1] for ln in text.splitlines()
+           if ln.startswith("V")}
+    assert set(src) == set(pd.CTRL)
+    # column 0 -> 1 at 1 ns, 1 -> 1 at 2 ns (row 0 -> 1); a source's ramp starts at the change
+    assert src["dsel2_0"] == "PWL(0.000000e+00 1.8 1.000000e-09 1.8 1.040000e-09 0)"
+    assert src["dsel2_1"] == "PWL(0.000000e+00 0 1.000000e-09 0 1.060000e-09 1.8)"
+    assert src["dsel1_1"] == "PWL(0.000000e+00 0 2.000000e-09 0 2.060000e-09 1.8)"
+    assert src["dcap_4"] == "PWL(0.000000e+00 0 2.000000e-09 0 2.060000e-09 1.8)"
+    assert src["dsel2_7"] == "DC 0"
+    assert "Bdsel2_7_drv dsel2_7_drv dsel2_7 I = " in text
     with pytest.raises(ValueError):
-        pd.control_pwl([(0.0, 0, 0), (1e-9, 1, 0), (1.04e-9, 2, 0)], 1.8)
+        pd.control_sources([(0.0, 0, 0), (1e-9, 1, 0), (1.1e-9, 2, 0)], drv)
 
 
 def test_pulse_pwl_places_the_50_percent_points():

@@ -13,7 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from logara import measure  # noqa: E402
+from logara import drive, measure  # noqa: E402
 from logara import part_mmd as pm  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -224,3 +224,20 @@ def test_first_edge_index():
     assert pm.first_edge_index(c["clk_rises"], c["late"]["out_rises"]) == 10
     with pytest.raises(ValueError):
         pm.first_edge_index(c["clk_rises"], [])
+
+
+def test_sources_drive_every_input():
+    drv = drive.Driver(cell=drive.CELL, corner="tt", vdd=1.8, load_f=20e-15, r_high=3000.0,
+                       r_low=1200.0, edge_rise=150e-12, edge_fall=80e-12, ramp_rise=60e-12,
+                       ramp_fall=40e-12)
+    sched = [(0.0, 9), (20e-9, 12)]
+    text = pm.sources(drv, "{vdd}", [(1e-9, 0)], 1, sched)
+    # rst and p through the buffer's resistance, clk through the ring's last stage
+    for node in ("rst", "p_0", "p_1", "p_2"):
+        assert f"B{node}_drv {node}_drv {node} I = " in text
+    assert "Vclk clk_src 0 {vdd}" in text and "Xr2n clk r_m 0 0 " in text
+    assert not any(ln.split()[1] in ("clk", "rst", "p_0", "p_1", "p_2")
+                   for ln in text.splitlines() if ln.startswith("V"))
+    # p_2 rises from N = 9 to 12 at 20 ns: the source crosses half-way there
+    line = next(ln for ln in text.splitlines() if ln.startswith("Vp_2_drv"))
+    assert "1.997000e-08 0 2.003000e-08 1.8" in line

@@ -13,11 +13,15 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from logara import drive  # noqa: E402
 from logara import part_outbuf as po  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 VDD = 1.8
 NS, PS = 1e-9, 1e-12
+DRV = drive.Driver(cell=drive.CELL, corner="tt", vdd=VDD, load_f=20e-15, r_high=3000.0,
+                   r_low=1200.0, edge_rise=150e-12, edge_fall=80e-12, ramp_rise=60e-12,
+                   ramp_fall=40e-12)
 
 
 def wave(name):
@@ -135,9 +139,10 @@ def test_bands_from_two():
 
 # ---- decks --------------------------------------------------------------------------------------
 def _pwl(body: str, name: str) -> tuple[np.ndarray, np.ndarray]:
-    m = re.search(rf"^V{name} {name} 0 PWL\(([^)]*)\)", body, re.M)
+    m = re.search(rf"^V{name}_drv {name}_drv 0 PWL\(([^)]*)\)", body, re.M)
     assert m, f"no PWL source for {name}"
-    toks = m.group(1).split()
+    assert re.search(rf"^B{name}_drv {name}_drv {name} I = ", body, re.M), f"{name} undriven"
+    toks = [x for x in m.group(1).split() if x != "+"]
     t = np.array([float(x) for x in toks[0::2]])
     v = np.array([VDD if x == "{vdd}" else float(x) for x in toks[1::2]])
     return t, v
@@ -145,17 +150,17 @@ def _pwl(body: str, name: str) -> tuple[np.ndarray, np.ndarray]:
 
 def test_ring_deck_stops_ring_while_band_changes():
     segs = [(0, {"f1": 2, "f2": 14, "f3": 7}, 8 * NS), (8, {"f1": 2, "f2": 16, "f3": 8}, 12 * NS)]
-    body, times = po.ring_deck(segs, oe=True, out_file="x.txt")
+    body, times = po.ring_deck(segs, oe=True, out_file="x.txt", drv=DRV)
     assert times[0] == pytest.approx((po.EN_AT, po.EN_AT + 8 * NS))
     assert times[1][0] == pytest.approx(times[0][1] + po.STOP_NS * NS)
     te, ve = _pwl(body, "en")
     tc, vc = _pwl(body, "cdis_3")   # band 0 -> band 8: cell 3 enabled then disabled (1 -> 0)
     assert vc[0] == VDD and vc[-1] == 0.0
     t_change = tc[1]
-    en_at_change = np.interp(t_change + po.CODE_EDGE / 2, te, ve)
+    en_at_change = np.interp(t_change + DRV.ramp_fall / 2, te, ve)
     assert en_at_change == 0.0                       # the ring is stopped while codes move
-    assert np.interp(times[0][0] + po.CODE_EDGE, te, ve) == VDD
-    assert np.interp(times[1][0] + po.CODE_EDGE, te, ve) == VDD
+    assert np.interp(times[0][0] + DRV.ramp_rise, te, ve) == VDD
+    assert np.interp(times[1][0] + DRV.ramp_rise, te, ve) == VDD
     tf, vf = _pwl(body, "f2_14")                     # fine code moves from 14 to 16 ones
     assert vf[0] == 0.0 and vf[-1] == VDD
     assert "Xbuf ring oe out vbuf 0 outbuf" in body and "Cload out 0 0.5p" in body
@@ -164,7 +169,7 @@ def test_ring_deck_stops_ring_while_band_changes():
 def test_gate_deck_toggles_oe_at_the_planned_times():
     T = 1.7 * NS
     tog = po.toggle_times(7.0 * NS, T)
-    body = po.gate_deck(T, tog, tog[-1] + 6 * T, "g.txt")
+    body = po.gate_deck(T, tog, tog[-1] + 6 * T, "g.txt", DRV)
     t, v = _pwl(body, "oe")
     assert v[0] == VDD
     mid = np.flatnonzero(np.diff(np.sign(v - VDD / 2)) != 0)
