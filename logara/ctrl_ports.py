@@ -33,10 +33,11 @@ WRAPPER = "logara_cosim"
 WRAPPER_SV = ROOT / "rtl" / "logara_cosim.sv"
 OUT_PORTS = [("dout_a", 32), ("dout_b", 32), ("dout_c", 32), ("dout_d", 32), ("dout_e", 19)]
 
-# Register addresses (rtl/regs.sv holds the map and its description).
+# Register addresses (rtl/regs.sv holds the map and its description). Address 14 reads
+# DTC_CODE and writes DTC_OFFSET.
 REG = {"CTRL": 0, "N_INT": 1, "FRAC": 2, "BAND": 3, "F1": 4, "INTEG": 5, "GAIN": 6,
        "KP": 7, "KI": 8, "LOCK_W": 9, "LOCK_R": 10, "K23": 11, "MU": 12, "STATUS": 13,
-       "DTC_CODE": 14, "GEAR": 15}
+       "DTC_CODE": 14, "DTC_OFFSET": 14, "GEAR": 15}
 
 # RTL sources in compile order (the wrapper last).
 RTL_FILES = ["regs.sv", "pi_filter.sv", "dco_map.sv", "frac_acc.sv", "dtc_map.sv", "lms.sv",

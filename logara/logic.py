@@ -1,20 +1,4 @@
-"""Logara's RTL bench: compile and run the SystemVerilog testbenches in tb/ on Icarus Verilog.
-
-run() compiles each testbench with every RTL source (iverilog -g2012) in a fresh folder under
-build/logic/, runs it with vvp, and parses what it printed. Every line must be one of
-
-    CASE <name> PASS <detail>
-    CASE <name> FAIL <detail>
-    INFO <text>
-    DONE <number of cases>
-
-(tb/tb_pkg.sv prints them). A failed compile, a failed vvp run, an unparsed line, a missing or
-wrong DONE count, a repeated case name or a bench with no case raises LogicError: the bench
-never reports zero failures by default. It returns {"failures": n, "cases": m}; the per-case
-lines go to stderr (stdout carries only the figures).
-
-cosim_smoke() runs the d_cosim wrapper (rtl/logara_cosim.sv) in ngspice on the smoke case
-tests/cases/logic_cosim.sp and checks that its outputs move as the architecture says.
+"""Logara's RTL bench on Icarus Verilog, and the d_cosim smoke run of its ngspice wrapper.
 
     python3 -m logara.logic bench     # the RTL bench
     python3 -m logara.logic cosim     # the d_cosim smoke run
@@ -108,7 +92,10 @@ def _compile(sources: list[Path], out: Path, folder: Path, top: str | None = Non
 
 
 def run_benches(benches: list[str] | None = None) -> list[CaseResult]:
-    """Compile and run each testbench; return every case's result."""
+    """Compile and run each testbench; return every case's result.
+
+    A failed compile or run, an unparsed line, a wrong DONE count, a repeated case name or a
+    bench with no case raises LogicError: the bench never reports zero failures by default."""
     build = ROOT / "build" / "logic"
     build.mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix="rtl-", dir=build))
@@ -127,7 +114,7 @@ def run_benches(benches: list[str] | None = None) -> list[CaseResult]:
 
 
 def run() -> dict[str, float]:
-    """The `logic` bench: failures and cases of the RTL bench."""
+    """The `logic` bench: failures and cases of the RTL bench (case lines to stderr)."""
     results = run_benches()
     for c in results:
         print(f"CASE {c.name} {'PASS' if c.passed else 'FAIL'} {c.detail}", file=sys.stderr)
@@ -257,7 +244,8 @@ def check_cosim(names: list[str], rows: list[tuple[float, list[str]]]) -> dict[s
 
 
 def cosim_smoke() -> dict[str, float]:
-    """Run the wrapper under d_cosim in ngspice on the smoke case and check its outputs."""
+    """Run the wrapper under d_cosim in ngspice on tests/cases/logic_cosim.sp and check that its
+    outputs follow the logic's timing (codes at rising edges, DTC controls at falling edges)."""
     build = ROOT / "build" / "logic"
     build.mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix="cosim-", dir=build))

@@ -1,28 +1,9 @@
 `timescale 1ns/1ps
-// Logara DCO code map: fine word W -> thermometer codes, and band -> coarse codes.
-//
-// Fine word W: Q16.8 in F3 LSBs. In tracking F1 is frozen (its count comes from the F1
-// register at a load) and F2:F3 are joined by K23, the F2 step in F3 LSBs (a register,
-// 1..16):
-//     f2 = min(floor(Wint / K23), 32),  f3 = min(Wint - f2 * K23 + d, 16)
-// with Wint the integer part of W and d the output bit of a first-order sigma-delta
-// modulator (accumulator overflow, 8 bits, one step a reference cycle at 50 MHz) fed with
-// W's 8 fraction bits, so the mean of f3 carries the fraction. The dither goes onto F3 only:
-// below the F2 clamp the remainder is at most K23 - 1, so remainder + d <= K23 <= 16 fits
-// in F3's 16 cells and F2 does not toggle with the dither. The tracking range is
-// Wint = 0 .. 32 * K23 + 16 (w_max, given to the filter so W never leaves it). Every step
-// of Wint by one adds one F3 LSB, and at each multiple of K23 one F2 cell replaces K23 F3
-// cells: the map is monotone in period for any true F2/F3 ratio within K23 +- 1 LSB.
-// Thermometer codes: count c sets bits [c-1:0]; every bit set lengthens the period.
-//
-// Both candidate next words (w_up for late = 0, w_dn for late = 1) are mapped from
-// registers, and the late bit only selects between the two maps (see pi_filter: `late` is
-// retimed on the falling edge and leaves 10 ns to the rising edge).
-//
-// Coarse codes (changed only at load_coarse; the sequencer stops the ring around it):
-// band k = 0..47 -> cdis_i = 1 for i >= k (cells at and after the tap disabled),
-// s1 one-hot at k mod 8, s2 one-hot at k div 8. F1: count f1n (0..4) as a thermometer code,
-// taken at load_coarse, or every cycle when f1_live (open-loop test).
+// Logara DCO code map: fine word W to the F2 and F3 thermometer codes, band to the coarse codes.
+// In tracking F1 is frozen and F2:F3 are joined by K23 (f2 = Wint div K23, f3 = the remainder
+// plus a first-order sigma-delta bit carrying W's fraction), so the period never steps back by
+// more than one F3 LSB for a true F2/F3 ratio within K23 +- 1. Both candidate words are mapped
+// from registers and the retimed `late` only selects between the two maps.
 
 module dco_map (
   input  logic        clk,

@@ -1,17 +1,8 @@
 `timescale 1ns/1ps
-// Logara DTC code map: residue -> 12-bit DTC code -> selector and fine-load controls.
-//
-// code = clamp((g * acc) >> 20, 0, 2303), g a 16-bit gain with 4 fraction bits (g/16 codes
-// per DCO period, as acc / 2^16 is the residue in DCO periods). Code c selects tap
-// t = c div 32 (0..71): dsel1 one-hot at row t div 8 (0..8), dsel2 one-hot at column
-// t mod 8 (0..7); dcap = c mod 32 is the binary fine load.
-//
-// Timing (review finding R4; the architecture, section Interfaces and timing): the code for
-// divider cycle k is computed a cycle ahead from acc_next (= acc_k, known before R_k) and
-// registered at R_k (code_pre); the decoded controls are launched on the reference FALLING
-// edge R_k + 10 ns, when the edge that ended cycle k-1 has left the line and the edge that
-// ends cycle k is at least 4 ns away. Nothing that drives the DTC changes at a rising edge.
-// en = 0 (integer mode, divider held) gives code 0.
+// Logara DTC code map: code = clamp((g * acc >> 20) + offset, 0, 2303), decoded to tap row,
+// tap column and 5-bit fine load. The code is computed a cycle ahead, registered at R_k and
+// launched on the falling edge R_k + 10 ns, so no DTC control changes at a rising edge.
+// With en = 0 (integer mode, divider held) the code is the offset alone.
 
 module dtc_map (
   input  logic        clk,
@@ -19,6 +10,7 @@ module dtc_map (
   input  logic        en,
   input  logic [15:0] g,
   input  logic [15:0] acc_next,
+  input  logic [15:0] offset,     // signed, DTC LSBs
   output logic [11:0] code,       // launched code (falling-edge register)
   output logic [8:0]  dsel1,
   output logic [7:0]  dsel2,
@@ -30,15 +22,23 @@ module dtc_map (
   /* verilator lint_off UNUSEDSIGNAL */
   logic [31:0] prod;          // only bits [31:20] are the code
   /* verilator lint_on UNUSEDSIGNAL */
-  logic [11:0] raw, code_pre;
+  logic [11:0] raw, code_c, code_pre;
+  logic signed [17:0] raw_s, off_s, sum;
   logic [6:0]  tap;
 
   assign prod = g * acc_next;
-  assign raw  = prod[31:20];
+  assign raw  = en ? prod[31:20] : 12'd0;
+
+  // offset before the clamp
+  assign raw_s  = {6'd0, raw};
+  assign off_s  = {{2{offset[15]}}, offset};
+  assign sum    = raw_s + off_s;
+  assign code_c = (sum < 18'sd0) ? 12'd0
+                : (sum > 18'sd2303) ? CODE_MAX : sum[11:0];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) code_pre <= 12'd0;
-    else        code_pre <= !en ? 12'd0 : ((raw > CODE_MAX) ? CODE_MAX : raw);
+    else        code_pre <= code_c;
   end
 
   assign tap = code_pre[11:5];

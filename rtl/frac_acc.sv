@@ -1,24 +1,9 @@
 `timescale 1ns/1ps
-// Logara fractional accumulator: a first-order (MASH-1) 16-bit accumulator whose carry adds
-// one to the divide ratio.
-//
-// At every reference rising edge R_k while the divider runs:
-//     {carry_k, acc_k} = acc_(k-1) + alpha,   alpha = frac (fractional mode) or 0 (integer)
-//     p = N_int + carry_(k+1) - 8              (3 bits), carry_(k+1) from acc_k + alpha
-// The divider (spice/mmd.sp) samples p about 4 of its input cycles before an output edge and
-// applies it to the cycle after that edge, so a ratio written at R_k sets cycle k+1, not
-// cycle k as the plan assumed (the architecture, section Interfaces and timing): p therefore
-// carries the next cycle's carry, known a cycle early since alpha is constant, and cycle k
-// still divides by N_int + carry_k (written at R_(k-1)). Over cycles 1..k the ratios sum to
-// k*N - acc_k / 2^16:
-// the divider edge that ends cycle k is early by acc_k / 2^16 DCO periods, which the DTC
-// cancels with the code g * acc_k (dtc_map). acc_next (= acc_k before R_k) is given to
-// dtc_map so that the code is computed a cycle ahead.
-// When the divider is held (run = 0) the accumulator is cleared and p = N_int - 8. In
-// integer mode the accumulator is cleared too, so a later switch to fractional mode starts
-// from residue 0 (DTC code 0, as in integer mode). In fractional mode a committed change of
-// the pair keeps the residue: clearing it would step the DTC delay (a phase step).
-// The active pair is checked at commit (regs): N_int 8..12, and 12 only with frac = 0.
+// Logara fractional accumulator: 16 bits, first order, its carry adds one to the divide ratio.
+// The divider applies a ratio written at R_k to cycle k+1, so p carries the next cycle's carry
+// (known a cycle early, alpha being constant) while the DTC cancels acc_k on cycle k.
+// A held divider or integer mode clears the residue; a committed ratio change in fractional
+// mode keeps it, so the DTC delay does not step.
 
 module frac_acc (
   input  logic        clk,

@@ -1,22 +1,8 @@
 `timescale 1ns/1ps
-// Logara sign-sign LMS trim of the DTC gain g.
-//
-//     g <- g - mu_e * s(late) * s(acc_j - 2^15),   mu_e = mu << gear
-// with s(late) = +1 for late and s(x) = +1 for x >= 0, and acc_j the residue that coded the
-// divider edge the decision judged (review finding R5). A g that is too large over-delays
-// the edges with a large residue, so late goes with acc_j >= 2^15 and g must fall.
-// g saturates at 0 and 65535.
-//
-// Pairing. Reference rising edges R_k; the accumulator register holds acc_k after R_k:
-//   R_k       : acc <= acc_k; the code g*acc_k (computed a cycle ahead) is registered
-//   R_k+10 ns : that code is launched to the DTC (dtc_map)
-//   ~R_(k+1)  : the divider edge that ends cycle k passes the DTC and is judged
-//   R_(k+1)+10: the decision is retimed (bbpd flop, reference falling edge)
-//   R_(k+2)   : the decision is used here; just before R_(k+2) acc holds acc_(k+1),
-//               so acc_j = acc_k is the accumulator delayed by ONE more register (acc_d1).
-// The residue pipeline shifts on every edge while the divider runs (shift), whether or not
-// an update is taken, so the pairing holds from the first update on.
-// Off (upd = 0) in integer mode, when lms_en is 0, before the loop has settled and in hold.
+// Logara sign-sign LMS trim of the DTC gain: g <- g - (mu << gear) * s(late) * s(acc_j - 2^15),
+// saturating at 0 and 65535. acc_j is the residue that coded the edge the decision judged:
+// the decision on the edge ending cycle k is used at R_(k+2), so acc_j is the accumulator
+// delayed by one more register. Off in integer mode, with lms_en 0, while settling and in hold.
 
 module lms #(
   parameter int GEAR_W = 3

@@ -1,17 +1,8 @@
 `timescale 1ns/1ps
-// Logara lock detector.
-//
-// Lock: over a window of `win` decisions (register LOCK_W; 32 in the loop bench), no run of
-// equal decisions longer than `rmax` (LOCK_R) and an integral drift (largest minus
-// smallest integral value seen in the window) below DRIFT_MAX (Q16.8 F3 LSBs; a
-// parameter, as the register map has no D register). Windows follow one another from the
-// first decision after `clear`, so lock is declared at the end of the first good window:
-// within `win` decisions. Runs are counted across window boundaries.
-// Loss of lock (review finding R9) only on a saturated integral or a counted cycle slip;
-// a run longer than rmax while locked does NOT drop lock: it pulses `long_run`, and the
-// sequencer re-enters acquisition (gear kick) from the current codes with the ring running.
-// acq_en = 0 (hold) keeps windows and reports running but never declares lock: hold never
-// relocks.
+// Logara lock detector: lock at the end of the first window of `win` decisions with no run of
+// equal decisions longer than `rmax` and an integral drift below DRIFT_MAX. Lock is lost only
+// on a saturated integral or a counted slip; a long run while locked only pulses long_run.
+// With acq_en low (hold) it keeps its windows but never declares lock.
 
 module lock_det #(
   parameter logic [23:0] DRIFT_MAX = 24'd512     // 2 F3 LSBs
@@ -24,7 +15,7 @@ module lock_det #(
   input  logic        late,
   input  logic [23:0] integ,
   input  logic        sat,
-  input  logic        slip,        // counted cycle slip (tied low until the counter exists)
+  input  logic        slip,        // counted cycle slip (not built: tied low)
   input  logic [7:0]  win,
   input  logic [7:0]  rmax,
   output logic        locked,

@@ -1,37 +1,14 @@
 `timescale 1ns/1ps
 // Logara control logic wrapped for ngspice's d_cosim with Icarus Verilog (simulation="ivlng").
-//
-// One input vector and one output vector on the d_cosim instance:
-//     a_ctrl [ din_0 ... din_23 ] [ dout_0 ... dout_146 ] logara_ctrl_model
-// logara/ctrl_ports.py lists the node names in this order (DIN, DOUT).
-//
-// Bit order. The Icarus shim (ivlng) gives the FIRST node of a port the port's LEFT index and
-// concatenates the ports in declaration order. The ranges below are therefore ascending
-// ([0:n]), so node k of the d_cosim vector is bit k of din / dout, LSB first as listed.
-//
-// Width. The shim keeps each port's value in one 32-bit word (a port of 33 bits or more
-// hung ngspice 45 here), so the output vector is declared as five ports of at most 32 bits
-// (dout_a = bits 0..31, dout_b = 32..63, dout_c = 64..95, dout_d = 96..127, dout_e =
-// 128..146). On the SPICE side they are still one output vector of 147 nodes.
-//
-// Input bits: din[0] clk_ref, din[1] rst_n, din[2] late, din[3] reg_we,
-//             din[4..7] reg_addr[0..3], din[8..23] reg_wdata[0..15].
-// Output bits (LSB first within each bus):
-//   0 dco_en, 1 oe, 2 mmd_rst, 3..5 p[0..2], 6..52 cdis[0..46], 53..60 s1[0..7],
-//   61..66 s2[0..5], 67..70 f1[0..3], 71..102 f2[0..31], 103..118 f3[0..15],
-//   119..127 dsel1[0..8], 128..135 dsel2[0..7], 136..140 dcap[0..4], 141 locked,
-//   debug: 142..145 state[0..3], 146 int_sat (integral on a rail).
-// reg_rdata is not brought out (the register port is written from SPICE, read in the RTL
-// bench).
-//
-// The shim advances Icarus in whole time units of this module's timescale (1 ns); inputs
-// are applied at the SPICE event times. Give the d_cosim model card a `delay` (output delay,
-// default 1 ns) explicitly.
+// One input vector (24 nodes) and one output vector (147 nodes in five ports), node k bit k;
+// logara/ctrl_ports.py lists the node names in order. Give the d_cosim model card an explicit
+// `delay`: its default output delay is 1 ns.
 
+// ascending ranges: the shim gives a port's first node its left index
 /* verilator lint_off ASCRANGE */
 module logara_cosim (
   input  wire [0:23] din,
-  output wire [0:31] dout_a,
+  output wire [0:31] dout_a,     // at most 32 bits a port: 33 hung ngspice 45
   output wire [0:31] dout_b,
   output wire [0:31] dout_c,
   output wire [0:31] dout_d,

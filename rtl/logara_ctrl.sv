@@ -1,21 +1,9 @@
 `timescale 1ns/1ps
-// Logara control logic, top level (first cut): register block, sequencer, PI filter, DCO
-// code map with sigma-delta, fractional accumulator, DTC code map, LMS gain trim and lock
-// detector. All on clk_ref (50 MHz, rising edge; the DTC controls on the falling edge),
-// active-low asynchronous reset rst_n.
-//
-// Not in this cut (TODO next issues): band search (seq state BSEARCH is never entered),
-// acquisition moving F1 (F1 comes from its register at each load and is frozen), the
-// near-rail re-acquisition, the reference monitor (ref_lost) and the counted cycle slip
-// (lock_det's slip input is tied low).
-//
-// Loop timing (the architecture, section Interfaces and timing; review findings R4, R5):
-//   R_k        : p for divider cycle k and acc_k registered; the DTC code g*acc_k
-//                registered (computed a cycle ahead); the codes f2/f3 from the decision
-//                taken at this edge
-//   R_k + 10 ns: the DTC code for the edge that ends cycle k launched (falling edge)
-//   R_(k+2)    : the decision on that edge (retimed by the detector at R_(k+1) + 10 ns)
-//                updates the PI filter and, paired with acc_k, the LMS.
+// Logara control logic, top level: registers, sequencer, PI filter, DCO code map with
+// sigma-delta, fractional accumulator, DTC code map, LMS gain trim and lock detector.
+// Everything runs on clk_ref (50 MHz, rising edge; the DTC controls on the falling edge) with
+// the asynchronous active-low reset rst_n. Not built: band search, F1 acquisition, near-rail
+// re-acquisition, reference monitor and slip counter (lock_det's slip input is tied low).
 
 module logara_ctrl #(
   parameter int          GEAR_W      = 3,
@@ -69,6 +57,7 @@ module logara_ctrl #(
   logic lock_clear, lock_en, lock_acq, gear_load, sat_watch;
   logic [GEAR_W-1:0] gear, gear_start;
   logic [2:0]        gear_stored;   // register GEAR: the gear at a start from stored codes
+  logic [15:0]       dtc_offset;    // register DTC_OFFSET: phase-step offset, DTC LSBs
 
   // datapath (some nets are kept for debugging and the bench only)
   /* verilator lint_off UNUSEDSIGNAL */
@@ -85,7 +74,7 @@ module logara_ctrl #(
     .clk(clk_ref), .rst_n, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
     .mode, .run, .lms_en, .cmd_start, .pair_changed, .n_int, .frac,
     .band(band_reg), .band_written, .f1n, .integ(integ_reg), .gain(gain_reg),
-    .kp, .ki, .lock_w, .lock_r, .k23, .mu, .gear_stored,
+    .kp, .ki, .lock_w, .lock_r, .k23, .mu, .gear_stored, .dtc_offset,
     .locked, .state, .oe, .dco_en, .int_sat, .lock_lost(lost),
     .sat_tracking(sat_watch && int_sat), .dtc_code
   );
@@ -126,7 +115,7 @@ module logara_ctrl #(
   );
 
   dtc_map u_dtc (
-    .clk(clk_ref), .rst_n, .en(frac_mode && div_run), .g, .acc_next,
+    .clk(clk_ref), .rst_n, .en(frac_mode && div_run), .g, .acc_next, .offset(dtc_offset),
     .code(dtc_code), .dsel1, .dsel2, .dcap
   );
 

@@ -1,28 +1,10 @@
 `timescale 1ns/1ps
-// Logara proportional-integral loop filter, one bang-bang decision a reference cycle.
-//
-// Words are unsigned fixed point Q16.8 in F3 LSBs (8 fraction bits); kp and ki are in
-// 1/256 F3 LSB per decision, the same LSB as the words' fraction.
-//
-// Sign convention: late = 1 means the divider edge came after the reference, so the
-// oscillator is too slow and the fine word W must DECREASE (every code bit set lengthens
-// the period). Per decision d = late ? -1 : +1:
-//     I <- clamp(I + d * (ki << gear), 0, w_max)            (saturating integral)
-//     W <- clamp(I_new + d * (kp << gear), 0, w_max)        (the applied fine word)
-// Anti-windup: the integral stops at its rails (it never stores a value beyond them), and
-// `sat` flags it sitting on a rail; the lock detector takes that as loss of lock.
-//
-// Gear shift: gear_load sets gear = gear_start; the gains are then 2^gear higher and halve
-// (gear - 1) after every GEAR_DWELL decisions until gear = 0.
-//
-// Timing: `late` is retimed on the reference's falling edge, so it reaches this filter's
-// flops (and dco_map's) only 10 ns before the rising edge. Both possible next words are
-// therefore computed from registers alone (w_up for late = 0, w_dn for late = 1); `late`
-// only selects between them, here and in dco_map, which maps both candidates.
-//
-// Modes (priority order): force_en loads I and W with w_force (stored start, open loop);
-// freeze (hold) keeps I and applies W = I (no proportional part); upd takes one decision;
-// otherwise W and I are kept.
+// Logara proportional-integral loop filter, one bang-bang decision a reference cycle, on Q16.8
+// words in F3 LSBs: late = 1 lowers the integral by ki << gear and the word W by kp << gear
+// more, since every code bit set lengthens the period. The integral stops at its rails (`sat`
+// flags it) and the gear halves every GEAR_DWELL decisions. `late` is retimed on the
+// reference's falling edge, so it reaches this filter only 10 ns before the rising edge; both
+// next words are computed from registers and `late` only selects.
 
 module pi_filter #(
   parameter int GEAR_W     = 3,
@@ -79,6 +61,7 @@ module pi_filter #(
     w_force_c = (w_force > w_max) ? w_max : w_force;
     i_keep    = (integ > w_max) ? w_max : integ;
 
+    // force, then freeze, then a decision
     if (force_en) begin
       w_up = w_force_c; w_dn = w_force_c;
     end else if (freeze) begin

@@ -1,58 +1,8 @@
 `timescale 1ns/1ps
 // Logara register block: the register port on clk_ref and the loop's settings.
-//
-// Port: reg_we, reg_addr[3:0], reg_wdata[15:0] are sampled on the rising edge of clk_ref;
-// reg_rdata[15:0] is combinational from the address. Reset (rst_n low, asynchronous) loads
-// the values in the column "reset".
-//
-// Register map (address, name, bits; unlisted bits read 0 and are ignored on write):
-//   0  CTRL     [1:0] mode: 0 integer (alpha = 0, DTC code fixed at 0, LMS off),
-//                           1 fractional, 2 hold (codes frozen, never relocks),
-//                           3 open-loop test (codes from registers 3, 4 and 5)
-//               [2]   start_stored: command, self-clearing (reads 0). Load the stored codes
-//                     (BAND, F1, INTEG, GAIN) and start tracking.
-//               [3]   commit: command, self-clearing (reads 0). Apply the N_INT and FRAC
-//                     shadows together as the active ratio, if the PAIR is valid (below).
-//               [4]   run (0 stops the ring)
-//               [5]   lms_en (DTC gain trim; active in fractional mode only)
-//               reset: mode 1, run 0, lms_en 0
-//   1  N_INT    [3:0]  shadow of the integer part of the ratio; any value is accepted here.
-//               reset 9
-//   2  FRAC     [15:0] shadow of the fraction (alpha = FRAC / 2^16); any value accepted.
-//               reset 24576 (N = 9.375 with N_INT 9)
-//   3  BAND     [5:0]  stored coarse band 0..47; a write above 47 is refused (sticky
-//               err_range). In open loop a write also restarts the ring (stop, change,
-//               start). reset 24
-//   4  F1       [2:0]  stored number of F1 bits set, 0..4; a write above 4 is refused
-//               (err_range). reset 2
-//   5  INTEG    [15:0] stored integral: the integer part of the fine word W in F3 LSBs
-//               (the fraction starts at 0). Values above the tracking range are clamped
-//               when loaded. reset 136 (mid-range for K23 = 8)
-//   6  GAIN     [15:0] stored DTC gain g (4 fraction bits: g/16 DTC codes per DCO period).
-//               reset 16000
-//   7  KP       [15:0] proportional step, 1/256 F3 LSB per decision. reset 207
-//   8  KI       [15:0] integral step, same units. reset 8
-//   9  LOCK_W   [7:0]  lock window in reference cycles, 1..255; 0 is refused. reset 32
-//   10 LOCK_R   [7:0]  longest run of equal decisions allowed in a window, 1..255; 0 is
-//               refused. reset 8
-//   11 K23      [4:0]  F2 step in F3 LSBs, 1..16; other values refused. reset 8
-//   12 MU       [7:0]  LMS step in LSBs of g. reset 2
-//   13 STATUS   read: [0] locked, [4:1] sequencer state, [5] oe, [6] dco_en,
-//                     [7] integral at a rail (live),
-//                     [8] err_pair (sticky: a commit was refused),
-//                     [9] err_range (sticky: a write to 3, 4, 9, 10 or 11 was refused),
-//                     [10] lock_lost (sticky: lock was lost),
-//                     [11] sat_seen (sticky: the integral reached a rail while tracking)
-//               write: a 1 in bits 8..11 clears that sticky bit (write one to clear).
-//   14 DTC_CODE read: [11:0] the DTC code now launched. Writes ignored.
-//   15 GEAR     [2:0] gear at a start from stored codes: the gains (Kp, Ki, mu) start 2^GEAR
-//               higher and halve every GEAR_DWELL decisions (a quick pull-in of the start's
-//               phase and frequency error). reset 0
-//
-// The commit check (second review, case 5): the shadows take any value; only the PAIR is
-// checked at commit: N_INT in 8..12, and N_INT = 12 needs FRAC = 0. An invalid pair refuses
-// the whole commit: the active pair is kept and err_pair is set. So 9.375 -> 12.0 is done by
-// writing N_INT = 12, then FRAC = 0, then commit; the pair never passes through 12 + FRAC.
+// Writes are sampled at the rising edge and reads are combinational from the address; the
+// register map is in "Logara: the design as built", section Registers. N_INT and FRAC are
+// checked only as a pair at commit: an invalid pair refuses the whole commit and sets err_pair.
 
 module regs (
   input  logic        clk,
@@ -82,6 +32,7 @@ module regs (
   output logic [4:0]  k23,
   output logic [7:0]  mu,
   output logic [2:0]  gear_stored,
+  output logic [15:0] dtc_offset,
 
   // status in
   input  logic        locked,
@@ -94,6 +45,7 @@ module regs (
   input  logic [11:0] dtc_code
 );
 
+  // addresses; 14 reads DTC_CODE and writes DTC_OFFSET
   localparam logic [3:0] A_CTRL = 4'd0, A_NINT = 4'd1, A_FRAC = 4'd2, A_BAND = 4'd3,
                          A_F1 = 4'd4, A_INTEG = 4'd5, A_GAIN = 4'd6, A_KP = 4'd7,
                          A_KI = 4'd8, A_LOCKW = 4'd9, A_LOCKR = 4'd10, A_K23 = 4'd11,
@@ -107,12 +59,12 @@ module regs (
   assign wr_ctrl   = reg_we && reg_addr == A_CTRL;
   assign wr_status = reg_we && reg_addr == A_STATUS;
 
-  // the pair check at commit
+  // pair check at commit: N_INT 8..12, 12 only with FRAC 0
   logic pair_ok;
   assign pair_ok = (n_int_sh >= 4'd8) && (n_int_sh <= 4'd12)
                    && ((n_int_sh != 4'd12) || (frac_sh == 16'd0));
 
-  // range checks of the other checked registers
+  // range checks, refused writes
   logic range_bad;
   always_comb begin
     range_bad = 1'b0;
@@ -136,7 +88,7 @@ module regs (
       n_int <= 4'd9; frac <= 16'd24576;
       band <= 6'd24; f1n <= 3'd2; integ <= 16'd136; gain <= 16'd16000;
       kp <= 16'd207; ki <= 16'd8; lock_w <= 8'd32; lock_r <= 8'd8;
-      k23 <= 5'd8; mu <= 8'd2; gear_stored <= 3'd0;
+      k23 <= 5'd8; mu <= 8'd2; gear_stored <= 3'd0; dtc_offset <= 16'd0;
       err_pair <= 1'b0; err_range <= 1'b0; lost_seen <= 1'b0; sat_seen <= 1'b0;
     end else begin
       cmd_start    <= wr_ctrl && reg_wdata[2];
@@ -168,12 +120,13 @@ module regs (
           A_LOCKR: lock_r <= reg_wdata[7:0];
           A_K23:   k23   <= reg_wdata[4:0];
           A_MU:    mu    <= reg_wdata[7:0];
+          A_DTC:   dtc_offset <= reg_wdata;
           A_GEAR:  gear_stored <= reg_wdata[2:0];
           default: ;
         endcase
       end
 
-      // sticky status; a write of 1 clears (a new event in the same cycle wins)
+      // sticky status: write one to clear, a new event wins
       if (wr_status) begin
         if (reg_wdata[8])  err_pair  <= 1'b0;
         if (reg_wdata[9])  err_range <= 1'b0;

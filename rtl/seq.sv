@@ -1,48 +1,8 @@
 `timescale 1ns/1ps
-// Logara start-up and mode sequencer (first cut).
-//
-// States (the STATUS register shows the code):
-//   0 OFF      ring stopped (dco_en 0), divider in reset, oe 0. After reset. Leaves when
-//              run = 1 and either mode = open loop (-> OL_LOAD) or a start_stored command
-//              is pending (-> LOAD).
-//   1 BSEARCH  band search. TODO (next issue): binary search over the 48 bands, each trial
-//              stopping the ring, setting the band with F1, F2, F3 at mid, restarting and
-//              counting clk2 over M = 24 reference cycles (the architecture, section
-//              Interfaces and timing). NOT BUILT: no transition enters this state; if it
-//              were entered it falls back to OFF.
-//   2 LOAD     ring stopped; the coarse codes (BAND, F1) were loaded at the edge entering
-//              LOAD (after a whole OFF cycle with dco_en low) and dco_en stays low through
-//              LOAD: coarse codes change only while dco_en and oe are low. INTEG and GAIN are
-//              loaded into the loop at the end of LOAD.
-//   3 START    ring running (dco_en 1), divider still in reset.
-//   4 TRACK    loop closed from the loaded codes: PI filter, accumulator, DTC, LMS; the
-//              first SETTLE decisions after the divider starts are not used. Lock -> LOCKED.
-//   5 LOCKED   as TRACK, with oe = 1. Loss of lock (saturated integral or counted slip
-//              only, R9) -> TRACK with oe low (TODO next issue: -> band search). A
-//              committed change of the ratio clears lock (-> TRACK). A long run
-//              of equal decisions re-enters acquisition from the current codes: a gear kick
-//              (gains 2^GEAR_REACQ higher, halving), with lock and oe kept.
-//   6 HOLD     mode 2: integral, W, gain and F1/F2 frozen, sigma-delta dithering F3,
-//              divider and accumulator running, lock detector reporting but never
-//              declaring lock (never relocks). Leaving hold re-enters acquisition from the
-//              held codes (gear kick) in LOCKED if lock was valid, else in TRACK.
-//   7 STOP     one cycle with oe low and the ring still running, before any stop; -> OFF.
-//   8 OL_LOAD  open-loop test: ring stopped, BAND and F1 loaded at the edge entering it.
-//   9 OL_START ring running, divider in reset.
-//  10 OPEN     open-loop test: oe = 1, codes from the registers (W = INTEG, F1 live); a BAND
-//              write goes through the same stop-change-start (STOP, OFF, OL_LOAD, ...).
-//
-// oe (R11) is 1 only in LOCKED, in HOLD when lock is valid, and in OPEN. lock_valid is set
-// on entering LOCKED and cleared by any stop, by a committed change of the ratio and by
-// loss of lock, so oe in hold needs a lock reached with the present band and ratio.
-// Rule for the next issue (second review, case 4), not built here since band search does
-// not exist yet: hold may raise or keep oe only if lock was reached with the present band
-// and ratio; hold entered during band search or first acquisition keeps oe low, and on
-// leaving hold the sequencer restarts band search.
-//
-// Commands and modes: run = 0 stops from any state (STOP, OFF). A start_stored command in
-// a running state stops the ring first (STOP, OFF, LOAD). Mode open loop from a running
-// closed-loop state stops first; leaving open loop stops (OFF) and waits for a command.
+// Logara start-up and mode sequencer; the STATUS register shows its state.
+// Coarse codes change only with the ring stopped (dco_en and oe low), and oe rises only in
+// LOCKED, in OPEN, and in HOLD after a lock reached with the present band and ratio.
+// Not built: band search (no transition enters BSEARCH; it would fall back to OFF).
 
 module seq #(
   parameter int GEAR_W      = 3,
@@ -82,9 +42,17 @@ module seq #(
 );
 
   typedef enum logic [3:0] {
-    S_OFF = 4'd0, S_BSEARCH = 4'd1, S_LOAD = 4'd2, S_START = 4'd3, S_TRACK = 4'd4,
-    S_LOCKED = 4'd5, S_HOLD = 4'd6, S_STOP = 4'd7, S_OL_LOAD = 4'd8, S_OL_START = 4'd9,
-    S_OPEN = 4'd10
+    S_OFF      = 4'd0,    // ring stopped, divider in reset
+    S_BSEARCH  = 4'd1,    // not built
+    S_LOAD     = 4'd2,    // stored codes in, ring stopped
+    S_START    = 4'd3,    // ring running, divider in reset
+    S_TRACK    = 4'd4,    // loop closed, oe low
+    S_LOCKED   = 4'd5,    // loop closed, oe high
+    S_HOLD     = 4'd6,    // codes frozen, never relocks
+    S_STOP     = 4'd7,    // one cycle, oe low, ring running
+    S_OL_LOAD  = 4'd8,    // open loop: codes in, ring stopped
+    S_OL_START = 4'd9,    // open loop: ring running
+    S_OPEN     = 4'd10    // open loop: oe high
   } state_t;
 
   localparam logic [1:0] M_FRAC = 2'd1, M_HOLD = 2'd2, M_OPEN = 2'd3;  // 0: integer
@@ -103,7 +71,7 @@ module seq #(
     case (st)
       S_OFF:      if (run && mode == M_OPEN)     nx = S_OL_LOAD;
                   else if (run && start_pending) nx = S_LOAD;
-      S_BSEARCH:  nx = S_OFF;                    // TODO next issue: band search
+      S_BSEARCH:  nx = S_OFF;                    // not built: never entered
       S_LOAD:     nx = S_START;
       S_START:    nx = S_TRACK;
       S_TRACK, S_LOCKED, S_HOLD: begin
@@ -111,7 +79,7 @@ module seq #(
         else if (mode == M_HOLD)                 nx = S_HOLD;
         else if (st == S_HOLD && lock_valid)     nx = S_LOCKED;
         else if (st == S_HOLD)                   nx = S_TRACK;
-        else if (st == S_LOCKED && lost)         nx = S_TRACK;  // TODO next issue: band search
+        else if (st == S_LOCKED && lost)         nx = S_TRACK;  // loss of lock: oe low
         else if (st == S_LOCKED && pair_changed) nx = S_TRACK;  // lock was for the old ratio
         else if (st == S_TRACK && locked)        nx = S_LOCKED;
       end

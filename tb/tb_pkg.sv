@@ -1,15 +1,10 @@
 // Logara RTL bench: reporting shared by the testbenches.
-//
-// Every line a testbench prints is one of (logara/logic.py parses them and rejects any
-// other line):
-//   CASE <name> PASS <detail>
-//   CASE <name> FAIL <detail>
-//   INFO <text>
-//   DONE <number of cases>
-// A case is one case_begin .. case_end pair; it fails when any check inside it failed.
 
 package tb_pkg;
 
+  // printed lines, nothing else (logara/logic.py rejects any other):
+  //   CASE <name> PASS <detail> | CASE <name> FAIL <detail> | INFO <text> | DONE <cases>
+  // a case is one case_begin .. case_end pair and fails when any check in it failed
   int    n_cases = 0;
   int    n_fail  = 0;
   string cur_name = "";

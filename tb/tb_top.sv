@@ -1,20 +1,6 @@
 `timescale 1ns/1ps
-// Logara RTL bench, part 2: the top level logara_ctrl through its register port, closed
-// around an ideal timing model of the analog loop.
-//
-// Ideal timing model (times in ps, reference rising edges R_k every 20000 ps):
-//   DCO period  T = T0 + T_BAND * band + T_F1 * n1 + R23 * A3 * n2 + A3 * n3, n = bits set,
-//               scaled by (1 + ppm * 1e-6). The true F2/F3 ratio R23 = 8.3 differs from the
-//               K23 = 8 register (the tracking map must tolerate +-1 LSB).
-//   divider     released when mmd_rst falls at R_s; as spice/mmd.sp, a ratio written at R_k
-//               sets the cycle after the current one: the cycle ending near R_(k+1) divides
-//               by 8 + p as read after R_(k-1): t_div_k = t_div_(k-1) + (8 + p_(k-1)) * T_k.
-//   DTC         the code launched at R_k + 10 ns delays that edge: t_ck = t_div_k + D0 +
-//               code * lsb_dtc, lsb_dtc = T_target * 16 / G0, so g = G0 cancels the residue.
-//   detector    late = (t_ck + noise > R_(k+1) + ref_shift), noise Gaussian (seeded),
-//               retimed: the bit is driven at R_(k+1) + 10.5 ns, and the logic takes it at
-//               R_(k+2), as the architecture, section Interfaces and timing, says.
-// Output: see tb_pkg.
+// Logara RTL bench, part 2: logara_ctrl through its register port, closed around an ideal
+// timing model of the analog loop (below). Output: see tb_pkg.
 
 module automatic tb_top;
   import tb_pkg::*;
@@ -45,7 +31,7 @@ module automatic tb_top;
 
   localparam int A_CTRL = 0, A_NINT = 1, A_FRAC = 2, A_BAND = 3, A_F1 = 4, A_INTEG = 5,
                  A_GAIN = 6, A_KP = 7, A_KI = 8, A_LOCKW = 9, A_LOCKR = 10, A_K23 = 11,
-                 A_MU = 12, A_STATUS = 13, A_DTC = 14;
+                 A_MU = 12, A_STATUS = 13, A_DTC = 14, A_GEAR = 15;
   localparam int S_OFF = 0, S_LOAD = 2, S_START = 3, S_TRACK = 4, S_LOCKED = 5, S_HOLD = 6,
                  S_STOP = 7, S_OL_LOAD = 8, S_OPEN = 10;
   localparam int CTRL_START = 4, CTRL_COMMIT = 8, CTRL_RUN = 16, CTRL_LMS = 32;
@@ -70,6 +56,14 @@ module automatic tb_top;
   endtask
 
   // ------------------------------------------------------------------ timing model
+  // Times in ps, reference rising edges R_k every 20000 ps.
+  //   DCO period  T = T0 + T_BAND * band + T_F1 * n1 + R23 * A3 * n2 + A3 * n3 (n: bits set),
+  //               scaled by 1 + ppm * 1e-6; true F2/F3 ratio R23 = 8.3 against K23 = 8
+  //   divider     released when mmd_rst falls; a ratio written at R_k sets the cycle after
+  //               the current one, as spice/mmd.sp: t_div_k = t_div_(k-1) + (8 + p_(k-1)) * T_k
+  //   DTC         t_ck = t_div_k + D0 + code * lsb_dtc, lsb_dtc = T_target * 16 / G0
+  //   detector    late = (t_ck + noise > R_(k+1) + ref_shift), seeded Gaussian noise, driven
+  //               at R_(k+1) + 10.5 ns like the retiming flop, taken by the logic at R_(k+2)
   localparam real T_BAND = 65.0, T_F1 = 30.0, A3 = 0.2, R23 = 8.3, D0 = 400.0;
   localparam real G0 = 16000.0;
   real    t_target = 20000.0 / 9.375;
@@ -188,6 +182,36 @@ module automatic tb_top;
     return 0;
   endfunction
 
+  // the code launched for the present cycle with offset off (after R_k + 10 ns, acc_res = acc_k)
+  function automatic int dtc_want(input int off);
+    longint v = ((longint'(g_gain) * longint'(acc_res)) >>> 20) + off;
+    return (v > 2303) ? 2303 : (v < 0) ? 0 : int'(v);
+  endfunction
+
+  // write DTC_OFFSET at a known edge R_w and check the launched code around it: the old
+  // offset at R_w + 10 ns, unchanged at R_(w+1) + 1 ns, the new one from R_(w+1) + 10 ns on
+  task automatic offset_step(input int off, input int old_off, inout int nbad, inout string det);
+    int c_w, c_w1, errs;
+    errs = 0;
+    reg_write(A_DTC, off);                      // sampled at R_w; returns at R_w + 1 ns
+    @(negedge clk); #1;                         // R_w + 11 ns: cycle w, old offset
+    c_w = dtc_code;
+    errs += (c_w != dtc_want(old_off));
+    @(posedge clk); #1;                         // R_(w+1) + 1 ns: nothing launched yet
+    errs += (dtc_code != 12'(c_w));
+    @(negedge clk); #1;                         // R_(w+1) + 11 ns: cycle w+1, new offset
+    c_w1 = dtc_code;
+    errs += (c_w1 != dtc_want(off));
+    for (int i = 0; i < 8; i++) begin
+      @(negedge clk); #1;
+      errs += (dtc_code != 12'(dtc_want(off)));
+    end
+    check(errs == 0, $sformatf("offset %0d after %0d: %0d wrong launches (code %0d at w, %0d at w+1)",
+                               off, old_off, errs, c_w, c_w1));
+    nbad += errs;
+    det = {det, $sformatf("%0d:%0d>%0d ", off, c_w, c_w1)};
+  endtask
+
   // ------------------------------------------------------------------ LMS case
   task automatic lms_case(input string name, input int frac, input real rel, input int n_run);
     int   g_init, n_lock, oe_bad, gsum, cnt;
@@ -219,7 +243,7 @@ module automatic tb_top;
 
     sigma = 2.0;
 
-    // ---- commit_pair: case 5, 9.375 -> 12.0 through N_INT = 12, FRAC = 0, commit ----
+    // ---- commit_pair: S5, 9.375 -> 12.0 through N_INT = 12, FRAC = 0, commit ----
     case_begin("commit_pair");
     begin
       int carries;
@@ -485,6 +509,120 @@ module automatic tb_top;
       cycles(4);
       check(state == 4'(S_OFF) && !oe && !dco_en, "leaving open loop did not stop");
       case_end("oe high in OPEN; band 10 -> 30 only with ring and oe off; INTEG live");
+    end
+
+    // ---- dtc_offset_write: DTC_OFFSET from the cycle after its write, integer and fractional ----
+    case_begin("dtc_offset_write");
+    begin
+      int nbad, zero_bad;
+      string det_i, det_f;
+      nbad = 0; det_i = ""; det_f = "";
+      reset_dut();
+      reg_write(A_DTC, 700);                        // kept through the next reset?
+      reset_dut();
+      reg_write(A_CTRL, 0 | CTRL_RUN | CTRL_START); // integer mode, divider running, no model
+      cycles(8);
+      check(state == 4'(S_TRACK), $sformatf("state %0d, want TRACK", state));
+      zero_bad = 0;
+      for (int i = 0; i < 16; i++) begin @(negedge clk); #1; zero_bad += (dtc_code != 0); end
+      check(zero_bad == 0, $sformatf("reset did not clear the offset: code %0d", dtc_code));
+      offset_step(100, 0, nbad, det_i);
+      offset_step(-37, 100, nbad, det_i);           // clamped at 0
+      offset_step(2303, -37, nbad, det_i);
+      offset_step(3000, 2303, nbad, det_i);         // clamped at 2303
+      offset_step(-32768, 3000, nbad, det_i);
+      offset_step(32767, -32768, nbad, det_i);
+      offset_step(500, 32767, nbad, det_i);
+      reg_read(A_DTC, d);
+      check(d == 500 && d == int'(dtc_code), $sformatf("read of 14 gives %0d, launched %0d", d, dtc_code));
+      reg_read(A_STATUS, d);
+      check(d[9:8] == 2'b00, "a write to 14 raised an error");
+      // fractional, N = 9.375: g * acc moves every cycle; g 65535 puts g * acc above the clamp
+      reg_write(A_CTRL, 1 | CTRL_RUN | CTRL_START);
+      cycles(8);
+      check(state == 4'(S_TRACK) && acc_res != 0, "fractional divider not running");
+      offset_step(0, 500, nbad, det_f);
+      offset_step(100, 0, nbad, det_f);
+      offset_step(-100, 100, nbad, det_f);
+      offset_step(-3000, -100, nbad, det_f);        // clamped at 0
+      offset_step(3000, -3000, nbad, det_f);        // clamped at 2303
+      reg_write(A_GAIN, 65535);
+      reg_write(A_CTRL, 1 | CTRL_RUN | CTRL_START); // reload g
+      cycles(8);
+      offset_step(-1500, 3000, nbad, det_f);        // g * acc up to 3583: added before the clamp
+      offset_step(0, -1500, nbad, det_f);
+      reg_read(A_DTC, d);
+      check(d == int'(dtc_code), "read of 14 is not the launched code");
+      case_end($sformatf("offset:code at w>code at w+1; integer %s| fractional %s| %0d wrong of %0d launches",
+                         det_i, det_f, nbad, 14 * 11));
+    end
+
+    // ---- dtc_offset_loop: an offset step in lock is a phase step at a known cycle ----
+    case_begin("dtc_offset_loop");
+    begin
+      real e_before[$], e_after[$], jump, drift;
+      int lost_n, drop, settle_n;
+      reset_dut();
+      model_setup(9.375, 140.4);
+      start_loop(1, 9, 24576, 138, 16000, 1'b0, 2);
+      wait_lock(4000, n_lock, oe_bad);
+      check(n_lock >= 0, "no lock within 4000 cycles");
+      cycles(500);
+      // detector error of cycles w-2 .. w+3 around the write sampled at R_w
+      for (int i = 0; i < 3; i++) begin @(negedge clk); #2; e_before.push_back(last_err); end
+      reg_write(A_DTC, 50);                         // 50 LSB, about 107 ps
+      for (int i = 0; i < 3; i++) begin @(negedge clk); #2; e_after.push_back(last_err); end
+      // e_before[2] is cycle w-1, e_after[0] cycle w (old offset), e_after[1] cycle w+1
+      drift = e_after[0] - e_before[2];
+      jump  = e_after[1] - e_after[0];
+      check($abs(drift) < 15.0, $sformatf("error moved %0.1f ps in the write's own cycle", drift));
+      check($abs(jump - 50.0 * lsb_dtc) < 15.0,
+            $sformatf("error jumped %0.1f ps at cycle w+1, want %0.1f", jump, 50.0 * lsb_dtc));
+      lost_n = 0; drop = 0; settle_n = -1;
+      for (int i = 0; i < 3000; i++) begin
+        cycles(1);
+        drop += !dco_en || !oe;
+        lost_n += !locked;
+        if (settle_n < 0 && $abs(last_err) < 5.0) settle_n = i;
+      end
+      err_stats(500, m, r);
+      check(drop == 0 && lost_n == 0, $sformatf("ring, oe or lock dropped in %0d/%0d cycles", drop, lost_n));
+      check(settle_n >= 0 && $abs(m) < 10.0, $sformatf("error not back near 0 (mean %0.2f ps)", m));
+      case_end($sformatf("offset 50 LSB in lock: error %+0.1f ps in cycle w, %+0.1f ps at w+1 (50 LSB = %0.1f ps); within 5 ps after %0d cycles; mean %0.2f rms %0.2f ps after; lock, oe kept",
+                         drift, jump, 50.0 * lsb_dtc, settle_n, m, r));
+    end
+
+    // ---- lock_window_2: start from stored codes, LOCK_W 2, alternating detector ----
+    case_begin("lock_window_2");
+    begin
+      int t_lock, t_oe, t_div, t_lost;
+      reset_dut();
+      reg_write(A_K23, 10);
+      reg_write(A_KP, 256);
+      reg_write(A_KI, 8);
+      reg_write(A_LOCKW, 2);
+      reg_write(A_LOCKR, 16);
+      reg_write(A_GEAR, 2);
+      reg_write(A_INTEG, 256);
+      reg_write(A_BAND, 20);
+      reg_write(A_CTRL, 1 | CTRL_COMMIT);
+      reg_write(A_CTRL, 1 | CTRL_RUN | CTRL_LMS | CTRL_START);   // sampled at R_0
+      t_lock = -1; t_oe = -1; t_div = -1; t_lost = 0;
+      for (int k = 1; k <= 40; k++) begin
+        dec_q = k % 2;                                            // detector alternates
+        @(posedge clk); #1;                                       // R_k + 1 ns
+        if (t_div < 0 && !mmd_rst) t_div = k;
+        if (t_lock < 0 && locked) t_lock = k;
+        if (t_oe < 0 && oe) t_oe = k;
+        if (t_oe > 0) t_lost += !oe || !locked;
+        check(!oe || locked, $sformatf("oe without lock at R_%0d", k));
+      end
+      dec_q = 1'b0;
+      check(t_lock > 0 && t_lock <= 10, $sformatf("locked at R_%0d", t_lock));
+      check(t_oe > 0 && t_oe <= 10, $sformatf("oe at R_%0d", t_oe));
+      check(t_lost == 0, $sformatf("lock or oe low in %0d cycles after oe rose", t_lost));
+      case_end($sformatf("start sampled at R_0: divider released at R_%0d, locked at R_%0d, oe at R_%0d (%0d cycles after the divider), kept to R_40",
+                         t_div, t_lock, t_oe, t_oe - t_div));
     end
 
     // ---- LMS: g preset 3 % high and low, FRAC 24576 and 1024 (R5) ----

@@ -80,14 +80,14 @@ module automatic tb_units;
 
   // ---------------- dtc_map ----------------
   logic        dt_en = 0;
-  logic [15:0] dt_g = 0, dt_acc = 0;
+  logic [15:0] dt_g = 0, dt_acc = 0, dt_off = 0;
   logic [11:0] dt_code;
   logic [8:0]  dt_dsel1;
   logic [7:0]  dt_dsel2;
   logic [4:0]  dt_dcap;
 
   dtc_map u_dt (
-    .clk, .rst_n, .en(dt_en), .g(dt_g), .acc_next(dt_acc), .code(dt_code),
+    .clk, .rst_n, .en(dt_en), .g(dt_g), .acc_next(dt_acc), .offset(dt_off), .code(dt_code),
     .dsel1(dt_dsel1), .dsel2(dt_dsel2), .dcap(dt_dcap)
   );
 
@@ -125,9 +125,11 @@ module automatic tb_units;
     return {r, col, 5'(c % 32)};
   endfunction
 
-  function automatic int dtc_expect(input longint g, input longint a);
-    longint v = (g * a) >>> 20;
-    return (v > 2303) ? 2303 : int'(v);
+  // offset: signed, added before the clamp; en = 0 drops the g * acc term
+  function automatic int dtc_expect(input longint g, input longint a, input int off = 0,
+                                    input bit en = 1);
+    longint v = (en ? (g * a) >>> 20 : 0) + off;
+    return (v > 2303) ? 2303 : (v < 0) ? 0 : int'(v);
   endfunction
 
   // =====================================================================================
@@ -413,6 +415,46 @@ module automatic tb_units;
       check(nbad == 0, $sformatf("%0d of 302 codes wrong", nbad));
       dt_en = 0;
       case_end($sformatf("302 codes (%0d clamped) decoded right", nclamp));
+    end
+
+    // ---- dtc_offset_unit: signed offset added before the clamp, also with en = 0 ----
+    case_begin("dtc_offset_unit");
+    begin
+      int seed = 777, nbad = 0, nlo = 0, nhi = 0, e;
+      int gs[7]   = '{65535, 65535, 65535, 16000, 16000, 0, 16000};
+      int as[7]   = '{65535, 65535, 65535, 40000, 40000, 0, 40000};
+      int offs[7] = '{-2000, -32768, 32767, 100, -100, 2304, -611};
+      int want[7] = '{2095, 0, 2303, 710, 510, 2303, 0};
+      string det = "";
+      dt_en = 1;
+      foreach (gs[j]) begin
+        dt_g = 16'(gs[j]); dt_acc = 16'(as[j]); dt_off = 16'(offs[j]);
+        @(posedge clk); @(negedge clk); #1;
+        check(dt_code == 12'(want[j]) && {dt_dsel1, dt_dsel2, dt_dcap} == dtc_decode(want[j]),
+              $sformatf("g %0d acc %0d offset %0d: code %0d, want %0d", gs[j], as[j], offs[j],
+                        dt_code, want[j]));
+        det = {det, $sformatf("%0d ", dt_code)};
+      end
+      // en = 0: the offset alone
+      dt_en = 0; dt_g = 16'd16000; dt_acc = 16'd40000; dt_off = 16'd500;
+      @(posedge clk); @(negedge clk); #1;
+      check(dt_code == 12'd500, $sformatf("en = 0, offset 500: code %0d", dt_code));
+      dt_off = -16'sd1;
+      @(posedge clk); @(negedge clk); #1;
+      check(dt_code == 12'd0, $sformatf("en = 0, offset -1: code %0d", dt_code));
+      for (int n = 0; n < 400; n++) begin
+        dt_en = ($random(seed) & 3) != 0;
+        dt_g = 16'($random(seed)); dt_acc = 16'($random(seed));
+        dt_off = (n % 2) ? 16'($random(seed) % 3000) : 16'($random(seed));
+        @(posedge clk); @(negedge clk); #1;
+        e = dtc_expect(dt_g, dt_acc, int'(signed'(dt_off)), dt_en);
+        nlo += (e == 0); nhi += (e == 2303);
+        if (dt_code != 12'(e) || {dt_dsel1, dt_dsel2, dt_dcap} != dtc_decode(e)) nbad++;
+      end
+      check(nbad == 0, $sformatf("%0d of 400 random codes wrong", nbad));
+      dt_en = 0; dt_off = 16'd0;
+      case_end($sformatf("fixed cases %s; 400 random g, acc, offset, en: %0d wrong, %0d at 0, %0d at 2303",
+                         det, nbad, nlo, nhi));
     end
 
     // ---- lock_alternating: lock within W decisions ----
