@@ -1,5 +1,4 @@
-"""Shared measurements for Logara's benches: edges, periods, duty, edge rates, stage steps, INL,
-phase errors, cycle counts, supply power and runts.
+"""Logara's shared measurements: edges, periods, duty, steps, INL, phase errors, power, runts.
 
 Inputs are numpy arrays as logara.spice.read_wrdata gives them (time in seconds, volts, amperes).
 A figure that the input cannot give (too few edges, an empty window, a wrong sign) raises

@@ -25,14 +25,14 @@ as RTL under d_cosim) first, locked at tt; then the divider and detector on tran
 run was stopped when the divider's ratio latency, below, was found); then every block on
 transistors (two runs at tt, neither locked yet, below). The failures met on the way, in order:
 - **The behavioural loop started 2.3 ns early and pulled in at 6 ps a cycle.** First
-  behavioural closing (tt, plan numbers): the ring starts one reference cycle before the
+  behavioural closing (tt, design values): the ring starts one reference cycle before the
   divider, so the first detector edge fell 2.34 ns before the reference edge, far outside a
   bang-bang loop's quick reach. Fix: the loop bench times the first detector edge in a short
   start-up run and gives the reference a phase step just before that edge, so the loop starts
-  150 ps off (the plan's start for the agreement figure).
+  150 ps off (the start that the agreement figure uses).
 - **Pull-in of 150 ps took 37 cycles, and lock came too late for a 100-cycle run.** Cause: at
   the tracking gains (proportional 1.9 ps of edge a decision, integral Kp/32) a start one F3 LSB
-  off in frequency needs tens of cycles. Fix: Ki = Kp/16 (the plan allows 16 to 32).
+  off in frequency needs tens of cycles. Fix: Ki = Kp/16 (the design range is Kp/16 to Kp/32).
 - **The logic lost reference edges when stand-ins had delays of their own.** With the
   ring, divider and converter stand-ins written as Verilog with delays (`model/loop_top.sv`),
   ngspice's Icarus shim twice delivered neither the rise nor the fall of a reference cycle to
@@ -40,9 +40,9 @@ transistors (two runs at tt, neither locked yet, below). The failures met on the
   while the analog reference toggled). The shim's stepping around events that the Verilog
   schedules itself drops inputs. Fix: the stand-ins are only for closing the loop step by
   step; the transistor loop's Verilog has no delays of its own (the stand-ins compile out).
-- **The divider applies a ratio a cycle later than the plan.** The transistor divider samples
+- **The divider applies a ratio a cycle later than first designed.** The transistor divider samples
   p about 4 of its input cycles before an output edge and uses it for the cycle after that
-  edge (blocks bench, part mmd), so p written at R_k sets cycle k+1. With the plan's timing
+  edge (blocks bench, part mmd), so p written at R_k sets cycle k+1. With the first timing
   the converter would cancel the wrong residue. Fix: `rtl/frac_acc.sv` writes the next
   cycle's carry at R_k (alpha is constant, so it is known a cycle early); the converter code
   and the LMS pairing stay on cycle k. The RTL bench's timing model and the behavioural
@@ -74,7 +74,8 @@ transistors (two runs at tt, neither locked yet, below). The failures met on the
   its input toggled. Fix: a small NMOS holds that node low when the cell is disabled.
 - **Coarse step about 107 ps, not 60-70 ps**: an OR2 cell is two inverting stages, and chains
   at tt gave 101-113 ps of period a cell whatever the widths. Kept; the fine stages are sized
-  against the measured step (README, Differences from the plan).
+  against the measured step (Logara: the design as built, section Where the build departs
+  from the first design values).
 ### Fine stages (dco_fine)
 - **940 ps of fixed period in the first cut**: 2/1 um drivers took 120-150 ps on each loaded
   node. Fix: F1 tapered up to a larger driver for the F2 node, a large driver on the output.
