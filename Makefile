@@ -5,13 +5,13 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG := signoff/logara.toml
 
-.PHONY: setup loop blocks logic test pytest signoff model budget layout sweeps datasheet plots
+.PHONY: setup loop loop-bench blocks logic test pytest signoff model budget layout sweeps datasheet plots
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# The transistor loop takes over two hours of one core (logara/loop.py says why it is not
-# part of the sign-off run); LOGARA_LOOP_FULL=1 lets the bench run it.
+# The whole transistor loop, 100 reference cycles (LOGARA_LOOP_FULL=1); the sign-off run's loop
+# bench makes its settling and ten-cycle transistor runs instead.
 loop: setup
 	LOGARA_LOOP_FULL=1 signoff sim $(CONFIG) loop --corner $(CORNER) -j 1
 
@@ -29,8 +29,15 @@ signoff: setup
 
 test: pytest signoff
 
+# Plots from the last `make blocks CORNER=tt` and `make loop-bench CORNER=tt` (doc/plots/).
+SIM := build/signoff/logara.sim
 plots: setup
-	$(PYTHON) -m logara.plots
+	$(PYTHON) -m logara.plots tuning $(SIM).blocks/spec/blocks/tt/blocks_data.json
+	$(PYTHON) -m logara.plots lock $(SIM).loop/spec/loop/tt "Loop bench at 468.75 MHz, tt"
+
+# The loop bench as the sign-off run makes it (settling and transistor runs), at one corner.
+loop-bench: setup
+	signoff sim $(CONFIG) loop --corner $(CORNER) -j 2
 
 # Targets of the specification not built yet; each has its row in signoff/pending.
 model budget layout sweeps datasheet:

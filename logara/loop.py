@@ -1,69 +1,87 @@
-"""The loop bench: the PLL closed at N = 9.375 (468.75 MHz), started near lock with a phase error.
+"""The loop bench: the PLL closed at N = 9.375 (468.75 MHz) at the corner signoff gives.
 
-Three steps, all at the corner signoff gives:
-1. fit: the ring (transistors) is run at a few codes around 468.75 MHz and the converter at a few
-   codes, so that the stored codes (band, F1, fine word W, converter gain g) and the loop gains
-   come from this corner's circuits (the plan: design the loop from the measured oscillator gain);
-2. a short start-up run finds the timing of the first detector edge, from which the stored
-   accumulator start ACC0 is chosen so that the loop starts with the wanted phase error;
-3. the loop: every leaf on transistors (spice/logara.sp), the logic in d_cosim (Icarus), for a
-   fixed number of reference cycles.
-
-The same deck builder also closes the loop with behavioural stand-ins (model/loop_top.sv) for any
-set of blocks, which is how the loop was first closed (docs/failures.md records the order).
+Inside the sign-off run the bench makes two runs side by side after a fit:
+1. fit: the ring with its real loads and the converter, on transistors, at a few codes, give
+   the stored codes, the gains and the stand-ins' numbers at this corner;
+2. settling runs: the ring and the divider as stand-ins fitted in step 1 (model/loop_top.sv),
+   the converter and the detector on transistors, the logic in d_cosim, a 150 ps phase step,
+   until the lock detector asserts and holds; again with the ring's table shifted by +B and -B
+   (B = 2 F3 LSB, the bound on the stored codes' period error);
+3. the transistor run: every leaf on transistors for ten reference cycles from the same codes,
+   lock window 2 so that oe rises and the buffer drives its load, and a phase step at cycle 3.
+   It checks the divider's counts, the detector's signs, the fine word's moves and the ring's
+   period against the table, and gives the supply power.
+`make loop` (LOGARA_LOOP_FULL=1) runs instead the whole loop on transistors for 100 reference
+cycles, about an hour and a quarter a corner.
 """
 from __future__ import annotations
 
-import shutil
+import math
+import os
 import subprocess
 import time
-from dataclasses import dataclass
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from logara import ctrl_ports, measure
+from logara import ctrl_ports, drive, measure
 from logara.part_dco import band_levels
 from logara.spice import ROOT, Ctx, SimError, read_wrdata, run_deck
 
 REF_PERIOD = 20e-9
-FIRST_REF_RISE = 10e-9          # the reference source's first rising edge (50 % point ~ +25 ps)
+FIRST_REF_RISE = 10e-9          # the reference source's first rising edge
 N_INT, FRAC = 9, 24576          # N = 9.375
 N_TARGET = N_INT + FRAC / 65536
 T_TARGET = REF_PERIOD / N_TARGET  # 2.1333 ns
-PHASE_ERROR = 150e-12           # the start's phase error (the plan's agreement run uses 150 ps)
-LOOP_CYCLES = 76                # reference cycles simulated after the start command
-LOCK_WINDOW = 32                # lock detector window W (the plan: 32 in the loop bench)
-SEGMENT = 8                     # the loop's record is written every 8 reference cycles
 # Maximum time step of every loop deck and of the fits that feed it. At 20 ps the ring's
 # period read 1.1 % long against 10 ps, steady to 0.05 ps from cycle to cycle (band 15, tt);
 # the fits and the loop share it, so the stored codes match the loop's own ring.
 TMAX = 20e-12
-COUNT_WINDOW = 64               # the oscillator must make 600 +/- 1 cycles in the last 64
 BLOCKS = ("dco", "mmd", "dtc", "bbpd", "outbuf")
+SEGMENT = 8                     # long records are written every 8 reference cycles
+
+# settling runs
+SETTLE_CYCLES = 100
+SETTLE_STEP = 150e-12           # phase step of the settling runs
+LOCK_WINDOW = 32                # lock detector window W in the settling runs and make loop
+# transistor run: the start command is taken at R0, the divider released at R4, decisions are
+# used from R8, and with a lock window of 2 oe rises at R9; the step written at R6 meets the
+# edge judged at R8, and the power is read from R10 on
+TR_CYCLES = 15
+TR_STEP = 100e-12               # phase step of the transistor run
+TR_GEAR = 4                     # its gear: the step's response fits in the run
+TR_LOCK_WINDOW = 2
+STEP_CYCLE = 6                  # the phase step is sampled at this reference edge after the start
+SIGN_FLOOR = 5e-12              # detector signs are judged only beyond this error
+# make loop
+FULL_CYCLES = 100              # as the settling runs: the lock must assert and hold in it
+COUNT_WINDOW = 64               # the ring must make 600 +/- 1 cycles in the last 64
 
 # Register map (rtl/regs.sv)
 R_CTRL, R_NINT, R_FRAC, R_BAND, R_F1, R_INTEG, R_GAIN, R_KP, R_KI = range(9)
-R_LOCKW, R_LOCKR, R_K23, R_MU, R_STATUS, R_DTC, R_GEAR = range(9, 16)
+R_LOCKW, R_LOCKR, R_K23, R_MU, R_STATUS, R_DTC_OFFSET, R_GEAR = range(9, 16)
 MODE_FRAC = 1
 CTRL_START, CTRL_COMMIT, CTRL_RUN, CTRL_LMS = 1 << 2, 1 << 3, 1 << 4, 1 << 5
 
 
 @dataclass
 class Setup:
-    """What the loop starts from: stored codes and gains."""
+    """What a loop run starts from: stored codes, gains and the run's stimulus."""
     band: int = 20
     f1: int = 2
     integ: int = 256            # fine word W, integer part (F3 LSBs)
     gain: int = 16 * 1000       # converter gain g, 4 fraction bits: code = (g * acc) >> 20
     kp: int = 256               # proportional step, 1/256 F3 LSB a decision
-    ki: int = 8
+    ki: int = 16
     k23: int = 10
     mu: int = 1
-    lock_r: int = 16            # longest run of equal decisions in a lock window: above the start's
-                                # pull-in run (about 14 decisions at gear 2) and the limit cycle's (<= 9)
-    gear: int = 2               # start gear: gains 4x, halving every 32 decisions
-    ref_step: float = 0.0       # the reference's phase step (s) ...
+    lock_w: int = LOCK_WINDOW
+    lock_r: int = 16            # longest run of equal decisions in a lock window
+    gear: int = 3               # start gear: gains 2^gear higher, halving every 32 decisions
+    step_codes: int = 0         # converter offset written at STEP_CYCLE (a phase step)
+    ref_step: float = 0.0       # the reference's one phase step (s) ...
     ref_step_after: float = 1.0  # ... on every edge after this time (s)
 
 
@@ -73,7 +91,7 @@ def register_writes(setup: Setup) -> list[tuple[int, int]]:
     return [
         (R_NINT, N_INT), (R_FRAC, FRAC), (R_CTRL, MODE_FRAC | CTRL_COMMIT),
         (R_BAND, setup.band), (R_F1, setup.f1), (R_INTEG, setup.integ), (R_GAIN, setup.gain),
-        (R_KP, setup.kp), (R_KI, setup.ki), (R_LOCKW, LOCK_WINDOW), (R_LOCKR, setup.lock_r),
+        (R_KP, setup.kp), (R_KI, setup.ki), (R_LOCKW, setup.lock_w), (R_LOCKR, setup.lock_r),
         (R_K23, setup.k23), (R_MU, setup.mu), (R_GEAR, setup.gear),
         (R_CTRL, MODE_FRAC | CTRL_RUN | CTRL_LMS | CTRL_START),
     ]
@@ -106,8 +124,9 @@ def source_file(setup: Setup) -> tuple[str, float]:
     """d_source lines for rst_n, reg_we, reg_addr[3:0], reg_wdata[15:0]; and the start time.
 
     Values change at reference falling edges, so each is stable at the rising edge that
-    samples it. Reset is released at the first falling edge; the start command (the last
-    write) is taken by the second 50 MHz edge, which is the returned start time.
+    samples it. Reset is released at the first falling edge; the start command is taken by
+    the second 50 MHz edge, the returned start time (cycle 0). A phase step, if any, is written
+    to the converter offset so that the edge of cycle STEP_CYCLE samples it.
     """
     def line(t, rst_n, we, addr, data):
         bits = [rst_n, we] + [(addr >> i) & 1 for i in range(4)] + [(data >> i) & 1 for i in range(16)]
@@ -120,11 +139,18 @@ def source_file(setup: Setup) -> tuple[str, float]:
         lines.append(line(ref_fall(i + 1, ks), 1, 1, addr, data))
     k = len(writes) + 1
     lines.append(line(ref_fall(k, ks), 1, 0, 0, 0))
+    if setup.step_codes:
+        ks_step = k + STEP_CYCLE - 1
+        lines.append(line(ref_fall(ks_step, ks), 1, 1, R_DTC_OFFSET, setup.step_codes & 0xFFFF))
+        lines.append(line(ref_fall(ks_step + 1, ks), 1, 0, 0, 0))
     return "\n".join(lines) + "\n", ref_rise(k, ks)
 
 
-def ref_pwl(vdd: float, t_stop: float, t_step: float, step: float, ks: int = 0) -> str:
-    """Reference points; every edge after t_step is moved by `step` (a phase step)."""
+def ref_pwl(vdd: float, t_stop: float, t_step: float, step: float, ks: int = 0,
+            drv: drive.Driver | None = None) -> str:
+    """Reference points; every edge after t_step is moved by `step` (a phase step). The ramps
+    are EDGE long, or the driver's source ramps."""
+    up, down = (EDGE, EDGE) if drv is None else (max(drv.ramp_rise, 1e-12), max(drv.ramp_fall, 1e-12))
     pts = ["0 0"]
     k = 0
     while True:
@@ -133,7 +159,7 @@ def ref_pwl(vdd: float, t_stop: float, t_step: float, step: float, ks: int = 0) 
             break
         r += step if r > t_step else 0.0
         f += step if f > t_step else 0.0
-        pts += [f"{r:.6e} 0", f"{r + EDGE:.6e} {vdd}", f"{f:.6e} {vdd}", f"{f + EDGE:.6e} 0"]
+        pts += [f"{r:.6e} 0", f"{r + up:.6e} {vdd}", f"{f:.6e} {vdd}", f"{f + down:.6e} 0"]
         k += 1
     return " ".join(pts)
 
@@ -145,17 +171,13 @@ def _bits(name, n):
 DCO_CODES = (_bits("cdis", 47) + _bits("s1", 8) + _bits("s2", 6) + _bits("f1", 4)
              + _bits("f2", 32) + _bits("f3", 16))
 DTC_CODES = _bits("dsel1", 9) + _bits("dsel2", 8) + _bits("dcap", 5)
-
-
-def _analog_node(dout_name: str) -> str:
-    """Analog node that a logic output bit drives (p[2] -> p_2, cdis[3] -> cdis_3)."""
-    return dout_name
+FINE_CODES = _bits("f2", 32) + _bits("f3", 16)
 
 
 def compile_logic(folder: Path, behav: set[str], params: dict[str, float]) -> None:
     """Compile model/loop_top.sv with the RTL into folder/loop.vvp (Icarus)."""
     cw = len(ctrl_ports.DOUT)
-    lines = [f"`define CW {cw}"] + [f"`define {k} {v:.9g}" for k, v in params.items()]
+    lines = [f"`define CW {cw}"] + [f"`define {k} {v:.12g}" for k, v in params.items()]
     lines += [f"`define BEHAV_{b.upper()}" for b in sorted(behav)]
     (folder / "loop_params.vh").write_text("\n".join(lines) + "\n")
     rtl = [str(p) for p in ctrl_ports.rtl_paths(with_wrapper=True)]
@@ -166,8 +188,11 @@ def compile_logic(folder: Path, behav: set[str], params: dict[str, float]) -> No
         raise SimError("iverilog failed: " + proc.stderr.strip()[:2000])
 
 
-def loop_deck(ctx: Ctx, setup: Setup, transistor: set[str], cycles: int,
-              tmax: float) -> tuple[str, float, str]:
+SUPPLIES = ("dco", "mmd", "dtc", "pd", "buf")
+
+
+def loop_deck(ctx: Ctx, drv: drive.Driver, setup: Setup, transistor: set[str], cycles: int,
+              tmax: float, extra: list[str] = ()) -> tuple[str, float, str]:
     """The loop deck body, the time of the start command's reference edge, the stimulus file."""
     vdd = ctx.vdd
     stim, t_start = source_file(setup)
@@ -176,17 +201,22 @@ def loop_deck(ctx: Ctx, setup: Setup, transistor: set[str], cycles: int,
     din_logic = [f"d_{n}" for n in ("clk_ref", "rst_n", "late", "we")] \
         + [f"d_a{i}" for i in range(4)] + [f"d_w{i}" for i in range(16)]
     din = din_logic + ["d_dco", "d_fdiv", "d_ck", "d_spare"]
-    qout = [f"q_{_analog_node(n)}" for n in dout] + ["q_dco_b", "q_fdiv_b", "q_ck_b", "q_late_b"]
-    L = []
-    L.append(f"* supplies, one a block, for power")
-    for s in ("dco", "mmd", "dtc", "pd", "buf"):
+    qout = [f"q_{n}" for n in dout] + ["q_dco_b", "q_fdiv_b", "q_ck_b", "q_late_b", "q_tick"]
+    L = ["* supplies, one a block, for power"]
+    for s in SUPPLIES:
         L.append(f"Vdd_{s} vdd_{s} 0 {vdd}")
-    L.append("Vref ref 0 PWL(" + ref_pwl(vdd, t_stop, setup.ref_step_after, setup.ref_step, n_setup(setup)) + ")")
+    L.append(drv.comment().rstrip())
+    L.append(drv.drive("ref", "PWL(" + ref_pwl(vdd, t_stop, setup.ref_step_after, setup.ref_step,
+                                               n_setup(setup), drv) + ")").rstrip())
     # analog to logic: one threshold a little below mid-supply. A sample landing exactly on an
-    # equal in_low/in_high made the bridge drop a reference edge (docs/failures.md).
+    # equal in_low/in_high made the bridge drop a reference edge (doc/failures.md).
     L.append(".model adc_th adc_bridge in_low={0:.6f} in_high={0:.6f} rise_delay=1e-12 fall_delay=1e-12"
              .format(0.4713 * vdd))
-    L.append(f".model dac_v dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50e-12 t_fall=50e-12")
+    # the logic's outputs: the kit buffer's ramps here, its output resistance after (drive.py)
+    L.append(f".model dac_v dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} "
+             f"t_rise={max(drv.ramp_rise, 1e-12):.4e} t_fall={max(drv.ramp_fall, 1e-12):.4e}")
+    # a stand-in's output: the block's own edge timing is in the stand-in (fitted)
+    L.append(f".model dac_b dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50e-12 t_fall=50e-12")
     L.append(".model pulldown d_pulldown")
     L.append(".model stim d_source input_file=\"stim.txt\"")
     # d_cosim's default output delay is 1 ns: the logic's own delays are in its RTL, so 1 ps here.
@@ -194,7 +224,6 @@ def loop_deck(ctx: Ctx, setup: Setup, transistor: set[str], cycles: int,
     L.append("Aref [ref] [d_clk_ref] adc_th")
     L.append("Astim [" + " ".join(["d_rst_n", "d_we"] + [f"d_a{i}" for i in range(4)]
                                   + [f"d_w{i}" for i in range(16)]) + "] stim")
-    # analog to digital: blocks on transistors feed the logic or the stand-ins
     a2d = {"bbpd": ("late", "d_late"), "dco": ("dco_out", "d_dco"),
            "mmd": ("fdiv", "d_fdiv"), "dtc": ("ck", "d_ck")}
     for blk, (node, dnode) in a2d.items():
@@ -210,27 +239,28 @@ def loop_deck(ctx: Ctx, setup: Setup, transistor: set[str], cycles: int,
         qnodes += list(reversed(qpad[32 * port:32 * port + 32]))
     L.append("Alogic [" + " ".join(reversed(din)) + "] [" + " ".join(qnodes) + "] logic")
     # digital to analog: codes for the blocks on transistors, stand-in outputs they need
-    needed = ["dco_en", "oe", "mmd_rst", "locked"]
+    needed = ["dco_en", "oe", "mmd_rst", "p_0", "p_1", "p_2"] + FINE_CODES
     if "dco" in transistor:
-        needed += DCO_CODES
-    if "mmd" in transistor:
-        needed += ["p_0", "p_1", "p_2"]
+        needed += [n for n in DCO_CODES if n not in FINE_CODES]
     if "dtc" in transistor:
         needed += DTC_CODES
     d2a = [(f"q_{n}", n) for n in needed]
-    # a block not on transistors: its stand-in's output drives the same analog node
+    d2b = [("q_tick", "tick"), ("q_locked", "locked")]
     for blk, (node, _), q in (("dco", a2d["dco"], "q_dco_b"), ("mmd", a2d["mmd"], "q_fdiv_b"),
                               ("dtc", a2d["dtc"], "q_ck_b"), ("bbpd", a2d["bbpd"], "q_late_b")):
-        if blk not in transistor:
-            d2a.append((q, node))
-    for q, n in d2a:
+        if blk not in transistor and blk != "dco":
+            d2b.append((q, node))      # a stand-in's output drives its node (not the ring's)
+    for q, _ in d2a + d2b:
         if q not in qout:
             raise SimError(f"the logic has no output {q}")
-    L.append("Ad2a [" + " ".join(q for q, _ in d2a) + "] [" + " ".join(n for _, n in d2a) + "] dac_v")
-    # the blocks on transistors
+    L.append("Ad2a [" + " ".join(q for q, _ in d2a) + "] [" + " ".join(f"{n}_drv" for _, n in d2a)
+             + "] dac_v")
+    for _, n in d2a:
+        L.append(drv.series(f"{n}_drv", n).rstrip())
+    L.append("Ad2b [" + " ".join(q for q, _ in d2b) + "] [" + " ".join(n for _, n in d2b) + "] dac_b")
     if transistor == set(BLOCKS):
         ports = ("ref dco_en oe mmd_rst p_0 p_1 p_2 " + " ".join(DCO_CODES) + " " + " ".join(DTC_CODES)
-                 + " late clk_out dco_out fdiv clk2 ck vdd_dco vdd_mmd vdd_dtc vdd_pd vdd_buf 0")
+                 + " late clk_out dco_out fdiv clk2 ck " + " ".join(f"vdd_{s}" for s in SUPPLIES) + " 0")
         L.append("Xpll " + ports + " logara_analog")
     else:
         if "dco" in transistor:
@@ -245,137 +275,119 @@ def loop_deck(ctx: Ctx, setup: Setup, transistor: set[str], cycles: int,
             L.append("Xbuf dco_out oe clk_out vdd_buf 0 outbuf")
     if "outbuf" in transistor:
         L.append("Cload clk_out 0 0.5p   $ the clock tree's load (specification)")
-    vecs = ["v(ref)", "v(locked)", "v(dco_out)", "v(fdiv)", "v(ck)", "v(late)"]
-    t_meas0 = t_start + (cycles - COUNT_WINDOW) * REF_PERIOD
+    vecs = ["v(ref)", "v(locked)", "v(fdiv)", "v(ck)", "v(late)", "v(tick)", "v(p_0)", "v(p_1)",
+            "v(p_2)"]
+    if "dco" in transistor:
+        vecs += ["v(dco_out)"]
+    if "outbuf" in transistor:
+        vecs += ["v(clk_out)", "v(oe)"]
+    vecs += list(extra)
     L.append(".options method=trap bypass=1 klu")
     L.append(f".tran {tmax:.3e} {t_stop:.6e}")
     L.append(".control")
-    L.append("save " + " ".join(vecs) + " " + " ".join(f"i(vdd_{s})" for s in ("dco", "mmd", "dtc", "pd", "buf")))
-    # the record is written every SEGMENT reference cycles as well as at the end, so that a
-    # long run stopped early leaves what it reached
     # XSPICE devices make ngspice force trtol to 1; the fits that set the stored codes run
-    # without them at the default 7, and the ring then read 1.5 % slower than in the loop
-    # (docs/failures.md). xtrtol keeps the loop on the fits' setting.
-    L.insert(L.index(".control") + 1, "set xtrtol=7")
+    # without them at the default 7 (doc/failures.md). xtrtol keeps the loop on the fits' setting.
+    L.append("set xtrtol=7")
+    L.append("save " + " ".join(vecs) + " " + " ".join(f"i(vdd_{s})" for s in SUPPLIES))
     L.append("set wr_singlescale")
     L.append("set wr_vecnames")
+    cur = " ".join(f"i(vdd_{s})" for s in SUPPLIES)
+    # the record is written in segments, so that a long run stopped early leaves what it reached
     stops = [t_start + k * REF_PERIOD for k in range(SEGMENT, cycles, SEGMENT)]
     for i, ts in enumerate(stops):
-        # one stop at a time: a condition once true stays true, so it is deleted when hit
         L.append(f"stop when time > {ts:.6e}")
         L.append("run" if i == 0 else "resume")
-        L.append("wrdata loop.txt " + " ".join(vecs))
+        L.append(f"wrdata loop.txt {' '.join(vecs)} {cur}")
         L.append("delete all")
     L.append("run" if not stops else "resume")
-    L.append("wrdata loop.txt " + " ".join(vecs))
-    for s in ("dco", "mmd", "dtc", "pd", "buf"):
-        L.append(f"meas tran iavg_{s} avg i(vdd_{s}) from={t_meas0:.6e} to={t_stop:.6e}")
+    L.append(f"wrdata loop.txt {' '.join(vecs)} {cur}")
     L.append(".endc")
     return "\n".join(L) + "\n", t_start, stim
 
 
-def run_loop(ctx: Ctx, name: str, setup: Setup, transistor: set[str], cycles: int,
-             params: dict[str, float], tmax: float = TMAX) -> dict:
-    """Build, compile and run one loop deck; return its waveforms and measures."""
+def run_loop(ctx: Ctx, drv: drive.Driver, name: str, setup: Setup, transistor: set[str],
+             cycles: int, params: dict[str, float], tmax: float = TMAX,
+             extra: list[str] = ()) -> dict:
+    """Build, compile and run one loop deck; return its record and run data."""
     folder = ctx.dir / name
     folder.mkdir(parents=True, exist_ok=True)
     behav = {b for b in ("dco", "mmd", "dtc", "bbpd") if b not in transistor}
     compile_logic(folder, behav, params)
-    body, t_start, stim = loop_deck(ctx, setup, transistor, cycles, tmax)
+    body, t_start, stim = loop_deck(ctx, drv, setup, transistor, cycles, tmax, extra)
     (folder / "stim.txt").write_text(stim)
+    (folder / "loop.txt").unlink(missing_ok=True)
     levels = ["dco", "logara"] if transistor else []
     t0 = time.time()
     run_deck(ctx, name, body, levels=levels)
     seconds = time.time() - t0
-    data = read_wrdata(folder / "loop.txt")
-    header = (folder / "loop.txt").read_text().split("\n", 1)[0].split()
-    cols = {h: data[:, i] for i, h in enumerate(header)}
-    return {"cols": cols, "t_start": t_start, "seconds": seconds, "folder": folder,
-            "log": (folder / f"{name}.log").read_text(errors="replace")}
-
-
-# ---------------------------------------------------------------- measurements of a loop run
-def analyse(res: dict, vdd: float, cycles: int) -> dict[str, float]:
-    """Figures of one loop run: lock, cycle count, phase errors, edges a cycle, power."""
-    c = res["cols"]
-    t = c["time"]
-    t_start = res["t_start"]
+    cols = read_record(folder / "loop.txt")
     t_stop = t_start + cycles * REF_PERIOD
-    half = vdd / 2
-    ref_r = measure.crossings(t, c["v(ref)"], half, "rise")
-    ref_r = ref_r[ref_r > t_start]
-    out: dict[str, float] = {}
-    # lock: the detector's flag rises and stays high to the end
-    lk = c["v(locked)"] > half
-    if lk[-1]:
-        first_low_from_end = np.where(~lk)[0]
-        t_lock = t[first_low_from_end[-1] + 1] if first_low_from_end.size else t[0]
-        out["lock_cycle"] = (t_lock - t_start) / REF_PERIOD
-        held = 1
-    else:
-        out["lock_cycle"] = -1.0
-        held = 0
-    # the run must reach its end: a short record would count short
-    if t[-1] < t_stop - 1e-12:
-        raise SimError(f"the loop run stopped at {t[-1]:.4e} s, before {t_stop:.4e} s")
-    t_stop = min(t_stop, t[-1])       # the same instant, as the record gives it
-    # the oscillator's cycles in the last 64 reference cycles: 600 +/- 1
-    t_w0 = t_stop - COUNT_WINDOW * REF_PERIOD
-    if "v(dco_out)" not in c:
-        raise SimError("the loop run saved no oscillator output")
-    dco_r = measure.crossings(t, c["v(dco_out)"], half, "rise")
-    n = measure.count_cycles(dco_r, t_w0, t_stop, record=(t[0], t[-1]))
-    out["dco_cycles_64"] = float(n)
-    count_ok = abs(n - COUNT_WINDOW * N_TARGET) <= 1
-    out["locked"] = 1.0 if (held and count_ok) else 0.0
-    # detector clock edges a reference cycle (R4: one), then the timing error a cycle
-    if "v(ck)" in c:
-        ck_r = measure.crossings(t, c["v(ck)"], half, "rise")
-        ck_r = ck_r[ck_r > t_start]
-        out["ck_edges_per_ref"] = len(ck_r) / max(1, len(ref_r))
-        if len(ck_r) == len(ref_r) or abs(len(ck_r) - len(ref_r)) <= 1:
-            errs = measure.phase_errors(ref_r, ck_r)
-            res["phase_errors"] = errs
-            out["phase_error_first_ps"] = float(errs[0] * 1e12)
-            tail = errs[-COUNT_WINDOW:]
-            out["phase_error_mean_ps"] = float(np.mean(tail) * 1e12)
-            out["phase_error_rms_ps"] = float(np.std(tail) * 1e12)
-    if "v(late)" in c:
-        # the decision a cycle, read at each reference rising edge once locked
-        idx = np.searchsorted(t, ref_r)
-        idx = idx[idx < len(t)]
-        lates = c["v(late)"][idx] > half
-        if out["lock_cycle"] >= 0:
-            lates = lates[int(out["lock_cycle"]):]
-        if len(lates) == 0:
-            raise SimError("no detector decisions after lock to take the late share from")
-        out["late_share"] = float(np.mean(lates))
-    rev = np.loadtxt(res["folder"] / "reversals.txt", ndmin=1)
-    out["cosim_reversals"] = float(rev.size)
-    out["cosim_reversal_max_ps"] = float(rev.max() * 1e12) if rev.size else 0.0
-    out["sim_seconds"] = res["seconds"]
-    out["points_per_ref"] = len(t) / ((t[-1] - t[0]) / REF_PERIOD)
-    # power: all supplies, the last 64 reference cycles, buffer included
-    power = 0.0
-    for s in ("dco", "mmd", "dtc", "pd", "buf"):
-        m = _meas(res["log"], f"iavg_{s}")
-        power += -m * vdd
-        out[f"power_{s}_mw"] = -m * vdd * 1e3
-    out["power_mw"] = power * 1e3
-    return out
+    if cols["time"][-1] < t_stop - 1e-12:
+        raise SimError(f"{name} stopped at {cols['time'][-1]:.4e} s, before {t_stop:.4e} s")
+    return {"cols": cols, "t_start": t_start, "t_stop": t_stop, "seconds": seconds,
+            "folder": folder, "name": name}
 
 
-def _meas(log: str, name: str) -> float:
-    for line in log.splitlines():
+def read_record(path: Path) -> dict[str, np.ndarray]:
+    """A record written in segments (each with its header line) as one set of columns."""
+    if not path.exists():
+        raise SimError(f"missing loop record {path}")
+    header, rows = None, []
+    for line in path.read_text().splitlines():
         parts = line.split()
-        if len(parts) >= 3 and parts[0].lower() == name and parts[1] == "=":
-            return float(parts[2])
-    raise SimError(f"measure {name} missing from the loop log")
+        if not parts:
+            continue
+        try:
+            rows.append([float(x) for x in parts])
+        except ValueError:
+            if header is not None and parts != header:
+                raise SimError(f"{path}: segments with different columns")
+            header = parts
+    if header is None or not rows:
+        raise SimError(f"{path}: no header or no data")
+    data = np.array(rows)
+    if data.shape[1] != len(header):
+        raise SimError(f"{path}: {data.shape[1]} columns for {len(header)} names")
+    keep = data[:, 0] > np.concatenate([[-np.inf], np.maximum.accumulate(data[:-1, 0])])
+    return {h: data[keep, i] for i, h in enumerate(header)}
 
 
-# ---------------------------------------------------------------- fits around the stored codes
-FIT_SETTLE = 4e-9     # after a code is applied, before periods are read
-FIT_PERIODS = 6       # periods averaged a code
+# ---------------------------------------------------------------- the table and the fit
+@dataclass
+class Table:
+    """The ring and the converter around the stored codes, fitted at this corner (s)."""
+    band: int
+    f1: int
+    t_mid: float                # period at F2 = 16, F3 = 8
+    d_f2: float                 # F2 step
+    d_f3: float                 # F3 step
+    t_first: float              # enable to the ring's first rising edge
+    mmd_td: float               # ring edge to divider edge
+    mmd_first: int              # the ring edge that gives the first divider edge after reset
+    dtc_td0: float
+    dtc_lsb: float
+    shift: float = 0.0          # added to every period (the settling runs at +B and -B)
+
+    @property
+    def b(self) -> float:
+        """The bound on the stored codes' period error: 2 F3 LSB."""
+        return 2 * self.d_f3
+
+    def period(self, n2, n3):
+        return self.t_mid + (np.asarray(n2) - 16) * self.d_f2 + (np.asarray(n3) - 8) * self.d_f3 + self.shift
+
+    def params(self) -> dict[str, float]:
+        """The stand-ins' numbers (ns) for model/loop_top.sv."""
+        a2, a3 = self.d_f2 * 1e9, self.d_f3 * 1e9
+        t0 = (self.t_mid + self.shift) * 1e9 - 16 * a2 - 8 * a3
+        return {"T0": t0, "TC": 0.0, "A1": 0.0, "A2": a2, "A3": a3, "TSTART": self.t_first * 1e9,
+                "MMD_TD": self.mmd_td * 1e9, "MMD_FIRST_OFFSET": N_INT - self.mmd_first,
+                "TD0": self.dtc_td0 * 1e9, "LSB": self.dtc_lsb * 1e9}
+
+
+FIT_SETTLE = 6e-9     # after the ring starts, before periods are read
+FIT_PERIODS = 8       # periods averaged a code
+FIT_RELEASE = 3e-9    # the divider's reset is released this long after the enable
 
 
 def dco_code_levels(band: int, f1: int, f2: int, f3: int) -> dict[str, int]:
@@ -395,50 +407,75 @@ def dtc_code_levels(code: int) -> dict[str, int]:
     return lv
 
 
-def ring_periods(ctx: Ctx, name: str, codes: list[tuple[int, int, int, int]],
-                 tmax: float = TMAX) -> list[float]:
-    """Mean ring period (transistors) at each (band, f1, f2, f3), one short run each."""
-    out = []
-    for k, (band, f1, f2, f3) in enumerate(codes):
-        lv = dco_code_levels(band, f1, f2, f3)
-        t_end = FIT_SETTLE + (FIT_PERIODS + 2) * (1.5e-9 + band * 0.12e-9)   # a long guess of T
-        # no node may be called vdd: the header's .param vdd took its place and the ring
-        # never started (docs/failures.md)
-        body = [f"Vdd vdda 0 {ctx.vdd}", f"Ven en 0 PWL(0 0 0.2n 0 0.25n {ctx.vdd})"]
-        body += [f"V{n} {n} 0 {ctx.vdd * v}" for n, v in lv.items()]
-        body += ["Xdco en out " + " ".join(DCO_CODES) + " vdda 0 dco",
-                 "Cmmd out 0 5f   $ the divider's and buffer's inputs (about 5 fF, the plan's bound)",
-                 ".options method=trap bypass=1 klu", f".tran {tmax:.3e} {t_end:.4e}",
-                 ".control", "save v(out)", "run", "set wr_singlescale", "wrdata ring.txt v(out)", ".endc"]
-        folder = run_deck(ctx, f"{name}_{k}", "\n".join(body) + "\n", levels=["dco"])
-        d = read_wrdata(folder / "ring.txt")
-        edges = measure.crossings(d[:, 0], d[:, 1], ctx.vdd / 2, "rise")
-        edges = edges[edges > FIT_SETTLE]
-        if len(edges) < FIT_PERIODS // 2:
-            raise SimError(f"the ring made {len(edges)} cycles at code {(band, f1, f2, f3)}")
-        out.append(float(np.mean(np.diff(edges))))
-    return out
+@dataclass
+class RingFit:
+    period: float
+    t_first: float
+    mmd_td: float
+    mmd_first: int
 
 
-def dtc_delays(ctx: Ctx, name: str, codes: list[int], tmax: float = TMAX) -> list[float]:
-    """Converter delay (transistors) at each code: one input pulse a code, 20 ns apart."""
+def ring_run(ctx: Ctx, drv: drive.Driver, name: str, code: tuple[int, int, int, int],
+             tmax: float = TMAX) -> RingFit:
+    """The ring (transistors) with its loads in the loop (divider, buffer into 0.5 pF) at one
+    code: its mean period, its first edge after the enable and the divider's timing. Every
+    input comes through the kit buffer's driver; times are taken from the start of a source's
+    ramp, as the logic's events start the loop deck's."""
+    band, f1, f2, f3 = code
+    lv = dco_code_levels(band, f1, f2, f3)
+    t_en = 0.2e-9
+    t_rel = t_en + FIT_RELEASE
+    t_end = FIT_SETTLE + (FIT_PERIODS + 2) * 1.5 * T_TARGET
+    v = ctx.vdd
+    # no node may be called vdd: the header's .param vdd took its place (doc/failures.md)
+    body = [f"Vdd vdda 0 {v}", drv.comment().rstrip(),
+            drv.drive("en", drv.pwl([(t_en, 1)], 0, start=True)).rstrip(),
+            drv.drive("rst", drv.pwl([(t_rel, 0)], 1, start=True)).rstrip()]
+    levels = {"p0": 1, "p1": 0, "p2": 0, "oe": 1, **lv}
+    body += [drv.drive(n, drv.pwl([], x)).rstrip() for n, x in levels.items()]
+    body += ["Xdco en out " + " ".join(DCO_CODES) + " vdda 0 dco",
+             "Xmmd out rst p0 p1 p2 fdiv clk2 vdda 0 mmd",
+             "Xbuf out oe clk_out vdda 0 outbuf",
+             "Cload clk_out 0 0.5p   $ the clock tree's load (specification)",
+             ".options method=trap bypass=1 klu", f".tran {tmax:.3e} {t_end:.4e}",
+             ".control", "save v(out) v(fdiv) v(rst)", "run", "set wr_singlescale",
+             "wrdata ring.txt v(out) v(fdiv) v(rst)", ".endc"]
+    folder = run_deck(ctx, name, "\n".join(body) + "\n", levels=["dco"])
+    d = read_wrdata(folder / "ring.txt")
+    return ring_fit_from_record(d[:, 0], d[:, 1], d[:, 2], d[:, 3], v, t_en)
+
+
+def ring_fit_from_record(t, out, fdiv, rst, vdd, t_en) -> RingFit:
+    """Period, first edge, divider delay and first count from a ring-and-divider record."""
+    half = vdd / 2
+    edges = measure.crossings(t, out, half, "rise")
+    steady = edges[edges > FIT_SETTLE]
+    if len(steady) < FIT_PERIODS // 2 or not len(edges):
+        raise SimError(f"the ring made {len(steady)} steady cycles")
+    t_rel = measure.crossings(t, rst, half, "fall")
+    div = measure.crossings(t, fdiv, half, "rise")
+    if not len(t_rel) or not len(div):
+        raise SimError("the fit's divider never released or never divided")
+    first = div[div > t_rel[0]][0]
+    before = edges[edges < first]
+    after_rel = edges[(edges > t_rel[0]) & (edges < first)]
+    return RingFit(period=float(np.mean(np.diff(steady))), t_first=float(edges[0] - t_en),
+                   mmd_td=float(first - before[-1]), mmd_first=int(len(after_rel)))
+
+
+def dtc_delays(ctx: Ctx, drv: drive.Driver, name: str, codes: list[int],
+               tmax: float = TMAX) -> list[float]:
+    """Converter delay (transistors) at each code: one input pulse a code, 20 ns apart, through
+    the divider's output stage; codes through the kit buffer's driver, changed 8 ns before."""
     n = len(codes)
-    body = [f"Vdd vdda 0 {ctx.vdd}",
-            f"Vin in 0 PULSE(0 {ctx.vdd} 2n 60p 60p 3n 20n)"]
-    # each code bit as a PWL: set 8 ns before the pulse of its slot
+    body = [f"Vdd vdda 0 {ctx.vdd}", drv.comment().rstrip(),
+            f"Vsrc src 0 PULSE(0 {ctx.vdd} 2n 60p 60p 3n 20n)",
+            "* the divider's output stage (spice/mmd.sp) drives the converter's input",
+            drive.inverter_pair("src", "in", "m", (0.42, 0.84), (1.26, 2.52), "vdda").rstrip()]
     levels = [dtc_code_levels(c) for c in codes]
     for bit in levels[0]:
-        # a step waveform: each code holds until 8 ns before the next pulse
-        seq = []
-        for k, lv in enumerate(levels):
-            v = ctx.vdd * lv[bit]
-            if k == 0:
-                seq.append(f"0 {v}")
-            else:
-                prev = ctx.vdd * levels[k - 1][bit]
-                tc = (k - 1) * 20e-9 + 12e-9
-                seq += [f"{tc:.4e} {prev}", f"{tc + 0.1e-9:.4e} {v}"]
-        body.append(f"V{bit} {bit} 0 PWL(" + " ".join(seq) + ")")
+        changes = [((k - 1) * 20e-9 + 12e-9, levels[k][bit]) for k in range(1, n)]
+        body.append(drv.drive(bit, drv.pwl(changes, levels[0][bit])).rstrip())
     body += ["Xdtc in out " + " ".join(DTC_CODES) + " vdda 0 dtc",
              "Cpd out 0 5f   $ the detector's clock input",
              ".options method=trap bypass=1 klu", f".tran {tmax:.3e} {n * 20e-9:.4e}",
@@ -452,77 +489,88 @@ def dtc_delays(ctx: Ctx, name: str, codes: list[int], tmax: float = TMAX) -> lis
     return list(tout - tin)
 
 
-# ---------------------------------------------------------------- the bench
-SIGMA_PS = 8.0        # detector rms timing jitter at the budget's fixed point (the plan, R12)
+SIGMA_PS = 8.0        # detector rms timing jitter at the budget's fixed point (R12)
 PROP_STEP_PS = 1.9    # proportional edge movement a decision: 2*pi*BW/(fref*K_bb), K_bb = 0.8/sigma
-KI_RATIO = 32        # Ki = Kp/32 (the plan allows Kp/16 to Kp/32): the start's pull-in then moves the
-                     # integral by less than the lock detector's 2-LSB drift bound in its first window
+KI_RATIO = 16         # Ki = Kp/16 (doc/failures.md: Kp/32 pulled in too slowly)
 
 
-def fit(ctx: Ctx) -> tuple[Setup, dict[str, float]]:
-    """Codes and gains for 468.75 MHz from this corner's ring and converter."""
-    figs: dict[str, float] = {}
-    mid = (2, 16, 8)
-    # band: two bands give the slope, then a bracket around the interpolated band
-    ends = ring_periods(ctx, "fit_slope", [(8, *mid), (20, *mid)])
-    slope = (ends[1] - ends[0]) / 12
-    b_est = int(round(8 + (T_TARGET - ends[0]) / slope))
-    b_est = min(46, max(1, b_est))
-    cands = [b_est - 1, b_est, b_est + 1]
-    per = ring_periods(ctx, "fit_bands", [(b, *mid) for b in cands])
-    # the band whose mid-fine period is nearest the target
-    k = int(np.argmin([abs(p - T_TARGET) for p in per]))
-    band, t_mid = cands[k], per[k]
-    # fine gains at that band: F2 over 8 steps, F3 over its whole range
-    fine = ring_periods(ctx, "fit_fine", [(band, 2, 12, 8), (band, 2, 20, 8), (band, 2, 16, 0), (band, 2, 16, 16)])
-    d_f2 = (fine[1] - fine[0]) / 8
-    d_f3 = (fine[3] - fine[2]) / 16
-    if d_f2 <= 0 or d_f3 <= 0:
-        raise SimError(f"fine steps not positive at band {band}: F2 {d_f2:.3e}, F3 {d_f3:.3e}")
-    k23 = int(round(d_f2 / d_f3))
-    k23 = min(16, max(2, k23))
-    # fine word W: the logic sets f2 = W div K23, f3 = W mod K23 (rtl/dco_map.sv); the
-    # period at W, from the mid code (F2 16, F3 8) and the two steps, is nearest the target
+def start_gear(b: float) -> int:
+    """Smallest gear whose proportional edge movement is twice the drift B leaves a cycle."""
+    drift = N_TARGET * b * 1e12
+    return max(0, math.ceil(math.log2(2 * drift / PROP_STEP_PS)))
+
+
+def choose_word(t_mid: float, d_f2: float, d_f3: float, k23: int) -> int:
+    """Fine word W nearest the target period, by the logic's map f2 = W div K23, f3 = W mod K23."""
     w_max = 32 * k23 + k23 - 1
+
     def period_at(wv):
         f2, f3 = divmod(wv, k23)
         return t_mid + (f2 - 16) * d_f2 + (f3 - 8) * d_f3
     w = min(range(w_max + 1), key=lambda wv: abs(period_at(wv) - T_TARGET))
     if abs(period_at(w) - T_TARGET) > d_f2:
-        raise SimError(f"target period outside the fine range of band {band} (W = {w})")
-    # converter gain from its LSB: g (4 fraction bits) maps a full residue to one ring period
-    codes = [0, 256, 768, 1280]
-    dl = dtc_delays(ctx, "fit_dtc", codes)
-    lsb = float(np.polyfit(codes, dl, 1)[0])
+        raise SimError(f"target period outside the fine range (W = {w})")
+    return w
+
+
+def _pool_map(fn, args: list, workers: int = 2) -> list:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda a: fn(*a), args))
+
+
+def fit(ctx: Ctx, drv: drive.Driver) -> tuple[Setup, Table, dict[str, float]]:
+    """Stored codes, gains and the table for 468.75 MHz from this corner's ring and converter."""
+    mid = (2, 16, 8)
+    t0 = time.time()
+    ends = _pool_map(ring_run, [(ctx, drv, "fit_slope_0", (6, *mid)), (ctx, drv, "fit_slope_1", (18, *mid))])
+    slope = (ends[1].period - ends[0].period) / 12
+    b_est = min(46, max(1, int(round(6 + (T_TARGET - ends[0].period) / slope))))
+    cands = [b for b in (b_est - 1, b_est, b_est + 1) if 0 <= b <= 47]
+    per = _pool_map(ring_run, [(ctx, drv, f"fit_band_{b}", (b, *mid)) for b in cands])
+    k = int(np.argmin([abs(p.period - T_TARGET) for p in per]))
+    band = cands[k]
+    # F1 that puts the target nearest mid-F2, so that tracking has F2 range both ways
+    by_f1 = {2: per[k]}
+    by_f1.update(zip((1, 3), _pool_map(ring_run, [(ctx, drv, f"fit_f1_{f}", (band, f, 16, 8)) for f in (1, 3)])))
+    f1 = min(by_f1, key=lambda f: abs(by_f1[f].period - T_TARGET))
+    if f1 in (1, 3):
+        f1_out = 0 if f1 == 1 else 4
+        by_f1[f1_out] = ring_run(ctx, drv, f"fit_f1_{f1_out}", (band, f1_out, 16, 8))
+        f1 = min(by_f1, key=lambda f: abs(by_f1[f].period - T_TARGET))
+    mid_fit = by_f1[f1]
+    # fine steps at that band and F1, each code held from the start (no unit switched while running)
+    codes = [(band, f1, 12, 8), (band, f1, 20, 8), (band, f1, 16, 0), (band, f1, 16, 16)]
+    fine = _pool_map(ring_run, [(ctx, drv, f"fit_fine_{i}", c) for i, c in enumerate(codes)])
+    d_f2 = (fine[1].period - fine[0].period) / 8
+    d_f3 = (fine[3].period - fine[2].period) / 16
+    if d_f2 <= 0 or d_f3 <= 0:
+        raise SimError(f"fine steps not positive at band {band}: F2 {d_f2:.3e}, F3 {d_f3:.3e}")
+    k23 = min(16, max(2, int(round(d_f2 / d_f3))))
+    w = choose_word(mid_fit.period, d_f2, d_f3, k23)
+    dl = dtc_delays(ctx, drv, "fit_dtc", [0, 256, 768, 1280])
+    lsb = float(np.polyfit([0, 256, 768, 1280], dl, 1)[0])
+    firsts = [r.mmd_first for r in [*ends, *per, *by_f1.values(), *fine]]
+    first = max(set(firsts), key=firsts.count)
+    table = Table(band=band, f1=f1, t_mid=mid_fit.period, d_f2=d_f2, d_f3=d_f3,
+                  t_first=mid_fit.t_first, mmd_td=float(np.mean([r.mmd_td for r in fine])),
+                  mmd_first=first, dtc_td0=float(dl[0]), dtc_lsb=lsb)
     gain = int(round(16 * T_TARGET / lsb))
     kp = int(round(256 * PROP_STEP_PS * 1e-12 / (N_TARGET * d_f3)))
-    ki = max(1, kp // KI_RATIO)
-    figs.update(fit_band=band, fit_w=w, fit_k23=k23, fit_f2_step_ps=d_f2 * 1e12,
-                fit_f3_step_ps=d_f3 * 1e12, fit_dtc_lsb_ps=lsb * 1e12, fit_dtc_td0_ps=dl[0] * 1e12,
-                fit_gain=gain, fit_kp=kp, fit_ki=ki, fit_t_mid_ps=t_mid * 1e12)
-    return Setup(band=band, f1=2, integ=w, gain=gain, kp=kp, ki=ki, k23=k23), figs
+    setup = Setup(band=band, f1=f1, integ=w, gain=gain, kp=kp, ki=max(1, kp // KI_RATIO), k23=k23,
+                  gear=start_gear(table.b))
+    figs = {"fit_band": band, "fit_f1": f1, "fit_w": w, "fit_k23": k23, "fit_t_mid_ps": table.t_mid * 1e12,
+            "fit_f2_step_ps": d_f2 * 1e12, "fit_f3_step_ps": d_f3 * 1e12,
+            "fit_b_ps": table.b * 1e12, "fit_t_first_ps": table.t_first * 1e12,
+            "fit_mmd_td_ps": table.mmd_td * 1e12, "fit_mmd_first": table.mmd_first,
+            "fit_mmd_first_spread": max(firsts) - min(firsts),
+            "fit_dtc_lsb_ps": lsb * 1e12, "fit_dtc_td0_ps": dl[0] * 1e12, "fit_gain": gain,
+            "fit_kp": kp, "fit_ki": setup.ki, "fit_start_gear": setup.gear,
+            "fit_seconds": time.time() - t0}
+    return setup, table, figs
 
 
-START_CYCLES = 6       # reference cycles of the start-up run after the start command
-
-
-def behav_params() -> dict[str, float]:
-    """Numbers of the behavioural stand-ins (ns): the plan's."""
-    return {"T0": 1.0, "TC": 0.065, "A1": 0.055, "A2": 0.0026, "A3": 0.00025, "TD0": 0.3, "LSB": 0.0021}
-
-
-def behav_setup(p: dict[str, float]) -> Setup:
-    """Stored codes and gains for 468.75 MHz from the stand-ins' own equations (ns)."""
-    t = T_TARGET * 1e9
-    k23 = int(round(p["A2"] / p["A3"]))
-    w_mid = 16 * k23 + 8
-    fine_mid = 2 * p["A1"] + 16 * p["A2"] + 8 * p["A3"]
-    band = int(round((t - p["T0"] - fine_mid) / p["TC"]))
-    t_mid = p["T0"] + band * p["TC"] + fine_mid
-    w = int(round(w_mid + (t - t_mid) / p["A3"]))
-    gain = int(round(16 * t / p["LSB"]))
-    kp = int(round(256 * PROP_STEP_PS * 1e-3 / (N_TARGET * p["A3"])))
-    return Setup(band=band, f1=2, integ=w, gain=gain, kp=kp, ki=max(1, kp // KI_RATIO), k23=k23)
+# ---------------------------------------------------------------- start timing
+START_CYCLES = 8       # reference cycles of the start-up run after the start command
 
 
 def first_error(res: dict, vdd: float) -> tuple[float, float]:
@@ -538,63 +586,268 @@ def first_error(res: dict, vdd: float) -> tuple[float, float]:
     return float(ck_r[0] - ref_r[j]), float(ref_r[j])
 
 
-def start_and_run(ctx: Ctx, name: str, setup: Setup, transistor: set[str], cycles: int,
-                  params: dict[str, float]) -> tuple[dict, dict[str, float]]:
-    """A start-up run to time the first detector edge, then the loop from a phase error."""
-    pre = run_loop(ctx, name + "_start", setup, transistor, START_CYCLES, params)
+def place_start(ctx: Ctx, drv: drive.Driver, setup: Setup, table: Table) -> tuple[Setup, float]:
+    """Time the first detector edge with every block a fitted stand-in (seconds of simulation),
+    and step the reference once before that edge so that the loop starts in lock."""
+    pre = run_loop(ctx, drv, "start", replace(setup, step_codes=0), set(), START_CYCLES, table.params())
     e0, r_first = first_error(pre, ctx.vdd)
-    # the reference takes a phase step just before the edge that meets the first divider
-    # edge, so that this detector edge comes PHASE_ERROR after the reference
-    setup.ref_step = e0 - PHASE_ERROR
-    setup.ref_step_after = r_first - REF_PERIOD / 4
-    res = run_loop(ctx, name, setup, transistor, cycles, params)
-    figs = {"start_error0_ps": e0 * 1e12, "start_sim_seconds": pre["seconds"]}
-    figs.update(analyse(res, ctx.vdd, cycles))
-    return res, figs
+    return replace(setup, ref_step=e0, ref_step_after=r_first - REF_PERIOD / 4), e0
 
 
-LOOP_CORNERS = ("tt",)   # the corners this bench closes the loop at so far
-# The whole transistor loop (about 1900 transistors, 76 reference cycles at a 20 ps step) ran
-# at about 10 ns of circuit time a minute on one core here: over two hours at a corner, more
-# than CI's 120 minutes for the whole sign-off. It runs when asked for (make loop sets this
-# variable); inside the sign-off run the bench stops at once with that reason, so its rows fail
-# and stand in signoff/pending.
+# ---------------------------------------------------------------- analysis of a run
+def _edges(c, name, vdd, edge="rise"):
+    if name not in c:
+        raise SimError(f"the run saved no {name}")
+    return measure.crossings(c["time"], c[name], vdd / 2, edge)
+
+
+def _level(c, name, times, vdd):
+    """Logic level of an analog node at each time (interpolated record)."""
+    return np.interp(times, c["time"], c[name]) > vdd / 2
+
+
+def judged_errors(ref_r: np.ndarray, ck_r: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """Reference rises that judge a detector edge (one within half a reference period), and
+    that edge's timing error: (indices into ref_r, errors)."""
+    if not len(ck_r):
+        raise SimError("no detector clock edges")
+    j = np.clip(np.searchsorted(ck_r, ref_r), 1, max(1, len(ck_r) - 1))
+    j0 = np.clip(j - 1, 0, len(ck_r) - 1)
+    j1 = np.clip(j, 0, len(ck_r) - 1)
+    near = np.where(np.abs(ck_r[j0] - ref_r) < np.abs(ck_r[j1] - ref_r), j0, j1)
+    err = ck_r[near] - ref_r
+    idx = np.flatnonzero(np.abs(err) < REF_PERIOD / 2)
+    return idx, err[idx]
+
+
+HOLD_MIN = 16         # a lock must hold at least this many reference cycles to the end
+
+
+def settle_figures(res: dict, vdd: float, window: int = HOLD_MIN) -> dict[str, float]:
+    """A settling run: the lock flag asserts and holds to the end (at least HOLD_MIN cycles),
+    one detector edge a reference cycle, and every reference edge reached the logic."""
+    c = res["cols"]
+    t = c["time"]
+    t_start, t_stop = res["t_start"], res["t_stop"]
+    ref_r = _edges(c, "v(ref)", vdd)
+    ref_r = ref_r[(ref_r > t_start - 1e-9) & (ref_r < t_stop)]
+    ticks = (np.abs(np.diff((c["v(tick)"] > vdd / 2).astype(int))) > 0).sum()
+    ref_all = _edges(c, "v(ref)", vdd)
+    ref_all = ref_all[ref_all < t[-1] - 0.2e-9]
+    out: dict[str, float] = {"ref_edges_lost": float(len(ref_all) - ticks)}
+    lk = c["v(locked)"] > vdd / 2
+    if lk[-1]:
+        low = np.flatnonzero(~lk)
+        t_lock = t[low[-1] + 1] if low.size else t[0]
+        out["lock_cycle"] = (t_lock - t_start) / REF_PERIOD
+    else:
+        out["lock_cycle"] = -1.0
+    ck_r = _edges(c, "v(ck)", vdd)
+    ck_r = ck_r[ck_r > t_start]
+    if not len(ck_r):
+        raise SimError(f"{res['name']} made no detector clock edge")
+    ref_r = ref_r[ref_r > ck_r[0] - REF_PERIOD / 2]     # from the divider's first edge on
+    out["ck_edges_per_ref"] = len(ck_r) / max(1, len(ref_r))
+    tail = ref_r[-window:]
+    idx, err = judged_errors(tail, ck_r)
+    if len(idx) < window:
+        raise SimError(f"{res['name']}: {window - len(idx)} of the last {window} reference edges judged no edge")
+    out["tail_error_mean_ps"] = float(np.mean(err) * 1e12)
+    out["tail_error_max_ps"] = float(np.max(np.abs(err)) * 1e12)
+    held = 0 <= out["lock_cycle"] <= (t_stop - t_start) / REF_PERIOD - HOLD_MIN
+    one_edge = abs(len(ck_r) - len(ref_r)) <= 1
+    out["locked"] = float(held and one_edge and out["ref_edges_lost"] == 0)
+    out["sim_ns"] = (t_stop - t[0]) * 1e9
+    out["seconds"] = res["seconds"]
+    return out
+
+
+def fine_counts(c: dict, times: np.ndarray, vdd: float) -> tuple[np.ndarray, np.ndarray]:
+    """Bits set in F2 and F3 at each time."""
+    n2 = sum(_level(c, f"v(f2_{i})", times, vdd).astype(int) for i in range(32))
+    n3 = sum(_level(c, f"v(f3_{i})", times, vdd).astype(int) for i in range(16))
+    return np.asarray(n2), np.asarray(n3)
+
+
+def transistor_figures(res: dict, vdd: float, table: Table, step_cycle: int = STEP_CYCLE) -> dict[str, float]:
+    """The transistor run's checks: divider counts, detector signs, fine word moves, the ring's
+    period against the table; and the supply power over whole cycles with clk_out toggling."""
+    c = res["cols"]
+    t = c["time"]
+    t_start, t_stop = res["t_start"], res["t_stop"]
+    out: dict[str, float] = {}
+    ref_r = _edges(c, "v(ref)", vdd)
+    ref_r = ref_r[(ref_r > t_start - 1e-9) & (ref_r < t_stop - 1e-9)]
+    ring = _edges(c, "v(dco_out)", vdd)
+    fdiv = _edges(c, "v(fdiv)", vdd)
+    ck = _edges(c, "v(ck)", vdd)
+    ck = ck[ck > t_start]
+    fdiv = fdiv[fdiv > t_start]
+    if not len(ck):
+        raise SimError("the transistor run made no detector clock edge")
+    out["ck_edges_per_ref"] = len(ck) / max(1, np.sum(ref_r > ck[0] - REF_PERIOD / 2))
+    # divider: ring edges between divider edges against 8 + p written a reference cycle earlier
+    p_at = lambda tt: sum(_level(c, f"v(p_{i})", tt, vdd).astype(int) << i for i in range(3))
+    checked = errors = 0
+    for j in range(len(fdiv) - 1):
+        ck_j = ck[ck > fdiv[j]]
+        if not len(ck_j):
+            continue
+        k = int(np.argmin(np.abs(ref_r - ck_j[0])))
+        if k < 1:
+            continue
+        n = int(np.sum((ring > fdiv[j]) & (ring <= fdiv[j + 1])))
+        want = 8 + int(p_at(np.array([ref_r[k - 1] + 5e-9]))[0])
+        checked += 1
+        errors += int(n != want)
+    out["count_checked"], out["count_errors"] = float(checked), float(errors)
+    # detector: its decision against the measured ck - ref error
+    idx, err = judged_errors(ref_r, ck)
+    if len(idx) < 3:
+        raise SimError(f"only {len(idx)} reference edges judged a detector edge")
+    late_all = _level(c, "v(late)", ref_r + 15e-9, vdd)
+    late = late_all[idx]
+    judged = np.abs(err) > SIGN_FLOOR
+    out["sign_checked"] = float(judged.sum())
+    out["sign_errors"] = float(np.sum(judged & (late != (err > 0))))
+    out["start_error_ps"] = float(err[0] * 1e12)
+    after = np.flatnonzero(idx > step_cycle)
+    out["error_after_step_ps"] = float(err[after[0]] * 1e12) if after.size else float("nan")
+    out["error_last_ps"] = float(err[-1] * 1e12)
+    # fine word: the decision on the edge at R_k sets the codes after R_(k+1); a late edge
+    # must shorten the period (moves under 2 F3 LSB can be sigma-delta dither: not judged)
+    n2, n3 = fine_counts(c, ref_r + 5e-9, vdd)
+    tab = table.period(n2, n3)
+    moves = np.diff(tab)                       # moves[k]: codes after R_(k+1) minus after R_k
+    fine_checked = fine_wrong = 0
+    for k, e in zip(idx, err):
+        if abs(e) <= SIGN_FLOOR or k >= len(moves) or abs(moves[k]) < 1.5 * table.d_f3:
+            continue
+        fine_checked += 1
+        fine_wrong += int((moves[k] > 0) == (e > 0))
+    out["fine_checked"], out["fine_wrong"] = float(fine_checked), float(fine_wrong)
+    # the ring's period at the applied codes against the table's
+    diffs = []
+    for k in range(len(ref_r) - 1):
+        e = ring[(ring > ref_r[k] + 0.5e-9) & (ring < ref_r[k + 1])]
+        if len(e) >= 3:
+            diffs.append(np.mean(np.diff(e)) - tab[k])
+    if not diffs:
+        raise SimError("no reference cycle with ring edges to compare with the table")
+    out["period_err_ps"] = float(np.mean(diffs) * 1e12)
+    out["b_ps"] = table.b * 1e12
+    # power over whole reference cycles once clk_out toggles
+    clk = _edges(c, "v(clk_out)", vdd)
+    ok = ref_r[ref_r >= (clk[0] if len(clk) else np.inf)]
+    if len(ok) < 3:
+        raise SimError("clk_out toggled over fewer than two whole reference cycles")
+    t0, t1 = ok[1], ok[-1]
+    p = 0.0
+    for s in SUPPLIES:
+        ps = measure.supply_power(t, -c[f"i(vdd_{s})"], vdd, t0, t1, period=REF_PERIOD)
+        out[f"power_{s}_mw"] = ps * 1e3
+        p += ps
+    out["power_mw"] = p * 1e3
+    out["power_cycles"] = float(round((t1 - t0) / REF_PERIOD))
+    out["clk_out_edges_per_ref"] = float(np.sum((clk >= t0) & (clk < t1)) / ((t1 - t0) / REF_PERIOD))
+    out["sim_ns"] = (t_stop - t[0]) * 1e9
+    out["seconds"] = res["seconds"]
+    out["points_per_ref"] = len(t) / ((t[-1] - t[0]) / REF_PERIOD)
+    return out
+
+
+MIN_CHECKED = {"count_checked": 6, "sign_checked": 3, "fine_checked": 1}
+
+
+def decide(settle: list[dict[str, float]], tr: dict[str, float]) -> float:
+    """`locked`: every settling run locked, and the transistor run's checks all hold, each on
+    enough cycles to judge (an undecided check is a failure)."""
+    if not settle or not all(s["locked"] == 1 for s in settle):
+        return 0.0
+    for key, need in MIN_CHECKED.items():
+        if tr[key] < need:
+            return 0.0
+    if tr["count_errors"] or tr["sign_errors"] or tr["fine_wrong"]:
+        return 0.0
+    return float(abs(tr["period_err_ps"]) <= tr["b_ps"])
+
+
+# ---------------------------------------------------------------- the bench
 FULL_RUN_VARIABLE = "LOGARA_LOOP_FULL"
 
 
+SHIFTS = (("settle", 0.0), ("settle_plus", 1.0), ("settle_minus", -1.0))   # table shifts in B
+
+
+def settle_run(ctx: Ctx, drv: drive.Driver, setup: Setup, table: Table, tag: str, shift_b: float) -> dict[str, float]:
+    """A settling run with the ring's table shifted by shift_b times B."""
+    tab = replace(table, shift=shift_b * table.b)
+    res = run_loop(ctx, drv, tag, setup, {"dtc", "bbpd"}, SETTLE_CYCLES, tab.params())
+    return settle_figures(res, ctx.vdd)
+
+
+def transistor_run(ctx: Ctx, drv: drive.Driver, setup: Setup, table: Table) -> dict[str, float]:
+    tr_setup = replace(setup, lock_w=TR_LOCK_WINDOW, gear=TR_GEAR,
+                       step_codes=int(round(TR_STEP / table.dtc_lsb)))
+    res = run_loop(ctx, drv, "tr", tr_setup, set(BLOCKS), TR_CYCLES, table.params(),
+                   extra=[f"v({n})" for n in FINE_CODES])
+    return transistor_figures(res, ctx.vdd, table)
+
+
 def run(ctx: Ctx) -> dict[str, float]:
-    """The loop bench: fit, start-up run, loop; every leaf on transistors."""
-    import os
-    if os.environ.get(FULL_RUN_VARIABLE) != "1":
-        raise SimError("the transistor loop takes over two hours of one core a corner and is "
-                       f"run by `make loop CORNER=...` ({FULL_RUN_VARIABLE}=1), not inside the "
-                       "sign-off run; its rows stand in signoff/pending")
-    if ctx.corner not in LOOP_CORNERS:
-        # Not run, and so a failure: the transistor loop is closed at the typical corner
-        # first (about an hour of one core); the other corners are the next issue's.
-        raise SimError(f"the transistor loop is not run at corner {ctx.corner} yet "
-                       f"(closed at {', '.join(LOOP_CORNERS)} only; signoff/pending says so)")
-    setup, figs = fit(ctx)
-    res, loop_figs = start_and_run(ctx, "loop", setup, set(BLOCKS), LOOP_CYCLES, behav_params())
-    figs.update(loop_figs)
+    """The loop bench at this corner."""
+    drv = drive.measure(ctx)
+    setup, table, figs = fit(ctx, drv)
+    setup, e0 = place_start(ctx, drv, setup, table)
+    figs["start_error_model_ps"] = e0 * 1e12
+    if os.environ.get(FULL_RUN_VARIABLE) == "1":
+        figs.update(full_run(ctx, drv, setup, table))
+        return figs
+    settle_setup = replace(setup, step_codes=int(round(SETTLE_STEP / table.dtc_lsb)))
+    # two workers: the transistor run (the longest) first, the settling runs beside and after it
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        fut_t = pool.submit(transistor_run, ctx, drv, setup, table)
+        futs = [(tag, pool.submit(settle_run, ctx, drv, settle_setup, table, tag, sh)) for tag, sh in SHIFTS]
+        tr = fut_t.result()
+        settle = [(tag, f.result()) for tag, f in futs]
+    for tag, f in settle:
+        figs.update({f"{tag}_{k}": v for k, v in f.items()})
+    figs["settle_dtc_bbpd_transistors"] = 1.0
+    figs.update({f"tr_{k}": v for k, v in tr.items()})
+    figs["locked"] = decide([f for _, f in settle], tr)
+    figs["power_mw"] = tr["power_mw"]
     return figs
 
 
+def full_run(ctx: Ctx, drv: drive.Driver, setup: Setup, table: Table) -> dict[str, float]:
+    """make loop: every leaf on transistors for FULL_CYCLES from a 150 ps step at the start gear."""
+    full = replace(setup, step_codes=int(round(SETTLE_STEP / table.dtc_lsb)))
+    res = run_loop(ctx, drv, "full", full, set(BLOCKS), FULL_CYCLES, table.params())
+    f = settle_figures(res, ctx.vdd)
+    ring = _edges(res["cols"], "v(dco_out)", ctx.vdd)
+    n = measure.count_cycles(ring, res["t_stop"] - COUNT_WINDOW * REF_PERIOD, res["t_stop"],
+                             record=(res["cols"]["time"][0], res["cols"]["time"][-1]))
+    f["dco_cycles_64"] = float(n)
+    f["locked"] = float(f["locked"] == 1 and abs(n - COUNT_WINDOW * N_TARGET) <= 1)
+    out = {f"full_{k}": v for k, v in f.items()}
+    out["locked"] = f["locked"]
+    return out
+
+
 def main(argv: list[str]) -> int:
-    """Development entry: python3 -m logara.loop [BLOCK ...] closes the loop with the named
-    blocks on transistors and the rest as stand-ins (plan numbers), under signoff's variables."""
+    """Development entry: python3 -m logara.loop settle|tr|start, under signoff's variables."""
     import sys
     ctx = Ctx.from_env()
-    transistor = set(argv)
-    unknown = transistor - set(BLOCKS)
-    if unknown:
-        print(f"unknown blocks {sorted(unknown)}", file=sys.stderr)
-        return 2
-    cycles = int(__import__("os").environ.get("LOGARA_LOOP_CYCLES", LOOP_CYCLES))
-    setup = behav_setup(behav_params())
-    print(f"# stored codes: {setup}")
-    _, figs = start_and_run(ctx, "loop_" + ("_".join(sorted(transistor)) or "behav"), setup,
-                            transistor, cycles, behav_params())
+    drv = drive.measure(ctx)
+    setup, table, figs = fit(ctx, drv)
+    setup, e0 = place_start(ctx, drv, setup, table)
+    figs["start_error_model_ps"] = e0 * 1e12
+    if "settle" in argv:
+        st = replace(setup, step_codes=int(round(SETTLE_STEP / table.dtc_lsb)))
+        for tag, sh in SHIFTS:
+            figs.update({f"{tag}_{k}": v for k, v in settle_run(ctx, drv, st, table, tag, sh).items()})
+    if "tr" in argv:
+        figs.update({f"tr_{k}": v for k, v in transistor_run(ctx, drv, setup, table).items()})
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
     return 0

@@ -1,7 +1,8 @@
-"""The project's plots (docs/plots/): the DCO tuning curve at tt and the transistor lock transient.
+"""The project's plots in doc/plots/, made from the records that the benches leave behind.
 
-Generated files: run `make plots` after `make blocks CORNER=tt` and `make loop CORNER=tt`; this
-script reads what those runs left in build/signoff/ and writes the PNGs it names below.
+python3 -m logara.plots tuning BLOCKS_DATA_JSON      DCO tuning curve (blocks bench, tt)
+python3 -m logara.plots lock LOOP_DIR [TITLE]        lock transients of a loop bench run
+(LOOP_DIR holds the bench's run folders: settle/, tr/ or full/, each with its loop.txt)
 """
 from __future__ import annotations
 
@@ -15,15 +16,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from logara import measure  # noqa: E402
-from logara.spice import ROOT, read_wrdata  # noqa: E402
+from logara import loop, measure  # noqa: E402
+from logara.spice import ROOT  # noqa: E402
 
-BLOCKS = ROOT / "build/signoff/logara.sim.blocks/spec/blocks/tt/blocks_data.json"
-LOOP = ROOT / "build/signoff/logara.sim.loop/spec/loop/tt/loop/loop.txt"
-OUT = ROOT / "docs/plots"
+OUT = ROOT / "doc/plots"
 
 
-def tuning_curve(src: Path = BLOCKS, out: Path = OUT / "dco_tuning_tt.png") -> None:
+def tuning_curve(src: Path, out: Path = OUT / "dco_tuning_tt.png") -> None:
     data = json.loads(src.read_text())
     per = np.array(data["_dco_band_period_ns"], dtype=float)
     f = 1e3 / per
@@ -38,37 +37,48 @@ def tuning_curve(src: Path = BLOCKS, out: Path = OUT / "dco_tuning_tt.png") -> N
     fig.savefig(out)
 
 
-def lock_transient(src: Path = LOOP, out: Path = OUT / "lock_transient_tt.png",
-                   title: str = "Transistor loop at 468.75 MHz, tt (loop bench)") -> None:
-    hdr = src.read_text().split("\n", 1)[0].split()
-    d = read_wrdata(src)
-    c = {h: d[:, i] for i, h in enumerate(hdr)}
-    t = c["time"]
+def timing_errors(record: Path) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """Reference cycle index, detector timing error (ps) and the lock flag, from one run."""
+    c = loop.read_record(record)
     vdd = float(np.max(c["v(ref)"]))
-    ref = measure.crossings(t, c["v(ref)"], vdd / 2, "rise")
-    ck = measure.crossings(t, c["v(ck)"], vdd / 2, "rise")
-    pe = measure.match_edges(ref, ck)
-    lk = c["v(locked)"] > vdd / 2
-    fig, ax = plt.subplots(figsize=(5, 3), dpi=100)
-    ax.plot(ref[pe.ref_index] * 1e6, pe.errors * 1e12, ".-", ms=3, label="ck - ref (ps)")
-    if lk.any():
-        ax.axvline(t[np.argmax(lk)] * 1e6, color="g", ls="--", label="lock detector")
-    ax.set_xlabel("time (us)")
-    ax.set_ylabel("detector timing error (ps)")
+    ref = measure.crossings(c["time"], c["v(ref)"], vdd / 2, "rise")
+    ck = measure.crossings(c["time"], c["v(ck)"], vdd / 2, "rise")
+    idx, err = loop.judged_errors(ref, ck)
+    lk = np.interp(ref[idx] + 1e-9, c["time"], c["v(locked)"]) > vdd / 2
+    return idx - idx[0], err * 1e12, lk
+
+
+def lock_transients(folder: Path, title: str, out: Path = OUT / "lock_transient_tt.png") -> None:
+    runs = [(n, folder / n / "loop.txt") for n in ("settle", "settle_plus", "settle_minus", "tr", "full")]
+    runs = [(n, p) for n, p in runs if p.exists()]
+    if not runs:
+        raise SystemExit(f"no loop records under {folder}")
+    fig, ax = plt.subplots(figsize=(6, 3.4), dpi=100)
+    for name, path in runs:
+        k, e, lk = timing_errors(path)
+        line, = ax.plot(k, e, ".-", ms=3, lw=0.8, label=name)
+        if lk.any():
+            ax.axvline(k[np.argmax(lk)], color=line.get_color(), ls=":", lw=0.8)
+    ax.axhline(0, color="0.6", lw=0.5)
+    ax.set_xlabel("reference cycle from the first detector edge (dotted: lock flag)")
+    ax.set_ylabel("ck - ref (ps)")
     ax.set_title(title, fontsize=9)
-    ax.legend(fontsize=8)
+    ax.legend(fontsize=7, ncol=3)
     fig.tight_layout()
     fig.savefig(out)
 
 
 def main(argv: list[str]) -> int:
-    """python3 -m logara.plots [BLOCKS_DATA_JSON [LOOP_TXT [TITLE]]]: the runs to plot."""
     OUT.mkdir(parents=True, exist_ok=True)
-    tuning_curve(Path(argv[0]) if argv else BLOCKS)
-    if len(argv) > 2:
-        lock_transient(Path(argv[1]), OUT / "lock_transient_tt.png", argv[2])
+    if len(argv) >= 2 and argv[0] == "tuning":
+        tuning_curve(Path(argv[1]))
+    elif len(argv) >= 2 and argv[0] == "lock":
+        title = argv[2] if len(argv) > 2 else "Loop bench at 468.75 MHz, tt"
+        out = OUT / (argv[3] if len(argv) > 3 else "lock_transient_tt.png")
+        lock_transients(Path(argv[1]), title, out)
     else:
-        lock_transient(Path(argv[1]) if len(argv) > 1 else LOOP)
+        print(__doc__, file=sys.stderr)
+        return 2
     return 0
 
 

@@ -1,16 +1,9 @@
 // loop_top: the logic (logara_cosim) with behavioural stand-ins for the analog blocks, for
-// closing the loop in ngspice under d_cosim (Icarus). One input vector, one output vector.
-//
+// the loop bench's settling and start-up runs in ngspice under d_cosim (Icarus).
 // Each stand-in is compiled in only when its define is given (BEHAV_DCO, BEHAV_MMD, BEHAV_DTC,
-// BEHAV_BBPD); otherwise the block is on transistors in the deck and its output comes back
-// through an adc_bridge. The stand-ins are the plan's equations, not circuits:
-//   DCO  T = T0 + band*TC + n1*A1 + n2*A2 + n3*A3 (n = bits set in each fine thermometer)
-//   MMD  counts N = 8 + p ring edges, p taken 4 input cycles before an output edge for the next cycle
-//   DTC  transport delay TD0 + code*LSB, code = 32*tap + fine
-//   BBPD late = reference level at the rising edge of ck, retimed on the reference's fall
-// Their numbers come from `include "loop_params.vh", written by the loop bench for each run.
-// Time precision 1 ps, as the RTL's: with 1 fs the Icarus shim reported sub-picosecond
-// 'time reversals' whenever ngspice cut back a time step (its tolerance is one tick).
+// BEHAV_BBPD); otherwise that block is on transistors in the deck. Their numbers, fitted by the
+// loop bench at its corner, come from loop_params.vh.
+// 1 ps precision: with 1 fs the Icarus shim reported time reversals at every step cut
 `timescale 1ns/1ps
 `include "loop_params.vh"
 
@@ -24,6 +17,8 @@ module loop_top (
     wire        clk_ref = din[0];
     wire [`CW-1:0] ctrl_out;
     reg         dco_b = 1'b0, fdiv_b = 1'b0, ck_b = 1'b0, late_b = 1'b0;
+    reg         ref_tick = 1'b0;   // toggles at every reference rise the logic takes
+    always @(posedge clk_ref) ref_tick <= ~ref_tick;
 
     // The detector's decision reaches the logic from the transistor bbpd or from the stand-in.
 `ifdef BEHAV_BBPD
@@ -48,7 +43,8 @@ module loop_top (
             assign ctrl_out[k] = cvec[k];
         end
     endgenerate
-    wire [191:0] dout = {{(188 - `CW){1'b0}}, late_b, ck_b, fdiv_b, dco_b, ctrl_out};
+    // the ring stand-in's edges stay inside: as an output each would force an analog time point
+    wire [191:0] dout = {{(187 - `CW){1'b0}}, ref_tick, late_b, ck_b, fdiv_b, 1'b0, ctrl_out};
     assign {q5, q4, q3, q2, q1, q0} = dout;
 
     // Code fields of the logic's output vector (order of logara/ctrl_ports.py).
@@ -81,15 +77,19 @@ module loop_top (
 `endif
 
 `ifdef BEHAV_DCO
-    real period_ns;
+    // edge times kept as reals, so the 1 ps time grid rounds each edge and adds no drift
+    real period_ns, t_edge;
     always @* period_ns = `T0 + (onehot_index(s1) + 8 * onehot_index(s2)) * `TC
                         + ones(f1) * `A1 + ones(f2) * `A2 + ones(f3) * `A3;
-    always begin
-        if (dco_en) begin
-            #(period_ns / 2.0) dco_b = ~dco_b;
-        end else begin
+    initial begin
+        forever begin
             dco_b = 1'b0;
-            @(posedge dco_en);
+            wait (dco_en);
+            t_edge = $realtime + `TSTART - period_ns / 2.0;   // first rise TSTART after enable
+            while (dco_en) begin
+                t_edge = t_edge + period_ns / 2.0;
+                #(t_edge - $realtime) dco_b = ~dco_b;
+            end
         end
     end
     wire dco_clk = dco_b;
@@ -98,20 +98,23 @@ module loop_top (
 `endif
 
 `ifdef BEHAV_MMD
-    // as spice/mmd.sp: p is taken 4 input cycles before an output edge and sets the cycle
-    // after that edge; the output pulse lasts one input cycle
+    // p is taken 4 input cycles before an output edge and sets the cycle after that edge; the
+    // output rises MMD_TD after its input edge and lasts one input cycle; after reset the
+    // first output comes on input edge MMD_FIRST
     integer count = 0, ratio = 8, ratio_next = 8;
+    reg fdiv_q = 1'b0;
     always @(posedge dco_clk or posedge mmd_rst) begin
         if (mmd_rst) begin
-            count <= 0; ratio <= 8 + p; ratio_next <= 8 + p; fdiv_b <= 1'b0;
+            count <= `MMD_FIRST_OFFSET; ratio <= 8 + p; ratio_next <= 8 + p; fdiv_q <= 1'b0;
         end else if (count == ratio - 1) begin
-            count <= 0; fdiv_b <= 1'b1; ratio <= ratio_next;
+            count <= 0; fdiv_q <= 1'b1; ratio <= ratio_next;
         end else begin
             count <= count + 1;
-            fdiv_b <= 1'b0;
+            fdiv_q <= 1'b0;
             if (count == ratio - 5) ratio_next <= 8 + p;
         end
     end
+    always @(fdiv_q) fdiv_b <= #(`MMD_TD) fdiv_q;
     wire fdiv_clk = fdiv_b;
 `else
     wire fdiv_clk = din[25];

@@ -1,5 +1,4 @@
-"""Tests of the loop bench's own helpers (no ngspice): stimulus, code levels, the start-up
-timing and the figures of a loop run, on records the tests build themselves."""
+"""Tests of the loop bench's helpers (no ngspice), on records the tests build themselves."""
 from __future__ import annotations
 
 import numpy as np
@@ -56,14 +55,6 @@ def test_dtc_code_levels_tap_and_fine():
     assert sum(lv[f"dcap_{i}"] << i for i in range(5)) == 19
 
 
-def test_behav_setup_lands_on_the_target_period():
-    p = loop.behav_params()
-    s = loop.behav_setup(p)
-    f2, f3 = divmod(s.integ, s.k23)
-    t = p["T0"] + s.band * p["TC"] + 2 * p["A1"] + f2 * p["A2"] + f3 * p["A3"]
-    assert abs(t - loop.T_TARGET * 1e9) < p["A2"]        # within one F2 step of 2.1333 ns
-
-
 def _square(t, edges_r, width, vdd=1.8, edge=50e-12):
     """Pulses with linear 50 ps edges whose 50 % points fall at edges_r and edges_r + width."""
     edges_r = np.asarray(edges_r)
@@ -74,58 +65,157 @@ def _square(t, edges_r, width, vdd=1.8, edge=50e-12):
     return np.where(k >= 0, vdd * (up - down), 0.0)
 
 
-def _record(cycles=100, dco_per=None, lock_at=40, ck_offset=150e-12):
-    """A loop record built by hand: reference, detector clock, ring and lock flag."""
-    t_start = 300e-9
-    t_stop = t_start + cycles * loop.REF_PERIOD
-    t = np.arange(0, t_stop + 1e-9, 5e-12)
-    ref_r = loop.FIRST_REF_RISE + loop.REF_PERIOD * np.arange(int(t_stop / loop.REF_PERIOD) + 1)
-    ck_r = ref_r[ref_r > t_start + loop.REF_PERIOD] + ck_offset
-    per = dco_per or loop.T_TARGET
-    dco_r = np.arange(t_start, t_stop + 1e-9, per)
-    lock = (t > t_start + lock_at * loop.REF_PERIOD) * 1.8
-    late = np.ones_like(t) * 1.8 * (np.arange(t.size) // 4000 % 2)
-    cols = {"time": t, "v(ref)": _square(t, ref_r, 10e-9), "v(locked)": lock,
-            "v(dco_out)": _square(t, dco_r, per / 2), "v(ck)": _square(t, ck_r, 2e-9),
-            "v(late)": late}
-    return cols, t_start
+def test_start_gear_from_the_bound():
+    # B = 0.64 ps: 9.375 x 0.64 = 6 ps of drift a cycle; 1.9 ps x 2^3 >= 12 ps
+    assert loop.start_gear(0.64e-12) == 3
+    assert loop.start_gear(0.05e-12) == 0
 
 
-def _analyse(cols, t_start, cycles=100, tmp_path=None):
-    (tmp_path / "reversals.txt").write_text("2e-12\n")
-    log = "\n".join(f"iavg_{s} = -1.0e-03" for s in ("dco", "mmd", "dtc", "pd", "buf"))
-    res = {"cols": cols, "t_start": t_start, "seconds": 1.0, "folder": tmp_path, "log": log}
-    return loop.analyse(res, 1.8, cycles)
-
-
-def test_analyse_locked_record(tmp_path):
-    cols, t0 = _record()
-    out = _analyse(cols, t0, tmp_path=tmp_path)
-    assert out["locked"] == 1.0
-    assert out["dco_cycles_64"] == pytest.approx(600, abs=1)
-    assert out["lock_cycle"] == pytest.approx(40, abs=0.1)
-    assert out["ck_edges_per_ref"] == pytest.approx(1.0, abs=0.02)
-    assert out["phase_error_mean_ps"] == pytest.approx(150, abs=0.5)
-    assert out["power_mw"] == pytest.approx(5 * 1.8, rel=1e-6)
-    assert out["cosim_reversal_max_ps"] == pytest.approx(2.0)
-
-
-def test_analyse_wrong_frequency_is_not_locked(tmp_path):
-    cols, t0 = _record(dco_per=loop.T_TARGET * 1.01)
-    out = _analyse(cols, t0, tmp_path=tmp_path)
-    assert out["locked"] == 0.0                     # flag high, but 594 cycles, not 600
-
-
-def test_analyse_short_record_fails(tmp_path):
-    cols, t0 = _record()
-    cut = cols["time"] < cols["time"][-1] - 50e-9
-    short = {k: v[cut] for k, v in cols.items()}
+def test_choose_word_follows_the_logic_map():
+    w = loop.choose_word(loop.T_TARGET - 10e-12, 4e-12, 0.4e-12, 10)
+    f2, f3 = divmod(w, 10)
+    t = loop.T_TARGET - 10e-12 + (f2 - 16) * 4e-12 + (f3 - 8) * 0.4e-12
+    assert abs(t - loop.T_TARGET) <= 0.2e-12
     with pytest.raises(SimError):
-        _analyse(short, t0, tmp_path=tmp_path)
+        loop.choose_word(loop.T_TARGET - 1e-9, 4e-12, 0.4e-12, 10)
 
 
-def test_first_error_finds_the_first_detector_edge():
-    cols, t0 = _record(ck_offset=-2.3e-9)
-    e0, r = loop.first_error({"cols": cols, "t_start": t0}, 1.8)
-    assert e0 == pytest.approx(-2.3e-9, abs=0.5e-12)
-    assert r == pytest.approx(loop.FIRST_REF_RISE + 16 * loop.REF_PERIOD, abs=1e-10)
+def test_read_record_joins_segments(tmp_path):
+    path = tmp_path / "loop.txt"
+    path.write_text("time v(a)\n0 1\n1 2\ntime v(a)\n0 1\n1 2\n2 3\n")
+    cols = loop.read_record(path)
+    assert list(cols["time"]) == [0, 1, 2] and list(cols["v(a)"]) == [1, 2, 3]
+    path.write_text("time v(a)\n0 1\ntime v(b)\n1 2\n")
+    with pytest.raises(SimError):
+        loop.read_record(path)
+
+
+def test_ring_fit_from_record():
+    t = np.arange(0, 30e-9, 2e-12)
+    ring = _square(t, 1.0e-9 + 2.1e-9 * np.arange(14), 1.05e-9)
+    rst = np.where(t < 4e-9, 1.8, 0.0)
+    # the first divider edge 0.3 ns after the ninth ring edge after the release (at 4 ns)
+    div_r = 1.0e-9 + 2.1e-9 * np.array([10]) + 0.3e-9
+    fit = loop.ring_fit_from_record(t, ring, _square(t, div_r, 2.1e-9), rst, 1.8, 0.2e-9)
+    assert fit.period == pytest.approx(2.1e-9, rel=1e-4)
+    assert fit.t_first == pytest.approx(0.8e-9, abs=2e-12)
+    assert fit.mmd_td == pytest.approx(0.3e-9, abs=2e-12)
+    assert fit.mmd_first == 9
+
+
+TABLE = loop.Table(band=5, f1=2, t_mid=loop.T_TARGET, d_f2=3.5e-12, d_f3=0.32e-12,
+                   t_first=2e-9, mmd_td=0.28e-9, mmd_first=9, dtc_td0=0.44e-9, dtc_lsb=2.4e-12)
+
+
+def _transistor_record(ring_error=0.0, cycles=15, wrong_count=False, wrong_sign=False):
+    """A transistor-run record: ring, divider, detector, codes and supplies that obey the
+    checks, with the ring's period ring_error off the table's."""
+    dt = 5e-12
+    t_start = 100e-9
+    t_stop = t_start + cycles * loop.REF_PERIOD
+    t = np.arange(0, t_stop + 2e-9, dt)
+    per = TABLE.t_mid + ring_error
+    ring_r = t_start + 10e-9 + per * np.arange(int((t_stop - t_start) / per))
+    pattern = [9, 10, 9, 9, 10, 9, 10, 9]        # 3 of 8 cycles divide by 10
+    counts, idx, i = [], [], 4
+    while i < len(ring_r):
+        idx.append(i)
+        counts.append(pattern[len(counts) % 8])
+        i += counts[-1]
+    fdiv_r = ring_r[idx] + TABLE.mmd_td
+    ck_r = fdiv_r + 1.5e-9
+    errs = np.array([20e-12 if k % 2 == 0 else -20e-12 for k in range(len(ck_r))])
+    ref_r = ck_r - errs                            # the reference judges each ck edge
+    cols = {"time": t}
+    cols["v(ref)"] = _square(t, np.concatenate([[t_start], ref_r]), 10e-9)
+    cols["v(dco_out)"] = _square(t, ring_r, per / 2)
+    cols["v(clk_out)"] = cols["v(dco_out)"]
+    cols["v(fdiv)"] = _square(t, fdiv_r, per)
+    cols["v(ck)"] = _square(t, ck_r, per)
+    allref = np.concatenate([[t_start], ref_r, [np.inf]])
+    seg = np.clip(np.searchsorted(allref, t, side="right") - 1, 0, len(allref) - 2)
+    # p written at allref[k] gives the count of the cycle from fdiv_k (judged at allref[k + 1])
+    p = np.zeros(t.size, dtype=int)
+    for k in range(len(counts)):
+        p[seg == k] = counts[k] - 8 + (1 if wrong_count and k == 5 else 0)
+    for b in range(3):
+        cols[f"v(p_{b})"] = 1.8 * ((p >> b) & 1)
+    late = np.zeros(t.size)
+    for k in range(len(ref_r)):
+        sign = errs[k] > 0
+        late[seg == k + 1] = 1.8 * (sign != (wrong_sign and k == 4))
+    cols["v(late)"] = late
+    # F3 alternates 9 and 7 around the mid code: after a late edge the period shortens
+    n3 = np.full(t.size, 8)
+    for k in range(len(ref_r)):
+        n3[seg == k + 1] = 7 if errs[k - 1] > 0 else 9 if k >= 1 else 8
+    for i in range(32):
+        cols[f"v(f2_{i})"] = np.full(t.size, 1.8 if i < 16 else 0.0)
+    for i in range(16):
+        cols[f"v(f3_{i})"] = 1.8 * (n3 > i)
+    for s in loop.SUPPLIES:
+        cols[f"i(vdd_{s})"] = np.full(t.size, -1e-3)
+    return {"cols": cols, "t_start": t_start, "t_stop": t_stop, "seconds": 1.0, "name": "tr"}
+
+
+SETTLED = [{"locked": 1.0}] * 3
+
+
+def test_transistor_checks_hold_on_a_clean_record():
+    out = loop.transistor_figures(_transistor_record(), 1.8, TABLE)
+    assert out["count_errors"] == 0 and out["count_checked"] >= 8
+    assert out["sign_errors"] == 0 and out["sign_checked"] >= 10
+    assert out["fine_wrong"] == 0 and out["fine_checked"] >= 8
+    assert abs(out["period_err_ps"]) < 0.05
+    assert out["power_mw"] == pytest.approx(5 * 1.8, rel=1e-3)
+    assert out["clk_out_edges_per_ref"] == pytest.approx(9.375, abs=0.2)
+    assert loop.decide(SETTLED, out) == 1.0
+
+
+def test_a_table_three_ps_off_is_not_locked():
+    out = loop.transistor_figures(_transistor_record(ring_error=3e-12), 1.8, TABLE)
+    assert out["period_err_ps"] == pytest.approx(3.0, abs=0.1)
+    assert loop.decide(SETTLED, out) == 0.0
+
+
+def test_a_wrong_count_or_sign_is_not_locked():
+    out = loop.transistor_figures(_transistor_record(wrong_count=True), 1.8, TABLE)
+    assert out["count_errors"] >= 1 and loop.decide(SETTLED, out) == 0.0
+    out = loop.transistor_figures(_transistor_record(wrong_sign=True), 1.8, TABLE)
+    assert out["sign_errors"] == 1 and loop.decide(SETTLED, out) == 0.0
+
+
+def test_decide_needs_every_settling_run_and_enough_cycles():
+    out = loop.transistor_figures(_transistor_record(), 1.8, TABLE)
+    assert loop.decide([{"locked": 1.0}, {"locked": 0.0}, {"locked": 1.0}], out) == 0.0
+    assert loop.decide([], out) == 0.0
+    assert loop.decide(SETTLED, dict(out, sign_checked=2.0)) == 0.0
+
+
+def _settle_record(cycles=100, lock_at=40, drop_at=None, lose_tick=False):
+    t_start = 100e-9
+    t_stop = t_start + cycles * loop.REF_PERIOD
+    t = np.arange(0, t_stop + 1e-9, 20e-12)
+    ref_r = loop.FIRST_REF_RISE + loop.REF_PERIOD * np.arange(int(t_stop / loop.REF_PERIOD) + 1)
+    ck_r = ref_r[ref_r > t_start + loop.REF_PERIOD] + 3e-12
+    tick_edges = ref_r[ref_r < t[-1] - 0.2e-9] + 0.05e-9
+    if lose_tick:
+        tick_edges = np.delete(tick_edges, 30)
+    tick = 1.8 * (np.searchsorted(tick_edges, t) % 2)
+    lock = (t > t_start + lock_at * loop.REF_PERIOD) * 1.8
+    if drop_at is not None:
+        lock[t > t_start + drop_at * loop.REF_PERIOD] = 0.0
+    cols = {"time": t, "v(ref)": _square(t, ref_r, 10e-9), "v(locked)": lock,
+            "v(ck)": _square(t, ck_r, 2e-9), "v(tick)": tick}
+    return {"cols": cols, "t_start": t_start, "t_stop": t_stop, "seconds": 1.0, "name": "settle"}
+
+
+def test_settle_figures():
+    out = loop.settle_figures(_settle_record(), 1.8)
+    assert out["locked"] == 1.0 and out["lock_cycle"] == pytest.approx(40, abs=0.1)
+    assert out["ref_edges_lost"] == 0
+    assert out["tail_error_mean_ps"] == pytest.approx(3.0, abs=0.1)
+    assert loop.settle_figures(_settle_record(lock_at=90), 1.8)["locked"] == 0.0   # held 10 < 16
+    assert loop.settle_figures(_settle_record(drop_at=95), 1.8)["locked"] == 0.0
+    lost = loop.settle_figures(_settle_record(lose_tick=True), 1.8)
+    assert lost["ref_edges_lost"] == 1 and lost["locked"] == 0.0
