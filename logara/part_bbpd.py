@@ -36,7 +36,7 @@ C_CK_WIRE = "5f"          # DTC-to-detector wire
 CK_LEAD_PS = 44.5         # ck's source leads by the DTC stage's delay less the ref driver's
                           # (44.6 ps at tt, from this part's run): port timings near the planned
 MAX_SKEW_SPREAD_PS = 0.5  # the ports' skew may move this much from cycle to cycle (dense cycles)
-CK_PULSE_NS = 2.0         # ck high time (MMD pulse 1.5-4 ns in the architecture)
+CK_PULSE_NS = 2.0         # ck high time (MMD pulse 1.5-4 ns, design value)
 SAMPLE_AT_NS = 16.0       # late is read at R_k + 16 ns
 DENSE_PS = 20             # 1 ps steps over +-DENSE_PS
 OUTER_PS = (25, 30, 40, 50, 70, 100, 150, 250, 500, 1000, 3000)

@@ -1,8 +1,8 @@
 """Blocks bench, part dco: the digitally controlled ring's range, band steps and fine stages.
 
 The real ring (spice/dco.sp: dco_coarse and dco_fine) runs with a load standing in for the
-divider's and the output buffer's inputs on its output: 5 fF each (the architecture bounds the
-buffer's first stage at 5 fF; the divider's first TSPC stage is taken as the same).
+divider's and the output buffer's inputs on its output: 5 fF each (the output buffer's first
+stage is at most 5 fF; the divider's first TSPC stage is taken as the same).
 
 Codes step inside running transients. A digital sequencer (an XSPICE d_state machine) clocked by
 the ring itself applies one code a period: its clock is tap_0 falling (the NAND's answer to the
@@ -10,9 +10,9 @@ ring output's rising edge), when the fine stage has just finished its rising tra
 coarse path still holds the edge for at least the selector's delay. So every period measured
 from one falling edge of the fine stage's input (node csel) to the next runs under one code,
 and the state read from the sequencer's monitor bits at the period's first edge names it. Band
-codes never change in a running ring (architecture, section Interfaces and timing): each band
-is its own run, started by en. Each run stops on its sequencer's last state (a count of ring
-cycles); its stop time is only a bound.
+codes never change in a running ring (Logara: the design as built, section Modes and
+sequencer states): each band is its own run, started by en. Each run stops on its sequencer's
+last state (a count of ring cycles); its stop time is only a bound.
 
 Three runs a corner:
   1. band 0: the fastest code (fine all 0: fmax, t_min), then the fine stages swept one at a time

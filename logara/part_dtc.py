@@ -31,8 +31,9 @@ and netlist; three decks, one transient each:
 Code lines come through the kit buffer's Thevenin driver (logara/drive.py), `in` through two
 inverters sized as the divider's output stage; every timing starts at the leaf's `in` port.
 
-What is measured and what is composed (the brief allows this when every code cannot be timed
-directly within the part's time share): the delay of code (t, f) is composed as
+What is measured and what is composed (the delay is composed from measured parts because not
+every code can be timed within the part's share of the bench): the delay of code (t, f) is
+composed as
     d(t, f) = A_t + [F(f) - F(16)] + L1(t) + L2(row of t)
 with A_t the arrival at tap node t (scan, fine 16, every tap measured), F from dtc_fine (every
 fine code measured), L1 and L2 the selector paths (scan, every path measured). Each term is a

@@ -51,7 +51,7 @@ from logara import drive, measure
 from logara.spice import Ctx, SimError, read_wrdata, run_deck
 
 F_LOOP = 468.75e6                     # the loop's operating point (N = 9.375 from 50 MHz)
-# The DCO's fastest band per corner (architecture, section Blocks; design review R13): the
+# The DCO's fastest band per corner (design values; design review R13): the
 # fmax search starts here (or at the DCO part's measured fmax when that ran first).
 F_BAND = {"tt": 1.1e9, "ss": 0.8e9, "ff": 1.5e9}
 T_CLK_EDGE = 60e-12                   # clock ramps, 0 to 100 %

@@ -1,16 +1,15 @@
 """Blocks bench, part outbuf: duty cycle at the loaded buffer driven by the real ring, edges,
 power, input load and runts when oe toggles.
 
-Run 1 (outbuf_ring): the real ring (spice/dco.sp) drives the buffer, whose output carries the
-0.5 pF clock-tree load. The ring first runs at a code near 600 MHz, is stopped (en low), its
-band changed (architecture, section Interfaces and timing: band codes change only in a stopped
-ring) and restarted at a code near 400 MHz. Each segment skips its first ring periods and then
-measures the duty cycle at the load over whole cycles, the 10-90 % edges at the load, and, at
-600 MHz, the buffer's own supply power. The codes come from the DCO part of the same bench run
-(results["_dco_band_period_ns"]: the 48 band periods at mid fine, t_min_ns, and the mean fine
-steps in results["_dco_fine_ps"] when present: see choose_code); without them,
-a short run of the ring (outbuf_bands) measures band 0 at mid and zero fine code and band 16 at
-mid fine, and the band periods are interpolated from those.
+Run 1 (outbuf_ring): the real ring (spice/dco.sp) drives the buffer, whose output carries the 0.5 pF
+clock-tree load. The ring first runs at a code near 600 MHz, is stopped (en low), its band changed
+(band codes change only in a stopped ring) and restarted at a code near 400 MHz. Each segment skips
+its first ring periods and then measures the duty cycle at the load over whole cycles, the 10-90 %
+edges at the load, and, at 600 MHz, the buffer's own supply power. The codes come from the DCO part
+of the same bench run (results["_dco_band_period_ns"]: the 48 band periods at mid fine, t_min_ns,
+and the mean fine steps in results["_dco_fine_ps"] when present: see choose_code); without them, a
+short run of the ring (outbuf_bands) measures band 0 at mid and zero fine code and band 16 at mid
+fine, and the band periods are interpolated from those.
 
 Run 2 (outbuf_gate): the buffer's oe gate. A ring-like source (a pulse through two inverters
 shaped like the ring's output edge) at the 600 MHz period measured in run 1 drives the buffer

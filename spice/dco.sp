@@ -1,7 +1,4 @@
-* dco: the digitally controlled ring, instances only (no devices at this level).
-* NAND enable and OR chain with its selector (dco_coarse) feed the three fine stages (dco_fine),
-* whose output closes the ring at the NAND's second input and is the oscillator's output `out`.
-* Every code bit set to 1 lengthens the period: band k (cdis, s1, s2) and the fine thermometers.
+* dco: ring of dco_coarse and dco_fine, instances only
 .subckt dco en out
 + cdis_0 cdis_1 cdis_2 cdis_3 cdis_4 cdis_5 cdis_6 cdis_7 cdis_8 cdis_9 cdis_10 cdis_11 cdis_12
 + cdis_13 cdis_14 cdis_15 cdis_16 cdis_17 cdis_18 cdis_19 cdis_20 cdis_21 cdis_22 cdis_23 cdis_24

@@ -1,59 +1,23 @@
-* dco_coarse: the coarse half of the digitally controlled ring (Logara DCO).
-*
-* Path: NAND(en, fb) -> tap_0 -> 47 OR2 cells in a chain (tap_k = output of cell k-1) ->
-* 48 taps, each with a tap inverter -> 6 x (8:1 transmission-gate selector, s1 one-hot, shared
-* by the six groups) -> six group inverters -> 6:1 transmission-gate selector (s2 one-hot) -> out.
-* Band k = 8*group + index selects tap_k. The selector holds two inversions (tap inverter and
-* group inverter), so tap_k -> out is non-inverting and the ring's single inversion is the NAND.
-* out is the 6:1 trunk itself; the fine stage's input inverter restores it.
-* cdis_i = 1 forces OR cell i's output high (thermometer: cells past the selected tap are held,
-* so they neither toggle nor load the ring with switching). en = 0 forces tap_0 high: the ring
-* stops with every node high, the state in which band codes may change (architecture, section
-* Interfaces and timing).
-* Period T = 2 (t_nand + t_cells(k) + t_selector + t_fine); one OR cell adds its rising plus its
-* falling delay to the period.
-*
-* Speed and balance. Every device on the signal path (NAND, OR cells, tap inverters, selector)
-* is minimum length (0.15 um): an OR cell is two inverting stages, and even near their intrinsic
-* delay two stages take about 50 ps at tt, so no speed is left to trade for twice-minimum length.
-* Devices off the signal path (code inverters) use 0.3 um. Rising and falling edges through each
-* OR cell, the NAND and the selector are balanced by the PMOS/NMOS ratios given beside the
-* devices (measured in the ring at tt by the DCO part of the blocks bench).
-* Tap inverters: s1 is shared by the six groups, so in band 8G+J the taps 8g+J of the groups
-* g < G (ahead of the selected tap, toggling) also connect to their own, dead-ended 8:1 trunks.
-* Without a buffer those trunks loaded the chain: +25 ps of period for each such tap, so every
-* step across a group boundary was 25 % larger (measured). With a small inverter at every tap,
-* each tap sees the same load in every band (next cell's input, tap inverter, short wire; tap_47
-* gets a dummy cell), and every band step is one cell.
-* Undrawn block: wires are estimated capacitors at 0.1 fF/um (basis beside each), assuming the
-* 47 cells in six rows of eight (about 35 um x 40 um) with the selector column beside them.
+* dco_coarse: NAND enable, 47 OR2 cells, 6 x 8:1 then 6:1 tap selector
 
-* ---- OR2 cell: y = a OR dis (dis = 1 holds y high)
-* NOR2 (a, dis) then an inverter. The PMOS stack has the disable device on the supply side, so
-* its node m is precharged while a is high and helps the rising edge.
+* ---- OR2 cell: y = a OR dis
 .subckt dco_coarse_or2 a dis y vdd vss
-* Na: NOR pull-down from the signal. Chain tests at tt: 1 um cells gave 112 ps of period a cell,
-* 1.5 um 105 ps, 2 um 100 ps; wider adds input load about as fast as drive (the floor of two
-* inverting stages), so 2 um; sets the y-rising edge with Pi
+* Na: 2 um, wider gains nothing
 XNa nb a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Nd: holds nb low when disabled; static, minimum width (adds least capacitance to nb)
+* Nd: holds nb low when disabled; static, minimum width
 XNd nb dis vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Pd: disable header, static gate: twice Pa so its series resistance costs the falling edge
-* little; its gate is on the static cdis bus, so its width loads no signal
+* Pd: static header, twice Pa
 XPd m dis vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* Pa: signal PMOS in the series stack; 2.5x Na so the two-device pull-up matches Na
+* Pa: 2.5x Na, matches its pull-down
 XPa nb a m vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* Nm: pulls m low while disabled, so m never floats when the first disabled cell's input
-* toggles (a floating m charged over many periods and drifted the period); minimum width
+* Nm: keeps m from floating; minimum
 XNm m dis vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Ni, Pi: output inverter; drives the next cell and the tap inverter (fan-out about 1.3);
-* PMOS/NMOS 1.83 balances the cell's rising and falling delays with the NOR's slopes (in the
-* ring at tt: 53.4 ps each way, within 0.3 ps)
+* Ni, Pi: P/N 1.83 balances the cell
 XNi y nb vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18
 XPi y nb vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
 .ends dco_coarse_or2
 
-* ---- code inverter (complements of s1, s2): static, so twice minimum length, minimum width
+* ---- code inverter: static, 0.3 um long
 .subckt dco_coarse_cinv a y vdd vss
 XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -67,19 +31,12 @@ XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 
 + s1_0 s1_1 s1_2 s1_3 s1_4 s1_5 s1_6 s1_7 s2_0 s2_1 s2_2 s2_3 s2_4 s2_5 vdd vss
 
 * ---- NAND enable: tap_0 = not (en and fb)
-* fb device next to the output (fast input), en device next to ground.
-* Pull-down: 3.5 um (fb) over 6 um (en, static gate, wide so the series stack costs
-* little): about the cell inverter's NMOS drive, so tap_0 switches like any other tap and the
-* first band step equals the others (one run a band at tt, mid fine: band 1 - band 0 = 105.6 ps,
-* 10 - 9 = 106.4 ps, 24 - 23 = 107.7 ps, 47 - 46 = 106.6 ps); larger NANDs load the fine
-* stage's output and slow it more than they gain.
+* pull-down: fb fast input, wide en; first step as others
 XNAfb tap_0 fb x_nand vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XNAen x_nand en vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* Pull-up from fb: 7 um balances the NAND's two delays and cell 0's (tap_0's rising edge
-* should look like any other tap's): at tt, 9 um gave +2.4 ps (NAND) and -3.5 ps (cell 0),
-* 7 um -2.4 ps and -2.4 ps
+* pull-up from fb: 7 um balances NAND and cell 0
 XPAfb tap_0 fb vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-* Pull-up from en: only holds tap_0 high while stopped; minimum width (least load on tap_0)
+* pull-up from en: holds while stopped; minimum
 XPAen tap_0 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- 47 OR cells; cell i: input tap_i, output tap_(i+1), disabled by cdis_i
@@ -130,8 +87,7 @@ Xor43 tap_43 cdis_43 tap_44 vdd vss dco_coarse_or2
 Xor44 tap_44 cdis_44 tap_45 vdd vss dco_coarse_or2
 Xor45 tap_45 cdis_45 tap_46 vdd vss dco_coarse_or2
 Xor46 tap_46 cdis_46 tap_47 vdd vss dco_coarse_or2
-* dummy cell on tap_47: held disabled, gives the last tap the same load as every other tap
-* (the next cell's input), so the step from band 46 to band 47 equals the others
+* dummy cell: last tap loaded like the others
 Xordummy tap_47 vdd nc_dummy vdd vss dco_coarse_or2
 
 * ---- code complements (static)
@@ -150,10 +106,8 @@ Xs2b3 s2_3 s2b_3 vdd vss dco_coarse_cinv
 Xs2b4 s2_4 s2b_4 vdd vss dco_coarse_cinv
 Xs2b5 s2_5 s2b_5 vdd vss dco_coarse_cinv
 
-* ---- tap inverters: one at every tap, next to its cell (the same tap load in every band)
-* NMOS 0.84 um, PMOS 1.9 um: input about a third of the next cell's, so they slow the
-* chain little (larger ones, 1.2/2.7 um, cut 17 ps from the selector but added 5 ps to every
-* cell); the PMOS/NMOS ratio, with the group inverter's, balances the selector's two delays
+* ---- tap inverters, one a tap (same load every band)
+* 0.84/1.9 um: small input, balances the selector
 XBn0 tb_0 tap_0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XBp0 tb_0 tap_0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
 XBn1 tb_1 tap_1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -251,10 +205,8 @@ XBp46 tb_46 tap_46 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.55
 XBn47 tb_47 tap_47 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XBp47 tb_47 tap_47 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
 
-* ---- 8:1 selectors: tb_k -> trunk1_g through a transmission gate on s1_j (k = 8g + j)
-* NMOS 0.84 um, PMOS 2.6 um: the PMOS passes the high end, and the ratio evens
-* the trunk's rise and fall; sizes trade the gate's resistance against the diffusion of eight
-* gates on every trunk
+* ---- 8:1 selectors: tb_k -> trunk1_g on s1_j (k = 8g + j)
+* 0.84/2.6 um: resistance against trunk diffusion
 XT1n0 tb_0 s1_0 trunk1_0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XT1p0 tb_0 s1b_0 trunk1_0 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 XT1n1 tb_1 s1_1 trunk1_0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -352,10 +304,8 @@ XT1p46 tb_46 s1b_6 trunk1_5 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as
 XT1n47 tb_47 s1_7 trunk1_5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XT1p47 tb_47 s1b_7 trunk1_5 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 
-* ---- group inverters: restore each 8:1 trunk's slow edge before the second level
-* NMOS 1.75 um, PMOS 3.4 um: drive the 6:1 gate, the 6:1 trunk and the fine
-* stage's input; input load small against the trunk's diffusion (2.5/5 um were no faster); the
-* ratio, with the tap inverter's, balances rise and fall (selector 172 ps, skew under 1 ps)
+* ---- group inverters: restore the 8:1 trunks' edges
+* 1.75/3.4 um: drive the 6:1 level, balance the selector
 XGn0 g_0 trunk1_0 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
 XGp0 g_0 trunk1_0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
 XGn1 g_1 trunk1_1 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
@@ -369,9 +319,8 @@ XGp4 g_4 trunk1_4 vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986
 XGn5 g_5 trunk1_5 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
 XGp5 g_5 trunk1_5 vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
 
-* ---- 6:1 selector: g_g -> out (the 6:1 trunk) through a transmission gate on s2_g
-* NMOS 1 um, PMOS 3 um: larger than the 8:1 gates (six on the trunk, not
-* eight), same ratio
+* ---- 6:1 selector: g_g -> out on s2_g
+* 1/3 um: six gates on the trunk
 XT2n0 g_0 s2_0 out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT2p0 g_0 s2b_0 out vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XT2n1 g_1 s2_1 out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -386,13 +335,11 @@ XT2n5 g_5 s2_5 out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XT2p5 g_5 s2b_5 out vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ---- estimated wire capacitors (0.1 fF/um)
-* ring feedback wire fb: from the fine stage's output back along the DCO to the NAND, about
-* 60 um (the fine stage sits beside the 40 um tall cell block)
+* fb: fine stage back to the NAND, about 60 um
 Cw_fb fb vss 6f
-* out (the 6:1 trunk): along six gates and on to the fine stage's input, about 30 um
+* out (6:1 trunk): to the fine stage, about 30 um
 Cw_out out vss 3f
-* taps: each tap to its tap inverter beside the cell, about 2 um; tap inverter outputs to their
-* gates in the selector column, about 10 um
+* taps about 2 um, tap inverter outputs about 10 um
 Cw_tap0 tap_0 vss 0.2f
 Cw_tb0 tb_0 vss 1f
 Cw_tap1 tap_1 vss 0.2f
@@ -489,17 +436,14 @@ Cw_tap46 tap_46 vss 0.2f
 Cw_tb46 tb_46 vss 1f
 Cw_tap47 tap_47 vss 0.2f
 Cw_tb47 tb_47 vss 1f
-* 8:1 trunks (equal): along eight gates at about 2.5 um pitch plus the run to the group
-* inverter, about 30 um each
+* 8:1 trunks (equal), about 30 um each
 Cw_tr1_0 trunk1_0 vss 3f
 Cw_tr1_1 trunk1_1 vss 3f
 Cw_tr1_2 trunk1_2 vss 3f
 Cw_tr1_3 trunk1_3 vss 3f
 Cw_tr1_4 trunk1_4 vss 3f
 Cw_tr1_5 trunk1_5 vss 3f
-* code buses (static; they load only their drivers in the logic): cdis_i about 50 um from
-* the logic's edge to its cell; s1_j and s1b_j run past all six groups (about 90 um and 40 um);
-* s2_g and s2b_g about 50 um and 10 um
+* static code buses: cdis 50 um, s1 90/40 um, s2 50/10 um
 Cw_cdis0 cdis_0 vss 5f
 Cw_cdis1 cdis_1 vss 5f
 Cw_cdis2 cdis_2 vss 5f

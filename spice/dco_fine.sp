@@ -1,47 +1,12 @@
-* dco_fine: the fine half of the digitally controlled ring (Logara DCO): F1, F2, F3.
-*
-* Path (six inversions, so out follows in):
-*   in -> inv0 -> n0 -> inv1 -> n1 -> inv2 -> n2 -> inv3 -> n3 -> inv4 -> n4 -> inv5 -> out
-* The ring's edge crosses this stage once each half period, so a delay change d here moves the
-* period by 2d. Codes are thermometer codes; every bit set to 1 lengthens the delay.
-*
-* F1, hysteresis cells (nodes n0..n3): cell i is the inverter driving n_i, opposed by a tri-state
-*   inverter t1_i (enable f1_i) whose input is m_i, the output of a small sense inverter s1_i on
-*   n_i. Enabled, t1_i holds n_i at its old level until the driver has pulled n_i past s1_i's
-*   threshold: the transition is slowed (one F1 step). Disabled, the cell is only a small load.
-*   inv0..inv3 grow by 1.4x a stage (taper) so that inv4 can drive the F2 bank; every cell is a
-*   scaled copy (driver, sense inverter, tri-state), and each t1_i width carries a trim factor
-*   that evens the four steps (set between the tt and ff spreads: the steps' spread along the
-*   chain changes with the corner; cell 0's also depends on the selector's edge at in).
-* F2, NOR varactors (node n4): 32 NOR2 gates with inputs n4 and f2b_i = not f2_i. f2_i = 1: the
-*   NOR is an inverter of n4, its output swings and its PMOS on n4 (next to the output)
-*   forms and loses its channel every cycle: more capacitance, longer delay. f2_i = 0: the output
-*   is held low and that PMOS's source is parked at vss, so its channel never forms.
-* F3, tri-state varactors (also on n4): 16 tri-state inverters with input n4, enabled by f3_i.
-*   Enabled, the output swings and the PMOS on the node forms its channel; disabled, its source
-*   and the output are parked at vss and it does not. The NMOS on the node sits next to vss (its
-*   channel forms in both states). Beside the F2 bank, on the same node and driver, an F3 unit
-*   is a fixed fraction of an F2 unit, so F3's range follows the F2 step across corners.
-*
-* Settling: every F2 and F3 unit parks its internal nodes when off, so no unit carries charge
-*   from one code to the next and the period settles within two periods of a code change
-*   (blocks bench, f2_settle_ps). The F1 cells' internal nodes still float when disabled.
-* Fast path devices keep minimum length; the F1 sense inverters (0.5 um) set the hysteresis
-*   window; the F2 node PMOS is 0.3 um long (more switched capacitance per fixed load).
-*   A device whose scaled width would fall below the kit's 0.42 um keeps 0.42 um and grows in
-*   length instead (same W/L).
-* Undrawn block: estimated wire capacitors at 0.1 fF/um, basis beside each.
+* dco_fine: F1 hysteresis cells, F2 NOR varactors, F3 tri-state varactors
 .subckt dco_fine
 + in out f1_0 f1_1 f1_2 f1_3 f2_0 f2_1 f2_2 f2_3 f2_4 f2_5 f2_6 f2_7 f2_8 f2_9 f2_10 f2_11 f2_12
 + f2_13 f2_14 f2_15 f2_16 f2_17 f2_18 f2_19 f2_20 f2_21 f2_22 f2_23 f2_24 f2_25 f2_26 f2_27 f2_28
 + f2_29 f2_30 f2_31 f3_0 f3_1 f3_2 f3_3 f3_4 f3_5 f3_6 f3_7 f3_8 f3_9 f3_10 f3_11 f3_12 f3_13
 + f3_14 f3_15 vdd vss
 
-* ---- fast path: inv0..inv4 (F1 drivers, then the F2 node's driver), inv5 drives out
-* inv0..inv4: widths x1, x1.4, x2, x2.8, x4 of the base: each stage drives the next one's 1.4x
-* larger input, so every F1 node has the same effort (even F1 steps) and inv4 is large enough
-* for the F2 bank; inv0 stays small to load the selector trunk little. Minimum length (fast
-* path); PMOS 2x NMOS balances rising and falling edges.
+* ---- fast path inv0..inv5
+* inv0..inv4: 1.4x taper, PMOS 2x NMOS
 Xinv0p n0 in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xinv0n n0 in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xinv1p n1 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
@@ -50,28 +15,16 @@ Xinv2p n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 Xinv2n n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xinv3p n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
 Xinv3n n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-* inv4: drives the F2 and F3 node n4. Its PMOS sets n4's rising edge, which carries most of the
-* banks' switched capacitance: its width sets the F2 range. Its NMOS (n4 falling, the ring's
-* rising traversal) is narrower than the chain's scale to slow that traversal toward the
-* other, which the NOR bank makes slower (duty cycle).
+* inv4: PMOS sets F2 range, narrow NMOS for duty
 Xinv4p n4 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xinv4n n4 n3 vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
-* inv5: drives out (the ring's feedback wire, the NAND and the loads outside the stage); its
-* NMOS, near the PMOS's width rather than half, speeds out's falling edge, which partly offsets
-* the F2 bank's slower rising edge at n4.
+* inv5: wide NMOS offsets slow n4 rise
 Xinv5p out n4 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 Xinv5n out n4 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* ---- F1: four hysteresis cells on n0..n3. Cell i: sense inverter s1_i (n_i -> m_i) and a
-* tri-state inverter t1_i (m_i -> n_i) enabled by f1_i: together a latch that holds n_i at its
-* old level until the driver has pulled n_i past the sense inverter's threshold and m_i has
-* flipped. The fight adds delay; disabled, the cell adds only its small load.
-* s1_i: narrow and 0.5 um long: a small load on n_i, and slow enough that t1_i keeps fighting
-*       while n_i passes mid-rail (it drives only t1_i's two gates); scaled with the cell.
-* t1_i: input devices (gate m_i) next to the output, enables next to the rails and wider, so the
-*       input device sets the strength: well below the driver's (the driver must win at every
-*       corner), scaled with the cell and trimmed (x0.78, x0.925, x0.902, x0.879) for equal steps;
-*       minimum length (its timing is part of the fast path's).
+* ---- F1 hysteresis cells on n0..n3
+* s1_i: narrow, 0.5 um long (hysteresis window)
+* t1_i: weaker than the driver, trimmed for equal steps
 Xs1_0p m0 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xs1_0n m0 n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xt1_0pi n0 m0 t1x0 vdd sky130_fd_pr__pfet_01v8 w=0.47 l=0.15 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
@@ -96,7 +49,7 @@ Xt1_3pi n3 m3 t1x3 vdd sky130_fd_pr__pfet_01v8 w=1.48 l=0.15 ad=0.4292 as=0.4292
 Xt1_3pe t1x3 f1b_3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.69 l=0.15 ad=1.0701 as=1.0701 pd=7.96 ps=7.96
 Xt1_3ni n3 m3 t1y3 vss sky130_fd_pr__nfet_01v8 w=1.03 l=0.15 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
 Xt1_3ne t1y3 f1_3 vss vss sky130_fd_pr__nfet_01v8 w=2.46 l=0.15 ad=0.7134 as=0.7134 pd=5.5 ps=5.5
-* F1 code inverters (f1b_i = not f1_i for the PMOS enables): static, minimum size
+* F1 code inverters: static, minimum
 Xc1_0p f1b_0 f1_0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xc1_0n f1b_0 f1_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xc1_1p f1b_1 f1_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -106,17 +59,10 @@ Xc1_2n f1b_2 f1_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 Xc1_3p f1b_3 f1_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xc1_3n f1b_3 f1_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- F2: 32 NOR2 varactors on n4; inputs n4 and f2b_i = not f2_i
-* pa: the node's PMOS next to the output; its channel is the switched capacitance. 0.3 um
-*     long. Widths graded from unit 0 to unit 31 (2.58 to 2.16 um): a unit's step grows
-*     with the number already on (slower edge at n4), so the first units are wider; this
-*     makes the 32 steps even at tt (3.30 to 3.50 ps, blocks bench at tt).
-* pb, nc: an inverter of f2b_i on pa's source: vdd when on; vss when off (nc parks the
-*     source, which would float otherwise and keep its charge for tens of periods). pb 0.84
-*     um: it feeds pa's channel charge at every edge; at 0.42 um the source sagged, the step
-*     was 15 % smaller and the first period after a switch read 0.3 ps long (ss, band 0).
-*     nc only parks; as wide as pb (one inverter cell).
-* na: the node's NMOS, minimum (a fixed load only); nb: holds the output low when off, minimum.
+* ---- F2 NOR varactors on n4
+* pa: switched PMOS, 0.3 um long, graded for even steps
+* pb, nc: park pa's source when off, pb feeds its charge
+* na, nb: minimum (fixed load, hold low)
 Xv2_0pa f2o0 n4 f2x0 vdd sky130_fd_pr__pfet_01v8 w=2.58 l=0.3 ad=0.7482 as=0.7482 pd=5.74 ps=5.74
 Xv2_0pb f2x0 f2b_0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xv2_0nc f2x0 f2b_0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -277,7 +223,7 @@ Xv2_31pb f2x31 f2b_31 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 Xv2_31nc f2x31 f2b_31 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xv2_31na f2o31 n4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xv2_31nb f2o31 f2b_31 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* F2 code inverters (f2b_i = not f2_i): static, minimum size
+* F2 code inverters: static, minimum
 Xc2_0p f2b_0 f2_0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xc2_0n f2b_0 f2_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xc2_1p f2b_1 f2_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -343,14 +289,11 @@ Xc2_30n f2b_30 f2_30 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 Xc2_31p f2b_31 f2_31 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xc2_31n f2b_31 f2_31 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- F3: 16 tri-state varactors on n4; enabled by f3_i (NMOS) and f3b_i (PMOS)
-* pi: the node's PMOS next to the output, its channel the switched part. Minimum (0.42/0.15
-*     um): 16 units give 1.9x the largest F2 step and an LSB of 0.44 ps at tt, 0.54 ps at ss
-*     (blocks bench at tt and ss).
-* pe, nc: an inverter of f3b_i on pi's source: vdd enabled, vss disabled (parked).
-* ni: the node's NMOS next to vss, ne its enable next to the output: ni's channel forms in
-*     both states, so only its small Miller share switches; minimum.
-* no: parks the output at vss when disabled (no floating node); minimum (static).
+* ---- F3 tri-state varactors on n4
+* pi: minimum, 16 span twice an F2 step
+* pe, nc: park pi's source when off
+* ni, ne: minimum (ni always on)
+* no: parks the output when off
 Xv3_0pi f3o0 n4 f3x0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xv3_0pe f3x0 f3b_0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xv3_0nc f3x0 f3b_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -447,7 +390,7 @@ Xv3_15nc f3x15 f3b_15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 Xv3_15ni f3y15 n4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xv3_15ne f3o15 f3_15 f3y15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xv3_15no f3o15 f3b_15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* F3 code inverters: static, minimum size
+* F3 code inverters: static, minimum
 Xc3_0p f3b_0 f3_0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xc3_0n f3b_0 f3_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xc3_1p f3b_1 f3_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -482,8 +425,8 @@ Xc3_15p f3b_15 f3_15 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 Xc3_15n f3b_15 f3_15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- estimated wire capacitors (0.1 fF/um of wire)
-Cw_n4 n4 vss 7.5f $ F2 and F3 node: trunk along 32 NOR varactors in two rows of 16 at about 3 um pitch (wide PMOS folded in two), then 16 tri-state varactors at about 1.5 um pitch, about 75 um
-Cw_out out vss 1f $ out: from inv5 to the stage's edge, about 10 um (the ring's feedback wire is the coarse stage's)
+Cw_n4 n4 vss 7.5f $ n4 trunk along both banks, about 75 um
+Cw_out out vss 1f $ inv5 to the stage's edge, about 10 um
 Cw_n0 n0 vss 0.5f $ F1 node n0: cell-to-cell wire, about 5 um
 Cw_n1 n1 vss 0.5f $ F1 node n1: cell-to-cell wire, about 5 um
 Cw_n2 n2 vss 0.5f $ F1 node n2: cell-to-cell wire, about 5 um

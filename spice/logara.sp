@@ -1,8 +1,4 @@
-* logara_analog: the PLL's analog blocks, instances only (no devices at this level).
-* The ring (dco) clocks the divider (mmd) and the output buffer; the divider's output goes
-* through the converter (dtc) to the detector (bbpd), which samples the reference. Each block
-* has its own supply port so that a bench can read each block's power; all share vss.
-* The 0.5 pF clock-tree load on clk_out belongs to the bench, not to this level.
+* logara_analog: the PLL's analog blocks, instances only, one supply a block
 .subckt logara_analog
 + ref dco_en oe mmd_rst p_0 p_1 p_2 cdis_0 cdis_1 cdis_2 cdis_3 cdis_4 cdis_5 cdis_6 cdis_7 cdis_8
 + cdis_9 cdis_10 cdis_11 cdis_12 cdis_13 cdis_14 cdis_15 cdis_16 cdis_17 cdis_18 cdis_19 cdis_20

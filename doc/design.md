@@ -24,7 +24,7 @@ before junction geometry was added to every device, and it has not been rerun si
 | detector jitter used for the gains | σ = 8 ps, K_bb = 0.8 / σ | design value (review R12) |
 | proportional step | 1.9 ps of edge movement a decision | design value, from 2π·BW / (f_ref·K_bb) |
 | integral step | Ki = Kp/16 to Kp/32 | design range. The loop bench sets it from the fitted F3 step |
-| F3 LSB | 0.24 / 0.25 / 0.27 ps of period (tt / ss / ff) | sign-off run |
+| F3 LSB | 0.44 / 0.54 / 0.36 ps of period (tt / ss / ff) | blocks bench, DCO part, development runs of 2026-12-22 (F3 on n4) |
 | coarse step | 112 / 144 / 87 ps of period (tt / ss / ff) | sign-off run |
 | DTC LSB | 2.34 / 3.11 / 1.78 ps (tt / ss / ff) | sign-off run |
 | DTC range | 5.40 / 7.15 / 4.10 ns (tt / ss / ff) | sign-off run |
@@ -46,6 +46,237 @@ instances only. Buses are written `name_i` in the netlists.
 
 The top level `logara_analog` (`spice/logara.sp`) gives each block its own supply
 (`vdd_dco vdd_mmd vdd_dtc vdd_pd vdd_buf`), so a bench can read each block's power.
+
+### `dco` and `logara_analog`
+
+`dco` is the ring: `dco_coarse` (NAND enable, OR chain and its selector) feeds `dco_fine` at
+node `csel`, and the fine stage's output closes the ring at the NAND's second input and is the
+oscillator's output `out`. Every code bit set to 1 lengthens the period: band k (`cdis`, `s1`,
+`s2`) and the fine thermometers.
+
+In `logara_analog` the ring clocks the divider and the output buffer. The divider's output goes
+through the converter to the detector, which samples the reference. All blocks share `vss`. The
+0.5 pF clock-tree load on `clk_out` belongs to the bench, not to this level.
+
+### `dco_coarse`
+
+The path is NAND(`en`, `fb`) → `tap_0` → 47 OR2 cells in a chain (`tap_k` is the output of
+cell k−1) → a tap inverter at each of the 48 taps → six 8:1 transmission-gate selectors (`s1`
+one-hot, shared by the six groups) → six group inverters → a 6:1 selector (`s2` one-hot) →
+`out`. Band k = 8·group + index selects `tap_k`. The selector holds two inversions (tap inverter
+and group inverter), so `tap_k` → `out` does not invert and the ring's one inversion is the
+NAND. `out` is the 6:1 trunk itself, and the fine stage's input inverter restores its edge.
+
+`cdis_i` = 1 holds OR cell i high. Cells past the selected tap are held, so they neither toggle
+nor load the ring. `en` = 0 holds `tap_0` high and the ring stops with every node high, which is
+the state in which band codes may change. The period is
+T = 2·(t_nand + t_cells(k) + t_selector + t_fine), and one OR cell adds its rising plus its
+falling delay to it.
+
+- **Length.** Every signal-path device is minimum length. An OR cell is two inverting stages,
+  and no speed is left to trade for longer channels. The code inverters, off the signal path,
+  are 0.3 um long.
+- **OR cell.** NOR2(a, dis) then an inverter. The disable PMOS sits on the supply side of the
+  stack, so its node m is precharged while a is high and helps the rising edge, and a small NMOS
+  holds m low while disabled (a floating m charged up over many periods and drifted the
+  period). The NOR's pull-down is 2 um: in chain runs at tt, wider cells added input load about
+  as fast as drive (Design failures, section Coarse ring). The output inverter's P/N of 1.83 balances the cell's
+  two delays: 53.4 ps each way within 0.3 ps, in the ring at tt (blocks bench, DCO part).
+- **Tap inverters.** `s1` is shared by the six groups, so in band 8G+J the taps 8g+J of the
+  groups g < G, ahead of the selected tap and toggling, also drive their own dead-ended 8:1
+  trunks. Hung straight on the chain, those trunks made every step across a group boundary
+  larger. With a small inverter at every tap each tap sees the same load in every band (the next
+  cell's input, the tap inverter and a short wire; `tap_47` gets a held dummy cell), and every
+  band step is one cell.
+- **NAND.** The `fb` device is next to the output, the static `en` device next to ground and
+  wide, so the stack costs little. Its pull-down is about the cell inverter's, so `tap_0`
+  switches like any other tap and the first band step equals the others. Larger NANDs load the
+  fine stage's output and slow it more than they gain.
+- **Wires.** The block is not drawn. Wires are estimated capacitors at 0.1 fF/um, assuming the 47
+  cells in six rows of eight (about 35 um × 40 um) with the selector column beside them.
+
+### `dco_fine`
+
+The path has six inversions, so `out` follows `in`:
+`in` → inv0 → n0 → inv1 → n1 → inv2 → n2 → inv3 → n3 → inv4 → n4 → inv5 → `out`. The ring's
+edge crosses the stage once each half period, so a delay change d here moves the period by 2d.
+
+- **F1, hysteresis cells on n0..n3.** Cell i is the inverter driving n_i, opposed by a tri-state
+  inverter t1_i (enable `f1_i`) whose input m_i is the output of a small sense inverter s1_i on
+  n_i. Enabled, t1_i holds n_i at its old level until the driver has pulled n_i past s1_i's
+  threshold, which slows the transition by one F1 step. Disabled, the cell is only a small load.
+  s1_i is narrow and 0.5 um long, a small load and slow enough that t1_i keeps fighting while
+  n_i passes mid-rail. t1_i is well below the driver's strength, since the driver must win at
+  every corner. inv0..inv3 grow by 1.4× a stage so that every F1 node has the same effort and
+  inv4 can drive the F2 bank. Each t1_i carries a trim factor (×0.78, ×0.925, ×0.902, ×0.879)
+  that evens the four steps, set between the tt and ff spreads. The F1 cells' internal nodes
+  float when disabled.
+- **F2, NOR varactors on n4.** 32 NOR2 gates with inputs n4 and `f2b_i` = not `f2_i`. With
+  `f2_i` = 1 the NOR inverts n4, and its PMOS on n4 forms and loses its channel every cycle:
+  more capacitance, longer delay. With `f2_i` = 0 the output is held low and that PMOS's source
+  is parked at `vss`, so its channel never forms and no unit keeps charge from one code to the
+  next. The node PMOS is 0.3 um long for more switched capacitance per fixed load. Its width is
+  graded from 2.58 um (unit 0) to 2.16 um (unit 31) because a unit's step grows with the number
+  already on, and this makes the 32 steps even at tt (3.30 to 3.50 ps, blocks bench at tt). The
+  source inverter's PMOS is 0.84 um because it feeds the channel charge at every edge: at
+  minimum width the source sagged and the step shrank.
+- **F3, tri-state varactors on n4.** F3 sits on n4 beside F2, on the same node and driver, so an
+  F3 unit is a fixed fraction of an F2 unit and F3's range follows the F2 step across corners.
+  16 minimum tri-state inverters with input n4 are enabled by `f3_i`. Enabled, the output swings
+  and the PMOS on the node forms its channel. Disabled, that PMOS's source and the output are
+  parked at `vss`. The NMOS on the node sits next to `vss`, so its channel forms in both states
+  and only its small Miller share switches. 16 units span about twice the largest F2 step.
+- **Drivers.** inv4's PMOS sets n4's rising edge, which carries most of the banks' switched
+  capacitance, so its width sets the F2 range. Its NMOS is narrower than the taper gives, to slow
+  the ring's rising traversal toward the falling one, which the NOR bank makes slower (duty
+  cycle). inv5's NMOS is near its PMOS's width and speeds `out`'s falling edge.
+- **Sizes.** Fast-path devices are minimum length. A device whose scaled width would fall below
+  the kit's 0.42 um keeps 0.42 um and grows in length instead (same W/L). The n4 wire runs along
+  the 32 NOR varactors in two rows of 16 at about 3 um pitch, then the 16 tri-state varactors at
+  about 1.5 um pitch, about 75 um at 0.1 fF/um.
+
+Every F2 and F3 unit parks its internal nodes when off, so the period settles within two periods
+of a code change (`f2_settle_ps`). Figures from the blocks bench, DCO part, development runs of
+2026-12-22 at tt, ss and ff:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| F3 LSB (ps of period) | 0.44 | 0.54 | 0.36 |
+| F3 margin (F3 range over the largest F2 step, less one) | 100 % | 83 % | 108 % |
+| `f2_settle_ps` | 0.004 ps | | |
+
+The measured F2 step over the F3 LSB (K23) is about 7.8 in these runs.
+
+### `mmd`
+
+Three true-single-phase-clock (TSPC) 2/3 cells in the cascaded modulus-extend arrangement
+(design review R3, R13). Cell i is clocked by ck_i (ck_0 the buffered input clock, ck_1 = q1_0,
+ck_2 = q1_1) and holds two flops: F1_i, q1 ← not(q1 or (p_i and m_i)), the 2/3 prescaler, and
+F3_i, m ← mod_in and q1, where mod_in is m of cell i+1 and cell 2's is tied high. m_i is high for
+one ck_i period per output cycle, so each cell swallows at most one extra input period per
+output cycle: N = 8 + 4·p_2 + 2·p_1 + p_0 (8..12 used, 13..15 also divide).
+
+- **Output.** A separate flop FO on the input clock retimes m_0 by one more input period, and
+  `out` is FO's output through two inverters. The pulse is one input period wide (2.13 ns at
+  468.75 MHz) and its rising edge comes straight from an input-clock edge.
+- **Ratio sampling.** `p_0..p_2` are sampled by a 3-flop register clocked on the falling edge of
+  q1_2, which comes 4 input periods before the rising edge of `out` for every ratio. The ratio
+  sampled there sets the length of the next output cycle. The cells read the register only at
+  the input edge that makes `out` rise.
+- **`clk2`** is `clk` / 2 from its own TSPC toggle flop, not from cell 0, which divides by 3
+  once a cycle when p_0 = 1.
+- **Reset** (asynchronous, active high) pulls every flop's stage-2 node y low and cuts its
+  precharge PMOS, so every flop holds 0 with the clock running or stopped at either level. After
+  `rst` falls, `out` rises on the 9th rising edge of `clk`, and every output cycle from there on
+  has the right length.
+- **Flop.** Positive-edge TSPC: stage 1 is a complex gate x = not g(inputs), transparent while
+  ck is low. Stage 2 precharges y while ck is low and evaluates y = not x at the rising edge.
+  Stage 3 gives qb = not y, held while ck is low. Cell 2 and the ratio register, whose clock
+  phases last 2 to 8 input periods, use the back end with keepers (`mmd_back_k`): at the slowest
+  bands, fast process and 125 °C their bare nodes drift. The keepers are long (l = 1 or 2), 5× to
+  15× weaker than the device that must overturn each of them. Cells 0 and 1, FO and the `clk2`
+  flop are bare TSPC, since keepers in cell 1 cost a third of the top frequency (the path
+  ck → q1_0 → m_1 → F3_0 must settle within one input period).
+
+Measured (blocks bench, part mmd): the divider works up to 2.6 GHz at tt, 2.05 GHz at ss and
+3.55 GHz at ff, 2.4× to 2.6× the DCO's fastest band. At ff and 125 °C (a sweep corner) it works
+down to 150 MHz and fails at 100 MHz (cell 1 leaks), below the slowest band (about 250 MHz,
+T_max ≥ 4 ns, design value).
+
+### `dtc`
+
+`in` is the divider's output pulse (1.5 to 4 ns wide, one rising edge per 20 ns, design value),
+and only its rising edge is timed. `out` is a delayed copy of the same polarity and clocks the
+detector. `dsel1_r` (row 0..8) and `dsel2_c` (column 0..7) are one-hot and select tap
+t = 8·r + c. `dcap_i` is the binary fine load, LSB first. Code = 32·t + fine, 0..2303, and the
+delay rises with the code. The complements of all code bits are made inside.
+
+The signal path for a rising `in`:
+
+| from | through | to |
+|---|---|---|
+| `in` | I1, then F (three line inverters) | fine node f, which rises. The five fine bits hang on f |
+| f | 72 taps, each two line inverters with one MIM unit on each node | tap nodes. Every tap passes one rising and one falling edge. A last line inverter loads tap 71 |
+| tap node | tap buffer, column switch (`dsel2`) | row node, 8 a row |
+| row node | row buffer, row switch (`dsel1`) | final node, then O1, O2, `out` |
+
+The tap and row buffers isolate the line from the selector. A selected switch loads only its
+buffer, never a line node, so the tap delays do not depend on the code.
+
+- **Fine loads track the tap (review R8).** A tap is about two thirds transistor delay and one
+  third MIM load, and the MIM moves far more between corners than the transistors do, so a fine
+  load of MIM alone would stray from one tap across corners. A fine unit is therefore a
+  transmission gate, one MIM unit (the same 1 × 1 um unit as the tap loads) and a MOS gate load
+  (nfet 0.55 um plus pfet 1.1 um gates), on a fine node that rises for a rising input. The gate
+  load's corner trend opposes the MIM's. f is driven by three parallel copies of the line
+  inverter, so the fine steps scale with the line's own device, and eight units are always in
+  as a base load, which moves the fine codes onto the straighter part of delay against load.
+  Measured (fine-code runs of the blocks bench, 10 ps step): the full fine span (32 LSB) over one
+  tap is 0.998 / 1.016 / 0.975 at tt / ss / ff, and the fine codes are linear to 0.29 / 0.49 /
+  0.25 ps peak.
+- **Binary weights.** Bit i is 2^i units: 2^i fingers of each unit device and 2^i MIM units, with
+  2^i-fold gate drivers. A fine switch couples f's edge into its own gates, and with drivers
+  that did not grow with the bit the large bits' gates bounced more and weighed less than their
+  units. With a share of driver for every unit, every unit sees the same bounce.
+- **Mismatch.** The selector paths are the largest part, so the tap buffer (2.0/5.6 um), column
+  switch (2.0 um), row buffer (3.0/8.4 um) and row switch (3.0 um) are sized for it. The line
+  inverter is 2.0/5.6 um for the same reason, since threshold mismatch adds up along the line.
+  Its PMOS is 2.8× its NMOS, so a pulse keeps its width along the line although only the tap
+  node carries a tap buffer.
+- **Devices.** Only the kit's `nfet_01v8`, `pfet_01v8` and `cap_mim_m3_1`. The MIM bottom plate
+  (metal3) is on `vss` everywhere, so its parasitic is shorted. Wires are estimated capacitors
+  at 0.1 fF/um (undrawn block).
+
+### `bbpd`
+
+`ck` is the delayed divider edge from the converter, and its rising edge fires the sense
+amplifier. `ref` is the 50 MHz reference, whose level the sense amplifier samples at the `ck`
+edge. `late` is the decision, retimed on the reference's falling edge (R + 10 ns) and held until
+the next one. `late` = 1 means the divider edge came after the reference rising edge.
+
+- **Reference buffer.** ref → rb (complement) → rt (true). The StrongARM compares rt with rb,
+  so its threshold is the crossing of the buffered reference with its local complement, with no
+  bias. The sampling instant lies after `ck`'s edge by the clock gate and the input pair's
+  integration window, so the reference is delayed by about as much through two inverters whose
+  delay tracks the clock path over corners. Their length (0.24 um) places the flip near zero
+  ck-to-ref timing, which the blocks bench checks as `bbpd_offset_ps`.
+- **One decision a cycle (review R4).** An arm latch (NOR SR) is set by a short pulse on the
+  reference's falling edge and reset by `done` once the sense amplifier has resolved. The sense
+  amplifier's clock is ck AND arm, so only the first `ck` edge after a reference falling edge
+  makes a decision.
+- **StrongARM latch** with a tail, an input pair, cross-coupled inverters and four precharge
+  switches. Two shunts beside the input pair, switched a short delay after the clock, give both
+  sides a path to the tail, so the latch regenerates from what the inputs built up even when
+  the reference crosses during evaluation. Without them a near-flip decision hung, and the
+  decision latch kept the previous cycle's bit.
+- **No memory of the last decision.** The decision latch (NOR SR) hangs behind two equal
+  inverters, whose outputs are low at every precharge. The flop's clocks come from their own
+  branch off the `ref` port, because their load depends on the stored bit. Both changes removed
+  a shift of the flip with the previous decision.
+- **Retiming flop.** Negative-edge master-slave flop with static transmission gates, clocked by
+  the reference. The output inverter drives the wire to the logic's input flop with edges far
+  inside the 10 ns retime window.
+
+All gates are near minimum: the block is slow logic at 50 MHz.
+
+### `outbuf`
+
+`in` is the ring's node, and the buffer puts one small inverter on it (the output buffer's first
+stage is at most 5 fF). `oe` is the asynchronous output enable from the 50 MHz logic. `out` is
+the clock output, and the 0.5 pF clock tree lives in the bench.
+
+- **Glitch-free gate (review R11).** I1 (small) then I2 restore the ring's edge. `oe` is retimed
+  on the ring's own clock: F1 captures it on the rising edge of `in` and F2 takes F1 on the
+  falling edge, half a period later. `en` therefore changes only just after a falling edge of
+  `in`, while `in` is low, so the gate can neither cut nor start a pulse and the output never
+  shows a runt. F2's hold margin is about three gate delays. The flops are static
+  transmission-gate flops, because the ring may stand stopped and `oe` may stay low for
+  microseconds at 125 °C.
+- **Output.** NAND(ai, en) then the driver I4: `out` = `in` and `en`, resting low when disabled.
+- **Taper.** The path effort (500 fF / 2.4 fF) × 4/3 for the NAND is 280 over four stages, about
+  4 a stage: I1 2.4 fF → I2 about 13 fF → NAND about 45 fF → I4 about 170 fF → 500 fF. I1's
+  2.4 fF is the charge drawn over an edge (blocks bench, `outbuf_cin_ff`). The P/N ratios are
+  trimmed so that rising and falling edges cross the chain in nearly equal times.
 
 ## Logic
 
