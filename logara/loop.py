@@ -358,9 +358,12 @@ class Table:
     """The ring and the converter around the stored codes, fitted at this corner (s)."""
     band: int
     f1: int
-    t_mid: float                # period at F2 = 16, F3 = 8
-    d_f2: float                 # F2 step
+    t_w: float                  # period at the stored fine code (n2_w, n3_w), oe high
+    n2_w: int
+    n3_w: int
+    d_f2: float                 # F2 step around it
     d_f3: float                 # F3 step
+    oe_low: float               # added to the period while oe is low (the buffer's load)
     t_first: float              # enable to the ring's first rising edge
     mmd_td: float               # ring edge to divider edge
     mmd_first: int              # the ring edge that gives the first divider edge after reset
@@ -373,14 +376,16 @@ class Table:
         """The bound on the stored codes' period error: 2 F3 LSB."""
         return 2 * self.d_f3
 
-    def period(self, n2, n3):
-        return self.t_mid + (np.asarray(n2) - 16) * self.d_f2 + (np.asarray(n3) - 8) * self.d_f3 + self.shift
+    def period(self, n2, n3, oe=True):
+        return (self.t_w + (np.asarray(n2) - self.n2_w) * self.d_f2 + (np.asarray(n3) - self.n3_w)
+                * self.d_f3 + self.shift + np.where(oe, 0.0, self.oe_low))
 
     def params(self) -> dict[str, float]:
         """The stand-ins' numbers (ns) for model/loop_top.sv."""
         a2, a3 = self.d_f2 * 1e9, self.d_f3 * 1e9
-        t0 = (self.t_mid + self.shift) * 1e9 - 16 * a2 - 8 * a3
-        return {"T0": t0, "TC": 0.0, "A1": 0.0, "A2": a2, "A3": a3, "TSTART": self.t_first * 1e9,
+        t0 = (self.t_w + self.shift) * 1e9 - self.n2_w * a2 - self.n3_w * a3
+        return {"T0": t0, "TC": 0.0, "A1": 0.0, "A2": a2, "A3": a3, "OE_LOW": self.oe_low * 1e9,
+                "TSTART": self.t_first * 1e9,
                 "MMD_TD": self.mmd_td * 1e9, "MMD_FIRST_OFFSET": N_INT - self.mmd_first,
                 "TD0": self.dtc_td0 * 1e9, "LSB": self.dtc_lsb * 1e9}
 
@@ -416,7 +421,7 @@ class RingFit:
 
 
 def ring_run(ctx: Ctx, drv: drive.Driver, name: str, code: tuple[int, int, int, int],
-             tmax: float = TMAX) -> RingFit:
+             oe: int = 1, tmax: float = TMAX) -> RingFit:
     """The ring (transistors) with its loads in the loop (divider, buffer into 0.5 pF) at one
     code: its mean period, its first edge after the enable and the divider's timing. Every
     input comes through the kit buffer's driver; times are taken from the start of a source's
@@ -425,16 +430,19 @@ def ring_run(ctx: Ctx, drv: drive.Driver, name: str, code: tuple[int, int, int, 
     lv = dco_code_levels(band, f1, f2, f3)
     t_en = 0.2e-9
     t_rel = t_en + FIT_RELEASE
-    t_end = FIT_SETTLE + (FIT_PERIODS + 2) * 1.5 * T_TARGET
+    t_guess = 1.7e-9 + band * 0.16e-9        # a long guess of the period (slow corner)
+    t_end = max(FIT_SETTLE + (FIT_PERIODS + 2) * t_guess, t_rel + 12 * t_guess)
     v = ctx.vdd
     # no node may be called vdd: the header's .param vdd took its place (doc/failures.md)
     body = [f"Vdd vdda 0 {v}", drv.comment().rstrip(),
             drv.drive("en", drv.pwl([(t_en, 1)], 0, start=True)).rstrip(),
             drv.drive("rst", drv.pwl([(t_rel, 0)], 1, start=True)).rstrip()]
-    levels = {"p0": 1, "p1": 0, "p2": 0, "oe": 1, **lv}
+    levels = {"p0": 1, "p1": 0, "p2": 0, "oe": oe, **lv}
     body += [drv.drive(n, drv.pwl([], x)).rstrip() for n, x in levels.items()]
     body += ["Xdco en out " + " ".join(DCO_CODES) + " vdda 0 dco",
              "Xmmd out rst p0 p1 p2 fdiv clk2 vdda 0 mmd",
+             "* the converter's input stage loads the divider as in the loop",
+             "Xld fdiv fl 0 0 0 0 0 vdda 0 dtc_front",
              "Xbuf out oe clk_out vdda 0 outbuf",
              "Cload clk_out 0 0.5p   $ the clock tree's load (specification)",
              ".options method=trap bypass=1 klu", f".tran {tmax:.3e} {t_end:.4e}",
@@ -547,19 +555,29 @@ def fit(ctx: Ctx, drv: drive.Driver) -> tuple[Setup, Table, dict[str, float]]:
         raise SimError(f"fine steps not positive at band {band}: F2 {d_f2:.3e}, F3 {d_f3:.3e}")
     k23 = min(16, max(2, int(round(d_f2 / d_f3))))
     w = choose_word(mid_fit.period, d_f2, d_f3, k23)
+    # the table around the stored word: its code, F2 four units either way, and oe low
+    n2_w, n3_w = divmod(w, k23)
+    lo, hi = max(0, n2_w - 4), min(32, n2_w + 4)
+    near = _pool_map(lambda *a: ring_run(*a[:4], oe=a[4]), [
+        (ctx, drv, "fit_w", (band, f1, n2_w, n3_w), 1), (ctx, drv, "fit_w_oe0", (band, f1, n2_w, n3_w), 0),
+        (ctx, drv, "fit_w_lo", (band, f1, lo, n3_w), 1), (ctx, drv, "fit_w_hi", (band, f1, hi, n3_w), 1)])
+    d_f2_w = (near[3].period - near[2].period) / (hi - lo)
     dl = dtc_delays(ctx, drv, "fit_dtc", [0, 256, 768, 1280])
     lsb = float(np.polyfit([0, 256, 768, 1280], dl, 1)[0])
-    firsts = [r.mmd_first for r in [*ends, *per, *by_f1.values(), *fine]]
+    firsts = [r.mmd_first for r in [*ends, *per, *by_f1.values(), *fine, *near]]
     first = max(set(firsts), key=firsts.count)
-    table = Table(band=band, f1=f1, t_mid=mid_fit.period, d_f2=d_f2, d_f3=d_f3,
-                  t_first=mid_fit.t_first, mmd_td=float(np.mean([r.mmd_td for r in fine])),
+    table = Table(band=band, f1=f1, t_w=near[0].period, n2_w=n2_w, n3_w=n3_w, d_f2=d_f2_w,
+                  d_f3=d_f3, oe_low=near[1].period - near[0].period,
+                  t_first=near[0].t_first, mmd_td=float(np.mean([r.mmd_td for r in near])),
                   mmd_first=first, dtc_td0=float(dl[0]), dtc_lsb=lsb)
     gain = int(round(16 * T_TARGET / lsb))
     kp = int(round(256 * PROP_STEP_PS * 1e-12 / (N_TARGET * d_f3)))
     setup = Setup(band=band, f1=f1, integ=w, gain=gain, kp=kp, ki=max(1, kp // KI_RATIO), k23=k23,
                   gear=start_gear(table.b))
-    figs = {"fit_band": band, "fit_f1": f1, "fit_w": w, "fit_k23": k23, "fit_t_mid_ps": table.t_mid * 1e12,
-            "fit_f2_step_ps": d_f2 * 1e12, "fit_f3_step_ps": d_f3 * 1e12,
+    figs = {"fit_band": band, "fit_f1": f1, "fit_w": w, "fit_k23": k23,
+            "fit_t_mid_ps": mid_fit.period * 1e12, "fit_t_w_ps": table.t_w * 1e12,
+            "fit_f2_step_ps": d_f2 * 1e12, "fit_f2_step_w_ps": d_f2_w * 1e12,
+            "fit_f3_step_ps": d_f3 * 1e12, "fit_oe_low_ps": table.oe_low * 1e12,
             "fit_b_ps": table.b * 1e12, "fit_t_first_ps": table.t_first * 1e12,
             "fit_mmd_td_ps": table.mmd_td * 1e12, "fit_mmd_first": table.mmd_first,
             "fit_mmd_first_spread": max(firsts) - min(firsts),
@@ -717,8 +735,8 @@ def transistor_figures(res: dict, vdd: float, table: Table, step_cycle: int = ST
     # fine word: the decision on the edge at R_k sets the codes after R_(k+1); a late edge
     # must shorten the period (moves under 2 F3 LSB can be sigma-delta dither: not judged)
     n2, n3 = fine_counts(c, ref_r + 5e-9, vdd)
-    tab = table.period(n2, n3)
-    moves = np.diff(tab)                       # moves[k]: codes after R_(k+1) minus after R_k
+    tab = table.period(n2, n3, _level(c, "v(oe)", ref_r + 5e-9, vdd))
+    moves = np.diff(table.period(n2, n3))      # moves[k]: codes after R_(k+1) minus after R_k
     fine_checked = fine_wrong = 0
     for k, e in zip(idx, err):
         if abs(e) <= SIGN_FLOOR or k >= len(moves) or abs(moves[k]) < 1.5 * table.d_f3:
@@ -736,12 +754,13 @@ def transistor_figures(res: dict, vdd: float, table: Table, step_cycle: int = ST
         raise SimError("no reference cycle with ring edges to compare with the table")
     out["period_err_ps"] = float(np.mean(diffs) * 1e12)
     out["b_ps"] = table.b * 1e12
-    # power over whole reference cycles once clk_out toggles
-    clk = _edges(c, "v(clk_out)", vdd)
-    ok = ref_r[ref_r >= (clk[0] if len(clk) else np.inf)]
+    # power over whole reference cycles from the first after oe rose (clk_out toggling)
+    oe_up = measure.crossings(t, c["v(oe)"], vdd / 2, "rise")
+    ok = ref_r[ref_r > (oe_up[0] if len(oe_up) else np.inf)]
     if len(ok) < 3:
-        raise SimError("clk_out toggled over fewer than two whole reference cycles")
-    t0, t1 = ok[1], ok[-1]
+        raise SimError("oe was high over fewer than two whole reference cycles")
+    t0, t1 = ok[0], ok[-1]
+    clk = _edges(c, "v(clk_out)", vdd)
     p = 0.0
     for s in SUPPLIES:
         ps = measure.supply_power(t, -c[f"i(vdd_{s})"], vdd, t0, t1, period=REF_PERIOD)

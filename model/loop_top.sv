@@ -49,6 +49,7 @@ module loop_top (
 
     // Code fields of the logic's output vector (order of logara/ctrl_ports.py).
     wire        dco_en  = ctrl_out[0];
+    wire        oe      = ctrl_out[1];
     wire        mmd_rst = ctrl_out[2];
     wire [2:0]  p       = ctrl_out[5:3];
     wire [7:0]  s1      = ctrl_out[60:53];
@@ -80,7 +81,8 @@ module loop_top (
     // edge times kept as reals, so the 1 ps time grid rounds each edge and adds no drift
     real period_ns, t_edge;
     always @* period_ns = `T0 + (onehot_index(s1) + 8 * onehot_index(s2)) * `TC
-                        + ones(f1) * `A1 + ones(f2) * `A2 + ones(f3) * `A3;
+                        + ones(f1) * `A1 + ones(f2) * `A2 + ones(f3) * `A3
+                        + (oe ? 0.0 : `OE_LOW);         // the buffer loads the ring less with oe high
     initial begin
         forever begin
             dco_b = 1'b0;

@@ -103,7 +103,8 @@ def test_ring_fit_from_record():
     assert fit.mmd_first == 9
 
 
-TABLE = loop.Table(band=5, f1=2, t_mid=loop.T_TARGET, d_f2=3.5e-12, d_f3=0.32e-12,
+TABLE = loop.Table(band=5, f1=2, t_w=loop.T_TARGET, n2_w=16, n3_w=8, d_f2=3.5e-12, d_f3=0.32e-12,
+                   oe_low=1.4e-12,
                    t_first=2e-9, mmd_td=0.28e-9, mmd_first=9, dtc_td0=0.44e-9, dtc_lsb=2.4e-12)
 
 
@@ -114,7 +115,7 @@ def _transistor_record(ring_error=0.0, cycles=15, wrong_count=False, wrong_sign=
     t_start = 100e-9
     t_stop = t_start + cycles * loop.REF_PERIOD
     t = np.arange(0, t_stop + 2e-9, dt)
-    per = TABLE.t_mid + ring_error
+    per = TABLE.t_w + ring_error
     ring_r = t_start + 10e-9 + per * np.arange(int((t_stop - t_start) / per))
     pattern = [9, 10, 9, 9, 10, 9, 10, 9]        # 3 of 8 cycles divide by 10
     counts, idx, i = [], [], 4
@@ -129,7 +130,8 @@ def _transistor_record(ring_error=0.0, cycles=15, wrong_count=False, wrong_sign=
     cols = {"time": t}
     cols["v(ref)"] = _square(t, np.concatenate([[t_start], ref_r]), 10e-9)
     cols["v(dco_out)"] = _square(t, ring_r, per / 2)
-    cols["v(clk_out)"] = cols["v(dco_out)"]
+    cols["v(clk_out)"] = np.where(t > t_start + 1e-9, cols["v(dco_out)"], 0.0)
+    cols["v(oe)"] = np.where(t > t_start + 1e-9, 1.8, 0.0)
     cols["v(fdiv)"] = _square(t, fdiv_r, per)
     cols["v(ck)"] = _square(t, ck_r, per)
     allref = np.concatenate([[t_start], ref_r, [np.inf]])
