@@ -467,7 +467,13 @@ def ring_fit_from_record(t, out, fdiv, rst, vdd, t_en) -> RingFit:
     first = div[div > t_rel[0]][0]
     before = edges[edges < first]
     after_rel = edges[(edges > t_rel[0]) & (edges < first)]
-    return RingFit(period=float(np.mean(np.diff(steady))), t_first=float(edges[0] - t_en),
+    # the stopped ring's output is high: its first rise after the enable follows its first fall
+    falls = measure.crossings(t, out, half, "fall")
+    falls = falls[falls > t_en]
+    started = edges[edges > falls[0]] if len(falls) else edges[:0]
+    if not len(started):
+        raise SimError("the fit's ring made no rising edge after its enable")
+    return RingFit(period=float(np.mean(np.diff(steady))), t_first=float(started[0] - t_en),
                    mmd_td=float(first - before[-1]), mmd_first=int(len(after_rel)))
 
 

@@ -56,19 +56,28 @@ XT2d_p s2k ckb s2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XIen_p en s2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIen_n en s2 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* ---- isolation: the gate's state must not reach the ring
+* I3, I3b: 2/5.6 then 5/14 um; with the NAND on ai the ring read 1.4 ps longer with oe low
+XI3_p a3 ai vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
+XI3_n a3 ai vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI3b_p ag a3 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XI3b_n ag a3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
 * ---- output gate and driver
-* NAND(ai, en): ai on top; nfets 10 um, pfets 18 um
-XNg_p1 g ai vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* NAND(ag, en): ag on top; nfets 10 um, pfets 18 um
+XNg_p1 g ag vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
 XNg_p2 g en vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XNg_n1 g ai ng1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XNg_n1 g ag ng1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XNg_n2 ng1 en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * I4: 26/74 um (P/N 2.85), drives the 0.5 pF tree
 XI4_p out g vdd vdd sky130_fd_pr__pfet_01v8 w=74 l=0.15 ad=21.46 as=21.46 pd=148.58 ps=148.58
 XI4_n out g vss vss sky130_fd_pr__nfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58
 
 * ---- estimated wires (0.1 fF/um)
-* ai: about 20 um from I2 to the NAND and the two flops.
-Cw_ai ai vss 2f
+* ai: about 15 um from I2 to I3 and the two flops.
+Cw_ai ai vss 1.5f
+* ag: about 10 um from I3b to the NAND.
+Cw_ag ag vss 1f
 * g: about 15 um from the NAND to the wide driver's gate fingers.
 Cw_g g vss 1.5f
 * en: about 10 um from the enable inverter to the NAND.

@@ -92,13 +92,14 @@ def test_read_record_joins_segments(tmp_path):
 
 def test_ring_fit_from_record():
     t = np.arange(0, 30e-9, 2e-12)
-    ring = _square(t, 1.0e-9 + 2.1e-9 * np.arange(14), 1.05e-9)
+    # the stopped ring sits high, falls at 1.0 ns, then rises every 2.1 ns from 2.05 ns
+    ring = np.where(t < 1.0e-9, 1.8, _square(t, 2.05e-9 + 2.1e-9 * np.arange(13), 1.05e-9))
     rst = np.where(t < 4e-9, 1.8, 0.0)
     # the first divider edge 0.3 ns after the ninth ring edge after the release (at 4 ns)
-    div_r = 1.0e-9 + 2.1e-9 * np.array([10]) + 0.3e-9
+    div_r = 2.05e-9 + 2.1e-9 * np.array([9]) + 0.3e-9
     fit = loop.ring_fit_from_record(t, ring, _square(t, div_r, 2.1e-9), rst, 1.8, 0.2e-9)
     assert fit.period == pytest.approx(2.1e-9, rel=1e-4)
-    assert fit.t_first == pytest.approx(0.8e-9, abs=2e-12)
+    assert fit.t_first == pytest.approx(1.85e-9, abs=2e-12)
     assert fit.mmd_td == pytest.approx(0.3e-9, abs=2e-12)
     assert fit.mmd_first == 9
 

@@ -66,6 +66,35 @@ transistors (two runs at tt, neither locked yet, below). The failures met on the
   which is not F2 16, F3 8 when K23 is 8 or less (K23 came out 5). Fix: the fit picks W by the
   logic's own map, f2 = W div K23, f3 = W mod K23.
 
+- **The second transistor loop ran away from a 3 ps period error** (the ring ran 3 ps off the
+  table, the integral at Kp/32 far too slow). Its causes were three, each fixed since:
+  - the F2 units had memory and the fit read F3 through their drift (fine stage below);
+  - **the fit's fine word sat on F2's top rail.** With F1 fixed at 2 the target lay 53 ps from
+    mid-F2 at band 5 (loop bench development run at tt, 2026-12-21): W = 353 put F2 at 32 of
+    32, with no room to track, and a table taken at mid-F2 read 1.6 ps off the ring there. Fix:
+    the fit chooses F1 (0 to 4) for the target nearest mid-F2, then measures its table at the
+    stored word itself and four F2 units either side;
+  - **the ring's period depends on the buffer's enable.** At the stored codes (tt, band 6, F1 1,
+    F2 23, F3 0, 30 periods a run) the ring read 2135.58 ps with oe low against 2134.17 ps with
+    oe high, so it ran 1.4 ps, 0.07 %, slow until the buffer was enabled at lock; a deck with an
+    idle XSPICE bridge beside it read 2133.77 ps. The transistor loop's first cycles (oe low) ran
+    1.4 ps above a table fitted with oe high, and a settling run that modelled the step lost
+    100 ps of phase after lock, at a low gear. Cause: the buffer's NAND sat on the node that
+    drives the ring's one load inverter, and its 28 um of gate loaded that node differently when
+    its output could not swing (the same deck with the NAND's enable tied high read 2133.99 and
+    2134.06 ps). Fix: two inverters between that node and the NAND; oe low and high then read
+    2135.33 and 2135.06 ps. The fit still measures both states, and the stand-ins and the
+    transistor run's period check take each cycle's oe.
+  The start gear now comes from the bound B = 2 F3 LSB (gear 3 at tt), and Ki = Kp/16.
+- **Settling runs took 14 minutes each.** With the ring and divider as stand-ins and the
+  converter and detector on transistors, a 100-cycle run made 110 ns of circuit a minute
+  (loop bench development run at tt): each edge of the ring's stand-in was an output of the
+  co-simulated module, so ngspice stopped at every one. Fix: the ring's edges stay inside the
+  module (only the divider's leave it); the next runs made about 200 ns a minute. Those stand-ins
+  have delays of their own, which once made the Icarus shim drop reference edges (above): the
+  module toggles an output at every reference edge it takes, and a settling run with one
+  missing fails.
+
 ## Blocks (from the blocks bench's development runs at tt, ss and ff)
 ### Coarse ring (dco_coarse)
 - **Steps at group boundaries 25 % larger** (126 ps against 101 ps): s1 is shared by the six
@@ -83,10 +112,29 @@ transistors (two runs at tt, neither locked yet, below). The failures met on the
   its own node.
 - **Period drift of 4.6 ps over 60 cycles** from floating nodes in switched-off varactors.
   Fix: the ring stops with its input high and the F2 PMOS is 0.3 um long; part of it remains
-  (an F2 unit switched off settles over tens of periods), which is why `f3_margin` is open.
+  (an F2 unit switched off settled over tens of periods) until the parking devices below.
 - **F3 with both node devices inner gave 3.7 ps a unit, with both outer almost nothing.** Fix:
   PMOS inner, NMOS outer.
 - **F2 steps grew with code from 2.1 to 2.9 ps.** Fix: graded unit widths.
+- **Junction capacitance was missing.** Every leaf but the converter had MOS devices without
+  `ad as pd ps`, which the kit defaults to zero. With the kit's convention on every device the
+  DCO part at tt read T_min 1.287 ns against 1.04 ns, fmax 777 MHz against 957 MHz and F3
+  margin -48 % against -7 % (the sign-off run of f55927f without; a development run with).
+  Fix: junction geometry on every device, and a test that fails on a device without it.
+- **F3 read -48 % after F2 switched.** F3 was read just after 16 F2 units switched off, while
+  their floating PMOS sources drifted about 1.8 ps a period (development run at tt, junction
+  geometry added). Fix: each F2 unit parks its PMOS source at vss when off (an NMOS with the
+  unit's `pb` forms an inverter of its code); `f2_settle_ps` 0.004 ps; F3 moved beside F2 on
+  n4, sized for twice the largest F2 step: F3 margin 100 / 83 / 108 % at tt / ss / ff with an
+  LSB of 0.44 / 0.54 / 0.36 ps (DCO part, development runs of 2026-12-22). The LSB is above the
+  0.25 ps first aimed at: F3's PMOS is at the kit's minimum and F2's steps must reach 96 ps.
+- **The ring bench's own noise hid a step.** At reltol 1e-3 periods wandered by 0.1 ps and the
+  largest F2 step read 4.0 ps for a 3.4 ps mean. Fix: bands 0 and B run at reltol 1e-4 and a
+  4 ps step, and the first period after many units switch is not read (it is 0.3 to 0.4 ps
+  long even without memory).
+- **A minimum-width parking pair starved the F2 units** (step 15 % small, the first period after
+  a one-unit switch 0.32 ps long, decks at ss). Fix: 0.84 um parking devices, PMOS widths 15 %
+  smaller, which also cut T_min at ss from 1.678 to 1.659 ns.
 ### Divider (mmd)
 - **Ratio applied a cycle late in the cell**: the ratio register sampled on the rising edge of
   cell 2's output. Fix: one inverter, so it samples on the falling edge.
