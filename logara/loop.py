@@ -645,11 +645,13 @@ def judged_errors(ref_r: np.ndarray, ck_r: np.ndarray) -> tuple[np.ndarray, np.n
 
 
 HOLD_MIN = 16         # a lock must hold at least this many reference cycles to the end
+TAIL_MAX = 50e-12     # and keep the timing error within this over them (settled: 10 to 25 ps)
 
 
 def settle_figures(res: dict, vdd: float, window: int = HOLD_MIN) -> dict[str, float]:
-    """A settling run: the lock flag asserts and holds to the end (at least HOLD_MIN cycles),
-    one detector edge a reference cycle, and every reference edge reached the logic."""
+    """A settling run: the lock flag asserts and holds to the end (at least HOLD_MIN cycles) with
+    the timing error within TAIL_MAX over them, one detector edge a reference cycle, and every
+    reference edge reached the logic."""
     c = res["cols"]
     t = c["time"]
     t_start, t_stop = res["t_start"], res["t_stop"]
@@ -678,7 +680,8 @@ def settle_figures(res: dict, vdd: float, window: int = HOLD_MIN) -> dict[str, f
         raise SimError(f"{res['name']}: {window - len(idx)} of the last {window} reference edges judged no edge")
     out["tail_error_mean_ps"] = float(np.mean(err) * 1e12)
     out["tail_error_max_ps"] = float(np.max(np.abs(err)) * 1e12)
-    held = 0 <= out["lock_cycle"] <= (t_stop - t_start) / REF_PERIOD - HOLD_MIN
+    held = (0 <= out["lock_cycle"] <= (t_stop - t_start) / REF_PERIOD - HOLD_MIN
+            and out["tail_error_max_ps"] <= TAIL_MAX * 1e12)
     one_edge = abs(len(ck_r) - len(ref_r)) <= 1
     out["locked"] = float(held and one_edge and out["ref_edges_lost"] == 0)
     out["sim_ns"] = (t_stop - t[0]) * 1e9

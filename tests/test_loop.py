@@ -195,12 +195,12 @@ def test_decide_needs_every_settling_run_and_enough_cycles():
     assert loop.decide(SETTLED, dict(out, sign_checked=2.0)) == 0.0
 
 
-def _settle_record(cycles=100, lock_at=40, drop_at=None, lose_tick=False):
+def _settle_record(cycles=100, lock_at=40, drop_at=None, lose_tick=False, ck_offset=3e-12):
     t_start = 100e-9
     t_stop = t_start + cycles * loop.REF_PERIOD
     t = np.arange(0, t_stop + 1e-9, 20e-12)
     ref_r = loop.FIRST_REF_RISE + loop.REF_PERIOD * np.arange(int(t_stop / loop.REF_PERIOD) + 1)
-    ck_r = ref_r[ref_r > t_start + loop.REF_PERIOD] + 3e-12
+    ck_r = ref_r[ref_r > t_start + loop.REF_PERIOD] + ck_offset
     tick_edges = ref_r[ref_r < t[-1] - 0.2e-9] + 0.05e-9
     if lose_tick:
         tick_edges = np.delete(tick_edges, 30)
@@ -220,5 +220,7 @@ def test_settle_figures():
     assert out["tail_error_mean_ps"] == pytest.approx(3.0, abs=0.1)
     assert loop.settle_figures(_settle_record(lock_at=90), 1.8)["locked"] == 0.0   # held 10 < 16
     assert loop.settle_figures(_settle_record(drop_at=95), 1.8)["locked"] == 0.0
+    wander = loop.settle_figures(_settle_record(ck_offset=80e-12), 1.8)   # flag held, 80 ps off
+    assert wander["tail_error_max_ps"] == pytest.approx(80, abs=0.5) and wander["locked"] == 0.0
     lost = loop.settle_figures(_settle_record(lose_tick=True), 1.8)
     assert lost["ref_edges_lost"] == 1 and lost["locked"] == 0.0
