@@ -391,7 +391,10 @@ class Table:
 
 
 FIT_SETTLE = 6e-9     # after the ring starts, before periods are read
-FIT_PERIODS = 8       # periods averaged a code
+FIT_PERIODS = 8       # periods averaged a code while choosing band, F1 and the word
+# periods averaged for the table: at the loop's 20 ps step single periods read up to 2 to 5 ps
+# apart (tt), so 8 periods left the table's oe-low shift 2.8 ps off a 41-period reading
+TABLE_PERIODS = 32
 FIT_RELEASE = 3e-9    # the divider's reset is released this long after the enable
 
 
@@ -421,7 +424,7 @@ class RingFit:
 
 
 def ring_run(ctx: Ctx, drv: drive.Driver, name: str, code: tuple[int, int, int, int],
-             oe: int = 1, tmax: float = TMAX) -> RingFit:
+             oe: int = 1, periods: int = FIT_PERIODS, tmax: float = TMAX) -> RingFit:
     """The ring (transistors) with its loads in the loop (divider, buffer into 0.5 pF) at one
     code: its mean period, its first edge after the enable and the divider's timing. Every
     input comes through the kit buffer's driver; times are taken from the start of a source's
@@ -431,7 +434,7 @@ def ring_run(ctx: Ctx, drv: drive.Driver, name: str, code: tuple[int, int, int, 
     t_en = 0.2e-9
     t_rel = t_en + FIT_RELEASE
     t_guess = 1.7e-9 + band * 0.16e-9        # a long guess of the period (slow corner)
-    t_end = max(FIT_SETTLE + (FIT_PERIODS + 2) * t_guess, t_rel + 12 * t_guess)
+    t_end = max(FIT_SETTLE + (periods + 2) * t_guess, t_rel + 12 * t_guess)
     v = ctx.vdd
     # no node may be called vdd: the header's .param vdd took its place (doc/failures.md)
     body = [f"Vdd vdda 0 {v}", drv.comment().rstrip(),
@@ -450,16 +453,16 @@ def ring_run(ctx: Ctx, drv: drive.Driver, name: str, code: tuple[int, int, int, 
              "wrdata ring.txt v(out) v(fdiv) v(rst)", ".endc"]
     folder = run_deck(ctx, name, "\n".join(body) + "\n", levels=["dco"])
     d = read_wrdata(folder / "ring.txt")
-    return ring_fit_from_record(d[:, 0], d[:, 1], d[:, 2], d[:, 3], v, t_en)
+    return ring_fit_from_record(d[:, 0], d[:, 1], d[:, 2], d[:, 3], v, t_en, periods)
 
 
-def ring_fit_from_record(t, out, fdiv, rst, vdd, t_en) -> RingFit:
+def ring_fit_from_record(t, out, fdiv, rst, vdd, t_en, periods: int = FIT_PERIODS) -> RingFit:
     """Period, first edge, divider delay and first count from a ring-and-divider record."""
     half = vdd / 2
     edges = measure.crossings(t, out, half, "rise")
-    steady = edges[edges > FIT_SETTLE]
-    if len(steady) < FIT_PERIODS // 2 or not len(edges):
-        raise SimError(f"the ring made {len(steady)} steady cycles")
+    steady = edges[edges > FIT_SETTLE][:periods + 1]
+    if len(steady) < periods + 1:
+        raise SimError(f"the ring made {len(steady) - 1} of {periods} steady cycles")
     t_rel = measure.crossings(t, rst, half, "fall")
     div = measure.crossings(t, fdiv, half, "rise")
     if not len(t_rel) or not len(div):
@@ -564,7 +567,7 @@ def fit(ctx: Ctx, drv: drive.Driver) -> tuple[Setup, Table, dict[str, float]]:
     # the table around the stored word: its code, F2 four units either way, and oe low
     n2_w, n3_w = divmod(w, k23)
     lo, hi = max(0, n2_w - 4), min(32, n2_w + 4)
-    near = _pool_map(lambda *a: ring_run(*a[:4], oe=a[4]), [
+    near = _pool_map(lambda *a: ring_run(*a[:4], oe=a[4], periods=TABLE_PERIODS), [
         (ctx, drv, "fit_w", (band, f1, n2_w, n3_w), 1), (ctx, drv, "fit_w_oe0", (band, f1, n2_w, n3_w), 0),
         (ctx, drv, "fit_w_lo", (band, f1, lo, n3_w), 1), (ctx, drv, "fit_w_hi", (band, f1, hi, n3_w), 1)])
     d_f2_w = (near[3].period - near[2].period) / (hi - lo)
