@@ -766,24 +766,31 @@ def transistor_figures(res: dict, vdd: float, table: Table, step_cycle: int = ST
         raise SimError("no reference cycle with ring edges to compare with the table")
     out["period_err_ps"] = float(np.mean(diffs) * 1e12)
     out["b_ps"] = table.b * 1e12
-    # power over whole reference cycles from the first after oe rose (clk_out toggling)
+    out.update(power_figures(c, ref_r, vdd))
+    out["sim_ns"] = (t_stop - t[0]) * 1e9
+    out["seconds"] = res["seconds"]
+    out["points_per_ref"] = len(t) / ((t[-1] - t[0]) / REF_PERIOD)
+    return out
+
+
+def power_figures(c: dict, ref_r: np.ndarray, vdd: float) -> dict[str, float]:
+    """Supply power over whole reference cycles from the first after oe rose (clk_out
+    toggling), each block's and the sum, and clk_out's edges a reference cycle."""
+    t = c["time"]
     oe_up = measure.crossings(t, c["v(oe)"], vdd / 2, "rise")
     ok = ref_r[ref_r > (oe_up[0] if len(oe_up) else np.inf)]
     if len(ok) < 3:
         raise SimError("oe was high over fewer than two whole reference cycles")
     t0, t1 = ok[0], ok[-1]
     clk = _edges(c, "v(clk_out)", vdd)
-    p = 0.0
+    out, total = {}, 0.0
     for s in SUPPLIES:
         ps = measure.supply_power(t, -c[f"i(vdd_{s})"], vdd, t0, t1, period=REF_PERIOD)
         out[f"power_{s}_mw"] = ps * 1e3
-        p += ps
-    out["power_mw"] = p * 1e3
+        total += ps
+    out["power_mw"] = total * 1e3
     out["power_cycles"] = float(round((t1 - t0) / REF_PERIOD))
     out["clk_out_edges_per_ref"] = float(np.sum((clk >= t0) & (clk < t1)) / ((t1 - t0) / REF_PERIOD))
-    out["sim_ns"] = (t_stop - t[0]) * 1e9
-    out["seconds"] = res["seconds"]
-    out["points_per_ref"] = len(t) / ((t[-1] - t[0]) / REF_PERIOD)
     return out
 
 
@@ -860,8 +867,11 @@ def full_run(ctx: Ctx, drv: drive.Driver, setup: Setup, table: Table) -> dict[st
                              record=(res["cols"]["time"][0], res["cols"]["time"][-1]))
     f["dco_cycles_64"] = float(n)
     f["locked"] = float(f["locked"] == 1 and abs(n - COUNT_WINDOW * N_TARGET) <= 1)
+    ref_r = _edges(res["cols"], "v(ref)", ctx.vdd)
+    f.update(power_figures(res["cols"], ref_r[ref_r > res["t_start"] - 1e-9], ctx.vdd))
     out = {f"full_{k}": v for k, v in f.items()}
     out["locked"] = f["locked"]
+    out["power_mw"] = f["power_mw"]
     return out
 
 

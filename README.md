@@ -10,8 +10,9 @@ by 8 to 12, and an inverter buffer drives the 0.5 pF clock tree. The analog bloc
 hand-written SPICE on the kit's devices; the logic is synthesisable SystemVerilog; the benches
 are plain ngspice decks driven by Python.
 
-This is the first closing of the loop: every block is a first-cut transistor circuit, and the
-loop is closed on transistors at the typical corner. What is not met or not built yet is listed,
+This release closes the loop on first-cut transistor circuits: every leaf carries its junction
+geometry, the fine stage's units have no memory, and the sign-off run measures the loop's rows
+at every corner from two runs side by side (below). What is not met or not built yet is listed,
 with its reason, in `signoff/pending`.
 
 ## Block diagram
@@ -24,7 +25,7 @@ with its reason, in `signoff/pending`.
   │       └──────────────────────────────────────────────────────────── accumulator, DTC map,
   │ p[2:0], rst                      dco_en, cdis, s1, s2, f1, f2, f3    LMS, lock, sequencer,
  MMD ◄── DCO: NAND ─► 47 OR cells ─► 6×8:1 + 6:1 TG selector ─►         registers
-  │       ▲          F1 (4 hysteresis) ─► F2 (32 NOR varactors) ─► F3 (16 tri-state varactors) ─┐
+  │       ▲          F1 (4 hysteresis) ─► F2 (32 NOR varactors) + F3 (16 tri-state varactors) ─┐
   │       └──────────────────────────────────────────────────────────────────────────────────────┤
   └ clk2 (÷2, band search)                                             oe ─► outbuf ─► clk_out (0.5 pF)
 ```
