@@ -435,6 +435,8 @@ def ring_run(ctx: Ctx, drv: drive.Driver, name: str, code: tuple[int, int, int, 
     t_rel = t_en + FIT_RELEASE
     t_guess = 1.7e-9 + band * 0.16e-9        # a long guess of the period (slow corner)
     t_end = max(FIT_SETTLE + (periods + 2) * t_guess, t_rel + 12 * t_guess)
+    if periods > FIT_PERIODS:   # the table's runs sit at the target, where low bands guess short
+        t_end = max(t_end, FIT_SETTLE + (periods + 2) * 1.2 * T_TARGET)
     v = ctx.vdd
     # no node may be called vdd: the header's .param vdd took its place (doc/failures.md)
     body = [f"Vdd vdda 0 {v}", drv.comment().rstrip(),
