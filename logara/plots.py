@@ -1,6 +1,6 @@
 """The project's plots in doc/plots/, made from the records that the benches leave behind.
 
-python3 -m logara.plots tuning BLOCKS_DATA_JSON      DCO tuning curve (blocks bench, tt)
+python3 -m logara.plots tuning BLOCKS_DATA_JSON [TITLE]  DCO tuning curve (blocks bench, tt)
 python3 -m logara.plots lock LOOP_DIR [TITLE]        lock transients of a loop bench run
 (LOOP_DIR holds the bench's run folders: settle/, tr/ or full/, each with its loop.txt)
 """
@@ -22,7 +22,7 @@ from logara.spice import ROOT  # noqa: E402
 OUT = ROOT / "doc/plots"
 
 
-def tuning_curve(src: Path, out: Path = OUT / "dco_tuning_tt.png") -> None:
+def tuning_curve(src: Path, title: str, out: Path = OUT / "dco_tuning_tt.png") -> None:
     data = json.loads(src.read_text())
     per = np.array(data["_dco_band_period_ns"], dtype=float)
     f = 1e3 / per
@@ -31,7 +31,7 @@ def tuning_curve(src: Path, out: Path = OUT / "dco_tuning_tt.png") -> None:
     ax.axhspan(400, 600, color="0.9", label="400-600 MHz")
     ax.set_xlabel("coarse band (fine codes at mid)")
     ax.set_ylabel("frequency (MHz)")
-    ax.set_title("DCO tuning curve, tt (blocks bench)")
+    ax.set_title(title, fontsize=9)
     ax.legend(loc="upper right", fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
@@ -71,7 +71,7 @@ def lock_transients(folder: Path, title: str, out: Path = OUT / "lock_transient_
 def main(argv: list[str]) -> int:
     OUT.mkdir(parents=True, exist_ok=True)
     if len(argv) >= 2 and argv[0] == "tuning":
-        tuning_curve(Path(argv[1]))
+        tuning_curve(Path(argv[1]), argv[2] if len(argv) > 2 else "DCO tuning curve, tt (blocks bench)")
     elif len(argv) >= 2 and argv[0] == "lock":
         title = argv[2] if len(argv) > 2 else "Loop bench at 468.75 MHz, tt"
         out = OUT / (argv[3] if len(argv) > 3 else "lock_transient_tt.png")

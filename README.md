@@ -45,61 +45,83 @@ with its reason, in `signoff/pending`.
 
 ## Results
 
-Figures from the sign-off run of commit f55927f (a clean clone, `signoff run
-signoff/logara.toml -j 7`, 2026-12-21): blocks bench at tt, ss and ff; "16 samples" is the
-worst of the 16 mismatch samples at tt (for duty, their spread). The logic's figures are from its RTL bench in the same
-run. Rows marked open are in `signoff/pending` with their reasons.
+Figures from the sign-off run of commit COMMIT (a clean clone, `.ci/run`, which runs `signoff run
+signoff/logara.toml -j 8`, DATE): blocks bench at tt, ss and ff; "16 samples" is the worst of the
+16 mismatch samples at tt (for duty, their spread); the loop bench at tt, ss and ff; the logic's
+RTL bench. Rows marked open are in `signoff/pending` with their reasons.
 
 | specification row | limit | tt | ss | ff | 16 samples | state |
 |---|---|---|---|---|---|---|
-| F1 range over largest coarse step, less one | ≥ 25 % | 102 % | 64 % | 149 % | 85 % | met |
-| F2 range over largest F1 step, less one | ≥ 25 % | 85 % | 111 % | 40 % | 70 % | met |
-| F3 range over largest F2 step, less one | ≥ 25 % | -7 % | -15 % | 29 % | 19 % | open |
-| lowest frequency (slowest code) | ≤ 400 MHz | 156 | 123 | 196 | | met |
-| highest frequency (fastest code) | ≥ 600 MHz | 957 | 747 | 1228 | | met |
-| duty cycle at 0.5 pF, 400 MHz | 40-60 % | 49.4 | 48.2 | 50.2 | 48.7 to 49.5 | met |
-| duty cycle at 0.5 pF, 600 MHz | 40-60 % | 49.6 | 47.1 | 50.7 | 48.4 to 49.8 | met |
-| converter range | ≥ 2.75 ns | 5.40 | 7.15 | 4.10 | | met |
-| converter INL after gain trim | ≤ 8 ps | 1.38 | 2.31 | 2.05 | 7.17 | met |
-| RTL bench failures / cases | 0 / ≥ 10 | 0 / 30 | | | | met |
-| loop locks at 468.75 MHz (transistors) | 1 | see below | | | | open |
-| supply power, 468.75 MHz (transistors) | ≤ 24 mW | see below | | | | open |
+| F1 range over largest coarse step, less one | ≥ 25 % | 84 % | 50 % | 126 % | 65 % | met |
+| F2 range over largest F1 step, less one | ≥ 25 % | 83 % | 116 % | 42 % | 65 % | met |
+| F3 range over largest F2 step, less one | ≥ 25 % | 100 % | 93 % | 108 % | 90 % | met |
+| lowest frequency (slowest code) | ≤ 400 MHz | 136 | 106 | 175 | | met |
+| highest frequency (fastest code) | ≥ 600 MHz | 793 | 603.0 | 1046 | | met (8 ps to spare at ss) |
+| duty cycle at 0.5 pF, 400 MHz | 40-60 % | 49.2 | 47.9 | 51.5 | 49.7 to 50.8 | met |
+| duty cycle at 0.5 pF, 600 MHz | 40-60 % | 49.1 | 45.8 | 50.3 | 47.8 to 51.2 | met |
+| converter range | ≥ 2.75 ns | 5.40 | SSRANGE | 4.10 | | met |
+| converter INL after gain trim | ≤ 8 ps | 1.33 | SSINL | 1.78 | 6.83 | met |
+| RTL bench failures / cases | 0 / ≥ 10 | 0 / 34 | | | | met |
+LOOPROWS
 | model agreement, jitter, spur, lock time | | not built | | | | open |
 | logic flow: slack, DRC, LVS, antennas | | not built | | | | open |
 
-Other figures of the same run (tt / ss / ff): coarse step 112 / 144 / 87 ps (the plan asked
-60-70 ps at tt; an OR2 cell is two inverting stages and took about 100 ps of period at the least
-in this process), F3 LSB 0.24 / 0.25 / 0.27 ps, T_min 1.04 / 1.34 / 0.81 ns, divider top
-frequency 2603 / 2047 / 3549 MHz (ratio errors 0, `clk2` exactly the input over two, clean
-restart after 10 us stopped at 125 °C), converter LSB 2.34 / 3.11 / 1.78 ps and fine span over
-tap 1.02 / 1.03 / 0.95, detector offset 2.5 / -3.5 / 0.5 ps, output edges 97 / 117 / 78 ps,
-block powers at tt: buffer 1.50 mW at 600 MHz, converter 0.79 mW, divider 0.13 mW, detector
-0.02 mW.
+Other figures of the same run (tt / ss / ff): coarse step up to 127 / 162 / 100 ps, F3 LSB
+0.44 / 0.54 / 0.36 ps, the period error two periods after 16 F2 units switch off 0.004 / 0.003 /
+0.008 ps, T_min 1.261 / 1.658 / 0.956 ns, divider top frequency 2407 / 1750 / 3035 MHz (ratio
+errors 0, `clk2` exactly the input over two, clean restart after 10 us stopped at 125 °C),
+converter LSB 2.34 / SSLSB / 1.78 ps, detector offset 2.6 / SSOFF / 2.4 ps, output edges 102 / 124 /
+82 ps; block powers at tt: buffer 1.70 mW at 600 MHz, converter 0.79 mW, divider 0.15 mW,
+detector 0.02 mW. Every input of these benches but the DCO part's codes comes through the kit
+buffer's output resistance and edge, measured at the bench's corner.
 
-**The transistor loop.** The loop bench (`make loop CORNER=tt`) closes the whole loop on
-transistors with the logic under d_cosim. Here it ran at about 10 ns of circuit time a minute
-on one core, so its 76 reference cycles take over two hours a corner: more than CI allows for
-the whole sign-off, so the bench runs only when asked for and its rows stand open. Two transistor runs at tt have not locked yet (`doc/failures.md`): the first started
-with the ring 1.5 % fast, because ngspice tightens its truncation tolerance when XSPICE devices
-are present while the fits had run without them; the second, with that fixed, started 150.7 ps
-off as designed and crossed zero at cycle 5, then ran away at about 30 ps a cycle (-314 ps at
-cycle 20, the last record written when this release was cut), because the fit's reading of the
-F3 step left the ring about 3 ps off its target period and the integral gain is too small to
-absorb that. `doc/plots/lock_transient_transistor_tt.png` shows its first cycles.
-The same loop with every analog block a behavioural stand-in (`python3 -m logara.loop`,
-`model/loop_top.sv`, plan numbers) locked at tt: lock detector at cycle 37.9 of 76, 600
-oscillator cycles in the last 64 reference cycles.
+**The loop bench** makes, at each corner, two runs side by side after a fit:
 
-## Differences from the plan
+- the fit runs the ring (transistors, with the divider and the buffer into 0.5 pF as its loads)
+  at a few codes and the converter at four codes. It chooses the band, F1 and the fine word W
+  for 468.75 MHz, the gains (proportional step 1.9 ps of edge a decision, Ki = Kp/16, the start
+  gear from the bound B = 2 F3 LSB), and a table of the ring's period around W, with the
+  buffer's enable low and high;
+- three settling runs: the ring and the divider as stand-ins fitted to that table
+  (`model/loop_top.sv`), the converter and the detector on transistors, the logic under
+  d_cosim; from the stored codes, started in lock, a 150 ps phase step through the converter
+  offset register at cycle 6; 100 reference cycles, with the table as fitted and shifted by +B
+  and -B. A run locks when the lock detector asserts and holds to the end for at least 16
+  cycles, with the timing error within 50 ps over them;
+- the transistor run: every leaf on transistors for 15 reference cycles from the same codes, a
+  lock window of 2 so that `oe` rises and the buffer drives its load, and a 100 ps phase step
+  at cycle 6 at gear 4. In every cycle the divider's count must equal 8 + p written a
+  reference cycle before (R25), the detector's decision must match the sign of the measured
+  `ck` - ref error beyond 5 ps, the fine word must move against that error, and the ring's mean
+  period must lie within B of the table's (R22). Supply power is read over whole reference
+  cycles with `clk_out` toggling (R26).
 
-Measured circuits moved the build away from the plan in these places (details and figures in
-`doc/design.md`): the coarse step is about 110 ps of period at tt, not 60-70 ps, and the fine
-stages are sized against it; the fine stage's fixed delay is 645 ps of period (the stage alone
-at tt, a development run); the divider
-applies a ratio one cycle after it is written, so the logic writes the next cycle's carry;
-`clk2` comes from its own divide-by-two flop; register 15 sets the gear of a start from stored
-codes; a commit checks the N_INT and FRAC pair; and the transistor loop runs outside the
-sign-off run, since it takes over two hours a corner here.
+`locked` is 1 only when all of these hold.
+
+**The whole transistor loop** (`make loop CORNER=tt`, run of commit cb1baf5 on 2026-12-22,
+whose netlists and bench differ from this release's only in comments, the fit's table length
+and the held-lock bound; 72 minutes on one core, 100 reference cycles after the start): the fit
+chose band 6, F1 1 and W = 159; the loop started 47 ps off, took the 150 ps phase step at cycle
+8, crossed zero at cycle 17 and its lock detector asserted at cycle 70.0 and held to the end,
+with 600 ring cycles in the last 64 reference cycles and 3.39 mW of supply power over the 27
+cycles with `clk_out` toggling. After the gear fell to 1 the error sat near -40 ps for twenty
+cycles and reached -57.7 ps in the last 16 cycles, above the loop bench's 50 ps bound for a
+held lock, so the bench's analysis of that record (`logara.loop.settle_figures`, run again on
+it after the bound was added) reads `locked` = 0; the run itself, printed before the bound
+existed, read 1. `doc/plots/lock_transient_full_tt.png` shows it.
+
+## Differences from the first design
+
+Measured circuits moved the build away from the first design values in these places (details
+in `doc/design.md` and `doc/failures.md`): the coarse step is about 120 ps of period at tt, not
+60-70 ps, and the fine stages are sized against it; F3 sits beside F2 on one node and its LSB is
+0.44 ps at tt, not 0.25 ps, since F3's PMOS is at the kit's minimum; the divider applies a ratio
+one cycle after it is written, so the logic writes the next cycle's carry; `clk2` comes from its
+own divide-by-two flop; register 15 sets the gear of a start from stored codes and a write to
+address 14 injects a phase step; a commit checks the N_INT and FRAC pair; the output buffer has
+two inverters between the ring's load and its gate, whose enable moved the ring's period; and
+the whole transistor loop runs outside the sign-off run (`make loop`), whose loop rows come from
+the settling and transistor runs above.
 
 ## Use
 
@@ -107,11 +129,15 @@ Two commands do all set-up on a fresh machine of this project's kind (Debian wit
 tools and the SKY130 kit in `$PDK_ROOT`, as `env` describes):
 
 ```
-make loop CORNER=tt     # installs the Python packages, then runs the transistor loop at tt
+make loop CORNER=tt     # installs the Python packages, then runs the whole transistor loop at tt
 make test               # installs, runs pytest, then the whole sign-off run
 ```
 
-`make blocks CORNER=tt` and `make logic` run the other benches alone. `make model`, `make budget`,
+`make loop` takes about an hour and a quarter at tt on one core and ends with the figures of
+its run; signoff then reports the rows it cannot judge from that run (`power` is printed, the
+model's agreement is not built), so its exit status is not zero. `make loop-bench CORNER=tt`
+runs the loop bench as the sign-off run makes it, `make blocks CORNER=tt` and `make logic` the
+other benches, and `make plots` the plots from those runs. `make model`, `make budget`,
 `make layout`, `make sweeps` and `make datasheet` are not built yet: each fails with a message and
 has its row in `signoff/pending`.
 
@@ -129,8 +155,7 @@ prints; this release ends OPEN.
 - `doc/design_review.rst`: every design-review finding and second-review case, its fix, the
   test that covers it and its last result.
 - `doc/failures.md`: every design failure met, its cause and its fix.
-- `doc/plots/`: generated by `logara/plots.py`. `dco_tuning_tt.png` is the tuning curve at tt
-  from the sign-off run's blocks bench (`python3 -m logara.plots BLOCKS_DATA_JSON`);
-  `lock_transient_behavioural_tt.png` is the behavioural loop's detector timing error
-  (`python3 -m logara.loop`, 76 cycles); `lock_transient_transistor_tt.png` is the first
-  cycles of the second transistor run (loop bench at tt, not locked), from its partial record.
+- `doc/plots/`: generated by `logara/plots.py` (`make plots`) from the runs named in each
+  title: `dco_tuning_tt.png`, the tuning curve at tt from the sign-off run's blocks bench;
+  `lock_transient_tt.png`, the detector timing error of the sign-off run's settling and
+  transistor runs at tt; `lock_transient_full_tt.png`, the whole transistor loop of `make loop`.

@@ -272,7 +272,11 @@ the clock output, and the 0.5 pF clock tree lives in the bench.
   shows a runt. F2's hold margin is about three gate delays. The flops are static
   transmission-gate flops, because the ring may stand stopped and `oe` may stay low for
   microseconds at 125 °C.
-- **Output.** NAND(ai, en) then the driver I4: `out` = `in` and `en`, resting low when disabled.
+- **Isolation.** I3 and I3b lie between `ai` and the NAND. With the NAND on `ai` the ring read
+  1.4 ps of period longer with `oe` low than high (its gate loaded `ai` differently when its
+  output could not swing); with the two inverters the difference is 0.27 ps at tt (ring runs of
+  41 periods, Design failures).
+- **Output.** NAND(ag, en) then the driver I4: `out` = `in` and `en`, resting low when disabled.
 - **Taper.** The path effort (500 fF / 2.4 fF) × 4/3 for the NAND is 280 over four stages, about
   4 a stage: I1 2.4 fF → I2 about 13 fF → NAND about 45 fF → I4 about 170 fF → 500 fF. I1's
   2.4 fF is the charge drawn over an edge (blocks bench, `outbuf_cin_ff`). The P/N ratios are

@@ -86,6 +86,13 @@ transistors (two runs at tt, neither locked yet, below). The failures met on the
     2135.33 and 2135.06 ps. The fit still measures both states, and the stand-ins and the
     transistor run's period check take each cycle's oe.
   The start gear now comes from the bound B = 2 F3 LSB (gear 3 at tt), and Ki = Kp/16.
+- **After lock the whole transistor loop wandered to -58 ps.** `make loop` at tt (commit
+  cb1baf5, 100 cycles): the lock detector asserted at cycle 70.0 and held, but once the gear fell
+  to 1 the timing error sat near -40 ps for twenty cycles and reached -57.7 ps within the last
+  16, above the bench's 50 ps bound for a held lock. At gear 1 the integral moves about 0.02 ps
+  of period a decision, so a few tenths of a picosecond of frequency error (the buffer's enable
+  at lock, the ring's period noise at a 20 ps step) take tens of cycles to absorb. Not fixed:
+  the lock row stays open (`signoff/pending`).
 - **Settling runs took 14 minutes each.** With the ring and divider as stand-ins and the
   converter and detector on transistors, a 100-cycle run made 110 ns of circuit a minute
   (loop bench development run at tt): each edge of the ring's stand-in was an output of the
