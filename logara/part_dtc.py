@@ -274,7 +274,7 @@ def _fine_deck(ctx: Ctx, drv: drive.Driver):
     # each code is set 0.75 ns before its edge, once f has fallen (the fine switches and the
     # complement inverters have settled long before the edge, as with the product's 10 ns)
     changes = [(0.0, 0, order[0])] + [(r - 0.75e-9, 0, f) for r, f in zip(rises[1:], order[1:])]
-    tstop = rises[-1] + 1.0e-9
+    tstop = rises[-1] + 2.0e-9     # the last edge reaches tap 7 over 1 ns after its input at ss
     cols = " ".join(["c1"] + ["c0"] * 7)
     colb = " ".join(["cb1"] + ["cb0"] * 7)
     lines = [
