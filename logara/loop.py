@@ -717,7 +717,8 @@ def transistor_figures(res: dict, vdd: float, table: Table, step_cycle: int = ST
     fdiv = fdiv[fdiv > t_start]
     if not len(ck):
         raise SimError("the transistor run made no detector clock edge")
-    out["ck_edges_per_ref"] = len(ck) / max(1, np.sum(ref_r > ck[0] - REF_PERIOD / 2))
+    judged_refs = ref_r[ref_r > ck[0] - REF_PERIOD / 2]
+    out["ck_edges_per_ref"] = np.sum(ck < ref_r[-1] + REF_PERIOD / 2) / max(1, len(judged_refs))
     # divider: ring edges between divider edges against 8 + p written a reference cycle earlier
     p_at = lambda tt: sum(_level(c, f"v(p_{i})", tt, vdd).astype(int) << i for i in range(3))
     checked = errors = 0
