@@ -66,7 +66,7 @@ Runs named in the table:
      - RTL bench ``dtc_launch``. blocks ``dtc_extra_edges`` (launch at 10 ns) and
        ``dtc_extra_edges_early``. Loop ``ck_edges_per_ref``, ``late_share``
      - RTL bench: pass. Sign-off run: 0 extra edges at the 10 ns launch at tt and ff.
-       Loop bench: CKEDGES
+       Loop bench: one detector clock edge a reference cycle in every run (settling runs 1.01 with the edge before the first counted reference)
    * - R5
      - The LMS update diverges, and a one-register slip in the pairing flips its sign
      - high
@@ -97,8 +97,8 @@ Runs named in the table:
        (``spice/dtc.sp``)
      - blocks ``dtc_range_ns``, ``dtc_inl_ps``, ``dtc_span_ratio``. Planted fault: fine unit
        scaled by 1.15 must fail ``dtc_inl``
-     - Sign-off run: met. Range 5.40 / SSRANGE / 4.10 ns, INL 1.33 / SSINL / 1.78 ps and 6.83 ps
-       in the worst sample, span over tap 1.02 / SSSPAN / 0.96. Planted fault: not run yet
+     - Sign-off run: met. Range 5.40 / 7.15 / 4.10 ns, INL 1.33 / 2.27 / 1.78 ps and 6.83 ps
+       in the worst sample, span over tap 1.02 / 1.04 / 0.96. Planted fault: not run yet
        (``fault_dtc_fine_unit``)
    * - R9
      - Loss of lock stops the clock for small disturbances, and a lost reference is missed
@@ -116,7 +116,7 @@ Runs named in the table:
      - The sign-off run's loop bench makes a settling and a transistor run side by side (R19);
        the whole transistor loop is ``make loop``
      - Loop bench prints each run's ``seconds``, ``sim_ns`` and ``points_per_ref``. CI wall time
-     - Sign-off run: TRSECONDS. ``make loop``: 72 minutes for 100 cycles at tt
+     - Sign-off run: the loop bench took about 46 and 48 minutes at tt and ff; the transistor run 709 and 784 s for 360 ns, about 1050 time points a reference cycle. ``make loop``: 72 minutes for 100 cycles at tt
    * - R11
      - The output carries every band tried, and runts
      - medium
@@ -165,7 +165,7 @@ Runs named in the table:
        stored word with the buffer's enable low and high, at the loop's own settings; start
        gear from B; Ki = Kp/16; the buffer no longer moves the ring's period with its enable
      - Loop bench settling runs with the table shifted by ±B (R22). ``make loop CORNER=tt``
-     - SETTLERESULT. ``make loop``: lock detector at cycle 70.0, held, 600 cycles in the last
+     - Sign-off run: settling runs locked at tt at 0, +B and -B (cycle 70.0, within 23 ps); at ss and ff they lost the phase after lock (the buffer enable step, ``logara:spec:lock``). ``make loop``: lock detector at cycle 70.0, held, 600 cycles in the last
        64, but -57.7 ps in the last 16 cycles: ``locked`` = 0 by the 50 ps bound
    * - R17
      - Each run needs a start-up run to time its phase step
@@ -188,7 +188,7 @@ Runs named in the table:
      - The loop bench's two runs side by side, one worker each: settling runs on fitted ring
        and divider stand-ins, and 15 reference cycles on transistors
      - Rows ``lock``, ``lock_typical``, ``power``, ``model_agreement`` in every sign-off run
-     - LOOPROWSRESULT
+     - Sign-off run: ``lock_typical`` met (tt), ``power`` met (3.33 mW); ``lock`` open at ss and ff; ``model_agreement`` not built
    * - R20
      - Benches drive codes from ideal sources
      - medium
@@ -213,7 +213,7 @@ Runs named in the table:
        codes and ``oe``; ``locked`` needs it within B; the settling runs repeat at ±B; a held
        lock keeps the error within 50 ps over its last 16 cycles
      - ``tests/test_loop.py``: a table planted 3 ps off must give ``locked`` = 0
-     - pytest: pass. Sign-off run: PERIODRESULT
+     - pytest: pass. Sign-off run: the ring read -0.64 / 0.71 / -0.27 ps from the table at tt / ss / ff, within B = 1.02 / 1.14 / 0.77 ps
    * - R23
      - Agreement over seven transistor cycles cannot see a wrong gain
      - high
@@ -226,7 +226,7 @@ Runs named in the table:
      - medium
      - The two loop runs side by side; the blocks bench unchanged
      - Every bench prints its seconds and circuit time
-     - Sign-off run: CIWALL
+     - Sign-off run: the spec checks took 72 minutes of wall time on 8 cores
    * - R25
      - The model's divider ignored the one-cycle ratio latency
      - medium
@@ -234,13 +234,13 @@ Runs named in the table:
        the next cycle, as the transistor divider; the model is not built
      - Count per cycle against the RTL's ratio delayed one cycle, in the transistor run (and
        the model)
-     - Sign-off run: COUNTRESULT
+     - Sign-off run: 0 wrong of 10 divider cycles at tt, ss and ff
    * - R26
      - Power was to be measured with the buffer idle
      - medium
      - Lock window 2 in the transistor run; power over whole cycles after ``oe`` rose
      - The run prints ``clk_out`` edges in the power window (about 9.4 a reference cycle)
-     - Sign-off run: POWERRESULT
+     - Sign-off run: 9.25 ``clk_out`` edges a reference cycle over the power window; 3.33 mW at tt, buffer 1.32 mW
    * - S1
      - ``clk2`` is not clk/2 at odd ratios: a count at N = 9 reads 11 % low
      - high

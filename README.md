@@ -45,8 +45,8 @@ with its reason, in `signoff/pending`.
 
 ## Results
 
-Figures from the sign-off run of commit COMMIT (a clean clone, `.ci/run`, which runs `signoff run
-signoff/logara.toml -j 8`, DATE): blocks bench at tt, ss and ff; "16 samples" is the worst of the
+Figures from the sign-off run of commit c7ae6c0 (a clean clone, `.ci/run`, which runs `signoff run
+signoff/logara.toml -j 8`, 2026-12-22): blocks bench at tt, ss and ff; "16 samples" is the worst of the
 16 mismatch samples at tt (for duty, their spread); the loop bench at tt, ss and ff; the logic's
 RTL bench. Rows marked open are in `signoff/pending` with their reasons.
 
@@ -59,10 +59,11 @@ RTL bench. Rows marked open are in `signoff/pending` with their reasons.
 | highest frequency (fastest code) | ≥ 600 MHz | 793 | 603.0 | 1046 | | met (8 ps to spare at ss) |
 | duty cycle at 0.5 pF, 400 MHz | 40-60 % | 49.2 | 47.9 | 51.5 | 49.7 to 50.8 | met |
 | duty cycle at 0.5 pF, 600 MHz | 40-60 % | 49.1 | 45.8 | 50.3 | 47.8 to 51.2 | met |
-| converter range | ≥ 2.75 ns | 5.40 | SSRANGE | 4.10 | | met |
-| converter INL after gain trim | ≤ 8 ps | 1.33 | SSINL | 1.78 | 6.83 | met |
+| converter range | ≥ 2.75 ns | 5.40 | 7.15 | 4.10 | | met |
+| converter INL after gain trim | ≤ 8 ps | 1.33 | 2.27 | 1.78 | 6.83 | met |
 | RTL bench failures / cases | 0 / ≥ 10 | 0 / 34 | | | | met |
-LOOPROWS
+| loop locks at 468.75 MHz (transistor loop bench) | 1 | 1 | 0 | 0 | | met at tt (`lock_typical`); open at ss, ff |
+| supply power at 468.75 MHz, buffer included (transistors) | ≤ 24 mW | 3.33 | | | | met |
 | model agreement, jitter, spur, lock time | | not built | | | | open |
 | logic flow: slack, DRC, LVS, antennas | | not built | | | | open |
 
@@ -70,7 +71,7 @@ Other figures of the same run (tt / ss / ff): coarse step up to 127 / 162 / 100 
 0.44 / 0.54 / 0.36 ps, the period error two periods after 16 F2 units switch off 0.004 / 0.003 /
 0.008 ps, T_min 1.261 / 1.658 / 0.956 ns, divider top frequency 2407 / 1750 / 3035 MHz (ratio
 errors 0, `clk2` exactly the input over two, clean restart after 10 us stopped at 125 °C),
-converter LSB 2.34 / SSLSB / 1.78 ps, detector offset 2.6 / SSOFF / 2.4 ps, output edges 102 / 124 /
+converter LSB 2.34 / 3.11 / 1.78 ps, detector offset 2.6 / -4.0 / 2.4 ps, output edges 102 / 124 /
 82 ps; block powers at tt: buffer 1.70 mW at 600 MHz, converter 0.79 mW, divider 0.15 mW,
 detector 0.02 mW. Every input of these benches but the DCO part's codes comes through the kit
 buffer's output resistance and edge, measured at the bench's corner.
@@ -96,7 +97,19 @@ buffer's output resistance and edge, measured at the bench's corner.
   period must lie within B of the table's (R22). Supply power is read over whole reference
   cycles with `clk_out` toggling (R26).
 
-`locked` is 1 only when all of these hold.
+`locked` is 1 only when all of these hold. In the sign-off run at tt the fit chose band 6, F1 1
+and W = 138 (B = 1.02 ps, start gear 4); the three settling runs locked at cycle 70.0 and held
+within 23 ps; the transistor run met every check (10 divider counts, 9 detector signs beyond
+5 ps, 4 fine-word moves, the ring's mean period 0.64 ps from the table's) and drew 3.33 mW, of
+which the buffer 1.32 mW, with 9.25 `clk_out` edges a reference cycle. At ss and ff the
+transistor runs met every check too, but the settling runs lost the phase after lock: the
+buffer's enable moves the ring's period by 2.0 ps at ss and 2.45 ps at ff (0.38 ps at tt), and at
+the final gear the loop drifts 150 to 480 ps before the run ends (`signoff/pending`, row
+`lock`). The ss figures come from the loop bench run after the sign-off run (its fit had stopped
+at 31 of 32 periods there, fixed in 2970f4b), and the converter's and detector's ss figures
+from those parts run after the fine deck's fix (cc8ed40); the sign-off run's blocks bench had
+stopped at ss in the converter's fine deck. The loop bench took about 46 and 48 minutes at tt and ff in the
+sign-off run, beside the blocks bench.
 
 **The whole transistor loop** (`make loop CORNER=tt`, run of commit cb1baf5 on 2026-12-22,
 whose netlists and bench differ from this release's only in comments, the fit's table length

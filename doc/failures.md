@@ -8,6 +8,13 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   Cause: ngspice's truncation-error control is loose at the default `trtol`, so the step size
   caps the accuracy. Fix: benches give a maximum step of about a fifth of a gate delay (5 ps:
   1.431 ns, 0.3 % long) and the loop's fits use the same step as the loop they feed.
+- **Two benches stopped at ss in the sign-off run of c7ae6c0.** The converter's fine deck ended
+  1 ns after its last input edge, and with the divider's output stage now in front of the
+  converter that edge reached the row's last tap later than that at ss; the loop bench's table
+  runs guessed the period from the band and ran 31 of their 32 periods at band 2. Fix: the fine
+  deck runs 2 ns past its last edge, and the table runs last at least 1.2 target periods a
+  period; the converter (range 7.15 ns, INL 2.27 ps) and detector parts and the loop bench then
+  ran at ss.
 - **d_cosim gave no outputs, then hung.** The loop's logic wrapper with one 146-bit output
   vector drove nothing; a 33-bit port hung the run. Cause: ngspice's Icarus shim passes one
   32-bit word a port. Fix: `model/loop_top.sv` has six 32-bit output ports; the deck lists each
@@ -23,7 +30,9 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
 The order of closing: every analog block a behavioural stand-in (`model/loop_top.sv`, the logic
 as RTL under d_cosim) first, locked at tt; then the divider and detector on transistors (that
 run was stopped when the divider's ratio latency, below, was found); then every block on
-transistors (two runs at tt, neither locked yet, below). The failures met on the way, in order:
+transistors (two runs at tt, neither locked, below); then, with junction geometry, memoryless
+fine units and kit-buffer drivers, the loop bench's settling and transistor runs at tt, ss and
+ff, and the whole transistor loop at tt. The failures met on the way, in order:
 - **The behavioural loop started 2.3 ns early and pulled in at 6 ps a cycle.** First
   behavioural closing (tt, design values): the ring starts one reference cycle before the
   divider, so the first detector edge fell 2.34 ns before the reference edge, far outside a
