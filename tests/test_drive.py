@@ -2,10 +2,8 @@
 tests/cases/drive_make_cases.py), plus small inline cases that must raise."""
 from __future__ import annotations
 
-import ast
 import importlib.util
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -13,18 +11,7 @@ import pytest
 from logara import drive
 from logara.spice import SimError
 
-CASES = Path(__file__).resolve().parent / "cases"
-
-
-def load(name: str) -> tuple[dict, np.ndarray]:
-    meta = {}
-    for line in (CASES / name).read_text().splitlines():
-        if not line.startswith("#"):
-            break
-        if " = " in line:
-            key, value = line[1:].split(" = ", 1)
-            meta[key.strip()] = ast.literal_eval(value.strip())
-    return meta, np.loadtxt(CASES / name, ndmin=2)
+from caseio import CASES, load  # noqa: E402
 
 
 def test_cases_are_what_the_generator_makes(tmp_path):

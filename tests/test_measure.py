@@ -3,29 +3,15 @@ analytically by tests/cases/make_measure_cases.py, whose headers hold the expect
 small inline cases that must raise."""
 from __future__ import annotations
 
-import ast
 import importlib.util
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from logara import measure as m
 
-CASES = Path(__file__).resolve().parent / "cases"
+from caseio import CASES, load  # noqa: E402
 PS = 1e-12
-
-
-def load(name: str) -> tuple[dict, np.ndarray]:
-    """A case file: its `# key = value` header and its data columns."""
-    meta = {}
-    for line in (CASES / name).read_text().splitlines():
-        if not line.startswith("#"):
-            break
-        if " = " in line:
-            key, value = line[1:].split(" = ", 1)
-            meta[key.strip()] = ast.literal_eval(value.strip())
-    return meta, np.loadtxt(CASES / name, ndmin=2)
 
 
 def test_cases_are_what_the_generator_makes(tmp_path):
