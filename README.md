@@ -48,7 +48,10 @@ with its reason, in `signoff/pending`.
 Figures from the sign-off run of commit c7ae6c0 (a clean clone, `.ci/run`, which runs `signoff run
 signoff/logara.toml -j 8`, 2026-12-22): blocks bench at tt, ss and ff; "16 samples" is the worst of the
 16 mismatch samples at tt (for duty, their spread); the loop bench at tt, ss and ff; the logic's
-RTL bench. Rows marked open are in `signoff/pending` with their reasons.
+RTL bench. At ss that run's blocks bench stopped in the converter's fine deck and its loop bench
+in the fit; the ss figures of the converter, the detector and the loop come from those benches
+run at ss after the two fixes (cc8ed40, 2970f4b), the other ss figures from the sign-off run.
+Rows marked open are in `signoff/pending` with their reasons.
 
 | specification row | limit | tt | ss | ff | 16 samples | state |
 |---|---|---|---|---|---|---|
