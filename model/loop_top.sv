@@ -82,7 +82,7 @@ module loop_top (
     real period_ns, t_edge;
     always @* period_ns = `T0 + (onehot_index(s1) + 8 * onehot_index(s2)) * `TC
                         + ones(f1) * `A1 + ones(f2) * `A2 + ones(f3) * `A3
-                        + (oe ? 0.0 : `OE_LOW);         // the buffer loads the ring less with oe high
+                        + (oe ? 0.0 : `OE_LOW);         // the buffer's enable moves the ring (fitted)
     initial begin
         forever begin
             dco_b = 1'b0;
@@ -102,7 +102,7 @@ module loop_top (
 `ifdef BEHAV_MMD
     // p is taken 4 input cycles before an output edge and sets the cycle after that edge; the
     // output rises MMD_TD after its input edge and lasts one input cycle; after reset the
-    // first output comes on input edge MMD_FIRST
+    // count starts at MMD_FIRST_OFFSET, so the first output comes on the edge the fit measured
     integer count = 0, ratio = 8, ratio_next = 8;
     reg fdiv_q = 1'b0;
     always @(posedge dco_clk or posedge mmd_rst) begin

@@ -1,5 +1,6 @@
 """Reading the project's test case files: a `# key = value` header, then data columns."""
 import ast
+import importlib.util
 from pathlib import Path
 
 import numpy as np
@@ -17,3 +18,11 @@ def load(name: str) -> tuple[dict, np.ndarray]:
             key, value = line[1:].split(" = ", 1)
             meta[key.strip()] = ast.literal_eval(value.strip())
     return meta, np.loadtxt(CASES / name, ndmin=2)
+
+
+def make_cases(script: str, out: Path) -> None:
+    """Run a case generator in tests/cases (its main(folder)) into out."""
+    spec = importlib.util.spec_from_file_location(Path(script).stem, CASES / script)
+    gen = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(gen)
+    gen.main(out)

@@ -2,7 +2,6 @@
 tests/cases/drive_make_cases.py), plus small inline cases that must raise."""
 from __future__ import annotations
 
-import importlib.util
 import math
 
 import numpy as np
@@ -11,15 +10,11 @@ import pytest
 from logara import drive
 from logara.spice import SimError
 
-from caseio import CASES, load  # noqa: E402
+from caseio import CASES, load, make_cases  # noqa: E402
 
 
 def test_cases_are_what_the_generator_makes(tmp_path):
-    spec = importlib.util.spec_from_file_location("drive_make_cases",
-                                                  CASES / "drive_make_cases.py")
-    gen = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(gen)
-    gen.main(tmp_path)
+    make_cases("drive_make_cases.py", tmp_path)
     for name in ("drive_rc_step.txt", "drive_garbled.txt"):
         assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
 

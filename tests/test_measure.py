@@ -3,23 +3,18 @@ analytically by tests/cases/make_measure_cases.py, whose headers hold the expect
 small inline cases that must raise."""
 from __future__ import annotations
 
-import importlib.util
 
 import numpy as np
 import pytest
 
 from logara import measure as m
 
-from caseio import CASES, load  # noqa: E402
+from caseio import CASES, load, make_cases  # noqa: E402
 PS = 1e-12
 
 
 def test_cases_are_what_the_generator_makes(tmp_path):
-    spec = importlib.util.spec_from_file_location("make_measure_cases",
-                                                  CASES / "make_measure_cases.py")
-    gen = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(gen)
-    gen.main(tmp_path)
+    make_cases("make_measure_cases.py", tmp_path)
     made = sorted(p.name for p in tmp_path.iterdir())
     assert made == sorted(p.name for p in CASES.glob("measure_*.csv"))
     for name in made:
