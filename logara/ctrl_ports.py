@@ -20,7 +20,7 @@ def _bus(name: str, width: int) -> list[str]:
 
 
 DIN: list[str] = (["clk_ref", "rst_n", "late", "reg_we"] + _bus("reg_addr", 4)
-                  + _bus("reg_wdata", 16))
+                  + _bus("reg_wdata", 16) + ["clk2", "fdiv"])
 
 DOUT: list[str] = (["dco_en", "oe", "mmd_rst"] + _bus("p", 3) + _bus("cdis", 47)
                    + _bus("s1", 8) + _bus("s2", 6) + _bus("f1", 4) + _bus("f2", 32)
@@ -34,14 +34,17 @@ WRAPPER_SV = ROOT / "rtl" / "logara_cosim.sv"
 OUT_PORTS = [("dout_a", 32), ("dout_b", 32), ("dout_c", 32), ("dout_d", 32), ("dout_e", 19)]
 
 # Register addresses (rtl/regs.sv holds the map and its description). Address 14 reads
-# DTC_CODE and writes DTC_OFFSET.
+# DTC_CODE and writes DTC_OFFSET. With CTRL's read page bit set, some addresses read live
+# values (PAGE1).
 REG = {"CTRL": 0, "N_INT": 1, "FRAC": 2, "BAND": 3, "F1": 4, "INTEG": 5, "GAIN": 6,
        "KP": 7, "KI": 8, "LOCK_W": 9, "LOCK_R": 10, "K23": 11, "MU": 12, "STATUS": 13,
        "DTC_CODE": 14, "DTC_OFFSET": 14, "GEAR": 15}
+PAGE1 = {"BAND_USED": 3, "F1_USED": 4, "INTEG_NOW": 5, "GAIN_NOW": 6, "COUNT": 7,
+         "CAL_CAUSE": 15}
 
 # RTL sources in compile order (the wrapper last).
 RTL_FILES = ["regs.sv", "pi_filter.sv", "dco_map.sv", "frac_acc.sv", "dtc_map.sv", "lms.sv",
-             "lock_det.sv", "seq.sv", "logara_ctrl.sv"]
+             "lock_det.sv", "band_search.sv", "ref_mon.sv", "seq.sv", "logara_ctrl.sv"]
 
 
 def rtl_paths(with_wrapper: bool = False) -> list[Path]:
@@ -62,5 +65,5 @@ def model_card(name: str, vvp_file: str, delay: float = 10e-12) -> str:
             f"delay={delay:g}")
 
 
-assert len(DIN) == 24
+assert len(DIN) == 26
 assert len(DOUT) == sum(w for _, w in OUT_PORTS) == 147

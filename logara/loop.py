@@ -200,7 +200,7 @@ def loop_deck(ctx: Ctx, drv: drive.Driver, setup: Setup, transistor: set[str], c
     dout = list(ctrl_ports.DOUT)
     din_logic = [f"d_{n}" for n in ("clk_ref", "rst_n", "late", "we")] \
         + [f"d_a{i}" for i in range(4)] + [f"d_w{i}" for i in range(16)]
-    din = din_logic + ["d_dco", "d_fdiv", "d_ck", "d_spare"]
+    din = din_logic + ["d_dco", "d_fdiv", "d_ck", "d_clk2"]
     qout = [f"q_{n}" for n in dout] + ["q_dco_b", "q_fdiv_b", "q_ck_b", "q_late_b", "q_tick"]
     L = ["* supplies, one a block, for power"]
     for s in SUPPLIES:
@@ -231,7 +231,10 @@ def loop_deck(ctx: Ctx, drv: drive.Driver, setup: Setup, transistor: set[str], c
             L.append(f"Aa2d_{blk} [{node}] [{dnode}] adc_th")
         else:
             L.append(f"Apd_{blk} {dnode} pulldown")
-    L.append("Apd_spare d_spare pulldown")
+    if "mmd" in transistor:
+        L.append("Aa2d_clk2 [clk2] [d_clk2] adc_th")
+    else:
+        L.append("Apd_clk2 d_clk2 pulldown")
     # d_cosim takes its node lists most significant bit first
     qpad = qout + [f"q_nc{i}" for i in range(192 - len(qout))]
     qnodes = []

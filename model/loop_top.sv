@@ -8,7 +8,7 @@
 `include "loop_params.vh"
 
 module loop_top (
-    input  wire [27:0] din,   // [23:0] the logic's own inputs; [24] dco_a [25] fdiv_a [26] ck_a [27] spare
+    input  wire [27:0] din,   // [23:0] the logic's register port; [24] dco_a [25] fdiv_a [26] ck_a [27] clk2_a
     // The logic's outputs, then dco_b, fdiv_b, ck_b, late_b, in ports of 32 bits: ngspice's Icarus
     // shim passes one 32-bit word a port (a wider port hung the simulation here).
     output wire [31:0] q0, output wire [31:0] q1, output wire [31:0] q2,
@@ -27,7 +27,7 @@ module loop_top (
     wire late_in = din[2];
 `endif
     // The wrapper's ports are ascending: bit k of its vectors is index k (rtl/logara_cosim.sv).
-    wire [0:23] cdin;
+    wire [0:25] cdin;
     wire [0:31] da, db, dc, dd;
     wire [0:`CW-129] de;
     genvar k;
@@ -104,7 +104,9 @@ module loop_top (
     // output rises MMD_TD after its input edge and lasts one input cycle; after reset the
     // count starts at MMD_FIRST_OFFSET, so the first output comes on the edge the fit measured
     integer count = 0, ratio = 8, ratio_next = 8;
-    reg fdiv_q = 1'b0;
+    reg fdiv_q = 1'b0, clk2_q = 1'b0;
+    always @(posedge dco_clk or posedge mmd_rst)
+        if (mmd_rst) clk2_q <= 1'b0; else clk2_q <= ~clk2_q;   // first stage: ring / 2
     always @(posedge dco_clk or posedge mmd_rst) begin
         if (mmd_rst) begin
             count <= `MMD_FIRST_OFFSET; ratio <= 8 + p; ratio_next <= 8 + p; fdiv_q <= 1'b0;
@@ -118,8 +120,10 @@ module loop_top (
     end
     always @(fdiv_q) fdiv_b <= #(`MMD_TD) fdiv_q;
     wire fdiv_clk = fdiv_b;
+    wire clk2_clk = clk2_q;
 `else
     wire fdiv_clk = din[25];
+    wire clk2_clk = din[27];
 `endif
 
 `ifdef BEHAV_DTC
@@ -136,4 +140,7 @@ module loop_top (
     always @(posedge ck_clk) decision <= clk_ref;     // reference already high: the edge is late
     always @(negedge clk_ref) late_b <= decision;
 `endif
+    // the band-search counter's clock and the reference monitor's divider clock
+    assign cdin[24] = clk2_clk;
+    assign cdin[25] = fdiv_clk;
 endmodule

@@ -1,9 +1,10 @@
 `timescale 1ns/1ps
 // Logara DCO code map: fine word W to the F2 and F3 thermometer codes, band to the coarse codes.
-// In tracking F1 is frozen and F2:F3 are joined by K23 (f2 = Wint div K23, f3 = the remainder
-// plus a first-order sigma-delta bit carrying W's fraction), so the period never steps back by
-// more than one F3 LSB for a true F2/F3 ratio within K23 +- 1. Both candidate words are mapped
-// from registers and the retimed `late` only selects between the two maps.
+// F1 steps only in acquisition. In tracking F1 is frozen and F2:F3 are joined by K23
+// (f2 = Wint div K23, f3 = the remainder plus a first-order sigma-delta bit carrying W's
+// fraction), so the period never steps back by more than one F3 LSB for a true F2/F3 ratio
+// within K23 +- 1. Both candidate words are mapped from registers and the retimed `late` only
+// selects between the two maps.
 
 module dco_map (
   input  logic        clk,
@@ -17,6 +18,8 @@ module dco_map (
   input  logic [4:0]  k23,
   input  logic        load_coarse,
   input  logic        f1_live,
+  input  logic        f1_up,        // acquisition: one F1 cell more (period longer)
+  input  logic        f1_dn,
   input  logic [5:0]  band_in,
   input  logic [2:0]  f1n_in,
   output logic [23:0] w_max,
@@ -25,6 +28,7 @@ module dco_map (
   output logic [7:0]  s1,
   output logic [5:0]  s2,
   output logic [3:0]  f1,
+  output logic [2:0]  f1c,          // F1 cells on
   output logic [31:0] f2,
   output logic [15:0] f3,
   output logic [5:0]  f2_count,
@@ -98,8 +102,16 @@ module dco_map (
 
   logic [5:0] band_c;
   assign band_c = (band_in > 6'd47) ? 6'd47 : band_in;
-  logic [2:0] f1n_c;
+  logic [2:0] f1n_c, f1c_nx;
   assign f1n_c = (f1n_in > 3'd4) ? 3'd4 : f1n_in;
+
+  // F1: loaded with the band or live in open loop; one cell a step in acquisition
+  always_comb begin
+    f1c_nx = f1c;
+    if (load_coarse || f1_live)          f1c_nx = f1n_c;
+    else if (f1_up && f1c < 3'd4)        f1c_nx = f1c + 3'd1;
+    else if (f1_dn && f1c > 3'd0)        f1c_nx = f1c - 3'd1;
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -108,6 +120,7 @@ module dco_map (
       s1   <= 8'd1;
       s2   <= 6'd1;
       f1   <= 4'd0;
+      f1c  <= 3'd0;
     end else begin
       if (load_coarse) begin
         band <= band_c;
@@ -115,8 +128,8 @@ module dco_map (
         s1 <= 8'd1 << band_c[2:0];
         s2 <= 6'd1 << band_c[5:3];
       end
-      if (load_coarse || f1_live)
-        for (int i = 0; i < 4; i++) f1[i] <= (i < f1n_c);
+      f1c <= f1c_nx;
+      for (int i = 0; i < 4; i++) f1[i] <= (3'(i) < f1c_nx);
     end
   end
 

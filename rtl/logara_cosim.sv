@@ -1,13 +1,13 @@
 `timescale 1ns/1ps
 // Logara control logic wrapped for ngspice's d_cosim with Icarus Verilog (simulation="ivlng").
-// One input vector (24 nodes) and one output vector (147 nodes in five ports), node k bit k;
+// One input vector (26 nodes) and one output vector (147 nodes in five ports), node k bit k;
 // logara/ctrl_ports.py lists the node names in order. Give the d_cosim model card an explicit
 // `delay`: its default output delay is 1 ns.
 
 // ascending ranges: the shim gives a port's first node its left index
 /* verilator lint_off ASCRANGE */
 module logara_cosim (
-  input  wire [0:23] din,
+  input  wire [0:25] din,
   output wire [0:31] dout_a,     // at most 32 bits a port: 33 hung ngspice 45
   output wire [0:31] dout_b,
   output wire [0:31] dout_c,
@@ -19,7 +19,7 @@ module logara_cosim (
   localparam int NOUT = 147;
 
   /* verilator lint_off UNUSEDSIGNAL */   // debug outputs not brought out
-  logic        clk_ref, rst_n, late, reg_we;
+  logic        clk_ref, rst_n, late, reg_we, clk2, fdiv;
   logic [3:0]  reg_addr;
   logic [15:0] reg_wdata, reg_rdata;
   logic        dco_en, oe, mmd_rst, locked, int_sat;
@@ -43,10 +43,12 @@ module logara_cosim (
     reg_we  = din[3];
     for (int i = 0; i < 4; i++)  reg_addr[i]  = din[4 + i];
     for (int i = 0; i < 16; i++) reg_wdata[i] = din[8 + i];
+    clk2    = din[24];
+    fdiv    = din[25];
   end
 
   logara_ctrl u_ctrl (
-    .clk_ref, .rst_n, .late, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+    .clk_ref, .rst_n, .late, .clk2, .fdiv, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
     .dco_en, .oe, .mmd_rst, .p, .cdis, .s1, .s2, .f1, .f2, .f3, .dsel1, .dsel2, .dcap,
     .locked, .state, .int_sat, .dtc_code, .w_word, .g_gain, .acc_res
   );

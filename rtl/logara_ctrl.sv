@@ -1,20 +1,26 @@
 `timescale 1ns/1ps
-// Logara control logic, top level: registers, sequencer, PI filter, DCO code map with
-// sigma-delta, fractional accumulator, DTC code map, LMS gain trim and lock detector.
-// Everything runs on clk_ref (50 MHz, rising edge; the DTC controls on the falling edge) with
-// the asynchronous active-low reset rst_n. Not built: band search, F1 acquisition, near-rail
-// re-acquisition, reference monitor and slip counter (lock_det's slip input is tied low).
+// Logara control logic, top level: registers, sequencer, band search, PI filter, DCO code map
+// with sigma-delta, fractional accumulator, DTC code map, LMS gain trim, lock detector and
+// reference monitor. The logic runs on clk_ref (50 MHz, rising edge, the DTC controls on the
+// falling edge) with the asynchronous active-low reset rst_n. The band-search counter runs on
+// clk2 and the reference monitor on fdiv, both from the divider leaf.
 
 module logara_ctrl #(
   parameter int          GEAR_W      = 3,
   parameter int          GEAR_DWELL  = 32,
   parameter int          GEAR_REACQ  = 1,
   parameter int          SETTLE      = 3,
+  parameter int          GEAR_COLD   = 7,
+  parameter int          GEAR_RAIL   = 4,
+  parameter int          GEAR_HOLD   = 4,
+  parameter int          K12         = 16,      // nominal F1 step in F2 steps
   parameter logic [23:0] DRIFT_MAX   = 24'd512
 ) (
   input  logic        clk_ref,
   input  logic        rst_n,
   input  logic        late,
+  input  logic        clk2,       // ring / 2, from the divider
+  input  logic        fdiv,       // divider output
   input  logic        reg_we,
   input  logic [3:0]  reg_addr,
   input  logic [15:0] reg_wdata,
@@ -44,7 +50,7 @@ module logara_ctrl #(
 
   // settings
   logic [1:0]  mode;
-  logic        run, lms_en, cmd_start, pair_changed, band_written;
+  logic        run, lms_en, cmd_start, cmd_measure, pair_changed, band_written;
   logic [3:0]  n_int;
   logic [15:0] frac, integ_reg, gain_reg, kp, ki;
   logic [5:0]  band_reg;
@@ -55,6 +61,9 @@ module logara_ctrl #(
   // sequencer controls
   logic load_codes, load_coarse, open_loop, div_run, loop_upd, hold, lms_upd;
   logic lock_clear, lock_en, lock_acq, gear_load, sat_watch;
+  logic cold, bsearch, bs_start, bs_measure, bs_abort, f1_up, f1_dn, mon_en, cal_fail_lms;
+  logic acq, slew;
+  logic seq_dco_en, seq_oe, seq_mmd_rst, locked_q;
   logic [GEAR_W-1:0] gear, gear_start;
   logic [2:0]        gear_stored;   // register GEAR: the gear at a start from stored codes
   logic [15:0]       dtc_offset;    // register DTC_OFFSET: phase-step offset, DTC LSBs
@@ -67,16 +76,25 @@ module logara_ctrl #(
   logic [5:0]  band, f2_count;
   logic [4:0]  f3_count;
   logic [7:0]  run_len;
+  logic [2:0]  f1c;
+  logic [5:0]  bs_band, bs_best;
+  logic [1:0]  bs_cause;
+  logic [9:0]  bs_count;
+  logic        bs_busy, bs_done, bs_fail, bs_load, bs_dco_en, bs_mmd_rst;
+  logic        ref_lost, ref_lost_s, slip, slip_fast, slip_slow, lms_clamp;
   /* verilator lint_on UNUSEDSIGNAL */
   logic        frac_mode;
 
   regs u_regs (
     .clk(clk_ref), .rst_n, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-    .mode, .run, .lms_en, .cmd_start, .pair_changed, .n_int, .frac,
+    .mode, .run, .lms_en, .cmd_start, .cmd_measure, .pair_changed, .n_int, .frac,
     .band(band_reg), .band_written, .f1n, .integ(integ_reg), .gain(gain_reg),
     .kp, .ki, .lock_w, .lock_r, .k23, .mu, .gear_stored, .dtc_offset,
     .locked, .state, .oe, .dco_en, .int_sat, .lock_lost(lost),
-    .sat_tracking(sat_watch && int_sat), .dtc_code
+    .sat_tracking(sat_watch && int_sat), .dtc_code,
+    .ref_lost(ref_lost_s), .slip, .cal_fail(bs_fail || cal_fail_lms),
+    .cal_cause(bs_fail ? bs_cause : 2'd3),
+    .band_cur(band), .f1_cur(f1c), .integ_cur(integ[23:8]), .g_cur(g), .count_cur(bs_count)
   );
 
   // integer or fractional: the last closed-loop mode chosen (hold and open loop keep it)
@@ -86,27 +104,72 @@ module logara_ctrl #(
     else if (mode == 2'd1)   frac_mode <= 1'b1;
   end
 
-  seq #(.GEAR_W(GEAR_W), .SETTLE(SETTLE), .GEAR_REACQ(GEAR_REACQ)) u_seq (
-    .clk(clk_ref), .rst_n, .mode, .run, .lms_en, .cmd_start, .band_written, .pair_changed,
-    .gear_stored(GEAR_W'(gear_stored)),
-    .locked, .long_run, .lost, .gear,
-    .state, .dco_en, .oe, .mmd_rst, .load_codes, .load_coarse, .open_loop, .div_run,
-    .loop_upd, .hold, .lms_upd, .lock_clear, .lock_en, .lock_acq, .gear_load, .gear_start,
-    .sat_watch
+  // near a rail of the F2:F3 range: within 1/8 of it
+  logic [15:0] wtop_i, rail_i;
+  logic        near_top, near_bot;
+  assign wtop_i   = w_max[23:8];
+  assign rail_i   = wtop_i >> 3;
+  assign near_top = integ[23:8] > wtop_i - rail_i;
+  assign near_bot = integ[23:8] < rail_i;
+  assign lms_clamp = lms_upd && (g == 16'd0 || g == 16'hFFFF);
+
+  seq #(.GEAR_W(GEAR_W), .SETTLE(SETTLE), .GEAR_REACQ(GEAR_REACQ),
+        .GEAR_COLD(GEAR_COLD), .GEAR_RAIL(GEAR_RAIL), .GEAR_HOLD(GEAR_HOLD)) u_seq (
+    .clk(clk_ref), .rst_n, .mode, .run, .lms_en, .cmd_start, .cmd_measure, .band_written,
+    .pair_changed, .gear_stored(GEAR_W'(gear_stored)),
+    .locked(locked_q), .late, .long_run, .lost, .gear, .near_top, .near_bot, .f1c,
+    .ref_lost(ref_lost_s), .lms_clamp, .slip, .bs_done, .bs_fail,
+    .state, .dco_en(seq_dco_en), .oe(seq_oe), .mmd_rst(seq_mmd_rst), .load_codes,
+    .load_coarse, .cold, .bsearch, .bs_start, .bs_measure, .bs_abort, .open_loop, .div_run,
+    .loop_upd, .f1_up, .f1_dn, .acq, .slew, .hold, .lms_upd, .lock_clear, .lock_en, .lock_acq,
+    .gear_load, .gear_start, .sat_watch, .mon_en, .cal_fail(cal_fail_lms)
   );
+
+  band_search u_bs (
+    .clk(clk_ref), .rst_n, .clk2, .start(bs_start), .measure(bs_measure), .abort(bs_abort),
+    .n_int, .frac(frac_mode ? frac : 16'd0), .band_fix(band_reg),
+    .busy(bs_busy), .done(bs_done), .fail(bs_fail), .cause(bs_cause), .band_try(bs_band),
+    .load(bs_load), .dco_en(bs_dco_en), .mmd_rst(bs_mmd_rst), .best(bs_best),
+    .count(bs_count)
+  );
+
+  // the ring: band search owns it in BSEARCH and OL_MEAS, the sequencer otherwise; each
+  // side holds its own flop idle (dco_en 0, mmd_rst 1) while the other owns it
+  assign dco_en  = seq_dco_en | bs_dco_en;
+  assign mmd_rst = seq_mmd_rst & bs_mmd_rst;
+
+  // trial band during a search, the search's band after it, else the register
+  logic [5:0]  band_in;
+  logic [2:0]  f1_in;
+  logic [15:0] w_mid;
+  logic        use_mid;
+  assign use_mid = (bsearch && state == 4'd1) || (load_codes && cold);
+  assign band_in = bs_busy ? bs_band : ((state == 4'd1) ? bs_best : band_reg);
+  assign f1_in   = use_mid ? 3'd2 : f1n;
+  assign w_mid   = wtop_i >> 1;
+
+  // integral shifts in acquisition: an F1 step by K1, the nominal F1 step in F3 LSBs, the
+  // other way; a slip by two F2 steps << gear/2 towards the reference
+  logic signed [11:0] k1, ks, i_shift;
+  assign k1 = 12'(K12) * signed'({7'd0, k23});
+  assign ks = signed'({6'd0, k23, 1'b0}) <<< (gear >> 1);
+  assign i_shift = (f1_up ? -k1 : 12'sd0) + (f1_dn ? k1 : 12'sd0)
+                 + ((acq && slip_fast) ? ks : 12'sd0) - ((acq && slip_slow) ? ks : 12'sd0);
 
   pi_filter #(.GEAR_W(GEAR_W), .GEAR_DWELL(GEAR_DWELL)) u_pi (
     .clk(clk_ref), .rst_n,
-    .force_en(load_codes || open_loop), .w_force({integ_reg, 8'd0}),
-    .freeze(hold), .upd(loop_upd), .late, .kp, .ki, .w_max,
+    .force_en(load_codes || open_loop || bsearch),
+    .w_force({(use_mid ? w_mid : integ_reg), 8'd0}),
+    .freeze(hold), .upd(loop_upd), .p_only(slew), .i_shift, .late, .kp, .ki, .w_max,
     .gear_load, .gear_start,
     .w_up, .w_dn, .w, .integ, .sat(int_sat), .gear
   );
 
   dco_map u_dco (
     .clk(clk_ref), .rst_n, .w_up, .w_dn, .late, .w_frac(w[7:0]), .k23,
-    .load_coarse, .f1_live(open_loop), .band_in(band_reg), .f1n_in(f1n),
-    .w_max, .band, .cdis, .s1, .s2, .f1, .f2, .f3, .f2_count, .f3_count
+    .load_coarse(load_coarse || bs_load), .f1_live(open_loop && !bsearch), .f1_up, .f1_dn,
+    .band_in, .f1n_in(f1_in),
+    .w_max, .band, .cdis, .s1, .s2, .f1, .f1c, .f2, .f3, .f2_count, .f3_count
   );
 
   frac_acc u_acc (
@@ -126,9 +189,18 @@ module logara_ctrl #(
 
   lock_det #(.DRIFT_MAX(DRIFT_MAX)) u_lock (
     .clk(clk_ref), .rst_n, .clear(lock_clear), .en(lock_en), .acq_en(lock_acq), .late,
-    .integ, .sat(int_sat), .slip(1'b0), .win(lock_w), .rmax(lock_r),
-    .locked, .long_run, .lost, .run_len
+    .integ, .sat(int_sat), .slip, .win(lock_w), .rmax(lock_r),
+    .locked(locked_q), .long_run, .lost, .run_len
   );
+
+  ref_mon u_mon (
+    .clk_ref, .rst_n, .fdiv, .en(mon_en), .ref_lost, .ref_lost_s, .slip, .slip_fast,
+    .slip_slow
+  );
+
+  // a lost reference stops clk_ref: the fdiv-domain flag drops locked and oe at once
+  assign locked = locked_q & ~ref_lost;
+  assign oe     = seq_oe & ~ref_lost;
 
   assign w_word  = w;
   assign g_gain  = g;

@@ -2,7 +2,9 @@
 // Logara proportional-integral loop filter, one bang-bang decision a reference cycle, on Q16.8
 // words in F3 LSBs: late = 1 lowers the integral by ki << gear and the word W by kp << gear
 // more, since every code bit set lengthens the period. The integral stops at its rails (`sat`
-// flags it) and the gear halves every GEAR_DWELL decisions. `late` is retimed on the
+// flags it) and the gear halves every GEAR_DWELL decisions. In acquisition i_shift moves the
+// integral by whole F3 LSBs in the same cycle (an F1 step, a counted slip); p_only holds the
+// integral and the gear while the proportional path slews the phase. `late` is retimed on the
 // reference's falling edge, so it reaches this filter only 10 ns before the rising edge; both
 // next words are computed from registers and `late` only selects.
 
@@ -16,6 +18,8 @@ module pi_filter #(
   input  logic [23:0]       w_force,
   input  logic              freeze,
   input  logic              upd,
+  input  logic              p_only,   // proportional path alone: the integral stays
+  input  logic signed [11:0] i_shift, // F3 LSBs
   input  logic              late,
   input  logic [15:0]       kp,
   input  logic [15:0]       ki,
@@ -33,7 +37,7 @@ module pi_filter #(
   localparam int SW = 27;  // signed width of the sums: 24-bit word + gains up to 2^23
   localparam int DW = (GEAR_DWELL > 1) ? $clog2(GEAR_DWELL) : 1;
 
-  logic signed [SW-1:0] kp_e, ki_e, i_s, wmax_s;
+  logic signed [SW-1:0] kp_e, ki_e, i_s, wmax_s, sh_e;
   logic signed [SW-1:0] i_up_raw, i_dn_raw, w_up_raw, w_dn_raw;
   logic [23:0] i_up, i_dn, w_up_c, w_dn_c, w_force_c, i_keep;
   logic [DW-1:0] dwell;
@@ -47,8 +51,9 @@ module pi_filter #(
 
   always_comb begin
     kp_e   = SW'(signed'({1'b0, kp})) <<< gear;
-    ki_e   = SW'(signed'({1'b0, ki})) <<< gear;
-    i_s    = SW'(signed'({1'b0, integ}));
+    ki_e   = p_only ? '0 : (SW'(signed'({1'b0, ki})) <<< gear);
+    sh_e   = SW'(i_shift) <<< 8;
+    i_s    = SW'(signed'({1'b0, integ})) + sh_e;
     wmax_s = SW'(signed'({1'b0, w_max}));
     i_up_raw = i_s + ki_e;
     i_dn_raw = i_s - ki_e;
@@ -89,7 +94,7 @@ module pi_filter #(
       if (gear_load) begin
         gear  <= gear_start;
         dwell <= '0;
-      end else if (upd && !force_en && !freeze && gear != '0) begin
+      end else if (upd && !force_en && !freeze && !p_only && gear != '0) begin
         if (dwell == DW'(GEAR_DWELL - 1)) begin
           gear  <= gear - 1'b1;
           dwell <= '0;

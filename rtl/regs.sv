@@ -1,8 +1,9 @@
 `timescale 1ns/1ps
 // Logara register block: the register port on clk_ref and the loop's settings.
-// Writes are sampled at the rising edge and reads are combinational from the address; the
-// register map is in "Logara: the design as built", section Registers. N_INT and FRAC are
-// checked only as a pair at commit: an invalid pair refuses the whole commit and sets err_pair.
+// Writes are sampled at the rising edge and reads are combinational from the address. CTRL's
+// read page bit selects the live values on page 1. The register map is in "Logara: the design
+// as built", section Registers. N_INT and FRAC are checked only as a pair at commit: an
+// invalid pair refuses the whole commit and sets err_pair.
 
 module regs (
   input  logic        clk,
@@ -17,6 +18,7 @@ module regs (
   output logic        run,
   output logic        lms_en,
   output logic        cmd_start,      // one-cycle pulse, the cycle after the write
+  output logic        cmd_measure,    // one-cycle pulse: open-loop count
   output logic        pair_changed,   // one-cycle pulse: a commit changed the active pair
   output logic [3:0]  n_int,          // active pair
   output logic [15:0] frac,
@@ -42,7 +44,17 @@ module regs (
   input  logic        int_sat,
   input  logic        lock_lost,      // one-cycle pulse
   input  logic        sat_tracking,   // integral at a rail while tracking
-  input  logic [11:0] dtc_code
+  input  logic [11:0] dtc_code,
+  input  logic        ref_lost,       // reference monitor, synchronised
+  input  logic        slip,           // one-cycle pulse
+  input  logic        cal_fail,       // one-cycle pulse with its cause
+  input  logic [1:0]  cal_cause,
+  // page 1 (live values)
+  input  logic [5:0]  band_cur,
+  input  logic [2:0]  f1_cur,
+  input  logic [15:0] integ_cur,
+  input  logic [15:0] g_cur,
+  input  logic [9:0]  count_cur
 );
 
   // addresses; 14 reads DTC_CODE and writes DTC_OFFSET
@@ -53,7 +65,9 @@ module regs (
 
   logic [3:0]  n_int_sh;
   logic [15:0] frac_sh;
-  logic        err_pair, err_range, lost_seen, sat_seen;
+  logic        err_pair, err_range, lost_seen, sat_seen, ref_seen, slip_seen, err_cal;
+  logic [1:0]  cause;
+  logic        rdpage;
 
   logic wr_ctrl, wr_status;
   assign wr_ctrl   = reg_we && reg_addr == A_CTRL;
@@ -75,6 +89,10 @@ module regs (
         A_LOCKW: range_bad = reg_wdata[7:0] == 8'd0;
         A_LOCKR: range_bad = reg_wdata[7:0] == 8'd0;
         A_K23:   range_bad = reg_wdata[15:0] == 16'd0 || reg_wdata[15:0] > 16'd16;
+        A_KP:    range_bad = reg_wdata == 16'd0 || reg_wdata > 16'd4095;
+        A_KI:    range_bad = reg_wdata > 16'd1023;
+        A_MU:    range_bad = reg_wdata > 16'd255;
+        A_GEAR:  range_bad = reg_wdata > 16'd7;
         default: range_bad = 1'b0;
       endcase
     end
@@ -83,15 +101,18 @@ module regs (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       mode <= 2'd1; run <= 1'b0; lms_en <= 1'b0;
-      cmd_start <= 1'b0; pair_changed <= 1'b0; band_written <= 1'b0;
+      cmd_start <= 1'b0; cmd_measure <= 1'b0; pair_changed <= 1'b0; band_written <= 1'b0;
+      rdpage <= 1'b0;
       n_int_sh <= 4'd9; frac_sh <= 16'd24576;
       n_int <= 4'd9; frac <= 16'd24576;
       band <= 6'd24; f1n <= 3'd2; integ <= 16'd136; gain <= 16'd16000;
-      kp <= 16'd207; ki <= 16'd8; lock_w <= 8'd32; lock_r <= 8'd8;
+      kp <= 16'd118; ki <= 16'd7; lock_w <= 8'd32; lock_r <= 8'd8;
       k23 <= 5'd8; mu <= 8'd2; gear_stored <= 3'd0; dtc_offset <= 16'd0;
       err_pair <= 1'b0; err_range <= 1'b0; lost_seen <= 1'b0; sat_seen <= 1'b0;
+      ref_seen <= 1'b0; slip_seen <= 1'b0; err_cal <= 1'b0; cause <= 2'd0;
     end else begin
       cmd_start    <= wr_ctrl && reg_wdata[2];
+      cmd_measure  <= wr_ctrl && reg_wdata[6];
       pair_changed <= 1'b0;
       band_written <= 1'b0;
 
@@ -99,6 +120,7 @@ module regs (
         mode   <= reg_wdata[1:0];
         run    <= reg_wdata[4];
         lms_en <= reg_wdata[5];
+        rdpage <= reg_wdata[7];
         if (reg_wdata[3] && pair_ok) begin
           n_int <= n_int_sh;
           frac  <= frac_sh;
@@ -132,17 +154,23 @@ module regs (
         if (reg_wdata[9])  err_range <= 1'b0;
         if (reg_wdata[10]) lost_seen <= 1'b0;
         if (reg_wdata[11]) sat_seen  <= 1'b0;
+        if (reg_wdata[13]) ref_seen  <= 1'b0;
+        if (reg_wdata[14]) slip_seen <= 1'b0;
+        if (reg_wdata[15]) begin err_cal <= 1'b0; cause <= 2'd0; end
       end
       if (wr_ctrl && reg_wdata[3] && !pair_ok) err_pair <= 1'b1;
       if (range_bad)    err_range <= 1'b1;
       if (lock_lost)    lost_seen <= 1'b1;
       if (sat_tracking) sat_seen  <= 1'b1;
+      if (ref_lost)     ref_seen  <= 1'b1;
+      if (slip)         slip_seen <= 1'b1;
+      if (cal_fail) begin err_cal <= 1'b1; cause <= cal_cause; end
     end
   end
 
   always_comb begin
     case (reg_addr)
-      A_CTRL:   reg_rdata = {10'd0, lms_en, run, 2'b00, mode};
+      A_CTRL:   reg_rdata = {8'd0, rdpage, 1'b0, lms_en, run, 2'b00, mode};
       A_NINT:   reg_rdata = {12'd0, n_int_sh};
       A_FRAC:   reg_rdata = frac_sh;
       A_BAND:   reg_rdata = {10'd0, band};
@@ -155,12 +183,24 @@ module regs (
       A_LOCKR:  reg_rdata = {8'd0, lock_r};
       A_K23:    reg_rdata = {11'd0, k23};
       A_MU:     reg_rdata = {8'd0, mu};
-      A_STATUS: reg_rdata = {4'd0, sat_seen, lost_seen, err_range, err_pair,
-                             int_sat, dco_en, oe, state, locked};
+      A_STATUS: reg_rdata = {err_cal, slip_seen, ref_seen, ref_lost, sat_seen, lost_seen,
+                             err_range, err_pair, int_sat, dco_en, oe, state, locked};
       A_DTC:    reg_rdata = {4'd0, dtc_code};
       A_GEAR:   reg_rdata = {13'd0, gear_stored};
       default:  reg_rdata = 16'd0;
     endcase
+    // page 1: live values
+    if (rdpage) begin
+      case (reg_addr)
+        A_BAND:  reg_rdata = {10'd0, band_cur};
+        A_F1:    reg_rdata = {13'd0, f1_cur};
+        A_INTEG: reg_rdata = integ_cur;
+        A_GAIN:  reg_rdata = g_cur;
+        A_KP:    reg_rdata = {6'd0, count_cur};
+        A_GEAR:  reg_rdata = {14'd0, cause};
+        default: ;
+      endcase
+    end
   end
 
 endmodule

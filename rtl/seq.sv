@@ -1,13 +1,20 @@
 `timescale 1ns/1ps
-// Logara start-up and mode sequencer; the STATUS register shows its state.
+// Logara start-up and mode sequencer. The STATUS register shows its state.
 // Coarse codes change only with the ring stopped (dco_en and oe low), and oe rises only in
-// LOCKED, in OPEN, and in HOLD after a lock reached with the present band and ratio.
-// Not built: band search (no transition enters BSEARCH; it would fall back to OFF).
+// LOCKED, in OPEN, and in HOLD or ACQ while a lock reached with the present band and ratio
+// holds. A cold start (RUN raised without START) runs band search, then acquisition with F1
+// live, while START loads the stored codes and tracks at once.
 
 module seq #(
   parameter int GEAR_W      = 3,
   parameter int SETTLE      = 3,      // decisions skipped after the divider starts
-  parameter int GEAR_REACQ  = 1       // gear kick on a long run or on leaving hold
+  parameter int GEAR_REACQ  = 1,      // gear kick on a long run
+  parameter int GEAR_COLD   = 7,      // gear at the start of acquisition after band search or
+                                      // a ratio commit in a closed state
+  parameter int GEAR_RAIL   = 4,      // gear kick near a rail, after a slip in ACQ
+  parameter int GEAR_HOLD   = 4,      // gear leaving hold, slewing on the proportional path
+  parameter int ACQ_QUIET   = 32,     // decisions at gear 0 with no F1 step that end ACQ
+  parameter int F1_GAP      = 8       // decisions between two F1 steps
 ) (
   input  logic              clk,
   input  logic              rst_n,
@@ -15,22 +22,41 @@ module seq #(
   input  logic              run,
   input  logic              lms_en,
   input  logic              cmd_start,
+  input  logic              cmd_measure,
   input  logic              band_written,
   input  logic              pair_changed,
   input  logic [GEAR_W-1:0] gear_stored,   // gear at a start from stored codes (register GEAR)
   input  logic              locked,
+  input  logic              late,
   input  logic              long_run,
   input  logic              lost,
   input  logic [GEAR_W-1:0] gear,
+  input  logic              near_top,      // integral within 1/8 of the top of the F2:F3 range
+  input  logic              near_bot,
+  input  logic [2:0]        f1c,           // F1 cells on
+  input  logic              ref_lost,      // reference monitor, synchronised
+  input  logic              lms_clamp,     // DTC gain at a rail while the LMS runs
+  input  logic              slip,          // counted slip (reference monitor)
+  input  logic              bs_done,
+  input  logic              bs_fail,
   output logic [3:0]        state,
   output logic              dco_en,
   output logic              oe,
   output logic              mmd_rst,
-  output logic              load_codes,   // LOAD: stored codes into the loop (and coarse)
+  output logic              load_codes,   // LOAD: codes into the loop
   output logic              load_coarse,  // edge into LOAD or OL_LOAD: band, F1 to dco_map
+  output logic              cold,         // LOAD takes the search's band and mid fine codes
+  output logic              bsearch,      // band search owns the ring (BSEARCH, OL_MEAS)
+  output logic              bs_start,
+  output logic              bs_measure,
+  output logic              bs_abort,
   output logic              open_loop,    // OL states: W forced from INTEG, F1 live
   output logic              div_run,      // divider and accumulator running
   output logic              loop_upd,     // a decision is taken this cycle
+  output logic              f1_up,
+  output logic              f1_dn,
+  output logic              acq,          // ACQ, decisions valid: slips move the integral
+  output logic              slew,         // after hold: integral held until the first flip
   output logic              hold,
   output logic              lms_upd,
   output logic              lock_clear,
@@ -38,119 +64,228 @@ module seq #(
   output logic              lock_acq,
   output logic              gear_load,
   output logic [GEAR_W-1:0] gear_start,
-  output logic              sat_watch     // tracking: the integral must not sit on a rail
+  output logic              sat_watch,    // tracking: the integral must not sit on a rail
+  output logic              mon_en,       // reference monitor on
+  output logic              cal_fail      // pulse: calibration failed (LMS gain at a rail)
 );
 
   typedef enum logic [3:0] {
     S_OFF      = 4'd0,    // ring stopped, divider in reset
-    S_BSEARCH  = 4'd1,    // not built
-    S_LOAD     = 4'd2,    // stored codes in, ring stopped
+    S_BSEARCH  = 4'd1,    // band search owns the ring
+    S_LOAD     = 4'd2,    // codes in, ring stopped
     S_START    = 4'd3,    // ring running, divider in reset
-    S_TRACK    = 4'd4,    // loop closed, oe low
+    S_TRACK    = 4'd4,    // loop closed, F1 frozen, oe low
     S_LOCKED   = 4'd5,    // loop closed, oe high
     S_HOLD     = 4'd6,    // codes frozen, never relocks
     S_STOP     = 4'd7,    // one cycle, oe low, ring running
     S_OL_LOAD  = 4'd8,    // open loop: codes in, ring stopped
     S_OL_START = 4'd9,    // open loop: ring running
-    S_OPEN     = 4'd10    // open loop: oe high
+    S_OPEN     = 4'd10,   // open loop: oe high
+    S_ACQ      = 4'd11,   // loop closed, F1 live, gears
+    S_FAIL     = 4'd12,   // calibration cannot succeed: ring stopped, oe low
+    S_OL_MEAS  = 4'd13    // open loop: one counter trial at the present codes
   } state_t;
 
   localparam logic [1:0] M_FRAC = 2'd1, M_HOLD = 2'd2, M_OPEN = 2'd3;  // 0: integer
 
   state_t st, nx;
-  logic start_pending, lock_valid;
+  logic start_pending, cold_pending, meas_pending, lock_valid, first_acq, hold_stopped;
+  logic ref_hold, resync;    // hold through a lost reference; divider restarted on leaving
+  logic late_q;
+  logic run_q, hs_nx;
   logic [3:0] settle;
-  logic settled;
+  logic [5:0] quiet;
+  logic settled, closed, can_top, can_bot, rail, acq_end, leave_hold;
+  logic [1:0] slew_n;
 
   assign state   = st;
   assign settled = (settle >= 4'(SETTLE));
+  assign closed  = (st == S_TRACK || st == S_LOCKED || st == S_ACQ);
+  assign can_top = near_top && f1c < 3'd4;
+  assign can_bot = near_bot && f1c > 3'd0;
+  assign rail    = settled && (can_top || can_bot);
+  assign acq_end = (gear == '0) && (quiet >= 6'(ACQ_QUIET));
+  assign leave_hold = (mode != M_HOLD) && !ref_lost;
 
   // next state
   always_comb begin
     nx = st;
     case (st)
-      S_OFF:      if (run && mode == M_OPEN)     nx = S_OL_LOAD;
-                  else if (run && start_pending) nx = S_LOAD;
-      S_BSEARCH:  nx = S_OFF;                    // not built: never entered
+      S_OFF:      if (run && mode == M_OPEN)                         nx = S_OL_LOAD;
+                  else if (run && start_pending)                     nx = S_LOAD;
+                  else if (run && cold_pending && mode != M_HOLD)    nx = S_BSEARCH;
+      S_BSEARCH:  if (!run || cmd_start || mode == M_OPEN)           nx = S_OFF;
+                  else if (mode == M_HOLD)                           nx = S_HOLD;
+                  else if (bs_fail)                                  nx = S_FAIL;
+                  else if (bs_done)                                  nx = S_LOAD;
       S_LOAD:     nx = S_START;
-      S_START:    nx = S_TRACK;
-      S_TRACK, S_LOCKED, S_HOLD: begin
-        if (!run || cmd_start || mode == M_OPEN) nx = S_STOP;
-        else if (mode == M_HOLD)                 nx = S_HOLD;
-        else if (st == S_HOLD && lock_valid)     nx = S_LOCKED;
-        else if (st == S_HOLD)                   nx = S_TRACK;
-        else if (st == S_LOCKED && lost)         nx = S_TRACK;  // loss of lock: oe low
-        else if (st == S_LOCKED && pair_changed) nx = S_TRACK;  // lock was for the old ratio
-        else if (st == S_TRACK && locked)        nx = S_LOCKED;
+      S_START:    if (cold || resync) nx = S_ACQ;
+                  else                nx = S_TRACK;
+      S_TRACK, S_LOCKED, S_ACQ: begin
+        if (!run || cmd_start || mode == M_OPEN)        nx = S_STOP;
+        else if (lms_clamp)                             nx = S_FAIL;
+        else if (mode == M_HOLD || ref_lost)            nx = S_HOLD;
+        else if (st == S_ACQ && acq_end && locked && lock_valid) nx = S_LOCKED;
+        else if (st == S_ACQ && acq_end)                nx = S_TRACK;
+        else if (st != S_ACQ && (rail || pair_changed)) nx = S_ACQ;      // re-acquisition
+        else if (st == S_TRACK && slip && settled)      nx = S_ACQ;
+        else if (st == S_LOCKED && lost)                nx = S_TRACK;    // loss of lock: oe low
+        else if (st == S_TRACK && locked)               nx = S_LOCKED;
       end
-      S_STOP:     nx = S_OFF;
+      S_HOLD: begin
+        if ((!run || cmd_start || mode == M_OPEN || (leave_hold && first_acq)) && hold_stopped)
+                                                        nx = S_OFF;
+        else if (!run || cmd_start || mode == M_OPEN || (leave_hold && first_acq))
+                                                        nx = S_STOP;
+        else if (leave_hold && ref_hold)                nx = S_START;    // divider realigned
+        else if (leave_hold && lock_valid)              nx = S_LOCKED;
+        else if (leave_hold)                            nx = S_TRACK;
+      end
+      S_STOP:     if (meas_pending) nx = S_OL_MEAS;
+                  else              nx = S_OFF;
       S_OL_LOAD:  nx = S_OL_START;
       S_OL_START: if (run && mode == M_OPEN) nx = S_OPEN;
                   else                         nx = S_STOP;
       S_OPEN:     if (!run || mode != M_OPEN || band_written || cmd_start) nx = S_STOP;
+                  else if (cmd_measure)                                    nx = S_STOP;
+      S_OL_MEAS:  if (!run || mode != M_OPEN || cmd_start) nx = S_OFF;
+                  else if (bs_done || bs_fail)               nx = S_OL_START;
+      S_FAIL:     if (!run || cmd_start)                     nx = S_OFF;
       default:    nx = S_OFF;
     endcase
+  end
+
+  // hold entered from band search keeps the ring stopped
+  always_comb begin
+    if (nx != S_HOLD)                        hs_nx = 1'b0;
+    else if (st == S_BSEARCH)                hs_nx = 1'b1;
+    else                                     hs_nx = hold_stopped;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       st <= S_OFF;
-      start_pending <= 1'b0;
-      lock_valid <= 1'b0;
-      settle <= 4'd0;
-      dco_en <= 1'b0; oe <= 1'b0; mmd_rst <= 1'b1;
+      start_pending <= 1'b0; cold_pending <= 1'b0; meas_pending <= 1'b0;
+      lock_valid <= 1'b0; first_acq <= 1'b0; hold_stopped <= 1'b0; cold <= 1'b0;
+      ref_hold <= 1'b0; resync <= 1'b0; slew <= 1'b0; slew_n <= 2'd0; late_q <= 1'b0;
+      run_q <= 1'b0; settle <= 4'd0; quiet <= 6'd0;
+      dco_en <= 1'b0; oe <= 1'b0; mmd_rst <= 1'b1; mon_en <= 1'b0;
     end else begin
       st <= nx;
-      if (cmd_start)        start_pending <= 1'b1;
-      else if (nx == S_LOAD) start_pending <= 1'b0;
+      run_q <= run;
+      hold_stopped <= hs_nx;
+      if (nx != S_HOLD)                     ref_hold <= 1'b0;
+      else if (ref_lost && !hs_nx)          ref_hold <= 1'b1;
+      if (st == S_HOLD && nx == S_START)    resync <= 1'b1;
+      else if (st == S_START)               resync <= 1'b0;
+
+      // leaving hold the divider's phase has drifted: slew it on the proportional path alone,
+      // so the integral does not wind up, until the first decision of the other sign
+      if (loop_upd) late_q <= late;
+      if (st == S_HOLD && (nx == S_TRACK || nx == S_LOCKED)) begin
+        slew <= 1'b1; slew_n <= 2'd0;
+      end else if (!closed || (slew && loop_upd && late != late_q && slew_n == 2'd3)) begin
+        slew <= 1'b0;
+      end else if (slew && loop_upd && slew_n != 2'd3) begin
+        slew_n <= slew_n + 2'd1;
+      end
+
+      if (cmd_start)         start_pending <= 1'b1;
+      else if (nx == S_LOAD && st == S_OFF) start_pending <= 1'b0;
+
+      // cold start: RUN raised without START; again on leaving a hold of the first acquisition
+      if (!run || cmd_start || nx == S_BSEARCH)       cold_pending <= 1'b0;
+      else if (run && !run_q && mode != M_OPEN)       cold_pending <= 1'b1;
+      else if (st == S_HOLD && first_acq && leave_hold && mode != M_OPEN)
+                                                       cold_pending <= 1'b1;
+
+      if (st == S_OPEN && cmd_measure && nx == S_STOP && run && mode == M_OPEN &&
+          !band_written && !cmd_start)                 meas_pending <= 1'b1;
+      else if (st == S_STOP)                           meas_pending <= 1'b0;
+
+      if (nx == S_BSEARCH)                             cold <= 1'b1;
+      else if (nx == S_LOAD && st == S_OFF)            cold <= 1'b0;
+
+      if (nx == S_BSEARCH)                             first_acq <= 1'b1;
+      else if (nx == S_LOCKED || (nx == S_LOAD && st == S_OFF) || nx == S_OFF)
+                                                       first_acq <= 1'b0;
 
       if (nx == S_LOCKED && st != S_HOLD)                  lock_valid <= 1'b1;
-      if (nx == S_STOP || nx == S_OFF || pair_changed || lost ||
-          nx == S_LOAD || nx == S_OL_LOAD)                 lock_valid <= 1'b0;
+      if (nx == S_STOP || nx == S_OFF || pair_changed || lost || ref_lost ||
+          nx == S_LOAD || nx == S_OL_LOAD || nx == S_BSEARCH) lock_valid <= 1'b0;
 
-      // decisions count from the divider's start; kept across TRACK/LOCKED/HOLD
-      if (nx == S_TRACK || nx == S_LOCKED || nx == S_HOLD) begin
+      // decisions count from the divider's start; kept across the closed states and HOLD
+      if (nx == S_TRACK || nx == S_LOCKED || nx == S_HOLD || nx == S_ACQ) begin
         if (!settled) settle <= settle + 4'd1;
       end else begin
         settle <= 4'd0;
       end
 
+      // decisions in ACQ since it was entered or F1 last stepped
+      if (st != S_ACQ || f1_up || f1_dn || slip || long_run) quiet <= 6'd0;
+      else if (loop_upd && quiet != 6'd63)             quiet <= quiet + 6'd1;
+
       // registered outputs from the next state (glitch-free)
-      dco_en  <= !(nx == S_OFF || nx == S_LOAD || nx == S_OL_LOAD || nx == S_BSEARCH);
-      mmd_rst <= !(nx == S_TRACK || nx == S_LOCKED || nx == S_HOLD || nx == S_OPEN);
+      dco_en  <= !(nx == S_OFF || nx == S_LOAD || nx == S_OL_LOAD || nx == S_BSEARCH ||
+                   nx == S_FAIL || nx == S_OL_MEAS || hs_nx);
+      mmd_rst <= !(nx == S_TRACK || nx == S_LOCKED || nx == S_ACQ || nx == S_OPEN ||
+                   (nx == S_HOLD && !hs_nx));
       oe      <= (nx == S_LOCKED) || (nx == S_OPEN) ||
-                 (nx == S_HOLD && lock_valid && !pair_changed && !lost);
+                 ((nx == S_HOLD || nx == S_ACQ) && lock_valid && !pair_changed && !lost &&
+                  !ref_lost && !hs_nx);
+      mon_en  <= (nx == S_TRACK || nx == S_LOCKED || nx == S_ACQ || (nx == S_HOLD && !hs_nx));
     end
   end
 
   // datapath controls from the present state
-  logic closed;
-  assign closed      = (st == S_TRACK || st == S_LOCKED);
   assign load_codes  = (st == S_LOAD);
   // the band and F1 change at the edge OFF -> LOAD (or OL_LOAD): dco_en has been low for
   // the whole OFF cycle and stays low through LOAD, so no coarse code changes within a
-  // cycle of the ring stopping or starting
-  assign load_coarse = (st == S_OFF) && (nx == S_LOAD || nx == S_OL_LOAD);
-  assign open_loop   = (st == S_OL_LOAD || st == S_OL_START || st == S_OPEN);
-  assign div_run     = (st == S_TRACK || st == S_LOCKED || st == S_HOLD || st == S_OPEN);
+  // cycle of the ring stopping or starting; after band search the ring has stopped a cycle ago
+  assign load_coarse = ((st == S_OFF) && (nx == S_LOAD || nx == S_OL_LOAD)) ||
+                       ((st == S_BSEARCH) && (nx == S_LOAD));
+  assign bsearch     = (st == S_BSEARCH || st == S_OL_MEAS);
+  assign bs_start    = (st == S_OFF) && (nx == S_BSEARCH);
+  assign bs_measure  = (st == S_STOP) && (nx == S_OL_MEAS);
+  assign bs_abort    = bsearch && (nx != st);
+  assign open_loop   = (st == S_OL_LOAD || st == S_OL_START || st == S_OPEN || st == S_OL_MEAS);
+  assign div_run     = (st == S_TRACK || st == S_LOCKED || st == S_ACQ || st == S_OPEN ||
+                        (st == S_HOLD && !hold_stopped));
   assign loop_upd    = closed && settled;
+  assign f1_up       = (st == S_ACQ) && settled && can_top && quiet >= 6'(F1_GAP) && nx == S_ACQ;
+  assign f1_dn       = (st == S_ACQ) && settled && can_bot && quiet >= 6'(F1_GAP) && nx == S_ACQ;
+  assign acq         = (st == S_ACQ) && settled;
   assign hold        = (st == S_HOLD);
-  assign lms_upd     = closed && settled && lms_en && mode == M_FRAC;
+  assign lms_upd     = (st == S_TRACK || st == S_LOCKED) && settled && lms_en && mode == M_FRAC;
   assign lock_clear  = (st == S_LOAD || st == S_START || st == S_OFF || st == S_STOP ||
-                        pair_changed);
-  assign lock_en     = (closed || st == S_HOLD) && settled;
-  assign lock_acq    = closed;
-  assign sat_watch   = closed && settled;
+                        st == S_BSEARCH || st == S_FAIL || pair_changed || ref_lost);
+  assign lock_en     = (closed || (st == S_HOLD && !hold_stopped)) && settled;
+  assign lock_acq    = (st == S_TRACK || st == S_LOCKED);
+  assign sat_watch   = (st == S_TRACK || st == S_LOCKED) && settled;
+  assign cal_fail    = lms_clamp && closed && nx == S_FAIL;
 
-  // gear: the register GEAR at a start from stored codes; a kick to GEAR_REACQ on a long run and
-  // on leaving hold (only upwards: a kick never lowers the present gear)
+  // gear: GEAR_COLD after band search and on a ratio commit in a closed state, the register
+  // GEAR at a start from stored codes, GEAR_RAIL near a rail, after a slip in ACQ and on
+  // leaving hold, GEAR_REACQ on a long run (a kick never lowers the gear)
   always_comb begin
     gear_load  = 1'b0;
     gear_start = gear_stored;
     if (st == S_START) begin
       gear_load  = 1'b1;
-      gear_start = gear_stored;
-    end else if ((closed && long_run) || (st == S_HOLD && nx != S_HOLD && nx != S_STOP)) begin
+      gear_start = cold ? GEAR_W'(GEAR_COLD) : (resync ? GEAR_W'(GEAR_RAIL) : gear_stored);
+    end else if (st != S_ACQ && closed && nx == S_ACQ && pair_changed) begin
+      gear_load  = (gear < GEAR_W'(GEAR_COLD));
+      gear_start = GEAR_W'(GEAR_COLD);
+    end else if (st != S_ACQ && closed && nx == S_ACQ) begin
+      gear_load  = (gear < GEAR_W'(GEAR_RAIL));
+      gear_start = GEAR_W'(GEAR_RAIL);
+    end else if (st == S_ACQ && slip) begin
+      gear_load  = (gear < GEAR_W'(GEAR_RAIL));
+      gear_start = GEAR_W'(GEAR_RAIL);
+    end else if (st == S_HOLD && (nx == S_TRACK || nx == S_LOCKED)) begin
+      gear_load  = (gear < GEAR_W'(GEAR_HOLD));     // the divider drifted during hold
+      gear_start = GEAR_W'(GEAR_HOLD);
+    end else if (closed && long_run) begin
       gear_load  = (gear < GEAR_W'(GEAR_REACQ));
       gear_start = GEAR_W'(GEAR_REACQ);
     end

@@ -1,11 +1,11 @@
 `timescale 1ns/1ps
-// Logara RTL bench, part 2: logara_ctrl through its register port, closed around an ideal
-// timing model of the analog loop (below). Output: see tb_pkg.
+// Logara RTL bench, part 2: logara_ctrl through its register port, closed around a behavioural
+// model of the ring, clk2, divider, DTC and detector (below). Output: see tb_pkg.
 
 module automatic tb_top;
   import tb_pkg::*;
 
-  logic        clk = 1'b0, rst_n = 1'b0, late = 1'b0, reg_we = 1'b0;
+  logic        clk = 1'b0, rst_n, late = 1'b0, reg_we = 1'b0;
   logic [3:0]  reg_addr = 4'd0;
   logic [15:0] reg_wdata = 16'd0, reg_rdata;
   logic        dco_en, oe, mmd_rst, locked, int_sat;
@@ -21,10 +21,18 @@ module automatic tb_top;
   logic [11:0] dtc_code;
   logic [23:0] w_word;
 
-  always #10 clk = ~clk;
+  logic clk2 = 1'b0, fdiv = 1'b0;
+  bit   ref_on = 1'b1;
+  longint tick = 0;
+  // reference: rising edges stay on the 10 ns + 20 k ns grid; low while ref_on is 0
+  always begin
+    #10;
+    tick++;
+    clk = ref_on && (tick % 2 == 1);
+  end
 
   logara_ctrl dut (
-    .clk_ref(clk), .rst_n, .late, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+    .clk_ref(clk), .rst_n, .late, .clk2, .fdiv, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
     .dco_en, .oe, .mmd_rst, .p, .cdis, .s1, .s2, .f1, .f2, .f3, .dsel1, .dsel2, .dcap,
     .locked, .state, .int_sat, .dtc_code, .w_word, .g_gain, .acc_res
   );
@@ -56,22 +64,32 @@ module automatic tb_top;
   endtask
 
   // ------------------------------------------------------------------ timing model
-  // Times in ps, reference rising edges R_k every 20000 ps.
-  //   DCO period  T = T0 + T_BAND * band + T_F1 * n1 + R23 * A3 * n2 + A3 * n3 (n: bits set),
-  //               scaled by 1 + ppm * 1e-6; true F2/F3 ratio R23 = 8.3 against K23 = 8
-  //   divider     released when mmd_rst falls; a ratio written at R_k sets the cycle after
-  //               the current one, as spice/mmd.sp: t_div_k = t_div_(k-1) + (8 + p_(k-1)) * T_k
-  //   DTC         t_ck = t_div_k + D0 + code * lsb_dtc, lsb_dtc = T_target * 16 / G0
-  //   detector    late = (t_ck + noise > R_(k+1) + ref_shift), seeded Gaussian noise, driven
-  //               at R_(k+1) + 10.5 ns like the retiming flop, taken by the logic at R_(k+2)
-  localparam real T_BAND = 65.0, T_F1 = 30.0, A3 = 0.2, R23 = 8.3, D0 = 400.0;
+  // Times in ps; reference rising edges R_k at 10000 + 20000 k while the reference runs.
+  //   ring        runs while dco_en is high (and the ring is not stuck); period
+  //               T = T0 + T_BAND * band + T_F1 * n1 + R23 * A3 * n2 + A3 * n3 (n: bits set),
+  //               scaled by 1 + ppm * 1e-6, taken from the codes 1 ns after each reference
+  //               edge; true F2/F3 ratio R23 = 8.3 against K23 = 8
+  //   clk2        toggles on every ring edge while mmd_rst is low
+  //   divider     counts ring edges while mmd_rst is low; its edge (fdiv, one ring period
+  //               wide) ends a cycle of 8 + p ring periods, p taken at the edge before, so a
+  //               ratio written at R_k sets the cycle after the current one (spice/mmd.sp).
+  //               Released while the ring runs, its first cycle is placed to end at
+  //               about R + D0 + phi0 later (a start near lock); released before the ring
+  //               starts (band search), it counts from the ring's first edge
+  //   DTC         t_ck = t_div + D0 + code * lsb_dtc, lsb_dtc = T_target * 16 / G0
+  //   detector    armed on the reference's falling edge, decided by the first ck after it:
+  //               late = (ck + noise after the reference's rising edge nearest it, shifted by
+  //               ref_shift), so the error wraps at half a reference period; retimed on the
+  //               next falling edge + 0.5 ns, taken by the logic at the rising edge after
+  real T_BAND = 65.0, T_F1 = 30.0, A3 = 0.2, R23 = 8.3;     // changed by one case only
+  localparam real D0 = 400.0;
   localparam real G0 = 16000.0;
   real    t_target = 20000.0 / 9.375;
   real    T0 = 0.0, lsb_dtc = 1.0, sigma = 2.0, ref_shift = 0.0, ppm = 0.0, phi0 = 30.0;
-  bit     model_on = 1'b0, dec_q = 1'b0, div_running = 1'b0;
-  real    t_div = 0.0, last_err = 0.0;
+  bit     model_on = 1'b0, dec_q = 1'b0, armed = 1'b0, ring_stuck = 1'b0;
+  real    last_err = 0.0, t_cur = 2000.0, t_lastR = 0.0;
   int     seed = 20240611;
-  longint n_dec = 0;
+  longint n_dec = 0, n_fdiv = 0, n_ck = 0;
 
   function automatic real period();
     int nb;
@@ -83,52 +101,116 @@ module automatic tb_top;
     return t * (1.0 + ppm * 1e-6);
   endfunction
 
+  // the period of a band at F1 2 and fine word w (F3 LSBs, K23 = 8)
+  function automatic real period_at(input int band, input int n1, input real w);
+    int q;
+    q = int'($floor(w / 8.0));
+    return T0 + T_BAND * band + T_F1 * n1 + A3 * (R23 * q + (w - 8.0 * q));
+  endfunction
+
   // set the model for ratio n with the lock point at fine word w_lock (F3 LSBs, K23 = 8,
   // band 24, two F1 bits)
   task automatic model_setup(input real n, input real w_lock);
-    real fine;
-    int  q;
     t_target = 20000.0 / n;
-    q        = int'($floor(w_lock / 8.0));
-    fine     = A3 * (R23 * q + (w_lock - 8.0 * q));
-    T0       = t_target - T_BAND * 24 - T_F1 * 2 - fine;
+    T0       = 0.0;
+    T0       = t_target - period_at(24, 2, w_lock);
     lsb_dtc  = t_target * 16.0 / G0;
   endtask
 
-  logic [2:0] p_prev;   // the ratio the divider took a cycle ago (spice/mmd.sp's latency)
-
-  always begin : model
-    real tR, t_ck, noise;
-    @(posedge clk);
-    tR = $realtime * 1000.0;
+  // codes are read 1 ns after each reference edge
+  always @(posedge clk) begin
+    t_lastR = $realtime * 1000.0;
     #1;
-    if (!model_on || mmd_rst) begin
-      div_running = 1'b0;
-    end else begin
-      if (!div_running) begin
-        div_running = 1'b1;
-        t_div = tR - D0 + phi0;
-        p_prev = p;
-      end
-      t_div = t_div + (8 + p_prev) * period();
-      p_prev = p;
-      @(negedge clk); #1;
-      noise = sigma * $dist_normal(seed, 0, 1000) / 1000.0;
-      t_ck = t_div + D0 + dtc_code * lsb_dtc;
-      last_err = t_ck - (tR + 20000.0 + ref_shift);
-      dec_q = (last_err + noise > 0.0);
-      n_dec++;
-    end
+    t_cur = period();
   end
+
+  always @(posedge mmd_rst) clk2 = 1'b0;
+
+  function automatic real now_ps();
+    return $realtime * 1000.0;
+  endfunction
+
+  // the detector: one decision for the first ck after the falling edge
+  task automatic bbpd_fire(input real tc);
+    real e, noise;
+    n_ck++;
+    if (!armed) return;
+    armed = 1'b0;
+    e = tc - ref_shift - 10000.0;
+    e = e - 20000.0 * $floor(e / 20000.0 + 0.5);
+    noise = sigma * $dist_normal(seed, 0, 1000) / 1000.0;
+    last_err = e;
+    dec_q = (e + noise > 0.0);
+    n_dec++;
+  endtask
 
   always @(negedge clk) begin
     #0.5;
     late = dec_q;
+    armed = 1'b1;
+  end
+
+  // ring, clk2 and divider
+  always begin : ring
+    real t_ring, t_ck;
+    int  cnt, plat;
+    bit  div_on, was_rst, fresh;
+    wait (model_on && dco_en && !ring_stuck);
+    t_ring = now_ps();
+    t_cur = period();
+    cnt = 0; plat = p; div_on = 1'b0; was_rst = 1'b1; fresh = 1'b1;
+    while (model_on && dco_en && !ring_stuck) begin
+      #((t_ring + t_cur - now_ps()) / 1000.0);
+      t_ring = t_ring + t_cur;
+      if (fdiv) fdiv = 1'b0;
+      if (mmd_rst) begin
+        was_rst = 1'b1;
+        div_on = 1'b0;
+        clk2 = 1'b0;
+      end else begin
+        clk2 = ~clk2;
+        if (was_rst) begin
+          // divider released: its first cycle is placed relative to the last reference edge
+          was_rst = 1'b0;
+          div_on = 1'b1;
+          plat = p;
+          if (!fresh && now_ps() - t_lastR < 5000.0 && t_lastR - D0 + phi0 < t_ring) begin
+            real t0;
+            t0 = t_lastR - D0 + phi0;
+            cnt = 0;
+            while (t0 + t_cur * (cnt + 1) <= t_ring + 0.001) cnt++;
+            t_ring = t0 + t_cur * cnt;
+          end else begin
+            cnt = 1;
+          end
+        end else begin
+          cnt++;
+        end
+        if (div_on && cnt == 8 + plat) begin
+          fdiv = 1'b1;
+          n_fdiv++;
+          plat = p;
+          cnt = 0;
+          t_ck = t_ring + D0 + dtc_code * lsb_dtc;
+          fork
+            begin
+              real tc;
+              tc = t_ck;
+              #((tc - now_ps()) / 1000.0);
+              bbpd_fire(tc);
+            end
+          join_none
+        end
+      end
+      fresh = 1'b0;
+    end
+    fdiv = 1'b0;
   end
 
   // ------------------------------------------------------------------ helpers
   task automatic reset_dut();
     model_on = 1'b0; dec_q = 1'b0; ref_shift = 0.0; ppm = 0.0; phi0 = 30.0;
+    ring_stuck = 1'b0; ref_on = 1'b1; armed = 1'b0;
     reg_we = 1'b0;
     rst_n = 1'b0;
     cycles(2);
@@ -212,6 +294,138 @@ module automatic tb_top;
     det = {det, $sformatf("%0d:%0d>%0d ", off, c_w, c_w1)};
   endtask
 
+
+
+  // X or Z on any output, at both clock edges from the first edge after reset is applied
+  int   x_seen = 0, x_checks = 0;
+  bit   x_armed = 1'b0;
+  string x_first = "";
+  // any X or Z bit makes the reduction XOR unknown
+  function automatic bit xz(input logic [255:0] v);
+    return (^v) === 1'bx;
+  endfunction
+
+  always @(clk) begin
+    #0.2;
+    if (x_armed) begin
+      string where;
+      x_checks++;
+      where = {xz({dco_en, oe, mmd_rst, p}) ? "dco_en/oe/mmd_rst/p " : "",
+               xz({cdis, s1, s2}) ? "coarse " : "", xz({f1, f2, f3}) ? "fine " : "",
+               xz({dsel1, dsel2, dcap, dtc_code}) ? "dtc " : "",
+               xz({locked, state, int_sat}) ? "status " : "",
+               xz({w_word, g_gain, acc_res}) ? "debug " : "",
+               xz(reg_rdata) ? $sformatf("reg_rdata(addr %0d) ", reg_addr) : ""};
+      if (where != "") begin
+        if (x_seen == 0) x_first = $sformatf("at %0t ns in %s", $time, where);
+        x_seen++;
+      end
+    end
+  end
+
+  // ------------------------------------------------------------------ cold start helpers
+  localparam int S_BSEARCH = 1, S_ACQ = 11, S_FAIL = 12, S_OL_MEAS = 13;
+  localparam int CTRL_MEAS = 64, CTRL_PAGE = 128;
+  localparam int P1_BAND = 3, P1_F1 = 4, P1_INTEG = 5, P1_GAIN = 6, P1_COUNT = 7, P1_CAUSE = 15;
+
+  // coarse codes may change only with the ring and oe low since the last clock edge
+  int   coarse_bad = 0;
+  logic en_before = 1'b0;
+  always @(posedge clk) en_before = dco_en | oe;      // before the edge's updates
+  always @(cdis or s1 or s2) begin
+    #0.5;
+    if (rst_n && (dco_en || oe || en_before)) coarse_bad++;
+  end
+
+  // oe rising without lock outside open loop and hold
+  int   oe_unlocked = 0;
+  always @(posedge oe) begin
+    #0.5;
+    if (!locked && state != 4'(S_OPEN) && state != 4'(S_HOLD)) oe_unlocked++;
+  end
+
+  // a page-1 read (live values)
+  task automatic read_p1(input int a, output int d, input int ctrl);
+    reg_write(A_CTRL, ctrl | CTRL_PAGE);
+    reg_read(a, d);
+    reg_write(A_CTRL, ctrl);
+  endtask
+
+  // count of a trial at band b, mid fine codes (the model's expectation, ring edges / 2)
+  function automatic real count_model(input int b);
+    return 24.0 * 20000.0 / (2.0 * period_at(b, 2, 136.0));
+  endfunction
+
+  // the model's band whose count (unquantised) is nearest 12 N
+  function automatic int band_nearest(input real n);
+    int bb = 0;
+    real best_d = 1.0e9;
+    for (int b = 0; b < 48; b++)
+      if ($abs(count_model(b) - 12.0 * n) < best_d) begin
+        best_d = $abs(count_model(b) - 12.0 * n); bb = b;
+      end
+    return bb;
+  endfunction
+
+  // settings for a cold start (K23 8, tb gains), then RUN without START
+  task automatic cold_start(input int mode, input int n_int, input int frac);
+    reg_write(A_K23, 8);
+    reg_write(A_KP, 207);
+    reg_write(A_KI, 8);
+    reg_write(A_LOCKW, 32);
+    reg_write(A_LOCKR, 8);
+    reg_write(A_MU, 2);
+    reg_write(A_GAIN, 16000);
+    reg_write(A_NINT, n_int);
+    reg_write(A_FRAC, frac);
+    reg_write(A_CTRL, mode | CTRL_COMMIT);
+    model_on = 1'b1;
+    reg_write(A_CTRL, mode | CTRL_RUN);
+  endtask
+
+  // follow a band search to its end: cycles in BSEARCH, trials (ring starts), oe high cycles
+  task automatic watch_search(input int limit, output int n, output int trials, output int oe_hi);
+    logic en_q;
+    n = 0; trials = 0; oe_hi = 0; en_q = dco_en;
+    while (state != 4'(S_BSEARCH) && n < 20) begin cycles(1); n++; end
+    n = 0;
+    while (state == 4'(S_BSEARCH) && n < limit) begin
+      cycles(1); n++;
+      trials += (dco_en && !en_q);
+      en_q = dco_en;
+      oe_hi += oe;
+    end
+  endtask
+
+  // one band search at ratio n (model lock point w_lock at band 24): the band picked
+  task automatic bs_case(input string name, input int n_int, input int frac, input int mode);
+    int n, trials, oe_hi, pick, want, d, cb0;
+    real nn, dbest, dpick;
+    nn = n_int + frac / 65536.0;
+    case_begin(name);
+    reset_dut();
+    model_setup(9.375, 140.4);
+    cb0 = coarse_bad;
+    cold_start(mode, n_int, frac);
+    watch_search(400, n, trials, oe_hi);
+    cycles(3);
+    read_p1(P1_BAND, pick, mode | CTRL_RUN);
+    want = band_nearest(nn);
+    dbest = $abs(count_model(want) - 12.0 * nn);
+    dpick = $abs(count_model(pick) - 12.0 * nn);
+    read_p1(P1_COUNT, d, mode | CTRL_RUN);
+    check(n > 0 && n <= 300, $sformatf("search took %0d cycles (limit 300, 6 us)", n));
+    check(trials <= 7, $sformatf("%0d trials", trials));
+    check(dpick <= dbest + 1.0, $sformatf("band %0d picked (%0.1f counts off), nearest %0d (%0.1f)",
+                                          pick, dpick, want, dbest));
+    check(oe_hi == 0, "oe high during band search");
+    check(coarse_bad == cb0, "coarse codes changed with the ring or oe on");
+    check(state == 4'(S_ACQ) || state == 4'(S_TRACK) || state == 4'(S_LOCKED),
+          $sformatf("state %0d after the search", state));
+    case_end($sformatf("N = %0.5f: %0d trials in %0d cycles (%0.2f us); band %0d (model count %0.1f, target %0.2f); nearest by the model %0d",
+                       nn, trials, n, n * 0.02, pick, count_model(pick), 12.0 * nn, want));
+  endtask
+
   // ------------------------------------------------------------------ LMS case
   task automatic lms_case(input string name, input int frac, input real rel, input int n_run);
     int   g_init, n_lock, oe_bad, gsum, cnt;
@@ -240,6 +454,32 @@ module automatic tb_top;
   initial begin : main
     int d, n_lock, oe_bad, errs, cnt, cnt2, s;
     real m, r;
+    rst_n = 1'b0;                         // from X at time 0: every asynchronous reset sees it
+
+    // ---- reset_no_x: no X or Z on any output from the first clock edge after reset ----
+    case_begin("reset_no_x");
+    begin
+      int n;
+      @(posedge clk);                     // the first edge with reset applied
+      x_armed = 1'b1;
+      cycles(2);
+      rst_n = 1'b1;
+      cycles(1);
+      model_setup(9.375, 140.4);
+      cold_start(1, 9, 24576);
+      n = 0;
+      // every address on both pages while band search, acquisition and lock run
+      for (int i = 0; i < 700; i++) begin
+        reg_addr = 4'(i % 16);
+        cycles(1);
+        if (i == 350) reg_write(A_CTRL, 1 | CTRL_RUN | CTRL_PAGE);
+      end
+      reg_write(A_CTRL, 1 | CTRL_RUN);
+      check(x_seen == 0, $sformatf("%0d checks with X or Z, first %s", x_seen, x_first));
+      check(locked, "no lock within 700 cycles of the cold start");
+      case_end($sformatf("%0d checks at both clock edges (reset, band search, acquisition, lock; every register on both pages): X or Z in %0d",
+                         x_checks, x_seen));
+    end
 
     sigma = 2.0;
 
@@ -568,13 +808,14 @@ module automatic tb_top;
       wait_lock(4000, n_lock, oe_bad);
       check(n_lock >= 0, "no lock within 4000 cycles");
       cycles(500);
-      // detector error of cycles w-2 .. w+3 around the write sampled at R_w
+      // detector error around the write sampled at R_w; the edge ending cycle k is judged
+      // near R_(k+1), so the error read at R_(k+1) + 12 ns is cycle k's
       for (int i = 0; i < 3; i++) begin @(negedge clk); #2; e_before.push_back(last_err); end
       reg_write(A_DTC, 50);                         // 50 LSB, about 107 ps
-      for (int i = 0; i < 3; i++) begin @(negedge clk); #2; e_after.push_back(last_err); end
-      // e_before[2] is cycle w-1, e_after[0] cycle w (old offset), e_after[1] cycle w+1
-      drift = e_after[0] - e_before[2];
-      jump  = e_after[1] - e_after[0];
+      for (int i = 0; i < 4; i++) begin @(negedge clk); #2; e_after.push_back(last_err); end
+      // e_after[0] is cycle w-1, e_after[1] cycle w (old offset), e_after[2] cycle w+1
+      drift = e_after[1] - e_after[0];
+      jump  = e_after[2] - e_after[1];
       check($abs(drift) < 15.0, $sformatf("error moved %0.1f ps in the write's own cycle", drift));
       check($abs(jump - 50.0 * lsb_dtc) < 15.0,
             $sformatf("error jumped %0.1f ps at cycle w+1, want %0.1f", jump, 50.0 * lsb_dtc));
@@ -623,6 +864,492 @@ module automatic tb_top;
       check(t_lost == 0, $sformatf("lock or oe low in %0d cycles after oe rose", t_lost));
       case_end($sformatf("start sampled at R_0: divider released at R_%0d, locked at R_%0d, oe at R_%0d (%0d cycles after the divider), kept to R_40",
                          t_div, t_lock, t_oe, t_oe - t_div));
+    end
+
+
+    // ---- bs_9375: cold start, band search, acquisition, lock (R3, R11) ----
+    bs_case("bs_9375", 9, 24576, 1);
+    case_begin("cold_lock_9375");
+    begin
+      int t0, n_acq, oe_before, f1_moved, st_seen_acq;
+      logic [3:0] f1_at_track;
+      // continue from bs_9375: count from its RUN write (about 20 cycles before the search)
+      n_acq = 0; oe_before = 0; st_seen_acq = 0;
+      for (int i = 0; i < 1500; i++) begin
+        cycles(1);
+        n_acq++;
+        st_seen_acq |= (state == 4'(S_ACQ));
+        oe_before += oe && !locked;
+        if (locked && state == 4'(S_LOCKED)) break;
+      end
+      f1_at_track = f1;
+      f1_moved = 0;
+      for (int i = 0; i < 1000; i++) begin cycles(1); f1_moved += (f1 != f1_at_track) || !locked; end
+      err_stats(500, m, r);
+      check(st_seen_acq == 1, "ACQ not seen after the search");
+      check(locked && state == 4'(S_LOCKED), $sformatf("no lock %0d cycles after the search", n_acq));
+      check(oe_before == 0, "oe high before lock");
+      check(f1_moved == 0, "F1 moved or lock lost in tracking");
+      check($abs(m) < 10.0, $sformatf("error mean %0.2f ps", m));
+      case_end($sformatf("locked %0d cycles (%0.2f us) after the search; F1 %0d frozen and lock held 1000 cycles; error mean %0.2f rms %0.2f ps",
+                         n_acq, n_acq * 0.02, popcount(64'(f1)), m, r));
+    end
+
+    // ---- lock_from_reset: reset to lock at 9.375, band search included (20 us target) ----
+    case_begin("lock_from_reset");
+    begin
+      int n, nbs, seen_bs;
+      reset_dut();
+      model_setup(9.375, 100.0);
+      phi0 = 7000.0;                       // divider far from the reference at its start
+      cold_start(1, 9, 24576);
+      n = -1; nbs = 0; seen_bs = 0;
+      for (int i = 0; i < 2000; i++) begin
+        cycles(1);
+        if (state == 4'(S_BSEARCH)) begin nbs++; seen_bs = 1; end
+        if (locked && state == 4'(S_LOCKED)) begin n = i; break; end
+      end
+      check(seen_bs == 1, "no band search");
+      check(n >= 0 && n < 1000, $sformatf("lock %0d cycles after RUN (limit 1000, 20 us)", n));
+      case_end($sformatf("RUN to lock %0d cycles (%0.2f us), band search %0d cycles (%0.2f us)",
+                         n, n * 0.02, nbs, nbs * 0.02));
+    end
+
+    bs_case("bs_8000", 8, 0, 0);
+    bs_case("bs_1199", 11, 64880, 1);
+
+
+    // ---- cold_lock_corner_steps: steps as measured (coarse 112 / 144 / 87 ps at tt / ss / ff,
+    // F1 half a coarse step a cell, F3 0.44 / 0.54 / 0.36 ps, F2 7.8 F3 LSBs), the reset gains
+    // KP 118 and KI 7, targets 0, 0.3 and 0.5 band steps from a band's mid-fine period ----
+    case_begin("cold_lock_corner_steps");
+    begin
+      real tb[3] = '{112.0, 144.0, 87.0};
+      real a3[3] = '{0.44, 0.54, 0.36};
+      real offs[3] = '{0.0, 0.3, 0.5};
+      string cn[3] = '{"tt", "ss", "ff"};
+      int n_lock, worst;
+      string det;
+      det = ""; worst = 0;
+      foreach (tb[c]) begin
+        det = {det, cn[c], ":"};
+        foreach (offs[j]) begin
+          T_BAND = tb[c]; T_F1 = tb[c] / 2.0; A3 = a3[c]; R23 = 7.8;
+          reset_dut();
+          model_setup(9.375, 136.0);
+          T0 = T0 - offs[j] * T_BAND;
+          reg_write(A_K23, 8);
+          reg_write(A_NINT, 9);
+          reg_write(A_FRAC, 24576);
+          reg_write(A_CTRL, 1 | CTRL_COMMIT);
+          model_on = 1'b1;
+          reg_write(A_CTRL, 1 | CTRL_RUN);
+          n_lock = -1;
+          for (int i = 0; i < 2000; i++) begin
+            cycles(1);
+            if (locked && state == 4'(S_LOCKED)) begin n_lock = i; break; end
+          end
+          check(n_lock >= 0 && n_lock < 1000,
+                $sformatf("%s, target %0.1f band steps off: lock after %0d cycles", cn[c], offs[j], n_lock));
+          if (n_lock > worst || n_lock < 0) worst = (n_lock < 0) ? 9999 : n_lock;
+          det = {det, $sformatf(" %0.1f band %0d F1 %0d lock %0d;", offs[j], dut.band, popcount(64'(f1)), n_lock)};
+        end
+        det = {det, " "};
+      end
+      T_BAND = 65.0; T_F1 = 30.0; A3 = 0.2; R23 = 8.3;
+      case_end($sformatf("target offset in band steps, band, F1, cycles from RUN to lock: %sworst %0d cycles (%0.1f us)",
+                         det, worst, worst * 0.02));
+    end
+
+    // ---- acq_moves_f1: the lock point half-way between two bands' mid-fine periods, out of the
+    // F2:F3 range of either: acquisition steps F1, then freezes it ----
+    case_begin("acq_moves_f1");
+    begin
+      int n, f1_steps, f1_after, n_tr;
+      logic [3:0] f1_prev;
+      reset_dut();
+      // the target 32.5 ps above band 24's mid-fine period: F1 3 at band 24, 1 at band 25
+      model_setup(9.375, 136.0);
+      T0 = T0 - 32.5;
+      cold_start(1, 9, 24576);
+      n = -1; f1_steps = 0; f1_prev = 4'b0011;
+      for (int i = 0; i < 2000; i++) begin
+        cycles(1);
+        if (state == 4'(S_ACQ) && f1 != f1_prev) f1_steps++;
+        if (state != 4'(S_BSEARCH)) f1_prev = f1;
+        if (locked && state == 4'(S_LOCKED)) begin n = i; break; end
+      end
+      f1_after = 0;
+      for (int i = 0; i < 1000; i++) begin cycles(1); f1_after += (f1 != f1_prev); end
+      check(f1_steps >= 1, "F1 never stepped in acquisition");
+      check(n >= 0, "no lock");
+      check(f1_after == 0, "F1 moved after acquisition");
+      check((dut.band == 24 && popcount(64'(f1)) == 3) || (dut.band == 25 && popcount(64'(f1)) == 1),
+            $sformatf("band %0d with F1 %0d at lock", dut.band, popcount(64'(f1))));
+      case_end($sformatf("band %0d: F1 stepped %0d time(s) in ACQ, F1 %0d at lock after %0d cycles; frozen over 1000 cycles",
+                         dut.band, f1_steps, popcount(64'(f1)), n));
+    end
+
+    // ---- reacq_near_rail: tracking drifts near the F2 rail: re-acquisition, ring running ----
+    case_begin("reacq_near_rail");
+    begin
+      int n, acq_seen, bs_seen, drop, f1_0;
+      reset_dut();
+      model_setup(9.375, 250.0);                    // lock point above 7/8 of 0..272
+      reg_write(A_GEAR, 3);
+      start_loop(1, 9, 24576, 236, 16000, 1'b0, 2); // stored codes: tracking first
+      f1_0 = 2; acq_seen = 0; bs_seen = 0; drop = 0; n = -1;
+      for (int i = 0; i < 4000; i++) begin
+        cycles(1);
+        acq_seen |= (state == 4'(S_ACQ));
+        bs_seen  |= (state == 4'(S_BSEARCH));
+        if (state != 4'(S_LOAD) && state != 4'(S_OFF)) drop += !dco_en;
+        if (acq_seen && locked && state == 4'(S_LOCKED)) begin n = i; break; end
+      end
+      err_stats(300, m, r);
+      check(acq_seen == 1, "no re-acquisition");
+      check(bs_seen == 0, "band search ran");
+      check(drop == 0, "ring stopped");
+      check(popcount(64'(f1)) == 3, $sformatf("F1 %0d, want 3", popcount(64'(f1))));
+      check(n >= 0 && $abs(m) < 10.0, $sformatf("no lock after re-acquisition (mean %0.2f ps)", m));
+      case_end($sformatf("F1 2 -> %0d with the ring running; locked after %0d cycles; W %0d; error mean %0.2f ps",
+                         popcount(64'(f1)), n, w_word[23:8], m));
+    end
+
+    // ---- hold_during_search: oe low, ring stopped; band search restarts on leaving (S4) ----
+    case_begin("hold_during_search");
+    begin
+      int oe_hi, en_hi, n, bs_again, acq_hold_oe, n_lock;
+      reset_dut();
+      model_setup(9.375, 140.4);
+      cold_start(1, 9, 24576);
+      while (state != 4'(S_BSEARCH)) cycles(1);
+      cycles(60);                                     // mid-search
+      reg_write(A_CTRL, 2 | CTRL_RUN);
+      cycles(3);
+      check(state == 4'(S_HOLD), $sformatf("state %0d, want HOLD", state));
+      oe_hi = 0; en_hi = 0;
+      for (int i = 0; i < 300; i++) begin cycles(1); oe_hi += oe; en_hi += dco_en; end
+      check(oe_hi == 0 && en_hi == 0, $sformatf("oe %0d, dco_en %0d cycles high in hold", oe_hi, en_hi));
+      reg_write(A_CTRL, 1 | CTRL_RUN);
+      bs_again = 0;
+      for (int i = 0; i < 20; i++) begin cycles(1); bs_again |= (state == 4'(S_BSEARCH)); end
+      check(bs_again == 1, "band search did not restart");
+      // hold in the first acquisition: ring running, oe low, band search again on leaving
+      while (state == 4'(S_BSEARCH)) cycles(1);
+      cycles(20);
+      check(state == 4'(S_ACQ), $sformatf("state %0d, want ACQ", state));
+      reg_write(A_CTRL, 2 | CTRL_RUN);
+      acq_hold_oe = 0; en_hi = 0;
+      for (int i = 0; i < 300; i++) begin cycles(1); acq_hold_oe += oe; en_hi += !dco_en; end
+      check(state == 4'(S_HOLD) && acq_hold_oe == 0 && en_hi == 0,
+            $sformatf("hold in ACQ: state %0d, oe %0d, ring off %0d cycles", state, acq_hold_oe, en_hi));
+      reg_write(A_CTRL, 1 | CTRL_RUN);
+      bs_again = 0; n_lock = -1;
+      for (int i = 0; i < 2000; i++) begin
+        cycles(1);
+        bs_again |= (state == 4'(S_BSEARCH));
+        if (locked && state == 4'(S_LOCKED)) begin n_lock = i; break; end
+      end
+      check(bs_again == 1, "band search did not restart after hold in ACQ");
+      check(n_lock >= 0, "no lock after the restart");
+      case_end($sformatf("hold in search: ring and oe off 300 cycles; hold in first ACQ: oe off, ring on; both restart band search; lock %0d cycles after the second", n_lock));
+    end
+
+    // ---- open_loop_count: the band-search counter reads the open-loop frequency ----
+    case_begin("open_loop_count");
+    begin
+      int d, oe_meas, n;
+      real want;
+      reset_dut();
+      model_setup(9.375, 140.4);
+      model_on = 1'b1;
+      reg_write(A_K23, 8);
+      reg_write(A_INTEG, 100);
+      reg_write(A_BAND, 10);
+      reg_write(A_F1, 1);
+      reg_write(A_CTRL, 3 | CTRL_RUN);
+      cycles(6);
+      check(state == 4'(S_OPEN) && oe, "not in OPEN");
+      reg_write(A_CTRL, 3 | CTRL_RUN | CTRL_MEAS);
+      oe_meas = 0; n = 0;
+      for (int i = 0; i < 60; i++) begin
+        cycles(1); n++;
+        if (state == 4'(S_OL_MEAS)) oe_meas += oe;
+        if (state == 4'(S_OPEN) && i > 5) break;
+      end
+      check(state == 4'(S_OPEN) && oe, $sformatf("state %0d after the count", state));
+      read_p1(P1_COUNT, d, 3 | CTRL_RUN);
+      want = 24.0 * 20000.0 / (2.0 * (T0 + T_BAND * 10 + T_F1 + A3 * (R23 * 12 + 4)));
+      check($abs(d - want) <= 1.5, $sformatf("count %0d, model %0.2f", d, want));
+      check(oe_meas == 0, "oe high while counting");
+      case_end($sformatf("band 10, F1 1, INTEG 100: count %0d, model %0.2f (ring period %0.1f ps); back in OPEN after %0d cycles",
+                         d, want, 480000.0 / (2.0 * d), n));
+    end
+
+    // ---- cold_integer_10: integer mode, N = 10, from reset ----
+    case_begin("cold_integer_10");
+    begin
+      int n, code_bad;
+      reset_dut();
+      model_setup(10.0, 140.4);
+      cold_start(0, 10, 0);
+      n = -1;
+      for (int i = 0; i < 2000; i++) begin
+        cycles(1);
+        if (locked && state == 4'(S_LOCKED)) begin n = i; break; end
+      end
+      code_bad = 0;
+      for (int i = 0; i < 200; i++) begin cycles(1); code_bad += (dtc_code != 0) || (p != 3'd2); end
+      check(n >= 0, "no lock at N = 10");
+      check(code_bad == 0, "DTC code or p wrong in integer mode");
+      case_end($sformatf("N = 10 integer from reset: lock after %0d cycles, DTC code 0, p = 2", n));
+    end
+
+    // ---- cold_frac_1024: fractional N = 9 + 1/64 from reset ----
+    case_begin("cold_frac_1024");
+    begin
+      int n;
+      reset_dut();
+      model_setup(9.0 + 1.0 / 64.0, 140.4);
+      cold_start(1, 9, 1024);
+      n = -1;
+      for (int i = 0; i < 2000; i++) begin
+        cycles(1);
+        if (locked && state == 4'(S_LOCKED)) begin n = i; break; end
+      end
+      err_stats(500, m, r);
+      check(n >= 0, "no lock at 9 + 1/64");
+      check($abs(m) < 10.0 && r < 20.0, $sformatf("error mean %0.2f rms %0.2f ps", m, r));
+      case_end($sformatf("N = 9 + 1/64 from reset: lock after %0d cycles; error mean %0.2f rms %0.2f ps", n, m, r));
+    end
+
+    // ---- commit_locked: 9.375 -> 9.5 committed in lock: no band search, relock ----
+    case_begin("commit_locked");
+    begin
+      int n, bs_seen, drop, carries;
+      reset_dut();
+      model_setup(9.375, 140.4);
+      start_loop(1, 9, 24576, 138, 16000, 1'b0, 2);
+      wait_lock(4000, n, oe_bad);
+      cycles(200);
+      reg_write(A_FRAC, 32768);
+      t_target = 20000.0 / 9.5;                   // the model's target follows the ratio
+      reg_write(A_CTRL, 1 | CTRL_RUN | CTRL_COMMIT);
+      bs_seen = 0; drop = 0; n = -1;
+      for (int i = 0; i < 4000; i++) begin
+        cycles(1);
+        bs_seen |= (state == 4'(S_BSEARCH));
+        drop += !dco_en;
+        if (i > 2 && locked && state == 4'(S_LOCKED)) begin n = i; break; end
+      end
+      carries = 0;
+      for (int i = 0; i < 16; i++) begin cycles(1); carries += (p == 3'd2); end
+      err_stats(300, m, r);
+      check(bs_seen == 0 && drop == 0, "band search ran or the ring stopped");
+      check(n >= 0, "no relock at 9.5");
+      check(carries == 8, $sformatf("%0d carries in 16 cycles at 9.5", carries));
+      check($abs(m) < 10.0, $sformatf("error mean %0.2f ps", m));
+      case_end($sformatf("commit 9.375 -> 9.5 in lock: relocked after %0d cycles, F1 %0d, W %0d, ring kept; error mean %0.2f ps",
+                         n, popcount(64'(f1)), w_word[23:8], m));
+    end
+
+    // ---- ref_lost: reference stopped 5 us in lock, then back (R9) ----
+    case_begin("ref_lost");
+    begin
+      logic [31:0] f2_0; logic [46:0] cd0;
+      int t_fall, n, d, st_hold, drop, code_moved;
+      reset_dut();
+      model_setup(9.375, 140.4);
+      start_loop(1, 9, 24576, 138, 16000, 1'b0, 2);
+      wait_lock(4000, n, oe_bad);
+      cycles(300);
+      f2_0 = f2; cd0 = cdis;
+      @(negedge clk);
+      ref_on = 1'b0;                               // clk_ref stops low
+      t_fall = -1;
+      for (int i = 0; i < 500; i++) begin          // 5 us in 10 ns steps
+        #10;
+        if (t_fall < 0 && !locked && !oe) t_fall = (i + 1) * 10;
+      end
+      code_moved = (f2 != f2_0) || (cdis != cd0) || !dco_en;
+      // lost at the fourth divider edge after the last reference edge, about 10 ns to the
+      // first and up to 21.3 ns a cycle after it (ratio N_int + 1 while the accumulator stands)
+      check(t_fall > 0 && t_fall <= 100, $sformatf("locked and oe low %0d ns after the reference stopped", t_fall));
+      check(code_moved == 0, "codes moved or ring stopped without a reference");
+      ref_on = 1'b1;
+      st_hold = 0; drop = 0; n = -1;
+      for (int i = 0; i < 1500; i++) begin
+        cycles(1);
+        st_hold += (state == 4'(S_HOLD));
+        drop += !dco_en;
+        if (i > 10 && locked && state == 4'(S_LOCKED)) begin n = i; break; end
+      end
+      reg_read(A_STATUS, d);
+      check(st_hold >= 64, $sformatf("%0d cycles in HOLD after the reference came back", st_hold));
+      check(d[13] == 1'b1 && d[12] == 1'b0, $sformatf("STATUS %h: ref_lost sticky or live wrong", d));
+      check(n >= 0 && drop == 0, $sformatf("relock after %0d cycles, ring off %0d cycles", n, drop));
+      case_end($sformatf("reference stopped 5 us: locked and oe low after %0d ns, codes kept; back: %0d cycles in HOLD, divider restarted, locked after %0d cycles",
+                         t_fall, st_hold, n));
+    end
+
+    // ---- slip: a reference cycle lost in lock is a counted slip: lock lost, regained ----
+    case_begin("slip");
+    begin
+      int n, d, lost_seen, drop, quiet_slip;
+      reset_dut();
+      model_setup(9.375, 140.4);
+      start_loop(1, 9, 24576, 138, 16000, 1'b0, 2);
+      wait_lock(4000, n, oe_bad);
+      cycles(2000);
+      reg_read(A_STATUS, d);
+      quiet_slip = d[14];
+      @(negedge clk);
+      ref_on = 1'b0; #20; ref_on = 1'b1;           // one reference period missing
+      lost_seen = 0; drop = 0; n = -1;
+      for (int i = 0; i < 1500; i++) begin
+        cycles(1);
+        lost_seen |= !locked;
+        drop += !dco_en;
+        if (lost_seen && locked && state == 4'(S_LOCKED)) begin n = i; break; end
+      end
+      reg_read(A_STATUS, d);
+      check(quiet_slip == 0, "a slip counted in 2000 locked cycles");
+      check(d[14] == 1'b1 && d[10] == 1'b1, $sformatf("STATUS %h: slip or lock loss not recorded", d));
+      check(lost_seen == 1 && n >= 0 && drop == 0, "lock not lost and regained with the ring running");
+      case_end($sformatf("no slip in 2000 locked cycles; one missing reference edge: slip counted, lock lost and regained after %0d cycles", n));
+    end
+
+    // ---- cal_no_band: N = 12 with the fastest band too slow: FAIL, cause 1 ----
+    case_begin("cal_no_band");
+    begin
+      int n, d, c, oe_hi;
+      reset_dut();
+      model_setup(9.375, 140.4);
+      T0 = 20000.0 / 12.0 * 1.15 - T_F1 * 2 - A3 * (R23 * 17);   // band 0 15 % slow at N = 12
+      cold_start(0, 12, 0);
+      n = -1; oe_hi = 0;
+      for (int i = 0; i < 600; i++) begin
+        cycles(1); oe_hi += oe;
+        if (state == 4'(S_FAIL)) begin n = i; break; end
+      end
+      cycles(20);
+      reg_read(A_STATUS, d);
+      read_p1(P1_CAUSE, c, CTRL_RUN);
+      check(n >= 0 && state == 4'(S_FAIL), $sformatf("state %0d, want FAIL", state));
+      check(!dco_en && !oe && oe_hi == 0, "ring or oe on");
+      check(d[15] == 1'b1 && c == 1, $sformatf("err_cal %b cause %0d", d[15], c));
+      case_end($sformatf("FAIL after %0d cycles, cause %0d (target outside the bands), ring and oe off", n, c));
+    end
+
+    // ---- cal_stuck_ring: the ring never runs: FAIL, cause 2 ----
+    case_begin("cal_stuck_ring");
+    begin
+      int n, d, c;
+      reset_dut();
+      model_setup(9.375, 140.4);
+      ring_stuck = 1'b1;
+      cold_start(1, 9, 24576);
+      n = -1;
+      for (int i = 0; i < 600; i++) begin
+        cycles(1);
+        if (state == 4'(S_FAIL)) begin n = i; break; end
+      end
+      reg_read(A_STATUS, d);
+      read_p1(P1_CAUSE, c, 1 | CTRL_RUN);
+      check(n >= 0 && !oe && !dco_en, $sformatf("state %0d", state));
+      check(d[15] == 1'b1 && c == 2, $sformatf("err_cal %b cause %0d", d[15], c));
+      reg_write(A_STATUS, 16'h8000);
+      reg_read(A_STATUS, d);
+      check(d[15] == 1'b0, "err_cal not cleared");
+      case_end($sformatf("no count: FAIL after %0d cycles, cause %0d, ring and oe off; err_cal cleared by writing 1", n, c));
+    end
+
+    // ---- lms_clamp: a DTC gain beyond the register's range: FAIL, cause 3 ----
+    case_begin("lms_clamp");
+    begin
+      int n, d, c;
+      reset_dut();
+      model_setup(9.375, 140.4);
+      lsb_dtc = t_target * 16.0 / 90000.0;          // the gain wanted is 90000 > 65535
+      start_loop(1, 9, 24576, 138, 60000, 1'b1, 64);
+      n = -1;
+      for (int i = 0; i < 20000; i++) begin
+        cycles(1);
+        if (state == 4'(S_FAIL)) begin n = i; break; end
+      end
+      reg_read(A_STATUS, d);
+      read_p1(P1_CAUSE, c, 1 | CTRL_RUN | CTRL_LMS);
+      check(n >= 0 && !oe && !dco_en, $sformatf("state %0d, g %0d", state, g_gain));
+      check(d[15] == 1'b1 && c == 3, $sformatf("err_cal %b cause %0d", d[15], c));
+      case_end($sformatf("g driven to 65535: FAIL after %0d cycles, cause %0d, ring and oe off", n, c));
+    end
+
+    // ---- reg_range_gains: KP, KI, MU, GEAR out of range refused; reset values ----
+    case_begin("reg_range_gains");
+    begin
+      int d, kept;
+      reset_dut();
+      reg_read(A_KP, d); check(d == 118, $sformatf("KP reset %0d", d));
+      reg_read(A_KI, d); check(d == 7, $sformatf("KI reset %0d", d));
+      kept = 0;
+      reg_write(A_KP, 0);     reg_read(A_KP, d);   kept += (d == 118);
+      reg_write(A_KP, 4096);  reg_read(A_KP, d);   kept += (d == 118);
+      reg_write(A_KI, 1024);  reg_read(A_KI, d);   kept += (d == 7);
+      reg_write(A_MU, 256);   reg_read(A_MU, d);   kept += (d == 2);
+      reg_write(A_GEAR, 8);   reg_read(A_GEAR, d); kept += (d == 0);
+      check(kept == 5, $sformatf("%0d of 5 refused writes kept the old value", kept));
+      reg_read(A_STATUS, d); check(d[9] == 1'b1, "err_range not set");
+      reg_write(A_STATUS, 16'h0200);
+      reg_write(A_KP, 4095); reg_write(A_KI, 1023); reg_write(A_MU, 255); reg_write(A_GEAR, 7);
+      reg_read(A_KP, d); kept = (d == 4095);
+      reg_read(A_KI, d); kept += (d == 1023);
+      reg_read(A_MU, d); kept += (d == 255);
+      reg_read(A_GEAR, d); kept += (d == 7);
+      reg_read(A_STATUS, d);
+      check(kept == 4 && d[9] == 1'b0, "largest values refused");
+      case_end("KP 0 and 4096, KI 1024, MU 256, GEAR 8 refused with err_range; 4095, 1023, 255, 7 taken; KP 118, KI 7 at reset");
+    end
+
+    // ---- no_x_anywhere: the X check kept on over every case above ----
+    case_begin("no_x_anywhere");
+    check(x_seen == 0, $sformatf("%0d checks with X or Z, first %s", x_seen, x_first));
+    case_end($sformatf("%0d checks at both clock edges over every case: X or Z in %0d", x_checks, x_seen));
+
+    // ---- coarse_only_stopped: over every case above ----
+    case_begin("coarse_only_stopped");
+    check(coarse_bad == 0, $sformatf("%0d coarse code changes with the ring or oe on", coarse_bad));
+    check(oe_unlocked == 0, $sformatf("oe rose %0d times without lock", oe_unlocked));
+    case_end($sformatf("coarse changes with ring or oe on: %0d; oe rising without lock outside OPEN and HOLD: %0d",
+                       coarse_bad, oe_unlocked));
+
+
+    // ---- stored_start_monitor: a start from stored codes as the loop bench makes it (lock
+    // window 2, gear 3, 150 ps off) with the divider's edges reaching the monitor ----
+    case_begin("stored_start_monitor");
+    begin
+      int t_lock, t_oe, other, d, oe_drop;
+      reset_dut();
+      model_setup(9.375, 140.4);
+      phi0 = 950.0;                                       // about 150 ps late at the first edge
+      reg_write(A_LOCKW, 2);
+      reg_write(A_LOCKR, 16);
+      reg_write(A_GEAR, 3);
+      start_loop(1, 9, 24576, 140, 16000, 1'b1, 1);      // START sampled at R_0
+      t_lock = -1; t_oe = -1; other = 0; oe_drop = 0;
+      for (int k = 1; k <= 100; k++) begin
+        cycles(1);
+        if (t_lock < 0 && locked) t_lock = k;
+        if (t_oe < 0 && oe) t_oe = k;
+        if (t_oe > 0) oe_drop += !oe;
+        other += !(state == 4'(S_OFF) && k < 3 || state == 4'(S_LOAD) || state == 4'(S_START) ||
+                   state == 4'(S_TRACK) || state == 4'(S_LOCKED));
+      end
+      reg_read(A_STATUS, d);
+      check(other == 0, $sformatf("%0d cycles outside OFF, LOAD, START, TRACK, LOCKED", other));
+      check(t_lock > 0 && t_oe == t_lock + 1, $sformatf("locked at R_%0d, oe at R_%0d", t_lock, t_oe));
+      check(oe_drop == 0 && d[14] == 1'b0 && d[10] == 1'b0, $sformatf("oe dropped %0d cycles, STATUS %h", oe_drop, d));
+      case_end($sformatf("locked at R_%0d, oe at R_%0d, kept to R_100; no slip, no state but OFF, LOAD, START, TRACK, LOCKED", t_lock, t_oe));
     end
 
     // ---- LMS: g preset 3 % high and low, FRAC 24576 and 1024 (R5) ----

@@ -7,7 +7,7 @@ module automatic tb_units;
   import tb_pkg::*;
 
   logic clk = 1'b0;
-  logic rst_n = 1'b0;
+  logic rst_n;                    // X until main: its fall reaches every asynchronous reset
   always #10 clk = ~clk;
 
   task automatic tick(input int n = 1);
@@ -19,6 +19,7 @@ module automatic tb_units;
 
   // ---------------- pi_filter (GEAR_DWELL 4 to keep the gear case short) ----------------
   logic        pi_force = 0, pi_freeze = 0, pi_upd = 0, pi_late = 0, pi_gload = 0;
+  logic signed [11:0] pi_shift = 0;
   logic [23:0] pi_wforce = 0, pi_wmax = 24'd69632;   // (32*8+16) << 8
   logic [15:0] pi_kp = 0, pi_ki = 0;
   logic [2:0]  pi_gstart = 0, pi_gear;
@@ -27,7 +28,8 @@ module automatic tb_units;
 
   pi_filter #(.GEAR_W(3), .GEAR_DWELL(4)) u_pi (
     .clk, .rst_n, .force_en(pi_force), .w_force(pi_wforce), .freeze(pi_freeze),
-    .upd(pi_upd), .late(pi_late), .kp(pi_kp), .ki(pi_ki), .w_max(pi_wmax),
+    .upd(pi_upd), .p_only(1'b0), .i_shift(pi_shift), .late(pi_late), .kp(pi_kp), .ki(pi_ki),
+    .w_max(pi_wmax),
     .gear_load(pi_gload), .gear_start(pi_gstart), .w_up(pi_wup), .w_dn(pi_wdn), .w(pi_w),
     .integ(pi_i), .sat(pi_sat), .gear(pi_gear)
   );
@@ -46,7 +48,8 @@ module automatic tb_units;
 
   // ---------------- dco_map ----------------
   logic [23:0] dm_wup = 0, dm_wdn = 0, dm_wmax;
-  logic        dm_late = 0, dm_load = 0, dm_f1live = 0;
+  logic        dm_late = 0, dm_load = 0, dm_f1live = 0, dm_f1up = 0, dm_f1dn = 0;
+  logic [2:0]  dm_f1c;
   logic [7:0]  dm_frac = 0;
   logic [4:0]  dm_k23 = 5'd8;
   logic [5:0]  dm_bandin = 0, dm_band;
@@ -61,9 +64,11 @@ module automatic tb_units;
 
   dco_map u_dm (
     .clk, .rst_n, .w_up(dm_wup), .w_dn(dm_wdn), .late(dm_late), .w_frac(dm_frac),
-    .k23(dm_k23), .load_coarse(dm_load), .f1_live(dm_f1live), .band_in(dm_bandin),
+    .k23(dm_k23), .load_coarse(dm_load), .f1_live(dm_f1live), .f1_up(dm_f1up),
+    .f1_dn(dm_f1dn), .band_in(dm_bandin),
     .f1n_in(dm_f1n), .w_max(dm_wmax), .band(dm_band), .cdis(dm_cdis), .s1(dm_s1),
-    .s2(dm_s2), .f1(dm_f1), .f2(dm_f2), .f3(dm_f3), .f2_count(dm_c2), .f3_count(dm_c3)
+    .s2(dm_s2), .f1(dm_f1), .f1c(dm_f1c), .f2(dm_f2), .f3(dm_f3), .f2_count(dm_c2),
+    .f3_count(dm_c3)
   );
 
   // ---------------- frac_acc ----------------
@@ -113,6 +118,73 @@ module automatic tb_units;
     .clk, .rst_n, .load(lm_load), .g_load(lm_gload), .shift(lm_shift), .upd(lm_upd),
     .late(lm_late), .acc(lm_acc), .mu(lm_mu), .gear(lm_gear), .g(lm_g), .acc_j(lm_accj)
   );
+
+
+  // ---------------- band_search, with a clk2 from a ring of period P0 + 65 ps a band ----------------
+  logic        bs_start = 0, bs_meas = 0, bs_abort = 0, bs_clk2 = 0;
+  logic [3:0]  bs_nint = 4'd9;
+  logic [15:0] bs_frac = 16'd24576;
+  logic [5:0]  bs_fix = 6'd10, bs_try, bs_best;
+  logic        bs_busy, bs_done, bs_fail, bs_load, bs_en, bs_mrst;
+  logic [1:0]  bs_cause;
+  logic [9:0]  bs_count;
+  logic [5:0]  bs_band = 6'd0;      // the band the ring holds (loaded by bs_load)
+  real         bs_p0 = 600.0;       // ring period of band 0, ps
+  bit          bs_dead = 0;
+
+  band_search u_bs (
+    .clk, .rst_n, .clk2(bs_clk2), .start(bs_start), .measure(bs_meas), .abort(bs_abort),
+    .n_int(bs_nint), .frac(bs_frac), .band_fix(bs_fix), .busy(bs_busy), .done(bs_done),
+    .fail(bs_fail), .cause(bs_cause), .band_try(bs_try), .load(bs_load), .dco_en(bs_en),
+    .mmd_rst(bs_mrst), .best(bs_best), .count(bs_count)
+  );
+
+  always @(posedge clk) if (bs_load) bs_band <= bs_try;
+
+  // clk2: the ring / 2 while the ring runs and the divider is released
+  always begin : bs_ring
+    real t;
+    wait (bs_en && !bs_dead);
+    t = $realtime * 1000.0;
+    while (bs_en) begin
+      t = t + bs_p0 + 65.0 * bs_band;
+      #((t - $realtime * 1000.0) / 1000.0);
+      if (!bs_mrst) bs_clk2 = ~bs_clk2;
+    end
+  end
+  always @(posedge bs_mrst) bs_clk2 = 1'b0;
+
+  // ---------------- ref_mon, with its own reference and a divider edge 2 ns before it ----------------
+  logic rm_clk = 0, rm_fdiv = 0, rm_en = 0;
+  logic rm_lost, rm_lost_s, rm_slip, rm_fast, rm_slow;
+  bit   rm_ref_on = 1;
+  int   rm_nfast = 0, rm_nslow = 0;
+
+  ref_mon u_rm (
+    .clk_ref(rm_clk), .rst_n, .fdiv(rm_fdiv), .en(rm_en), .ref_lost(rm_lost),
+    .ref_lost_s(rm_lost_s), .slip(rm_slip), .slip_fast(rm_fast), .slip_slow(rm_slow)
+  );
+
+  always begin                    // reference: rising edges at 5 ns + 20 k ns
+    #5;
+    forever begin
+      rm_clk = rm_ref_on; #10;
+      rm_clk = 0; #10;
+    end
+  end
+  always @(posedge rm_clk) begin rm_nfast += rm_fast; rm_nslow += rm_slow; end
+
+  task automatic rm_fdiv_pulse();
+    rm_fdiv = 1; #2; rm_fdiv = 0;
+  endtask
+
+  // n divider edges, each 2 ns before a reference rising edge (reference time grid)
+  task automatic rm_cycles(input int n);
+    repeat (n) begin
+      #((20.0 - ($realtime - 3.0) + 20.0 * $floor(($realtime - 3.0) / 20.0)));
+      rm_fdiv_pulse();
+    end
+  endtask
 
   // expected DTC decode of a code
   function automatic logic [21:0] dtc_decode(input int c);
@@ -560,6 +632,120 @@ module automatic tb_units;
       check(lm_g == 16'd0, $sformatf("g = %0d, not clamped at 0", lm_g));
       lm_upd = 0; lm_shift = 0;
       case_end("22 updates of -4, 4 of +16 at gear 2, clamp at 0");
+    end
+
+
+    // ---- pi_shift: an integral shift applies with the decision; p_only holds integral and gear ----
+    case_begin("pi_shift");
+    begin
+      logic [23:0] i0;
+      pi_kp = 16'd256; pi_ki = 16'd16; pi_gstart = 3'd2; pi_gload = 1; tick(); pi_gload = 0;
+      pi_load(24'd25600);                                  // 100 LSB
+      pi_shift = -12'sd40; pi_decide(0); pi_shift = 0;     // 100 - 40 + ki<<2
+      check(pi_i == 24'd25600 - 24'd10240 + 24'd64, $sformatf("I = %0d after a -40 shift", pi_i));
+      pi_shift = 12'sd100; pi_decide(1); pi_shift = 0;
+      check(pi_i == 24'd25600 - 24'd10240 + 24'd64 + 24'd25600 - 24'd64,
+            $sformatf("I = %0d after a +100 shift", pi_i));
+      i0 = pi_i;
+      pi_gstart = 3'd3; pi_gload = 1; tick(); pi_gload = 0;
+      force u_pi.p_only = 1'b1;
+      for (int k = 0; k < 8; k++) pi_decide(k % 2);
+      check(pi_i == i0 && pi_gear == 3'd3, $sformatf("p_only: I %0d (was %0d), gear %0d", pi_i, i0, pi_gear));
+      pi_decide(0);
+      check(pi_w == i0 + (24'd256 << 3), $sformatf("p_only: W %0d, want I + kp << 3", pi_w));
+      release u_pi.p_only;
+      case_end("shift -40 and +100 LSB with the decision; p_only keeps I and gear 3 over 8 decisions, W = I + kp << 3");
+    end
+
+    // ---- dco_map_f1_step: F1 one cell a step, held at 0 and 4, load wins ----
+    case_begin("dco_map_f1_step");
+    begin
+      dm_f1n = 3'd2; dm_load = 1; tick(); dm_load = 0;
+      check(dm_f1c == 3'd2 && dm_f1 == 4'b0011, $sformatf("F1 %0d %b after a load of 2", dm_f1c, dm_f1));
+      repeat (4) begin dm_f1up = 1; tick(); dm_f1up = 0; end
+      check(dm_f1c == 3'd4 && dm_f1 == 4'b1111, $sformatf("F1 %0d %b after 4 steps up from 2", dm_f1c, dm_f1));
+      repeat (6) begin dm_f1dn = 1; tick(); dm_f1dn = 0; end
+      check(dm_f1c == 3'd0 && dm_f1 == 4'b0000, $sformatf("F1 %0d after 6 steps down", dm_f1c));
+      dm_f1n = 3'd3; dm_load = 1; dm_f1up = 1; tick(); dm_load = 0; dm_f1up = 0;
+      check(dm_f1c == 3'd3 && dm_f1 == 4'b0111, "a load with a step did not take the load");
+      case_end("2 -> 4 held at 4, -> 0 held at 0; a load wins over a step");
+    end
+
+    // ---- band_search_unit: nearest band, trials of 24 cycles, loads only with the ring off ----
+    case_begin("band_search_unit");
+    begin
+      int n, trials, run_len, bad_len, load_on, want, pick, cnt_meas;
+      real c, best, c_pick;
+      // ring period of band b: 600 + 65 b ps; target 12 * 9.375 = 112.5 counts
+      best = 1e9; want = 0;
+      for (int b = 0; b < 48; b++) begin
+        c = $floor(24.0 * 20000.0 / (2.0 * (bs_p0 + 65.0 * b)));
+        if ($abs(c - 112.5) < best) begin best = $abs(c - 112.5); want = b; end
+      end
+      bs_start = 1; tick(); bs_start = 0;
+      n = 0; trials = 0; run_len = 0; bad_len = 0; load_on = 0;
+      while (!bs_done && !bs_fail && n < 400) begin
+        tick(); n++;
+        if (bs_en) run_len++;
+        else if (run_len > 0) begin trials++; bad_len += (run_len != 24); run_len = 0; end
+        load_on += bs_load && bs_en;
+      end
+      check(bs_done && !bs_fail, $sformatf("no done after %0d cycles (fail %b cause %0d)", n, bs_fail, bs_cause));
+      pick = bs_best;
+      c_pick = $floor(24.0 * 20000.0 / (2.0 * (bs_p0 + 65.0 * bs_best)));
+      check($abs(c_pick - 112.5) <= best + 1.0,
+            $sformatf("band %0d (%0.0f counts), nearest %0d (%0.1f off)", bs_best, c_pick, want, best));
+      check(trials <= 7 && bad_len == 0, $sformatf("%0d trials, %0d not 24 cycles long", trials, bad_len));
+      check(load_on == 0, "band loaded with the ring on");
+      // measure mode: one trial at band 10
+      bs_meas = 1; tick(); bs_meas = 0;
+      n = 0; while (!bs_done && n < 60) begin tick(); n++; end
+      c = 24.0 * 20000.0 / (2.0 * (bs_p0 + 650.0));
+      check(bs_done && $abs(bs_count - c) <= 1.5, $sformatf("measure: count %0d, want %0.1f", bs_count, c));
+      cnt_meas = bs_count;
+      // abort mid-trial: idle, ring off
+      bs_start = 1; tick(); bs_start = 0; tick(10);
+      bs_abort = 1; tick(); bs_abort = 0; tick();
+      check(!bs_busy && !bs_en && bs_mrst, "abort left the ring on");
+      // no ring: fail, cause 2
+      bs_dead = 1; bs_start = 1; tick(); bs_start = 0;
+      n = 0; while (!bs_fail && n < 100) begin tick(); n++; end
+      check(bs_fail && bs_cause == 2'd2, $sformatf("dead ring: fail %b cause %0d", bs_fail, bs_cause));
+      bs_dead = 0;
+      // N = 12 with band 0 too slow: fail, cause 1
+      bs_p0 = 2000.0; bs_nint = 4'd12; bs_frac = 16'd0;
+      bs_start = 1; tick(); bs_start = 0;
+      n = 0; while (!bs_fail && !bs_done && n < 400) begin tick(); n++; end
+      check(bs_fail && bs_cause == 2'd1, $sformatf("band 0 too slow: fail %b cause %0d", bs_fail, bs_cause));
+      case_end($sformatf("9.375: band %0d (nearest %0d) in %0d trials of 24 cycles; measure at band 10: %0d counts; abort, dead ring (cause 2), band 0 too slow (cause 1)",
+                         pick, want, trials, cnt_meas));
+    end
+
+    // ---- ref_mon_unit: no slip in step, a divider edge missing or extra, reference stopped ----
+    case_begin("ref_mon_unit");
+    begin
+      int t_lost, n_back, f0, s0;
+      rm_en = 1; #1; rm_en = 0; #40; rm_en = 1;  // a clear: a falling edge of the monitor's clear
+      rm_cycles(200);
+      check(rm_nfast == 0 && rm_nslow == 0 && !rm_lost, $sformatf("%0d/%0d slips in step", rm_nfast, rm_nslow));
+      // a divider edge missing: one divider cycle holds two reference edges
+      #20; rm_cycles(40);
+      check(rm_nslow == 1 && rm_nfast == 0, $sformatf("missing edge: slow %0d fast %0d", rm_nslow, rm_nfast));
+      // an extra divider edge mid-cycle: one divider cycle holds none
+      #9; rm_fdiv_pulse(); rm_cycles(40);
+      check(rm_nfast == 1 && rm_nslow == 1, $sformatf("extra edge: fast %0d slow %0d", rm_nfast, rm_nslow));
+      // reference stopped: ref_lost at the 4th divider edge after its last edge
+      f0 = rm_nfast; s0 = rm_nslow;
+      rm_ref_on = 0;
+      t_lost = -1;
+      for (int k = 1; k <= 20; k++) begin rm_cycles(1); #1; if (t_lost < 0 && rm_lost) t_lost = k; end
+      check(t_lost >= 4 && t_lost <= 6, $sformatf("ref_lost after %0d divider cycles", t_lost));
+      rm_ref_on = 1;
+      n_back = -1;
+      for (int k = 1; k <= 80; k++) begin rm_cycles(1); #1; if (n_back < 0 && !rm_lost) n_back = k; end
+      check(n_back >= 64 && n_back <= 66, $sformatf("ref_lost ended after %0d reference edges", n_back));
+      case_end($sformatf("200 cycles in step: no slip; missing divider edge: 1 slow slip; extra: 1 fast slip; reference stopped: ref_lost at divider cycle %0d, ended %0d edges after it came back",
+                         t_lost, n_back));
     end
 
     done();

@@ -82,6 +82,21 @@ def test_port_lists_match_wrapper():
     assert flat == ctrl_ports.DOUT
 
 
+def test_divider_clocks_in_input_vector():
+    # clk2 and fdiv come last in the input vector, where the wrapper reads them
+    assert ctrl_ports.DIN[24:] == ["clk2", "fdiv"]
+    src = ctrl_ports.WRAPPER_SV.read_text()
+    assert re.search(r"clk2\s*=\s*din\[24\];", src)
+    assert re.search(r"fdiv\s*=\s*din\[25\];", src)
+
+
+def test_rtl_files_cover_rtl_folder():
+    # every module file in rtl/ is compiled, the wrapper last
+    on_disk = {p.name for p in (ctrl_ports.ROOT / "rtl").glob("*.sv")}
+    assert set(ctrl_ports.RTL_FILES) | {"logara_cosim.sv"} == on_disk
+    assert ctrl_ports.rtl_paths(with_wrapper=True)[-1].name == "logara_cosim.sv"
+
+
 def test_smoke_deck_uses_port_lists():
     deck = _text("logic_cosim.sp")
     assert ctrl_ports.node_list(ctrl_ports.DIN) in deck

@@ -1,0 +1,134 @@
+`timescale 1ns/1ps
+// Logara band search: a binary search over the 48 bands, band 0 the fastest. Each trial stops
+// the ring, loads the band with the fine codes at mid, runs the ring for exactly M reference
+// cycles while a counter on clk2 counts, and reads the count after the ring has stopped. The
+// band kept is the trial band whose count is nearest M * N / 2. A count below CNT_MIN, or a
+// nearest band more than 1/16 off the target, fails with its cause.
+
+module band_search #(
+  parameter int M       = 24,
+  parameter int CNT_W   = 10,
+  parameter int CNT_MIN = 16
+) (
+  input  logic             clk,
+  input  logic             rst_n,
+  input  logic             clk2,
+  input  logic             start,        // pulse: full search
+  input  logic             measure,      // pulse: one trial at band_fix
+  input  logic             abort,        // back to idle, ring stopped
+  input  logic [3:0]       n_int,
+  input  logic [15:0]      frac,         // 0 in integer mode
+  input  logic [5:0]       band_fix,
+  output logic             busy,
+  output logic             done,         // pulse
+  output logic             fail,         // pulse, cause below
+  output logic [1:0]       cause,        // 1 target outside the bands, 2 no count
+  output logic [5:0]       band_try,
+  output logic             load,         // band_try into the coarse codes (ring stopped)
+  output logic             dco_en,
+  output logic             mmd_rst,
+  output logic [5:0]       best,
+  output logic [CNT_W-1:0] count
+);
+
+  typedef enum logic [2:0] {
+    B_IDLE = 3'd0, B_STOP = 3'd1, B_REL = 3'd2, B_RUN = 3'd3, B_READ = 3'd4, B_EVAL = 3'd5
+  } bstate_t;
+
+  bstate_t st, nx;
+  logic [4:0] run_n;
+  logic [5:0] lo, hi;
+  logic       single, tried47, first;
+  logic [27:0] best_err;
+  logic       cnt_clr;
+
+  // ---- clk2 counter: its own clock domain, timed at the fastest band / 2 of each corner
+  // (about 750 MHz at ff). Cleared while the ring is stopped, read on clk_ref only after the
+  // ring has stopped, so the count needs no synchroniser.
+  logic [CNT_W-1:0] cnt2;
+  always_ff @(posedge clk2 or posedge cnt_clr) begin
+    if (cnt_clr) cnt2 <= '0;
+    else         cnt2 <= cnt2 + 1'b1;
+  end
+
+  // ---- target 12 * N in 1/65536 counts (M = 24)
+  logic [27:0] target, cnt_s, err_d;
+  logic signed [28:0] diff;
+  logic [5:0] lo_nx, hi_nx;
+  logic       too_fast, stuck, too_far;
+  assign target = 28'(M / 2) * {8'd0, n_int, frac};
+  assign cnt_s  = 28'({count, 16'd0});
+  assign diff   = signed'({1'b0, cnt_s}) - signed'({1'b0, target});
+  assign err_d  = diff[28] ? 28'(-diff) : diff[27:0];
+  assign too_fast = !diff[28] && (diff != 0);    // count above the target: a slower band
+  assign stuck  = count < CNT_W'(CNT_MIN);
+  assign lo_nx  = too_fast ? band_try + 6'd1 : lo;
+  assign hi_nx  = too_fast ? hi : band_try;
+  assign too_far = (((err_d < best_err) || first) ? err_d : best_err) > (target >> 4);
+
+  always_comb begin
+    nx = st;
+    case (st)
+      B_IDLE:  if (start || measure) nx = B_STOP;
+      B_STOP:  nx = B_REL;
+      B_REL:   nx = B_RUN;
+      B_RUN:   if (run_n == 5'(M - 1)) nx = B_READ;
+      B_READ:  nx = B_EVAL;
+      B_EVAL:  begin
+        if (single || stuck)                          nx = B_IDLE;
+        else if (lo_nx < hi_nx)                       nx = B_STOP;
+        else if (lo_nx == 6'd47 && !tried47)          nx = B_STOP;
+        else                                          nx = B_IDLE;
+      end
+      default: nx = B_IDLE;
+    endcase
+    if (abort) nx = B_IDLE;
+  end
+
+  assign busy = (st != B_IDLE);
+  assign load = (st == B_STOP);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      st <= B_IDLE; run_n <= 5'd0; lo <= 6'd0; hi <= 6'd47; band_try <= 6'd23;
+      single <= 1'b0; tried47 <= 1'b0; first <= 1'b1; best <= 6'd23; best_err <= '1;
+      count <= '0; done <= 1'b0; fail <= 1'b0; cause <= 2'd0;
+      dco_en <= 1'b0; mmd_rst <= 1'b1; cnt_clr <= 1'b1;
+    end else begin
+      st   <= nx;
+      done <= 1'b0;
+      fail <= 1'b0;
+      run_n <= (st == B_RUN) ? run_n + 5'd1 : 5'd0;
+
+      if (st == B_IDLE && (start || measure) && !abort) begin
+        single <= measure && !start;
+        lo <= 6'd0; hi <= 6'd47; tried47 <= 1'b0; first <= 1'b1; best_err <= '1;
+        band_try <= (measure && !start) ? band_fix : 6'd23;
+      end
+      if (st == B_STOP && band_try == 6'd47) tried47 <= 1'b1;
+      if (st == B_READ) count <= cnt2;        // ring stopped a cycle ago: the count is frozen
+
+      if (st == B_EVAL && !abort) begin
+        first <= 1'b0;
+        if (!single && ((err_d < best_err) || first)) begin
+          best <= band_try; best_err <= err_d;
+        end
+        lo <= lo_nx; hi <= hi_nx;
+        band_try <= (lo_nx < hi_nx) ? 6'((7'(lo_nx) + 7'(hi_nx)) >> 1) : 6'd47;
+        if (stuck && !single) begin
+          fail <= 1'b1; cause <= 2'd2;
+        end else if (nx == B_IDLE && !single && too_far) begin
+          fail <= 1'b1; cause <= 2'd1;
+        end else if (nx == B_IDLE) begin
+          done <= 1'b1;
+        end
+      end
+
+      // registered ring controls from the next state
+      dco_en  <= (nx == B_RUN);
+      mmd_rst <= !(nx == B_REL || nx == B_RUN || nx == B_READ);
+      cnt_clr <= (nx == B_IDLE || nx == B_STOP);
+    end
+  end
+
+endmodule

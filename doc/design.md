@@ -284,25 +284,76 @@ the clock output, and the 0.5 pF clock tree lives in the bench.
 
 ## Logic
 
-Everything runs on `clk_ref` (50 MHz) with the asynchronous active-low reset `rst_n`. The top
-is `logara_ctrl`, and `logara_cosim` wraps it for ngspice's d_cosim.
+The logic runs on `clk_ref` (50 MHz) with the asynchronous active-low reset `rst_n`. Two
+small parts run on clocks from the divider leaf: the band-search counter on `clk2` (the ring
+divided by two) and the reference monitor on `fdiv` (the divider's output). The top is
+`logara_ctrl`, and `logara_cosim` wraps it for ngspice's d_cosim. Its input vector has 26
+nodes, `clk2` at index 24 and `fdiv` at 25 (`logara/ctrl_ports.py`).
 
 | module | job |
 |---|---|
-| `regs` | register port and settings, the N_INT/FRAC pair checked at commit, sticky errors |
+| `regs` | register port and settings, the N_INT/FRAC pair checked at commit, range checks, sticky errors, the live values of read page 1 |
 | `seq` | start-up and mode sequencer: `dco_en`, `oe`, `mmd_rst` and the datapath's enables |
+| `band_search` | binary search over the 48 bands by counting `clk2` over 24 reference cycles, and the open-loop count |
 | `pi_filter` | saturating PI filter on the fine word W (Q16.8 in F3 LSBs) with a gear shift: the gains start 2^gear higher and halve every 32 decisions |
-| `dco_map` | W to the F2/F3 thermometer codes. F2:F3 are joined by K23 and a first-order ΣΔ puts W's fraction onto F3. Band to `cdis`, `s1`, `s2`. F1 count |
+| `dco_map` | W to the F2/F3 thermometer codes. F2:F3 are joined by K23 and a first-order ΣΔ puts W's fraction onto F3. Band to `cdis`, `s1`, `s2`. F1 count, stepped in acquisition |
 | `frac_acc` | 16-bit first-order accumulator. `p` carries the next cycle's carry |
 | `dtc_map` | code = clamp((g·acc >> 20) + DTC_OFFSET, 0, 2303), launched on the falling edge |
 | `lms` | sign-sign trim of the DTC gain g, each decision paired with the residue that coded its edge |
 | `lock_det` | lock over a window of decisions. Loss of lock only on a saturated integral or a counted slip |
+| `ref_mon` | reference edges counted in each divider cycle: a lost reference, and cycle slips with their direction |
 
-Fine map in tracking. F1 stays frozen. f2 = min(⌊Wint / K23⌋, 32) and
+**Fine map in tracking.** F1 stays frozen. f2 = min(⌊Wint / K23⌋, 32) and
 f3 = min(Wint − f2·K23 + d, 16), where d is the ΣΔ bit. The tracking range is Wint = 0 to
 32·K23 + 16. Each step of Wint adds one F3 LSB, and at each multiple of K23 one F2 cell
 replaces K23 F3 cells. For a true F2/F3 ratio within K23 ± 1, the period therefore never
 steps back by more than one F3 LSB (RTL bench case `dco_map_tracking`).
+
+**Band search.** Each trial stops the ring, loads the band with F1 = 2 and W at the middle of
+the tracking range (16·K23 + 8), releases the divider, runs the ring for exactly 24 reference
+cycles while a 10-bit counter counts `clk2`, and stops the ring. The count is read on
+`clk_ref` one cycle later, when the ring has stopped, so it needs no synchroniser. The counter
+is cleared while the ring is stopped. The target is 12·N (24 cycles of 20 ns against two ring
+periods a count), so one count is 1/(12·N) of the period, 0.9 % at N = 9.375. Band 0 is the
+fastest, so a count above the target moves the search to slower bands. The search keeps the
+trial band whose count is nearest the target. A 48-band binary search tries at most 6 bands,
+plus band 47 when every trial was too fast. A trial takes 28 cycles, so the search takes 169
+cycles (3.4 µs) in the RTL bench (run of 2026-12-22). It fails with a named cause when a count is below 16 (no
+ring) or when the nearest band is more than 1/16 of the target away (the target is outside
+every band). The counter is timed at the fastest band's `clk2` at each corner, about 750 MHz
+at ff.
+
+**Acquisition.** After band search the loop starts at gear 7 from the mid-fine codes. F1 is
+live: when the integral comes within 1/8 of a rail of the tracking range, F1 steps one cell
+that way and the integral moves back by K1 = 16·K23 F3 LSBs, the nominal F1 step. F1 spans
+226 ps at tt (sign-off run), about 56 ps a cell, and the F2 steps are 3.30 to 3.50 ps (blocks
+bench at tt), so an F1 cell is about 16 F2 steps. F1 steps at most
+once in 8 decisions. A bang-bang detector alone pulls in only a small frequency error, so
+the reference monitor's slips also act: each slip moves the integral by 2·K23 << (gear/2)
+F3 LSBs towards the reference (a divider cycle with no reference edge means the ring is fast)
+and kicks the gear back to 4. Acquisition ends at gear 0 after 32 decisions with no F1 step,
+no slip and no run of equal decisions longer than LOCK_R. F1 then freezes and tracking
+starts. In the RTL bench (run of 2026-12-22, its behavioural ring and detector) a start from
+reset at N = 9.375 locks 431 cycles (8.6 µs) after RUN, band search included (case
+`lock_from_reset`). It takes as long with the coarse, F1 and F3 steps measured at tt, ss and
+ff, the reset gains, and targets up to half a band from a mid-fine period (case
+`cold_lock_corner_steps`). Most of it is the gear schedule: 7 gears of 32 decisions.
+
+**Reference monitor.** A 3-bit Gray count of reference edges steps on the reference's falling
+edge and is sampled at each divider edge. In lock the divider edge leads the reference's
+rising edge by the DTC's delay, a few ns, so it samples the count about 10 ns away from its
+steps. One sample flop gives it a whole divider period to settle. One reference edge in a
+divider cycle is good. None means the divider ran fast, two that it ran slow, and either is a
+slip. The slip counts cross to `clk_ref` as Gray counts. Two empty divider cycles in a row
+set `ref_lost` at the fourth divider edge after the reference's last edge, counting the edge
+that sampled it as the first. `ref_lost` drops `locked` and `oe` at once, with no synchroniser
+(the reference clocks the rest of the logic, so a stopped reference would freeze them), and
+the sequencer holds. 64 reference edges counted end it. Two empty divider cycles in a row
+restart that count. The monitor runs only in TRACK, LOCKED, ACQ and a hold with the ring
+running, where the divider runs near the reference's rate. In the RTL bench (run of
+2026-12-22) `locked` and `oe` were low 80 ns after the reference stopped at its falling edge
+(case `ref_lost`, which looks every 10 ns): the first divider edge comes about 8 ns after it
+and three more follow, up to 21.3 ns apart while the accumulator stands.
 
 ## Timing at the reference edges
 
@@ -325,37 +376,51 @@ the first delayed cycle is the one after the write's (RTL bench case `dtc_offset
 
 Writes are sampled at the rising edge of `clk_ref`. `reg_rdata` is combinational from the
 address. Unlisted bits read 0 and are ignored on write. A refused write keeps the old value and
-sets the sticky `err_range`. The reset values below are design values.
+sets the sticky `err_range`. With CTRL's read page bit set, the addresses in the second table
+read live values. Writes never depend on the page. The reset values are design values.
 
 | addr | name | bits | meaning | reset |
 |---|---|---|---|---|
 | 0 | CTRL | [1:0] mode | 0 integer, 1 fractional, 2 hold, 3 open-loop test | 1 |
-| | | [2] start_stored | command, reads 0: load BAND, F1, INTEG, GAIN and start tracking | 0 |
+| | | [2] start_stored | command, reads 0: load BAND, F1, INTEG, GAIN and start tracking, no band search | 0 |
 | | | [3] commit | command, reads 0: apply the N_INT and FRAC shadows together if the pair is valid | 0 |
-| | | [4] run | 0 stops the ring | 0 |
+| | | [4] run | 0 stops the ring. Raising it without start_stored is a cold start: band search, then acquisition | 0 |
 | | | [5] lms_en | DTC gain trim, fractional mode only | 0 |
+| | | [6] measure | command, reads 0: in open loop, one 24-cycle count at the present codes (page 1, address 7) | 0 |
+| | | [7] page | read page: 1 reads the live values below | 0 |
 | 1 | N_INT | [3:0] | shadow of the ratio's integer part. Any value is accepted | 9 |
 | 2 | FRAC | [15:0] | shadow of the fraction, α = FRAC / 2^16. Any value is accepted | 24576 |
 | 3 | BAND | [5:0] | stored coarse band 0..47. Above 47 is refused. In open loop a write restarts the ring | 24 |
 | 4 | F1 | [2:0] | stored F1 count 0..4. Above 4 is refused | 2 |
-| 5 | INTEG | [15:0] | stored integral, the integer part of W in F3 LSBs. Clamped to the tracking range when loaded | 136 |
+| 5 | INTEG | [15:0] | stored integral, the integer part of W in F3 LSBs. Clamped to the tracking range when loaded. 136 is the middle of the range 0..272 at K23 = 8 (F2 at 17 cells) | 136 |
 | 6 | GAIN | [15:0] | stored DTC gain g, 4 fraction bits (g/16 DTC codes a DCO period) | 16000 |
-| 7 | KP | [15:0] | proportional step, 1/256 F3 LSB a decision | 207 |
-| 8 | KI | [15:0] | integral step, same unit | 8 |
+| 7 | KP | [15:0] | proportional step, 1/256 F3 LSB a decision, 1..4095. 0 and above 4095 are refused. 118 gives 1.9 ps of edge movement a decision at N = 9.375 with the F3 LSB of 0.44 ps at tt: 256·1.9 / (9.375·0.44) | 118 |
+| 8 | KI | [15:0] | integral step, same unit, 0..1023. Above 1023 is refused. 7 is KP/16 | 7 |
 | 9 | LOCK_W | [7:0] | lock window in decisions, 1..255. 0 is refused | 32 |
 | 10 | LOCK_R | [7:0] | longest run of equal decisions allowed in a window, 1..255. 0 is refused | 8 |
 | 11 | K23 | [4:0] | F2 step in F3 LSBs, 1..16. Other values are refused | 8 |
-| 12 | MU | [7:0] | LMS step in LSBs of g | 2 |
-| 13 | STATUS | read | [0] locked, [4:1] sequencer state, [5] oe, [6] dco_en, [7] integral at a rail, [8] err_pair, [9] err_range, [10] lock_lost, [11] sat_seen (8..11 sticky) | |
-| | | write | a 1 in bits 8..11 clears that bit | |
+| 12 | MU | [7:0] | LMS step in LSBs of g, 0..255. Above 255 is refused | 2 |
+| 13 | STATUS | read | [0] locked, [4:1] sequencer state, [5] oe, [6] dco_en, [7] integral at a rail, [8] err_pair, [9] err_range, [10] lock_lost, [11] sat_seen, [12] ref_lost now, [13] ref_lost seen, [14] slip seen, [15] err_cal (8..11 and 13..15 sticky) | |
+| | | write | a 1 in bits 8..11 or 13..15 clears that bit. Clearing bit 15 also clears the cause | |
 | 14 | DTC_CODE | read [11:0] | the DTC code now launched | |
 | 14 | DTC_OFFSET | write [15:0] | signed phase-step offset in DTC LSBs. It is added to g·acc before the clamp, in every mode, from the cycle after the write's | 0 |
-| 15 | GEAR | [2:0] | gear at a start from stored codes: Kp, Ki and μ start 2^GEAR higher and halve every 32 decisions | 0 |
+| 15 | GEAR | [2:0] | gear at a start from stored codes, 0..7: Kp, Ki and μ start 2^GEAR higher and halve every 32 decisions. Above 7 is refused | 0 |
+
+Read page 1 (CTRL[7] = 1). Other addresses read as on page 0.
+
+| addr | reads |
+|---|---|
+| 3 | [5:0] the band in use (the search's or the stored one) |
+| 4 | [2:0] the F1 cells in use |
+| 5 | [15:0] the integral now, integer part in F3 LSBs |
+| 6 | [15:0] the DTC gain g now |
+| 7 | [9:0] the last count of band search or of an open-loop measurement |
+| 15 | [1:0] the cause of `err_cal`: 1 target outside every band, 2 no count from the ring, 3 LMS gain at a rail |
 
 Commit check. Only the pair is checked: N_INT must be 8..12, and 12 needs FRAC = 0. An invalid
 pair refuses the whole commit and sets `err_pair`, and the active pair stays. To go from 9.375
 to 12.0, write N_INT = 12, then FRAC = 0, then commit (RTL bench cases `commit_pair` and
-`commit_refused`).
+`commit_refused`). Range refusals of the gains: RTL bench case `reg_range_gains`.
 
 ## Modes and sequencer states
 
@@ -363,33 +428,37 @@ to 12.0, write N_INT = 12, then FRAC = 0, then commit (RTL bench cases `commit_p
 |---|---|
 | integer | α = 0. The DTC code is DTC_OFFSET alone and the LMS is off |
 | fractional | accumulator, DTC cancellation, and the LMS when `lms_en` is set |
-| hold | integral, W, gain and F1/F2 frozen. The ΣΔ keeps dithering F3. Divider and accumulator run. The lock detector reports but never declares lock. Leaving hold kicks the gear up from the held codes |
-| open-loop test | codes from the registers (W = INTEG, F1 live), `oe` high. A BAND write goes through stop, change, start |
+| hold | integral, W, gain and F1/F2 frozen. The ΣΔ keeps dithering F3. Divider and accumulator run. The lock detector reports but never declares lock. Leaving hold slews the drifted phase on the proportional path alone at gear 4 (the integral and the gear stay until the first decision of the other sign), then tracks from the held codes. A hold entered during band search stops the ring. A hold entered during band search or the first acquisition keeps `oe` low and runs band search again on leaving |
+| open-loop test | codes from the registers (W = INTEG, F1 live), `oe` high. A BAND write goes through stop, change, start. CTRL measure counts `clk2` over 24 cycles with `oe` low and the ring stopped before the count is read, then returns to OPEN |
 
 | code | state | ring | `oe` |
 |---|---|---|---|
-| 0 | OFF: after reset and after every stop. Leaves on `run` with open loop or a pending start_stored | stopped | 0 |
-| 1 | BSEARCH: not built. No transition enters it, and if entered it falls back to OFF | stopped | 0 |
-| 2 | LOAD: BAND and F1 loaded at the edge entering it, INTEG and GAIN at its end | stopped | 0 |
-| 3 | START: divider in reset, then the GEAR register is loaded | running | 0 |
-| 4 | TRACK: loop closed. The first 3 decisions after the divider starts are not used | running | 0 |
-| 5 | LOCKED: as TRACK. Loss of lock or a committed ratio change goes back to TRACK. A long run of equal decisions kicks the gear up and keeps lock | running | 1 |
-| 6 | HOLD: mode 2 | running | 1 only after a lock with the present band and ratio |
-| 7 | STOP: one cycle before every stop | running | 0 |
+| 0 | OFF: after reset and after every stop. Leaves on `run` with open loop, a pending start_stored, or a pending cold start (not in hold mode) | stopped | 0 |
+| 1 | BSEARCH: band search owns `dco_en` and `mmd_rst`. Done: LOAD. Failed: FAIL | trials | 0 |
+| 2 | LOAD: band and F1 loaded at the edge entering it (from the registers, or after a search the search's band and F1 = 2), then INTEG (or mid-range W) and GAIN | stopped | 0 |
+| 3 | START: divider in reset, then the gear is loaded (GEAR, 7 after a search, 4 after a lost reference) | running | 0 |
+| 4 | TRACK: loop closed, F1 frozen. The first 3 decisions after the divider starts are not used. A slip, a committed ratio or the integral within 1/8 of a rail that F1 can relieve goes to ACQ | running | 0 |
+| 5 | LOCKED: as TRACK. Loss of lock (saturated integral or slip) goes back to TRACK. A committed ratio or the integral near a rail goes to ACQ. A long run of equal decisions kicks the gear up and keeps lock | running | 1 |
+| 6 | HOLD: mode 2, or a lost reference | running, or stopped when entered from BSEARCH | 1 only after a lock with the present band and ratio, and with the reference present |
+| 7 | STOP: one cycle before every stop of a running ring | running | 0 |
 | 8, 9, 10 | OL_LOAD, OL_START, OPEN: open-loop test | stopped, running, running | 1 in OPEN |
+| 11 | ACQ: loop closed, F1 live, slips move the integral. Entered after band search (gear 7), on a ratio commit (gear 7), near a rail or on a slip in TRACK (gear 4). Ends at gear 0 after 32 quiet decisions | running | 1 only if entered from LOCKED and lock holds |
+| 12 | FAIL: a calibration that cannot succeed (target outside every band, no count, LMS gain at a rail). STATUS err_cal and its cause are set. Leaves on `run` = 0 or start_stored | stopped | 0 |
+| 13 | OL_MEAS: the open-loop count | trial | 0 |
 
-Coarse codes change only while `dco_en` and `oe` are low: at the edge from OFF into LOAD or
-OL_LOAD, after a whole OFF cycle with the ring stopped. `run` = 0 stops from any state. A
-start_stored command or open-loop mode in a running closed-loop state stops first.
+Coarse codes change only while `dco_en` and `oe` have been low for a whole cycle: at the edge
+from OFF into LOAD or OL_LOAD, at each band-search trial, and at the edge from BSEARCH into
+LOAD (RTL bench case `coarse_only_stopped` watches every case). `run` = 0 stops from any state.
+A start_stored command or open-loop mode in a running closed-loop state stops first.
+
+A lost reference forces HOLD from TRACK, LOCKED or ACQ. When it ends, the divider is restarted
+in START (its phase has drifted without a reference) and acquisition runs at gear 4 (case
+`ref_lost`: locked again 231 cycles after the reference came back).
 
 ## Not built
 
-The pending list (`signoff/pending`) gives each with its reason. Not built:
-- band search over the 48 bands, counting `clk2`
-- acquisition moving F1 and re-acquisition near an F2 rail
-- the reference monitor
-- the cycle-slip counter (`lock_det`'s slip input is tied low)
-- the behavioural model, the noise budget and the logic's flow
+The pending list (`signoff/pending`) gives each with its reason. Not built: the noise budget,
+the behavioural model, the logic's flow, the drawn fine stage, the sweeps and the datasheet.
 
 ## Where the build departs from the first design values
 
