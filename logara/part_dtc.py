@@ -448,7 +448,9 @@ def run_scan(ctx: Ctx, drv: drive.Driver, tap_est: float, front: float) -> dict:
         raise SimError(f"dtc_scan: no clean passage tap -> row node for taps {missing}")
     l1 = np.array([np.mean(l1_vals[k]) for k in range(NTAP)])
     spread_l1 = max(max(v) - min(v) for v in l1_vals.values())
-    # L2: out after a clean row-node passage of row r, with the row held from the tap on
+    # L2: out after a clean row-node passage of row r, with the row held from the tap on, and
+    # the row's buffer and out settled low when the tap crossed (at the row node's own crossing
+    # a fast row buffer has already left its level)
     l2_vals: dict[int, list[float]] = {}
     for r in range(NROW):
         if not clean_rows[r]:
@@ -457,7 +459,7 @@ def run_scan(ctx: Ctx, drv: drive.Driver, tap_est: float, front: float) -> dict:
         for xr, xo in clean_passages(list(starts), tout, ctimes, *plan["l2"], m, st):
             s = starts[xr]
             if (select_at(changes, s)[0] == r and stable(ctimes, s, xo, m, st)
-                    and settled(t, vfin, xr, 0.0, tol) and settled(t, vout, xr, 0.0, tol)):
+                    and settled(t, vfin, s, 0.0, tol) and settled(t, vout, s, 0.0, tol)):
                 l2_vals.setdefault(r, []).append(xo - xr)
     missing = [r for r in range(NROW) if r not in l2_vals]
     if missing:

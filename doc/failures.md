@@ -110,6 +110,13 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   have delays of their own, which once made the Icarus shim drop reference edges (above): the
   module toggles an output at every reference edge it takes, and a settling run with one
   missing fails.
+- **The converter bench stopped at ff transistors, 125 C and 1.71 V.** A run of the blocks
+  bench at that crossing (doc/crossings.md, 2026-12-22) ended with "no clean passage row node
+  -> out" for rows 0 to 7. Cause: the scan read the row switches' common node `fin` for
+  "settled low" at the row node's own half-way crossing, and there a fast row buffer had already
+  lifted it to 35 mV against a 34 mV bound. Fix: `fin` and `out` are read when the tap crosses,
+  before the row node moves; the converter part then read 5.14 ns and 2.96 ps at that crossing
+  and 5.40 ns and 1.33 ps at tt, as before.
 
 ## Blocks (from the blocks bench's development runs at tt, ss and ff)
 ### Coarse ring (dco_coarse)
