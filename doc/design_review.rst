@@ -18,7 +18,8 @@ Runs named in the table:
   on a clean clone, 2026-12-22: the blocks bench at tt, ss and ff and 16 mismatch samples at
   tt, the loop bench at tt, ss and ff, the RTL bench and the planted fault. Its figures are in
   README, Results.
-- **RTL bench**: the sign-off run's logic bench, 0 failures of 34 cases.
+- **RTL bench**: ``python3 -m logara.logic bench`` on commit 0537d1e, 2026-12-22: 0 failures
+  of 61 cases (the sign-off run of c7ae6c0 ran 34).
 - **make loop**: the whole transistor loop at tt, 100 reference cycles, commit cb1baf5 (README,
   Results).
 
@@ -53,11 +54,15 @@ Runs named in the table:
    * - R3
      - Band search is too slow, and a count error can leave the target outside the fine range
      - high
-     - Not built: band search (no transition enters the sequencer's BSEARCH state). ``clk2``
-       from its own ÷2 flop is built (S1)
-     - RTL case counting cycles to the end of the search. Model at ff and ss with the target
-       swept across one coarse step
-     - not run yet (``band_search``)
+     - Binary search over the 48 bands (``rtl/band_search.sv``): each trial stops the ring, sets
+       the band with the fine codes at mid, counts ``clk2`` over exactly 24 reference cycles
+       and reads the count with the ring stopped; the nearest count is kept; then acquisition
+       moves F1. ``clk2`` from its own ÷2 flop (S1)
+     - RTL bench ``band_search_unit``, ``bs_9375``, ``bs_8000``, ``bs_1199``,
+       ``cold_lock_corner_steps`` (target swept across half a band with the step sizes of tt,
+       ss and ff), ``lock_from_reset``. Model at ss and ff
+     - RTL bench: pass, 6 trials in 169 cycles (3.38 µs), the nearest band at N = 9.375, 8.0
+       and 11.99, lock 431 cycles (8.62 µs) after RUN. Model runs: see ``model``
    * - R4
      - DTC codes change while the judged edge is still in the line: late decisions, lock fails
      - high
@@ -78,11 +83,14 @@ Runs named in the table:
    * - R6
      - Carries between overlapping fine stages step the period backwards: slips, loss of lock
      - high
-     - F1 frozen in tracking and F2:F3 joined by K23 (``rtl/dco_map.sv``). Acquisition moving
-       F1 and near-rail re-acquisition are not built
-     - RTL bench ``dco_map_tracking``. blocks ``backstep_max_lsb``. Model ramp run
-     - RTL bench: pass, backward step 0 LSB with K23 off by one. Sign-off run:
-       ``backstep_max_lsb`` 0 / 0 / 0 LSB. Model run: not run yet (``acquisition_f1``)
+     - Acquisition moves F1:F2:F3, then F1 freezes and tracking moves F2:F3 joined by K23
+       (``rtl/dco_map.sv``); F2 within 1/8 of a rail re-enters acquisition from the present
+       codes with the ring running (``rtl/seq.sv``)
+     - RTL bench ``dco_map_tracking``, ``dco_map_f1_step``, ``acq_moves_f1``,
+       ``reacq_near_rail``. blocks ``backstep_max_lsb``. Model ramp run
+     - RTL bench: pass; backward step 0 LSB with K23 off by one; F1 stepped in acquisition and
+       frozen after; F1 2 to 3 near the rail with the ring running. Sign-off run:
+       ``backstep_max_lsb`` 0 / 0 / 0 LSB. Model ramp run: not run yet (``model``)
    * - R7
      - The agreement figure measures noise, not the step response
      - medium
@@ -104,12 +112,16 @@ Runs named in the table:
      - Loss of lock stops the clock for small disturbances, and a lost reference is missed
      - high
      - Loss of lock only on a saturated integral or a counted slip. A long run kicks the gear
-       with the ring running, and hold never relocks (``rtl/lock_det.sv``, ``rtl/seq.sv``).
-       Not built: the reference monitor and the slip counter
-     - RTL bench ``phase_step``, ``hold_freezes_codes``, ``hold_exit``, ``hold_before_lock``.
-       Reference monitor and slip cases
-     - RTL bench: pass. 0.1 and 1 ns steps keep lock and the ring, and hold freezes the codes.
-       Monitor and slip: not run yet (``ref_monitor``, ``cycle_slip``)
+       with the ring running, and hold never relocks (``rtl/lock_det.sv``, ``rtl/seq.sv``). A
+       reference monitor on the divider's clock (``rtl/ref_mon.sv``) sets ``ref_lost`` at the
+       fourth divider edge after the last reference edge, gates ``locked`` and ``oe`` directly
+       and forces hold; 64 good edges end it; a divider cycle with no or two reference edges is
+       a slip, counted into the lock detector
+     - RTL bench ``phase_step``, ``hold_freezes_codes``, ``hold_exit``, ``hold_before_lock``,
+       ``ref_mon_unit``, ``ref_lost``, ``slip``
+     - RTL bench: pass. 0.1 and 1 ns steps keep lock and the ring; reference stopped 5 µs:
+       ``locked`` and ``oe`` low after 80 ns, codes kept, relock from hold after it returns;
+       one missing reference edge: a slip, lock lost and regained
    * - R10
      - The transistor loop does not fit CI
      - high
@@ -265,10 +277,12 @@ Runs named in the table:
    * - S4
      - Hold entered during band search shows a trial frequency
      - medium
-     - ``oe`` in hold only after a lock with the present band and ratio (``rtl/seq.sv``). The
-       rest waits for band search
-     - RTL bench ``hold_before_lock``. Band-search case
-     - RTL bench: pass. Band-search case: not run yet (``review_case4_hold_search``)
+     - ``oe`` in hold only after a lock with the present band and ratio (``rtl/seq.sv``). Hold
+       during band search or the first acquisition keeps ``oe`` low and restarts band search
+       on leaving
+     - RTL bench ``hold_before_lock``, ``hold_during_search``
+     - RTL bench: pass; ``oe`` low through hold in search and in the first acquisition, band
+       search restarted after both
    * - S5
      - A range check on each write could commit an unasked ratio
      - medium

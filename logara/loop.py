@@ -373,15 +373,18 @@ class Table:
     dtc_td0: float
     dtc_lsb: float
     shift: float = 0.0          # added to every period (the settling runs at +B and -B)
+    oe_low_step: float = 0.0    # the same, as the loop's own 20 ps step reads it
 
     @property
     def b(self) -> float:
         """The bound on the stored codes' period error: 2 F3 LSB."""
         return 2 * self.d_f3
 
-    def period(self, n2, n3, oe=True):
+    def period(self, n2, n3, oe=True, loop_step=False):
+        """The period at these fine codes; loop_step: as a deck at the loop's own step reads it."""
+        low = self.oe_low_step if loop_step else self.oe_low
         return (self.t_w + (np.asarray(n2) - self.n2_w) * self.d_f2 + (np.asarray(n3) - self.n3_w)
-                * self.d_f3 + self.shift + np.where(oe, 0.0, self.oe_low))
+                * self.d_f3 + self.shift + np.where(oe, 0.0, low))
 
     def params(self) -> dict[str, float]:
         """The stand-ins' numbers (ns) for model/loop_top.sv."""
@@ -398,6 +401,11 @@ FIT_PERIODS = 8       # periods averaged a code while choosing band, F1 and the 
 # periods averaged for the table: at the loop's 20 ps step single periods read up to 2 to 5 ps
 # apart (tt), so 8 periods left the table's oe-low shift 2.8 ps off a 41-period reading
 TABLE_PERIODS = 32
+# the buffer's enable moves the ring by well under a picosecond, below the 20 ps step's scatter
+# between two decks (about 2 ps at ss and ff, doc/failures.md): the stand-ins take the pair at a
+# 5 ps step, the transistor run's period check the pair at its own step
+OE_TMAX = 5e-12
+OE_PERIODS = 16
 FIT_RELEASE = 3e-9    # the divider's reset is released this long after the enable
 
 
@@ -572,17 +580,23 @@ def fit(ctx: Ctx, drv: drive.Driver) -> tuple[Setup, Table, dict[str, float]]:
     # the table around the stored word: its code, F2 four units either way, and oe low
     n2_w, n3_w = divmod(w, k23)
     lo, hi = max(0, n2_w - 4), min(32, n2_w + 4)
-    near = _pool_map(lambda *a: ring_run(*a[:4], oe=a[4], periods=TABLE_PERIODS), [
-        (ctx, drv, "fit_w", (band, f1, n2_w, n3_w), 1), (ctx, drv, "fit_w_oe0", (band, f1, n2_w, n3_w), 0),
-        (ctx, drv, "fit_w_lo", (band, f1, lo, n3_w), 1), (ctx, drv, "fit_w_hi", (band, f1, hi, n3_w), 1)])
-    d_f2_w = (near[3].period - near[2].period) / (hi - lo)
+    # the enable's pair (the longest runs) first
+    oe_on, oe_off, *near = _pool_map(lambda *a: ring_run(*a[:4], oe=a[4], periods=a[5], tmax=a[6]), [
+        (ctx, drv, "fit_oe_on", (band, f1, n2_w, n3_w), 1, OE_PERIODS, OE_TMAX),
+        (ctx, drv, "fit_oe_off", (band, f1, n2_w, n3_w), 0, OE_PERIODS, OE_TMAX),
+        (ctx, drv, "fit_w", (band, f1, n2_w, n3_w), 1, TABLE_PERIODS, TMAX),
+        (ctx, drv, "fit_w_lo", (band, f1, lo, n3_w), 1, TABLE_PERIODS, TMAX),
+        (ctx, drv, "fit_w_hi", (band, f1, hi, n3_w), 1, TABLE_PERIODS, TMAX),
+        (ctx, drv, "fit_w_oe0", (band, f1, n2_w, n3_w), 0, TABLE_PERIODS, TMAX)])
+    d_f2_w = (near[2].period - near[1].period) / (hi - lo)
     dl = dtc_delays(ctx, drv, "fit_dtc", [0, 256, 768, 1280])
     lsb = float(np.polyfit([0, 256, 768, 1280], dl, 1)[0])
-    firsts = [r.mmd_first for r in [*ends, *per, *by_f1.values(), *fine, *near]]
+    firsts = [r.mmd_first for r in [*ends, *per, *by_f1.values(), *fine, *near[:3]]]
     first = max(set(firsts), key=firsts.count)
     table = Table(band=band, f1=f1, t_w=near[0].period, n2_w=n2_w, n3_w=n3_w, d_f2=d_f2_w,
-                  d_f3=d_f3, oe_low=near[1].period - near[0].period,
-                  t_first=near[0].t_first, mmd_td=float(np.mean([r.mmd_td for r in near])),
+                  d_f3=d_f3, oe_low=oe_off.period - oe_on.period,
+                  oe_low_step=near[3].period - near[0].period,
+                  t_first=near[0].t_first, mmd_td=float(np.mean([r.mmd_td for r in near[:3]])),
                   mmd_first=first, dtc_td0=float(dl[0]), dtc_lsb=lsb)
     gain = int(round(16 * T_TARGET / lsb))
     kp = int(round(256 * PROP_STEP_PS * 1e-12 / (N_TARGET * d_f3)))
@@ -592,6 +606,7 @@ def fit(ctx: Ctx, drv: drive.Driver) -> tuple[Setup, Table, dict[str, float]]:
             "fit_t_mid_ps": mid_fit.period * 1e12, "fit_t_w_ps": table.t_w * 1e12,
             "fit_f2_step_ps": d_f2 * 1e12, "fit_f2_step_w_ps": d_f2_w * 1e12,
             "fit_f3_step_ps": d_f3 * 1e12, "fit_oe_low_ps": table.oe_low * 1e12,
+            "fit_oe_low_step_ps": table.oe_low_step * 1e12,
             "fit_b_ps": table.b * 1e12, "fit_t_first_ps": table.t_first * 1e12,
             "fit_mmd_td_ps": table.mmd_td * 1e12, "fit_mmd_first": table.mmd_first,
             "fit_mmd_first_spread": max(firsts) - min(firsts),
@@ -753,7 +768,8 @@ def transistor_figures(res: dict, vdd: float, table: Table, step_cycle: int = ST
     # fine word: the decision on the edge at R_k sets the codes after R_(k+1); a late edge
     # must shorten the period (moves under 2 F3 LSB can be sigma-delta dither: not judged)
     n2, n3 = fine_counts(c, ref_r + 5e-9, vdd)
-    tab = table.period(n2, n3, _level(c, "v(oe)", ref_r + 5e-9, vdd))
+    # the run's own step against readings at that step (the enable's shift included)
+    tab = table.period(n2, n3, _level(c, "v(oe)", ref_r + 5e-9, vdd), loop_step=True)
     moves = np.diff(table.period(n2, n3))      # moves[k]: codes after R_(k+1) minus after R_k
     fine_checked = fine_wrong = 0
     for k, e in zip(idx, err):

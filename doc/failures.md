@@ -117,6 +117,17 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   lifted it to 35 mV against a 34 mV bound. Fix: `fin` and `out` are read when the tap crosses,
   before the row node moves; the converter part then read 5.14 ns and 2.96 ps at that crossing
   and 5.40 ns and 1.33 ps at tt, as before.
+- **The buffer's enable seemed to move the ring by 2.0 ps at ss and -2.45 ps at ff.** The
+  loop bench's fit read the ring at its stored codes with `oe` low and high at the loop's 20 ps
+  step: at ff (band 11, F1 1, W 154) 2130.88 against 2133.34 ps. The settling runs modelled that
+  step at lock and lost the phase at ss and ff (sign-off run of c7ae6c0). Cause: numerical, not
+  the buffer. At a 5 ps step the same two decks read 2097.597 ps both at ff and 2122.943 ps both
+  at ss; at ff, band 6, F1 2, the 20 ps step read 1694.49 and 1694.77 ps, `trtol` 1 1674.57 and
+  1674.09 ps, a 5 ps step 1674.093 and 1674.092 ps (runs of 2026-12-22, 16 to 32 periods a
+  reading). The 20 ps step reads the ring 0.4 % (ss) to 1.7 % (ff) long and moves by a few
+  picoseconds with the other activity in the deck; the buffer's enable moves the ring by under
+  0.01 ps. Fix: the fit reads the enable's pair at a 5 ps step for the stand-ins, and keeps the
+  pair at the loop's own step for the transistor run's period check, which runs at that step.
 
 ## Blocks (from the blocks bench's development runs at tt, ss and ff)
 ### Coarse ring (dco_coarse)
