@@ -5,7 +5,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG := signoff/logara.toml
 
-.PHONY: setup loop loop-bench blocks logic test pytest signoff model budget layout sweeps datasheet plots
+.PHONY: setup loop loop-bench model blocks logic test pytest signoff model budget layout sweeps datasheet plots
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -39,6 +39,10 @@ plots: setup
 loop-bench: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER) -j 2
 
+# The behavioural model fitted to the blocks at one corner, lock from reset and the spur.
+model: setup
+	signoff sim $(CONFIG) model --corner $(CORNER) -j 1
+
 # Targets of the specification not built yet; each has its row in signoff/pending.
-model budget layout sweeps datasheet:
+budget layout sweeps datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending under key '$@')" >&2; exit 1

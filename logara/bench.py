@@ -53,7 +53,7 @@ def blocks(ctx: Ctx) -> None:
 
 def main(argv: list[str]) -> int:
     if len(argv) != 1:
-        print("usage: python3 -m logara.bench {blocks|loop|logic}", file=sys.stderr)
+        print("usage: python3 -m logara.bench {blocks|loop|model|logic}", file=sys.stderr)
         return 2
     name = argv[0]
     try:
@@ -62,6 +62,9 @@ def main(argv: list[str]) -> int:
         elif name == "loop":
             from logara import loop
             _print(loop.run(Ctx.from_env()))
+        elif name == "model":
+            from logara import model
+            _print(model.run(Ctx.from_env()))
         elif name == "logic":
             from logara import logic
             _print(logic.run())

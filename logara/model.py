@@ -1,0 +1,646 @@
+"""The model bench: the behavioural loop fitted at this corner, lock from reset and the spur."""
+from __future__ import annotations
+
+import math
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from logara import ctrl_ports, drive, loop, measure, part_bbpd, part_dtc
+from logara.spice import ROOT, Ctx, SimError, run_deck
+
+REF_PERIOD = loop.REF_PERIOD
+LOCK_RATIO = (9, 24576)           # N = 9.375
+SPUR_RATIO = (9, 1024)            # N = 9 + 1/64, spur at 781.25 kHz
+SPUR_PERIOD = 64                  # reference cycles of the accumulator's pattern at FRAC 1024
+LOCK_CYCLES = 2000                # 40 us from reset
+SPUR_CYCLES = 15360               # LMS convergence (over 205 us at ff), then the windows
+SPUR_WINDOW = 1024                # reference cycles a window (16 patterns)
+SPUR_WINDOWS = 3                  # the last three windows are analysed
+HOLD_MIN = 16                     # a lock must hold at least this many cycles to the end
+TMAX = 2e-9                       # the step follows the reference and the edges (dco.va bounds it there)
+G_DRIFT_MAX = 1e-3                # LMS converged: the windows' gain means within 0.1 % of the last
+SAMPLE_AFTER = 1e-12 + 1e-16       # the decision bridge's delay, and 0.1 fs
+SIGN_FLOOR = 0.05e-12             # decisions judged against the phase beyond this error
+SETTLE_TOL = loop.TAIL_MAX        # settled: every timing error within 50 ps to the end
+
+# bands measured first; three more around the target follow. Bands above the last are
+# extrapolated from the last two measured (band search only passes through them).
+COARSE_BANDS = (0, 12, 24)
+MID = (2, 16, 8)                  # F1, F2, F3 at mid
+FINE_PERIODS = 16                 # periods averaged for the F3 step (8 elsewhere)
+
+
+# ---------------------------------------------------------------- the fit
+def band_period(bands, periods, band) -> np.ndarray:
+    """Period at mid fine code for any band: linear between measured bands, and beyond the last
+    on the line through the last two."""
+    b = np.asarray(band, dtype=float)
+    slope = (periods[-1] - periods[-2]) / (bands[-1] - bands[-2])
+    return np.where(b > bands[-1], periods[-1] + (b - bands[-1]) * slope, np.interp(b, bands, periods))
+
+
+@dataclass
+class Fit:
+    """The blocks at this corner: ring period against band and fine codes, divider, converter
+    and detector (s)."""
+    bands: list[int]
+    t_bands: list[float]          # period at mid fine code, oe high, at each measured band
+    band: int                     # the band whose fine steps were measured
+    t_f1: list[float]             # period at F1 = 0..4 (F2, F3 at mid) at that band, 1 and 3
+                                  # linear between the measured 0, 2 and 4
+    d_f2: float
+    d_f3: float
+    oe_low: float
+    t_first: float
+    mmd_td: float
+    mmd_first: int
+    dtc: np.ndarray               # converter delay of every code
+    dtc_lsb: float
+    dtc_inl: float
+    pd_offset: float              # detector's ck-to-ref flip
+    figs: dict = field(default_factory=dict)
+
+    def t_mid(self, band) -> np.ndarray:
+        return band_period(self.bands, self.t_bands, band)
+
+    def period(self, band: int, f1: int, f2: int, f3: int, oe: bool = True) -> float:
+        return float(self.t_mid(band) + self.t_f1[f1] - self.t_f1[MID[0]] + (f2 - MID[1]) * self.d_f2
+                     + (f3 - MID[2]) * self.d_f3 + (0.0 if oe else self.oe_low))
+
+
+def dtc_table(ctx: Ctx, drv: drive.Driver) -> np.ndarray:
+    """The converter's delay of every code (blocks bench's dtc_fine and dtc_scan runs)."""
+    fine = part_dtc.run_fine(ctx, drv)
+    scan = part_dtc.run_scan(ctx, drv, fine["tap_est"], fine["front"])
+    return part_dtc.compose_delays(scan["arrival"], fine["fine"], scan["l1"], scan["l2"]).reshape(-1)
+
+
+def bbpd_offset(ctx: Ctx, drv: drive.Driver) -> float:
+    figs = part_bbpd.run(ctx, {"_drive": drv.as_dict()})
+    return figs["bbpd_offset_ps"] * 1e-12
+
+
+def fit(ctx: Ctx, drv: drive.Driver, target: float) -> Fit:
+    """Ring, divider, converter and detector at this corner, on transistors, on two workers. The
+    ring's period is measured at a few bands (fit_bands_measured) and interpolated between them,
+    F1 at 0, 2 and 4; the fine steps at the band nearest the target apply at every band."""
+    t0 = time.time()
+    ring = {}
+
+    def runs(pool, codes, oe=1, periods=loop.FIT_PERIODS, tag="", tmax=loop.TMAX):
+        return {c: pool.submit(loop.ring_run, ctx, drv, "fit_" + "_".join(map(str, c)) + tag, c, oe, periods, tmax)
+                for c in codes}
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        fut_dtc = pool.submit(dtc_table, ctx, drv)
+        coarse = runs(pool, [(b, *MID) for b in COARSE_BANDS])
+        ring.update({c: f.result() for c, f in coarse.items()})
+        bands = sorted(c[0] for c in ring)
+        t_b = [ring[(b, *MID)].period for b in bands]
+        if np.any(np.diff(t_b) <= 0):
+            raise SimError("the ring's period does not grow with band: "
+                           + ", ".join(f"{t * 1e12:.0f}" for t in t_b))
+        est = int(np.argmin(np.abs(band_period(bands, t_b, np.arange(48)) - target)))
+        near = [b for b in (est - 1, est, est + 1) if 0 <= b <= 47 and b not in bands]
+        ring.update({c: f.result() for c, f in runs(pool, [(b, *MID) for b in near]).items()})
+        bands = sorted(c[0] for c in ring)
+        t_b = [ring[(b, *MID)].period for b in bands]
+        band = min(bands, key=lambda b: abs(ring[(b, *MID)].period - target))
+        fine = runs(pool, [(band, f, 16, 8) for f in (0, 4)] + [(band, 2, 12, 8), (band, 2, 20, 8)])
+        fine.update(runs(pool, [(band, 2, 16, 0), (band, 2, 16, 16)], periods=FINE_PERIODS))
+        # the buffer's shift, under a picosecond: the pair at the loop bench's finer step
+        oe = {o: runs(pool, [(band, *MID)], oe=o, periods=loop.OE_PERIODS, tag=f"_oe{o}",
+                      tmax=loop.OE_TMAX)[(band, *MID)] for o in (1, 0)}
+        fut_pd = pool.submit(bbpd_offset, ctx, drv)
+        ring.update({c: f.result() for c, f in fine.items()})
+        oe = {o: f.result() for o, f in oe.items()}
+        dtc = fut_dtc.result()
+        offset = fut_pd.result()
+    t0_, t2_, t4_ = (ring[(band, f, 16, 8)].period for f in (0, 2, 4))
+    t_f1 = [t0_, (t0_ + t2_) / 2, t2_, (t2_ + t4_) / 2, t4_]
+    d_f2 = (ring[(band, 2, 20, 8)].period - ring[(band, 2, 12, 8)].period) / 8
+    d_f3 = (ring[(band, 2, 16, 16)].period - ring[(band, 2, 16, 0)].period) / 16
+    if d_f2 <= 0 or d_f3 <= 0:
+        raise SimError(f"fine steps not positive at band {band}: F2 {d_f2:.3e}, F3 {d_f3:.3e}")
+    if np.any(np.diff(t_b) <= 0):
+        raise SimError("the ring's period does not grow with band: "
+                       + ", ".join(f"{t * 1e12:.0f}" for t in t_b))
+    firsts = [r.mmd_first for r in ring.values()]
+    codes = np.arange(part_dtc.NCODE)
+    inl = measure.inl_best_fit(codes, dtc)
+    mid = ring[(band, *MID)]
+    f = Fit(bands=bands, t_bands=t_b, band=band, t_f1=t_f1, d_f2=d_f2, d_f3=d_f3,
+            oe_low=oe[0].period - oe[1].period, t_first=mid.t_first,
+            mmd_td=float(np.mean([r.mmd_td for r in ring.values()])),
+            mmd_first=max(set(firsts), key=firsts.count), dtc=dtc, dtc_lsb=float(inl.gain),
+            dtc_inl=float(inl.peak), pd_offset=offset)
+    f.figs = {"fit_band": band, "fit_bands_measured": len(bands),
+              "fit_t_band_first_ps": t_b[0] * 1e12, "fit_t_band_last_ps": t_b[-1] * 1e12,
+              "fit_t_mid_ps": mid.period * 1e12, "fit_f1_step_ps": (t_f1[4] - t_f1[0]) / 4 * 1e12,
+              "fit_f2_step_ps": d_f2 * 1e12, "fit_f3_step_ps": d_f3 * 1e12,
+              "fit_oe_low_ps": f.oe_low * 1e12, "fit_t_first_ps": f.t_first * 1e12,
+              "fit_mmd_td_ps": f.mmd_td * 1e12, "fit_mmd_first": f.mmd_first,
+              "fit_dtc_lsb_ps": f.dtc_lsb * 1e12, "fit_dtc_inl_ps": f.dtc_inl * 1e12,
+              "fit_dtc_range_ns": (dtc[-1] - dtc[0]) * 1e9, "fit_bbpd_offset_ps": offset * 1e12,
+              "fit_ring_runs": len(ring) + 2, "fit_seconds": time.time() - t0}
+    return f
+
+
+# ---------------------------------------------------------------- settings of a run
+@dataclass
+class Start:
+    n_int: int
+    frac: int
+    cold: bool                    # from reset through band search; else from stored codes
+    band: int = 0
+    f1: int = 2
+    integ: int = 0
+    gain: int = 0
+    kp: int = 0
+    ki: int = 0
+    k23: int = 8
+    mu: int = 1
+    gear: int = 0
+    lock_w: int = loop.LOCK_WINDOW
+    lock_r: int = 16
+    ref_step: float = 0.0         # the reference's one phase step (s) ...
+    ref_step_after: float = 1.0   # ... on every edge after this time (s)
+
+    @property
+    def n(self) -> float:
+        return self.n_int + self.frac / 65536
+
+
+def settings(f: Fit, n_int: int, frac: int, cold: bool) -> Start:
+    """Gains from the fit (as the loop bench sets them) and, for a start from stored codes, the
+    band, F1 and fine word nearest the target period."""
+    n = n_int + frac / 65536
+    target = REF_PERIOD / n
+    k23 = min(16, max(2, int(round(f.d_f2 / f.d_f3))))
+    kp = int(round(256 * loop.PROP_STEP_PS * 1e-12 / (n * f.d_f3)))
+    s = Start(n_int=n_int, frac=frac, cold=cold, gain=int(round(16 * target / f.dtc_lsb)), kp=kp,
+              ki=max(1, kp // loop.KI_RATIO), k23=k23, gear=loop.start_gear(2 * f.d_f3))
+    if cold:
+        return s
+    band = int(np.argmin(np.abs(f.t_mid(np.arange(48)) - target)))
+    f1 = min(range(5), key=lambda x: abs(f.period(band, x, *MID[1:]) - target))
+    words = range(32 * k23 + k23)
+    w = min(words, key=lambda x: abs(f.period(band, f1, *divmod(x, k23)) - target))
+    if abs(f.period(band, f1, *divmod(w, k23)) - target) > f.d_f2:
+        raise SimError(f"target {target * 1e12:.1f} ps outside the fine range at band {band}")
+    s.band, s.f1, s.integ = band, f1, w
+    return s
+
+
+def register_writes(s: Start) -> list[tuple[int, int]]:
+    """Register writes of a run, in order. A cold start sets the ratio and gains and sets RUN
+    without START; a start from stored codes also writes the codes and START."""
+    w = [(loop.R_NINT, s.n_int), (loop.R_FRAC, s.frac), (loop.R_CTRL, loop.MODE_FRAC | loop.CTRL_COMMIT),
+         (loop.R_GAIN, s.gain), (loop.R_KP, s.kp), (loop.R_KI, s.ki), (loop.R_LOCKW, s.lock_w),
+         (loop.R_LOCKR, s.lock_r), (loop.R_K23, s.k23), (loop.R_MU, s.mu)]
+    run = loop.MODE_FRAC | loop.CTRL_RUN | loop.CTRL_LMS
+    if s.cold:
+        return w + [(loop.R_CTRL, run)]
+    return w + [(loop.R_BAND, s.band), (loop.R_F1, s.f1), (loop.R_INTEG, s.integ), (loop.R_GEAR, s.gear),
+                (loop.R_CTRL, run | loop.CTRL_START)]
+
+
+def ref_rise(k: int) -> float:
+    return loop.FIRST_REF_RISE + k * REF_PERIOD
+
+
+def ref_fall(k: int) -> float:
+    return ref_rise(k) + REF_PERIOD / 2
+
+
+def stimulus(s: Start) -> tuple[str, float, float]:
+    """d_source lines for rst_n, reg_we, reg_addr[3:0], reg_wdata[15:0]; the reset release and
+    the reference edge that takes the last write."""
+    def line(t, rst_n, we, addr, data):
+        bits = [rst_n, we] + [(addr >> i) & 1 for i in range(4)] + [(data >> i) & 1 for i in range(16)]
+        return f"{t:.9e} " + " ".join(f"{b}s" for b in bits)
+
+    writes = register_writes(s)
+    lines = [line(0.0, 0, 0, 0, 0), line(ref_fall(0), 1, 0, 0, 0)]
+    for i, (addr, data) in enumerate(writes):
+        lines.append(line(ref_fall(i + 1), 1, 1, addr, data))
+    lines.append(line(ref_fall(len(writes) + 1), 1, 0, 0, 0))
+    return "\n".join(lines) + "\n", ref_fall(0), ref_rise(len(writes) + 1)
+
+
+def ref_rises(s: Start, t_stop: float) -> np.ndarray:
+    r = ref_rise(np.arange(int(t_stop / REF_PERIOD) + 2))
+    r = np.where(r > s.ref_step_after, r + s.ref_step, r)
+    return r[r < t_stop]
+
+
+def ref_pwl(rises: np.ndarray, vdd: float) -> str:
+    """Reference points (50 ps ramps) at the exact rise times: each rise's first point is the
+    breakpoint where the detector is sampled, so it is written to the last digit."""
+    pts = ["0 0"]
+    for r in rises:
+        f = r + REF_PERIOD / 2
+        pts += [f"{r:.15e} 0", f"{r + loop.EDGE:.15e} {vdd}", f"{f:.15e} {vdd}", f"{f + loop.EDGE:.15e} 0"]
+    return " ".join(pts)
+
+
+def sample_clock(rises: np.ndarray) -> str:
+    """d_source lines of the detector's sampling clock. The decision's bridge passes the sign
+    at each time point 1 ps later; the clock rises 1 ps and 0.1 fs after each reference edge's
+    first breakpoint, so it takes the sign at that breakpoint and none of a later step."""
+    lines = ["0 0s"] + [f"{r + SAMPLE_AFTER:.15e} 1s\n{r + 5e-9:.15e} 0s" for r in rises]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- the logic and the oscillator
+N_OUT = 91                        # en, rst, g2, tp[24], dj[24], cn[20], cj[20]
+FIELDS = {"tp": (3, 24), "dj": (27, 24), "cn": (51, 20), "cj": (71, 20)}
+S_BSEARCH = 1
+
+
+def tables_text(f: Fit) -> str:
+    lines = [f"tband[{b}] = {t * 1e9:.9f};" for b, t in enumerate(f.t_mid(np.arange(48)))]
+    lines += [f"tf1[{i}] = {(t - f.t_f1[MID[0]]) * 1e9:.9f};" for i, t in enumerate(f.t_f1)]
+    lines += [f"tdtc[{i}] = {d * 1e9:.9f};" for i, d in enumerate(f.dtc)]
+    return "initial begin\n" + "\n".join(lines) + "\nend\n"
+
+
+def params_text(f: Fit) -> str:
+    d = {"NIN": len(ctrl_ports.DIN), "CW": len(ctrl_ports.DOUT), "A2": f.d_f2 * 1e9, "A3": f.d_f3 * 1e9,
+         "OE_LOW": f.oe_low * 1e9, "MMD_TD": f.mmd_td * 1e9, "PD_OFFSET": f.pd_offset * 1e9,
+         "C_FIRST": f"20'd{f.mmd_first + 1}", "S_BSEARCH": f"4'd{S_BSEARCH}"}
+    return "".join(f"`define {k} {v:.12g}\n" if isinstance(v, float) else f"`define {k} {v}\n"
+                   for k, v in d.items())
+
+
+def rtl_files() -> list[Path]:
+    return ctrl_ports.rtl_paths(with_wrapper=True)
+
+
+def _tool(cmd: list[str], folder: Path) -> None:
+    try:
+        proc = subprocess.run(cmd, cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError as err:
+        raise SimError(f"{cmd[0]} is not installed") from err
+    if proc.returncode != 0:
+        raise SimError(f"{cmd[0]} failed: " + (proc.stderr + proc.stdout).strip()[:2000])
+
+
+def compile_dco(folder: Path) -> Path:
+    """model/dco.va compiled by OpenVAF into folder/dco.osdi."""
+    folder.mkdir(parents=True, exist_ok=True)
+    _tool(["openvaf", str(ROOT / "model" / "dco.va"), "-o", str(folder / "dco.osdi")], folder)
+    return folder / "dco.osdi"
+
+
+def build(folder: Path, f: Fit) -> None:
+    """Compile the logic with model/model_top.sv (Icarus) and model/dco.va (OpenVAF) in folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "model_params.vh").write_text(params_text(f))
+    (folder / "model_tables.vh").write_text(tables_text(f))
+    rtl = [str(p) for p in rtl_files()]
+    _tool(["iverilog", "-g2012", "-o", "model.vvp", "-I", str(folder), "-s", "model_top",
+           str(ROOT / "model" / "model_top.sv"), *rtl], folder)
+    compile_dco(folder)
+
+
+def _word(name: str, lo: int, width: int, scale: float = 1.0) -> str:
+    terms = " + ".join(f"{2 ** i}*v(a_{lo + i})" for i in range(width))
+    return f"B{name} {name} 0 V = {scale:g} * ({terms})"
+
+
+def deck(ctx: Ctx, f: Fit, s: Start, cycles: int) -> tuple[str, dict]:
+    """The model deck: reference, register writes, the logic in d_cosim, dco.va."""
+    stim, t_rel, t_start = stimulus(s)
+    t_stop = t_start + cycles * REF_PERIOD
+    rises = ref_rises(s, t_stop)
+    samp = sample_clock(rises)
+    vdd = ctx.vdd
+    vth = 0.4713 * vdd            # the loop bench's clock threshold (doc/failures.md)
+    din = (["d_clk_ref", "d_rst_n", "d_late", "d_we"] + [f"d_a{i}" for i in range(4)]
+           + [f"d_w{i}" for i in range(16)] + ["d_dec", "d_pre", "d_fdiv", "d_ck", "d_clk2", "d_adv"])
+    q = [f"q_{i}" for i in range(96)]
+    qnodes = []
+    for port in range(3):
+        qnodes += list(reversed(q[32 * port:32 * port + 32]))
+    L = ["* reference (50 ps edges) and the logic's inputs",
+         "Vref ref 0 PWL(" + ref_pwl(rises, vdd) + ")",
+         f".model adc_th adc_bridge in_low={vth:.6f} in_high={vth:.6f} rise_delay=1e-12 fall_delay=1e-12",
+         f".model adc_m adc_bridge in_low={vdd / 2:.6f} in_high={vdd / 2:.6f} rise_delay=1e-12 fall_delay=1e-12",
+         f".model adc_s adc_bridge in_low={vdd / 2:.6f} in_high={vdd / 2:.6f} rise_delay=1e-12 fall_delay=1e-12",
+         ".model dff d_dff clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12",
+         ".model dac_n dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=10e-12 t_fall=10e-12",
+         ".model pulldown d_pulldown",
+         '.model stim d_source input_file="stim.txt"',
+         '.model samp d_source input_file="samp.txt"',
+         '.model logic d_cosim simulation="ivlng" sim_args=["model.vvp"] delay=1e-12',
+         "Aref [ref] [d_clk_ref] adc_th",
+         "Astim [" + " ".join(din[1:2] + din[3:24]) + "] stim",
+         "Apd_late d_late pulldown",
+         "Asamp [d_samp] samp",
+         "Aedges [pre fdiv ck clk2 adv] [d_pre d_fdiv d_ck d_clk2 d_adv] adc_m",
+         "Alate [late] [d_late_raw] adc_s",
+         "Adff d_late_raw d_samp null null d_dec d_dec_b dff",
+         "Alogic [" + " ".join(reversed(din)) + "] [" + " ".join(qnodes) + "] logic",
+         "Adac [" + " ".join(q[:N_OUT]) + "] [" + " ".join(f"a_{i}" for i in range(N_OUT)) + "] dac_n",
+         "* period and converter delay (ns), divider counts",
+         _word("tp", *FIELDS["tp"], 1e-6), _word("dj", *FIELDS["dj"], 1e-6),
+         _word("cn", *FIELDS["cn"]), _word("cj", *FIELDS["cj"]),
+         "Ndco a_0 a_1 a_2 tp cn cj dj phi base fdiv pre adv ck late clk2 dcom",
+         f".model dcom dco tfirst={f.t_first * 1e9:.6f} vdd={vdd}",
+         ".options method=trap",
+         f".tran 1n {t_stop:.9e} 0 {TMAX:.3e}",
+         ".control",
+         "pre_osdi dco.osdi",
+         "save v(phi) v(base) v(cj) v(dj) v(tp) v(ck) v(fdiv) v(a_1)",
+         "run",
+         "set wr_singlescale",
+         "set wr_vecnames",
+         "wrdata model.txt v(phi) v(base) v(cj) v(dj) v(tp) v(ck) v(fdiv) v(a_1)",
+         ".endc"]
+    info = {"stim": stim, "samp": samp, "t_rel": t_rel, "t_start": t_start, "t_stop": t_stop,
+            "rises": rises}
+    return "\n".join(L) + "\n", info
+
+
+def run_model(ctx: Ctx, f: Fit, s: Start, cycles: int, name: str) -> dict:
+    """Build and run one model deck; its record, trace and run data."""
+    folder = ctx.dir / name
+    build(folder, f)
+    body, info = deck(ctx, f, s, cycles)
+    (folder / "stim.txt").write_text(info["stim"])
+    (folder / "samp.txt").write_text(info["samp"])
+    (folder / "model.txt").unlink(missing_ok=True)
+    t0 = time.time()
+    run_deck(ctx, name, body)
+    seconds = time.time() - t0
+    rec = read_record(folder / "model.txt")
+    if rec["time"][-1] < info["t_stop"] - 1e-12:
+        raise SimError(f"{name} stopped at {rec['time'][-1]:.4e} s, before {info['t_stop']:.4e} s")
+    trace = read_trace((folder / f"{name}.log").read_text(errors="replace"))
+    return {**info, "rec": rec, "trace": trace, "seconds": seconds, "name": name}
+
+
+def read_record(path: Path) -> dict[str, np.ndarray]:
+    """A wrdata record (names on the first line) as columns, repeated time points dropped."""
+    if not path.exists():
+        raise SimError(f"missing model record {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise SimError(f"{path}: no data")
+    header = lines[0].split()
+    try:
+        data = np.array([[float(x) for x in ln.split()] for ln in lines[1:] if ln.strip()])
+    except ValueError as err:
+        raise SimError(f"{path}: unparsed line ({err})") from err
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise SimError(f"{path}: columns do not match the names {header}")
+    keep = np.concatenate([[True], np.diff(data[:, 0]) > 0])
+    return {h: data[keep, i] for i, h in enumerate(header)}
+
+
+TRACE_FIELDS = ("t", "state", "locked", "late", "g", "code", "w", "band", "f1", "f2", "f3", "oe", "en")
+
+
+def read_trace(text: str) -> dict[str, np.ndarray]:
+    """The logic's one line a reference cycle, as columns (t in s)."""
+    rows = []
+    for ln in text.splitlines():
+        if not ln.startswith("trace"):
+            continue
+        parts = ln.split()[1:]
+        try:
+            if len(parts) != len(TRACE_FIELDS):
+                raise ValueError(f"{len(parts)} fields")
+            rows.append([float(x) for x in parts])
+        except ValueError as err:
+            raise SimError(f"unparsed trace line ({err}): {ln[:120]}") from err
+    if not rows:
+        raise SimError("the logic printed no trace")
+    a = np.array(rows)
+    out = {k: a[:, i] for i, k in enumerate(TRACE_FIELDS)}
+    out["t"] = out["t"] * 1e-9
+    return out
+
+
+# ---------------------------------------------------------------- measurements
+def at(rec: dict, name: str, times: np.ndarray) -> np.ndarray:
+    return np.interp(times, rec["time"], rec[name])
+
+
+def lock_time(trace: dict, t_rel: float, t_stop: float, hold_min: int = HOLD_MIN) -> tuple[float, bool]:
+    """Time from reset release until the lock flag rises and holds to the end (at least hold_min
+    reference cycles); when it never does, the run's length and False."""
+    lk = trace["locked"] > 0.5
+    t = trace["t"]
+    if not lk[-1]:
+        return t_stop - t_rel, False
+    low = np.flatnonzero(~lk)
+    i = low[-1] + 1 if low.size else 0
+    if len(t) - i < hold_min:
+        return t_stop - t_rel, False
+    return float(t[i] - t_rel), True
+
+
+def slips(fdiv_edges: np.ndarray, rises: np.ndarray, t_from: float) -> int:
+    """Reference cycles from t_from on whose window (half a period either side of the edge)
+    holds no divider edge or more than one: cycle slips."""
+    r = rises[rises >= t_from]
+    n = np.searchsorted(fdiv_edges, r + REF_PERIOD / 2) - np.searchsorted(fdiv_edges, r - REF_PERIOD / 2)
+    return int(np.sum(n != 1))
+
+
+def timing_errors(rec: dict, rises: np.ndarray) -> np.ndarray:
+    """The detector's timing error at each reference edge (s): positive when the judged edge
+    came before the reference. Each rise is a time point of the record (a breakpoint)."""
+    tp = at(rec, "v(tp)", rises)
+    e = (at(rec, "v(phi)", rises) - at(rec, "v(base)", rises) - at(rec, "v(cj)", rises)
+         - at(rec, "v(dj)", rises) / tp)
+    return e * tp * 1e-9
+
+
+def settle_time(errors: np.ndarray, rises: np.ndarray, tol: float = SETTLE_TOL) -> float:
+    """The first reference edge from which every timing error stays within tol; inf if the last
+    one does not."""
+    out = np.flatnonzero(np.abs(errors) > tol)
+    if not out.size:
+        return float(rises[0])
+    return float(rises[out[-1] + 1]) if out[-1] + 1 < len(rises) else float("inf")
+
+
+def decision_errors(rec: dict, trace: dict, rises: np.ndarray, t_from: float,
+                    floor: float = SIGN_FLOOR) -> tuple[int, int]:
+    """Decisions against the sign of the phase error at their reference edge: (checked, wrong).
+    The decision taken at R_k reaches the logic at R_(k+1), where the trace shows it. A wrong
+    one means the deck sampled the detector off its breakpoint: the run fails."""
+    e_s = timing_errors(rec, rises)
+    checked = wrong = 0
+    for k, r in enumerate(rises[:-1]):
+        if r < t_from or abs(e_s[k]) <= floor or abs(e_s[k]) > REF_PERIOD / 4:
+            continue
+        j = np.flatnonzero(np.abs(trace["t"] - rises[k + 1]) < 1e-9)
+        if not j.size:
+            continue
+        checked += 1
+        wrong += int((trace["late"][j[0]] > 0.5) != (e_s[k] < 0))
+    if wrong or not checked:
+        raise SimError(f"{wrong} of {checked} decisions differ from the sign of the phase error")
+    return checked, wrong
+
+
+def spur_dbc(phase_cycles, n: float, period: int = SPUR_PERIOD) -> tuple[float, int, np.ndarray]:
+    """Worst spur at the harmonics of fref/period from the output's phase (cycles) sampled at
+    the reference over whole patterns: (dBc, harmonic, dBc of harmonics 1..period/2)."""
+    ph = np.asarray(phase_cycles, dtype=float)
+    m = len(ph)
+    if m < period or m % period:
+        raise ValueError(f"{m} samples are not a whole number of {period}-cycle patterns")
+    if not np.all(np.isfinite(ph)):
+        raise ValueError("phase samples not finite")
+    theta = 2 * np.pi * (ph - n * np.arange(m))
+    theta -= theta.mean()
+    spec = np.fft.rfft(theta) / m
+    h = np.arange(1, period // 2 + 1)
+    amp = 2 * np.abs(spec[h * (m // period)])
+    amp[-1] /= 2                                   # fref/2 has one bin
+    with np.errstate(divide="ignore"):
+        dbc = 20 * np.log10(np.maximum(amp / 2, 1e-30))
+    k = int(np.argmax(dbc))
+    return float(dbc[k]), int(h[k]), dbc
+
+
+def lms_drift(trace: dict, edges: np.ndarray) -> float:
+    """Largest relative difference of the LMS gain's mean over a window (edges[i] to edges[i+1])
+    from its mean over the last one."""
+    t, g = trace["t"], trace["g"]
+    means = []
+    for a, b in zip(edges[:-1], edges[1:]):
+        w = g[(t >= a) & (t < b)]
+        if len(w) < 2:
+            raise SimError("no gain trace in an analysis window")
+        means.append(w.mean())
+    return float(max(abs(m - means[-1]) for m in means) / max(means[-1], 1.0))
+
+
+# ---------------------------------------------------------------- the runs
+def lock_run(ctx: Ctx, f: Fit, s: Start, name: str = "lock", cycles: int = LOCK_CYCLES) -> dict[str, float]:
+    """Lock at N = 9.375: from reset through band search, or from stored codes."""
+    res = run_model(ctx, f, s, cycles, name)
+    tr, rec, rises = res["trace"], res["rec"], res["rises"]
+    t_rel, t_stop = res["t_rel"], res["t_stop"]
+    # lock: the flag rises and holds, no cycle slips from then on, and the timing error
+    # settles within SETTLE_TOL; the lock time is the later of the flag and the settling
+    t_flag, held = lock_time(tr, t_rel, t_stop)
+    fdiv = measure.crossings(rec["time"], rec["v(fdiv)"], ctx.vdd / 2, "rise")
+    n_slip = slips(fdiv, rises[:-1], t_rel + t_flag) if held else -1
+    judged = rises[:-1][rises[:-1] > res["t_start"]]
+    t_settle = settle_time(timing_errors(rec, judged), judged) - t_rel
+    held = held and n_slip == 0 and math.isfinite(t_settle)
+    t_lock = max(t_flag, t_settle) if held else t_stop - t_rel
+    checked, wrong = decision_errors(rec, tr, rises, res["t_start"])
+    sim_us = t_stop * 1e6
+    out = {"lock_time_us": t_lock * 1e6, "lock_held": float(held), "lock_flag_us": t_flag * 1e6,
+           "lock_settle_us": t_settle * 1e6 if math.isfinite(t_settle) else -1.0,
+           "lock_slips": float(n_slip), "det_checked": float(checked), "det_sign_errors": float(wrong),
+           "seconds": res["seconds"], "sim_us": sim_us, "sec_per_us": res["seconds"] / sim_us}
+    if s.cold:
+        bs = tr["t"][tr["state"] == S_BSEARCH]
+        if not bs.size:
+            raise SimError("the start from reset made no band search")
+        out["band_search_us"] = float((bs[-1] - bs[0] + REF_PERIOD) * 1e6)
+    out["band"] = float(tr["band"][-1])
+    return out
+
+
+def spur_run(ctx: Ctx, f: Fit, s: Start, name: str = "spur", cycles: int = SPUR_CYCLES) -> dict[str, float]:
+    """The worst spur at N = 9 + 1/64 over the last windows, once the LMS gain has settled."""
+    res = run_model(ctx, f, s, cycles, name)
+    tr, rec = res["trace"], res["rec"]
+    rises = res["rises"][:-1]
+    edges = rises[len(rises) - SPUR_WINDOWS * SPUR_WINDOW::SPUR_WINDOW]
+    if len(rises) < SPUR_WINDOWS * SPUR_WINDOW + 1 or tr["locked"][-1] < 0.5:
+        raise SimError("the spur run was too short or ended out of lock")
+    edges = np.append(edges, rises[-1] + REF_PERIOD / 2)
+    drift = lms_drift(tr, edges)
+    if drift > G_DRIFT_MAX:
+        raise SimError(f"LMS gain still moving in the spur windows ({drift * 100:.3f} %)")
+    # the worst harmonic of fref/64 over the three windows
+    spurs = [spur_dbc(at(rec, "v(phi)", rises[(rises >= a) & (rises < b)]), s.n)
+             for a, b in zip(edges[:-1], edges[1:])]
+    worst, h, _ = max(spurs, key=lambda x: x[0])
+    checked, wrong = decision_errors(rec, tr, res["rises"], res["t_start"])
+    g = tr["g"][tr["t"] >= edges[0]]
+    sim_us = res["t_stop"] * 1e6
+    return {"spur_dbc": worst, "spur_harmonic": float(h), "spur_first_harmonic_dbc": max(x[2][0] for x in spurs),
+            "spur_lms_drift_pct": drift * 100, "spur_gain": float(g.mean()), "spur_gain_start": float(s.gain),
+            "det_checked": float(checked), "det_sign_errors": float(wrong),
+            "seconds": res["seconds"], "sim_us": sim_us, "sec_per_us": res["seconds"] / sim_us}
+
+
+START_CYCLES = 8     # reference cycles of the run that times a start from stored codes
+
+
+def place_start(ctx: Ctx, f: Fit, s: Start, name: str) -> Start:
+    """A start from stored codes: time the first converter edge in a short run and step the
+    reference once before it, so that the loop starts in lock (as the loop bench does)."""
+    res = run_model(ctx, f, s, START_CYCLES, name)
+    rec = res["rec"]
+    rel = measure.crossings(rec["time"], rec["v(a_1)"], 0.5, "fall")      # the divider's reset
+    rel = rel[rel > res["t_start"]]
+    if not len(rel):
+        raise SimError("the start-up run never released the divider")
+    arm = res["rises"][res["rises"] + REF_PERIOD / 2 > rel[0]][0] + REF_PERIOD / 2
+    ck = measure.crossings(rec["time"], rec["v(ck)"], ctx.vdd / 2, "rise")
+    ck = ck[ck > arm]
+    if not len(ck):
+        raise SimError("the start-up run made no converter edge to time")
+    r = res["rises"][int(np.argmin(np.abs(res["rises"] - ck[0])))]
+    return replace(s, ref_step=float(ck[0] - r), ref_step_after=float(r - REF_PERIOD / 4))
+
+
+def run(ctx: Ctx, cold: bool = True) -> dict[str, float]:
+    """The model bench at this corner: the fit, lock from reset at 9.375 (band search included),
+    the spur at 9 + 1/64. cold=False (development) starts both runs from stored codes and
+    prints the lock figure as lock_time_stored_us, never as lock from reset. The model has no
+    noise sources yet: every run is deterministic."""
+    t0 = time.time()
+    drv = drive.measure(ctx)
+    f = fit(ctx, drv, REF_PERIOD / (LOCK_RATIO[0] + LOCK_RATIO[1] / 65536))
+    figs = dict(f.figs)
+    s_lock = settings(f, *LOCK_RATIO, cold=cold)
+    s_spur = settings(f, *SPUR_RATIO, cold=cold)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        if not cold:
+            placed = [pool.submit(place_start, ctx, f, s, f"start_{tag}")
+                      for s, tag in ((s_lock, "lock"), (s_spur, "spur"))]
+            s_lock, s_spur = (p.result() for p in placed)
+        fl = pool.submit(lock_run, ctx, f, s_lock)
+        fs = pool.submit(spur_run, ctx, f, s_spur)
+        lk, sp = fl.result(), fs.result()
+    figs["cold_start"] = float(cold)
+    if not cold:
+        lk["lock_time_stored_us"] = lk.pop("lock_time_us")
+    figs.update({(k if k.startswith("lock") or k == "band_search_us" else "lock_" + k): v for k, v in lk.items()})
+    figs.update({(k if k.startswith("spur") else "spur_" + k): v for k, v in sp.items()})
+    figs["sec_per_us"] = max(lk["sec_per_us"], sp["sec_per_us"])
+    figs["seconds"] = time.time() - t0
+    return figs
+
+
+def main(argv: list[str]) -> int:
+    """Development entry: python3 -m logara.model [stored|cold], under signoff's variables."""
+    ctx = Ctx.from_env()
+    cold = not argv or argv[0] == "cold"
+    for k, v in run(ctx, cold=cold).items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,187 @@
+"""Tests of the model bench: dco.va against its own phase (short decks), the spur, bad inputs."""
+from __future__ import annotations
+
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from logara import measure, model
+from logara.spice import SimError
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.8
+T_NS = 2.0                  # the ring's period in both decks
+
+
+def _ngspice(folder: Path, deck: str, out: str) -> np.ndarray:
+    (folder / "t.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    proc = subprocess.run(["ngspice", "-b", "t.sp"], cwd=folder, capture_output=True, text=True)
+    bad = [ln for ln in (proc.stdout + proc.stderr).splitlines()
+           if "error" in ln.lower() and "warning" not in ln.lower()]
+    assert proc.returncode == 0 and not bad, bad
+    return np.loadtxt(folder / out, skiprows=1, ndmin=2)
+
+
+def _model(extra: str = "") -> str:
+    return (f"Ndco en rst g2 tp cn cj dj phi base fdiv pre adv ck late clk2 dcom\n"
+            f".model dcom dco tfirst=0.3 vdd={VDD} {extra}\n"
+            f"Vg2 g2 0 0\nVtp tp 0 {T_NS}\n")
+
+
+def test_divider_edges_are_the_phase_crossings(tmp_path):
+    """fdiv rises where phase - base - count crosses zero, within 0.1 ps (design review R18)."""
+    model.compile_dco(tmp_path)
+    ratios = [9, 10, 9, 9, 10, 9, 10, 9]
+    counts = np.cumsum([5] + ratios)
+    t_rel = 10.0                                    # ns; the base holds from here
+    # each count moves on half a cycle after its edge (approximately; the check uses the record)
+    steps = " ".join(f"{t_rel + (c + 0.5) * T_NS:.4f}n {c} {t_rel + (c + 0.5) * T_NS + 0.01:.4f}n {n}"
+                     for c, n in zip(counts[:-1], counts[1:]))
+    t_stop = t_rel + (counts[-1] + 2) * T_NS
+    deck = (f"* divider edges\nVen en 0 PWL(0 0 1n 0 1.01n 1)\n"
+            f"Vrst rst 0 PWL(0 1 {t_rel}n 1 {t_rel + 0.01}n 0)\n"
+            f"Vcn cn 0 PWL(0 {counts[0]} {steps})\nVcj cj 0 0\nVdj dj 0 0\n" + _model()
+            + f".tran 1n {t_stop}n 0 2n\n.control\npre_osdi dco.osdi\nrun\nset wr_singlescale\n"
+            "set wr_vecnames\nwrdata r.txt v(phi) v(base) v(cn) v(fdiv)\n.endc\n.end\n")
+    d = _ngspice(tmp_path, deck, "r.txt")
+    t, phi, base, cn, fdiv = d.T
+    edges = measure.crossings(t, fdiv, VDD / 2, "rise")
+    expect = []
+    for c in counts:
+        # the phase is linear between time points: the time where phi - base reaches c
+        u = phi - base - c
+        i = np.flatnonzero((u[:-1] < 0) & (u[1:] >= 0))[0]
+        expect.append(t[i] - u[i] * (t[i + 1] - t[i]) / (u[i + 1] - u[i]))
+    assert len(edges) == len(expect)
+    assert np.max(np.abs(edges - np.array(expect))) < 0.1e-12
+    # and the period is the one given
+    assert np.diff(expect) == pytest.approx(np.array(ratios) * T_NS * 1e-9, abs=0.01e-12)
+
+
+def test_decision_is_the_sign_at_the_reference_edge(tmp_path):
+    """The decision the deck's flop takes is the sign of the phase error at the reference's
+    breakpoint, down to 0.05 ps (the model bench's sampling)."""
+    model.compile_dco(tmp_path)
+    targets = np.array([5, -5, 1, -1, 0.3, -0.3, 0.2, -0.2, 20, -20, 0.12, -0.12]) * 1e-12
+    n = len(targets)
+    rises = model.ref_rise(np.arange(1, n + 1))
+    # phase at R_k with the ring enabled at 1 ns and parked at -tfirst/T before
+    phi_r = (rises * 1e9 - 1.0 - 0.3) / T_NS
+    cj = np.floor(phi_r) - 1
+    dj = (phi_r - cj) * T_NS - targets * 1e9          # e = phi - cj - dj/T = target/T
+    changes = rises - 10e-9                          # at the reference's fall, as the logic does
+
+    def pwl(v):
+        pts = [f"0 {v[0]:.9f}"]
+        for t, a, b in zip(changes[1:], v[:-1], v[1:]):
+            pts += [f"{t:.6e} {a:.9f}", f"{t + 10e-12:.6e} {b:.9f}"]
+        return " ".join(pts)
+    (tmp_path / "samp.txt").write_text(model.sample_clock(rises))
+    deck = ("* decisions\nVen en 0 PWL(0 0 1n 0 1.0001n 1)\nVrst rst 0 0\n"
+            f"Vcj cj 0 PWL({pwl(cj)})\nVdj dj 0 PWL({pwl(dj)})\nVcn cn 0 1e6\n"
+            + _model() + f"Vref ref 0 PWL({model.ref_pwl(rises, VDD)})\n"
+            f".model adc_s adc_bridge in_low={VDD / 2} in_high={VDD / 2} rise_delay=1e-12 fall_delay=1e-12\n"
+            '.model samp d_source input_file="samp.txt"\n'
+            ".model dff d_dff clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12\n"
+            ".model dac dac_bridge out_low=0 out_high=1 t_rise=10e-12 t_fall=10e-12\n"
+            "Asamp [d_samp] samp\nAlate [late] [d_late] adc_s\nAdff d_late d_samp null null d_dec d_decb dff\n"
+            "Adac [d_dec] [dec] dac\n"
+            f".tran 1n {rises[-1] * 1e9 + 12}n 0 2n\n.control\npre_osdi dco.osdi\nrun\nset wr_singlescale\n"
+            "set wr_vecnames\nwrdata r.txt v(phi) v(base) v(cj) v(dj) v(dec)\n.endc\n.end\n")
+    d = _ngspice(tmp_path, deck, "r.txt")
+    t = d[:, 0]
+    at = lambda col, x: np.interp(x, t, d[:, col])
+    e = (at(1, rises) - at(2, rises) - at(3, rises) - at(4, rises) / T_NS) * T_NS * 1e-9
+    dec = at(5, rises + 5e-9) > 0.5
+    assert np.all(np.abs(e) > 0.05e-12)                     # the deck made the errors it meant
+    assert np.sign(e).tolist() == np.sign(targets).tolist()
+    assert dec.tolist() == (e < 0).tolist()
+
+
+def test_spur_of_a_known_phase_modulation():
+    n = 9 + 1 / 64
+    k = np.arange(1024)
+    a1, a3 = 1e-3, 2e-4                       # peak phase deviation (cycles) at harmonics 1 and 3
+    ph = n * k + 0.37 + a1 * np.sin(2 * np.pi * k / 64) + a3 * np.cos(2 * np.pi * 3 * k / 64 + 0.4)
+    worst, h, dbc = model.spur_dbc(ph, n)
+    assert h == 1
+    assert worst == pytest.approx(20 * np.log10(np.pi * a1), abs=1e-6)     # beta / 2, beta = 2 pi a
+    assert dbc[2] == pytest.approx(20 * np.log10(np.pi * a3), abs=1e-6)
+    assert np.all(np.delete(dbc, [0, 2]) < -200)
+
+
+def test_spur_needs_whole_patterns_and_finite_phase():
+    ph = 9.015625 * np.arange(1000.0)
+    with pytest.raises(ValueError):
+        model.spur_dbc(ph, 9.015625)
+    ph = 9.015625 * np.arange(1024.0)
+    ph[10] = np.nan
+    with pytest.raises(ValueError):
+        model.spur_dbc(ph, 9.015625)
+
+
+def test_trace_is_read_and_garbled_trace_fails():
+    tr = model.read_trace((CASES / "model_trace_ok.txt").read_text())
+    assert len(tr["t"]) == 4 and tr["t"][0] == pytest.approx(10.036e-9)
+    assert tr["locked"].tolist() == [0, 0, 1, 1]
+    t_lock, held = model.lock_time(tr, 20e-9, 90e-9, hold_min=2)
+    assert held and t_lock == pytest.approx(50.036e-9 - 20e-9)
+    t_lock, held = model.lock_time(tr, 20e-9, 90e-9, hold_min=3)
+    assert not held and t_lock == pytest.approx(70e-9)
+    with pytest.raises(SimError):
+        model.read_trace((CASES / "model_trace_garbled.txt").read_text())
+    with pytest.raises(SimError):
+        model.read_trace("no trace here\n")
+
+
+def test_record_garbled_or_missing_fails(tmp_path):
+    rec = model.read_record(CASES / "model_record_ok.txt")
+    assert rec["v(phi)"].tolist() == [0.0, 0.5, 1.0]
+    with pytest.raises(SimError):
+        model.read_record(CASES / "model_record_garbled.txt")
+    with pytest.raises(SimError):
+        model.read_record(tmp_path / "absent.txt")
+
+
+def test_lms_drift():
+    tr = {"t": np.arange(9) * 20e-9, "g": np.array([100, 100, 100, 102, 101, 101, 101, 101, 101.0])}
+    edges = np.array([0, 3, 6, 9]) * 20e-9
+    assert model.lms_drift(tr, edges) == pytest.approx(1 / 101)
+    with pytest.raises(SimError):
+        model.lms_drift(tr, np.array([1e-6, 2e-6]))
+
+
+def test_band_period_interpolates_and_extrapolates():
+    got = model.band_period([0, 12, 24], [1.0, 2.2, 3.4], [0, 6, 24, 30, 47])
+    assert got == pytest.approx([1.0, 1.6, 3.4, 4.0, 5.7])
+
+
+def test_slips_count_windows_without_one_divider_edge():
+    rises = model.ref_rise(np.arange(6))
+    fdiv = np.concatenate([rises[:2] + 1e-9, [rises[2] + 1e-9, rises[2] + 5e-9], rises[4:] - 2e-9])
+    assert model.slips(fdiv, rises, 0.0) == 2          # two edges at R2, none at R3
+    assert model.slips(fdiv, rises, rises[4]) == 0
+
+
+def test_settle_time_is_the_last_excursion():
+    rises = np.arange(6.0)
+    assert model.settle_time(np.array([100, 60, 10, -70, 20, 5]) * 1e-12, rises) == 4.0
+    assert model.settle_time(np.array([10, 20, 5, 0, -3, 1]) * 1e-12, rises) == 0.0
+    assert model.settle_time(np.array([10, 20, 5, 0, -3, 80]) * 1e-12, rises) == np.inf
+
+
+def test_decision_errors_fail_on_a_wrong_decision():
+    rises = model.ref_rise(np.arange(4))
+    t = np.concatenate([[0.0], rises, [rises[-1] + 1e-9]])
+    # phase error at the rises: +2, -3, +1, -1 ps with T = 2 ns (cycles = s / 2 ns)
+    err = np.array([0, 2, -3, 1, -1, 0]) * 1e-12
+    rec = {"time": t, "v(phi)": err / 2e-9, "v(base)": 0 * t, "v(cj)": 0 * t, "v(dj)": 0 * t,
+           "v(tp)": 0 * t + 2.0}
+    right = {"t": rises + 0.036e-9, "late": np.array([0, 0, 1, 0.0])}
+    assert model.decision_errors(rec, right, rises, 0.0) == (3, 0)
+    wrong = {"t": rises + 0.036e-9, "late": np.array([0, 1, 1, 0.0])}
+    with pytest.raises(SimError):
+        model.decision_errors(rec, wrong, rises, 0.0)

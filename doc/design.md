@@ -455,10 +455,41 @@ A lost reference forces HOLD from TRACK, LOCKED or ACQ. When it ends, the divide
 in START (its phase has drifted without a reference) and acquisition runs at gear 4 (case
 `ref_lost`: locked again 231 cycles after the reference came back).
 
+## Behavioural model
+
+The model bench (`python3 -m logara.bench model`, `make model CORNER=..`) fits the blocks at its
+own corner on transistors and runs the whole PLL from reset with the RTL in the loop.
+
+- **Fit.** The ring with its loads (divider, buffer into 0.5 pF, the converter's input stage) at
+  mid fine code at bands 0, 12, 24 and the three bands around the target; the period at other
+  bands is linear between those, and beyond band 24 on the line through the last two (band
+  search only passes through them). At the band nearest the target: F1 at 0, 2 and 4, the F2
+  and F3 steps, and the buffer's enable shift. These ring runs use the loop bench's 20 ps step
+  (the enable's pair 5 ps), which reads the ring up to 1.7 % long (ff): the model's absolute
+  frequencies carry that, its loop dynamics do not depend on it. The converter's delay of every
+  code comes from the blocks bench's converter decks (fine and scan runs), the detector's
+  offset from its part.
+- **Oscillator** (`model/dco.va`, compiled by OpenVAF): the phase in ring cycles is the
+  integral of 1/T while enabled, parked just below a rising edge while stopped. The divider's
+  edge, the converter's output and `clk2` are steep continuous functions of the phase minus the
+  counts the logic sets; the detector's decision is the sign of the error at the reference's
+  edge, with the converter's table and the detector's offset. No judged edge passes an
+  adc_bridge; the time step follows the divider's edges, not the ring's.
+- **Logic** (`model/model_top.sv` around `rtl/logara_cosim.sv`, Icarus under d_cosim): the RTL
+  as it is, the divider's counts with the one-cycle ratio latency, and the period T(codes) and
+  the converter's delay as numbers from the fitted tables.
+- **Figures.** `lock_time_us` at N = 9.375 from reset, band search included: the later of the
+  lock flag rising and holding to the end and the timing error staying within 50 ps, with no
+  cycle slip after it. `spur_dbc` at N = 9 + 1/64 (FRAC 1024): 15360 reference cycles, then the
+  worst harmonic of 781.25 kHz in the phase over the last three windows of 1024 cycles, once the
+  LMS gain moves by less than 0.1 % between them. No noise source is in the model yet, so its
+  runs are deterministic.
+
 ## Not built
 
 The pending list (`signoff/pending`) gives each with its reason. Not built: the noise budget,
-the behavioural model, the logic's flow, the drawn fine stage, the sweeps and the datasheet.
+the logic's flow, the drawn fine stage, the sweeps and the datasheet; in the model, its noise
+sources and its agreement figure against the transistor loop.
 
 ## Where the build departs from the first design values
 
