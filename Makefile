@@ -29,11 +29,12 @@ signoff: setup
 
 test: pytest signoff
 
-# Plots from the last `make blocks CORNER=tt` and `make loop-bench CORNER=tt` (doc/plots/).
+# Plots from the last `make blocks`, `make loop-bench` and `make model` at tt (doc/plots/).
 SIM := build/signoff/logara.sim
 plots: setup
 	$(PYTHON) -m logara.plots tuning $(SIM).blocks/spec/blocks/tt/blocks_data.json
 	$(PYTHON) -m logara.plots lock $(SIM).loop/spec/loop/tt "Loop bench at 468.75 MHz, tt"
+	$(PYTHON) -m logara.plots reset $(SIM).model/spec/model/tt "Lock from reset (model), tt"
 
 # The loop bench as the sign-off run makes it (settling and transistor runs), at one corner.
 loop-bench: setup

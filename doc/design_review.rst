@@ -20,8 +20,14 @@ Runs named in the table:
   README, Results.
 - **RTL bench**: ``python3 -m logara.logic bench`` on commit 0537d1e, 2026-12-22: 0 failures
   of 61 cases (the sign-off run of c7ae6c0 ran 34).
-- **make loop**: the whole transistor loop at tt, 100 reference cycles, commit cb1baf5 (README,
+- **make loop**: the whole transistor loop at tt, 100 reference cycles, on 0537d1e with the
+  enable's pair at a 5 ps step, 2026-12-22 (an earlier run on cb1baf5 is in the failure notes) (README,
   Results).
+- **model bench runs of 2026-12-22**: ``signoff sim signoff/logara.toml model --corner C`` on
+  28dad2d at tt, ss and ff; README, Results.
+- **loop bench runs of 2026-12-22**: ``signoff sim signoff/logara.toml loop --corner C`` on the
+  tree of a47f522 at ss and ff, and at tt on 0537d1e with the buffer's enable pair at a 5 ps
+  step (the first half of a47f522's change); README, Results.
 
 .. list-table::
    :header-rows: 1
@@ -62,7 +68,8 @@ Runs named in the table:
        ``cold_lock_corner_steps`` (target swept across half a band with the step sizes of tt,
        ss and ff), ``lock_from_reset``. Model at ss and ff
      - RTL bench: pass, 6 trials in 169 cycles (3.38 µs), the nearest band at N = 9.375, 8.0
-       and 11.99, lock 431 cycles (8.62 µs) after RUN. Model runs: see ``model``
+       and 11.99, lock 431 cycles (8.62 µs) after RUN. Model bench runs: band search 3.38 /
+       2.82 / 2.82 µs, lock from reset 8.87 / 8.31 / 8.31 µs at tt / ss / ff
    * - R4
      - DTC codes change while the judged edge is still in the line: late decisions, lock fails
      - high
@@ -90,11 +97,12 @@ Runs named in the table:
        ``reacq_near_rail``. blocks ``backstep_max_lsb``. Model ramp run
      - RTL bench: pass; backward step 0 LSB with K23 off by one; F1 stepped in acquisition and
        frozen after; F1 2 to 3 near the rail with the ring running. Sign-off run:
-       ``backstep_max_lsb`` 0 / 0 / 0 LSB. Model ramp run: not run yet (``model``)
+       ``backstep_max_lsb`` 0 / 0 / 0 LSB. Model ramp run: not run yet (``sweeps``)
    * - R7
      - The agreement figure measures noise, not the step response
      - medium
-     - Not built: the behavioural model is not built
+     - The model has no noise source yet, so its runs are deterministic. Not built: the loop
+       bench does not yet run the model beside its transistor run
      - ``model_agreement`` with seeds off, and its floor run
      - not run yet (``logara:spec:model_agreement``)
    * - R8
@@ -128,7 +136,9 @@ Runs named in the table:
      - The sign-off run's loop bench makes a settling and a transistor run side by side (R19);
        the whole transistor loop is ``make loop``
      - Loop bench prints each run's ``seconds``, ``sim_ns`` and ``points_per_ref``. CI wall time
-     - Sign-off run: the loop bench took about 46 and 48 minutes at tt and ff; the transistor run 709 and 784 s for 360 ns, about 1050 time points a reference cycle. ``make loop``: 72 minutes for 100 cycles at tt
+     - Loop bench runs of 2026-12-22: about 64 / 57 / 67 minutes at tt / ss / ff on a shared
+       machine; the transistor run 813 / 724 / 730 s for 360 ns. ``make loop``: 62 minutes for
+       100 cycles at tt
    * - R11
      - The output carries every band tried, and runts
      - medium
@@ -174,11 +184,13 @@ Runs named in the table:
      - The transistor loop ran away from a 3 ps preset error
      - high
      - Memoryless units (R15); the fit chooses F1 for mid-F2 and takes its table around the
-       stored word with the buffer's enable low and high, at the loop's own settings; start
-       gear from B; Ki = Kp/16; the buffer no longer moves the ring's period with its enable
+       stored word, the buffer's enable pair at a 5 ps step (the loop's 20 ps step read a
+       numerical 2 ps there); start gear from B; Ki = Kp/16
      - Loop bench settling runs with the table shifted by ±B (R22). ``make loop CORNER=tt``
-     - Sign-off run: settling runs locked at tt at 0, +B and -B (cycle 70.0, within 23 ps); at ss and ff they lost the phase after lock (the buffer enable step, ``logara:spec:lock``). ``make loop``: lock detector at cycle 70.0, held, 600 cycles in the last
-       64, but -57.7 ps in the last 16 cycles: ``locked`` = 0 by the 50 ps bound
+     - Loop bench runs of 2026-12-22: the settling runs locked at tt, ss and ff at 0, +B and
+       -B (cycle 70.0, within 21 ps). ``make loop`` (0537d1e): lock detector at cycle 70.0,
+       held, 600 cycles in the last 64, but the error walked to -132 ps after ``oe`` rose:
+       ``locked`` = 0 by the 50 ps bound (``make_loop``)
    * - R17
      - Each run needs a start-up run to time its phase step
      - medium
@@ -191,16 +203,20 @@ Runs named in the table:
    * - R18
      - Behavioural edges through an adc_bridge jitter by a time step
      - medium
-     - Not built: the behavioural model is not built
-     - Unit test of the model's edge times against the phase, within 0.1 ps
-     - not run yet (``model``)
+     - The model's divider, converter and ``clk2`` edges are continuous functions of the
+       oscillator's phase (``model/dco.va``); the detector's decision is the sign of the error
+       at the reference's edge; no judged edge passes an adc_bridge
+     - ``tests/test_model.py``: divider edges against the phase's crossings within 0.1 ps, the
+       decision against the sign at the reference edge
+     - pytest: pass
    * - R19
      - The transistor loop takes over two hours a corner, so its rows cannot run in CI
      - high
      - The loop bench's two runs side by side, one worker each: settling runs on fitted ring
        and divider stand-ins, and 15 reference cycles on transistors
      - Rows ``lock``, ``lock_typical``, ``power``, ``model_agreement`` in every sign-off run
-     - Sign-off run: ``lock_typical`` met (tt), ``power`` met (3.33 mW); ``lock`` open at ss and ff; ``model_agreement`` not built
+     - Loop bench runs of 2026-12-22 (README, Results): ``locked`` 1 at tt, ss and ff, power
+       3.33 mW at tt; ``model_agreement`` not built
    * - R20
      - Benches drive codes from ideal sources
      - medium
@@ -225,14 +241,15 @@ Runs named in the table:
        codes and ``oe``; ``locked`` needs it within B; the settling runs repeat at ±B; a held
        lock keeps the error within 50 ps over its last 16 cycles
      - ``tests/test_loop.py``: a table planted 3 ps off must give ``locked`` = 0
-     - pytest: pass. Sign-off run: the ring read -0.64 / 0.71 / -0.27 ps from the table at tt / ss / ff, within B = 1.02 / 1.14 / 0.77 ps
+     - pytest: pass. Loop bench runs of 2026-12-22: the ring read -0.53 / 0.48 / 0.22 ps from
+       the table at tt / ss / ff, within B = 1.02 / 1.14 / 0.77 ps
    * - R23
      - Agreement over seven transistor cycles cannot see a wrong gain
      - high
      - The transistor run's step is taken at gear 4, whose response crosses zero within the
-       run; the agreement figure needs the model, not built
+       run. The agreement figure needs the model beside the transistor run, not built yet
      - A model with Kp doubled must read over 20 %
-     - not run yet (``model``)
+     - not run yet (``model_kp_doubled``)
    * - R24
      - The CI budget did not add up
      - medium
@@ -242,11 +259,10 @@ Runs named in the table:
    * - R25
      - The model's divider ignored the one-cycle ratio latency
      - medium
-     - The settling runs' divider stand-in takes p four input cycles before an output edge for
-       the next cycle, as the transistor divider; the model is not built
-     - Count per cycle against the RTL's ratio delayed one cycle, in the transistor run (and
-       the model)
-     - Sign-off run: 0 wrong of 10 divider cycles at tt, ss and ff
+     - The settling runs' divider stand-in and the model's divider (``model/model_top.sv``)
+       take the ratio for the cycle after the next edge, as the transistor divider
+     - Count per cycle against the RTL's ratio delayed one cycle, in the transistor run
+     - Loop bench runs of 2026-12-22: 0 wrong of 10 divider cycles at tt, ss and ff
    * - R26
      - Power was to be measured with the buffer idle
      - medium
@@ -263,10 +279,11 @@ Runs named in the table:
    * - S2
      - The model's detector never wraps
      - medium
-     - Not built: the behavioural model is not built
-     - Model case with the detector's error wrapped into half a reference period, slips
-       counted
-     - not run yet (``review_case2_detector_wrap``)
+     - The model's detector judges the first converter edge after the reference's falling
+       edge, so its error lies within half a reference period; slips are counted
+       (``lock_slips``), and the RTL bench's block model wraps at ±10 ns
+     - Model bench lock run (no slip after lock); RTL bench ``slip``, ``ref_lost``
+     - Model bench runs: no slip after lock at tt, ss and ff; RTL bench: pass
    * - S3
      - The fine range cannot follow supply and temperature drift
      - high
@@ -311,9 +328,9 @@ S2: the model's detector never wraps
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The sign of an unbounded phase error pulls the right way at any size. The transistor detector
-instead reverses beyond half a reference period and slips. The model is not built yet. Its
-rule is to wrap the detector's error into half a reference period, feed counted slips to the
-lock detector and choose the gears with that model.
+instead reverses beyond half a reference period and slips. The model's detector judges the
+first converter edge after the reference's falling edge, so its error is wrapped into half a
+reference period, and the logic's reference monitor counts slips into the lock detector.
 
 S3: the fine range cannot follow supply and temperature drift
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -327,9 +344,9 @@ S4: hold entered during band search shows a trial frequency
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 Hold is a state in which ``oe`` may rise, and the reference monitor forces hold. The sequencer
-raises ``oe`` in hold only when lock was reached with the present band and ratio. Band search
-is not built yet, so the rest of the rule is not built either: hold entered during band search
-or first acquisition keeps ``oe`` low and restarts band search on leaving.
+raises ``oe`` in hold only when lock was reached with the present band and ratio, and hold
+entered during band search or the first acquisition keeps ``oe`` low and restarts band search
+on leaving (RTL bench ``hold_during_search``).
 
 S5: a range check on each write could commit an unasked ratio
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^

@@ -3,6 +3,7 @@
 python3 -m logara.plots tuning BLOCKS_DATA_JSON [TITLE]  DCO tuning curve (blocks bench, tt)
 python3 -m logara.plots lock LOOP_DIR [TITLE]        lock transients of a loop bench run
 (LOOP_DIR holds the bench's run folders: settle/, tr/ or full/, each with its loop.txt)
+python3 -m logara.plots reset MODEL_DIR [TITLE]      lock from reset, the model bench's lock run
 """
 from __future__ import annotations
 
@@ -16,7 +17,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from logara import loop, measure  # noqa: E402
+from logara import loop, measure, model  # noqa: E402
 from logara.spice import ROOT  # noqa: E402
 
 OUT = ROOT / "doc/plots"
@@ -68,6 +69,34 @@ def lock_transients(folder: Path, title: str, out: Path = OUT / "lock_transient_
     fig.savefig(out)
 
 
+def lock_from_reset(folder: Path, title: str, out: Path = OUT / "lock_from_reset_tt.png") -> None:
+    """The model bench's lock run: the ring's frequency and the detector's timing error from
+    reset, with the lock flag."""
+    rec = model.read_record(folder / "lock" / "model.txt")
+    tr = model.read_trace((folder / "lock" / "lock.log").read_text(errors="replace"))
+    t0 = rec["time"][0]
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
+    tp = rec["v(tp)"]
+    ok = tp > 0.5                  # ns: the logic has set the period
+    a1.plot((rec["time"][ok] - t0) * 1e6, 1e3 / tp[ok], lw=0.8)
+    a1.axhline(468.75, color="0.6", lw=0.5)
+    a1.set_ylabel("ring (MHz)")
+    run = tr["en"] > 0.5
+    e = model.timing_errors(rec, tr["t"]) * 1e12
+    e = np.where(run, np.clip(e, -1000, 1000), np.nan)
+    a2.plot((tr["t"] - t0) * 1e6, e, ".", ms=1.5)
+    lk = tr["locked"] > 0.5
+    if lk.any():
+        for a in (a1, a2):
+            a.axvline((tr["t"][np.argmax(lk)] - t0) * 1e6, color="C3", ls=":", lw=0.8)
+    a2.set_ylabel("timing error (ps)")
+    a2.set_xlim(0, min(15.0, (tr["t"][-1] - t0) * 1e6))
+    a2.set_xlabel("time from the start of the run (us; dotted: lock flag)")
+    a1.set_title(title, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
 def main(argv: list[str]) -> int:
     OUT.mkdir(parents=True, exist_ok=True)
     if len(argv) >= 2 and argv[0] == "tuning":
@@ -76,6 +105,8 @@ def main(argv: list[str]) -> int:
         title = argv[2] if len(argv) > 2 else "Loop bench at 468.75 MHz, tt"
         out = OUT / (argv[3] if len(argv) > 3 else "lock_transient_tt.png")
         lock_transients(Path(argv[1]), title, out)
+    elif len(argv) >= 2 and argv[0] == "reset":
+        lock_from_reset(Path(argv[1]), argv[2] if len(argv) > 2 else "Lock from reset (model), tt")
     else:
         print(__doc__, file=sys.stderr)
         return 2

@@ -10,10 +10,12 @@ by 8 to 12, and an inverter buffer drives the 0.5 pF clock tree. The analog bloc
 hand-written SPICE on the kit's devices; the logic is synthesisable SystemVerilog; the benches
 are plain ngspice decks driven by Python.
 
-This release closes the loop on first-cut transistor circuits: every leaf carries its junction
-geometry, the fine stage's units have no memory, and the sign-off run measures the loop's rows
-at every corner from two runs side by side (below). What is not met or not built yet is listed,
-with its reason, in `signoff/pending`.
+This release starts from reset: the logic is whole (band search over the 48 bands, acquisition
+over the three fine stages, tracking, hold, open loop, a reference monitor and slip counting),
+a behavioural model fitted to the blocks at each corner measures lock from reset and the
+fractional spur, and the sign-off run measures the loop's rows at every corner from two runs
+side by side (below). Every leaf carries its junction geometry. What is not met or not built yet
+is listed, with its reason, in `signoff/pending`.
 
 ## Block diagram
 
@@ -39,19 +41,24 @@ with its reason, in `signoff/pending`.
 | `spice/bbpd.sp` | StrongARM sense amplifier, SR latch, retiming flop |
 | `spice/outbuf.sp` | glitch-free `oe` gate, tapered inverters |
 | `spice/dco.sp`, `spice/logara.sp` | the levels above the leaves (instances only) |
-| `rtl/` | the logic, top `logara_ctrl`; `rtl/logara_cosim.sv` wraps it for ngspice's d_cosim |
-| `model/loop_top.sv` | the loop's co-simulated top: the logic and behavioural stand-ins used while closing the loop |
-| `logara/` | benches (`bench.py`), loop bench (`loop.py`), measurements (`measure.py`) |
+| `rtl/` | the logic, top `logara_ctrl` (sequencer, band search, PI filter, DCO map with ΣΔ, accumulator, DTC map, LMS, lock detector, reference monitor, registers); `rtl/logara_cosim.sv` wraps it for ngspice's d_cosim |
+| `model/dco.va`, `model/model_top.sv` | the behavioural model: the oscillator's phase and the edges it sets (Verilog-A), the logic with the divider's counts (d_cosim) |
+| `model/loop_top.sv` | the loop bench's co-simulated top: the logic and the fitted stand-ins of its settling runs |
+| `logara/` | benches (`bench.py`): blocks (`part_*.py`), loop (`loop.py`), model (`model.py`), logic (`logic.py`); measurements (`measure.py`) |
 
 ## Results
 
-Figures from the sign-off run of commit c7ae6c0 (a clean clone, `.ci/run`, which runs `signoff run
-signoff/logara.toml -j 8`, 2026-12-22): blocks bench at tt, ss and ff; "16 samples" is the worst of the
-16 mismatch samples at tt (for duty, their spread); the loop bench at tt, ss and ff; the logic's
-RTL bench. At ss that run's blocks bench stopped in the converter's fine deck and its loop bench
-in the fit; the ss figures of the converter, the detector and the loop come from those benches
-run at ss after the two fixes (cc8ed40, 2970f4b), the other ss figures from the sign-off run.
-Rows marked open are in `signoff/pending` with their reasons.
+The blocks' figures come from the sign-off run of commit c7ae6c0 (a clean clone, `.ci/run`,
+which runs `signoff run signoff/logara.toml -j 8`, 2026-12-22); the leaves have not changed
+since. At ss that run's blocks bench stopped in the converter's fine deck; the converter's and
+detector's ss figures come from those parts run at ss after the fix (cc8ed40). "16 samples" is
+the worst of the 16 mismatch samples at tt (for duty, their spread). The loop's figures come
+from the loop bench runs of 2026-12-22 (`signoff sim signoff/logara.toml loop --corner C`: ss
+and ff on the tree of a47f522, tt on 0537d1e with the enable's pair at a 5 ps step, the first
+half of a47f522's change), the model's from the model bench runs of 2026-12-22 on 28dad2d
+(`signoff sim signoff/logara.toml model --corner C`, named below), the RTL bench's from
+`python3 -m logara.logic bench` on 0537d1e. Rows marked open are in `signoff/pending` with
+their reasons.
 
 | specification row | limit | tt | ss | ff | 16 samples | state |
 |---|---|---|---|---|---|---|
@@ -64,28 +71,32 @@ Rows marked open are in `signoff/pending` with their reasons.
 | duty cycle at 0.5 pF, 600 MHz | 40-60 % | 49.1 | 45.8 | 50.3 | 47.8 to 51.2 | met |
 | converter range | ≥ 2.75 ns | 5.40 | 7.15 | 4.10 | | met |
 | converter INL after gain trim | ≤ 8 ps | 1.33 | 2.27 | 1.78 | 6.83 | met |
-| RTL bench failures / cases | 0 / ≥ 10 | 0 / 34 | | | | met |
-| loop locks at 468.75 MHz (transistor loop bench) | 1 | 1 | 0 | 0 | | met at tt (`lock_typical`); open at ss, ff |
+| RTL bench failures / cases | 0 / ≥ 10 | 0 / 61 | | | | met |
+| loop locks at 468.75 MHz (transistor loop bench) | 1 | 1 | 1 | 1 | | met |
 | supply power at 468.75 MHz, buffer included (transistors) | ≤ 24 mW | 3.33 | | | | met |
-| model agreement, jitter, spur, lock time | | not built | | | | open |
+| lock from reset, band search included (model) | ≤ 30 µs | 8.87 | 8.31 | 8.31 | | met |
+| worst fractional spur at 9 + 1/64 after LMS (model) | ≤ -35 dBc | -54.2 | -41.0 | -54.1 | | met |
+| model agreement, jitter | | not built | | | | open |
 | logic flow: slack, DRC, LVS, antennas | | not built | | | | open |
 
-Other figures of the same run (tt / ss / ff): coarse step up to 127 / 162 / 100 ps, F3 LSB
+Other figures of the blocks' run (tt / ss / ff): coarse step up to 127 / 162 / 100 ps, F3 LSB
 0.44 / 0.54 / 0.36 ps, the period error two periods after 16 F2 units switch off 0.004 / 0.003 /
 0.008 ps, T_min 1.261 / 1.658 / 0.956 ns, divider top frequency 2407 / 1750 / 3035 MHz (ratio
 errors 0, `clk2` exactly the input over two, clean restart after 10 us stopped at 125 °C),
 converter LSB 2.34 / 3.11 / 1.78 ps, detector offset 2.6 / -4.0 / 2.4 ps, output edges 102 / 124 /
 82 ps; block powers at tt: buffer 1.70 mW at 600 MHz, converter 0.79 mW, divider 0.15 mW,
 detector 0.02 mW. Every input of these benches but the DCO part's codes comes through the kit
-buffer's output resistance and edge, measured at the bench's corner.
+buffer's output resistance and edge, measured at the bench's corner. `doc/crossings.md` gives
+the blocks at four other pairings of process, supply, temperature and passives, run once.
 
 **The loop bench** makes, at each corner, two runs side by side after a fit:
 
 - the fit runs the ring (transistors, with the divider and the buffer into 0.5 pF as its loads)
   at a few codes and the converter at four codes. It chooses the band, F1 and the fine word W
   for 468.75 MHz, the gains (proportional step 1.9 ps of edge a decision, Ki = Kp/16, the start
-  gear from the bound B = 2 F3 LSB), and a table of the ring's period around W, with the
-  buffer's enable low and high;
+  gear from the bound B = 2 F3 LSB), and a table of the ring's period around W. The buffer's
+  enable moves the ring by under 0.01 ps, below what the loop's 20 ps step resolves, so that
+  pair is read at a 5 ps step for the stand-ins (`doc/failures.md`);
 - three settling runs: the ring and the divider as stand-ins fitted to that table
   (`model/loop_top.sv`), the converter and the detector on transistors, the logic under
   d_cosim; from the stored codes, started in lock, a 150 ps phase step through the converter
@@ -97,34 +108,41 @@ buffer's output resistance and edge, measured at the bench's corner.
   at cycle 6 at gear 4. In every cycle the divider's count must equal 8 + p written a
   reference cycle before (R25), the detector's decision must match the sign of the measured
   `ck` - ref error beyond 5 ps, the fine word must move against that error, and the ring's mean
-  period must lie within B of the table's (R22). Supply power is read over whole reference
-  cycles with `clk_out` toggling (R26).
+  period must lie within B of the table's read at the run's own step (R22). Supply power is
+  read over whole reference cycles with `clk_out` toggling (R26).
 
-`locked` is 1 only when all of these hold. In the sign-off run at tt the fit chose band 6, F1 1
-and W = 138 (B = 1.02 ps, start gear 4); the three settling runs locked at cycle 70.0 and held
-within 23 ps; the transistor run met every check (10 divider counts, 9 detector signs beyond
-5 ps, 4 fine-word moves, the ring's mean period 0.64 ps from the table's) and drew 3.33 mW, of
-which the buffer 1.32 mW, with 9.25 `clk_out` edges a reference cycle. At ss and ff the
-transistor runs met every check too, but the settling runs lost the phase after lock: the
-buffer's enable moves the ring's period by 2.0 ps at ss and 2.45 ps at ff (0.38 ps at tt), and at
-the final gear the loop drifts 150 to 480 ps before the run ends (`signoff/pending`, row
-`lock`). The ss figures come from the loop bench run after the sign-off run (its fit had stopped
-at 31 of 32 periods there, fixed in 2970f4b), and the converter's and detector's ss figures
-from those parts run after the fine deck's fix (cc8ed40); the sign-off run's blocks bench had
-stopped at ss in the converter's fine deck. The loop bench took about 46 and 48 minutes at tt and ff in the
-sign-off run, beside the blocks bench.
+`locked` is 1 only when all of these hold. In the runs named above, at tt / ss / ff: the fit
+chose band 6 / 2 / 11, F1 1 / 2 / 1 and W = 138 / 82 / 154 (B = 1.02 / 1.14 / 0.77 ps, start
+gear 4 / 4 / 3); the three settling runs each locked at cycle 70.0 and held within 20 / 21 /
+16 ps; the transistor run met every check (10 divider counts, 9 / 8 / 10 detector signs beyond
+5 ps, 4 / 2 / 3 fine-word moves, the ring's mean period -0.53 / 0.48 / 0.22 ps from the table's)
+and drew 3.33 / 2.86 / 3.94 mW, of which the buffer 1.32 / 1.21 mW at tt / ss, with 9.25
+`clk_out` edges a reference cycle. The bench took about 64, 57 and 67 minutes at tt, ss and ff
+on a machine shared with other runs.
 
-**The whole transistor loop** (`make loop CORNER=tt`, run of commit cb1baf5 on 2026-12-22,
-whose netlists and bench differ from this release's only in comments, the fit's table length
-and the held-lock bound; 72 minutes on one core, 100 reference cycles after the start): the fit
-chose band 6, F1 1 and W = 159; the loop started 47 ps off, took the 150 ps phase step at cycle
-8, crossed zero at cycle 17 and its lock detector asserted at cycle 70.0 and held to the end,
+**The model bench** fits the blocks at its corner on transistors (the ring at six bands and its
+fine steps, the converter's delay of every code, the detector's offset), then runs the PLL from
+reset on the model (`model/dco.va`, the RTL under d_cosim): lock at N = 9.375, band search
+included, and 15360 reference cycles at N = 9 + 1/64 for the spur once the LMS gain has settled
+(doc/design.md, section Behavioural model). Runs of 2026-12-22 on 28dad2d at tt / ss / ff:
+band search took 3.38 / 2.82 / 2.82 µs (six trials); lock from reset 8.87 / 8.31 / 8.31 µs,
+with no cycle slip after it; the spur at 781.25 kHz and its harmonics at most -54.2 / -41.0 /
+-54.1 dBc, with the LMS gain moving 0.025 / 0.017 / 0.024 % between the last windows. The model
+has no noise source yet. It ran at about 2 s a simulated microsecond on one core, against about
+2200 s for the transistor loop; the bench took 18, 16 and 20 minutes.
+`doc/plots/lock_from_reset_tt.png` shows the run at tt.
+
+**The whole transistor loop** (`make loop CORNER=tt`, the same command run on the tree of
+0537d1e with the enable's pair at a 5 ps step, 2026-12-22; 62 minutes of simulation on one core,
+100 reference cycles after the start): the fit chose band 6, F1 1 and W = 138; the loop took
+the 150 ps phase step at cycle 6, its lock detector asserted at cycle 70.0 and held to the end,
 with 600 ring cycles in the last 64 reference cycles and 3.39 mW of supply power over the 27
-cycles with `clk_out` toggling. After the gear fell to 1 the error sat near -40 ps for twenty
-cycles and reached -57.7 ps in the last 16 cycles, above the loop bench's 50 ps bound for a
-held lock, so the bench's analysis of that record (`logara.loop.settle_figures`, run again on
-it after the bound was added) reads `locked` = 0; the run itself, printed before the bound
-existed, read 1. `doc/plots/lock_transient_full_tt.png` shows it.
+cycles with `clk_out` toggling. After `oe` rose the error walked to -132 ps by cycle 87 at the
+low final gear and came back to -6 ps by cycle 99, so the error over the last 16 cycles exceeds
+the bench's 50 ps bound for a held lock and the run reads `locked` = 0 (`signoff/pending`, key
+`make_loop`). The walk is the ring's period moving by about 1 ps when the buffer starts, as the
+loop's 20 ps step reads a deck with every block in it (`doc/failures.md`).
+`doc/plots/lock_transient_full_tt.png` shows it.
 
 ## Differences from the first design
 
@@ -135,9 +153,13 @@ in `doc/design.md` and `doc/failures.md`): the coarse step is about 120 ps of pe
 one cycle after it is written, so the logic writes the next cycle's carry; `clk2` comes from its
 own divide-by-two flop; register 15 sets the gear of a start from stored codes and a write to
 address 14 injects a phase step; a commit checks the N_INT and FRAC pair; the output buffer has
-two inverters between the ring's load and its gate, whose enable moved the ring's period; and
-the whole transistor loop runs outside the sign-off run (`make loop`), whose loop rows come from
-the settling and transistor runs above.
+two inverters between the ring's load and its gate, whose enable moved the ring's period; the
+whole transistor loop runs outside the sign-off run (`make loop`), whose loop rows come from
+the settling and transistor runs above; in acquisition a counted cycle slip also moves the
+integral towards the reference, since the bang-bang decisions alone did not pull in the 1 to
+3 % frequency error that band search leaves (RTL bench); and the reference monitor declares the
+reference lost at the fourth divider edge after its last edge, so that `locked` and `oe` fall
+within 100 ns (80 ns in the RTL bench).
 
 ## Use
 
@@ -153,9 +175,10 @@ make test               # installs, runs pytest, then the whole sign-off run
 its run; signoff then reports the rows it cannot judge from that run (`power` is printed, the
 model's agreement is not built), so its exit status is not zero. `make loop-bench CORNER=tt`
 runs the loop bench as the sign-off run makes it, `make blocks CORNER=tt` and `make logic` the
-other benches, and `make plots` the plots from those runs. `make model`, `make budget`,
-`make layout`, `make sweeps` and `make datasheet` are not built yet: each fails with a message and
-has its row in `signoff/pending`.
+other benches, `make model CORNER=ss` the model bench at one corner (fit, lock from reset and
+the spur run; about 18 minutes at tt on two cores), and `make plots` the plots from those runs.
+`make budget`, `make layout`, `make sweeps` and `make datasheet` are not built yet: each fails
+with a message and has its row in `signoff/pending`.
 
 ## Sign-off
 
@@ -171,7 +194,11 @@ prints; this release ends OPEN.
 - `doc/design_review.rst`: every design-review finding and second-review case, its fix, the
   test that covers it and its last result.
 - `doc/failures.md`: every design failure met, its cause and its fix.
+- `doc/crossings.md`: the blocks at four crossings of process, supply, temperature and passives
+  outside the sign-off corners, run once.
 - `doc/plots/`: generated by `logara/plots.py` (`make plots`) from the runs named in each
   title: `dco_tuning_tt.png`, the tuning curve at tt from the sign-off run's blocks bench;
-  `lock_transient_tt.png`, the detector timing error of the sign-off run's settling and
-  transistor runs at tt; `lock_transient_full_tt.png`, the whole transistor loop of `make loop`.
+  `lock_transient_tt.png`, the detector timing error of the settling and transistor runs of a
+  loop bench run at tt; `lock_transient_full_tt.png`, the whole transistor loop of `make loop`;
+  `lock_from_reset_tt.png`, the model bench's lock from reset at tt (band search, acquisition,
+  lock).

@@ -100,8 +100,12 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   to 1 the timing error sat near -40 ps for twenty cycles and reached -57.7 ps within the last
   16, above the bench's 50 ps bound for a held lock. At gear 1 the integral moves about 0.02 ps
   of period a decision, so a few tenths of a picosecond of frequency error (the buffer's enable
-  at lock, the ring's period noise at a 20 ps step) take tens of cycles to absorb. Not fixed:
-  the lock row stays open (`signoff/pending`).
+  at lock, the ring's period noise at a 20 ps step) take tens of cycles to absorb. Not fixed
+  then. The run again on 0537d1e with the enable's pair
+  at a 5 ps step (2026-12-22) asserted at cycle 70.0 and held, 600 ring cycles in the last 64,
+  but the error walked to -132 ps by cycle 87 and was back at -6 ps at cycle 99: when `oe` rose
+  the ring sped up by about 1 ps in that deck at its 20 ps step, where the pair at 5 ps reads
+  no shift. Still open (`make_loop`).
 - **Settling runs took 14 minutes each.** With the ring and divider as stand-ins and the
   converter and detector on transistors, a 100-cycle run made 110 ns of circuit a minute
   (loop bench development run at tt): each edge of the ring's stand-in was an output of the
