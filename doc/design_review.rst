@@ -25,6 +25,9 @@ Runs named in the table:
   Results).
 - **model bench runs of 2026-12-22**: ``signoff sim signoff/logara.toml model --corner C`` on
   28dad2d at tt, ss and ff; README, Results.
+- **runs of this change**: the loop bench at tt, ss and ff on its tree (18-cycle transistor
+  run), the transistor run and the model at each corner with 24 cycles, the planted faults'
+  runs; README, Results.
 - **loop bench runs of 2026-12-22**: ``signoff sim signoff/logara.toml loop --corner C`` on the
   tree of a47f522 at ss and ff, and at tt on 0537d1e with the buffer's enable pair at a 5 ps
   step (the first half of a47f522's change); README, Results.
@@ -101,10 +104,14 @@ Runs named in the table:
    * - R7
      - The agreement figure measures noise, not the step response
      - medium
-     - The model has no noise source yet, so its runs are deterministic. Not built: the loop
-       bench does not yet run the model beside its transistor run
-     - ``model_agreement`` with seeds off, and its floor run
-     - not run yet (``logara:spec:model_agreement``)
+     - The model has no noise source yet, so its runs are deterministic. The loop bench runs it
+       on the transistor run's start and 100 ps step; the figure covers the response only, from
+       the step's first edge until the transistor run stays within three proportional steps
+     - ``model_agreement``; its floor run ``model_floor`` (the model against itself with 1 ps
+       of detector offset)
+     - Runs of this change (README, Results): agreement 10.4 % and floor 1.0 % at tt; about
+       100 % at ss and no response at ff (``logara:spec:model_agreement``,
+       ``logara:spec:model_floor``)
    * - R8
      - DTC range and INL budgets collide
      - high
@@ -112,10 +119,14 @@ Runs named in the table:
        on a node driven by copies of the line inverter, with 8 units always in
        (``spice/dtc.sp``)
      - blocks ``dtc_range_ns``, ``dtc_inl_ps``, ``dtc_span_ratio``. Planted fault: fine unit
-       scaled by 1.15 must fail ``dtc_inl``
+       scaled by 1.15 must fail ``dtc_inl``. Planted fault
+       ``tests/faults/dtc_msb_driver.patch`` (the fine MSB driver wired to bit 3) must fail the
+       model's ``lock_time``
      - Sign-off run: met. Range 5.40 / 7.15 / 4.10 ns, INL 1.33 / 2.27 / 1.78 ps and 6.83 ps
-       in the worst sample, span over tap 1.02 / 1.04 / 0.96. Planted fault: not run yet
-       (``fault_dtc_fine_unit``)
+       in the worst sample, span over tap 1.02 / 1.04 / 0.96. Fine-unit fault: not planted yet
+       (``fault_dtc_fine_unit``). MSB-driver fault, model bench on the patched tree (runs of
+       this change): INL 38.9 ps, spur -47.3 / -46.2 dBc at tt / ss (not a catch of ``spur``,
+       ``fault_dtc_spur``), no lock from reset within 40 us at ss
    * - R9
      - Loss of lock stops the clock for small disturbances, and a lost reference is missed
      - high
@@ -177,9 +188,12 @@ Runs named in the table:
      - high
      - Each F2 unit parks its PMOS source when off; F3 moved beside F2 on n4 and sized for
        twice the largest F2 step (``spice/dco_fine.sp``)
-     - blocks ``f2_settle_ps``. Rows ``f3_margin``, ``f3_margin_mc``
+     - blocks ``f2_settle_ps``. Rows ``f3_margin``, ``f3_margin_mc``. Planted fault
+       ``tests/faults/dco_f2_unit_width.patch`` (one F2 unit's PMOS typed 25.8 um for 2.58 um)
+       must fail ``f3_margin``
      - Sign-off run: ``f2_settle_ps`` 0.004 / 0.003 / 0.008 ps; F3 margin met, 100 / 93 / 108 %
-       and 90 % in the worst sample
+       and 90 % in the worst sample. Planted fault: ``f3_margin`` 10.9 % at tt on the patched
+       tree (blocks bench, DCO part, runs of this change)
    * - R16
      - The transistor loop ran away from a 3 ps preset error
      - high
@@ -213,10 +227,10 @@ Runs named in the table:
      - The transistor loop takes over two hours a corner, so its rows cannot run in CI
      - high
      - The loop bench's two runs side by side, one worker each: settling runs on fitted ring
-       and divider stand-ins, and 15 reference cycles on transistors
+       and divider stand-ins, and 24 reference cycles on transistors
      - Rows ``lock``, ``lock_typical``, ``power``, ``model_agreement`` in every sign-off run
-     - Loop bench runs of 2026-12-22 (README, Results): ``locked`` 1 at tt, ss and ff, power
-       3.33 mW at tt; ``model_agreement`` not built
+     - Loop bench runs of this change (README, Results): ``locked`` 1 at tt, ss and ff, power
+       3.35 mW at tt; ``model_agreement`` met at tt only
    * - R20
      - Benches drive codes from ideal sources
      - medium
@@ -246,10 +260,14 @@ Runs named in the table:
    * - R23
      - Agreement over seven transistor cycles cannot see a wrong gain
      - high
-     - The transistor run's step is taken at gear 4, whose response crosses zero within the
-       run. The agreement figure needs the model beside the transistor run, not built yet
-     - A model with Kp doubled must read over 20 %
-     - not run yet (``model_kp_doubled``)
+     - The transistor run's step is taken at gear 4 as decisions start, and the run is 24
+       cycles long so that the response and three settled cycles fit in it; the fit's word is
+       moved by the table's own error so that the ring does not drift before the step. The
+       agreement figure is printed only once the response has settled
+     - Row ``model_kp_doubled``: the model with Kp doubled must read over 20 % against the
+       nominal one over the same response
+     - Runs of this change: 64.5 % at tt; no figure at ff, where the run has no response to
+       judge (``logara:spec:model_kp_doubled``)
    * - R24
      - The CI budget did not add up
      - medium

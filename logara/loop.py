@@ -7,10 +7,13 @@ Inside the sign-off run the bench makes two runs side by side after a fit:
    the converter and the detector on transistors, the logic in d_cosim, a 150 ps phase step,
    until the lock detector asserts and holds; again with the ring's table shifted by +B and -B
    (B = 2 F3 LSB, the bound on the stored codes' period error);
-3. the transistor run: every leaf on transistors for ten reference cycles from the same codes,
-   lock window 2 so that oe rises and the buffer drives its load, and a phase step at cycle 3.
+3. the transistor run: every leaf on transistors for ten reference cycles after the divider
+   starts, from the same codes, lock window 2 so that oe rises and the buffer drives its load,
+   and a phase step as decisions start, at a gear whose response settles within the run.
    It checks the divider's counts, the detector's signs, the fine word's moves and the ring's
-   period against the table, and gives the supply power.
+   period against the table, and gives the supply power;
+4. the model (logara/model.py) on the same start and step, against the transistor run's
+   response once it has settled (model_error_pct), with its floor and with Kp doubled.
 `make loop` (LOGARA_LOOP_FULL=1) runs instead the whole loop on transistors for 100 reference
 cycles, about an hour and a quarter a corner.
 """
@@ -48,12 +51,15 @@ SETTLE_STEP = 150e-12           # phase step of the settling runs
 LOCK_WINDOW = 32                # lock detector window W in the settling runs and make loop
 # transistor run: the start command is taken at R0, the divider released at R4, decisions are
 # used from R8, and with a lock window of 2 oe rises at R9; the step written at R6 meets the
-# edge judged at R8, and the power is read from R10 on
-TR_CYCLES = 15
+# edge judged at R8 (K_STEP), and the power is read from R10 on. At gear 4 the 100 ps step's
+# response takes about five cycles at tt; the run holds it and the settled cycles after it where
+# the ring is up to 2B off the table (a drift of 20 ps a cycle at ss).
+TR_CYCLES = 24
 TR_STEP = 100e-12               # phase step of the transistor run
 TR_GEAR = 4                     # its gear: the step's response fits in the run
 TR_LOCK_WINDOW = 2
 STEP_CYCLE = 6                  # the phase step is sampled at this reference edge after the start
+K_STEP = STEP_CYCLE + 2         # the first judged edge that carries it
 SIGN_FLOOR = 5e-12              # detector signs are judged only beyond this error
 # make loop
 FULL_CYCLES = 100              # as the settling runs: the lock must assert and hold in it
@@ -120,30 +126,39 @@ def ref_fall(k: int, ks: int) -> float:
     return ref_rise(k, ks) + (SETUP_PERIOD if k < ks else REF_PERIOD) / 2
 
 
+def stim_line(t: float, rst_n: int, we: int, addr: int, data: int) -> str:
+    """One d_source line: rst_n, reg_we, reg_addr[3:0], reg_wdata[15:0] from time t."""
+    bits = [rst_n, we] + [(addr >> i) & 1 for i in range(4)] + [(data >> i) & 1 for i in range(16)]
+    return f"{t:.9e} " + " ".join(f"{b}s" for b in bits)
+
+
+def stim_lines(writes: list[tuple[int, int]], fall, step_codes: int = 0) -> list[str]:
+    """The register port's d_source lines: reset released at fall(0), write i at fall(i + 1),
+    the port idle at fall(len(writes) + 1); a phase step, if any, written to the converter
+    offset so that the edge of cycle STEP_CYCLE after the last write's edge samples it."""
+    lines = [stim_line(0.0, 0, 0, 0, 0), stim_line(fall(0), 1, 0, 0, 0)]
+    for i, (addr, data) in enumerate(writes):
+        lines.append(stim_line(fall(i + 1), 1, 1, addr, data))
+    k = len(writes) + 1
+    lines.append(stim_line(fall(k), 1, 0, 0, 0))
+    if step_codes:
+        ks = k + STEP_CYCLE - 1
+        lines.append(stim_line(fall(ks), 1, 1, R_DTC_OFFSET, step_codes & 0xFFFF))
+        lines.append(stim_line(fall(ks + 1), 1, 0, 0, 0))
+    return lines
+
+
 def source_file(setup: Setup) -> tuple[str, float]:
-    """d_source lines for rst_n, reg_we, reg_addr[3:0], reg_wdata[15:0]; and the start time.
+    """d_source lines for the register port, and the start time.
 
     Values change at reference falling edges, so each is stable at the rising edge that
     samples it. Reset is released at the first falling edge; the start command is taken by
-    the second 50 MHz edge, the returned start time (cycle 0). A phase step, if any, is written
-    to the converter offset so that the edge of cycle STEP_CYCLE samples it.
+    the second 50 MHz edge, the returned start time (cycle 0).
     """
-    def line(t, rst_n, we, addr, data):
-        bits = [rst_n, we] + [(addr >> i) & 1 for i in range(4)] + [(data >> i) & 1 for i in range(16)]
-        return f"{t:.6e} " + " ".join(f"{b}s" for b in bits)
-
     writes = register_writes(setup)
     ks = n_setup(setup)
-    lines = [line(0.0, 0, 0, 0, 0), line(ref_fall(0, ks), 1, 0, 0, 0)]
-    for i, (addr, data) in enumerate(writes):
-        lines.append(line(ref_fall(i + 1, ks), 1, 1, addr, data))
-    k = len(writes) + 1
-    lines.append(line(ref_fall(k, ks), 1, 0, 0, 0))
-    if setup.step_codes:
-        ks_step = k + STEP_CYCLE - 1
-        lines.append(line(ref_fall(ks_step, ks), 1, 1, R_DTC_OFFSET, setup.step_codes & 0xFFFF))
-        lines.append(line(ref_fall(ks_step + 1, ks), 1, 0, 0, 0))
-    return "\n".join(lines) + "\n", ref_rise(k, ks)
+    lines = stim_lines(writes, lambda k: ref_fall(k, ks), setup.step_codes)
+    return "\n".join(lines) + "\n", ref_rise(len(writes) + 1, ks)
 
 
 def ref_pwl(vdd: float, t_stop: float, t_step: float, step: float, ks: int = 0,
@@ -151,16 +166,21 @@ def ref_pwl(vdd: float, t_stop: float, t_step: float, step: float, ks: int = 0,
     """Reference points; every edge after t_step is moved by `step` (a phase step). The ramps
     are EDGE long, or the driver's source ramps."""
     up, down = (EDGE, EDGE) if drv is None else (max(drv.ramp_rise, 1e-12), max(drv.ramp_fall, 1e-12))
-    pts = ["0 0"]
+    edges = []
     k = 0
-    while True:
+    while ref_rise(k, ks) <= t_stop:
         r, f = ref_rise(k, ks), ref_fall(k, ks)
-        if r > t_stop:
-            break
-        r += step if r > t_step else 0.0
-        f += step if f > t_step else 0.0
-        pts += [f"{r:.6e} 0", f"{r + up:.6e} {vdd}", f"{f:.6e} {vdd}", f"{f + down:.6e} 0"]
+        edges.append((r + (step if r > t_step else 0.0), f + (step if f > t_step else 0.0)))
         k += 1
+    return pwl_points(edges, vdd, up, down)
+
+
+def pwl_points(edges, vdd: float, up: float = EDGE, down: float = EDGE) -> str:
+    """PWL points of a clock from (rise, fall) start times, to the last digit: each rise's
+    first point is a breakpoint that the model samples its detector at."""
+    pts = ["0 0"]
+    for r, f in edges:
+        pts += [f"{r:.15e} 0", f"{r + up:.15e} {vdd}", f"{f:.15e} {vdd}", f"{f + down:.15e} 0"]
     return " ".join(pts)
 
 
@@ -181,7 +201,7 @@ def compile_logic(folder: Path, behav: set[str], params: dict[str, float]) -> No
     lines += [f"`define BEHAV_{b.upper()}" for b in sorted(behav)]
     (folder / "loop_params.vh").write_text("\n".join(lines) + "\n")
     rtl = [str(p) for p in ctrl_ports.rtl_paths(with_wrapper=True)]
-    cmd = ["iverilog", "-g2012", "-o", "loop.vvp", "-I", str(folder), "-s", "loop_top",
+    cmd = ["iverilog", "-g2012", "-o", "loop.vvp", "-I", str(folder), "-I", str(ROOT / "model"), "-s", "loop_top",
            str(ROOT / "model" / "loop_top.sv"), *rtl]
     proc = subprocess.run(cmd, cwd=folder, capture_output=True, text=True)
     if proc.returncode != 0:
@@ -598,11 +618,15 @@ def fit(ctx: Ctx, drv: drive.Driver) -> tuple[Setup, Table, dict[str, float]]:
                   oe_low_step=near[3].period - near[0].period,
                   t_first=near[0].t_first, mmd_td=float(np.mean([r.mmd_td for r in near[:3]])),
                   mmd_first=first, dtc_td0=float(dl[0]), dtc_lsb=lsb)
+    # the word nearest the target by the table at the stored code: the linear guess from mid
+    # code left the ring 1.6 ps long at tt, 3 F3 LSBs, a drift of 15 ps a cycle at the start
+    w_max = 32 * k23 + k23 - 1
+    w = min(w_max, max(0, w + int(round((T_TARGET - table.t_w) / d_f3))))
     gain = int(round(16 * T_TARGET / lsb))
     kp = int(round(256 * PROP_STEP_PS * 1e-12 / (N_TARGET * d_f3)))
     setup = Setup(band=band, f1=f1, integ=w, gain=gain, kp=kp, ki=max(1, kp // KI_RATIO), k23=k23,
                   gear=start_gear(table.b))
-    figs = {"fit_band": band, "fit_f1": f1, "fit_w": w, "fit_k23": k23,
+    figs = {"fit_band": band, "fit_f1": f1, "fit_w": w, "fit_w_table": n2_w * k23 + n3_w, "fit_k23": k23,
             "fit_t_mid_ps": mid_fit.period * 1e12, "fit_t_w_ps": table.t_w * 1e12,
             "fit_f2_step_ps": d_f2 * 1e12, "fit_f2_step_w_ps": d_f2_w * 1e12,
             "fit_f3_step_ps": d_f3 * 1e12, "fit_oe_low_ps": table.oe_low * 1e12,
@@ -719,7 +743,7 @@ def fine_counts(c: dict, times: np.ndarray, vdd: float) -> tuple[np.ndarray, np.
     return np.asarray(n2), np.asarray(n3)
 
 
-def transistor_figures(res: dict, vdd: float, table: Table, step_cycle: int = STEP_CYCLE) -> dict[str, float]:
+def transistor_figures(res: dict, vdd: float, table: Table, k_step: int = K_STEP) -> dict[str, float]:
     """The transistor run's checks: divider counts, detector signs, fine word moves, the ring's
     period against the table; and the supply power over whole cycles with clk_out toggling."""
     c = res["cols"]
@@ -762,7 +786,7 @@ def transistor_figures(res: dict, vdd: float, table: Table, step_cycle: int = ST
     out["sign_checked"] = float(judged.sum())
     out["sign_errors"] = float(np.sum(judged & (late != (err > 0))))
     out["start_error_ps"] = float(err[0] * 1e12)
-    after = np.flatnonzero(idx > step_cycle)
+    after = np.flatnonzero(idx >= k_step)      # idx counts cycles from the start edge
     out["error_after_step_ps"] = float(err[after[0]] * 1e12) if after.size else float("nan")
     out["error_last_ps"] = float(err[-1] * 1e12)
     # fine word: the decision on the edge at R_k sets the codes after R_(k+1); a late edge
@@ -846,12 +870,113 @@ def settle_run(ctx: Ctx, drv: drive.Driver, setup: Setup, table: Table, tag: str
     return settle_figures(res, ctx.vdd)
 
 
-def transistor_run(ctx: Ctx, drv: drive.Driver, setup: Setup, table: Table) -> dict[str, float]:
-    tr_setup = replace(setup, lock_w=TR_LOCK_WINDOW, gear=TR_GEAR,
-                       step_codes=int(round(TR_STEP / table.dtc_lsb)))
-    res = run_loop(ctx, drv, "tr", tr_setup, set(BLOCKS), TR_CYCLES, table.params(),
+def tr_setup(setup: Setup, table: Table) -> Setup:
+    """The transistor run's start: lock window 2, the step's gear, the phase step."""
+    return replace(setup, lock_w=TR_LOCK_WINDOW, gear=TR_GEAR,
+                   step_codes=int(round(TR_STEP / table.dtc_lsb)))
+
+
+def transistor_run(ctx: Ctx, drv: drive.Driver, setup: Setup,
+                   table: Table) -> tuple[dict[str, float], dict[int, float]]:
+    """The transistor run's figures and its ck - ref error by cycle."""
+    res = run_loop(ctx, drv, "tr", tr_setup(setup, table), set(BLOCKS), TR_CYCLES, table.params(),
                    extra=[f"v({n})" for n in FINE_CODES])
-    return transistor_figures(res, ctx.vdd, table)
+    return transistor_figures(res, ctx.vdd, table), cycle_errors(res, ctx.vdd)
+
+
+def cycle_errors(res: dict, vdd: float) -> dict[int, float]:
+    """A loop run's ck - ref error (s) at each judged reference edge, by its cycle from the
+    start command's edge."""
+    c = res["cols"]
+    ref_r = _edges(c, "v(ref)", vdd)
+    ref_r = ref_r[(ref_r > res["t_start"] - REF_PERIOD / 2) & (ref_r < res["t_stop"] - 1e-9)]
+    ck = _edges(c, "v(ck)", vdd)
+    idx, err = judged_errors(ref_r, ck[ck > res["t_start"]])
+    k = np.round((ref_r[idx] - res["t_start"]) / REF_PERIOD).astype(int)
+    return {int(a): float(b) for a, b in zip(k, err)}
+
+
+# ---------------------------------------------------------------- the model on the same step
+# The model (logara/model.py) runs the transistor run's start from the same codes, gains and
+# step, with the fit's table as its ring, divider and converter. Both runs' errors are taken in
+# the detector's frame (ck - ref less the detector's flip offset) and the model's reference is
+# placed so that its first judged error equals the transistor run's; decisions start after it.
+SETTLE_PROP = 3       # settled: every error within this many proportional steps ...
+SETTLED_MIN = 3       # ... over at least this many cycles to the end of the run
+KP_FACTOR = 2         # the project's check: Kp doubled must read over 20 % against nominal
+FLOOR_OFFSET = 1e-12  # the floor: the model against itself with this detector offset
+PLACE_TOL = 1e-12     # the placed model's first error within this of the transistor run's
+
+
+def prop_step(setup: Setup, table: Table) -> float:
+    """Edge movement of one proportional decision at the setup's gear (s)."""
+    return setup.kp / 256 * 2 ** setup.gear * table.d_f3 * N_TARGET
+
+
+def response_end(e: dict[int, float], k_step: int, band: float, min_after: int = SETTLED_MIN) -> int | None:
+    """The cycle from which every error of a run stays within band to its end, over at least
+    min_after cycles, found after the step's cycle; None when the response has not settled."""
+    ks = sorted(k for k in e if k >= k_step)
+    if not ks or ks != list(range(ks[0], ks[-1] + 1)):
+        raise SimError(f"judged cycles missing after the step: {ks}")
+    for i, k in enumerate(ks):
+        if all(abs(e[j]) <= band for j in ks[i:]):
+            return k if len(ks) - i >= min_after and i > 0 else None
+    return None
+
+
+def difference_pct(a: dict[int, float], b: dict[int, float], k_from: int, k_to: int, step: float) -> float:
+    """Largest |a - b| over cycles k_from..k_to, as a share of the step (%)."""
+    ks = range(k_from, k_to + 1)
+    missing = [k for k in ks if k not in a or k not in b]
+    if missing:
+        raise SimError(f"cycles {missing} have no error in one of the runs")
+    return max(abs(a[k] - b[k]) for k in ks) / abs(step) * 100
+
+
+def model_agreement(ctx: Ctx, setup: Setup, table: Table, e_tr: dict[int, float],
+                    offset: float) -> dict[str, float]:
+    """The model on the transistor run's step: agreement over the response once it settled,
+    the floor (model against itself with 1 ps of detector offset) and Kp doubled."""
+    from logara import model        # model builds on this module
+    t0 = time.time()
+    s_tr = tr_setup(setup, table)
+    d_tr = {k: e - offset for k, e in e_tr.items()}
+    k0 = min(d_tr)
+    if k0 >= K_STEP:
+        raise SimError(f"the transistor run's first judged edge is at cycle {k0}, after the step")
+    f = model.fit_from_table(table)
+    start = model.start_from_setup(s_tr)
+    pre = model.run_model(ctx, f, start, TR_CYCLES, "model_place")
+    e_pre = model.cycle_errors(pre)
+    if k0 not in e_pre:
+        raise SimError(f"the model judged no edge at cycle {k0}")
+    start = replace(start, ref_step=e_pre[k0] - d_tr[k0],
+                    ref_step_after=pre["t_start"] + (k0 - 0.25) * REF_PERIOD)
+    runs = {"model": (f, start), "model_floor": (model.fit_from_table(table, FLOOR_OFFSET), start),
+            "model_kp2": (f, replace(start, kp=KP_FACTOR * start.kp))}
+    e = {tag: model.cycle_errors(model.run_model(ctx, fi, si, TR_CYCLES, tag)) for tag, (fi, si) in runs.items()}
+    out = {"model_first_error_ps": e["model"].get(k0, float("nan")) * 1e12,
+           "model_offset_ps": offset * 1e12}
+    if abs(e["model"].get(k0, np.inf) - d_tr[k0]) > PLACE_TOL:
+        raise SimError(f"the placed model's first error is {out['model_first_error_ps']:.2f} ps, "
+                       f"the transistor run's {d_tr[k0] * 1e12:.2f} ps")
+    band = SETTLE_PROP * prop_step(s_tr, table)
+    k_end = response_end(d_tr, K_STEP, band)
+    out["model_settle_band_ps"] = band * 1e12
+    out["model_settled"] = float(k_end is not None)
+    if k_end is not None:
+        k_from = K_STEP
+        out["model_response_cycles"] = float(k_end - k_from + 1)
+        out["model_error_pct"] = difference_pct(d_tr, e["model"], k_from, k_end, TR_STEP)
+        out["model_floor_pct"] = difference_pct(e["model"], e["model_floor"], k_from, k_end, TR_STEP)
+        out["model_kp2_pct"] = difference_pct(e["model"], e["model_kp2"], k_from, k_end, TR_STEP)
+    for k in sorted(d_tr):          # the runs' errors in the detector's frame, for the plot
+        for tag in ("model", "model_kp2"):
+            if k in e[tag]:
+                out[f"{tag}_e_{k}_ps"] = e[tag][k] * 1e12
+    out["model_seconds"] = time.time() - t0
+    return out
 
 
 def run(ctx: Ctx) -> dict[str, float]:
@@ -864,16 +989,22 @@ def run(ctx: Ctx) -> dict[str, float]:
         figs.update(full_run(ctx, drv, setup, table))
         return figs
     settle_setup = replace(setup, step_codes=int(round(SETTLE_STEP / table.dtc_lsb)))
-    # two workers: the transistor run (the longest) first, the settling runs beside and after it
+    # two workers: the transistor run (the longest) first, the settling runs and the detector's
+    # offset beside and after it; the model on the transistor run's step at the end
+    from logara import model        # model builds on this module
     with ThreadPoolExecutor(max_workers=2) as pool:
         fut_t = pool.submit(transistor_run, ctx, drv, setup, table)
+        fut_o = pool.submit(model.bbpd_offset, ctx, drv)
         futs = [(tag, pool.submit(settle_run, ctx, drv, settle_setup, table, tag, sh)) for tag, sh in SHIFTS]
-        tr = fut_t.result()
+        tr, e_tr = fut_t.result()
+        offset = fut_o.result()
         settle = [(tag, f.result()) for tag, f in futs]
     for tag, f in settle:
         figs.update({f"{tag}_{k}": v for k, v in f.items()})
     figs["settle_dtc_bbpd_transistors"] = 1.0
     figs.update({f"tr_{k}": v for k, v in tr.items()})
+    figs.update({f"tr_error_{k}_ps": e * 1e12 for k, e in sorted(e_tr.items())})
+    figs.update(model_agreement(ctx, setup, table, e_tr, offset))
     figs["locked"] = decide([f for _, f in settle], tr)
     figs["power_mw"] = tr["power_mw"]
     return figs
@@ -910,7 +1041,10 @@ def main(argv: list[str]) -> int:
         for tag, sh in SHIFTS:
             figs.update({f"{tag}_{k}": v for k, v in settle_run(ctx, drv, st, table, tag, sh).items()})
     if "tr" in argv:
-        figs.update({f"tr_{k}": v for k, v in transistor_run(ctx, drv, setup, table).items()})
+        tr, e_tr = transistor_run(ctx, drv, setup, table)
+        figs.update({f"tr_{k}": v for k, v in tr.items()})
+        from logara import model
+        figs.update(model_agreement(ctx, setup, table, e_tr, model.bbpd_offset(ctx, drv)))
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
     return 0

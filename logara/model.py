@@ -170,6 +170,7 @@ class Start:
     lock_r: int = 16
     ref_step: float = 0.0         # the reference's one phase step (s) ...
     ref_step_after: float = 1.0   # ... on every edge after this time (s)
+    step_codes: int = 0           # converter offset written for cycle loop.STEP_CYCLE (a phase step)
 
     @property
     def n(self) -> float:
@@ -219,17 +220,10 @@ def ref_fall(k: int) -> float:
 
 
 def stimulus(s: Start) -> tuple[str, float, float]:
-    """d_source lines for rst_n, reg_we, reg_addr[3:0], reg_wdata[15:0]; the reset release and
-    the reference edge that takes the last write."""
-    def line(t, rst_n, we, addr, data):
-        bits = [rst_n, we] + [(addr >> i) & 1 for i in range(4)] + [(data >> i) & 1 for i in range(16)]
-        return f"{t:.9e} " + " ".join(f"{b}s" for b in bits)
-
+    """d_source lines for the register port; the reset release and the reference edge that
+    takes the last write."""
     writes = register_writes(s)
-    lines = [line(0.0, 0, 0, 0, 0), line(ref_fall(0), 1, 0, 0, 0)]
-    for i, (addr, data) in enumerate(writes):
-        lines.append(line(ref_fall(i + 1), 1, 1, addr, data))
-    lines.append(line(ref_fall(len(writes) + 1), 1, 0, 0, 0))
+    lines = loop.stim_lines(writes, ref_fall, s.step_codes)
     return "\n".join(lines) + "\n", ref_fall(0), ref_rise(len(writes) + 1)
 
 
@@ -240,13 +234,8 @@ def ref_rises(s: Start, t_stop: float) -> np.ndarray:
 
 
 def ref_pwl(rises: np.ndarray, vdd: float) -> str:
-    """Reference points (50 ps ramps) at the exact rise times: each rise's first point is the
-    breakpoint where the detector is sampled, so it is written to the last digit."""
-    pts = ["0 0"]
-    for r in rises:
-        f = r + REF_PERIOD / 2
-        pts += [f"{r:.15e} 0", f"{r + loop.EDGE:.15e} {vdd}", f"{f:.15e} {vdd}", f"{f + loop.EDGE:.15e} 0"]
-    return " ".join(pts)
+    """Reference points (50 ps ramps) at the exact rise times."""
+    return loop.pwl_points([(r, r + REF_PERIOD / 2) for r in rises], vdd)
 
 
 def sample_clock(rises: np.ndarray) -> str:
@@ -304,7 +293,7 @@ def build(folder: Path, f: Fit) -> None:
     (folder / "model_params.vh").write_text(params_text(f))
     (folder / "model_tables.vh").write_text(tables_text(f))
     rtl = [str(p) for p in rtl_files()]
-    _tool(["iverilog", "-g2012", "-o", "model.vvp", "-I", str(folder), "-s", "model_top",
+    _tool(["iverilog", "-g2012", "-o", "model.vvp", "-I", str(folder), "-I", str(ROOT / "model"), "-s", "model_top",
            str(ROOT / "model" / "model_top.sv"), *rtl], folder)
     compile_dco(folder)
 
@@ -580,6 +569,35 @@ def spur_run(ctx: Ctx, f: Fit, s: Start, name: str = "spur", cycles: int = SPUR_
             "spur_lms_drift_pct": drift * 100, "spur_gain": float(g.mean()), "spur_gain_start": float(s.gain),
             "det_checked": float(checked), "det_sign_errors": float(wrong),
             "seconds": res["seconds"], "sim_us": sim_us, "sec_per_us": res["seconds"] / sim_us}
+
+
+def fit_from_table(table: "loop.Table", pd_offset: float = 0.0) -> Fit:
+    """A Fit from the loop bench's table: its band alone (the next one a nominal 0.1 ns longer,
+    never used from stored codes), F1 folded into the band's period, the converter linear."""
+    t_mid = table.t_w + table.shift + (MID[1] - table.n2_w) * table.d_f2 + (MID[2] - table.n3_w) * table.d_f3
+    codes = np.arange(part_dtc.NCODE)
+    return Fit(bands=[table.band, table.band + 1], t_bands=[t_mid, t_mid + 0.1e-9], band=table.band,
+               t_f1=[0.0] * 5, d_f2=table.d_f2, d_f3=table.d_f3, oe_low=table.oe_low,
+               t_first=table.t_first, mmd_td=table.mmd_td, mmd_first=table.mmd_first,
+               dtc=table.dtc_td0 + codes * table.dtc_lsb, dtc_lsb=table.dtc_lsb, dtc_inl=0.0,
+               pd_offset=pd_offset)
+
+
+def start_from_setup(setup: "loop.Setup") -> Start:
+    """The loop bench's start from stored codes (its gains, window, gear and phase step)."""
+    return Start(n_int=loop.N_INT, frac=loop.FRAC, cold=False, band=setup.band, f1=setup.f1,
+                 integ=setup.integ, gain=setup.gain, kp=setup.kp, ki=setup.ki, k23=setup.k23,
+                 mu=setup.mu, gear=setup.gear, lock_w=setup.lock_w, lock_r=setup.lock_r,
+                 step_codes=setup.step_codes)
+
+
+def cycle_errors(res: dict) -> dict[int, float]:
+    """ck - ref (s) at each reference edge, by its cycle from the start command's edge."""
+    rises = res["rises"][:-1]
+    rises = rises[rises > res["t_start"] - REF_PERIOD / 2]
+    e = -timing_errors(res["rec"], rises)
+    k = np.round((rises - res["t_start"]) / REF_PERIOD).astype(int)
+    return {int(a): float(b) for a, b in zip(k, e) if abs(b) < REF_PERIOD / 4}
 
 
 START_CYCLES = 8     # reference cycles of the run that times a start from stored codes

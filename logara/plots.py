@@ -4,10 +4,12 @@ python3 -m logara.plots tuning BLOCKS_DATA_JSON [TITLE]  DCO tuning curve (block
 python3 -m logara.plots lock LOOP_DIR [TITLE]        lock transients of a loop bench run
 (LOOP_DIR holds the bench's run folders: settle/, tr/ or full/, each with its loop.txt)
 python3 -m logara.plots reset MODEL_DIR [TITLE]      lock from reset, the model bench's lock run
+python3 -m logara.plots step LOOP_DIR [TITLE]        the transistor run's step against the model's
 """
 from __future__ import annotations
 
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -97,6 +99,39 @@ def lock_from_reset(folder: Path, title: str, out: Path = OUT / "lock_from_reset
     fig.savefig(out)
 
 
+def figures(log: Path) -> dict[str, float]:
+    """The `name = number` lines a bench printed."""
+    out = {}
+    for ln in log.read_text().splitlines():
+        name, eq, value = ln.partition(" = ")
+        if eq:
+            out[name.strip()] = float(value)
+    return out
+
+
+def step_response(folder: Path, title: str, out: Path = OUT / "step_model_tt.png") -> None:
+    """The loop bench's transistor run and the model (nominal and Kp doubled) on the same step,
+    in the detector's frame, from the figures the bench printed."""
+    f = figures(folder / "command.log")
+    ks = sorted(int(m.group(1)) for m in map(re.compile(r"tr_error_(\d+)_ps$").match, f) if m)
+    if not ks or "model_offset_ps" not in f:
+        raise SystemExit(f"no transistor run and model figures in {folder / 'command.log'}")
+    fig, ax = plt.subplots(figsize=(5.5, 3.2), dpi=100)
+    ax.plot(ks, [f[f"tr_error_{k}_ps"] - f["model_offset_ps"] for k in ks], "o-", ms=3, label="transistors")
+    for tag, name in (("model", "model"), ("model_kp2", "model, Kp doubled")):
+        km = [k for k in ks if f"{tag}_e_{k}_ps" in f]
+        ax.plot(km, [f[f"{tag}_e_{k}_ps"] for k in km], ".--", ms=3, lw=0.8, label=name)
+    ax.axvline(loop.K_STEP, color="0.6", ls=":", lw=0.8)
+    ax.axhline(0, color="0.6", lw=0.5)
+    ax.set_xlabel("reference cycle from the start (dotted: the step's first edge)")
+    ax.set_ylabel("timing error less detector offset (ps)")
+    agree = f.get("model_error_pct")
+    ax.set_title(title + (f"; agreement {agree:.1f} %" if agree is not None else ""), fontsize=9)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
 def main(argv: list[str]) -> int:
     OUT.mkdir(parents=True, exist_ok=True)
     if len(argv) >= 2 and argv[0] == "tuning":
@@ -105,6 +140,8 @@ def main(argv: list[str]) -> int:
         title = argv[2] if len(argv) > 2 else "Loop bench at 468.75 MHz, tt"
         out = OUT / (argv[3] if len(argv) > 3 else "lock_transient_tt.png")
         lock_transients(Path(argv[1]), title, out)
+    elif len(argv) >= 2 and argv[0] == "step":
+        step_response(Path(argv[1]), argv[2] if len(argv) > 2 else "Phase step at gear 4, tt")
     elif len(argv) >= 2 and argv[0] == "reset":
         lock_from_reset(Path(argv[1]), argv[2] if len(argv) > 2 else "Lock from reset (model), tt")
     else:

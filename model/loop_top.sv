@@ -47,26 +47,7 @@ module loop_top (
     wire [191:0] dout = {{(187 - `CW){1'b0}}, ref_tick, late_b, ck_b, fdiv_b, 1'b0, ctrl_out};
     assign {q5, q4, q3, q2, q1, q0} = dout;
 
-    // Code fields of the logic's output vector (order of logara/ctrl_ports.py).
-    wire        dco_en  = ctrl_out[0];
-    wire        oe      = ctrl_out[1];
-    wire        mmd_rst = ctrl_out[2];
-    wire [2:0]  p       = ctrl_out[5:3];
-    wire [7:0]  s1      = ctrl_out[60:53];
-    wire [5:0]  s2      = ctrl_out[66:61];
-    wire [3:0]  f1      = ctrl_out[70:67];
-    wire [31:0] f2      = ctrl_out[102:71];
-    wire [15:0] f3      = ctrl_out[118:103];
-    wire [8:0]  dsel1   = ctrl_out[127:119];
-    wire [7:0]  dsel2   = ctrl_out[135:128];
-    wire [4:0]  dcap    = ctrl_out[140:136];
-
-    function automatic integer ones(input [31:0] v);
-        integer i; begin ones = 0; for (i = 0; i < 32; i = i + 1) ones = ones + v[i]; end
-    endfunction
-    function automatic integer onehot_index(input [31:0] v);
-        integer i; begin onehot_index = 0; for (i = 0; i < 32; i = i + 1) if (v[i]) onehot_index = i; end
-    endfunction
+    `include "ctrl_fields.vh"
 
 `ifdef LOOP_TRACE
     // development aid: one line a reference cycle with the loop's words

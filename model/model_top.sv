@@ -32,35 +32,14 @@ module model_top (
     endgenerate
     logara_cosim u_ctrl (.din(cdin), .dout_a(da), .dout_b(db), .dout_c(dc), .dout_d(dd), .dout_e(de));
     wire [0:`CW-1] cvec = {da, db, dc, dd, de};
-    wire [`CW-1:0] c;
+    wire [`CW-1:0] ctrl_out;
     generate
         for (k = 0; k < `CW; k = k + 1) begin : g_out
-            assign c[k] = cvec[k];
+            assign ctrl_out[k] = cvec[k];
         end
     endgenerate
 
-    // code fields (order of logara/ctrl_ports.py)
-    wire        dco_en  = c[0];
-    wire        oe      = c[1];
-    wire        mmd_rst = c[2];
-    wire [2:0]  p       = c[5:3];
-    wire [7:0]  s1      = c[60:53];
-    wire [5:0]  s2      = c[66:61];
-    wire [3:0]  f1      = c[70:67];
-    wire [31:0] f2      = c[102:71];
-    wire [15:0] f3      = c[118:103];
-    wire [8:0]  dsel1   = c[127:119];
-    wire [7:0]  dsel2   = c[135:128];
-    wire [4:0]  dcap    = c[140:136];
-    wire        locked  = c[141];
-    wire [3:0]  state   = c[145:142];
-
-    function automatic integer ones(input [31:0] v);
-        integer i; begin ones = 0; for (i = 0; i < 32; i = i + 1) ones = ones + v[i]; end
-    endfunction
-    function automatic integer onehot_index(input [31:0] v);
-        integer i; begin onehot_index = 0; for (i = 0; i < 32; i = i + 1) if (v[i]) onehot_index = i; end
-    endfunction
+    `include "ctrl_fields.vh"
 
     // ---- fitted tables (ns)
     real tband [0:47];

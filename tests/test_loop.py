@@ -224,3 +224,55 @@ def test_settle_figures():
     assert wander["tail_error_max_ps"] == pytest.approx(80, abs=0.5) and wander["locked"] == 0.0
     lost = loop.settle_figures(_settle_record(lose_tick=True), 1.8)
     assert lost["ref_edges_lost"] == 1 and lost["locked"] == 0.0
+
+
+# ---------------------------------------------------------------- agreement with the model
+def _ramp(start_ps, slope_ps, k_step=8, n=18, cycle=(10, -10)):
+    """A bang-bang step response: a ramp down from start, then a limit cycle (ps -> s)."""
+    e = {k: -5e-12 for k in range(5, k_step)}
+    v = start_ps
+    for k in range(k_step, n):
+        if v > cycle[0]:
+            e[k] = v * 1e-12
+            v -= slope_ps
+        else:
+            e[k] = cycle[(k - k_step) % 2] * 1e-12
+    return e
+
+
+def test_response_end_is_where_the_error_stays_in_the_band():
+    e = _ramp(150, 30)                  # 150, 120, 90, 60, 30, then +-10
+    assert loop.response_end(e, 8, 60e-12) == 11
+    assert loop.response_end(e, 8, 35e-12) == 12
+    # the run ends before three settled cycles: not settled
+    short = {k: v for k, v in e.items() if k <= 12}
+    assert loop.response_end(short, 8, 35e-12) is None
+    # a run that starts within the band has no response to judge
+    assert loop.response_end(_ramp(20, 30), 8, 60e-12) is None
+    # a run that never comes back
+    assert loop.response_end(_ramp(900, 30), 8, 60e-12) is None
+
+
+def test_response_end_fails_on_a_missing_cycle():
+    e = _ramp(150, 30)
+    del e[10]
+    with pytest.raises(SimError):
+        loop.response_end(e, 8, 60e-12)
+
+
+def test_difference_pct_over_the_response():
+    a, b = _ramp(150, 30), _ramp(150, 60)          # b: twice the slope (Kp doubled)
+    # cycles 8..11: 150/150, 120/90, 90/30, 60/-10 -> largest 70 ps of a 100 ps step
+    assert loop.difference_pct(a, b, 8, 11, 100e-12) == pytest.approx(70.0)
+    assert loop.difference_pct(a, a, 8, 11, 100e-12) == 0.0
+    with pytest.raises(SimError):
+        loop.difference_pct(a, {k: v for k, v in b.items() if k != 9}, 8, 11, 100e-12)
+
+
+def test_prop_step_scales_with_gear():
+    t = loop.Table(band=6, f1=1, t_w=2.13e-9, n2_w=23, n3_w=0, d_f2=3.3e-12, d_f3=0.5e-12,
+                   oe_low=0.0, t_first=2e-9, mmd_td=0.3e-9, mmd_first=9, dtc_td0=0.45e-9,
+                   dtc_lsb=2.4e-12)
+    s = loop.Setup(kp=128, gear=4)
+    assert loop.prop_step(s, t) == pytest.approx(0.5 * 16 * 0.5e-12 * loop.N_TARGET)
+    assert loop.prop_step(loop.Setup(kp=128, gear=5), t) == pytest.approx(2 * loop.prop_step(s, t))

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from logara import measure, model
+from logara import loop, measure, model
 from logara.spice import SimError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -185,3 +185,28 @@ def test_decision_errors_fail_on_a_wrong_decision():
     wrong = {"t": rises + 0.036e-9, "late": np.array([0, 1, 1, 0.0])}
     with pytest.raises(SimError):
         model.decision_errors(rec, wrong, rises, 0.0)
+
+
+def test_fit_from_table_gives_the_tables_periods():
+    t = loop.Table(band=6, f1=1, t_w=2.135e-9, n2_w=23, n3_w=1, d_f2=3.3e-12, d_f3=0.5e-12,
+                   oe_low=0.4e-12, t_first=2e-9, mmd_td=0.3e-9, mmd_first=9, dtc_td0=0.45e-9,
+                   dtc_lsb=2.4e-12, shift=1e-12)
+    f = model.fit_from_table(t)
+    for n2, n3, oe in ((23, 1, True), (20, 5, True), (26, 0, False)):
+        assert f.period(6, 1, n2, n3, oe) == pytest.approx(float(t.period(n2, n3, oe)), abs=1e-18)
+    assert f.dtc[100] == pytest.approx(0.45e-9 + 100 * 2.4e-12)
+    assert f.pd_offset == 0.0 and model.fit_from_table(t, 1e-12).pd_offset == 1e-12
+
+
+def test_start_from_setup_carries_the_step():
+    s = loop.Setup(band=6, f1=1, integ=135, kp=102, ki=6, gear=4, lock_w=2, step_codes=42)
+    st = model.start_from_setup(s)
+    assert (st.band, st.integ, st.kp, st.gear, st.lock_w, st.step_codes) == (6, 135, 102, 4, 2, 42)
+    text, _, t_start = model.stimulus(st)
+    after = [ln for ln in text.splitlines() if float(ln.split()[0]) > t_start]
+    step = [ln for ln in after if ln.split()[2] == "1s"]
+    assert len(step) == 1 and after[-1].split()[2] == "0s"     # one write, then the port idle
+    bits = [int(b[0]) for b in step[0].split()[1:]]
+    assert sum(b << i for i, b in enumerate(bits[2:6])) == loop.R_DTC_OFFSET
+    assert sum(b << i for i, b in enumerate(bits[6:22])) == 42
+    assert float(step[0].split()[0]) == pytest.approx(model.ref_fall(len(model.register_writes(st)) + loop.STEP_CYCLE))

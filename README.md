@@ -76,7 +76,8 @@ their reasons.
 | supply power at 468.75 MHz, buffer included (transistors) | ≤ 24 mW | 3.33 | | | | met |
 | lock from reset, band search included (model) | ≤ 30 µs | 8.87 | 8.31 | 8.31 | | met |
 | worst fractional spur at 9 + 1/64 after LMS (model) | ≤ -35 dBc | -54.2 | -41.0 | -54.1 | | met |
-| model agreement, jitter | | not built | | | | open |
+| model against transistor loop after a phase step (share of the step) | ≤ 20 % | 10.4 | about 100 | no figure | | open (met at tt) |
+| integrated jitter 10 kHz to 25 MHz | ≤ 15 ps | not built | | | | open |
 | logic flow: slack, DRC, LVS, antennas | | not built | | | | open |
 
 Other figures of the blocks' run (tt / ss / ff): coarse step up to 127 / 162 / 100 ps, F3 LSB
@@ -103,13 +104,19 @@ the blocks at four other pairings of process, supply, temperature and passives, 
   offset register at cycle 6; 100 reference cycles, with the table as fitted and shifted by +B
   and -B. A run locks when the lock detector asserts and holds to the end for at least 16
   cycles, with the timing error within 50 ps over them;
-- the transistor run: every leaf on transistors for 15 reference cycles from the same codes, a
+- the transistor run: every leaf on transistors for 24 reference cycles from the same codes, a
   lock window of 2 so that `oe` rises and the buffer drives its load, and a 100 ps phase step
-  at cycle 6 at gear 4. In every cycle the divider's count must equal 8 + p written a
+  written at cycle 6 (first judged at cycle 8, as decisions start) at gear 4. In every cycle the divider's count must equal 8 + p written a
   reference cycle before (R25), the detector's decision must match the sign of the measured
   `ck` - ref error beyond 5 ps, the fine word must move against that error, and the ring's mean
   period must lie within B of the table's read at the run's own step (R22). Supply power is
-  read over whole reference cycles with `clk_out` toggling (R26).
+  read over whole reference cycles with `clk_out` toggling (R26);
+- the model (below) on the transistor run's start and step, with the fit's table as its ring:
+  the largest difference of the two runs' errors (in the detector's frame) from the step's
+  first edge until the transistor run stays within three proportional steps, as a share of
+  the step (`model_error_pct`, printed only once that response has settled), its floor (the
+  model against itself with 1 ps of detector offset) and the model with Kp doubled against the
+  nominal one (`doc/design.md`, section Behavioural model).
 
 `locked` is 1 only when all of these hold. In the runs named above, at tt / ss / ff: the fit
 chose band 6 / 2 / 11, F1 1 / 2 / 1 and W = 138 / 82 / 154 (B = 1.02 / 1.14 / 0.77 ps, start
@@ -119,6 +126,20 @@ gear 4 / 4 / 3); the three settling runs each locked at cycle 70.0 and held with
 and drew 3.33 / 2.86 / 3.94 mW, of which the buffer 1.32 / 1.21 mW at tt / ss, with 9.25
 `clk_out` edges a reference cycle. The bench took about 64, 57 and 67 minutes at tt, ss and ff
 on a machine shared with other runs.
+
+The runs of this change (2026-12-22; the loop bench at tt, ss and ff on its tree with an
+18-cycle transistor run and a gear kick when `oe` rises, since taken out (see `make loop`
+below; it acts only after the settling runs' lock and never within the transistor run), and the transistor run and the model at each corner with 24 cycles
+through `python3 -m logara.loop tr`): the fit now moves the stored word by the table's own error
+at the stored code (W = 135 / 84 at tt / ss, from 138 / 82), `locked` stayed 1 at every corner
+and the power 3.35 / 2.87 / 3.95 mW. At tt the transistor run's response to the step (90, 126,
+84 ps at cycles 8 to 10, its errors less the detector's 2.6 ps) and the model's (85, 116, 91 ps) differ by
+10.4 % of the step at most; the floor reads 1.0 % and Kp doubled 64.5 %
+(`doc/plots/step_model_tt.png`; the model's runs repeated from the loop bench's record with the
+committed code). At ss the transistor ring ran 1 to 2.6 ps long against the table at the codes
+the response visits, within 2B but a drift the model does not have, and the figure reads about
+100 %; at ff the transistor run starts 109 ps early and the step leaves it at -16 ps, so there
+is no response to judge. Both are listed in `signoff/pending`.
 
 **The model bench** fits the blocks at its corner on transistors (the ring at six bands and its
 fine steps, the converter's delay of every code, the detector's offset), then runs the PLL from
@@ -140,7 +161,10 @@ with 600 ring cycles in the last 64 reference cycles and 3.39 mW of supply power
 cycles with `clk_out` toggling. After `oe` rose the error walked to -132 ps by cycle 87 at the
 low final gear and came back to -6 ps by cycle 99, so the error over the last 16 cycles exceeds
 the bench's 50 ps bound for a held lock and the run reads `locked` = 0 (`signoff/pending`, key
-`make_loop`). The walk is the ring's period moving by about 1 ps when the buffer starts, as the
+`make_loop`). A third attempt, a gear kick to 3 when `oe` rose (29807a4 with the kick, the same
+command, 2026-12-22), held the lock from cycle 70.0 with 600 ring cycles in the last 64 and
+3.38 mW, but the error jumped about 50 ps in the cycle after `oe` rose and swung by up to
+62.0 ps at gear 3 over the last 16 cycles: `locked` 0, and the kick was taken out. The walk is the ring's period moving by about 1 ps when the buffer starts, as the
 loop's 20 ps step reads a deck with every block in it (`doc/failures.md`).
 `doc/plots/lock_transient_full_tt.png` shows it.
 
@@ -155,7 +179,8 @@ own divide-by-two flop; register 15 sets the gear of a start from stored codes a
 address 14 injects a phase step; a commit checks the N_INT and FRAC pair; the output buffer has
 two inverters between the ring's load and its gate, whose enable moved the ring's period; the
 whole transistor loop runs outside the sign-off run (`make loop`), whose loop rows come from
-the settling and transistor runs above; in acquisition a counted cycle slip also moves the
+the settling and transistor runs above, the transistor run 24 cycles long rather than ten so
+that the step's response and three settled cycles fit after the divider's start; in acquisition a counted cycle slip also moves the
 integral towards the reference, since the bang-bang decisions alone did not pull in the 1 to
 3 % frequency error that band search leaves (RTL bench); and the reference monitor declares the
 reference lost at the fourth divider edge after its last edge, so that `locked` and `oe` fall
@@ -173,7 +198,7 @@ make test               # installs, runs pytest, then the whole sign-off run
 
 `make loop` takes about an hour and a quarter at tt on one core and ends with the figures of
 its run; signoff then reports the rows it cannot judge from that run (`power` is printed, the
-model's agreement is not built), so its exit status is not zero. `make loop-bench CORNER=tt`
+model's agreement is not), so its exit status is not zero. `make loop-bench CORNER=tt`
 runs the loop bench as the sign-off run makes it, `make blocks CORNER=tt` and `make logic` the
 other benches, `make model CORNER=ss` the model bench at one corner (fit, lock from reset and
 the spur run; about 18 minutes at tt on two cores), and `make plots` the plots from those runs.

@@ -485,11 +485,25 @@ own corner on transistors and runs the whole PLL from reset with the RTL in the 
   LMS gain moves by less than 0.1 % between them. No noise source is in the model yet, so its
   runs are deterministic.
 
+- **Agreement with the transistor loop** (loop bench, `logara/loop.py`, `model_agreement`).
+  The loop bench runs the same model, with its own fit's table as the ring (its band alone,
+  F1 folded in, the F2 and F3 steps around the stored word), its divider timing and a linear
+  converter, on the transistor run's start: the same codes, gains, gear 4, lock window 2 and
+  150 ps step written at cycle 6. Both runs' errors are taken in the detector's frame (the
+  transistor run's `ck` - ref less the detector's offset, measured beside it on its own part),
+  and the model's reference is placed so that its first judged error equals the transistor
+  run's; decisions start two cycles later. The response runs from the step's first edge
+  (cycle 8) to the first cycle from which every transistor error stays within three
+  proportional steps to the end of the run, with at least three such cycles; the figure,
+  printed only then, is the largest difference over it as a share of the step. Beside it:
+  the floor (the model against itself with 1 ps of detector offset, `model_floor_pct`) and
+  the model with Kp doubled against the nominal one (`model_kp2_pct`), over the same cycles.
+
 ## Not built
 
 The pending list (`signoff/pending`) gives each with its reason. Not built: the noise budget,
 the logic's flow, the drawn fine stage, the sweeps and the datasheet; in the model, its noise
-sources and its agreement figure against the transistor loop.
+sources.
 
 ## Where the build departs from the first design values
 

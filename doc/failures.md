@@ -105,7 +105,30 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   at a 5 ps step (2026-12-22) asserted at cycle 70.0 and held, 600 ring cycles in the last 64,
   but the error walked to -132 ps by cycle 87 and was back at -6 ps at cycle 99: when `oe` rose
   the ring sped up by about 1 ps in that deck at its 20 ps step, where the pair at 5 ps reads
-  no shift. Still open (`make_loop`).
+  no shift. A third attempt raised the gear to 3 when `oe` rose (a kick in the sequencer; the
+  same command on 29807a4 with that change, 2026-12-22, 59 minutes of simulation): the lock
+  asserted at cycle 70.0 and held, 600 ring cycles in the last 64, 3.38 mW, but the error
+  jumped by about 50 ps in the cycle after `oe` rose (to -75.7 ps), came back within six
+  cycles, and then swung by up to 62.0 ps at gear 3 over the last 16 cycles: `locked` 0. The
+  jump is the deck's 20 ps step again (the stand-ins' settling runs, with the same kick and no
+  such jump, held within 40 ps), and a larger gear widens the limit cycle, so the kick was
+  taken out. Still open (`make_loop`); the next attempt is the whole loop at a finer step.
+- **The transistor run's step response did not settle within the run.** Its 100 ps step at
+  gear 4 should take about five cycles, but the stand-ins' copy of the run (tt, the fit of
+  2026-12-22) still read 115 ps at cycle 14, the run's last: the fit chose the word from a line
+  through the mid-code periods, which left the ring 1.6 ps long at the stored code (3 F3 LSBs),
+  and that drift of 15 ps a cycle added to the step before decisions began and slowed the pull-in.
+  Fix: the fit moves the word by the table's own error at the stored code; the same run then
+  crossed zero at cycle 13 and stayed within two proportional steps from cycle 12, and the
+  transistor run is 24 cycles long so that at least three settled cycles follow.
+- **The model missed the transistor run's step response at ss and had none to judge at ff.**
+  At ss (runs of this change) the transistor ring ran 2.6 ps long at the stored code and 1 to
+  2 ps long at the codes the response visits, against the fit's table (within 2B, which the
+  lock row allows), so its error drifted up to 25 ps a cycle that the model does not have:
+  about 100 % of a 100 ps step, 81 % of a 150 ps one; with the 150 ps step tt also read 21.1 %
+  (10.4 % at 100 ps), so the step stayed at 100 ps. At ff the run starts 109 ps early, and the
+  +100 ps step leaves it at -16 ps. Not fixed: a per-unit F2 table in the fit and the model, and
+  the transistor run and its table at a finer step, are the next attempt (`signoff/pending`).
 - **Settling runs took 14 minutes each.** With the ring and divider as stand-ins and the
   converter and detector on transistors, a 100-cycle run made 110 ns of circuit a minute
   (loop bench development run at tt): each edge of the ring's stand-in was an output of the
@@ -193,6 +216,15 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   always switched in.
 - **First mismatch sample failed INL at 9.6 ps**: selector paths spread 2 ps with small devices.
   Fix: larger tap and row buffers and switches; 16 samples now read 4.2 to 7.2 ps.
+- **A planted fault meant for the spur row moved the lock instead.** The converter's fine MSB
+  driver wired to bit 3 (`tests/faults/dtc_msb_driver.patch`) gave 38.9 ps of INL in the
+  model's fit, yet the spur at 9 + 1/64 read -47.3 dBc at tt and -46.2 dBc at ss (model bench
+  on the patched tree, 2026-12-22): its error repeats every 32 codes, and the accumulator's
+  14-code steps alias it to high harmonics that the bang-bang loop does not follow. At ss the
+  model then failed to lock from reset within its 40 us run, so the fault is kept against the
+  row `lock_time`. Two columns crossed in every row (a table changed by hand in a model run at
+  tt) read -44.4 dBc; two rows crossed made the LMS gain wander (the run fails, which is no
+  catch). A converter fault that fails the spur row is still listed (`fault_dtc_spur`).
 ### Detector and buffer (bbpd, outbuf)
 - **Detector offset -85 ps**: the sense amp samples 80-100 ps after ck while the reference came
   through two inverters. Fix: a matching delay in the reference path.
