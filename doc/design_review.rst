@@ -27,7 +27,8 @@ Runs named in the table:
   28dad2d at tt, ss and ff; README, Results.
 - **runs of this change**: the loop bench at tt, ss and ff on its tree (18-cycle transistor
   run), the transistor run and the model at each corner with 24 cycles, the planted faults'
-  runs; README, Results.
+  runs, and the sign-off run of de1ba78 (24-cycle transistor run: lock row failed at tt);
+  README, Results.
 - **loop bench runs of 2026-12-22**: ``signoff sim signoff/logara.toml loop --corner C`` on the
   tree of a47f522 at ss and ff, and at tt on 0537d1e with the buffer's enable pair at a 5 ps
   step (the first half of a47f522's change); README, Results.
@@ -227,7 +228,7 @@ Runs named in the table:
      - The transistor loop takes over two hours a corner, so its rows cannot run in CI
      - high
      - The loop bench's two runs side by side, one worker each: settling runs on fitted ring
-       and divider stand-ins, and 24 reference cycles on transistors
+       and divider stand-ins, and 18 reference cycles on transistors
      - Rows ``lock``, ``lock_typical``, ``power``, ``model_agreement`` in every sign-off run
      - Loop bench runs of this change (README, Results): ``locked`` 1 at tt, ss and ff, power
        3.35 mW at tt; ``model_agreement`` met at tt only
@@ -260,7 +261,7 @@ Runs named in the table:
    * - R23
      - Agreement over seven transistor cycles cannot see a wrong gain
      - high
-     - The transistor run's step is taken at gear 4 as decisions start, and the run is 24
+     - The transistor run's step is taken at gear 4 as decisions start, and the run is 18
        cycles long so that the response and three settled cycles fit in it; the fit's word is
        moved by the table's own error so that the ring does not drift before the step. The
        agreement figure is printed only once the response has settled

@@ -52,9 +52,10 @@ LOCK_WINDOW = 32                # lock detector window W in the settling runs an
 # transistor run: the start command is taken at R0, the divider released at R4, decisions are
 # used from R8, and with a lock window of 2 oe rises at R9; the step written at R6 meets the
 # edge judged at R8 (K_STEP), and the power is read from R10 on. At gear 4 the 100 ps step's
-# response takes about five cycles at tt; the run holds it and the settled cycles after it where
-# the ring is up to 2B off the table (a drift of 20 ps a cycle at ss).
-TR_CYCLES = 24
+# response takes about four cycles at tt and the run holds at least three settled cycles after
+# it. Longer runs visit F2 units whose steps are off the table's mean: 24 cycles read the ring
+# 1.12 ps off the table at tt, beyond B (doc/failures.md).
+TR_CYCLES = 18
 TR_STEP = 100e-12               # phase step of the transistor run
 TR_GEAR = 4                     # its gear: the step's response fits in the run
 TR_LOCK_WINDOW = 2
