@@ -7,8 +7,8 @@ Inside the sign-off run the bench makes two runs side by side after a fit:
    the converter and the detector on transistors, the logic in d_cosim, a 150 ps phase step,
    until the lock detector asserts and holds; again with the ring's table shifted by +B and -B
    (B = 2 F3 LSB, the bound on the stored codes' period error);
-3. the transistor run: every leaf on transistors for ten reference cycles after the divider
-   starts, from the same codes, lock window 2 so that oe rises and the buffer drives its load,
+3. the transistor run: every leaf on transistors for 18 reference cycles from the start
+   command, from the same codes, lock window 2 so that oe rises and the buffer drives its load,
    and a phase step as decisions start, at a gear whose response settles within the run.
    It checks the divider's counts, the detector's signs, the fine word's moves and the ring's
    period against the table, and gives the supply power;
