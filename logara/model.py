@@ -592,7 +592,8 @@ def start_from_setup(setup: "loop.Setup") -> Start:
 
 
 def cycle_errors(res: dict) -> dict[int, float]:
-    """ck - ref (s) at each reference edge, by its cycle from the start command's edge."""
+    """The timing error (s, late positive) at each reference edge in the detector's frame (the
+    model's converter delay carries the detector's offset), by its cycle from the start edge."""
     rises = res["rises"][:-1]
     rises = rises[rises > res["t_start"] - REF_PERIOD / 2]
     e = -timing_errors(res["rec"], rises)
