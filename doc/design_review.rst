@@ -121,13 +121,14 @@ Runs named in the table:
        (``spice/dtc.sp``)
      - blocks ``dtc_range_ns``, ``dtc_inl_ps``, ``dtc_span_ratio``. Planted fault: fine unit
        scaled by 1.15 must fail ``dtc_inl``. Planted fault
-       ``tests/faults/dtc_msb_driver.patch`` (the fine MSB driver wired to bit 3) must fail the
-       model's ``lock_time``
+       ``tests/faults/dtc_msb_driver.patch`` (the fine MSB driver wired to bit 3) must fail
+       ``dtc_inl``
      - Sign-off run: met. Range 5.40 / 7.15 / 4.10 ns, INL 1.33 / 2.27 / 1.78 ps and 6.83 ps
        in the worst sample, span over tap 1.02 / 1.04 / 0.96. Fine-unit fault: not planted yet
-       (``fault_dtc_fine_unit``). MSB-driver fault, model bench on the patched tree (runs of
-       this change): INL 38.9 ps, spur -47.3 / -46.2 dBc at tt / ss (not a catch of ``spur``,
-       ``fault_dtc_spur``), no lock from reset within 40 us at ss
+       (``fault_dtc_fine_unit``). MSB-driver fault on the patched tree: ``dtc_inl`` 38.9 ps at
+       tt and 40.7 to 44.4 ps in the 16 samples (blocks bench, converter part, 2026-12-22);
+       in the model bench spur -47.3 / -46.2 dBc at tt / ss (not a catch of ``spur``,
+       ``fault_dtc_spur``) and no lock from reset within 40 us at ss
    * - R9
      - Loss of lock stops the clock for small disturbances, and a lost reference is missed
      - high

@@ -12,10 +12,14 @@ import math
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
+from logara import drive
 from logara.spice import Ctx, SimError
 
-BLOCK_PARTS = ["dco", "outbuf", "mmd", "dtc", "bbpd"]
+# two chains side by side (one ngspice run each): the outbuf and mmd parts read the dco part's
+# results; the converter and the detector read only the driver
+BLOCK_CHAINS = (["dco", "outbuf", "mmd"], ["dtc", "bbpd"])
 
 
 def _print(figures: dict[str, float]) -> None:
@@ -35,10 +39,7 @@ def _plain(value):
     return tolist()
 
 
-def blocks(ctx: Ctx) -> None:
-    wanted = os.environ.get("LOGARA_PARTS")
-    parts = [p for p in BLOCK_PARTS if not wanted or p in wanted.split(",")]
-    results: dict[str, float] = {}
+def _chain(ctx: Ctx, parts: list[str], results: dict) -> dict:
     for part in parts:
         t0 = time.time()
         module = importlib.import_module(f"logara.part_{part}")
@@ -46,6 +47,18 @@ def blocks(ctx: Ctx) -> None:
         _print(figures)
         results.update(figures)
         print(f"# part {part} took {time.time() - t0:.1f} s", flush=True)
+    return results
+
+
+def blocks(ctx: Ctx) -> None:
+    wanted = os.environ.get("LOGARA_PARTS")
+    chains = [[p for p in c if not wanted or p in wanted.split(",")] for c in BLOCK_CHAINS]
+    results: dict[str, float] = {}
+    drive.for_bench(ctx, results)      # measured once, before the chains share it
+    with ThreadPoolExecutor(max_workers=len(chains)) as pool:
+        futs = [pool.submit(_chain, ctx, c, dict(results)) for c in chains if c]
+        for fut in futs:
+            results.update(fut.result())
     # the data parts hand on (tuning table and the like), kept beside the run for the plots
     data = {k: v for k, v in results.items() if k.startswith("_")}
     (ctx.dir / "blocks_data.json").write_text(json.dumps(data, indent=1, default=_plain))

@@ -3,10 +3,11 @@
 Inside the sign-off run the bench makes two runs side by side after a fit:
 1. fit: the ring with its real loads and the converter, on transistors, at a few codes, give
    the stored codes, the gains and the stand-ins' numbers at this corner;
-2. settling runs: the ring and the divider as stand-ins fitted in step 1 (model/loop_top.sv),
-   the converter and the detector on transistors, the logic in d_cosim, a 150 ps phase step,
-   until the lock detector asserts and holds; again with the ring's table shifted by +B and -B
-   (B = 2 F3 LSB, the bound on the stored codes' period error);
+2. settling runs on the model's deck (logara/model.py): the ring and the divider fitted in
+   step 1, the converter as fitted and the detector with its offset measured on transistors, the
+   logic in d_cosim, a 150 ps phase step, until the lock detector asserts and holds; again with
+   the ring's table shifted by +B and -B (B = 2 F3 LSB, the bound on the stored codes' period
+   error). With the converter and the detector on transistors they took 20 to 25 minutes each;
 3. the transistor run: every leaf on transistors for 18 reference cycles from the start
    command, from the same codes, lock window 2 so that oe rises and the buffer drives its load,
    and a phase step as decisions start, at a gear whose response settles within the run.
@@ -455,20 +456,26 @@ class RingFit:
     mmd_first: int
 
 
+GUESS_MARGIN = 1.15   # a measured period times this bounds a near code's period
+
+
 def ring_run(ctx: Ctx, drv: drive.Driver, name: str, code: tuple[int, int, int, int],
-             oe: int = 1, periods: int = FIT_PERIODS, tmax: float = TMAX) -> RingFit:
+             oe: int = 1, periods: int = FIT_PERIODS, tmax: float = TMAX,
+             t_guess: float | None = None) -> RingFit:
     """The ring (transistors) with its loads in the loop (divider, buffer into 0.5 pF) at one
     code: its mean period, its first edge after the enable and the divider's timing. Every
     input comes through the kit buffer's driver; times are taken from the start of a source's
-    ramp, as the logic's events start the loop deck's."""
+    ramp, as the logic's events start the loop deck's. t_guess, a period at least as long as
+    the code's, sets the run's length (default: a long guess from the band)."""
     band, f1, f2, f3 = code
     lv = dco_code_levels(band, f1, f2, f3)
     t_en = 0.2e-9
     t_rel = t_en + FIT_RELEASE
-    t_guess = 1.7e-9 + band * 0.16e-9        # a long guess of the period (slow corner)
+    if t_guess is None:
+        t_guess = 1.7e-9 + band * 0.16e-9        # a long guess of the period (slow corner)
+        if periods > FIT_PERIODS:   # the table's runs sit at the target, where low bands guess short
+            t_guess = max(t_guess, 1.2 * T_TARGET)
     t_end = max(FIT_SETTLE + (periods + 2) * t_guess, t_rel + 12 * t_guess)
-    if periods > FIT_PERIODS:   # the table's runs sit at the target, where low bands guess short
-        t_end = max(t_end, FIT_SETTLE + (periods + 2) * 1.2 * T_TARGET)
     v = ctx.vdd
     # no node may be called vdd: the header's .param vdd took its place (doc/failures.md)
     body = [f"Vdd vdda 0 {v}", drv.comment().rstrip(),
@@ -577,21 +584,26 @@ def fit(ctx: Ctx, drv: drive.Driver) -> tuple[Setup, Table, dict[str, float]]:
     slope = (ends[1].period - ends[0].period) / 12
     b_est = min(46, max(1, int(round(6 + (T_TARGET - ends[0].period) / slope))))
     cands = [b for b in (b_est - 1, b_est, b_est + 1) if 0 <= b <= 47]
-    per = _pool_map(ring_run, [(ctx, drv, f"fit_band_{b}", (b, *mid)) for b in cands])
+    guess = [GUESS_MARGIN * max(ends[0].period, ends[0].period + slope * (b - 6)) for b in cands]
+    per = _pool_map(ring_run, [(ctx, drv, f"fit_band_{b}", (b, *mid), 1, FIT_PERIODS, TMAX, g)
+                               for b, g in zip(cands, guess)])
     k = int(np.argmin([abs(p.period - T_TARGET) for p in per]))
     band = cands[k]
     # F1 that puts the target nearest mid-F2, so that tracking has F2 range both ways
     by_f1 = {2: per[k]}
-    by_f1.update(zip((1, 3), _pool_map(ring_run, [(ctx, drv, f"fit_f1_{f}", (band, f, 16, 8)) for f in (1, 3)])))
+    g = GUESS_MARGIN * per[k].period
+    by_f1.update(zip((1, 3), _pool_map(ring_run, [(ctx, drv, f"fit_f1_{f}", (band, f, 16, 8), 1, FIT_PERIODS,
+                                                   TMAX, g) for f in (1, 3)])))
     f1 = min(by_f1, key=lambda f: abs(by_f1[f].period - T_TARGET))
     if f1 in (1, 3):
         f1_out = 0 if f1 == 1 else 4
-        by_f1[f1_out] = ring_run(ctx, drv, f"fit_f1_{f1_out}", (band, f1_out, 16, 8))
+        by_f1[f1_out] = ring_run(ctx, drv, f"fit_f1_{f1_out}", (band, f1_out, 16, 8), t_guess=g)
         f1 = min(by_f1, key=lambda f: abs(by_f1[f].period - T_TARGET))
     mid_fit = by_f1[f1]
     # fine steps at that band and F1, each code held from the start (no unit switched while running)
     codes = [(band, f1, 12, 8), (band, f1, 20, 8), (band, f1, 16, 0), (band, f1, 16, 16)]
-    fine = _pool_map(ring_run, [(ctx, drv, f"fit_fine_{i}", c) for i, c in enumerate(codes)])
+    g = GUESS_MARGIN * mid_fit.period
+    fine = _pool_map(ring_run, [(ctx, drv, f"fit_fine_{i}", c, 1, FIT_PERIODS, TMAX, g) for i, c in enumerate(codes)])
     d_f2 = (fine[1].period - fine[0].period) / 8
     d_f3 = (fine[3].period - fine[2].period) / 16
     if d_f2 <= 0 or d_f3 <= 0:
@@ -602,7 +614,7 @@ def fit(ctx: Ctx, drv: drive.Driver) -> tuple[Setup, Table, dict[str, float]]:
     n2_w, n3_w = divmod(w, k23)
     lo, hi = max(0, n2_w - 4), min(32, n2_w + 4)
     # the enable's pair (the longest runs) first
-    oe_on, oe_off, *near = _pool_map(lambda *a: ring_run(*a[:4], oe=a[4], periods=a[5], tmax=a[6]), [
+    oe_on, oe_off, *near = _pool_map(lambda *a: ring_run(*a[:4], oe=a[4], periods=a[5], tmax=a[6], t_guess=g), [
         (ctx, drv, "fit_oe_on", (band, f1, n2_w, n3_w), 1, OE_PERIODS, OE_TMAX),
         (ctx, drv, "fit_oe_off", (band, f1, n2_w, n3_w), 0, OE_PERIODS, OE_TMAX),
         (ctx, drv, "fit_w", (band, f1, n2_w, n3_w), 1, TABLE_PERIODS, TMAX),
@@ -864,11 +876,45 @@ FULL_RUN_VARIABLE = "LOGARA_LOOP_FULL"
 SHIFTS = (("settle", 0.0), ("settle_plus", 1.0), ("settle_minus", -1.0))   # table shifts in B
 
 
-def settle_run(ctx: Ctx, drv: drive.Driver, setup: Setup, table: Table, tag: str, shift_b: float) -> dict[str, float]:
-    """A settling run with the ring's table shifted by shift_b times B."""
-    tab = replace(table, shift=shift_b * table.b)
-    res = run_loop(ctx, drv, tag, setup, {"dtc", "bbpd"}, SETTLE_CYCLES, tab.params())
-    return settle_figures(res, ctx.vdd)
+def settle_run(ctx: Ctx, setup: Setup, table: Table, offset: float, tag: str,
+               shift_b: float) -> dict[str, float]:
+    """A settling run on the model's deck (logara/model.py): the ring's table shifted by shift_b
+    times B, the converter as fitted, the detector with its offset measured on transistors."""
+    from logara import model        # model builds on this module
+    f = model.fit_from_table(replace(table, shift=shift_b * table.b), offset)
+    s = model.place_start(ctx, f, model.start_from_setup(setup), f"{tag}_start")
+    res = model.run_model(ctx, f, s, SETTLE_CYCLES, tag)
+    return model_settle_figures(res, ctx.vdd)
+
+
+def model_settle_figures(res: dict, vdd: float, window: int = HOLD_MIN) -> dict[str, float]:
+    """settle_figures for a run of the model's deck: the lock flag asserts and holds to the end
+    (at least `window` cycles) with the timing error within TAIL_MAX over them, one divider
+    edge a reference cycle, and every checked decision of the error's sign."""
+    from logara import model
+    tr, rec = res["trace"], res["rec"]
+    t_start, t_stop = res["t_start"], res["t_stop"]
+    rises = res["rises"][:-1]
+    judged = rises[rises > t_start - REF_PERIOD / 2]
+    if len(judged) < window:
+        raise SimError(f"{res['name']}: {len(judged)} reference edges, fewer than {window}")
+    t_flag, held = model.lock_time(tr, t_start, t_stop, window)
+    out: dict[str, float] = {"lock_cycle": t_flag / REF_PERIOD if held else -1.0}
+    fdiv = measure.crossings(rec["time"], rec["v(fdiv)"], vdd / 2, "rise")
+    fdiv = fdiv[fdiv > t_start]
+    if not len(fdiv):
+        raise SimError(f"{res['name']}: the divider made no edge")
+    out["slips"] = float(model.slips(fdiv, judged, fdiv[0] - REF_PERIOD / 2))
+    err = model.timing_errors(rec, judged[-window:])
+    out["tail_error_mean_ps"] = float(np.mean(err) * 1e12)
+    out["tail_error_max_ps"] = float(np.max(np.abs(err)) * 1e12)
+    checked, wrong = model.decision_errors(rec, tr, res["rises"], t_start)
+    out["det_checked"] = float(checked)
+    out["locked"] = float(held and out["slips"] == 0 and wrong == 0
+                          and out["tail_error_max_ps"] <= TAIL_MAX * 1e12)
+    out["sim_ns"] = (t_stop - rec["time"][0]) * 1e9
+    out["seconds"] = res["seconds"]
+    return out
 
 
 def tr_setup(setup: Setup, table: Table) -> Setup:
@@ -990,19 +1036,22 @@ def run(ctx: Ctx) -> dict[str, float]:
         figs.update(full_run(ctx, drv, setup, table))
         return figs
     settle_setup = replace(setup, step_codes=int(round(SETTLE_STEP / table.dtc_lsb)))
-    # two workers: the transistor run (the longest) first, the settling runs and the detector's
-    # offset beside and after it; the model on the transistor run's step at the end
+    # two workers: the transistor run on one; the detector's offset and the settling runs on
+    # the model's deck on the other; the model on the transistor run's step at the end
     from logara import model        # model builds on this module
+
+    def offset_and_settle():
+        off = model.bbpd_offset(ctx, drv)
+        return off, [(tag, settle_run(ctx, settle_setup, table, off, tag, sh)) for tag, sh in SHIFTS]
+
     with ThreadPoolExecutor(max_workers=2) as pool:
         fut_t = pool.submit(transistor_run, ctx, drv, setup, table)
-        fut_o = pool.submit(model.bbpd_offset, ctx, drv)
-        futs = [(tag, pool.submit(settle_run, ctx, drv, settle_setup, table, tag, sh)) for tag, sh in SHIFTS]
+        fut_s = pool.submit(offset_and_settle)
         tr, e_tr = fut_t.result()
-        offset = fut_o.result()
-        settle = [(tag, f.result()) for tag, f in futs]
+        offset, settle = fut_s.result()
     for tag, f in settle:
         figs.update({f"{tag}_{k}": v for k, v in f.items()})
-    figs["settle_dtc_bbpd_transistors"] = 1.0
+    figs["settle_on_model"] = 1.0      # converter and detector as fitted, not transistors
     figs.update({f"tr_{k}": v for k, v in tr.items()})
     figs.update({f"tr_error_{k}_ps": e * 1e12 for k, e in sorted(e_tr.items())})
     figs.update(model_agreement(ctx, setup, table, e_tr, offset))
@@ -1038,9 +1087,11 @@ def main(argv: list[str]) -> int:
     setup, e0 = place_start(ctx, drv, setup, table)
     figs["start_error_model_ps"] = e0 * 1e12
     if "settle" in argv:
+        from logara import model
         st = replace(setup, step_codes=int(round(SETTLE_STEP / table.dtc_lsb)))
+        off = model.bbpd_offset(ctx, drv)
         for tag, sh in SHIFTS:
-            figs.update({f"{tag}_{k}": v for k, v in settle_run(ctx, drv, st, table, tag, sh).items()})
+            figs.update({f"{tag}_{k}": v for k, v in settle_run(ctx, st, table, off, tag, sh).items()})
     if "tr" in argv:
         tr, e_tr = transistor_run(ctx, drv, setup, table)
         figs.update({f"tr_{k}": v for k, v in tr.items()})

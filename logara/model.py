@@ -92,8 +92,9 @@ def fit(ctx: Ctx, drv: drive.Driver, target: float) -> Fit:
     t0 = time.time()
     ring = {}
 
-    def runs(pool, codes, oe=1, periods=loop.FIT_PERIODS, tag="", tmax=loop.TMAX):
-        return {c: pool.submit(loop.ring_run, ctx, drv, "fit_" + "_".join(map(str, c)) + tag, c, oe, periods, tmax)
+    def runs(pool, codes, oe=1, periods=loop.FIT_PERIODS, tag="", tmax=loop.TMAX, guess=None):
+        return {c: pool.submit(loop.ring_run, ctx, drv, "fit_" + "_".join(map(str, c)) + tag, c, oe, periods, tmax,
+                               None if guess is None else guess(c[0]))
                 for c in codes}
 
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -107,15 +108,19 @@ def fit(ctx: Ctx, drv: drive.Driver, target: float) -> Fit:
                            + ", ".join(f"{t * 1e12:.0f}" for t in t_b))
         est = int(np.argmin(np.abs(band_period(bands, t_b, np.arange(48)) - target)))
         near = [b for b in (est - 1, est, est + 1) if 0 <= b <= 47 and b not in bands]
-        ring.update({c: f.result() for c, f in runs(pool, [(b, *MID) for b in near]).items()})
+        def interp(b):
+            return loop.GUESS_MARGIN * float(band_period(bands, t_b, b))
+        ring.update({c: f.result() for c, f in runs(pool, [(b, *MID) for b in near], guess=interp).items()})
         bands = sorted(c[0] for c in ring)
         t_b = [ring[(b, *MID)].period for b in bands]
         band = min(bands, key=lambda b: abs(ring[(b, *MID)].period - target))
-        fine = runs(pool, [(band, f, 16, 8) for f in (0, 4)] + [(band, 2, 12, 8), (band, 2, 20, 8)])
-        fine.update(runs(pool, [(band, 2, 16, 0), (band, 2, 16, 16)], periods=FINE_PERIODS))
+        def at_band(_):
+            return loop.GUESS_MARGIN * ring[(band, *MID)].period
+        fine = runs(pool, [(band, f, 16, 8) for f in (0, 4)] + [(band, 2, 12, 8), (band, 2, 20, 8)], guess=at_band)
+        fine.update(runs(pool, [(band, 2, 16, 0), (band, 2, 16, 16)], periods=FINE_PERIODS, guess=at_band))
         # the buffer's shift, under a picosecond: the pair at the loop bench's finer step
         oe = {o: runs(pool, [(band, *MID)], oe=o, periods=loop.OE_PERIODS, tag=f"_oe{o}",
-                      tmax=loop.OE_TMAX)[(band, *MID)] for o in (1, 0)}
+                      tmax=loop.OE_TMAX, guess=at_band)[(band, *MID)] for o in (1, 0)}
         fut_pd = pool.submit(bbpd_offset, ctx, drv)
         ring.update({c: f.result() for c, f in fine.items()})
         oe = {o: f.result() for o, f in oe.items()}

@@ -14,7 +14,8 @@ codes never change in a running ring (Logara: the design as built, section Modes
 sequencer states): each band is its own run, started by en. Each run stops on its sequencer's
 last state (a count of ring cycles); its stop time is only a bound.
 
-Three runs a corner:
+Three runs a corner (1 and 2 side by side, run 1 as two decks: up to the F3 sweep, and from
+a fresh start the F3 sweep and all 1):
   1. band 0: the fastest code (fine all 0: fmax, t_min), then the fine stages swept one at a time
      with the others at mid (F1 0..4, F2 0..32, F3 0..16; mid = F1 2, F2 16, F3 8), all 1.
      Each sweep starts with one unread period at its first code: the period right after many
@@ -37,7 +38,7 @@ dco_band0_check_ps (band 0 derived this way less band 0 measured) and
 dco_band47_derived_less_measured_ps (the last cell's lighter load, about -5 ps at tt).
 Ranges: the smaller of band 0's and band B's; steps from band 0's sweeps.
 
-Numerical noise: the mid code recurs (three times in run 1, twice in run 3); dco_noise_ps is
+Numerical noise: the mid code recurs (three times in run 1's two decks, twice in run 3); dco_noise_ps is
 the largest spread of one code's periods in a run (it also holds any slow drift of the ring),
 and dco_lsb_over_noise the F3 LSB over it. With a ring free of floating nodes the spread is
 about 0.01 ps (a stand-in fine stage, 5 ps steps: +-0.006 ps a period).
@@ -51,6 +52,7 @@ Measurement helpers are here and in logara/measure.py; each is tested in tests/t
 """
 from __future__ import annotations
 
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -167,6 +169,19 @@ def sweep_states(f3_every_code: bool = True) -> list[State]:
     st.append(State(**one, tag="all1"))
     st += [State(**one, tag="pad"), State(**one, tag="done")]
     return st
+
+
+def split_sweep(states: list[State]) -> tuple[list[State], list[State]]:
+    """Run 1 as two decks side by side: up to the F3 sweep (F2's switch-off included), and a
+    fresh start-up state then the F3 sweep to the end. Each deck ends on pad and done."""
+    tags = [s.tag for s in states]
+    cut = tags.index("f3:0") - 1            # the F3 sweep's unread first period
+    if states[cut].tag != "settle":
+        raise ValueError("the F3 sweep does not start with an unread period")
+    last = states[cut - 1]
+    head = states[:cut] + [State(last.f1, last.f2, last.f3, "pad"), State(last.f1, last.f2, last.f3, "done")]
+    tail = [State(0, 0, 0, "init")] + states[cut:]
+    return head, tail
 
 
 def range_states() -> list[State]:
@@ -446,10 +461,19 @@ def run(ctx: Ctx, results: dict) -> dict:
 def _run(ctx: Ctx, results: dict) -> dict:
     csel, tap0 = "xdco.csel", "xdco.xcoarse.tap_0"
     full = not ctx.sampled   # mismatch samples: F3 ends only, no band-B run (see the docstring)
-    # run 1: band 0, fmax and the fine sweeps
-    r1 = run_ring(ctx, "dco_band0", 0, sweep_states(full), tap0, [csel, "out", tap0],
-                  MAX_STEP["band0"], GUARD_PERIOD["band0"], SIM_OPTIONS["band0"])
-    tags1 = _periods_by_tag(r1, csel)
+    # run 1: band 0, fmax and the fine sweeps, in two decks; run 2 beside them
+    head, tail = split_sweep(sweep_states(full))
+    taps = [f"xdco.xcoarse.tap_{k}" for k in range(N_BANDS)]
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        futs = [pool.submit(run_ring, ctx, name, 0, states, tap0, [csel, "out", tap0],
+                            MAX_STEP["band0"], GUARD_PERIOD["band0"], SIM_OPTIONS["band0"])
+                for name, states in (("dco_band0", head), ("dco_band0_f3", tail))]
+        fut2 = pool.submit(run_ring, ctx, "dco_band47", N_BANDS - 1, slow_states(), csel,
+                           [csel, "out"] + taps, MAX_STEP["band47"], GUARD_PERIOD["band47"],
+                           SIM_OPTIONS["band47"])
+        r1 = [f.result() for f in futs]
+        r2 = fut2.result()
+    tags1 = {**_periods_by_tag(r1[0], csel), **_periods_by_tag(r1[1], csel)}
     t_min = float(np.mean(tags1["fmax"]))
     sw = {s: _sweep(tags1, s) for s in (("f1", "f2", "f3") if full else ("f1", "f2"))}
     mid_b0 = [tags1[f"{s}:{MID[s]}"][0] for s in ("f1", "f2", "f3")]
@@ -459,9 +483,6 @@ def _run(ctx: Ctx, results: dict) -> dict:
     t0_all1 = float(np.mean(tags1["all1"]))
 
     # run 2: band 47, fine all 1: fmin and the taps
-    taps = [f"xdco.xcoarse.tap_{k}" for k in range(N_BANDS)]
-    r2 = run_ring(ctx, "dco_band47", N_BANDS - 1, slow_states(), csel, [csel, "out"] + taps,
-                  MAX_STEP["band47"], GUARD_PERIOD["band47"], SIM_OPTIONS["band47"])
     falls = M.crossings(r2.t, r2.wave[csel], ctx.vdd / 2, "fall")
     if falls.size < 2:
         raise SimError("band 47: fewer than 2 falling edges at the fine stage's input")

@@ -2,7 +2,7 @@
 
 python3 -m logara.plots tuning BLOCKS_DATA_JSON [TITLE]  DCO tuning curve (blocks bench, tt)
 python3 -m logara.plots lock LOOP_DIR [TITLE]        lock transients of a loop bench run
-(LOOP_DIR holds the bench's run folders: settle/, tr/ or full/, each with its loop.txt)
+(LOOP_DIR holds the bench's run folders: settle/ with the model's record, tr/ or full/ with loop.txt)
 python3 -m logara.plots reset MODEL_DIR [TITLE]      lock from reset, the model bench's lock run
 python3 -m logara.plots step LOOP_DIR [TITLE]        the transistor run's step against the model's
 """
@@ -51,14 +51,29 @@ def timing_errors(record: Path) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
     return idx - idx[0], err * 1e12, lk
 
 
+def model_timing_errors(folder: Path) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """The same from a run of the model's deck (the settling runs): its record and trace."""
+    rec = model.read_record(folder / "model.txt")
+    tr = model.read_trace((folder / f"{folder.name}.log").read_text(errors="replace"))
+    e = -model.timing_errors(rec, tr["t"])
+    ok = np.flatnonzero((tr["en"] > 0.5) & (np.abs(e) < loop.REF_PERIOD / 4))
+    if not ok.size:
+        raise SystemExit(f"no judged edge in {folder}")
+    return ok - ok[0], e[ok] * 1e12, tr["locked"][ok] > 0.5
+
+
 def lock_transients(folder: Path, title: str, out: Path = OUT / "lock_transient_tt.png") -> None:
-    runs = [(n, folder / n / "loop.txt") for n in ("settle", "settle_plus", "settle_minus", "tr", "full")]
-    runs = [(n, p) for n, p in runs if p.exists()]
+    runs = [(n, folder / n) for n in ("settle", "settle_plus", "settle_minus", "tr", "full")]
+    runs = [(n, p) for n, p in runs if (p / "loop.txt").exists() or (p / "model.txt").exists()]
     if not runs:
         raise SystemExit(f"no loop records under {folder}")
     fig, ax = plt.subplots(figsize=(6, 3.4), dpi=100)
     for name, path in runs:
-        k, e, lk = timing_errors(path)
+        if (path / "loop.txt").exists():
+            k, e, lk = timing_errors(path / "loop.txt")
+        else:
+            k, e, lk = model_timing_errors(path)
+            name += " (model)"
         line, = ax.plot(k, e, ".-", ms=3, lw=0.8, label=name)
         if lk.any():
             ax.axvline(k[np.argmax(lk)], color=line.get_color(), ls=":", lw=0.8)

@@ -1,5 +1,6 @@
 // loop_top: the logic (logara_cosim) with behavioural stand-ins for the analog blocks, for
-// the loop bench's settling and start-up runs in ngspice under d_cosim (Icarus).
+// the loop bench's start-up run in ngspice under d_cosim (Icarus); its transistor runs take
+// the logic alone.
 // Each stand-in is compiled in only when its define is given (BEHAV_DCO, BEHAV_MMD, BEHAV_DTC,
 // BEHAV_BBPD); otherwise that block is on transistors in the deck. Their numbers, fitted by the
 // loop bench at its corner, come from loop_params.vh.

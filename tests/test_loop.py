@@ -226,6 +226,41 @@ def test_settle_figures():
     assert lost["ref_edges_lost"] == 1 and lost["locked"] == 0.0
 
 
+
+def _model_settle_record(cycles=100, lock_at=40, tail_ps=3.0, spike_at=None, skip_fdiv=None):
+    """A model deck's record and trace: the error decays to tail_ps, the flag rises at lock_at."""
+    t_start = 100e-9
+    t_stop = t_start + cycles * loop.REF_PERIOD
+    rises = loop.FIRST_REF_RISE + loop.REF_PERIOD * np.arange(int(t_stop / loop.REF_PERIOD) + 2)
+    k = np.arange(len(rises))
+    err = tail_ps * 1e-12 * np.where(k % 2, 1, -1) + 150e-12 * np.exp(-k / 8.0)
+    if spike_at is not None:
+        err[spike_at] = 80e-12
+    tp = 2.1333
+    t = np.union1d(np.arange(0, rises[-1], 0.1e-9), rises)
+    fd = rises - 3e-9
+    if skip_fdiv is not None:
+        fd = np.delete(fd, skip_fdiv)
+    rec = {"time": t, "v(phi)": np.interp(t, rises, err / (tp * 1e-9)), "v(base)": 0 * t,
+           "v(cj)": 0 * t, "v(dj)": 0 * t, "v(tp)": 0 * t + tp,
+           "v(fdiv)": _square(t, fd, 1e-9)}
+    late = np.concatenate([[0.0], (err[:-1] < 0).astype(float)])   # decided at R_k, seen at R_k+1
+    trace = {"t": rises, "locked": (rises > t_start + lock_at * loop.REF_PERIOD).astype(float),
+             "late": late}
+    return {"rec": rec, "trace": trace, "rises": rises[rises < t_stop], "t_start": t_start,
+            "t_stop": t_stop, "seconds": 1.0, "name": "settle"}
+
+
+def test_model_settle_figures():
+    out = loop.model_settle_figures(_model_settle_record(), 1.8)
+    assert out["locked"] == 1.0 and out["lock_cycle"] == pytest.approx(40, abs=1)
+    assert out["slips"] == 0 and out["tail_error_max_ps"] == pytest.approx(3.0, abs=0.01)
+    assert loop.model_settle_figures(_model_settle_record(lock_at=90), 1.8)["locked"] == 0.0
+    spike = loop.model_settle_figures(_model_settle_record(spike_at=100), 1.8)
+    assert spike["tail_error_max_ps"] == pytest.approx(80, abs=0.5) and spike["locked"] == 0.0
+    slip = loop.model_settle_figures(_model_settle_record(skip_fdiv=60), 1.8)
+    assert slip["slips"] == 1 and slip["locked"] == 0.0
+
 # ---------------------------------------------------------------- agreement with the model
 def _ramp(start_ps, slope_ps, k_step=8, n=18, cycle=(10, -10)):
     """A bang-bang step response: a ramp down from start, then a limit cycle (ps -> s)."""

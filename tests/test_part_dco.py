@@ -232,3 +232,19 @@ def test_sweep_holds_mid_after_f2_top():
         assert all((s.f1, s.f2, s.f3) == (2, 16, 8) for s in hold)
         assert tags[i + 1 + pd.F2_OFF_HOLD:i + 3 + pd.F2_OFF_HOLD] == ["settle", "f3:0"]
         assert len(sts) <= 2 ** pd.MON_BITS
+
+
+def _read(states):
+    return [(s.tag, s.bits()) for s in states if s.tag not in ("init", "pad", "done")]
+
+
+@pytest.mark.parametrize("full", [True, False])
+def test_split_sweep_keeps_every_read_state(full):
+    sts = pd.sweep_states(f3_every_code=full)
+    head, tail = pd.split_sweep(sts)
+    read = _read
+    assert read(head) + read(tail) == read(sts)
+    for part in (head, tail):
+        assert part[0].tag == "init" and [s.tag for s in part[-2:]] == ["pad", "done"]
+    assert tail[1].tag == "settle" and tail[2].tag == "f3:0"
+    assert [s.tag for s in head].index("f2off:4") == len(head) - 3    # F2's switch-off stays whole

@@ -43,7 +43,7 @@ is listed, with its reason, in `signoff/pending`.
 | `spice/dco.sp`, `spice/logara.sp` | the levels above the leaves (instances only) |
 | `rtl/` | the logic, top `logara_ctrl` (sequencer, band search, PI filter, DCO map with ΣΔ, accumulator, DTC map, LMS, lock detector, reference monitor, registers); `rtl/logara_cosim.sv` wraps it for ngspice's d_cosim |
 | `model/dco.va`, `model/model_top.sv` | the behavioural model: the oscillator's phase and the edges it sets (Verilog-A), the logic with the divider's counts (d_cosim) |
-| `model/loop_top.sv` | the loop bench's co-simulated top: the logic and the fitted stand-ins of its settling runs |
+| `model/loop_top.sv` | the loop bench's co-simulated top: the logic, and the fitted stand-ins of its start-up run |
 | `logara/` | benches (`bench.py`): blocks (`part_*.py`), loop (`loop.py`), model (`model.py`), logic (`logic.py`); measurements (`measure.py`) |
 
 ## Results
@@ -98,12 +98,15 @@ the blocks at four other pairings of process, supply, temperature and passives, 
   gear from the bound B = 2 F3 LSB), and a table of the ring's period around W. The buffer's
   enable moves the ring by under 0.01 ps, below what the loop's 20 ps step resolves, so that
   pair is read at a 5 ps step for the stand-ins (`doc/failures.md`);
-- three settling runs: the ring and the divider as stand-ins fitted to that table
-  (`model/loop_top.sv`), the converter and the detector on transistors, the logic under
-  d_cosim; from the stored codes, started in lock, a 150 ps phase step through the converter
-  offset register at cycle 6; 100 reference cycles, with the table as fitted and shifted by +B
-  and -B. A run locks when the lock detector asserts and holds to the end for at least 16
-  cycles, with the timing error within 50 ps over them;
+- three settling runs on the model's deck (below): the ring and the divider from that table,
+  the converter's fitted line, the detector with its offset measured on transistors beside
+  them, the logic under d_cosim; from the stored codes, started in lock, a 150 ps phase step
+  through the converter offset register at cycle 6; 100 reference cycles, with the table as
+  fitted and shifted by +B and -B. A run locks when the lock detector asserts and holds to the
+  end for at least 16 cycles, with the timing error within 50 ps over them, one divider edge a
+  reference cycle and every decision of the error's sign. Until this release the converter and
+  the detector were on transistors in these runs, about 21 minutes each, and the sign-off run
+  no longer finished within CI's two hours (`doc/failures.md`); they now take about 5 s;
 - the transistor run: every leaf on transistors for 18 reference cycles from the same codes, a
   lock window of 2 so that `oe` rises and the buffer drives its load, and a 100 ps phase step
   written at cycle 6 (first judged at cycle 8, as decisions start) at gear 4. In every cycle the divider's count must equal 8 + p written a

@@ -489,7 +489,7 @@ own corner on transistors and runs the whole PLL from reset with the RTL in the 
   The loop bench runs the same model, with its own fit's table as the ring (its band alone,
   F1 folded in, the F2 and F3 steps around the stored word), its divider timing and a linear
   converter, on the transistor run's start: the same codes, gains, gear 4, lock window 2 and
-  150 ps step written at cycle 6. Both runs' errors are taken in the detector's frame (the
+  100 ps step written at cycle 6. Both runs' errors are taken in the detector's frame (the
   transistor run's `ck` - ref less the detector's offset, measured beside it on its own part),
   and the model's reference is placed so that its first judged error equals the transistor
   run's; decisions start two cycles later. The response runs from the step's first edge
@@ -498,6 +498,14 @@ own corner on transistors and runs the whole PLL from reset with the RTL in the 
   printed only then, is the largest difference over it as a share of the step. Beside it:
   the floor (the model against itself with 1 ps of detector offset, `model_floor_pct`) and
   the model with Kp doubled against the nominal one (`model_kp2_pct`), over the same cycles.
+- **Settling runs** (loop bench, `logara/loop.py`, `settle_run`). The loop bench's three
+  settling runs are runs of this model's deck, with the loop bench's own table as the ring
+  (as fitted, and shifted by +B and -B), its converter line and its detector offset measured on
+  transistors beside them: from the stored codes, started in lock, a 150 ps step written at
+  cycle 6, 100 reference cycles, lock window 32. A run locks when the flag rises and holds to
+  the end for at least 16 cycles, every timing error over those cycles is within 50 ps, no
+  reference cycle has other than one divider edge, and every decision has the sign of the
+  error. About 5 s a run.
 
 ## Not built
 
@@ -522,6 +530,12 @@ sources.
 - **Register 15 is GEAR**, the gear at a start from stored codes. **Register 14 writes
   DTC_OFFSET** (review R17).
 - **Commit checks the N_INT and FRAC pair**, not each write (review S5).
+- **The loop bench's settling runs have a behavioural converter and detector.** With both on
+  transistors (and the ring and divider as stand-ins) a run took 20 to 25 minutes, three a
+  corner, and the sign-off run no longer finished within CI's two hours (Design failures,
+  section Bench and simulator). They run on the model's deck, with the converter and the
+  detector's offset measured at the corner; the transistor run keeps every block on
+  transistors.
 - **The transistor loop runs outside the sign-off run.** At about 1900 transistors it ran at
   about 10 ns of circuit time a minute on one core, which is over two hours a corner (README,
   Results).

@@ -25,6 +25,18 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   edge never reached the logic (run `python3 -m logara.loop`, tt, 100 cycles): the analog
   reference sat exactly on the adc_bridge's threshold at one time point, with in_low equal to
   in_high. Fix: the bridges into the logic switch at 0.4713 of the supply.
+- **The sign-off run did not finish within CI's 120 minutes.** On a clean clone of de1ba78
+  (8 cores, 2026-12-22) the spec checks took 6118 s and the planted faults 2449 s. Causes, from
+  the run's folders: the loop bench took 64 to 77 minutes a corner, of which 21 to 31 went to
+  its fit and 40 to its three settling runs (the converter and the detector on transistors,
+  about 21 minutes each, two of them after the transistor run); the bench was started after
+  every blocks run; and the converter's planted fault reran the model bench at three corners
+  (21 minutes each, two rounds on the two cores a fault gets). Fix: the settling runs use the
+  model's deck with the fitted converter and the detector's offset measured on transistors
+  (5 s each, all three locked at tt, ss and ff as before, from the fits of that run); the loop
+  bench is listed first; the converter's fault is held against `dtc_inl` of the blocks bench
+  (38.9 ps at tt on the patched tree); the blocks bench runs its converter and detector parts
+  beside the oscillator's.
 
 ## Loop
 The order of closing: every analog block a behavioural stand-in (`model/loop_top.sv`, the logic
@@ -227,8 +239,9 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   model's fit, yet the spur at 9 + 1/64 read -47.3 dBc at tt and -46.2 dBc at ss (model bench
   on the patched tree, 2026-12-22): its error repeats every 32 codes, and the accumulator's
   14-code steps alias it to high harmonics that the bang-bang loop does not follow. At ss the
-  model then failed to lock from reset within its 40 us run, so the fault is kept against the
-  row `lock_time`. Two columns crossed in every row (a table changed by hand in a model run at
+  model then failed to lock from reset within its 40 us run, so the fault was first kept
+  against the row `lock_time`, and is now held against `dtc_inl` (the blocks bench, a shorter
+  run for CI; section Bench and simulator). Two columns crossed in every row (a table changed by hand in a model run at
   tt) read -44.4 dBc; two rows crossed made the LMS gain wander (the run fails, which is no
   catch). A converter fault that fails the spur row is still listed (`fault_dtc_spur`).
 ### Detector and buffer (bbpd, outbuf)
