@@ -239,6 +239,8 @@ def ring_body(ctx: Ctx, band: int, states: list[State], clock_node: str, probes:
           f".options {options}",
           f".tran {max_step:.3g} {tstop:.4g} 0 {max_step:.3g}",
           ".control",
+          # only the written vectors: with every node kept a deck took 1.3 GB (doc/failures.md)
+          "save " + " ".join(f"v({p})" for p in probes + mon + ["done"]),
           "set wr_singlescale",
           # the stop prints "doAnalyses: Too many iterations without convergence" as it halts
           # the run; the data are identical to a run ended by tstop at the same time (checked)

@@ -9,6 +9,7 @@ from __future__ import annotations
 import os
 import re
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -62,6 +63,10 @@ class Ctx:
 
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n"
+# at most two ngspice runs of a bench at once: with the kit's models loaded each takes 0.65 to
+# 1.3 GB, and eight benches of four runs each exhausted the machine's memory (doc/failures.md)
+MAX_DECKS = 2
+_DECKS = threading.BoundedSemaphore(MAX_DECKS)
 
 
 def run_deck(ctx: Ctx, name: str, body: str, levels: list[str] | tuple = ()) -> Path:
@@ -80,7 +85,7 @@ def run_deck(ctx: Ctx, name: str, body: str, levels: list[str] | tuple = ()) -> 
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    with open(log, "w") as fh:
+    with _DECKS, open(log, "w") as fh:
         proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=fh,
                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")

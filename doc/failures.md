@@ -37,6 +37,13 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   bench is listed first; the converter's fault is held against `dtc_inl` of the blocks bench
   (38.9 ps at tt on the patched tree); the blocks bench runs its converter and detector parts
   beside the oscillator's.
+- **The first sign-off run after that fix ran out of memory.** On a clean clone of 9b8a691
+  (2026-12-22) the kernel killed ngspice in the first blocks runs at tt, ss, ff and in 7 of the
+  16 samples, so every DCO row had no figure. Cause: with the kit's models loaded an ngspice run
+  takes 0.65 GB (the converter's decks) to 1.3 GB (the ring's, which kept every node), and eight
+  blocks runs of four decks each asked for about 30 GB of the machine's 23. Fix: a bench runs at
+  most two ngspice at once (`logara/spice.py`), and the ring's decks keep only the vectors they
+  write (0.8 GB).
 
 ## Loop
 The order of closing: every analog block a behavioural stand-in (`model/loop_top.sv`, the logic
@@ -244,6 +251,14 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   run for CI; section Bench and simulator). Two columns crossed in every row (a table changed by hand in a model run at
   tt) read -44.4 dBc; two rows crossed made the LMS gain wander (the run fails, which is no
   catch). A converter fault that fails the spur row is still listed (`fault_dtc_spur`).
+- **The fine-unit fault the review asked for did not fail the INL row.** Every load element of
+  the converter's fine unit typed 15 % large (`tests/faults/dtc_fine_unit.patch`) read INL
+  3.87 / 5.72 ps at tt / ss against the 8 ps row (converter part on the patched tree,
+  2026-12-22): the fine node's fixed load (8 base units, its wire, the inverters' drains)
+  dilutes the unit's error to a span 1.10 / 1.11 times the local tap, a sawtooth the INL row
+  allows. Fix: the project's row `dtc_span` bounds that ratio to 0.95 to 1.05 (1.02 / 1.04 /
+  0.96 at tt / ss / ff without the fault), and the fault is held against it; the INL catch
+  stays listed (`fault_dtc_fine_unit`).
 ### Detector and buffer (bbpd, outbuf)
 - **Detector offset -85 ps**: the sense amp samples 80-100 ps after ck while the reference came
   through two inverters. Fix: a matching delay in the reference path.
