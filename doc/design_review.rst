@@ -14,6 +14,9 @@ a binding row by itself.
 
 Runs named in the table:
 
+- **sign-off run of 77f6019**: ``.ci/run`` on a clean clone, 2026-12-22: every bench at tt, ss
+  and ff and the blocks bench's 16 samples, then the four planted faults; the blocks' figures
+  equal those of c7ae6c0's run to the digits given. README, Results.
 - **sign-off run**: ``.ci/run`` (``signoff run signoff/logara.toml -j 8``) of commit c7ae6c0
   on a clean clone, 2026-12-22: the blocks bench at tt, ss and ff and 16 mismatch samples at
   tt, the loop bench at tt, ss and ff, the RTL bench and the planted fault. Its figures are in
@@ -119,14 +122,19 @@ Runs named in the table:
      - 72 taps (9 × 8, 12-bit code). Each fine unit is a switch, a MIM unit and a MOS gate load
        on a node driven by copies of the line inverter, with 8 units always in
        (``spice/dtc.sp``)
-     - blocks ``dtc_range_ns``, ``dtc_inl_ps``, ``dtc_span_ratio``. Planted fault: fine unit
-       scaled by 1.15 must fail ``dtc_inl``. Planted fault
+     - blocks ``dtc_range_ns``, ``dtc_inl_ps``, ``dtc_span_ratio`` (row ``dtc_span``). Planted
+       fault ``tests/faults/dtc_fine_unit.patch``: fine unit scaled by 1.15 must fail
+       ``dtc_inl``, and fails ``dtc_span``. Planted fault
        ``tests/faults/dtc_msb_driver.patch`` (the fine MSB driver wired to bit 3) must fail
        ``dtc_inl``
-     - Sign-off run: met. Range 5.40 / 7.15 / 4.10 ns, INL 1.33 / 2.27 / 1.78 ps and 6.83 ps
-       in the worst sample, span over tap 1.02 / 1.04 / 0.96. Fine-unit fault: not planted yet
-       (``fault_dtc_fine_unit``). MSB-driver fault on the patched tree: ``dtc_inl`` 38.9 ps at
-       tt and 40.7 to 44.4 ps in the 16 samples (blocks bench, converter part, 2026-12-22);
+     - Sign-off run of 77f6019: met. Range 5.40 / 7.15 / 4.10 ns, INL 1.33 / 2.27 / 1.78 ps
+       and 6.83 ps in the worst sample, span over tap 1.02 / 1.04 / 0.96 (the project's row
+       ``dtc_span``, 0.95 to 1.05). Fine-unit fault (every load element of the unit 15 %
+       large): INL 3.87 / 5.72 ps at tt / ss, under the 8 ps row, so ``dtc_inl`` does not
+       catch it (``fault_dtc_fine_unit``); span over tap 1.10 / 1.11, and the fault is held
+       against ``dtc_span``: caught in the sign-off run of 77f6019 (1.10 / 1.11 / 1.08 at tt /
+       ss / ff on the patched tree). MSB-driver fault: ``dtc_inl`` 38.9 / 52.1 / 29.3 ps at tt /
+       ss / ff in that run's fault runs, caught;
        in the model bench spur -47.3 / -46.2 dBc at tt / ss (not a catch of ``spur``,
        ``fault_dtc_spur``) and no lock from reset within 40 us at ss
    * - R9
@@ -149,9 +157,9 @@ Runs named in the table:
      - The sign-off run's loop bench makes a settling and a transistor run side by side (R19);
        the whole transistor loop is ``make loop``
      - Loop bench prints each run's ``seconds``, ``sim_ns`` and ``points_per_ref``. CI wall time
-     - Loop bench runs of 2026-12-22: about 64 / 57 / 67 minutes at tt / ss / ff on a shared
-       machine; the transistor run 813 / 724 / 730 s for 360 ns. ``make loop``: 62 minutes for
-       100 cycles at tt
+     - Sign-off run of 77f6019: the loop bench took 31 / 30 / 35 minutes at tt / ss / ff
+       beside the other benches; the transistor run 845 / 800 / 1077 s for 420 ns, each
+       settling run about 3 s. ``make loop``: 62 minutes for 100 cycles at tt
    * - R11
      - The output carries every band tried, and runts
      - medium
@@ -194,8 +202,8 @@ Runs named in the table:
        ``tests/faults/dco_f2_unit_width.patch`` (one F2 unit's PMOS typed 25.8 um for 2.58 um)
        must fail ``f3_margin``
      - Sign-off run: ``f2_settle_ps`` 0.004 / 0.003 / 0.008 ps; F3 margin met, 100 / 93 / 108 %
-       and 90 % in the worst sample. Planted fault: ``f3_margin`` 10.9 % at tt on the patched
-       tree (blocks bench, DCO part, runs of this change)
+       and 90 % in the worst sample. Planted fault: ``f3_margin`` 11.2 / 1.4 / 19.6 % at tt / ss / ff in the fault runs
+       of the sign-off run of 77f6019, caught
    * - R16
      - The transistor loop ran away from a 3 ps preset error
      - high
@@ -203,8 +211,9 @@ Runs named in the table:
        stored word, the buffer's enable pair at a 5 ps step (the loop's 20 ps step read a
        numerical 2 ps there); start gear from B; Ki = Kp/16
      - Loop bench settling runs with the table shifted by ±B (R22). ``make loop CORNER=tt``
-     - Loop bench runs of 2026-12-22: the settling runs locked at tt, ss and ff at 0, +B and
-       -B (cycle 70.0, within 21 ps). ``make loop`` (0537d1e): lock detector at cycle 70.0,
+     - Sign-off run of 77f6019: the settling runs (model deck) locked at tt, ss and ff at 0,
+       +B and -B (cycle 71.1 / 39.1 / 71.1, within 18 ps), from start errors of +133 / -201 /
+       -60 ps that the model's start placement leaves (``doc/failures.md``). ``make loop`` (0537d1e): lock detector at cycle 70.0,
        held, 600 cycles in the last 64, but the error walked to -132 ps after ``oe`` rose:
        ``locked`` = 0 by the 50 ps bound (``make_loop``)
    * - R17
@@ -228,11 +237,14 @@ Runs named in the table:
    * - R19
      - The transistor loop takes over two hours a corner, so its rows cannot run in CI
      - high
-     - The loop bench's two runs side by side, one worker each: settling runs on fitted ring
-       and divider stand-ins, and 18 reference cycles on transistors
+     - The loop bench's runs side by side, one worker each: settling runs on the model's deck
+       (ring and divider from the fit's table, the converter's fitted line, the detector's
+       offset measured on transistors), and 18 reference cycles on transistors. The plan put
+       the converter and detector on transistors in the settling runs where they fit; at about
+       21 minutes a run, three a corner, they did not
      - Rows ``lock``, ``lock_typical``, ``power``, ``model_agreement`` in every sign-off run
-     - Loop bench runs of this change (README, Results): ``locked`` 1 at tt, ss and ff, power
-       3.35 mW at tt; ``model_agreement`` met at tt only
+     - Sign-off run of 77f6019 (README, Results): ``locked`` 1 at tt, ss and ff, power
+       3.35 mW at tt; ``model_agreement`` met at tt only (14.6 %)
    * - R20
      - Benches drive codes from ideal sources
      - medium
@@ -257,7 +269,7 @@ Runs named in the table:
        codes and ``oe``; ``locked`` needs it within B; the settling runs repeat at ±B; a held
        lock keeps the error within 50 ps over its last 16 cycles
      - ``tests/test_loop.py``: a table planted 3 ps off must give ``locked`` = 0
-     - pytest: pass. Loop bench runs of 2026-12-22: the ring read -0.53 / 0.48 / 0.22 ps from
+     - pytest: pass. Sign-off run of 77f6019: the ring read -0.76 / 0.83 / -0.52 ps from
        the table at tt / ss / ff, within B = 1.02 / 1.14 / 0.77 ps
    * - R23
      - Agreement over seven transistor cycles cannot see a wrong gain
@@ -273,9 +285,15 @@ Runs named in the table:
    * - R24
      - The CI budget did not add up
      - medium
-     - The two loop runs side by side; the blocks bench unchanged
-     - Every bench prints its seconds and circuit time
-     - Sign-off run: the spec checks took 72 minutes of wall time on 8 cores
+     - The loop bench's runs side by side; its settling runs on the model's deck (R19); fits
+       that run each ring deck only as long as a period measured nearby needs; the blocks
+       bench's converter and detector parts beside its oscillator part, and band 0 in two
+       decks; at most two ngspice runs a bench at once (memory); planted faults on blocks and
+       logic rows only
+     - Every bench prints its seconds and circuit time. CI's wall time within its 120 minutes
+     - Sign-off run of de1ba78: spec checks 6118 s and planted faults 2449 s, beyond CI's
+       7200 s. Sign-off run of 77f6019 (clean clone, 8 cores): spec checks 3450 s, planted
+       faults 1264 s, ``.ci/run`` 79 minutes in all (SIGNOFF OPEN, every failure listed)
    * - R25
      - The model's divider ignored the one-cycle ratio latency
      - medium

@@ -48,17 +48,10 @@ is listed, with its reason, in `signoff/pending`.
 
 ## Results
 
-The blocks' figures come from the sign-off run of commit c7ae6c0 (a clean clone, `.ci/run`,
-which runs `signoff run signoff/logara.toml -j 8`, 2026-12-22); the leaves have not changed
-since. At ss that run's blocks bench stopped in the converter's fine deck; the converter's and
-detector's ss figures come from those parts run at ss after the fix (cc8ed40). "16 samples" is
-the worst of the 16 mismatch samples at tt (for duty, their spread). The loop's figures come
-from the loop bench runs of 2026-12-22 (`signoff sim signoff/logara.toml loop --corner C`: ss
-and ff on the tree of a47f522, tt on 0537d1e with the enable's pair at a 5 ps step, the first
-half of a47f522's change), the model's from the model bench runs of 2026-12-22 on 28dad2d
-(`signoff sim signoff/logara.toml model --corner C`, named below), the RTL bench's from
-`python3 -m logara.logic bench` on 0537d1e. Rows marked open are in `signoff/pending` with
-their reasons.
+Every figure in this section comes from the sign-off run of commit 77f6019 (a clean clone,
+`.ci/run`, which runs `signoff run signoff/logara.toml -j 8`, 2026-12-22) unless another run is
+named. "16 samples" is the worst of the 16 mismatch samples at tt (for duty, their spread).
+Rows marked open are in `signoff/pending` with their reasons.
 
 | specification row | limit | tt | ss | ff | 16 samples | state |
 |---|---|---|---|---|---|---|
@@ -71,12 +64,13 @@ their reasons.
 | duty cycle at 0.5 pF, 600 MHz | 40-60 % | 49.1 | 45.8 | 50.3 | 47.8 to 51.2 | met |
 | converter range | ≥ 2.75 ns | 5.40 | 7.15 | 4.10 | | met |
 | converter INL after gain trim | ≤ 8 ps | 1.33 | 2.27 | 1.78 | 6.83 | met |
+| converter fine span over its tap (the project's row `dtc_span`) | 0.95 to 1.05 | 1.02 | 1.04 | 0.96 | 0.93 to 1.10 (not judged) | met |
 | RTL bench failures / cases | 0 / ≥ 10 | 0 / 61 | | | | met |
 | loop locks at 468.75 MHz (transistor loop bench) | 1 | 1 | 1 | 1 | | met |
-| supply power at 468.75 MHz, buffer included (transistors) | ≤ 24 mW | 3.33 | | | | met |
+| supply power at 468.75 MHz, buffer included (transistors) | ≤ 24 mW | 3.35 | | | | met |
 | lock from reset, band search included (model) | ≤ 30 µs | 8.87 | 8.31 | 8.31 | | met |
 | worst fractional spur at 9 + 1/64 after LMS (model) | ≤ -35 dBc | -54.2 | -41.0 | -54.1 | | met |
-| model against transistor loop after a phase step (share of the step) | ≤ 20 % | 10.4 | about 100 | no figure | | open (met at tt) |
+| model against transistor loop after a phase step (share of the step) | ≤ 20 % | 14.6 | 96.8 | no figure | | open (met at tt) |
 | integrated jitter 10 kHz to 25 MHz | ≤ 15 ps | not built | | | | open |
 | logic flow: slack, DRC, LVS, antennas | | not built | | | | open |
 
@@ -100,8 +94,10 @@ the blocks at four other pairings of process, supply, temperature and passives, 
   pair is read at a 5 ps step for the stand-ins (`doc/failures.md`);
 - three settling runs on the model's deck (below): the ring and the divider from that table,
   the converter's fitted line, the detector with its offset measured on transistors beside
-  them, the logic under d_cosim; from the stored codes, started in lock, a 150 ps phase step
-  through the converter offset register at cycle 6; 100 reference cycles, with the table as
+  them, the logic under d_cosim; from the stored codes, a 150 ps phase step through the
+  converter offset register at cycle 6 (the model's start placement leaves the first error at
+  +133 / -201 / -60 ps at tt / ss / ff before it, not within a few picoseconds as the runs with
+  the converter on transistors did: not traced yet, `doc/failures.md`); 100 reference cycles, with the table as
   fitted and shifted by +B and -B. A run locks when the lock detector asserts and holds to the
   end for at least 16 cycles, with the timing error within 50 ps over them, one divider edge a
   reference cycle and every decision of the error's sign. Until this release the converter and
@@ -121,30 +117,26 @@ the blocks at four other pairings of process, supply, temperature and passives, 
   model against itself with 1 ps of detector offset) and the model with Kp doubled against the
   nominal one (`doc/design.md`, section Behavioural model).
 
-`locked` is 1 only when all of these hold. In the runs named above, at tt / ss / ff: the fit
-chose band 6 / 2 / 11, F1 1 / 2 / 1 and W = 138 / 82 / 154 (B = 1.02 / 1.14 / 0.77 ps, start
-gear 4 / 4 / 3); the three settling runs each locked at cycle 70.0 and held within 20 / 21 /
-16 ps; the transistor run met every check (10 divider counts, 9 / 8 / 10 detector signs beyond
-5 ps, 4 / 2 / 3 fine-word moves, the ring's mean period -0.53 / 0.48 / 0.22 ps from the table's)
-and drew 3.33 / 2.86 / 3.94 mW, of which the buffer 1.32 / 1.21 mW at tt / ss, with 9.25
-`clk_out` edges a reference cycle. The bench took about 64, 57 and 67 minutes at tt, ss and ff
-on a machine shared with other runs.
+`locked` is 1 only when all of these hold. In the sign-off run of 77f6019 (a clean clone,
+`.ci/run`, 2026-12-22), at tt / ss / ff: the fit chose band 6 / 2 / 11, F1 1 / 2 / 1 and W =
+135 / 84 / 154 (the word moved by the table's own error at the stored code; B = 1.02 / 1.14 /
+0.77 ps, start gear 4 / 4 / 3); the three settling runs (model deck) locked at cycle 71.1 /
+39.1 / 71.1 and held within 18 / 18 / 11 ps at 0, +B and -B; the transistor run met every check
+(13 divider counts, 11 / 13 / 11 detector signs beyond 5 ps, 3 / 5 / 4 fine-word moves, the
+ring's mean period -0.76 / 0.83 / -0.52 ps from the table's) and drew 3.35 / 2.87 / 3.95 mW,
+of which the buffer 1.32 / 1.22 / 1.44 mW, with 9.29 `clk_out` edges a reference cycle. The
+bench took 31, 30 and 35 minutes at tt, ss and ff beside the other benches of that run.
 
-The runs of this change (2026-12-22; the loop bench at tt, ss and ff on its tree with an
-18-cycle transistor run and a gear kick when `oe` rises, since taken out (see `make loop`
-below; it acts only after the settling runs' lock and never within the transistor run); the
-transistor run and the model at each corner with 24 cycles through `python3 -m logara.loop tr`;
-and the sign-off run of de1ba78, whose 24-cycle transistor run failed the lock row at tt, see
-`doc/failures.md`): the fit now moves the stored word by the table's own error
-at the stored code (W = 135 / 84 at tt / ss, from 138 / 82), `locked` stayed 1 at every corner
-and the power 3.35 / 2.87 / 3.95 mW. At tt the transistor run's response to the step (90, 126,
-84 ps at cycles 8 to 10, its errors less the detector's 2.6 ps) and the model's (85, 116, 91 ps) differ by
-10.4 % of the step at most; the floor reads 1.0 % and Kp doubled 64.5 %
-(`doc/plots/step_model_tt.png`; the model's runs repeated from the loop bench's record with the
-committed code). At ss the transistor ring ran 1 to 2.6 ps long against the table at the codes
-the response visits, within 2B but a drift the model does not have, and the figure reads about
-100 %; at ff the transistor run starts 109 ps early and the step leaves it at -16 ps, so there
-is no response to judge. Both are listed in `signoff/pending`.
+At tt the transistor run's response to the step (88, 122, 73 ps at cycles 8 to 10, its errors
+less the detector's 2.6 ps) and the model's (82, 113, 88 ps) differ by 14.6 % of the step at
+most; the floor reads 1.0 % and Kp doubled 64.5 % (`doc/plots/step_model_tt.png`). A loop
+bench record at tt from before this release's changes read 10.4 %, its transistor error at
+cycle 10 about 11 ps higher; the cause of that difference was not traced. At ss the
+transistor ring ran 1 to 2.6 ps long against the table at the codes the response visits, within
+2B but a drift the model does not have, and the figure reads 96.8 %; at ff the transistor run
+starts 89 ps early and drifts to -151 ps while `oe` is low (the loop's 20 ps step reads the
+ring 2.45 ps short there), and the step brings it to -50 ps, within the band, so there is no
+response to judge. Both are listed in `signoff/pending`.
 
 **The model bench** fits the blocks at its corner on transistors (the ring at six bands and its
 fine steps, the converter's delay of every code, the detector's offset), then runs the PLL from
@@ -185,7 +177,9 @@ address 14 injects a phase step; a commit checks the N_INT and FRAC pair; the ou
 two inverters between the ring's load and its gate, whose enable moved the ring's period; the
 whole transistor loop runs outside the sign-off run (`make loop`), whose loop rows come from
 the settling and transistor runs above, the transistor run 18 cycles long rather than ten so
-that the step's response and three settled cycles fit after the divider's start; in acquisition a counted cycle slip also moves the
+that the step's response and three settled cycles fit after the divider's start, and the
+settling runs on the model's deck with the fitted converter and detector (with both on
+transistors three runs a corner kept the sign-off run beyond CI's two hours); in acquisition a counted cycle slip also moves the
 integral towards the reference, since the bang-bang decisions alone did not pull in the 1 to
 3 % frequency error that band search leaves (RTL bench); and the reference monitor declares the
 reference lost at the fourth divider edge after its last edge, so that `locked` and `oe` fall
@@ -216,7 +210,9 @@ The project needs `signoff`, the sign-off tool of this workplace (on `PATH` on t
 machines). `signoff run signoff/logara.toml` judges every row of the customer's specification
 (`signoff/logara.limits.toml`, a locked copy); its last line is the verdict. Only `SIGNOFF PASS`
 is signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending`, which CI
-prints; this release ends OPEN.
+prints; this release ends OPEN. On a clean clone with 8 cores `.ci/run` took 79 minutes (the sign-off
+run of 77f6019: spec rows 3450 s, planted faults 1264 s); a bench runs at most two ngspice at
+once, about 1 GB each with the kit's models.
 
 ## Documents
 

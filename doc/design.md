@@ -501,8 +501,8 @@ own corner on transistors and runs the whole PLL from reset with the RTL in the 
 - **Settling runs** (loop bench, `logara/loop.py`, `settle_run`). The loop bench's three
   settling runs are runs of this model's deck, with the loop bench's own table as the ring
   (as fitted, and shifted by +B and -B), its converter line and its detector offset measured on
-  transistors beside them: from the stored codes, started in lock, a 150 ps step written at
-  cycle 6, 100 reference cycles, lock window 32. A run locks when the flag rises and holds to
+  transistors beside them: from the stored codes, placed by the model's start-up run, a 150 ps
+  step written at cycle 6, 100 reference cycles, lock window 32. A run locks when the flag rises and holds to
   the end for at least 16 cycles, every timing error over those cycles is within 50 ps, no
   reference cycle has other than one divider edge, and every decision has the sign of the
   error. About 5 s a run.

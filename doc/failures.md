@@ -44,6 +44,13 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   blocks runs of four decks each asked for about 30 GB of the machine's 23. Fix: a bench runs at
   most two ngspice at once (`logara/spice.py`), and the ring's decks keep only the vectors they
   write (0.8 GB).
+- **The settling runs on the model's deck do not start in lock.** In the sign-off run of 77f6019
+  their first judged error after the model's start placement (`model.place_start`, the first
+  converter edge timed in a short run) was +133 / -201 / -60 ps at tt / ss / ff, where the runs
+  with the converter on transistors started within a few picoseconds; the 150 ps step then
+  adds to it (at ss it brings the error to -12 ps). All nine runs locked. Not fixed yet: the
+  placement the agreement figure uses (a run to the first judged error, then the reference
+  stepped by it) is the next attempt.
 
 ## Loop
 The order of closing: every analog block a behavioural stand-in (`model/loop_top.sv`, the logic
