@@ -17,8 +17,8 @@ from concurrent.futures import ThreadPoolExecutor
 from logara import drive
 from logara.spice import Ctx, SimError
 
-# two chains side by side (one ngspice run each): the outbuf and mmd parts read the dco part's
-# results; the converter and the detector read only the driver
+# two chains side by side, within the bench's two ngspice runs at once (logara/spice.py): the
+# outbuf and mmd parts read the dco part's results; the converter and the detector only the driver
 BLOCK_CHAINS = (["dco", "outbuf", "mmd"], ["dtc", "bbpd"])
 
 

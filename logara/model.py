@@ -611,7 +611,8 @@ START_CYCLES = 8     # reference cycles of the run that times a start from store
 
 def place_start(ctx: Ctx, f: Fit, s: Start, name: str) -> Start:
     """A start from stored codes: time the first converter edge in a short run and step the
-    reference once before it, so that the loop starts in lock (as the loop bench does)."""
+    reference once before it onto that edge. The loop bench's settling runs read their first
+    judged error 60 to 200 ps off after it (doc/failures.md)."""
     res = run_model(ctx, f, s, START_CYCLES, name)
     rec = res["rec"]
     rel = measure.crossings(rec["time"], rec["v(a_1)"], 0.5, "fall")      # the divider's reset

@@ -14,8 +14,8 @@ codes never change in a running ring (Logara: the design as built, section Modes
 sequencer states): each band is its own run, started by en. Each run stops on its sequencer's
 last state (a count of ring cycles); its stop time is only a bound.
 
-Three runs a corner (1 and 2 side by side, run 1 as two decks: up to the F3 sweep, and from
-a fresh start the F3 sweep and all 1):
+Three runs a corner (run 1 as two decks: up to the F3 sweep, and from a fresh start the F3
+sweep and all 1; its decks and run 2 share the bench's two ngspice runs at once):
   1. band 0: the fastest code (fine all 0: fmax, t_min), then the fine stages swept one at a time
      with the others at mid (F1 0..4, F2 0..32, F3 0..16; mid = F1 2, F2 16, F3 8), all 1.
      Each sweep starts with one unread period at its first code: the period right after many
@@ -38,8 +38,8 @@ dco_band0_check_ps (band 0 derived this way less band 0 measured) and
 dco_band47_derived_less_measured_ps (the last cell's lighter load, about -5 ps at tt).
 Ranges: the smaller of band 0's and band B's; steps from band 0's sweeps.
 
-Numerical noise: the mid code recurs (three times in run 1's two decks, twice in run 3); dco_noise_ps is
-the largest spread of one code's periods in a run (it also holds any slow drift of the ring),
+Numerical noise: the mid code recurs (three times in run 1's two decks, twice in run 3);
+dco_noise_ps is the largest spread of one code's periods in a run (it also holds any slow drift of the ring),
 and dco_lsb_over_noise the F3 LSB over it. With a ring free of floating nodes the spread is
 about 0.01 ps (a stand-in fine stage, 5 ps steps: +-0.006 ps a period).
 
