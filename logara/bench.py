@@ -2,24 +2,33 @@
 
 Each bench reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, writes plain ngspice decks in
 $SIGNOFF_DIR, prints `name = number` lines and exits non-zero when a simulation fails.
-Benches share no results and keep no cache.
+Benches share no results and keep no cache. Every bench ends with its seconds, its decks'
+ngspice CPU seconds and their circuit time.
 """
 from __future__ import annotations
 
 import importlib
 import json
 import math
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from logara import drive
+from logara import drive, spice
 from logara.spice import Ctx, SimError
 
-# two chains side by side, within the bench's two ngspice runs at once (logara/spice.py): the
-# outbuf and mmd parts read the dco part's results; the converter and the detector only the driver
-BLOCK_CHAINS = (["dco", "outbuf", "mmd"], ["dtc", "bbpd"])
+# The block benches: chains of parts (module:function), the chains side by side within the
+# bench's two ngspice runs at once. A later part of a chain reads the earlier parts' results.
+# `blocks` holds the figures the specification's block rows read (every corner and every
+# mismatch sample); each other bench is one block's own figures, at the corners only.
+BLOCK_BENCHES = {
+    "blocks": (["dco:blocks", "outbuf:duty"], ["dtc:blocks"]),
+    "dco": (["dco:detail"],),
+    "dtc": (["dtc:detail"],),
+    "mmd": (["mmd:run"],),
+    "bbpd": (["bbpd:run"],),
+    "outbuf": (["outbuf:detail"],),
+}
 
 
 def _print(figures: dict[str, float]) -> None:
@@ -42,48 +51,55 @@ def _plain(value):
 def _chain(ctx: Ctx, parts: list[str], results: dict) -> dict:
     for part in parts:
         t0 = time.time()
-        module = importlib.import_module(f"logara.part_{part}")
-        figures = module.run(ctx, results)
+        name, func = part.split(":")
+        module = importlib.import_module(f"logara.part_{name}")
+        figures = getattr(module, func)(ctx, results)
         _print(figures)
         results.update(figures)
         print(f"# part {part} took {time.time() - t0:.1f} s", flush=True)
     return results
 
 
-def blocks(ctx: Ctx) -> None:
-    wanted = os.environ.get("LOGARA_PARTS")
-    chains = [[p for p in c if not wanted or p in wanted.split(",")] for c in BLOCK_CHAINS]
+def block_bench(ctx: Ctx, name: str) -> None:
     results: dict[str, float] = {}
     drive.for_bench(ctx, results)      # measured once, before the chains share it
+    chains = BLOCK_BENCHES[name]
     with ThreadPoolExecutor(max_workers=len(chains)) as pool:
-        futs = [pool.submit(_chain, ctx, c, dict(results)) for c in chains if c]
+        futs = [pool.submit(_chain, ctx, c, dict(results)) for c in chains]
         for fut in futs:
             results.update(fut.result())
     # the data parts hand on (tuning table and the like), kept beside the run for the plots
     data = {k: v for k, v in results.items() if k.startswith("_")}
-    (ctx.dir / "blocks_data.json").write_text(json.dumps(data, indent=1, default=_plain))
+    (ctx.dir / f"{name}_data.json").write_text(json.dumps(data, indent=1, default=_plain))
+
+
+def costs(t0: float) -> dict[str, float]:
+    """The bench's own seconds and what its ngspice runs took."""
+    c = spice.deck_costs()
+    return {"bench_seconds": time.time() - t0, "bench_decks": c["decks"],
+            "bench_ngspice_cpu_s": c["ngspice_cpu_s"], "bench_circuit_ns": c["circuit_ns"]}
 
 
 def main(argv: list[str]) -> int:
-    if len(argv) != 1:
-        print("usage: python3 -m logara.bench {blocks|loop|model|logic}", file=sys.stderr)
+    names = sorted(BLOCK_BENCHES) + ["loop", "model", "logic"]
+    if len(argv) != 1 or argv[0] not in names:
+        print(f"usage: python3 -m logara.bench {{{'|'.join(names)}}}", file=sys.stderr)
         return 2
     name = argv[0]
+    t0 = time.time()
     try:
-        if name == "blocks":
-            blocks(Ctx.from_env())
+        if name in BLOCK_BENCHES:
+            block_bench(Ctx.from_env(), name)
         elif name == "loop":
             from logara import loop
             _print(loop.run(Ctx.from_env()))
         elif name == "model":
             from logara import model
             _print(model.run(Ctx.from_env()))
-        elif name == "logic":
+        else:
             from logara import logic
             _print(logic.run())
-        else:
-            print(f"unknown bench {name}", file=sys.stderr)
-            return 2
+        _print(costs(t0))
     except SimError as err:
         print(f"bench {name} failed: {err}", file=sys.stderr)
         return 1

@@ -591,3 +591,11 @@ def _run(ctx: Ctx, results: dict) -> dict:
     for s in sw:
         figures["_dco_fine_ps"][f"{s}_steps"] = [float(x) * ps for x in np.diff(sw[s])]
     return figures
+
+
+# bench entries (logara/bench.py)
+blocks = run
+
+
+def detail(ctx: Ctx, results: dict) -> dict:
+    return {}

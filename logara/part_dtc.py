@@ -631,3 +631,11 @@ def run(ctx: Ctx, results: dict) -> dict:
         out["dtc_extra_edges"] = float(edges["extra"])
         out["dtc_extra_edges_early"] = float(edges["extra_early"])
     return out
+
+
+# bench entries (logara/bench.py)
+blocks = run
+
+
+def detail(ctx: Ctx, results: dict) -> dict:
+    return {}

@@ -368,3 +368,11 @@ def run(ctx: Ctx, results: dict) -> dict[str, float]:
              "outbuf_ring_duty_400_pct", "outbuf_ring_duty_600_pct", "outbuf_edge_ps",
              "outbuf_power_mw", "outbuf_runts", "outbuf_oe_phases", "outbuf_cin_ff"]
     return {k: fig[k] for k in order}
+
+
+# bench entries (logara/bench.py)
+duty = run
+
+
+def detail(ctx: Ctx, results: dict) -> dict:
+    return {}

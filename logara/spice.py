@@ -10,6 +10,7 @@ import os
 import re
 import subprocess
 import threading
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -85,10 +86,14 @@ def run_deck(ctx: Ctx, name: str, body: str, levels: list[str] | tuple = ()) -> 
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
+    t0 = time.time()
     with _DECKS, open(log, "w") as fh:
-        proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=fh,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=fh,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
+    _record(name, time.time() - t0, usage.ru_utime + usage.ru_stime, circuit_time(deck, text))
     reversals = [float(a) - float(b) for a, b in _REVERSAL.findall(text)]
     text = _REVERSAL.sub("", text)
     bad = [ln for ln in text.splitlines()
@@ -100,6 +105,43 @@ def run_deck(ctx: Ctx, name: str, body: str, levels: list[str] | tuple = ()) -> 
         raise SimError(f"ngspice run {path} failed (exit {proc.returncode}): "
                        + "; ".join(bad[:5]))
     return folder
+
+
+# ------------------------------------------------------------------ what the decks cost
+_STATS: list[tuple[str, float, float, float]] = []
+_STATS_LOCK = threading.Lock()
+_PROGRESS = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)")
+_TRAN = re.compile(r"^\s*\.tran\s+(\S+)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def _seconds(text: str) -> float:
+    m = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)s?", text.strip().lower())
+    if not m:
+        raise ValueError(f"not a time: {text}")
+    return float(m.group(1)) * _SUFFIX.get(m.group(2), 1.0)
+
+
+def circuit_time(deck: str, log: str) -> float:
+    """Simulated time of a run: the last time ngspice reported reaching, else the deck's tstop."""
+    reached = [float(x) for x in _PROGRESS.findall(log)]
+    if reached:
+        return max(reached)
+    m = _TRAN.search(deck)
+    return _seconds(m.group(2)) if m else 0.0
+
+
+def _record(name: str, wall: float, cpu: float, sim: float) -> None:
+    with _STATS_LOCK:
+        _STATS.append((name, wall, cpu, sim))
+
+
+def deck_costs() -> dict[str, float]:
+    """Decks run so far in this process: their count, ngspice CPU seconds and circuit time."""
+    with _STATS_LOCK:
+        rows = list(_STATS)
+    return {"decks": float(len(rows)), "ngspice_cpu_s": sum(r[2] for r in rows),
+            "circuit_ns": sum(r[3] for r in rows) * 1e9}
 
 
 def read_wrdata(path: Path | str) -> np.ndarray:

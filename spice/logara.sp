@@ -26,4 +26,17 @@ Xdtc fdiv ck
 + dsel2_3 dsel2_4 dsel2_5 dsel2_6 dsel2_7 dcap_0 dcap_1 dcap_2 dcap_3 dcap_4 vdd_dtc vss dtc
 Xbbpd ck ref late vdd_pd vss bbpd
 Xbuf dco_out oe clk_out vdd_buf vss outbuf
+* ---- routes between the blocks, 0.2 fF/um (floorplan sketch, doc/design.md)
+* ring output: 15 um to the divider, 10 um to the buffer
+Cr_dco_out dco_out vss 5f
+* divider output: 20 um to the converter, 60 um and a flop's pin to the logic
+Cr_fdiv fdiv vss 18f
+* clk2: 60 um and a flop's pin to the logic
+Cr_clk2 clk2 vss 14f
+* converter output: 15 um to the detector
+Cr_ck ck vss 3f
+* decision: 60 um and a flop's pin to the logic
+Cr_late late vss 14f
+* reference: 20 um from its buffer to the detector
+Cr_ref ref vss 4f
 .ends logara_analog
