@@ -1,33 +1,9 @@
-"""Blocks bench, part outbuf: duty cycle at the loaded buffer driven by the real ring, edges,
-power, input load and runts when oe toggles.
-
-Run 1 (outbuf_ring): the real ring (spice/dco.sp) drives the buffer, whose output carries the 0.5 pF
-clock-tree load. The ring first runs at a code near 600 MHz, is stopped (en low), its band changed
-(band codes change only in a stopped ring) and restarted at a code near 400 MHz. Each segment skips
-its first ring periods and then measures the duty cycle at the load over whole cycles, the 10-90 %
-edges at the load, and, at 600 MHz, the buffer's own supply power. The codes come from the DCO part
-of the same bench run (results["_dco_band_period_ns"]: the 48 band periods at mid fine, t_min_ns,
-and the mean fine steps in results["_dco_fine_ps"] when present: see choose_code); without them, a
-short run of the ring (outbuf_bands) measures band 0 at mid and zero fine code and band 16 at mid
-fine, and the band periods are interpolated from those.
-
-Run 2 (outbuf_gate): the buffer's oe gate. A ring-like source (a pulse through two inverters
-shaped like the ring's output edge) at the 600 MHz period measured in run 1 drives the buffer
-while oe toggles 16 times, every (3 + 1/16) periods: each of 16 phases of the ring period is
-hit once (8 phases by a falling oe, 8 by a rising oe). Every pulse at the load narrower than 40 %
-of a period or not reaching 10 %/90 % of the supply counts as a runt. The same run measures the
-buffer's input capacitance from the charge its `in` pin draws over an edge.
-
-The ring's codes, en and oe come through the kit buffer's Thevenin driver (logara/drive.py).
-
-Figures: duty_400_pct, duty_600_pct, outbuf_f400_mhz, outbuf_f600_mhz, outbuf_edge_ps,
-outbuf_power_mw, outbuf_runts, outbuf_cin_ff, outbuf_ring_duty_400_pct, outbuf_ring_duty_600_pct.
-"""
+"""Output buffer parts: duty at the 0.5 pF load on the real ring (blocks), the oe gate (outbuf)."""
 from __future__ import annotations
 
 import numpy as np
 
-from logara import drive
+from logara import drive, routes
 from logara import measure as M
 from logara.part_dco import band_levels  # noqa: F401  (the ring's band codes, one definition)
 from logara.spice import Ctx, SimError, read_wrdata, run_deck
@@ -38,13 +14,9 @@ F_BITS = {"f1": 4, "f2": 32, "f3": 16}
 MID = {"f1": 2, "f2": 16, "f3": 8}
 TARGETS_MHZ = (600.0, 400.0)   # run 1's two segments, in this order
 LOAD_PF = 0.5                  # clock-tree load at the buffer's output (the bench's, not the leaf's)
-MMD_LOAD_F = 5e-15             # divider input on the ring node (as the DCO part takes it)
-MAX_STEP = 10e-12              # ring runs: duty and period converged, see below
-# Convergence at tt, the ring and buffer alone (ring node to the 0.5 pF load), max step 5/10/20 ps:
-#   band 0, mid fine:  duty at the load 50.84/50.84/50.89 %, period 1.6449/1.6461/1.6499 ns;
-#   band 13, mid fine: duty at the load 50.27/50.26/50.29 %, period 2.5349/2.5461/2.5847 ns.
-# The duty holds to 0.05 % even at 20 ps, but the period (printed as outbuf_f400/600_mhz) reads
-# 2 % long at 20 ps and 0.4 % at 10 ps; 10 ps keeps it honest at about 1.4x the time of 20 ps.
+# ring runs: 20 ps, reltol 1e-3; detail's duty_step_error_pct holds it against 5 ps, reltol 1e-4
+MAX_STEP = 20e-12
+FINE_STEP = 5e-12
 EN_AT = 0.2e-9                 # en rises here
 SKIP_PERIODS = 1.0             # periods after (re)start before the measured window opens
 DUTY_PERIODS = 2               # whole periods measured in each segment (noiseless: all alike)
@@ -111,14 +83,6 @@ def choose_code(band_periods_ns, t_min_ns: float, target_mhz: float,
         room = mid if x < 0 else F_BITS[s] - mid
         code[s] = int(round(mid + x * room))
     return band, code, float(p[band] + x * half_span)
-
-
-def bands_from_two(t0_mid: float, t16_mid: float) -> np.ndarray:
-    """Mid-fine band periods from band 0 and band 16, taken as linear in the band."""
-    step = (t16_mid - t0_mid) / 16.0
-    if not step > 0:
-        raise ValueError(f"band 16 ({t16_mid}) is not slower than band 0 ({t0_mid})")
-    return t0_mid + step * np.arange(N_BANDS)
 
 
 # ------------------------------------------------------------------ measurements (tested)
@@ -195,7 +159,8 @@ def _ring_nodes() -> list[str]:
 
 
 def ring_deck(segments: list[tuple[int, dict, float]], oe: bool, out_file: str,
-              drv: drive.Driver, with_buffer: bool = True):
+              drv: drive.Driver, with_buffer: bool = True, step: float = MAX_STEP,
+              options: str = "method=trap bypass=1"):
     """Deck body: the ring runs each (band, fine code, duration) in turn, stopped for STOP_NS
     between them while the codes change. Returns (body, [(start, end) of each segment])."""
     times, t = [], EN_AT
@@ -220,7 +185,7 @@ def ring_deck(segments: list[tuple[int, dict, float]], oe: bool, out_file: str,
             changes.append((t_change, levels[k][name]))
         L.append(drv.drive(name, drv.pwl(changes, levels[0][name], start=True)))
     L.append("Xdco " + " ".join(_ring_nodes()) + " dco")
-    L.append(f"Cmmd ring 0 {MMD_LOAD_F:.3g} $ the divider's input on the ring node")
+    L += divider_load("ring", drv)
     if with_buffer:
         L.append(drv.drive("oe", f"DC {'{vdd}' if oe else '0'}"))
         L.append("Xbuf ring oe out vbuf 0 outbuf")
@@ -228,10 +193,25 @@ def ring_deck(segments: list[tuple[int, dict, float]], oe: bool, out_file: str,
         probes = "v(ring) v(out) i(Vbuf)"
     else:
         probes = "v(ring)"
-    L += [".options method=trap",
-          f".tran {MAX_STEP:.3g} {tstop:.6e} 0 {MAX_STEP:.3g}",
+    L += [f".options {options}",
+          f".tran {step:.3g} {tstop:.6e} 0 {step:.3g}",
           ".control", "set wr_singlescale", "run", f"wrdata {out_file} {probes}", ".endc"]
     return "\n".join(L) + "\n", times
+
+
+def divider_load(node: str, drv: drive.Driver) -> list[str]:
+    """Deck lines: the real divider on the ring node, running at N = 9, and the routes."""
+    lines = ["Vmmd vmmd 0 {vdd}"]
+    lines += [drv.drive(n, f"DC {v}").rstrip() for n, v in
+              (("mmd_rst", 0), ("mmd_p0", "{vdd}"), ("mmd_p1", 0), ("mmd_p2", 0))]
+    lines += [f"Xmmd {node} mmd_rst mmd_p0 mmd_p1 mmd_p2 fdiv clk2 vmmd 0 mmd",
+              routes.route("dco_out", node).rstrip(), routes.route("fdiv").rstrip(),
+              routes.route("clk2").rstrip()]
+    return lines
+
+
+def lines(items: list[str]) -> str:
+    return "".join(x + "\n" for x in items)
 
 
 def gate_deck(period: float, toggles: np.ndarray, tstop: float, out_file: str,
@@ -244,13 +224,8 @@ def gate_deck(period: float, toggles: np.ndarray, tstop: float, out_file: str,
 Vsrc vsrc 0 {{vdd}}
 Vbuf vbuf 0 {{vdd}}
 Vp p 0 PULSE(0 {{vdd}} 0.1n {edge:.4g} {edge:.4g} {period / 2 - edge:.6g} {period:.6g})
-* two inverters sized like the ring's last stage (1 um / 2 um), so `in` has a ring-like edge
-X1p p1 p vsrc vsrc sky130_fd_pr__pfet_01v8 w=2 l=0.15
-X1n p1 p 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
-X2p ring p1 vsrc vsrc sky130_fd_pr__pfet_01v8 w=2 l=0.15
-X2n ring p1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Cring ring 0 10f $ the ring node's own wire and the divider's input
-Vsense ring in 0
+* the fine stage's output stage (inverter 6/7 um) after a small inverter
+{drive.inverter_pair("p", "ring", "r", (1.0, 2.0), (6.0, 7.0), "vsrc")}{lines(divider_load("ring", drv))}Vsense ring in 0
 {drv.comment()}{drv.drive("oe", drv.pwl(changes, 1))}Xbuf in oe out vbuf 0 outbuf
 Cload out 0 {LOAD_PF}p
 .options method=trap
@@ -264,115 +239,116 @@ wrdata {out_file} v(in) v(out) v(oe) i(Vsense)
 
 
 # ------------------------------------------------------------------ the part
-def _find_bands(ctx: Ctx, drv: drive.Driver) -> tuple[np.ndarray, float]:
-    """Short ring run when the DCO part left no band table: band 0 (mid, then zero fine) and
-    band 16 (mid fine); returns (48 mid-fine band periods in ns, t_min in ns)."""
-    zero = {s: 0 for s in F_BITS}
-    segs = [(0, dict(MID), 6e-9), (0, zero, 5e-9), (16, dict(MID), 12e-9)]
-    body, times = ring_deck(segs, oe=False, out_file="bands.txt", drv=drv)
-    folder = run_deck(ctx, "outbuf_bands", body, levels=["dco"])
-    d = read_wrdata(folder / "bands.txt")
-    t, v = d[:, 0], d[:, 1]
-    per = []
-    for t0, t1 in times:
-        rises = M.crossings(t, v, ctx.vdd / 2, "rise")
-        r = rises[(rises > t0) & (rises <= t1)]
-        # the ring starts from rest with every node high, so its first rise-to-rise interval
-        # is already a full period
-        if r.size < 2:
-            raise SimError(f"band search: only {r.size} ring edges in [{t0:.3g}, {t1:.3g}] s")
-        per.append(float(r[-1] - r[-2]) * 1e9)
-    return bands_from_two(per[0], per[2]), per[1]
-
-
-def run(ctx: Ctx, results: dict) -> dict[str, float]:
-    vdd = ctx.vdd
-    drv = drive.for_bench(ctx, results)
-    steps = None
-    if "_dco_band_period_ns" in results and "t_min_ns" in results:
-        bands, t_min = np.asarray(results["_dco_band_period_ns"]), float(results["t_min_ns"])
-        fine = results.get("_dco_fine_ps")
-        if isinstance(fine, dict) and all(f"{s}_step" in fine for s in F_BITS):
-            steps = {s: fine[f"{s}_step"] for s in F_BITS}
-    else:
-        bands, t_min = _find_bands(ctx, drv)
+def _segments(results: dict) -> list[tuple[int, dict, float]]:
+    """The ring's codes for 600 and 400 MHz from the DCO part's tables of the same bench run."""
+    missing = [k for k in ("_dco_band_period_ns", "t_min_ns", "_dco_fine_ps") if k not in results]
+    if missing:
+        raise SimError("duty part: the DCO part left no " + ", ".join(missing))
+    bands, t_min = np.asarray(results["_dco_band_period_ns"]), float(results["t_min_ns"])
+    fine = results["_dco_fine_ps"]
+    steps = {s: fine[f"{s}_step"] for s in F_BITS}
     segs = []
     for f in TARGETS_MHZ:
         band, code, est_ns = choose_code(bands, t_min, f, steps)
         est = 1.1 * est_ns * 1e-9  # 10 % margin on the table's prediction
         segs.append((band, code, (SKIP_PERIODS + DUTY_PERIODS + 1.5) * est))
-    body, times = ring_deck(segs, oe=True, out_file="ring.txt", drv=drv)
-    folder = run_deck(ctx, "outbuf_ring", body, levels=["dco"])
-    d = read_wrdata(folder / "ring.txt")
-    t, v_ring, v_out, i_buf = d[:, 0], d[:, 1], d[:, 2], -d[:, 3]
+    return segs
+
+
+def ring_figures(t, v_ring, v_out, i_buf, times, vdd: float) -> dict[str, float]:
+    """Duty at the load and at the ring node, period, edges and (first segment) the buffer's
+    power, for each segment of a ring run."""
     fig: dict[str, float] = {}
     edges = []
-    period600 = None
-    try:
-        for (t0, t1), f in zip(times, TARGETS_MHZ):
-            rises = M.crossings(t, v_ring, vdd / 2, "rise")
-            r = rises[(rises > t0) & (rises <= t1)]
-            if r.size < 2:
-                raise SimError(f"ring segment at ~{f:.0f} MHz: fewer than 2 ring edges")
-            per = float(r[-1] - r[-2])
-            w0 = t0 + SKIP_PERIODS * per
-            tag = f"{f:.0f}"
-            fig[f"duty_{tag}_pct"] = duty_pct(t, v_out, vdd, w0, t1)
-            fig[f"outbuf_ring_duty_{tag}_pct"] = duty_pct(t, v_ring, vdd, w0, t1)
-            fig[f"outbuf_f{tag}_mhz"] = 1e-6 / M.mean_period(t, v_out, vdd / 2, w0, t1, DUTY_PERIODS)
-            edges.append(worst_edge_ps(t, v_out, vdd, w0, t1))
-            if f == TARGETS_MHZ[0]:
-                win = M.whole_cycle_window(rises, w0, t1)
-                fig["outbuf_power_mw"] = 1e3 * M.supply_power(t, i_buf, vdd, win.start, win.end)
-                period600 = M.mean_period(t, v_ring, vdd / 2, w0, t1, DUTY_PERIODS)
-    except ValueError as err:
-        raise SimError(f"outbuf ring run: {err}") from err
-    fig["outbuf_edge_ps"] = max(edges)
+    rises = M.crossings(t, v_ring, vdd / 2, "rise")
+    for k, (t0, t1) in enumerate(times):
+        r = rises[(rises > t0) & (rises <= t1)]
+        if r.size < 2:
+            raise ValueError(f"ring segment {k}: fewer than 2 ring edges")
+        per = float(r[-1] - r[-2])
+        w0 = t0 + SKIP_PERIODS * per
+        fig[f"duty_{k}"] = duty_pct(t, v_out, vdd, w0, t1)
+        fig[f"ring_duty_{k}"] = duty_pct(t, v_ring, vdd, w0, t1)
+        fig[f"period_{k}"] = M.mean_period(t, v_out, vdd / 2, w0, t1, DUTY_PERIODS)
+        edges.append(worst_edge_ps(t, v_out, vdd, w0, t1))
+        if k == 0:
+            win = M.whole_cycle_window(rises, w0, t1)
+            fig["power_mw"] = 1e3 * M.supply_power(t, i_buf, vdd, win.start, win.end)
+    fig["edge_ps"] = max(edges)
+    return fig
 
-    # run 2: the oe gate with a ring-like source at the measured 600 MHz period
-    t_first = 0.1e-9 + 4.3 * period600
-    toggles = toggle_times(t_first, period600)
-    tstop = toggles[-1] + 6 * period600
-    folder = run_deck(ctx, "outbuf_gate", gate_deck(period600, toggles, tstop, "gate.txt", drv))
-    g = read_wrdata(folder / "gate.txt")
-    t, v_in, v_out, v_oe, i_in = g[:, 0], g[:, 1], g[:, 2], g[:, 3], g[:, 4]
+
+def _ring_run(ctx: Ctx, drv: drive.Driver, name: str, segs, step: float, options: str):
+    body, times = ring_deck(segs, oe=True, out_file="ring.txt", drv=drv, step=step, options=options)
+    folder = run_deck(ctx, name, body, levels=["dco"])
+    d = read_wrdata(folder / "ring.txt")
     try:
-        in_rises = M.crossings(t, v_in, vdd / 2, "rise")
-        oe_cross = M.crossings(t, v_oe, vdd / 2, "both")
-        if oe_cross.size != N_TOGGLES:
-            raise SimError(f"oe crossed mid-rail {oe_cross.size} times, {N_TOGGLES} planned")
-        phases = toggle_phases(oe_cross, in_rises, period600)
-        octants = np.unique(np.floor(phases * 16).astype(int)).size
-        # pulses must pass while oe is high and stop while it is low (the gate's latency is
-        # under 2 periods: F1 takes oe at a rising edge, F2 half a period later)
-        out_rises = M.crossings(t, v_out, vdd / 2, "rise")
-        for k in range(N_TOGGLES - 1):
-            a, b = oe_cross[k], oe_cross[k + 1]
-            if k % 2 == 1:  # oe rose at a
-                n = int(((out_rises > a) & (out_rises < b)).sum())
-                if n == 0:
-                    raise SimError(f"no output pulse while oe was high ({a:.4g}..{b:.4g} s)")
-            else:           # oe fell at a
-                n = int(((out_rises > a + 2.0 * period600) & (out_rises < b)).sum())
-                if n != 0:
-                    raise SimError(f"{n} output pulses while oe was low ({a:.4g}..{b:.4g} s)")
-        runts = count_runts(t, v_out, vdd, period600, t_first - 1.5 * period600, t[-1])
-        r_in = in_rises[in_rises > 2 * period600]
-        cin = input_cap_ff(t, i_in, vdd, r_in[0] - 0.25 * period600, r_in[0] + 0.25 * period600)
+        return ring_figures(d[:, 0], d[:, 1], d[:, 2], -d[:, 3], times, ctx.vdd)
+    except ValueError as err:
+        raise SimError(f"{name}: {err}") from err
+
+
+def duty(ctx: Ctx, results: dict) -> dict[str, float]:
+    """Bench blocks: the real ring at 600 and 400 MHz drives the buffer into 0.5 pF."""
+    drv = drive.for_bench(ctx, results)
+    f = _ring_run(ctx, drv, "outbuf_ring", _segments(results), MAX_STEP, "method=trap bypass=1")
+    out = {}
+    for k, tag in enumerate(f"{x:.0f}" for x in TARGETS_MHZ):
+        out[f"duty_{tag}_pct"] = f[f"duty_{k}"]
+    for k, tag in enumerate(f"{x:.0f}" for x in TARGETS_MHZ):
+        out[f"outbuf_f{tag}_mhz"] = 1e-6 / f[f"period_{k}"]
+    for k, tag in enumerate(f"{x:.0f}" for x in TARGETS_MHZ):
+        out[f"outbuf_ring_duty_{tag}_pct"] = f[f"ring_duty_{k}"]
+    out["outbuf_edge_ps"] = f["edge_ps"]
+    out["outbuf_power_mw"] = f["power_mw"]
+    return out
+
+
+def gate_figures(t, v_in, v_out, v_oe, i_in, period: float, t_first: float, vdd: float
+                 ) -> dict[str, float]:
+    """Runts, oe phases covered and input capacitance from the gate run; pulses must pass while
+    oe is high and stop within two periods of oe falling."""
+    in_rises = M.crossings(t, v_in, vdd / 2, "rise")
+    oe_cross = M.crossings(t, v_oe, vdd / 2, "both")
+    if oe_cross.size != N_TOGGLES:
+        raise ValueError(f"oe crossed mid-rail {oe_cross.size} times, {N_TOGGLES} planned")
+    phases = toggle_phases(oe_cross, in_rises, period)
+    octants = np.unique(np.floor(phases * 16).astype(int)).size
+    out_rises = M.crossings(t, v_out, vdd / 2, "rise")
+    for k in range(N_TOGGLES - 1):
+        a, b = oe_cross[k], oe_cross[k + 1]
+        if k % 2 == 1:  # oe rose at a
+            if not np.any((out_rises > a) & (out_rises < b)):
+                raise ValueError(f"no output pulse while oe was high ({a:.4g}..{b:.4g} s)")
+        else:           # oe fell at a
+            n = int(((out_rises > a + 2.0 * period) & (out_rises < b)).sum())
+            if n:
+                raise ValueError(f"{n} output pulses while oe was low ({a:.4g}..{b:.4g} s)")
+    runts = count_runts(t, v_out, vdd, period, t_first - 1.5 * period, t[-1])
+    r_in = in_rises[in_rises > 2 * period]
+    if r_in.size == 0:
+        raise ValueError("no input edge after the first two periods")
+    cin = input_cap_ff(t, i_in, vdd, r_in[0] - 0.25 * period, r_in[0] + 0.25 * period)
+    return {"outbuf_runts": float(runts), "outbuf_oe_phases": float(octants), "outbuf_cin_ff": cin}
+
+
+def detail(ctx: Ctx, results: dict) -> dict[str, float]:
+    """Bench outbuf: the oe gate at 600 MHz, and the duty run's accuracy on the real ring."""
+    drv = drive.for_bench(ctx, results)
+    period = 1.0 / TARGETS_MHZ[0] / 1e6
+    t_first = 0.1e-9 + 4.3 * period
+    toggles = toggle_times(t_first, period)
+    folder = run_deck(ctx, "outbuf_gate", gate_deck(period, toggles, toggles[-1] + 6 * period,
+                                                    "gate.txt", drv))
+    g = read_wrdata(folder / "gate.txt")
+    try:
+        out = gate_figures(g[:, 0], g[:, 1], g[:, 2], g[:, 3], g[:, 4], period, t_first, ctx.vdd)
     except ValueError as err:
         raise SimError(f"outbuf gate run: {err}") from err
-    fig["outbuf_runts"] = float(runts)
-    fig["outbuf_oe_phases"] = float(octants)
-    fig["outbuf_cin_ff"] = cin
-    order = ["duty_400_pct", "duty_600_pct", "outbuf_f400_mhz", "outbuf_f600_mhz",
-             "outbuf_ring_duty_400_pct", "outbuf_ring_duty_600_pct", "outbuf_edge_ps",
-             "outbuf_power_mw", "outbuf_runts", "outbuf_oe_phases", "outbuf_cin_ff"]
-    return {k: fig[k] for k in order}
-
-
-# bench entries (logara/bench.py)
-duty = run
-
-
-def detail(ctx: Ctx, results: dict) -> dict:
-    return {}
+    # the fastest band at mid fine, at the duty run's settings and at a quarter step
+    seg = [(0, dict(MID), (SKIP_PERIODS + DUTY_PERIODS + 1.5) * 2.0e-9)]
+    coarse = _ring_run(ctx, drv, "outbuf_acc_20ps", seg, MAX_STEP, "method=trap bypass=1")
+    fine = _ring_run(ctx, drv, "outbuf_acc_5ps", seg, FINE_STEP, "method=trap reltol=1e-4 bypass=1")
+    out["outbuf_duty_step_error_pct"] = coarse["duty_0"] - fine["duty_0"]
+    out["outbuf_period_step_error_pct"] = 100.0 * (coarse["period_0"] / fine["period_0"] - 1.0)
+    return out

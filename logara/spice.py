@@ -134,6 +134,7 @@ def circuit_time(deck: str, log: str) -> float:
 def _record(name: str, wall: float, cpu: float, sim: float) -> None:
     with _STATS_LOCK:
         _STATS.append((name, wall, cpu, sim))
+    print(f"# deck {name}: {cpu:.1f} s ngspice CPU, {sim * 1e9:.2f} ns of circuit time", flush=True)
 
 
 def deck_costs() -> dict[str, float]:

@@ -129,12 +129,76 @@ def test_choose_code_with_fine_steps():
         po.choose_code(p, tmin, 600.0, {"f1": 60.0, "f2": 0.0, "f3": 0.1})
 
 
-def test_bands_from_two():
-    b = po.bands_from_two(1.7, 3.3)
-    assert b.size == 48 and b[0] == pytest.approx(1.7) and b[16] == pytest.approx(3.3)
-    assert b[47] == pytest.approx(1.7 + 0.1 * 47)
-    with pytest.raises(ValueError):
-        po.bands_from_two(2.0, 1.9)
+def _square(t, period, high, t_first, edge=20 * PS, stop=None):
+    """A clock of `period` rising at t_first + k*period, high for `high`, with linear edges."""
+    v = np.zeros_like(t)
+    k = np.floor((t - t_first) / period)
+    x = t - t_first - k * period
+    up = np.clip(x / edge, 0, 1)
+    down = np.clip((x - high) / edge, 0, 1)
+    v = VDD * (up - down)
+    v[t < t_first] = 0.0
+    if stop is not None:
+        v[t > stop] = 0.0
+    return v
+
+
+def test_ring_figures_of_two_segments():
+    t = np.arange(0, 40 * NS, 2 * PS)
+    times = [(0.2 * NS, 10.2 * NS), (12.2 * NS, 30.2 * NS)]
+    ring = np.where(t < 11 * NS, _square(t, 1.6 * NS, 0.8 * NS, 0.3 * NS),
+                    _square(t, 2.5 * NS, 1.25 * NS, 12.3 * NS))
+    out = np.where(t < 11 * NS, _square(t, 1.6 * NS, 0.88 * NS, 0.35 * NS),
+                   _square(t, 2.5 * NS, 1.125 * NS, 12.35 * NS))
+    i = np.full_like(t, 1e-3)
+    f = po.ring_figures(t, ring, out, i, times, VDD)
+    assert f["duty_0"] == pytest.approx(55.0, abs=0.05)
+    assert f["duty_1"] == pytest.approx(45.0, abs=0.05)
+    assert f["ring_duty_0"] == pytest.approx(50.0, abs=0.05)
+    assert f["period_0"] == pytest.approx(1.6 * NS, rel=1e-6)
+    assert f["period_1"] == pytest.approx(2.5 * NS, rel=1e-6)
+    assert f["power_mw"] == pytest.approx(1.8, rel=1e-6)
+    assert f["edge_ps"] == pytest.approx(16.0, abs=0.1)     # 10-90 % of a 20 ps ramp
+    with pytest.raises(ValueError, match="fewer than 2"):
+        po.ring_figures(t, ring, out, i, [(0.2 * NS, 1.0 * NS)], VDD)
+
+
+def _gated(t, period, oe_edges, t_first):
+    """in: a 50 % clock; oe: toggling at oe_edges (high at start); out: in gated by oe taken at
+    the next rising edge of in (so out never shows a runt)."""
+    v_in = _square(t, period, period / 2, t_first)
+    v_oe = np.full_like(t, VDD)
+    level = VDD
+    for x in oe_edges:
+        level = VDD - level
+        v_oe[t >= x] = level
+    rises = t_first + period * np.arange(int((t[-1] - t_first) / period) + 1)
+    gate = np.zeros_like(t)
+    for r in rises:
+        on = np.interp(r - 1 * PS, t, v_oe) > VDD / 2
+        gate[(t >= r - period / 4) & (t < r + 3 * period / 4)] = 1.0 if on else 0.0
+    return v_in, v_oe, v_in * gate
+
+
+def test_gate_figures_clean_gate():
+    T = 1.6 * NS
+    tog = po.toggle_times(0.1 * NS + 4.3 * T, T)
+    t = np.arange(0, tog[-1] + 6 * T, 2 * PS)
+    v_in, v_oe, v_out = _gated(t, T, tog, 0.1 * NS)
+    i_in = np.zeros_like(t)
+    r0 = 0.1 * NS + 2 * T + 10 * PS            # first input crossing after two periods
+    sel = (t > r0 - 10 * PS) & (t < r0 + 10 * PS)
+    i_in[sel] = 2.5e-15 * VDD / (20 * PS)      # 2.5 fF charged over that edge
+    f = po.gate_figures(t, v_in, v_out, v_oe, i_in, T, tog[0], VDD)
+    assert f["outbuf_runts"] == 0
+    assert f["outbuf_oe_phases"] == 16
+    assert f["outbuf_cin_ff"] == pytest.approx(2.5, rel=0.02)
+    # a gate that lets pulses through while oe is low is refused
+    with pytest.raises(ValueError, match="while oe was low"):
+        po.gate_figures(t, v_in, v_in, v_oe, i_in, T, tog[0], VDD)
+    # oe that toggles fewer times than planned is refused
+    with pytest.raises(ValueError, match="oe crossed"):
+        po.gate_figures(t, v_in, v_out, np.full_like(t, VDD), i_in, T, tog[0], VDD)
 
 
 # ---- decks --------------------------------------------------------------------------------------
@@ -164,6 +228,8 @@ def test_ring_deck_stops_ring_while_band_changes():
     tf, vf = _pwl(body, "f2_14")                     # fine code moves from 14 to 16 ones
     assert vf[0] == 0.0 and vf[-1] == VDD
     assert "Xbuf ring oe out vbuf 0 outbuf" in body and "Cload out 0 0.5p" in body
+    assert "Xmmd ring mmd_rst mmd_p0 mmd_p1 mmd_p2 fdiv clk2 vmmd 0 mmd" in body
+    assert "Cr_dco_out ring 0 5f" in body
 
 
 def test_gate_deck_toggles_oe_at_the_planned_times():

@@ -58,6 +58,46 @@ In `logara_analog` the ring clocks the divider and the output buffer. The divide
 through the converter to the detector, which samples the reference. All blocks share `vss`. The
 0.5 pF clock-tree load on `clk_out` belongs to the bench, not to this level.
 
+### Floorplan sketch and routes
+
+No block but the fine stage is drawn, so the wires between the blocks are estimates from this
+sketch, at 0.2 fF/um (a minimum-width metal 1 or metal 2 wire with neighbours on both sides and
+its contacts). The same capacitors load every bench that holds a block alone
+(`logara/routes.py`, which a test holds equal to `spice/logara.sp`).
+
+```
+            +-----------------------------+
+            |  logic (logara_ctrl)        |   about 60 um below the analog row
+            +-----------------------------+
+  +--------------------+ +---------+ +--------+ +------------------+ +------+
+  | dco_coarse         | |dco_fine | | mmd    | | dtc              | | bbpd |
+  | 47 OR cells, 6x8   |-|F1 F2 F3 |-|--------|-| 72 taps, 9x8 sel|-|      |
+  | selector column    | |      out|-| outbuf |-> clk_out          +------+
+  +--------------------+ +---------+ +--------+ +------------------+
+```
+
+| block | footprint (um, estimate) | beside |
+|---|---|---|
+| `dco_coarse` | 40 × 45 | the fine stage's input at its selector column; the NAND at the chain's corner next to the fine stage's output end |
+| `dco_fine` | 45 × 20 | the divider and the buffer at its `out` end |
+| `mmd` | 20 × 15 | the ring's `out`, the converter's input |
+| `outbuf` | 20 × 12 | the ring's `out`; its driver at the clock-tree pin |
+| `dtc` | 90 × 60 | the divider's output, the detector |
+| `bbpd` | 20 × 15 | the converter's output, the reference's buffer |
+
+| net | route | length | capacitance |
+|---|---|---|---|
+| `dco_out` | fine stage `out` to the divider's clock input; to the buffer's input | 15 um; 10 um | 5 fF |
+| `fdiv` | divider `out` to the converter's input; to the logic's reference monitor (and a flop's pin, about 2 fF) | 20 um; 60 um | 18 fF |
+| `clk2` | divider to the logic's band-search counter (and a flop's pin) | 60 um | 14 fF |
+| `ck` | converter `out` to the detector's `ck` | 15 um | 3 fF |
+| `late` | detector to the logic's input flop (and its pin) | 60 um | 14 fF |
+| `ref` | the reference's buffer to the detector | 20 um | 4 fF |
+
+Wires inside a block are in its leaf, each capacitor with its length beside it. The code buses
+from the logic keep the leaves' estimates. `clk_out`'s wire is part of the specification's
+0.5 pF clock-tree load.
+
 ### `dco_coarse`
 
 The path is NAND(`en`, `fb`) → `tap_0` → 47 OR2 cells in a chain (`tap_k` is the output of
