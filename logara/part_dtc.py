@@ -1,60 +1,12 @@
-"""DTC part of the blocks bench: range, INL over every code, LSB, tap, span/tap, extra edges, power.
-
-The leaf (spice/dtc.sp) is a 72-tap line of loaded inverter pairs, a 9x8 transmission-gate
-selector behind tap and row buffers, and five binary fine bits on the fine node f. Code
-c = 32*t + fine (t = 8*row + column). Every figure comes from ngspice runs of this corner's header
-and netlist; three decks, one transient each:
-
-1. dtc_fine: the leaf's own input stage `dtc_front` (fine bits) and one `dtc_row` (8 taps).
-   33 input edges, one fine code each (all 32 codes, code 16 twice), 1.5 ns apart; each code is
-   set once the fine node has fallen and settles 0.75 ns before its edge. Gives F(f), the
-   arrival at taps 2..7 (mean) for each fine code, and a first estimate of the tap delay and of
-   the arrival at tap 0 (to time the next decks).
-2. dtc_scan: the whole leaf, fine code 16, a train of short input pulses (1.2 ns period at tt,
-   scaled with the tap delay). The line carries several pulses at once; every node settles
-   between them. Every pulse gives the arrival at all 72 tap nodes; the tap arrivals are taken
-   from pulses that met no select change on their way (the selects are held until two pulses
-   have crossed the line: a change while a pulse crosses a tap couples into that tap's buffer and
-   moves the pulse by up to 1 ps). Then the column and row selects step through intervals long
-   enough for one clean passage: each row node records, for each column, a pulse going through
-   tap -> tap buffer -> column switch -> row node (L1, all 72 paths); `out` records, for each
-   row, row node -> row buffer -> row switch -> O1 -> O2 (L2, all 9 rows). A passage counts only
-   if the selects it used did not change while it ran, the line was full (every path is read
-   with the same neighbours switching) and the nodes it starts from were settled (within 2 % of
-   the rail: the row node restores slowly, 350 ps 10-90 %, and a select change can leave it
-   half-way); the columns step by one. Also the supply energy per pulse (power at 50 MHz).
-3. dtc_edges (corner runs only, not mismatch samples: no sampled row reads its figures): the code
-   stepped 0.3, 0.6, 1.0 and 2.0 ns after an input edge (for information), and, on a line left
-   quiet for 10 ns after an edge, at the product's launch time (R + 10 ns), for steps of 0.3 to
-   2.4 ns and across a selector row; counts of extra rising edges at `out`.
-
-Code lines come through the kit buffer's Thevenin driver (logara/drive.py), `in` through two
-inverters sized as the divider's output stage; every timing starts at the leaf's `in` port.
-
-What is measured and what is composed (the delay is composed from measured parts because not
-every code can be timed within the part's share of the bench): the delay of code (t, f) is
-composed as
-    d(t, f) = A_t + [F(f) - F(16)] + L1(t) + L2(row of t)
-with A_t the arrival at tap node t (scan, fine 16, every tap measured), F from dtc_fine (every
-fine code measured), L1 and L2 the selector paths (scan, every path measured). Each term is a
-measured crossing difference of the leaf's own nodes; what is composed is their sum. In a mismatch
-sample the fine deck's input stage is its own random draw, independent of the scan's, so the
-composed converter is the fine-deck front with the scan's line and selector.
-
-Time step: 10 ps fixed (trap) in dtc_fine and dtc_scan, checked against 5 ps at tt (range, tap
-and LSB 0.3 % apart; INL 1.38 against 1.19 ps, the coarser step reading high by the time grid's
-noise; span/tap 0.004 apart); 25 ps in dtc_edges, which only counts edges. The train's own
-error shows at tt without mismatch: nominally equal selector paths read within about 0.4 ps
-(rms) of each other.
-"""
+"""Converter part (benches blocks and dtc): code delays, range, INL, span, edges, supply."""
 from __future__ import annotations
 
 import math
-import resource
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from logara import drive, measure
+from logara import drive, measure, routes, spice
 from logara.spice import Ctx, SimError, read_wrdata, run_deck
 
 NROW, NCOL, NTAP, NFINE = 9, 8, 72, 32
@@ -63,13 +15,28 @@ FINE_SCAN = 16                    # fine code held during the scan
 CTRL = ([f"dsel1_{i}" for i in range(NROW)] + [f"dsel2_{i}" for i in range(NCOL)]
         + [f"dcap_{i}" for i in range(5)])
 TR = 30e-12                       # input source ramps, before the divider's output stage
-MMD_BO1 = (0.42, 0.84)            # the divider's output stage (wn, wp in um), as in spice/mmd.sp
-MMD_BO2 = (1.26, 2.52)
-STEP_FINE = "10p"
-STEP_SCAN = "10p"
-STEP_EDGES = "25p"
-C_CK = "2f"                       # the detector's ck input (bbpd: one 0.64 um nfet + 0.84 um pfet)
+MMD_BO1 = (1.26, 2.52)            # the divider's output stage (wn, wp in um), as in spice/mmd.sp
+MMD_BO2 = (4.0, 8.0)
+# the detector's ck input as armed (spice/bbpd.sp): clock-gate NAND with arm high, its driver
+# (name, type, drain, gate, source, w in um); l = 0.15
+CK_INPUT = [
+    ("XGn_p1", "p", "pd_ng", "out", "vpd", 0.84),
+    ("XGn_p2", "p", "pd_ng", "vpd", "vpd", 0.84),
+    ("XGn_n1", "n", "pd_ng", "out", "pd_gn1", 0.64),
+    ("XGn_n2", "n", "pd_gn1", "vpd", "0", 0.64),
+    ("XGi_p", "p", "pd_sclk", "pd_ng", "vpd", 1.26),
+    ("XGi_n", "n", "pd_sclk", "pd_ng", "0", 0.64),
+]
+STEP = "10p"                      # every deck of the part
+STEP_CHECK = "2.5p"               # the fine and scan decks at a quarter of it (bench dtc)
 TAP_TT = 76e-12                   # nominal tap at tt; the scan's timing scales with tap/TAP_TT
+T_LOOP = 1 / 468.75e6             # the residue's span at the loop's operating point
+SUPPLY_STEP = 0.01                # V, the supply sensitivity's step
+
+
+def _analysis(step: str, tstop: float, big: bool) -> str:
+    """Analysis lines: trap at a fixed maximum step; KLU for the whole leaf."""
+    return f".options method=trap{' klu' if big else ''}\n.tran {step} {tstop:.6e} 0 {step}"
 
 
 # ------------------------------------------------------------------------------------------------
@@ -113,9 +80,24 @@ def control_sources(changes, drv: drive.Driver, names=CTRL) -> str:
 
 
 def input_source(pwl: str) -> str:
-    """Deck lines of the input: a PWL source through the divider's output stage."""
+    """Deck lines of the input: a PWL source through the divider's output stage (its own
+    supply), and the fdiv route on `in`."""
     return (f"Vin in_src 0 PWL({pwl})\nVbo vbo 0 {{vdd}}\n"
-            + drive.inverter_pair("in_src", "in", "bo", MMD_BO1, MMD_BO2, "vbo"))
+            + drive.inverter_pair("in_src", "in", "bo", MMD_BO1, MMD_BO2, "vbo")
+            + routes.route("fdiv", "in"))
+
+
+def ck_load(node: str = "out") -> str:
+    """Deck lines of out's load: the detector's ck input on its own supply, and the ck route."""
+    lines = ["* the detector's ck input as armed (spice/bbpd.sp); its sclk load left out",
+             "Vpd vpd 0 {vdd}"]
+    for name, kind, d, g, src, w in CK_INPUT:
+        g = node if g == "out" else g
+        bulk = "vpd" if kind == "p" else "0"
+        model = f"sky130_fd_pr__{kind}fet_01v8"
+        lines.append(f"{name} {d} {g} {src} {bulk} {model} w={w:g} l=0.15 ad={0.29 * w:.4g} "
+                     f"as={0.29 * w:.4g} pd={2 * (w + 0.29):.4g} ps={2 * (w + 0.29):.4g}")
+    return "\n".join(lines) + "\n" + routes.route("ck", node)
 
 
 def pulse_pwl(rises, width: float, vdd: float, tr: float = TR) -> str:
@@ -266,14 +248,21 @@ def pulse_energy_power(t, i, vdd: float, quiet: tuple[float, float], busy: tuple
 # ------------------------------------------------------------------------------------------------
 # deck 1: fine codes on the input stage and one row
 
-def _fine_deck(ctx: Ctx, drv: drive.Driver):
-    vdd = ctx.vdd
-    per, width, t0 = 1.5e-9, 0.4e-9, 0.3e-9
+FINE_PER, FINE_WIDTH, FINE_SET = 1.25e-9, 0.3e-9, 0.55e-9   # edge spacing, pulse, code lead
+
+
+def fine_plan() -> tuple[list[float], list[int], list]:
+    """Input edges, their fine codes (all 32, code 16 twice) and the code changes of the fine
+    deck: each code is set FINE_SET before its edge, once the fine node has fallen."""
     order = [(7 * k) % NFINE for k in range(NFINE)] + [FINE_SCAN]
-    rises = [t0 + k * per for k in range(len(order))]
-    # each code is set 0.75 ns before its edge, once f has fallen (the fine switches and the
-    # complement inverters have settled long before the edge, as with the product's 10 ns)
-    changes = [(0.0, 0, order[0])] + [(r - 0.75e-9, 0, f) for r, f in zip(rises[1:], order[1:])]
+    rises = [0.3e-9 + k * FINE_PER for k in range(len(order))]
+    changes = [(0.0, 0, order[0])] + [(r - FINE_SET, 0, f) for r, f in zip(rises[1:], order[1:])]
+    return rises, order, changes
+
+
+def _fine_deck(ctx: Ctx, drv: drive.Driver, step: str):
+    vdd = ctx.vdd
+    rises, order, changes = fine_plan()
     tstop = rises[-1] + 2.0e-9     # the last edge reaches tap 7 over 1 ns after its input at ss
     cols = " ".join(["c1"] + ["c0"] * 7)
     colb = " ".join(["cb1"] + ["cb0"] * 7)
@@ -285,7 +274,7 @@ def _fine_deck(ctx: Ctx, drv: drive.Driver):
         "* the next row's first inverter loads tap 7 as in the leaf",
         "XN e0 en vdd 0 dtc_inv",
         "* drivers after the leaf's devices, so the leaf's mismatch draws come first",
-        input_source(pulse_pwl(rises, width, vdd)),
+        input_source(pulse_pwl(rises, FINE_WIDTH, vdd)),
         "* final node: nine row switches and O1 in the leaf, about 60 fF",
         "Cfin fin 0 60f",
         control_sources(changes, drv, names=[f"dcap_{i}" for i in range(5)]),
@@ -295,8 +284,7 @@ def _fine_deck(ctx: Ctx, drv: drive.Driver):
     ]
     taps = " ".join(f"v(xr0.n{c})" for c in range(7)) + " v(e0)"
     lines += [
-        ".options method=trap",
-        f".tran {STEP_FINE} {tstop:.6e} 0 {STEP_FINE}",
+        _analysis(step, tstop, False),
         ".control", "set wr_singlescale", "run",
         f"wrdata dtc_fine.txt v(in) v(f) {taps}",
         ".endc", ".end",
@@ -304,16 +292,18 @@ def _fine_deck(ctx: Ctx, drv: drive.Driver):
     return "\n".join(lines) + "\n", rises, order
 
 
-def run_fine(ctx: Ctx, drv: drive.Driver) -> dict:
-    body, rises, order = _fine_deck(ctx, drv)
-    folder = run_deck(ctx, "dtc_fine", body)
+def run_fine(ctx: Ctx, drv: drive.Driver, step: str = STEP, name: str = "dtc_fine") -> dict:
+    """F(f) for every fine code, the tap estimate, the arrival at tap 0 (fine 0) after `in` and
+    the delay from the input source's edge to `in`."""
+    body, rises, order = _fine_deck(ctx, drv, step)
+    folder = run_deck(ctx, name, body)
     x = read_wrdata(folder / "dtc_fine.txt")
     t, half = x[:, 0], ctx.vdd / 2
     tin = measure.crossings(t, x[:, 1], half, "rise")
     if tin.size != len(rises):
-        raise SimError(f"dtc_fine: {tin.size} input edges, expected {len(rises)}")
+        raise SimError(f"{name}: {tin.size} input edges, expected {len(rises)}")
     arr = np.array([edge_arrivals(tin, measure.crossings(t, x[:, 3 + c], half, "rise"),
-                                  f"dtc_fine tap {c}") for c in range(NCOL)])   # (8, edges)
+                                  f"{name} tap {c}") for c in range(NCOL)])   # (8, edges)
     # the fine delay of each edge: arrival averaged over taps 2..7 (the slope of f has died out by
     # tap 2; the average evens out the time grid's phase, about 0.2 ps a crossing at 10 ps)
     fd = arr[2:].mean(axis=0)
@@ -321,14 +311,16 @@ def run_fine(ctx: Ctx, drv: drive.Driver) -> dict:
     for k, f in enumerate(order[:NFINE]):
         fine[f] = fd[k]
     if np.any(np.isnan(fine)):
-        raise SimError("dtc_fine: a fine code was not timed")
+        raise SimError(f"{name}: a fine code was not timed")
     repeat = abs(fd[-1] - fine[FINE_SCAN])                          # same code, 32 edges later
     tap_est = float(np.mean((arr[7] - arr[1]) / 6))
     # the fine step must reach tap 7 as at tap 2 (the slope of f has died out)
     drift = float(np.max(np.abs((arr[7] - arr[7][0]) - (arr[2] - arr[2][0]))))
     front = float(arr[0][order.index(0)])                           # in -> tap 0 at fine 0
+    # the input source's edge to `in`: the divider's output stage
+    in_delay = float(np.mean(tin - np.asarray(rises)))
     return {"fine": fine, "repeat": float(repeat), "tap_est": tap_est, "drift": drift,
-            "front": front}
+            "front": front, "in_delay": in_delay}
 
 
 # ------------------------------------------------------------------------------------------------
@@ -373,22 +365,21 @@ def scan_plan(tap: float, front: float, code_edge: float = TR) -> dict:
             "l1": (0.02e-9 * k, per * 0.9), "l2": (0.05e-9 * k, per * 0.95)}
 
 
-def _scan_deck(ctx: Ctx, plan: dict, drv: drive.Driver) -> str:
+def _scan_deck(ctx: Ctx, plan: dict, drv: drive.Driver, step: str) -> str:
     vdd = ctx.vdd
     ports = " ".join(CTRL)
     lines = [
         "* scan: whole leaf, pulse train, selects stepped through intervals",
         "Vdd vdd 0 {vdd}",
         f"X1 in out {ports} vdd 0 dtc",
-        f"Cck out 0 {C_CK}",
+        ck_load(),
         input_source(pulse_pwl(plan['rises'], plan['width'], vdd)),
         control_sources(plan["changes"], drv),
     ]
     probes = ["v(in)", "v(out)", "i(vdd)"] + [f"v({tap_node(t)})" for t in range(NTAP)]
     probes += [f"v(x1.xr{r}.o)" for r in range(NROW)] + ["v(x1.fin)"]
     lines += [
-        ".options method=trap",
-        f".tran {STEP_SCAN} {plan['tstop']:.6e} 0 {STEP_SCAN}",
+        _analysis(step, plan["tstop"], True),
         ".control", "set wr_singlescale", "run",
         "wrdata dtc_scan.txt " + " ".join(probes),
         ".endc", ".end",
@@ -396,15 +387,17 @@ def _scan_deck(ctx: Ctx, plan: dict, drv: drive.Driver) -> str:
     return "\n".join(lines) + "\n"
 
 
-def run_scan(ctx: Ctx, drv: drive.Driver, tap_est: float, front: float) -> dict:
+def run_scan(ctx: Ctx, drv: drive.Driver, tap_est: float, front: float, step: str = STEP,
+             name: str = "dtc_scan") -> dict:
+    """Arrival at every tap (fine 16), every selector path (L1, L2) and the power at 50 MHz."""
     # a select line's port edge: the buffer's slower edge into its stated load
     plan = scan_plan(tap_est, front, max(drv.edge_rise, drv.edge_fall))
-    folder = run_deck(ctx, "dtc_scan", _scan_deck(ctx, plan, drv))
+    folder = run_deck(ctx, name, _scan_deck(ctx, plan, drv, step))
     x = read_wrdata(folder / "dtc_scan.txt")
     t, half = x[:, 0], ctx.vdd / 2
     tin = measure.crossings(t, x[:, 1], half, "rise")
     if tin.size != len(plan["rises"]):
-        raise SimError(f"dtc_scan: {tin.size} input edges, expected {len(plan['rises'])}")
+        raise SimError(f"{name}: {tin.size} input edges, expected {len(plan['rises'])}")
     tout = measure.crossings(t, x[:, 2], half, "rise")
     idd = -x[:, 3]
     taps = [measure.crossings(t, x[:, 4 + k], half, "rise") for k in range(NTAP)]
@@ -421,12 +414,12 @@ def run_scan(ctx: Ctx, drv: drive.Driver, tap_est: float, front: float) -> dict:
     for k in range(NTAP):
         n = taps[k].size
         if n < 1:
-            raise SimError(f"dtc_scan: no edge reached tap {k}")
-        a = edge_arrivals(tin[:n], taps[k], f"dtc_scan tap {k}")
+            raise SimError(f"{name}: no edge reached tap {k}")
+        a = edge_arrivals(tin[:n], taps[k], f"{name} tap {k}")
         # only pulses that met no select change on their way from `in` to this tap
         keep = np.array([stable(ctimes, e, x, m, st) for e, x in zip(tin[:n], taps[k])])
         if not np.any(keep):
-            raise SimError(f"dtc_scan: no pulse reached tap {k} without a select change")
+            raise SimError(f"{name}: no pulse reached tap {k} without a select change")
         a = a[keep]
         arrival[k] = a.mean()
         spread_a = max(spread_a, float(a.max() - a.min()))
@@ -445,7 +438,7 @@ def run_scan(ctx: Ctx, drv: drive.Driver, tap_est: float, front: float) -> dict:
                     clean_rows[r].append((s, xr))
     missing = [k for k in range(NTAP) if k not in l1_vals]
     if missing:
-        raise SimError(f"dtc_scan: no clean passage tap -> row node for taps {missing}")
+        raise SimError(f"{name}: no clean passage tap -> row node for taps {missing}")
     l1 = np.array([np.mean(l1_vals[k]) for k in range(NTAP)])
     spread_l1 = max(max(v) - min(v) for v in l1_vals.values())
     # L2: out after a clean row-node passage of row r, with the row held from the tap on, and
@@ -463,7 +456,7 @@ def run_scan(ctx: Ctx, drv: drive.Driver, tap_est: float, front: float) -> dict:
                 l2_vals.setdefault(r, []).append(xo - xr)
     missing = [r for r in range(NROW) if r not in l2_vals]
     if missing:
-        raise SimError(f"dtc_scan: no clean passage row node -> out for rows {missing}")
+        raise SimError(f"{name}: no clean passage row node -> out for rows {missing}")
     l2 = np.array([np.mean(l2_vals[r]) for r in range(NROW)])
     spread_l2 = max(max(v) - min(v) for v in l2_vals.values())
     # power: supply energy per pulse over whole train periods once the line is full (codes spread
@@ -482,55 +475,49 @@ def run_scan(ctx: Ctx, drv: drive.Driver, tap_est: float, front: float) -> dict:
 
 def edges_plan(lsb: float, tap: float, front: float, path: float) -> dict:
     """Events of the extra-edge deck. lsb, tap (s): this corner's LSB and tap delay; front (s):
-    arrival at tap 0 after `in`; path (s): tap node to out. Steps given in ns are converted to
-    codes with lsb.
+    arrival at tap 0 after the input source's edge; path (s): tap node to out. Steps given in ns
+    become codes with lsb.
 
-    Early launches (information): an edge, the code stepped tau = 0.3, 0.6, 1.0, 2.0 ns after it
-    by +2.4, +1.2, +0.6, +0.3 ns from a code whose edge has just come out (out already high, new
-    tap ahead of the edge: the case of review R4; at 0.3 ns no code's edge has come out yet, so
-    the old code is code 0), and a step across a selector row (row r tap 7, fine 31 -> row r+1
-    tap 0, fine 0: every select line moves) 1.0 ns after an edge that has passed both taps.
-    Product launch: an edge (4 ns pulse, the divider's longest) at a code of 0.1 ns, then, with no
-    further edge, changes 10.0, 10.5, .. 12.5 ns after it: +2.4 ns, down to row 0 tap 7 fine 31,
-    across the row and back, +0.3 ns, down to code 0. Product codes stay within one DCO period
-    (2.5 ns), the range the loop uses."""
+    Product launch first: the line quiet (no edge yet), as 10 ns after an edge in the product, the
+    code steps every 0.5 ns from a code of 0.1 ns by +2.4 ns, down to row 0 tap 7 fine 31, across
+    the row and back, +0.3 ns, down to code 0 and to the chain's first code (product codes stay
+    within one ring period, 2.5 ns). Then one input edge (a 4 ns pulse, the divider's longest)
+    and a chain of early changes, each 0.08 ns after the selected code's edge has come out: +1.2,
+    +0.6 and +0.3 ns (review R4: out high, the new tap ahead of or just behind the edge), then
+    to row r tap 7 fine 31 and across to row r + 1 tap 0 fine 0, both behind the edge."""
     def code_at(delay):                   # code whose delay is about `delay` above code 0
         return int(min(max(round(delay / lsb), 0), NCODE - 1))
 
-    w_early, w_prod = 1.5e-9, 4.0e-9
-    events = []
-    for tau, step in [(0.3e-9, 2.4e-9), (0.6e-9, 1.2e-9), (1.0e-9, 0.6e-9), (2.0e-9, 0.3e-9)]:
-        old = code_at(max(tau - front - path - 0.08e-9, 0.0))
-        events.append(("step", tau, old, code_at(old * lsb + step)))
-    tau = 1.0e-9
-    pos = (tau - front) / tap             # taps the edge has passed at tau
-    r = max(0, int(math.floor((pos - 4 - NCOL) / NCOL)))
-    events.append(("row", tau, (r * NCOL + NCOL - 1) * NFINE + NFINE - 1, (r + 1) * NCOL * NFINE))
+    def exit_at(code):                    # a code's edge at out, after the input edge
+        return front + code * lsb + path
+
     base = code_at(0.1e-9)
     r7 = (NCOL - 1) * NFINE + NFINE - 1
-    prod_codes = [code_at(base * lsb + 2.4e-9), r7, NCOL * NFINE, r7, code_at(r7 * lsb + 0.3e-9), 0]
-    t = 0.5e-9
-    changes = [(0.0, *split(events[0][2]))]
-    windows, rises, widths = [], [], []
-    for kind, tau, old, new in events:
-        if rises:                         # the old code, set in the quiet gap before the edge
-            changes.append((t - 0.3e-9, *split(old)))
-        rises.append(t)
-        widths.append(w_early)
-        changes.append((t + tau, *split(new)))
-        reach = max(old, new) * lsb + front + path + 0.1e-9   # the later tap's path has fired
-        end = t + max(tau, reach) + w_early + 0.5e-9
-        windows.append((t - 0.05e-9, end - 0.35e-9))      # closes before the next reset
-        t = end
-    changes.append((t - 0.3e-9, *split(base)))
-    t_prod = t
-    rises.append(t_prod)
-    widths.append(w_prod)
-    prod_times = [t_prod + 10e-9 + 0.5e-9 * k for k in range(len(prod_codes))]
-    changes += [(pt, *split(c)) for pt, c in zip(prod_times, prod_codes)]
-    tstop = prod_times[-1] + 0.8e-9
-    return {"rises": rises, "widths": widths, "changes": changes, "windows": windows,
-            "events": events, "t_prod": t_prod, "prod_window": (prod_times[0] - 0.02e-9, tstop),
+    first = code_at(0.6e-9 - front - path - 0.08e-9)
+    prod_codes = [code_at(base * lsb + 2.4e-9), r7, NCOL * NFINE, r7,
+                  code_at(r7 * lsb + 0.3e-9), 0, first]
+    t_quiet = 0.3e-9
+    changes = [(0.0, *split(base))]
+    changes += [(t_quiet + 0.5e-9 * k, *split(c)) for k, c in enumerate(prod_codes)]
+    prod_window = (t_quiet - 0.02e-9, changes[-1][0] + 0.5e-9)
+    t_in = prod_window[1] + 0.1e-9
+    events, old = [], first
+    for step in (1.2e-9, 0.6e-9, 0.3e-9):
+        new = code_at(old * lsb + step)
+        events.append(("step", exit_at(old) + 0.08e-9, old, new))
+        old = new
+    tau = events[-1][1] + 0.5e-9
+    pos = (tau - front) / tap              # taps the edge has passed at tau
+    r = max(0, int(math.floor((pos - 4 - NCOL) / NCOL)))
+    row_old, row_new = (r * NCOL + NCOL - 1) * NFINE + NFINE - 1, (r + 1) * NCOL * NFINE
+    events += [("back", tau, old, row_old), ("row", tau + 0.5e-9, row_old, row_new)]
+    changes += [(t_in + tau_k, *split(new)) for _, tau_k, _, new in events]
+    tstop = changes[-1][0] + 0.8e-9
+    windows = [(t_in - 0.05e-9, t_in + events[0][1])]
+    windows += [(t_in + a[1], t_in + b[1]) for a, b in zip(events, events[1:])]
+    windows.append((t_in + events[-1][1], tstop))
+    return {"rises": [t_in], "widths": [4.0e-9], "changes": changes, "windows": windows,
+            "events": events, "t_in": t_in, "prod_window": prod_window,
             "prod_codes": prod_codes, "base": base, "tstop": tstop}
 
 
@@ -541,21 +528,29 @@ def _edges_deck(ctx: Ctx, plan: dict, drv: drive.Driver) -> str:
         pts += [(r - TR / 2, 0.0), (r + TR / 2, vdd), (r + w - TR / 2, vdd), (r + w + TR / 2, 0.0)]
     vin = " ".join(f"{t:.6e} {v:.4g}" for t, v in pts)
     lines = [
-        "* extra edges at out when the code changes after an input edge",
+        "* extra edges at out when the code changes",
         "Vdd vdd 0 {vdd}",
         f"X1 in out {' '.join(CTRL)} vdd 0 dtc",
-        f"Cck out 0 {C_CK}",
+        ck_load(),
         input_source(vin),
         control_sources(plan["changes"], drv),
-    ]
-    lines += [
-        ".options method=trap",
-        f".tran {STEP_EDGES} {plan['tstop']:.6e} 0 {STEP_EDGES}",
+        _analysis(STEP, plan["tstop"], True),
         ".control", "set wr_singlescale", "run",
         "wrdata dtc_edges.txt v(in) v(out)",
         ".endc", ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def edge_counts(tout, plan: dict) -> dict:
+    """Extra rising edges at out: every one in the product window (the line quiet); in the early
+    chain every one after the input edge's first. Fails unless the input edge came out through
+    the chain's first code."""
+    prod = count_in_windows(tout, [plan["prod_window"]])[0]
+    counts = count_in_windows(tout, plan["windows"])
+    if counts[0] != 1:
+        raise SimError(f"dtc_edges: the input edge gave {counts[0]} edges through its first code")
+    return {"extra": prod, "extra_early": sum(counts) - 1, "early_counts": counts}
 
 
 def run_edges(ctx: Ctx, drv: drive.Driver, lsb: float, tap: float, front: float,
@@ -565,77 +560,170 @@ def run_edges(ctx: Ctx, drv: drive.Driver, lsb: float, tap: float, front: float,
     x = read_wrdata(folder / "dtc_edges.txt")
     t, vdd = x[:, 0], ctx.vdd
     tin = measure.crossings(t, x[:, 1], vdd / 2, "rise")
-    if tin.size != len(plan["rises"]):
-        raise SimError(f"dtc_edges: {tin.size} input edges, expected {len(plan['rises'])}")
+    if tin.size != 1:
+        raise SimError(f"dtc_edges: {tin.size} input edges, expected 1")
     # an edge at out is a move across vdd/2 by at least 5 % of vdd each way
     tout = measure.crossings(t, x[:, 2], vdd / 2, "rise", hysteresis=0.05 * vdd)
-    counts = count_in_windows(tout, plan["windows"])
-    lost = sum(1 for c in counts if c == 0)
-    extra_early = sum(max(c - 1, 0) for c in counts)
-    # the product's edge itself must have come out before its 10 ns
-    own = count_in_windows(tout, [(plan["t_prod"], plan["prod_window"][0])])[0]
-    if own != 1:
-        raise SimError(f"dtc_edges: the product-launch edge gave {own} edges before the launch")
-    extra = count_in_windows(tout, [plan["prod_window"]])[0]
-    return {"extra": extra, "extra_early": extra_early, "early_counts": counts, "lost": lost,
-            "plan": plan}
+    return {**edge_counts(tout, plan), "plan": plan}
 
 
 # ------------------------------------------------------------------------------------------------
+# deck 4: supply sensitivity of the span the loop uses
 
-def _cpu() -> float:
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
+def supply_plan(tap: float, front: float, path: float) -> dict:
+    """One input edge (a pulse of one ring period) at code 0; once it has come out the code steps
+    to the tap nearest T_LOOP above code 0 (fine 0), ahead of the edge, which then comes out a
+    second time: the span is the gap of the two out edges. front (s): tap 0 after the input
+    source's edge."""
+    t_in = 0.3e-9
+    tap_k = int(round(T_LOOP / tap))
+    change = t_in + front + path + 0.1e-9
+    if change + 0.5e-9 > t_in + front + tap_k * tap:
+        raise ValueError("the edge reaches the span's tap before its code has settled")
+    return {"t_in": t_in, "width": T_LOOP, "tap": tap_k,
+            "changes": [(0.0, 0, 0), (change, tap_k, 0)],
+            "tstop": t_in + front + tap_k * tap + path + 0.4e-9}
 
 
-def run(ctx: Ctx, results: dict) -> dict:
-    drv = drive.for_bench(ctx, results)
-    c0 = _cpu()
-    fine = run_fine(ctx, drv)
-    c1 = _cpu()
-    scan = run_scan(ctx, drv, fine["tap_est"], fine["front"])
-    c2 = _cpu()
-    print(f"# dtc: ngspice cpu: dtc_fine {c1 - c0:.1f} s, dtc_scan {c2 - c1:.1f} s", flush=True)
+def span_of_exits(tout, t_in: float) -> float:
+    """The gap of the two out edges after the input edge (exactly two)."""
+    e = np.asarray(tout, dtype=float)
+    e = e[e > t_in]
+    if e.size != 2:
+        raise SimError(f"dtc_supply: {e.size} out edges after the input edge, expected 2")
+    return float(e[1] - e[0])
+
+
+def _supply_deck(ctx: Ctx, plan: dict, drv: drive.Driver, vdtc: float) -> str:
+    lines = [
+        f"* the span at T_LOOP, converter supply {vdtc:.4f} V",
+        f"Vdd vdd 0 {vdtc:.6g}",
+        f"X1 in out {' '.join(CTRL)} vdd 0 dtc",
+        ck_load(),
+        input_source(pulse_pwl([plan["t_in"]], plan["width"], ctx.vdd)),
+        control_sources(plan["changes"], drv),
+        _analysis(STEP, plan["tstop"], True),
+        ".control", "set wr_singlescale", "run",
+        "wrdata dtc_supply.txt v(in) v(out)",
+        ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_supply(ctx: Ctx, drv: drive.Driver, tap: float, front: float, path: float) -> dict:
+    """The span at the corner's supply and SUPPLY_STEP above it (the converter's supply only)."""
+    plan = supply_plan(tap, front, path)
+    spans = []
+    for k, v in enumerate((ctx.vdd, ctx.vdd + SUPPLY_STEP)):
+        folder = run_deck(ctx, f"dtc_supply_{k}", _supply_deck(ctx, plan, drv, v))
+        x = read_wrdata(folder / "dtc_supply.txt")
+        t = x[:, 0]
+        tin = measure.crossings(t, x[:, 1], ctx.vdd / 2, "rise")
+        if tin.size != 1:
+            raise SimError(f"dtc_supply_{k}: {tin.size} input edges, expected 1")
+        tout = measure.crossings(t, x[:, 2], v / 2, "rise", hysteresis=0.05 * v)
+        spans.append(span_of_exits(tout, tin[0]))
+    return {"spans": spans, "tap": plan["tap"],
+            "ps_per_mv": abs(spans[1] - spans[0]) * 1e12 / (SUPPLY_STEP * 1e3)}
+
+
+# ------------------------------------------------------------------------------------------------
+# bench entries (logara/bench.py)
+
+def _deck_cpu(names) -> str:
+    """ngspice CPU seconds of the named decks of this run, as text."""
+    with spice._STATS_LOCK:                 # the runner's per-deck record (name, wall, cpu, sim)
+        rows = {r[0]: r[2] for r in spice._STATS}
+    return ", ".join(f"{n} {rows[n]:.1f} s" for n in names if n in rows)
+
+
+def delays(ctx: Ctx, drv: drive.Driver, step: str = STEP, tag: str = "") -> tuple:
+    """The composed delay of every code, (72, 32), with the fine and scan runs it came from."""
+    fine = run_fine(ctx, drv, step, "dtc_fine" + tag)
+    scan = run_scan(ctx, drv, fine["tap_est"], fine["front"], step, "dtc_scan" + tag)
     d = compose_delays(scan["arrival"], fine["fine"], scan["l1"], scan["l2"])
-    codes = np.arange(NCODE)
-    inl = measure.inl_best_fit(codes, d.reshape(-1))
-    tap = (d[-1, 0] - d[0, 0]) / (NTAP - 1)
-    ratio = worst_ratio(span_ratios(d))
-    # checks printed as comments (not figures)
-    print(f"# dtc: fine code 16 timed twice, 32 edges apart: {fine['repeat'] * 1e12:.3f} ps apart;"
-          f" fine step change from tap 2 to tap 7 {fine['drift'] * 1e12:.3f} ps", flush=True)
-    print(f"# dtc: repeated passages agree within: taps {scan['spread_a'] * 1e12:.3f} ps, "
+    return d, fine, scan
+
+
+def figures(d, scan: dict) -> dict:
+    """Range, INL, LSB, tap, span ratio and power from the composed delays and the scan."""
+    inl = measure.inl_best_fit(np.arange(NCODE), d.reshape(-1))
+    return {"dtc_range_ns": (d[-1, -1] - d[0, 0]) * 1e9,
+            "dtc_inl_ps": inl.peak * 1e12,
+            "dtc_lsb_ps": inl.gain * 1e12,
+            "dtc_tap_ps": (d[-1, 0] - d[0, 0]) / (NTAP - 1) * 1e12,
+            "dtc_span_ratio": worst_ratio(span_ratios(d)),
+            "dtc_power_mw": scan["power"] * 1e3}
+
+
+def _report(tag: str, d, fine: dict, scan: dict) -> None:
+    r = span_ratios(d)
+    print(f"# dtc{tag}: fine code 16 timed twice, 32 edges apart: {fine['repeat'] * 1e12:.3f} ps"
+          f" apart; fine step change from tap 2 to tap 7 {fine['drift'] * 1e12:.3f} ps", flush=True)
+    print(f"# dtc{tag}: repeated passages agree within: taps {scan['spread_a'] * 1e12:.3f} ps, "
           f"tap->row {scan['spread_l1'] * 1e12:.3f} ps, row->out {scan['spread_l2'] * 1e12:.3f} ps",
           flush=True)
-    print(f"# dtc: composed from every tap arrival (72), every fine code (32), every selector "
-          f"path (72 + 9); fine span over local tap {span_ratios(d).min():.4f}.."
-          f"{span_ratios(d).max():.4f}; energy per pulse {scan['e_pulse'] * 1e15:.1f} fJ", flush=True)
-    out = {
-        # the composed delay of every code (ps, code order), for the model's DTC table and plots
-        "_dtc_delay_ps": d.reshape(-1) * 1e12,
-        "dtc_range_ns": (d[-1, -1] - d[0, 0]) * 1e9,
-        "dtc_inl_ps": inl.peak * 1e12,
-        "dtc_lsb_ps": inl.gain * 1e12,
-        "dtc_tap_ps": tap * 1e12,
-        "dtc_span_ratio": ratio,
-        "dtc_power_mw": scan["power"] * 1e3,
-    }
-    if not ctx.sampled:
-        c3 = _cpu()
-        path = float(np.mean(scan["l1"]) + np.mean(scan["l2"]))
-        edges = run_edges(ctx, drv, inl.gain, tap, fine["front"], path)
-        print(f"# dtc: ngspice cpu: dtc_edges {_cpu() - c3:.1f} s", flush=True)
-        print(f"# dtc: early launches, rising edges per event {edges['early_counts']}"
-              f" (events {[(k, round(tau * 1e9, 2), o, n) for k, tau, o, n in edges['plan']['events']]})"
-              f"; events with no edge {edges['lost']}", flush=True)
-        out["dtc_extra_edges"] = float(edges["extra"])
-        out["dtc_extra_edges_early"] = float(edges["extra_early"])
-    return out
+    print(f"# dtc{tag}: composed from every tap arrival (72), every fine code (32), every selector"
+          f" path (72 + 9); fine span over local tap {r.min():.4f}..{r.max():.4f}; energy per pulse"
+          f" {scan['e_pulse'] * 1e15:.1f} fJ", flush=True)
 
 
-# bench entries (logara/bench.py)
-blocks = run
+def blocks(ctx: Ctx, results: dict) -> dict:
+    """The block rows' figures (range, INL), the same at corners and in samples, and what their
+    two decks give besides."""
+    drv = drive.for_bench(ctx, results)
+    d, fine, scan = delays(ctx, drv)
+    print(f"# dtc: ngspice cpu: {_deck_cpu(['dtc_fine', 'dtc_scan'])}", flush=True)
+    _report("", d, fine, scan)
+    # the composed delay of every code (ps, code order), for the model's table and plots
+    return {"_dtc_delay_ps": d.reshape(-1) * 1e12, **figures(d, scan)}
 
 
 def detail(ctx: Ctx, results: dict) -> dict:
-    return {}
+    """The converter's further figures at a corner: span, LSB, tap, power, extra edges, supply
+    sensitivity, and the blocks decks' INL and range at their step against a quarter of it."""
+    drv = drive.for_bench(ctx, results)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        check = pool.submit(delays, ctx, drv, STEP_CHECK, "_q")
+        d, fine, scan = delays(ctx, drv)
+        fig = figures(d, scan)
+        path = float(np.mean(scan["l1"]) + np.mean(scan["l2"]))
+        tap, lsb = fig["dtc_tap_ps"] * 1e-12, fig["dtc_lsb_ps"] * 1e-12
+        front = fine["front"] + fine["in_delay"]           # tap 0 after the source's edge
+        edges = run_edges(ctx, drv, lsb, tap, front, path)
+        supply = run_supply(ctx, drv, tap, front, path)
+        dq, fine_q, scan_q = check.result()
+    fig_q = figures(dq, scan_q)
+    _report("", d, fine, scan)
+    _report(f" at {STEP_CHECK}", dq, fine_q, scan_q)
+    names = ["dtc_fine", "dtc_scan", "dtc_edges", "dtc_supply_0", "dtc_supply_1", "dtc_fine_q",
+             "dtc_scan_q"]
+    print(f"# dtc: ngspice cpu: {_deck_cpu(names)}", flush=True)
+    print(f"# dtc: step {STEP} against {STEP_CHECK}: INL {fig['dtc_inl_ps']:.3f} / "
+          f"{fig_q['dtc_inl_ps']:.3f} ps, range {fig['dtc_range_ns']:.4f} / "
+          f"{fig_q['dtc_range_ns']:.4f} ns, span ratio {fig['dtc_span_ratio']:.4f} / "
+          f"{fig_q['dtc_span_ratio']:.4f}, LSB {fig['dtc_lsb_ps']:.4f} / "
+          f"{fig_q['dtc_lsb_ps']:.4f} ps", flush=True)
+    plan = edges["plan"]
+    print(f"# dtc: product codes {plan['prod_codes']} with the line quiet; early chain events "
+          f"{[(k, round(tau * 1e9, 3), o, n) for k, tau, o, n in plan['events']]}, rising edges "
+          f"per window {edges['early_counts']}", flush=True)
+    lo, hi = supply["spans"]
+    print(f"# dtc: span code 0 to tap {supply['tap']} (fine 0): {lo * 1e12:.2f} ps at "
+          f"{ctx.vdd:.3f} V, {hi * 1e12:.2f} ps at {ctx.vdd + SUPPLY_STEP:.3f} V "
+          f"({'shorter' if hi < lo else 'longer'} with more supply)", flush=True)
+    return {
+        "dtc_span_ratio": fig["dtc_span_ratio"],
+        "dtc_lsb_ps": fig["dtc_lsb_ps"],
+        "dtc_tap_ps": fig["dtc_tap_ps"],
+        "dtc_power_mw": fig["dtc_power_mw"],
+        "dtc_extra_edges": float(edges["extra"]),
+        "dtc_extra_edges_early": float(edges["extra_early"]),
+        "dtc_supply_ps_per_mv": supply["ps_per_mv"],
+        "dtc_inl_ps": fig["dtc_inl_ps"],
+        "dtc_range_ns": fig["dtc_range_ns"],
+        "dtc_inl_quarter_ps": fig_q["dtc_inl_ps"],
+        "dtc_range_quarter_ns": fig_q["dtc_range_ns"],
+        "dtc_inl_step_err_ps": abs(fig["dtc_inl_ps"] - fig_q["dtc_inl_ps"]),
+        "dtc_range_step_err_ps": abs(fig["dtc_range_ns"] - fig_q["dtc_range_ns"]) * 1e3,
+    }

@@ -1,45 +1,4 @@
-"""Blocks bench, part mmd: the multi-modulus divider leaf (spice/mmd.sp).
-
-Figures (each from this corner's ngspice runs; a figure that cannot be measured raises SimError):
-  mmd_ratio_errors    output cycles whose rising-clock-edge count differs from the ratio set,
-                      over the 468.75 MHz run from reset through N = 9, 8, 10, 11, 12, 8 (every
-                      ratio of 8..12, one output cycle each, 8 twice); missing cycles count too
-  mmd_pulse_ns        narrowest output pulse (rise to fall at vdd/2) in that run
-  mmd_clk2_ratio_err  worst |rising clk edges per clk2 period - 2| over the N = 9 cycle and the
-                      two N = 8 cycles of that run
-  mmd_power_mw        mean supply power of the leaf over the whole N = 9 output cycle of that run
-                      (its outputs loaded as below; the clock source drives the input buffer)
-  mmd_fmax_mhz        highest input frequency at which a run from reset through N = 8, 9, 10, 11,
-                      12 (one output cycle each) counts every cycle right, puts the first output
-                      edge on the 9th rising clock edge and keeps clk2 = clk / 2. Geometric
-                      bisection (4 trials) of [f0, 3.5 f0], f0 = the DCO's fastest band at the
-                      corner (or the DCO part's fmax when that ran first and is higher); an end is
-                      tried only when the bracket needs it. mmd_fmax_step_mhz is the gap to the
-                      lowest failing frequency tried above it: the resolution (3.5^(1/16), 8 %).
-  mmd_restart_ok      1 when, at 125 C (.temp 125 in these decks whatever the corner), the divider
-                      ran 13 input periods at N = 11, its clock stopped high, rst rose and was held
-                      10 us, rst fell and the clock restarted 20 ns later, and then out rose on the
-                      9th rising clock edge, the first two output cycles counted 11 and clk2 rose
-                      on the first clock edge and then every second one; else 0. The 10 us hold is
-                      its own deck (maximum step 10 ns); the states are handed on by .ic of every
-                      circuit node at the end of the previous deck (uic).
-
-The input clock is a piecewise-linear source with 60 ps linear ramps (0 to 100 %) through two
-inverters sized as the ring's last stage; it stops high, as the ring does when dco_en is low.
-p and rst come through the kit buffer's Thevenin driver (logara/drive.py); p changes 2.25 input
-periods after each output edge (the reference edge R follows the divider edge by the DTC delay;
-the logic's outputs follow R). Edges are counted at the leaf's clk port. The leaf samples p four input periods before an output edge, and
-the ratio sampled there sets the output cycle that starts at that edge; the expected ratio of each
-output cycle is therefore the ratio applied at that sampling instant.
-
-Loads: out 20 fF (the DTC's input stage and about 100 um of wire), clk2 10 fF (the band-search
-counter's first flop and about 60 um of wire).
-
-Steps: 50 ps maximum in the 468.75 MHz and restart decks (they count edges and integrate charge:
-against 10 ps, pulse width within 0.7 % and power within 1.2 % at tt and ff); 0.03 / f0 in the
-fmax trials (27 ps tt, 20 ps ff, 37.5 ps ss: the trials either side of each corner's result gave
-the same pass and fail at a third of that step).
-"""
+"""Divider part (bench mmd): ratio errors, pulse, clk2, power, top frequency and restart."""
 from __future__ import annotations
 
 import math
@@ -47,12 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-from logara import drive, measure
+from logara import drive, measure, routes, spice
 from logara.spice import Ctx, SimError, read_wrdata, run_deck
 
 F_LOOP = 468.75e6                     # the loop's operating point (N = 9.375 from 50 MHz)
-# The DCO's fastest band per corner (design values; design review R13): the
-# fmax search starts here (or at the DCO part's measured fmax when that ran first).
+# above the ring's fastest band at each corner: every fmax search tries it first and starts
+# there (or at the DCO part's measured fmax when that ran first and is higher)
 F_BAND = {"tt": 1.1e9, "ss": 0.8e9, "ff": 1.5e9}
 T_CLK_EDGE = 60e-12                   # clock ramps, 0 to 100 %
 RING_STAGE = (1.0, 2.0)               # the ring's last stage (wn, wp in um) drives clk
@@ -60,8 +19,6 @@ C_RING = "5f"                         # the output buffer's input and the ring n
 P_DELAY_PERIODS = 2.25                # p changes this many input periods after an output edge
 FIRST_EDGE = 9                        # out rises on the 9th rising clock edge after reset
 SAMPLE_LEAD = 4                       # p is sampled 4 input periods before an output edge
-C_OUT = "20f"
-C_CLK2 = "10f"
 
 MAIN_SEQ = [9, 8, 10, 11, 12, 8]      # output cycles of the 468.75 MHz run, in order
 FMAX_SEQ = [8, 9, 10, 11, 12]         # output cycles of each fmax trial
@@ -172,12 +129,15 @@ def sources(drv: drive.Driver, clk: str, rst_changes, rst_init: int, sched) -> s
 
 
 def dut_lines() -> str:
+    """The leaf and its product loads: out drives the converter's input stage (its own supply,
+    fine code 0) and the fdiv route, clk2 the clk2 route."""
     return (
         "Vddm vddm 0 {vdd}\n"
         "Xdut clk rst p_0 p_1 p_2 out clk2 vddm 0 mmd\n"
-        f"* out load: the DTC's input stage and about 100 um of wire\nCout out 0 {C_OUT}\n"
-        f"* clk2 load: the band-search counter's first flop and about 60 um of wire\n"
-        f"Cclk2 clk2 0 {C_CLK2}\n"
+        "* out: the converter's input stage\n"
+        "Vddl vddl 0 {vdd}\n"
+        "Xld out ld_f 0 0 0 0 0 vddl 0 dtc_front\n"
+        + routes.route("fdiv", "out") + routes.route("clk2", "clk2")
     )
 
 
@@ -290,11 +250,10 @@ def restart_check(clk_rises, out_rises, clk2_rises, n: int, cycles: int,
 def search_fmax(trial, f_start: float, top: float = FMAX_TOP, bisections: int = FMAX_BISECT,
                 down_step: float = FMAX_DOWN_STEP, down: int = FMAX_DOWN
                 ) -> tuple[float, float, dict]:
-    """Highest passing frequency by geometric bisection of [f_start, top * f_start] with
-    trial(f) -> bool. The ends are tried only when needed to make the bracket a measured one:
-    f_start when no trial above it passed (and if it fails, the search steps down by down_step
-    until a trial passes, then bisects again), the top when no trial failed. Returns (highest
-    pass, lowest fail above it, {f: passed})."""
+    """Highest passing frequency with trial(f) -> bool. f_start is tried first: if it passes,
+    geometric bisection of [f_start, top * f_start], the top tried only when no trial failed;
+    if it fails, steps down by down_step until a trial passes, then bisection up to the lowest
+    failure. Returns (highest pass, lowest fail above it, {f: passed})."""
     tried: dict[float, bool] = {}
 
     def t(f):
@@ -311,8 +270,9 @@ def search_fmax(trial, f_start: float, top: float = FMAX_TOP, bisections: int = 
                 hi = mid
         return lo, hi
 
-    lo, hi = bisect(f_start, f_start * top)
-    if lo == f_start and not t(f_start):
+    if t(f_start):
+        lo, hi = bisect(f_start, f_start * top)
+    else:
         hi, lo = f_start, None
         for k in range(1, down + 1):
             f = f_start / down_step ** k
@@ -471,10 +431,16 @@ def _fmax(ctx: Ctx, drv: drive.Driver, results: dict) -> dict[str, float]:
         f_start = dco * 1e6
     runs = {"k": 0}
 
-    def trial(f):
+    def run(f, step):
         runs["k"] += 1
-        ok, _ = fmax_trial(ctx, drv, f"mmd_fmax_{runs['k']}", f, tmax)
-        return ok
+        return fmax_trial(ctx, drv, f"mmd_fmax_{runs['k']}", f, step)[0]
+
+    def trial(f):
+        # the start lies far below the races: the 468.75 MHz runs' step, and the fast one if
+        # it fails there
+        if f == f_start and run(f, TMAX_SLOW):
+            return True
+        return run(f, tmax)
 
     lo, hi, tried = search_fmax(trial, f_start)
     return {"mmd_fmax_mhz": lo / 1e6, "mmd_fmax_step_mhz": (hi - lo) / 1e6,
@@ -517,6 +483,13 @@ def _restart(ctx: Ctx, drv: drive.Driver) -> dict[str, float]:
     return {"mmd_restart_ok": 1.0 if ok else 0.0, "_mmd_restart_reason": why}
 
 
+def _deck_cpu() -> str:
+    """ngspice CPU seconds of this part's decks so far, as text."""
+    with spice._STATS_LOCK:                 # the runner's per-deck record (name, wall, cpu, sim)
+        rows = [(r[0], r[2]) for r in spice._STATS if r[0].startswith("mmd_")]
+    return ", ".join(f"{n} {c:.1f} s" for n, c in rows)
+
+
 MAIN_FIGURES = ("mmd_ratio_errors", "mmd_pulse_ns", "mmd_clk2_ratio_err", "mmd_power_mw")
 ALL_FIGURES = MAIN_FIGURES + ("mmd_fmax_mhz", "mmd_fmax_step_mhz", "mmd_restart_ok")
 
@@ -539,6 +512,7 @@ def run(ctx: Ctx, results: dict) -> dict[str, float]:
                   flush=True)
     except ValueError as err:
         raise SimError(f"mmd: {err}") from err
+    print(f"# mmd: ngspice cpu: {_deck_cpu()}", flush=True)
     for key in (MAIN_FIGURES if ctx.sampled else ALL_FIGURES):
         if key not in figures:
             raise SimError(f"mmd: figure {key} was not measured")

@@ -123,11 +123,12 @@ Xp1b xp_1 ckp rsti pq_1 pb_1 vdd vss mmd_back_k
 Xp2s p_2 ckp xp_2 vdd vss mmd_s1_inv
 Xp2b xp_2 ckp rsti pq_2 pb_2 vdd vss mmd_back_k
 
-* output flop FO: retimes m_0; out sized for the DTC input
+* output flop FO: retimes m_0
 Xfos m_0 ck xo vdd vss mmd_s1_inv
 Xfob xo ck rsti qo qbo vdd vss mmd_back
-Xbo1 qo outb vdd vss mmd_inv wn=0.42 wp=0.84
-Xbo2 outb out vdd vss mmd_inv wn=1.26 wp=2.52
+* output stage: fanout 3 a stage into about 50 fF (the converter's 5/14 um input, 18 fF route)
+Xbo1 qo outb vdd vss mmd_inv wn=1.26 wp=2.52
+Xbo2 outb out vdd vss mmd_inv wn=4 wp=8
 
 * clk2 toggle flop on ck; buffer for the counter's flop
 Xt2s qbt ck xt vdd vss mmd_s1_inv

@@ -202,26 +202,116 @@ def test_scan_plan_holds_the_selects_while_clean_pulses_cross_and_covers_every_p
     assert p["rises"][-1] < p["end"] <= p["tstop"]
 
 
-def test_edges_plan_sets_old_codes_in_quiet_gaps_and_launches_at_10_ns():
-    p = pd.edges_plan(2.25e-12, 72e-12, 0.134e-9, 0.36e-9)
+def test_edges_plan_steps_a_quiet_line_then_chains_early_changes():
+    lsb, tap, front, path = 2.25e-12, 72e-12, 0.134e-9, 0.36e-9
+    p = pd.edges_plan(lsb, tap, front, path)
     times = [c[0] for c in p["changes"]]
     assert all(b - a >= 2 * pd.TR for a, b in zip(times, times[1:]))
-    taus = [e[1] for e in p["events"]]
-    assert taus == [0.3e-9, 0.6e-9, 1.0e-9, 2.0e-9, 1.0e-9]
-    # every early change comes tau after its edge
-    for (kind, tau, old, new), r in zip(p["events"], p["rises"]):
-        assert any(abs(t - (r + tau)) < 1e-15 and pd.split(new) == (tt, ff)
-                   for t, tt, ff in p["changes"])
-    # the product's changes: 10 ns and later after its edge, none before
-    tp = p["t_prod"]
-    prod = [c for c in p["changes"] if c[0] > tp]
-    assert prod[0][0] == pytest.approx(tp + 10e-9)
-    # product codes stay within one DCO period (2.5 ns) of code 0
-    assert max(p["prod_codes"]) * 2.25e-12 <= 2.6e-9
-    # the step events step up by the asked sizes
-    steps = [(n - o) * 2.25e-12 for k, _, o, n in p["events"] if k == "step"]
-    assert steps == pytest.approx([2.4e-9, 1.2e-9, 0.6e-9, 0.3e-9], abs=2.25e-12)
-    # the old code's edge has come out before the change (but for 0.3 ns, where none can)
-    for kind, tau, old, new in p["events"][1:4]:
-        assert old * 2.25e-12 + 0.134e-9 + 0.36e-9 < tau
-    assert p["events"][0][2] == 0
+    # the product's changes come with the line quiet, before the one input edge
+    t_in = p["t_in"]
+    assert p["rises"] == [t_in]
+    prod = [c for c in p["changes"][1:] if c[0] < t_in]
+    assert len(prod) == len(p["prod_codes"]) == 7
+    assert all(p["prod_window"][0] < c[0] < p["prod_window"][1] < t_in for c in prod)
+    # product codes stay within one ring period (2.5 ns) of code 0
+    assert max(p["prod_codes"]) * lsb <= 2.6e-9
+    # the chain: each step 0.08 ns after the selected code's edge came out, by the asked size
+    steps = [e for e in p["events"] if e[0] == "step"]
+    assert [round((n - o) * lsb * 1e9, 2) for _, _, o, n in steps] == [1.2, 0.6, 0.3]
+    for _, tau, old, _ in steps:
+        assert tau == pytest.approx(front + old * lsb + path + 0.08e-9)
+    assert [n for _, _, _, n in steps[:-1]] == [o for _, _, o, _ in steps[1:]]
+    # the row step: row r tap 7 fine 31 to row r + 1 tap 0 fine 0, both behind the edge
+    kind, tau, old, new = p["events"][-1]
+    (t_old, f_old), (t_new, f_new) = pd.split(old), pd.split(new)
+    assert kind == "row" and f_old == 31 and f_new == 0
+    assert t_old % 8 == 7 and t_new == t_old + 1
+    assert front + t_new * tap < tau
+    # the windows follow each other from the input edge to the end
+    w = p["windows"]
+    assert w[0][0] < t_in and w[-1][1] == p["tstop"]
+    assert all(a[1] == b[0] for a, b in zip(w, w[1:]))
+
+
+def test_edge_counts_count_extra_edges_per_part():
+    plan = {"prod_window": (0.0, 4.0), "windows": [(4.0, 5.0), (5.0, 6.0), (6.0, 7.0)]}
+    got = pd.edge_counts([1.0, 4.5, 5.5, 5.6, 8.0], plan)
+    assert got == {"extra": 1, "extra_early": 2, "early_counts": [1, 2, 0]}
+    with pytest.raises(SimError):                              # the input edge never came out
+        pd.edge_counts([1.0, 5.5], plan)
+
+
+# ---- supply, loads, drive ------------------------------------------------------------------------
+
+def test_supply_plan_steps_to_the_span_tap_ahead_of_the_edge():
+    p = pd.supply_plan(76e-12, 0.2e-9, 0.28e-9)
+    assert p["tap"] == 28                                      # 2.1333 ns / 76 ps = 28.07
+    assert p["changes"] == [(0.0, 0, 0), (pytest.approx(0.88e-9), 28, 0)]
+    assert p["width"] == pytest.approx(1 / 468.75e6)
+    assert p["tstop"] > 0.3e-9 + 0.2e-9 + 28 * 76e-12 + 0.28e-9
+    with pytest.raises(ValueError):                            # the edge would arrive first
+        pd.supply_plan(76e-12, 0.2e-9, 2.0e-9)
+
+
+def test_span_of_exits_needs_exactly_two_edges():
+    assert pd.span_of_exits([0.1e-9, 0.85e-9, 3.0e-9], 0.3e-9) == pytest.approx(2.15e-9)
+    with pytest.raises(SimError):
+        pd.span_of_exits([0.85e-9, 3.0e-9, 3.5e-9], 0.3e-9)
+
+
+def _devices(text):
+    """Name -> (model, w, l) of the MOS lines of a netlist."""
+    out = {}
+    for line in text.splitlines():
+        f = line.split()
+        if f and f[0].startswith("X") and len(f) > 5 and "fet_01v8" in f[5]:
+            kv = dict(x.split("=") for x in f[6:] if "=" in x)
+            out[f[0]] = (f[5], kv.get("w"), kv.get("l"), f[1:5])
+    return out
+
+
+def test_ck_load_copies_the_detector_ck_input():
+    leaf = _devices((ROOT / "spice" / "bbpd.sp").read_text())
+    deck = _devices(pd.ck_load("x"))
+    assert set(deck) == {name for name, *_ in pd.CK_INPUT}
+    for name, (model, w, l, pins) in deck.items():
+        assert (model, float(w), float(l)) == (leaf[name][0], float(leaf[name][1]),
+                                               float(leaf[name][2]))
+        # ck becomes the converter's out; arm is held high
+        lpins = ["x" if p == "ck" else p for p in leaf[name][3]]
+        assert (pins[1] == "x") == (lpins[1] == "x")
+        if leaf[name][3][1] == "arm":
+            assert pins[1] == "vpd"
+    assert "Cr_ck x 0 3f" in pd.ck_load("x")
+
+
+def test_divider_stage_sizes_follow_the_divider_leaf():
+    leaf = (ROOT / "spice" / "mmd.sp").read_text()
+    for inst, (wn, wp) in (("Xbo1", pd.MMD_BO1), ("Xbo2", pd.MMD_BO2)):
+        line = next(ln for ln in leaf.splitlines() if ln.startswith(inst + " "))
+        kv = dict(x.split("=") for x in line.split() if "=" in x)
+        assert (float(kv["wn"]), float(kv["wp"])) == (wn, wp)
+    text = pd.input_source("0 0 1n 1.8")
+    assert f"w={pd.MMD_BO2[1]:g} " in text and "Cr_fdiv in 0 18f" in text
+
+
+def test_fine_plan_sets_each_code_after_the_last_pulse():
+    rises, order, changes = pd.fine_plan()
+    assert len(rises) == 33 and sorted(order[:32]) == list(range(32)) and order[32] == 16
+    for (t, tap, f), r, prev, code in zip(changes[1:], rises[1:], rises, order[1:]):
+        assert tap == 0 and f == code
+        assert t == pytest.approx(r - pd.FINE_SET)
+        assert t > prev + pd.FINE_WIDTH + 0.2e-9                # the fine node has fallen
+
+
+def test_figures_of_the_sawtooth_table():
+    c = load("dtc_table_sawtooth.json")
+    d = np.array(c["delays_ps"]) * 1e-12
+    fig = pd.figures(d, {"power": 0.8e-3})
+    # d = 300 + 70 t + 1.1 (70/32) f ps: range 70 * 71 + 1.1 * 70 * 31 / 32, tap 70 ps
+    assert fig["dtc_range_ns"] == pytest.approx((70 * 71 + 1.1 * 70 * 31 / 32) * 1e-3)
+    assert fig["dtc_tap_ps"] == pytest.approx(70.0)
+    assert fig["dtc_span_ratio"] == pytest.approx(1.1)
+    assert fig["dtc_inl_ps"] == pytest.approx(c["inl_peak_ps"], rel=1e-9)
+    assert fig["dtc_lsb_ps"] == pytest.approx(c["gain_ps"], rel=1e-9)
+    assert fig["dtc_power_mw"] == pytest.approx(0.8)

@@ -122,18 +122,19 @@ def test_restart_too_few_output_edges():
 
 def test_search_fmax_bisects_the_bracket():
     lo, hi, tried = pm.search_fmax(lambda f: f < 2.8e9, 1.1e9, top=4.0, bisections=4)
-    # bracket [1.1, 4.4] (ends untried): 2.2 passes, 3.111 fails, 2.616 passes, 2.853 fails
+    # the start 1.1 passes; bracket [1.1, 4.4] (top untried): 2.2 passes, 3.111 fails,
+    # 2.616 passes, 2.853 fails
     m1 = math.sqrt(1.1e9 * 4.4e9)
     m2 = math.sqrt(m1 * 4.4e9)
     m3 = math.sqrt(m1 * m2)
     m4 = math.sqrt(m3 * m2)
     assert math.isclose(lo, m3, rel_tol=1e-12) and math.isclose(hi, m4, rel_tol=1e-12)
-    assert sorted(tried) == sorted([m1, m2, m3, m4])
+    assert sorted(tried) == sorted([1.1e9, m1, m2, m3, m4])
     assert hi / lo <= 4.0 ** (1 / 16) * (1 + 1e-12)
 
 
-def test_search_fmax_tries_the_start_when_nothing_above_passes():
-    # bracket [1, 4]: 2, 1.414, 1.189, 1.091 fail; 1.0 is tried and passes
+def test_search_fmax_tries_the_start_first():
+    # 1.0 is tried first and passes; bracket [1, 4]: 2, 1.414, 1.189, 1.091 fail
     lo, hi, tried = pm.search_fmax(lambda f: f < 1.05e9, 1.0e9, top=4.0, bisections=4)
     assert tried[1.0e9] is True and lo == 1.0e9
     assert math.isclose(hi, 4.0 ** (1 / 16) * 1e9, rel_tol=1e-12)
@@ -142,7 +143,7 @@ def test_search_fmax_tries_the_start_when_nothing_above_passes():
 def test_search_fmax_going_down():
     lo, hi, tried = pm.search_fmax(lambda f: f < 0.9e9, 1.1e9, top=4.0, down_step=1.6,
                                    bisections=4)
-    # above 1.1 all fail, 1.1 fails, 0.6875 passes; bracket [0.6875, 1.1]:
+    # 1.1 fails, 0.6875 passes; bracket [0.6875, 1.1]:
     # 0.8696 P, 0.9780 F, 0.9222 F, 0.8955 P
     m1 = math.sqrt(0.6875e9 * 1.1e9)
     m2 = math.sqrt(m1 * 1.1e9)
@@ -154,7 +155,7 @@ def test_search_fmax_going_down():
 
 
 def test_search_fmax_tries_the_top_when_nothing_failed():
-    # bracket [1, 4]: 2.0 P, 2.83 P, then the top 4.0 is tried and fails
+    # 1.0 P; bracket [1, 4]: 2.0 P, 2.83 P, then the top 4.0 is tried and fails
     lo, hi, tried = pm.search_fmax(lambda f: f < 3.5e9, 1.0e9, top=4.0, bisections=2)
     assert tried[4.0e9] is False and hi == 4.0e9
     assert math.isclose(lo, math.sqrt(2.0e9 * 4.0e9), rel_tol=1e-12)
@@ -241,3 +242,13 @@ def test_sources_drive_every_input():
     # p_2 rises from N = 9 to 12 at 20 ns: the source crosses half-way there
     line = next(ln for ln in text.splitlines() if ln.startswith("Vp_2_drv"))
     assert "1.997000e-08 0 2.003000e-08 1.8" in line
+
+
+def test_outputs_carry_the_product_loads():
+    text = pm.dut_lines()
+    # out drives the converter's input stage (a dtc_front instance, fine code 0) and the fdiv
+    # route; clk2 its route
+    ld = next(ln for ln in text.splitlines() if ln.startswith("Xld "))
+    assert ld.split()[1] == "out" and ld.split()[-1] == "dtc_front"
+    assert ld.split()[3:8] == ["0"] * 5
+    assert "Cr_fdiv out 0 18f" in text and "Cr_clk2 clk2 0 14f" in text
