@@ -248,7 +248,8 @@ def pulse_energy_power(t, i, vdd: float, quiet: tuple[float, float], busy: tuple
 # ------------------------------------------------------------------------------------------------
 # deck 1: fine codes on the input stage and one row
 
-FINE_PER, FINE_WIDTH, FINE_SET = 1.25e-9, 0.3e-9, 0.55e-9   # edge spacing, pulse, code lead
+# edge spacing, pulse, code lead: the previous code leaves no trace at ss
+FINE_PER, FINE_WIDTH, FINE_SET = 1.5e-9, 0.4e-9, 0.75e-9
 
 
 def fine_plan() -> tuple[list[float], list[int], list]:

@@ -29,9 +29,10 @@ HOLD_S = 10e-6                        # rst held with the clock stopped (design 
 RESTART_GAP_S = 20e-9                 # rst falls, the clock starts this much later
 RESTART_TEMP = 125.0
 
-# Maximum time steps. The 468.75 MHz runs only count edges and integrate supply charge; the
-# fmax trials time races, so their step follows the corner's gate speed (which scales like
-# 1 / F_BAND). Convergence: see the module's docstring.
+# Maximum time steps. The 468.75 MHz runs only count edges and integrate supply charge (at tt
+# against 10 ps: pulse within 0.03 %, power within 1.0 %); the fmax trials time races, so their
+# step follows the corner's gate speed, about 1 / F_BAND (at tt the trials either side of the
+# result, and the start, passed and failed alike at a third of it).
 TMAX_SLOW = 50e-12
 TMAX_FAST_PER_HZ = 0.03               # tmax = 0.03 / F_BAND[corner]: 27 ps tt, 20 ps ff, 37.5 ps ss
 
