@@ -681,8 +681,9 @@ def blocks(ctx: Ctx, results: dict) -> dict:
 
 
 def detail(ctx: Ctx, results: dict) -> dict:
-    """The converter's further figures at a corner: span, LSB, tap, power, extra edges, supply
-    sensitivity, and the blocks decks' INL and range at their step against a quarter of it."""
+    """The converter's further figures at a corner: span, LSB, tap and power (from the blocks
+    decks at a quarter of their step), extra edges, supply sensitivity, and the blocks decks' INL
+    and range at their step against a quarter of it."""
     drv = drive.for_bench(ctx, results)
     with ThreadPoolExecutor(max_workers=1) as pool:
         check = pool.submit(delays, ctx, drv, STEP_CHECK, "_q")
@@ -713,11 +714,13 @@ def detail(ctx: Ctx, results: dict) -> dict:
     print(f"# dtc: span code 0 to tap {supply['tap']} (fine 0): {lo * 1e12:.2f} ps at "
           f"{ctx.vdd:.3f} V, {hi * 1e12:.2f} ps at {ctx.vdd + SUPPLY_STEP:.3f} V "
           f"({'shorter' if hi < lo else 'longer'} with more supply)", flush=True)
+    # the converter's own figures from the finer decks (at ff the 10 ps step reads the span
+    # ratio about 0.012 low); the blocks decks' INL and range at both steps
     return {
-        "dtc_span_ratio": fig["dtc_span_ratio"],
-        "dtc_lsb_ps": fig["dtc_lsb_ps"],
-        "dtc_tap_ps": fig["dtc_tap_ps"],
-        "dtc_power_mw": fig["dtc_power_mw"],
+        "dtc_span_ratio": fig_q["dtc_span_ratio"],
+        "dtc_lsb_ps": fig_q["dtc_lsb_ps"],
+        "dtc_tap_ps": fig_q["dtc_tap_ps"],
+        "dtc_power_mw": fig_q["dtc_power_mw"],
         "dtc_extra_edges": float(edges["extra"]),
         "dtc_extra_edges_early": float(edges["extra_early"]),
         "dtc_supply_ps_per_mv": supply["ps_per_mv"],
