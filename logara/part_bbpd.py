@@ -23,7 +23,7 @@ from __future__ import annotations
 
 import numpy as np
 
-from logara import drive
+from logara import drive, routes
 from logara import measure as M
 from logara.spice import Ctx, SimError, read_wrdata, run_deck
 
@@ -32,7 +32,6 @@ FIRST_EDGE_NS = 5.0       # R_0; cycle 0 is a warm-up (arm latch and flop start 
 CK_EDGE_PS = 60.0         # ck source's 0-100 % ramps, before the DTC output stage
 DTC_O1 = (2.0, 5.6)       # DTC output stage (wn, wp in um), as in spice/dtc.sp
 DTC_O2 = (3.0, 8.4)
-C_CK_WIRE = "5f"          # DTC-to-detector wire
 CK_LEAD_PS = 44.5         # ck's source leads by the DTC stage's delay less the ref driver's
                           # (44.6 ps at tt, from this part's run): port timings near the planned
 MAX_SKEW_SPREAD_PS = 0.5  # the ports' skew may move this much from cycle to cycle (dense cycles)
@@ -216,10 +215,7 @@ Vck ck_src 0 PWL(
 {_pwl(pts)}
 + )
 Xdut ck ref late vpd 0 bbpd
-{drive.inverter_pair("ck_src", "ck", "o", DTC_O1, DTC_O2)}Cckw ck 0 {C_CK_WIRE}
-* the late output drives about 20 fF of wire and logic input
-Cl late 0 20f
-.options method=trap
+{drive.inverter_pair("ck_src", "ck", "o", DTC_O1, DTC_O2)}{routes.route("ck")}{routes.route("ref")}{routes.route("late")}.options method=trap
 .tran {fine_step_ps * 1e-12:.3e} {tstop:.6e} 0 {max_step_ps * 1e-12:.3e}
 .control
 set wr_singlescale

@@ -242,6 +242,4 @@ XO1N o1 fin vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * O2: 3.0/8.4 um, fast edge into the detector
 XO2P out o1 vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
 XO2N out o1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* output wire to the detector's ck input: 50 um
-Cwout out vss 5f
 .ends dtc
