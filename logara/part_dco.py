@@ -1,99 +1,59 @@
-"""Blocks bench, part dco: the digitally controlled ring's range, band steps and fine stages.
+"""Blocks and dco benches, part dco: the ring's range, band steps and fine stages.
 
-The real ring (spice/dco.sp: dco_coarse and dco_fine) runs with a load standing in for the
-divider's and the output buffer's inputs on its output: 5 fF each (the output buffer's first
-stage is at most 5 fF; the divider's first TSPC stage is taken as the same).
-
-Codes step inside running transients. A digital sequencer (an XSPICE d_state machine) clocked by
-the ring itself applies one code a period: its clock is tap_0 falling (the NAND's answer to the
-ring output's rising edge), when the fine stage has just finished its rising traversal and the
-coarse path still holds the edge for at least the selector's delay. So every period measured
-from one falling edge of the fine stage's input (node csel) to the next runs under one code,
-and the state read from the sequencer's monitor bits at the period's first edge names it. Band
-codes never change in a running ring (Logara: the design as built, section Modes and
-sequencer states): each band is its own run, started by en. Each run stops on its sequencer's
-last state (a count of ring cycles); its stop time is only a bound.
-
-Three runs a corner (run 1 as two decks: up to the F3 sweep, and from a fresh start the F3
-sweep and all 1; its decks and run 2 share the bench's two ngspice runs at once):
-  1. band 0: the fastest code (fine all 0: fmax, t_min), then the fine stages swept one at a time
-     with the others at mid (F1 0..4, F2 0..32, F3 0..16; mid = F1 2, F2 16, F3 8), all 1.
-     Each sweep starts with one unread period at its first code: the period right after many
-     units switch reads up to 0.3 ps long (F3 8 -> 0, blocks bench at tt: a first F3 step of
-     0.09 ps against 0.44 ps).
-     Between the F2 and F3 sweeps the code returns from F2 32 to mid, so 16 F2 units switch off
-     at once, and stays there 4 periods: f2_settle_ps is the second period's error against the
-     f1:2 state (the same code, reached by F1 cells switching on).
-  2. band 47, fine all 1: the slowest code (fmin, t_max), and the crossing times of all 48 taps,
-     which give every OR cell's rising and falling delay in one run (and the NAND's and the
-     selector's, for the balance figures coarse_*_skew_ps).
-  3. the band whose mid-fine period is nearest 468.75 MHz (estimated from runs 1 and 2): mid,
-     each stage's two ends, mid again, each code after a change held one unread period first:
-     the stages' ranges at the operating point.
-Band periods at mid fine: band 0 is measured in run 1; band k in 1..46 is band B (run 3) plus
-the cells' delays between tap B and tap k (run 2); band 47 is run 2's period less the fine
-stage's all-1 offset at band 0. A cell's delay does not depend on the band or the fine code, and
-every tap carries the same load in every band (tap inverters). Checks printed:
-dco_band0_check_ps (band 0 derived this way less band 0 measured) and
-dco_band47_derived_less_measured_ps (the last cell's lighter load, about -5 ps at tt).
-Ranges: the smaller of band 0's and band B's; steps from band 0's sweeps.
-
-Numerical noise: the mid code recurs (three times in run 1's two decks, twice in run 3);
-dco_noise_ps is the largest spread of one code's periods in a run (it also holds any slow drift of the ring),
-and dco_lsb_over_noise the F3 LSB over it. With a ring free of floating nodes the spread is
-about 0.01 ps (a stand-in fine stage, 5 ps steps: +-0.006 ps a period).
-
-Mismatch samples (SIGNOFF_SEED set): F3 takes only its ends and mid, and run 3 is skipped (band
-47 is the anchor, so the step from band 0 reads about 5 ps large); f3_step_max_ps,
-backstep_max_lsb and k23 are not printed there. This keeps the rows the samples judge
-(f1/f2/f3 margins) for about half the time.
-
-Measurement helpers are here and in logara/measure.py; each is tested in tests/test_part_dco.py.
+Internal node names read (all else is ports): in spice/dco.sp `csel`; in dco_coarse `tap_0` to
+`tap_47`, `x_nand`, `tb_0` to `tb_47`, `trunk1_0` to `trunk1_5`, `g_0` to `g_5`, `s1b_0` to
+`s1b_7`, `s2b_0` to `s2b_5` and `nc_dummy`.
 """
 from __future__ import annotations
 
+import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
+from logara import drive, routes
 from logara import measure as M
 from logara.spice import Ctx, SimError, read_wrdata, run_deck
 
 N_CELLS = 47
 N_BANDS = 48
+N_GROUPS = 6
 F_BITS = {"f1": 4, "f2": 32, "f3": 16}
 MID = {"f1": 2, "f2": 16, "f3": 8}
-LOAD_F = {"mmd": 5e-15, "outbuf": 5e-15}   # stand-ins for the divider and buffer inputs
-TARGET_MHZ = 468.75                       # the loop's test point (N = 9.375)
-# Band 47: ngspice's default reltol (1e-3) and a 10 ps max step. Checked at tt against
-# reltol 1e-4 with 5 ps and 2.5 ps steps (band 47, all fine bits 1): T_max 7104.5 ps against
-# 7084.1 ps (5 ps) and 7077.7 ps (2.5 ps, earlier sizes: 7077.3 at 5 ps), the mean cell step
-# 107.1 ps against 106.6 ps: periods read 0.3 % long, steps 0.5 % large (both on the safe side
-# of fmax and the margins), for 2.4 times fewer time points.
-# Band 0 and band B, where fine steps are read, take 4 ps: at ff with 10 ps (reltol 1e-4) one
-# period's noise is still about +-0.1 ps (F2 steps 2.51 to 2.81 ps, f2_settle_ps 0.14 ps), with
-# 4 ps about +-0.02 ps (F2 steps 2.65 to 2.73 ps, f2_settle_ps 0.02 ps); band-0 deck at ff.
-MAX_STEP = {"band0": 4e-12, "band47": 10e-12, "bandB": 4e-12}  # ngspice max time step (s)
-SEQ_CLK_DELAY = 30e-12   # sequencer clock to output (after tap_0's 50 % crossing)
-DAC_EDGE = 20e-12        # code edges from the sequencer (0-100 %)
-EN_AT = 0.2e-9           # en rises here in every run
-GUARD_PERIOD = {"band0": 4e-9, "band47": 25e-9, "bandB": 8e-9}  # tstop per clock (a bound only)
-# reltol 1e-4 where fine steps are read. The band-0 deck at tt, one netlist at both tolerances:
-# at 1e-3 a period's numerical noise is about +-0.1 ps (F3 steps 0.0 to 0.63 ps for a 0.41 ps
-# mean, the largest F2 step 4.0 ps for a 3.4 ps mean), as large as the f2_settle_ps target;
-# at 1e-4 about +-0.03 ps (F2 steps 3.25 to 3.68 ps), for 2.3 times the run time. Band 47
-# keeps 1e-3 (see above).
-SIM_OPTIONS = {"band0": "method=trap reltol=1e-4 klu", "band47": "method=trap reltol=1e-3 klu",
-               "bandB": "method=trap reltol=1e-4 klu"}
-MON_BITS = 7             # sequencer state index written out in binary for the check
-F2_OFF_HOLD = 4          # periods held at mid after F2 32 -> 16, before the F3 sweep
+TARGET_MHZ = 468.75                # the loop's test point (N = 9.375)
+RING_SUPPLY = "vdd_dco"            # no node may be named vdd (the header's .param vdd)
+LOAD_SUPPLY = "vdda"
+MMD_RATIO = (1, 0, 0)              # p_0..p_2: N = 9
+CLOCK_TREE_F = 0.5e-12             # the buffer's load (specification)
+EN_AT = 0.3e-9
+RST_LOW_AT = 0.1e-9                # the divider leaves reset before the ring starts
+SUPPLY_STEP_V = 0.01
+F2_OFF_HOLD = 3
+SEQ_TAU = 3e-12                  # the counter's switches (C / G)
+GUARD_PERIOD = 4e-9              # a bound on one period at band 0 (tstop only)
 
-# ngspice 45 replaces a node named like a .param ("vdd") on an instance line of more than about
-# 100 nodes by the text "{vdd}", which leaves the dco's supply floating: the supply node of these
-# decks is therefore named vdda.
-SUPPLY = "vdda"
+
+@dataclass(frozen=True)
+class Sim:
+    """Simulator settings of one deck: maximum step (s) and reltol."""
+    max_step: float
+    reltol: float
+    trtol: float = 7.0
+
+    def lines(self, tstop: float) -> list[str]:
+        return [f".options method=trap reltol={self.reltol:g} trtol={self.trtol:g} bypass=1 klu",
+                f".tran {self.max_step:.3g} {tstop:.4g} 0 {self.max_step:.3g}"]
+
+    def finer(self) -> "Sim":
+        """The accuracy check's settings: a quarter of the step, reltol 1e-5."""
+        return Sim(self.max_step / 4, 1e-5)
+
+
+# settings of each kind of deck
+SIM = {"f2": Sim(20e-12, 3e-5), "ring": Sim(20e-12, 1e-4), "band47": Sim(10e-12, 1e-4),
+       "f3": Sim(20e-12, 1e-5)}
 
 
 # ------------------------------------------------------------------ codes and the sequencer
@@ -114,6 +74,9 @@ class State:
             out += [1 if i < n else 0 for i in range(F_BITS[name])]
         return out
 
+    def code(self) -> tuple[int, int, int]:
+        return (self.f1, self.f2, self.f3)
+
 
 def fine_names() -> list[str]:
     return [f"{s}_{i}" for s in ("f1", "f2", "f3") for i in range(F_BITS[s])]
@@ -126,127 +89,303 @@ def band_levels(band: int) -> dict[str, int]:
     g, j = divmod(band, 8)
     lv = {f"cdis_{i}": int(i >= band) for i in range(N_CELLS)}
     lv.update({f"s1_{i}": int(i == j) for i in range(8)})
-    lv.update({f"s2_{i}": int(i == g) for i in range(6)})
+    lv.update({f"s2_{i}": int(i == g) for i in range(N_GROUPS)})
     return lv
 
 
-def state_file_text(states: list[State]) -> str:
-    """d_state file: state i outputs its fine bits, its index (MON_BITS, LSB first) and `done`
-    (1 in the last state only); every clock moves to the next state; the last state stays."""
-    if len(states) > 2 ** MON_BITS:
-        raise ValueError(f"{len(states)} states do not fit {MON_BITS} monitor bits")
-    lines = []
-    last = len(states) - 1
-    for i, st in enumerate(states):
-        bits = st.bits() + [(i >> b) & 1 for b in range(MON_BITS)] + [int(i == last)]
-        word = " ".join("1s" if b else "0s" for b in bits)
-        nxt = min(i + 1, last)
-        for inp in ("0", "1"):
-            lines.append(f"{i} {word} {inp} -> {nxt}")
-    return "\n".join(lines) + "\n"
+def sequence(reads: list[tuple[str, tuple[int, int, int]]], settle_over: int = 2,
+             no_settle: tuple[str, ...] = ()) -> list[State]:
+    """States for reading each (tag, code) in turn, after an unread start-up state at the first
+    code. A code reached by switching more than settle_over units is held one unread period
+    first (the first period after many units switch reads long), except for the tags in
+    no_settle. Ends on pad and done."""
+    if not reads:
+        raise ValueError("nothing to read")
+    first = reads[0][1]
+    states = [State(*first, tag="init")]
+    prev = first
+    for tag, code in reads:
+        if sum(abs(a - b) for a, b in zip(code, prev)) > settle_over and tag not in no_settle:
+            states.append(State(*code, tag="settle"))
+        states.append(State(*code, tag=tag))
+        prev = code
+    states += [State(*prev, tag="pad"), State(*prev, tag="done")]
+    return states
 
 
-def sweep_states(f3_every_code: bool = True) -> list[State]:
-    """Run 1's sequence (state 0 is the start-up state, before the first clock). Without
-    f3_every_code, F3 takes only its two ends (the mismatch samples need its range only)."""
-    z = {"f1": 0, "f2": 0, "f3": 0}
-    one = dict(F_BITS)
-    st = [State(**z, tag="init"), State(**z, tag="fmax")]
-    for stage in ("f1", "f2", "f3"):
-        codes = range(F_BITS[stage] + 1)
-        if stage == "f3" and not f3_every_code:
-            codes = (0, MID["f3"], F_BITS["f3"])
-        first = dict(MID)
-        first[stage] = 0
-        st.append(State(**first, tag="settle"))   # the first period after a change is not read
-        for n in codes:
-            code = dict(MID)
-            code[stage] = n
-            st.append(State(**code, tag=f"{stage}:{n}"))
-        if stage == "f2":
-            # F2 32 -> 16: 16 units switch off at once (f2_settle_ps)
-            st += [State(**MID, tag=f"f2off:{k}") for k in range(1, F2_OFF_HOLD + 1)]
-    st.append(State(**one, tag="all1"))
-    st += [State(**one, tag="pad"), State(**one, tag="done")]
-    return st
+def mid_with(stage: str, n: int) -> tuple[int, int, int]:
+    code = dict(MID)
+    code[stage] = n
+    return (code["f1"], code["f2"], code["f3"])
 
 
-def split_sweep(states: list[State]) -> tuple[list[State], list[State]]:
-    """Run 1 as two decks side by side: up to the F3 sweep (F2's switch-off included), and a
-    fresh start-up state then the F3 sweep to the end. Each deck ends on pad and done."""
-    tags = [s.tag for s in states]
-    cut = tags.index("f3:0") - 1            # the F3 sweep's unread first period
-    if states[cut].tag != "settle":
-        raise ValueError("the F3 sweep does not start with an unread period")
-    last = states[cut - 1]
-    head = states[:cut] + [State(last.f1, last.f2, last.f3, "pad"), State(last.f1, last.f2, last.f3, "done")]
-    tail = [State(0, 0, 0, "init")] + states[cut:]
-    return head, tail
+ALL_ONE = (F_BITS["f1"], F_BITS["f2"], F_BITS["f3"])
 
 
-def range_states() -> list[State]:
-    """Run 3's sequence: mid, each stage's two ends (others at mid), mid again; every code
-    after a change is held one unread period first (many units switch at each)."""
-    st = [State(**MID, tag="init"), State(**MID, tag="mid")]
-    for stage in ("f1", "f2", "f3"):
-        for n in (0, F_BITS[stage]):
-            code = dict(MID)
-            code[stage] = n
-            st += [State(**code, tag="settle"), State(**code, tag=f"{stage}:{n}")]
-    st += [State(**MID, tag="settle"), State(**MID, tag="mid")]
-    st += [State(**MID, tag="pad"), State(**MID, tag="done")]
-    return st
+def f2_reads(codes) -> list[tuple[str, tuple[int, int, int]]]:
+    return [(f"f2:{n}", mid_with("f2", n)) for n in codes]
 
 
-def slow_states() -> list[State]:
-    """Run 2's sequence (clocked by csel falling, codes constant): it only counts to the stop."""
-    one = dict(F_BITS)
-    return [State(**one, tag="init"), State(**one, tag="first"), State(**one, tag="done")]
+def f3_ends() -> list[tuple[str, tuple[int, int, int]]]:
+    return [(f"f3:{n}", mid_with("f3", n)) for n in (0, F_BITS["f3"])]
 
 
-# ------------------------------------------------------------------ deck
-def ring_body(ctx: Ctx, band: int, states: list[State], clock_node: str, probes: list[str],
-              max_step: float, tstop: float, out_file: str,
-              options: str = SIM_OPTIONS["band0"]) -> str:
+def ring_reads() -> list[tuple[str, tuple[int, int, int]]]:
+    """The blocks part's ring run at band 0: the fastest code, F1 every code (mid at F1 2), all
+    ones."""
+    reads = [("fmax", (0, 0, 0))]
+    reads += [(f"f1:{n}", mid_with("f1", n)) for n in range(F_BITS["f1"] + 1)]
+    return reads + [("all1", ALL_ONE)]
+
+
+# ------------------------------------------------------------------ the coarse leaf, pruned
+def spice_lines(text: str) -> list[str]:
+    """Netlist lines with continuations joined and comments dropped."""
+    out: list[str] = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not out:
+                raise ValueError("a continuation line opens the netlist")
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line.split(" $ ")[0].rstrip())
+    return out
+
+
+def subckt(text: str, name: str) -> tuple[list[str], list[str]]:
+    """Ports and element lines of subcircuit `name` (no nested definitions)."""
+    lines = spice_lines(text)
+    for i, line in enumerate(lines):
+        tok = line.split()
+        if tok[0].lower() == ".subckt" and tok[1] == name:
+            ports = [t for t in tok[2:] if "=" not in t]
+            body = []
+            for inner in lines[i + 1:]:
+                low = inner.split()[0].lower()
+                if low == ".ends":
+                    return ports, body
+                if low == ".subckt":
+                    raise ValueError(f"subcircuit {name} holds a nested definition")
+                body.append(inner)
+            raise ValueError(f"subcircuit {name} has no .ends")
+    raise ValueError(f"no subcircuit {name} in the netlist")
+
+
+def element_nodes(line: str) -> list[str]:
+    """The nodes of an element line: X (subcircuit or kit device), M, C, R."""
+    tok = line.split()
+    kind = tok[0][0].upper()
+    if kind == "X":
+        plain = [t for t in tok[1:] if "=" not in t]
+        if len(plain) < 2:
+            raise ValueError(f"instance without nodes: {line}")
+        return plain[:-1]
+    if kind == "M":
+        return tok[1:5]
+    if kind in "CR":
+        return tok[1:3]
+    raise ValueError(f"element kind {kind} is not read here: {line}")
+
+
+def live_nodes(band: int) -> set[str]:
+    """dco_coarse nodes that switch in the given band: the NAND, taps 0..band with their tap
+    inverters, the 8:1 trunks whose selected tap switches, their group inverters and the
+    output."""
+    g_sel, j = divmod(band, 8)
+    nodes = {"fb", "x_nand", "out"}
+    nodes |= {f"tap_{k}" for k in range(band + 1)} | {f"tb_{k}" for k in range(band + 1)}
+    nodes |= {f"trunk1_{g}" for g in range(g_sel + 1)} | {f"g_{g}" for g in range(g_sel + 1)}
+    del j
+    return nodes
+
+
+def code_nodes() -> set[str]:
+    """The static code complements inside dco_coarse, kept with their inverters and wires."""
+    return {f"s1b_{i}" for i in range(8)} | {f"s2b_{g}" for g in range(N_GROUPS)}
+
+
+def held_nodes(band: int) -> dict[str, str]:
+    """Static dco_coarse nodes next to the switching ones, and the rail each sits at in the
+    given band: taps past the band are held high, so their tap inverters' outputs are low, and
+    the groups past the selected one see a low trunk, so their group inverters are high."""
+    g_sel = band // 8
+    held = {f"tb_{k}": "vss" for k in range(band + 1, N_BANDS)}
+    held.update({f"g_{g}": "vdd" for g in range(g_sel + 1, N_GROUPS)})
+    return held
+
+
+def pruned_coarse(text: str, band: int, name: str) -> str:
+    """dco_coarse cut down to what switches in `band`: every element of the leaf that touches a
+    switching node, copied as it is, with the static nodes beside them tied to their rails, and
+    the code complements with their inverters.
+    A node of the copy that is none of these, a port or the output of the last active cell
+    (held high by it) fails: the leaf has changed beyond what the bench knows."""
+    ports, body = subckt(text, "dco_coarse")
+    live, held, kept = live_nodes(band), held_nodes(band), code_nodes()
+    inside = {n for line in body for n in element_nodes(line)}
+    missing = sorted(n for n in live | kept if n not in inside)
+    if missing:
+        raise ValueError("dco_coarse lacks the nodes " + ", ".join(missing))
+    allowed = (live | kept | set(held) | set(ports)
+               | {f"tap_{band + 1}" if band < N_CELLS else "nc_dummy"})
+    out = []
+    for line in body:
+        nodes = element_nodes(line)
+        unknown = [n for n in nodes if n not in allowed]
+        if not any(n in live for n in nodes):
+            # a code complement's own inverter and wire; its gates on static trunks stay out
+            if not (any(n in kept for n in nodes) and not unknown):
+                continue
+        if unknown:
+            raise ValueError(f"dco_coarse element {line.split()[0]} meets {', '.join(unknown)}, "
+                             "a node the pruned copy does not know")
+        tok = line.split()
+        n_nodes = len(nodes)
+        tok[1:1 + n_nodes] = [held.get(n, n) for n in nodes]
+        out.append(" ".join(tok))
+    head = f".subckt {name} " + " ".join(ports)
+    return "\n".join([f"* dco_coarse of band {band}: its switching elements only", head]
+                     + out + [f".ends {name}"]) + "\n"
+
+
+# ------------------------------------------------------------------ decks
+@dataclass
+class Ring:
+    """What one ring deck runs: the band, whole or pruned, the sequencer's states and clock,
+    the probes written out, the settings and the ring's supply offset."""
+    name: str
+    band: int
+    states: list[State]
+    pruned: bool
+    clock: tuple[str, str]          # (probe, "rise" or "fall") that steps the sequencer
+    probes: list[str]
+    sim: Sim
+    guard_period: float             # a bound on one period (tstop only)
+    supply_offset: float = 0.0
+
+
+def node(ring: Ring, name: str) -> str:
+    """A probe's node name in the deck: csel and the coarse taps sit under xdco when whole."""
+    if name in ("out", "en"):
+        return name
+    if ring.pruned:
+        return name if name == "csel" else f"xcoarse.{name}"
+    return f"xdco.{name}" if name == "csel" else f"xdco.xcoarse.{name}"
+
+
+def ring_nodes(codes: list[str]) -> list[str]:
+    return (["en", "out"] + [f"cdis_{i}" for i in range(N_CELLS)] + [f"s1_{i}" for i in range(8)]
+            + [f"s2_{i}" for i in range(N_GROUPS)] + codes + [RING_SUPPLY, "0"])
+
+
+def level_pwl(values: list[int], var: str) -> str:
+    """pwl() of a count: the running total of `values` (0/1 increments) at each integer, linear
+    in between; only the corners are written."""
+    total = np.concatenate(([0], np.cumsum(values))).astype(int)
+    pts = [(-1000, total[0]), (0, total[0])]
+    for i in range(1, total.size):
+        slope_in = total[i] - total[i - 1]
+        slope_out = total[i + 1] - total[i] if i + 1 < total.size else 0
+        if slope_in != slope_out or i == total.size - 1:
+            pts.append((i, total[i]))
+    pts.append((total.size + 1000, total[-1]))      # flat past the ends
+    return f"pwl(v({var}), " + ", ".join(f"{x}, {y}" for x, y in pts) + ")"
+
+
+def sequencer_lines(states: list[State], clock: str, edge: str, vdd: float,
+                    ramp_rise: float, ramp_fall: float) -> list[str]:
+    """A sequencer of analog elements only (an XSPICE device would hold every step to a
+    seventh of its error tolerance). A master-slave pair counts clock edges: seq_next takes
+    seq_count + 1 while the clock is before its edge, and seq_count takes seq_next once the
+    clock is past it (the two switches never conduct together, so each edge adds exactly one).
+    Two followers move one unit a source ramp behind the count, and each fine code's source is
+    its bit of the state, rising on the rising follower and falling on the falling one."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"clock edge must be rise or fall, not {edge}")
+    # pwl() extrapolates its end segments: flat guard points at +-100 V
+    before = f"pwl(v({clock}), -100, 1, {0.25 * vdd:.4g}, 1, {0.35 * vdd:.4g}, 0, 100, 0)"
+    after = f"pwl(v({clock}), -100, 0, {0.65 * vdd:.4g}, 0, {0.75 * vdd:.4g}, 1, 100, 1)"
+    if edge == "fall":
+        before, after = after, before
+    g = f"{1e-12 / SEQ_TAU:.4g}"
+    L = [f"* sequencer: one state a clock, on the {edge} of {clock}",
+         f"Bseq_next 0 seq_next I = {g}*{before}*(v(seq_count)+1-v(seq_next))",
+         "Cseq_next seq_next 0 1p",
+         "Rseq_next seq_next 0 1e9",
+         f"Bseq_count 0 seq_count I = {g}*{after}*(v(seq_next)-v(seq_count))",
+         "Cseq_count seq_count 0 1p",
+         "Rseq_count seq_count 0 1e9"]
+    for tag, ramp in (("r", ramp_rise), ("f", ramp_fall)):
+        ramp = max(ramp, 1e-12)
+        L += [f"Bseq_{tag} 0 seq_{tag} I = {1e-12 / ramp:.6g}*tanh(50*(v(seq_count)-v(seq_{tag})))",
+              f"Cseq_{tag} seq_{tag} 0 1p",
+              f"Rseq_{tag} seq_{tag} seq_count 1e9"]
+    L.append(".nodeset v(seq_next)=0 v(seq_count)=0 v(seq_r)=0 v(seq_f)=0")
+    bits = np.array([st.bits() for st in states])
+    for j, name in enumerate(fine_names()):
+        col = bits[:, j]
+        rises = [int(col[i + 1] > col[i]) for i in range(col.size - 1)]
+        falls = [int(col[i + 1] < col[i]) for i in range(col.size - 1)]
+        expr = f"{int(col[0])}"
+        if any(rises):
+            expr += " + " + level_pwl(rises, "seq_r")
+        if any(falls):
+            expr += " - " + level_pwl(falls, "seq_f")
+        L.append(f"B{name}_src {name}_src 0 V = {vdd:.6g}*({expr})")
+    return L
+
+
+def ring_body(ctx: Ctx, drv: drive.Driver, ring: Ring, out_file: str) -> str:
+    """Deck body: the ring (whole, or its coarse leaf pruned to the band), its loads as in the
+    product, every input through the kit buffer's driver, a sequencer stepping the fine codes."""
     vdd = ctx.vdd
-    lv = band_levels(band)
-    L = [f"* DCO ring, band {band}, {len(states)} sequencer states",
-         f"Vdd {SUPPLY} 0 {{vdd}}",
-         f"Ven en 0 pwl(0 0 {EN_AT:.4g} 0 {EN_AT + DAC_EDGE:.4g} {{vdd}})"]
-    for name, v in lv.items():
-        L.append(f"V{name} {name} 0 {'{vdd}' if v else '0'}")
-    nodes = (["en", "out"] + [f"cdis_{i}" for i in range(N_CELLS)] + [f"s1_{i}" for i in range(8)]
-             + [f"s2_{i}" for i in range(6)] + fine_names() + [SUPPLY, "0"])
-    L.append("Xdco " + " ".join(nodes) + " dco")
-    L.append(f"Cmmd out 0 {LOAD_F['mmd']:.3g} $ divider input stand-in (first TSPC stage)")
-    L.append(f"Cbuf out 0 {LOAD_F['outbuf']:.3g} $ output buffer's first stage (<= 5 fF)")
-    mon = [f"mon_{b}" for b in range(MON_BITS)]
-    outs = fine_names() + mon + ["done"]
-    qs = [f"q_{i}" for i in range(len(outs))]
-    L += ["* sequencer: one state a clock; clock = the falling edge of " + clock_node,
-          "Vzero zero 0 0",
-          f"Aclk [{clock_node} zero] [dclkn dzero] dco_adc",
-          "Ainv dclkn dclk dco_inv",
-          f"Asm [dzero] dclk dzero [{' '.join(qs)}] dco_sm",
-          f"Adac [{' '.join(qs)}] [{' '.join(outs)}] dco_dac",
-          f".model dco_adc adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} "
-          "rise_delay=1e-12 fall_delay=1e-12)",
-          ".model dco_inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
-          f".model dco_sm d_state(clk_delay={SEQ_CLK_DELAY:.3g} reset_delay=1e-12 "
-          'state_file="states.txt" reset_state=0)',
-          f".model dco_dac dac_bridge(out_low=0 out_high={vdd:.4g} t_rise={DAC_EDGE:.3g} "
-          f"t_fall={DAC_EDGE:.3g})",
-          f".options {options}",
-          f".tran {max_step:.3g} {tstop:.4g} 0 {max_step:.3g}",
-          ".control",
-          # only the written vectors: with every node kept a deck took 1.3 GB (doc/failures.md)
-          "save " + " ".join(f"v({p})" for p in probes + mon + ["done"]),
+    supply = "{vdd}" if ring.supply_offset == 0 else f"{{vdd+{ring.supply_offset:.4g}}}"
+    L = [f"* DCO ring, band {ring.band}{' (coarse leaf pruned)' if ring.pruned else ''}, "
+         f"{len(ring.states)} sequencer states",
+         f"Vring {RING_SUPPLY} 0 {supply}",
+         f"Vload {LOAD_SUPPLY} 0 {{vdd}}",
+         drv.comment().rstrip(),
+         drv.drive("en", drv.pwl([(EN_AT, 1)], 0, start=True)).rstrip()]
+    for name, level in band_levels(ring.band).items():
+        L.append(drv.drive(name, drv.pwl([], level)).rstrip())
+    codes = fine_names()
+    if ring.pruned:
+        cname = f"dco_coarse_b{ring.band}"
+        L.append(pruned_coarse(ctx.netlist.read_text(), ring.band, cname).rstrip())
+        band_ports = ring_nodes([])[2:-2]
+        L.append("Xcoarse en out csel " + " ".join(band_ports) + f" {RING_SUPPLY} 0 {cname}")
+        L.append("Xfine csel out " + " ".join(codes) + f" {RING_SUPPLY} 0 dco_fine")
+    else:
+        L.append("Xdco " + " ".join(ring_nodes(codes)) + " dco")
+    # loads of the ring's output as in the product
+    L += ["* loads: the divider running at N = 9, the buffer into the clock tree",
+          drv.drive("rst", drv.pwl([(RST_LOW_AT, 0)], 1, start=True)).rstrip()]
+    for i, bit in enumerate(MMD_RATIO):
+        L.append(drv.drive(f"p_{i}", drv.pwl([], bit)).rstrip())
+    L += [f"Xmmd out rst p_0 p_1 p_2 fdiv clk2 {LOAD_SUPPLY} 0 mmd",
+          routes.route("fdiv").rstrip(), routes.route("clk2").rstrip(),
+          drv.drive("oe", drv.pwl([], 1)).rstrip(),
+          f"Xbuf out oe clk_out {LOAD_SUPPLY} 0 outbuf",
+          f"Cload clk_out 0 {CLOCK_TREE_F:.3g} $ the clock tree (specification)",
+          routes.route("dco_out", "out").rstrip()]
+    L += sequencer_lines(ring.states, node(ring, ring.clock[0]), ring.clock[1], vdd,
+                         drv.ramp_rise, drv.ramp_fall)
+    for c in codes:
+        L.append(drv.series(f"{c}_src", c).rstrip())
+    tstop = EN_AT + ring.guard_period * (len(ring.states) + 2)
+    probes = [node(ring, p) for p in ring.probes]
+    vecs = " ".join(f"v({p})" for p in probes + ["seq_count"])
+    L += ring.sim.lines(tstop)
+    L += [".control",
+          f"save {vecs}",
           "set wr_singlescale",
           # the stop prints "doAnalyses: Too many iterations without convergence" as it halts
-          # the run; the data are identical to a run ended by tstop at the same time (checked)
-          f"stop when v(done) > {vdd / 2:.4g}",
+          f"stop when v(seq_count) > {len(ring.states) - 1.5:.1f}",
           "run",
-          f"wrdata {out_file} " + " ".join(f"v({p})" for p in probes + mon + ["done"]),
+          f"wrdata {out_file} {vecs}",
           ".endc"]
     return "\n".join(L) + "\n"
 
@@ -256,59 +395,49 @@ class Run:
     t: np.ndarray
     wave: dict[str, np.ndarray]
     states: list[State]
-    folder: Path
     vdd: float
+    name: str = ""
     extra: dict = field(default_factory=dict)
 
 
-def run_ring(ctx: Ctx, name: str, band: int, states: list[State], clock_node: str,
-             probes: list[str], max_step: float, guard_period: float,
-             options: str = SIM_OPTIONS["band0"]) -> Run:
-    tstop = EN_AT + guard_period * (len(states) + 1)
-    body = ring_body(ctx, band, states, clock_node, probes, max_step, tstop, f"{name}.txt",
-                     options)
-    folder = ctx.dir / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "states.txt").write_text(state_file_text(states))
-    folder = run_deck(ctx, name, body, levels=["dco"])
-    data = read_wrdata(folder / f"{name}.txt")
-    cols = probes + [f"mon_{b}" for b in range(MON_BITS)] + ["done"]
+def run_ring(ctx: Ctx, drv: drive.Driver, ring: Ring) -> Run:
+    body = ring_body(ctx, drv, ring, f"{ring.name}.txt")
+    folder = run_deck(ctx, ring.name, body, levels=["dco"])
+    data = read_wrdata(folder / f"{ring.name}.txt")
+    cols = ring.probes + ["seq_count"]
     if data.shape[1] != len(cols) + 1:
-        raise SimError(f"{name}: expected {len(cols) + 1} columns, got {data.shape[1]}")
+        raise SimError(f"{ring.name}: expected {len(cols) + 1} columns, got {data.shape[1]}")
     wave = {c: data[:, i + 1] for i, c in enumerate(cols)}
     t = data[:, 0]
-    if wave["done"][-1] < ctx.vdd / 2:
-        raise SimError(f"{name}: the sequencer did not reach its last state by "
+    if wave["seq_count"][-1] < len(ring.states) - 1.5:
+        raise SimError(f"{ring.name}: the sequencer did not reach its last state by "
                        f"{t[-1] * 1e9:.3g} ns (ring stopped or too slow)")
-    return Run(t, wave, states, folder, ctx.vdd)
+    return Run(t, wave, ring.states, ctx.vdd, ring.name)
 
 
 # ------------------------------------------------------------------ measurements (tested)
-def monitor_at(t, mon: list[np.ndarray], at, vdd: float) -> np.ndarray:
-    """Sequencer state index at the times `at`, from the monitor bit waveforms (LSB first).
-
-    A bit between 20 % and 80 % of vdd at a sampling time is no level: ValueError."""
+def count_at(t, count, at, tol: float = 0.1) -> np.ndarray:
+    """Sequencer state index (the count of clock edges) at the times `at`. A count more than
+    tol from a whole number at a sampling time is no state: ValueError."""
     at = np.asarray(at, dtype=float)
     if at.size and (at.min() < t[0] or at.max() > t[-1]):
         raise ValueError("a sampling time lies outside the record")
-    idx = np.zeros(at.size, dtype=int)
-    for b, w in enumerate(mon):
-        v = np.interp(at, t, w)
-        if np.any((v > 0.2 * vdd) & (v < 0.8 * vdd)):
-            raise ValueError(f"monitor bit {b} is between levels at a sampling time")
-        idx += (v >= 0.5 * vdd).astype(int) << b
-    return idx
+    c = np.interp(at, t, count)
+    idx = np.rint(c)
+    if np.any(np.abs(c - idx) > tol):
+        raise ValueError("the sequencer's count is between states at a sampling time")
+    return idx.astype(int)
 
 
-def state_periods(t, ref, mon: list[np.ndarray], vdd: float) -> dict[int, list[float]]:
+def state_periods(t, ref, count, vdd: float) -> dict[int, list[float]]:
     """Periods of `ref` (falling edge to falling edge at vdd/2) grouped by the sequencer state
-    read at each period's first edge; a period whose end edge shows a state other than this one
-    or the next is dropped (a state that lasted less than a period). Needs >= 2 edges."""
+    at each period's first edge; a period whose end edge shows a state other than this one or
+    the next is dropped (a state that lasted less than a period). Needs >= 2 edges."""
     falls = M.crossings(t, ref, vdd / 2, "fall")
     if falls.size < 2:
         raise ValueError(f"need 2 falling edges, found {falls.size}")
-    s0 = monitor_at(t, mon, falls[:-1], vdd)
-    s1 = monitor_at(t, mon, falls[1:], vdd)
+    s0 = count_at(t, count, falls[:-1])
+    s1 = count_at(t, count, falls[1:])
     out: dict[int, list[float]] = {}
     for a, b, p in zip(s0, s1, np.diff(falls)):
         if b in (a, a + 1):
@@ -316,35 +445,45 @@ def state_periods(t, ref, mon: list[np.ndarray], vdd: float) -> dict[int, list[f
     return out
 
 
-def tap_delays(t, taps: list[np.ndarray], vdd: float, t_from: float) -> tuple[np.ndarray, np.ndarray]:
-    """Delays from tap_0 to every tap, for a tap_0 falling edge and for a rising edge.
+def cell_delays(t, taps: list[np.ndarray], vdd: float, t_from: float,
+                clean_from: int = 2) -> tuple[np.ndarray, np.ndarray]:
+    """Falling and rising delay of every cell (tap_k to tap_k+1) of a ring started at t_from.
 
-    Uses the first falling and the first rising edge of tap_0 after t_from whose edge reaches
-    the last tap before tap_0's next edge of the same polarity. Returns (fall, rise) arrays of
-    len(taps), fall[k] = time of tap_k falling - time of tap_0 falling (the edge that starts at
-    tap_0 falling; OR cells do not invert, so it falls at every tap)."""
-    res = []
-    for edge in ("fall", "rise"):
-        e0 = M.crossings(t, taps[0], vdd / 2, edge)
-        e0 = e0[e0 >= t_from]
-        if e0.size == 0:
-            raise ValueError(f"no {edge} edge of tap_0 after {t_from:g}")
-        found = None
-        for start in e0:
-            d = []
-            for w in taps:
-                ek = M.crossings(t, w, vdd / 2, edge)
-                ek = ek[ek >= start]
-                if ek.size == 0:
-                    break
-                d.append(ek[0] - start)
-            if len(d) == len(taps) and np.all(np.diff(d) > 0):
-                found = np.array(d)
-                break
-        if found is None:
-            raise ValueError(f"no {edge} edge of tap_0 reaches every tap in order")
-        res.append(found)
-    return res[0], res[1]
+    Rising delays come from the first rising traversal. Falling delays of the cells from
+    clean_from on come from the first falling traversal, and those of the first clean_from
+    cells from the second one: the first edge at tap_0 answers the enable, not the ring."""
+    n = len(taps)
+    if not 0 < clean_from < n:
+        raise ValueError(f"clean_from must be 1..{n - 1}")
+    first_fall, second_fall, first_rise = [], [], []
+    for k, w in enumerate(taps):
+        falls = M.crossings(t, w, vdd / 2, "fall")
+        falls = falls[falls > t_from]
+        rises = M.crossings(t, w, vdd / 2, "rise")
+        rises = rises[rises > falls[0]] if falls.size else rises[:0]
+        if falls.size == 0 or rises.size == 0:
+            raise ValueError(f"tap {k} has no falling edge and rising edge after {t_from:g} s")
+        first_fall.append(falls[0])
+        first_rise.append(rises[0])
+        if k <= clean_from:
+            if falls.size < 2:
+                raise ValueError(f"tap {k} has no second falling edge")
+            second_fall.append(falls[1])
+    fall = np.diff(np.array(first_fall))
+    fall[:clean_from] = np.diff(np.array(second_fall))
+    rise = np.diff(np.array(first_rise))
+    if np.any(fall <= 0) or np.any(rise <= 0):
+        raise ValueError("the taps' edges do not follow each other down the chain")
+    return fall, rise
+
+
+def ring_period(t, v, vdd: float, t_from: float) -> float:
+    """The period between the first two falling edges of v after t_from."""
+    falls = M.crossings(t, v, vdd / 2, "fall")
+    falls = falls[falls > t_from]
+    if falls.size < 2:
+        raise ValueError(f"need 2 falling edges after {t_from:g} s, found {falls.size}")
+    return float(falls[1] - falls[0])
 
 
 def edge_skews(t, a, b, vdd: float, t_from: float, invert: bool = False) -> tuple[float, float]:
@@ -368,14 +507,14 @@ def edge_skews(t, a, b, vdd: float, t_from: float, invert: bool = False) -> tupl
     return out[0], out[1]
 
 
-def band_periods(t_band0: float, anchor: int, t_anchor: float, d_fall, d_rise) -> np.ndarray:
-    """Mid-fine period of every band: band 0 measured, band k >= 1 from the anchor band's
-    measured period plus the cells' delays between the anchor's tap and tap k (both edges)."""
-    d = np.asarray(d_fall, dtype=float) + np.asarray(d_rise, dtype=float)
-    if not 1 <= anchor < d.size:
-        raise ValueError(f"anchor band {anchor} must be 1..{d.size - 1}")
-    p = t_anchor + (d - d[anchor])
-    p[0] = t_band0
+def band_table(t0_mid: float, cell_sum, t47_mid: float) -> np.ndarray:
+    """Mid-fine period of every band: band 0 measured, band k in 1..46 band 0 plus the delays
+    (rising and falling) of cells 0..k-1, band 47 measured."""
+    d = np.asarray(cell_sum, dtype=float)
+    if d.size != N_CELLS:
+        raise ValueError(f"need {N_CELLS} cell delays, got {d.size}")
+    p = t0_mid + np.concatenate(([0.0], np.cumsum(d)))
+    p[-1] = t47_mid
     return p
 
 
@@ -427,175 +566,291 @@ def settle_error(after, settled) -> float:
     return float(abs(after[1] - settled.mean()))
 
 
-def noise_spread(groups: list[list[float]]) -> float:
-    """Largest spread (max - min) among groups of periods of one code."""
-    spreads = [max(g) - min(g) for g in groups if len(g) >= 2]
-    if not spreads:
-        raise ValueError("no code was measured twice")
-    return float(max(spreads))
+def ppm_per_mv(t_low: float, t_high: float, dv: float) -> float:
+    """Period change over a supply step, in ppm of the period per mV."""
+    if not (t_low > 0 and t_high > 0 and dv > 0):
+        raise ValueError("periods and the supply step must be positive")
+    return float((t_high - t_low) / t_low * 1e6 / (dv * 1e3))
 
 
-# ------------------------------------------------------------------ the part
-def _periods_by_tag(run: Run, ref: str) -> dict[str, list[float]]:
-    mon = [run.wave[f"mon_{b}"] for b in range(MON_BITS)]
-    by_state = state_periods(run.t, run.wave[ref], mon, run.vdd)
+def periods_by_tag(run: Run, ref: str = "csel") -> dict[str, list[float]]:
+    """The run's periods of `ref` by state tag; every read state must hold one."""
+    by_state = state_periods(run.t, run.wave[ref], run.wave["seq_count"], run.vdd)
     out: dict[str, list[float]] = {}
-    for i, st in enumerate(run.states):
-        if st.tag in ("init", "pad", "done", "settle", "first"):
+    for i, state in enumerate(run.states):
+        if state.tag in ("init", "pad", "done", "settle"):
             continue
         if i not in by_state:
-            raise SimError(f"{run.folder.name}: no clean period for state {i} ({st.tag})")
-        out.setdefault(st.tag, []).extend(by_state[i])
+            raise ValueError(f"{run.name}: no clean period for state {i} ({state.tag})")
+        out.setdefault(state.tag, []).extend(by_state[i])
     return out
 
 
-def _sweep(tags: dict[str, list[float]], stage: str) -> np.ndarray:
-    return np.array([np.mean(tags[f"{stage}:{n}"]) for n in range(F_BITS[stage] + 1)])
+def sweep(tags: dict[str, list[float]], stage: str, codes=None) -> np.ndarray:
+    codes = range(F_BITS[stage] + 1) if codes is None else codes
+    return np.array([np.mean(tags[f"{stage}:{n}"]) for n in codes])
 
 
-def run(ctx: Ctx, results: dict) -> dict:
+# ------------------------------------------------------------------ the blocks part
+CLEAN_FROM = 2                     # cells whose falling delay the second traversal gives
+TAPS = [f"tap_{k}" for k in range(N_BANDS)]
+
+
+def fine_ring(name: str, band: int, states: list[State], sim: Sim, taps: bool = False,
+              supply_offset: float = 0.0) -> Ring:
+    """The pruned ring at `band`, one state a period (taps 0..band written out if asked)."""
+    probes = ["csel", "out"] + (TAPS[:band + 1] if taps else [])
+    return Ring(name, band, states, True, ("out", "rise"), probes, sim, GUARD_PERIOD,
+                supply_offset)
+
+
+def slow_ring(name: str, sim: Sim) -> Ring:
+    """The whole ring at band 47, fine all 1, from its start until the tap after the first
+    clean cells has fallen twice."""
+    states = [State(*ALL_ONE, tag="init"), State(*ALL_ONE, tag="first"),
+              State(*ALL_ONE, tag="done")]
+    return Ring(name, N_BANDS - 1, states, False, (f"tap_{CLEAN_FROM}", "fall"),
+                ["csel", "out"] + TAPS, sim, 25e-9)
+
+
+def slow_figures(run: Run) -> dict:
+    """Band 47's period, the cells' delays and the NAND's and the selector's delays."""
+    t, w, vdd = run.t, run.wave, run.vdd
+    fall, rise = cell_delays(t, [w[x] for x in TAPS], vdd, EN_AT, CLEAN_FROM)
+    t_max = ring_period(t, w[f"tap_{CLEAN_FROM}"], vdd, EN_AT)
+    nand_r, nand_f = edge_skews(t, w["out"], w["tap_0"], vdd, EN_AT, invert=True)
+    sel_r, sel_f = edge_skews(t, w["tap_47"], w["csel"], vdd, EN_AT)
+    return {"t_max": t_max, "fall": fall, "rise": rise, "nand": (nand_r, nand_f),
+            "sel": (sel_r, sel_f)}
+
+
+def run_all(ctx: Ctx, drv: drive.Driver, rings: list[Ring]) -> list[Run]:
+    """The rings' decks, at most spice.MAX_DECKS at once (run_deck holds the rest back)."""
+    with ThreadPoolExecutor(max_workers=len(rings)) as pool:
+        futs = [pool.submit(run_ring, ctx, drv, r) for r in rings]
+        return [f.result() for f in futs]
+
+
+def blocks(ctx: Ctx, results: dict) -> dict:
     try:
-        return _run(ctx, results)
+        return _blocks(ctx, results)
     except ValueError as err:
         raise SimError(f"dco part: {err}") from err
 
 
-def _run(ctx: Ctx, results: dict) -> dict:
-    csel, tap0 = "xdco.csel", "xdco.xcoarse.tap_0"
-    full = not ctx.sampled   # mismatch samples: F3 ends only, no band-B run (see the docstring)
-    # run 1: band 0, fmax and the fine sweeps, in two decks; run 2 beside them
-    head, tail = split_sweep(sweep_states(full))
-    taps = [f"xdco.xcoarse.tap_{k}" for k in range(N_BANDS)]
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        futs = [pool.submit(run_ring, ctx, name, 0, states, tap0, [csel, "out", tap0],
-                            MAX_STEP["band0"], GUARD_PERIOD["band0"], SIM_OPTIONS["band0"])
-                for name, states in (("dco_band0", head), ("dco_band0_f3", tail))]
-        fut2 = pool.submit(run_ring, ctx, "dco_band47", N_BANDS - 1, slow_states(), csel,
-                           [csel, "out"] + taps, MAX_STEP["band47"], GUARD_PERIOD["band47"],
-                           SIM_OPTIONS["band47"])
-        r1 = [f.result() for f in futs]
-        r2 = fut2.result()
-    tags1 = {**_periods_by_tag(r1[0], csel), **_periods_by_tag(r1[1], csel)}
-    t_min = float(np.mean(tags1["fmax"]))
-    sw = {s: _sweep(tags1, s) for s in (("f1", "f2", "f3") if full else ("f1", "f2"))}
-    mid_b0 = [tags1[f"{s}:{MID[s]}"][0] for s in ("f1", "f2", "f3")]
-    f2_off = [tags1[f"f2off:{k}"][0] for k in range(1, F2_OFF_HOLD + 1)]
-    f2_settle = settle_error(f2_off, mid_b0[:1])   # f1:2: mid reached by F1 cells switching on
-    t0_mid = float(np.mean(mid_b0))
-    t0_all1 = float(np.mean(tags1["all1"]))
+def _blocks(ctx: Ctx, results: dict) -> dict:
+    drv = drive.for_bench(ctx, results)
+    half = MID["f2"]
+    rings = [fine_ring("dco_f2_low", 0, sequence(f2_reads(range(half + 1))), SIM["f2"]),
+             fine_ring("dco_f2_high", 0, sequence(f2_reads(range(half, F_BITS["f2"] + 1))
+                                                  + f3_ends()), SIM["f2"]),
+             slow_ring("dco_band47", SIM["band47"]),
+             fine_ring("dco_band0", 0, sequence(ring_reads()), SIM["ring"])]
+    r_low, r_high, r_slow, r_ring = run_all(ctx, drv, rings)
+    low, high, ring = periods_by_tag(r_low), periods_by_tag(r_high), periods_by_tag(r_ring)
+    s = slow_figures(r_slow)
+    ps = 1e12
 
-    # run 2: band 47, fine all 1: fmin and the taps
-    falls = M.crossings(r2.t, r2.wave[csel], ctx.vdd / 2, "fall")
-    if falls.size < 2:
-        raise SimError("band 47: fewer than 2 falling edges at the fine stage's input")
-    t_max = float(falls[1] - falls[0])
-    d_fall, d_rise = tap_delays(r2.t, [r2.wave[x] for x in taps], ctx.vdd, EN_AT)
-    d_sum = d_fall + d_rise
-    t47_mid = t_max - (t0_all1 - t0_mid)   # band 47 at mid fine: the fine stage's offset at band 0
-
-    # coarse balance (band 47 run): each cell's rising and falling delay, the NAND's answer to
-    # the ring output's edges, and the selector from tap_47 to the fine stage's input
-    cell_skew = np.diff(d_rise) - np.diff(d_fall)
-    nand_r, nand_f = edge_skews(r2.t, r2.wave["out"], r2.wave[taps[0]], ctx.vdd, falls[0],
-                                invert=True)
-    sel_r, sel_f = edge_skews(r2.t, r2.wave[taps[-1]], r2.wave[csel], ctx.vdd, EN_AT)
-
-    figures: dict = {}
-    if full:
-        # run 3: the band nearest the target (estimated with band 0 as anchor), measured
-        est = t0_mid + (d_sum - d_sum[0])
-        band_b = min(N_BANDS - 2, max(1, nearest_band(est, TARGET_MHZ * 1e6)))
-        r3 = run_ring(ctx, "dco_bandB", band_b, range_states(), tap0, [csel, "out", tap0],
-                      MAX_STEP["bandB"], GUARD_PERIOD["bandB"], SIM_OPTIONS["bandB"])
-        tags3 = _periods_by_tag(r3, csel)
-        tb_mid = float(np.mean(tags3["mid"]))
-        periods = band_periods(t0_mid, band_b, tb_mid, d_fall, d_rise)
-        # band 47 from its own measurement: in the band 47 run every cell but the last drives
-        # an enabled next cell, while in band k the last active cell drives a disabled one (a
-        # little less load); that offset cancels between bands 1..46 and the anchor only.
-        figures["dco_band47_derived_less_measured_ps"] = float(periods[-1] - t47_mid) * 1e12
-        periods[-1] = t47_mid
-        figures["dco_band0_check_ps"] = float(tb_mid - (d_sum[band_b] - d_sum[0]) - t0_mid) * 1e12
-        figures["dco_band_target"] = float(band_b)
-        figures["dco_band_target_mhz"] = 1e-6 / tb_mid
-    else:
-        # anchor band 47: bands 1..46 then read one last-cell offset (about 5 ps at tt) long,
-        # which makes the step from band 0 read that much larger (on the safe side)
-        periods = band_periods(t0_mid, N_BANDS - 1, t47_mid, d_fall, d_rise)
-        band_b, tags3 = None, None
+    t_min = float(np.mean(ring["fmax"]))
+    t0_mid = float(np.mean(ring[f"f1:{MID['f1']}"]))
+    t0_all1 = float(np.mean(ring["all1"]))
+    t47_mid = s["t_max"] - (t0_all1 - t0_mid)
+    cell = s["fall"] + s["rise"]
+    periods = band_table(t0_mid, cell, t47_mid)
     steps = np.diff(periods)
     if np.any(steps <= 0):
-        raise SimError(f"band periods not increasing: smallest step {steps.min() * 1e12:.3g} ps")
-    coarse_step_max = float(steps.max())
-
-    # fine stages: steps from band 0's sweeps; ranges at band 0 and (full) band B, smaller kept
-    st = {s: stage_sweep(sw[s]) for s in sw}
-    rng = {}
-    for s in ("f1", "f2", "f3"):
-        r_0 = st[s].range if s in st else float(np.mean(tags1[f"f3:{F_BITS['f3']}"])
-                                                 - np.mean(tags1["f3:0"]))
-        if tags3 is not None:
-            r_b = float(np.mean(tags3[f"{s}:{F_BITS[s]}"]) - np.mean(tags3[f"{s}:0"]))
-            rng[s] = min(r_b, r_0)
-        else:
-            rng[s] = r_0
-    f3_lsb = rng["f3"] / F_BITS["f3"] if not full else st["f3"].mean_step
-    groups = [mid_b0] + ([tags3["mid"]] if tags3 is not None else [])
-    noise = noise_spread(groups)
-
-    ps = 1e12
-    spare_600 = 1.0 / 600e6 - t_min
-    figures.update({
-        "fmin_mhz": 1e-6 / t_max,
+        raise SimError(f"band periods not increasing: smallest step {steps.min() * ps:.3g} ps")
+    coarse_max = float(steps.max())
+    f2_steps = np.concatenate((np.diff(sweep(low, "f2", range(half + 1))),
+                               np.diff(sweep(high, "f2", range(half, F_BITS["f2"] + 1)))))
+    st1 = stage_sweep(sweep(ring, "f1"))
+    st2 = stage_sweep(np.concatenate(([0.0], np.cumsum(f2_steps))))
+    f3_range = float(np.mean(high[f"f3:{F_BITS['f3']}"]) - np.mean(high["f3:0"]))
+    if not f3_range > 0:
+        raise SimError(f"F3 does not lengthen the period ({f3_range * ps:.3g} ps)")
+    rng = {"f1": st1.range, "f2": st2.range, "f3": f3_range}
+    mean_step = {"f1": st1.mean_step, "f2": st2.mean_step, "f3": f3_range / F_BITS["f3"]}
+    nand_r, nand_f = s["nand"]
+    sel_r, sel_f = s["sel"]
+    figures = {
+        "fmin_mhz": 1e-6 / s["t_max"],
         "fmax_mhz": 1e-6 / t_min,
+        "f1_margin_pct": margin_pct(rng["f1"], coarse_max),
+        "f2_margin_pct": margin_pct(rng["f2"], st1.largest_step),
+        "f3_margin_pct": margin_pct(rng["f3"], st2.largest_step),
         "t_min_ns": t_min * 1e9,
-        "t_max_ns": t_max * 1e9,
-        "coarse_step_max_ps": coarse_step_max * ps,
+        "t_max_ns": s["t_max"] * 1e9,
+        "coarse_step_max_ps": coarse_max * ps,
         "coarse_step_min_ps": float(steps.min()) * ps,
         "f1_range_ps": rng["f1"] * ps,
-        "f1_step_max_ps": st["f1"].largest_step * ps,
+        "f1_step_max_ps": st1.largest_step * ps,
         "f2_range_ps": rng["f2"] * ps,
-        "f2_step_max_ps": st["f2"].largest_step * ps,
+        "f2_step_max_ps": st2.largest_step * ps,
+        "f2_step_min_ps": float(f2_steps.min()) * ps,
         "f3_range_ps": rng["f3"] * ps,
-        "f3_lsb_ps": f3_lsb * ps,
-        "f1_margin_pct": margin_pct(rng["f1"], coarse_step_max),
-        "f2_margin_pct": margin_pct(rng["f2"], st["f1"].largest_step),
-        "f3_margin_pct": margin_pct(rng["f3"], st["f2"].largest_step),
-        "spare_600_pct": 100.0 * spare_600 / (coarse_step_max + rng["f1"] / 2),
-        "spare_600_ps": spare_600 * ps,
-        "spare_400_ps": (t_max - 2.5e-9) * ps,
-        "coarse_cell_skew_max_ps": float(np.max(np.abs(cell_skew))) * ps,
+        "f3_lsb_ps": mean_step["f3"] * ps,
+        "spare_600_ps": (1.0 / 600e6 - t_min) * ps,
+        "spare_400_ps": (s["t_max"] - 2.5e-9) * ps,
+        "coarse_cell_skew_max_ps": float(np.max(np.abs(s["rise"] - s["fall"]))) * ps,
         "coarse_nand_skew_ps": (nand_r - nand_f) * ps,
         "coarse_sel_skew_ps": (sel_r - sel_f) * ps,
         "coarse_nand_delay_ps": 0.5 * (nand_r + nand_f) * ps,
         "coarse_sel_delay_ps": 0.5 * (sel_r + sel_f) * ps,
-        "f2_settle_ps": f2_settle * ps,
-        "dco_noise_ps": noise * ps,
-        "dco_lsb_over_noise": f3_lsb / max(noise, 1e-16),
-    })
-    if full:
-        # tracking map (design review R6): F2:F3 joined by K23 = round(F2 step / F3 step);
-        # K23 beyond F3's codes is clamped (F3 then cannot bridge an F2 step: f3_margin < 0)
-        k23_meas = st["f2"].mean_step / f3_lsb
-        k23 = int(min(F_BITS["f3"], max(1, round(k23_meas))))
-        back = largest_backstep(tracking_map(sw["f2"], sw["f3"], k23))
-        figures.update({"f3_step_max_ps": st["f3"].largest_step * ps,
-                        "backstep_max_lsb": back / f3_lsb, "k23": k23_meas})
-    figures["_dco_band_period_ns"] = [float(p) * 1e9 for p in periods]
-    figures["_dco_fine_ps"] = {
-        "f1_step": st["f1"].mean_step * ps, "f2_step": st["f2"].mean_step * ps,
-        "f3_step": f3_lsb * ps,
-        "f1_range": rng["f1"] * ps, "f2_range": rng["f2"] * ps, "f3_range": rng["f3"] * ps,
-        "band_target": band_b,
+        "dco_band47_derived_less_measured_ps": float(t0_mid + cell.sum() - t47_mid) * ps,
     }
-    for s in sw:
-        figures["_dco_fine_ps"][f"{s}_steps"] = [float(x) * ps for x in np.diff(sw[s])]
+    figures["_dco_band_period_ns"] = [float(p) * 1e9 for p in periods]
+    figures["_dco_fine_ps"] = {f"{x}_step": mean_step[x] * ps for x in F_BITS}
+    figures["_dco_fine_ps"].update({f"{x}_range": rng[x] * ps for x in F_BITS})
     return figures
 
 
-# bench entries (logara/bench.py)
-blocks = run
+# ------------------------------------------------------------------ the dco bench
+SELECT_BAND = 8                    # the pruned band whose taps place the target band
+SUPPLY_STEP = 0.01                 # V, the supply sensitivity's step
+
+
+def settle_reads() -> list[tuple[str, tuple[int, int, int]]]:
+    """F1 cell 2 on to mid (the reference), F2 to its top, 16 F2 units off, then F3 every code."""
+    reads = [("f1:1", mid_with("f1", 1)), ("mid", mid_with("f1", 2)),
+             ("f2:32", mid_with("f2", F_BITS["f2"]))]
+    reads += [(f"off:{k}", mid_with("f2", MID["f2"])) for k in range(1, F2_OFF_HOLD + 1)]
+    return reads + [(f"f3:{n}", mid_with("f3", n)) for n in range(F_BITS["f3"] + 1)]
+
+
+def extremes_reads() -> list[tuple[str, tuple[int, int, int]]]:
+    return [("fmax", (0, 0, 0)), ("mid", mid_with("f1", 2)), ("all1", ALL_ONE)]
+
+
+def range_reads() -> list[tuple[str, tuple[int, int, int]]]:
+    reads = [("mid", mid_with("f1", 2))]
+    for stage in ("f1", "f2", "f3"):
+        reads += [(f"{stage}:{n}", mid_with(stage, n)) for n in (0, F_BITS[stage])]
+    return reads + [("mid2", mid_with("f1", 2))]
+
+
+def band_estimate(t_sel: float, cells, sel_band: int) -> np.ndarray:
+    """Mid-fine periods of all bands from band sel_band's period and the delays of cells
+    0..sel_band-1 (bands above sel_band at their mean)."""
+    cells = np.asarray(cells, dtype=float)
+    if cells.size != sel_band:
+        raise ValueError(f"need {sel_band} cell delays, got {cells.size}")
+    below = t_sel - np.concatenate((np.cumsum(cells[::-1])[::-1], [0.0]))
+    above = t_sel + cells.mean() * np.arange(1, N_BANDS - sel_band)
+    return np.concatenate((below, above))
+
+
+def nearest_checked(t_b: float, lower: float | None, upper: float, f_hz: float) -> None:
+    """Fails unless the band measured at t_b is nearer 1/f than both its neighbours."""
+    target = 1.0 / f_hz
+    err = abs(t_b - target)
+    for nb in (lower, upper):
+        if nb is not None and abs(nb - target) < err:
+            raise ValueError(f"a neighbouring band ({nb * 1e9:.4f} ns) is nearer the target "
+                             f"than the chosen one ({t_b * 1e9:.4f} ns)")
+
+
+def ring_cells(run: Run, band: int) -> np.ndarray:
+    """Rising plus falling delay of cells 0..band-1 from a pruned ring's taps."""
+    if band <= CLEAN_FROM:
+        raise ValueError(f"band {band} has too few cells for their delays")
+    fall, rise = cell_delays(run.t, [run.wave[x] for x in TAPS[:band + 1]], run.vdd, EN_AT,
+                             CLEAN_FROM)
+    return fall + rise
 
 
 def detail(ctx: Ctx, results: dict) -> dict:
-    return {}
+    try:
+        return _detail(ctx, results)
+    except ValueError as err:
+        raise SimError(f"dco part: {err}") from err
+
+
+def _detail(ctx: Ctx, results: dict) -> dict:
+    drv = drive.for_bench(ctx, results)
+    ps = 1e12
+    acc_f2 = sequence(f2_reads((16, 17, 18)))
+    acc_ring = sequence([("fmax", (0, 0, 0)), ("f1:2", mid_with("f1", 2)),
+                         ("f1:3", mid_with("f1", 3))])
+    sel = sequence([("mid", mid_with("f1", 2)), ("mid2", mid_with("f1", 2))])
+    full = Ring("dco_ring0", 0, sequence(extremes_reads()), False, ("out", "rise"),
+                ["csel", "out"], SIM["ring"], GUARD_PERIOD)
+    rings = [fine_ring("dco_f3", 0, sequence(settle_reads(), no_settle=("off:1",)), SIM["f3"]),
+             full,
+             fine_ring("dco_pruned0", 0, sequence(extremes_reads()), SIM["ring"]),
+             fine_ring("dco_band8", SELECT_BAND, sel, SIM["band47"], taps=True),
+             fine_ring("dco_band8_fine", SELECT_BAND, sel, SIM["band47"].finer(), taps=True),
+             fine_ring("dco_acc_f2", 0, acc_f2, SIM["f2"]),
+             fine_ring("dco_acc_f2_fine", 0, acc_f2, SIM["f2"].finer()),
+             fine_ring("dco_acc_ring", 0, acc_ring, SIM["ring"]),
+             fine_ring("dco_acc_ring_fine", 0, acc_ring, SIM["ring"].finer())]
+    runs = run_all(ctx, drv, rings)
+    r_f3, r_full, r_pruned, r_sel, r_sel_fine = runs[:5]
+    acc = [periods_by_tag(r) for r in runs[5:]]
+
+    # the band nearest the target, its fine ranges and its supply sensitivity
+    sel_tags = periods_by_tag(r_sel)
+    t_sel = float(np.mean(sel_tags["mid2"]))
+    cells = ring_cells(r_sel, SELECT_BAND)
+    band_b = nearest_band(band_estimate(t_sel, cells, SELECT_BAND), TARGET_MHZ * 1e6)
+    reads_b = sequence(range_reads())
+    supply_b = sequence([("mid", mid_with("f1", 2)), ("mid2", mid_with("f1", 2))])
+    r_b, r_hi = run_all(ctx, drv, [
+        fine_ring("dco_bandB", band_b, reads_b, SIM["ring"], taps=band_b > CLEAN_FROM),
+        fine_ring("dco_bandB_supply", band_b, supply_b, SIM["ring"],
+                  supply_offset=SUPPLY_STEP)])
+    tags_b = periods_by_tag(r_b)
+    t_b = float(np.mean(tags_b["mid"] + tags_b["mid2"]))
+    cells_b = ring_cells(r_b, band_b) if band_b > CLEAN_FROM else cells
+    lower = t_b - cells_b[band_b - 1] if band_b >= 1 else None
+    nearest_checked(t_b, lower, t_b + float(np.mean(cells_b)), TARGET_MHZ * 1e6)
+    t_hi = float(np.mean(periods_by_tag(r_hi)["mid2"]))
+
+    # F2's switch-off, F3 every code
+    f3 = periods_by_tag(r_f3)
+    p3 = sweep(f3, "f3")
+    st3 = stage_sweep(p3)
+    f2_mean = (float(np.mean(f3["f2:32"])) - float(np.mean(f3["mid"]))) / MID["f2"]
+    k23_meas = f2_mean / st3.mean_step
+    k23 = int(min(F_BITS["f3"], max(1, round(k23_meas))))
+    p2_top = float(np.mean(f3["mid"])) + f2_mean * np.arange(MID["f2"] + 1)
+    back = largest_backstep(tracking_map(p2_top, p3, k23))
+    f2_settle = settle_error([f3[f"off:{k}"][0] for k in range(1, F2_OFF_HOLD + 1)], f3["mid"])
+
+    # the whole ring against the pruned one
+    whole, pruned = periods_by_tag(r_full), periods_by_tag(r_pruned)
+    agree = {k: (float(np.mean(whole[k])) - float(np.mean(pruned[k]))) * ps
+             for k in ("fmax", "mid", "all1")}
+
+    # accuracy of the blocks part's settings: each at a quarter of the step and reltol 1e-5
+    f2_b, f2_f = (np.diff(sweep(a, "f2", (16, 17, 18))) for a in acc[:2])
+    ring_b, ring_f = acc[2:]
+    f1_b = ring_b["f1:3"][0] - ring_b["f1:2"][0]
+    f1_f = ring_f["f1:3"][0] - ring_f["f1:2"][0]
+    cells_f = ring_cells(r_sel_fine, SELECT_BAND)
+    t_sel_f = float(np.mean(periods_by_tag(r_sel_fine)["mid2"]))
+    figures = {
+        "f2_settle_ps": f2_settle * ps,
+        "f3_lsb_ps": st3.mean_step * ps,
+        "f3_step_max_ps": st3.largest_step * ps,
+        "f3_step_min_ps": float(np.diff(p3).min()) * ps,
+        "f3_range_ps": st3.range * ps,
+        "k23": k23_meas,
+        "backstep_max_lsb": back / st3.mean_step,
+        "dco_band_target": float(band_b),
+        "dco_band_target_mhz": 1e-6 / t_b,
+        "dco_band_target_f1_range_ps": float(np.mean(tags_b["f1:4"]) - np.mean(tags_b["f1:0"])) * ps,
+        "dco_band_target_f2_range_ps":
+            float(np.mean(tags_b["f2:32"]) - np.mean(tags_b["f2:0"])) * ps,
+        "dco_band_target_f3_range_ps":
+            float(np.mean(tags_b["f3:16"]) - np.mean(tags_b["f3:0"])) * ps,
+        "dco_supply_ppm_per_mv": ppm_per_mv(t_b, t_hi, SUPPLY_STEP),
+        "dco_agree_fmax_ps": agree["fmax"],
+        "dco_agree_mid_ps": agree["mid"],
+        "dco_agree_all1_ps": agree["all1"],
+        "dco_f2_step_accuracy_ps": float(np.max(np.abs(f2_b - f2_f))) * ps,
+        "dco_f1_step_accuracy_ps": abs(f1_b - f1_f) * ps,
+        "dco_fmax_accuracy_pct": 100.0 * abs(ring_b["fmax"][0] / ring_f["fmax"][0] - 1.0),
+        "dco_coarse_step_accuracy_ps": float(np.max(np.abs(cells - cells_f))) * ps,
+        "dco_period_accuracy_pct": 100.0 * abs(t_sel / t_sel_f - 1.0),
+    }
+    return figures
