@@ -6,14 +6,12 @@ Internal node names read (all else is ports): in spice/dco.sp `csel`; in dco_coa
 """
 from __future__ import annotations
 
-import re
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
-from pathlib import Path
+from dataclasses import dataclass
 
 import numpy as np
 
-from logara import drive, routes
+from logara import drive, routes, spice
 from logara import measure as M
 from logara.spice import Ctx, SimError, read_wrdata, run_deck
 
@@ -29,8 +27,8 @@ MMD_RATIO = (1, 0, 0)              # p_0..p_2: N = 9
 CLOCK_TREE_F = 0.5e-12             # the buffer's load (specification)
 EN_AT = 0.3e-9
 RST_LOW_AT = 0.1e-9                # the divider leaves reset before the ring starts
-SUPPLY_STEP_V = 0.01
 F2_OFF_HOLD = 3
+START_PERIODS = 2                 # the first period after the start reads 0.4 ps short
 SEQ_TAU = 3e-12                  # the counter's switches (C / G)
 GUARD_PERIOD = 4e-9              # a bound on one period at band 0 (tstop only)
 
@@ -51,9 +49,12 @@ class Sim:
         return Sim(self.max_step / 4, 1e-5)
 
 
-# settings of each kind of deck
-SIM = {"f2": Sim(20e-12, 3e-5), "ring": Sim(20e-12, 1e-4), "band47": Sim(10e-12, 1e-4),
-       "f3": Sim(20e-12, 1e-5)}
+# Settings by figure. Development runs at tt, band 0, all F2 codes: the F2 steps scattered
+# 0.26 ps rms at reltol 1e-4 and 0.06 ps at 3e-5; the dco bench prints each kind's accuracy.
+SIM = {"f2": Sim(20e-12, 3e-5),        # band 0: fmax, F1 and F2 steps, F3's ends: 0.2 ps
+       "ring": Sim(20e-12, 1e-4),      # band B's ranges and the supply step
+       "band47": Sim(10e-12, 3e-5),    # coarse steps 1 ps, fmin 0.1 %
+       "f3": Sim(20e-12, 1e-5)}        # F3 every code, F2's switch-off: 0.02 ps
 
 
 # ------------------------------------------------------------------ codes and the sequencer
@@ -86,23 +87,23 @@ def band_levels(band: int) -> dict[str, int]:
     """cdis, s1 and s2 levels (0/1) of band k = 8 * group + index (thermometer cdis)."""
     if not 0 <= band < N_BANDS:
         raise ValueError(f"band {band} is outside 0..{N_BANDS - 1}")
-    g, j = divmod(band, 8)
-    lv = {f"cdis_{i}": int(i >= band) for i in range(N_CELLS)}
-    lv.update({f"s1_{i}": int(i == j) for i in range(8)})
-    lv.update({f"s2_{i}": int(i == g) for i in range(N_GROUPS)})
-    return lv
+    group, index = divmod(band, 8)
+    levels = {f"cdis_{i}": int(i >= band) for i in range(N_CELLS)}
+    levels.update({f"s1_{i}": int(i == index) for i in range(8)})
+    levels.update({f"s2_{i}": int(i == group) for i in range(N_GROUPS)})
+    return levels
 
 
 def sequence(reads: list[tuple[str, tuple[int, int, int]]], settle_over: int = 2,
              no_settle: tuple[str, ...] = ()) -> list[State]:
-    """States for reading each (tag, code) in turn, after an unread start-up state at the first
-    code. A code reached by switching more than settle_over units is held one unread period
-    first (the first period after many units switch reads long), except for the tags in
-    no_settle. Ends on pad and done."""
+    """States for reading each (tag, code) in turn, after START_PERIODS unread start-up states
+    at the first code. A code reached by switching more than settle_over units is held one
+    unread period first (the first period after many units switch reads long), except for the
+    tags in no_settle. Ends on pad and done."""
     if not reads:
         raise ValueError("nothing to read")
     first = reads[0][1]
-    states = [State(*first, tag="init")]
+    states = [State(*first, tag="init") for _ in range(START_PERIODS)]
     prev = first
     for tag, code in reads:
         if sum(abs(a - b) for a, b in zip(code, prev)) > settle_over and tag not in no_settle:
@@ -130,12 +131,8 @@ def f3_ends() -> list[tuple[str, tuple[int, int, int]]]:
     return [(f"f3:{n}", mid_with("f3", n)) for n in (0, F_BITS["f3"])]
 
 
-def ring_reads() -> list[tuple[str, tuple[int, int, int]]]:
-    """The blocks part's ring run at band 0: the fastest code, F1 every code (mid at F1 2), all
-    ones."""
-    reads = [("fmax", (0, 0, 0))]
-    reads += [(f"f1:{n}", mid_with("f1", n)) for n in range(F_BITS["f1"] + 1)]
-    return reads + [("all1", ALL_ONE)]
+def f1_reads() -> list[tuple[str, tuple[int, int, int]]]:
+    return [(f"f1:{n}", mid_with("f1", n)) for n in range(F_BITS["f1"] + 1)]
 
 
 # ------------------------------------------------------------------ the coarse leaf, pruned
@@ -194,11 +191,10 @@ def live_nodes(band: int) -> set[str]:
     """dco_coarse nodes that switch in the given band: the NAND, taps 0..band with their tap
     inverters, the 8:1 trunks whose selected tap switches, their group inverters and the
     output."""
-    g_sel, j = divmod(band, 8)
+    groups = range(band // 8 + 1)
     nodes = {"fb", "x_nand", "out"}
     nodes |= {f"tap_{k}" for k in range(band + 1)} | {f"tb_{k}" for k in range(band + 1)}
-    nodes |= {f"trunk1_{g}" for g in range(g_sel + 1)} | {f"g_{g}" for g in range(g_sel + 1)}
-    del j
+    nodes |= {f"trunk1_{g}" for g in groups} | {f"g_{g}" for g in groups}
     return nodes
 
 
@@ -211,9 +207,8 @@ def held_nodes(band: int) -> dict[str, str]:
     """Static dco_coarse nodes next to the switching ones, and the rail each sits at in the
     given band: taps past the band are held high, so their tap inverters' outputs are low, and
     the groups past the selected one see a low trunk, so their group inverters are high."""
-    g_sel = band // 8
     held = {f"tb_{k}": "vss" for k in range(band + 1, N_BANDS)}
-    held.update({f"g_{g}": "vdd" for g in range(g_sel + 1, N_GROUPS)})
+    held.update({f"g_{g}": "vdd" for g in range(band // 8 + 1, N_GROUPS)})
     return held
 
 
@@ -397,7 +392,6 @@ class Run:
     states: list[State]
     vdd: float
     name: str = ""
-    extra: dict = field(default_factory=dict)
 
 
 def run_ring(ctx: Ctx, drv: drive.Driver, ring: Ring) -> Run:
@@ -624,6 +618,18 @@ def slow_figures(run: Run) -> dict:
             "sel": (sel_r, sel_f)}
 
 
+def deck_cpu(names: list[str]) -> dict[str, float]:
+    """ngspice CPU seconds of this process's decks of the given names."""
+    with spice._STATS_LOCK:
+        return {row[0]: float(row[2]) for row in spice._STATS if row[0] in names}
+
+
+def print_cpu(names: list[str]) -> None:
+    cpu = deck_cpu(names)
+    print("# dco: ngspice cpu: " + ", ".join(f"{n} {cpu.get(n, 0.0):.1f} s" for n in names),
+          flush=True)
+
+
 def run_all(ctx: Ctx, drv: drive.Driver, rings: list[Ring]) -> list[Run]:
     """The rings' decks, at most spice.MAX_DECKS at once (run_deck holds the rest back)."""
     with ThreadPoolExecutor(max_workers=len(rings)) as pool:
@@ -641,19 +647,21 @@ def blocks(ctx: Ctx, results: dict) -> dict:
 def _blocks(ctx: Ctx, results: dict) -> dict:
     drv = drive.for_bench(ctx, results)
     half = MID["f2"]
-    rings = [fine_ring("dco_f2_low", 0, sequence(f2_reads(range(half + 1))), SIM["f2"]),
-             fine_ring("dco_f2_high", 0, sequence(f2_reads(range(half, F_BITS["f2"] + 1))
-                                                  + f3_ends()), SIM["f2"]),
-             slow_ring("dco_band47", SIM["band47"]),
-             fine_ring("dco_band0", 0, sequence(ring_reads()), SIM["ring"])]
-    r_low, r_high, r_slow, r_ring = run_all(ctx, drv, rings)
-    low, high, ring = periods_by_tag(r_low), periods_by_tag(r_high), periods_by_tag(r_ring)
+    low_reads = [("fmax", (0, 0, 0))] + f1_reads() + f2_reads(range(half + 1))
+    high_reads = f2_reads(range(half, F_BITS["f2"] + 1)) + f3_ends() + [("all1", ALL_ONE)]
+    rings = [fine_ring("dco_low", 0, sequence(low_reads), SIM["f2"]),
+             fine_ring("dco_high", 0, sequence(high_reads), SIM["f2"]),
+             slow_ring("dco_band47", SIM["band47"])]
+    r_low, r_high, r_slow = run_all(ctx, drv, rings)
+    print_cpu([r.name for r in rings])
+    low, high = periods_by_tag(r_low), periods_by_tag(r_high)
+    ring = low
     s = slow_figures(r_slow)
     ps = 1e12
 
-    t_min = float(np.mean(ring["fmax"]))
-    t0_mid = float(np.mean(ring[f"f1:{MID['f1']}"]))
-    t0_all1 = float(np.mean(ring["all1"]))
+    t_min = float(np.mean(low["fmax"]))
+    t0_mid = float(np.mean(low[f"f2:{half}"] + high[f"f2:{half}"]))
+    t0_all1 = float(np.mean(high["all1"]))
     t47_mid = s["t_max"] - (t0_all1 - t0_mid)
     cell = s["fall"] + s["rise"]
     periods = band_table(t0_mid, cell, t47_mid)
@@ -697,7 +705,9 @@ def _blocks(ctx: Ctx, results: dict) -> dict:
         "coarse_nand_delay_ps": 0.5 * (nand_r + nand_f) * ps,
         "coarse_sel_delay_ps": 0.5 * (sel_r + sel_f) * ps,
         "dco_band47_derived_less_measured_ps": float(t0_mid + cell.sum() - t47_mid) * ps,
+        "dco_mid_spread_ps": abs(low[f"f2:{half}"][0] - high[f"f2:{half}"][0]) * ps,
     }
+    figures["dco_blocks_cpu_s"] = sum(deck_cpu([r.name for r in rings]).values())
     figures["_dco_band_period_ns"] = [float(p) * 1e9 for p in periods]
     figures["_dco_fine_ps"] = {f"{x}_step": mean_step[x] * ps for x in F_BITS}
     figures["_dco_fine_ps"].update({f"{x}_range": rng[x] * ps for x in F_BITS})
@@ -705,7 +715,7 @@ def _blocks(ctx: Ctx, results: dict) -> dict:
 
 
 # ------------------------------------------------------------------ the dco bench
-SELECT_BAND = 8                    # the pruned band whose taps place the target band
+SELECT_BAND = 4                    # the pruned band whose taps place the target band
 SUPPLY_STEP = 0.01                 # V, the supply sensitivity's step
 
 
@@ -768,36 +778,33 @@ def detail(ctx: Ctx, results: dict) -> dict:
 def _detail(ctx: Ctx, results: dict) -> dict:
     drv = drive.for_bench(ctx, results)
     ps = 1e12
-    acc_f2 = sequence(f2_reads((16, 17, 18)))
-    acc_ring = sequence([("fmax", (0, 0, 0)), ("f1:2", mid_with("f1", 2)),
-                         ("f1:3", mid_with("f1", 3))])
-    sel = sequence([("mid", mid_with("f1", 2)), ("mid2", mid_with("f1", 2))])
+    acc = sequence([("fmax", (0, 0, 0)), ("f1:2", mid_with("f1", 2)), ("f1:3", mid_with("f1", 3)),
+                    ("f2:17", mid_with("f2", 17)), ("f2:18", mid_with("f2", 18))])
+    sel = sequence([("mid", mid_with("f1", 2))])
     full = Ring("dco_ring0", 0, sequence(extremes_reads()), False, ("out", "rise"),
-                ["csel", "out"], SIM["ring"], GUARD_PERIOD)
+                ["csel", "out"], SIM["f2"], GUARD_PERIOD)
     rings = [fine_ring("dco_f3", 0, sequence(settle_reads(), no_settle=("off:1",)), SIM["f3"]),
              full,
-             fine_ring("dco_pruned0", 0, sequence(extremes_reads()), SIM["ring"]),
-             fine_ring("dco_band8", SELECT_BAND, sel, SIM["band47"], taps=True),
-             fine_ring("dco_band8_fine", SELECT_BAND, sel, SIM["band47"].finer(), taps=True),
-             fine_ring("dco_acc_f2", 0, acc_f2, SIM["f2"]),
-             fine_ring("dco_acc_f2_fine", 0, acc_f2, SIM["f2"].finer()),
-             fine_ring("dco_acc_ring", 0, acc_ring, SIM["ring"]),
-             fine_ring("dco_acc_ring_fine", 0, acc_ring, SIM["ring"].finer())]
+             fine_ring("dco_pruned0", 0, sequence(extremes_reads()), SIM["f2"]),
+             fine_ring("dco_select", SELECT_BAND, sel, SIM["band47"], taps=True),
+             fine_ring("dco_select_fine", SELECT_BAND, sel, SIM["band47"].finer(), taps=True),
+             fine_ring("dco_acc", 0, acc, SIM["f2"]),
+             fine_ring("dco_acc_fine", 0, acc, SIM["f2"].finer())]
     runs = run_all(ctx, drv, rings)
     r_f3, r_full, r_pruned, r_sel, r_sel_fine = runs[:5]
-    acc = [periods_by_tag(r) for r in runs[5:]]
+    acc_b, acc_f = (periods_by_tag(r) for r in runs[5:])
 
     # the band nearest the target, its fine ranges and its supply sensitivity
-    sel_tags = periods_by_tag(r_sel)
-    t_sel = float(np.mean(sel_tags["mid2"]))
+    t_sel = float(np.mean(periods_by_tag(r_sel)["mid"]))
     cells = ring_cells(r_sel, SELECT_BAND)
     band_b = nearest_band(band_estimate(t_sel, cells, SELECT_BAND), TARGET_MHZ * 1e6)
     reads_b = sequence(range_reads())
     supply_b = sequence([("mid", mid_with("f1", 2)), ("mid2", mid_with("f1", 2))])
-    r_b, r_hi = run_all(ctx, drv, [
-        fine_ring("dco_bandB", band_b, reads_b, SIM["ring"], taps=band_b > CLEAN_FROM),
-        fine_ring("dco_bandB_supply", band_b, supply_b, SIM["ring"],
-                  supply_offset=SUPPLY_STEP)])
+    rings_b = [fine_ring("dco_bandB", band_b, reads_b, SIM["ring"], taps=band_b > CLEAN_FROM),
+               fine_ring("dco_bandB_supply", band_b, supply_b, SIM["ring"],
+                         supply_offset=SUPPLY_STEP)]
+    r_b, r_hi = run_all(ctx, drv, rings_b)
+    print_cpu([r.name for r in rings + rings_b])
     tags_b = periods_by_tag(r_b)
     t_b = float(np.mean(tags_b["mid"] + tags_b["mid2"]))
     cells_b = ring_cells(r_b, band_b) if band_b > CLEAN_FROM else cells
@@ -822,12 +829,12 @@ def _detail(ctx: Ctx, results: dict) -> dict:
              for k in ("fmax", "mid", "all1")}
 
     # accuracy of the blocks part's settings: each at a quarter of the step and reltol 1e-5
-    f2_b, f2_f = (np.diff(sweep(a, "f2", (16, 17, 18))) for a in acc[:2])
-    ring_b, ring_f = acc[2:]
-    f1_b = ring_b["f1:3"][0] - ring_b["f1:2"][0]
-    f1_f = ring_f["f1:3"][0] - ring_f["f1:2"][0]
+    f2_b, f2_f = (np.diff(sweep(a, "f2", (16, 17, 18))) for a in (
+        {**acc_b, "f2:16": acc_b["f1:2"]}, {**acc_f, "f2:16": acc_f["f1:2"]}))
+    f1_b = acc_b["f1:3"][0] - acc_b["f1:2"][0]
+    f1_f = acc_f["f1:3"][0] - acc_f["f1:2"][0]
     cells_f = ring_cells(r_sel_fine, SELECT_BAND)
-    t_sel_f = float(np.mean(periods_by_tag(r_sel_fine)["mid2"]))
+    t_sel_f = float(np.mean(periods_by_tag(r_sel_fine)["mid"]))
     figures = {
         "f2_settle_ps": f2_settle * ps,
         "f3_lsb_ps": st3.mean_step * ps,
@@ -838,7 +845,8 @@ def _detail(ctx: Ctx, results: dict) -> dict:
         "backstep_max_lsb": back / st3.mean_step,
         "dco_band_target": float(band_b),
         "dco_band_target_mhz": 1e-6 / t_b,
-        "dco_band_target_f1_range_ps": float(np.mean(tags_b["f1:4"]) - np.mean(tags_b["f1:0"])) * ps,
+        "dco_band_target_f1_range_ps":
+            float(np.mean(tags_b["f1:4"]) - np.mean(tags_b["f1:0"])) * ps,
         "dco_band_target_f2_range_ps":
             float(np.mean(tags_b["f2:32"]) - np.mean(tags_b["f2:0"])) * ps,
         "dco_band_target_f3_range_ps":
@@ -849,8 +857,9 @@ def _detail(ctx: Ctx, results: dict) -> dict:
         "dco_agree_all1_ps": agree["all1"],
         "dco_f2_step_accuracy_ps": float(np.max(np.abs(f2_b - f2_f))) * ps,
         "dco_f1_step_accuracy_ps": abs(f1_b - f1_f) * ps,
-        "dco_fmax_accuracy_pct": 100.0 * abs(ring_b["fmax"][0] / ring_f["fmax"][0] - 1.0),
+        "dco_fmax_accuracy_pct": 100.0 * abs(acc_b["fmax"][0] / acc_f["fmax"][0] - 1.0),
         "dco_coarse_step_accuracy_ps": float(np.max(np.abs(cells - cells_f))) * ps,
         "dco_period_accuracy_pct": 100.0 * abs(t_sel / t_sel_f - 1.0),
+        "dco_detail_cpu_s": sum(deck_cpu([r.name for r in rings + rings_b]).values()),
     }
     return figures

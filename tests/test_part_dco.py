@@ -222,18 +222,19 @@ def test_state_bits_thermometer():
 
 def test_sequence_settles_after_many_units():
     reads = [("a", (2, 16, 8)), ("b", (2, 17, 8)), ("c", (2, 32, 8)), ("d", (2, 16, 8))]
+    start = ["init"] * pd.START_PERIODS
     tags = [s.tag for s in pd.sequence(reads)]
-    assert tags == ["init", "a", "b", "settle", "c", "settle", "d", "pad", "done"]
+    assert tags == start + ["a", "b", "settle", "c", "settle", "d", "pad", "done"]
     tags = [s.tag for s in pd.sequence(reads, no_settle=("d",))]
-    assert tags == ["init", "a", "b", "settle", "c", "d", "pad", "done"]
+    assert tags == start + ["a", "b", "settle", "c", "d", "pad", "done"]
     with pytest.raises(ValueError):
         pd.sequence([])
 
 
 def test_sequences_of_the_parts():
     low = [s.tag for s in pd.sequence(pd.f2_reads(range(17)))]
-    assert low == ["init"] + [f"f2:{n}" for n in range(17)] + ["pad", "done"]
-    ring = pd.sequence(pd.ring_reads())
+    assert low == ["init"] * pd.START_PERIODS + [f"f2:{n}" for n in range(17)] + ["pad", "done"]
+    ring = pd.sequence(pd.f1_reads())
     assert [s.tag for s in ring if s.tag.startswith("f1:")] == [f"f1:{n}" for n in range(5)]
     assert all((s.f2, s.f3) == (16, 8) for s in ring if s.tag.startswith("f1:"))
     settle = pd.sequence(pd.settle_reads(), no_settle=("off:1",))
