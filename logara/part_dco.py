@@ -27,6 +27,7 @@ MMD_RATIO = (1, 0, 0)              # p_0..p_2: N = 9
 CLOCK_TREE_F = 0.5e-12             # the buffer's load (specification)
 EN_AT = 0.3e-9
 RST_LOW_AT = 0.1e-9                # the divider leaves reset before the ring starts
+SEQ_ON_AT = 0.25e-9                # the sequencer counts from here (ff: a start-up glitch)
 F2_OFF_HOLD = 3
 START_PERIODS = 2                 # the first period after the start reads 0.4 ps short
 SEQ_TAU = 3e-12                  # the counter's switches (C / G)
@@ -291,11 +292,12 @@ def level_pwl(values: list[int], var: str) -> str:
 
 
 def sequencer_lines(states: list[State], clock: str, edge: str, vdd: float,
-                    ramp_rise: float, ramp_fall: float) -> list[str]:
+                    ramp_rise: float, ramp_fall: float, start: float) -> list[str]:
     """A sequencer of analog elements only (an XSPICE device would hold every step to a
     seventh of its error tolerance). A master-slave pair counts clock edges: seq_next takes
     seq_count + 1 while the clock is before its edge, and seq_count takes seq_next once the
-    clock is past it (the two switches never conduct together, so each edge adds exactly one).
+    clock is past it (the two switches never conduct together, so each edge adds exactly one);
+    both stay open until `start`, so a glitch of the stopped ring counts nothing.
     Two followers move one unit a source ramp behind the count, and each fine code's source is
     its bit of the state, rising on the rising follower and falling on the falling one."""
     if edge not in ("rise", "fall"):
@@ -307,10 +309,11 @@ def sequencer_lines(states: list[State], clock: str, edge: str, vdd: float,
         before, after = after, before
     g = f"{1e-12 / SEQ_TAU:.4g}"
     L = [f"* sequencer: one state a clock, on the {edge} of {clock}",
-         f"Bseq_next 0 seq_next I = {g}*{before}*(v(seq_count)+1-v(seq_next))",
+         f"Vseq_on seq_on 0 PWL(0 0 {start:.4e} 0 {start + 10e-12:.4e} 1)",
+         f"Bseq_next 0 seq_next I = {g}*v(seq_on)*{before}*(v(seq_count)+1-v(seq_next))",
          "Cseq_next seq_next 0 1p",
          "Rseq_next seq_next 0 1e9",
-         f"Bseq_count 0 seq_count I = {g}*{after}*(v(seq_next)-v(seq_count))",
+         f"Bseq_count 0 seq_count I = {g}*v(seq_on)*{after}*(v(seq_next)-v(seq_count))",
          "Cseq_count seq_count 0 1p",
          "Rseq_count seq_count 0 1e9"]
     for tag, ramp in (("r", ramp_rise), ("f", ramp_fall)):
@@ -367,7 +370,7 @@ def ring_body(ctx: Ctx, drv: drive.Driver, ring: Ring, out_file: str) -> str:
           f"Cload clk_out 0 {CLOCK_TREE_F:.3g} $ the clock tree (specification)",
           routes.route("dco_out", "out").rstrip()]
     L += sequencer_lines(ring.states, node(ring, ring.clock[0]), ring.clock[1], vdd,
-                         drv.ramp_rise, drv.ramp_fall)
+                         drv.ramp_rise, drv.ramp_fall, SEQ_ON_AT)
     for c in codes:
         L.append(drv.series(f"{c}_src", c).rstrip())
     tstop = EN_AT + ring.guard_period * (len(ring.states) + 2)

@@ -253,15 +253,16 @@ def test_level_pwl_corners_only():
 
 def test_sequencer_sources_follow_the_states():
     states = [pd.State(0, 0, 0, "init"), pd.State(1, 0, 0, "a"), pd.State(0, 0, 0, "b")]
-    lines = pd.sequencer_lines(states, "out", "rise", VDD, 100 * PS, 50 * PS)
+    lines = pd.sequencer_lines(states, "out", "rise", VDD, 100 * PS, 50 * PS, 0.25 * NS)
     src = {ln.split()[0]: ln for ln in lines if ln.startswith("Bf")}
     assert len(src) == 52
     assert "pwl(v(seq_r), -1000, 0, 0, 0, 1, 1, 2, 1, 1003, 1)" in src["Bf1_0_src"]
     assert "pwl(v(seq_f), -1000, 0, 0, 0, 1, 0, 2, 1, 1003, 1)" in src["Bf1_0_src"]
     assert src["Bf2_0_src"].endswith("V = 1.8*(0)")
     assert any("0.01*tanh" in ln for ln in lines) and any("0.02*tanh" in ln for ln in lines)
+    assert any(ln.startswith("Vseq_on seq_on 0 PWL(0 0 2.5000e-10 0") for ln in lines)
     with pytest.raises(ValueError):
-        pd.sequencer_lines(states, "out", "both", VDD, 100 * PS, 50 * PS)
+        pd.sequencer_lines(states, "out", "both", VDD, 100 * PS, 50 * PS, 0.25 * NS)
 
 
 # ---- the pruned coarse leaf ---------------------------------------------------------------------
