@@ -23,6 +23,7 @@ MID = {"f1": 2, "f2": 16, "f3": 8}
 TARGET_MHZ = 468.75                # the loop's test point (N = 9.375)
 RING_SUPPLY = "vdd_dco"            # no node may be named vdd (the header's .param vdd)
 LOAD_SUPPLY = "vdda"
+BUF_SUPPLY = "vbuf"                 # the buffer alone, for its power
 MMD_RATIO = (1, 0, 0)              # p_0..p_2: N = 9
 CLOCK_TREE_F = 0.5e-12             # the buffer's load (specification)
 EN_AT = 0.3e-9
@@ -265,11 +266,21 @@ class Ring:
 
 def node(ring: Ring, name: str) -> str:
     """A probe's node name in the deck: csel and the coarse taps sit under xdco when whole."""
-    if name in ("out", "en"):
+    if name in ("out", "en", "clk_out"):
         return name
     if ring.pruned:
         return name if name == "csel" else f"xcoarse.{name}"
     return f"xdco.{name}" if name == "csel" else f"xdco.xcoarse.{name}"
+
+
+def probe_vector(ring: Ring, name: str) -> str:
+    """The deck's vector of a probe: a node's voltage, or i_buf, the buffer's supply current
+    (positive into the deck's source, so the buffer draws -i_buf)."""
+    if name == "i_buf":
+        return f"i(v{BUF_SUPPLY})"
+    if name == "seq_count":
+        return "v(seq_count)"
+    return f"v({node(ring, name)})"
 
 
 def ring_nodes(codes: list[str]) -> list[str]:
@@ -345,6 +356,7 @@ def ring_body(ctx: Ctx, drv: drive.Driver, ring: Ring, out_file: str) -> str:
          f"{len(ring.states)} sequencer states",
          f"Vring {RING_SUPPLY} 0 {supply}",
          f"Vload {LOAD_SUPPLY} 0 {{vdd}}",
+         f"V{BUF_SUPPLY} {BUF_SUPPLY} 0 {{vdd}}",
          drv.comment().rstrip(),
          drv.drive("en", drv.pwl([(EN_AT, 1)], 0, start=True)).rstrip()]
     for name, level in band_levels(ring.band).items():
@@ -366,7 +378,7 @@ def ring_body(ctx: Ctx, drv: drive.Driver, ring: Ring, out_file: str) -> str:
     L += [f"Xmmd out rst p_0 p_1 p_2 fdiv clk2 {LOAD_SUPPLY} 0 mmd",
           routes.route("fdiv").rstrip(), routes.route("clk2").rstrip(),
           drv.drive("oe", drv.pwl([], 1)).rstrip(),
-          f"Xbuf out oe clk_out {LOAD_SUPPLY} 0 outbuf",
+          f"Xbuf out oe clk_out {BUF_SUPPLY} 0 outbuf",
           f"Cload clk_out 0 {CLOCK_TREE_F:.3g} $ the clock tree (specification)",
           routes.route("dco_out", "out").rstrip()]
     L += sequencer_lines(ring.states, node(ring, ring.clock[0]), ring.clock[1], vdd,
@@ -374,8 +386,7 @@ def ring_body(ctx: Ctx, drv: drive.Driver, ring: Ring, out_file: str) -> str:
     for c in codes:
         L.append(drv.series(f"{c}_src", c).rstrip())
     tstop = EN_AT + ring.guard_period * (len(ring.states) + 2)
-    probes = [node(ring, p) for p in ring.probes]
-    vecs = " ".join(f"v({p})" for p in probes + ["seq_count"])
+    vecs = " ".join(probe_vector(ring, p) for p in ring.probes + ["seq_count"])
     L += ring.sim.lines(tstop)
     L += [".control",
           f"save {vecs}",

@@ -3,46 +3,27 @@ from __future__ import annotations
 
 import numpy as np
 
-from logara import drive, routes
+from logara import drive, part_dco, routes
 from logara import measure as M
-from logara.part_dco import band_levels  # noqa: F401  (the ring's band codes, one definition)
 from logara.spice import Ctx, SimError, read_wrdata, run_deck
 
-N_CELLS = 47
 N_BANDS = 48
 F_BITS = {"f1": 4, "f2": 32, "f3": 16}
 MID = {"f1": 2, "f2": 16, "f3": 8}
 TARGETS_MHZ = (600.0, 400.0)   # run 1's two segments, in this order
 LOAD_PF = 0.5                  # clock-tree load at the buffer's output (the bench's, not the leaf's)
 # ring runs: 20 ps, reltol 1e-3; detail's duty_step_error_pct holds it against 5 ps, reltol 1e-4
-MAX_STEP = 20e-12
-FINE_STEP = 5e-12
-EN_AT = 0.2e-9                 # en rises here
+RING_SIM = part_dco.Sim(20e-12, 1e-3)
+FINE_SIM = part_dco.Sim(5e-12, 1e-4)
 SKIP_PERIODS = 1.0             # periods after (re)start before the measured window opens
 DUTY_PERIODS = 2               # whole periods measured in each segment (noiseless: all alike)
-STOP_NS = 2.0                  # the ring stands stopped this long between segments (code
-                               # lines' port edges take up to a few hundred ps)
 RUNT_FRACTION = 0.4            # a pulse shorter than this share of a period is a runt
 N_TOGGLES = 16
 TOGGLE_PERIODS = 3 + 1.0 / 16  # oe toggles every this many ring periods
 GATE_MAX_STEP = 5e-12
-SUPPLY = "vdda"   # the dco's supply node: a node named vdd on a long instance line breaks ngspice 45
 
 
 # ------------------------------------------------------------------ codes (tested)
-
-
-def fine_levels(code: dict[str, int]) -> dict[str, int]:
-    """Thermometer levels of the fine codes (counts of ones per stage)."""
-    out = {}
-    for s, n in F_BITS.items():
-        k = code[s]
-        if not 0 <= k <= n:
-            raise ValueError(f"{s} = {k} is outside 0..{n}")
-        out.update({f"{s}_{i}": int(i < k) for i in range(n)})
-    return out
-
-
 def choose_code(band_periods_ns, t_min_ns: float, target_mhz: float,
                 fine_steps_ps: dict | None = None) -> tuple[int, dict, float]:
     """Band, fine code and predicted period (ns) for a target frequency.
@@ -152,53 +133,6 @@ def input_cap_ff(t, i_in, vdd: float, t0: float, t1: float) -> float:
 
 
 # ------------------------------------------------------------------ decks
-def _ring_nodes() -> list[str]:
-    return (["en", "ring"] + [f"cdis_{i}" for i in range(N_CELLS)]
-            + [f"s1_{i}" for i in range(8)] + [f"s2_{i}" for i in range(6)]
-            + [f"{s}_{i}" for s in F_BITS for i in range(F_BITS[s])] + [SUPPLY, "0"])
-
-
-def ring_deck(segments: list[tuple[int, dict, float]], oe: bool, out_file: str,
-              drv: drive.Driver, with_buffer: bool = True, step: float = MAX_STEP,
-              options: str = "method=trap bypass=1"):
-    """Deck body: the ring runs each (band, fine code, duration) in turn, stopped for STOP_NS
-    between them while the codes change. Returns (body, [(start, end) of each segment])."""
-    times, t = [], EN_AT
-    for _, _, dur in segments:
-        times.append((t, t + dur))
-        t += dur + STOP_NS * 1e-9
-    tstop = times[-1][1]
-    levels = [{**band_levels(b), **fine_levels(f)} for b, f, _ in segments]
-    L = [f"* ring with {len(segments)} segment(s)",
-         f"V{SUPPLY} {SUPPLY} 0 {{vdd}}",
-         "Vbuf vbuf 0 {vdd}"]
-    en_changes = []
-    for k, (t0, t1) in enumerate(times):
-        en_changes.append((t0, 1))
-        if k < len(times) - 1:
-            en_changes.append((t1, 0))
-    L.append(drv.comment() + drv.drive("en", drv.pwl(en_changes, 0, start=True)))
-    for name in levels[0]:
-        changes = []
-        for k in range(1, len(levels)):
-            t_change = times[k - 1][1] + 0.5 * STOP_NS * 1e-9
-            changes.append((t_change, levels[k][name]))
-        L.append(drv.drive(name, drv.pwl(changes, levels[0][name], start=True)))
-    L.append("Xdco " + " ".join(_ring_nodes()) + " dco")
-    L += divider_load("ring", drv)
-    if with_buffer:
-        L.append(drv.drive("oe", f"DC {'{vdd}' if oe else '0'}"))
-        L.append("Xbuf ring oe out vbuf 0 outbuf")
-        L.append(f"Cload out 0 {LOAD_PF}p $ the clock tree")
-        probes = "v(ring) v(out) i(Vbuf)"
-    else:
-        probes = "v(ring)"
-    L += [f".options {options}",
-          f".tran {step:.3g} {tstop:.6e} 0 {step:.3g}",
-          ".control", "set wr_singlescale", "run", f"wrdata {out_file} {probes}", ".endc"]
-    return "\n".join(L) + "\n", times
-
-
 def divider_load(node: str, drv: drive.Driver) -> list[str]:
     """Deck lines: the real divider on the ring node, running at N = 9, and the routes."""
     lines = ["Vmmd vmmd 0 {vdd}"]
@@ -239,20 +173,16 @@ wrdata {out_file} v(in) v(out) v(oe) i(Vsense)
 
 
 # ------------------------------------------------------------------ the part
-def _segments(results: dict) -> list[tuple[int, dict, float]]:
-    """The ring's codes for 600 and 400 MHz from the DCO part's tables of the same bench run."""
+def _targets(results: dict) -> list[tuple[int, dict, float]]:
+    """(band, fine code, predicted period) for 600 and 400 MHz from the DCO part's tables of
+    the same bench run."""
     missing = [k for k in ("_dco_band_period_ns", "t_min_ns", "_dco_fine_ps") if k not in results]
     if missing:
         raise SimError("duty part: the DCO part left no " + ", ".join(missing))
     bands, t_min = np.asarray(results["_dco_band_period_ns"]), float(results["t_min_ns"])
     fine = results["_dco_fine_ps"]
     steps = {s: fine[f"{s}_step"] for s in F_BITS}
-    segs = []
-    for f in TARGETS_MHZ:
-        band, code, est_ns = choose_code(bands, t_min, f, steps)
-        est = 1.1 * est_ns * 1e-9  # 10 % margin on the table's prediction
-        segs.append((band, code, (SKIP_PERIODS + DUTY_PERIODS + 1.5) * est))
-    return segs
+    return [choose_code(bands, t_min, f, steps) for f in TARGETS_MHZ]
 
 
 def ring_figures(t, v_ring, v_out, i_buf, times, vdd: float) -> dict[str, float]:
@@ -278,29 +208,40 @@ def ring_figures(t, v_ring, v_out, i_buf, times, vdd: float) -> dict[str, float]
     return fig
 
 
-def _ring_run(ctx: Ctx, drv: drive.Driver, name: str, segs, step: float, options: str):
-    body, times = ring_deck(segs, oe=True, out_file="ring.txt", drv=drv, step=step, options=options)
-    folder = run_deck(ctx, name, body, levels=["dco"])
-    d = read_wrdata(folder / "ring.txt")
-    try:
-        return ring_figures(d[:, 0], d[:, 1], d[:, 2], -d[:, 3], times, ctx.vdd)
-    except ValueError as err:
-        raise SimError(f"{name}: {err}") from err
+def ring_at(name: str, band: int, code: dict, period: float, sim) -> "part_dco.Ring":
+    """The ring (its coarse leaf pruned to the band, every load as in the product) held at one
+    code for the start, SKIP_PERIODS and DUTY_PERIODS, its buffer's output and power written."""
+    n = int(SKIP_PERIODS + DUTY_PERIODS) + 3
+    states = [part_dco.State(code["f1"], code["f2"], code["f3"], "run") for _ in range(n)]
+    return part_dco.Ring(name, band, states, True, ("out", "rise"), ["out", "clk_out", "i_buf"],
+                         sim, 1.1 * period)
+
+
+def _ring_figures(ctx: Ctx, drv: drive.Driver, rings: list) -> list[dict[str, float]]:
+    runs = part_dco.run_all(ctx, drv, rings)
+    out = []
+    for run in runs:
+        w = run.wave
+        try:
+            out.append(ring_figures(run.t, w["out"], w["clk_out"], -w["i_buf"],
+                                    [(part_dco.EN_AT, run.t[-1])], ctx.vdd))
+        except ValueError as err:
+            raise SimError(f"{run.name}: {err}") from err
+    return out
 
 
 def duty(ctx: Ctx, results: dict) -> dict[str, float]:
     """Bench blocks: the real ring at 600 and 400 MHz drives the buffer into 0.5 pF."""
     drv = drive.for_bench(ctx, results)
-    f = _ring_run(ctx, drv, "outbuf_ring", _segments(results), MAX_STEP, "method=trap bypass=1")
-    out = {}
-    for k, tag in enumerate(f"{x:.0f}" for x in TARGETS_MHZ):
-        out[f"duty_{tag}_pct"] = f[f"duty_{k}"]
-    for k, tag in enumerate(f"{x:.0f}" for x in TARGETS_MHZ):
-        out[f"outbuf_f{tag}_mhz"] = 1e-6 / f[f"period_{k}"]
-    for k, tag in enumerate(f"{x:.0f}" for x in TARGETS_MHZ):
-        out[f"outbuf_ring_duty_{tag}_pct"] = f[f"ring_duty_{k}"]
-    out["outbuf_edge_ps"] = f["edge_ps"]
-    out["outbuf_power_mw"] = f["power_mw"]
+    tags = [f"{x:.0f}" for x in TARGETS_MHZ]
+    rings = [ring_at(f"outbuf_{tag}", band, code, est_ns * 1e-9, RING_SIM)
+             for tag, (band, code, est_ns) in zip(tags, _targets(results))]
+    figs = _ring_figures(ctx, drv, rings)
+    out = {f"duty_{tag}_pct": f["duty_0"] for tag, f in zip(tags, figs)}
+    out.update({f"outbuf_f{tag}_mhz": 1e-6 / f["period_0"] for tag, f in zip(tags, figs)})
+    out.update({f"outbuf_ring_duty_{tag}_pct": f["ring_duty_0"] for tag, f in zip(tags, figs)})
+    out["outbuf_edge_ps"] = max(f["edge_ps"] for f in figs)
+    out["outbuf_power_mw"] = figs[0]["power_mw"]
     return out
 
 
@@ -346,9 +287,9 @@ def detail(ctx: Ctx, results: dict) -> dict[str, float]:
     except ValueError as err:
         raise SimError(f"outbuf gate run: {err}") from err
     # the fastest band at mid fine, at the duty run's settings and at a quarter step
-    seg = [(0, dict(MID), (SKIP_PERIODS + DUTY_PERIODS + 1.5) * 2.0e-9)]
-    coarse = _ring_run(ctx, drv, "outbuf_acc_20ps", seg, MAX_STEP, "method=trap bypass=1")
-    fine = _ring_run(ctx, drv, "outbuf_acc_5ps", seg, FINE_STEP, "method=trap reltol=1e-4 bypass=1")
+    mid = dict(MID)
+    coarse, fine = _ring_figures(ctx, drv, [ring_at("outbuf_acc", 0, mid, 2.0e-9, RING_SIM),
+                                            ring_at("outbuf_acc_fine", 0, mid, 2.0e-9, FINE_SIM)])
     out["outbuf_duty_step_error_pct"] = coarse["duty_0"] - fine["duty_0"]
     out["outbuf_period_step_error_pct"] = 100.0 * (coarse["period_0"] / fine["period_0"] - 1.0)
     return out

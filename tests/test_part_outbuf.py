@@ -81,20 +81,6 @@ def test_input_cap_from_charge():
 
 
 # ---- codes --------------------------------------------------------------------------------------
-def test_band_and_fine_levels():
-    lv = po.band_levels(13)
-    assert [lv[f"cdis_{i}"] for i in range(47)] == [0] * 13 + [1] * 34
-    assert [lv[f"s1_{i}"] for i in range(8)] == [0, 0, 0, 0, 0, 1, 0, 0]
-    assert [lv[f"s2_{i}"] for i in range(6)] == [0, 1, 0, 0, 0, 0]
-    assert sum(po.band_levels(0)[f"cdis_{i}"] for i in range(47)) == 47
-    with pytest.raises(ValueError):
-        po.band_levels(48)
-    fl = po.fine_levels({"f1": 2, "f2": 16, "f3": 8})
-    assert sum(fl.values()) == 26 and fl["f1_1"] == 1 and fl["f1_2"] == 0 and fl["f2_15"] == 1
-    with pytest.raises(ValueError):
-        po.fine_levels({"f1": 5, "f2": 0, "f3": 0})
-
-
 def test_choose_code_from_band_table():
     d = json.loads((CASES / "outbuf_band_table.json").read_text())
     p, tmin = d["_dco_band_period_ns"], d["t_min_ns"]
@@ -212,22 +198,20 @@ def _pwl(body: str, name: str) -> tuple[np.ndarray, np.ndarray]:
     return t, v
 
 
-def test_ring_deck_stops_ring_while_band_changes():
-    segs = [(0, {"f1": 2, "f2": 14, "f3": 7}, 8 * NS), (8, {"f1": 2, "f2": 16, "f3": 8}, 12 * NS)]
-    body, times = po.ring_deck(segs, oe=True, out_file="x.txt", drv=DRV)
-    assert times[0] == pytest.approx((po.EN_AT, po.EN_AT + 8 * NS))
-    assert times[1][0] == pytest.approx(times[0][1] + po.STOP_NS * NS)
-    te, ve = _pwl(body, "en")
-    tc, vc = _pwl(body, "cdis_3")   # band 0 -> band 8: cell 3 enabled then disabled (1 -> 0)
-    assert vc[0] == VDD and vc[-1] == 0.0
-    t_change = tc[1]
-    en_at_change = np.interp(t_change + DRV.ramp_fall / 2, te, ve)
-    assert en_at_change == 0.0                       # the ring is stopped while codes move
-    assert np.interp(times[0][0] + DRV.ramp_rise, te, ve) == VDD
-    assert np.interp(times[1][0] + DRV.ramp_rise, te, ve) == VDD
-    tf, vf = _pwl(body, "f2_14")                     # fine code moves from 14 to 16 ones
-    assert vf[0] == 0.0 and vf[-1] == VDD
-    assert "Xbuf ring oe out vbuf 0 outbuf" in body and "Cload out 0 0.5p" in body
+def test_ring_at_holds_one_code_with_the_buffer_written():
+    ring = po.ring_at("x", 8, {"f1": 2, "f2": 14, "f3": 7}, 2.5 * NS, po.RING_SIM)
+    assert ring.band == 8 and ring.pruned and ring.clock == ("out", "rise")
+    assert {(s.f1, s.f2, s.f3) for s in ring.states} == {(2, 14, 7)}
+    assert len(ring.states) >= po.SKIP_PERIODS + po.DUTY_PERIODS + 2
+    assert ring.probes == ["out", "clk_out", "i_buf"]
+    assert ring.guard_period == pytest.approx(2.75 * NS)
+
+
+def test_gate_deck_loads_the_ring_node_as_the_product():
+    T = 1.7 * NS
+    tog = po.toggle_times(7.0 * NS, T)
+    body = po.gate_deck(T, tog, tog[-1] + 6 * T, "g.txt", DRV)
+    assert "Xbuf in oe out vbuf 0 outbuf" in body and "Cload out 0 0.5p" in body
     assert "Xmmd ring mmd_rst mmd_p0 mmd_p1 mmd_p2 fdiv clk2 vmmd 0 mmd" in body
     assert "Cr_dco_out ring 0 5f" in body
 
