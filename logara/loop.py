@@ -30,9 +30,9 @@ from pathlib import Path
 
 import numpy as np
 
-from logara import ctrl_ports, drive, measure
+from logara import ctrl_ports, drive, measure, part_dtc, routes
 from logara.part_dco import band_levels
-from logara.spice import ROOT, Ctx, SimError, read_wrdata, run_deck
+from logara.spice import ROOT, Ctx, SimError, deck_costs, read_wrdata, run_deck
 
 REF_PERIOD = 20e-9
 FIRST_REF_RISE = 10e-9          # the reference source's first rising edge
@@ -418,17 +418,13 @@ class Table:
                 "TD0": self.dtc_td0 * 1e9, "LSB": self.dtc_lsb * 1e9}
 
 
-FIT_SETTLE = 6e-9     # after the ring starts, before periods are read
-FIT_PERIODS = 8       # periods averaged a code while choosing band, F1 and the word
-# periods averaged for the table: at the loop's 20 ps step single periods read up to 2 to 5 ps
-# apart (tt), so 8 periods left the table's oe-low shift 2.8 ps off a 41-period reading
-TABLE_PERIODS = 32
-# the buffer's enable moves the ring by well under a picosecond, below the 20 ps step's scatter
-# between two decks (about 2 ps at ss and ff, doc/failures.md): the stand-ins take the pair at a
-# 5 ps step, the transistor run's period check the pair at its own step
-OE_TMAX = 5e-12
-OE_PERIODS = 16
+FIT_SETTLE = 6e-9     # after the ring starts, before periods are read (ring_fit_from_record)
+FIT_PERIODS = 8
 FIT_RELEASE = 3e-9    # the divider's reset is released this long after the enable
+FIT_EN_AT = 0.2e-9    # the ring's enable rises here in every fit deck
+# the stand-ins' enable shift is well under a picosecond, below the 20 ps step's scatter
+# (doc/failures.md): it is read at 5 ps, where single periods scatter by about 0.05 ps
+OE_TMAX = 5e-12
 
 
 def dco_code_levels(band: int, f1: int, f2: int, f3: int) -> dict[str, int]:
@@ -456,87 +452,306 @@ class RingFit:
     mmd_first: int
 
 
-GUESS_MARGIN = 1.15   # a measured period times this bounds a near code's period
-
-
-def ring_run(ctx: Ctx, drv: drive.Driver, name: str, code: tuple[int, int, int, int],
-             oe: int = 1, periods: int = FIT_PERIODS, tmax: float = TMAX,
-             t_guess: float | None = None) -> RingFit:
-    """The ring (transistors) with its loads in the loop (divider, buffer into 0.5 pF) at one
-    code: its mean period, its first edge after the enable and the divider's timing. Every
-    input comes through the kit buffer's driver; times are taken from the start of a source's
-    ramp, as the logic's events start the loop deck's. t_guess, a period at least as long as
-    the code's, sets the run's length (default: a long guess from the band)."""
-    band, f1, f2, f3 = code
-    lv = dco_code_levels(band, f1, f2, f3)
-    t_en = 0.2e-9
-    t_rel = t_en + FIT_RELEASE
-    if t_guess is None:
-        t_guess = 1.7e-9 + band * 0.16e-9        # a long guess of the period (slow corner)
-        if periods > FIT_PERIODS:   # the table's runs sit at the target, where low bands guess short
-            t_guess = max(t_guess, 1.2 * T_TARGET)
-    t_end = max(FIT_SETTLE + (periods + 2) * t_guess, t_rel + 12 * t_guess)
-    v = ctx.vdd
-    # no node may be called vdd: the header's .param vdd took its place (doc/failures.md)
-    body = [f"Vdd vdda 0 {v}", drv.comment().rstrip(),
-            drv.drive("en", drv.pwl([(t_en, 1)], 0, start=True)).rstrip(),
-            drv.drive("rst", drv.pwl([(t_rel, 0)], 1, start=True)).rstrip()]
-    levels = {"p0": 1, "p1": 0, "p2": 0, "oe": oe, **lv}
-    body += [drv.drive(n, drv.pwl([], x)).rstrip() for n, x in levels.items()]
-    body += ["Xdco en out " + " ".join(DCO_CODES) + " vdda 0 dco",
-             "Xmmd out rst p0 p1 p2 fdiv clk2 vdda 0 mmd",
-             "* the converter's input stage loads the divider as in the loop",
-             "Xld fdiv fl 0 0 0 0 0 vdda 0 dtc_front",
-             "Xbuf out oe clk_out vdda 0 outbuf",
-             "Cload clk_out 0 0.5p   $ the clock tree's load (specification)",
-             ".options method=trap bypass=1 klu", f".tran {tmax:.3e} {t_end:.4e}",
-             ".control", "save v(out) v(fdiv) v(rst)", "run", "set wr_singlescale",
-             "wrdata ring.txt v(out) v(fdiv) v(rst)", ".endc"]
-    folder = run_deck(ctx, name, "\n".join(body) + "\n", levels=["dco"])
-    d = read_wrdata(folder / "ring.txt")
-    return ring_fit_from_record(d[:, 0], d[:, 1], d[:, 2], d[:, 3], v, t_en, periods)
-
-
-def ring_fit_from_record(t, out, fdiv, rst, vdd, t_en, periods: int = FIT_PERIODS) -> RingFit:
-    """Period, first edge, divider delay and first count from a ring-and-divider record."""
+def start_timing(t, out, fdiv, rst, vdd, t_en) -> tuple[float, float, int]:
+    """Enable to the ring's first rising edge, ring edge to the first divider edge after the
+    reset's release, and the ring edges from the release to that divider edge."""
     half = vdd / 2
     edges = measure.crossings(t, out, half, "rise")
-    steady = edges[edges > FIT_SETTLE][:periods + 1]
-    if len(steady) < periods + 1:
-        raise SimError(f"the ring made {len(steady) - 1} of {periods} steady cycles")
     t_rel = measure.crossings(t, rst, half, "fall")
     div = measure.crossings(t, fdiv, half, "rise")
-    if not len(t_rel) or not len(div):
+    div = div[div > t_rel[0]] if len(t_rel) else div[:0]
+    if not len(div):
         raise SimError("the fit's divider never released or never divided")
-    first = div[div > t_rel[0]][0]
+    first = div[0]
     before = edges[edges < first]
     after_rel = edges[(edges > t_rel[0]) & (edges < first)]
     # the stopped ring's output is high: its first rise after the enable follows its first fall
     falls = measure.crossings(t, out, half, "fall")
     falls = falls[falls > t_en]
     started = edges[edges > falls[0]] if len(falls) else edges[:0]
-    if not len(started):
+    if not len(started) or not len(before):
         raise SimError("the fit's ring made no rising edge after its enable")
-    return RingFit(period=float(np.mean(np.diff(steady))), t_first=float(started[0] - t_en),
-                   mmd_td=float(first - before[-1]), mmd_first=int(len(after_rel)))
+    return float(started[0] - t_en), float(first - before[-1]), int(len(after_rel))
 
 
-def dtc_delays(ctx: Ctx, drv: drive.Driver, name: str, codes: list[int],
+def ring_fit_from_record(t, out, fdiv, rst, vdd, t_en, periods: int = FIT_PERIODS) -> RingFit:
+    """Period, first edge, divider delay and first count from a ring-and-divider record."""
+    edges = measure.crossings(t, out, vdd / 2, "rise")
+    steady = edges[edges > FIT_SETTLE][:periods + 1]
+    if len(steady) < periods + 1:
+        raise SimError(f"the ring made {len(steady) - 1} of {periods} steady cycles")
+    t_first, mmd_td, mmd_first = start_timing(t, out, fdiv, rst, vdd, t_en)
+    return RingFit(period=float(np.mean(np.diff(steady))), t_first=t_first, mmd_td=mmd_td,
+                   mmd_first=mmd_first)
+
+
+# ---------------------------------------------------------------- sequenced ring decks
+# The fit's ring decks step their codes inside the run: an XSPICE d_state sequencer clocked by
+# the ring (tap_0 falling, just after the output's rising edge, while the fine stage idles)
+# applies one slot a ring cycle through the kit buffer's driver. Each code is held for its
+# unread periods, then its read ones; monitor bits name the slot of every period.
+SEQ_LINES = _bits("f1", 4) + _bits("f2", 32) + _bits("f3", 16) + ["oe"]
+MON_BITS = 7
+SEQ_CLK_DELAY = 30e-12
+TAP0 = "xdco.xcoarse.tap_0"
+CSEL = "xdco.csel"
+
+
+@dataclass(frozen=True)
+class Hold:
+    """A code a sequenced deck holds: fine counts, oe, its unread then its read periods."""
+    f1: int
+    f2: int
+    f3: int
+    oe: int = 1
+    read: int = 1
+    unread: int = 1
+
+    def levels(self) -> dict[str, int]:
+        lv = {k: v for k, v in dco_code_levels(0, self.f1, self.f2, self.f3).items()
+              if k in SEQ_LINES}
+        lv["oe"] = self.oe
+        return lv
+
+
+def hold_slots(holds: list[Hold]) -> list[tuple[int, bool]]:
+    """The sequencer's slots as (hold, read). Slot 0 stands before the enable's clock and slot 1
+    up to the ring's first rise, both on the first hold; then each hold's unread and read
+    periods, one slot a ring cycle. The slot after the last ends the run."""
+    slots = [(0, False), (0, False)]
+    for i, h in enumerate(holds):
+        if h.read < 0 or h.unread < 0:
+            raise ValueError("a hold's period counts must not be negative")
+        slots += [(i, False)] * h.unread + [(i, True)] * h.read
+    return slots
+
+
+def seq_state_text(holds: list[Hold], slots: list[tuple[int, bool]]) -> str:
+    """d_state file: slot k drives its hold's lines, k on the monitor bits (LSB first) and done
+    (1 in the slot after the last only); each clock moves to the next slot."""
+    last = len(slots)
+    if last >= 2 ** MON_BITS:
+        raise ValueError(f"{last + 1} slots do not fit {MON_BITS} monitor bits")
+    lines = []
+    for k in range(last + 1):
+        lv = holds[slots[min(k, last - 1)][0]].levels()
+        bits = [lv[n] for n in SEQ_LINES] + [(k >> b) & 1 for b in range(MON_BITS)] + [int(k == last)]
+        word = " ".join(f"{b}s" for b in bits)
+        for inp in "01":
+            lines.append(f"{k} {word} {inp} -> {min(k + 1, last)}")
+    return "\n".join(lines) + "\n"
+
+
+def monitor_at(t, mon: list[np.ndarray], at, vdd: float) -> np.ndarray:
+    """Slot index at the times `at` from the monitor bits (LSB first); a bit between 20 % and
+    80 % of vdd at a sampling time is no level."""
+    at = np.asarray(at, dtype=float)
+    idx = np.zeros(at.size, dtype=int)
+    for b, w in enumerate(mon):
+        v = np.interp(at, t, w)
+        if np.any((v > 0.2 * vdd) & (v < 0.8 * vdd)):
+            raise SimError(f"monitor bit {b} is between levels at a sampling time")
+        idx += (v >= 0.5 * vdd).astype(int) << b
+    return idx
+
+
+def hold_periods(t, out, mon: list[np.ndarray], vdd: float, slots: list[tuple[int, bool]],
+                 n_holds: int) -> list[list[float]]:
+    """The read periods of each hold (rising edge to rising edge of the ring's output). A
+    period belongs to the slot the monitor shows at its middle: the slot changes just after a
+    rising edge. Every read slot must give exactly one period."""
+    rises = measure.crossings(t, out, vdd / 2, "rise")
+    if rises.size < 2:
+        raise SimError("the sequenced ring made fewer than two rising edges")
+    k = monitor_at(t, mon, (rises[:-1] + rises[1:]) / 2, vdd)
+    got: dict[int, list[float]] = {}
+    for p, kk in zip(np.diff(rises), k):
+        if kk < len(slots) and slots[kk][1]:
+            got.setdefault(int(kk), []).append(float(p))
+    want = [kk for kk, (_, read) in enumerate(slots) if read]
+    bad = [kk for kk in want if len(got.get(kk, [])) != 1]
+    if bad:
+        raise SimError(f"read slots {bad} gave no single ring period")
+    out_p: list[list[float]] = [[] for _ in range(n_holds)]
+    for kk in want:
+        out_p[slots[kk][0]].append(got[kk][0])
+    return out_p
+
+
+def _deck_loads() -> list[str]:
+    """The ring's loads in the product: the divider, the converter's input stage on fdiv, the
+    buffer into the clock tree, and the routes between them."""
+    return ["Xmmd out rst p0 p1 p2 fdiv clk2 vdda 0 mmd",
+            "* the converter's input stage loads the divider as in the loop",
+            "Xld fdiv fl 0 0 0 0 0 vdda 0 dtc_front",
+            "Xbuf out oe clk_out vdda 0 outbuf",
+            "Cload clk_out 0 0.5p   $ the clock tree's load (specification)",
+            routes.route("dco_out", "out").rstrip(), routes.route("fdiv").rstrip(),
+            routes.route("clk2").rstrip()]
+
+
+def seq_deck(ctx: Ctx, drv: drive.Driver, band: int, holds: list[Hold], clock: str,
+             tmax: float, t_bound: float, probes: list[str]) -> tuple[str, str, list[tuple[int, bool]]]:
+    """The deck body, its d_state file and its slots: the ring with its loads at one band, the
+    fine codes and oe from the sequencer clocked by `clock` falling. The run stops at the slot
+    after the last; t_bound only bounds it."""
+    slots = hold_slots(holds)
+    v = ctx.vdd
+    t_rel = FIT_EN_AT + FIT_RELEASE
+    L = [f"* ring at band {band}, {len(holds)} codes in {len(slots)} sequencer slots",
+         f"Vdd vdda 0 {v}", drv.comment().rstrip(),
+         drv.drive("en", drv.pwl([(FIT_EN_AT, 1)], 0, start=True)).rstrip(),
+         drv.drive("rst", drv.pwl([(t_rel, 0)], 1, start=True)).rstrip()]
+    fixed = {"p0": 1, "p1": 0, "p2": 0,
+             **{k: x for k, x in dco_code_levels(band, 0, 0, 0).items() if k not in SEQ_LINES}}
+    L += [drv.drive(n, drv.pwl([], x)).rstrip() for n, x in fixed.items()]
+    L += ["Xdco en out " + " ".join(DCO_CODES) + " vdda 0 dco", *_deck_loads()]
+    mon = [f"mon_{b}" for b in range(MON_BITS)] + ["done"]
+    q = [f"q_{i}" for i in range(len(SEQ_LINES) + len(mon))]
+    L += ["* sequencer: one slot a clock, the clock the falling edge of " + clock,
+          "Vzero zero 0 0",
+          f"Aclk [{clock} zero] [dclkn dzero] seq_adc",
+          "Ainv dclkn dclk seq_inv",
+          f"Asm [dzero] dclk dzero [{' '.join(q)}] seq_sm",
+          f"Acode [{' '.join(q[:len(SEQ_LINES)])}] [{' '.join(n + '_drv' for n in SEQ_LINES)}] seq_code"]
+    L += [drv.series(f"{n}_drv", n).rstrip() for n in SEQ_LINES]
+    L += [f"Amon [{' '.join(q[len(SEQ_LINES):])}] [{' '.join(mon)}] seq_mon",
+          f".model seq_adc adc_bridge(in_low={v / 2:.4g} in_high={v / 2:.4g} rise_delay=1e-12 fall_delay=1e-12)",
+          ".model seq_inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
+          f".model seq_sm d_state(clk_delay={SEQ_CLK_DELAY:.3g} reset_delay=1e-12 "
+          'state_file="states.txt" reset_state=0)',
+          "* the code lines: the kit buffer's ramps here, its output resistance after (drive.py)",
+          f".model seq_code dac_bridge(out_low=0 out_high={v} out_undef={v / 2} "
+          f"t_rise={max(drv.ramp_rise, 1e-12):.4e} t_fall={max(drv.ramp_fall, 1e-12):.4e})",
+          f".model seq_mon dac_bridge(out_low=0 out_high={v} t_rise=20e-12 t_fall=20e-12)",
+          ".options method=trap bypass=1 klu", f".tran {tmax:.3e} {t_bound:.4e}",
+          ".control",
+          # XSPICE devices make ngspice force trtol to 1; the loop deck keeps 7 (doc/failures.md)
+          "set xtrtol=7",
+          "save " + " ".join(f"v({p})" for p in probes + mon),
+          "set wr_singlescale",
+          f"stop when v(done) > {v / 2:.4g}",
+          "run",
+          "wrdata seq.txt " + " ".join(f"v({p})" for p in probes + mon),
+          ".endc"]
+    return "\n".join(L) + "\n", seq_state_text(holds, slots), slots
+
+
+def run_seq(ctx: Ctx, drv: drive.Driver, name: str, band: int, holds: list[Hold], tmax: float,
+            clock: str = TAP0, probes: tuple[str, ...] = ("out", "fdiv", "rst"),
+            t_bound: float | None = None) -> dict:
+    """Run a sequenced ring deck: its record by probe, monitor bits, slots."""
+    slots = hold_slots(holds)
+    if t_bound is None:
+        t_bound = FIT_EN_AT + 2 * T_TARGET * (len(slots) + 2)
+    body, states, slots = seq_deck(ctx, drv, band, holds, clock, tmax, t_bound, list(probes))
+    folder = ctx.dir / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "states.txt").write_text(states)
+    run_deck(ctx, name, body, levels=["dco"])
+    d = read_wrdata(folder / "seq.txt")
+    cols = list(probes) + [f"mon_{b}" for b in range(MON_BITS)] + ["done"]
+    if d.shape[1] != len(cols) + 1:
+        raise SimError(f"{name}: {d.shape[1]} columns for {len(cols)} vectors")
+    rec = {c: d[:, i + 1] for i, c in enumerate(cols)}
+    rec["time"] = d[:, 0]
+    if rec["done"][-1] < ctx.vdd / 2:
+        raise SimError(f"{name}: the sequencer did not reach its last slot by {d[-1, 0] * 1e9:.3g} ns")
+    rec["mon"] = [rec[f"mon_{b}"] for b in range(MON_BITS)]
+    return {"rec": rec, "slots": slots, "holds": holds, "name": name}
+
+
+def seq_periods(res: dict, vdd: float) -> list[float]:
+    """The mean read period of each hold of a sequenced run."""
+    r = res["rec"]
+    per = hold_periods(r["time"], r["out"], r["mon"], vdd, res["slots"], len(res["holds"]))
+    return [float(np.mean(p)) if p else float("nan") for p in per]
+
+
+def seq_timing(res: dict, vdd: float) -> tuple[float, float, int]:
+    """start_timing of a sequenced run."""
+    r = res["rec"]
+    return start_timing(r["time"], r["out"], r["fdiv"], r["rst"], vdd, FIT_EN_AT)
+
+
+# ---------------------------------------------------------------- every band from one run
+N_TAPS = 48
+BAND_RUN = 47          # the band whose run gives every cell's delay
+
+
+def tap_delays(t, taps: list[np.ndarray], vdd: float, t_from: float) -> np.ndarray:
+    """Delay from tap_0 to every tap, falling edge plus rising edge: the first edge of each kind
+    of tap_0 after t_from, followed to every tap (OR cells do not invert)."""
+    total = np.zeros(len(taps))
+    for edge in ("fall", "rise"):
+        e0 = measure.crossings(t, taps[0], vdd / 2, edge)
+        e0 = e0[e0 >= t_from]
+        if not e0.size:
+            raise SimError(f"no {edge} edge of tap_0 after {t_from:g} s")
+        d = []
+        for k, w in enumerate(taps):
+            ek = measure.crossings(t, w, vdd / 2, edge)
+            ek = ek[ek >= e0[0]]
+            if not ek.size:
+                raise SimError(f"the {edge} edge of tap_0 never reached tap {k}")
+            d.append(ek[0] - e0[0])
+        d = np.array(d)
+        if np.any(np.diff(d) <= 0):
+            raise SimError(f"the {edge} edge does not reach the taps in order")
+        total += d
+    return total
+
+
+def band_periods(d: np.ndarray, anchor: int, t_anchor: float) -> np.ndarray:
+    """Mid-fine period of every band from one measured band and the cells' delays d (tap_0 to
+    tap k, both edges): a band's period moves by the delay of the cells it adds."""
+    d = np.asarray(d, dtype=float)
+    if not 0 <= anchor < d.size:
+        raise ValueError(f"anchor band {anchor} outside 0..{d.size - 1}")
+    return t_anchor + (d - d[anchor])
+
+
+def ring_taps(ctx: Ctx, drv: drive.Driver, name: str, tmax: float = TMAX) -> tuple[np.ndarray, float]:
+    """Band 47 at mid fine: the cells' delays from its taps, and its own period (two falling
+    edges of the fine stage's input; the sequencer only stops the run)."""
+    taps = [f"xdco.xcoarse.tap_{k}" for k in range(N_TAPS)]
+    res = run_seq(ctx, drv, name, BAND_RUN, [Hold(2, 16, 8, read=0, unread=0)], tmax, clock=CSEL,
+                  probes=(CSEL, "out", *taps), t_bound=60e-9)
+    r = res["rec"]
+    falls = measure.crossings(r["time"], r[CSEL], ctx.vdd / 2, "fall")
+    if falls.size < 2:
+        raise SimError(f"{name}: fewer than two falling edges at the fine stage's input")
+    d = tap_delays(r["time"], [r[x] for x in taps], ctx.vdd, FIT_EN_AT)
+    return d, float(falls[1] - falls[0])
+
+
+# ---------------------------------------------------------------- the converter
+DTC_FIT_CODES = (0, 256, 768, 1280)
+DTC_SPACING = 12e-9   # input pulses: the line is quiet about 10 ns after an edge at ss
+DTC_WIDTH = 2e-9      # the divider's pulse (1.5 to 4 ns)
+DTC_CODE_LEAD = 5e-9  # codes change this long before each pulse
+DTC_TAIL = 7e-9       # after the last pulse: code 1280 comes out about 4.6 ns late at ss
+
+
+def dtc_delays(ctx: Ctx, drv: drive.Driver, name: str, codes: tuple[int, ...] = DTC_FIT_CODES,
                tmax: float = TMAX) -> list[float]:
-    """Converter delay (transistors) at each code: one input pulse a code, 20 ns apart, through
-    the divider's output stage; codes through the kit buffer's driver, changed 8 ns before."""
+    """Converter delay (transistors) at each code: one input pulse a code through the divider's
+    output stage (part_dtc's sizes), into the detector's clock input and its route; codes
+    through the kit buffer's driver."""
     n = len(codes)
+    t0 = 2e-9
     body = [f"Vdd vdda 0 {ctx.vdd}", drv.comment().rstrip(),
-            f"Vsrc src 0 PULSE(0 {ctx.vdd} 2n 60p 60p 3n 20n)",
+            f"Vsrc src 0 PULSE(0 {ctx.vdd} {t0:.4e} 60p 60p {DTC_WIDTH:.4e} {DTC_SPACING:.4e})",
             "* the divider's output stage (spice/mmd.sp) drives the converter's input",
-            drive.inverter_pair("src", "in", "m", (0.42, 0.84), (1.26, 2.52), "vdda").rstrip()]
+            drive.inverter_pair("src", "in", "m", part_dtc.MMD_BO1, part_dtc.MMD_BO2, "vdda").rstrip()]
     levels = [dtc_code_levels(c) for c in codes]
     for bit in levels[0]:
-        changes = [((k - 1) * 20e-9 + 12e-9, levels[k][bit]) for k in range(1, n)]
+        changes = [(t0 + k * DTC_SPACING - DTC_CODE_LEAD, levels[k][bit]) for k in range(1, n)]
         body.append(drv.drive(bit, drv.pwl(changes, levels[0][bit])).rstrip())
     body += ["Xdtc in out " + " ".join(DTC_CODES) + " vdda 0 dtc",
-             "Cpd out 0 5f   $ the detector's clock input",
-             ".options method=trap bypass=1 klu", f".tran {tmax:.3e} {n * 20e-9:.4e}",
+             f"Cpd out 0 {part_dtc.C_CK}   $ the detector's clock input (as part_dtc)",
+             routes.route("ck", "out").rstrip(),
+             ".options method=trap bypass=1 klu", f".tran {tmax:.3e} {t0 + (n - 1) * DTC_SPACING + DTC_TAIL:.4e}",
              ".control", "save v(in) v(out)", "run", "set wr_singlescale", "wrdata dtc.txt v(in) v(out)", ".endc"]
     folder = run_deck(ctx, name, "\n".join(body) + "\n")
     d = read_wrdata(folder / "dtc.txt")
@@ -558,98 +773,139 @@ def start_gear(b: float) -> int:
     return max(0, math.ceil(math.log2(2 * drift / PROP_STEP_PS)))
 
 
-def choose_word(t_mid: float, d_f2: float, d_f3: float, k23: int) -> int:
-    """Fine word W nearest the target period, by the logic's map f2 = W div K23, f3 = W mod K23."""
+def choose_word(t_mid: float, d_f2: float, d_f3: float, k23: int, n2: int = 16, n3: int = 8) -> int:
+    """Fine word W nearest the target period, by the logic's map f2 = W div K23, f3 = W mod K23,
+    from the period t_mid at F2 n2, F3 n3 and the two steps."""
     w_max = 32 * k23 + k23 - 1
 
     def period_at(wv):
         f2, f3 = divmod(wv, k23)
-        return t_mid + (f2 - 16) * d_f2 + (f3 - 8) * d_f3
+        return t_mid + (f2 - n2) * d_f2 + (f3 - n3) * d_f3
     w = min(range(w_max + 1), key=lambda wv: abs(period_at(wv) - T_TARGET))
     if abs(period_at(w) - T_TARGET) > d_f2:
         raise SimError(f"target period outside the fine range (W = {w})")
     return w
 
 
-def _pool_map(fn, args: list, workers: int = 2) -> list:
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda a: fn(*a), args))
+# ---------------------------------------------------------------- the fit
+# periods read at the loop's 20 ps step: single periods scatter by about 1.7 ps (rms, tt),
+# a mean of N by about 1.7/sqrt(N) ps
+F1_READ = 1           # F1 and the mid F2 step: the choice needs a few ps
+MID_READ = 1
+TABLE_LOW_READ = 10   # the stored code with oe low, then high (the transistor run's start)
+TABLE_HIGH_READ = 14
+OE_UNREAD = 2         # oe is retimed in the buffer: at 20 ps its change shows from the second period
+F2_SPAN = 4           # the table's F2 step over the stored code's F2 +-4
+F3_CENTER = 4         # the table's F3 code, within every K23 above 4
+F3_END = 16
+
+
+def choose_f1(t_f1: list[float]) -> int:
+    """F1 whose mid-fine period is nearest the target (the target nearest mid-F2)."""
+    return int(np.argmin([abs(t - T_TARGET) for t in t_f1]))
+
+
+def f2_center(t_mid: float, d_f2: float) -> int:
+    """The F2 code nearest the target from the mid code's period, with room for the table."""
+    if d_f2 <= 0:
+        raise SimError(f"F2 step not positive: {d_f2:.3e}")
+    return int(min(32 - F2_SPAN, max(F2_SPAN, 16 + round((T_TARGET - t_mid) / d_f2))))
+
+
+def mid_holds() -> list[Hold]:
+    """Band B's deck: F1 2 at mid, the mid F2 step, then F1 3, 4, 1, 0."""
+    return ([Hold(2, 16, 8, read=MID_READ), Hold(2, 12, 8, read=MID_READ), Hold(2, 20, 8, read=MID_READ)]
+            + [Hold(f, 16, 8, read=F1_READ) for f in (3, 4, 1, 0)])
+
+
+def table_holds(f1: int, n2: int, n3: int) -> list[Hold]:
+    """The table at the loop's step: the stored code with oe low, as the loop starts, then high."""
+    return [Hold(f1, n2, n3, oe=0, read=TABLE_LOW_READ),
+            Hold(f1, n2, n3, oe=1, read=TABLE_HIGH_READ, unread=OE_UNREAD)]
+
+
+def step_holds(f1: int, n2: int, n3: int) -> list[Hold]:
+    """The table at 5 ps: the stored code with oe low and high, F3 at its end, F2 -+ F2_SPAN.
+    At 5 ps the first period after the enable reads as the later ones (0.04 ps apart at tt)."""
+    return [Hold(f1, n2, n3, oe=0, unread=0), Hold(f1, n2, n3, oe=1),
+            Hold(f1, n2, F3_END if n3 <= F3_END // 2 else 0),
+            Hold(f1, n2 - F2_SPAN, n3), Hold(f1, n2 + F2_SPAN, n3)]
+
+
+def table_steps(p5: list[float], n3: int, t_w: float) -> dict[str, float]:
+    """From the 5 ps deck's periods (step_holds): the enable's shift, and the F2 and F3 steps
+    scaled to the loop's step by the stored code's period at 20 ps over that at 5 ps."""
+    low, high, f3_end, f2_lo, f2_hi = p5
+    n3_end = F3_END if n3 <= F3_END // 2 else 0
+    scale = t_w / high
+    d_f2 = (f2_hi - f2_lo) / (2 * F2_SPAN) * scale
+    d_f3 = (f3_end - high) / (n3_end - n3) * scale
+    if d_f2 <= 0 or d_f3 <= 0:
+        raise SimError(f"fine steps not positive: F2 {d_f2:.3e}, F3 {d_f3:.3e}")
+    return {"oe_low": low - high, "d_f2": d_f2, "d_f3": d_f3, "scale": scale, "t_w5": high}
+
+
+def _cpu() -> float:
+    return deck_costs()["ngspice_cpu_s"]
 
 
 def fit(ctx: Ctx, drv: drive.Driver) -> tuple[Setup, Table, dict[str, float]]:
-    """Stored codes, gains and the table for 468.75 MHz from this corner's ring and converter."""
-    mid = (2, 16, 8)
-    t0 = time.time()
-    ends = _pool_map(ring_run, [(ctx, drv, "fit_slope_0", (6, *mid)), (ctx, drv, "fit_slope_1", (18, *mid))])
-    slope = (ends[1].period - ends[0].period) / 12
-    b_est = min(46, max(1, int(round(6 + (T_TARGET - ends[0].period) / slope))))
-    cands = [b for b in (b_est - 1, b_est, b_est + 1) if 0 <= b <= 47]
-    guess = [GUESS_MARGIN * max(ends[0].period, ends[0].period + slope * (b - 6)) for b in cands]
-    per = _pool_map(ring_run, [(ctx, drv, f"fit_band_{b}", (b, *mid), 1, FIT_PERIODS, TMAX, g)
-                               for b, g in zip(cands, guess)])
-    k = int(np.argmin([abs(p.period - T_TARGET) for p in per]))
-    band = cands[k]
-    # F1 that puts the target nearest mid-F2, so that tracking has F2 range both ways
-    by_f1 = {2: per[k]}
-    g = GUESS_MARGIN * per[k].period
-    by_f1.update(zip((1, 3), _pool_map(ring_run, [(ctx, drv, f"fit_f1_{f}", (band, f, 16, 8), 1, FIT_PERIODS,
-                                                   TMAX, g) for f in (1, 3)])))
-    f1 = min(by_f1, key=lambda f: abs(by_f1[f].period - T_TARGET))
-    if f1 in (1, 3):
-        f1_out = 0 if f1 == 1 else 4
-        by_f1[f1_out] = ring_run(ctx, drv, f"fit_f1_{f1_out}", (band, f1_out, 16, 8), t_guess=g)
-        f1 = min(by_f1, key=lambda f: abs(by_f1[f].period - T_TARGET))
-    mid_fit = by_f1[f1]
-    # fine steps at that band and F1, each code held from the start (no unit switched while running)
-    codes = [(band, f1, 12, 8), (band, f1, 20, 8), (band, f1, 16, 0), (band, f1, 16, 16)]
-    g = GUESS_MARGIN * mid_fit.period
-    fine = _pool_map(ring_run, [(ctx, drv, f"fit_fine_{i}", c, 1, FIT_PERIODS, TMAX, g) for i, c in enumerate(codes)])
-    d_f2 = (fine[1].period - fine[0].period) / 8
-    d_f3 = (fine[3].period - fine[2].period) / 16
-    if d_f2 <= 0 or d_f3 <= 0:
-        raise SimError(f"fine steps not positive at band {band}: F2 {d_f2:.3e}, F3 {d_f3:.3e}")
+    """Stored codes, gains and the table for 468.75 MHz from this corner's ring and converter:
+    every band from one band-47 run, F1 and the mid F2 step at the band nearest the target,
+    then the table at the stored code at the loop's step (oe low, then high) and at 5 ps (the
+    enable's shift, the F2 and F3 steps)."""
+    t0, c0 = time.time(), _cpu()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        fut_dtc = pool.submit(dtc_delays, ctx, drv, "fit_dtc")
+        d, t47 = ring_taps(ctx, drv, "fit_taps")
+        t_bands = band_periods(d, BAND_RUN, t47)
+        band = int(np.argmin(np.abs(t_bands - T_TARGET)))
+        mid = run_seq(ctx, drv, "fit_mid", band, mid_holds(), TMAX)
+        p_mid = seq_periods(mid, ctx.vdd)
+        t_f1 = [p_mid[6], p_mid[5], p_mid[0], p_mid[3], p_mid[4]]
+        f1 = choose_f1(t_f1)
+        d_f2_mid = (p_mid[2] - p_mid[1]) / 8
+        n2_w, n3_w = f2_center(t_f1[f1], d_f2_mid), F3_CENTER
+        fut_tab = pool.submit(run_seq, ctx, drv, "fit_table", band, table_holds(f1, n2_w, n3_w), TMAX)
+        fut_5 = pool.submit(run_seq, ctx, drv, "fit_steps", band, step_holds(f1, n2_w, n3_w), OE_TMAX)
+        tab, steps5 = fut_tab.result(), fut_5.result()
+        dl = fut_dtc.result()
+    p_tab = seq_periods(tab, ctx.vdd)
+    t_w = p_tab[1]
+    st = table_steps(seq_periods(steps5, ctx.vdd), n3_w, t_w)
+    d_f2, d_f3 = st["d_f2"], st["d_f3"]
     k23 = min(16, max(2, int(round(d_f2 / d_f3))))
-    w = choose_word(mid_fit.period, d_f2, d_f3, k23)
-    # the table around the stored word: its code, F2 four units either way, and oe low
-    n2_w, n3_w = divmod(w, k23)
-    lo, hi = max(0, n2_w - 4), min(32, n2_w + 4)
-    # the enable's pair (the longest runs) first
-    oe_on, oe_off, *near = _pool_map(lambda *a: ring_run(*a[:4], oe=a[4], periods=a[5], tmax=a[6], t_guess=g), [
-        (ctx, drv, "fit_oe_on", (band, f1, n2_w, n3_w), 1, OE_PERIODS, OE_TMAX),
-        (ctx, drv, "fit_oe_off", (band, f1, n2_w, n3_w), 0, OE_PERIODS, OE_TMAX),
-        (ctx, drv, "fit_w", (band, f1, n2_w, n3_w), 1, TABLE_PERIODS, TMAX),
-        (ctx, drv, "fit_w_lo", (band, f1, lo, n3_w), 1, TABLE_PERIODS, TMAX),
-        (ctx, drv, "fit_w_hi", (band, f1, hi, n3_w), 1, TABLE_PERIODS, TMAX),
-        (ctx, drv, "fit_w_oe0", (band, f1, n2_w, n3_w), 0, TABLE_PERIODS, TMAX)])
-    d_f2_w = (near[2].period - near[1].period) / (hi - lo)
-    dl = dtc_delays(ctx, drv, "fit_dtc", [0, 256, 768, 1280])
-    lsb = float(np.polyfit([0, 256, 768, 1280], dl, 1)[0])
-    firsts = [r.mmd_first for r in [*ends, *per, *by_f1.values(), *fine, *near[:3]]]
-    first = max(set(firsts), key=firsts.count)
-    table = Table(band=band, f1=f1, t_w=near[0].period, n2_w=n2_w, n3_w=n3_w, d_f2=d_f2_w,
-                  d_f3=d_f3, oe_low=oe_off.period - oe_on.period,
-                  oe_low_step=near[3].period - near[0].period,
-                  t_first=near[0].t_first, mmd_td=float(np.mean([r.mmd_td for r in near[:3]])),
-                  mmd_first=first, dtc_td0=float(dl[0]), dtc_lsb=lsb)
-    # the word nearest the target by the table at the stored code: the linear guess from mid
-    # code left the ring 1.6 ps long at tt, 3 F3 LSBs, a drift of 15 ps a cycle at the start
-    w_max = 32 * k23 + k23 - 1
-    w = min(w_max, max(0, w + int(round((T_TARGET - table.t_w) / d_f3))))
+    lsb = float(np.polyfit(DTC_FIT_CODES, dl, 1)[0])
+    timings = [seq_timing(r, ctx.vdd) for r in (mid, tab)]
+    firsts = [x[2] for x in timings]
+    t_first = timings[1][0]          # the table's deck starts with oe low, as the loop does
+    table = Table(band=band, f1=f1, t_w=t_w, n2_w=n2_w, n3_w=n3_w, d_f2=d_f2, d_f3=d_f3,
+                  oe_low=st["oe_low"], oe_low_step=p_tab[0] - t_w, t_first=t_first,
+                  mmd_td=float(np.mean([x[1] for x in timings])),
+                  mmd_first=max(set(firsts), key=firsts.count), dtc_td0=float(dl[0]), dtc_lsb=lsb)
+    # the word nearest the target by the table at the stored code (a line through the mid
+    # codes left the ring 1.6 ps long at tt, 3 F3 LSBs, a drift of 15 ps a cycle at the start)
+    w = choose_word(t_w, d_f2, d_f3, k23, n2_w, n3_w)
     gain = int(round(16 * T_TARGET / lsb))
     kp = int(round(256 * PROP_STEP_PS * 1e-12 / (N_TARGET * d_f3)))
     setup = Setup(band=band, f1=f1, integ=w, gain=gain, kp=kp, ki=max(1, kp // KI_RATIO), k23=k23,
                   gear=start_gear(table.b))
+    ps = 1e12
     figs = {"fit_band": band, "fit_f1": f1, "fit_w": w, "fit_w_table": n2_w * k23 + n3_w, "fit_k23": k23,
-            "fit_t_mid_ps": mid_fit.period * 1e12, "fit_t_w_ps": table.t_w * 1e12,
-            "fit_f2_step_ps": d_f2 * 1e12, "fit_f2_step_w_ps": d_f2_w * 1e12,
-            "fit_f3_step_ps": d_f3 * 1e12, "fit_oe_low_ps": table.oe_low * 1e12,
-            "fit_oe_low_step_ps": table.oe_low_step * 1e12,
-            "fit_b_ps": table.b * 1e12, "fit_t_first_ps": table.t_first * 1e12,
-            "fit_mmd_td_ps": table.mmd_td * 1e12, "fit_mmd_first": table.mmd_first,
+            "fit_t_mid_ps": t_f1[f1] * ps, "fit_t_w_ps": t_w * ps,
+            "fit_f2_step_ps": d_f2_mid * ps, "fit_f2_step_w_ps": d_f2 * ps,
+            "fit_f3_step_ps": d_f3 * ps, "fit_oe_low_ps": table.oe_low * ps,
+            "fit_oe_low_step_ps": table.oe_low_step * ps,
+            "fit_b_ps": table.b * ps, "fit_t_first_ps": table.t_first * ps,
+            "fit_mmd_td_ps": table.mmd_td * ps, "fit_mmd_first": table.mmd_first,
             "fit_mmd_first_spread": max(firsts) - min(firsts),
-            "fit_dtc_lsb_ps": lsb * 1e12, "fit_dtc_td0_ps": dl[0] * 1e12, "fit_gain": gain,
+            "fit_dtc_lsb_ps": lsb * ps, "fit_dtc_td0_ps": dl[0] * ps, "fit_gain": gain,
             "fit_kp": kp, "fit_ki": setup.ki, "fit_start_gear": setup.gear,
-            "fit_seconds": time.time() - t0}
+            # checks: band B derived from the band-47 run less measured; the 20 ps step's reading
+            # of the stored code against 5 ps
+            "fit_band_derived_less_measured_ps": (t_bands[band] - p_mid[0]) * ps,
+            "fit_step_long_pct": (st["scale"] - 1) * 100, "fit_t_w_5ps_ps": st["t_w5"] * ps,
+            "fit_decks": 5.0, "fit_ngspice_cpu_s": _cpu() - c0, "fit_seconds": time.time() - t0}
     return setup, table, figs
 
 

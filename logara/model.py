@@ -28,11 +28,10 @@ SAMPLE_AFTER = 1e-12 + 1e-16       # the decision bridge's delay, and 0.1 fs
 SIGN_FLOOR = 0.05e-12             # decisions judged against the phase beyond this error
 SETTLE_TOL = loop.TAIL_MAX        # settled: every timing error within 50 ps to the end
 
-# bands measured first; three more around the target follow. Bands above the last are
-# extrapolated from the last two measured (band search only passes through them).
-COARSE_BANDS = (0, 12, 24)
 MID = (2, 16, 8)                  # F1, F2, F3 at mid
-FINE_PERIODS = 16                 # periods averaged for the F3 step (8 elsewhere)
+MID_READ = 2                      # periods read a code at the loop's 20 ps step (about 1.2 ps rms)
+F1_READ = 1                       # F1's cells are about 56 ps (tt)
+F3_END = 16                       # the F3 step over 8 to 16, read at 5 ps
 
 
 # ---------------------------------------------------------------- the fit
@@ -85,74 +84,72 @@ def bbpd_offset(ctx: Ctx, drv: drive.Driver) -> float:
     return figs["bbpd_offset_ps"] * 1e-12
 
 
+def mid_holds() -> list[loop.Hold]:
+    """The band's deck at the loop's step: mid, the mid F2 step, F1 at its ends."""
+    return [loop.Hold(*MID, read=MID_READ), loop.Hold(2, 12, 8, read=MID_READ),
+            loop.Hold(2, 20, 8, read=MID_READ), loop.Hold(4, 16, 8, read=F1_READ),
+            loop.Hold(0, 16, 8, read=F1_READ)]
+
+
+def fine_holds() -> list[loop.Hold]:
+    """The band's deck at 5 ps: mid with oe low, then high (the buffer's shift), F3 at its end."""
+    return [loop.Hold(*MID, oe=0, unread=0), loop.Hold(*MID, oe=1), loop.Hold(*MID[:2], F3_END)]
+
+
+def all_bands(d: np.ndarray, band: int, t_band: float, t47: float) -> np.ndarray:
+    """Every band's mid-fine period: from the measured band and the cells' delays, band 47 as
+    its own run measured it (in that run the last cell drives an enabled next one)."""
+    p = loop.band_periods(d, band, t_band)
+    p[loop.BAND_RUN] = t47
+    return p
+
+
 def fit(ctx: Ctx, drv: drive.Driver, target: float) -> Fit:
-    """Ring, divider, converter and detector at this corner, on transistors, on two workers. The
-    ring's period is measured at a few bands (fit_bands_measured) and interpolated between them,
-    F1 at 0, 2 and 4; the fine steps at the band nearest the target apply at every band."""
-    t0 = time.time()
-    ring = {}
-
-    def runs(pool, codes, oe=1, periods=loop.FIT_PERIODS, tag="", tmax=loop.TMAX, guess=None):
-        return {c: pool.submit(loop.ring_run, ctx, drv, "fit_" + "_".join(map(str, c)) + tag, c, oe, periods, tmax,
-                               None if guess is None else guess(c[0]))
-                for c in codes}
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    """Ring, divider, converter and detector at this corner, on transistors. Every band's
+    period from one band-47 run's cell delays and the band nearest the target; F1 at 0, 2 and 4
+    and the F2 step there at the loop's step; the F3 step and the buffer's shift at 5 ps."""
+    t0, c0 = time.time(), loop._cpu()
+    with ThreadPoolExecutor(max_workers=3) as pool:
         fut_dtc = pool.submit(dtc_table, ctx, drv)
-        coarse = runs(pool, [(b, *MID) for b in COARSE_BANDS])
-        ring.update({c: f.result() for c, f in coarse.items()})
-        bands = sorted(c[0] for c in ring)
-        t_b = [ring[(b, *MID)].period for b in bands]
-        if np.any(np.diff(t_b) <= 0):
-            raise SimError("the ring's period does not grow with band: "
-                           + ", ".join(f"{t * 1e12:.0f}" for t in t_b))
-        est = int(np.argmin(np.abs(band_period(bands, t_b, np.arange(48)) - target)))
-        near = [b for b in (est - 1, est, est + 1) if 0 <= b <= 47 and b not in bands]
-        def interp(b):
-            return loop.GUESS_MARGIN * float(band_period(bands, t_b, b))
-        ring.update({c: f.result() for c, f in runs(pool, [(b, *MID) for b in near], guess=interp).items()})
-        bands = sorted(c[0] for c in ring)
-        t_b = [ring[(b, *MID)].period for b in bands]
-        band = min(bands, key=lambda b: abs(ring[(b, *MID)].period - target))
-        def at_band(_):
-            return loop.GUESS_MARGIN * ring[(band, *MID)].period
-        fine = runs(pool, [(band, f, 16, 8) for f in (0, 4)] + [(band, 2, 12, 8), (band, 2, 20, 8)], guess=at_band)
-        fine.update(runs(pool, [(band, 2, 16, 0), (band, 2, 16, 16)], periods=FINE_PERIODS, guess=at_band))
-        # the buffer's shift, under a picosecond: the pair at the loop bench's finer step
-        oe = {o: runs(pool, [(band, *MID)], oe=o, periods=loop.OE_PERIODS, tag=f"_oe{o}",
-                      tmax=loop.OE_TMAX, guess=at_band)[(band, *MID)] for o in (1, 0)}
+        d, t47 = loop.ring_taps(ctx, drv, "fit_taps")
+        band = int(np.argmin(np.abs(loop.band_periods(d, loop.BAND_RUN, t47) - target)))
+        mid = loop.run_seq(ctx, drv, "fit_mid", band, mid_holds(), loop.TMAX)
+        fut_5 = pool.submit(loop.run_seq, ctx, drv, "fit_fine", band, fine_holds(), loop.OE_TMAX)
         fut_pd = pool.submit(bbpd_offset, ctx, drv)
-        ring.update({c: f.result() for c, f in fine.items()})
-        oe = {o: f.result() for o, f in oe.items()}
+        p = loop.seq_periods(mid, ctx.vdd)
+        p5 = loop.seq_periods(fut_5.result(), ctx.vdd)
         dtc = fut_dtc.result()
         offset = fut_pd.result()
-    t0_, t2_, t4_ = (ring[(band, f, 16, 8)].period for f in (0, 2, 4))
-    t_f1 = [t0_, (t0_ + t2_) / 2, t2_, (t2_ + t4_) / 2, t4_]
-    d_f2 = (ring[(band, 2, 20, 8)].period - ring[(band, 2, 12, 8)].period) / 8
-    d_f3 = (ring[(band, 2, 16, 16)].period - ring[(band, 2, 16, 0)].period) / 16
-    if d_f2 <= 0 or d_f3 <= 0:
-        raise SimError(f"fine steps not positive at band {band}: F2 {d_f2:.3e}, F3 {d_f3:.3e}")
+    t_b = all_bands(d, band, p[0], t47)
     if np.any(np.diff(t_b) <= 0):
         raise SimError("the ring's period does not grow with band: "
                        + ", ".join(f"{t * 1e12:.0f}" for t in t_b))
-    firsts = [r.mmd_first for r in ring.values()]
+    t0_, t2_, t4_ = p[4], p[0], p[3]
+    t_f1 = [t0_, (t0_ + t2_) / 2, t2_, (t2_ + t4_) / 2, t4_]
+    d_f2 = (p[2] - p[1]) / 8
+    scale = p[0] / p5[1]              # the 20 ps step's reading of mid against 5 ps
+    d_f3 = (p5[2] - p5[1]) / (F3_END - MID[2]) * scale
+    if d_f2 <= 0 or d_f3 <= 0:
+        raise SimError(f"fine steps not positive at band {band}: F2 {d_f2:.3e}, F3 {d_f3:.3e}")
+    t_first, mmd_td, mmd_first = loop.seq_timing(mid, ctx.vdd)
     codes = np.arange(part_dtc.NCODE)
     inl = measure.inl_best_fit(codes, dtc)
-    mid = ring[(band, *MID)]
-    f = Fit(bands=bands, t_bands=t_b, band=band, t_f1=t_f1, d_f2=d_f2, d_f3=d_f3,
-            oe_low=oe[0].period - oe[1].period, t_first=mid.t_first,
-            mmd_td=float(np.mean([r.mmd_td for r in ring.values()])),
-            mmd_first=max(set(firsts), key=firsts.count), dtc=dtc, dtc_lsb=float(inl.gain),
-            dtc_inl=float(inl.peak), pd_offset=offset)
-    f.figs = {"fit_band": band, "fit_bands_measured": len(bands),
+    f = Fit(bands=list(range(loop.N_TAPS)), t_bands=list(t_b), band=band, t_f1=t_f1, d_f2=d_f2,
+            d_f3=d_f3, oe_low=p5[0] - p5[1], t_first=t_first, mmd_td=mmd_td, mmd_first=mmd_first,
+            dtc=dtc, dtc_lsb=float(inl.gain), dtc_inl=float(inl.peak), pd_offset=offset)
+    derived47 = loop.band_periods(d, band, p[0])[loop.BAND_RUN]
+    f.figs = {"fit_band": band, "fit_bands_measured": 2,
               "fit_t_band_first_ps": t_b[0] * 1e12, "fit_t_band_last_ps": t_b[-1] * 1e12,
-              "fit_t_mid_ps": mid.period * 1e12, "fit_f1_step_ps": (t_f1[4] - t_f1[0]) / 4 * 1e12,
+              "fit_band47_derived_less_measured_ps": (derived47 - t47) * 1e12,
+              "fit_t_mid_ps": p[0] * 1e12, "fit_f1_step_ps": (t_f1[4] - t_f1[0]) / 4 * 1e12,
               "fit_f2_step_ps": d_f2 * 1e12, "fit_f3_step_ps": d_f3 * 1e12,
+              "fit_step_long_pct": (scale - 1) * 100,
               "fit_oe_low_ps": f.oe_low * 1e12, "fit_t_first_ps": f.t_first * 1e12,
               "fit_mmd_td_ps": f.mmd_td * 1e12, "fit_mmd_first": f.mmd_first,
               "fit_dtc_lsb_ps": f.dtc_lsb * 1e12, "fit_dtc_inl_ps": f.dtc_inl * 1e12,
               "fit_dtc_range_ns": (dtc[-1] - dtc[0]) * 1e9, "fit_bbpd_offset_ps": offset * 1e12,
-              "fit_ring_runs": len(ring) + 2, "fit_seconds": time.time() - t0}
+              "fit_ring_runs": 3, "fit_ngspice_cpu_s": loop._cpu() - c0,
+              "fit_seconds": time.time() - t0}
     return f
 
 

@@ -311,3 +311,116 @@ def test_prop_step_scales_with_gear():
     s = loop.Setup(kp=128, gear=4)
     assert loop.prop_step(s, t) == pytest.approx(0.5 * 16 * 0.5e-12 * loop.N_TARGET)
     assert loop.prop_step(loop.Setup(kp=128, gear=5), t) == pytest.approx(2 * loop.prop_step(s, t))
+
+
+# ---------------------------------------------------------------- the fit's sequenced decks
+def test_hold_slots_put_unread_periods_first():
+    holds = [loop.Hold(2, 16, 8, read=2), loop.Hold(1, 16, 8, read=1, unread=2)]
+    assert loop.hold_slots(holds) == [(0, False), (0, False), (0, False), (0, True), (0, True),
+                                      (1, False), (1, False), (1, True)]
+    with pytest.raises(ValueError):
+        loop.hold_slots([loop.Hold(2, 16, 8, read=-1)])
+
+
+def test_seq_state_text_drives_codes_monitor_and_done():
+    holds = [loop.Hold(1, 3, 2, oe=0, read=1), loop.Hold(4, 32, 16, oe=1, read=1)]
+    slots = loop.hold_slots(holds)
+    rows = [ln.split() for ln in loop.seq_state_text(holds, slots).splitlines()]
+    assert len(rows) == 2 * (len(slots) + 1)
+    n = len(loop.SEQ_LINES)
+    for row in rows:
+        k = int(row[0])
+        bits = [int(b[0]) for b in row[1:1 + n + loop.MON_BITS + 1]]
+        lv = dict(zip(loop.SEQ_LINES, bits))
+        hold = holds[slots[min(k, len(slots) - 1)][0]]
+        assert sum(lv[f"f1_{i}"] for i in range(4)) == hold.f1
+        assert sum(lv[f"f2_{i}"] for i in range(32)) == hold.f2
+        assert sum(lv[f"f3_{i}"] for i in range(16)) == hold.f3 and lv["oe"] == hold.oe
+        assert sum(b << i for i, b in enumerate(bits[n:n + loop.MON_BITS])) == k
+        assert bits[-1] == int(k == len(slots))                     # done in the last slot only
+        assert row[-1] == str(min(k + 1, len(slots))) and row[-2] == "->"
+
+
+def _seq_record(periods, slot_of_period, dt=1e-12, vdd=1.8):
+    """A ring output with the given periods from 1 ns on, and monitor bits that show each
+    period's slot from just after its rising edge."""
+    rises = 1e-9 + np.concatenate([[0.0], np.cumsum(periods)])
+    t = np.arange(0, rises[-1] + 1e-9, dt)
+    out = _square(t, rises, 0.5e-9)
+    k = np.clip(np.searchsorted(rises + 60e-12, t) - 1, 0, len(slot_of_period) - 1)
+    slot = np.asarray(slot_of_period)[k]
+    mon = [vdd * ((slot >> b) & 1) for b in range(loop.MON_BITS)]
+    return t, out, mon
+
+
+def test_hold_periods_reads_each_read_slot_once():
+    holds = [loop.Hold(2, 16, 8, read=2), loop.Hold(1, 16, 8, read=1)]
+    slots = loop.hold_slots(holds)            # periods run under slots 2, 3, 4, 5, 6
+    per = [2.10e-9, 2.12e-9, 2.13e-9, 2.20e-9, 2.18e-9]
+    t, out, mon = _seq_record(per, [2, 3, 4, 5, 6])
+    got = loop.hold_periods(t, out, mon, 1.8, slots, 2)
+    assert got[0] == pytest.approx([2.12e-9, 2.13e-9], abs=1e-14)
+    assert got[1] == pytest.approx([2.18e-9], abs=1e-14)
+    # a slot that lasted two periods (a missed clock) fails
+    t, out, mon = _seq_record(per, [2, 3, 3, 5, 6])
+    with pytest.raises(SimError):
+        loop.hold_periods(t, out, mon, 1.8, slots, 2)
+
+
+def test_monitor_at_fails_between_levels():
+    t = np.array([0.0, 1.0, 2.0])
+    assert list(loop.monitor_at(t, [np.array([0, 1.8, 1.8]), np.array([0, 0, 1.8])], [0.0, 1.0, 2.0], 1.8)) == [0, 1, 3]
+    with pytest.raises(SimError):
+        loop.monitor_at(t, [np.array([0, 1.8, 1.8])], [0.5], 1.8)
+
+
+def test_tap_delays_sum_both_edges():
+    t = np.arange(0, 20e-9, 1e-12)
+    fall, rise = np.array([0.0, 50e-12, 110e-12]), np.array([0.0, 60e-12, 130e-12])
+    # each tap falls at 1 ns + fall[k] and rises at 5 ns + rise[k]
+    taps = [np.interp(t, [0, 0.99e-9 + f, 1.01e-9 + f, 4.99e-9 + r, 5.01e-9 + r, 20e-9],
+                      [1.8, 1.8, 0, 0, 1.8, 1.8]) for f, r in zip(fall, rise)]
+    got = loop.tap_delays(t, taps, 1.8, 0.2e-9)
+    assert got == pytest.approx(fall + rise, abs=2e-15)
+    with pytest.raises(SimError):
+        loop.tap_delays(t, taps[::-1], 1.8, 0.2e-9)      # not in order
+
+
+def test_band_periods_from_an_anchor():
+    d = np.array([0.0, 100e-12, 220e-12, 330e-12])
+    assert loop.band_periods(d, 3, 2.0e-9) == pytest.approx([1.67e-9, 1.77e-9, 1.89e-9, 2.0e-9])
+    assert loop.band_periods(d, 1, 1.8e-9)[1] == pytest.approx(1.8e-9)
+    with pytest.raises(ValueError):
+        loop.band_periods(d, 4, 2e-9)
+
+
+def test_table_steps_scale_to_the_loops_step():
+    # 5 ps periods: oe low 0.02 ps long, F3 4 -> 16 adds 12 x 0.44, F2 -+4 x 3.4 ps
+    high = 2.1e-9
+    p5 = [high + 0.02e-12, high, high + 12 * 0.44e-12, high - 4 * 3.4e-12, high + 4 * 3.4e-12]
+    st = loop.table_steps(p5, 4, 1.01 * high)
+    assert st["scale"] == pytest.approx(1.01)
+    assert st["d_f2"] == pytest.approx(1.01 * 3.4e-12) and st["d_f3"] == pytest.approx(1.01 * 0.44e-12)
+    assert st["oe_low"] == pytest.approx(0.02e-12, abs=1e-18)
+    # F3 above mid is stepped down to 0
+    p5b = [high, high, high - 12 * 0.44e-12, p5[3], p5[4]]
+    assert loop.table_steps(p5b, 12, high)["d_f3"] == pytest.approx(0.44e-12)
+    with pytest.raises(SimError):
+        loop.table_steps([high, high, high, high + 1e-12, high - 1e-12], 4, high)
+
+
+def test_f1_choice_and_f2_centre():
+    t_f1 = [2.02e-9, 2.08e-9, 2.14e-9, 2.20e-9, 2.26e-9]
+    assert loop.choose_f1(t_f1) == 2
+    assert loop.f2_center(loop.T_TARGET - 10e-12, 3.4e-12) == 19      # 2.9 units up
+    assert loop.f2_center(loop.T_TARGET + 100e-12, 3.4e-12) == loop.F2_SPAN
+    with pytest.raises(SimError):
+        loop.f2_center(loop.T_TARGET, 0.0)
+
+
+def test_choose_word_from_the_tables_code():
+    # the table's code F2 18, F3 4 reads 2.8 ps short: the word moves up by about 6 F3 LSBs
+    w = loop.choose_word(loop.T_TARGET - 2.8e-12, 3.4e-12, 0.44e-12, 8, 18, 4)
+    f2, f3 = divmod(w, 8)
+    t = loop.T_TARGET - 2.8e-12 + (f2 - 18) * 3.4e-12 + (f3 - 4) * 0.44e-12
+    assert abs(t - loop.T_TARGET) <= 0.22e-12 and f2 == 18 + 1

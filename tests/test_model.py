@@ -210,3 +210,19 @@ def test_start_from_setup_carries_the_step():
     assert sum(b << i for i, b in enumerate(bits[2:6])) == loop.R_DTC_OFFSET
     assert sum(b << i for i, b in enumerate(bits[6:22])) == 42
     assert float(step[0].split()[0]) == pytest.approx(model.ref_fall(len(model.register_writes(st)) + loop.STEP_CYCLE))
+
+
+def test_all_bands_from_the_cells_and_band_47_as_run():
+    d = np.arange(48) * 100e-12
+    p = model.all_bands(d, 6, 2.1e-9, 6.9e-9)
+    assert p[6] == pytest.approx(2.1e-9) and p[10] == pytest.approx(2.5e-9)
+    assert p[0] == pytest.approx(1.5e-9) and p[47] == pytest.approx(6.9e-9)
+
+
+def test_fit_decks_hold_their_codes():
+    mid = model.mid_holds()
+    assert (mid[0].f1, mid[0].f2, mid[0].f3, mid[0].oe) == (*model.MID, 1)
+    assert [(h.f1, h.f2) for h in mid[1:]] == [(2, 12), (2, 20), (4, 16), (0, 16)]
+    fine = model.fine_holds()
+    assert [h.oe for h in fine] == [0, 1, 1] and fine[2].f3 == model.F3_END
+    assert fine[0].unread == 0 and all(h.read >= 1 for h in fine)
