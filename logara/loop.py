@@ -1,8 +1,10 @@
 """The loop bench: the PLL closed at N = 9.375 (468.75 MHz) at the corner signoff gives.
 
 Inside the sign-off run the bench makes two runs side by side after a fit:
-1. fit: the ring with its real loads and the converter, on transistors, at a few codes, give
-   the stored codes, the gains and the stand-ins' numbers at this corner;
+1. fit: the ring with its real loads (five decks whose codes step inside the run: every band
+   from one band-47 run, F1 at the band, the table at the stored code at the loop's step and at
+   5 ps) and the converter at three codes, on transistors, give the stored codes, the gains and
+   the stand-ins' numbers at this corner;
 2. settling runs on the model's deck (logara/model.py): the ring and the divider fitted in
    step 1, the converter as fitted and the detector with its offset measured on transistors, the
    logic in d_cosim, a 150 ps phase step, until the lock detector asserts and holds; again with
@@ -494,7 +496,6 @@ SEQ_LINES = _bits("f1", 4) + _bits("f2", 32) + _bits("f3", 16) + ["oe"]
 MON_BITS = 7
 SEQ_CLK_DELAY = 30e-12
 TAP0 = "xdco.xcoarse.tap_0"
-CSEL = "xdco.csel"
 
 
 @dataclass(frozen=True)
@@ -712,25 +713,25 @@ def band_periods(d: np.ndarray, anchor: int, t_anchor: float) -> np.ndarray:
 
 
 def ring_taps(ctx: Ctx, drv: drive.Driver, name: str, tmax: float = TMAX) -> tuple[np.ndarray, float]:
-    """Band 47 at mid fine: the cells' delays from its taps, and its own period (two falling
-    edges of the fine stage's input; the sequencer only stops the run)."""
+    """Band 47 at mid fine: the cells' delays from its taps, and its own period from tap_0's
+    first falling edge (the enable's) to its second; the sequencer only stops the run there."""
     taps = [f"xdco.xcoarse.tap_{k}" for k in range(N_TAPS)]
-    res = run_seq(ctx, drv, name, BAND_RUN, [Hold(2, 16, 8, read=0, unread=0)], tmax, clock=CSEL,
-                  probes=(CSEL, "out", *taps), t_bound=60e-9)
+    res = run_seq(ctx, drv, name, BAND_RUN, [Hold(2, 16, 8, read=0, unread=0)], tmax,
+                  probes=("out", *taps), t_bound=60e-9)
     r = res["rec"]
-    falls = measure.crossings(r["time"], r[CSEL], ctx.vdd / 2, "fall")
+    falls = measure.crossings(r["time"], r[TAP0], ctx.vdd / 2, "fall")
     if falls.size < 2:
-        raise SimError(f"{name}: fewer than two falling edges at the fine stage's input")
+        raise SimError(f"{name}: fewer than two falling edges at tap 0")
     d = tap_delays(r["time"], [r[x] for x in taps], ctx.vdd, FIT_EN_AT)
     return d, float(falls[1] - falls[0])
 
 
 # ---------------------------------------------------------------- the converter
-DTC_FIT_CODES = (0, 256, 768, 1280)
+DTC_FIT_CODES = (1280, 640, 0)   # each select moves to taps the last pulse has left
 DTC_SPACING = 12e-9   # input pulses: the line is quiet about 10 ns after an edge at ss
 DTC_WIDTH = 2e-9      # the divider's pulse (1.5 to 4 ns)
 DTC_CODE_LEAD = 5e-9  # codes change this long before each pulse
-DTC_TAIL = 7e-9       # after the last pulse: code 1280 comes out about 4.6 ns late at ss
+DTC_TAIL = 3e-9       # after the last pulse (code 0, about 0.6 ns at ss)
 
 
 def dtc_delays(ctx: Ctx, drv: drive.Driver, name: str, codes: tuple[int, ...] = DTC_FIT_CODES,
@@ -792,8 +793,8 @@ def choose_word(t_mid: float, d_f2: float, d_f3: float, k23: int, n2: int = 16, 
 # a mean of N by about 1.7/sqrt(N) ps
 F1_READ = 1           # F1 and the mid F2 step: the choice needs a few ps
 MID_READ = 1
-TABLE_LOW_READ = 10   # the stored code with oe low, then high (the transistor run's start)
-TABLE_HIGH_READ = 14
+TABLE_LOW_READ = 8    # the stored code with oe low, then high (the transistor run's start)
+TABLE_HIGH_READ = 12
 OE_UNREAD = 2         # oe is retimed in the buffer: at 20 ps its change shows from the second period
 F2_SPAN = 4           # the table's F2 step over the stored code's F2 +-4
 F3_CENTER = 4         # the table's F3 code, within every K23 above 4
@@ -849,6 +850,13 @@ def _cpu() -> float:
     return deck_costs()["ngspice_cpu_s"]
 
 
+def deck_cpu(names) -> float:
+    """ngspice CPU seconds of this process's decks with these names."""
+    from logara import spice
+    with spice._STATS_LOCK:
+        return float(sum(r[2] for r in spice._STATS if r[0] in set(names)))
+
+
 def fit(ctx: Ctx, drv: drive.Driver) -> tuple[Setup, Table, dict[str, float]]:
     """Stored codes, gains and the table for 468.75 MHz from this corner's ring and converter:
     every band from one band-47 run, F1 and the mid F2 step at the band nearest the target,
@@ -876,13 +884,14 @@ def fit(ctx: Ctx, drv: drive.Driver) -> tuple[Setup, Table, dict[str, float]]:
     d_f2, d_f3 = st["d_f2"], st["d_f3"]
     k23 = min(16, max(2, int(round(d_f2 / d_f3))))
     lsb = float(np.polyfit(DTC_FIT_CODES, dl, 1)[0])
+    td0 = float(dl[DTC_FIT_CODES.index(0)])
     timings = [seq_timing(r, ctx.vdd) for r in (mid, tab)]
     firsts = [x[2] for x in timings]
     t_first = timings[1][0]          # the table's deck starts with oe low, as the loop does
     table = Table(band=band, f1=f1, t_w=t_w, n2_w=n2_w, n3_w=n3_w, d_f2=d_f2, d_f3=d_f3,
                   oe_low=st["oe_low"], oe_low_step=p_tab[0] - t_w, t_first=t_first,
                   mmd_td=float(np.mean([x[1] for x in timings])),
-                  mmd_first=max(set(firsts), key=firsts.count), dtc_td0=float(dl[0]), dtc_lsb=lsb)
+                  mmd_first=max(set(firsts), key=firsts.count), dtc_td0=td0, dtc_lsb=lsb)
     # the word nearest the target by the table at the stored code (a line through the mid
     # codes left the ring 1.6 ps long at tt, 3 F3 LSBs, a drift of 15 ps a cycle at the start)
     w = choose_word(t_w, d_f2, d_f3, k23, n2_w, n3_w)
@@ -899,7 +908,7 @@ def fit(ctx: Ctx, drv: drive.Driver) -> tuple[Setup, Table, dict[str, float]]:
             "fit_b_ps": table.b * ps, "fit_t_first_ps": table.t_first * ps,
             "fit_mmd_td_ps": table.mmd_td * ps, "fit_mmd_first": table.mmd_first,
             "fit_mmd_first_spread": max(firsts) - min(firsts),
-            "fit_dtc_lsb_ps": lsb * ps, "fit_dtc_td0_ps": dl[0] * ps, "fit_gain": gain,
+            "fit_dtc_lsb_ps": lsb * ps, "fit_dtc_td0_ps": td0 * ps, "fit_gain": gain,
             "fit_kp": kp, "fit_ki": setup.ki, "fit_start_gear": setup.gear,
             # checks: band B derived from the band-47 run less measured; the 20 ps step's reading
             # of the stored code against 5 ps
@@ -1311,6 +1320,9 @@ def run(ctx: Ctx) -> dict[str, float]:
     figs.update({f"tr_{k}": v for k, v in tr.items()})
     figs.update({f"tr_error_{k}_ps": e * 1e12 for k, e in sorted(e_tr.items())})
     figs.update(model_agreement(ctx, setup, table, e_tr, offset))
+    figs["tr_ngspice_cpu_s"] = deck_cpu(["tr"])
+    figs["settle_ngspice_cpu_s"] = deck_cpu(["start", "bbpd"] + [t + x for t, _ in SHIFTS for x in ("", "_start")])
+    figs["model_ngspice_cpu_s"] = deck_cpu(["model_place", "model", "model_floor", "model_kp2"])
     figs["locked"] = decide([f for _, f in settle], tr)
     figs["power_mw"] = tr["power_mw"]
     return figs

@@ -18,8 +18,12 @@ LOCK_RATIO = (9, 24576)           # N = 9.375
 SPUR_RATIO = (9, 1024)            # N = 9 + 1/64, spur at 781.25 kHz
 SPUR_PERIOD = 64                  # reference cycles of the accumulator's pattern at FRAC 1024
 LOCK_CYCLES = 2000                # 40 us from reset
-SPUR_CYCLES = 15360               # LMS convergence (over 205 us at ff), then the windows
-SPUR_WINDOW = 1024                # reference cycles a window (16 patterns)
+# the spur run: lock from reset (about 450 cycles), the LMS gain's settling, then the windows.
+# At tt the gain stays within 0.06 % of its start from lock on (model bench run of 15360
+# cycles); a run whose gain still moves is made again at the long length
+SPUR_CYCLES = 5120
+SPUR_CYCLES_LONG = 15360
+SPUR_WINDOW = 512                 # reference cycles a window (8 patterns): 97.7 kHz bins, 8 a harmonic
 SPUR_WINDOWS = 3                  # the last three windows are analysed
 HOLD_MIN = 16                     # a lock must hold at least this many cycles to the end
 TMAX = 2e-9                       # the step follows the reference and the edges (dco.va bounds it there)
@@ -548,29 +552,49 @@ def lock_run(ctx: Ctx, f: Fit, s: Start, name: str = "lock", cycles: int = LOCK_
     return out
 
 
-def spur_run(ctx: Ctx, f: Fit, s: Start, name: str = "spur", cycles: int = SPUR_CYCLES) -> dict[str, float]:
-    """The worst spur at N = 9 + 1/64 over the last windows, once the LMS gain has settled."""
-    res = run_model(ctx, f, s, cycles, name)
+class LmsMoving(SimError):
+    """The LMS gain still moved by more than G_DRIFT_MAX between the spur windows."""
+
+
+def spur_windows(res: dict, n: float) -> dict[str, float]:
+    """The worst harmonic of fref/64 over the last SPUR_WINDOWS windows of a run that ended in
+    lock, once the LMS gain's window means lie within G_DRIFT_MAX of the last (else LmsMoving)."""
     tr, rec = res["trace"], res["rec"]
     rises = res["rises"][:-1]
-    edges = rises[len(rises) - SPUR_WINDOWS * SPUR_WINDOW::SPUR_WINDOW]
     if len(rises) < SPUR_WINDOWS * SPUR_WINDOW + 1 or tr["locked"][-1] < 0.5:
         raise SimError("the spur run was too short or ended out of lock")
+    edges = rises[len(rises) - SPUR_WINDOWS * SPUR_WINDOW::SPUR_WINDOW]
     edges = np.append(edges, rises[-1] + REF_PERIOD / 2)
     drift = lms_drift(tr, edges)
     if drift > G_DRIFT_MAX:
-        raise SimError(f"LMS gain still moving in the spur windows ({drift * 100:.3f} %)")
-    # the worst harmonic of fref/64 over the three windows
-    spurs = [spur_dbc(at(rec, "v(phi)", rises[(rises >= a) & (rises < b)]), s.n)
+        raise LmsMoving(f"LMS gain still moving in the spur windows ({drift * 100:.3f} %)")
+    spurs = [spur_dbc(at(rec, "v(phi)", rises[(rises >= a) & (rises < b)]), n)
              for a, b in zip(edges[:-1], edges[1:])]
     worst, h, _ = max(spurs, key=lambda x: x[0])
-    checked, wrong = decision_errors(rec, tr, res["rises"], res["t_start"])
     g = tr["g"][tr["t"] >= edges[0]]
-    sim_us = res["t_stop"] * 1e6
     return {"spur_dbc": worst, "spur_harmonic": float(h), "spur_first_harmonic_dbc": max(x[2][0] for x in spurs),
-            "spur_lms_drift_pct": drift * 100, "spur_gain": float(g.mean()), "spur_gain_start": float(s.gain),
-            "det_checked": float(checked), "det_sign_errors": float(wrong),
-            "seconds": res["seconds"], "sim_us": sim_us, "sec_per_us": res["seconds"] / sim_us}
+            "spur_lms_drift_pct": drift * 100, "spur_gain": float(g.mean()),
+            "spur_resolution_khz": 1e-3 / (SPUR_WINDOW * REF_PERIOD)}
+
+
+def spur_run(ctx: Ctx, f: Fit, s: Start, name: str = "spur", cycles: int = SPUR_CYCLES) -> dict[str, float]:
+    """The worst spur at N = 9 + 1/64 over the last windows, once the LMS gain has settled. A
+    run whose gain still moves is made again at SPUR_CYCLES_LONG (the model is deterministic:
+    its first cycles repeat)."""
+    res = run_model(ctx, f, s, cycles, name)
+    try:
+        out = spur_windows(res, s.n)
+    except LmsMoving as err:
+        if cycles >= SPUR_CYCLES_LONG:
+            raise
+        print(f"# model: {err} after {cycles} cycles; the spur run again at {SPUR_CYCLES_LONG}", flush=True)
+        return spur_run(ctx, f, s, name + "_long", SPUR_CYCLES_LONG)
+    checked, wrong = decision_errors(res["rec"], res["trace"], res["rises"], res["t_start"])
+    sim_us = res["t_stop"] * 1e6
+    out.update({"spur_gain_start": float(s.gain), "spur_cycles": float(cycles),
+                "det_checked": float(checked), "det_sign_errors": float(wrong),
+                "seconds": res["seconds"], "sim_us": sim_us, "sec_per_us": res["seconds"] / sim_us})
+    return out
 
 
 def fit_from_table(table: "loop.Table", pd_offset: float = 0.0) -> Fit:
@@ -650,6 +674,8 @@ def run(ctx: Ctx, cold: bool = True) -> dict[str, float]:
     figs.update({(k if k.startswith("lock") or k == "band_search_us" else "lock_" + k): v for k, v in lk.items()})
     figs.update({(k if k.startswith("spur") else "spur_" + k): v for k, v in sp.items()})
     figs["sec_per_us"] = max(lk["sec_per_us"], sp["sec_per_us"])
+    figs["lock_ngspice_cpu_s"] = loop.deck_cpu(["lock", "start_lock"])
+    figs["spur_ngspice_cpu_s"] = loop.deck_cpu(["spur", "spur_long", "start_spur"])
     figs["seconds"] = time.time() - t0
     return figs
 

@@ -226,3 +226,29 @@ def test_fit_decks_hold_their_codes():
     fine = model.fine_holds()
     assert [h.oe for h in fine] == [0, 1, 1] and fine[2].f3 == model.F3_END
     assert fine[0].unread == 0 and all(h.read >= 1 for h in fine)
+
+
+def _spur_res(cycles, gain):
+    """A locked run whose phase carries 0.01 rad at the second harmonic of fref/64."""
+    n = 9 + 1 / 64
+    k = np.arange(cycles + 1)
+    rises = model.ref_rise(k)
+    phi = n * k + 0.01 * np.sin(2 * np.pi * 2 * k / 64) / (2 * np.pi)
+    rec = {"time": rises, "v(phi)": phi}
+    trace = {"t": rises, "g": gain(k).astype(float), "locked": np.ones(k.size)}
+    return {"rec": rec, "trace": trace, "rises": rises, "t_start": rises[0]}, n
+
+
+def test_spur_windows_worst_harmonic_once_the_gain_settled():
+    res, n = _spur_res(4096, lambda k: 16000 + 0 * k)
+    out = model.spur_windows(res, n)
+    assert out["spur_dbc"] == pytest.approx(20 * np.log10(0.005), abs=0.01) and out["spur_harmonic"] == 2
+    assert out["spur_lms_drift_pct"] == 0.0
+    assert out["spur_resolution_khz"] == pytest.approx(50e3 / model.SPUR_WINDOW)
+    # a gain still moving 1 LSB every 20 cycles: 0.24 % over the windows
+    moving, n = _spur_res(4096, lambda k: 16000 + k // 20)
+    with pytest.raises(model.LmsMoving):
+        model.spur_windows(moving, n)
+    short, n = _spur_res(model.SPUR_WINDOWS * model.SPUR_WINDOW - 1, lambda k: 16000 + 0 * k)
+    with pytest.raises(SimError):
+        model.spur_windows(short, n)

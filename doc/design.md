@@ -460,15 +460,17 @@ in START (its phase has drifted without a reference) and acquisition runs at gea
 The model bench (`python3 -m logara.bench model`, `make model CORNER=..`) fits the blocks at its
 own corner on transistors and runs the whole PLL from reset with the RTL in the loop.
 
-- **Fit.** The ring with its loads (divider, buffer into 0.5 pF, the converter's input stage) at
-  mid fine code at bands 0, 12, 24 and the three bands around the target; the period at other
-  bands is linear between those, and beyond band 24 on the line through the last two (band
-  search only passes through them). At the band nearest the target: F1 at 0, 2 and 4, the F2
-  and F3 steps, and the buffer's enable shift. These ring runs use the loop bench's 20 ps step
-  (the enable's pair 5 ps), which reads the ring up to 1.7 % long (ff): the model's absolute
-  frequencies carry that, its loop dynamics do not depend on it. The converter's delay of every
-  code comes from the blocks bench's converter decks (fine and scan runs), the detector's
-  offset from its part.
+- **Fit.** The ring with its loads (divider, buffer into 0.5 pF, the converter's input stage,
+  the route capacitors of `spice/logara.sp`) in three decks whose fine codes and `oe` step
+  inside the run (an XSPICE sequencer clocked by the ring, one unread period after each change,
+  `logara/loop.py`): band 47 at mid fine code, whose tap crossings give every cell's delay and
+  so every band's period against the band nearest the target, measured in the second deck with
+  F1 at 0, 2 and 4 (1 and 3 halfway) and the F2 step over F2 12 to 20; the third, at 5 ps, reads
+  the buffer's enable shift and the F3 step over F3 8 to 16, scaled to the 20 ps reading by the
+  mid code's period at both steps. The first two use the loop bench's 20 ps step, which reads
+  the ring about 1 % long (tt): the model's absolute frequencies carry that, its loop dynamics
+  do not depend on it. The converter's delay of every code comes from the blocks bench's
+  converter decks (fine and scan runs), the detector's offset from its part.
 - **Oscillator** (`model/dco.va`, compiled by OpenVAF): the phase in ring cycles is the
   integral of 1/T while enabled, parked just below a rising edge while stopped. The divider's
   edge, the converter's output and `clk2` are steep continuous functions of the phase minus the
