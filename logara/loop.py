@@ -827,7 +827,8 @@ def table_holds(f1: int, n2: int, n3: int) -> list[Hold]:
 
 def step_holds(f1: int, n2: int, n3: int) -> list[Hold]:
     """The table at 5 ps: the stored code with oe low and high, F3 at its end, F2 -+ F2_SPAN.
-    At 5 ps the first period after the enable reads as the later ones (0.04 ps apart at tt)."""
+    At 5 ps the first period after the enable reads as the later ones (a 48-period run at tt:
+    0.04 ps from their mean), so the first code has no unread period."""
     return [Hold(f1, n2, n3, oe=0, unread=0), Hold(f1, n2, n3, oe=1),
             Hold(f1, n2, F3_END if n3 <= F3_END // 2 else 0),
             Hold(f1, n2 - F2_SPAN, n3), Hold(f1, n2 + F2_SPAN, n3)]

@@ -482,10 +482,12 @@ own corner on transistors and runs the whole PLL from reset with the RTL in the 
   the converter's delay as numbers from the fitted tables.
 - **Figures.** `lock_time_us` at N = 9.375 from reset, band search included: the later of the
   lock flag rising and holding to the end and the timing error staying within 50 ps, with no
-  cycle slip after it. `spur_dbc` at N = 9 + 1/64 (FRAC 1024): 15360 reference cycles, then the
-  worst harmonic of 781.25 kHz in the phase over the last three windows of 1024 cycles, once the
-  LMS gain moves by less than 0.1 % between them. No noise source is in the model yet, so its
-  runs are deterministic.
+  cycle slip after it. `spur_dbc` at N = 9 + 1/64 (FRAC 1024): 5120 reference cycles from
+  reset, then the worst harmonic of 781.25 kHz in the phase over the last three windows of 512
+  cycles (bins of 97.7 kHz, eight between harmonics), once the LMS gain's window means lie
+  within 0.1 % of the last; a run whose gain still moves is made again at 15360 cycles. In a
+  15360-cycle run at tt the gain stayed within 0.06 % of its start from lock on. No noise
+  source is in the model yet, so its runs are deterministic.
 
 - **Agreement with the transistor loop** (loop bench, `logara/loop.py`, `model_agreement`).
   The loop bench runs the same model, with its own fit's table as the ring (its band alone,
