@@ -500,15 +500,17 @@ in START (its phase has drifted without a reference) and acquisition runs at gea
 The model bench (`python3 -m logara.bench model`, `make model CORNER=..`) fits the blocks at its
 own corner on transistors and runs the whole PLL from reset with the RTL in the loop.
 
-- **Fit.** The ring with its loads (divider, buffer into 0.5 pF, the converter's input stage) at
-  mid fine code at bands 0, 12, 24 and the three bands around the target; the period at other
-  bands is linear between those, and beyond band 24 on the line through the last two (band
-  search only passes through them). At the band nearest the target: F1 at 0, 2 and 4, the F2
-  and F3 steps, and the buffer's enable shift. These ring runs use the loop bench's 20 ps step
-  (the enable's pair 5 ps), which reads the ring up to 1.7 % long (ff): the model's absolute
-  frequencies carry that, its loop dynamics do not depend on it. The converter's delay of every
-  code comes from the blocks bench's converter decks (fine and scan runs), the detector's
-  offset from its part.
+- **Fit.** The ring with its loads (divider, buffer into 0.5 pF, the converter's input stage,
+  the route capacitors of `spice/logara.sp`) in three decks whose fine codes and `oe` step
+  inside the run (an XSPICE sequencer clocked by the ring, one unread period after each change,
+  `logara/loop.py`): band 47 at mid fine code, whose tap crossings give every cell's delay and
+  so every band's period against the band nearest the target, measured in the second deck with
+  F1 at 0, 2 and 4 (1 and 3 halfway) and the F2 step over F2 12 to 20; the third, at 5 ps, reads
+  the buffer's enable shift and the F3 step over F3 8 to 16, scaled to the 20 ps reading by the
+  mid code's period at both steps. The first two use the loop bench's 20 ps step, which reads
+  the ring about 1 % long (tt): the model's absolute frequencies carry that, its loop dynamics
+  do not depend on it. The converter's delay of every code comes from the blocks bench's
+  converter decks (fine and scan runs), the detector's offset from its part.
 - **Oscillator** (`model/dco.va`, compiled by OpenVAF): the phase in ring cycles is the
   integral of 1/T while enabled, parked just below a rising edge while stopped. The divider's
   edge, the converter's output and `clk2` are steep continuous functions of the phase minus the
@@ -520,10 +522,12 @@ own corner on transistors and runs the whole PLL from reset with the RTL in the 
   the converter's delay as numbers from the fitted tables.
 - **Figures.** `lock_time_us` at N = 9.375 from reset, band search included: the later of the
   lock flag rising and holding to the end and the timing error staying within 50 ps, with no
-  cycle slip after it. `spur_dbc` at N = 9 + 1/64 (FRAC 1024): 15360 reference cycles, then the
-  worst harmonic of 781.25 kHz in the phase over the last three windows of 1024 cycles, once the
-  LMS gain moves by less than 0.1 % between them. No noise source is in the model yet, so its
-  runs are deterministic.
+  cycle slip after it. `spur_dbc` at N = 9 + 1/64 (FRAC 1024): 5120 reference cycles from
+  reset, then the worst harmonic of 781.25 kHz in the phase over the last three windows of 512
+  cycles (bins of 97.7 kHz, eight between harmonics), once the LMS gain's window means lie
+  within 0.1 % of the last; a run whose gain still moves is made again at 15360 cycles. In a
+  15360-cycle run at tt the gain stayed within 0.06 % of its start from lock on. No noise
+  source is in the model yet, so its runs are deterministic.
 
 - **Agreement with the transistor loop** (loop bench, `logara/loop.py`, `model_agreement`).
   The loop bench runs the same model, with its own fit's table as the ring (its band alone,
