@@ -1258,7 +1258,9 @@ def model_agreement(ctx: Ctx, setup: Setup, table: Table, e_tr: dict[int, float]
     k0 = min(d_tr)
     if k0 >= K_STEP:
         raise SimError(f"the transistor run's first judged edge is at cycle {k0}, after the step")
-    f = model.fit_from_table(table)
+    # the model stands for the transistor deck as its own step reads the ring: t_w and the
+    # enable's shift both at TMAX
+    f = model.fit_from_table(table, loop_step=True)
     start = model.start_from_setup(s_tr)
     pre = model.run_model(ctx, f, start, TR_CYCLES, "model_place")
     e_pre = model.cycle_errors(pre)
@@ -1266,7 +1268,8 @@ def model_agreement(ctx: Ctx, setup: Setup, table: Table, e_tr: dict[int, float]
         raise SimError(f"the model judged no edge at cycle {k0}")
     start = replace(start, ref_step=e_pre[k0] - d_tr[k0],
                     ref_step_after=pre["t_start"] + (k0 - 0.25) * REF_PERIOD)
-    runs = {"model": (f, start), "model_floor": (model.fit_from_table(table, FLOOR_OFFSET), start),
+    runs = {"model": (f, start),
+            "model_floor": (model.fit_from_table(table, FLOOR_OFFSET, loop_step=True), start),
             "model_kp2": (f, replace(start, kp=KP_FACTOR * start.kp))}
     e = {tag: model.cycle_errors(model.run_model(ctx, fi, si, TR_CYCLES, tag)) for tag, (fi, si) in runs.items()}
     out = {"model_first_error_ps": e["model"].get(k0, float("nan")) * 1e12,

@@ -597,13 +597,15 @@ def spur_run(ctx: Ctx, f: Fit, s: Start, name: str = "spur", cycles: int = SPUR_
     return out
 
 
-def fit_from_table(table: "loop.Table", pd_offset: float = 0.0) -> Fit:
+def fit_from_table(table: "loop.Table", pd_offset: float = 0.0, loop_step: bool = False) -> Fit:
     """A Fit from the loop bench's table: its band alone (the next one a nominal 0.1 ns longer,
-    never used from stored codes), F1 folded into the band's period, the converter linear."""
+    never used from stored codes), F1 folded into the band's period, the converter linear.
+    loop_step: the enable's shift as the loop deck's own step reads it (t_w is read there too)."""
     t_mid = table.t_w + table.shift + (MID[1] - table.n2_w) * table.d_f2 + (MID[2] - table.n3_w) * table.d_f3
     codes = np.arange(part_dtc.NCODE)
     return Fit(bands=[table.band, table.band + 1], t_bands=[t_mid, t_mid + 0.1e-9], band=table.band,
-               t_f1=[0.0] * 5, d_f2=table.d_f2, d_f3=table.d_f3, oe_low=table.oe_low,
+               t_f1=[0.0] * 5, d_f2=table.d_f2, d_f3=table.d_f3,
+               oe_low=table.oe_low_step if loop_step else table.oe_low,
                t_first=table.t_first, mmd_td=table.mmd_td, mmd_first=table.mmd_first,
                dtc=table.dtc_td0 + codes * table.dtc_lsb, dtc_lsb=table.dtc_lsb, dtc_inl=0.0,
                pd_offset=pd_offset)

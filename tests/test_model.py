@@ -196,6 +196,10 @@ def test_fit_from_table_gives_the_tables_periods():
         assert f.period(6, 1, n2, n3, oe) == pytest.approx(float(t.period(n2, n3, oe)), abs=1e-18)
     assert f.dtc[100] == pytest.approx(0.45e-9 + 100 * 2.4e-12)
     assert f.pd_offset == 0.0 and model.fit_from_table(t, 1e-12).pd_offset == 1e-12
+    # at the loop deck's own step the enable's shift is the one read there
+    t2 = loop.Table(**{**t.__dict__, "oe_low_step": 2.3e-12})
+    assert model.fit_from_table(t2, loop_step=True).oe_low == 2.3e-12
+    assert model.fit_from_table(t2).oe_low == 0.4e-12
 
 
 def test_start_from_setup_carries_the_step():
