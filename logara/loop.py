@@ -32,7 +32,7 @@ from pathlib import Path
 
 import numpy as np
 
-from logara import ctrl_ports, drive, measure, part_dtc, routes
+from logara import ctrl_ports, drive, measure, part_dtc, routes, spice
 from logara.part_dco import band_levels
 from logara.spice import ROOT, Ctx, SimError, deck_costs, read_wrdata, run_deck
 
@@ -852,10 +852,8 @@ def _cpu() -> float:
 
 
 def deck_cpu(names) -> float:
-    """ngspice CPU seconds of this process's decks with these names."""
-    from logara import spice
-    with spice._STATS_LOCK:
-        return float(sum(r[2] for r in spice._STATS if r[0] in set(names)))
+    """ngspice CPU seconds of this process's decks with these names, together."""
+    return float(sum(spice.deck_cpu(list(names)).values()))
 
 
 def fit(ctx: Ctx, drv: drive.Driver) -> tuple[Setup, Table, dict[str, float]]:

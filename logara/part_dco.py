@@ -632,18 +632,6 @@ def slow_figures(run: Run) -> dict:
             "sel": (sel_r, sel_f)}
 
 
-def deck_cpu(names: list[str]) -> dict[str, float]:
-    """ngspice CPU seconds of this process's decks of the given names."""
-    with spice._STATS_LOCK:
-        return {row[0]: float(row[2]) for row in spice._STATS if row[0] in names}
-
-
-def print_cpu(names: list[str]) -> None:
-    cpu = deck_cpu(names)
-    print("# dco: ngspice cpu: " + ", ".join(f"{n} {cpu.get(n, 0.0):.1f} s" for n in names),
-          flush=True)
-
-
 def run_all(ctx: Ctx, drv: drive.Driver, rings: list[Ring]) -> list[Run]:
     """The rings' decks, at most spice.MAX_DECKS at once (run_deck holds the rest back)."""
     with ThreadPoolExecutor(max_workers=len(rings)) as pool:
@@ -667,7 +655,6 @@ def _blocks(ctx: Ctx, results: dict) -> dict:
              fine_ring("dco_high", 0, sequence(high_reads), SIM["f2"]),
              slow_ring("dco_band47", SIM["band47"])]
     r_low, r_high, r_slow = run_all(ctx, drv, rings)
-    print_cpu([r.name for r in rings])
     low, high = periods_by_tag(r_low), periods_by_tag(r_high)
     ring = low
     s = slow_figures(r_slow)
@@ -721,7 +708,7 @@ def _blocks(ctx: Ctx, results: dict) -> dict:
         "dco_band47_derived_less_measured_ps": float(t0_mid + cell.sum() - t47_mid) * ps,
         "dco_mid_spread_ps": abs(low[f"f2:{half}"][0] - high[f"f2:{half}"][0]) * ps,
     }
-    figures["dco_blocks_cpu_s"] = sum(deck_cpu([r.name for r in rings]).values())
+    figures["dco_blocks_cpu_s"] = sum(spice.deck_cpu([r.name for r in rings]).values())
     figures["_dco_band_period_ns"] = [float(p) * 1e9 for p in periods]
     figures["_dco_fine_ps"] = {f"{x}_step": mean_step[x] * ps for x in F_BITS}
     figures["_dco_fine_ps"].update({f"{x}_range": rng[x] * ps for x in F_BITS})
@@ -818,7 +805,6 @@ def _detail(ctx: Ctx, results: dict) -> dict:
                fine_ring("dco_bandB_supply", band_b, supply_b, SIM["ring"],
                          supply_offset=SUPPLY_STEP)]
     r_b, r_hi = run_all(ctx, drv, rings_b)
-    print_cpu([r.name for r in rings + rings_b])
     tags_b = periods_by_tag(r_b)
     t_b = float(np.mean(tags_b["mid"] + tags_b["mid2"]))
     cells_b = ring_cells(r_b, band_b) if band_b > CLEAN_FROM else cells
@@ -874,6 +860,6 @@ def _detail(ctx: Ctx, results: dict) -> dict:
         "dco_fmax_accuracy_pct": 100.0 * abs(acc_b["fmax"][0] / acc_f["fmax"][0] - 1.0),
         "dco_coarse_step_accuracy_ps": float(np.max(np.abs(cells - cells_f))) * ps,
         "dco_period_accuracy_pct": 100.0 * abs(t_sel / t_sel_f - 1.0),
-        "dco_detail_cpu_s": sum(deck_cpu([r.name for r in rings + rings_b]).values()),
+        "dco_detail_cpu_s": sum(spice.deck_cpu([r.name for r in rings + rings_b]).values()),
     }
     return figures

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from logara import drive, measure, routes, spice
+from logara import drive, measure, routes
 from logara.spice import Ctx, SimError, read_wrdata, run_deck
 
 NROW, NCOL, NTAP, NFINE = 9, 8, 72, 32
@@ -631,13 +631,6 @@ def run_supply(ctx: Ctx, drv: drive.Driver, tap: float, front: float, path: floa
 # ------------------------------------------------------------------------------------------------
 # bench entries (logara/bench.py)
 
-def _deck_cpu(names) -> str:
-    """ngspice CPU seconds of the named decks of this run, as text."""
-    with spice._STATS_LOCK:                 # the runner's per-deck record (name, wall, cpu, sim)
-        rows = {r[0]: r[2] for r in spice._STATS}
-    return ", ".join(f"{n} {rows[n]:.1f} s" for n in names if n in rows)
-
-
 def delays(ctx: Ctx, drv: drive.Driver, step: str = STEP, tag: str = "") -> tuple:
     """The composed delay of every code, (72, 32), with the fine and scan runs it came from."""
     fine = run_fine(ctx, drv, step, "dtc_fine" + tag)
@@ -674,7 +667,6 @@ def blocks(ctx: Ctx, results: dict) -> dict:
     two decks give besides."""
     drv = drive.for_bench(ctx, results)
     d, fine, scan = delays(ctx, drv)
-    print(f"# dtc: ngspice cpu: {_deck_cpu(['dtc_fine', 'dtc_scan'])}", flush=True)
     _report("", d, fine, scan)
     # the composed delay of every code (ps, code order), for the model's table and plots
     return {"_dtc_delay_ps": d.reshape(-1) * 1e12, **figures(d, scan)}
@@ -700,7 +692,6 @@ def detail(ctx: Ctx, results: dict) -> dict:
     _report(f" at {STEP_CHECK}", dq, fine_q, scan_q)
     names = ["dtc_fine", "dtc_scan", "dtc_edges", "dtc_supply_0", "dtc_supply_1", "dtc_fine_q",
              "dtc_scan_q"]
-    print(f"# dtc: ngspice cpu: {_deck_cpu(names)}", flush=True)
     print(f"# dtc: step {STEP} against {STEP_CHECK}: INL {fig['dtc_inl_ps']:.3f} / "
           f"{fig_q['dtc_inl_ps']:.3f} ps, range {fig['dtc_range_ns']:.4f} / "
           f"{fig_q['dtc_range_ns']:.4f} ns, span ratio {fig['dtc_span_ratio']:.4f} / "

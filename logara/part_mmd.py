@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from logara import drive, measure, routes, spice
+from logara import drive, measure, routes
 from logara.spice import Ctx, SimError, read_wrdata, run_deck
 
 F_LOOP = 468.75e6                     # the loop's operating point (N = 9.375 from 50 MHz)
@@ -484,13 +484,6 @@ def _restart(ctx: Ctx, drv: drive.Driver) -> dict[str, float]:
     return {"mmd_restart_ok": 1.0 if ok else 0.0, "_mmd_restart_reason": why}
 
 
-def _deck_cpu() -> str:
-    """ngspice CPU seconds of this part's decks so far, as text."""
-    with spice._STATS_LOCK:                 # the runner's per-deck record (name, wall, cpu, sim)
-        rows = [(r[0], r[2]) for r in spice._STATS if r[0].startswith("mmd_")]
-    return ", ".join(f"{n} {c:.1f} s" for n, c in rows)
-
-
 MAIN_FIGURES = ("mmd_ratio_errors", "mmd_pulse_ns", "mmd_clk2_ratio_err", "mmd_power_mw")
 ALL_FIGURES = MAIN_FIGURES + ("mmd_fmax_mhz", "mmd_fmax_step_mhz", "mmd_restart_ok")
 
@@ -513,7 +506,6 @@ def run(ctx: Ctx, results: dict) -> dict[str, float]:
                   flush=True)
     except ValueError as err:
         raise SimError(f"mmd: {err}") from err
-    print(f"# mmd: ngspice cpu: {_deck_cpu()}", flush=True)
     for key in (MAIN_FIGURES if ctx.sampled else ALL_FIGURES):
         if key not in figures:
             raise SimError(f"mmd: figure {key} was not measured")

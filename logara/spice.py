@@ -80,7 +80,8 @@ def run_deck(ctx: Ctx, name: str, body: str, levels: list[str] | tuple = ()) -> 
     (folder / ".spiceinit").write_text(SPICEINIT)
     inc = [f".include {ctx.header}", f".include {ctx.netlist}"]
     inc += [f".include {ROOT / 'spice' / (lvl + '.sp')}" for lvl in levels]
-    deck = f"* Logara bench deck {name} ({ctx.corner})\n" + "\n".join(inc) + "\n" + body
+    deck = with_end_time(f"* Logara bench deck {name} ({ctx.corner})\n" + "\n".join(inc) + "\n"
+                         + body)
     if not deck.rstrip().lower().endswith(".end"):
         deck += "\n.end\n"
     path = folder / f"{name}.sp"
@@ -122,8 +123,26 @@ def _seconds(text: str) -> float:
     return float(m.group(1)) * _SUFFIX.get(m.group(2), 1.0)
 
 
+_END_TIME = re.compile(r"^logara_tend\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
+
+
+def with_end_time(deck: str) -> str:
+    """A transient deck with a control block prints its last time point as logara_tend."""
+    if not _TRAN.search(deck):
+        return deck
+    lower = deck.lower()
+    at = lower.rfind(".endc")
+    if at < 0 or lower.rfind(".control") < 0:
+        return deck
+    return deck[:at] + "let logara_tend = time[length(time) - 1]\nprint logara_tend\n" + deck[at:]
+
+
 def circuit_time(deck: str, log: str) -> float:
-    """Simulated time of a run: the last time ngspice reported reaching, else the deck's tstop."""
+    """Simulated time of a run: the last time point it printed, else the last time ngspice
+    reported reaching, else the deck's tstop."""
+    ends = [float(x) for x in _END_TIME.findall(log)]
+    if ends:
+        return sum(ends)
     reached = [float(x) for x in _PROGRESS.findall(log)]
     if reached:
         return max(reached)
@@ -135,6 +154,12 @@ def _record(name: str, wall: float, cpu: float, sim: float) -> None:
     with _STATS_LOCK:
         _STATS.append((name, wall, cpu, sim))
     print(f"# deck {name}: {cpu:.1f} s ngspice CPU, {sim * 1e9:.2f} ns of circuit time", flush=True)
+
+
+def deck_cpu(names: list[str]) -> dict[str, float]:
+    """ngspice CPU seconds of this process's decks of the given names."""
+    with _STATS_LOCK:
+        return {row[0]: float(row[2]) for row in _STATS if row[0] in names}
 
 
 def deck_costs() -> dict[str, float]:
