@@ -25,6 +25,7 @@ BLOCK_BENCHES = {
     "blocks": (["dco:blocks", "outbuf:duty"], ["dtc:blocks"]),
     "dco": (["dco:detail"],),
     "dtc": (["dtc:detail"],),
+    "dtc_accuracy": (["dtc:accuracy"],),
     "mmd": (["mmd:run"],),
     "bbpd": (["bbpd:run"],),
     "outbuf": (["outbuf:detail"],),

@@ -672,31 +672,26 @@ def blocks(ctx: Ctx, results: dict) -> dict:
     return {"_dtc_delay_ps": d.reshape(-1) * 1e12, **figures(d, scan)}
 
 
+def fine_inl(fine) -> float:
+    """Peak INL of the fine codes' delays against their best-fit line (s)."""
+    f = np.asarray(fine, dtype=float)
+    return float(measure.inl_best_fit(np.arange(f.size), f).peak)
+
+
 def detail(ctx: Ctx, results: dict) -> dict:
-    """The converter's further figures at a corner: span, LSB, tap and power (from the blocks
-    decks at a quarter of their step), extra edges, supply sensitivity, and the blocks decks' INL
-    and range at their step against a quarter of it."""
+    """The converter's further figures at a corner, from the blocks decks at their step: span,
+    fine-code INL, LSB, tap and power; extra edges; supply sensitivity."""
     drv = drive.for_bench(ctx, results)
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        check = pool.submit(delays, ctx, drv, STEP_CHECK, "_q")
-        d, fine, scan = delays(ctx, drv)
-        fig = figures(d, scan)
-        path = float(np.mean(scan["l1"]) + np.mean(scan["l2"]))
-        tap, lsb = fig["dtc_tap_ps"] * 1e-12, fig["dtc_lsb_ps"] * 1e-12
-        front = fine["front"] + fine["in_delay"]           # tap 0 after the source's edge
-        edges = run_edges(ctx, drv, lsb, tap, front, path)
-        supply = run_supply(ctx, drv, tap, front, path)
-        dq, fine_q, scan_q = check.result()
-    fig_q = figures(dq, scan_q)
+    d, fine, scan = delays(ctx, drv)
+    fig = figures(d, scan)
+    path = float(np.mean(scan["l1"]) + np.mean(scan["l2"]))
+    tap, lsb = fig["dtc_tap_ps"] * 1e-12, fig["dtc_lsb_ps"] * 1e-12
+    front = fine["front"] + fine["in_delay"]           # tap 0 after the source's edge
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        edges_f = pool.submit(run_edges, ctx, drv, lsb, tap, front, path)
+        supply_f = pool.submit(run_supply, ctx, drv, tap, front, path)
+        edges, supply = edges_f.result(), supply_f.result()
     _report("", d, fine, scan)
-    _report(f" at {STEP_CHECK}", dq, fine_q, scan_q)
-    names = ["dtc_fine", "dtc_scan", "dtc_edges", "dtc_supply_0", "dtc_supply_1", "dtc_fine_q",
-             "dtc_scan_q"]
-    print(f"# dtc: step {STEP} against {STEP_CHECK}: INL {fig['dtc_inl_ps']:.3f} / "
-          f"{fig_q['dtc_inl_ps']:.3f} ps, range {fig['dtc_range_ns']:.4f} / "
-          f"{fig_q['dtc_range_ns']:.4f} ns, span ratio {fig['dtc_span_ratio']:.4f} / "
-          f"{fig_q['dtc_span_ratio']:.4f}, LSB {fig['dtc_lsb_ps']:.4f} / "
-          f"{fig_q['dtc_lsb_ps']:.4f} ps", flush=True)
     plan = edges["plan"]
     print(f"# dtc: product codes {plan['prod_codes']} with the line quiet; early chain events "
           f"{[(k, round(tau * 1e9, 3), o, n) for k, tau, o, n in plan['events']]}, rising edges "
@@ -705,20 +700,35 @@ def detail(ctx: Ctx, results: dict) -> dict:
     print(f"# dtc: span code 0 to tap {supply['tap']} (fine 0): {lo * 1e12:.2f} ps at "
           f"{ctx.vdd:.3f} V, {hi * 1e12:.2f} ps at {ctx.vdd + SUPPLY_STEP:.3f} V "
           f"({'shorter' if hi < lo else 'longer'} with more supply)", flush=True)
-    # the converter's own figures from the finer decks (at ff the 10 ps step reads the span
-    # ratio about 0.012 low); the blocks decks' INL and range at both steps
     return {
-        "dtc_span_ratio": fig_q["dtc_span_ratio"],
-        "dtc_lsb_ps": fig_q["dtc_lsb_ps"],
-        "dtc_tap_ps": fig_q["dtc_tap_ps"],
-        "dtc_power_mw": fig_q["dtc_power_mw"],
+        "dtc_span_ratio": fig["dtc_span_ratio"],
+        "dtc_fine_inl_ps": fine_inl(fine["fine"]) * 1e12,
+        "dtc_lsb_ps": fig["dtc_lsb_ps"],
+        "dtc_tap_ps": fig["dtc_tap_ps"],
+        "dtc_power_mw": fig["dtc_power_mw"],
         "dtc_extra_edges": float(edges["extra"]),
         "dtc_extra_edges_early": float(edges["extra_early"]),
         "dtc_supply_ps_per_mv": supply["ps_per_mv"],
-        "dtc_inl_ps": fig["dtc_inl_ps"],
-        "dtc_range_ns": fig["dtc_range_ns"],
-        "dtc_inl_quarter_ps": fig_q["dtc_inl_ps"],
-        "dtc_range_quarter_ns": fig_q["dtc_range_ns"],
-        "dtc_inl_step_err_ps": abs(fig["dtc_inl_ps"] - fig_q["dtc_inl_ps"]),
-        "dtc_range_step_err_ps": abs(fig["dtc_range_ns"] - fig_q["dtc_range_ns"]) * 1e3,
     }
+
+
+def accuracy(ctx: Ctx, results: dict) -> dict:
+    """The blocks decks' figures at their step and at a quarter of it (bench dtc_accuracy)."""
+    drv = drive.for_bench(ctx, results)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        check = pool.submit(delays, ctx, drv, STEP_CHECK, "_q")
+        d, fine, scan = delays(ctx, drv)
+        dq, fine_q, scan_q = check.result()
+    fig, fig_q = figures(d, scan), figures(dq, scan_q)
+    _report("", d, fine, scan)
+    _report(f" at {STEP_CHECK}", dq, fine_q, scan_q)
+    out = {}
+    for key in ("dtc_inl_ps", "dtc_range_ns", "dtc_span_ratio", "dtc_lsb_ps"):
+        out[key] = fig[key]
+        out[key.replace("dtc_", "dtc_quarter_")] = fig_q[key]
+    out["dtc_fine_inl_ps"] = fine_inl(fine["fine"]) * 1e12
+    out["dtc_quarter_fine_inl_ps"] = fine_inl(fine_q["fine"]) * 1e12
+    out["dtc_inl_step_err_ps"] = abs(fig["dtc_inl_ps"] - fig_q["dtc_inl_ps"])
+    out["dtc_range_step_err_ps"] = abs(fig["dtc_range_ns"] - fig_q["dtc_range_ns"]) * 1e3
+    out["dtc_span_step_err"] = abs(fig["dtc_span_ratio"] - fig_q["dtc_span_ratio"])
+    return out

@@ -315,3 +315,11 @@ def test_figures_of_the_sawtooth_table():
     assert fig["dtc_inl_ps"] == pytest.approx(c["inl_peak_ps"], rel=1e-9)
     assert fig["dtc_lsb_ps"] == pytest.approx(c["gain_ps"], rel=1e-9)
     assert fig["dtc_power_mw"] == pytest.approx(0.8)
+
+
+def test_fine_inl_of_a_line_and_of_a_missing_msb():
+    f = 10e-12 + 2.3e-12 * np.arange(32)
+    assert pd.fine_inl(f) < 1e-18
+    bent = f.copy()
+    bent[16:] -= 16 * 2.3e-12            # the MSB's units never switch
+    assert pd.fine_inl(bent) * 1e12 > 10
