@@ -750,8 +750,7 @@ def dtc_delays(ctx: Ctx, drv: drive.Driver, name: str, codes: tuple[int, ...] = 
         changes = [(t0 + k * DTC_SPACING - DTC_CODE_LEAD, levels[k][bit]) for k in range(1, n)]
         body.append(drv.drive(bit, drv.pwl(changes, levels[0][bit])).rstrip())
     body += ["Xdtc in out " + " ".join(DTC_CODES) + " vdda 0 dtc",
-             f"Cpd out 0 {part_dtc.C_CK}   $ the detector's clock input (as part_dtc)",
-             routes.route("ck", "out").rstrip(),
+             part_dtc.ck_load("out").rstrip(), routes.route("fdiv", "in").rstrip(),
              ".options method=trap bypass=1 klu", f".tran {tmax:.3e} {t0 + (n - 1) * DTC_SPACING + DTC_TAIL:.4e}",
              ".control", "save v(in) v(out)", "run", "set wr_singlescale", "wrdata dtc.txt v(in) v(out)", ".endc"]
     folder = run_deck(ctx, name, "\n".join(body) + "\n")
