@@ -334,116 +334,127 @@ XT2p4 g_4 s2b_4 out vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.
 XT2n5 g_5 s2_5 out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT2p5 g_5 s2b_5 out vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* ---- estimated wire capacitors (0.1 fF/um)
-* fb: fine stage back to the NAND, about 60 um
+* ---- estimated ring wires, 0.2 fF/um of wire
+* floorplan: cells in six rows of eight (4.4 um pitch, rows 6.7 um apart, turning at the
+* row ends), each cell with its tap inverter and 8:1 pair, the selector column beside the rows
+* fb: fine stage output end to the NAND at the chain's corner, about 30 um
 Cw_fb fb vss 6f
-* out (6:1 trunk): to the fine stage, about 30 um
-Cw_out out vss 3f
-* taps about 2 um, tap inverter outputs about 10 um
-Cw_tap0 tap_0 vss 0.2f
-Cw_tb0 tb_0 vss 1f
-Cw_tap1 tap_1 vss 0.2f
-Cw_tb1 tb_1 vss 1f
-Cw_tap2 tap_2 vss 0.2f
-Cw_tb2 tb_2 vss 1f
-Cw_tap3 tap_3 vss 0.2f
-Cw_tb3 tb_3 vss 1f
-Cw_tap4 tap_4 vss 0.2f
-Cw_tb4 tb_4 vss 1f
-Cw_tap5 tap_5 vss 0.2f
-Cw_tb5 tb_5 vss 1f
-Cw_tap6 tap_6 vss 0.2f
-Cw_tb6 tb_6 vss 1f
-Cw_tap7 tap_7 vss 0.2f
-Cw_tb7 tb_7 vss 1f
-Cw_tap8 tap_8 vss 0.2f
-Cw_tb8 tb_8 vss 1f
-Cw_tap9 tap_9 vss 0.2f
-Cw_tb9 tb_9 vss 1f
-Cw_tap10 tap_10 vss 0.2f
-Cw_tb10 tb_10 vss 1f
-Cw_tap11 tap_11 vss 0.2f
-Cw_tb11 tb_11 vss 1f
-Cw_tap12 tap_12 vss 0.2f
-Cw_tb12 tb_12 vss 1f
-Cw_tap13 tap_13 vss 0.2f
-Cw_tb13 tb_13 vss 1f
-Cw_tap14 tap_14 vss 0.2f
-Cw_tb14 tb_14 vss 1f
-Cw_tap15 tap_15 vss 0.2f
-Cw_tb15 tb_15 vss 1f
-Cw_tap16 tap_16 vss 0.2f
-Cw_tb16 tb_16 vss 1f
-Cw_tap17 tap_17 vss 0.2f
-Cw_tb17 tb_17 vss 1f
-Cw_tap18 tap_18 vss 0.2f
-Cw_tb18 tb_18 vss 1f
-Cw_tap19 tap_19 vss 0.2f
-Cw_tb19 tb_19 vss 1f
-Cw_tap20 tap_20 vss 0.2f
-Cw_tb20 tb_20 vss 1f
-Cw_tap21 tap_21 vss 0.2f
-Cw_tb21 tb_21 vss 1f
-Cw_tap22 tap_22 vss 0.2f
-Cw_tb22 tb_22 vss 1f
-Cw_tap23 tap_23 vss 0.2f
-Cw_tb23 tb_23 vss 1f
-Cw_tap24 tap_24 vss 0.2f
-Cw_tb24 tb_24 vss 1f
-Cw_tap25 tap_25 vss 0.2f
-Cw_tb25 tb_25 vss 1f
-Cw_tap26 tap_26 vss 0.2f
-Cw_tb26 tb_26 vss 1f
-Cw_tap27 tap_27 vss 0.2f
-Cw_tb27 tb_27 vss 1f
-Cw_tap28 tap_28 vss 0.2f
-Cw_tb28 tb_28 vss 1f
-Cw_tap29 tap_29 vss 0.2f
-Cw_tb29 tb_29 vss 1f
-Cw_tap30 tap_30 vss 0.2f
-Cw_tb30 tb_30 vss 1f
-Cw_tap31 tap_31 vss 0.2f
-Cw_tb31 tb_31 vss 1f
-Cw_tap32 tap_32 vss 0.2f
-Cw_tb32 tb_32 vss 1f
-Cw_tap33 tap_33 vss 0.2f
-Cw_tb33 tb_33 vss 1f
-Cw_tap34 tap_34 vss 0.2f
-Cw_tb34 tb_34 vss 1f
-Cw_tap35 tap_35 vss 0.2f
-Cw_tb35 tb_35 vss 1f
-Cw_tap36 tap_36 vss 0.2f
-Cw_tb36 tb_36 vss 1f
-Cw_tap37 tap_37 vss 0.2f
-Cw_tb37 tb_37 vss 1f
-Cw_tap38 tap_38 vss 0.2f
-Cw_tb38 tb_38 vss 1f
-Cw_tap39 tap_39 vss 0.2f
-Cw_tb39 tb_39 vss 1f
-Cw_tap40 tap_40 vss 0.2f
-Cw_tb40 tb_40 vss 1f
-Cw_tap41 tap_41 vss 0.2f
-Cw_tb41 tb_41 vss 1f
-Cw_tap42 tap_42 vss 0.2f
-Cw_tb42 tb_42 vss 1f
-Cw_tap43 tap_43 vss 0.2f
-Cw_tb43 tb_43 vss 1f
-Cw_tap44 tap_44 vss 0.2f
-Cw_tb44 tb_44 vss 1f
-Cw_tap45 tap_45 vss 0.2f
-Cw_tb45 tb_45 vss 1f
-Cw_tap46 tap_46 vss 0.2f
-Cw_tb46 tb_46 vss 1f
-Cw_tap47 tap_47 vss 0.2f
-Cw_tb47 tb_47 vss 1f
-* 8:1 trunks (equal), about 30 um each
-Cw_tr1_0 trunk1_0 vss 3f
-Cw_tr1_1 trunk1_1 vss 3f
-Cw_tr1_2 trunk1_2 vss 3f
-Cw_tr1_3 trunk1_3 vss 3f
-Cw_tr1_4 trunk1_4 vss 3f
-Cw_tr1_5 trunk1_5 vss 3f
-* static code buses: cdis 50 um, s1 90/40 um, s2 50/10 um
+* out (6:1 trunk): down the selector column (34 um) into the fine stage, about 40 um
+Cw_out out vss 8f
+* taps: cell to next cell and its tap inverter, about 3 um; a row turn about 7 um
+* tap inverter outputs: to the 8:1 pair beside them, about 3 um
+Cw_tap0 tap_0 vss 0.6f
+Cw_tb0 tb_0 vss 0.6f
+Cw_tap1 tap_1 vss 0.6f
+Cw_tb1 tb_1 vss 0.6f
+Cw_tap2 tap_2 vss 0.6f
+Cw_tb2 tb_2 vss 0.6f
+Cw_tap3 tap_3 vss 0.6f
+Cw_tb3 tb_3 vss 0.6f
+Cw_tap4 tap_4 vss 0.6f
+Cw_tb4 tb_4 vss 0.6f
+Cw_tap5 tap_5 vss 0.6f
+Cw_tb5 tb_5 vss 0.6f
+Cw_tap6 tap_6 vss 0.6f
+Cw_tb6 tb_6 vss 0.6f
+Cw_tap7 tap_7 vss 0.6f
+Cw_tb7 tb_7 vss 0.6f
+Cw_tap8 tap_8 vss 1.4f
+Cw_tb8 tb_8 vss 0.6f
+Cw_tap9 tap_9 vss 0.6f
+Cw_tb9 tb_9 vss 0.6f
+Cw_tap10 tap_10 vss 0.6f
+Cw_tb10 tb_10 vss 0.6f
+Cw_tap11 tap_11 vss 0.6f
+Cw_tb11 tb_11 vss 0.6f
+Cw_tap12 tap_12 vss 0.6f
+Cw_tb12 tb_12 vss 0.6f
+Cw_tap13 tap_13 vss 0.6f
+Cw_tb13 tb_13 vss 0.6f
+Cw_tap14 tap_14 vss 0.6f
+Cw_tb14 tb_14 vss 0.6f
+Cw_tap15 tap_15 vss 0.6f
+Cw_tb15 tb_15 vss 0.6f
+Cw_tap16 tap_16 vss 1.4f
+Cw_tb16 tb_16 vss 0.6f
+Cw_tap17 tap_17 vss 0.6f
+Cw_tb17 tb_17 vss 0.6f
+Cw_tap18 tap_18 vss 0.6f
+Cw_tb18 tb_18 vss 0.6f
+Cw_tap19 tap_19 vss 0.6f
+Cw_tb19 tb_19 vss 0.6f
+Cw_tap20 tap_20 vss 0.6f
+Cw_tb20 tb_20 vss 0.6f
+Cw_tap21 tap_21 vss 0.6f
+Cw_tb21 tb_21 vss 0.6f
+Cw_tap22 tap_22 vss 0.6f
+Cw_tb22 tb_22 vss 0.6f
+Cw_tap23 tap_23 vss 0.6f
+Cw_tb23 tb_23 vss 0.6f
+Cw_tap24 tap_24 vss 1.4f
+Cw_tb24 tb_24 vss 0.6f
+Cw_tap25 tap_25 vss 0.6f
+Cw_tb25 tb_25 vss 0.6f
+Cw_tap26 tap_26 vss 0.6f
+Cw_tb26 tb_26 vss 0.6f
+Cw_tap27 tap_27 vss 0.6f
+Cw_tb27 tb_27 vss 0.6f
+Cw_tap28 tap_28 vss 0.6f
+Cw_tb28 tb_28 vss 0.6f
+Cw_tap29 tap_29 vss 0.6f
+Cw_tb29 tb_29 vss 0.6f
+Cw_tap30 tap_30 vss 0.6f
+Cw_tb30 tb_30 vss 0.6f
+Cw_tap31 tap_31 vss 0.6f
+Cw_tb31 tb_31 vss 0.6f
+Cw_tap32 tap_32 vss 1.4f
+Cw_tb32 tb_32 vss 0.6f
+Cw_tap33 tap_33 vss 0.6f
+Cw_tb33 tb_33 vss 0.6f
+Cw_tap34 tap_34 vss 0.6f
+Cw_tb34 tb_34 vss 0.6f
+Cw_tap35 tap_35 vss 0.6f
+Cw_tb35 tb_35 vss 0.6f
+Cw_tap36 tap_36 vss 0.6f
+Cw_tb36 tb_36 vss 0.6f
+Cw_tap37 tap_37 vss 0.6f
+Cw_tb37 tb_37 vss 0.6f
+Cw_tap38 tap_38 vss 0.6f
+Cw_tb38 tb_38 vss 0.6f
+Cw_tap39 tap_39 vss 0.6f
+Cw_tb39 tb_39 vss 0.6f
+Cw_tap40 tap_40 vss 1.4f
+Cw_tb40 tb_40 vss 0.6f
+Cw_tap41 tap_41 vss 0.6f
+Cw_tb41 tb_41 vss 0.6f
+Cw_tap42 tap_42 vss 0.6f
+Cw_tb42 tb_42 vss 0.6f
+Cw_tap43 tap_43 vss 0.6f
+Cw_tb43 tb_43 vss 0.6f
+Cw_tap44 tap_44 vss 0.6f
+Cw_tb44 tb_44 vss 0.6f
+Cw_tap45 tap_45 vss 0.6f
+Cw_tb45 tb_45 vss 0.6f
+Cw_tap46 tap_46 vss 0.6f
+Cw_tb46 tb_46 vss 0.6f
+Cw_tap47 tap_47 vss 0.6f
+Cw_tb47 tb_47 vss 0.6f
+* 8:1 trunks: along the row to the column (35 um) and to the group inverter, about 38 um
+Cw_tr1_0 trunk1_0 vss 7.6f
+Cw_tr1_1 trunk1_1 vss 7.6f
+Cw_tr1_2 trunk1_2 vss 7.6f
+Cw_tr1_3 trunk1_3 vss 7.6f
+Cw_tr1_4 trunk1_4 vss 7.6f
+Cw_tr1_5 trunk1_5 vss 7.6f
+* group inverter outputs: to their 6:1 pair in the column, about 3 um
+Cw_g0 g_0 vss 0.6f
+Cw_g1 g_1 vss 0.6f
+Cw_g2 g_2 vss 0.6f
+Cw_g3 g_3 vss 0.6f
+Cw_g4 g_4 vss 0.6f
+Cw_g5 g_5 vss 0.6f
+* ---- static code buses, 0.1 fF/um (their delay does not reach the ring)
+* cdis 50 um, s1 90/40 um, s2 50/10 um
 Cw_cdis0 cdis_0 vss 5f
 Cw_cdis1 cdis_1 vss 5f
 Cw_cdis2 cdis_2 vss 5f

@@ -424,63 +424,67 @@ Xc3_14n f3b_14 f3_14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 Xc3_15p f3b_15 f3_15 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xc3_15n f3b_15 f3_15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- estimated wire capacitors (0.1 fF/um of wire)
-Cw_n4 n4 vss 7.5f $ n4 trunk along both banks, about 75 um
-Cw_out out vss 1f $ inv5 to the stage's edge, about 10 um
-Cw_n0 n0 vss 0.5f $ F1 node n0: cell-to-cell wire, about 5 um
-Cw_n1 n1 vss 0.5f $ F1 node n1: cell-to-cell wire, about 5 um
-Cw_n2 n2 vss 0.5f $ F1 node n2: cell-to-cell wire, about 5 um
-Cw_n3 n3 vss 0.5f $ F1 node n3: cell-to-cell wire, about 5 um
-Cw_f1_0 f1_0 vss 2f $ code bit f1_0: bus from the stage's edge, about 20 um
-Cw_f1_1 f1_1 vss 2f $ code bit f1_1: bus from the stage's edge, about 20 um
-Cw_f1_2 f1_2 vss 2f $ code bit f1_2: bus from the stage's edge, about 20 um
-Cw_f1_3 f1_3 vss 2f $ code bit f1_3: bus from the stage's edge, about 20 um
-Cw_f2_0 f2_0 vss 2f $ code bit f2_0: bus from the stage's edge, about 20 um
-Cw_f2_1 f2_1 vss 2f $ code bit f2_1: bus from the stage's edge, about 20 um
-Cw_f2_2 f2_2 vss 2f $ code bit f2_2: bus from the stage's edge, about 20 um
-Cw_f2_3 f2_3 vss 2f $ code bit f2_3: bus from the stage's edge, about 20 um
-Cw_f2_4 f2_4 vss 2f $ code bit f2_4: bus from the stage's edge, about 20 um
-Cw_f2_5 f2_5 vss 2f $ code bit f2_5: bus from the stage's edge, about 20 um
-Cw_f2_6 f2_6 vss 2f $ code bit f2_6: bus from the stage's edge, about 20 um
-Cw_f2_7 f2_7 vss 2f $ code bit f2_7: bus from the stage's edge, about 20 um
-Cw_f2_8 f2_8 vss 2f $ code bit f2_8: bus from the stage's edge, about 20 um
-Cw_f2_9 f2_9 vss 2f $ code bit f2_9: bus from the stage's edge, about 20 um
-Cw_f2_10 f2_10 vss 2f $ code bit f2_10: bus from the stage's edge, about 20 um
-Cw_f2_11 f2_11 vss 2f $ code bit f2_11: bus from the stage's edge, about 20 um
-Cw_f2_12 f2_12 vss 2f $ code bit f2_12: bus from the stage's edge, about 20 um
-Cw_f2_13 f2_13 vss 2f $ code bit f2_13: bus from the stage's edge, about 20 um
-Cw_f2_14 f2_14 vss 2f $ code bit f2_14: bus from the stage's edge, about 20 um
-Cw_f2_15 f2_15 vss 2f $ code bit f2_15: bus from the stage's edge, about 20 um
-Cw_f2_16 f2_16 vss 2f $ code bit f2_16: bus from the stage's edge, about 20 um
-Cw_f2_17 f2_17 vss 2f $ code bit f2_17: bus from the stage's edge, about 20 um
-Cw_f2_18 f2_18 vss 2f $ code bit f2_18: bus from the stage's edge, about 20 um
-Cw_f2_19 f2_19 vss 2f $ code bit f2_19: bus from the stage's edge, about 20 um
-Cw_f2_20 f2_20 vss 2f $ code bit f2_20: bus from the stage's edge, about 20 um
-Cw_f2_21 f2_21 vss 2f $ code bit f2_21: bus from the stage's edge, about 20 um
-Cw_f2_22 f2_22 vss 2f $ code bit f2_22: bus from the stage's edge, about 20 um
-Cw_f2_23 f2_23 vss 2f $ code bit f2_23: bus from the stage's edge, about 20 um
-Cw_f2_24 f2_24 vss 2f $ code bit f2_24: bus from the stage's edge, about 20 um
-Cw_f2_25 f2_25 vss 2f $ code bit f2_25: bus from the stage's edge, about 20 um
-Cw_f2_26 f2_26 vss 2f $ code bit f2_26: bus from the stage's edge, about 20 um
-Cw_f2_27 f2_27 vss 2f $ code bit f2_27: bus from the stage's edge, about 20 um
-Cw_f2_28 f2_28 vss 2f $ code bit f2_28: bus from the stage's edge, about 20 um
-Cw_f2_29 f2_29 vss 2f $ code bit f2_29: bus from the stage's edge, about 20 um
-Cw_f2_30 f2_30 vss 2f $ code bit f2_30: bus from the stage's edge, about 20 um
-Cw_f2_31 f2_31 vss 2f $ code bit f2_31: bus from the stage's edge, about 20 um
-Cw_f3_0 f3_0 vss 2f $ code bit f3_0: bus from the stage's edge, about 20 um
-Cw_f3_1 f3_1 vss 2f $ code bit f3_1: bus from the stage's edge, about 20 um
-Cw_f3_2 f3_2 vss 2f $ code bit f3_2: bus from the stage's edge, about 20 um
-Cw_f3_3 f3_3 vss 2f $ code bit f3_3: bus from the stage's edge, about 20 um
-Cw_f3_4 f3_4 vss 2f $ code bit f3_4: bus from the stage's edge, about 20 um
-Cw_f3_5 f3_5 vss 2f $ code bit f3_5: bus from the stage's edge, about 20 um
-Cw_f3_6 f3_6 vss 2f $ code bit f3_6: bus from the stage's edge, about 20 um
-Cw_f3_7 f3_7 vss 2f $ code bit f3_7: bus from the stage's edge, about 20 um
-Cw_f3_8 f3_8 vss 2f $ code bit f3_8: bus from the stage's edge, about 20 um
-Cw_f3_9 f3_9 vss 2f $ code bit f3_9: bus from the stage's edge, about 20 um
-Cw_f3_10 f3_10 vss 2f $ code bit f3_10: bus from the stage's edge, about 20 um
-Cw_f3_11 f3_11 vss 2f $ code bit f3_11: bus from the stage's edge, about 20 um
-Cw_f3_12 f3_12 vss 2f $ code bit f3_12: bus from the stage's edge, about 20 um
-Cw_f3_13 f3_13 vss 2f $ code bit f3_13: bus from the stage's edge, about 20 um
-Cw_f3_14 f3_14 vss 2f $ code bit f3_14: bus from the stage's edge, about 20 um
-Cw_f3_15 f3_15 vss 2f $ code bit f3_15: bus from the stage's edge, about 20 um
+* ---- estimated ring wires, 0.2 fF/um of wire
+* n4: trunk along the 32 NOR and 16 tri-state varactors (75 um), drops to inv4, inv5 and the 96 gates (15 um)
+Cw_n4 n4 vss 18f
+* out: inv5 to the stage's edge, about 10 um
+Cw_out out vss 2f
+* F1 nodes: driver, next gate, sense gate and the cell's tri-state, about 10 um each
+Cw_n0 n0 vss 2f
+Cw_n1 n1 vss 2f
+Cw_n2 n2 vss 2f
+Cw_n3 n3 vss 2f
+* ---- static code buses, 0.1 fF/um: from the stage's edge, about 20 um
+Cw_f1_0 f1_0 vss 2f
+Cw_f1_1 f1_1 vss 2f
+Cw_f1_2 f1_2 vss 2f
+Cw_f1_3 f1_3 vss 2f
+Cw_f2_0 f2_0 vss 2f
+Cw_f2_1 f2_1 vss 2f
+Cw_f2_2 f2_2 vss 2f
+Cw_f2_3 f2_3 vss 2f
+Cw_f2_4 f2_4 vss 2f
+Cw_f2_5 f2_5 vss 2f
+Cw_f2_6 f2_6 vss 2f
+Cw_f2_7 f2_7 vss 2f
+Cw_f2_8 f2_8 vss 2f
+Cw_f2_9 f2_9 vss 2f
+Cw_f2_10 f2_10 vss 2f
+Cw_f2_11 f2_11 vss 2f
+Cw_f2_12 f2_12 vss 2f
+Cw_f2_13 f2_13 vss 2f
+Cw_f2_14 f2_14 vss 2f
+Cw_f2_15 f2_15 vss 2f
+Cw_f2_16 f2_16 vss 2f
+Cw_f2_17 f2_17 vss 2f
+Cw_f2_18 f2_18 vss 2f
+Cw_f2_19 f2_19 vss 2f
+Cw_f2_20 f2_20 vss 2f
+Cw_f2_21 f2_21 vss 2f
+Cw_f2_22 f2_22 vss 2f
+Cw_f2_23 f2_23 vss 2f
+Cw_f2_24 f2_24 vss 2f
+Cw_f2_25 f2_25 vss 2f
+Cw_f2_26 f2_26 vss 2f
+Cw_f2_27 f2_27 vss 2f
+Cw_f2_28 f2_28 vss 2f
+Cw_f2_29 f2_29 vss 2f
+Cw_f2_30 f2_30 vss 2f
+Cw_f2_31 f2_31 vss 2f
+Cw_f3_0 f3_0 vss 2f
+Cw_f3_1 f3_1 vss 2f
+Cw_f3_2 f3_2 vss 2f
+Cw_f3_3 f3_3 vss 2f
+Cw_f3_4 f3_4 vss 2f
+Cw_f3_5 f3_5 vss 2f
+Cw_f3_6 f3_6 vss 2f
+Cw_f3_7 f3_7 vss 2f
+Cw_f3_8 f3_8 vss 2f
+Cw_f3_9 f3_9 vss 2f
+Cw_f3_10 f3_10 vss 2f
+Cw_f3_11 f3_11 vss 2f
+Cw_f3_12 f3_12 vss 2f
+Cw_f3_13 f3_13 vss 2f
+Cw_f3_14 f3_14 vss 2f
+Cw_f3_15 f3_15 vss 2f
 .ends dco_fine
