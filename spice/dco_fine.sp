@@ -6,49 +6,50 @@
 + f3_14 f3_15 vdd vss
 
 * ---- fast path inv0..inv5
-* inv0..inv4: 1.4x taper, PMOS 2x NMOS
-Xinv0p n0 in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xinv0n n0 in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xinv1p n1 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-Xinv1n n1 n0 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-Xinv2p n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xinv2n n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xinv3p n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
-Xinv3n n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-* inv4: PMOS sets F2 range, narrow NMOS for duty
+* inv0 as wide as inv1 against the 6:1 trunk's slow edge; inv1..inv3 1.4x taper; PMOS 2x NMOS
+Xinv0p n0 in vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
+Xinv0n n0 in vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
+Xinv1p n1 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+Xinv1n n1 n0 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xinv2p n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
+Xinv2n n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+Xinv3p n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+Xinv3n n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+* inv4: PMOS sets F2 range; NMOS 5.6 um for n4's falling edge
 Xinv4p n4 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xinv4n n4 n3 vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
+Xinv4n n4 n3 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
 * inv5: wide NMOS offsets slow n4 rise
-Xinv5p out n4 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-Xinv5n out n4 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xinv5p out n4 vdd vdd sky130_fd_pr__pfet_01v8 w=9.1 l=0.15 ad=2.639 as=2.639 pd=18.78 ps=18.78
+Xinv5n out n4 vss vss sky130_fd_pr__nfet_01v8 w=7.8 l=0.15 ad=2.262 as=2.262 pd=16.18 ps=16.18
 
 * ---- F1 hysteresis cells on n0..n3
-* s1_i: narrow, 0.5 um long (hysteresis window)
-* t1_i: weaker than the driver, trimmed for equal steps
+* s1_i: minimum width, 0.5 um long (hysteresis window)
+* t1_i: enable pair next to n_i (disabled, only its drains load n_i)
+* t1_i input pair: weak, so the step holds from hot to cold; enable widths trimmed for equal steps
 Xs1_0p m0 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xs1_0n m0 n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xt1_0pi n0 m0 t1x0 vdd sky130_fd_pr__pfet_01v8 w=0.47 l=0.15 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
-Xt1_0pe t1x0 f1b_0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.17 l=0.15 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
-Xt1_0ni n0 m0 t1y0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.192 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xt1_0ne t1y0 f1_0 vss vss sky130_fd_pr__nfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-Xs1_1p m1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.59 l=0.5 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-Xs1_1n m1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.59 l=0.5 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-Xt1_1pi n1 m1 t1x1 vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-Xt1_1pe t1x1 f1b_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.94 l=0.15 ad=0.5626 as=0.5626 pd=4.46 ps=4.46
-Xt1_1ni n1 m1 t1y1 vss sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-Xt1_1ne t1y1 f1_1 vss vss sky130_fd_pr__nfet_01v8 w=1.29 l=0.15 ad=0.3741 as=0.3741 pd=3.16 ps=3.16
-Xs1_2p m2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xs1_2n m2 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xt1_2pi n2 m2 t1x2 vdd sky130_fd_pr__pfet_01v8 w=1.08 l=0.15 ad=0.3132 as=0.3132 pd=2.74 ps=2.74
-Xt1_2pe t1x2 f1b_2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.71 l=0.15 ad=0.7859 as=0.7859 pd=6 ps=6
-Xt1_2ni n2 m2 t1y2 vss sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-Xt1_2ne t1y2 f1_2 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-Xs1_3p m3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.18 l=0.5 ad=0.3422 as=0.3422 pd=2.94 ps=2.94
-Xs1_3n m3 n3 vss vss sky130_fd_pr__nfet_01v8 w=1.18 l=0.5 ad=0.3422 as=0.3422 pd=2.94 ps=2.94
-Xt1_3pi n3 m3 t1x3 vdd sky130_fd_pr__pfet_01v8 w=1.48 l=0.15 ad=0.4292 as=0.4292 pd=3.54 ps=3.54
-Xt1_3pe t1x3 f1b_3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.69 l=0.15 ad=1.0701 as=1.0701 pd=7.96 ps=7.96
-Xt1_3ni n3 m3 t1y3 vss sky130_fd_pr__nfet_01v8 w=1.03 l=0.15 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
-Xt1_3ne t1y3 f1_3 vss vss sky130_fd_pr__nfet_01v8 w=2.46 l=0.15 ad=0.7134 as=0.7134 pd=5.5 ps=5.5
+Xt1_0pe n0 f1b_0 t1x0 vdd sky130_fd_pr__pfet_01v8 w=2.17 l=0.15 ad=0.6293 as=0.6293 pd=4.92 ps=4.92
+Xt1_0pi t1x0 m0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.47 l=0.15 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
+Xt1_0ne n0 f1_0 t1y0 vss sky130_fd_pr__nfet_01v8 w=1.45 l=0.15 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+Xt1_0ni t1y0 m0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.192 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xs1_1p m1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xs1_1n m1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xt1_1pe n1 f1b_1 t1x1 vdd sky130_fd_pr__pfet_01v8 w=3.32 l=0.15 ad=0.9628 as=0.9628 pd=7.22 ps=7.22
+Xt1_1pi t1x1 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+Xt1_1ne n1 f1_1 t1y1 vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.15 ad=0.4988 as=0.4988 pd=4.02 ps=4.02
+Xt1_1ni t1y1 m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.194 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xs1_2p m2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xs1_2n m2 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xt1_2pe n2 f1b_2 t1x2 vdd sky130_fd_pr__pfet_01v8 w=5.28 l=0.15 ad=1.531 as=1.531 pd=11.14 ps=11.14
+Xt1_2pi t1x2 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
+Xt1_2ne n2 f1_2 t1y2 vss sky130_fd_pr__nfet_01v8 w=2.73 l=0.15 ad=0.7917 as=0.7917 pd=6.04 ps=6.04
+Xt1_2ni t1y2 m2 vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+Xs1_3p m3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xs1_3n m3 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xt1_3pe n3 f1b_3 t1x3 vdd sky130_fd_pr__pfet_01v8 w=5.73 l=0.15 ad=1.662 as=1.662 pd=12.04 ps=12.04
+Xt1_3pi t1x3 m3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.93 l=0.15 ad=0.2697 as=0.2697 pd=2.44 ps=2.44
+Xt1_3ne n3 f1_3 t1y3 vss sky130_fd_pr__nfet_01v8 w=2.97 l=0.15 ad=0.8613 as=0.8613 pd=6.52 ps=6.52
+Xt1_3ni t1y3 m3 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 * F1 code inverters: static, minimum
 Xc1_0p f1b_0 f1_0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xc1_0n f1b_0 f1_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
