@@ -28,27 +28,27 @@ Xinv5n out n4 vss vss sky130_fd_pr__nfet_01v8 w=7.8 l=0.15 ad=2.262 as=2.262 pd=
 * t1_i input pair: weak, so the step holds from hot to cold; enable widths trimmed for equal steps
 Xs1_0p m0 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xs1_0n m0 n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xt1_0pe n0 f1b_0 t1x0 vdd sky130_fd_pr__pfet_01v8 w=2.17 l=0.15 ad=0.6293 as=0.6293 pd=4.92 ps=4.92
+Xt1_0pe n0 f1b_0 t1x0 vdd sky130_fd_pr__pfet_01v8 w=2.34 l=0.15 ad=0.6786 as=0.6786 pd=5.26 ps=5.26
 Xt1_0pi t1x0 m0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.47 l=0.15 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
-Xt1_0ne n0 f1_0 t1y0 vss sky130_fd_pr__nfet_01v8 w=1.45 l=0.15 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+Xt1_0ne n0 f1_0 t1y0 vss sky130_fd_pr__nfet_01v8 w=1.57 l=0.15 ad=0.4553 as=0.4553 pd=3.72 ps=3.72
 Xt1_0ni t1y0 m0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.192 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xs1_1p m1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xs1_1n m1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xt1_1pe n1 f1b_1 t1x1 vdd sky130_fd_pr__pfet_01v8 w=3.32 l=0.15 ad=0.9628 as=0.9628 pd=7.22 ps=7.22
+Xt1_1pe n1 f1b_1 t1x1 vdd sky130_fd_pr__pfet_01v8 w=3.59 l=0.15 ad=1.041 as=1.041 pd=7.76 ps=7.76
 Xt1_1pi t1x1 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-Xt1_1ne n1 f1_1 t1y1 vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.15 ad=0.4988 as=0.4988 pd=4.02 ps=4.02
+Xt1_1ne n1 f1_1 t1y1 vss sky130_fd_pr__nfet_01v8 w=1.86 l=0.15 ad=0.5394 as=0.5394 pd=4.3 ps=4.3
 Xt1_1ni t1y1 m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.194 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xs1_2p m2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xs1_2n m2 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xt1_2pe n2 f1b_2 t1x2 vdd sky130_fd_pr__pfet_01v8 w=5.28 l=0.15 ad=1.531 as=1.531 pd=11.14 ps=11.14
+Xt1_2pe n2 f1b_2 t1x2 vdd sky130_fd_pr__pfet_01v8 w=5.7 l=0.15 ad=1.653 as=1.653 pd=11.98 ps=11.98
 Xt1_2pi t1x2 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
-Xt1_2ne n2 f1_2 t1y2 vss sky130_fd_pr__nfet_01v8 w=2.73 l=0.15 ad=0.7917 as=0.7917 pd=6.04 ps=6.04
+Xt1_2ne n2 f1_2 t1y2 vss sky130_fd_pr__nfet_01v8 w=2.95 l=0.15 ad=0.8555 as=0.8555 pd=6.48 ps=6.48
 Xt1_2ni t1y2 m2 vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
 Xs1_3p m3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xs1_3n m3 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xt1_3pe n3 f1b_3 t1x3 vdd sky130_fd_pr__pfet_01v8 w=5.73 l=0.15 ad=1.662 as=1.662 pd=12.04 ps=12.04
+Xt1_3pe n3 f1b_3 t1x3 vdd sky130_fd_pr__pfet_01v8 w=6.19 l=0.15 ad=1.795 as=1.795 pd=12.96 ps=12.96
 Xt1_3pi t1x3 m3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.93 l=0.15 ad=0.2697 as=0.2697 pd=2.44 ps=2.44
-Xt1_3ne n3 f1_3 t1y3 vss sky130_fd_pr__nfet_01v8 w=2.97 l=0.15 ad=0.8613 as=0.8613 pd=6.52 ps=6.52
+Xt1_3ne n3 f1_3 t1y3 vss sky130_fd_pr__nfet_01v8 w=3.21 l=0.15 ad=0.9309 as=0.9309 pd=7 ps=7
 Xt1_3ni t1y3 m3 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 * F1 code inverters: static, minimum
 Xc1_0p f1b_0 f1_0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
