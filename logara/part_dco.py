@@ -43,7 +43,9 @@ class Sim:
     trtol: float = 7.0
 
     def lines(self, tstop: float) -> list[str]:
-        return [f".options method=trap reltol={self.reltol:g} trtol={self.trtol:g} bypass=1 klu",
+        # rshunt: with the divider and the buffer on out, the first time point failed at ff and ss
+        return [f".options method=trap reltol={self.reltol:g} trtol={self.trtol:g} bypass=1 klu "
+                "rshunt=1e12",
                 f".tran {self.max_step:.3g} {tstop:.4g} 0 {self.max_step:.3g}"]
 
     def finer(self) -> "Sim":
