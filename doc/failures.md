@@ -52,6 +52,47 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   placement the agreement figure uses (a run to the first judged error, then the reference
   stepped by it) is the next attempt.
 
+- **XSPICE devices hold every time step to a seventh of its tolerance.** A ring deck with a
+  d_state sequencer logs "Reducing trtol to 1 for xspice 'A' devices": ngspice forces trtol to 1
+  for the whole deck. Fix: the ring benches step their codes with a sequencer of analog elements
+  (a master-slave B-source counter of the ring's edges, followers that ramp each code over the
+  kit driver's source ramps). At reltol 3e-5 the F2 steps then scatter 0.06 ps rms for 231 s of
+  CPU, against 377 s for the XSPICE deck (development runs at tt, 70 ns of ring).
+- **The first analog counter counted about five edges an edge.** It was built on `ddt()`, which
+  rings under trapezoidal integration. Fix: the master-slave pair (one switch conducts before
+  the edge, the other after). B-source `pwl()` extrapolates its end segments, which made a switch
+  function negative at the operating point: flat guard points at ±100 V; 1e15 Ω paths left the
+  counter near singular: 1e9 Ω to ground.
+- **The first period after a ring starts reads about 0.4 ps short** (mid code 1430.59 ps in one
+  deck, 1431.02 ps in the other, tt). Fix: two unread periods at every start.
+- **The whole ring at band 0 at ff glitches before `en` rises**, and the count moved by 0.4,
+  which stopped the first dco bench run at ff. Fix: the counter counts only from 0.25 ns. The
+  glitch itself is not traced.
+- **The transient's first time point failed with the real divider and buffer on the ring's
+  output** ("timestep too small, initial timepoint", at ff and ss, with the former leaves too).
+  More gmin and source steps mended one ff deck and failed at ss. Fix: `rshunt=1e12` in every
+  ring deck.
+- **The blocks bench ran whole in every mismatch sample and every fault rerun**, the DCO part 13
+  to 24 minutes and the converter part 7 to 15 a run, and CI took 121.5 minutes and 761
+  core-minutes on a loaded machine (clean-clone run of 14501a3). Fix: one bench a block; the
+  bench `blocks` keeps only the figures the specification's block rows read; the ring's band-0
+  decks run its coarse leaf pruned to the elements that switch in the band (the dco bench holds
+  the pruned ring to the whole one); the converter's quarter-step check in a bench no fault
+  reruns; the loop and model fits on four sequenced ring decks instead of 17 and 14; the spur
+  run 5120 cycles instead of 15360. Figures in README, Sign-off.
+- **The converter's fine deck kept a trace of the previous code at ss** when its edges came
+  1.25 ns apart with 0.3 ns pulses and codes set 0.55 ns ahead: code 16 timed twice read
+  0.227 ps apart (2.5 ps step) against 0.026 ps before. Fix: back to 1.5 ns, 0.4 ns and 0.75 ns.
+- **The converter's extra-edge plan timed its events from the input source**, and left out the
+  divider stage's delay (86 ps at tt): its first run found no edge through its first code.
+  Fix: the fine deck measures that delay and the plans add it.
+- **The model against the transistor run read 90.1 % at tt** once the loop fit read the
+  enable's shift in one deck (loop bench, tt, fit of f66897d): with `oe` low the transistor
+  deck's ring runs 2.3 to 2.5 ps long at its own 20 ps step, and the model took the shift read at
+  5 ps (-0.05 ps), so it lacked the drift the transistor run had in cycles 5 to 7. Fix: the
+  model stands for the transistor deck as its own step reads the ring (t_w and the enable's
+  shift both at 20 ps): 9.6 % (loop bench at tt, 2026-12-23).
+
 ## Loop
 The order of closing: every analog block a behavioural stand-in (`model/loop_top.sv`, the logic
 as RTL under d_cosim) first, locked at tt; then the divider and detector on transistors (that
@@ -198,6 +239,32 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   at tt gave 101-113 ps of period a cell whatever the widths. Kept; the fine stages are sized
   against the measured step (Logara: the design as built, section Where the build departs
   from the first design values).
+- **Honest wires took fmax at ss to 544 MHz.** Every ring wire at 0.2 fF/um over the lengths of
+  the floorplan sketch (F1 nodes 2 fF, n4 18 fF, 8:1 trunks 7.6 fF, the 6:1 trunk 8 fF) and the
+  real divider and buffer on `out`: T_min at ss 1837.7 ps against 1655.0 ps with the same loads
+  on the former wires (sizing runs on plain decks, 5 ps step, reltol 1e-4). The stages most
+  sensitive to load carry their real wires now: the 8:1 trunk's pair rose from 204 to 241 ps of
+  period, `csel` from 126 to 153 ps, n0 from 182 to 211 ps. Fix: tap inverters 2.1/4.75 um, 8:1
+  pairs 1.05/3.25 um, group inverters 3.5/7.7 um, 6:1 pairs 0.7/2.1 um, inv0 1.7/3.4 um,
+  inv1..inv3 1.2 times, inv4's NMOS 5.6 um, inv5 9.1/7.8 um, the F1 cells rebuilt (below):
+  1481.1 ps (675.2 MHz). Before and after, on the same honest loads (sizing runs):
+
+  | figure | before, ss | after, tt | after, ss | after, ff | after, ss at -40 °C |
+  |---|---|---|---|---|---|
+  | T_min (ps) / fmax (MHz) | 1837.7 / 544 | 1143.5 / 874.5 | 1481.1 / 675.2 | 858.6 / 1164.7 | 1524.7 / 655.9 |
+  | largest coarse step (ps) | 161.7 | 141.4 | 181.7 | 110.8 | 177.3 |
+  | F1 range (ps) / margin | | 220.1 / 55 % | 272.6 / 50 % | 181.3 / 64 % | 283.7 / 60 % |
+  | F2 range (ps) / margin | | 97.6 / 72 % | 117.8 / 69 % | 77.7 / 59 % | 112.8 / 48 % |
+  | F3 range (ps) / margin | | 6.04 / 93 % | 7.15 / 88 % | 4.91 / 98 % | 6.81 / 80 % |
+  | T_max (ns) | 9.76 | 8.08 | 10.37 | 6.27 | 10.18 |
+
+  Costs measured on the way (ss): the four disabled F1 cells 105 ps of period, the F2 bank off
+  105 ps, the F3 bank 17 ps. Each doubling of the tap inverters adds about 13 ps to the coarse
+  step at ss (161.7, 175.4, 189.1 ps for 1, 2 and 3 times): 2.5 times was the compromise.
+- **Bigger tap inverters broke the coarse balance at tt**: cells +2.95 ps on average (3.98 ps at
+  worst) and the selector +3.58 ps between rising and falling edges. Fix: the OR cell's output
+  PMOS 4.4 um (cell 0 4.0 um), the group PMOS 7.7 um, the NAND's fb PMOS 8 um: cells within
+  2.04 ps, NAND -1.71 ps, selector -0.38 ps (band 47, tt).
 ### Fine stages (dco_fine)
 - **940 ps of fixed period in the first cut**: 2/1 um drivers took 120-150 ps on each loaded
   node. Fix: F1 tapered up to a larger driver for the F2 node, a large driver on the output.
@@ -228,6 +295,15 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
 - **A minimum-width parking pair starved the F2 units** (step 15 % small, the first period after
   a one-unit switch 0.32 ps long, decks at ss). Fix: 0.84 um parking devices, PMOS widths 15 %
   smaller, which also cut T_min at ss from 1.678 to 1.659 ns.
+- **The former F1 cells lost their range once s1 was minimum and inv0 wider**: 172.6 ps at ss
+  against a 175 ps coarse step, a negative margin. Cells with the enable pair next to the node
+  and the former strengths gave the range, but their steps grew at -40 °C (largest 100.4 ps at
+  ss and -40 °C, 82.2 ps at ss): a step made mostly by the keeper fight lengthens with the
+  overdrive's loss in the cold. Fix: weak input pairs, the enable pair next to n_i (a disabled
+  cell loads the node with those two drains only), every s1 0.42/0.5 um, each cell's enable
+  widths trimmed for equal steps, then 8 % wider (F1 margin at ss 42.8 % to 50.0 % for +5.7 ps
+  of T_min): steps 69.7 / 66.8 / 66.3 / 69.8 ps at ss and 73.9 / 76.0 / 65.5 / 68.2 ps at ss and
+  -40 °C (sizing runs).
 ### Divider (mmd)
 - **Ratio applied a cycle late in the cell**: the ratio register sampled on the rising edge of
   cell 2's output. Fix: one inverter, so it samples on the falling edge.
@@ -236,6 +312,12 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   frequency from 2.8 to 1.9 GHz).
 - **Top frequency search stepped over a failing band** (fmax is not monotonic). Fix: each trial
   also checks that the first output lands on the 9th clock edge, and the search bisects.
+- **The divider's output stage was sized for half its load**: its 1.26/2.52 um inverter drove
+  the converter's 5/14 um input and the fdiv route (about 50 fF) while its bench loaded it with
+  20 fF, and `out` rose in 211 ps at tt into the real load. Fix: a second stage of 4/8 um after
+  the 1.26/2.52 um one, and both benches load `out` alike (the converter's input stage and the
+  18 fF route): 77 ps rise, 56 ps fall, clock to `out` 327 ps against 361 ps (divider bench, tt,
+  10 ps runs). A 3/6 um stage read 99 ps.
 ### Converter (dtc)
 - **A multiplier `m=` on a nested subcircuit instance was ignored** unless a kit device in the
   deck used `m=`. Fix: explicit widths and fingers.
