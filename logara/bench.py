@@ -24,8 +24,8 @@ from logara.spice import Ctx, SimError
 BLOCK_BENCHES = {
     "blocks": (["dco:blocks", "outbuf:duty"], ["dtc:blocks"]),
     "dco": (["dco:detail"],),
-    "dtc": (["dtc:detail"],),
-    "dtc_accuracy": (["dtc:accuracy"],),
+    "dtc": (["dtc:rows"],),
+    "dtc_detail": (["dtc:detail"],),
     "mmd": (["mmd:run"],),
     "bbpd": (["bbpd:run"],),
     "outbuf": (["outbuf:detail"],),

@@ -34,7 +34,8 @@ DTC_O1 = (2.0, 5.6)       # DTC output stage (wn, wp in um), as in spice/dtc.sp
 DTC_O2 = (3.0, 8.4)
 CK_LEAD_PS = 44.5         # ck's source leads by the DTC stage's delay less the ref driver's
                           # (44.6 ps at tt, from this part's run): port timings near the planned
-MAX_SKEW_SPREAD_PS = 0.5  # the ports' skew may move this much from cycle to cycle (dense cycles)
+MAX_SKEW_SPREAD_PS = 0.5  # the ports' skew may move this much from cycle to cycle
+SKEW_WITHIN_PS = 40.0     # skew from cycles timed within this: ref's edge in ck's fine window
 CK_PULSE_NS = 2.0         # ck high time (MMD pulse 1.5-4 ns, design value)
 SAMPLE_AT_NS = 16.0       # late is read at R_k + 16 ns
 DENSE_PS = 20             # 1 ps steps over +-DENSE_PS
@@ -237,9 +238,10 @@ def simulate(ctx: Ctx, timings: np.ndarray, drv: drive.Driver, name: str = "bbpd
         raise SimError(f"{name}: expected 5 columns, got {data.shape[1]}")
     t, v_late, i_pd = data[:, 0], data[:, 1], data[:, 2]
     half = ctx.vdd / 2
-    # the skew from the dense cycles, whose edges both fall where the time step is fine
+    # the skew from the cycles whose edges both fall where the time step is fine (a refining
+    # sweep around a flip beyond the dense span has no dense cycle)
     timings = np.asarray(timings, dtype=float)
-    dense = np.abs(timings) <= DENSE_PS
+    dense = np.abs(timings) <= SKEW_WITHIN_PS
     r_sweep = r[1:1 + len(timings)][dense]
     skew = port_skew(M.crossings(t, data[:, 3], half, "rise"),
                      M.crossings(t, data[:, 4], half, "rise"),

@@ -250,6 +250,47 @@ def pruned_coarse(text: str, band: int, name: str) -> str:
                      + out + [f".ends {name}"]) + "\n"
 
 
+# ------------------------------------------------------------------ the loads' input stages
+# The ring's output drives the divider's and the buffer's first two inverters; what lies past
+# the second one reaches the ring through two gates only. Each stands in as a capacitor: its
+# gates at about 1.1 fF/um (L = 0.15 um) and the leaf's wire there. The divider's stand-in read
+# the band-0 periods 0.03 ps short of the whole divider's, and its F2 steps 0.045 ps rms apart
+# (development run at tt, reltol 3e-5); the dco bench holds the pruned decks to the whole ones.
+@dataclass(frozen=True)
+class InputStage:
+    leaf: str
+    keep: tuple[str, ...]           # element names of the first two inverters
+    node: str                       # the second inverter's output
+    farad: float
+    why: str
+
+
+INPUT_STAGES = {
+    "mmd": InputStage("mmd", ("Xbi1", "Xbi2"), "ck", 20e-15,
+                      "15.1 um of clocked gates and the 4 fF ck wire"),
+    "outbuf": InputStage("outbuf", ("XI1_p", "XI1_n", "XI2_p", "XI2_n"), "ai", 15e-15,
+                         "12.3 um of gates and the 1.5 fF ai wire"),
+}
+
+
+def input_stage(text: str, stage: InputStage, name: str) -> str:
+    """The leaf cut down to its first two inverters, copied as they are, and the rest of its
+    load on the second one's output as one capacitor; the ports stay as the leaf's."""
+    ports, body = subckt(text, stage.leaf)
+    kept = {line.split()[0]: line for line in body}
+    missing = [k for k in stage.keep if k not in kept]
+    if missing:
+        raise ValueError(f"{stage.leaf} lacks the elements " + ", ".join(missing))
+    if not any(stage.node in element_nodes(kept[k]) for k in stage.keep):
+        raise ValueError(f"{stage.leaf}: no kept element drives {stage.node}")
+    vss = ports[-1]
+    lines = [f"* {stage.leaf}: its input stage, the rest as a load on {stage.node}",
+             f".subckt {name} " + " ".join(ports)] + [kept[k] for k in stage.keep]
+    lines += [f"Cin_{stage.node} {stage.node} {vss} {stage.farad * 1e15:g}f $ {stage.why}",
+              f".ends {name}"]
+    return "\n".join(lines) + "\n"
+
+
 # ------------------------------------------------------------------ decks
 @dataclass
 class Ring:
@@ -264,6 +305,7 @@ class Ring:
     sim: Sim
     guard_period: float             # a bound on one period (tstop only)
     supply_offset: float = 0.0
+    whole_loads: tuple[str, ...] = ()   # loads simulated whole; the others as input stages
 
 
 def node(ring: Ring, name: str) -> str:
@@ -375,12 +417,19 @@ def ring_body(ctx: Ctx, drv: drive.Driver, ring: Ring, out_file: str) -> str:
     # loads of the ring's output as in the product
     L += ["* loads: the divider running at N = 9, the buffer into the clock tree",
           drv.drive("rst", drv.pwl([(RST_LOW_AT, 0)], 1, start=True)).rstrip()]
+    leaf = {}
+    for load in INPUT_STAGES:
+        leaf[load] = load
+        if load not in ring.whole_loads:
+            leaf[load] = f"{load}_input"
+            L.append(input_stage(ctx.netlist.read_text(), INPUT_STAGES[load],
+                                 leaf[load]).rstrip())
     for i, bit in enumerate(MMD_RATIO):
         L.append(drv.drive(f"p_{i}", drv.pwl([], bit)).rstrip())
-    L += [f"Xmmd out rst p_0 p_1 p_2 fdiv clk2 {LOAD_SUPPLY} 0 mmd",
+    L += [f"Xmmd out rst p_0 p_1 p_2 fdiv clk2 {LOAD_SUPPLY} 0 {leaf['mmd']}",
           routes.route("fdiv").rstrip(), routes.route("clk2").rstrip(),
           drv.drive("oe", drv.pwl([], 1)).rstrip(),
-          f"Xbuf out oe clk_out {BUF_SUPPLY} 0 outbuf",
+          f"Xbuf out oe clk_out {BUF_SUPPLY} 0 {leaf['outbuf']}",
           f"Cload clk_out 0 {CLOCK_TREE_F:.3g} $ the clock tree (specification)",
           routes.route("dco_out", "out").rstrip()]
     L += sequencer_lines(ring.states, node(ring, ring.clock[0]), ring.clock[1], vdd,
@@ -723,7 +772,8 @@ SUPPLY_STEP = 0.01                 # V, the supply sensitivity's step
 
 
 def settle_reads() -> list[tuple[str, tuple[int, int, int]]]:
-    """F1 cell 2 on to mid (the reference), F2 to its top, 16 F2 units off, then F3 every code."""
+    """F1 cell 2 on to mid, F2 to its top, 16 F2 units off, then F3 every code (mid among
+    them: the reference)."""
     reads = [("f1:1", mid_with("f1", 1)), ("mid", mid_with("f1", 2)),
              ("f2:32", mid_with("f2", F_BITS["f2"]))]
     reads += [(f"off:{k}", mid_with("f2", MID["f2"])) for k in range(1, F2_OFF_HOLD + 1)]
@@ -752,14 +802,16 @@ def band_estimate(t_sel: float, cells, sel_band: int) -> np.ndarray:
     return np.concatenate((below, above))
 
 
-def nearest_checked(t_b: float, lower: float | None, upper: float, f_hz: float) -> None:
-    """Fails unless the band measured at t_b is nearer 1/f than both its neighbours."""
+def nearer_neighbour(t_b: float, lower: float | None, upper: float, f_hz: float) -> int:
+    """-1 or +1 when the band below or above the one measured at t_b is nearer 1/f, else 0."""
     target = 1.0 / f_hz
     err = abs(t_b - target)
-    for nb in (lower, upper):
-        if nb is not None and abs(nb - target) < err:
-            raise ValueError(f"a neighbouring band ({nb * 1e9:.4f} ns) is nearer the target "
-                             f"than the chosen one ({t_b * 1e9:.4f} ns)")
+    if lower is not None and abs(lower - target) < err:
+        return -1
+    return 1 if abs(upper - target) < err else 0
+
+
+BAND_TRIES = 3                     # the target band's decks, moved a band at a time
 
 
 def ring_cells(run: Run, band: int) -> np.ndarray:
@@ -785,7 +837,7 @@ def _detail(ctx: Ctx, results: dict) -> dict:
                     ("f2:17", mid_with("f2", 17)), ("f2:18", mid_with("f2", 18))])
     sel = sequence([("mid", mid_with("f1", 2))])
     full = Ring("dco_ring0", 0, sequence(extremes_reads()), False, ("out", "rise"),
-                ["csel", "out"], SIM["f2"], GUARD_PERIOD)
+                ["csel", "out"], SIM["f2"], GUARD_PERIOD, whole_loads=tuple(INPUT_STAGES))
     rings = [fine_ring("dco_f3", 0, sequence(settle_reads(), no_settle=("off:1",)), SIM["f3"]),
              full,
              fine_ring("dco_pruned0", 0, sequence(extremes_reads()), SIM["f2"]),
@@ -803,15 +855,24 @@ def _detail(ctx: Ctx, results: dict) -> dict:
     band_b = nearest_band(band_estimate(t_sel, cells, SELECT_BAND), TARGET_MHZ * 1e6)
     reads_b = sequence(range_reads())
     supply_b = sequence([("mid", mid_with("f1", 2)), ("mid2", mid_with("f1", 2))])
-    rings_b = [fine_ring("dco_bandB", band_b, reads_b, SIM["ring"], taps=band_b > CLEAN_FROM),
-               fine_ring("dco_bandB_supply", band_b, supply_b, SIM["ring"],
-                         supply_offset=SUPPLY_STEP)]
-    r_b, r_hi = run_all(ctx, drv, rings_b)
-    tags_b = periods_by_tag(r_b)
-    t_b = float(np.mean(tags_b["mid"] + tags_b["mid2"]))
-    cells_b = ring_cells(r_b, band_b) if band_b > CLEAN_FROM else cells
-    lower = t_b - cells_b[band_b - 1] if band_b >= 1 else None
-    nearest_checked(t_b, lower, t_b + float(np.mean(cells_b)), TARGET_MHZ * 1e6)
+    rings_b = []
+    for _ in range(BAND_TRIES):
+        tries = [fine_ring(f"dco_band{band_b}", band_b, reads_b, SIM["ring"],
+                           taps=band_b > CLEAN_FROM),
+                 fine_ring(f"dco_band{band_b}_supply", band_b, supply_b, SIM["ring"],
+                           supply_offset=SUPPLY_STEP)]
+        rings_b += tries
+        r_b, r_hi = run_all(ctx, drv, tries)
+        tags_b = periods_by_tag(r_b)
+        t_b = float(np.mean(tags_b["mid"] + tags_b["mid2"]))
+        cells_b = ring_cells(r_b, band_b) if band_b > CLEAN_FROM else cells
+        lower = t_b - cells_b[band_b - 1] if band_b >= 1 else None
+        move = nearer_neighbour(t_b, lower, t_b + float(np.mean(cells_b)), TARGET_MHZ * 1e6)
+        if move == 0:
+            break
+        band_b += move
+    else:
+        raise SimError(f"no band nearest {TARGET_MHZ} MHz after {BAND_TRIES} tries")
     t_hi = float(np.mean(periods_by_tag(r_hi)["mid2"]))
 
     # F2's switch-off, F3 every code
@@ -823,7 +884,10 @@ def _detail(ctx: Ctx, results: dict) -> dict:
     k23 = int(min(F_BITS["f3"], max(1, round(k23_meas))))
     p2_top = float(np.mean(f3["mid"])) + f2_mean * np.arange(MID["f2"] + 1)
     back = largest_backstep(tracking_map(p2_top, p3, k23))
-    f2_settle = settle_error([f3[f"off:{k}"][0] for k in range(1, F2_OFF_HOLD + 1)], f3["mid"])
+    # against mid reached by one F3 unit on (the first period after F1 cell 2 switches on
+    # reads 0.17 ps short at tt: the cell itself settles)
+    f2_settle = settle_error([f3[f"off:{k}"][0] for k in range(1, F2_OFF_HOLD + 1)],
+                             f3[f"f3:{MID['f3']}"])
 
     # the whole ring against the pruned one
     whole, pruned = periods_by_tag(r_full), periods_by_tag(r_pruned)

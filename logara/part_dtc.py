@@ -678,42 +678,25 @@ def fine_inl(fine) -> float:
     return float(measure.inl_best_fit(np.arange(f.size), f).peak)
 
 
-def detail(ctx: Ctx, results: dict) -> dict:
-    """The converter's further figures at a corner, from the blocks decks at their step: span,
-    fine-code INL, LSB, tap and power; extra edges; supply sensitivity."""
+def rows(ctx: Ctx, results: dict) -> dict:
+    """The converter's project rows at a corner (span, fine-code INL) with the LSB, tap and
+    power, from the blocks decks at their step (bench dtc, which the planted faults rerun)."""
     drv = drive.for_bench(ctx, results)
     d, fine, scan = delays(ctx, drv)
     fig = figures(d, scan)
-    path = float(np.mean(scan["l1"]) + np.mean(scan["l2"]))
-    tap, lsb = fig["dtc_tap_ps"] * 1e-12, fig["dtc_lsb_ps"] * 1e-12
-    front = fine["front"] + fine["in_delay"]           # tap 0 after the source's edge
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        edges_f = pool.submit(run_edges, ctx, drv, lsb, tap, front, path)
-        supply_f = pool.submit(run_supply, ctx, drv, tap, front, path)
-        edges, supply = edges_f.result(), supply_f.result()
     _report("", d, fine, scan)
-    plan = edges["plan"]
-    print(f"# dtc: product codes {plan['prod_codes']} with the line quiet; early chain events "
-          f"{[(k, round(tau * 1e9, 3), o, n) for k, tau, o, n in plan['events']]}, rising edges "
-          f"per window {edges['early_counts']}", flush=True)
-    lo, hi = supply["spans"]
-    print(f"# dtc: span code 0 to tap {supply['tap']} (fine 0): {lo * 1e12:.2f} ps at "
-          f"{ctx.vdd:.3f} V, {hi * 1e12:.2f} ps at {ctx.vdd + SUPPLY_STEP:.3f} V "
-          f"({'shorter' if hi < lo else 'longer'} with more supply)", flush=True)
     return {
         "dtc_span_ratio": fig["dtc_span_ratio"],
         "dtc_fine_inl_ps": fine_inl(fine["fine"]) * 1e12,
         "dtc_lsb_ps": fig["dtc_lsb_ps"],
         "dtc_tap_ps": fig["dtc_tap_ps"],
         "dtc_power_mw": fig["dtc_power_mw"],
-        "dtc_extra_edges": float(edges["extra"]),
-        "dtc_extra_edges_early": float(edges["extra_early"]),
-        "dtc_supply_ps_per_mv": supply["ps_per_mv"],
     }
 
 
-def accuracy(ctx: Ctx, results: dict) -> dict:
-    """The blocks decks' figures at their step and at a quarter of it (bench dtc_accuracy)."""
+def detail(ctx: Ctx, results: dict) -> dict:
+    """Bench dtc_detail: the blocks decks' figures at their step and at a quarter of it, then
+    the extra edges and the supply sensitivity at the tap and LSB of the first."""
     drv = drive.for_bench(ctx, results)
     with ThreadPoolExecutor(max_workers=1) as pool:
         check = pool.submit(delays, ctx, drv, STEP_CHECK, "_q")
@@ -731,4 +714,24 @@ def accuracy(ctx: Ctx, results: dict) -> dict:
     out["dtc_inl_step_err_ps"] = abs(fig["dtc_inl_ps"] - fig_q["dtc_inl_ps"])
     out["dtc_range_step_err_ps"] = abs(fig["dtc_range_ns"] - fig_q["dtc_range_ns"]) * 1e3
     out["dtc_span_step_err"] = abs(fig["dtc_span_ratio"] - fig_q["dtc_span_ratio"])
+
+    path = float(np.mean(scan["l1"]) + np.mean(scan["l2"]))
+    tap, lsb = fig["dtc_tap_ps"] * 1e-12, fig["dtc_lsb_ps"] * 1e-12
+    front = fine["front"] + fine["in_delay"]           # tap 0 after the source's edge
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        edges_f = pool.submit(run_edges, ctx, drv, lsb, tap, front, path)
+        supply_f = pool.submit(run_supply, ctx, drv, tap, front, path)
+        edges, supply = edges_f.result(), supply_f.result()
+    plan = edges["plan"]
+    print(f"# dtc: product codes {plan['prod_codes']} with the line quiet; early chain events "
+          f"{[(k, round(tau * 1e9, 3), o, n) for k, tau, o, n in plan['events']]}, rising edges "
+          f"per window {edges['early_counts']}", flush=True)
+    lo, hi = supply["spans"]
+    print(f"# dtc: span code 0 to tap {supply['tap']} (fine 0): {lo * 1e12:.2f} ps at "
+          f"{ctx.vdd:.3f} V, {hi * 1e12:.2f} ps at {ctx.vdd + SUPPLY_STEP:.3f} V "
+          f"({'shorter' if hi < lo else 'longer'} with more supply)", flush=True)
+    out["dtc_power_mw"] = fig["dtc_power_mw"]
+    out["dtc_extra_edges"] = float(edges["extra"])
+    out["dtc_extra_edges_early"] = float(edges["extra_early"])
+    out["dtc_supply_ps_per_mv"] = supply["ps_per_mv"]
     return out

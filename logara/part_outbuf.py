@@ -209,12 +209,13 @@ def ring_figures(t, v_ring, v_out, i_buf, times, vdd: float) -> dict[str, float]
 
 
 def ring_at(name: str, band: int, code: dict, period: float, sim) -> "part_dco.Ring":
-    """The ring (its coarse leaf pruned to the band, every load as in the product) held at one
-    code for the start, SKIP_PERIODS and DUTY_PERIODS, its buffer's output and power written."""
+    """The ring (its coarse leaf pruned to the band, the buffer whole, the divider by its input
+    stage) held at one code for the start, SKIP_PERIODS and DUTY_PERIODS, its buffer's output
+    and power written."""
     n = int(SKIP_PERIODS + DUTY_PERIODS) + 3
     states = [part_dco.State(code["f1"], code["f2"], code["f3"], "run") for _ in range(n)]
     return part_dco.Ring(name, band, states, True, ("out", "rise"), ["out", "clk_out", "i_buf"],
-                         sim, 1.1 * period)
+                         sim, 1.1 * period, whole_loads=("outbuf",))
 
 
 def _ring_figures(ctx: Ctx, drv: drive.Driver, rings: list) -> list[dict[str, float]]:

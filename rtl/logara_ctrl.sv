@@ -13,7 +13,7 @@ module logara_ctrl #(
   parameter int          GEAR_COLD   = 7,
   parameter int          GEAR_RAIL   = 4,
   parameter int          GEAR_HOLD   = 4,
-  parameter int          K12         = 16,      // nominal F1 step in F2 steps
+  parameter int          K12         = 18,      // nominal F1 step in F2 steps (18.0 to 18.7)
   parameter logic [23:0] DRIFT_MAX   = 24'd512
 ) (
   input  logic        clk_ref,

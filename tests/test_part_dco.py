@@ -3,6 +3,7 @@ on the cases tests/cases/dco_make_cases.py writes. No ngspice here."""
 from __future__ import annotations
 
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -137,10 +138,10 @@ def test_nearest_band_and_its_check():
     p = np.array([1.0, 1.5, 2.1, 2.2, 2.8]) * NS
     assert pd.nearest_band(p, 468.75e6) == 2      # 2.1333 ns
     assert pd.nearest_band(p, 1e9) == 0
-    pd.nearest_checked(2.1 * NS, 2.0 * NS, 2.25 * NS, 468.75e6)
-    pd.nearest_checked(2.1 * NS, None, 2.25 * NS, 468.75e6)
-    with pytest.raises(ValueError, match="nearer"):
-        pd.nearest_checked(2.1 * NS, 2.0 * NS, 2.15 * NS, 468.75e6)
+    assert pd.nearer_neighbour(2.1 * NS, 2.0 * NS, 2.25 * NS, 468.75e6) == 0
+    assert pd.nearer_neighbour(2.1 * NS, None, 2.25 * NS, 468.75e6) == 0
+    assert pd.nearer_neighbour(2.1 * NS, 2.0 * NS, 2.15 * NS, 468.75e6) == 1
+    assert pd.nearer_neighbour(2.2 * NS, 2.12 * NS, 2.3 * NS, 468.75e6) == -1
 
 
 # ---- stages ------------------------------------------------------------------------------------
@@ -314,3 +315,37 @@ def test_live_and_held_nodes():
     assert "tap_10" not in live and "g_2" not in live
     held = pd.held_nodes(9)
     assert held["tb_10"] == "vss" and held["g_2"] == "vdd" and "tb_9" not in held
+
+
+# ---- the loads' input stages -------------------------------------------------------------------
+LEAF = """* a load
+.subckt load in en q vdd vss
+Xi1 in a vdd vss inv wn=0.42 wp=0.84
+Xi2 a b vdd vss inv wn=1.26 wp=2.52
+Xf b en q vdd vss flop
+Cw_b b vss 2f
+.ends load
+"""
+
+
+def test_input_stage_keeps_two_inverters_and_loads_their_output():
+    st = pd.InputStage("load", ("Xi1", "Xi2"), "b", 12e-15, "gates")
+    text = pd.input_stage(LEAF, st, "load_input")
+    ports, body = pd.subckt(text, "load_input")
+    assert ports == ["in", "en", "q", "vdd", "vss"]
+    assert [line.split()[0] for line in body] == ["Xi1", "Xi2", "Cin_b"]
+    assert body[-1].startswith("Cin_b b vss 12f")
+
+
+def test_input_stage_fails_on_a_changed_leaf():
+    with pytest.raises(ValueError, match="lacks"):
+        pd.input_stage(LEAF, pd.InputStage("load", ("Xi1", "Xi3"), "b", 1e-15, ""), "x")
+    with pytest.raises(ValueError, match="drives"):
+        pd.input_stage(LEAF, pd.InputStage("load", ("Xi1",), "b", 1e-15, ""), "x")
+
+
+def test_input_stages_match_the_leaves():
+    spice_dir = Path(__file__).resolve().parents[1] / "spice"
+    text = "".join((spice_dir / f"{leaf}.sp").read_text() for leaf in pd.INPUT_STAGES)
+    for name, st in pd.INPUT_STAGES.items():
+        assert pd.input_stage(text, st, f"{name}_input")
