@@ -833,8 +833,9 @@ def detail(ctx: Ctx, results: dict) -> dict:
 def _detail(ctx: Ctx, results: dict) -> dict:
     drv = drive.for_bench(ctx, results)
     ps = 1e12
-    acc = sequence([("fmax", (0, 0, 0)), ("f1:2", mid_with("f1", 2)), ("f1:3", mid_with("f1", 3)),
-                    ("f2:17", mid_with("f2", 17)), ("f2:18", mid_with("f2", 18))])
+    # F2's steps before F1 moves (the first period after an F1 cell switches reads short)
+    acc = sequence([("fmax", (0, 0, 0))] + f2_reads((16, 17, 18))
+                   + [("f1:2", mid_with("f1", 2)), ("f1:3", mid_with("f1", 3))])
     sel = sequence([("mid", mid_with("f1", 2))])
     full = Ring("dco_ring0", 0, sequence(extremes_reads()), False, ("out", "rise"),
                 ["csel", "out"], SIM["f2"], GUARD_PERIOD, whole_loads=tuple(INPUT_STAGES))
@@ -895,8 +896,7 @@ def _detail(ctx: Ctx, results: dict) -> dict:
              for k in ("fmax", "mid", "all1")}
 
     # accuracy of the blocks part's settings: each at a quarter of the step and reltol 1e-5
-    f2_b, f2_f = (np.diff(sweep(a, "f2", (16, 17, 18))) for a in (
-        {**acc_b, "f2:16": acc_b["f1:2"]}, {**acc_f, "f2:16": acc_f["f1:2"]}))
+    f2_b, f2_f = (np.diff(sweep(a, "f2", (16, 17, 18))) for a in (acc_b, acc_f))
     f1_b = acc_b["f1:3"][0] - acc_b["f1:2"][0]
     f1_f = acc_f["f1:3"][0] - acc_f["f1:2"][0]
     cells_f = ring_cells(r_sel_fine, SELECT_BAND)

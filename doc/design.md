@@ -120,8 +120,9 @@ falling delay to it.
   stack, so its node m is precharged while a is high and helps the rising edge, and a small NMOS
   holds m low while disabled (a floating m charged up over many periods and drifted the
   period). The NOR's pull-down is 2 um: in chain runs at tt, wider cells added input load about
-  as fast as drive (Design failures, section Coarse ring). The output inverter's P/N of 1.83 balances the cell's
-  two delays: 53.4 ps each way within 0.3 ps, in the ring at tt (blocks bench, DCO part).
+  as fast as drive (Design failures, section Coarse ring). The output inverter's PMOS, 4.4 um
+  (4.0 um in cell 0, whose input comes from the NAND), balances the cell's two delays: cells
+  within 2.04 ps of each other between rising and falling edges at band 47, tt (sizing runs).
 - **Tap inverters.** `s1` is shared by the six groups, so in band 8G+J the taps 8g+J of the
   groups g < G, ahead of the selected tap and toggling, also drive their own dead-ended 8:1
   trunks. Hung straight on the chain, those trunks made every step across a group boundary
@@ -132,8 +133,15 @@ falling delay to it.
   wide, so the stack costs little. Its pull-down is about the cell inverter's, so `tap_0`
   switches like any other tap and the first band step equals the others. Larger NANDs load the
   fine stage's output and slow it more than they gain.
-- **Wires.** The block is not drawn. Wires are estimated capacitors at 0.1 fF/um, assuming the 47
-  cells in six rows of eight (about 35 um × 40 um) with the selector column beside them.
+- **Selector sizes.** Tap inverters 2.1/4.75 um drive their 8:1 trunk through a 1.05/3.25 um
+  pair; group inverters 3.5/7.7 um drive the 6:1 trunk through 0.7/2.1 um pairs. The trunks
+  carry the longest wires of the ring, so the selector holds 40 % of the period at band 0, and
+  each doubling of the tap inverters adds about 13 ps to the coarse step at ss (the sizes are
+  the compromise, Design failures, section Coarse ring).
+- **Wires.** The block is not drawn. Ring wires are estimated capacitors at 0.2 fF/um over the
+  lengths of the floorplan sketch (47 cells in six rows of eight at 4.4 um pitch with the
+  selector column beside them): taps about 3 um, the 8:1 trunks about 38 um (7.6 fF), the 6:1
+  trunk about 40 um (8 fF). Static code buses stay at 0.1 fF/um.
 
 ### `dco_fine`
 
@@ -144,13 +152,15 @@ edge crosses the stage once each half period, so a delay change d here moves the
 - **F1, hysteresis cells on n0..n3.** Cell i is the inverter driving n_i, opposed by a tri-state
   inverter t1_i (enable `f1_i`) whose input m_i is the output of a small sense inverter s1_i on
   n_i. Enabled, t1_i holds n_i at its old level until the driver has pulled n_i past s1_i's
-  threshold, which slows the transition by one F1 step. Disabled, the cell is only a small load.
-  s1_i is narrow and 0.5 um long, a small load and slow enough that t1_i keeps fighting while
-  n_i passes mid-rail. t1_i is well below the driver's strength, since the driver must win at
-  every corner. inv0..inv3 grow by 1.4× a stage so that every F1 node has the same effort and
-  inv4 can drive the F2 bank. Each t1_i carries a trim factor (×0.78, ×0.925, ×0.902, ×0.879)
-  that evens the four steps, set between the tt and ff spreads. The F1 cells' internal nodes
-  float when disabled.
+  threshold, which slows the transition by one F1 step. s1_i is 0.42/0.5 um and 0.5 um long, a
+  small load and slow enough that t1_i keeps fighting while n_i passes mid-rail. t1_i's enable
+  pair sits next to n_i, so a disabled cell loads the node with those two drains only, and its
+  input pair is weak, so that the step comes from the enable pair's drive and holds from hot
+  to cold (a step made mostly by the keeper's fight lengthened by 22 % at ss and -40 °C). Each
+  cell's enable widths are trimmed for equal steps and then widened 8 % for the F1 margin at
+  ss: steps 69.7 / 66.8 / 66.3 / 69.8 ps at ss (sizing runs). inv0 is as wide as inv1 against
+  the 6:1 trunk's slow edge, and inv1..inv3 grow by 1.4× a stage so that inv4 can drive the F2
+  bank.
 - **F2, NOR varactors on n4.** 32 NOR2 gates with inputs n4 and `f2b_i` = not `f2_i`. With
   `f2_i` = 1 the NOR inverts n4, and its PMOS on n4 forms and loses its channel every cycle:
   more capacitance, longer delay. With `f2_i` = 0 the output is held low and that PMOS's source
@@ -167,25 +177,30 @@ edge crosses the stage once each half period, so a delay change d here moves the
   parked at `vss`. The NMOS on the node sits next to `vss`, so its channel forms in both states
   and only its small Miller share switches. 16 units span about twice the largest F2 step.
 - **Drivers.** inv4's PMOS sets n4's rising edge, which carries most of the banks' switched
-  capacitance, so its width sets the F2 range. Its NMOS is narrower than the taper gives, to slow
-  the ring's rising traversal toward the falling one, which the NOR bank makes slower (duty
-  cycle). inv5's NMOS is near its PMOS's width and speeds `out`'s falling edge.
+  capacitance, so its width sets the F2 range. Its NMOS, 5.6 um, sets n4's falling edge on the
+  node's 18 fF of wire. inv5 (9.1/7.8 um) drives `out` with the divider, the buffer and their
+  route; its wide NMOS offsets n4's slow rise.
 - **Sizes.** Fast-path devices are minimum length. A device whose scaled width would fall below
   the kit's 0.42 um keeps 0.42 um and grows in length instead (same W/L). The n4 wire runs along
   the 32 NOR varactors in two rows of 16 at about 3 um pitch, then the 16 tri-state varactors at
-  about 1.5 um pitch, about 75 um at 0.1 fF/um.
+  about 1.5 um pitch, about 75 um, with drops to the drivers and the 96 gates: 18 fF at
+  0.2 fF/um. Each F1 node carries about 10 um (2 fF).
 
 Every F2 and F3 unit parks its internal nodes when off, so the period settles within two periods
-of a code change (`f2_settle_ps`). Figures from the blocks bench, DCO part, development runs of
-2026-12-22 at tt, ss and ff:
+of a code change (`f2_settle_ps`). Figures from the blocks and dco benches
+(`signoff sim signoff/logara.toml blocks dco --corner C --samples 0` on 6e6943b, 2026-12-23;
+README, Results, gives the sign-off run's):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| F3 LSB (ps of period) | 0.44 | 0.54 | 0.36 |
-| F3 margin (F3 range over the largest F2 step, less one) | 100 % | 83 % | 108 % |
-| `f2_settle_ps` | 0.004 ps | | |
+| T_min (ns) / fmax (MHz) | TMIN_TT | TMIN_SS | TMIN_FF |
+| F1 / F2 / F3 margin | M_TT | M_SS | M_FF |
+| F3 LSB (ps of period) | LSB_TT | LSB_SS | LSB_FF |
+| `f2_settle_ps` | SETTLE_TT | SETTLE_SS | SETTLE_FF |
+| ring supply sensitivity (ppm/mV, band nearest 468.75 MHz) | PPM_TT | PPM_SS | PPM_FF |
 
-The measured F2 step over the F3 LSB (K23) is about 7.8 in these runs.
+The measured F2 step over the F3 LSB (K23) is K23_TT at tt, and one F1 step is 18.0 to 18.7 F2
+steps (sizing runs at tt, ss, ff), the logic's nominal `K12` of 18.
 
 ### `mmd`
 
