@@ -5,7 +5,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG := signoff/logara.toml
 
-.PHONY: setup loop loop-bench model blocks logic test pytest signoff model budget layout sweeps datasheet plots
+.PHONY: setup loop loop-bench model blocks block-benches logic test pytest signoff model budget layout sweeps datasheet plots
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -15,8 +15,12 @@ setup:
 loop: setup
 	LOGARA_LOOP_FULL=1 signoff sim $(CONFIG) loop --corner $(CORNER) -j 1
 
+# The block rows' bench (every corner and sample of the sign-off run), and one bench a block.
 blocks: setup
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
+
+block-benches: setup
+	signoff sim $(CONFIG) dco dtc dtc_detail mmd bbpd outbuf --corner $(CORNER)
 
 logic: setup
 	signoff sim $(CONFIG) logic --corner tt

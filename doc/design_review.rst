@@ -1,18 +1,26 @@
 Logara: review table
 ====================
 
-This table lists every design-review finding, R1 to R26, and every case of the second review,
+This table lists every design-review finding, R1 to R41, and every case of the second review,
 S1 to S5. Each row gives the failing case in short, its severity, the fix as built or the
 reason there is none, the test or run that covers it, and that test's last result. A key in
 ``signoff/pending`` means the test is not built yet or its figure is not met, and the reason
 is given there.
 
-Severity. R14 to R26 carry the review's own grading. For R1 to R13 and S1 to S5 the grading
+Severity. R14 to R41 carry the review's own grading. For R1 to R13 and S1 to S5 the grading
 comes from the failing case's effect. **High** means a binding row fails, or the loop does not
 lock, or a row cannot be measured. **Medium** means a figure or a case is wrong without failing
 a binding row by itself.
 
 Runs named in the table:
+
+- **runs of 6e6943b**: ``signoff sim signoff/logara.toml B --corner C --samples 0`` on commit
+  6e6943b and its successor 840dcdf (no change to the benches these runs used), 2026-12-23:
+  ``blocks`` and ``dco`` at tt, ss and ff, ``model`` at tt, ss and ff, ``logic``; the loop
+  bench at tt on a6306c9 (the same ring and loop bench, the logic's F1 step at 16 F2 steps).
+  README, Results.
+- **crossing runs of 2026-12-23**: the block benches at four other pairings of process,
+  supply, temperature and passives, on 6e6943b (``doc/crossings.md``).
 
 - **sign-off run of 77f6019**: ``.ci/run`` on a clean clone, 2026-12-22: every bench at tt, ss
   and ff and the blocks bench's 16 samples, then the four planted faults; the blocks' figures
@@ -198,7 +206,7 @@ Runs named in the table:
      - high
      - Each F2 unit parks its PMOS source when off; F3 moved beside F2 on n4 and sized for
        twice the largest F2 step (``spice/dco_fine.sp``)
-     - blocks ``f2_settle_ps``. Rows ``f3_margin``, ``f3_margin_mc``. Planted fault
+     - dco bench ``f2_settle_ps``. Rows ``f3_margin``, ``f3_margin_mc``. Planted fault
        ``tests/faults/dco_f2_unit_width.patch`` (one F2 unit's PMOS typed 25.8 um for 2.58 um)
        must fail ``f3_margin``
      - Sign-off run: ``f2_settle_ps`` 0.004 / 0.003 / 0.008 ps; F3 margin met, 100 / 93 / 108 %
@@ -249,10 +257,10 @@ Runs named in the table:
      - Benches drive codes from ideal sources
      - medium
      - Every input comes through the kit buffer's output resistance and edge, measured at the
-       bench's corner (``logara/drive.py``), or through the upstream block's output stage; not
-       yet in the blocks bench's DCO part (``dco_bench_drivers``)
+       bench's corner (``logara/drive.py``), or through the upstream block's output stage; the
+       ring benches' codes and enable too, stepped by a sequencer of analog elements
      - Read in review. The blocks' figures rerun
-     - Sign-off run: every blocks row met with the drivers
+     - Runs of 6e6943b: every blocks row met at tt, ss and ff with the drivers
    * - R21
      - Files point to work outside the project (tickets, first design notes, task wording),
        and there are two document folders
@@ -307,6 +315,128 @@ Runs named in the table:
      - Lock window 2 in the transistor run; power over whole cycles after ``oe`` rose
      - The run prints ``clk_out`` edges in the power window (about 9.4 a reference cycle)
      - Sign-off run: 9.25 ``clk_out`` edges a reference cycle over the power window; 3.33 mW at tt, buffer 1.32 mW
+   * - R27
+     - The ring has no speed margin left for its layout: fmax 603.0 MHz at ss, 599.8 MHz at ss
+       and -40 °C
+     - high
+     - Tap inverters 2.1/4.75 um, 8:1 pairs 1.05/3.25 um, group inverters 3.5/7.7 um, 6:1 pairs
+       0.7/2.1 um, inv0 1.7/3.4 um, inv1 to inv3 1.2 times, inv4's NMOS 5.6 um, inv5 9.1/7.8 um;
+       the F1 cells rebuilt with their enable pair next to the node, s1 at 0.42/0.5 um, a weak
+       input pair and trimmed enable widths. 48 bands kept (fmin 160.6 MHz at ff; fewer bands
+       were not tried)
+     - Row ``fmax`` at ss; the crossings rerun (``doc/crossings.md``)
+     - Runs of 6e6943b: fmax 874.9 / 675.5 / 1165.6 MHz at tt / ss / ff (T_min at ss
+       1480.5 ps, 186 ps to spare beyond 600 MHz); margins met. Crossing runs: 656.2 MHz at ss
+       and -40 °C, F2 margin 45 % there
+   * - R28
+     - Wire budgets lowest where the ring is most sensitive; the ring's loads stand-ins
+     - high
+     - Every ring wire at 0.2 fF/um over the lengths of a floorplan sketch (F1 nodes 2 fF, n4
+       18 fF, 8:1 trunks 7.6 fF, the 6:1 trunk 8 fF); the routes between blocks from the sketch
+       (``doc/design.md``, section Floorplan sketch and routes) in ``spice/logara.sp`` and
+       every bench (``logara/routes.py``); the ring's output loaded by the divider and the
+       buffer: whole in the dco bench's whole-ring deck and the buffer's duty decks, by their
+       first two inverters and the rest as a capacitor in the other ring decks
+     - ``tests/test_routes.py`` holds the benches' routes to ``spice/logara.sp``; the dco bench
+       holds the pruned decks to the whole ring with whole loads (``dco_agree_*_ps``)
+     - pytest: pass. Runs of 6e6943b: the blocks' rows met on these loads; the pruned decks
+       read 1.44 to 1.61 ps short of the whole ring at tt (``dco_agree_*``), the divider's
+       input stage alone 0.03 ps (development run)
+   * - R29
+     - The divider's output stage is sized for half its load
+     - medium
+     - A second output stage, 4/8 um after the 1.26/2.52 um one; the divider and converter
+       benches load ``out`` alike (the converter's input stage and the 18 fF ``fdiv`` route)
+     - ``mmd`` bench pulse and rise; the converter's INL rerun
+     - Divider bench at tt: ``out`` rises in 77 ps and falls in 56 ps into the real load
+       (211 ps before); runs of 6e6943b: converter INL 1.35 / 2.19 / 1.98 ps
+   * - R30
+     - The converter's and the ring's supply sensitivities are unknown
+     - medium
+     - The dtc_detail bench prints ``dtc_supply_ps_per_mv`` (span from code 0 to the tap used
+       at 468.75 MHz, the converter's supply 10 mV up); the dco bench prints
+       ``dco_supply_ppm_per_mv`` (the band nearest 468.75 MHz, the ring's supply 10 mV up)
+     - The printed figures
+     - dtc bench at tt (2026-12-23, the converter as now): 1.87 ps/mV; dco bench, runs of 6e6943b: -866 ppm/mV at tt.
+       The datasheet's ripple allowance is not written (``datasheet``)
+   * - R31
+     - The loop deck's time step is coarser than the bound it checks
+     - high
+     - Not built yet
+     - The loop bench's accuracy figure
+     - not run yet (``review_R31``)
+   * - R32
+     - ``locked`` can read 1 on a transistor run that drifts
+     - high
+     - Not built yet
+     - The 3 ps table case, an inverted detector sign and a 20 ps-a-cycle drift must read 0
+     - not run yet (``review_R32``)
+   * - R33
+     - The settling runs start 60 to 200 ps off and are judged before the tracking gear
+     - high
+     - Not built yet
+     - A unit test of the model's ``ck`` edges against its phase within 0.1 ps
+     - not run yet (``review_R33``)
+   * - R34
+     - The agreement figure measures the table's frequency error over three cycles
+     - high
+     - Not built yet
+     - Rows ``model_agreement``, ``model_kp_doubled``, ``model_floor`` at every corner
+     - Loop bench at tt on a6306c9: 24.5 % (``logara:spec:model_agreement``)
+   * - R35
+     - Lock and ``oe`` stay high through nanoseconds of error; the F1 step is fixed at 16 F2
+       steps
+     - high
+     - Partly: the logic's nominal F1 step is 18 F2 steps, as the rebuilt F1 cells measure
+       (18.0 to 18.7); lock falling on long runs and a measured F1 step are not built
+     - The RTL case of the review
+     - not run yet (``review_R35``); model bench at ss: no lock at N = 9.375
+       (``logara:spec:lock_time``)
+   * - R36
+     - A ratio change beyond the fine range hangs; a mode write changes the ratio with ``oe``
+       high
+     - high
+     - Not built yet
+     - Both RTL cases
+     - not run yet (``review_R36``)
+   * - R37
+     - LMS starts at its answer
+     - high
+     - Not built yet
+     - A planted LMS that never moves must fail ``spur`` or the convergence figure
+     - not run yet (``review_R37``)
+   * - R38
+     - The filter is set for neither 1.5 MHz nor a modelled jitter
+     - medium
+     - Not built yet (needs the budget bench, R12)
+     - The budget bench
+     - not run yet (``review_R38``)
+   * - R39
+     - CI takes 80 minutes of its 120 before the layout, flow and budget
+     - high
+     - One bench a block: ``blocks`` keeps the block rows the specification binds to it (every
+       corner and every sample), ``dco``, ``dtc``, ``dtc_detail``, ``mmd``, ``bbpd`` and
+       ``outbuf`` their own figures at the corners; faults rerun ``dtc`` (its decks at their
+       step only) and ``blocks``. The ring's band-0 decks run the coarse leaf pruned to the
+       band and the loads' input stages; the sequencer of analog elements (XSPICE held every
+       step to a seventh of its tolerance); the loop and model fits on four sequenced decks;
+       the spur run 5120 cycles unless LMS still moves
+     - Every bench prints ``bench_seconds``, ``bench_ngspice_cpu_s`` and ``bench_circuit_ns``;
+       ``.ci/run`` prints its minutes and core-minutes
+     - CI_RESULT
+   * - R40
+     - Documents lag the runs
+     - medium
+     - Partly: the ring's figures in ``doc/design.md`` and the README from the runs of
+       6e6943b; the converter's, divider's and model's sections not yet
+     - Read at the next review
+     - ``review_R40``
+   * - R41
+     - Converter INL in mismatch is judged at tt only, at 85 % of its limit
+     - medium
+     - Not built yet (16 samples at ss belong to ``make sweeps``)
+     - The sweep
+     - not run yet (``review_R41``)
    * - S1
      - ``clk2`` is not clk/2 at odd ratios: a count at N = 9 reads 11 % low
      - high

@@ -856,7 +856,7 @@ def _detail(ctx: Ctx, results: dict) -> dict:
     band_b = nearest_band(band_estimate(t_sel, cells, SELECT_BAND), TARGET_MHZ * 1e6)
     reads_b = sequence(range_reads())
     supply_b = sequence([("mid", mid_with("f1", 2)), ("mid2", mid_with("f1", 2))])
-    rings_b = []
+    rings_b, measured = [], {}
     for _ in range(BAND_TRIES):
         tries = [fine_ring(f"dco_band{band_b}", band_b, reads_b, SIM["ring"],
                            taps=band_b > CLEAN_FROM),
@@ -866,10 +866,17 @@ def _detail(ctx: Ctx, results: dict) -> dict:
         r_b, r_hi = run_all(ctx, drv, tries)
         tags_b = periods_by_tag(r_b)
         t_b = float(np.mean(tags_b["mid"] + tags_b["mid2"]))
+        measured[band_b] = (t_b, r_b, r_hi, tags_b)
         cells_b = ring_cells(r_b, band_b) if band_b > CLEAN_FROM else cells
         lower = t_b - cells_b[band_b - 1] if band_b >= 1 else None
         move = nearer_neighbour(t_b, lower, t_b + float(np.mean(cells_b)), TARGET_MHZ * 1e6)
         if move == 0:
+            break
+        if band_b + move in measured:
+            # the target lies between two measured bands: the nearer by their own runs
+            band_b = min((band_b, band_b + move),
+                         key=lambda b: abs(measured[b][0] - 1e-6 / TARGET_MHZ))
+            t_b, r_b, r_hi, tags_b = measured[band_b]
             break
         band_b += move
     else:

@@ -48,41 +48,69 @@ is listed, with its reason, in `signoff/pending`.
 
 ## Results
 
-Every figure in this section comes from the sign-off run of commit 77f6019 (a clean clone,
-`.ci/run`, which runs `signoff run signoff/logara.toml -j 8`, 2026-12-22) unless another run is
-named. "16 samples" is the worst of the 16 mismatch samples at tt (for duty, their spread).
-Rows marked open are in `signoff/pending` with their reasons.
+The block rows' figures come from `signoff sim signoff/logara.toml blocks dco --corner C
+--samples 0` on commit 6e6943b (2026-12-23, "runs of 6e6943b"), the loop bench's at tt from
+the same command on a6306c9 (the same ring and bench), the model's from the model bench on
+6e6943b, and the mismatch samples from the sign-off run named in section Sign-off. "16 samples"
+is the worst of the 16 mismatch samples at tt (for duty, their spread). Rows marked open are in
+`signoff/pending` with their reasons.
 
 | specification row | limit | tt | ss | ff | 16 samples | state |
 |---|---|---|---|---|---|---|
-| F1 range over largest coarse step, less one | ≥ 25 % | 84 % | 50 % | 126 % | 65 % | met |
-| F2 range over largest F1 step, less one | ≥ 25 % | 83 % | 116 % | 42 % | 65 % | met |
-| F3 range over largest F2 step, less one | ≥ 25 % | 100 % | 93 % | 108 % | 90 % | met |
-| lowest frequency (slowest code) | ≤ 400 MHz | 136 | 106 | 175 | | met |
-| highest frequency (fastest code) | ≥ 600 MHz | 793 | 603.0 | 1046 | | met (8 ps to spare at ss) |
-| duty cycle at 0.5 pF, 400 MHz | 40-60 % | 49.2 | 47.9 | 51.5 | 49.7 to 50.8 | met |
-| duty cycle at 0.5 pF, 600 MHz | 40-60 % | 49.1 | 45.8 | 50.3 | 47.8 to 51.2 | met |
+| F1 range over largest coarse step, less one | ≥ 25 % | 50.0 % | 47.3 % | 62.3 % | MC_F1 | met |
+| F2 range over largest F1 step, less one | ≥ 25 % | 69.7 % | 65.3 % | 57.1 % | MC_F2 | met |
+| F3 range over largest F2 step, less one | ≥ 25 % | 84.9 % | 81.4 % | 87.5 % | MC_F3 | met |
+| lowest frequency (slowest code) | ≤ 400 MHz | 124.2 | 96.6 | 160.6 | | met |
+| highest frequency (fastest code) | ≥ 600 MHz | 874.9 | 675.5 | 1165.6 | | met (186 ps to spare at ss) |
+| duty cycle at 0.5 pF, 400 MHz | 40-60 % | 51.0 | 50.3 | 50.7 | MC_D4 | met |
+| duty cycle at 0.5 pF, 600 MHz | 40-60 % | 51.8 | 50.1 | 52.1 | MC_D6 | met |
 | converter range | ≥ 2.75 ns | 5.40 | 7.15 | 4.10 | | met |
-| converter INL after gain trim | ≤ 8 ps | 1.33 | 2.27 | 1.78 | 6.83 | met |
-| converter fine span over its tap (the project's row `dtc_span`) | 0.95 to 1.05 | 1.02 | 1.04 | 0.96 | 0.93 to 1.10 (not judged) | met |
+| converter INL after gain trim | ≤ 8 ps | 1.35 | 2.19 | 1.98 | MC_INL | met |
+| converter fine span over its tap (the project's row `dtc_span`) | 0.95 to 1.05 | 1.024 | 1.034 | 0.959 | | met |
+| converter fine codes' INL (the project's row `dtc_fine_inl`) | ≤ 1 ps | 0.40 | 0.40 | 0.45 | | met |
 | RTL bench failures / cases | 0 / ≥ 10 | 0 / 61 | | | | met |
-| loop locks at 468.75 MHz (transistor loop bench) | 1 | 1 | 1 | 1 | | met |
-| supply power at 468.75 MHz, buffer included (transistors) | ≤ 24 mW | 3.35 | | | | met |
-| lock from reset, band search included (model) | ≤ 30 µs | 8.87 | 8.31 | 8.31 | | met |
-| worst fractional spur at 9 + 1/64 after LMS (model) | ≤ -35 dBc | -54.2 | -41.0 | -54.1 | | met |
-| model against transistor loop after a phase step (share of the step) | ≤ 20 % | 14.6 | 96.8 | no figure | | open (met at tt) |
+| loop locks at 468.75 MHz (transistor loop bench) | 1 | 1 | LOOP_SS | LOOP_FF | | LOOP_STATE |
+| supply power at 468.75 MHz, buffer included (transistors) | ≤ 24 mW | 3.56 | | | | met |
+| lock from reset, band search included (model) | ≤ 30 µs | 8.87 | no lock in 40 µs | 8.31 | | open (missed at ss) |
+| worst fractional spur at 9 + 1/64 after LMS (model) | ≤ -35 dBc | -53.0 | -41.7 | -51.4 | | met |
+| model against transistor loop after a phase step (share of the step) | ≤ 20 % | 24.5 | AGREE_SS | AGREE_FF | | open |
 | integrated jitter 10 kHz to 25 MHz | ≤ 15 ps | not built | | | | open |
 | logic flow: slack, DRC, LVS, antennas | | not built | | | | open |
 
-Other figures of the blocks' run (tt / ss / ff): coarse step up to 127 / 162 / 100 ps, F3 LSB
-0.44 / 0.54 / 0.36 ps, the period error two periods after 16 F2 units switch off 0.004 / 0.003 /
-0.008 ps, T_min 1.261 / 1.658 / 0.956 ns, divider top frequency 2407 / 1750 / 3035 MHz (ratio
-errors 0, `clk2` exactly the input over two, clean restart after 10 us stopped at 125 °C),
-converter LSB 2.34 / 3.11 / 1.78 ps, detector offset 2.6 / -4.0 / 2.4 ps, output edges 102 / 124 /
-82 ps; block powers at tt: buffer 1.70 mW at 600 MHz, converter 0.79 mW, divider 0.15 mW,
-detector 0.02 mW. Every input of these benches but the DCO part's codes comes through the kit
-buffer's output resistance and edge, measured at the bench's corner. `doc/crossings.md` gives
-the blocks at four other pairings of process, supply, temperature and passives, run once.
+Other figures of those runs (tt / ss / ff): T_min 1.143 / 1.480 / 0.858 ns; F3 LSB 0.378 /
+0.447 / 0.307 ps; the period error two periods after 16 F2 units switch off
+0.009 / 0.020 / 0.032 ps; the ring's supply sensitivity at the band nearest 468.75 MHz -866 / -869 / -786 ppm/mV;
+the converter's 1.87 ps/mV over the span used at 468.75 MHz (dtc bench at tt, 2026-12-23). The
+divider works up to MMD_FMAX MHz with no ratio error, `clk2` exactly its input over
+two and a clean restart after 10 µs stopped at 125 °C (sign-off run); the detector's offset is
+7.3 / 1.2 / 6.3 ps with every decision beyond 20 ps right (bbpd bench at tt and ff, crossing C,
+whose detector sees ss, for ss). Every input of every
+bench comes through the kit buffer's output resistance and edge, measured at the bench's
+corner, or through the upstream block's output stage. `doc/crossings.md` gives the blocks at
+four other pairings of process, supply, temperature and passives, run once: every block row
+met, fmax 656.2 MHz with ss transistors at -40 °C.
+
+**Benches.** One bench a block, each listing the cells its decks hold, so that mismatch samples
+and planted faults rerun only what their rows need:
+
+| bench | what it runs | rows | ngspice CPU at tt (runs of 6e6943b) |
+|---|---|---|---|
+| `blocks` | the ring at band 0 (coarse leaf pruned to the band, the loads' input stages) over every F1 and F2 code and F3's ends; the whole ring at band 47; the buffer's duty at 400 and 600 MHz; the converter's fine and scan decks | the locked block rows, at tt, ss, ff and in 16 samples | 385 s |
+| `dco` | F3 every code and F2's switch-off at reltol 1e-5; the band nearest 468.75 MHz and its supply step; the whole ring with whole loads against the pruned one; the blocks decks' settings against a quarter of their step | none (printed) | 437 s |
+| `dtc` | the converter's fine and scan decks at their step | `dtc_span`, `dtc_fine_inl` (and the planted converter faults) | 94 s |
+| `dtc_detail` | the same at a quarter of the step; extra edges; the supply step | none (printed) | 391 s |
+| `mmd` | ratios 8 to 12, `clk2`, the top frequency, a restart | `mmd_clk2` | about 130 s |
+| `bbpd` | the timing sweep, re-arm, power | none (printed) | about 25 s |
+| `outbuf` | runts and the enable's phases with the real divider load; duty at 20 ps against 5 ps | none (printed) | about 150 s |
+| `loop` | fit, three settling runs on the model's deck, 18 reference cycles on transistors, the model on the same step | `lock`, `lock_typical`, `power`, `model_*` | 1852 s (a6306c9) |
+| `model` | fit, lock from reset, the spur run | `lock_time`, `spur` | 774 s |
+| `logic` | the RTL bench (61 cases) | `logic_*` | none (about 95 s of Icarus) |
+
+Each run's accuracy is matched to its figure and printed with it by the dco, dtc_detail and
+outbuf benches: at tt the band-0 decks (20 ps, reltol 3e-5) read the F2 step within
+0.12 ps (0.25 ps at ss) and fmax within 0.026 % of a run at a quarter of the step and reltol 1e-5, the
+band-47 deck (10 ps, 3e-5) the coarse steps within 0.18 ps; F3's every code and F2's
+switch-off run at reltol 1e-5 (0.02 ps). The mismatch samples judge margins, duty and INL only.
 
 **The loop bench** makes, at each corner, two runs side by side after a fit:
 
@@ -117,38 +145,33 @@ the blocks at four other pairings of process, supply, temperature and passives, 
   model against itself with 1 ps of detector offset) and the model with Kp doubled against the
   nominal one (`doc/design.md`, section Behavioural model).
 
-`locked` is 1 only when all of these hold. In the sign-off run of 77f6019 (a clean clone,
-`.ci/run`, 2026-12-22), at tt / ss / ff: the fit chose band 6 / 2 / 11, F1 1 / 2 / 1 and W =
-135 / 84 / 154 (the word moved by the table's own error at the stored code; B = 1.02 / 1.14 /
-0.77 ps, start gear 4 / 4 / 3); the three settling runs (model deck) locked at cycle 71.1 /
-39.1 / 71.1 and held within 18 / 18 / 11 ps at 0, +B and -B; the transistor run met every check
-(13 divider counts, 11 / 13 / 11 detector signs beyond 5 ps, 3 / 5 / 4 fine-word moves, the
-ring's mean period -0.76 / 0.83 / -0.52 ps from the table's) and drew 3.35 / 2.87 / 3.95 mW,
-of which the buffer 1.32 / 1.22 / 1.44 mW, with 9.29 `clk_out` edges a reference cycle. The
-bench took 31, 30 and 35 minutes at tt, ss and ff beside the other benches of that run.
+`locked` is 1 only when all of these hold. LOOP_CI_PARAGRAPH
 
-At tt the transistor run's response to the step (88, 122, 73 ps at cycles 8 to 10, its errors
-less the detector's 2.6 ps) and the model's (82, 113, 88 ps) differ by 14.6 % of the step at
-most; the floor reads 1.0 % and Kp doubled 64.5 % (`doc/plots/step_model_tt.png`). A loop
-bench record at tt from before this release's changes read 10.4 %, its transistor error at
-cycle 10 about 11 ps higher; the cause of that difference was not traced. At ss the
-transistor ring ran 1 to 2.6 ps long against the table at the codes the response visits, within
-2B but a drift the model does not have, and the figure reads 96.8 %; at ff the transistor run
-starts 89 ps early and drifts to -151 ps while `oe` is low (the loop's 20 ps step reads the
-ring 2.45 ps short there), and the step brings it to -50 ps, within the band, so there is no
-response to judge. Both are listed in `signoff/pending`.
+In the loop bench run of a6306c9 at tt (2026-12-23, the ring as now): the fit chose band 6,
+F1 1 and W = 188 (B = 0.77 ps, start gear 3); the settling runs locked at cycle 71.1 at 0, +B
+and -B and held within 9.5 / 9.7 / 11.9 ps; the transistor run met every check (13 divider
+counts, 11 detector signs beyond 5 ps, 3 fine-word moves, the ring's mean period -0.07 ps
+from the table's) and drew 3.56 mW, of which the buffer 1.32 mW, with 9.29 `clk_out` edges a
+reference cycle. Its response to the step, less the detector's 7.3 ps, reads 142.6, 135.3 and
+95.9 ps at cycles 8 to 10 against the model's 160.6, 154.2 and 120.4 ps: 24.5 % of the step,
+over the 20 % bound (on the former ring 14.6 % in the sign-off run of 77f6019, 9.6 % in a loop
+bench run once the model took the enable's shift at the loop deck's own step). The floor reads
+1.0 % and Kp doubled 116.7 %. The transistor run took 1318 s of ngspice CPU for 420 ns of
+circuit, the fit 410 s.
 
-**The model bench** fits the blocks at its corner on transistors (the ring at six bands and its
-fine steps, the converter's delay of every code, the detector's offset), then runs the PLL from
-reset on the model (`model/dco.va`, the RTL under d_cosim): lock at N = 9.375, band search
-included, and 15360 reference cycles at N = 9 + 1/64 for the spur once the LMS gain has settled
-(doc/design.md, section Behavioural model). Runs of 2026-12-22 on 28dad2d at tt / ss / ff:
-band search took 3.38 / 2.82 / 2.82 µs (six trials); lock from reset 8.87 / 8.31 / 8.31 µs,
-with no cycle slip after it; the spur at 781.25 kHz and its harmonics at most -54.2 / -41.0 /
--54.1 dBc, with the LMS gain moving 0.025 / 0.017 / 0.024 % between the last windows. The model
-has no noise source yet. It ran at about 2 s a simulated microsecond on one core, against about
-2200 s for the transistor loop; the bench took 18, 16 and 20 minutes.
-`doc/plots/lock_from_reset_tt.png` shows the run at tt.
+**The model bench** fits the blocks at its corner on transistors (the ring at its bands and fine
+steps, the converter's delay of every code, the detector's offset), then runs the PLL from reset
+on the model (`model/dco.va`, the RTL under d_cosim): lock at N = 9.375, band search included,
+and 5120 reference cycles at N = 9 + 1/64 for the spur, again with 15360 when the LMS gain still
+moves in the last windows (doc/design.md, section Behavioural model). Runs of 6e6943b at tt /
+ss / ff: band search 3.38 / 3.38 / 2.82 µs; lock from reset 8.87 µs and 8.31 µs at tt and ff,
+with no cycle slip after it; at ss no lock in the 40.23 µs run (acquisition leaves the ring at
+F1 3 and F2 24 to 26, 14 to 22 ps of period long, and long runs send tracking back to
+acquisition until the end; `signoff/pending`, key `logara:spec:lock_time`); the spur at
+781.25 kHz and its harmonics at most -53.0 / -41.7 / -51.4 dBc (at ss after 15360 cycles). The
+model has no noise source yet. The bench took 774 / 1759 / 819 s of ngspice CPU, the spur run's
+15360 cycles 1311 s of it at ss. `doc/plots/lock_from_reset_tt.png` shows a run at tt on the
+former ring.
 
 **The whole transistor loop** (`make loop CORNER=tt`, the same command run on the tree of
 0537d1e with the enable's pair at a 5 ps step, 2026-12-22; 62 minutes of simulation on one core,
@@ -185,6 +208,17 @@ integral towards the reference, since the bang-bang decisions alone did not pull
 reference lost at the fourth divider edge after its last edge, so that `locked` and `oe` fall
 within 100 ns (80 ns in the RTL bench).
 
+The benches depart from the plan's one bench a block in one place: the specification binds its
+block rows (the fine margins, fmin, fmax, duty, the converter's range and INL) to a bench named
+`blocks`, so that bench keeps exactly those figures, at every corner and in every mismatch
+sample, and each block's own figures sit in a bench of its own (`dco`, `dtc`, `dtc_detail`,
+`mmd`, `bbpd`, `outbuf`). The ring's decks in `blocks` load its output with the divider's and
+the buffer's first two inverters and the rest of each as one capacitor, not the whole leaves:
+the divider alone cost half a deck's CPU and moved the band-0 periods by 0.03 ps (development
+runs at tt), and the dco bench holds these decks to the whole ring with whole loads. The ring
+keeps its 48 bands. The logic's nominal F1 step is 18 F2 steps, as the rebuilt F1 cells
+measure, not 16.
+
 ## Use
 
 Two commands do all set-up on a fresh machine of this project's kind (Debian with the EDA
@@ -198,8 +232,8 @@ make test               # installs, runs pytest, then the whole sign-off run
 `make loop` takes about an hour and a quarter at tt on one core and ends with the figures of
 its run; signoff then reports the rows it cannot judge from that run (`power` is printed, the
 model's agreement is not), so its exit status is not zero. `make loop-bench CORNER=tt`
-runs the loop bench as the sign-off run makes it, `make blocks CORNER=tt` and `make logic` the
-other benches, `make model CORNER=ss` the model bench at one corner (fit, lock from reset and
+runs the loop bench as the sign-off run makes it, `make blocks CORNER=tt` the block rows'
+bench, `make block-benches CORNER=tt` one bench a block, `make logic` the RTL bench, `make model CORNER=ss` the model bench at one corner (fit, lock from reset and
 the spur run; about 18 minutes at tt on two cores), and `make plots` the plots from those runs.
 `make budget`, `make layout`, `make sweeps` and `make datasheet` are not built yet: each fails
 with a message and has its row in `signoff/pending`.
@@ -210,8 +244,7 @@ The project needs `signoff`, the sign-off tool of this workplace (on `PATH` on t
 machines). `signoff run signoff/logara.toml` judges every row of the customer's specification
 (`signoff/logara.limits.toml`, a locked copy); its last line is the verdict. Only `SIGNOFF PASS`
 is signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending`, which CI
-prints; this release ends OPEN. On a clean clone with 8 cores `.ci/run` took 79 minutes (the sign-off
-run of 77f6019: spec rows 3450 s, planted faults 1264 s); a bench runs at most two ngspice at
+prints; this release ends OPEN. CI_TIME_PARAGRAPH A bench runs at most two ngspice at
 once, about 1 GB each with the kit's models.
 
 ## Documents

@@ -188,18 +188,18 @@ edge crosses the stage once each half period, so a delay change d here moves the
 
 Every F2 and F3 unit parks its internal nodes when off, so the period settles within two periods
 of a code change (`f2_settle_ps`). Figures from the blocks and dco benches
-(`signoff sim signoff/logara.toml blocks dco --corner C --samples 0` on 6e6943b, 2026-12-23;
-README, Results, gives the sign-off run's):
+(`signoff sim signoff/logara.toml blocks dco --corner C --samples 0` on 6e6943b, the dco bench
+at tt and ss again on 840dcdf with its accuracy decks reordered, 2026-12-23):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| T_min (ns) / fmax (MHz) | TMIN_TT | TMIN_SS | TMIN_FF |
-| F1 / F2 / F3 margin | M_TT | M_SS | M_FF |
-| F3 LSB (ps of period) | LSB_TT | LSB_SS | LSB_FF |
-| `f2_settle_ps` | SETTLE_TT | SETTLE_SS | SETTLE_FF |
-| ring supply sensitivity (ppm/mV, band nearest 468.75 MHz) | PPM_TT | PPM_SS | PPM_FF |
+| T_min (ns) / fmax (MHz) | 1.143 / 874.9 | 1.480 / 675.5 | 0.858 / 1165.6 |
+| F1 / F2 / F3 margin | 50.0 / 69.7 / 84.9 % | 47.3 / 65.3 / 81.4 % | 62.3 / 57.1 / 87.5 % |
+| F3 LSB (ps of period) | 0.378 | 0.447 | 0.307 |
+| `f2_settle_ps` | 0.009 ps | 0.020 ps | 0.032 ps |
+| ring supply sensitivity (ppm/mV, band nearest 468.75 MHz) | -866 | -869 | -786 |
 
-The measured F2 step over the F3 LSB (K23) is K23_TT at tt, and one F1 step is 18.0 to 18.7 F2
+The measured F2 step over the F3 LSB (K23) is 8.03 at tt, and one F1 step is 18.0 to 18.7 F2
 steps (sizing runs at tt, ss, ff), the logic's nominal `K12` of 18.
 
 ### `mmd`

@@ -93,6 +93,35 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   model stands for the transistor deck as its own step reads the ring (t_w and the enable's
   shift both at 20 ps): 9.6 % (loop bench at tt, 2026-12-23).
 
+- **The model bench stopped at ff in the clean-clone run of b104992** ("no cycle to read the
+  ports' skew from"). With the routes on `ck`, `ref` and `late` the detector's flip lay beyond
+  the sweep's dense ±20 ps, and the refining sweep around it held no cycle inside that span,
+  from which alone the ports' skew was read. Fix: the skew from every cycle timed within 40 ps,
+  where the reference's edge still lies in `ck`'s fine-step window (bbpd bench at ff, 6.25 ps).
+- **The dco bench stopped at ss and ff looking for the band nearest 468.75 MHz**: the band
+  chosen from band 4's cells was not the nearest once measured, and the bench failed instead of
+  moving. Moving a band at a time then went back and forth at ss between bands 2 and 3 (2042.7
+  and 2223.1 ps around 2133.3 ps), since each run estimates its other neighbour from a mean
+  cell. Fix: move a band at a time; between two measured bands take the nearer by their own
+  runs (dco bench at ss: band 3).
+- **`f2_settle_ps` read 0.154 ps at tt on the rebuilt ring** against 0.004 ps before. The
+  reference was mid reached by F1 cell 2 switching on, and the first period after an F1 cell
+  switches reads 0.17 ps short while the cell settles. Fix: the reference is mid reached by one
+  F3 unit: 0.009 ps (dco bench at tt).
+- **The crossing runs at C and D first read the converter as at ss and ff**: their headers held
+  the base corner's `parameters_cap_*` files, which set the MIM capacitor, with the crossing's
+  `rescap` files. Fix: both files of the crossing; the blocks and dtc benches rerun there
+  (`doc/crossings.md`).
+- **The ring's loads cost about half of each ring deck.** A band-0 deck at tt (reltol 3e-5)
+  took 216 s of CPU with the whole divider and buffer on `out`, 155 s with the divider's input
+  stage alone and 165 s without the buffer (development runs side by side). Fix: the ring decks of `blocks`
+  take the divider's and the buffer's first two inverters, the rest as a capacitor on the
+  second one's output (divider's stand-in: band-0 periods 0.03 ps short of the whole divider's,
+  F2 steps 0.045 ps rms apart; both stand-ins: 0.21 ps long, 0.10 ps rms): both stand-ins
+  together 94 s; the blocks bench at tt from 561 to 385 s of ngspice CPU. A looser reltol was tried and not taken: at 1e-4 the F2
+  steps moved 0.26 ps rms and band 47's period 19.8 ps (0.25 %), at 5e-5 0.11 ps rms for 17 %
+  less CPU.
+
 ## Loop
 The order of closing: every analog block a behavioural stand-in (`model/loop_top.sv`, the logic
 as RTL under d_cosim) first, locked at tt; then the divider and detector on transistors (that
@@ -228,6 +257,15 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   picoseconds with the other activity in the deck; the buffer's enable moves the ring by under
   0.01 ps. Fix: the fit reads the enable's pair at a 5 ps step for the stand-ins, and keeps the
   pair at the loop's own step for the transistor run's period check, which runs at that step.
+
+- **Lock from reset fails at ss on the rebuilt ring** (model bench at ss, N = 9.375, 40.23 µs
+  run, 2026-12-23). The rebuilt F1 cells step 18.0 to 18.7 F2 steps (sizing runs), and the logic
+  compensated an F1 step as 16: at ss the loop reached tracking at 8.3 µs and then wandered in a
+  limit cycle with runs of up to 700 equal decisions. With the logic's nominal step at 18, ff
+  locks in 8.31 µs (21.75 µs at 16 in a model bench run during the ring's rework) and tt in
+  8.87 µs, but at ss acquisition leaves the ring at F1 3 and F2 24 to 26, 14 to 22 ps of period
+  long, and long runs send tracking back to acquisition until the end. Not mended: listed in
+  `signoff/pending` (key `logara:spec:lock_time`); a measured F1 step is the review's fix.
 
 ## Blocks (from the blocks bench's development runs at tt, ss and ff)
 ### Coarse ring (dco_coarse)
