@@ -14,6 +14,9 @@ a binding row by itself.
 
 Runs named in the table:
 
+- **sign-off run of 78214c1**: ``.ci/run`` on a clean clone, 2026-12-23, 8 cores: every
+  bench at tt, ss and ff, the blocks bench's 16 samples, the four planted faults (all
+  caught); SIGNOFF FAIL, since ``lock`` at ff had no pending row then. README, Results.
 - **runs of 6e6943b**: ``signoff sim signoff/logara.toml B --corner C --samples 0`` on commit
   6e6943b and its successor 840dcdf (no change to the benches these runs used), 2026-12-23:
   ``blocks`` and ``dco`` at tt, ss and ff, ``model`` at tt, ss and ff, ``logic``; the loop
@@ -130,12 +133,15 @@ Runs named in the table:
      - 72 taps (9 × 8, 12-bit code). Each fine unit is a switch, a MIM unit and a MOS gate load
        on a node driven by copies of the line inverter, with 8 units always in
        (``spice/dtc.sp``)
-     - blocks ``dtc_range_ns``, ``dtc_inl_ps``, ``dtc_span_ratio`` (row ``dtc_span``). Planted
-       fault ``tests/faults/dtc_fine_unit.patch``: fine unit scaled by 1.15 must fail
-       ``dtc_inl``, and fails ``dtc_span``. Planted fault
-       ``tests/faults/dtc_msb_driver.patch`` (the fine MSB driver wired to bit 3) must fail
-       ``dtc_inl``
-     - Sign-off run of 77f6019: met. Range 5.40 / 7.15 / 4.10 ns, INL 1.33 / 2.27 / 1.78 ps
+     - blocks ``dtc_range_ns``, ``dtc_inl_ps``; dtc bench ``dtc_span_ratio`` (row
+       ``dtc_span``) and ``dtc_fine_inl_ps`` (row ``dtc_fine_inl``). Planted fault
+       ``tests/faults/dtc_fine_unit.patch``: fine unit scaled by 1.15 must fail ``dtc_inl``,
+       and fails ``dtc_span``. Planted fault ``tests/faults/dtc_msb_driver.patch`` (the fine
+       MSB driver wired to bit 3), held against ``dtc_fine_inl``
+     - Sign-off run of 78214c1: range 5.40 / 7.15 / 4.10 ns, INL 1.35 / 2.19 / 1.98 ps and
+       6.76 ps in the worst sample, span 1.024 / 1.034 / 0.959, fine INL 0.40 / 0.40 / 0.45 ps;
+       fine-unit fault: span 1.101 / 1.110 / 1.086, caught; MSB-driver fault: fine INL 37.2 /
+       50.1 / 27.5 ps, caught. Sign-off run of 77f6019: met. Range 5.40 / 7.15 / 4.10 ns, INL 1.33 / 2.27 / 1.78 ps
        and 6.83 ps in the worst sample, span over tap 1.02 / 1.04 / 0.96 (the project's row
        ``dtc_span``, 0.95 to 1.05). Fine-unit fault (every load element of the unit 15 %
        large): INL 3.87 / 5.72 ps at tt / ss, under the 8 ps row, so ``dtc_inl`` does not
@@ -209,9 +215,9 @@ Runs named in the table:
      - dco bench ``f2_settle_ps``. Rows ``f3_margin``, ``f3_margin_mc``. Planted fault
        ``tests/faults/dco_f2_unit_width.patch`` (one F2 unit's PMOS typed 25.8 um for 2.58 um)
        must fail ``f3_margin``
-     - Sign-off run: ``f2_settle_ps`` 0.004 / 0.003 / 0.008 ps; F3 margin met, 100 / 93 / 108 %
-       and 90 % in the worst sample. Planted fault: ``f3_margin`` 11.2 / 1.4 / 19.6 % at tt / ss / ff in the fault runs
-       of the sign-off run of 77f6019, caught
+     - dco bench, runs of 6e6943b and 840dcdf: ``f2_settle_ps`` 0.009 / 0.020 / 0.032 ps at tt
+       / ss / ff. Sign-off run of 78214c1: F3 margin met, 84.9 / 81.4 / 87.5 % and 73.5 % in
+       the worst sample; planted fault: ``f3_margin`` 5.7 / 0.4 / 8.3 %, caught
    * - R16
      - The transistor loop ran away from a 3 ps preset error
      - high
@@ -251,8 +257,9 @@ Runs named in the table:
        the converter and detector on transistors in the settling runs where they fit; at about
        21 minutes a run, three a corner, they did not
      - Rows ``lock``, ``lock_typical``, ``power``, ``model_agreement`` in every sign-off run
-     - Sign-off run of 77f6019 (README, Results): ``locked`` 1 at tt, ss and ff, power
-       3.35 mW at tt; ``model_agreement`` met at tt only (14.6 %)
+     - Sign-off run of 78214c1 (README, Results): ``locked`` 1 / 1 / 0 at tt / ss / ff
+       (``logara:spec:lock``), power 3.56 mW at tt; ``model_agreement`` 24.5 % at tt, no
+       figure at ss and ff
    * - R20
      - Benches drive codes from ideal sources
      - medium
@@ -277,8 +284,9 @@ Runs named in the table:
        codes and ``oe``; ``locked`` needs it within B; the settling runs repeat at ±B; a held
        lock keeps the error within 50 ps over its last 16 cycles
      - ``tests/test_loop.py``: a table planted 3 ps off must give ``locked`` = 0
-     - pytest: pass. Sign-off run of 77f6019: the ring read -0.76 / 0.83 / -0.52 ps from
-       the table at tt / ss / ff, within B = 1.02 / 1.14 / 0.77 ps
+     - pytest: pass. Sign-off run of 78214c1: the ring read -0.07 / -0.03 / 1.82 ps from
+       the table at tt / ss / ff against B = 0.77 / 0.91 / 0.64 ps: missed at ff
+       (``logara:spec:lock``)
    * - R23
      - Agreement over seven transistor cycles cannot see a wrong gain
      - high
@@ -423,7 +431,9 @@ Runs named in the table:
        the spur run 5120 cycles unless LMS still moves
      - Every bench prints ``bench_seconds``, ``bench_ngspice_cpu_s`` and ``bench_circuit_ns``;
        ``.ci/run`` prints its minutes and core-minutes
-     - CI_RESULT
+     - Sign-off run of 78214c1 (clean clone, 8 cores): 65 minutes and 325.3 core-minutes
+       (spec checks 3450 s, planted faults 444 s), against 78 minutes and 429.7 core-minutes
+       for b104992; beyond 60 minutes and 300 core-minutes (``ci_budget``)
    * - R40
      - Documents lag the runs
      - medium

@@ -1,4 +1,4 @@
-"""Converter part (benches blocks and dtc): code delays, range, INL, span, edges, supply."""
+"""Converter part (benches blocks, dtc, dtc_detail): delays, range, INL, span, edges, supply."""
 from __future__ import annotations
 
 import math

@@ -49,31 +49,31 @@ is listed, with its reason, in `signoff/pending`.
 ## Results
 
 The block rows' figures come from `signoff sim signoff/logara.toml blocks dco --corner C
---samples 0` on commit 6e6943b (2026-12-23, "runs of 6e6943b"), the loop bench's at tt from
-the same command on a6306c9 (the same ring and bench), the model's from the model bench on
-6e6943b, and the mismatch samples from the sign-off run named in section Sign-off. "16 samples"
+--samples 0` on commit 6e6943b (2026-12-23, "runs of 6e6943b"), equal to the sign-off run of
+78214c1 (section Sign-off) to the digits given; the loop, model, divider and converter rows
+and the mismatch samples come from that sign-off run. "16 samples"
 is the worst of the 16 mismatch samples at tt (for duty, their spread). Rows marked open are in
 `signoff/pending` with their reasons.
 
 | specification row | limit | tt | ss | ff | 16 samples | state |
 |---|---|---|---|---|---|---|
-| F1 range over largest coarse step, less one | ≥ 25 % | 50.0 % | 47.3 % | 62.3 % | MC_F1 | met |
-| F2 range over largest F1 step, less one | ≥ 25 % | 69.7 % | 65.3 % | 57.1 % | MC_F2 | met |
-| F3 range over largest F2 step, less one | ≥ 25 % | 84.9 % | 81.4 % | 87.5 % | MC_F3 | met |
+| F1 range over largest coarse step, less one | ≥ 25 % | 50.0 % | 47.3 % | 62.3 % | 35.7 % | met |
+| F2 range over largest F1 step, less one | ≥ 25 % | 69.7 % | 65.3 % | 57.1 % | 53.2 % | met |
+| F3 range over largest F2 step, less one | ≥ 25 % | 84.9 % | 81.4 % | 87.5 % | 73.5 % | met |
 | lowest frequency (slowest code) | ≤ 400 MHz | 124.2 | 96.6 | 160.6 | | met |
 | highest frequency (fastest code) | ≥ 600 MHz | 874.9 | 675.5 | 1165.6 | | met (186 ps to spare at ss) |
-| duty cycle at 0.5 pF, 400 MHz | 40-60 % | 51.0 | 50.3 | 50.7 | MC_D4 | met |
-| duty cycle at 0.5 pF, 600 MHz | 40-60 % | 51.8 | 50.1 | 52.1 | MC_D6 | met |
+| duty cycle at 0.5 pF, 400 MHz | 40-60 % | 51.0 | 50.3 | 50.7 | 50.4 to 51.4 | met |
+| duty cycle at 0.5 pF, 600 MHz | 40-60 % | 51.8 | 50.1 | 52.1 | 50.9 to 52.4 | met |
 | converter range | ≥ 2.75 ns | 5.40 | 7.15 | 4.10 | | met |
-| converter INL after gain trim | ≤ 8 ps | 1.35 | 2.19 | 1.98 | MC_INL | met |
+| converter INL after gain trim | ≤ 8 ps | 1.35 | 2.19 | 1.98 | 6.76 | met |
 | converter fine span over its tap (the project's row `dtc_span`) | 0.95 to 1.05 | 1.024 | 1.034 | 0.959 | | met |
 | converter fine codes' INL (the project's row `dtc_fine_inl`) | ≤ 1 ps | 0.40 | 0.40 | 0.45 | | met |
 | RTL bench failures / cases | 0 / ≥ 10 | 0 / 61 | | | | met |
-| loop locks at 468.75 MHz (transistor loop bench) | 1 | 1 | LOOP_SS | LOOP_FF | | LOOP_STATE |
+| loop locks at 468.75 MHz (transistor loop bench) | 1 | 1 | 1 | 0 | | open (missed at ff) |
 | supply power at 468.75 MHz, buffer included (transistors) | ≤ 24 mW | 3.56 | | | | met |
-| lock from reset, band search included (model) | ≤ 30 µs | 8.87 | no lock in 40 µs | 8.31 | | open (missed at ss) |
+| lock from reset, band search included (model) | ≤ 30 µs | 8.87 | no lock in 40.23 µs | 8.31 | | open (missed at ss) |
 | worst fractional spur at 9 + 1/64 after LMS (model) | ≤ -35 dBc | -53.0 | -41.7 | -51.4 | | met |
-| model against transistor loop after a phase step (share of the step) | ≤ 20 % | 24.5 | AGREE_SS | AGREE_FF | | open |
+| model against transistor loop after a phase step (share of the step) | ≤ 20 % | 24.5 | no figure | no figure | | open |
 | integrated jitter 10 kHz to 25 MHz | ≤ 15 ps | not built | | | | open |
 | logic flow: slack, DRC, LVS, antennas | | not built | | | | open |
 
@@ -81,7 +81,7 @@ Other figures of those runs (tt / ss / ff): T_min 1.143 / 1.480 / 0.858 ns; F3 L
 0.447 / 0.307 ps; the period error two periods after 16 F2 units switch off
 0.009 / 0.020 / 0.032 ps; the ring's supply sensitivity at the band nearest 468.75 MHz -866 / -869 / -786 ppm/mV;
 the converter's 1.87 ps/mV over the span used at 468.75 MHz (dtc bench at tt, 2026-12-23). The
-divider works up to MMD_FMAX MHz with no ratio error, `clk2` exactly its input over
+divider works up to 2407 / 1750 / 3035 MHz with no ratio error, `clk2` exactly its input over
 two and a clean restart after 10 µs stopped at 125 °C (sign-off run); the detector's offset is
 7.3 / 1.2 / 6.3 ps with every decision beyond 20 ps right (bbpd bench at tt and ff, crossing C,
 whose detector sees ss, for ss). Every input of every
@@ -145,7 +145,16 @@ switch-off run at reltol 1e-5 (0.02 ps). The mismatch samples judge margins, dut
   model against itself with 1 ps of detector offset) and the model with Kp doubled against the
   nominal one (`doc/design.md`, section Behavioural model).
 
-`locked` is 1 only when all of these hold. LOOP_CI_PARAGRAPH
+`locked` is 1 only when all of these hold. In the sign-off run of 78214c1 (a clean clone,
+`.ci/run`, 2026-12-23), at tt / ss / ff: the fit chose band 6 / 2 / 10, F1 1 / 3 / 2 and W =
+188 / 167 / 177 (B = 0.77 / 0.91 / 0.64 ps, start gear 3 / 4 / 3); the settling runs (model
+deck) locked at cycle 71.1 / 39.1 / 71.1 and held within 9.5 / 20.9 / 6.9 ps at 0, +B and -B;
+the transistor runs counted 13 divider cycles right, 11 / 12 / 12 detector signs beyond 5 ps
+and 3 / 3 / 5 fine-word moves, and their rings ran -0.07 / -0.03 / 1.82 ps from the table's
+period, so `locked` reads 1 / 1 / 0: at ff the ring lies beyond B (`signoff/pending`, key
+`logara:spec:lock`). Power 3.56 / 3.13 / 4.25 mW, of which the buffer 1.32 / 1.21 / 1.43 mW.
+The bench took 1984 / 1827 / 2611 s of ngspice CPU, the transistor run 1770 / 1613 / 2175 s of
+it on the loaded machine.
 
 In the loop bench run of a6306c9 at tt (2026-12-23, the ring as now): the fit chose band 6,
 F1 1 and W = 188 (B = 0.77 ps, start gear 3); the settling runs locked at cycle 71.1 at 0, +B
@@ -244,7 +253,11 @@ The project needs `signoff`, the sign-off tool of this workplace (on `PATH` on t
 machines). `signoff run signoff/logara.toml` judges every row of the customer's specification
 (`signoff/logara.limits.toml`, a locked copy); its last line is the verdict. Only `SIGNOFF PASS`
 is signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending`, which CI
-prints; this release ends OPEN. CI_TIME_PARAGRAPH A bench runs at most two ngspice at
+prints; this release ends OPEN. On a clean clone with 8 cores `.ci/run` took 65 minutes and 325.3
+core-minutes of CPU (the sign-off run of 78214c1, 2026-12-23: spec checks 3450 s, planted
+faults 444 s), beyond the 60 minutes and 300 core-minutes it is meant to hold (`signoff/pending`,
+key `ci_budget`); the run before, of b104992, took 78 minutes and 429.7 core-minutes. On a
+2-core machine the same work would take over two hours. A bench runs at most two ngspice at
 once, about 1 GB each with the kit's models.
 
 ## Documents
@@ -256,7 +269,7 @@ once, about 1 GB each with the kit's models.
 - `doc/crossings.md`: the blocks at four crossings of process, supply, temperature and passives
   outside the sign-off corners, run once.
 - `doc/plots/`: generated by `logara/plots.py` (`make plots`) from the runs named in each
-  title: `dco_tuning_tt.png`, the tuning curve at tt from the sign-off run's blocks bench;
+  title: `dco_tuning_tt.png`, the tuning curve at tt from the blocks bench run of 6e6943b;
   `lock_transient_tt.png`, the detector timing error of the settling and transistor runs of a
   loop bench run at tt; `lock_transient_full_tt.png`, the whole transistor loop of `make loop`;
   `lock_from_reset_tt.png`, the model bench's lock from reset at tt (band search, acquisition,
