@@ -431,9 +431,9 @@ Runs named in the table:
        the spur run 5120 cycles unless LMS still moves
      - Every bench prints ``bench_seconds``, ``bench_ngspice_cpu_s`` and ``bench_circuit_ns``;
        ``.ci/run`` prints its minutes and core-minutes
-     - Sign-off run of 78214c1 (clean clone, 8 cores): 65 minutes and 325.3 core-minutes
-       (spec checks 3450 s, planted faults 444 s), against 78 minutes and 429.7 core-minutes
-       for b104992; beyond 60 minutes and 300 core-minutes (``ci_budget``)
+     - ``.ci/run`` on clean clones (8 cores): 65 minutes and 325.3 core-minutes on 78214c1,
+       66 minutes and 346.4 core-minutes on 1a12661 (SIGNOFF OPEN), against 78 minutes and
+       429.7 core-minutes for b104992; beyond 60 minutes and 300 core-minutes (``ci_budget``)
    * - R40
      - Documents lag the runs
      - medium

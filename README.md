@@ -253,10 +253,12 @@ The project needs `signoff`, the sign-off tool of this workplace (on `PATH` on t
 machines). `signoff run signoff/logara.toml` judges every row of the customer's specification
 (`signoff/logara.limits.toml`, a locked copy); its last line is the verdict. Only `SIGNOFF PASS`
 is signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending`, which CI
-prints; this release ends OPEN. On a clean clone with 8 cores `.ci/run` took 65 minutes and 325.3
-core-minutes of CPU (the sign-off run of 78214c1, 2026-12-23: spec checks 3450 s, planted
-faults 444 s), beyond the 60 minutes and 300 core-minutes it is meant to hold (`signoff/pending`,
-key `ci_budget`); the run before, of b104992, took 78 minutes and 429.7 core-minutes. On a
+prints; this release ends OPEN. On a clean clone with 8 cores `.ci/run` of 1a12661 took 66 minutes and
+346.4 core-minutes of CPU (2026-12-23: spec checks 3480 s, planted faults 499 s, SIGNOFF OPEN),
+and of 78214c1, whose figures are the same, 65 minutes and 325.3 core-minutes (spec checks
+3450 s, planted faults 444 s; SIGNOFF FAIL, since `lock` at ff had no pending row yet). Both are
+beyond the 60 minutes and 300 core-minutes CI is meant to hold (`signoff/pending`, key
+`ci_budget`); the run of b104992 took 78 minutes and 429.7 core-minutes. On a
 2-core machine the same work would take over two hours. A bench runs at most two ngspice at
 once, about 1 GB each with the kit's models.
 
