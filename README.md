@@ -223,7 +223,8 @@ block rows (the fine margins, fmin, fmax, duty, the converter's range and INL) t
 sample, and each block's own figures sit in a bench of its own (`dco`, `dtc`, `dtc_detail`,
 `mmd`, `bbpd`, `outbuf`). The ring's decks in `blocks` load its output with the divider's and
 the buffer's first two inverters and the rest of each as one capacitor, not the whole leaves:
-the divider alone cost half a deck's CPU and moved the band-0 periods by 0.03 ps (development
+the whole divider cost 28 % of a band-0 deck's CPU (216 against 155 s) and its stand-in moved the
+band-0 periods by 0.03 ps (development
 runs at tt), and the dco bench holds these decks to the whole ring with whole loads. The ring
 keeps its 48 bands. The logic's nominal F1 step is 18 F2 steps, as the rebuilt F1 cells
 measure, not 16.

@@ -135,8 +135,8 @@ falling delay to it.
   fine stage's output and slow it more than they gain.
 - **Selector sizes.** Tap inverters 2.1/4.75 um drive their 8:1 trunk through a 1.05/3.25 um
   pair; group inverters 3.5/7.7 um drive the 6:1 trunk through 0.7/2.1 um pairs. The trunks
-  carry the longest wires of the ring, so the selector holds 40 % of the period at band 0, and
-  each doubling of the tap inverters adds about 13 ps to the coarse step at ss (the sizes are
+  carry the longest wires of the ring (the selector held 41 % of the former ring's period at
+  band 0, ss, in a review's run), and each doubling of the tap inverters adds about 13 ps to the coarse step at ss (the sizes are
   the compromise, Design failures, section Coarse ring).
 - **Wires.** The block is not drawn. Ring wires are estimated capacitors at 0.2 fF/um over the
   lengths of the floorplan sketch (47 cells in six rows of eight at 4.4 um pitch with the
@@ -188,8 +188,9 @@ edge crosses the stage once each half period, so a delay change d here moves the
 
 Every F2 and F3 unit parks its internal nodes when off, so the period settles within two periods
 of a code change (`f2_settle_ps`). Figures from the blocks and dco benches
-(`signoff sim signoff/logara.toml blocks dco --corner C --samples 0` on 6e6943b, the dco bench
-at tt and ss again on 840dcdf with its accuracy decks reordered, 2026-12-23):
+(`signoff sim signoff/logara.toml blocks dco --corner C --samples 0`, 2026-12-23: blocks at tt
+and ss on 6e6943b, at ff on 840dcdf; the dco bench at tt, ss and ff on 840dcdf, whose accuracy
+decks read F2's steps before F1 moves; the blocks figures equal at all three):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -200,7 +201,8 @@ at tt and ss again on 840dcdf with its accuracy decks reordered, 2026-12-23):
 | ring supply sensitivity (ppm/mV, band nearest 468.75 MHz) | -866 | -869 | -786 |
 
 The measured F2 step over the F3 LSB (K23) is 8.03 at tt, and one F1 step is 18.0 to 18.7 F2
-steps (sizing runs at tt, ss, ff), the logic's nominal `K12` of 18.
+steps on average (mean F1 step over mean F2 step, sizing runs at tt, ss, ff), the logic's
+nominal `K12` of 18.
 
 ### `mmd`
 

@@ -267,6 +267,17 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   long, and long runs send tracking back to acquisition until the end. Not mended: listed in
   `signoff/pending` (key `logara:spec:lock_time`); a measured F1 step is the review's fix.
 
+- **The transistor run at ff left its ring 1.82 ps from the fit's table** (sign-off run of
+  78214c1), beyond B = 0.64 ps, so `locked` read 0 at ff; the former ring read -0.52 ps there.
+  The table comes from the fit's own decks at the loop's 20 ps step, at which earlier loop decks
+  read the ring 0.3 to 2.5 ps apart from deck to deck; not measured at ff here. Not mended: `signoff/pending`, key
+  `logara:spec:lock`; the review's R31 asks for the comparison's accuracy under B/2.
+- **The model's agreement with the transistor run fell to 24.5 % at tt on the rebuilt ring**
+  (loop bench on a6306c9 and the sign-off run of 78214c1), from 9.6 % on the former ring: the
+  model's response runs 18 to 25 ps above the transistor run's over cycles 8 to 10. At ss and
+  ff the model's response does not settle within the band. Not mended: `signoff/pending`, key
+  `logara:spec:model_agreement`.
+
 ## Blocks (from the blocks bench's development runs at tt, ss and ff)
 ### Coarse ring (dco_coarse)
 - **Steps at group boundaries 25 % larger** (126 ps against 101 ps): s1 is shared by the six
