@@ -10,6 +10,7 @@ from __future__ import annotations
 import importlib
 import json
 import math
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -75,10 +76,14 @@ def block_bench(ctx: Ctx, name: str) -> None:
 
 
 def costs(t0: float) -> dict[str, float]:
-    """The bench's own seconds and what its ngspice runs took."""
+    """The bench's own seconds, its CPU with every process it started, what its ngspice runs
+    took and how long they waited for a free core."""
     c = spice.deck_costs()
-    return {"bench_seconds": time.time() - t0, "bench_decks": c["decks"],
-            "bench_ngspice_cpu_s": c["ngspice_cpu_s"], "bench_circuit_ns": c["circuit_ns"]}
+    cpu = sum(r.ru_utime + r.ru_stime for r in (resource.getrusage(resource.RUSAGE_SELF),
+                                               resource.getrusage(resource.RUSAGE_CHILDREN)))
+    return {"bench_seconds": time.time() - t0, "bench_cpu_s": cpu, "bench_decks": c["decks"],
+            "bench_ngspice_cpu_s": c["ngspice_cpu_s"], "bench_circuit_ns": c["circuit_ns"],
+            "bench_core_wait_s": c["core_wait_s"]}
 
 
 def main(argv: list[str]) -> int:

@@ -14,7 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from logara.ctrl_ports import DOUT, rtl_paths
-from logara.spice import SimError
+from logara.spice import SimError, core_slot
 
 ROOT = Path(__file__).resolve().parents[1]
 TB_DIR = ROOT / "tb"
@@ -72,7 +72,8 @@ def parse_output(text: str, source: str = "bench") -> list[CaseResult]:
 
 
 def _run(cmd: list[str], cwd: Path, log: Path) -> str:
-    proc = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True)
+    with core_slot():
+        proc = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True)
     log.write_text(f"$ {' '.join(cmd)}\n--- stdout\n{proc.stdout}\n--- stderr\n{proc.stderr}"
                    f"\n--- exit {proc.returncode}\n")
     if proc.returncode != 0:

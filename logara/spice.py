@@ -6,9 +6,12 @@ levels above the leaves (spice/dco.sp, spice/logara.sp: instances only), then th
 """
 from __future__ import annotations
 
+import contextlib
+import fcntl
 import os
 import re
 import subprocess
+import tempfile
 import threading
 import time
 from dataclasses import dataclass
@@ -69,6 +72,51 @@ SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n"
 MAX_DECKS = 2
 _DECKS = threading.BoundedSemaphore(MAX_DECKS)
 
+# At most one ngspice run a core on the machine, whatever the number of benches signoff runs at
+# once: sixteen runs on eight cores took 35 % more CPU each than eight (doc/failures.md).
+CORES_VARIABLE = "LOGARA_CORES"
+SLOT_POLL = 0.5                 # s between tries for a free core
+
+
+def machine_cores() -> int:
+    """Cores the decks may use at once: LOGARA_CORES, else the cores this process may run on."""
+    text = os.environ.get(CORES_VARIABLE, "")
+    if text:
+        n = int(text)
+        if n < 1:
+            raise SimError(f"{CORES_VARIABLE} = {text}: at least one core")
+        return n
+    return len(os.sched_getaffinity(0))
+
+
+def slot_dir() -> Path:
+    return Path(tempfile.gettempdir()) / f"logara-cores-{os.getuid()}"
+
+
+@contextlib.contextmanager
+def core_slot(n: int | None = None, poll: float = SLOT_POLL, folder: Path | None = None):
+    """Hold one of n machine-wide slots (a lock file each) for the with-block; yields the
+    seconds waited. The kernel frees a slot when its holder exits, however it ends."""
+    n = machine_cores() if n is None else n
+    folder = slot_dir() if folder is None else folder
+    folder.mkdir(parents=True, exist_ok=True)
+    t0 = time.time()
+    while True:
+        for i in range(n):
+            fh = open(folder / f"slot_{i}", "a")
+            try:
+                fcntl.flock(fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                fh.close()
+                continue
+            try:
+                yield time.time() - t0
+            finally:
+                fcntl.flock(fh, fcntl.LOCK_UN)
+                fh.close()
+            return
+        time.sleep(poll)
+
 
 def run_deck(ctx: Ctx, name: str, body: str, levels: list[str] | tuple = ()) -> Path:
     """Write ctx.dir/name/name.sp, run ngspice in batch there, and return the folder.
@@ -87,14 +135,15 @@ def run_deck(ctx: Ctx, name: str, body: str, levels: list[str] | tuple = ()) -> 
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    t0 = time.time()
-    with _DECKS, open(log, "w") as fh:
+    with _DECKS, core_slot() as waited, open(log, "w") as fh:
+        t0 = time.time()
         proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=fh,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         _, status, usage = os.wait4(proc.pid, 0)
         proc.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
-    _record(name, time.time() - t0, usage.ru_utime + usage.ru_stime, circuit_time(deck, text))
+    _record(name, time.time() - t0, usage.ru_utime + usage.ru_stime, circuit_time(deck, text),
+            waited)
     reversals = [float(a) - float(b) for a, b in _REVERSAL.findall(text)]
     text = _REVERSAL.sub("", text)
     bad = [ln for ln in text.splitlines()
@@ -109,7 +158,7 @@ def run_deck(ctx: Ctx, name: str, body: str, levels: list[str] | tuple = ()) -> 
 
 
 # ------------------------------------------------------------------ what the decks cost
-_STATS: list[tuple[str, float, float, float]] = []
+_STATS: list[tuple[str, float, float, float, float]] = []
 _STATS_LOCK = threading.Lock()
 _PROGRESS = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)")
 _TRAN = re.compile(r"^\s*\.tran\s+(\S+)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
@@ -150,10 +199,11 @@ def circuit_time(deck: str, log: str) -> float:
     return _seconds(m.group(2)) if m else 0.0
 
 
-def _record(name: str, wall: float, cpu: float, sim: float) -> None:
+def _record(name: str, wall: float, cpu: float, sim: float, waited: float = 0.0) -> None:
     with _STATS_LOCK:
-        _STATS.append((name, wall, cpu, sim))
-    print(f"# deck {name}: {cpu:.1f} s ngspice CPU, {sim * 1e9:.2f} ns of circuit time", flush=True)
+        _STATS.append((name, wall, cpu, sim, waited))
+    print(f"# deck {name}: {cpu:.1f} s ngspice CPU, {sim * 1e9:.2f} ns of circuit time, "
+          f"{waited:.1f} s waiting for a core", flush=True)
 
 
 def deck_cpu(names: list[str]) -> dict[str, float]:
@@ -167,7 +217,7 @@ def deck_costs() -> dict[str, float]:
     with _STATS_LOCK:
         rows = list(_STATS)
     return {"decks": float(len(rows)), "ngspice_cpu_s": sum(r[2] for r in rows),
-            "circuit_ns": sum(r[3] for r in rows) * 1e9}
+            "circuit_ns": sum(r[3] for r in rows) * 1e9, "core_wait_s": sum(r[4] for r in rows)}
 
 
 def read_wrdata(path: Path | str) -> np.ndarray:

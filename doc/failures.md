@@ -121,6 +121,14 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   together 94 s; the blocks bench at tt from 561 to 385 s of ngspice CPU. A looser reltol was tried and not taken: at 1e-4 the F2
   steps moved 0.26 ps rms and band 47's period 19.8 ps (0.25 %), at 5e-5 0.11 ps rms for 17 %
   less CPU.
+- **CI's CPU was about twice what its benches take alone.** signoff ran eight benches at once and
+  each ran two ngspice decks, sixteen runs on eight cores: the clean-clone run of 1a12661 took
+  346.4 core-minutes, while the loop bench alone at tt took 16 core-minutes (its transistor run
+  763 s of ngspice CPU against 1613 to 2175 s in CI) and a blocks run 116 s (about 160 s in a
+  run of 16 samples with eight benches at once). Fourteen copies of one ring deck beside a loop
+  bench took 35 % more CPU each than six (development runs, 2026-12-23). Fix: at most one
+  ngspice run a core on the machine, each deck waiting for a free core (a lock file a core);
+  each deck prints its wait, each bench its CPU with every process it started.
 
 ## Loop
 The order of closing: every analog block a behavioural stand-in (`model/loop_top.sv`, the logic
