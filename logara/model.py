@@ -10,10 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-from logara import ctrl_ports, drive, loop, measure, part_bbpd, part_dtc
+from logara import ctrl_ports, drive, loopdeck, measure, part_bbpd, part_dtc
 from logara.spice import ROOT, Ctx, SimError, run_deck
 
-REF_PERIOD = loop.REF_PERIOD
+REF_PERIOD = loopdeck.REF_PERIOD
 LOCK_RATIO = (9, 24576)           # N = 9.375
 SPUR_RATIO = (9, 1024)            # N = 9 + 1/64, spur at 781.25 kHz
 SPUR_PERIOD = 64                  # reference cycles of the accumulator's pattern at FRAC 1024
@@ -30,7 +30,7 @@ TMAX = 2e-9                       # the step follows the reference and the edges
 G_DRIFT_MAX = 1e-3                # LMS converged: the windows' gain means within 0.1 % of the last
 SAMPLE_AFTER = 1e-12 + 1e-16       # the decision bridge's delay, and 0.1 fs
 SIGN_FLOOR = 0.05e-12             # decisions judged against the phase beyond this error
-SETTLE_TOL = loop.TAIL_MAX        # settled: every timing error within 50 ps to the end
+SETTLE_TOL = loopdeck.TAIL_MAX        # settled: every timing error within 50 ps to the end
 
 MID = (2, 16, 8)                  # F1, F2, F3 at mid
 MID_READ = 2                      # periods read a code at the loop's 20 ps step (about 1.2 ps rms)
@@ -88,23 +88,23 @@ def bbpd_offset(ctx: Ctx, drv: drive.Driver) -> float:
     return figs["bbpd_offset_ps"] * 1e-12
 
 
-def mid_holds() -> list[loop.Hold]:
+def mid_holds() -> list[loopdeck.Hold]:
     """The band's deck at the loop's step: mid, the mid F2 step, F1 at its ends."""
-    return [loop.Hold(*MID, read=MID_READ), loop.Hold(2, 12, 8, read=MID_READ),
-            loop.Hold(2, 20, 8, read=MID_READ), loop.Hold(4, 16, 8, read=F1_READ),
-            loop.Hold(0, 16, 8, read=F1_READ)]
+    return [loopdeck.Hold(*MID, read=MID_READ), loopdeck.Hold(2, 12, 8, read=MID_READ),
+            loopdeck.Hold(2, 20, 8, read=MID_READ), loopdeck.Hold(4, 16, 8, read=F1_READ),
+            loopdeck.Hold(0, 16, 8, read=F1_READ)]
 
 
-def fine_holds() -> list[loop.Hold]:
+def fine_holds() -> list[loopdeck.Hold]:
     """The band's deck at 5 ps: mid with oe low, then high (the buffer's shift), F3 at its end."""
-    return [loop.Hold(*MID, oe=0, unread=0), loop.Hold(*MID, oe=1), loop.Hold(*MID[:2], F3_END)]
+    return [loopdeck.Hold(*MID, oe=0, unread=0), loopdeck.Hold(*MID, oe=1), loopdeck.Hold(*MID[:2], F3_END)]
 
 
 def all_bands(d: np.ndarray, band: int, t_band: float, t47: float) -> np.ndarray:
     """Every band's mid-fine period: from the measured band and the cells' delays, band 47 as
     its own run measured it (in that run the last cell drives an enabled next one)."""
-    p = loop.band_periods(d, band, t_band)
-    p[loop.BAND_RUN] = t47
+    p = loopdeck.band_periods(d, band, t_band)
+    p[loopdeck.BAND_RUN] = t47
     return p
 
 
@@ -112,16 +112,16 @@ def fit(ctx: Ctx, drv: drive.Driver, target: float) -> Fit:
     """Ring, divider, converter and detector at this corner, on transistors. Every band's
     period from one band-47 run's cell delays and the band nearest the target; F1 at 0, 2 and 4
     and the F2 step there at the loop's step; the F3 step and the buffer's shift at 5 ps."""
-    t0, c0 = time.time(), loop._cpu()
+    t0, c0 = time.time(), loopdeck._cpu()
     with ThreadPoolExecutor(max_workers=3) as pool:
         fut_dtc = pool.submit(dtc_table, ctx, drv)
-        d, t47 = loop.ring_taps(ctx, drv, "fit_taps")
-        band = int(np.argmin(np.abs(loop.band_periods(d, loop.BAND_RUN, t47) - target)))
-        mid = loop.run_seq(ctx, drv, "fit_mid", band, mid_holds(), loop.TMAX)
-        fut_5 = pool.submit(loop.run_seq, ctx, drv, "fit_fine", band, fine_holds(), loop.OE_TMAX)
+        d, t47 = loopdeck.ring_taps(ctx, drv, "fit_taps")
+        band = int(np.argmin(np.abs(loopdeck.band_periods(d, loopdeck.BAND_RUN, t47) - target)))
+        mid = loopdeck.run_seq(ctx, drv, "fit_mid", band, mid_holds(), loopdeck.TMAX)
+        fut_5 = pool.submit(loopdeck.run_seq, ctx, drv, "fit_fine", band, fine_holds(), loopdeck.OE_TMAX)
         fut_pd = pool.submit(bbpd_offset, ctx, drv)
-        p = loop.seq_periods(mid, ctx.vdd)
-        p5 = loop.seq_periods(fut_5.result(), ctx.vdd)
+        p = loopdeck.seq_periods(mid, ctx.vdd)
+        p5 = loopdeck.seq_periods(fut_5.result(), ctx.vdd)
         dtc = fut_dtc.result()
         offset = fut_pd.result()
     t_b = all_bands(d, band, p[0], t47)
@@ -135,13 +135,13 @@ def fit(ctx: Ctx, drv: drive.Driver, target: float) -> Fit:
     d_f3 = (p5[2] - p5[1]) / (F3_END - MID[2]) * scale
     if d_f2 <= 0 or d_f3 <= 0:
         raise SimError(f"fine steps not positive at band {band}: F2 {d_f2:.3e}, F3 {d_f3:.3e}")
-    t_first, mmd_td, mmd_first = loop.seq_timing(mid, ctx.vdd)
+    t_first, mmd_td, mmd_first = loopdeck.seq_timing(mid, ctx.vdd)
     codes = np.arange(part_dtc.NCODE)
     inl = measure.inl_best_fit(codes, dtc)
-    f = Fit(bands=list(range(loop.N_TAPS)), t_bands=list(t_b), band=band, t_f1=t_f1, d_f2=d_f2,
+    f = Fit(bands=list(range(loopdeck.N_TAPS)), t_bands=list(t_b), band=band, t_f1=t_f1, d_f2=d_f2,
             d_f3=d_f3, oe_low=p5[0] - p5[1], t_first=t_first, mmd_td=mmd_td, mmd_first=mmd_first,
             dtc=dtc, dtc_lsb=float(inl.gain), dtc_inl=float(inl.peak), pd_offset=offset)
-    derived47 = loop.band_periods(d, band, p[0])[loop.BAND_RUN]
+    derived47 = loopdeck.band_periods(d, band, p[0])[loopdeck.BAND_RUN]
     f.figs = {"fit_band": band, "fit_bands_measured": 2,
               "fit_t_band_first_ps": t_b[0] * 1e12, "fit_t_band_last_ps": t_b[-1] * 1e12,
               "fit_band47_derived_less_measured_ps": (derived47 - t47) * 1e12,
@@ -152,7 +152,7 @@ def fit(ctx: Ctx, drv: drive.Driver, target: float) -> Fit:
               "fit_mmd_td_ps": f.mmd_td * 1e12, "fit_mmd_first": f.mmd_first,
               "fit_dtc_lsb_ps": f.dtc_lsb * 1e12, "fit_dtc_inl_ps": f.dtc_inl * 1e12,
               "fit_dtc_range_ns": (dtc[-1] - dtc[0]) * 1e9, "fit_bbpd_offset_ps": offset * 1e12,
-              "fit_ring_runs": 3, "fit_ngspice_cpu_s": loop._cpu() - c0,
+              "fit_ring_runs": 3, "fit_ngspice_cpu_s": loopdeck._cpu() - c0,
               "fit_seconds": time.time() - t0}
     return f
 
@@ -172,11 +172,11 @@ class Start:
     k23: int = 8
     mu: int = 1
     gear: int = 0
-    lock_w: int = loop.LOCK_WINDOW
+    lock_w: int = loopdeck.LOCK_WINDOW
     lock_r: int = 16
     ref_step: float = 0.0         # the reference's one phase step (s) ...
     ref_step_after: float = 1.0   # ... on every edge after this time (s)
-    step_codes: int = 0           # converter offset written for cycle loop.STEP_CYCLE (a phase step)
+    step_codes: int = 0           # converter offset written for cycle loopdeck.STEP_CYCLE (a phase step)
 
     @property
     def n(self) -> float:
@@ -189,9 +189,9 @@ def settings(f: Fit, n_int: int, frac: int, cold: bool) -> Start:
     n = n_int + frac / 65536
     target = REF_PERIOD / n
     k23 = min(16, max(2, int(round(f.d_f2 / f.d_f3))))
-    kp = int(round(256 * loop.PROP_STEP_PS * 1e-12 / (n * f.d_f3)))
+    kp = int(round(256 * loopdeck.PROP_STEP_PS * 1e-12 / (n * f.d_f3)))
     s = Start(n_int=n_int, frac=frac, cold=cold, gain=int(round(16 * target / f.dtc_lsb)), kp=kp,
-              ki=max(1, kp // loop.KI_RATIO), k23=k23, gear=loop.start_gear(2 * f.d_f3))
+              ki=max(1, kp // loopdeck.KI_RATIO), k23=k23, gear=loopdeck.start_gear(2 * f.d_f3))
     if cold:
         return s
     band = int(np.argmin(np.abs(f.t_mid(np.arange(48)) - target)))
@@ -207,18 +207,18 @@ def settings(f: Fit, n_int: int, frac: int, cold: bool) -> Start:
 def register_writes(s: Start) -> list[tuple[int, int]]:
     """Register writes of a run, in order. A cold start sets the ratio and gains and sets RUN
     without START; a start from stored codes also writes the codes and START."""
-    w = [(loop.R_NINT, s.n_int), (loop.R_FRAC, s.frac), (loop.R_CTRL, loop.MODE_FRAC | loop.CTRL_COMMIT),
-         (loop.R_GAIN, s.gain), (loop.R_KP, s.kp), (loop.R_KI, s.ki), (loop.R_LOCKW, s.lock_w),
-         (loop.R_LOCKR, s.lock_r), (loop.R_K23, s.k23), (loop.R_MU, s.mu)]
-    run = loop.MODE_FRAC | loop.CTRL_RUN | loop.CTRL_LMS
+    w = [(loopdeck.R_NINT, s.n_int), (loopdeck.R_FRAC, s.frac), (loopdeck.R_CTRL, loopdeck.MODE_FRAC | loopdeck.CTRL_COMMIT),
+         (loopdeck.R_GAIN, s.gain), (loopdeck.R_KP, s.kp), (loopdeck.R_KI, s.ki), (loopdeck.R_LOCKW, s.lock_w),
+         (loopdeck.R_LOCKR, s.lock_r), (loopdeck.R_K23, s.k23), (loopdeck.R_MU, s.mu)]
+    run = loopdeck.MODE_FRAC | loopdeck.CTRL_RUN | loopdeck.CTRL_LMS
     if s.cold:
-        return w + [(loop.R_CTRL, run)]
-    return w + [(loop.R_BAND, s.band), (loop.R_F1, s.f1), (loop.R_INTEG, s.integ), (loop.R_GEAR, s.gear),
-                (loop.R_CTRL, run | loop.CTRL_START)]
+        return w + [(loopdeck.R_CTRL, run)]
+    return w + [(loopdeck.R_BAND, s.band), (loopdeck.R_F1, s.f1), (loopdeck.R_INTEG, s.integ), (loopdeck.R_GEAR, s.gear),
+                (loopdeck.R_CTRL, run | loopdeck.CTRL_START)]
 
 
 def ref_rise(k: int) -> float:
-    return loop.FIRST_REF_RISE + k * REF_PERIOD
+    return loopdeck.FIRST_REF_RISE + k * REF_PERIOD
 
 
 def ref_fall(k: int) -> float:
@@ -229,7 +229,7 @@ def stimulus(s: Start) -> tuple[str, float, float]:
     """d_source lines for the register port; the reset release and the reference edge that
     takes the last write."""
     writes = register_writes(s)
-    lines = loop.stim_lines(writes, ref_fall, s.step_codes)
+    lines = loopdeck.stim_lines(writes, ref_fall, s.step_codes)
     return "\n".join(lines) + "\n", ref_fall(0), ref_rise(len(writes) + 1)
 
 
@@ -241,7 +241,7 @@ def ref_rises(s: Start, t_stop: float) -> np.ndarray:
 
 def ref_pwl(rises: np.ndarray, vdd: float) -> str:
     """Reference points (50 ps ramps) at the exact rise times."""
-    return loop.pwl_points([(r, r + REF_PERIOD / 2) for r in rises], vdd)
+    return loopdeck.pwl_points([(r, r + REF_PERIOD / 2) for r in rises], vdd)
 
 
 def sample_clock(rises: np.ndarray) -> str:
@@ -597,7 +597,7 @@ def spur_run(ctx: Ctx, f: Fit, s: Start, name: str = "spur", cycles: int = SPUR_
     return out
 
 
-def fit_from_table(table: "loop.Table", pd_offset: float = 0.0, loop_step: bool = False) -> Fit:
+def fit_from_table(table: "loopdeck.Table", pd_offset: float = 0.0, loop_step: bool = False) -> Fit:
     """A Fit from the loop bench's table: its band alone (the next one a nominal 0.1 ns longer,
     never used from stored codes), F1 folded into the band's period, the converter linear.
     loop_step: the enable's shift as the loop deck's own step reads it (t_w is read there too)."""
@@ -611,9 +611,9 @@ def fit_from_table(table: "loop.Table", pd_offset: float = 0.0, loop_step: bool 
                pd_offset=pd_offset)
 
 
-def start_from_setup(setup: "loop.Setup") -> Start:
+def start_from_setup(setup: "loopdeck.Setup") -> Start:
     """The loop bench's start from stored codes (its gains, window, gear and phase step)."""
-    return Start(n_int=loop.N_INT, frac=loop.FRAC, cold=False, band=setup.band, f1=setup.f1,
+    return Start(n_int=loopdeck.N_INT, frac=loopdeck.FRAC, cold=False, band=setup.band, f1=setup.f1,
                  integ=setup.integ, gain=setup.gain, kp=setup.kp, ki=setup.ki, k23=setup.k23,
                  mu=setup.mu, gear=setup.gear, lock_w=setup.lock_w, lock_r=setup.lock_r,
                  step_codes=setup.step_codes)
@@ -676,8 +676,8 @@ def run(ctx: Ctx, cold: bool = True) -> dict[str, float]:
     figs.update({(k if k.startswith("lock") or k == "band_search_us" else "lock_" + k): v for k, v in lk.items()})
     figs.update({(k if k.startswith("spur") else "spur_" + k): v for k, v in sp.items()})
     figs["sec_per_us"] = max(lk["sec_per_us"], sp["sec_per_us"])
-    figs["lock_ngspice_cpu_s"] = loop.deck_cpu(["lock", "start_lock"])
-    figs["spur_ngspice_cpu_s"] = loop.deck_cpu(["spur", "spur_long", "start_spur"])
+    figs["lock_ngspice_cpu_s"] = loopdeck.deck_cpu(["lock", "start_lock"])
+    figs["spur_ngspice_cpu_s"] = loopdeck.deck_cpu(["spur", "spur_long", "start_spur"])
     figs["seconds"] = time.time() - t0
     return figs
 

@@ -19,7 +19,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from logara import loop, measure, model  # noqa: E402
+from logara import loop, loopdeck, measure, model  # noqa: E402
 from logara.spice import ROOT  # noqa: E402
 
 OUT = ROOT / "doc/plots"
@@ -42,7 +42,7 @@ def tuning_curve(src: Path, title: str, out: Path = OUT / "dco_tuning_tt.png") -
 
 def timing_errors(record: Path) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
     """Reference cycle index, detector timing error (ps) and the lock flag, from one run."""
-    c = loop.read_record(record)
+    c = loopdeck.read_record(record)
     vdd = float(np.max(c["v(ref)"]))
     ref = measure.crossings(c["time"], c["v(ref)"], vdd / 2, "rise")
     ck = measure.crossings(c["time"], c["v(ck)"], vdd / 2, "rise")

@@ -4,27 +4,27 @@ from __future__ import annotations
 import numpy as np
 import pytest
 
-from logara import loop
+from logara import loop, loopdeck
 from logara.spice import SimError
 
 
 def test_ref_pwl_phase_step_moves_only_later_edges():
-    pts = np.array([float(x) for x in loop.ref_pwl(1.8, 100e-9, 45e-9, -2e-9).split()]).reshape(-1, 2)
+    pts = np.array([float(x) for x in loopdeck.ref_pwl(1.8, 100e-9, 45e-9, -2e-9).split()]).reshape(-1, 2)
     rises = pts[2::4][:, 0]            # after the first point: rise start, rise end, fall start, fall end
-    assert rises[0] == pytest.approx(loop.FIRST_REF_RISE + loop.EDGE)
+    assert rises[0] == pytest.approx(loopdeck.FIRST_REF_RISE + loopdeck.EDGE)
     # edges before 45 ns keep their place, later ones come 2 ns early
-    assert rises[1] == pytest.approx(30e-9 + loop.EDGE)
-    assert rises[2] == pytest.approx(48e-9 + loop.EDGE)
+    assert rises[1] == pytest.approx(30e-9 + loopdeck.EDGE)
+    assert rises[2] == pytest.approx(48e-9 + loopdeck.EDGE)
     assert np.all(np.diff(pts[:, 0]) > 0)          # times keep increasing
 
 
 def test_source_file_writes_each_register_at_a_falling_edge():
-    text, t_start = loop.source_file(loop.Setup())
+    text, t_start = loopdeck.source_file(loop.Setup())
     lines = [ln.split() for ln in text.strip().splitlines()]
-    writes = loop.register_writes(loop.Setup())
-    ks = loop.n_setup(loop.Setup())
+    writes = loopdeck.register_writes(loop.Setup())
+    ks = loopdeck.n_setup(loop.Setup())
     assert len(lines) == len(writes) + 3
-    falls = [loop.ref_fall(k, ks) for k in range(len(writes) + 2)]
+    falls = [loopdeck.ref_fall(k, ks) for k in range(len(writes) + 2)]
     for (addr, data), ln in zip(writes, lines[2:]):
         t = float(ln[0])
         assert min(abs(t - f) for f in falls) < 1e-15
@@ -33,13 +33,13 @@ def test_source_file_writes_each_register_at_a_falling_edge():
         assert sum(b << i for i, b in enumerate(bits[2:6])) == addr
         assert sum(b << i for i, b in enumerate(bits[6:22])) == data
     # the start command is written last, at a 50 MHz falling edge, and taken by the next rise
-    assert float(lines[-2][0]) == pytest.approx(loop.ref_fall(ks, ks))
-    assert loop.ref_fall(ks, ks) - loop.ref_rise(ks, ks) == pytest.approx(loop.REF_PERIOD / 2)
-    assert t_start == pytest.approx(loop.ref_rise(ks + 1, ks))
+    assert float(lines[-2][0]) == pytest.approx(loopdeck.ref_fall(ks, ks))
+    assert loopdeck.ref_fall(ks, ks) - loopdeck.ref_rise(ks, ks) == pytest.approx(loop.REF_PERIOD / 2)
+    assert t_start == pytest.approx(loopdeck.ref_rise(ks + 1, ks))
 
 
 def test_dco_code_levels_band_and_thermometers():
-    lv = loop.dco_code_levels(13, 3, 5, 16)
+    lv = loopdeck.dco_code_levels(13, 3, 5, 16)
     assert [lv[f"cdis_{i}"] for i in (12, 13, 46)] == [0, 1, 1]
     assert lv["s1_5"] == 1 and sum(lv[f"s1_{i}"] for i in range(8)) == 1
     assert lv["s2_1"] == 1 and sum(lv[f"s2_{i}"] for i in range(6)) == 1
@@ -49,7 +49,7 @@ def test_dco_code_levels_band_and_thermometers():
 
 
 def test_dtc_code_levels_tap_and_fine():
-    lv = loop.dtc_code_levels(32 * 27 + 19)          # tap 27: row 3, column 3; fine 19
+    lv = loopdeck.dtc_code_levels(32 * 27 + 19)          # tap 27: row 3, column 3; fine 19
     assert lv["dsel1_3"] == 1 and sum(lv[f"dsel1_{i}"] for i in range(9)) == 1
     assert lv["dsel2_3"] == 1 and sum(lv[f"dsel2_{i}"] for i in range(8)) == 1
     assert sum(lv[f"dcap_{i}"] << i for i in range(5)) == 19
@@ -67,27 +67,27 @@ def _square(t, edges_r, width, vdd=1.8, edge=50e-12):
 
 def test_start_gear_from_the_bound():
     # B = 0.64 ps: 9.375 x 0.64 = 6 ps of drift a cycle; 1.9 ps x 2^3 >= 12 ps
-    assert loop.start_gear(0.64e-12) == 3
-    assert loop.start_gear(0.05e-12) == 0
+    assert loopdeck.start_gear(0.64e-12) == 3
+    assert loopdeck.start_gear(0.05e-12) == 0
 
 
 def test_choose_word_follows_the_logic_map():
-    w = loop.choose_word(loop.T_TARGET - 10e-12, 4e-12, 0.4e-12, 10)
+    w = loopdeck.choose_word(loopdeck.T_TARGET - 10e-12, 4e-12, 0.4e-12, 10)
     f2, f3 = divmod(w, 10)
-    t = loop.T_TARGET - 10e-12 + (f2 - 16) * 4e-12 + (f3 - 8) * 0.4e-12
-    assert abs(t - loop.T_TARGET) <= 0.2e-12
+    t = loopdeck.T_TARGET - 10e-12 + (f2 - 16) * 4e-12 + (f3 - 8) * 0.4e-12
+    assert abs(t - loopdeck.T_TARGET) <= 0.2e-12
     with pytest.raises(SimError):
-        loop.choose_word(loop.T_TARGET - 1e-9, 4e-12, 0.4e-12, 10)
+        loopdeck.choose_word(loopdeck.T_TARGET - 1e-9, 4e-12, 0.4e-12, 10)
 
 
 def test_read_record_joins_segments(tmp_path):
     path = tmp_path / "loop.txt"
     path.write_text("time v(a)\n0 1\n1 2\ntime v(a)\n0 1\n1 2\n2 3\n")
-    cols = loop.read_record(path)
+    cols = loopdeck.read_record(path)
     assert list(cols["time"]) == [0, 1, 2] and list(cols["v(a)"]) == [1, 2, 3]
     path.write_text("time v(a)\n0 1\ntime v(b)\n1 2\n")
     with pytest.raises(SimError):
-        loop.read_record(path)
+        loopdeck.read_record(path)
 
 
 def test_ring_fit_from_record():
@@ -97,14 +97,14 @@ def test_ring_fit_from_record():
     rst = np.where(t < 4e-9, 1.8, 0.0)
     # the first divider edge 0.3 ns after the ninth ring edge after the release (at 4 ns)
     div_r = 2.05e-9 + 2.1e-9 * np.array([9]) + 0.3e-9
-    fit = loop.ring_fit_from_record(t, ring, _square(t, div_r, 2.1e-9), rst, 1.8, 0.2e-9)
+    fit = loopdeck.ring_fit_from_record(t, ring, _square(t, div_r, 2.1e-9), rst, 1.8, 0.2e-9)
     assert fit.period == pytest.approx(2.1e-9, rel=1e-4)
     assert fit.t_first == pytest.approx(1.85e-9, abs=2e-12)
     assert fit.mmd_td == pytest.approx(0.3e-9, abs=2e-12)
     assert fit.mmd_first == 9
 
 
-TABLE = loop.Table(band=5, f1=2, t_w=loop.T_TARGET, n2_w=16, n3_w=8, d_f2=3.5e-12, d_f3=0.32e-12,
+TABLE = loop.Table(band=5, f1=2, t_w=loopdeck.T_TARGET, n2_w=16, n3_w=8, d_f2=3.5e-12, d_f3=0.32e-12,
                    oe_low=1.4e-12,
                    t_first=2e-9, mmd_td=0.28e-9, mmd_first=9, dtc_td0=0.44e-9, dtc_lsb=2.4e-12)
 
@@ -199,7 +199,7 @@ def _settle_record(cycles=100, lock_at=40, drop_at=None, lose_tick=False, ck_off
     t_start = 100e-9
     t_stop = t_start + cycles * loop.REF_PERIOD
     t = np.arange(0, t_stop + 1e-9, 20e-12)
-    ref_r = loop.FIRST_REF_RISE + loop.REF_PERIOD * np.arange(int(t_stop / loop.REF_PERIOD) + 1)
+    ref_r = loopdeck.FIRST_REF_RISE + loop.REF_PERIOD * np.arange(int(t_stop / loop.REF_PERIOD) + 1)
     ck_r = ref_r[ref_r > t_start + loop.REF_PERIOD] + ck_offset
     tick_edges = ref_r[ref_r < t[-1] - 0.2e-9] + 0.05e-9
     if lose_tick:
@@ -231,7 +231,7 @@ def _model_settle_record(cycles=100, lock_at=40, tail_ps=3.0, spike_at=None, ski
     """A model deck's record and trace: the error decays to tail_ps, the flag rises at lock_at."""
     t_start = 100e-9
     t_stop = t_start + cycles * loop.REF_PERIOD
-    rises = loop.FIRST_REF_RISE + loop.REF_PERIOD * np.arange(int(t_stop / loop.REF_PERIOD) + 2)
+    rises = loopdeck.FIRST_REF_RISE + loop.REF_PERIOD * np.arange(int(t_stop / loop.REF_PERIOD) + 2)
     k = np.arange(len(rises))
     err = tail_ps * 1e-12 * np.where(k % 2, 1, -1) + 150e-12 * np.exp(-k / 8.0)
     if spike_at is not None:
@@ -315,28 +315,28 @@ def test_prop_step_scales_with_gear():
 
 # ---------------------------------------------------------------- the fit's sequenced decks
 def test_hold_slots_put_unread_periods_first():
-    holds = [loop.Hold(2, 16, 8, read=2), loop.Hold(1, 16, 8, read=1, unread=2)]
-    assert loop.hold_slots(holds) == [(0, False), (0, False), (0, False), (0, True), (0, True),
+    holds = [loopdeck.Hold(2, 16, 8, read=2), loopdeck.Hold(1, 16, 8, read=1, unread=2)]
+    assert loopdeck.hold_slots(holds) == [(0, False), (0, False), (0, False), (0, True), (0, True),
                                       (1, False), (1, False), (1, True)]
     with pytest.raises(ValueError):
-        loop.hold_slots([loop.Hold(2, 16, 8, read=-1)])
+        loopdeck.hold_slots([loopdeck.Hold(2, 16, 8, read=-1)])
 
 
 def test_seq_state_text_drives_codes_monitor_and_done():
-    holds = [loop.Hold(1, 3, 2, oe=0, read=1), loop.Hold(4, 32, 16, oe=1, read=1)]
-    slots = loop.hold_slots(holds)
-    rows = [ln.split() for ln in loop.seq_state_text(holds, slots).splitlines()]
+    holds = [loopdeck.Hold(1, 3, 2, oe=0, read=1), loopdeck.Hold(4, 32, 16, oe=1, read=1)]
+    slots = loopdeck.hold_slots(holds)
+    rows = [ln.split() for ln in loopdeck.seq_state_text(holds, slots).splitlines()]
     assert len(rows) == 2 * (len(slots) + 1)
-    n = len(loop.SEQ_LINES)
+    n = len(loopdeck.SEQ_LINES)
     for row in rows:
         k = int(row[0])
-        bits = [int(b[0]) for b in row[1:1 + n + loop.MON_BITS + 1]]
-        lv = dict(zip(loop.SEQ_LINES, bits))
+        bits = [int(b[0]) for b in row[1:1 + n + loopdeck.MON_BITS + 1]]
+        lv = dict(zip(loopdeck.SEQ_LINES, bits))
         hold = holds[slots[min(k, len(slots) - 1)][0]]
         assert sum(lv[f"f1_{i}"] for i in range(4)) == hold.f1
         assert sum(lv[f"f2_{i}"] for i in range(32)) == hold.f2
         assert sum(lv[f"f3_{i}"] for i in range(16)) == hold.f3 and lv["oe"] == hold.oe
-        assert sum(b << i for i, b in enumerate(bits[n:n + loop.MON_BITS])) == k
+        assert sum(b << i for i, b in enumerate(bits[n:n + loopdeck.MON_BITS])) == k
         assert bits[-1] == int(k == len(slots))                     # done in the last slot only
         assert row[-1] == str(min(k + 1, len(slots))) and row[-2] == "->"
 
@@ -349,29 +349,29 @@ def _seq_record(periods, slot_of_period, dt=1e-12, vdd=1.8):
     out = _square(t, rises, 0.5e-9)
     k = np.clip(np.searchsorted(rises + 60e-12, t) - 1, 0, len(slot_of_period) - 1)
     slot = np.asarray(slot_of_period)[k]
-    mon = [vdd * ((slot >> b) & 1) for b in range(loop.MON_BITS)]
+    mon = [vdd * ((slot >> b) & 1) for b in range(loopdeck.MON_BITS)]
     return t, out, mon
 
 
 def test_hold_periods_reads_each_read_slot_once():
-    holds = [loop.Hold(2, 16, 8, read=2), loop.Hold(1, 16, 8, read=1)]
-    slots = loop.hold_slots(holds)            # periods run under slots 2, 3, 4, 5, 6
+    holds = [loopdeck.Hold(2, 16, 8, read=2), loopdeck.Hold(1, 16, 8, read=1)]
+    slots = loopdeck.hold_slots(holds)            # periods run under slots 2, 3, 4, 5, 6
     per = [2.10e-9, 2.12e-9, 2.13e-9, 2.20e-9, 2.18e-9]
     t, out, mon = _seq_record(per, [2, 3, 4, 5, 6])
-    got = loop.hold_periods(t, out, mon, 1.8, slots, 2)
+    got = loopdeck.hold_periods(t, out, mon, 1.8, slots, 2)
     assert got[0] == pytest.approx([2.12e-9, 2.13e-9], abs=1e-14)
     assert got[1] == pytest.approx([2.18e-9], abs=1e-14)
     # a slot that lasted two periods (a missed clock) fails
     t, out, mon = _seq_record(per, [2, 3, 3, 5, 6])
     with pytest.raises(SimError):
-        loop.hold_periods(t, out, mon, 1.8, slots, 2)
+        loopdeck.hold_periods(t, out, mon, 1.8, slots, 2)
 
 
 def test_monitor_at_fails_between_levels():
     t = np.array([0.0, 1.0, 2.0])
-    assert list(loop.monitor_at(t, [np.array([0, 1.8, 1.8]), np.array([0, 0, 1.8])], [0.0, 1.0, 2.0], 1.8)) == [0, 1, 3]
+    assert list(loopdeck.monitor_at(t, [np.array([0, 1.8, 1.8]), np.array([0, 0, 1.8])], [0.0, 1.0, 2.0], 1.8)) == [0, 1, 3]
     with pytest.raises(SimError):
-        loop.monitor_at(t, [np.array([0, 1.8, 1.8])], [0.5], 1.8)
+        loopdeck.monitor_at(t, [np.array([0, 1.8, 1.8])], [0.5], 1.8)
 
 
 def test_tap_delays_sum_both_edges():
@@ -380,47 +380,47 @@ def test_tap_delays_sum_both_edges():
     # each tap falls at 1 ns + fall[k] and rises at 5 ns + rise[k]
     taps = [np.interp(t, [0, 0.99e-9 + f, 1.01e-9 + f, 4.99e-9 + r, 5.01e-9 + r, 20e-9],
                       [1.8, 1.8, 0, 0, 1.8, 1.8]) for f, r in zip(fall, rise)]
-    got = loop.tap_delays(t, taps, 1.8, 0.2e-9)
+    got = loopdeck.tap_delays(t, taps, 1.8, 0.2e-9)
     assert got == pytest.approx(fall + rise, abs=2e-15)
     with pytest.raises(SimError):
-        loop.tap_delays(t, taps[::-1], 1.8, 0.2e-9)      # not in order
+        loopdeck.tap_delays(t, taps[::-1], 1.8, 0.2e-9)      # not in order
 
 
 def test_band_periods_from_an_anchor():
     d = np.array([0.0, 100e-12, 220e-12, 330e-12])
-    assert loop.band_periods(d, 3, 2.0e-9) == pytest.approx([1.67e-9, 1.77e-9, 1.89e-9, 2.0e-9])
-    assert loop.band_periods(d, 1, 1.8e-9)[1] == pytest.approx(1.8e-9)
+    assert loopdeck.band_periods(d, 3, 2.0e-9) == pytest.approx([1.67e-9, 1.77e-9, 1.89e-9, 2.0e-9])
+    assert loopdeck.band_periods(d, 1, 1.8e-9)[1] == pytest.approx(1.8e-9)
     with pytest.raises(ValueError):
-        loop.band_periods(d, 4, 2e-9)
+        loopdeck.band_periods(d, 4, 2e-9)
 
 
 def test_table_steps_scale_to_the_loops_step():
     # 5 ps periods: oe low 0.02 ps long, F3 4 -> 16 adds 12 x 0.44, F2 -+4 x 3.4 ps
     high = 2.1e-9
     p5 = [high + 0.02e-12, high, high + 12 * 0.44e-12, high - 4 * 3.4e-12, high + 4 * 3.4e-12]
-    st = loop.table_steps(p5, 4, 1.01 * high)
+    st = loopdeck.table_steps(p5, 4, 1.01 * high)
     assert st["scale"] == pytest.approx(1.01)
     assert st["d_f2"] == pytest.approx(1.01 * 3.4e-12) and st["d_f3"] == pytest.approx(1.01 * 0.44e-12)
     assert st["oe_low"] == pytest.approx(0.02e-12, abs=1e-18)
     # F3 above mid is stepped down to 0
     p5b = [high, high, high - 12 * 0.44e-12, p5[3], p5[4]]
-    assert loop.table_steps(p5b, 12, high)["d_f3"] == pytest.approx(0.44e-12)
+    assert loopdeck.table_steps(p5b, 12, high)["d_f3"] == pytest.approx(0.44e-12)
     with pytest.raises(SimError):
-        loop.table_steps([high, high, high, high + 1e-12, high - 1e-12], 4, high)
+        loopdeck.table_steps([high, high, high, high + 1e-12, high - 1e-12], 4, high)
 
 
 def test_f1_choice_and_f2_centre():
     t_f1 = [2.02e-9, 2.08e-9, 2.14e-9, 2.20e-9, 2.26e-9]
-    assert loop.choose_f1(t_f1) == 2
-    assert loop.f2_center(loop.T_TARGET - 10e-12, 3.4e-12) == 19      # 2.9 units up
-    assert loop.f2_center(loop.T_TARGET + 100e-12, 3.4e-12) == loop.F2_SPAN
+    assert loopdeck.choose_f1(t_f1) == 2
+    assert loopdeck.f2_center(loopdeck.T_TARGET - 10e-12, 3.4e-12) == 19      # 2.9 units up
+    assert loopdeck.f2_center(loopdeck.T_TARGET + 100e-12, 3.4e-12) == loopdeck.F2_SPAN
     with pytest.raises(SimError):
-        loop.f2_center(loop.T_TARGET, 0.0)
+        loopdeck.f2_center(loopdeck.T_TARGET, 0.0)
 
 
 def test_choose_word_from_the_tables_code():
     # the table's code F2 18, F3 4 reads 2.8 ps short: the word moves up by about 6 F3 LSBs
-    w = loop.choose_word(loop.T_TARGET - 2.8e-12, 3.4e-12, 0.44e-12, 8, 18, 4)
+    w = loopdeck.choose_word(loopdeck.T_TARGET - 2.8e-12, 3.4e-12, 0.44e-12, 8, 18, 4)
     f2, f3 = divmod(w, 8)
-    t = loop.T_TARGET - 2.8e-12 + (f2 - 18) * 3.4e-12 + (f3 - 4) * 0.44e-12
-    assert abs(t - loop.T_TARGET) <= 0.22e-12 and f2 == 18 + 1
+    t = loopdeck.T_TARGET - 2.8e-12 + (f2 - 18) * 3.4e-12 + (f3 - 4) * 0.44e-12
+    assert abs(t - loopdeck.T_TARGET) <= 0.22e-12 and f2 == 18 + 1

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from logara import loop, measure, model
+from logara import loop, loopdeck, measure, model
 from logara.spice import SimError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -211,7 +211,7 @@ def test_start_from_setup_carries_the_step():
     step = [ln for ln in after if ln.split()[2] == "1s"]
     assert len(step) == 1 and after[-1].split()[2] == "0s"     # one write, then the port idle
     bits = [int(b[0]) for b in step[0].split()[1:]]
-    assert sum(b << i for i, b in enumerate(bits[2:6])) == loop.R_DTC_OFFSET
+    assert sum(b << i for i, b in enumerate(bits[2:6])) == loopdeck.R_DTC_OFFSET
     assert sum(b << i for i, b in enumerate(bits[6:22])) == 42
     assert float(step[0].split()[0]) == pytest.approx(model.ref_fall(len(model.register_writes(st)) + loop.STEP_CYCLE))
 

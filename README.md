@@ -44,7 +44,7 @@ is listed, with its reason, in `signoff/pending`.
 | `rtl/` | the logic, top `logara_ctrl` (sequencer, band search, PI filter, DCO map with ΣΔ, accumulator, DTC map, LMS, lock detector, reference monitor, registers); `rtl/logara_cosim.sv` wraps it for ngspice's d_cosim |
 | `model/dco.va`, `model/model_top.sv` | the behavioural model: the oscillator's phase and the edges it sets (Verilog-A), the logic with the divider's counts (d_cosim) |
 | `model/loop_top.sv` | the loop bench's co-simulated top: the logic, and the fitted stand-ins of its start-up run |
-| `logara/` | benches (`bench.py`): blocks (`part_*.py`), loop (`loop.py`), model (`model.py`), logic (`logic.py`); measurements (`measure.py`) |
+| `logara/` | benches (`bench.py`): blocks (`part_*.py`), loop (`loop.py`), model (`model.py`), logic (`logic.py`); the loop deck, ring fits and registers the loop and model benches share (`loopdeck.py`); measurements (`measure.py`) |
 
 ## Results
 

@@ -520,7 +520,7 @@ own corner on transistors and runs the whole PLL from reset with the RTL in the 
 - **Fit.** The ring with its loads (divider, buffer into 0.5 pF, the converter's input stage,
   the route capacitors of `spice/logara.sp`) in three decks whose fine codes and `oe` step
   inside the run (an XSPICE sequencer clocked by the ring, one unread period after each change,
-  `logara/loop.py`): band 47 at mid fine code, whose tap crossings give every cell's delay and
+  `logara/loopdeck.py`): band 47 at mid fine code, whose tap crossings give every cell's delay and
   so every band's period against the band nearest the target, measured in the second deck with
   F1 at 0, 2 and 4 (1 and 3 halfway) and the F2 step over F2 12 to 20; the third, at 5 ps, reads
   the buffer's enable shift and the F3 step over F3 8 to 16, scaled to the 20 ps reading by the
