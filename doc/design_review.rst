@@ -87,7 +87,8 @@ Runs named in the table:
        ss and ff), ``lock_from_reset``. Model at ss and ff
      - RTL bench: pass, 6 trials in 169 cycles (3.38 µs), the nearest band at N = 9.375, 8.0
        and 11.99, lock 431 cycles (8.62 µs) after RUN. Model bench runs: band search 3.38 /
-       2.82 / 2.82 µs, lock from reset 8.87 / 8.31 / 8.31 µs at tt / ss / ff
+       2.82 / 2.82 µs, lock from reset 8.87 / 8.31 / 8.31 µs at tt / ss / ff. The target swept
+       across one coarse step in the model at ss and ff: not run (``review_R3_sweep``)
    * - R4
      - DTC codes change while the judged edge is still in the line: late decisions, lock fails
      - high
@@ -115,7 +116,7 @@ Runs named in the table:
        ``reacq_near_rail``. blocks ``backstep_max_lsb``. Model ramp run
      - RTL bench: pass; backward step 0 LSB with K23 off by one; F1 stepped in acquisition and
        frozen after; F1 2 to 3 near the rail with the ring running. Sign-off run:
-       ``backstep_max_lsb`` 0 / 0 / 0 LSB. Model ramp run: not run yet (``sweeps``)
+       ``backstep_max_lsb`` 0 / 0 / 0 LSB. Model ramp run: not run yet (``review_R6_ramp``)
    * - R7
      - The agreement figure measures noise, not the step response
      - medium
@@ -164,7 +165,8 @@ Runs named in the table:
        ``ref_mon_unit``, ``ref_lost``, ``slip``
      - RTL bench: pass. 0.1 and 1 ns steps keep lock and the ring; reference stopped 5 µs:
        ``locked`` and ``oe`` low after 80 ns, codes kept, relock from hold after it returns;
-       one missing reference edge: a slip, lock lost and regained
+       one missing reference edge: a slip, lock lost and regained. A 5 ns step, a runt as the
+       reference returns and 200 µs of hold at 100 ppm: not written (``review_R9_cases``)
    * - R10
      - The transistor loop does not fit CI
      - high
@@ -297,7 +299,8 @@ Runs named in the table:
      - Row ``model_kp_doubled``: the model with Kp doubled must read over 20 % against the
        nominal one over the same response
      - Runs of this change: 64.5 % at tt; no figure at ff, where the run has no response to
-       judge (``logara:spec:model_kp_doubled``)
+       judge (``logara:spec:model_kp_doubled``). The whole response at the tracking gear from
+       ``make loop``: not made (``review_R23_make_loop``)
    * - R24
      - The CI budget did not add up
      - medium

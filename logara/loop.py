@@ -1,25 +1,4 @@
-"""The loop bench: the PLL closed at N = 9.375 (468.75 MHz) at the corner signoff gives.
-
-Inside the sign-off run the bench makes two runs side by side after a fit:
-1. fit: the ring with its real loads (five decks whose codes step inside the run: every band
-   from one band-47 run, F1 at the band, the table at the stored code at the loop's step and at
-   5 ps) and the converter at three codes, on transistors, give the stored codes, the gains and
-   the stand-ins' numbers at this corner;
-2. settling runs on the model's deck (logara/model.py): the ring and the divider fitted in
-   step 1, the converter as fitted and the detector with its offset measured on transistors, the
-   logic in d_cosim, a 150 ps phase step, until the lock detector asserts and holds; again with
-   the ring's table shifted by +B and -B (B = 2 F3 LSB, the bound on the stored codes' period
-   error). With the converter and the detector on transistors they took 20 to 25 minutes each;
-3. the transistor run: every leaf on transistors for 18 reference cycles from the start
-   command, from the same codes, lock window 2 so that oe rises and the buffer drives its load,
-   and a phase step as decisions start, at a gear whose response settles within the run.
-   It checks the divider's counts, the detector's signs, the fine word's moves and the ring's
-   period against the table, and gives the supply power;
-4. the model (logara/model.py) on the same start and step, against the transistor run's
-   response once it has settled (model_error_pct), with its floor and with Kp doubled.
-`make loop` (LOGARA_LOOP_FULL=1) runs instead the whole loop on transistors for 100 reference
-cycles, about an hour and a quarter a corner.
-"""
+"""The loop bench at N = 9.375: the fit, settling runs on the model's deck, the transistor run."""
 from __future__ import annotations
 
 import os

@@ -1,24 +1,4 @@
-"""Blocks bench, part bbpd: the bang-bang detector's offset, metastable band, power and decisions.
-
-One transient at the reference's 50 MHz. Cycle k has its reference rising edge R_k; the detector's
-`ck` rises at R_k + d_k, where d_k (the ck-to-ref timing, 50 % crossings at the leaf's ports)
-takes one value a cycle from a sweep: 1 ps steps across +-20 ps around the reference edge, and
-coarser points out to +-3 ns. Should the flip lie outside the 1 ps span, a second, short sweep
-at 1 ps around it fixes it to 1 ps (decisions beyond 20 ps would then be wrong anyway). The order of the sweep is a fixed shuffle, so a decision that is
-merely held from the previous cycle shows up as a wrong or non-monotonic decision. `late` is read
-at R_k + 16 ns, after the retiming flop took the decision at R_k + 10 ns. The reference comes
-through the kit buffer's Thevenin driver (logara/drive.py), ck through an inverter pair sized as
-the DTC's output stage; the timings are those of the 50 % crossings at the ports, the planned
-ones plus the paths' fixed skew, which is read from the run.
-
-Two cycles also carry a second `ck` edge (the divider edge early, then a stray edge while the
-reference is high): the detector is armed once a cycle, so those must still read early
-(design review R4). Figures: bbpd_offset_ps, bbpd_metastable_ps, bbpd_power_mw,
-bbpd_decisions_ok, bbpd_rearm_ok, bbpd_cycles.
-
-The sweep's own measurements (levels, flip, band, right decisions) are here, tested in
-tests/test_part_bbpd.py; power comes from the shared logara/measure.py.
-"""
+"""Part bbpd: the bang-bang detector's offset, metastable band, power and decisions."""
 from __future__ import annotations
 
 import numpy as np
@@ -58,7 +38,9 @@ FINE_WINDOW_PS = (-20.0, 200.0)  # (start, end) around the ck edge: the sense am
 
 # ------------------------------------------------------------------ measurement helpers (tested)
 def sweep_timings(dense_ps: int = DENSE_PS, outer_ps=OUTER_PS, seed: int = SEED) -> np.ndarray:
-    """The ck-to-ref timings of the sweep in ps, in a fixed shuffled order."""
+    """The ck-to-ref timings of the sweep in ps, one a reference cycle: 1 ps steps across the
+    dense span, coarser points out to 3 ns, in a fixed shuffle, so that a decision merely held
+    from the previous cycle reads wrong or out of order."""
     pts = list(range(-dense_ps, dense_ps + 1)) + [s * o for o in outer_ps for s in (-1, 1)]
     arr = np.array(sorted(set(float(p) for p in pts)))
     rng = np.random.default_rng(seed)

@@ -1,9 +1,4 @@
-"""Blocks and dco benches, part dco: the ring's range, band steps and fine stages.
-
-Internal node names read (all else is ports): in spice/dco.sp `csel`; in dco_coarse `tap_0` to
-`tap_47`, `x_nand`, `tb_0` to `tb_47`, `trunk1_0` to `trunk1_5`, `g_0` to `g_5`, `s1b_0` to
-`s1b_7`, `s2b_0` to `s2b_5` and `nc_dummy`.
-"""
+"""Part dco: the ring's range, band steps and fine stages (blocks and dco benches)."""
 from __future__ import annotations
 
 from concurrent.futures import ThreadPoolExecutor
@@ -309,7 +304,8 @@ class Ring:
 
 
 def node(ring: Ring, name: str) -> str:
-    """A probe's node name in the deck: csel and the coarse taps sit under xdco when whole."""
+    """A probe's node name in the deck: csel and the coarse taps sit under xdco when whole.
+    Internal nodes read: `csel` (spice/dco.sp), `tap_0` to `tap_47` (dco_coarse)."""
     if name in ("out", "en", "clk_out"):
         return name
     if ring.pruned:
