@@ -431,12 +431,16 @@ Runs named in the table:
        step only) and ``blocks``. The ring's band-0 decks run the coarse leaf pruned to the
        band and the loads' input stages; the sequencer of analog elements (XSPICE held every
        step to a seventh of its tolerance); the loop and model fits on four sequenced decks;
-       the spur run 5120 cycles unless LMS still moves
-     - Every bench prints ``bench_seconds``, ``bench_ngspice_cpu_s`` and ``bench_circuit_ns``;
-       ``.ci/run`` prints its minutes and core-minutes
-     - ``.ci/run`` on clean clones (8 cores): 65 minutes and 325.3 core-minutes on 78214c1,
-       66 minutes and 346.4 core-minutes on 1a12661 (SIGNOFF OPEN), against 78 minutes and
-       429.7 core-minutes for b104992; beyond 60 minutes and 300 core-minutes (``ci_budget``)
+       the spur run 5120 cycles unless LMS still moves. At most one ngspice run a core on the
+       machine (a lock file a core): sixteen runs on eight cores had cost each about a third
+       more CPU
+     - Every bench prints ``bench_seconds``, ``bench_cpu_s``, ``bench_ngspice_cpu_s``,
+       ``bench_circuit_ns`` and ``bench_core_wait_s``; ``.ci/run`` prints its minutes and
+       core-minutes
+     - ``.ci/run`` on a clean clone of 0631930 (8 cores, empty HOME, 2026-12-23): 31 minutes
+       and 165.7 core-minutes, SIGNOFF OPEN; within 60 minutes and 300 core-minutes. Before
+       the core limit: 66 minutes and 346.4 core-minutes on 1a12661, 78 minutes and 429.7
+       core-minutes on b104992
    * - R40
      - Documents lag the runs
      - medium

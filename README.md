@@ -91,20 +91,24 @@ four other pairings of process, supply, temperature and passives, run once: ever
 met, fmax 656.2 MHz with ss transistors at -40 °C.
 
 **Benches.** One bench a block, each listing the cells its decks hold, so that mismatch samples
-and planted faults rerun only what their rows need:
+and planted faults rerun only what their rows need. The sign-off run makes only the benches
+whose figures a row reads; `dco`, `dtc_detail`, `bbpd` and `outbuf` print figures no row reads
+and run through `make block-benches`. CPU at tt is the bench's own with every process it
+started, from the sign-off run of 0631930 (clean clone, 2026-12-23) where it ran there, else
+from development runs alone on the machine the same day:
 
-| bench | what it runs | rows | ngspice CPU at tt (runs of 6e6943b) |
+| bench | what it runs | rows | CPU at tt |
 |---|---|---|---|
-| `blocks` | the ring at band 0 (coarse leaf pruned to the band, the loads' input stages) over every F1 and F2 code and F3's ends; the whole ring at band 47; the buffer's duty at 400 and 600 MHz; the converter's fine and scan decks | the locked block rows, at tt, ss, ff and in 16 samples | 385 s |
-| `dco` | F3 every code and F2's switch-off at reltol 1e-5; the band nearest 468.75 MHz and its supply step; the whole ring with whole loads against the pruned one; the blocks decks' settings against a quarter of their step | none (printed) | 437 s |
-| `dtc` | the converter's fine and scan decks at their step | `dtc_span`, `dtc_fine_inl` (and the planted converter faults) | 94 s |
-| `dtc_detail` | the same at a quarter of the step; extra edges; the supply step | none (printed) | 391 s |
-| `mmd` | ratios 8 to 12, `clk2`, the top frequency, a restart | `mmd_clk2` | about 130 s |
-| `bbpd` | the timing sweep, re-arm, power | none (printed) | about 25 s |
-| `outbuf` | runts and the enable's phases with the real divider load; duty at 20 ps against 5 ps | none (printed) | about 150 s |
-| `loop` | fit, three settling runs on the model's deck, 18 reference cycles on transistors, the model on the same step | `lock`, `lock_typical`, `power`, `model_*` | 1852 s (a6306c9) |
-| `model` | fit, lock from reset, the spur run | `lock_time`, `spur` | 774 s |
-| `logic` | the RTL bench (61 cases) | `logic_*` | none (about 95 s of Icarus) |
+| `blocks` | the ring at band 0 (coarse leaf pruned to the band, the loads' input stages) over every F1 and F2 code and F3's ends; the whole ring at band 47; the buffer's duty at 400 and 600 MHz; the converter's fine and scan decks | the locked block rows, at tt, ss, ff and in 16 samples | 171 s (141 s a sample) |
+| `dco` | F3 every code and F2's switch-off at reltol 1e-5; the band nearest 468.75 MHz and its supply step; the whole ring with whole loads against the pruned one; the blocks decks' settings against a quarter of their step | none (printed) | 166 s (development run) |
+| `dtc` | the converter's fine and scan decks at their step | `dtc_span`, `dtc_fine_inl` (and the planted converter faults) | 41 s |
+| `dtc_detail` | the same at a quarter of the step; extra edges; the supply step | none (printed) | 148 s (development run) |
+| `mmd` | ratios 8 to 12, `clk2`, the top frequency, a restart | `mmd_clk2` | 68 s |
+| `bbpd` | the timing sweep, re-arm, power | none (printed) | 17 s (development run) |
+| `outbuf` | runts and the enable's phases with the real divider load; duty at 20 ps against 5 ps | none (printed) | about 150 s (runs of 6e6943b) |
+| `loop` | fit, three settling runs on the model's deck, 18 reference cycles on transistors, the model on the same step | `lock`, `lock_typical`, `power`, `model_*` | 1156 s |
+| `model` | fit, lock from reset, the spur run | `lock_time`, `spur` | 453 s |
+| `logic` | the RTL bench (61 cases) | `logic_*` | 51 s of Icarus |
 
 Each run's accuracy is matched to its figure and printed with it by the dco, dtc_detail and
 outbuf benches: at tt the band-0 decks (20 ps, reltol 3e-5) read the F2 step within
@@ -254,14 +258,15 @@ The project needs `signoff`, the sign-off tool of this workplace (on `PATH` on t
 machines). `signoff run signoff/logara.toml` judges every row of the customer's specification
 (`signoff/logara.limits.toml`, a locked copy); its last line is the verdict. Only `SIGNOFF PASS`
 is signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending`, which CI
-prints; this release ends OPEN. On a clean clone with 8 cores `.ci/run` of 1a12661 took 66 minutes and
-346.4 core-minutes of CPU (2026-12-23: spec checks 3480 s, planted faults 499 s, SIGNOFF OPEN),
-and of 78214c1, whose figures are the same, 65 minutes and 325.3 core-minutes (spec checks
-3450 s, planted faults 444 s; SIGNOFF FAIL, since `lock` at ff had no pending row yet). Both are
-beyond the 60 minutes and 300 core-minutes CI is meant to hold (`signoff/pending`, key
-`ci_budget`); the run of b104992 took 78 minutes and 429.7 core-minutes. On a
-2-core machine the same work would take over two hours. A bench runs at most two ngspice at
-once, about 1 GB each with the kit's models.
+prints; this release ends OPEN. On a clean clone with 8 cores and an empty HOME, `.ci/run` of
+0631930 took 31 minutes and 165.7 core-minutes of CPU (2026-12-23: pytest 244 passed, spec
+checks 1708 s, planted faults 4 of 4 caught in 151 s, SIGNOFF OPEN), within the 60 minutes and
+300 core-minutes CI is held to. A 2-core machine would need at least 83 minutes of the 120 CI
+allows (165.7 core-minutes over two cores: an estimate, not run on two cores). A bench runs at most two ngspice at once (about 1 GB each with the
+kit's models), and the machine at most one ngspice run a core, whatever the number of benches
+signoff runs at once: each deck waits for a free core (`logara/spice.py`; `LOGARA_CORES` sets
+the count) and prints its wait. Before that limit, sixteen runs shared eight cores and CI took
+66 minutes and 346.4 core-minutes (1a12661) with the same benches.
 
 ## Documents
 

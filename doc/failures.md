@@ -128,7 +128,8 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   run of 16 samples with eight benches at once). Fourteen copies of one ring deck beside a loop
   bench took 35 % more CPU each than six (development runs, 2026-12-23). Fix: at most one
   ngspice run a core on the machine, each deck waiting for a free core (a lock file a core);
-  each deck prints its wait, each bench its CPU with every process it started.
+  each deck prints its wait, each bench its CPU with every process it started. CI then took
+  31 minutes and 165.7 core-minutes (clean-clone run of 0631930).
 
 ## Loop
 The order of closing: every analog block a behavioural stand-in (`model/loop_top.sv`, the logic
