@@ -28,6 +28,8 @@ SPUR_WINDOWS = 3                  # the last three windows are analysed
 HOLD_MIN = 16                     # a lock must hold at least this many cycles to the end
 TMAX = 2e-9                       # the step follows the reference and the edges (dco.va bounds it there)
 G_DRIFT_MAX = 1e-3                # LMS converged: the windows' gain means within 0.1 % of the last
+LMS_START = 1.05                  # the spur run's converter gain, against the fitted one
+LMS_NEAR = 0.2                    # converged: within this share of the start's offset from the end
 SAMPLE_AFTER = 1e-12 + 1e-16       # the decision bridge's delay, and 0.1 fs
 SIGN_FLOOR = 0.05e-12             # decisions judged against the phase beyond this error
 SETTLE_TOL = loopdeck.TAIL_MAX        # settled: every timing error within 50 ps to the end
@@ -170,13 +172,14 @@ class Start:
     kp: int = 0
     ki: int = 0
     k23: int = 8
-    mu: int = 1
+    mu: int = 4
     gear: int = 0
     lock_w: int = loopdeck.LOCK_WINDOW
     lock_r: int = 16
     ref_step: float = 0.0         # the reference's one phase step (s) ...
     ref_step_after: float = 1.0   # ... on every edge after this time (s)
     step_codes: int = 0           # converter offset written for cycle loopdeck.STEP_CYCLE (a phase step)
+    lms: bool = True              # register CTRL's LMS bit
 
     @property
     def n(self) -> float:
@@ -210,7 +213,7 @@ def register_writes(s: Start) -> list[tuple[int, int]]:
     w = [(loopdeck.R_NINT, s.n_int), (loopdeck.R_FRAC, s.frac), (loopdeck.R_CTRL, loopdeck.MODE_FRAC | loopdeck.CTRL_COMMIT),
          (loopdeck.R_GAIN, s.gain), (loopdeck.R_KP, s.kp), (loopdeck.R_KI, s.ki), (loopdeck.R_LOCKW, s.lock_w),
          (loopdeck.R_LOCKR, s.lock_r), (loopdeck.R_K23, s.k23), (loopdeck.R_MU, s.mu)]
-    run = loopdeck.MODE_FRAC | loopdeck.CTRL_RUN | loopdeck.CTRL_LMS
+    run = loopdeck.MODE_FRAC | loopdeck.CTRL_RUN | (loopdeck.CTRL_LMS if s.lms else 0)
     if s.cold:
         return w + [(loopdeck.R_CTRL, run)]
     return w + [(loopdeck.R_BAND, s.band), (loopdeck.R_F1, s.f1), (loopdeck.R_INTEG, s.integ), (loopdeck.R_GEAR, s.gear),
@@ -509,6 +512,26 @@ def spur_dbc(phase_cycles, n: float, period: int = SPUR_PERIOD) -> tuple[float, 
     return float(dbc[k]), int(h[k]), dbc
 
 
+def lms_convergence(trace: dict, g_start: float, g_fit: float, g_end: float,
+                    t_rel: float) -> dict[str, float]:
+    """How LMS took the gain from its start: the share of the start's offset from the fitted
+    gain that it removed by the end (%), the end against the fit (%), and the time from reset
+    release after which the gain stays within LMS_NEAR of the start's offset from its end value
+    (-1 when it never gets there)."""
+    if g_start == g_fit:
+        raise SimError("the LMS start equals the fitted gain: no convergence to read")
+    t, g = trace["t"], trace["g"]
+    near = np.abs(g - g_end) <= LMS_NEAR * abs(g_start - g_end)
+    far = np.flatnonzero(~near)
+    if abs(g_start - g_end) == 0 or not near[-1]:
+        t_conv = -1.0
+    else:
+        t_conv = float(t[far[-1] + 1] - t_rel) if far.size else 0.0
+    return {"lms_removed_pct": 100.0 * (1.0 - abs(g_end - g_fit) / abs(g_start - g_fit)),
+            "lms_gain_err_pct": 100.0 * (g_end / g_fit - 1.0),
+            "lms_converge_us": t_conv * 1e6 if t_conv >= 0 else -1.0}
+
+
 def lms_drift(trace: dict, edges: np.ndarray) -> float:
     """Largest relative difference of the LMS gain's mean over a window (edges[i] to edges[i+1])
     from its mean over the last one."""
@@ -577,21 +600,29 @@ def spur_windows(res: dict, n: float) -> dict[str, float]:
             "spur_resolution_khz": 1e-3 / (SPUR_WINDOW * REF_PERIOD)}
 
 
-def spur_run(ctx: Ctx, f: Fit, s: Start, name: str = "spur", cycles: int = SPUR_CYCLES) -> dict[str, float]:
-    """The worst spur at N = 9 + 1/64 over the last windows, once the LMS gain has settled. A
-    run whose gain still moves is made again at SPUR_CYCLES_LONG (the model is deterministic:
-    its first cycles repeat)."""
+def spur_run(ctx: Ctx, f: Fit, s: Start, g_fit: float, name: str = "spur",
+             cycles: int = SPUR_CYCLES) -> dict[str, float]:
+    """The worst spur at N = 9 + 1/64 over the last windows, once LMS has taken the gain from its
+    start (s.gain) to where it settles. A run whose gain still moves in the windows is made again
+    at SPUR_CYCLES_LONG (the model is deterministic: its first cycles repeat)."""
     res = run_model(ctx, f, s, cycles, name)
     try:
         out = spur_windows(res, s.n)
+        conv = lms_convergence(res["trace"], s.gain, g_fit, out["spur_gain"], res["t_rel"])
+        first_window = res["rises"][len(res["rises"]) - 1 - SPUR_WINDOWS * SPUR_WINDOW]
+        if s.lms and not 0 <= conv["lms_converge_us"] * 1e-6 <= first_window - res["t_rel"]:
+            raise LmsMoving("the gain had not converged when the spur windows began")
     except LmsMoving as err:
         if cycles >= SPUR_CYCLES_LONG:
             raise
         print(f"# model: {err} after {cycles} cycles; the spur run again at {SPUR_CYCLES_LONG}", flush=True)
-        return spur_run(ctx, f, s, name + "_long", SPUR_CYCLES_LONG)
+        return spur_run(ctx, f, s, g_fit, name + "_long", SPUR_CYCLES_LONG)
+    out.update({f"spur_{k}": v for k, v in conv.items()})
+    out["spur_gain_fit"] = g_fit
     checked, wrong = decision_errors(res["rec"], res["trace"], res["rises"], res["t_start"])
     sim_us = res["t_stop"] * 1e6
     out.update({"spur_gain_start": float(s.gain), "spur_cycles": float(cycles),
+                "spur_windows_from_us": (first_window - res["t_rel"]) * 1e6,
                 "det_checked": float(checked), "det_sign_errors": float(wrong),
                 "seconds": res["seconds"], "sim_us": sim_us, "sec_per_us": res["seconds"] / sim_us})
     return out
@@ -662,13 +693,15 @@ def run(ctx: Ctx, cold: bool = True) -> dict[str, float]:
     figs = dict(f.figs)
     s_lock = settings(f, *LOCK_RATIO, cold=cold)
     s_spur = settings(f, *SPUR_RATIO, cold=cold)
+    g_fit = float(s_spur.gain)
+    s_spur = replace(s_spur, gain=int(round(LMS_START * g_fit)))
     with ThreadPoolExecutor(max_workers=2) as pool:
         if not cold:
             placed = [pool.submit(place_start, ctx, f, s, f"start_{tag}")
                       for s, tag in ((s_lock, "lock"), (s_spur, "spur"))]
             s_lock, s_spur = (p.result() for p in placed)
         fl = pool.submit(lock_run, ctx, f, s_lock)
-        fs = pool.submit(spur_run, ctx, f, s_spur)
+        fs = pool.submit(spur_run, ctx, f, s_spur, g_fit)
         lk, sp = fl.result(), fs.result()
     figs["cold_start"] = float(cold)
     if not cold:

@@ -256,3 +256,31 @@ def test_spur_windows_worst_harmonic_once_the_gain_settled():
     short, n = _spur_res(model.SPUR_WINDOWS * model.SPUR_WINDOW - 1, lambda k: 16000 + 0 * k)
     with pytest.raises(SimError):
         model.spur_windows(short, n)
+
+
+def test_lms_convergence_from_its_start():
+    """A gain that starts 5 % above the fit and decays onto it: most of the offset removed, the
+    time it came within a fifth of it; a frozen gain removes nothing and never converges."""
+    t = np.arange(2000) * 20e-9
+    g_fit = 15000.0
+    g = g_fit * (1 + 0.05 * np.exp(-t / 4e-6))
+    out = model.lms_convergence({"t": t, "g": g}, g[0], g_fit, g[-1], 0.0)
+    assert out["lms_removed_pct"] == pytest.approx(100.0, abs=0.01)
+    assert out["lms_gain_err_pct"] == pytest.approx(0.0, abs=0.01)
+    # within 0.2 of the start's offset from the end: exp(-t/4 us) <= 0.2
+    assert out["lms_converge_us"] == pytest.approx(4 * np.log(5), abs=0.03)
+    frozen = np.full(t.size, 1.05 * g_fit)
+    out = model.lms_convergence({"t": t, "g": frozen}, frozen[0], g_fit, frozen[-1], 0.0)
+    assert out["lms_removed_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert out["lms_converge_us"] == -1.0
+    with pytest.raises(SimError):
+        model.lms_convergence({"t": t, "g": frozen}, g_fit, g_fit, g_fit, 0.0)
+
+
+def test_lms_bit_follows_the_start():
+    writes = model.register_writes(model.Start(n_int=9, frac=1024, cold=True))
+    ctrl = [d for a, d in writes if a == loopdeck.R_CTRL][-1]
+    assert ctrl & loopdeck.CTRL_LMS
+    writes = model.register_writes(model.Start(n_int=9, frac=1024, cold=True, lms=False))
+    ctrl = [d for a, d in writes if a == loopdeck.R_CTRL][-1]
+    assert not ctrl & loopdeck.CTRL_LMS and ctrl & loopdeck.CTRL_RUN
