@@ -1,8 +1,8 @@
 `timescale 1ns/1ps
 // Logara lock detector: lock at the end of the first window of `win` decisions with no run of
-// equal decisions longer than `rmax` and an integral drift below DRIFT_MAX. Lock is lost only
-// on a saturated integral or a counted slip; a long run while locked only pulses long_run.
-// With acq_en low (hold) it keeps its windows but never declares lock.
+// equal decisions longer than `rmax` and an integral drift below DRIFT_MAX. Lock is lost on a
+// saturated integral, a counted slip, or, while run_loss is high, a run of 4 x rmax equal
+// decisions. With acq_en low (hold) it keeps its windows but never declares lock.
 
 module lock_det #(
   parameter logic [23:0] DRIFT_MAX = 24'd512     // 2 F3 LSBs
@@ -12,26 +12,39 @@ module lock_det #(
   input  logic        clear,
   input  logic        en,          // a valid decision this cycle
   input  logic        acq_en,      // lock may be declared
+  input  logic        run_loss,    // a run of 4 x rmax loses lock (loop closed, not slewing)
   input  logic        late,
   input  logic [23:0] integ,
   input  logic        sat,
-  input  logic        slip,        // counted cycle slip (not built: tied low)
+  input  logic        slip,        // counted cycle slip
   input  logic [7:0]  win,
   input  logic [7:0]  rmax,
   output logic        locked,
   output logic        long_run,    // pulse: a run just exceeded rmax
+  output logic        run_over,    // the present run is longer than rmax
   output logic        lost,        // pulse: lock lost
-  output logic [7:0]  run_len
+  output logic        losing,      // lock is lost at this edge (for oe)
+  output logic [9:0]  run_len
 );
 
-  logic [7:0]  cnt, run_new;
-  logic        last, bad, bad_new, win_end, first;
+  logic [7:0]  cnt;
+  logic [9:0]  run_new, rmax_w, loss_len;
+  logic        last, bad, bad_new, win_end, first, run_out, run_full;
   logic [23:0] imin, imax, imin_new, imax_new;
 
+  // 10 bits: 4 x 255 fits
+  assign rmax_w   = {2'd0, rmax};
+  assign loss_len = {rmax, 2'b00};
+  assign run_over = (run_len > rmax_w);
+  assign losing   = !clear && locked && (sat || slip || run_out);
+
   always_comb begin
-    run_new  = (first || late != last) ? 8'd1
-             : ((run_len == 8'hFF) ? 8'hFF : run_len + 8'd1);
-    bad_new  = bad || (run_new > rmax);
+    run_new  = (first || late != last) ? 10'd1
+             : ((run_len == 10'h3FF) ? 10'h3FF : run_len + 10'd1);
+    bad_new  = bad || (run_new > rmax_w);
+    // a new run is 1 long, below 4 x rmax: late only selects
+    run_full = (run_len == 10'h3FF) || (run_len + 10'd1 >= loss_len);
+    run_out  = run_loss && en && !first && (late == last) && run_full;
     imin_new = (cnt == 8'd0 || integ < imin) ? integ : imin;
     imax_new = (cnt == 8'd0 || integ > imax) ? integ : imax;
     win_end  = (cnt + 8'd1 >= win);
@@ -39,11 +52,11 @@ module lock_det #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      cnt <= 8'd0; run_len <= 8'd0; last <= 1'b0; bad <= 1'b0; first <= 1'b1;
+      cnt <= 8'd0; run_len <= 10'd0; last <= 1'b0; bad <= 1'b0; first <= 1'b1;
       imin <= 24'd0; imax <= 24'd0;
       locked <= 1'b0; long_run <= 1'b0; lost <= 1'b0;
     end else if (clear) begin
-      cnt <= 8'd0; run_len <= 8'd0; last <= 1'b0; bad <= 1'b0; first <= 1'b1;
+      cnt <= 8'd0; run_len <= 10'd0; last <= 1'b0; bad <= 1'b0; first <= 1'b1;
       imin <= 24'd0; imax <= 24'd0;
       locked <= 1'b0; long_run <= 1'b0; lost <= 1'b0;
     end else begin
@@ -53,7 +66,7 @@ module lock_det #(
         first    <= 1'b0;
         last     <= late;
         run_len  <= run_new;
-        long_run <= (run_new == rmax + 8'd1) && (run_new != run_len);
+        long_run <= (run_new == rmax_w + 10'd1) && (run_new != run_len);
         if (win_end) begin
           if (acq_en && !bad_new && (imax_new - imin_new) < DRIFT_MAX)
             locked <= 1'b1;
@@ -66,7 +79,8 @@ module lock_det #(
           imax <= imax_new;
         end
       end
-      if (locked && (sat || slip)) begin
+      // loss of lock
+      if (losing) begin
         locked <= 1'b0;
         lost   <= 1'b1;
       end

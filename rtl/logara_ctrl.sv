@@ -8,7 +8,7 @@
 module logara_ctrl #(
   parameter int          GEAR_W      = 3,
   parameter int          GEAR_DWELL  = 32,
-  parameter int          GEAR_REACQ  = 1,
+  parameter int          GEAR_REACQ  = 3,       // a 0.1 ns step's run stays under 4 x LOCK_R
   parameter int          SETTLE      = 3,
   parameter int          GEAR_COLD   = 7,
   parameter int          GEAR_RAIL   = 4,
@@ -60,8 +60,9 @@ module logara_ctrl #(
 
   // sequencer controls
   logic load_codes, load_coarse, open_loop, div_run, loop_upd, hold, lms_upd;
-  logic lock_clear, lock_en, lock_acq, gear_load, sat_watch;
-  logic cold, bsearch, bs_start, bs_measure, bs_abort, f1_up, f1_dn, mon_en, cal_fail_lms;
+  logic lock_clear, lock_en, lock_acq, run_loss, gear_load, sat_watch;
+  logic cold, bsearch, bs_start, bs_measure, bs_abort, f1_up, f1_dn, mon_en, cal_fail_seq;
+  logic [2:0] cal_cause_seq;
   logic acq, slew;
   logic seq_dco_en, seq_oe, seq_mmd_rst, locked_q;
   logic [GEAR_W-1:0] gear, gear_start;
@@ -72,10 +73,10 @@ module logara_ctrl #(
   /* verilator lint_off UNUSEDSIGNAL */
   logic [23:0] w_up, w_dn, w, integ, w_max;
   logic [15:0] acc, acc_next, acc_j, g;
-  logic        carry, long_run, lost;
+  logic        carry, long_run, run_over, lost, losing;
   logic [5:0]  band, f2_count;
   logic [4:0]  f3_count;
-  logic [7:0]  run_len;
+  logic [9:0]  run_len;
   logic [2:0]  f1c;
   logic [5:0]  bs_band, bs_best;
   logic [1:0]  bs_cause;
@@ -87,42 +88,39 @@ module logara_ctrl #(
 
   regs u_regs (
     .clk(clk_ref), .rst_n, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-    .mode, .run, .lms_en, .cmd_start, .cmd_measure, .pair_changed, .n_int, .frac,
+    .mode, .frac_mode, .run, .lms_en, .cmd_start, .cmd_measure, .pair_changed, .n_int, .frac,
     .band(band_reg), .band_written, .f1n, .integ(integ_reg), .gain(gain_reg),
     .kp, .ki, .lock_w, .lock_r, .k23, .mu, .gear_stored, .dtc_offset,
     .locked, .state, .oe, .dco_en, .int_sat, .lock_lost(lost),
     .sat_tracking(sat_watch && int_sat), .dtc_code,
-    .ref_lost(ref_lost_s), .slip, .cal_fail(bs_fail || cal_fail_lms),
-    .cal_cause(bs_fail ? bs_cause : 2'd3),
+    .ref_lost(ref_lost_s), .slip, .cal_fail(bs_fail || cal_fail_seq),
+    .cal_cause(bs_fail ? {1'b0, bs_cause} : cal_cause_seq),
     .band_cur(band), .f1_cur(f1c), .integ_cur(integ[23:8]), .g_cur(g), .count_cur(bs_count)
   );
 
-  // integer or fractional: the last closed-loop mode chosen (hold and open loop keep it)
-  always_ff @(posedge clk_ref or negedge rst_n) begin
-    if (!rst_n)              frac_mode <= 1'b1;
-    else if (mode == 2'd0)   frac_mode <= 1'b0;
-    else if (mode == 2'd1)   frac_mode <= 1'b1;
-  end
-
   // near a rail of the F2:F3 range: within 1/8 of it
   logic [15:0] wtop_i, rail_i;
-  logic        near_top, near_bot;
+  logic        near_top, near_bot, rail_end;
   assign wtop_i   = w_max[23:8];
   assign rail_i   = wtop_i >> 3;
   assign near_top = integ[23:8] > wtop_i - rail_i;
   assign near_bot = integ[23:8] < rail_i;
+  // at a rail with F1 at its end on that side: the fine range cannot reach the target
+  assign rail_end = (integ >= w_max && f1c == 3'd4) || (integ == 24'd0 && f1c == 3'd0);
   assign lms_clamp = lms_upd && (g == 16'd0 || g == 16'hFFFF);
 
   seq #(.GEAR_W(GEAR_W), .SETTLE(SETTLE), .GEAR_REACQ(GEAR_REACQ),
         .GEAR_COLD(GEAR_COLD), .GEAR_RAIL(GEAR_RAIL), .GEAR_HOLD(GEAR_HOLD)) u_seq (
     .clk(clk_ref), .rst_n, .mode, .run, .lms_en, .cmd_start, .cmd_measure, .band_written,
     .pair_changed, .gear_stored(GEAR_W'(gear_stored)),
-    .locked(locked_q), .late, .long_run, .lost, .gear, .near_top, .near_bot, .f1c,
+    .locked(locked_q), .late, .long_run, .run_over, .lost, .losing, .gear, .near_top,
+    .near_bot, .f1c, .rail_end,
     .ref_lost(ref_lost_s), .lms_clamp, .slip, .bs_done, .bs_fail,
     .state, .dco_en(seq_dco_en), .oe(seq_oe), .mmd_rst(seq_mmd_rst), .load_codes,
     .load_coarse, .cold, .bsearch, .bs_start, .bs_measure, .bs_abort, .open_loop, .div_run,
     .loop_upd, .f1_up, .f1_dn, .acq, .slew, .hold, .lms_upd, .lock_clear, .lock_en, .lock_acq,
-    .gear_load, .gear_start, .sat_watch, .mon_en, .cal_fail(cal_fail_lms)
+    .run_loss, .gear_load, .gear_start, .sat_watch, .mon_en, .cal_fail(cal_fail_seq),
+    .cal_cause(cal_cause_seq)
   );
 
   band_search u_bs (
@@ -188,9 +186,9 @@ module logara_ctrl #(
   );
 
   lock_det #(.DRIFT_MAX(DRIFT_MAX)) u_lock (
-    .clk(clk_ref), .rst_n, .clear(lock_clear), .en(lock_en), .acq_en(lock_acq), .late,
-    .integ, .sat(int_sat), .slip, .win(lock_w), .rmax(lock_r),
-    .locked(locked_q), .long_run, .lost, .run_len
+    .clk(clk_ref), .rst_n, .clear(lock_clear), .en(lock_en), .acq_en(lock_acq), .run_loss,
+    .late, .integ, .sat(int_sat), .slip, .win(lock_w), .rmax(lock_r),
+    .locked(locked_q), .long_run, .run_over, .lost, .losing, .run_len
   );
 
   ref_mon u_mon (

@@ -3,7 +3,8 @@
 // Writes are sampled at the rising edge and reads are combinational from the address. CTRL's
 // read page bit selects the live values on page 1. The register map is in "Logara: the design
 // as built", section Registers. N_INT and FRAC are checked only as a pair at commit: an
-// invalid pair refuses the whole commit and sets err_pair.
+// invalid pair refuses the whole commit and sets err_pair. A CTRL write that moves between
+// integer and fractional mode is a commit too.
 
 module regs (
   input  logic        clk,
@@ -15,11 +16,12 @@ module regs (
 
   // settings
   output logic [1:0]  mode,
+  output logic        frac_mode,      // active: the last closed-loop mode (hold, open keep it)
   output logic        run,
   output logic        lms_en,
   output logic        cmd_start,      // one-cycle pulse, the cycle after the write
   output logic        cmd_measure,    // one-cycle pulse: open-loop count
-  output logic        pair_changed,   // one-cycle pulse: a commit changed the active pair
+  output logic        pair_changed,   // one-cycle pulse: a commit changed the pair or mode
   output logic [3:0]  n_int,          // active pair
   output logic [15:0] frac,
   output logic [5:0]  band,
@@ -48,7 +50,7 @@ module regs (
   input  logic        ref_lost,       // reference monitor, synchronised
   input  logic        slip,           // one-cycle pulse
   input  logic        cal_fail,       // one-cycle pulse with its cause
-  input  logic [1:0]  cal_cause,
+  input  logic [2:0]  cal_cause,
   // page 1 (live values)
   input  logic [5:0]  band_cur,
   input  logic [2:0]  f1_cur,
@@ -66,10 +68,20 @@ module regs (
   logic [3:0]  n_int_sh;
   logic [15:0] frac_sh;
   logic        err_pair, err_range, lost_seen, sat_seen, ref_seen, slip_seen, err_cal;
-  logic [1:0]  cause;
+  logic [2:0]  cause;
   logic        rdpage;
 
-  logic wr_ctrl, wr_status;
+  // err_cal causes, read on page 1 at address 15, bits [2:0]; band search and seq raise them
+  /* verilator lint_off UNUSEDPARAM */
+  localparam logic [2:0] C_NONE  = 3'd0,
+                         C_BAND  = 3'd1,    // target outside every band
+                         C_COUNT = 3'd2,    // no count from the ring
+                         C_LMS   = 3'd3,    // LMS gain at a rail
+                         C_RAIL  = 3'd4;    // integral at a rail with F1 at its end for 64
+                                            // decisions, again after a second band search
+  /* verilator lint_on UNUSEDPARAM */
+
+  logic wr_ctrl, wr_status, commit_ok, mode_flip;
   assign wr_ctrl   = reg_we && reg_addr == A_CTRL;
   assign wr_status = reg_we && reg_addr == A_STATUS;
 
@@ -77,6 +89,11 @@ module regs (
   logic pair_ok;
   assign pair_ok = (n_int_sh >= 4'd8) && (n_int_sh <= 4'd12)
                    && ((n_int_sh != 4'd12) || (frac_sh == 16'd0));
+  assign commit_ok = wr_ctrl && reg_wdata[3] && pair_ok;
+
+  // integer <-> fractional: the ratio and the DTC code change
+  assign mode_flip = wr_ctrl && ((reg_wdata[1:0] == 2'd0 && frac_mode) ||
+                                 (reg_wdata[1:0] == 2'd1 && !frac_mode));
 
   // range checks, refused writes
   logic range_bad;
@@ -100,7 +117,7 @@ module regs (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      mode <= 2'd1; run <= 1'b0; lms_en <= 1'b0;
+      mode <= 2'd1; frac_mode <= 1'b1; run <= 1'b0; lms_en <= 1'b0;
       cmd_start <= 1'b0; cmd_measure <= 1'b0; pair_changed <= 1'b0; band_written <= 1'b0;
       rdpage <= 1'b0;
       n_int_sh <= 4'd9; frac_sh <= 16'd24576;
@@ -109,11 +126,12 @@ module regs (
       kp <= 16'd118; ki <= 16'd7; lock_w <= 8'd32; lock_r <= 8'd8;
       k23 <= 5'd8; mu <= 8'd2; gear_stored <= 3'd0; dtc_offset <= 16'd0;
       err_pair <= 1'b0; err_range <= 1'b0; lost_seen <= 1'b0; sat_seen <= 1'b0;
-      ref_seen <= 1'b0; slip_seen <= 1'b0; err_cal <= 1'b0; cause <= 2'd0;
+      ref_seen <= 1'b0; slip_seen <= 1'b0; err_cal <= 1'b0; cause <= C_NONE;
     end else begin
       cmd_start    <= wr_ctrl && reg_wdata[2];
       cmd_measure  <= wr_ctrl && reg_wdata[6];
-      pair_changed <= 1'b0;
+      pair_changed <= mode_flip ||
+                      (commit_ok && ((n_int != n_int_sh) || (frac != frac_sh)));
       band_written <= 1'b0;
 
       if (wr_ctrl) begin
@@ -121,10 +139,10 @@ module regs (
         run    <= reg_wdata[4];
         lms_en <= reg_wdata[5];
         rdpage <= reg_wdata[7];
-        if (reg_wdata[3] && pair_ok) begin
+        if (mode_flip) frac_mode <= reg_wdata[0];
+        if (commit_ok) begin
           n_int <= n_int_sh;
           frac  <= frac_sh;
-          pair_changed <= (n_int != n_int_sh) || (frac != frac_sh);
         end   // an invalid pair is refused: the active pair is kept, err_pair set below
       end
 
@@ -156,7 +174,7 @@ module regs (
         if (reg_wdata[11]) sat_seen  <= 1'b0;
         if (reg_wdata[13]) ref_seen  <= 1'b0;
         if (reg_wdata[14]) slip_seen <= 1'b0;
-        if (reg_wdata[15]) begin err_cal <= 1'b0; cause <= 2'd0; end
+        if (reg_wdata[15]) begin err_cal <= 1'b0; cause <= C_NONE; end
       end
       if (wr_ctrl && reg_wdata[3] && !pair_ok) err_pair <= 1'b1;
       if (range_bad)    err_range <= 1'b1;
@@ -197,7 +215,7 @@ module regs (
         A_INTEG: reg_rdata = integ_cur;
         A_GAIN:  reg_rdata = g_cur;
         A_KP:    reg_rdata = {6'd0, count_cur};
-        A_GEAR:  reg_rdata = {14'd0, cause};
+        A_GEAR:  reg_rdata = {13'd0, cause};
         default: ;
       endcase
     end

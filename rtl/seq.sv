@@ -2,19 +2,22 @@
 // Logara start-up and mode sequencer. The STATUS register shows its state.
 // Coarse codes change only with the ring stopped (dco_en and oe low), and oe rises only in
 // LOCKED, in OPEN, and in HOLD or ACQ while a lock reached with the present band and ratio
-// holds. A cold start (RUN raised without START) runs band search, then acquisition with F1
-// live, while START loads the stored codes and tracks at once.
+// holds; an F1 step ends that lock. A cold start (RUN raised without START) runs band search,
+// then acquisition with F1 live, while START loads the stored codes and tracks at once. An
+// integral held at a rail that F1 cannot relieve restarts band search, and fails the second
+// time without a lock between.
 
 module seq #(
   parameter int GEAR_W      = 3,
   parameter int SETTLE      = 3,      // decisions skipped after the divider starts
-  parameter int GEAR_REACQ  = 1,      // gear kick on a long run
+  parameter int GEAR_REACQ  = 3,      // least gear through a long run
   parameter int GEAR_COLD   = 7,      // gear at the start of acquisition after band search or
                                       // a ratio commit in a closed state
   parameter int GEAR_RAIL   = 4,      // gear kick near a rail, after a slip in ACQ
   parameter int GEAR_HOLD   = 4,      // gear leaving hold, slewing on the proportional path
   parameter int ACQ_QUIET   = 32,     // decisions at gear 0 with no F1 step that end ACQ
-  parameter int F1_GAP      = 8       // decisions between two F1 steps
+  parameter int F1_GAP      = 8,      // decisions between two F1 steps
+  parameter int RAIL_WAIT   = 64      // decisions at a rail F1 cannot relieve: band search
 ) (
   input  logic              clk,
   input  logic              rst_n,
@@ -29,11 +32,14 @@ module seq #(
   input  logic              locked,
   input  logic              late,
   input  logic              long_run,
+  input  logic              run_over,      // the present run is longer than LOCK_R
   input  logic              lost,
+  input  logic              losing,        // lock is lost at this edge
   input  logic [GEAR_W-1:0] gear,
   input  logic              near_top,      // integral within 1/8 of the top of the F2:F3 range
   input  logic              near_bot,
   input  logic [2:0]        f1c,           // F1 cells on
+  input  logic              rail_end,      // integral at a rail, F1 at its end on that side
   input  logic              ref_lost,      // reference monitor, synchronised
   input  logic              lms_clamp,     // DTC gain at a rail while the LMS runs
   input  logic              slip,          // counted slip (reference monitor)
@@ -62,11 +68,13 @@ module seq #(
   output logic              lock_clear,
   output logic              lock_en,
   output logic              lock_acq,
+  output logic              run_loss,     // a run of 4 x LOCK_R loses lock
   output logic              gear_load,
   output logic [GEAR_W-1:0] gear_start,
   output logic              sat_watch,    // tracking: the integral must not sit on a rail
   output logic              mon_en,       // reference monitor on
-  output logic              cal_fail      // pulse: calibration failed (LMS gain at a rail)
+  output logic              cal_fail,     // pulse: calibration failed, cause below
+  output logic [2:0]        cal_cause
 );
 
   typedef enum logic [3:0] {
@@ -88,14 +96,20 @@ module seq #(
 
   localparam logic [1:0] M_FRAC = 2'd1, M_HOLD = 2'd2, M_OPEN = 2'd3;  // 0: integer
 
+  // causes of err_cal raised here; band search raises 1 and 2
+  localparam logic [2:0] CAUSE_LMS  = 3'd3,    // LMS gain at a rail
+                         CAUSE_RAIL = 3'd4;    // fine range cannot reach the target, twice
+
   state_t st, nx;
   logic start_pending, cold_pending, meas_pending, lock_valid, first_acq, hold_stopped;
   logic ref_hold, resync;    // hold through a lost reference; divider restarted on leaving
   logic late_q;
   logic run_q, hs_nx;
   logic [3:0] settle;
-  logic [5:0] quiet;
+  logic [5:0] quiet, step_gap;
+  logic [6:0] rail_hits;
   logic settled, closed, can_top, can_bot, rail, acq_end, leave_hold;
+  logic f1_step, end_zone, rail_stuck, rail_retry;
   logic [1:0] slew_n;
 
   assign state   = st;
@@ -106,6 +120,9 @@ module seq #(
   assign rail    = settled && (can_top || can_bot);
   assign acq_end = (gear == '0) && (quiet >= 6'(ACQ_QUIET));
   assign leave_hold = (mode != M_HOLD) && !ref_lost;
+  assign f1_step = f1_up || f1_dn;
+  assign end_zone = (near_top && f1c == 3'd4) || (near_bot && f1c == 3'd0);
+  assign rail_stuck = closed && loop_upd && rail_end && (rail_hits == 7'(RAIL_WAIT - 1));
 
   // next state
   always_comb begin
@@ -125,6 +142,8 @@ module seq #(
         if (!run || cmd_start || mode == M_OPEN)        nx = S_STOP;
         else if (lms_clamp)                             nx = S_FAIL;
         else if (mode == M_HOLD || ref_lost)            nx = S_HOLD;
+        else if (rail_stuck && rail_retry)              nx = S_FAIL;
+        else if (rail_stuck)                            nx = S_STOP;     // band search again
         else if (st == S_ACQ && acq_end && locked && lock_valid) nx = S_LOCKED;
         else if (st == S_ACQ && acq_end)                nx = S_TRACK;
         else if (st != S_ACQ && (rail || pair_changed)) nx = S_ACQ;      // re-acquisition
@@ -168,7 +187,8 @@ module seq #(
       start_pending <= 1'b0; cold_pending <= 1'b0; meas_pending <= 1'b0;
       lock_valid <= 1'b0; first_acq <= 1'b0; hold_stopped <= 1'b0; cold <= 1'b0;
       ref_hold <= 1'b0; resync <= 1'b0; slew <= 1'b0; slew_n <= 2'd0; late_q <= 1'b0;
-      run_q <= 1'b0; settle <= 4'd0; quiet <= 6'd0;
+      run_q <= 1'b0; settle <= 4'd0; quiet <= 6'd0; step_gap <= 6'd0;
+      rail_hits <= 7'd0; rail_retry <= 1'b0;
       dco_en <= 1'b0; oe <= 1'b0; mmd_rst <= 1'b1; mon_en <= 1'b0;
     end else begin
       st <= nx;
@@ -198,6 +218,7 @@ module seq #(
       else if (run && !run_q && mode != M_OPEN)       cold_pending <= 1'b1;
       else if (st == S_HOLD && first_acq && leave_hold && mode != M_OPEN)
                                                        cold_pending <= 1'b1;
+      else if (rail_stuck)                             cold_pending <= 1'b1;
 
       if (st == S_OPEN && cmd_measure && nx == S_STOP && run && mode == M_OPEN &&
           !band_written && !cmd_start)                 meas_pending <= 1'b1;
@@ -211,8 +232,15 @@ module seq #(
                                                        first_acq <= 1'b0;
 
       if (nx == S_LOCKED && st != S_HOLD)                  lock_valid <= 1'b1;
-      if (nx == S_STOP || nx == S_OFF || pair_changed || lost || ref_lost ||
+      if (nx == S_STOP || nx == S_OFF || pair_changed || lost || ref_lost || f1_step ||
           nx == S_LOAD || nx == S_OL_LOAD || nx == S_BSEARCH) lock_valid <= 1'b0;
+
+      // rail watchdog: decisions at a rail that F1 cannot relieve while the integral stays
+      // within 1/8 of it; the integral leaves the rail for a while each time the phase wraps
+      if (!closed || !end_zone || pair_changed || rail_stuck) rail_hits <= 7'd0;
+      else if (loop_upd && rail_end)                   rail_hits <= rail_hits + 7'd1;
+      if (!run || cmd_start || pair_changed || nx == S_LOCKED) rail_retry <= 1'b0;
+      else if (rail_stuck)                             rail_retry <= 1'b1;
 
       // decisions count from the divider's start; kept across the closed states and HOLD
       if (nx == S_TRACK || nx == S_LOCKED || nx == S_HOLD || nx == S_ACQ) begin
@@ -221,18 +249,23 @@ module seq #(
         settle <= 4'd0;
       end
 
-      // decisions in ACQ since it was entered or F1 last stepped
-      if (st != S_ACQ || f1_up || f1_dn || slip || long_run) quiet <= 6'd0;
+      // decisions in ACQ since it was entered or F1 last stepped; a long run keeps ACQ on
+      if (st != S_ACQ || f1_step || slip || run_over)  quiet <= 6'd0;
       else if (loop_upd && quiet != 6'd63)             quiet <= quiet + 6'd1;
+      // the gap between F1 steps: restarts where a long run begins. Slips come every few
+      // cycles when the ratio is far beyond the fine range, and F1 must still reach its end
+      if (st != S_ACQ || f1_step || long_run)          step_gap <= 6'd0;
+      else if (loop_upd && step_gap != 6'd63)          step_gap <= step_gap + 6'd1;
 
       // registered outputs from the next state (glitch-free)
       dco_en  <= !(nx == S_OFF || nx == S_LOAD || nx == S_OL_LOAD || nx == S_BSEARCH ||
                    nx == S_FAIL || nx == S_OL_MEAS || hs_nx);
       mmd_rst <= !(nx == S_TRACK || nx == S_LOCKED || nx == S_ACQ || nx == S_OPEN ||
                    (nx == S_HOLD && !hs_nx));
-      oe      <= (nx == S_LOCKED) || (nx == S_OPEN) ||
+      // oe falls at the edge where locked falls
+      oe      <= ((nx == S_LOCKED) && !losing) || (nx == S_OPEN) ||
                  ((nx == S_HOLD || nx == S_ACQ) && lock_valid && !pair_changed && !lost &&
-                  !ref_lost && !hs_nx);
+                  !losing && !ref_lost && !f1_step && !hs_nx);
       mon_en  <= (nx == S_TRACK || nx == S_LOCKED || nx == S_ACQ || (nx == S_HOLD && !hs_nx));
     end
   end
@@ -252,21 +285,27 @@ module seq #(
   assign div_run     = (st == S_TRACK || st == S_LOCKED || st == S_ACQ || st == S_OPEN ||
                         (st == S_HOLD && !hold_stopped));
   assign loop_upd    = closed && settled;
-  assign f1_up       = (st == S_ACQ) && settled && can_top && quiet >= 6'(F1_GAP) && nx == S_ACQ;
-  assign f1_dn       = (st == S_ACQ) && settled && can_bot && quiet >= 6'(F1_GAP) && nx == S_ACQ;
+  assign f1_up       = (st == S_ACQ) && settled && can_top && step_gap >= 6'(F1_GAP) &&
+                       nx == S_ACQ;
+  assign f1_dn       = (st == S_ACQ) && settled && can_bot && step_gap >= 6'(F1_GAP) &&
+                       nx == S_ACQ;
   assign acq         = (st == S_ACQ) && settled;
   assign hold        = (st == S_HOLD);
   assign lms_upd     = (st == S_TRACK || st == S_LOCKED) && settled && lms_en && mode == M_FRAC;
+  // an F1 step's true size is not known: lock restarts from the next window
   assign lock_clear  = (st == S_LOAD || st == S_START || st == S_OFF || st == S_STOP ||
-                        st == S_BSEARCH || st == S_FAIL || pair_changed || ref_lost);
+                        st == S_BSEARCH || st == S_FAIL || pair_changed || ref_lost || f1_step);
   assign lock_en     = (closed || (st == S_HOLD && !hold_stopped)) && settled;
   assign lock_acq    = (st == S_TRACK || st == S_LOCKED);
+  assign run_loss    = closed && !slew;     // leaving hold the held phase drift is slewed out
   assign sat_watch   = (st == S_TRACK || st == S_LOCKED) && settled;
-  assign cal_fail    = lms_clamp && closed && nx == S_FAIL;
+  assign cal_fail    = closed && nx == S_FAIL;
+  assign cal_cause   = lms_clamp ? CAUSE_LMS : CAUSE_RAIL;
 
   // gear: GEAR_COLD after band search and on a ratio commit in a closed state, the register
   // GEAR at a start from stored codes, GEAR_RAIL near a rail, after a slip in ACQ and on
-  // leaving hold, GEAR_REACQ on a long run (a kick never lowers the gear)
+  // leaving hold, GEAR_REACQ on every decision of a long run, so the gear does not shift down
+  // while the phase runs away (a kick never lowers the gear)
   always_comb begin
     gear_load  = 1'b0;
     gear_start = gear_stored;
@@ -285,7 +324,7 @@ module seq #(
     end else if (st == S_HOLD && (nx == S_TRACK || nx == S_LOCKED)) begin
       gear_load  = (gear < GEAR_W'(GEAR_HOLD));     // the divider drifted during hold
       gear_start = GEAR_W'(GEAR_HOLD);
-    end else if (closed && long_run) begin
+    end else if (closed && run_over) begin
       gear_load  = (gear < GEAR_W'(GEAR_REACQ));
       gear_start = GEAR_W'(GEAR_REACQ);
     end

@@ -323,6 +323,16 @@ module automatic tb_top;
     end
   end
 
+  // the active ratio and mode change only with a commit pulse
+  int   ratio_bad = 0;
+  logic [20:0] ratio_q = '0;
+  always @(posedge clk) begin
+    #0.5;
+    if (rst_n === 1'b1 && {dut.frac_mode, dut.n_int, dut.frac} !== ratio_q && !dut.pair_changed)
+      ratio_bad++;
+    ratio_q = {dut.frac_mode, dut.n_int, dut.frac};
+  end
+
   // ------------------------------------------------------------------ cold start helpers
   localparam int S_BSEARCH = 1, S_ACQ = 11, S_FAIL = 12, S_OL_MEAS = 13;
   localparam int CTRL_MEAS = 64, CTRL_PAGE = 128;
@@ -448,6 +458,106 @@ module automatic tb_top;
     check(locked, "lock lost during LMS");
     case_end($sformatf("FRAC %0d, g0 %0d: g %0d -> mean %0.1f over the last 1000 cycles (|g-g0| %0.0f -> %0.1f) after %0d cycles",
                        frac, int'(G0), g_init, g_end, e0, e1, n_run + 1000));
+  endtask
+
+  // ------------------------------------------------------------------ large F1 step
+  // lock at 9.375 (W 60), then the true F1 step 45 % above K1 (the present period kept), and a
+  // drift of 1 ppm a cycle until the lock point at F1 1 is w1_end: F1 steps 2 -> 1 in ACQ
+  task automatic f1_large_case(input string name, input real w1_end, input int bound);
+    int n, oe_bad0, k_step, k_oe, k_200, k_back, drop, oe_hi_big, acq_oe, n_steps, f1_0, f1_q;
+    real ppm_end, err_oe_max, err_max, m, r;
+    case_begin(name);
+    reset_dut();
+    model_setup(9.375, 60.0);
+    start_loop(1, 9, 24576, 60, 16000, 1'b0, 2);
+    wait_lock(4000, n, oe_bad0);
+    check(n >= 0, "no lock at 9.375");
+    cycles(200);
+    // true F1 step 43.5 ps against K1 = 144 F3 LSBs (29.9 ps)
+    T0 = T0 - popcount(64'(f1)) * T_F1 * 0.45;
+    T_F1 = T_F1 * 1.45;
+    ppm_end = 1.0e6 * (period_at(24, 2, 60.0) / period_at(24, 1, w1_end) - 1.0);
+    f1_0 = popcount(64'(f1)); f1_q = f1_0;
+    k_step = -1; k_oe = -1; k_200 = -1; k_back = -1; drop = 0; oe_hi_big = 0; acq_oe = 0;
+    n_steps = 0; err_oe_max = 0.0; err_max = 0.0;
+    for (int i = 0; i < 20000; i++) begin
+      if (ppm < ppm_end) ppm = ppm + 1.0;
+      @(posedge clk); #2;
+      drop += !dco_en;
+      if (popcount(64'(f1)) != f1_q) begin
+        n_steps++;
+        f1_q = popcount(64'(f1));
+        if (k_step < 0) k_step = i;
+      end
+      if (k_step < 0 && state == 4'(S_ACQ) && oe) acq_oe++;
+      if (oe && $abs(last_err) > err_oe_max) err_oe_max = $abs(last_err);
+      if (oe && $abs(last_err) > 200.0) oe_hi_big++;
+      if (k_step >= 0) begin
+        if ($abs(last_err) > err_max) err_max = $abs(last_err);
+        if (k_oe < 0 && !oe) k_oe = i;
+        if (k_200 < 0 && $abs(last_err) > 200.0) k_200 = i;
+        if (k_back < 0 && locked && oe && state == 4'(S_LOCKED)) k_back = i;
+      end
+      if (k_back >= 0 && i > k_back + 500 && ppm >= ppm_end) break;
+    end
+    err_stats(300, m, r);
+    check(k_step >= 0 && acq_oe > 0,
+          $sformatf("no F1 step in ACQ with oe high (first step at %0d, oe high in ACQ %0d cycles)", k_step, acq_oe));
+    check(k_oe == k_step, $sformatf("oe fell %0d cycles after the first F1 step", k_oe - k_step));
+    check(oe_hi_big == 0, $sformatf("oe high in %0d cycles with the error above 200 ps (largest %0.0f ps)", oe_hi_big, err_oe_max));
+    check(drop == 0, $sformatf("ring stopped %0d cycles", drop));
+    check(k_back >= 0 && k_back - k_step <= bound,
+          $sformatf("lock back %0d cycles after the first F1 step, bound %0d", k_back - k_step, bound));
+    check(locked && oe && $abs(m) < 10.0, $sformatf("not locked at the end (mean %0.2f ps)", m));
+    case_end($sformatf("true F1 step 43.5 ps, K1 29.9 ps; drift to %0.0f ppm (lock point W %0.0f at F1 1): first F1 step %0d -> %0d in ACQ after oe high %0d cycles there, oe fell %0d cycles after it; error above 200 ps %0d cycles after it, peak %0.0f ps; %0d F1 steps in all; largest error with oe high %0.1f ps; lock and oe back %0d cycles after the first step (bound %0d), ring kept; error mean %0.2f rms %0.2f ps after",
+                       ppm_end, w1_end, f1_0, f1_0 - 1, acq_oe, k_oe - k_step, k_200 - k_step, err_max, n_steps, err_oe_max, k_back - k_step, bound, m, r));
+    T_F1 = 30.0; ppm = 0.0;
+  endtask
+
+  // ------------------------------------------------------------------ commit in lock
+  // lock at 9.375, commit n_int + frac in lock: oe low from the commit until the new lock,
+  // band searches counted, STATUS read every cycle
+  task automatic commit_far(input string name, input int n_int, input int frac, input int limit);
+    int n, oe_bad0, oe_pre, bs_n, fail_seen, err_seen, carries, d, gear_acq;
+    real m, r;
+    logic bs_q;
+    real nn;
+    nn = n_int + frac / 65536.0;
+    case_begin(name);
+    reset_dut();
+    model_setup(9.375, 140.4);
+    start_loop(1, 9, 24576, 138, 16000, 1'b0, 2);
+    wait_lock(4000, n, oe_bad0);
+    check(n >= 0, "no lock at 9.375");
+    cycles(200);
+    reg_write(A_NINT, n_int);
+    reg_write(A_FRAC, frac);
+    reg_write(A_CTRL, 1 | CTRL_RUN | CTRL_COMMIT);          // sampled at R_w
+    n = -1; oe_pre = 0; bs_n = 0; fail_seen = 0; err_seen = 0; bs_q = 1'b0; gear_acq = -1;
+    for (int i = 0; i < limit; i++) begin
+      cycles(1);
+      if (locked && state == 4'(S_LOCKED)) begin n = i; break; end
+      if (i > 0) oe_pre += oe;                                // oe falls at R_(w+1)
+      if (gear_acq < 0 && state == 4'(S_ACQ)) gear_acq = dut.gear;
+      bs_n += (state == 4'(S_BSEARCH)) && !bs_q;
+      bs_q = (state == 4'(S_BSEARCH));
+      fail_seen |= (state == 4'(S_FAIL));
+      reg_read(A_STATUS, d);
+      err_seen |= d[15];
+    end
+    carries = 0;
+    for (int i = 0; i < 16; i++) begin cycles(1); carries += (p != 3'(n_int - 8)); end
+    err_stats(300, m, r);
+    reg_read(A_STATUS, d);
+    err_seen |= d[15];
+    check(n >= 0, $sformatf("no lock at %0.4f within %0d cycles", nn, limit));
+    check(oe_pre == 0, $sformatf("oe high in %0d cycles between the commit and the lock", oe_pre));
+    check(gear_acq == 7, $sformatf("gear %0d at re-acquisition, want 7", gear_acq));
+    check(fail_seen == 0 && err_seen == 0, "FAIL state or err_cal seen");
+    check(carries == 0, $sformatf("p off the integer ratio in %0d of 16 cycles", carries));
+    check($abs(m) < 10.0, $sformatf("error mean %0.2f ps", m));
+    case_end($sformatf("9.375 -> %0.4f in lock: oe high %0d cycles from the commit to the lock, re-acquisition at gear %0d, %0d band search(es), lock %0d cycles after the commit (bound %0d); band %0d, F1 %0d, W %0d; no FAIL, err_cal 0; error mean %0.2f rms %0.2f ps",
+                       nn, oe_pre, gear_acq, bs_n, n, limit, dut.band, popcount(64'(f1)), w_word[23:8], m, r));
   endtask
 
   // =====================================================================================
@@ -611,29 +721,38 @@ module automatic tb_top;
                          n_lock, n_lock * 0.02, m, r));
     end
 
-    // ---- phase_step: 0.1 ns and 1 ns reference steps keep lock and the ring (R9) ----
+    // ---- phase_step: a 0.1 ns reference step keeps lock and the ring; a 1 ns step keeps the
+    // ring, and lock may fall on a run of 4 x LOCK_R with oe, then returns (R9) ----
     case_begin("phase_step");
     begin
-      int drop, lost_n, settle_n[2];
+      int drop[2], lost_n[2], oe_bad[2], back_n[2], settle_n[2], run_max[2];
       real steps[2] = '{100.0, 1000.0};
-      drop = 0; lost_n = 0;
+      real peak[2];
       foreach (steps[j]) begin
         ref_shift += steps[j];
-        settle_n[j] = -1;
+        drop[j] = 0; lost_n[j] = 0; oe_bad[j] = 0; back_n[j] = -1; settle_n[j] = -1;
+        peak[j] = 0.0; run_max[j] = 0;
         for (int i = 0; i < 3000; i++) begin
           cycles(1);
-          drop += !dco_en;
-          lost_n += !locked;
+          if (dut.run_len > run_max[j]) run_max[j] = dut.run_len;
+          drop[j] += !dco_en;
+          lost_n[j] += !locked;
+          oe_bad[j] += oe && !locked;
+          if (i < 500 && $abs(last_err) > peak[j]) peak[j] = $abs(last_err);
+          if (lost_n[j] > 0 && back_n[j] < 0 && locked && oe) back_n[j] = i;
           if (settle_n[j] < 0 && $abs(last_err) < 5.0) settle_n[j] = i;
         end
       end
       err_stats(500, m, r);
-      check(drop == 0, "dco_en fell during a phase step");
-      check(lost_n == 0, $sformatf("locked low in %0d cycles", lost_n));
+      check(drop[0] + drop[1] == 0, "dco_en fell during a phase step");
+      check(lost_n[0] == 0, $sformatf("0.1 ns step: locked low in %0d cycles", lost_n[0]));
+      check(oe_bad[0] + oe_bad[1] == 0, $sformatf("oe high without lock in %0d cycles", oe_bad[0] + oe_bad[1]));
+      check(lost_n[1] == 0 || (back_n[1] >= 0 && back_n[1] < 2000), "1 ns step: lock did not return within 2000 cycles");
+      check(locked && oe, "not locked at the end");
       check(settle_n[0] >= 0 && settle_n[1] >= 0 && $abs(m) < 10.0,
             $sformatf("error not back near 0 (mean %0.2f ps)", m));
-      case_end($sformatf("steps 0.1 and 1 ns: error within 5 ps after %0d and %0d cycles; lock and ring kept; mean %0.2f ps after",
-                         settle_n[0], settle_n[1], m));
+      case_end($sformatf("0.1 ns: peak %0.0f ps, longest run %0d (loss at 32), within 5 ps after %0d cycles, lock kept; 1 ns: peak %0.0f ps, longest run %0d, within 5 ps after %0d cycles, locked low %0d cycles (oe with it), back after %0d; ring kept; mean %0.2f ps after",
+                         peak[0], run_max[0], settle_n[0], peak[1], run_max[1], settle_n[1], lost_n[1], back_n[1], m));
     end
 
     // ---- hold_freezes_codes: codes frozen, oe kept (lock valid), never relocks ----
@@ -1309,6 +1428,211 @@ module automatic tb_top;
       reg_read(A_STATUS, d);
       check(kept == 4 && d[9] == 1'b0, "largest values refused");
       case_end("KP 0 and 4096, KI 1024, MU 256, GEAR 8 refused with err_range; 4095, 1023, 255, 7 taken; KP 118, KI 7 at reset");
+    end
+
+    // ---- f1_step_large_after_lock, f1_step_large_near_rail: the true F1 step 45 % above
+    // K1; a drift takes the integral to a rail and acquisition steps F1 with oe high.
+    // The drift ends with the lock point at F1 1 mid-range (W 136), or 13 F3 LSBs below the
+    // top rail zone (W 225 at F1 1, W 15 at F1 2) ----
+    f1_large_case("f1_step_large_after_lock", 136.0, 8000);
+    f1_large_case("f1_step_large_near_rail", 225.0, 8000);
+
+    // ---- commit_9375_to_10, commit_9375_to_12: commits in lock beyond the fine range ----
+    commit_far("commit_9375_to_10", 10, 0, 6000);
+    commit_far("commit_9375_to_12", 12, 0, 6000);
+
+    // ---- integer_mode_in_lock: integer mode written in lock is a commit: oe falls within two
+    // cycles, re-acquisition at gear 7, lock at N = 9 ----
+    case_begin("integer_mode_in_lock");
+    begin
+      int n, k_oe, pc_same, oe_same, oe_pre, bs_n, gear_acq, p_bad, fm_at_pc, ratio_bad0;
+      logic bs_q;
+      real e_max;
+      reset_dut();
+      model_setup(9.375, 140.4);
+      start_loop(1, 9, 24576, 138, 16000, 1'b0, 2);
+      wait_lock(4000, n, oe_bad);
+      check(n >= 0, "no lock at 9.375");
+      cycles(200);
+      ratio_bad0 = ratio_bad;
+      // the same mode again: no commit, lock kept
+      reg_write(A_CTRL, 1 | CTRL_RUN);
+      pc_same = 0; oe_same = 0;
+      for (int i = 0; i < 50; i++) begin cycles(1); pc_same += dut.pair_changed; oe_same += !oe; end
+      check(pc_same == 0 && oe_same == 0, $sformatf("writing fractional mode again: %0d commits, oe low %0d cycles", pc_same, oe_same));
+      reg_write(A_CTRL, 0 | CTRL_RUN);                       // sampled at R_w
+      fm_at_pc = dut.frac_mode;                              // the commit pulse's cycle
+      check(dut.pair_changed == 1'b1, "no commit pulse after the mode write");
+      k_oe = -1; n = -1; oe_pre = 0; bs_n = 0; bs_q = 1'b0; gear_acq = -1;
+      for (int i = 1; i <= 6000; i++) begin
+        cycles(1);
+        if (k_oe < 0 && !oe) k_oe = i;
+        if (locked && state == 4'(S_LOCKED)) begin n = i; break; end
+        if (k_oe > 0) oe_pre += oe;
+        if (gear_acq < 0 && state == 4'(S_ACQ)) gear_acq = dut.gear;
+        bs_n += (state == 4'(S_BSEARCH)) && !bs_q;
+        bs_q = (state == 4'(S_BSEARCH));
+      end
+      p_bad = 0; e_max = 0.0;
+      for (int i = 0; i < 500; i++) begin
+        cycles(1);
+        p_bad += (p != 3'd1) || (dtc_code != 0);
+        if ($abs(last_err) > e_max) e_max = $abs(last_err);
+      end
+      err_stats(500, m, r);
+      check(fm_at_pc == 1'b0, "frac_mode did not change with the commit pulse");
+      check(k_oe >= 1 && k_oe <= 2, $sformatf("oe fell %0d cycles after the write", k_oe));
+      check(oe_pre == 0, $sformatf("oe high in %0d cycles before the new lock", oe_pre));
+      check(gear_acq == 7, $sformatf("gear %0d at re-acquisition, want 7", gear_acq));
+      check(ratio_bad == ratio_bad0, $sformatf("ratio or mode changed without a commit pulse %0d times", ratio_bad - ratio_bad0));
+      check(n >= 0 && n <= 3000, $sformatf("lock at N = 9 after %0d cycles (bound 3000)", n));
+      check(p_bad == 0, $sformatf("p != 1 or DTC code != 0 in %0d of 500 cycles after lock", p_bad));
+      check(e_max < 50.0 && $abs(m) < 10.0 && r < 15.0,
+            $sformatf("error after lock: largest %0.1f ps, mean %0.2f rms %0.2f ps", e_max, m, r));
+      case_end($sformatf("fractional written again: no commit, oe kept; integer written at R_w: commit pulse with the mode, oe low from R_(w+%0d), re-acquisition at gear %0d, %0d band search(es), lock at N = 9 %0d cycles after the write (bound 3000); p = 1 and DTC code 0 after; error over 500 cycles largest %0.1f ps, then mean %0.2f rms %0.2f ps",
+                         k_oe, gear_acq, bs_n, n, e_max, m, r));
+    end
+
+    // ---- rail_watchdog_fail: N = 12 beyond every band's fine range (band 0 at mid-fine 5.6 %
+    // slow, 5 ps too slow at F1 0 and W 0) but within band search's 1/16: two band searches,
+    // then FAIL with cause 4 ----
+    case_begin("rail_watchdog_fail");
+    begin
+      int n, d, c, oe_hi, bs_n, acq_n, t_bs[2];
+      logic bs_q, acq_q;
+      reset_dut();
+      model_setup(9.375, 140.4);
+      T0 = 20000.0 / 12.0 * 1.056 - T_F1 * 2 - A3 * (R23 * 17);
+      cold_start(0, 12, 0);
+      n = -1; oe_hi = 0; bs_n = 0; acq_n = 0; bs_q = 1'b0; acq_q = 1'b0; t_bs = '{-1, -1};
+      for (int i = 0; i < 8000; i++) begin
+        cycles(1);
+        oe_hi += oe;
+        if (state == 4'(S_BSEARCH) && !bs_q) begin if (bs_n < 2) t_bs[bs_n] = i; bs_n++; end
+        acq_n += (state == 4'(S_ACQ)) && !acq_q;
+        bs_q = (state == 4'(S_BSEARCH));
+        acq_q = (state == 4'(S_ACQ));
+        if (state == 4'(S_FAIL)) begin n = i; break; end
+      end
+      cycles(20);
+      reg_read(A_STATUS, d);
+      read_p1(P1_CAUSE, c, CTRL_RUN);
+      check(n >= 0 && state == 4'(S_FAIL), $sformatf("state %0d after 8000 cycles, want FAIL", state));
+      check(bs_n == 2 && acq_n == 2, $sformatf("%0d band searches, %0d acquisitions, want 2 each", bs_n, acq_n));
+      check(!dco_en && !oe && oe_hi == 0, "ring or oe on");
+      check(d[15] == 1'b1 && c == 4, $sformatf("err_cal %b cause %0d, want 1 and 4", d[15], c));
+      reg_write(A_STATUS, 16'h8000);
+      read_p1(P1_CAUSE, c, CTRL_RUN);
+      check(c == 0, "cause not cleared with err_cal");
+      case_end($sformatf("band %0d picked twice (searches at %0d and %0d cycles after RUN); FAIL %0d cycles after RUN, cause 4 (fine range cannot reach, twice); ring and oe off, oe never high",
+                         dut.band, t_bs[0], t_bs[1], n));
+    end
+
+    // ---- lock_fall_long_run: the ring 1500 ppm fast at once in lock: locked and oe fall
+    // together at the 32nd equal decision (4 x LOCK_R), the ring runs on, lock returns.
+    // A frequency jump, not a reference step: ref_shift moves the detector's reference but
+    // not clk_ref, and steps beyond about 1 ns move the divider edge past clk_ref's edge ----
+    case_begin("lock_fall_long_run");
+    begin
+      int n, k_fall, run_at, oe_at, drop, oe_bad1, k_back, d, dec_n;
+      reset_dut();
+      model_setup(9.375, 140.4);
+      start_loop(1, 9, 24576, 138, 16000, 1'b0, 2);
+      wait_lock(4000, n, oe_bad);
+      check(n >= 0, "no lock at 9.375");
+      cycles(500);
+      reg_write(A_STATUS, 16'h0400);
+      ppm = -1500.0;
+      k_fall = -1; run_at = -1; oe_at = -1; drop = 0; oe_bad1 = 0; k_back = -1; dec_n = 0;
+      for (int i = 0; i < 3000; i++) begin
+        cycles(1);
+        drop += !dco_en;
+        oe_bad1 += oe && !locked;
+        if (k_fall < 0) dec_n++;
+        if (k_fall < 0 && !locked) begin k_fall = i; run_at = dut.run_len; oe_at = oe; end
+        if (k_fall >= 0 && k_back < 0 && locked && oe) k_back = i;
+        if (k_back >= 0 && i > k_back + 300) break;
+      end
+      reg_read(A_STATUS, d);
+      err_stats(300, m, r);
+      check(k_fall >= 0 && run_at == 32 && oe_at == 0,
+            $sformatf("locked fell at cycle %0d with a run of %0d, oe %0d at that edge", k_fall, run_at, oe_at));
+      check(oe_bad1 == 0, $sformatf("oe high without lock in %0d cycles", oe_bad1));
+      check(drop == 0, $sformatf("ring stopped %0d cycles", drop));
+      check(d[10] == 1'b1, "lock_lost not recorded in STATUS");
+      check(k_back >= 0 && k_back <= 2000 && $abs(m) < 10.0,
+            $sformatf("lock back after %0d cycles (bound 2000), mean %0.2f ps", k_back, m));
+      ppm = 0.0;
+      case_end($sformatf("ring -1500 ppm at once in lock: locked and oe fell together %0d cycles after it, at a run of %0d equal decisions; ring kept; lock_lost in STATUS; lock and oe back %0d cycles after the jump (bound 2000); error mean %0.2f rms %0.2f ps after",
+                         k_fall, run_at, k_back, m, r));
+    end
+
+    // ---- lost_drops_oe_acq_hold: a slip while oe is high in ACQ (entered from LOCKED near a
+    // rail) and in HOLD: locked and oe fall at the same edge, the ring runs on ----
+    case_begin("lost_drops_oe_acq_hold");
+    begin
+      int n, k_acq, k_fall, oe_at, f1_at, f1_0, st_at, drop, d, k_back, st_hold;
+      // ACQ: the lock point at W 40, a drift takes the integral under the rail zone (W 34)
+      reset_dut();
+      model_setup(9.375, 40.0);
+      start_loop(1, 9, 24576, 40, 16000, 1'b0, 2);
+      wait_lock(4000, n, oe_bad);
+      check(n >= 0, "no lock at W 40");
+      cycles(100);
+      f1_0 = popcount(64'(f1));
+      k_acq = -1;
+      for (int i = 0; i < 5000; i++) begin
+        ppm = ppm + 1.0;
+        cycles(1);
+        if (state == 4'(S_ACQ)) begin k_acq = i; break; end
+      end
+      check(k_acq >= 0 && oe && locked, $sformatf("ACQ with oe high not reached (at %0d, oe %0d)", k_acq, oe));
+      @(negedge clk);
+      ref_on = 1'b0; #20; ref_on = 1'b1;                 // one reference edge missing
+      k_fall = -1; oe_at = -1; f1_at = -1; st_at = -1; drop = 0;
+      for (int i = 0; i < 20; i++) begin
+        cycles(1);
+        drop += !dco_en;
+        if (k_fall < 0 && !locked) begin k_fall = i; oe_at = oe; f1_at = popcount(64'(f1)); st_at = state; end
+      end
+      reg_read(A_STATUS, d);
+      check(k_fall >= 0 && oe_at == 0 && st_at == S_ACQ && f1_at == f1_0,
+            $sformatf("ACQ: locked fell at %0d, oe %0d, state %0d, F1 %0d (was %0d)", k_fall, oe_at, st_at, f1_at, f1_0));
+      check(d[14] == 1'b1 && d[10] == 1'b1, $sformatf("ACQ: STATUS %h, slip or lock_lost missing", d));
+      check(drop == 0, "ACQ: ring stopped");
+      ppm = 0.0;
+      // HOLD: lock at 9.375, hold, one reference edge missing
+      reset_dut();
+      model_setup(9.375, 140.4);
+      start_loop(1, 9, 24576, 138, 16000, 1'b0, 2);
+      wait_lock(4000, n, oe_bad);
+      cycles(300);
+      reg_write(A_CTRL, 2 | CTRL_RUN);
+      cycles(20);
+      check(state == 4'(S_HOLD) && oe && locked, "HOLD with oe high not reached");
+      @(negedge clk);
+      ref_on = 1'b0; #20; ref_on = 1'b1;
+      k_back = -1; st_hold = 0; drop = 0;
+      begin
+        int kf, oa, sa;
+        kf = -1; oa = -1; sa = -1;
+        for (int i = 0; i < 20; i++) begin
+          cycles(1);
+          drop += !dco_en;
+          st_hold += (state == 4'(S_HOLD));
+          if (kf < 0 && !locked) begin kf = i; oa = oe; sa = state; end
+        end
+        check(kf >= 0 && oa == 0 && sa == S_HOLD, $sformatf("HOLD: locked fell at %0d, oe %0d, state %0d", kf, oa, sa));
+        check(drop == 0 && st_hold == 20, "HOLD: ring stopped or hold left");
+        reg_write(A_CTRL, 1 | CTRL_RUN);
+        for (int i = 0; i < 3000; i++) begin
+          cycles(1);
+          if (locked && oe && state == 4'(S_LOCKED)) begin k_back = i; break; end
+        end
+        check(k_back >= 0, "no lock after leaving hold");
+        case_end($sformatf("ACQ entered from LOCKED near the rail, F1 %0d: a missing reference edge drops locked and oe at the same edge %0d cycles later, before any F1 step, slip and lock_lost in STATUS; HOLD: the same, %0d cycles later, hold and ring kept; lock %0d cycles after leaving hold",
+                           f1_0, k_fall, kf, k_back));
+      end
     end
 
     // ---- no_x_anywhere: the X check kept on over every case above ----

@@ -98,14 +98,17 @@ module automatic tb_units;
 
   // ---------------- lock_det ----------------
   logic        ld_clear = 0, ld_en = 0, ld_acq = 1, ld_late = 0, ld_sat = 0, ld_slip = 0;
+  logic        ld_loss = 1;
   logic [23:0] ld_integ = 24'd30000;
-  logic [7:0]  ld_win = 8'd32, ld_rmax = 8'd8, ld_run;
-  logic        ld_locked, ld_long, ld_lost;
+  logic [7:0]  ld_win = 8'd32, ld_rmax = 8'd8;
+  logic [9:0]  ld_run;
+  logic        ld_locked, ld_long, ld_over, ld_lost, ld_losing;
 
   lock_det u_ld (
-    .clk, .rst_n, .clear(ld_clear), .en(ld_en), .acq_en(ld_acq), .late(ld_late),
-    .integ(ld_integ), .sat(ld_sat), .slip(ld_slip), .win(ld_win), .rmax(ld_rmax),
-    .locked(ld_locked), .long_run(ld_long), .lost(ld_lost), .run_len(ld_run)
+    .clk, .rst_n, .clear(ld_clear), .en(ld_en), .acq_en(ld_acq), .run_loss(ld_loss),
+    .late(ld_late), .integ(ld_integ), .sat(ld_sat), .slip(ld_slip), .win(ld_win),
+    .rmax(ld_rmax), .locked(ld_locked), .long_run(ld_long), .run_over(ld_over),
+    .lost(ld_lost), .losing(ld_losing), .run_len(ld_run)
   );
 
   // ---------------- lms ----------------
@@ -546,7 +549,8 @@ module automatic tb_units;
       case_end($sformatf("locked after %0d decisions (W = 32)", n_lock));
     end
 
-    // ---- lock_long_run: runs longer than R never lock; a run while locked keeps lock ----
+    // ---- lock_long_run: runs longer than R never lock; a run below 4 R while locked, or any
+    // run with run_loss low (hold, slew), keeps lock ----
     case_begin("lock_long_run");
     begin
       int n_long = 0, ever = 0;
@@ -567,16 +571,22 @@ module automatic tb_units;
       ld_acq = 1;
       for (int n = 0; n < 64; n++) begin ld_late = n % 2; tick(); end
       check(ld_locked, "no lock after alternating decisions");
-      // a run of 50 while locked: lock kept (R9), one long-run pulse
+      // a run of 31 = 4 R - 1 while locked: lock kept (R9), one long-run pulse
       n_long = 0;
-      for (int n = 0; n < 50; n++) begin ld_late = 1; tick(); if (ld_long) n_long++;
-        check(ld_locked, "lock dropped on a long run"); end
+      ld_late = 0; tick();
+      for (int n = 0; n < 31; n++) begin ld_late = 1; tick(); if (ld_long) n_long++;
+        check(ld_locked && !ld_lost, "lock dropped on a run below 4 R"); end
       check(n_long == 1, $sformatf("%0d long-run pulses in one run", n_long));
+      // a run of 50 with run_loss low: lock kept
+      ld_loss = 0;
+      for (int n = 0; n < 50; n++) begin ld_late = 0; tick();
+        check(ld_locked && !ld_lost, "lock dropped on a run with run_loss low"); end
+      ld_loss = 1;
       // saturated integral: lock lost
       ld_sat = 1; tick(); ld_sat = 0;
       check(!ld_locked && ld_lost, "saturated integral did not drop lock");
       ld_en = 0;
-      case_end("no lock with runs of 12 or in hold; lock kept over a run of 50; lost on sat");
+      case_end("no lock with runs of 12 or in hold; lock kept over a run of 31 (4 R - 1) and over a run of 50 with run_loss low; lost on sat");
     end
 
     // ---- lock_drift: alternating decisions but a drifting integral ----
@@ -595,6 +605,39 @@ module automatic tb_units;
       check(ld_locked, "no lock once the drift stopped");
       ld_en = 0;
       case_end("drift 5 LSB a window: no lock; drift 0: lock");
+    end
+
+    // ---- lock_loss_run: lock lost at the decision that makes a run 4 R long; run_over ----
+    case_begin("lock_loss_run");
+    begin
+      int at[3], n_lost, over_bad;
+      int rm[3] = '{8, 1, 255};
+      string det;
+      det = ""; over_bad = 0;
+      foreach (rm[k]) begin
+        ld_rmax = 8'(rm[k]); ld_win = 8'd32; ld_loss = 1;
+        ld_clear = 1; tick(); ld_clear = 0;
+        ld_en = 1; ld_integ = 24'd30000;
+        for (int n = 0; n < 64; n++) begin ld_late = n % 2; tick(); end
+        check(ld_locked, $sformatf("R %0d: no lock after alternating decisions", rm[k]));
+        at[k] = -1; n_lost = 0;
+        ld_late = 0; tick();
+        for (int n = 1; n <= 4 * rm[k] + 4; n++) begin
+          ld_late = 1;
+          #8;                                      // before the edge: losing is combinational
+          if (ld_losing && at[k] < 0) at[k] = n;
+          tick();
+          n_lost += ld_lost;
+          over_bad += (ld_over != (n > rm[k]));
+        end
+        check(at[k] == 4 * rm[k] && n_lost == 1 && !ld_locked,
+              $sformatf("R %0d: lost at decision %0d of the run (want %0d), %0d lost pulses",
+                        rm[k], at[k], 4 * rm[k], n_lost));
+        det = {det, $sformatf("R %0d lost at %0d; ", rm[k], at[k])};
+      end
+      check(over_bad == 0, $sformatf("run_over wrong after %0d decisions", over_bad));
+      ld_en = 0; ld_rmax = 8'd8;
+      case_end($sformatf("%srun_over high exactly on decisions beyond R", det));
     end
 
     // ---- lms_unit: sign, pairing two edges back, gear, saturation ----
