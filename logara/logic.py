@@ -114,13 +114,45 @@ def run_benches(benches: list[str] | None = None) -> list[CaseResult]:
     return results
 
 
+LISTED_MISSES = ROOT / "tb" / "listed_misses.txt"
+
+
+def listed_misses(path: Path = LISTED_MISSES) -> dict[str, str]:
+    """Cases known to fail, each with its reason (also in signoff/pending): name, then reason."""
+    out: dict[str, str] = {}
+    if not path.exists():
+        return out
+    for ln in path.read_text().splitlines():
+        if not ln.strip() or ln.startswith("#"):
+            continue
+        name, _, reason = ln.partition(" ")
+        if not reason.strip():
+            raise LogicError(f"{path}: case {name} is listed without a reason")
+        out[name] = reason.strip()
+    return out
+
+
+def tally(results: list[CaseResult], listed: dict[str, str]) -> dict[str, float]:
+    """Failures outside the listed misses, the listed cases still failing and those that pass
+    again; a listed name that no bench runs is an error."""
+    names = {c.name for c in results}
+    unknown = sorted(set(listed) - names)
+    if unknown:
+        raise LogicError(f"listed misses that no bench runs: {', '.join(unknown)}")
+    return {"failures": float(sum(not c.passed and c.name not in listed for c in results)),
+            "listed_misses": float(sum(not c.passed and c.name in listed for c in results)),
+            "listed_passing": float(sum(c.passed and c.name in listed for c in results)),
+            "cases": float(len(results))}
+
+
 def run() -> dict[str, float]:
     """The `logic` bench: failures and cases of the RTL bench (case lines to stderr)."""
     results = run_benches()
+    listed = listed_misses()
     for c in results:
-        print(f"CASE {c.name} {'PASS' if c.passed else 'FAIL'} {c.detail}", file=sys.stderr)
-    return {"failures": float(sum(not c.passed for c in results)),
-            "cases": float(len(results))}
+        mark = " (listed miss)" if c.name in listed else ""
+        print(f"CASE {c.name} {'PASS' if c.passed else 'FAIL'}{mark} {c.detail}", file=sys.stderr)
+    return tally(results, listed)
 
 
 # ---------------------------------------------------------------------------- d_cosim smoke

@@ -11,11 +11,13 @@ import numpy as np
 from logara import drive, measure, model
 from logara.loopdeck import (
     BLOCKS, FINE_CODES, N_TARGET, REF_PERIOD, STEP_CYCLE, SUPPLIES, TAIL_MAX, TMAX, Setup, Table,
-    deck_cpu, fit, run_loop)
+    choose_word, deck_cpu, fit, run_loop)
 from logara.spice import Ctx, SimError
 
 # settling runs
-SETTLE_CYCLES = 100
+SETTLE_FIRST = 8                # decisions start at this reference cycle after the start
+SETTLE_DWELL = 32               # decisions a gear (GEAR_DWELL of rtl/logara_ctrl.sv)
+SETTLE_TRACK = 32               # decisions at the tracking gear over which the hold is judged
 SETTLE_STEP = 150e-12           # phase step of the settling runs
 # transistor run: the start command is taken at R0, the divider released at R4, decisions are
 # used from R8, and with a lock window of 2 oe rises at R9; the step written at R6 meets the
@@ -29,6 +31,7 @@ TR_GEAR = 4                     # its gear: the step's response fits in the run
 TR_LOCK_WINDOW = 2
 K_STEP = STEP_CYCLE + 2         # the first judged edge that carries it
 SIGN_FLOOR = 5e-12              # detector signs are judged only beyond this error
+END_CYCLES = 3                  # the response's start and end, in judged cycles
 # make loop
 FULL_CYCLES = 100              # as the settling runs: the lock must assert and hold in it
 COUNT_WINDOW = 64               # the ring must make 600 +/- 1 cycles in the last 64
@@ -56,6 +59,65 @@ def place_start(ctx: Ctx, drv: drive.Driver, setup: Setup, table: Table) -> tupl
     pre = run_loop(ctx, drv, "start", replace(setup, step_codes=0), set(), START_CYCLES, table.params())
     e0, r_first = first_error(pre, ctx.vdd)
     return replace(setup, ref_step=e0, ref_step_after=r_first - REF_PERIOD / 4), e0
+
+
+# ---------------------------------------------------------------- the loop deck's accuracy
+ACC_CYCLES = 3         # reference cycles of the open-loop runs after the start command
+ACC_FROM = 10e-9       # ring periods read from this long after oe rises
+ACC_RELTOL = 1e-4      # the quarter-step run's reltol (the loop deck's default is 1e-3)
+
+
+def open_loop_periods(res: dict, vdd: float) -> np.ndarray:
+    """The ring's periods in an open-loop run, from ACC_FROM after its enable rose."""
+    c = res["cols"]
+    oe_up = measure.crossings(c["time"], c["v(oe)"], vdd / 2, "rise")
+    if not len(oe_up):
+        raise SimError(f"{res['name']}: oe never rose in the open-loop run")
+    ring = _edges(c, "v(dco_out)", vdd)
+    ring = ring[ring > oe_up[0] + ACC_FROM]
+    if len(ring) < 10:
+        raise SimError(f"{res['name']}: {len(ring)} ring edges to read periods from")
+    return np.diff(ring)
+
+
+def open_loop_run(ctx: Ctx, drv: drive.Driver, setup: Setup, table: Table, tag: str,
+                  tmax: float = TMAX, reltol: float | None = None) -> np.ndarray:
+    """The transistor run's deck in the open-loop test mode at the table's stored code: the
+    ring's periods."""
+    w = table.n2_w * setup.k23 + table.n3_w
+    ol = replace(setup, open_loop=True, integ=w, step_codes=0, ref_step=0.0)
+    res = run_loop(ctx, drv, tag, ol, set(BLOCKS), ACC_CYCLES, table.params(), tmax=tmax,
+                   reltol=reltol)
+    return open_loop_periods(res, ctx.vdd)
+
+
+def table_on_loop_deck(ctx: Ctx, drv: drive.Driver, setup: Setup, table: Table
+                       ) -> tuple[Setup, Table, np.ndarray, dict[str, float]]:
+    """The table's period at its stored code read on the transistor run's own deck and step
+    (open loop), and the stored word chosen again from it."""
+    p = open_loop_run(ctx, drv, setup, table, "acc")
+    t_fit = float(table.period(table.n2_w, table.n3_w, True, loop_step=True))
+    t_w = float(np.mean(p))
+    new = replace(table, t_w=t_w)
+    w = choose_word(t_w, table.d_f2, table.d_f3, setup.k23, table.n2_w, table.n3_w)
+    ps = 1e12
+    figs = {"acc_period_ps": t_w * ps, "acc_spread_ps": float(np.ptp(p)) * ps,
+            "acc_fit_table_err_ps": (t_w - t_fit) * ps, "acc_w": float(w)}
+    return replace(setup, integ=w), new, p, figs
+
+
+def deck_accuracy(p: np.ndarray, q: np.ndarray, table: Table) -> dict[str, float]:
+    """The open-loop periods at the run's step (p) against a quarter of it with reltol
+    ACC_RELTOL (q): the deck's accuracy, against the bound B it judges."""
+    ps = 1e12
+    return {"acc_period_q_ps": float(np.mean(q)) * ps,
+            "acc_step_err_ps": float(np.mean(p) - np.mean(q)) * ps,
+            "acc_spread_q_ps": float(np.ptp(q)) * ps,
+            # a reference cycle's mean period scatters by this at the run's step (the finer
+            # run shows the ring itself steady): the comparison with a table from this deck
+            "acc_cycle_noise_ps": float(np.std(p) / np.sqrt(N_TARGET)) * ps,
+            "acc_cycle_noise_q_ps": float(np.std(q) / np.sqrt(N_TARGET)) * ps,
+            "acc_periods": float(min(len(p), len(q))), "acc_b_ps": table.b * ps}
 
 
 # ---------------------------------------------------------------- analysis of a run
@@ -154,6 +216,9 @@ def transistor_figures(res: dict, vdd: float, table: Table, k_step: int = K_STEP
         raise SimError("the transistor run made no detector clock edge")
     judged_refs = ref_r[ref_r > ck[0] - REF_PERIOD / 2]
     out["ck_edges_per_ref"] = np.sum(ck < ref_r[-1] + REF_PERIOD / 2) / max(1, len(judged_refs))
+    # exactly one detector edge within half a reference period of each judged reference edge
+    per_ref = [int(np.sum(np.abs(ck - r) < REF_PERIOD / 2)) for r in judged_refs]
+    out["ck_cycles_not_one"] = float(sum(n != 1 for n in per_ref))
     # divider: ring edges between divider edges against 8 + p written a reference cycle earlier
     p_at = lambda tt: sum(_level(c, f"v(p_{i})", tt, vdd).astype(int) << i for i in range(3))
     checked = errors = 0
@@ -182,6 +247,13 @@ def transistor_figures(res: dict, vdd: float, table: Table, k_step: int = K_STEP
     after = np.flatnonzero(idx >= k_step)      # idx counts cycles from the start edge
     out["error_after_step_ps"] = float(err[after[0]] * 1e12) if after.size else float("nan")
     out["error_last_ps"] = float(err[-1] * 1e12)
+    # the response: its largest error over the last END_CYCLES against the first after the step
+    e_step = np.abs(err[after[:END_CYCLES]]) if after.size else np.array([])
+    e_end = np.abs(err[-END_CYCLES:])
+    out["error_step_max_ps"] = float(e_step.max() * 1e12) if e_step.size else float("nan")
+    out["error_end_max_ps"] = float(e_end.max() * 1e12)
+    out["error_shrinks"] = float(bool(e_step.size) and after.size >= 2 * END_CYCLES
+                                 and e_end.max() < e_step.max() and e_end.max() <= TAIL_MAX)
     # fine word: the decision on the edge at R_k sets the codes after R_(k+1); a late edge
     # must shorten the period (moves under 2 F3 LSB can be sigma-delta dither: not judged)
     n2, n3 = fine_counts(c, ref_r + 5e-9, vdd)
@@ -204,6 +276,7 @@ def transistor_figures(res: dict, vdd: float, table: Table, k_step: int = K_STEP
     if not diffs:
         raise SimError("no reference cycle with ring edges to compare with the table")
     out["period_err_ps"] = float(np.mean(diffs) * 1e12)
+    out["period_err_max_ps"] = float(np.max(np.abs(diffs)) * 1e12)
     out["b_ps"] = table.b * 1e12
     out.update(power_figures(c, ref_r, vdd))
     out["sim_ns"] = (t_stop - t[0]) * 1e9
@@ -236,17 +309,26 @@ def power_figures(c: dict, ref_r: np.ndarray, vdd: float) -> dict[str, float]:
 MIN_CHECKED = {"count_checked": 6, "sign_checked": 3, "fine_checked": 1}
 
 
-def decide(settle: list[dict[str, float]], tr: dict[str, float]) -> float:
+def decide(settle: list[dict[str, float]], tr: dict[str, float], acc: dict[str, float]) -> float:
     """`locked`: every settling run locked, and the transistor run's checks all hold, each on
-    enough cycles to judge (an undecided check is a failure)."""
+    enough cycles to judge (an undecided check is a failure): divider counts, detector signs,
+    fine moves, one detector edge a reference cycle, an error that shrinks after the step and
+    ends within TAIL_MAX, and the ring's period within B of the table at every cycle, judged
+    only where the comparison's own error is under B/2: the table's period comes from this deck
+    at this step, so its step error cancels, and what is left is the scatter of a cycle's
+    mean period at the step, which the quarter-step run shows to be the simulator's."""
     if not settle or not all(s["locked"] == 1 for s in settle):
         return 0.0
     for key, need in MIN_CHECKED.items():
         if tr[key] < need:
             return 0.0
-    if tr["count_errors"] or tr["sign_errors"] or tr["fine_wrong"]:
+    if tr["count_errors"] or tr["sign_errors"] or tr["fine_wrong"] or tr["ck_cycles_not_one"]:
         return 0.0
-    return float(abs(tr["period_err_ps"]) <= tr["b_ps"])
+    if tr["error_shrinks"] != 1:
+        return 0.0
+    if not acc["acc_cycle_noise_ps"] < tr["b_ps"] / 2:
+        return 0.0
+    return float(tr["period_err_max_ps"] <= tr["b_ps"])
 
 
 # ---------------------------------------------------------------- the bench
@@ -262,8 +344,14 @@ def settle_run(ctx: Ctx, setup: Setup, table: Table, offset: float, tag: str,
     times B, the converter as fitted, the detector with its offset measured on transistors."""
     f = model.fit_from_table(replace(table, shift=shift_b * table.b), offset)
     s = model.place_start(ctx, f, model.start_from_setup(setup), f"{tag}_start")
-    res = model.run_model(ctx, f, s, SETTLE_CYCLES, tag)
-    return model_settle_figures(res, ctx.vdd)
+    res = model.run_model(ctx, f, s, settle_cycles(setup.gear), tag)
+    return model_settle_figures(res, ctx.vdd, SETTLE_TRACK)
+
+
+def settle_cycles(gear: int) -> int:
+    """A settling run's reference cycles: until the gear has reached the tracking gear (0) and
+    made SETTLE_TRACK decisions there."""
+    return SETTLE_FIRST + SETTLE_DWELL * gear + SETTLE_TRACK
 
 
 def model_settle_figures(res: dict, vdd: float, window: int = HOLD_MIN) -> dict[str, float]:
@@ -410,24 +498,30 @@ def run(ctx: Ctx) -> dict[str, float]:
     """The loop bench at this corner."""
     drv = drive.measure(ctx)
     setup, table, figs = fit(ctx, drv)
+    setup, table, p_acc, f_acc = table_on_loop_deck(ctx, drv, setup, table)
+    figs.update(f_acc)
     setup, e0 = place_start(ctx, drv, setup, table)
     figs["start_error_model_ps"] = e0 * 1e12
     if os.environ.get(FULL_RUN_VARIABLE) == "1":
         figs.update(full_run(ctx, drv, setup, table))
         return figs
     settle_setup = replace(setup, step_codes=int(round(SETTLE_STEP / table.dtc_lsb)))
-    # two workers: the transistor run on one; the detector's offset and the settling runs on
-    # the model's deck on the other; the model on the transistor run's step at the end
+    # two workers: the transistor run on one; the detector's offset, the settling runs on the
+    # model's deck and the deck's quarter-step run on the other; the model on the transistor
+    # run's step at the end
 
-    def offset_and_settle():
+    def offset_settle_accuracy():
         off = model.bbpd_offset(ctx, drv)
-        return off, [(tag, settle_run(ctx, settle_setup, table, off, tag, sh)) for tag, sh in SHIFTS]
+        settle = [(tag, settle_run(ctx, settle_setup, table, off, tag, sh)) for tag, sh in SHIFTS]
+        q = open_loop_run(ctx, drv, setup, table, "acc_q", TMAX / 4, ACC_RELTOL)
+        return off, settle, deck_accuracy(p_acc, q, table)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         fut_t = pool.submit(transistor_run, ctx, drv, setup, table)
-        fut_s = pool.submit(offset_and_settle)
+        fut_s = pool.submit(offset_settle_accuracy)
         tr, e_tr = fut_t.result()
-        offset, settle = fut_s.result()
+        offset, settle, acc = fut_s.result()
+    figs.update(acc)
     for tag, f in settle:
         figs.update({f"{tag}_{k}": v for k, v in f.items()})
     figs["settle_on_model"] = 1.0      # converter and detector as fitted, not transistors
@@ -437,7 +531,8 @@ def run(ctx: Ctx) -> dict[str, float]:
     figs["tr_ngspice_cpu_s"] = deck_cpu(["tr"])
     figs["settle_ngspice_cpu_s"] = deck_cpu(["start", "bbpd"] + [t + x for t, _ in SHIFTS for x in ("", "_start")])
     figs["model_ngspice_cpu_s"] = deck_cpu(["model_place", "model", "model_floor", "model_kp2"])
-    figs["locked"] = decide([f for _, f in settle], tr)
+    figs["acc_ngspice_cpu_s"] = deck_cpu(["acc", "acc_q"])
+    figs["locked"] = decide([f for _, f in settle], tr, acc)
     figs["power_mw"] = tr["power_mw"]
     return figs
 
@@ -461,11 +556,12 @@ def full_run(ctx: Ctx, drv: drive.Driver, setup: Setup, table: Table) -> dict[st
 
 
 def main(argv: list[str]) -> int:
-    """Development entry: python3 -m logara.loop settle|tr|start, under signoff's variables."""
-    import sys
+    """Development entry: python3 -m logara.loop [settle] [acc] [tr], under signoff's variables."""
     ctx = Ctx.from_env()
     drv = drive.measure(ctx)
     setup, table, figs = fit(ctx, drv)
+    setup, table, p_acc, f_acc = table_on_loop_deck(ctx, drv, setup, table)
+    figs.update(f_acc)
     setup, e0 = place_start(ctx, drv, setup, table)
     figs["start_error_model_ps"] = e0 * 1e12
     if "settle" in argv:
@@ -473,6 +569,9 @@ def main(argv: list[str]) -> int:
         off = model.bbpd_offset(ctx, drv)
         for tag, sh in SHIFTS:
             figs.update({f"{tag}_{k}": v for k, v in settle_run(ctx, st, table, off, tag, sh).items()})
+    if "acc" in argv:
+        q = open_loop_run(ctx, drv, setup, table, "acc_q", TMAX / 4, ACC_RELTOL)
+        figs.update(deck_accuracy(p_acc, q, table))
     if "tr" in argv:
         tr, e_tr = transistor_run(ctx, drv, setup, table)
         figs.update({f"tr_{k}": v for k, v in tr.items()})

@@ -34,7 +34,7 @@ STEP_CYCLE = 6                  # a phase step is sampled at this reference edge
 # Register map (rtl/regs.sv)
 R_CTRL, R_NINT, R_FRAC, R_BAND, R_F1, R_INTEG, R_GAIN, R_KP, R_KI = range(9)
 R_LOCKW, R_LOCKR, R_K23, R_MU, R_STATUS, R_DTC_OFFSET, R_GEAR = range(9, 16)
-MODE_FRAC = 1
+MODE_FRAC, MODE_OPEN = 1, 3
 CTRL_START, CTRL_COMMIT, CTRL_RUN, CTRL_LMS = 1 << 2, 1 << 3, 1 << 4, 1 << 5
 
 
@@ -55,11 +55,17 @@ class Setup:
     step_codes: int = 0         # converter offset written at STEP_CYCLE (a phase step)
     ref_step: float = 0.0       # the reference's one phase step (s) ...
     ref_step_after: float = 1.0  # ... on every edge after this time (s)
+    open_loop: bool = False     # open-loop test mode: W from INTEG, the loop not closed
 
 
 # ---------------------------------------------------------------- digital stimulus
 def register_writes(setup: Setup) -> list[tuple[int, int]]:
-    """The register writes that set up a start from stored codes, in order."""
+    """The register writes that set up a start from stored codes (or the open-loop test at
+    them), in order."""
+    if setup.open_loop:
+        return [(R_NINT, N_INT), (R_FRAC, FRAC), (R_CTRL, MODE_FRAC | CTRL_COMMIT),
+                (R_BAND, setup.band), (R_F1, setup.f1), (R_INTEG, setup.integ),
+                (R_GAIN, setup.gain), (R_K23, setup.k23), (R_CTRL, MODE_OPEN | CTRL_RUN)]
     return [
         (R_NINT, N_INT), (R_FRAC, FRAC), (R_CTRL, MODE_FRAC | CTRL_COMMIT),
         (R_BAND, setup.band), (R_F1, setup.f1), (R_INTEG, setup.integ), (R_GAIN, setup.gain),
@@ -73,9 +79,13 @@ SETUP_PERIOD = 2e-9    # reference period while the registers are written (see r
 EDGE = 50e-12          # the reference's 0-100 % edge
 
 
+OPEN_FAST = 4          # fast cycles after the writes of an open-loop run: OFF to OPEN
+
+
 def n_setup(setup: Setup) -> int:
-    """Fast reference cycles: all register writes but the last (the start command)."""
-    return len(register_writes(setup))
+    """Fast reference cycles: all register writes but the last (the start command); in an
+    open-loop run also the sequencer's way to OPEN, so that the ring starts early."""
+    return len(register_writes(setup)) + (OPEN_FAST if setup.open_loop else 0)
 
 
 def ref_rise(k: int, ks: int) -> float:
@@ -178,7 +188,7 @@ SUPPLIES = ("dco", "mmd", "dtc", "pd", "buf")
 
 
 def loop_deck(ctx: Ctx, drv: drive.Driver, setup: Setup, transistor: set[str], cycles: int,
-              tmax: float, extra: list[str] = ()) -> tuple[str, float, str]:
+              tmax: float, extra: list[str] = (), reltol: float | None = None) -> tuple[str, float, str]:
     """The loop deck body, the time of the start command's reference edge, the stimulus file."""
     vdd = ctx.vdd
     stim, t_start = source_file(setup)
@@ -271,7 +281,7 @@ def loop_deck(ctx: Ctx, drv: drive.Driver, setup: Setup, transistor: set[str], c
     if "outbuf" in transistor:
         vecs += ["v(clk_out)", "v(oe)"]
     vecs += list(extra)
-    L.append(".options method=trap bypass=1 klu")
+    L.append(".options method=trap bypass=1 klu" + (f" reltol={reltol:g}" if reltol else ""))
     L.append(f".tran {tmax:.3e} {t_stop:.6e}")
     L.append(".control")
     # XSPICE devices make ngspice force trtol to 1; the fits that set the stored codes run
@@ -296,13 +306,13 @@ def loop_deck(ctx: Ctx, drv: drive.Driver, setup: Setup, transistor: set[str], c
 
 def run_loop(ctx: Ctx, drv: drive.Driver, name: str, setup: Setup, transistor: set[str],
              cycles: int, params: dict[str, float], tmax: float = TMAX,
-             extra: list[str] = ()) -> dict:
+             extra: list[str] = (), reltol: float | None = None) -> dict:
     """Build, compile and run one loop deck; return its record and run data."""
     folder = ctx.dir / name
     folder.mkdir(parents=True, exist_ok=True)
     behav = {b for b in ("dco", "mmd", "dtc", "bbpd") if b not in transistor}
     compile_logic(folder, behav, params)
-    body, t_start, stim = loop_deck(ctx, drv, setup, transistor, cycles, tmax, extra)
+    body, t_start, stim = loop_deck(ctx, drv, setup, transistor, cycles, tmax, extra, reltol)
     (folder / "stim.txt").write_text(stim)
     (folder / "loop.txt").unlink(missing_ok=True)
     levels = ["dco", "logara"] if transistor else []

@@ -663,10 +663,16 @@ def cycle_errors(res: dict) -> dict[int, float]:
 START_CYCLES = 8     # reference cycles of the run that times a start from stored codes
 
 
+def ck_edges(rec: dict) -> np.ndarray:
+    """The converter's edges from the model's phase: where phi - base - cj - dj/tp rises through
+    zero, the phase linear between time points (dco.va bounds its step ahead of each)."""
+    e = rec["v(phi)"] - rec["v(base)"] - rec["v(cj)"] - rec["v(dj)"] / np.maximum(rec["v(tp)"], 1e-3)
+    return measure.crossings(rec["time"], e, 0.0, "rise")
+
+
 def place_start(ctx: Ctx, f: Fit, s: Start, name: str) -> Start:
-    """A start from stored codes: time the first converter edge in a short run and step the
-    reference once before it onto that edge. The loop bench's settling runs read their first
-    judged error 60 to 200 ps off after it (doc/failures.md)."""
+    """A start from stored codes: time the first converter edge in a short run from the model's
+    phase and step the reference once before it onto that edge."""
     res = run_model(ctx, f, s, START_CYCLES, name)
     rec = res["rec"]
     rel = measure.crossings(rec["time"], rec["v(a_1)"], 0.5, "fall")      # the divider's reset
@@ -674,7 +680,7 @@ def place_start(ctx: Ctx, f: Fit, s: Start, name: str) -> Start:
     if not len(rel):
         raise SimError("the start-up run never released the divider")
     arm = res["rises"][res["rises"] + REF_PERIOD / 2 > rel[0]][0] + REF_PERIOD / 2
-    ck = measure.crossings(rec["time"], rec["v(ck)"], ctx.vdd / 2, "rise")
+    ck = ck_edges(rec)
     ck = ck[ck > arm]
     if not len(ck):
         raise SimError("the start-up run made no converter edge to time")

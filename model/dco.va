@@ -43,12 +43,13 @@ module dco(en, rst, g2, tp, cn, cj, dj, phi, base, fdiv, pre, adv, ck, late, clk
         V(ck) <+ vdd * s(e / w);
         V(late) <+ vdd * s(-e / wl);
         V(clk2) <+ vdd * min(max(V(g2), 0.0), 1.0) * s(sin(3.14159265358979 * (p - V(base))) / wc);
-        // ---- steps: half the time to the next divider edge or clk2 edge, so that the edge
-        // is resolved (the others are levels until the logic answers, and the detector is
-        // sampled at the reference's breakpoint)
+        // ---- steps: half the time to the next divider, converter or clk2 edge, so that the
+        // edge is resolved (the others are levels until the logic answers, and the detector
+        // is sampled at the reference's breakpoint)
         u = p - V(base);
         dist = 1e3;
         if (x < 0.0) dist = -x;
+        if (e < 0.0) dist = min(dist, -e);
         if (V(g2) > 0.5) dist = min(dist, 1.0 - (u - floor(u)));
         if (ren > 0.5)
             $bound_step(1e-12 * max(hstep, 0.5 * dist * t * 1e3));

@@ -55,7 +55,8 @@ def test_failed_command_raises(tmp_path):
 def test_run_sums_cases(monkeypatch):
     fake = parse_output(_text("logic_bench_ok.txt"), "ok")
     monkeypatch.setattr(logic, "run_benches", lambda benches=None: fake)
-    assert logic.run() == {"failures": 1.0, "cases": 3.0}
+    monkeypatch.setattr(logic, "listed_misses", lambda: {})
+    assert logic.run() == {"failures": 1.0, "listed_misses": 0.0, "listed_passing": 0.0, "cases": 3.0}
 
 
 def test_missing_source_raises(tmp_path):
@@ -167,3 +168,21 @@ def test_check_cosim_catches_dtc_at_rising_edge():
 def test_check_cosim_catches_wrong_carries():
     with pytest.raises(LogicError, match="carries"):
         check_cosim(*_synthetic(carries=(2, 5)))
+
+
+def test_listed_misses_are_counted_apart(tmp_path):
+    listed = tmp_path / "listed.txt"
+    listed.write_text("# case reason\nslow_case the fine step outgrows the rail zone\n")
+    misses = logic.listed_misses(listed)
+    assert misses == {"slow_case": "the fine step outgrows the rail zone"}
+    res = [logic.CaseResult("a", True, ""), logic.CaseResult("slow_case", False, ""),
+           logic.CaseResult("b", False, "")]
+    out = logic.tally(res, misses)
+    assert out == {"failures": 1.0, "listed_misses": 1.0, "listed_passing": 0.0, "cases": 3.0}
+    out = logic.tally([logic.CaseResult("a", True, ""), logic.CaseResult("slow_case", True, "")], misses)
+    assert out["failures"] == 0 and out["listed_passing"] == 1
+    with pytest.raises(logic.LogicError):
+        logic.tally([logic.CaseResult("a", True, "")], misses)
+    listed.write_text("no_reason\n")
+    with pytest.raises(logic.LogicError):
+        logic.listed_misses(listed)

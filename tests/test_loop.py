@@ -109,9 +109,13 @@ TABLE = loop.Table(band=5, f1=2, t_w=loopdeck.T_TARGET, n2_w=16, n3_w=8, d_f2=3.
                    t_first=2e-9, mmd_td=0.28e-9, mmd_first=9, dtc_td0=0.44e-9, dtc_lsb=2.4e-12)
 
 
-def _transistor_record(ring_error=0.0, cycles=15, wrong_count=False, wrong_sign=False):
+def _transistor_record(ring_error=0.0, cycles=15, wrong_count=False, wrong_sign=False,
+                       all_inverted=False, drift_ps=0.0, extra_ck=None):
     """A transistor-run record: ring, divider, detector, codes and supplies that obey the
-    checks, with the ring's period ring_error off the table's."""
+    checks, with the ring's period ring_error off the table's: the timing error alternates
+    +-20 ps and carries a 100 ps step at loop.K_STEP that halves each cycle, plus drift_ps a
+    cycle; all_inverted flips every decision; extra_ck adds a detector edge 4 ns after that
+    cycle's."""
     dt = 5e-12
     t_start = 100e-9
     t_stop = t_start + cycles * loop.REF_PERIOD
@@ -127,7 +131,13 @@ def _transistor_record(ring_error=0.0, cycles=15, wrong_count=False, wrong_sign=
     fdiv_r = ring_r[idx] + TABLE.mmd_td
     ck_r = fdiv_r + 1.5e-9
     errs = np.array([20e-12 if k % 2 == 0 else -20e-12 for k in range(len(ck_r))])
+    # judged cycle j of ck_r is the run's cycle j + 1 (the first reference edge is the start)
+    kk = np.arange(len(ck_r)) + 1
+    errs = errs + np.where(kk >= loop.K_STEP, 100e-12 * 0.5 ** (kk - loop.K_STEP), 0.0)
+    errs = errs + drift_ps * 1e-12 * kk
     ref_r = ck_r - errs                            # the reference judges each ck edge
+    if extra_ck is not None:
+        ck_r = np.sort(np.append(ck_r, ck_r[extra_ck] + 4e-9))
     cols = {"time": t}
     cols["v(ref)"] = _square(t, np.concatenate([[t_start], ref_r]), 10e-9)
     cols["v(dco_out)"] = _square(t, ring_r, per / 2)
@@ -146,7 +156,7 @@ def _transistor_record(ring_error=0.0, cycles=15, wrong_count=False, wrong_sign=
     late = np.zeros(t.size)
     for k in range(len(ref_r)):
         sign = errs[k] > 0
-        late[seg == k + 1] = 1.8 * (sign != (wrong_sign and k == 4))
+        late[seg == k + 1] = 1.8 * (sign != ((wrong_sign and k == 4) or all_inverted))
     cols["v(late)"] = late
     # F3 alternates 9 and 7 around the mid code: after a late edge the period shortens
     n3 = np.full(t.size, 8)
@@ -162,6 +172,7 @@ def _transistor_record(ring_error=0.0, cycles=15, wrong_count=False, wrong_sign=
 
 
 SETTLED = [{"locked": 1.0}] * 3
+ACC = {"acc_cycle_noise_ps": 0.1}
 
 
 def test_transistor_checks_hold_on_a_clean_record():
@@ -169,30 +180,57 @@ def test_transistor_checks_hold_on_a_clean_record():
     assert out["count_errors"] == 0 and out["count_checked"] >= 8
     assert out["sign_errors"] == 0 and out["sign_checked"] >= 10
     assert out["fine_wrong"] == 0 and out["fine_checked"] >= 8
-    assert abs(out["period_err_ps"]) < 0.05
+    # the record's ring holds its period while F3 moves: the table reads it up to one F3 step off
+    assert abs(out["period_err_ps"]) < TABLE.d_f3 * 1e12
     assert out["power_mw"] == pytest.approx(5 * 1.8, rel=1e-3)
     assert out["clk_out_edges_per_ref"] == pytest.approx(9.375, abs=0.2)
-    assert loop.decide(SETTLED, out) == 1.0
+    assert loop.decide(SETTLED, out, ACC) == 1.0
 
 
 def test_a_table_three_ps_off_is_not_locked():
     out = loop.transistor_figures(_transistor_record(ring_error=3e-12), 1.8, TABLE)
-    assert out["period_err_ps"] == pytest.approx(3.0, abs=0.1)
-    assert loop.decide(SETTLED, out) == 0.0
+    assert out["period_err_ps"] == pytest.approx(3.0, abs=TABLE.d_f3 * 1e12)
+    assert loop.decide(SETTLED, out, ACC) == 0.0
 
 
 def test_a_wrong_count_or_sign_is_not_locked():
     out = loop.transistor_figures(_transistor_record(wrong_count=True), 1.8, TABLE)
-    assert out["count_errors"] >= 1 and loop.decide(SETTLED, out) == 0.0
+    assert out["count_errors"] >= 1 and loop.decide(SETTLED, out, ACC) == 0.0
     out = loop.transistor_figures(_transistor_record(wrong_sign=True), 1.8, TABLE)
-    assert out["sign_errors"] == 1 and loop.decide(SETTLED, out) == 0.0
+    assert out["sign_errors"] == 1 and loop.decide(SETTLED, out, ACC) == 0.0
+
+
+def test_an_inverted_detector_is_not_locked():
+    out = loop.transistor_figures(_transistor_record(all_inverted=True), 1.8, TABLE)
+    assert out["sign_errors"] >= 10 and loop.decide(SETTLED, out, ACC) == 0.0
+
+
+def test_a_drifting_error_is_not_locked():
+    """An error that grows 20 ps a cycle neither shrinks after the step nor ends within 50 ps."""
+    out = loop.transistor_figures(_transistor_record(drift_ps=20.0), 1.8, TABLE)
+    assert out["error_shrinks"] == 0 and out["error_end_max_ps"] > 50
+    assert loop.decide(SETTLED, out, ACC) == 0.0
+
+
+def test_two_detector_edges_in_a_cycle_are_not_locked():
+    out = loop.transistor_figures(_transistor_record(extra_ck=6), 1.8, TABLE)
+    assert out["ck_cycles_not_one"] >= 1 and loop.decide(SETTLED, out, ACC) == 0.0
+
+
+def test_the_largest_period_error_and_the_decks_accuracy_decide():
+    out = loop.transistor_figures(_transistor_record(), 1.8, TABLE)
+    assert out["period_err_max_ps"] < out["b_ps"] and out["error_shrinks"] == 1
+    # one cycle's period off by more than B: not locked, whatever the mean
+    assert loop.decide(SETTLED, dict(out, period_err_max_ps=1.5 * out["b_ps"]), ACC) == 0.0
+    # a deck whose cycle means scatter by B/2 or more cannot judge at B
+    assert loop.decide(SETTLED, out, {"acc_cycle_noise_ps": out["b_ps"] / 2}) == 0.0
 
 
 def test_decide_needs_every_settling_run_and_enough_cycles():
     out = loop.transistor_figures(_transistor_record(), 1.8, TABLE)
-    assert loop.decide([{"locked": 1.0}, {"locked": 0.0}, {"locked": 1.0}], out) == 0.0
-    assert loop.decide([], out) == 0.0
-    assert loop.decide(SETTLED, dict(out, sign_checked=2.0)) == 0.0
+    assert loop.decide([{"locked": 1.0}, {"locked": 0.0}, {"locked": 1.0}], out, ACC) == 0.0
+    assert loop.decide([], out, ACC) == 0.0
+    assert loop.decide(SETTLED, dict(out, sign_checked=2.0), ACC) == 0.0
 
 
 def _settle_record(cycles=100, lock_at=40, drop_at=None, lose_tick=False, ck_offset=3e-12):

@@ -61,6 +61,37 @@ def test_divider_edges_are_the_phase_crossings(tmp_path):
     assert np.diff(expect) == pytest.approx(np.array(ratios) * T_NS * 1e-9, abs=0.01e-12)
 
 
+def test_converter_edges_are_the_phase_crossings(tmp_path):
+    """ck rises where phase - base - cj - dj/T crosses zero, within 0.1 ps, the step bounded
+    ahead of it as ahead of the divider's edges (design review R33)."""
+    model.compile_dco(tmp_path)
+    t_rel = 10.0                                    # ns; the base holds from here
+    judged = [14, 23, 33, 42, 51]                   # counts of the judged edges
+    delays = [0.41, 1.37, 0.88, 2.05, 0.63]         # ns, the converter's delay of each
+    # cj and dj move on half a cycle after each judged edge's crossing
+    t_ch = [t_rel + (c + dj / T_NS + 0.5) * T_NS for c, dj in zip(judged, delays)]
+    cj = f"PWL(0 {judged[0]} " + " ".join(f"{t:.4f}n {a} {t + 0.01:.4f}n {b}" for t, a, b in
+                                          zip(t_ch[:-1], judged[:-1], judged[1:])) + ")"
+    dj = f"PWL(0 {delays[0]} " + " ".join(f"{t:.4f}n {a} {t + 0.01:.4f}n {b}" for t, a, b in
+                                          zip(t_ch[:-1], delays[:-1], delays[1:])) + ")"
+    t_stop = t_rel + (judged[-1] + 4) * T_NS
+    deck = (f"* converter edges\nVen en 0 PWL(0 0 1n 0 1.01n 1)\n"
+            f"Vrst rst 0 PWL(0 1 {t_rel}n 1 {t_rel + 0.01}n 0)\n"
+            f"Vcn cn 0 1000\nVcj cj 0 {cj}\nVdj dj 0 {dj}\n" + _model()
+            + f".tran 1n {t_stop}n 0 2n\n.control\npre_osdi dco.osdi\nrun\nset wr_singlescale\n"
+            "set wr_vecnames\nwrdata r.txt v(phi) v(base) v(cj) v(dj) v(tp) v(ck)\n.endc\n.end\n")
+    d = _ngspice(tmp_path, deck, "r.txt")
+    t, phi, base, cjv, djv, tp, ck = d.T
+    rec = {"time": t, "v(phi)": phi, "v(base)": base, "v(cj)": cjv, "v(dj)": djv, "v(tp)": tp}
+    from_phase = model.ck_edges(rec)
+    edges = measure.crossings(t, ck, VDD / 2, "rise")
+    assert len(edges) == len(judged) == len(from_phase)
+    assert np.max(np.abs(edges - from_phase)) < 0.1e-12
+    # and each edge is its count of periods plus its delay after the one before
+    expect = np.diff([(c * T_NS + dj) * 1e-9 for c, dj in zip(judged, delays)])
+    assert np.diff(from_phase) == pytest.approx(expect, abs=0.01e-12)
+
+
 def test_decision_is_the_sign_at_the_reference_edge(tmp_path):
     """The decision the deck's flop takes is the sign of the phase error at the reference's
     breakpoint, down to 0.05 ps (the model bench's sampling)."""

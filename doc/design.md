@@ -357,7 +357,7 @@ nodes, `clk2` at index 24 and `fdiv` at 25 (`logara/ctrl_ports.py`).
 | `frac_acc` | 16-bit first-order accumulator. `p` carries the next cycle's carry |
 | `dtc_map` | code = clamp((g·acc >> 20) + DTC_OFFSET, 0, 2303), launched on the falling edge |
 | `lms` | sign-sign trim of the DTC gain g, each decision paired with the residue that coded its edge |
-| `lock_det` | lock over a window of decisions. Loss of lock only on a saturated integral or a counted slip |
+| `lock_det` | lock over a window of decisions. Lock is lost on a saturated integral, a counted slip or a run of 4 × LOCK_R equal decisions with the loop closed (not in hold, nor in the slew after it); `oe` falls at the same edge |
 | `ref_mon` | reference edges counted in each divider cycle: a lost reference, and cycle slips with their direction |
 
 **Fine map in tracking.** F1 stays frozen. f2 = min(⌊Wint / K23⌋, 32) and
@@ -389,8 +389,16 @@ once in 8 decisions. A bang-bang detector alone pulls in only a small frequency 
 the reference monitor's slips also act: each slip moves the integral by 2·K23 << (gear/2)
 F3 LSBs towards the reference (a divider cycle with no reference edge means the ring is fast)
 and kicks the gear back to 4. Acquisition ends at gear 0 after 32 decisions with no F1 step,
-no slip and no run of equal decisions longer than LOCK_R. F1 then freezes and tracking
-starts. In the RTL bench (run of 2026-12-22, its behavioural ring and detector) a start from
+no slip and no run of equal decisions longer than LOCK_R (`quiet` clears on every decision
+of a run beyond LOCK_R). F1 then freezes and tracking starts. An F1 step taken in acquisition
+drops lock and `oe` at that edge: an F1 step other than the logic's K12 · K23 F3 LSBs makes the
+phase run away by over 100 ps a cycle (RTL bench case `f1_step_large_after_lock`: the true F1
+step 45 % above the logic's, `oe` low two cycles before the error passed 200 ps, lock back in
+4625 cycles); the ring keeps running. An integral within 1/8 of a rail with F1 at its end on
+that side for 64 decisions means the band cannot reach the target: band search runs again,
+and a second such failure without a lock between ends in FAIL with cause 4 (cases
+`commit_9375_to_10`, `rail_watchdog_fail`). The F1 step is still the logic's constant K12 = 18
+F2 steps, not measured (`signoff/pending`, `review_R35`). In the RTL bench (run of 2026-12-22, its behavioural ring and detector) a start from
 reset at N = 9.375 locks 431 cycles (8.6 µs) after RUN, band search included (case
 `lock_from_reset`). It takes as long with the coarse, F1 and F3 steps measured at tt, ss and
 ff, the reset gains, and targets up to half a band from a mid-fine period (case
@@ -472,7 +480,7 @@ Read page 1 (CTRL[7] = 1). Other addresses read as on page 0.
 | 5 | [15:0] the integral now, integer part in F3 LSBs |
 | 6 | [15:0] the DTC gain g now |
 | 7 | [9:0] the last count of band search or of an open-loop measurement |
-| 15 | [1:0] the cause of `err_cal`: 1 target outside every band, 2 no count from the ring, 3 LMS gain at a rail |
+| 15 | [2:0] the cause of `err_cal`: 1 target outside every band, 2 no count from the ring, 3 LMS gain at a rail, 4 the fine range cannot reach the target after a second band search |
 
 Commit check. Only the pair is checked: N_INT must be 8..12, and 12 needs FRAC = 0. An invalid
 pair refuses the whole commit and sets `err_pair`, and the active pair stays. To go from 9.375
@@ -484,7 +492,7 @@ to 12.0, write N_INT = 12, then FRAC = 0, then commit (RTL bench cases `commit_p
 | mode | what runs |
 |---|---|
 | integer | α = 0. The DTC code is DTC_OFFSET alone and the LMS is off |
-| fractional | accumulator, DTC cancellation, and the LMS when `lms_en` is set |
+| fractional | accumulator, DTC cancellation, and the LMS when `lms_en` is set. A change between integer and fractional takes effect as a ratio commit: re-acquisition at gear 7 with `oe` low until lock returns (case `integer_mode_in_lock`) |
 | hold | integral, W, gain and F1/F2 frozen. The ΣΔ keeps dithering F3. Divider and accumulator run. The lock detector reports but never declares lock. Leaving hold slews the drifted phase on the proportional path alone at gear 4 (the integral and the gear stay until the first decision of the other sign), then tracks from the held codes. A hold entered during band search stops the ring. A hold entered during band search or the first acquisition keeps `oe` low and runs band search again on leaving |
 | open-loop test | codes from the registers (W = INTEG, F1 live), `oe` high. A BAND write goes through stop, change, start. CTRL measure counts `clk2` over 24 cycles with `oe` low and the ring stopped before the count is read, then returns to OPEN |
 
@@ -495,12 +503,12 @@ to 12.0, write N_INT = 12, then FRAC = 0, then commit (RTL bench cases `commit_p
 | 2 | LOAD: band and F1 loaded at the edge entering it (from the registers, or after a search the search's band and F1 = 2), then INTEG (or mid-range W) and GAIN | stopped | 0 |
 | 3 | START: divider in reset, then the gear is loaded (GEAR, 7 after a search, 4 after a lost reference) | running | 0 |
 | 4 | TRACK: loop closed, F1 frozen. The first 3 decisions after the divider starts are not used. A slip, a committed ratio or the integral within 1/8 of a rail that F1 can relieve goes to ACQ | running | 0 |
-| 5 | LOCKED: as TRACK. Loss of lock (saturated integral or slip) goes back to TRACK. A committed ratio or the integral near a rail goes to ACQ. A long run of equal decisions kicks the gear up and keeps lock | running | 1 |
+| 5 | LOCKED: as TRACK. Loss of lock (saturated integral, slip, or a run of 4 × LOCK_R equal decisions) goes back to TRACK with `oe` low. A committed ratio or mode, or the integral near a rail, goes to ACQ. A run longer than LOCK_R kicks the gear up to 3 (a 0.1 ns reference step keeps lock; a 1 ns step drops it and the ring runs on: case `phase_step`) | running | 1 |
 | 6 | HOLD: mode 2, or a lost reference | running, or stopped when entered from BSEARCH | 1 only after a lock with the present band and ratio, and with the reference present |
 | 7 | STOP: one cycle before every stop of a running ring | running | 0 |
 | 8, 9, 10 | OL_LOAD, OL_START, OPEN: open-loop test | stopped, running, running | 1 in OPEN |
-| 11 | ACQ: loop closed, F1 live, slips move the integral. Entered after band search (gear 7), on a ratio commit (gear 7), near a rail or on a slip in TRACK (gear 4). Ends at gear 0 after 32 quiet decisions | running | 1 only if entered from LOCKED and lock holds |
-| 12 | FAIL: a calibration that cannot succeed (target outside every band, no count, LMS gain at a rail). STATUS err_cal and its cause are set. Leaves on `run` = 0 or start_stored | stopped | 0 |
+| 11 | ACQ: loop closed, F1 live, slips move the integral. Entered after band search (gear 7), on a ratio or mode commit (gear 7), near a rail or on a slip in TRACK (gear 4). Ends at gear 0 after 32 quiet decisions. Near a rail with F1 at its end for 64 decisions: band search again (then FAIL, cause 4) | running | 1 only if entered from LOCKED, lock holds and F1 has not stepped |
+| 12 | FAIL: a calibration that cannot succeed (target outside every band, no count, LMS gain at a rail, a fine range that cannot reach the target twice). STATUS err_cal and its cause are set. Leaves on `run` = 0 or start_stored | stopped | 0 |
 | 13 | OL_MEAS: the open-loop count | trial | 0 |
 
 Coarse codes change only while `dco_en` and `oe` have been low for a whole cycle: at the edge
