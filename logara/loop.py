@@ -63,27 +63,31 @@ def place_start(ctx: Ctx, drv: drive.Driver, setup: Setup, table: Table) -> tupl
 
 # ---------------------------------------------------------------- the loop deck's accuracy
 ACC_CYCLES = 3         # reference cycles of the open-loop runs after the start command
-ACC_FROM = 10e-9       # ring periods read from this long after oe rises
+ACC_FROM = 10e-9       # ring periods read from this long after oe rises ...
+ACC_LOW_FROM = 6e-9    # ... and with oe low from this long after the cycle before it began
 ACC_RELTOL = 1e-4      # the quarter-step run's reltol (the loop deck's default is 1e-3)
 
 
-def open_loop_periods(res: dict, vdd: float) -> np.ndarray:
-    """The ring's periods in an open-loop run, from ACC_FROM after its enable rose."""
+def open_loop_periods(res: dict, vdd: float) -> tuple[np.ndarray, np.ndarray]:
+    """The ring's periods in an open-loop run: with oe low in the reference cycle before oe
+    rose (OL_START), and with oe high from ACC_FROM after it rose."""
     c = res["cols"]
     oe_up = measure.crossings(c["time"], c["v(oe)"], vdd / 2, "rise")
     if not len(oe_up):
         raise SimError(f"{res['name']}: oe never rose in the open-loop run")
     ring = _edges(c, "v(dco_out)", vdd)
-    ring = ring[ring > oe_up[0] + ACC_FROM]
-    if len(ring) < 10:
-        raise SimError(f"{res['name']}: {len(ring)} ring edges to read periods from")
-    return np.diff(ring)
+    low = ring[(ring > oe_up[0] - REF_PERIOD + ACC_LOW_FROM) & (ring < oe_up[0])]
+    high = ring[ring > oe_up[0] + ACC_FROM]
+    if len(high) < 10 or len(low) < 4:
+        raise SimError(f"{res['name']}: {len(low)} ring edges with oe low and {len(high)} with "
+                       "oe high to read periods from")
+    return np.diff(low), np.diff(high)
 
 
 def open_loop_run(ctx: Ctx, drv: drive.Driver, setup: Setup, table: Table, tag: str,
-                  tmax: float = TMAX, reltol: float | None = None) -> np.ndarray:
+                  tmax: float = TMAX, reltol: float | None = None) -> tuple[np.ndarray, np.ndarray]:
     """The transistor run's deck in the open-loop test mode at the table's stored code: the
-    ring's periods."""
+    ring's periods with oe low, then high."""
     w = table.n2_w * setup.k23 + table.n3_w
     ol = replace(setup, open_loop=True, integ=w, step_codes=0, ref_step=0.0)
     res = run_loop(ctx, drv, tag, ol, set(BLOCKS), ACC_CYCLES, table.params(), tmax=tmax,
@@ -93,16 +97,19 @@ def open_loop_run(ctx: Ctx, drv: drive.Driver, setup: Setup, table: Table, tag: 
 
 def table_on_loop_deck(ctx: Ctx, drv: drive.Driver, setup: Setup, table: Table
                        ) -> tuple[Setup, Table, np.ndarray, dict[str, float]]:
-    """The table's period at its stored code read on the transistor run's own deck and step
-    (open loop), and the stored word chosen again from it."""
-    p = open_loop_run(ctx, drv, setup, table, "acc")
+    """The table's period at its stored code, and the enable's shift, read on the transistor
+    run's own deck and step (open loop), and the stored word chosen again from them."""
+    low, p = open_loop_run(ctx, drv, setup, table, "acc")
     t_fit = float(table.period(table.n2_w, table.n3_w, True, loop_step=True))
     t_w = float(np.mean(p))
-    new = replace(table, t_w=t_w)
+    shift = float(np.mean(low)) - t_w
+    new = replace(table, t_w=t_w, oe_low_step=shift)
     w = choose_word(t_w, table.d_f2, table.d_f3, setup.k23, table.n2_w, table.n3_w)
     ps = 1e12
     figs = {"acc_period_ps": t_w * ps, "acc_spread_ps": float(np.ptp(p)) * ps,
-            "acc_fit_table_err_ps": (t_w - t_fit) * ps, "acc_w": float(w)}
+            "acc_fit_table_err_ps": (t_w - t_fit) * ps, "acc_w": float(w),
+            "acc_oe_low_ps": shift * ps, "acc_fit_oe_low_ps": table.oe_low_step * ps,
+            "acc_low_periods": float(len(low))}
     return replace(setup, integ=w), new, p, figs
 
 
@@ -513,8 +520,10 @@ def run(ctx: Ctx) -> dict[str, float]:
     def offset_settle_accuracy():
         off = model.bbpd_offset(ctx, drv)
         settle = [(tag, settle_run(ctx, settle_setup, table, off, tag, sh)) for tag, sh in SHIFTS]
-        q = open_loop_run(ctx, drv, setup, table, "acc_q", TMAX / 4, ACC_RELTOL)
-        return off, settle, deck_accuracy(p_acc, q, table)
+        q_low, q = open_loop_run(ctx, drv, setup, table, "acc_q", TMAX / 4, ACC_RELTOL)
+        acc = deck_accuracy(p_acc, q, table)
+        acc["acc_oe_low_q_ps"] = (float(np.mean(q_low)) - float(np.mean(q))) * 1e12
+        return off, settle, acc
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         fut_t = pool.submit(transistor_run, ctx, drv, setup, table)
@@ -570,7 +579,7 @@ def main(argv: list[str]) -> int:
         for tag, sh in SHIFTS:
             figs.update({f"{tag}_{k}": v for k, v in settle_run(ctx, st, table, off, tag, sh).items()})
     if "acc" in argv:
-        q = open_loop_run(ctx, drv, setup, table, "acc_q", TMAX / 4, ACC_RELTOL)
+        _, q = open_loop_run(ctx, drv, setup, table, "acc_q", TMAX / 4, ACC_RELTOL)
         figs.update(deck_accuracy(p_acc, q, table))
     if "tr" in argv:
         tr, e_tr = transistor_run(ctx, drv, setup, table)

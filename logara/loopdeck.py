@@ -79,12 +79,13 @@ SETUP_PERIOD = 2e-9    # reference period while the registers are written (see r
 EDGE = 50e-12          # the reference's 0-100 % edge
 
 
-OPEN_FAST = 4          # fast cycles after the writes of an open-loop run: OFF to OPEN
+OPEN_FAST = 3          # fast cycles after the writes of an open-loop run: OFF to OL_START
 
 
 def n_setup(setup: Setup) -> int:
     """Fast reference cycles: all register writes but the last (the start command); in an
-    open-loop run also the sequencer's way to OPEN, so that the ring starts early."""
+    open-loop run also the sequencer's way to OL_START, so that the ring starts early and runs
+    one 50 MHz cycle with oe low before OPEN raises it."""
     return len(register_writes(setup)) + (OPEN_FAST if setup.open_loop else 0)
 
 

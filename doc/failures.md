@@ -287,6 +287,30 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   ff the model's response does not settle within the band. Not mended: `signoff/pending`, key
   `logara:spec:model_agreement`.
 
+- **The transistor run's 20 ps step reads the ring 1 % long, with picoseconds of scatter.**
+  The transistor run's own deck held open loop at the stored code read the ring's period
+  2136.68 ps at tt and 2134.46 ps at ff with a 20 ps step, 2114.42 and 2098.98 ps at 5 ps and
+  reltol 1e-4: 22.3 and 35.5 ps long; its periods scattered 3.47 and 9.62 ps (peak to peak) at
+  20 ps against 0.04 and 0.16 ps at 5 ps, so the scatter is the simulator's, and a reference
+  cycle's mean scatters 0.24 / 0.75 ps against B/2 = 0.38 / 0.32 ps (development runs of the
+  loop bench's accuracy decks at tt and ff, 2026-12-23). The enable's shift as the fit's decks
+  read it at 20 ps (+3.05 / -0.76 / -9.20 ps at tt / ss / ff) is the same artefact: 5 ps reads
+  it under 0.06 ps. Fix, in part: the table's period comes from the transistor run's own deck
+  at its own step, so the 1 % cancels, and `locked` judges the period at B only where a
+  cycle's mean is accurate to B/2. A transistor run at 5 ps would take about four times its
+  763 to 1132 s of CPU. Not mended at ff: `signoff/pending`, key `logara:spec:lock`.
+- **LMS started 5 % off the fit was still moving after 5120 cycles** (model bench at tt, MU 1:
+  the window means 0.27 % apart, against 0.1 %), so the spur run would be made again at 15360
+  cycles. Fix: MU 4, as the benches write the register: converged in 21.7 µs at tt, 95.9 % of
+  the offset removed, spur -50.4 dBc (model bench at tt on the tree of e75207f, 2026-12-23).
+- **An F1 step 45 % larger than the logic's, near a rail, makes F1 hunt** (RTL bench case
+  `f1_step_large_near_rail`, 2026-12-23): the step is wider than the gap between the two
+  near-rail zones, so each F1 step lands in the other zone; once the error reaches half a
+  reference period the divider edge takes the previous cycle's converter code and the lock
+  detector declares a false lock at about 9 ns. Not mended: the case is a listed miss
+  (`tb/listed_misses.txt`, `signoff/pending`); the same step away from a rail locks again
+  (`f1_step_large_after_lock`).
+
 ## Blocks (from the blocks bench's development runs at tt, ss and ff)
 ### Coarse ring (dco_coarse)
 - **Steps at group boundaries 25 % larger** (126 ps against 101 ps): s1 is shared by the six
