@@ -373,49 +373,83 @@ Runs named in the table:
    * - R31
      - The loop deck's time step is coarser than the bound it checks
      - high
-     - Not built yet
-     - The loop bench's accuracy figure
-     - not run yet (``review_R31``)
+     - The loop bench runs the transistor run's own deck open loop at the stored code, at its
+       20 ps step and at 5 ps with reltol 1e-4, each at every corner. The table's period at the
+       stored code and the enable's shift come from the 20 ps run, so the step's error is
+       common to the table and the transistor run; the 5 ps run shows how much of the 20 ps
+       run's scatter is the simulator's (``logara/loop.py``, ``table_on_loop_deck``,
+       ``deck_accuracy``)
+     - The loop bench prints ``acc_step_err_ps`` (20 ps against 5 ps), ``acc_spread_ps`` and
+       ``acc_spread_q_ps``, ``acc_cycle_noise_ps`` (a reference cycle's mean at 20 ps) against
+       ``acc_b_ps``; ``locked`` judges the period at B only where ``acc_cycle_noise_ps`` is under
+       B/2
+     - RESULT_R31
    * - R32
      - ``locked`` can read 1 on a transistor run that drifts
      - high
-     - Not built yet
-     - The 3 ps table case, an inverted detector sign and a 20 ps-a-cycle drift must read 0
-     - not run yet (``review_R32``)
+     - ``locked`` also needs exactly one ``ck`` edge within half a reference period of each
+       judged reference edge, the largest error over the last three judged cycles under the
+       largest over the first three after the step and within 50 ps, and every cycle's mean
+       period within B of the table (not only the mean over the run)
+     - ``tests/test_loop.py``: a table 3 ps off, a detector sign inverted in every cycle, an
+       error drifting 20 ps a cycle and a second ``ck`` edge in a cycle each read 0; a cycle
+       beyond B and a deck whose cycle means scatter by B/2 read 0
+     - RESULT_R32
    * - R33
      - The settling runs start 60 to 200 ps off and are judged before the tracking gear
      - high
-     - Not built yet
-     - A unit test of the model's ``ck`` edges against its phase within 0.1 ps
-     - not run yet (``review_R33``)
+     - ``model/dco.va`` bounds its step ahead of the converter's edge as ahead of the
+       divider's; the start is placed from the model's phase (``model.ck_edges``); a settling
+       run lasts until the gear has come down to the tracking gear and made 32 decisions there
+       (8 + 32 × the start gear + 32 cycles), and the hold is judged over those 32
+     - ``tests/test_model.py``: the model's ``ck`` edges against the times its phase gives
+       within 0.1 ps
+     - RESULT_R33
    * - R34
      - The agreement figure measures the table's frequency error over three cycles
      - high
-     - Not built yet
+     - Not built yet: the model still runs at the table's period, over the three-step window
      - Rows ``model_agreement``, ``model_kp_doubled``, ``model_floor`` at every corner
-     - Loop bench at tt on a6306c9: 24.5 % (``logara:spec:model_agreement``)
+     - RESULT_R34
    * - R35
      - Lock and ``oe`` stay high through nanoseconds of error; the F1 step is fixed at 16 F2
        steps
      - high
-     - Partly: the logic's nominal F1 step is 18 F2 steps, as the rebuilt F1 cells measure
-       (18.0 to 18.7); lock falling on long runs and a measured F1 step are not built
-     - The RTL case of the review
-     - not run yet (``review_R35``); model bench at ss: no lock at N = 9.375
-       (``logara:spec:lock_time``)
+     - Lock falls on a run of 4 × LOCK_R equal decisions with the loop closed, on a slip, and
+       at an F1 step taken in acquisition; ``oe`` falls at the same edge; ``quiet`` clears on
+       every decision of a run beyond LOCK_R; a long run kicks the gear to 3
+       (``rtl/lock_det.sv``, ``rtl/seq.sv``). The F1 step is the logic's constant 18 F2 steps
+       (the rebuilt cells measure 18.0 to 18.7), not measured from the codes
+     - RTL bench ``lock_loss_run``, ``lock_fall_long_run``, ``f1_step_large_after_lock``,
+       ``f1_step_large_near_rail``, ``lost_drops_oe_acq_hold``, ``phase_step``
+     - RTL bench (2026-12-23): pass, but for ``f1_step_large_near_rail``, a listed miss
+       (``tb/listed_misses.txt``, ``rtl_f1_step_large_near_rail``): with the F1 step 45 %
+       large, near a rail F1 hunts and the error reaches half a period. With it 45 % large
+       after lock, ``oe`` fell 2 cycles before the error passed 200 ps and lock came back in
+       4625 cycles. The measured F1 step: not built (``review_R35``)
    * - R36
      - A ratio change beyond the fine range hangs; a mode write changes the ratio with ``oe``
        high
      - high
-     - Not built yet
-     - Both RTL cases
-     - not run yet (``review_R36``)
+     - A change between integer and fractional mode is a commit (``rtl/regs.sv``). An integral
+       within 1/8 of a rail with F1 at its end for 64 decisions runs band search again; a
+       second time without a lock ends in FAIL with cause 4 (``rtl/seq.sv``)
+     - RTL bench ``commit_9375_to_10``, ``commit_9375_to_12``, ``integer_mode_in_lock``,
+       ``rail_watchdog_fail``
+     - RTL bench (2026-12-23): pass. 9.375 to 10 locks 842 cycles after the commit, to 12 in
+       590, integer mode in 1775 (each with a band search), ``oe`` low until then; a target
+       out of every band's reach ends in FAIL, cause 4, after two searches
    * - R37
      - LMS starts at its answer
      - high
-     - Not built yet
-     - A planted LMS that never moves must fail ``spur`` or the convergence figure
-     - not run yet (``review_R37``)
+     - The spur run starts the gain 5 % above the fit with MU 4, prints the time LMS takes to
+       come within a fifth of that offset of its end, the end gain against the fit and the
+       share of the offset removed, and reads the spur only after that convergence
+       (``logara/model.py``, ``spur_run``)
+     - The project's row ``lms_converged`` (at least 75 % of the offset removed);
+       ``tests/test_model_lms.py``: a model run with the LMS bit off keeps its gain and fails
+       that bound
+     - RESULT_R37
    * - R38
      - The filter is set for neither 1.5 MHz nor a modelled jitter
      - medium

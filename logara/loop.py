@@ -205,7 +205,8 @@ def fine_counts(c: dict, times: np.ndarray, vdd: float) -> tuple[np.ndarray, np.
     return np.asarray(n2), np.asarray(n3)
 
 
-def transistor_figures(res: dict, vdd: float, table: Table, k_step: int = K_STEP) -> dict[str, float]:
+def transistor_figures(res: dict, vdd: float, table: Table, k_step: int = K_STEP,
+                       offset: float = 0.0) -> dict[str, float]:
     """The transistor run's checks: divider counts, detector signs, fine word moves, the ring's
     period against the table; and the supply power over whole cycles with clk_out toggling."""
     c = res["cols"]
@@ -241,15 +242,16 @@ def transistor_figures(res: dict, vdd: float, table: Table, k_step: int = K_STEP
         checked += 1
         errors += int(n != want)
     out["count_checked"], out["count_errors"] = float(checked), float(errors)
-    # detector: its decision against the measured ck - ref error
+    # detector: its decision against the measured ck - ref error less its offset (its flip)
     idx, err = judged_errors(ref_r, ck)
     if len(idx) < 3:
         raise SimError(f"only {len(idx)} reference edges judged a detector edge")
     late_all = _level(c, "v(late)", ref_r + 15e-9, vdd)
     late = late_all[idx]
-    judged = np.abs(err) > SIGN_FLOOR
+    err_d = err - offset
+    judged = np.abs(err_d) > SIGN_FLOOR
     out["sign_checked"] = float(judged.sum())
-    out["sign_errors"] = float(np.sum(judged & (late != (err > 0))))
+    out["sign_errors"] = float(np.sum(judged & (late != (err_d > 0))))
     out["start_error_ps"] = float(err[0] * 1e12)
     after = np.flatnonzero(idx >= k_step)      # idx counts cycles from the start edge
     out["error_after_step_ps"] = float(err[after[0]] * 1e12) if after.size else float("nan")
@@ -268,7 +270,7 @@ def transistor_figures(res: dict, vdd: float, table: Table, k_step: int = K_STEP
     tab = table.period(n2, n3, _level(c, "v(oe)", ref_r + 5e-9, vdd), loop_step=True)
     moves = np.diff(table.period(n2, n3))      # moves[k]: codes after R_(k+1) minus after R_k
     fine_checked = fine_wrong = 0
-    for k, e in zip(idx, err):
+    for k, e in zip(idx, err_d):
         if abs(e) <= SIGN_FLOOR or k >= len(moves) or abs(moves[k]) < 1.5 * table.d_f3:
             continue
         fine_checked += 1
@@ -396,12 +398,13 @@ def tr_setup(setup: Setup, table: Table) -> Setup:
                    step_codes=int(round(TR_STEP / table.dtc_lsb)))
 
 
-def transistor_run(ctx: Ctx, drv: drive.Driver, setup: Setup,
-                   table: Table) -> tuple[dict[str, float], dict[int, float]]:
-    """The transistor run's figures and its ck - ref error by cycle."""
+def transistor_run(ctx: Ctx, drv: drive.Driver, setup: Setup, table: Table,
+                   offset: float) -> tuple[dict[str, float], dict[int, float]]:
+    """The transistor run's figures (decisions judged against the detector's offset) and its
+    ck - ref error by cycle."""
     res = run_loop(ctx, drv, "tr", tr_setup(setup, table), set(BLOCKS), TR_CYCLES, table.params(),
                    extra=[f"v({n})" for n in FINE_CODES])
-    return transistor_figures(res, ctx.vdd, table), cycle_errors(res, ctx.vdd)
+    return transistor_figures(res, ctx.vdd, table, offset=offset), cycle_errors(res, ctx.vdd)
 
 
 def cycle_errors(res: dict, vdd: float) -> dict[int, float]:
@@ -517,8 +520,9 @@ def run(ctx: Ctx) -> dict[str, float]:
     # model's deck and the deck's quarter-step run on the other; the model on the transistor
     # run's step at the end
 
-    def offset_settle_accuracy():
-        off = model.bbpd_offset(ctx, drv)
+    off = model.bbpd_offset(ctx, drv)
+
+    def settle_and_accuracy():
         settle = [(tag, settle_run(ctx, settle_setup, table, off, tag, sh)) for tag, sh in SHIFTS]
         q_low, q = open_loop_run(ctx, drv, setup, table, "acc_q", TMAX / 4, ACC_RELTOL)
         acc = deck_accuracy(p_acc, q, table)
@@ -526,8 +530,8 @@ def run(ctx: Ctx) -> dict[str, float]:
         return off, settle, acc
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        fut_t = pool.submit(transistor_run, ctx, drv, setup, table)
-        fut_s = pool.submit(offset_settle_accuracy)
+        fut_t = pool.submit(transistor_run, ctx, drv, setup, table, off)
+        fut_s = pool.submit(settle_and_accuracy)
         tr, e_tr = fut_t.result()
         offset, settle, acc = fut_s.result()
     figs.update(acc)
@@ -582,9 +586,10 @@ def main(argv: list[str]) -> int:
         _, q = open_loop_run(ctx, drv, setup, table, "acc_q", TMAX / 4, ACC_RELTOL)
         figs.update(deck_accuracy(p_acc, q, table))
     if "tr" in argv:
-        tr, e_tr = transistor_run(ctx, drv, setup, table)
+        off = model.bbpd_offset(ctx, drv)
+        tr, e_tr = transistor_run(ctx, drv, setup, table, off)
         figs.update({f"tr_{k}": v for k, v in tr.items()})
-        figs.update(model_agreement(ctx, setup, table, e_tr, model.bbpd_offset(ctx, drv)))
+        figs.update(model_agreement(ctx, setup, table, e_tr, off))
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
     return 0

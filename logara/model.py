@@ -578,6 +578,10 @@ def lock_run(ctx: Ctx, f: Fit, s: Start, name: str = "lock", cycles: int = LOCK_
 class LmsMoving(SimError):
     """The LMS gain still moved by more than G_DRIFT_MAX between the spur windows."""
 
+    def __init__(self, text: str, drift: float = float("nan")):
+        super().__init__(text)
+        self.drift = drift
+
 
 def spur_windows(res: dict, n: float) -> dict[str, float]:
     """The worst harmonic of fref/64 over the last SPUR_WINDOWS windows of a run that ended in
@@ -590,7 +594,7 @@ def spur_windows(res: dict, n: float) -> dict[str, float]:
     edges = np.append(edges, rises[-1] + REF_PERIOD / 2)
     drift = lms_drift(tr, edges)
     if drift > G_DRIFT_MAX:
-        raise LmsMoving(f"LMS gain still moving in the spur windows ({drift * 100:.3f} %)")
+        raise LmsMoving(f"LMS gain still moving in the spur windows ({drift * 100:.3f} %)", drift)
     spurs = [spur_dbc(at(rec, "v(phi)", rises[(rises >= a) & (rises < b)]), n)
              for a, b in zip(edges[:-1], edges[1:])]
     worst, h, _ = max(spurs, key=lambda x: x[0])
@@ -708,7 +712,15 @@ def run(ctx: Ctx, cold: bool = True) -> dict[str, float]:
             s_lock, s_spur = (p.result() for p in placed)
         fl = pool.submit(lock_run, ctx, f, s_lock)
         fs = pool.submit(spur_run, ctx, f, s_spur, g_fit)
-        lk, sp = fl.result(), fs.result()
+        lk = fl.result()
+        try:
+            sp = fs.result()
+        except LmsMoving as err:
+            # no spur after convergence to print: the lock figures stand, the spur rows read
+            # nothing and fail
+            print(f"# model: no spur figure: {err}", flush=True)
+            sp = {"spur_lms_moving_pct" if math.isfinite(err.drift) else "spur_lms_unconverged":
+                  err.drift * 100 if math.isfinite(err.drift) else 1.0, "sec_per_us": 0.0}
     figs["cold_start"] = float(cold)
     if not cold:
         lk["lock_time_stored_us"] = lk.pop("lock_time_us")

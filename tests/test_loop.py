@@ -462,3 +462,11 @@ def test_choose_word_from_the_tables_code():
     f2, f3 = divmod(w, 8)
     t = loopdeck.T_TARGET - 2.8e-12 + (f2 - 18) * 3.4e-12 + (f3 - 4) * 0.44e-12
     assert abs(t - loopdeck.T_TARGET) <= 0.22e-12 and f2 == 18 + 1
+
+
+def test_decisions_are_judged_against_the_detectors_offset():
+    """The record's detector flips at 0 ps: judged as if it flipped at +30 ps, its late
+    decisions at +20 ps read wrong; at its own offset they read right."""
+    rec = _transistor_record()
+    assert loop.transistor_figures(rec, 1.8, TABLE, offset=0.0)["sign_errors"] == 0
+    assert loop.transistor_figures(rec, 1.8, TABLE, offset=30e-12)["sign_errors"] >= 3

@@ -541,17 +541,23 @@ own corner on transistors and runs the whole PLL from reset with the RTL in the 
   edge, the converter's output and `clk2` are steep continuous functions of the phase minus the
   counts the logic sets; the detector's decision is the sign of the error at the reference's
   edge, with the converter's table and the detector's offset. No judged edge passes an
-  adc_bridge; the time step follows the divider's edges, not the ring's.
+  adc_bridge; the time step is bounded ahead of the divider's and the converter's edges, not
+  the ring's, so `ck` crosses where the phase says within 0.1 ps (test of `model.ck_edges`).
 - **Logic** (`model/model_top.sv` around `rtl/logara_cosim.sv`, Icarus under d_cosim): the RTL
   as it is, the divider's counts with the one-cycle ratio latency, and the period T(codes) and
   the converter's delay as numbers from the fitted tables.
 - **Figures.** `lock_time_us` at N = 9.375 from reset, band search included: the later of the
   lock flag rising and holding to the end and the timing error staying within 50 ps, with no
   cycle slip after it. `spur_dbc` at N = 9 + 1/64 (FRAC 1024): 5120 reference cycles from
-  reset, then the worst harmonic of 781.25 kHz in the phase over the last three windows of 512
-  cycles (bins of 97.7 kHz, eight between harmonics), once the LMS gain's window means lie
-  within 0.1 % of the last; a run whose gain still moves is made again at 15360 cycles. In a
-  15360-cycle run at tt the gain stayed within 0.06 % of its start from lock on. No noise
+  reset with the converter gain started 5 % above the fitted 16·T/LSB and LMS at MU 4, then the
+  worst harmonic of 781.25 kHz in the phase over the last three windows of 512 cycles (bins of
+  97.7 kHz, eight between harmonics), once the LMS gain has come within a fifth of its start's
+  offset from where it ends before those windows begin and its window means lie within 0.1 %
+  of the last; a run whose gain still moves is made again at 15360 cycles. Beside it: the time
+  from reset to that convergence (`spur_lms_converge_us`), the end gain against the fit
+  (`spur_lms_gain_err_pct`) and the share of the start's offset LMS removed
+  (`spur_lms_removed_pct`, the project's row `lms_converged`: at least 75 %). A model run with
+  the LMS bit off keeps its gain, and so fails that row (`tests/test_model_lms.py`). No noise
   source is in the model yet, so its runs are deterministic.
 
 - **Agreement with the transistor loop** (loop bench, `logara/loop.py`, `model_agreement`).
@@ -570,11 +576,12 @@ own corner on transistors and runs the whole PLL from reset with the RTL in the 
 - **Settling runs** (loop bench, `logara/loop.py`, `settle_run`). The loop bench's three
   settling runs are runs of this model's deck, with the loop bench's own table as the ring
   (as fitted, and shifted by +B and -B), its converter line and its detector offset measured on
-  transistors beside them: from the stored codes, placed by the model's start-up run, a 150 ps
-  step written at cycle 6, 100 reference cycles, lock window 32. A run locks when the flag rises and holds to
-  the end for at least 16 cycles, every timing error over those cycles is within 50 ps, no
-  reference cycle has other than one divider edge, and every decision has the sign of the
-  error. About 5 s a run.
+  transistors beside them: from the stored codes, placed by the model's start-up run (its first
+  converter edge timed from the model's phase), a 150 ps step written at cycle 6, lock window 32,
+  until the gear has come down to the tracking gear and made 32 decisions there (8 + 32 × the
+  start gear + 32 cycles). A run locks when the flag rises and holds over those last 32
+  decisions, every timing error over them is within 50 ps, no reference cycle has other than
+  one divider edge, and every decision has the sign of the error. About 7 s a run.
 
 ## Not built
 
