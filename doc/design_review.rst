@@ -383,7 +383,10 @@ Runs named in the table:
        ``acc_spread_q_ps``, ``acc_cycle_noise_ps`` (a reference cycle's mean at 20 ps) against
        ``acc_b_ps``; ``locked`` judges the period at B only where ``acc_cycle_noise_ps`` is under
        B/2
-     - RESULT_R31
+     - Sign-off run of d5b3d9f (clean clone, 2026-12-23), tt / ss / ff: the 20 ps step reads
+       the ring 22.2 / 11.1 / 34.4 ps long against 5 ps; a cycle's mean scatters 0.36 / 0.18 /
+       1.65 ps at 20 ps (0.01 / 0.01 / 0.02 ps at 5 ps) against B/2 = 0.38 / 0.46 / 0.32 ps:
+       the check at B stands at tt and ss, not at ff (``logara:spec:lock``)
    * - R32
      - ``locked`` can read 1 on a transistor run that drifts
      - high
@@ -394,7 +397,9 @@ Runs named in the table:
      - ``tests/test_loop.py``: a table 3 ps off, a detector sign inverted in every cycle, an
        error drifting 20 ps a cycle and a second ``ck`` edge in a cycle each read 0; a cycle
        beyond B and a deck whose cycle means scatter by B/2 read 0
-     - RESULT_R32
+     - pytest: pass. Sign-off run of d5b3d9f: ``locked`` 1 / 0 / 0 at tt / ss / ff; at ss the
+       error over the last three cycles is 60.2 ps (over 50 ps), at ff the deck cannot judge B
+       and a cycle's period lies 6.5 ps from the table (``logara:spec:lock``)
    * - R33
      - The settling runs start 60 to 200 ps off and are judged before the tracking gear
      - high
@@ -404,13 +409,15 @@ Runs named in the table:
        (8 + 32 × the start gear + 32 cycles), and the hold is judged over those 32
      - ``tests/test_model.py``: the model's ``ck`` edges against the times its phase gives
        within 0.1 ps
-     - RESULT_R33
+     - pytest: pass. Sign-off run of d5b3d9f: the settling runs (136 to 168 cycles) locked at
+       cycle 71.1 at 0, +B and -B at every corner and held within 10.9 ps
    * - R34
      - The agreement figure measures the table's frequency error over three cycles
      - high
      - Not built yet: the model still runs at the table's period, over the three-step window
      - Rows ``model_agreement``, ``model_kp_doubled``, ``model_floor`` at every corner
-     - RESULT_R34
+     - Sign-off run of d5b3d9f: 13.8 % at tt, floor 1.0 %, Kp doubled 88.9 %; no figure at ss
+       and ff (``logara:spec:model_agreement``, ``review_R34``)
    * - R35
      - Lock and ``oe`` stay high through nanoseconds of error; the F1 step is fixed at 16 F2
        steps
@@ -449,7 +456,10 @@ Runs named in the table:
      - The project's row ``lms_converged`` (at least 75 % of the offset removed);
        ``tests/test_model_lms.py``: a model run with the LMS bit off keeps its gain and fails
        that bound
-     - RESULT_R37
+     - pytest: pass. Sign-off run of d5b3d9f: 87.0 / 94.8 % removed at tt / ss, converged
+       21.7 / 42.1 µs after reset, end gain 0.65 / -0.26 % from the fit, spur -41.6 / -46.6 dBc;
+       at ff LMS still moved 0.119 % after 15360 cycles: no figure (``logara:spec:spur``,
+       ``logara:spec:lms_converged``)
    * - R38
      - The filter is set for neither 1.5 MHz nor a modelled jitter
      - medium
@@ -471,15 +481,19 @@ Runs named in the table:
      - Every bench prints ``bench_seconds``, ``bench_cpu_s``, ``bench_ngspice_cpu_s``,
        ``bench_circuit_ns`` and ``bench_core_wait_s``; ``.ci/run`` prints its minutes and
        core-minutes
-     - ``.ci/run`` on a clean clone of 0631930 (8 cores, empty HOME, 2026-12-23): 31 minutes
-       and 165.7 core-minutes, SIGNOFF OPEN; within 60 minutes and 300 core-minutes. Before
+     - ``.ci/run`` on a clean clone of d5b3d9f (8 cores, empty HOME, 2026-12-23): 29 minutes
+       and 180.6 core-minutes, SIGNOFF OPEN; of 0631930: 31 minutes and 165.7 core-minutes;
+       within 60 minutes and 300 core-minutes. Before
        the core limit: 66 minutes and 346.4 core-minutes on 1a12661, 78 minutes and 429.7
        core-minutes on b104992
    * - R40
      - Documents lag the runs
      - medium
-     - Partly: the ring's figures in ``doc/design.md`` and the README from the runs of
-       6e6943b; the converter's, divider's and model's sections not yet
+     - Partly: the README's results table and the loop and model sections from the sign-off
+       run of d5b3d9f; the ring's figures in ``doc/design.md`` from the runs of 6e6943b; the
+       converter's, divider's and model's sections of ``doc/design.md`` not yet. The loop deck,
+       fits and registers in ``logara/loopdeck.py``, which the loop and model benches import;
+       one-line headers; pending keys for the layout fault and the runs of R3, R6, R9 and R23
      - Read at the next review
      - ``review_R40``
    * - R41

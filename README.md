@@ -48,10 +48,9 @@ is listed, with its reason, in `signoff/pending`.
 
 ## Results
 
-The block rows' figures come from `signoff sim signoff/logara.toml blocks dco --corner C
---samples 0` on commit 6e6943b (2026-12-23, "runs of 6e6943b"), equal to the sign-off run of
-78214c1 (section Sign-off) to the digits given; the loop, model, divider and converter rows
-and the mismatch samples come from that sign-off run. "16 samples"
+Every figure of the table comes from the sign-off run of d5b3d9f (section Sign-off, a clean
+clone, 2026-12-23); the block rows read the same to the digits given in the runs of 6e6943b
+and the sign-off runs of 78214c1 and 0300254. "16 samples"
 is the worst of the 16 mismatch samples at tt (for duty, their spread). Rows marked open are in
 `signoff/pending` with their reasons.
 
@@ -68,12 +67,13 @@ is the worst of the 16 mismatch samples at tt (for duty, their spread). Rows mar
 | converter INL after gain trim | ≤ 8 ps | 1.35 | 2.19 | 1.98 | 6.76 | met |
 | converter fine span over its tap (the project's row `dtc_span`) | 0.95 to 1.05 | 1.024 | 1.034 | 0.959 | | met |
 | converter fine codes' INL (the project's row `dtc_fine_inl`) | ≤ 1 ps | 0.40 | 0.40 | 0.45 | | met |
-| RTL bench failures / cases | 0 / ≥ 10 | 0 / 61 | | | | met |
-| loop locks at 468.75 MHz (transistor loop bench) | 1 | 1 | 1 | 0 | | open (missed at ff) |
+| RTL bench failures / cases | 0 / ≥ 10 | 0 / 70 (and one listed miss) | | | | met |
+| loop locks at 468.75 MHz (settling runs on the model's deck and the transistor run) | 1 | 1 | 0 | 0 | | open (missed at ss and ff) |
 | supply power at 468.75 MHz, buffer included (transistors) | ≤ 24 mW | 3.56 | | | | met |
-| lock from reset, band search included (model) | ≤ 30 µs | 8.87 | no lock in 40.23 µs | 8.31 | | open (missed at ss) |
-| worst fractional spur at 9 + 1/64 after LMS (model) | ≤ -35 dBc | -53.0 | -41.7 | -51.4 | | met |
-| model against transistor loop after a phase step (share of the step) | ≤ 20 % | 24.5 | no figure | no figure | | open |
+| lock from reset, band search included (model) | ≤ 30 µs | 8.77 | 21.59 | 8.31 | | met |
+| worst fractional spur at 9 + 1/64 after LMS (model) | ≤ -35 dBc | -41.6 | -46.6 | no figure (LMS still moving) | | open at ff |
+| LMS removes the 5 % start offset (the project's row `lms_converged`) | ≥ 75 % | 87.0 | 94.8 | no figure | | open at ff |
+| model against transistor loop after a phase step (share of the step) | ≤ 20 % | 13.8 | no figure | no figure | | open |
 | integrated jitter 10 kHz to 25 MHz | ≤ 15 ps | not built | | | | open |
 | logic flow: slack, DRC, LVS, antennas | | not built | | | | open |
 
@@ -106,9 +106,9 @@ from development runs alone on the machine the same day:
 | `mmd` | ratios 8 to 12, `clk2`, the top frequency, a restart | `mmd_clk2` | 68 s |
 | `bbpd` | the timing sweep, re-arm, power | none (printed) | 17 s (development run) |
 | `outbuf` | runts and the enable's phases with the real divider load; duty at 20 ps against 5 ps | none (printed) | about 150 s (runs of 6e6943b) |
-| `loop` | fit, three settling runs on the model's deck, 18 reference cycles on transistors, the model on the same step | `lock`, `lock_typical`, `power`, `model_*` | 1156 s |
-| `model` | fit, lock from reset, the spur run | `lock_time`, `spur` | 453 s |
-| `logic` | the RTL bench (61 cases) | `logic_*` | 51 s of Icarus |
+| `loop` | fit, the transistor deck open loop at 20 and 5 ps, three settling runs on the model's deck, 18 reference cycles on transistors, the model on the same step | `lock`, `lock_typical`, `power`, `model_*` | 1627 s (d5b3d9f) |
+| `model` | fit, lock from reset, the spur run | `lock_time`, `spur`, `lms_converged` | 449 s (d5b3d9f) |
+| `logic` | the RTL bench (70 cases, one a listed miss) | `logic_*` | 48 s of Icarus (d5b3d9f) |
 
 Each run's accuracy is matched to its figure and printed with it by the dco, dtc_detail and
 outbuf benches: at tt the band-0 decks (20 ps, reltol 3e-5) read the F2 step within
@@ -121,70 +121,63 @@ switch-off run at reltol 1e-5 (0.02 ps). The mismatch samples judge margins, dut
 - the fit runs the ring (transistors, with the divider and the buffer into 0.5 pF as its loads)
   at a few codes and the converter at four codes. It chooses the band, F1 and the fine word W
   for 468.75 MHz, the gains (proportional step 1.9 ps of edge a decision, Ki = Kp/16, the start
-  gear from the bound B = 2 F3 LSB), and a table of the ring's period around W. The buffer's
-  enable moves the ring by under 0.01 ps, below what the loop's 20 ps step resolves, so that
-  pair is read at a 5 ps step for the stand-ins (`doc/failures.md`);
+  gear from the bound B = 2 F3 LSB), and a table of the ring's period around W;
+- the transistor run's own deck, every leaf on transistors, held in the open-loop test mode at
+  the table's code: at the run's 20 ps step it gives the table's period and the enable's shift
+  (so the step's error is common to the table and the run), and W is chosen again from them;
+  at 5 ps and reltol 1e-4, beside the transistor run, it gives the deck's accuracy. The 20 ps
+  step reads the ring 22.2 / 11.1 / 34.4 ps long at tt / ss / ff, and its periods scatter
+  4.4 / 1.7 / 18.3 ps against 0.11 / 0.01 / 0.18 ps at 5 ps: a reference cycle's mean scatters
+  0.36 / 0.18 / 1.65 ps, against B/2 = 0.38 / 0.46 / 0.32 ps (sign-off run of d5b3d9f);
 - three settling runs on the model's deck (below): the ring and the divider from that table,
   the converter's fitted line, the detector with its offset measured on transistors beside
-  them, the logic under d_cosim; from the stored codes, a 150 ps phase step through the
-  converter offset register at cycle 6 (the model's start placement leaves the first error at
-  +133 / -201 / -60 ps at tt / ss / ff before it, not within a few picoseconds as the runs with
-  the converter on transistors did: not traced yet, `doc/failures.md`); 100 reference cycles, with the table as
-  fitted and shifted by +B and -B. A run locks when the lock detector asserts and holds to the
-  end for at least 16 cycles, with the timing error within 50 ps over them, one divider edge a
-  reference cycle and every decision of the error's sign. Until this release the converter and
-  the detector were on transistors in these runs, about 21 minutes each, and the sign-off run
-  no longer finished within CI's two hours (`doc/failures.md`); they now take about 5 s;
+  them, the logic under d_cosim; from the stored codes, the start placed from the model's phase,
+  a 150 ps phase step through the converter offset register at cycle 6, with the table as
+  fitted and shifted by +B and -B, until the gear has come down to the tracking gear and made
+  32 decisions there. A run locks when the lock detector asserts and holds over those 32
+  decisions with the timing error within 50 ps, one divider edge a reference cycle and every
+  decision of the error's sign;
 - the transistor run: every leaf on transistors for 18 reference cycles from the same codes, a
   lock window of 2 so that `oe` rises and the buffer drives its load, and a 100 ps phase step
-  written at cycle 6 (first judged at cycle 8, as decisions start) at gear 4. In every cycle the divider's count must equal 8 + p written a
-  reference cycle before (R25), the detector's decision must match the sign of the measured
-  `ck` - ref error beyond 5 ps, the fine word must move against that error, and the ring's mean
-  period must lie within B of the table's read at the run's own step (R22). Supply power is
-  read over whole reference cycles with `clk_out` toggling (R26);
-- the model (below) on the transistor run's start and step, with the fit's table as its ring:
-  the largest difference of the two runs' errors (in the detector's frame) from the step's
-  first edge until the transistor run stays within three proportional steps, as a share of
-  the step (`model_error_pct`, printed only once that response has settled), its floor (the
-  model against itself with 1 ps of detector offset) and the model with Kp doubled against the
-  nominal one (`doc/design.md`, section Behavioural model).
+  written at cycle 6 (first judged at cycle 8, as decisions start) at gear 4. In every cycle
+  the divider's count must equal 8 + p written a reference cycle before, exactly one `ck` edge
+  must fall within half a reference period of the reference edge, the detector's decision must
+  match the sign of the measured `ck` - ref error less its offset beyond 5 ps, and the fine word
+  must move against it; the error must shrink after the step and end within 50 ps; every
+  cycle's mean period must lie within B of the table, which is judged only where a cycle's mean
+  is accurate to B/2. Supply power is read over whole reference cycles with `clk_out` toggling;
+- the model (below) on the transistor run's start and step, with the table as its ring: the
+  largest difference of the two runs' errors (in the detector's frame) from the step's first
+  edge until the transistor run stays within three proportional steps, as a share of the step
+  (`model_error_pct`, printed only once that response has settled), its floor and the model
+  with Kp doubled against the nominal one.
 
-`locked` is 1 only when all of these hold. In the sign-off run of 78214c1 (a clean clone,
-`.ci/run`, 2026-12-23), at tt / ss / ff: the fit chose band 6 / 2 / 10, F1 1 / 3 / 2 and W =
-188 / 167 / 177 (B = 0.77 / 0.91 / 0.64 ps, start gear 3 / 4 / 3); the settling runs (model
-deck) locked at cycle 71.1 / 39.1 / 71.1 and held within 9.5 / 20.9 / 6.9 ps at 0, +B and -B;
-the transistor runs counted 13 divider cycles right, 11 / 12 / 12 detector signs beyond 5 ps
-and 3 / 3 / 5 fine-word moves, and their rings ran -0.07 / -0.03 / 1.82 ps from the table's
-period, so `locked` reads 1 / 1 / 0: at ff the ring lies beyond B (`signoff/pending`, key
-`logara:spec:lock`). Power 3.56 / 3.13 / 4.25 mW, of which the buffer 1.32 / 1.21 / 1.43 mW.
-The bench took 1984 / 1827 / 2611 s of ngspice CPU, the transistor run 1770 / 1613 / 2175 s of
-it on the loaded machine.
-
-In the loop bench run of a6306c9 at tt (2026-12-23, the ring as now): the fit chose band 6,
-F1 1 and W = 188 (B = 0.77 ps, start gear 3); the settling runs locked at cycle 71.1 at 0, +B
-and -B and held within 9.5 / 9.7 / 11.9 ps; the transistor run met every check (13 divider
-counts, 11 detector signs beyond 5 ps, 3 fine-word moves, the ring's mean period -0.07 ps
-from the table's) and drew 3.56 mW, of which the buffer 1.32 mW, with 9.29 `clk_out` edges a
-reference cycle. Its response to the step, less the detector's 7.3 ps, reads 142.6, 135.3 and
-95.9 ps at cycles 8 to 10 against the model's 160.6, 154.2 and 120.4 ps: 24.5 % of the step,
-over the 20 % bound (on the former ring 14.6 % in the sign-off run of 77f6019, 9.6 % in a loop
-bench run once the model took the enable's shift at the loop deck's own step). The floor reads
-1.0 % and Kp doubled 116.7 %. The transistor run took 1318 s of ngspice CPU for 420 ns of
-circuit, the fit 410 s.
+The row `lock` reads the bench's `locked`, 1 only when both runs hold: the settling runs on the
+model's deck and the transistor run. In the sign-off run of d5b3d9f (a clean clone, `.ci/run`,
+2026-12-23), at tt / ss / ff: the settling runs locked at cycle 71.1 at 0, +B and -B at every
+corner and held within 10.9 ps; the transistor runs counted every divider cycle right, matched
+every detector sign and fine move, and made one `ck` edge a cycle; their ring's cycles lay
+within 0.58 / 0.63 / 6.50 ps of the table (B = 0.77 / 0.91 / 0.64 ps). At ss the error over the
+last three cycles is 60.2 ps, over the 50 ps bound (88.4 ps after the step: the response has not
+settled in 18 cycles), and at ff a cycle's mean scatters 1.65 ps at the run's step, so
+`locked` reads 1 / 0 / 0 (`signoff/pending`, key `logara:spec:lock`). Power
+3.56 / 3.13 / 4.25 mW. The model's agreement reads 13.8 % at tt (floor 1.0 %, Kp doubled
+88.9 %) and has no figure at ss and ff, where the transistor response does not settle within
+the run. The bench took 1627 / 1538 / 1846 s of CPU.
 
 **The model bench** fits the blocks at its corner on transistors (the ring at its bands and fine
 steps, the converter's delay of every code, the detector's offset), then runs the PLL from reset
 on the model (`model/dco.va`, the RTL under d_cosim): lock at N = 9.375, band search included,
-and 5120 reference cycles at N = 9 + 1/64 for the spur, again with 15360 when the LMS gain still
-moves in the last windows (doc/design.md, section Behavioural model). Runs of 6e6943b at tt /
-ss / ff: band search 3.38 / 3.38 / 2.82 µs; lock from reset 8.87 µs and 8.31 µs at tt and ff,
-with no cycle slip after it; at ss no lock in the 40.23 µs run (acquisition leaves the ring at
-F1 3 and F2 24 to 26, 14 to 22 ps of period long, and long runs send tracking back to
-acquisition until the end; `signoff/pending`, key `logara:spec:lock_time`); the spur at
-781.25 kHz and its harmonics at most -53.0 / -41.7 / -51.4 dBc (at ss after 15360 cycles). The
-model has no noise source yet. The bench took 774 / 1759 / 819 s of ngspice CPU, the spur run's
-15360 cycles 1311 s of it at ss. `doc/plots/lock_from_reset_tt.png` shows a run at tt on the
-former ring.
+and 5120 reference cycles at N = 9 + 1/64 for the spur, with the converter gain started 5 %
+above the fit and LMS at MU 4, again with 15360 when the LMS gain still moves in the last
+windows (doc/design.md, section Behavioural model). In the sign-off run of d5b3d9f at tt / ss:
+lock from reset 8.77 / 21.59 µs (at ss no lock in 40 µs before the logic's lock fall and gear
+kick); LMS came within a fifth of its start's offset 21.7 / 42.1 µs after reset, removed
+87.0 / 94.8 % of it and ended 0.65 / -0.26 % from the fit; the spur at 781.25 kHz and its
+harmonics -41.6 / -46.6 dBc (-53.0 / -41.7 dBc with the former logic and LMS started at the
+fit). At ff LMS still moved 0.119 % between the windows after 15360 cycles, so the bench gives
+no spur there (`signoff/pending`, key `logara:spec:spur`); lock from reset there 8.31 µs. The model has no noise source yet. `doc/plots/lock_from_reset_tt.png` shows a run at
+tt on the former ring.
 
 **The whole transistor loop** (`make loop CORNER=tt`, the same command run on the tree of
 0537d1e with the enable's pair at a 5 ps step, 2026-12-22; 62 minutes of simulation on one core,
@@ -231,7 +224,13 @@ the whole divider cost 28 % of a band-0 deck's CPU (216 against 155 s) and its s
 band-0 periods by 0.03 ps (development
 runs at tt), and the dco bench holds these decks to the whole ring with whole loads. The ring
 keeps its 48 bands. The logic's nominal F1 step is 18 F2 steps, as the rebuilt F1 cells
-measure, not 16.
+measure, not 16, and not yet measured from the codes. Lock and `oe` also fall at an F1 step
+taken in acquisition, besides on the plan's long run and slip: with the F1 step 45 % off, the
+phase ran away by over 100 ps a cycle, faster than any run of decisions can show (RTL bench).
+A long run kicks the gear to 3, not 1, so that a 0.1 ns reference step keeps lock under the
+4 × LOCK_R rule. The loop bench reads its table's period and the enable's shift on the
+transistor run's own deck, open loop, since the fit's decks at the same 20 ps step read the
+enable's shift 0.4 to 8.7 ps apart from it (sign-off run of d5b3d9f).
 
 ## Use
 
@@ -259,14 +258,16 @@ machines). `signoff run signoff/logara.toml` judges every row of the customer's 
 (`signoff/logara.limits.toml`, a locked copy); its last line is the verdict. Only `SIGNOFF PASS`
 is signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending`, which CI
 prints; this release ends OPEN. On a clean clone with 8 cores and an empty HOME, `.ci/run` of
-0631930 took 31 minutes and 165.7 core-minutes of CPU (2026-12-23: pytest 244 passed, spec
-checks 1708 s, planted faults 4 of 4 caught in 151 s, SIGNOFF OPEN), within the 60 minutes and
-300 core-minutes CI is held to. A 2-core machine would need at least 83 minutes of the 120 CI
-allows (165.7 core-minutes over two cores: an estimate, not run on two cores). A bench runs at most two ngspice at once (about 1 GB each with the
-kit's models), and the machine at most one ngspice run a core, whatever the number of benches
-signoff runs at once: each deck waits for a free core (`logara/spice.py`; `LOGARA_CORES` sets
-the count) and prints its wait. Before that limit, sixteen runs shared eight cores and CI took
-66 minutes and 346.4 core-minutes (1a12661) with the same benches.
+d5b3d9f took 29 minutes and 180.6 core-minutes of CPU (2026-12-23: pytest 254 passed, spec
+checks 1620 s, planted faults 4 of 4 caught in 146 s, SIGNOFF OPEN), within the 60 minutes and
+300 core-minutes CI is held to; that of 0631930, before the loop bench's accuracy runs, 31
+minutes and 165.7 core-minutes. A 2-core machine would need at least 90 minutes of the 120 CI
+allows (180.6 core-minutes over two cores: an estimate, not run on two cores). A bench runs at
+most two ngspice at once (about 1 GB each with the kit's models), and the machine at most one
+ngspice run a core, whatever the number of benches signoff runs at once: each deck waits for a
+free core (`logara/spice.py`; `LOGARA_CORES` sets the count) and prints its wait. Before that
+limit, sixteen runs shared eight cores and CI took
+66 minutes and 346.4 core-minutes (1a12661) with the benches of then.
 
 ## Documents
 

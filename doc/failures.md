@@ -310,6 +310,16 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   detector declares a false lock at about 9 ns. Not mended: the case is a listed miss
   (`tb/listed_misses.txt`, `signoff/pending`); the same step away from a rail locks again
   (`f1_step_large_after_lock`).
+- **The transistor run read a detector sign error at tt** (sign-off run of 0300254): at cycle
+  32 `ck` came 5.12 ps after the reference and the detector read early. Its flip lies at its
+  measured offset, 7.3 ps, and the check judged signs against 0 ps beyond 5 ps. Fix: the sign
+  and the fine word's move are judged against the error less the detector's offset, measured
+  on its part before the runs.
+- **The model bench failed at ff, and took its lock figure with it**, when LMS still moved
+  0.119 % between the spur windows after 15360 cycles (sign-off run of 0300254; the new logic
+  kicks the gear to 3 on long runs, and the LMS step scales with the gear). Fix, in part: the
+  lock figures stand and the spur rows read nothing; the spur at ff stays open
+  (`signoff/pending`, key `logara:spec:spur`).
 
 ## Blocks (from the blocks bench's development runs at tt, ss and ff)
 ### Coarse ring (dco_coarse)
