@@ -516,24 +516,23 @@ def run(ctx: Ctx) -> dict[str, float]:
         figs.update(full_run(ctx, drv, setup, table))
         return figs
     settle_setup = replace(setup, step_codes=int(round(SETTLE_STEP / table.dtc_lsb)))
-    # two workers: the transistor run on one; the detector's offset, the settling runs on the
-    # model's deck and the deck's quarter-step run on the other; the model on the transistor
-    # run's step at the end
-
-    off = model.bbpd_offset(ctx, drv)
+    # the detector's offset first (both runs judge against it); then two workers: the
+    # transistor run on one, the settling runs on the model's deck and the deck's quarter-step
+    # run on the other; the model on the transistor run's step at the end
+    offset = model.bbpd_offset(ctx, drv)
 
     def settle_and_accuracy():
-        settle = [(tag, settle_run(ctx, settle_setup, table, off, tag, sh)) for tag, sh in SHIFTS]
+        settle = [(tag, settle_run(ctx, settle_setup, table, offset, tag, sh)) for tag, sh in SHIFTS]
         q_low, q = open_loop_run(ctx, drv, setup, table, "acc_q", TMAX / 4, ACC_RELTOL)
         acc = deck_accuracy(p_acc, q, table)
         acc["acc_oe_low_q_ps"] = (float(np.mean(q_low)) - float(np.mean(q))) * 1e12
-        return off, settle, acc
+        return settle, acc
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        fut_t = pool.submit(transistor_run, ctx, drv, setup, table, off)
+        fut_t = pool.submit(transistor_run, ctx, drv, setup, table, offset)
         fut_s = pool.submit(settle_and_accuracy)
         tr, e_tr = fut_t.result()
-        offset, settle, acc = fut_s.result()
+        settle, acc = fut_s.result()
     figs.update(acc)
     for tag, f in settle:
         figs.update({f"{tag}_{k}": v for k, v in f.items()})
