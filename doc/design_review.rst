@@ -481,8 +481,9 @@ Runs named in the table:
      - Every bench prints ``bench_seconds``, ``bench_cpu_s``, ``bench_ngspice_cpu_s``,
        ``bench_circuit_ns`` and ``bench_core_wait_s``; ``.ci/run`` prints its minutes and
        core-minutes
-     - ``.ci/run`` on a clean clone of d5b3d9f (8 cores, empty HOME, 2026-12-23): 29 minutes
-       and 180.6 core-minutes, SIGNOFF OPEN; of 0631930: 31 minutes and 165.7 core-minutes;
+     - ``.ci/run`` on a clean clone of 811aa11 (8 cores, empty HOME, 2026-12-24): 28 minutes
+       and 172.7 core-minutes, SIGNOFF OPEN; of d5b3d9f: 29 minutes and 180.6; of 0631930: 31
+       minutes and 165.7 core-minutes;
        within 60 minutes and 300 core-minutes. Before
        the core limit: 66 minutes and 346.4 core-minutes on 1a12661, 78 minutes and 429.7
        core-minutes on b104992

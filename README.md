@@ -258,9 +258,10 @@ machines). `signoff run signoff/logara.toml` judges every row of the customer's 
 (`signoff/logara.limits.toml`, a locked copy); its last line is the verdict. Only `SIGNOFF PASS`
 is signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending`, which CI
 prints; this release ends OPEN. On a clean clone with 8 cores and an empty HOME, `.ci/run` of
-d5b3d9f took 29 minutes and 180.6 core-minutes of CPU (2026-12-23: pytest 254 passed, spec
-checks 1620 s, planted faults 4 of 4 caught in 146 s, SIGNOFF OPEN), within the 60 minutes and
-300 core-minutes CI is held to; that of 0631930, before the loop bench's accuracy runs, 31
+811aa11 took 28 minutes and 172.7 core-minutes of CPU (2026-12-24: pytest 254 passed, spec
+checks 1554 s, planted faults 4 of 4 caught in 124 s, SIGNOFF OPEN, every figure as in the run
+of d5b3d9f), within the 60 minutes and 300 core-minutes CI is held to; that of d5b3d9f 29
+minutes and 180.6 core-minutes, that of 0631930, before the loop bench's accuracy runs, 31
 minutes and 165.7 core-minutes. A 2-core machine would need at least 90 minutes of the 120 CI
 allows (180.6 core-minutes over two cores: an estimate, not run on two cores). A bench runs at
 most two ngspice at once (about 1 GB each with the kit's models), and the machine at most one
