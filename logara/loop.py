@@ -11,7 +11,7 @@ import numpy as np
 from logara import drive, measure, model
 from logara.loopdeck import (
     BLOCKS, FINE_CODES, N_TARGET, REF_PERIOD, STEP_CYCLE, SUPPLIES, TAIL_MAX, TMAX, Setup, Table,
-    choose_word, deck_cpu, fit, run_loop)
+    deck_cpu, fit, run_loop)
 from logara.spice import Ctx, SimError
 
 # settling runs
@@ -21,13 +21,13 @@ SETTLE_TRACK = 32               # decisions at the tracking gear over which the 
 SETTLE_STEP = 150e-12           # phase step of the settling runs
 # transistor run: the start command is taken at R0, the divider released at R4, decisions are
 # used from R8, and with a lock window of 2 oe rises at R9; the step written at R6 meets the
-# edge judged at R8 (K_STEP), and the power is read from R10 on. At gear 4 the 100 ps step's
-# response takes about four cycles at tt and the run holds at least three settled cycles after
-# it. Longer runs visit F2 units whose steps are off the table's mean: 24 cycles read the ring
-# 1.12 ps off the table at tt, beyond B (doc/failures.md).
-TR_CYCLES = 18
-TR_STEP = 100e-12               # phase step of the transistor run
-TR_GEAR = 4                     # its gear: the step's response fits in the run
+# edge judged at R8 (K_STEP), and the power is read from R10 on. The step is STEP_BANDS settle
+# bands (SETTLE_PROP proportional steps at TR_GEAR): at gear 3 about 240 ps, whose response
+# (slew, undershoot and return) the model ends by cycle 32 at every corner; the run holds it
+# and three cycles after.
+TR_CYCLES = 36
+TR_GEAR = 3                     # its gear: the limit cycle stays within TAIL_MAX
+STEP_BANDS = 5.2                # the phase step, in settle bands (at least five)
 TR_LOCK_WINDOW = 2
 K_STEP = STEP_CYCLE + 2         # the first judged edge that carries it
 SIGN_FLOOR = 5e-12              # detector signs are judged only beyond this error
@@ -96,21 +96,20 @@ def open_loop_run(ctx: Ctx, drv: drive.Driver, setup: Setup, table: Table, tag: 
 
 
 def table_on_loop_deck(ctx: Ctx, drv: drive.Driver, setup: Setup, table: Table
-                       ) -> tuple[Setup, Table, np.ndarray, dict[str, float]]:
+                       ) -> tuple[Table, np.ndarray, dict[str, float]]:
     """The table's period at its stored code, and the enable's shift, read on the transistor
-    run's own deck and step (open loop), and the stored word chosen again from them."""
+    run's own deck and step (open loop)."""
     low, p = open_loop_run(ctx, drv, setup, table, "acc")
     t_fit = float(table.period(table.n2_w, table.n3_w, True, loop_step=True))
     t_w = float(np.mean(p))
     shift = float(np.mean(low)) - t_w
     new = replace(table, t_w=t_w, oe_low_step=shift)
-    w = choose_word(t_w, table.d_f2, table.d_f3, setup.k23, table.n2_w, table.n3_w)
     ps = 1e12
     figs = {"acc_period_ps": t_w * ps, "acc_spread_ps": float(np.ptp(p)) * ps,
-            "acc_fit_table_err_ps": (t_w - t_fit) * ps, "acc_w": float(w),
+            "acc_fit_table_err_ps": (t_w - t_fit) * ps,
             "acc_oe_low_ps": shift * ps, "acc_fit_oe_low_ps": table.oe_low_step * ps,
             "acc_low_periods": float(len(low))}
-    return replace(setup, integ=w), new, p, figs
+    return new, p, figs
 
 
 def deck_accuracy(p: np.ndarray, q: np.ndarray, table: Table) -> dict[str, float]:
@@ -294,6 +293,42 @@ def transistor_figures(res: dict, vdd: float, table: Table, k_step: int = K_STEP
     return out
 
 
+def open_period(ring: np.ndarray, ref_r: np.ndarray, ck0: float, n2: np.ndarray, n3: np.ndarray,
+                oe: np.ndarray, table: Table) -> dict[str, float]:
+    """The ring's period in the run's open-loop cycles: whole reference cycles from the first
+    judged one (the divider runs) while the codes stay the start's and oe is low, before the
+    first decision moves them; and the table's period at those codes with oe high."""
+    k_a = int(np.argmin(np.abs(ref_r - ck0)))
+    stored = (n2 == n2[k_a]) & (n3 == n3[k_a]) & ~oe
+    k_b = k_a
+    while k_b < len(ref_r) - 1 and stored[k_b]:
+        k_b += 1
+    if k_b - k_a < 2:
+        raise SimError(f"{k_b - k_a} open-loop cycles at the start's codes to read the ring from")
+    e = ring[(ring > ref_r[k_a]) & (ring < ref_r[k_b])]
+    e_b = ring[ring > ref_r[k_b]]
+    if len(e) < 2 or not len(e_b):
+        raise SimError("too few ring edges in the open-loop cycles")
+    period = (e_b[0] - e[0]) / len(e)
+    ps = 1e12
+    return {"open_period_ps": period * ps, "open_cycles": float(k_b - k_a),
+            "open_table_ps": float(table.period(n2[k_a], n3[k_a], True)) * ps}
+
+
+def run_open_period(res: dict, vdd: float, table: Table) -> dict[str, float]:
+    """open_period of a transistor run's record."""
+    c = res["cols"]
+    ref_r = _edges(c, "v(ref)", vdd)
+    ref_r = ref_r[(ref_r > res["t_start"] - 1e-9) & (ref_r < res["t_stop"] - 1e-9)]
+    ck = _edges(c, "v(ck)", vdd)
+    ck = ck[ck > res["t_start"]]
+    if not len(ck):
+        raise SimError("the transistor run made no detector clock edge")
+    n2, n3 = fine_counts(c, ref_r + 5e-9, vdd)
+    return open_period(_edges(c, "v(dco_out)", vdd), ref_r, ck[0], n2, n3,
+                       _level(c, "v(oe)", ref_r + 5e-9, vdd), table)
+
+
 def power_figures(c: dict, ref_r: np.ndarray, vdd: float) -> dict[str, float]:
     """Supply power over whole reference cycles from the first after oe rose (clk_out
     toggling), each block's and the sum, and clk_out's edges a reference cycle."""
@@ -394,17 +429,24 @@ def model_settle_figures(res: dict, vdd: float, window: int = HOLD_MIN) -> dict[
 
 def tr_setup(setup: Setup, table: Table) -> Setup:
     """The transistor run's start: lock window 2, the step's gear, the phase step."""
-    return replace(setup, lock_w=TR_LOCK_WINDOW, gear=TR_GEAR,
-                   step_codes=int(round(TR_STEP / table.dtc_lsb)))
+    s = replace(setup, lock_w=TR_LOCK_WINDOW, gear=TR_GEAR)
+    step = STEP_BANDS * SETTLE_PROP * prop_step(s, table)
+    return replace(s, step_codes=int(np.ceil(step / table.dtc_lsb)))
 
 
-def transistor_run(ctx: Ctx, drv: drive.Driver, setup: Setup, table: Table,
-                   offset: float) -> tuple[dict[str, float], dict[int, float]]:
-    """The transistor run's figures (decisions judged against the detector's offset) and its
-    ck - ref error by cycle."""
-    res = run_loop(ctx, drv, "tr", tr_setup(setup, table), set(BLOCKS), TR_CYCLES, table.params(),
-                   extra=[f"v({n})" for n in FINE_CODES])
-    return transistor_figures(res, ctx.vdd, table, offset=offset), cycle_errors(res, ctx.vdd)
+def transistor_run(ctx: Ctx, drv: drive.Driver, setup: Setup, table: Table) -> dict:
+    """The transistor run's record."""
+    return run_loop(ctx, drv, "tr", tr_setup(setup, table), set(BLOCKS), TR_CYCLES, table.params(),
+                    extra=[f"v({n})" for n in FINE_CODES])
+
+
+def transistor_results(res: dict, vdd: float, table: Table, offset: float
+                       ) -> tuple[dict[str, float], dict[int, float]]:
+    """The transistor run's figures (decisions judged against the detector's offset, periods
+    against the table), its open-loop period, and its ck - ref error by cycle."""
+    figs = transistor_figures(res, vdd, table, offset=offset)
+    figs.update(run_open_period(res, vdd, table))
+    return figs, cycle_errors(res, vdd)
 
 
 def cycle_errors(res: dict, vdd: float) -> dict[int, float]:
@@ -421,11 +463,15 @@ def cycle_errors(res: dict, vdd: float) -> dict[int, float]:
 
 # ---------------------------------------------------------------- the model on the same step
 # The model (logara/model.py) runs the transistor run's start from the same codes, gains and
-# step, with the fit's table as its ring, divider and converter. Both runs' errors are taken in
-# the detector's frame (ck - ref less the detector's flip offset) and the model's reference is
-# placed so that its first judged error equals the transistor run's; decisions start after it.
-SETTLE_PROP = 3       # settled: every error within this many proportional steps ...
-SETTLED_MIN = 3       # ... over at least this many cycles to the end of the run
+# step, with the loop deck's table as its ring (its open-loop periods with oe high) and the
+# enable's shift the transistor ring ran with in the run's own open-loop cycles, and the fit's
+# divider and converter. Both runs' errors
+# are taken in the detector's frame (ck - ref less the detector's flip offset) and the model's
+# reference is placed so that its first judged error equals the transistor run's; decisions
+# start after it. The runs are compared in 8-cycle means over the whole response, from the
+# step's edge to the run's end.
+SETTLE_PROP = 3       # the settle band: this many proportional steps at the run's gear
+MEAN_CYCLES = 8       # the responses are compared in means over this many cycles
 KP_FACTOR = 2         # the project's check: Kp doubled must read over 20 % against nominal
 FLOOR_OFFSET = 1e-12  # the floor: the model against itself with this detector offset
 PLACE_TOL = 1e-12     # the placed model's first error within this of the transistor run's
@@ -436,66 +482,66 @@ def prop_step(setup: Setup, table: Table) -> float:
     return setup.kp / 256 * 2 ** setup.gear * table.d_f3 * N_TARGET
 
 
-def response_end(e: dict[int, float], k_step: int, band: float, min_after: int = SETTLED_MIN) -> int | None:
-    """The cycle from which every error of a run stays within band to its end, over at least
-    min_after cycles, found after the step's cycle; None when the response has not settled."""
-    ks = sorted(k for k in e if k >= k_step)
-    if not ks or ks != list(range(ks[0], ks[-1] + 1)):
-        raise SimError(f"judged cycles missing after the step: {ks}")
-    for i, k in enumerate(ks):
-        if all(abs(e[j]) <= band for j in ks[i:]):
-            return k if len(ks) - i >= min_after and i > 0 else None
-    return None
+def cycle_means(e: dict[int, float], k_from: int, k_to: int, n: int = MEAN_CYCLES) -> dict[int, float]:
+    """Means of a run's errors over n cycles from each cycle k_from..k_to - n + 1 (every cycle
+    k_from..k_to must be there)."""
+    ks = range(k_from, k_to + 1)
+    missing = [k for k in ks if k not in e]
+    if missing:
+        raise SimError(f"cycles {missing} have no judged error")
+    if k_to - k_from + 1 < n:
+        raise SimError(f"{k_to - k_from + 1} cycles, fewer than one {n}-cycle mean")
+    return {k: float(np.mean([e[j] for j in range(k, k + n)])) for k in range(k_from, k_to - n + 2)}
 
 
 def difference_pct(a: dict[int, float], b: dict[int, float], k_from: int, k_to: int, step: float) -> float:
-    """Largest |a - b| over cycles k_from..k_to, as a share of the step (%)."""
-    ks = range(k_from, k_to + 1)
-    missing = [k for k in ks if k not in a or k not in b]
-    if missing:
-        raise SimError(f"cycles {missing} have no error in one of the runs")
-    return max(abs(a[k] - b[k]) for k in ks) / abs(step) * 100
+    """Largest difference of the two runs' MEAN_CYCLES-cycle means over cycles k_from..k_to,
+    as a share of the step (%)."""
+    ma, mb = cycle_means(a, k_from, k_to), cycle_means(b, k_from, k_to)
+    return max(abs(ma[k] - mb[k]) for k in ma) / abs(step) * 100
 
 
-def model_agreement(ctx: Ctx, setup: Setup, table: Table, e_tr: dict[int, float],
-                    offset: float) -> dict[str, float]:
-    """The model on the transistor run's step: agreement over the response once it settled,
-    the floor (model against itself with 1 ps of detector offset) and Kp doubled."""
+def model_agreement(ctx: Ctx, setup: Setup, table: Table, tr: dict[str, float],
+                    e_tr: dict[int, float], offset: float) -> dict[str, float]:
+    """The model on the transistor run's step, its ring at the transistor ring's open-loop
+    period: agreement over the whole response, the floor (model against itself with 1 ps of
+    detector offset) and Kp doubled."""
     t0 = time.time()
     s_tr = tr_setup(setup, table)
     d_tr = {k: e - offset for k, e in e_tr.items()}
-    k0 = min(d_tr)
+    k0, k_end = min(d_tr), max(d_tr)
     if k0 >= K_STEP:
         raise SimError(f"the transistor run's first judged edge is at cycle {k0}, after the step")
-    # the model stands for the transistor deck as its own step reads the ring: t_w and the
-    # enable's shift both at TMAX
-    f = model.fit_from_table(table, loop_step=True)
+    step = s_tr.step_codes * table.dtc_lsb
+    band = SETTLE_PROP * prop_step(s_tr, table)
+    out = {"model_settle_band_ps": band * 1e12, "model_step_ps": step * 1e12,
+           "model_step_bands": step / band, "model_offset_ps": offset * 1e12}
+    if step < 5 * band:
+        raise SimError(f"the step ({step * 1e12:.0f} ps) is under five settle bands ({band * 1e12:.0f} ps)")
+    # the model's ring at the transistor ring's open-loop periods: with oe high as the loop
+    # deck's open-loop run read them (the table), with oe low as this run's open-loop cycles
+    ring = replace(table, oe_low_step=(tr["open_period_ps"] - tr["open_table_ps"]) * 1e-12)
+    out["model_oe_low_ps"] = ring.oe_low_step * 1e12
+    f = model.fit_from_table(ring, loop_step=True)
     start = model.start_from_setup(s_tr)
-    pre = model.run_model(ctx, f, start, TR_CYCLES, "model_place")
+    pre = model.run_model(ctx, f, start, k_end + 2, "model_place")
     e_pre = model.cycle_errors(pre)
     if k0 not in e_pre:
         raise SimError(f"the model judged no edge at cycle {k0}")
     start = replace(start, ref_step=e_pre[k0] - d_tr[k0],
                     ref_step_after=pre["t_start"] + (k0 - 0.25) * REF_PERIOD)
-    runs = {"model": (f, start),
-            "model_floor": (model.fit_from_table(table, FLOOR_OFFSET, loop_step=True), start),
+    f_floor = model.fit_from_table(ring, FLOOR_OFFSET, loop_step=True)
+    runs = {"model": (f, start), "model_floor": (f_floor, start),
             "model_kp2": (f, replace(start, kp=KP_FACTOR * start.kp))}
-    e = {tag: model.cycle_errors(model.run_model(ctx, fi, si, TR_CYCLES, tag)) for tag, (fi, si) in runs.items()}
-    out = {"model_first_error_ps": e["model"].get(k0, float("nan")) * 1e12,
-           "model_offset_ps": offset * 1e12}
+    e = {tag: model.cycle_errors(model.run_model(ctx, fi, si, k_end + 2, tag)) for tag, (fi, si) in runs.items()}
+    out["model_first_error_ps"] = e["model"].get(k0, float("nan")) * 1e12
     if abs(e["model"].get(k0, np.inf) - d_tr[k0]) > PLACE_TOL:
         raise SimError(f"the placed model's first error is {out['model_first_error_ps']:.2f} ps, "
                        f"the transistor run's {d_tr[k0] * 1e12:.2f} ps")
-    band = SETTLE_PROP * prop_step(s_tr, table)
-    k_end = response_end(d_tr, K_STEP, band)
-    out["model_settle_band_ps"] = band * 1e12
-    out["model_settled"] = float(k_end is not None)
-    if k_end is not None:
-        k_from = K_STEP
-        out["model_response_cycles"] = float(k_end - k_from + 1)
-        out["model_error_pct"] = difference_pct(d_tr, e["model"], k_from, k_end, TR_STEP)
-        out["model_floor_pct"] = difference_pct(e["model"], e["model_floor"], k_from, k_end, TR_STEP)
-        out["model_kp2_pct"] = difference_pct(e["model"], e["model_kp2"], k_from, k_end, TR_STEP)
+    out["model_response_cycles"] = float(k_end - K_STEP + 1)
+    out["model_error_pct"] = difference_pct(d_tr, e["model"], K_STEP, k_end, step)
+    out["model_floor_pct"] = difference_pct(e["model"], e["model_floor"], K_STEP, k_end, step)
+    out["model_kp2_pct"] = difference_pct(e["model"], e["model_kp2"], K_STEP, k_end, step)
     for k in sorted(d_tr):          # the runs' errors in the detector's frame, for the plot
         for tag in ("model", "model_kp2"):
             if k in e[tag]:
@@ -508,8 +554,6 @@ def run(ctx: Ctx) -> dict[str, float]:
     """The loop bench at this corner."""
     drv = drive.measure(ctx)
     setup, table, figs = fit(ctx, drv)
-    setup, table, p_acc, f_acc = table_on_loop_deck(ctx, drv, setup, table)
-    figs.update(f_acc)
     setup, e0 = place_start(ctx, drv, setup, table)
     figs["start_error_model_ps"] = e0 * 1e12
     if os.environ.get(FULL_RUN_VARIABLE) == "1":
@@ -517,29 +561,33 @@ def run(ctx: Ctx) -> dict[str, float]:
         return figs
     settle_setup = replace(setup, step_codes=int(round(SETTLE_STEP / table.dtc_lsb)))
     # the detector's offset first (both runs judge against it); then two workers: the
-    # transistor run on one, the settling runs on the model's deck and the deck's quarter-step
-    # run on the other; the model on the transistor run's step at the end
+    # transistor run from the fit's stored codes on one; on the other the table read on the
+    # transistor run's own deck (open loop), the settling runs on the model's deck with it and
+    # the deck's quarter-step run; the transistor run judged against that table at the end
     offset = model.bbpd_offset(ctx, drv)
 
-    def settle_and_accuracy():
-        settle = [(tag, settle_run(ctx, settle_setup, table, offset, tag, sh)) for tag, sh in SHIFTS]
+    def table_settle_accuracy():
+        tab, p_acc, f_acc = table_on_loop_deck(ctx, drv, setup, table)
+        settle = [(tag, settle_run(ctx, settle_setup, tab, offset, tag, sh)) for tag, sh in SHIFTS]
         q_low, q = open_loop_run(ctx, drv, setup, table, "acc_q", TMAX / 4, ACC_RELTOL)
-        acc = deck_accuracy(p_acc, q, table)
+        acc = deck_accuracy(p_acc, q, tab)
         acc["acc_oe_low_q_ps"] = (float(np.mean(q_low)) - float(np.mean(q))) * 1e12
-        return settle, acc
+        return tab, f_acc, settle, acc
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        fut_t = pool.submit(transistor_run, ctx, drv, setup, table, offset)
-        fut_s = pool.submit(settle_and_accuracy)
-        tr, e_tr = fut_t.result()
-        settle, acc = fut_s.result()
+        fut_t = pool.submit(transistor_run, ctx, drv, setup, table)
+        fut_s = pool.submit(table_settle_accuracy)
+        res = fut_t.result()
+        table, f_acc, settle, acc = fut_s.result()
+    tr, e_tr = transistor_results(res, ctx.vdd, table, offset)
+    figs.update(f_acc)
     figs.update(acc)
     for tag, f in settle:
         figs.update({f"{tag}_{k}": v for k, v in f.items()})
     figs["settle_on_model"] = 1.0      # converter and detector as fitted, not transistors
     figs.update({f"tr_{k}": v for k, v in tr.items()})
     figs.update({f"tr_error_{k}_ps": e * 1e12 for k, e in sorted(e_tr.items())})
-    figs.update(model_agreement(ctx, setup, table, e_tr, offset))
+    figs.update(model_agreement(ctx, setup, table, tr, e_tr, offset))
     figs["tr_ngspice_cpu_s"] = deck_cpu(["tr"])
     figs["settle_ngspice_cpu_s"] = deck_cpu(["start", "bbpd"] + [t + x for t, _ in SHIFTS for x in ("", "_start")])
     figs["model_ngspice_cpu_s"] = deck_cpu(["model_place", "model", "model_floor", "model_kp2"])
@@ -572,23 +620,22 @@ def main(argv: list[str]) -> int:
     ctx = Ctx.from_env()
     drv = drive.measure(ctx)
     setup, table, figs = fit(ctx, drv)
-    setup, table, p_acc, f_acc = table_on_loop_deck(ctx, drv, setup, table)
-    figs.update(f_acc)
     setup, e0 = place_start(ctx, drv, setup, table)
     figs["start_error_model_ps"] = e0 * 1e12
+    tab, p_acc, f_acc = table_on_loop_deck(ctx, drv, setup, table)
+    figs.update(f_acc)
+    off = model.bbpd_offset(ctx, drv)
     if "settle" in argv:
         st = replace(setup, step_codes=int(round(SETTLE_STEP / table.dtc_lsb)))
-        off = model.bbpd_offset(ctx, drv)
         for tag, sh in SHIFTS:
-            figs.update({f"{tag}_{k}": v for k, v in settle_run(ctx, st, table, off, tag, sh).items()})
+            figs.update({f"{tag}_{k}": v for k, v in settle_run(ctx, st, tab, off, tag, sh).items()})
     if "acc" in argv:
         _, q = open_loop_run(ctx, drv, setup, table, "acc_q", TMAX / 4, ACC_RELTOL)
-        figs.update(deck_accuracy(p_acc, q, table))
+        figs.update(deck_accuracy(p_acc, q, tab))
     if "tr" in argv:
-        off = model.bbpd_offset(ctx, drv)
-        tr, e_tr = transistor_run(ctx, drv, setup, table, off)
+        tr, e_tr = transistor_results(transistor_run(ctx, drv, setup, table), ctx.vdd, tab, off)
         figs.update({f"tr_{k}": v for k, v in tr.items()})
-        figs.update(model_agreement(ctx, setup, table, e_tr, off))
+        figs.update(model_agreement(ctx, setup, tab, tr, e_tr, off))
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
     return 0

@@ -20,10 +20,11 @@ FIRST_REF_RISE = 10e-9          # the reference source's first rising edge
 N_INT, FRAC = 9, 24576          # N = 9.375
 N_TARGET = N_INT + FRAC / 65536
 T_TARGET = REF_PERIOD / N_TARGET  # 2.1333 ns
-# Maximum time step of every loop deck and of the fits that feed it. At 20 ps the ring's
-# period read 1.1 % long against 10 ps, steady to 0.05 ps from cycle to cycle (band 15, tt);
-# the fits and the loop share it, so the stored codes match the loop's own ring.
-TMAX = 20e-12
+# Maximum time step of every loop deck and of the fits that feed it; the fits and the loop
+# share it, so the stored codes match the loop's own ring. At 20 ps single periods of the
+# whole loop scattered 18 ps at ff (std 5.0 ps), at 10 ps 0.9 ps (std 0.22 ps), for a third
+# more CPU (open-loop runs at ff, doc/failures.md).
+TMAX = 10e-12
 BLOCKS = ("dco", "mmd", "dtc", "bbpd", "outbuf")
 SEGMENT = 8                     # long records are written every 8 reference cycles
 
@@ -370,7 +371,7 @@ class Table:
     dtc_td0: float
     dtc_lsb: float
     shift: float = 0.0          # added to every period (the settling runs at +B and -B)
-    oe_low_step: float = 0.0    # the same, as the loop's own 20 ps step reads it
+    oe_low_step: float = 0.0    # the same, as the loop's own step reads it
 
     @property
     def b(self) -> float:
@@ -397,7 +398,7 @@ FIT_SETTLE = 6e-9     # after the ring starts, before periods are read (ring_fit
 FIT_PERIODS = 8
 FIT_RELEASE = 3e-9    # the divider's reset is released this long after the enable
 FIT_EN_AT = 0.2e-9    # the ring's enable rises here in every fit deck
-# the stand-ins' enable shift is well under a picosecond, below the 20 ps step's scatter
+# the stand-ins' enable shift is well under a picosecond, below the loop step's scatter
 # (doc/failures.md): it is read at 5 ps, where single periods scatter by about 0.05 ps
 OE_TMAX = 5e-12
 
@@ -761,13 +762,13 @@ def choose_word(t_mid: float, d_f2: float, d_f3: float, k23: int, n2: int = 16, 
 
 
 # ---------------------------------------------------------------- the fit
-# periods read at the loop's 20 ps step: single periods scatter by about 1.7 ps (rms, tt),
-# a mean of N by about 1.7/sqrt(N) ps
+# periods read at the loop's step: single periods of the ring alone scattered by about 1.7 ps
+# (rms, tt) at 20 ps, a mean of N by about 1.7/sqrt(N) ps
 F1_READ = 1           # F1 and the mid F2 step: the choice needs a few ps
 MID_READ = 1
 TABLE_LOW_READ = 8    # the stored code with oe low, then high (the transistor run's start)
 TABLE_HIGH_READ = 12
-OE_UNREAD = 2         # oe is retimed in the buffer: at 20 ps its change shows from the second period
+OE_UNREAD = 2         # oe is retimed in the buffer: its change shows from the second period
 F2_SPAN = 4           # the table's F2 step over the stored code's F2 +-4
 F3_CENTER = 4         # the table's F3 code, within every K23 above 4
 F3_END = 16
@@ -808,7 +809,7 @@ def step_holds(f1: int, n2: int, n3: int) -> list[Hold]:
 
 def table_steps(p5: list[float], n3: int, t_w: float) -> dict[str, float]:
     """From the 5 ps deck's periods (step_holds): the enable's shift, and the F2 and F3 steps
-    scaled to the loop's step by the stored code's period at 20 ps over that at 5 ps."""
+    scaled to the loop's step by the stored code's period at that step over that at 5 ps."""
     low, high, f3_end, f2_lo, f2_hi = p5
     n3_end = F3_END if n3 <= F3_END // 2 else 0
     scale = t_w / high
@@ -881,7 +882,7 @@ def fit(ctx: Ctx, drv: drive.Driver) -> tuple[Setup, Table, dict[str, float]]:
             "fit_mmd_first_spread": max(firsts) - min(firsts),
             "fit_dtc_lsb_ps": lsb * ps, "fit_dtc_td0_ps": td0 * ps, "fit_gain": gain,
             "fit_kp": kp, "fit_ki": setup.ki, "fit_start_gear": setup.gear,
-            # checks: band B derived from the band-47 run less measured; the 20 ps step's reading
+            # checks: band B derived from the band-47 run less measured; the loop step's reading
             # of the stored code against 5 ps
             "fit_band_derived_less_measured_ps": (t_bands[band] - p_mid[0]) * ps,
             "fit_step_long_pct": (st["scale"] - 1) * 100, "fit_t_w_5ps_ps": st["t_w5"] * ps,

@@ -27,6 +27,7 @@ SPUR_WINDOW = 512                 # reference cycles a window (8 patterns): 97.7
 SPUR_WINDOWS = 3                  # the last three windows are analysed
 HOLD_MIN = 16                     # a lock must hold at least this many cycles to the end
 TMAX = 2e-9                       # the step follows the reference and the edges (dco.va bounds it there)
+FIT_TMAX = 20e-12                 # the fit's ring runs
 G_DRIFT_MAX = 1e-3                # LMS converged: the windows' gain means within 0.1 % of the last
 LMS_START = 1.05                  # the spur run's converter gain, against the fitted one
 LMS_NEAR = 0.2                    # converged: within this share of the start's offset from the end
@@ -35,7 +36,7 @@ SIGN_FLOOR = 0.05e-12             # decisions judged against the phase beyond th
 SETTLE_TOL = loopdeck.TAIL_MAX        # settled: every timing error within 50 ps to the end
 
 MID = (2, 16, 8)                  # F1, F2, F3 at mid
-MID_READ = 2                      # periods read a code at the loop's 20 ps step (about 1.2 ps rms)
+MID_READ = 2                      # periods read a code at 20 ps (about 1.2 ps rms)
 F1_READ = 1                       # F1's cells are about 56 ps (tt)
 F3_END = 16                       # the F3 step over 8 to 16, read at 5 ps
 
@@ -119,7 +120,7 @@ def fit(ctx: Ctx, drv: drive.Driver, target: float) -> Fit:
         fut_dtc = pool.submit(dtc_table, ctx, drv)
         d, t47 = loopdeck.ring_taps(ctx, drv, "fit_taps")
         band = int(np.argmin(np.abs(loopdeck.band_periods(d, loopdeck.BAND_RUN, t47) - target)))
-        mid = loopdeck.run_seq(ctx, drv, "fit_mid", band, mid_holds(), loopdeck.TMAX)
+        mid = loopdeck.run_seq(ctx, drv, "fit_mid", band, mid_holds(), FIT_TMAX)
         fut_5 = pool.submit(loopdeck.run_seq, ctx, drv, "fit_fine", band, fine_holds(), loopdeck.OE_TMAX)
         fut_pd = pool.submit(bbpd_offset, ctx, drv)
         p = loopdeck.seq_periods(mid, ctx.vdd)
@@ -133,7 +134,7 @@ def fit(ctx: Ctx, drv: drive.Driver, target: float) -> Fit:
     t0_, t2_, t4_ = p[4], p[0], p[3]
     t_f1 = [t0_, (t0_ + t2_) / 2, t2_, (t2_ + t4_) / 2, t4_]
     d_f2 = (p[2] - p[1]) / 8
-    scale = p[0] / p5[1]              # the 20 ps step's reading of mid against 5 ps
+    scale = p[0] / p5[1]              # the fit step's reading of mid against 5 ps
     d_f3 = (p5[2] - p5[1]) / (F3_END - MID[2]) * scale
     if d_f2 <= 0 or d_f3 <= 0:
         raise SimError(f"fine steps not positive at band {band}: F2 {d_f2:.3e}, F3 {d_f3:.3e}")

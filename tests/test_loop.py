@@ -313,33 +313,52 @@ def _ramp(start_ps, slope_ps, k_step=8, n=18, cycle=(10, -10)):
     return e
 
 
-def test_response_end_is_where_the_error_stays_in_the_band():
-    e = _ramp(150, 30)                  # 150, 120, 90, 60, 30, then +-10
-    assert loop.response_end(e, 8, 60e-12) == 11
-    assert loop.response_end(e, 8, 35e-12) == 12
-    # the run ends before three settled cycles: not settled
-    short = {k: v for k, v in e.items() if k <= 12}
-    assert loop.response_end(short, 8, 35e-12) is None
-    # a run that starts within the band has no response to judge
-    assert loop.response_end(_ramp(20, 30), 8, 60e-12) is None
-    # a run that never comes back
-    assert loop.response_end(_ramp(900, 30), 8, 60e-12) is None
+def test_cycle_means_over_eight_cycles():
+    e = _ramp(150, 30, n=30)            # 150, 120, 90, 60, 30, then +-10
+    m = loop.cycle_means(e, 8, 29)
+    assert sorted(m) == list(range(8, 23))
+    assert m[8] == pytest.approx((150 + 120 + 90 + 60 + 30 - 10 + 10 - 10) / 8 * 1e-12)
+    assert m[22] == pytest.approx(0.0)
+    with pytest.raises(SimError):           # a missing cycle
+        loop.cycle_means({k: v for k, v in e.items() if k != 12}, 8, 29)
+    with pytest.raises(SimError):           # fewer than eight cycles
+        loop.cycle_means(e, 8, 14)
 
 
-def test_response_end_fails_on_a_missing_cycle():
-    e = _ramp(150, 30)
-    del e[10]
+def test_difference_pct_over_the_whole_response():
+    a, b = _ramp(150, 30, n=30), _ramp(150, 60, n=30)     # b: twice the slope (Kp doubled)
+    # first means: (150+120+90+60+30-10+10-10)/8 against (150+90+30-10+10-10+10-10)/8
+    assert loop.difference_pct(a, b, 8, 29, 100e-12) == pytest.approx((440 - 260) / 8)
+    assert loop.difference_pct(a, a, 8, 29, 100e-12) == 0.0
+    # a limit cycle's phase alone moves an 8-cycle mean by nothing
+    c = {k: (-v if k >= 14 else v) for k, v in a.items()}
+    assert loop.difference_pct(a, c, 14, 29, 100e-12) == pytest.approx(0.0)
     with pytest.raises(SimError):
-        loop.response_end(e, 8, 60e-12)
+        loop.difference_pct(a, {k: v for k, v in b.items() if k != 9}, 8, 29, 100e-12)
 
 
-def test_difference_pct_over_the_response():
-    a, b = _ramp(150, 30), _ramp(150, 60)          # b: twice the slope (Kp doubled)
-    # cycles 8..11: 150/150, 120/90, 90/30, 60/-10 -> largest 70 ps of a 100 ps step
-    assert loop.difference_pct(a, b, 8, 11, 100e-12) == pytest.approx(70.0)
-    assert loop.difference_pct(a, a, 8, 11, 100e-12) == 0.0
+def test_open_period_reads_the_start_codes_with_oe_low():
+    ref_r = 100e-9 + loop.REF_PERIOD * np.arange(12)
+    per = TABLE.t_w + 2e-12
+    ring = 100e-9 + 1e-9 + per * np.arange(100)
+    n2 = np.full(12, TABLE.n2_w + 1)
+    n3 = np.full(12, TABLE.n3_w)
+    n3[8:] += 1                                  # the first decision moves F3 after R8
+    oe = np.arange(12) >= 9
+    out = loop.open_period(ring, ref_r, ref_r[5] + 1e-12, n2, n3, oe, TABLE)
+    assert out["open_cycles"] == 3
+    assert out["open_period_ps"] == pytest.approx(per * 1e12, abs=1e-6)
+    assert out["open_table_ps"] == pytest.approx((TABLE.t_w + TABLE.d_f2) * 1e12)
+    n3[6] += 1                                   # one open-loop cycle only
     with pytest.raises(SimError):
-        loop.difference_pct(a, {k: v for k, v in b.items() if k != 9}, 8, 11, 100e-12)
+        loop.open_period(ring, ref_r, ref_r[5] + 1e-12, n2, n3, oe, TABLE)
+
+
+def test_the_transistor_step_is_over_five_settle_bands():
+    s = loop.tr_setup(loop.Setup(kp=136), TABLE)
+    step = s.step_codes * TABLE.dtc_lsb
+    assert s.gear == loop.TR_GEAR
+    assert step >= 5 * loop.SETTLE_PROP * loop.prop_step(s, TABLE)
 
 
 def test_prop_step_scales_with_gear():

@@ -299,6 +299,21 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   at its own step, so the 1 % cancels, and `locked` judges the period at B only where a
   cycle's mean is accurate to B/2. A transistor run at 5 ps would take about four times its
   763 to 1132 s of CPU. Not mended at ff: `signoff/pending`, key `logara:spec:lock`.
+- **A 20 ps step cannot judge the ring's period at B at ff.** The transistor run's deck held
+  open loop at the stored code (ff, 90 ns of circuit each, development runs of 2026-12-24) read
+  single periods 2133.40 ps mean, 18.3 ps peak to peak (std 5.05 ps) at 20 ps for 250.6 s of
+  CPU, and 2108.43 ps, 0.89 ps peak to peak (std 0.22 ps) at 10 ps for 332.1 s; 5 ps at reltol
+  1e-4 reads 2098.98 ps. The scatter is the simulator's time grid: cubic interpolation of the
+  crossings gives the same periods, and one value recurs period after period (2126.4 ps seven
+  times in a reference cycle of the transistor run at ff, sign-off run of 811aa11). Fix: the loop's step is 10 ps, for the fits
+  and every loop deck, a third more CPU a deck.
+- **The agreement figure measured the table's frequency error over three cycles.** Its window
+  ended once the transistor error stayed within three proportional steps (91 ps at gear 4),
+  with a 100 ps step: at tt cycles 8 to 10, at ss and ff no window at all (sign-off run of
+  811aa11). Fix: a step of 5.2 such bands at gear 3 (about 240 ps; the model's responses end by
+  cycle 32 at every corner), a 36-cycle transistor run, the model's ring shifted to the period
+  the transistor ring ran at in the run's own open-loop cycles, and the two compared in 8-cycle
+  means from the step's edge to the run's end.
 - **LMS started 5 % off the fit was still moving after 5120 cycles** (model bench at tt, MU 1:
   the window means 0.27 % apart, against 0.1 %), so the spur run would be made again at 15360
   cycles. Fix: MU 4, as the benches write the register: converged in 21.7 µs at tt, 95.9 % of
