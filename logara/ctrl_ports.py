@@ -40,11 +40,12 @@ REG = {"CTRL": 0, "N_INT": 1, "FRAC": 2, "BAND": 3, "F1": 4, "INTEG": 5, "GAIN":
        "KP": 7, "KI": 8, "LOCK_W": 9, "LOCK_R": 10, "K23": 11, "MU": 12, "STATUS": 13,
        "DTC_CODE": 14, "DTC_OFFSET": 14, "GEAR": 15}
 PAGE1 = {"BAND_USED": 3, "F1_USED": 4, "INTEG_NOW": 5, "GAIN_NOW": 6, "COUNT": 7,
-         "CAL_CAUSE": 15}
+         "K1": 11, "CAL_CAUSE": 15}
 
 # RTL sources in compile order (the wrapper last).
 RTL_FILES = ["regs.sv", "pi_filter.sv", "dco_map.sv", "frac_acc.sv", "dtc_map.sv", "lms.sv",
-             "lock_det.sv", "band_search.sv", "ref_mon.sv", "seq.sv", "logara_ctrl.sv"]
+             "lock_det.sv", "band_search.sv", "ref_mon.sv", "seq.sv", "f1_cal.sv",
+             "logara_ctrl.sv"]
 
 
 def rtl_paths(with_wrapper: bool = False) -> list[Path]:

@@ -1,9 +1,9 @@
 `timescale 1ns/1ps
 // Logara control logic, top level: registers, sequencer, band search, PI filter, DCO code map
-// with sigma-delta, fractional accumulator, DTC code map, LMS gain trim, lock detector and
-// reference monitor. The logic runs on clk_ref (50 MHz, rising edge, the DTC controls on the
-// falling edge) with the asynchronous active-low reset rst_n. The band-search counter runs on
-// clk2 and the reference monitor on fdiv, both from the divider leaf.
+// with sigma-delta, fractional accumulator, DTC code map, LMS gain trim, lock detector,
+// reference monitor and F1 step measurement. The logic runs on clk_ref (50 MHz, rising edge,
+// the DTC controls on the falling edge) with the asynchronous active-low reset rst_n. The
+// band-search counter runs on clk2 and the reference monitor on fdiv, from the divider leaf.
 
 module logara_ctrl #(
   parameter int          GEAR_W      = 3,
@@ -13,6 +13,7 @@ module logara_ctrl #(
   parameter int          GEAR_COLD   = 7,
   parameter int          GEAR_RAIL   = 4,
   parameter int          GEAR_HOLD   = 4,
+  parameter int          GEAR_F1     = 6,       // the step's error is pulled in before a slip
   parameter int          K12         = 18,      // nominal F1 step in F2 steps (18.0 to 18.7)
   parameter logic [23:0] DRIFT_MAX   = 24'd512
 ) (
@@ -57,11 +58,13 @@ module logara_ctrl #(
   logic [2:0]  f1n;
   logic [7:0]  lock_w, lock_r, mu;
   logic [4:0]  k23;
+  logic [9:0]  k1;          // F1 step in F3 LSBs, measured
 
   // sequencer controls
   logic load_codes, load_coarse, open_loop, div_run, loop_upd, hold, lms_upd;
   logic lock_clear, lock_en, lock_acq, run_loss, gear_load, sat_watch;
   logic cold, bsearch, bs_start, bs_measure, bs_abort, f1_up, f1_dn, mon_en, cal_fail_seq;
+  logic step_measurable, acq_done, top_ok, bot_ok, k1_measuring, k1_step_up;
   logic [2:0] cal_cause_seq;
   logic acq, slew;
   logic seq_dco_en, seq_oe, seq_mmd_rst, locked_q;
@@ -95,7 +98,8 @@ module logara_ctrl #(
     .sat_tracking(sat_watch && int_sat), .dtc_code,
     .ref_lost(ref_lost_s), .slip, .cal_fail(bs_fail || cal_fail_seq),
     .cal_cause(bs_fail ? {1'b0, bs_cause} : cal_cause_seq),
-    .band_cur(band), .f1_cur(f1c), .integ_cur(integ[23:8]), .g_cur(g), .count_cur(bs_count)
+    .band_cur(band), .f1_cur(f1c), .integ_cur(integ[23:8]), .g_cur(g), .count_cur(bs_count),
+    .k1_cur(k1)
   );
 
   // near a rail of the F2:F3 range: within 1/8 of it
@@ -105,22 +109,35 @@ module logara_ctrl #(
   assign rail_i   = wtop_i >> 3;
   assign near_top = integ[23:8] > wtop_i - rail_i;
   assign near_bot = integ[23:8] < rail_i;
+  // an F1 step must land clear of the other zone, and must not undo a step being measured
+  logic [16:0] land_up, land_dn;
+  assign land_up = {1'b0, integ[23:8]} - {7'd0, k1};
+  assign land_dn = {1'b0, integ[23:8]} + {7'd0, k1};
+  assign top_ok  = !land_up[16] && land_up[15:0] >= rail_i && !(k1_measuring && !k1_step_up);
+  assign bot_ok  = land_dn <= {1'b0, wtop_i - rail_i} && !(k1_measuring && k1_step_up);
   // at a rail with F1 at its end on that side: the fine range cannot reach the target
   assign rail_end = (integ >= w_max && f1c == 3'd4) || (integ == 24'd0 && f1c == 3'd0);
   assign lms_clamp = lms_upd && (g == 16'd0 || g == 16'hFFFF);
 
   seq #(.GEAR_W(GEAR_W), .SETTLE(SETTLE), .GEAR_REACQ(GEAR_REACQ),
-        .GEAR_COLD(GEAR_COLD), .GEAR_RAIL(GEAR_RAIL), .GEAR_HOLD(GEAR_HOLD)) u_seq (
+        .GEAR_COLD(GEAR_COLD), .GEAR_RAIL(GEAR_RAIL), .GEAR_HOLD(GEAR_HOLD),
+        .GEAR_F1(GEAR_F1)) u_seq (
     .clk(clk_ref), .rst_n, .mode, .run, .lms_en, .cmd_start, .cmd_measure, .band_written,
     .pair_changed, .gear_stored(GEAR_W'(gear_stored)),
     .locked(locked_q), .late, .long_run, .run_over, .lost, .losing, .gear, .near_top,
-    .near_bot, .f1c, .rail_end,
+    .near_bot, .f1c, .rail_end, .top_ok, .bot_ok,
     .ref_lost(ref_lost_s), .lms_clamp, .slip, .bs_done, .bs_fail,
     .state, .dco_en(seq_dco_en), .oe(seq_oe), .mmd_rst(seq_mmd_rst), .load_codes,
     .load_coarse, .cold, .bsearch, .bs_start, .bs_measure, .bs_abort, .open_loop, .div_run,
     .loop_upd, .f1_up, .f1_dn, .acq, .slew, .hold, .lms_upd, .lock_clear, .lock_en, .lock_acq,
     .run_loss, .gear_load, .gear_start, .sat_watch, .mon_en, .cal_fail(cal_fail_seq),
-    .cal_cause(cal_cause_seq)
+    .cal_cause(cal_cause_seq), .step_measurable, .acq_done
+  );
+
+  f1_cal #(.K12(K12)) u_f1cal (
+    .clk(clk_ref), .rst_n, .k23, .range_top(wtop_i), .rail_zone(rail_i), .f1_up, .f1_dn,
+    .measurable(step_measurable), .acq(state == 4'd11), .acq_done, .pair_changed,
+    .loop_upd, .integ(integ[23:8]), .k1, .measuring(k1_measuring), .step_was_up(k1_step_up)
   );
 
   band_search u_bs (
@@ -146,12 +163,12 @@ module logara_ctrl #(
   assign f1_in   = use_mid ? 3'd2 : f1n;
   assign w_mid   = wtop_i >> 1;
 
-  // integral shifts in acquisition: an F1 step by K1, the nominal F1 step in F3 LSBs, the
+  // integral shifts in acquisition: an F1 step by K1, the measured F1 step in F3 LSBs, the
   // other way; a slip by two F2 steps << gear/2 towards the reference
-  logic signed [11:0] k1, ks, i_shift;
-  assign k1 = 12'(K12) * signed'({7'd0, k23});
+  logic signed [11:0] k1_s, ks, i_shift;
+  assign k1_s = signed'({2'd0, k1});
   assign ks = signed'({6'd0, k23, 1'b0}) <<< (gear >> 1);
-  assign i_shift = (f1_up ? -k1 : 12'sd0) + (f1_dn ? k1 : 12'sd0)
+  assign i_shift = (f1_up ? -k1_s : 12'sd0) + (f1_dn ? k1_s : 12'sd0)
                  + ((acq && slip_fast) ? ks : 12'sd0) - ((acq && slip_slow) ? ks : 12'sd0);
 
   pi_filter #(.GEAR_W(GEAR_W), .GEAR_DWELL(GEAR_DWELL)) u_pi (

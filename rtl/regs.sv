@@ -56,7 +56,8 @@ module regs (
   input  logic [2:0]  f1_cur,
   input  logic [15:0] integ_cur,
   input  logic [15:0] g_cur,
-  input  logic [9:0]  count_cur
+  input  logic [9:0]  count_cur,
+  input  logic [9:0]  k1_cur
 );
 
   // addresses; 14 reads DTC_CODE and writes DTC_OFFSET
@@ -215,6 +216,7 @@ module regs (
         A_INTEG: reg_rdata = integ_cur;
         A_GAIN:  reg_rdata = g_cur;
         A_KP:    reg_rdata = {6'd0, count_cur};
+        A_K23:   reg_rdata = {6'd0, k1_cur};
         A_GEAR:  reg_rdata = {13'd0, cause};
         default: ;
       endcase

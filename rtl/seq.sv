@@ -5,7 +5,8 @@
 // holds; an F1 step ends that lock. A cold start (RUN raised without START) runs band search,
 // then acquisition with F1 live, while START loads the stored codes and tracks at once. An
 // integral held at a rail that F1 cannot relieve restarts band search, and fails the second
-// time without a lock between.
+// time without a lock between. An F1 step is taken only where it lands clear of the other
+// rail zone, and kicks the gear to GEAR_F1.
 
 module seq #(
   parameter int GEAR_W      = 3,
@@ -15,6 +16,7 @@ module seq #(
                                       // a ratio commit in a closed state
   parameter int GEAR_RAIL   = 4,      // gear kick near a rail, after a slip in ACQ
   parameter int GEAR_HOLD   = 4,      // gear leaving hold, slewing on the proportional path
+  parameter int GEAR_F1     = 6,      // gear kick at an F1 step in acquisition
   parameter int ACQ_QUIET   = 32,     // decisions at gear 0 with no F1 step that end ACQ
   parameter int F1_GAP      = 8,      // decisions between two F1 steps
   parameter int RAIL_WAIT   = 64      // decisions at a rail F1 cannot relieve: band search
@@ -40,6 +42,9 @@ module seq #(
   input  logic              near_bot,
   input  logic [2:0]        f1c,           // F1 cells on
   input  logic              rail_end,      // integral at a rail, F1 at its end on that side
+  input  logic              top_ok,        // an F1 step up lands clear of the bottom zone and
+                                           // does not undo a step being measured
+  input  logic              bot_ok,
   input  logic              ref_lost,      // reference monitor, synchronised
   input  logic              lms_clamp,     // DTC gain at a rail while the LMS runs
   input  logic              slip,          // counted slip (reference monitor)
@@ -74,7 +79,9 @@ module seq #(
   output logic              sat_watch,    // tracking: the integral must not sit on a rail
   output logic              mon_en,       // reference monitor on
   output logic              cal_fail,     // pulse: calibration failed, cause below
-  output logic [2:0]        cal_cause
+  output logic [2:0]        cal_cause,
+  output logic              step_measurable, // an F1 step now starts from a settled integral
+  output logic              acq_done      // ACQ ends into TRACK or LOCKED
 );
 
   typedef enum logic [3:0] {
@@ -110,13 +117,14 @@ module seq #(
   logic [6:0] rail_hits;
   logic settled, closed, can_top, can_bot, rail, acq_end, leave_hold;
   logic f1_step, end_zone, rail_stuck, rail_retry;
+  logic from_lock;     // ACQ entered from lock at a rail, no F1 step or slip since
   logic [1:0] slew_n;
 
   assign state   = st;
   assign settled = (settle >= 4'(SETTLE));
   assign closed  = (st == S_TRACK || st == S_LOCKED || st == S_ACQ);
-  assign can_top = near_top && f1c < 3'd4;
-  assign can_bot = near_bot && f1c > 3'd0;
+  assign can_top = near_top && f1c < 3'd4 && top_ok;
+  assign can_bot = near_bot && f1c > 3'd0 && bot_ok;
   assign rail    = settled && (can_top || can_bot);
   assign acq_end = (gear == '0) && (quiet >= 6'(ACQ_QUIET));
   assign leave_hold = (mode != M_HOLD) && !ref_lost;
@@ -188,7 +196,7 @@ module seq #(
       lock_valid <= 1'b0; first_acq <= 1'b0; hold_stopped <= 1'b0; cold <= 1'b0;
       ref_hold <= 1'b0; resync <= 1'b0; slew <= 1'b0; slew_n <= 2'd0; late_q <= 1'b0;
       run_q <= 1'b0; settle <= 4'd0; quiet <= 6'd0; step_gap <= 6'd0;
-      rail_hits <= 7'd0; rail_retry <= 1'b0;
+      rail_hits <= 7'd0; rail_retry <= 1'b0; from_lock <= 1'b0;
       dco_en <= 1'b0; oe <= 1'b0; mmd_rst <= 1'b1; mon_en <= 1'b0;
     end else begin
       st <= nx;
@@ -241,6 +249,10 @@ module seq #(
       else if (loop_upd && rail_end)                   rail_hits <= rail_hits + 7'd1;
       if (!run || cmd_start || pair_changed || nx == S_LOCKED) rail_retry <= 1'b0;
       else if (rail_stuck)                             rail_retry <= 1'b1;
+
+      // F1 step measurement: only from a settled integral
+      if (nx != S_ACQ || f1_step || slip || pair_changed) from_lock <= 1'b0;
+      else if (st != S_ACQ && locked && rail)             from_lock <= 1'b1;
 
       // decisions count from the divider's start; kept across the closed states and HOLD
       if (nx == S_TRACK || nx == S_LOCKED || nx == S_HOLD || nx == S_ACQ) begin
@@ -301,11 +313,13 @@ module seq #(
   assign sat_watch   = (st == S_TRACK || st == S_LOCKED) && settled;
   assign cal_fail    = closed && nx == S_FAIL;
   assign cal_cause   = lms_clamp ? CAUSE_LMS : CAUSE_RAIL;
+  assign step_measurable = (st == S_ACQ) && from_lock;
+  assign acq_done    = (st == S_ACQ) && (nx == S_TRACK || nx == S_LOCKED);
 
   // gear: GEAR_COLD after band search and on a ratio commit in a closed state, the register
   // GEAR at a start from stored codes, GEAR_RAIL near a rail, after a slip in ACQ and on
-  // leaving hold, GEAR_REACQ on every decision of a long run, so the gear does not shift down
-  // while the phase runs away (a kick never lowers the gear)
+  // leaving hold, GEAR_F1 at an F1 step, GEAR_REACQ on every decision of a long run, so the
+  // gear does not shift down while the phase runs away (a kick never lowers the gear)
   always_comb begin
     gear_load  = 1'b0;
     gear_start = gear_stored;
@@ -321,6 +335,9 @@ module seq #(
     end else if (st == S_ACQ && slip) begin
       gear_load  = (gear < GEAR_W'(GEAR_RAIL));
       gear_start = GEAR_W'(GEAR_RAIL);
+    end else if (f1_step) begin
+      gear_load  = (gear < GEAR_W'(GEAR_F1));
+      gear_start = GEAR_W'(GEAR_F1);
     end else if (st == S_HOLD && (nx == S_TRACK || nx == S_LOCKED)) begin
       gear_load  = (gear < GEAR_W'(GEAR_HOLD));     // the divider drifted during hold
       gear_start = GEAR_W'(GEAR_HOLD);
