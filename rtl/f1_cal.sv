@@ -22,14 +22,14 @@ module f1_cal #(
   input  logic        loop_upd,
   input  logic [15:0] integ,          // integral, integer part
   output logic [9:0]  k1,
+  output logic        measured,       // K1 is a measured value
   output logic        measuring,
   output logic        step_was_up     // direction of the step being measured
 );
 
   localparam int CW = $clog2(MEASURE_MAX + 1);
 
-  logic [9:0]  nominal, k1_min, k1_max, k1_measured;
-  logic        measured;
+  logic [9:0]  nominal, k1_min, k1_max, k1_value;
   logic [4:0]  k23_q;
   logic [15:0] integ_start;
   logic [CW-1:0] count;
@@ -38,7 +38,7 @@ module f1_cal #(
   assign nominal = 10'(K12) * {5'd0, k23};
   assign k1_min  = nominal >> 1;
   assign k1_max  = 10'(range_top - rail_zone);
-  assign k1      = measured ? k1_measured : nominal;
+  assign k1      = measured ? k1_value : nominal;
 
   // integral's move since the step, in the step's direction
   assign move = step_was_up ? 18'(signed'({2'b0, integ_start})) - 18'(signed'({2'b0, integ}))
@@ -46,7 +46,7 @@ module f1_cal #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      measured <= 1'b0; k1_measured <= 10'd0; k23_q <= 5'd0;
+      measured <= 1'b0; k1_value <= 10'd0; k23_q <= 5'd0;
       measuring <= 1'b0; step_was_up <= 1'b0; integ_start <= 16'd0; count <= '0;
     end else begin
       k23_q <= k23;
@@ -55,9 +55,9 @@ module f1_cal #(
         measuring <= 1'b0;
       end else if (measuring && acq_done) begin
         // measured step, clamped
-        if (move < 18'(signed'({8'd0, k1_min})))      k1_measured <= k1_min;
-        else if (move > 18'(signed'({8'd0, k1_max}))) k1_measured <= k1_max;
-        else                                          k1_measured <= move[9:0];
+        if (move < 18'(signed'({8'd0, k1_min})))      k1_value <= k1_min;
+        else if (move > 18'(signed'({8'd0, k1_max}))) k1_value <= k1_max;
+        else                                          k1_value <= move[9:0];
         measured  <= 1'b1;
         measuring <= 1'b0;
       end else if (f1_up || f1_dn) begin

@@ -13,7 +13,7 @@ module logara_ctrl #(
   parameter int          GEAR_COLD   = 7,
   parameter int          GEAR_RAIL   = 4,
   parameter int          GEAR_HOLD   = 4,
-  parameter int          GEAR_F1     = 6,       // the step's error is pulled in before a slip
+  parameter int          GEAR_F1     = 6,       // an unmeasured step's error pulled in fast
   parameter int          K12         = 18,      // nominal F1 step in F2 steps (18.0 to 18.7)
   parameter logic [23:0] DRIFT_MAX   = 24'd512
 ) (
@@ -64,7 +64,7 @@ module logara_ctrl #(
   logic load_codes, load_coarse, open_loop, div_run, loop_upd, hold, lms_upd;
   logic lock_clear, lock_en, lock_acq, run_loss, gear_load, sat_watch;
   logic cold, bsearch, bs_start, bs_measure, bs_abort, f1_up, f1_dn, mon_en, cal_fail_seq;
-  logic step_measurable, acq_done, top_ok, bot_ok, k1_measuring, k1_step_up;
+  logic step_measurable, acq_done, top_ok, bot_ok, k1_measured, k1_measuring, k1_step_up;
   logic [2:0] cal_cause_seq;
   logic acq, slew;
   logic seq_dco_en, seq_oe, seq_mmd_rst, locked_q;
@@ -125,7 +125,7 @@ module logara_ctrl #(
     .clk(clk_ref), .rst_n, .mode, .run, .lms_en, .cmd_start, .cmd_measure, .band_written,
     .pair_changed, .gear_stored(GEAR_W'(gear_stored)),
     .locked(locked_q), .late, .long_run, .run_over, .lost, .losing, .gear, .near_top,
-    .near_bot, .f1c, .rail_end, .top_ok, .bot_ok,
+    .near_bot, .f1c, .rail_end, .top_ok, .bot_ok, .k1_measured,
     .ref_lost(ref_lost_s), .lms_clamp, .slip, .bs_done, .bs_fail,
     .state, .dco_en(seq_dco_en), .oe(seq_oe), .mmd_rst(seq_mmd_rst), .load_codes,
     .load_coarse, .cold, .bsearch, .bs_start, .bs_measure, .bs_abort, .open_loop, .div_run,
@@ -137,7 +137,8 @@ module logara_ctrl #(
   f1_cal #(.K12(K12)) u_f1cal (
     .clk(clk_ref), .rst_n, .k23, .range_top(wtop_i), .rail_zone(rail_i), .f1_up, .f1_dn,
     .measurable(step_measurable), .acq(state == 4'd11), .acq_done, .pair_changed,
-    .loop_upd, .integ(integ[23:8]), .k1, .measuring(k1_measuring), .step_was_up(k1_step_up)
+    .loop_upd, .integ(integ[23:8]), .k1, .measured(k1_measured), .measuring(k1_measuring),
+    .step_was_up(k1_step_up)
   );
 
   band_search u_bs (

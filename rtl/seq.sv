@@ -6,7 +6,7 @@
 // then acquisition with F1 live, while START loads the stored codes and tracks at once. An
 // integral held at a rail that F1 cannot relieve restarts band search, and fails the second
 // time without a lock between. An F1 step is taken only where it lands clear of the other
-// rail zone, and kicks the gear to GEAR_F1.
+// rail zone; while K1 is not measured it kicks the gear to GEAR_F1.
 
 module seq #(
   parameter int GEAR_W      = 3,
@@ -16,7 +16,7 @@ module seq #(
                                       // a ratio commit in a closed state
   parameter int GEAR_RAIL   = 4,      // gear kick near a rail, after a slip in ACQ
   parameter int GEAR_HOLD   = 4,      // gear leaving hold, slewing on the proportional path
-  parameter int GEAR_F1     = 6,      // gear kick at an F1 step in acquisition
+  parameter int GEAR_F1     = 6,      // gear kick at an F1 step while K1 is not measured
   parameter int ACQ_QUIET   = 32,     // decisions at gear 0 with no F1 step that end ACQ
   parameter int F1_GAP      = 8,      // decisions between two F1 steps
   parameter int RAIL_WAIT   = 64      // decisions at a rail F1 cannot relieve: band search
@@ -45,6 +45,7 @@ module seq #(
   input  logic              top_ok,        // an F1 step up lands clear of the bottom zone and
                                            // does not undo a step being measured
   input  logic              bot_ok,
+  input  logic              k1_measured,   // the F1 step K1 has been measured
   input  logic              ref_lost,      // reference monitor, synchronised
   input  logic              lms_clamp,     // DTC gain at a rail while the LMS runs
   input  logic              slip,          // counted slip (reference monitor)
@@ -318,8 +319,9 @@ module seq #(
 
   // gear: GEAR_COLD after band search and on a ratio commit in a closed state, the register
   // GEAR at a start from stored codes, GEAR_RAIL near a rail, after a slip in ACQ and on
-  // leaving hold, GEAR_F1 at an F1 step, GEAR_REACQ on every decision of a long run, so the
-  // gear does not shift down while the phase runs away (a kick never lowers the gear)
+  // leaving hold, GEAR_F1 at an F1 step with K1 not measured, GEAR_REACQ on every decision of
+  // a long run, so the gear does not shift down while the phase runs away (a kick never lowers
+  // the gear)
   always_comb begin
     gear_load  = 1'b0;
     gear_start = gear_stored;
@@ -335,7 +337,7 @@ module seq #(
     end else if (st == S_ACQ && slip) begin
       gear_load  = (gear < GEAR_W'(GEAR_RAIL));
       gear_start = GEAR_W'(GEAR_RAIL);
-    end else if (f1_step) begin
+    end else if (f1_step && !k1_measured) begin
       gear_load  = (gear < GEAR_W'(GEAR_F1));
       gear_start = GEAR_W'(GEAR_F1);
     end else if (st == S_HOLD && (nx == S_TRACK || nx == S_LOCKED)) begin

@@ -336,7 +336,8 @@ module automatic tb_top;
   // ------------------------------------------------------------------ cold start helpers
   localparam int S_BSEARCH = 1, S_ACQ = 11, S_FAIL = 12, S_OL_MEAS = 13;
   localparam int CTRL_MEAS = 64, CTRL_PAGE = 128;
-  localparam int P1_BAND = 3, P1_F1 = 4, P1_INTEG = 5, P1_GAIN = 6, P1_COUNT = 7, P1_CAUSE = 15;
+  localparam int P1_BAND = 3, P1_F1 = 4, P1_INTEG = 5, P1_GAIN = 6, P1_COUNT = 7, P1_K1 = 11,
+                 P1_CAUSE = 15;
 
   // coarse codes may change only with the ring and oe low since the last clock edge
   int   coarse_bad = 0;
@@ -464,7 +465,7 @@ module automatic tb_top;
   // lock at 9.375 (W 60), then the true F1 step 45 % above K1 (the present period kept), and a
   // drift of 1 ppm a cycle until the lock point at F1 1 is w1_end: F1 steps 2 -> 1 in ACQ
   task automatic f1_large_case(input string name, input real w1_end, input int bound);
-    int n, oe_bad0, k_step, k_oe, k_200, k_back, drop, oe_hi_big, acq_oe, n_steps, f1_0, f1_q;
+    int n, oe_bad0, k_step, k_oe, k_200, k_back, drop, oe_hi_big, acq_oe, n_steps, f1_0, f1_q, k1;
     real ppm_end, err_oe_max, err_max, m, r;
     case_begin(name);
     reset_dut();
@@ -501,6 +502,7 @@ module automatic tb_top;
       if (k_back >= 0 && i > k_back + 500 && ppm >= ppm_end) break;
     end
     err_stats(300, m, r);
+    read_p1(P1_K1, k1, 1 | CTRL_RUN);
     check(k_step >= 0 && acq_oe > 0,
           $sformatf("no F1 step in ACQ with oe high (first step at %0d, oe high in ACQ %0d cycles)", k_step, acq_oe));
     check(k_oe == k_step, $sformatf("oe fell %0d cycles after the first F1 step", k_oe - k_step));
@@ -509,8 +511,88 @@ module automatic tb_top;
     check(k_back >= 0 && k_back - k_step <= bound,
           $sformatf("lock back %0d cycles after the first F1 step, bound %0d", k_back - k_step, bound));
     check(locked && oe && $abs(m) < 10.0, $sformatf("not locked at the end (mean %0.2f ps)", m));
-    case_end($sformatf("true F1 step 43.5 ps, K1 29.9 ps; drift to %0.0f ppm (lock point W %0.0f at F1 1): first F1 step %0d -> %0d in ACQ after oe high %0d cycles there, oe fell %0d cycles after it; error above 200 ps %0d cycles after it, peak %0.0f ps; %0d F1 steps in all; largest error with oe high %0.1f ps; lock and oe back %0d cycles after the first step (bound %0d), ring kept; error mean %0.2f rms %0.2f ps after",
-                       ppm_end, w1_end, f1_0, f1_0 - 1, acq_oe, k_oe - k_step, k_200 - k_step, err_max, n_steps, err_oe_max, k_back - k_step, bound, m, r));
+    case_end($sformatf("true F1 step 43.5 ps, K1 at reset 29.9 ps; drift to %0.0f ppm (lock point W %0.0f at F1 1): first F1 step %0d -> %0d in ACQ after oe high %0d cycles there, oe fell %0d cycles after it; error above 200 ps %0d cycles after it, peak %0.0f ps; %0d F1 steps in all; largest error with oe high %0.1f ps; lock and oe back %0d cycles after the first step (bound %0d), ring kept; error mean %0.2f rms %0.2f ps after; K1 %0d at the end",
+                       ppm_end, w1_end, f1_0, f1_0 - 1, acq_oe, k_oe - k_step, k_200 - k_step, err_max, n_steps, err_oe_max, k_back - k_step, bound, m, r, k1));
+    T_F1 = 30.0; ppm = 0.0;
+  endtask
+
+  // ------------------------------------------------------------------ F1 step measured
+  // lock at 9.375 with the true F1 step scaled by `scale` (the present period kept), then a
+  // drift of 1 ppm a cycle (down with `up`, so F1 steps 2 -> 3) until F1 steps, held from there.
+  // K1 read on page 1 before the step and after the next lock, against the model's step in
+  // fine-word units (8 a true F2 step of R23 F3 LSBs). With `second`, the drift resumes until
+  // the next F1 step, taken with the measured K1
+  task automatic f1_measure_case(input string name, input real scale, input bit up,
+                                 input real tol, input bit second);
+    int n, oe_bad0, k1_0, k1_1, k1_k23, k_step, k_back, n_steps, f1_q, w0, f1_after, oe_low;
+    int k2_step, k2_back;
+    real k1_true, m, r, peak1, peak2;
+    case_begin(name);
+    reset_dut();
+    model_setup(9.375, up ? 212.0 : 60.0);
+    start_loop(1, 9, 24576, up ? 212 : 60, 16000, 1'b0, 2);
+    wait_lock(4000, n, oe_bad0);
+    check(n >= 0, "no lock at 9.375");
+    cycles(200);
+    read_p1(P1_K1, k1_0, 1 | CTRL_RUN);
+    T0 = T0 - popcount(64'(f1)) * T_F1 * (scale - 1.0);
+    T_F1 = T_F1 * scale;
+    k1_true = T_F1 * 8.0 / (R23 * A3);
+    f1_q = popcount(64'(f1));
+    k_step = -1; k_back = -1; n_steps = 0; w0 = 0; peak1 = 0.0;
+    for (int i = 0; i < 12000; i++) begin
+      if (k_step < 0) ppm = ppm + (up ? -1.0 : 1.0);
+      @(posedge clk); #2;
+      if (popcount(64'(f1)) != f1_q) begin
+        n_steps++;
+        f1_q = popcount(64'(f1));
+        if (k_step < 0) begin k_step = i; w0 = dut.u_f1cal.integ_start; end
+      end
+      if (k_step >= 0 && $abs(last_err) > peak1) peak1 = $abs(last_err);
+      if (k_step >= 0 && locked && oe && state == 4'(S_LOCKED)) begin k_back = i; break; end
+    end
+    read_p1(P1_K1, k1_1, 1 | CTRL_RUN);
+    // held: no F1 step and oe kept over 2000 cycles
+    f1_after = 0; oe_low = 0;
+    for (int i = 0; i < 2000; i++) begin
+      cycles(1);
+      f1_after += (popcount(64'(f1)) != f1_q);
+      f1_q = popcount(64'(f1));
+      oe_low += !oe;
+    end
+    // the next F1 step, the same way, with the measured K1
+    k2_step = -1; k2_back = -1; peak2 = 0.0;
+    if (second) begin
+      for (int i = 0; i < 40000; i++) begin
+        if (k2_step < 0) ppm = ppm + (up ? -1.0 : 1.0);
+        @(posedge clk); #2;
+        if (k2_step < 0 && popcount(64'(f1)) != f1_q) k2_step = i;
+        if (k2_step >= 0 && $abs(last_err) > peak2) peak2 = $abs(last_err);
+        if (k2_step >= 0 && locked && oe && state == 4'(S_LOCKED)) begin k2_back = i; break; end
+      end
+    end
+    err_stats(300, m, r);
+    // a K23 write forgets the measurement
+    reg_write(A_K23, 10);
+    read_p1(P1_K1, k1_k23, 1 | CTRL_RUN);
+    check(k1_0 == 144, $sformatf("K1 %0d before the step, want K12 * K23 = 144", k1_0));
+    check(k_step >= 0 && n_steps == 1, $sformatf("%0d F1 steps (first at %0d), want one", n_steps, k_step));
+    check(k_back >= 0 && k_back - k_step <= 1000,
+          $sformatf("lock back %0d cycles after the step, bound 1000", k_back - k_step));
+    check($abs(k1_1 - k1_true) <= tol,
+          $sformatf("K1 measured %0d, true step %0.1f, tolerance %0.0f", k1_1, k1_true, tol));
+    check(f1_after == 0 && oe_low == 0,
+          $sformatf("after the lock: %0d F1 steps, oe low %0d cycles in 2000", f1_after, oe_low));
+    if (second) begin
+      check(k2_step >= 0 && k2_back >= 0 && k2_back - k2_step <= 1000,
+            $sformatf("second step at %0d, lock back %0d cycles after it, bound 1000", k2_step, k2_back - k2_step));
+      check(peak2 <= 100.0, $sformatf("error peak %0.1f ps after the second step, bound 100", peak2));
+    end
+    check($abs(m) < 10.0, $sformatf("error mean %0.2f ps after", m));
+    check(k1_k23 == 180, $sformatf("K1 %0d after K23 = 10, want 180", k1_k23));
+    case_end($sformatf("true F1 step %0.1f ps (%0.1f fine-word LSBs), F1 2 -> %0d at integral %0d, %0d step(s): K1 %0d before, %0d measured (tolerance %0.0f); error peak %0.1f ps, lock back %0d cycles after the step; then 2000 cycles with %0d F1 steps, oe low %0d; the next step with the measured K1: error peak %0.1f ps (bound 100), lock back %0d cycles after it; error mean %0.2f rms %0.2f ps; K1 %0d after K23 = 10",
+                       T_F1, k1_true, up ? 3 : 1, w0, n_steps, k1_0, k1_1, tol, peak1,
+                       k_back - k_step, f1_after, oe_low, peak2, k2_back - k2_step, m, r, k1_k23));
     T_F1 = 30.0; ppm = 0.0;
   endtask
 
@@ -1084,7 +1166,7 @@ module automatic tb_top;
     // F2:F3 range of either: acquisition steps F1, then freezes it ----
     case_begin("acq_moves_f1");
     begin
-      int n, f1_steps, f1_after, n_tr;
+      int n, f1_steps, f1_after, n_tr, k1;
       logic [3:0] f1_prev;
       reset_dut();
       // the target 32.5 ps above band 24's mid-fine period: F1 3 at band 24, 1 at band 25
@@ -1100,13 +1182,15 @@ module automatic tb_top;
       end
       f1_after = 0;
       for (int i = 0; i < 1000; i++) begin cycles(1); f1_after += (f1 != f1_prev); end
+      read_p1(P1_K1, k1, 1 | CTRL_RUN);
       check(f1_steps >= 1, "F1 never stepped in acquisition");
+      check(k1 == 144, $sformatf("K1 %0d after steps from band search, want 144 (not measured)", k1));
       check(n >= 0, "no lock");
       check(f1_after == 0, "F1 moved after acquisition");
       check((dut.band == 24 && popcount(64'(f1)) == 3) || (dut.band == 25 && popcount(64'(f1)) == 1),
             $sformatf("band %0d with F1 %0d at lock", dut.band, popcount(64'(f1))));
-      case_end($sformatf("band %0d: F1 stepped %0d time(s) in ACQ, F1 %0d at lock after %0d cycles; frozen over 1000 cycles",
-                         dut.band, f1_steps, popcount(64'(f1)), n));
+      case_end($sformatf("band %0d: F1 stepped %0d time(s) in ACQ, F1 %0d at lock after %0d cycles; frozen over 1000 cycles; K1 kept at %0d",
+                         dut.band, f1_steps, popcount(64'(f1)), n, k1));
     end
 
     // ---- reacq_near_rail: tracking drifts near the F2 rail: re-acquisition, ring running ----
@@ -1436,6 +1520,13 @@ module automatic tb_top;
     // top rail zone (W 225 at F1 1, W 15 at F1 2) ----
     f1_large_case("f1_step_large_after_lock", 136.0, 8000);
     f1_large_case("f1_step_large_near_rail", 225.0, 8000);
+
+    // ---- f1_measure_nominal, f1_measure_large: K1 measured from the integral's move after an
+    // F1 step taken from lock, with the model's F1 step nominal (F1 2 -> 3 -> 4) and 45 % large
+    // (F1 2 -> 1 -> 0); 3 F3 LSBs of tolerance: the model's F2 step is 8.3 F3 LSBs against
+    // K23 8, and the integral dithers at gear 0 ----
+    f1_measure_case("f1_measure_nominal", 1.0, 1'b1, 3.0, 1'b1);
+    f1_measure_case("f1_measure_large", 1.45, 1'b0, 3.0, 1'b1);
 
     // ---- commit_9375_to_10, commit_9375_to_12: commits in lock beyond the fine range ----
     commit_far("commit_9375_to_10", 10, 0, 6000);
