@@ -425,15 +425,21 @@ Runs named in the table:
      - Lock falls on a run of 4 × LOCK_R equal decisions with the loop closed, on a slip, and
        at an F1 step taken in acquisition; ``oe`` falls at the same edge; ``quiet`` clears on
        every decision of a run beyond LOCK_R; a long run kicks the gear to 3
-       (``rtl/lock_det.sv``, ``rtl/seq.sv``). The F1 step is the logic's constant 18 F2 steps
-       (the rebuilt cells measure 18.0 to 18.7), not measured from the codes
+       (``rtl/lock_det.sv``, ``rtl/seq.sv``). The F1 step K1 is measured from the codes
+       (``rtl/f1_cal.sv``): K12 · K23 (18 F2 steps) until an F1 step taken from lock, then the
+       integral's move from before that step to the end of its acquisition, clamped to
+       K12 · K23 / 2 .. the range less a rail zone; F1 does not step back while it is
+       measured, a step lands clear of the other rail zone, and an unmeasured step kicks the
+       gear to 6. K1 reads on page 1, address 11
      - RTL bench ``lock_loss_run``, ``lock_fall_long_run``, ``f1_step_large_after_lock``,
-       ``f1_step_large_near_rail``, ``lost_drops_oe_acq_hold``, ``phase_step``
-     - RTL bench (2026-12-23): pass, but for ``f1_step_large_near_rail``, a listed miss
-       (``tb/listed_misses.txt``, ``rtl_f1_step_large_near_rail``): with the F1 step 45 %
-       large, near a rail F1 hunts and the error reaches half a period. With it 45 % large
-       after lock, ``oe`` fell 2 cycles before the error passed 200 ps and lock came back in
-       4625 cycles. The measured F1 step: not built (``review_R35``)
+       ``f1_step_large_near_rail``, ``f1_measure_nominal``, ``f1_measure_large``,
+       ``acq_moves_f1``, ``lost_drops_oe_acq_hold``, ``phase_step``
+     - RTL bench on 899ac15 (2026-12-24): pass, 72 cases, no listed miss. K1 measured 146
+       against the bench's true step of 144.6 fine-word LSBs and 211 against 209.6 with it
+       45 % large (tolerance 3); the next F1 step with the measured K1 peaks at 49.6 and
+       51.9 ps of error against 196.5 and 247.8 ps at the first. With the step 45 % large,
+       lock came back 257 cycles after the step after lock and 225 near a rail, with one F1
+       step each (4625 cycles and 15 steps before, and F1 hunting near the rail)
    * - R36
      - A ratio change beyond the fine range hangs; a mode write changes the ratio with ``oe``
        high

@@ -224,7 +224,8 @@ the whole divider cost 28 % of a band-0 deck's CPU (216 against 155 s) and its s
 band-0 periods by 0.03 ps (development
 runs at tt), and the dco bench holds these decks to the whole ring with whole loads. The ring
 keeps its 48 bands. The logic's nominal F1 step is 18 F2 steps, as the rebuilt F1 cells
-measure, not 16, and not yet measured from the codes. Lock and `oe` also fall at an F1 step
+measure, not 16, and the logic measures the true step from the integral's move after an F1
+step taken from lock (design, Logic, F1 step measurement). Lock and `oe` also fall at an F1 step
 taken in acquisition, besides on the plan's long run and slip: with the F1 step 45 % off, the
 phase ran away by over 100 ps a cycle, faster than any run of decisions can show (RTL bench).
 A long run kicks the gear to 3, not 1, so that a 0.1 ns reference step keeps lock under the

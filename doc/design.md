@@ -359,6 +359,7 @@ nodes, `clk2` at index 24 and `fdiv` at 25 (`logara/ctrl_ports.py`).
 | `lms` | sign-sign trim of the DTC gain g, each decision paired with the residue that coded its edge |
 | `lock_det` | lock over a window of decisions. Lock is lost on a saturated integral, a counted slip or a run of 4 × LOCK_R equal decisions with the loop closed (not in hold, nor in the slew after it); `oe` falls at the same edge |
 | `ref_mon` | reference edges counted in each divider cycle: a lost reference, and cycle slips with their direction |
+| `f1_cal` | K1, the F1 step in F3 LSBs, measured from the integral's move after an F1 step taken from lock |
 
 **Fine map in tracking.** F1 stays frozen. f2 = min(⌊Wint / K23⌋, 32) and
 f3 = min(Wint − f2·K23 + d, 16), where d is the ΣΔ bit. The tracking range is Wint = 0 to
@@ -382,7 +383,7 @@ at ff.
 
 **Acquisition.** After band search the loop starts at gear 7 from the mid-fine codes. F1 is
 live: when the integral comes within 1/8 of a rail of the tracking range, F1 steps one cell
-that way and the integral moves back by K1 = 16·K23 F3 LSBs, the nominal F1 step. F1 spans
+that way and the integral moves back by K1 F3 LSBs, the F1 step as measured (below). F1 spans
 226 ps at tt (sign-off run), about 56 ps a cell, and the F2 steps are 3.30 to 3.50 ps (blocks
 bench at tt), so an F1 cell is about 16 F2 steps. F1 steps at most
 once in 8 decisions. A bang-bang detector alone pulls in only a small frequency error, so
@@ -391,18 +392,45 @@ F3 LSBs towards the reference (a divider cycle with no reference edge means the 
 and kicks the gear back to 4. Acquisition ends at gear 0 after 32 decisions with no F1 step,
 no slip and no run of equal decisions longer than LOCK_R (`quiet` clears on every decision
 of a run beyond LOCK_R). F1 then freezes and tracking starts. An F1 step taken in acquisition
-drops lock and `oe` at that edge: an F1 step other than the logic's K12 · K23 F3 LSBs makes the
-phase run away by over 100 ps a cycle (RTL bench case `f1_step_large_after_lock`: the true F1
-step 45 % above the logic's, `oe` low two cycles before the error passed 200 ps, lock back in
-4625 cycles); the ring keeps running. An integral within 1/8 of a rail with F1 at its end on
+drops lock and `oe` at that edge: an F1 step other than K1 makes the phase run away, by over
+100 ps a cycle with the true step 45 % above K1; the ring keeps running. An integral within 1/8 of a rail with F1 at its end on
 that side for 64 decisions means the band cannot reach the target: band search runs again,
 and a second such failure without a lock between ends in FAIL with cause 4 (cases
-`commit_9375_to_10`, `rail_watchdog_fail`). The F1 step is still the logic's constant K12 = 18
-F2 steps, not measured (`signoff/pending`, `review_R35`). In the RTL bench (run of 2026-12-22, its behavioural ring and detector) a start from
+`commit_9375_to_10`, `rail_watchdog_fail`). In the RTL bench (run of 2026-12-22, its behavioural ring and detector) a start from
 reset at N = 9.375 locks 431 cycles (8.6 µs) after RUN, band search included (case
 `lock_from_reset`). It takes as long with the coarse, F1 and F3 steps measured at tt, ss and
 ff, the reset gains, and targets up to half a band from a mid-fine period (case
 `cold_lock_corner_steps`). Most of it is the gear schedule: 7 gears of 32 decisions.
+
+**F1 step measurement.** K1 starts at K12 · K23 F3 LSBs (K12 = 18 F2 steps, the F1 cells
+measure 18.0 to 18.7) and is measured from the loop's own codes (`rtl/f1_cal.sv`). An F1 step
+taken in an acquisition entered from lock near a rail, with no slip before it, records the
+integral just before the step. F1 may not step back the other way while this measurement runs.
+When the acquisition ends (gear 0, 32 quiet decisions), the integral's move since the step is
+the true step, and K1 takes it, clamped to K12 · K23 / 2 at the least and the top of the range
+less a rail zone at the most (72 to 238 at K23 = 8). For example, with the true step 45 %
+large, the step from F1 2 to 1 at integral 32 shifts the integral to 176, the loop settles at
+243, and K1 becomes 211. Slips during the measurement are the loop's own correction and keep it
+valid. A commit, a hold, a stop or 1023 decisions without the end abandon it. Steps after band
+search or a commit start from an integral far from its lock point, so they are not measured. A
+K23 write returns K1 to K12 · K23. Two rules use K1. An F1 step is taken only where the integral
+lands clear of the other rail zone: with the true step 45 % large, 210 F3 LSBs against the 204
+between the zones, F1 would otherwise hunt between them. And while K1 is not measured, an F1
+step kicks the gear to 6, so an error of tens of F3 LSBs is pulled in before the phase slips (at
+gear 4 it ran to half a reference period). On read page 1, address 11 reads K1.
+
+RTL bench on 899ac15 (2026-12-24), with the bench's true F1 step in fine-word LSBs:
+
+| case | true step | K1 measured | first step: error peak, lock back | next step with the measured K1 |
+|---|---|---|---|---|
+| `f1_measure_nominal` (F1 2 → 3 → 4) | 144.6 | 146 | 196.5 ps, 225 cycles | 49.6 ps, 129 cycles |
+| `f1_measure_large` (F1 2 → 1 → 0) | 209.6 | 211 | 247.8 ps, 225 cycles | 51.9 ps, 129 cycles |
+
+The tolerance is 3 F3 LSBs: the bench's F2 step is 8.3 F3 LSBs against K23 = 8, and the
+integral dithers at gear 0. With the true step 45 % large and a drift, `f1_step_large_after_lock`
+locks again 257 cycles after the step and `f1_step_large_near_rail` 225 cycles after it, each
+with one F1 step and `oe` low while the error exceeds 200 ps (before the measurement these took
+4625 cycles and 15 steps, and near the rail F1 hunted).
 
 **Reference monitor.** A 3-bit Gray count of reference edges steps on the reference's falling
 edge and is sampled at each divider edge. In lock the divider edge leads the reference's
@@ -480,6 +508,7 @@ Read page 1 (CTRL[7] = 1). Other addresses read as on page 0.
 | 5 | [15:0] the integral now, integer part in F3 LSBs |
 | 6 | [15:0] the DTC gain g now |
 | 7 | [9:0] the last count of band search or of an open-loop measurement |
+| 11 | [9:0] K1, the F1 step in F3 LSBs: K12 · K23 until measured (Logic, F1 step measurement) |
 | 15 | [2:0] the cause of `err_cal`: 1 target outside every band, 2 no count from the ring, 3 LMS gain at a rail, 4 the fine range cannot reach the target after a second band search |
 
 Commit check. Only the pair is checked: N_INT must be 8..12, and 12 needs FRAC = 0. An invalid

@@ -307,9 +307,19 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   `f1_step_large_near_rail`, 2026-12-23): the step is wider than the gap between the two
   near-rail zones, so each F1 step lands in the other zone; once the error reaches half a
   reference period the divider edge takes the previous cycle's converter code and the lock
-  detector declares a false lock at about 9 ns. Not mended: the case is a listed miss
-  (`tb/listed_misses.txt`, `signoff/pending`); the same step away from a rail locks again
-  (`f1_step_large_after_lock`).
+  detector declares a false lock at about 9 ns. Fix: the logic measures K1 from the codes, and
+  an F1 step is taken only where it lands clear of the other zone (design, Logic, F1 step
+  measurement). RTL bench on 899ac15 (2026-12-24): one F1 step, lock again 225 cycles after it.
+- **The first measurement of K1 never finished with the step 45 % large** (RTL bench case
+  `f1_step_large_near_rail` with the measurement alone, 2026-12-24): after the step at gear 4
+  the integral moved 0.5 F3 LSB a decision against 65 to pull in, the phase ran to -8 ns, near
+  half a reference period, and slips moved the integral both ways. The acquisition did not end
+  within the 2047 decisions the measurement then allowed, so it was abandoned and F1 hunted (50
+  steps, lock back after 9523 cycles). Fix: while K1 is not measured an F1 step kicks the gear
+  to 6 (RTL bench on 899ac15: peak error 481 ps, lock back 225 cycles, K1 208 against 209.6).
+  A kick at every step would cost a correct step too: 160 to 180 ps of peak error against 46 to
+  58 ps at gear 4, and 225 cycles to lock against 129 (development runs of the measurement
+  cases, 2026-12-24), so a step with K1 measured keeps the acquisition's gear.
 - **The transistor run read a detector sign error at tt** (sign-off run of 0300254): at cycle
   32 `ck` came 5.12 ps after the reference and the detector read early. Its flip lies at its
   measured offset, 7.3 ps, and the check judged signs against 0 ps beyond 5 ps. Fix: the sign
