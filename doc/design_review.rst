@@ -439,7 +439,9 @@ Runs named in the table:
        45 % large (tolerance 3); the next F1 step with the measured K1 peaks at 49.6 and
        51.9 ps of error against 196.5 and 247.8 ps at the first. With the step 45 % large,
        lock came back 257 cycles after the step after lock and 225 near a rail, with one F1
-       step each (4625 cycles and 15 steps before, and F1 hunting near the rail)
+       step each (4625 cycles and 15 steps before, and F1 hunting near the rail). Model bench
+       at tt on 899ac15 (2026-12-24): lock 8.77 µs from reset, spur -41.6 dBc, 87.0 % of the
+       LMS offset removed, as before the measurement
    * - R36
      - A ratio change beyond the fine range hangs; a mode write changes the ratio with ``oe``
        high
