@@ -182,7 +182,7 @@ module logara_ctrl #(
 
   lms #(.GEAR_W(GEAR_W)) u_lms (
     .clk(clk_ref), .rst_n, .load(load_codes), .g_load(gain_reg), .shift(div_run),
-    .upd(lms_upd), .late, .acc, .mu, .gear, .g, .acc_j
+    .upd(lms_upd), .late, .locked(locked_q), .acc, .mu, .gear, .g, .acc_j
   );
 
   lock_det #(.DRIFT_MAX(DRIFT_MAX)) u_lock (

@@ -112,14 +112,15 @@ module automatic tb_units;
   );
 
   // ---------------- lms ----------------
-  logic        lm_load = 0, lm_shift = 0, lm_upd = 0, lm_late = 0;
+  logic        lm_load = 0, lm_shift = 0, lm_upd = 0, lm_late = 0, lm_locked = 0;
   logic [15:0] lm_gload = 0, lm_acc = 0, lm_g, lm_accj;
   logic [7:0]  lm_mu = 8'd4;
   logic [2:0]  lm_gear = 0;
 
   lms #(.GEAR_W(3)) u_lm (
     .clk, .rst_n, .load(lm_load), .g_load(lm_gload), .shift(lm_shift), .upd(lm_upd),
-    .late(lm_late), .acc(lm_acc), .mu(lm_mu), .gear(lm_gear), .g(lm_g), .acc_j(lm_accj)
+    .late(lm_late), .locked(lm_locked), .acc(lm_acc), .mu(lm_mu), .gear(lm_gear), .g(lm_g),
+    .acc_j(lm_accj)
   );
 
 
@@ -673,8 +674,18 @@ module automatic tb_units;
       lm_gload = 16'd5; lm_load = 1; tick(); lm_load = 0;
       lm_mu = 8'd10; lm_acc = 16'd50000; lm_upd = 1; lm_late = 1; tick(4);
       check(lm_g == 16'd0, $sformatf("g = %0d, not clamped at 0", lm_g));
-      lm_upd = 0; lm_shift = 0;
-      case_end("22 updates of -4, 4 of +16 at gear 2, clamp at 0");
+      lm_upd = 0;
+      // in lock: full steps for 2048 updates, then quarter steps; out of lock full again
+      lm_gload = 16'd30000; lm_load = 1; tick(); lm_load = 0;
+      lm_mu = 8'd4; lm_locked = 1; lm_acc = 16'd50000; lm_late = 0; lm_upd = 1;
+      tick(2048);
+      check(lm_g == 16'd30000 + 16'd8192, $sformatf("g = %0d after 2048 steps of +4, want 38192", lm_g));
+      tick(8);
+      check(lm_g == 16'd38192 + 16'd8, $sformatf("g = %0d after 8 quarter steps of +4, want 38200", lm_g));
+      lm_locked = 0; lm_upd = 0; tick(1); lm_locked = 1; lm_upd = 1; tick(1);
+      check(lm_g == 16'd38204, $sformatf("g = %0d, full steps not back after lock fell", lm_g));
+      lm_upd = 0; lm_locked = 0; lm_shift = 0;
+      case_end("22 updates of -4, 4 of +16 at gear 2, clamp at 0; 2048 full steps in lock, then quarter steps, full again after lock falls");
     end
 
 
