@@ -38,7 +38,7 @@ SIM := build/signoff/logara.sim
 plots: setup
 	$(PYTHON) -m logara.plots tuning $(SIM).blocks/spec/blocks/tt/blocks_data.json
 	$(PYTHON) -m logara.plots lock $(SIM).loop/spec/loop/tt "Loop bench at 468.75 MHz, tt"
-	$(PYTHON) -m logara.plots step $(SIM).loop/spec/loop/tt "Phase step at gear 4, tt"
+	$(PYTHON) -m logara.plots step $(SIM).loop/spec/loop/tt "Phase step at gear 3, tt"
 	$(PYTHON) -m logara.plots reset $(SIM).model/spec/model/tt "Lock from reset (model), tt"
 
 # The loop bench as the sign-off run makes it (settling and transistor runs), at one corner.

@@ -22,10 +22,9 @@ SETTLE_STEP = 150e-12           # phase step of the settling runs
 # transistor run: the start command is taken at R0, the divider released at R4, decisions are
 # used from R8, and with a lock window of 2 oe rises at R9; the step written at R6 meets the
 # edge judged at R8 (K_STEP), and the power is read from R10 on. The step is STEP_BANDS settle
-# bands (SETTLE_PROP proportional steps at TR_GEAR): at gear 3 about 240 ps, whose response
-# (slew, undershoot and return) the model ends by cycle 32 at every corner; the run holds it
-# and three cycles after.
-TR_CYCLES = 36
+# bands (SETTLE_PROP proportional steps at TR_GEAR): at gear 3 about 240 ps, whose slew and
+# undershoot the transistor runs end by cycle 28 at every corner (36-cycle runs at 10 ps).
+TR_CYCLES = 30
 TR_GEAR = 3                     # its gear: the limit cycle stays within TAIL_MAX
 STEP_BANDS = 5.2                # the phase step, in settle bands (at least five)
 TR_LOCK_WINDOW = 2

@@ -156,7 +156,7 @@ def main(argv: list[str]) -> int:
         out = OUT / (argv[3] if len(argv) > 3 else "lock_transient_tt.png")
         lock_transients(Path(argv[1]), title, out)
     elif len(argv) >= 2 and argv[0] == "step":
-        step_response(Path(argv[1]), argv[2] if len(argv) > 2 else "Phase step at gear 4, tt")
+        step_response(Path(argv[1]), argv[2] if len(argv) > 2 else "Phase step at gear 3, tt")
     elif len(argv) >= 2 and argv[0] == "reset":
         lock_from_reset(Path(argv[1]), argv[2] if len(argv) > 2 else "Lock from reset (model), tt")
     else:

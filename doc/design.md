@@ -356,7 +356,7 @@ nodes, `clk2` at index 24 and `fdiv` at 25 (`logara/ctrl_ports.py`).
 | `dco_map` | W to the F2/F3 thermometer codes. F2:F3 are joined by K23 and a first-order ΣΔ puts W's fraction onto F3. Band to `cdis`, `s1`, `s2`. F1 count, stepped in acquisition |
 | `frac_acc` | 16-bit first-order accumulator. `p` carries the next cycle's carry |
 | `dtc_map` | code = clamp((g·acc >> 20) + DTC_OFFSET, 0, 2303), launched on the falling edge |
-| `lms` | sign-sign trim of the DTC gain g, each decision paired with the residue that coded its edge |
+| `lms` | sign-sign trim of the DTC gain g, each decision paired with the residue that coded its edge; steps of MU << gear, and MU/4 after 2048 updates in lock |
 | `lock_det` | lock over a window of decisions. Lock is lost on a saturated integral, a counted slip or a run of 4 × LOCK_R equal decisions with the loop closed (not in hold, nor in the slew after it); `oe` falls at the same edge |
 | `ref_mon` | reference edges counted in each divider cycle: a lost reference, and cycle slips with their direction |
 | `f1_cal` | K1, the F1 step in F3 LSBs, measured from the integral's move after an F1 step taken from lock |
@@ -383,9 +383,8 @@ at ff.
 
 **Acquisition.** After band search the loop starts at gear 7 from the mid-fine codes. F1 is
 live: when the integral comes within 1/8 of a rail of the tracking range, F1 steps one cell
-that way and the integral moves back by K1 F3 LSBs, the F1 step as measured (below). F1 spans
-226 ps at tt (sign-off run), about 56 ps a cell, and the F2 steps are 3.30 to 3.50 ps (blocks
-bench at tt), so an F1 cell is about 16 F2 steps. F1 steps at most
+that way and the integral moves back by K1 F3 LSBs, the F1 step as measured (below); an F1
+cell is 18.0 to 18.7 F2 steps (section `dco_fine`). F1 steps at most
 once in 8 decisions. A bang-bang detector alone pulls in only a small frequency error, so
 the reference monitor's slips also act: each slip moves the integral by 2·K23 << (gear/2)
 F3 LSBs towards the reference (a divider cycle with no reference edge means the ring is fast)
@@ -561,9 +560,9 @@ own corner on transistors and runs the whole PLL from reset with the RTL in the 
   so every band's period against the band nearest the target, measured in the second deck with
   F1 at 0, 2 and 4 (1 and 3 halfway) and the F2 step over F2 12 to 20; the third, at 5 ps, reads
   the buffer's enable shift and the F3 step over F3 8 to 16, scaled to the 20 ps reading by the
-  mid code's period at both steps. The first two use the loop bench's 20 ps step, which reads
-  the ring about 1 % long (tt): the model's absolute frequencies carry that, its loop dynamics
-  do not depend on it. The converter's delay of every code comes from the blocks bench's
+  mid code's period at both steps. The first two run at a 20 ps step, which reads the ring
+  about 1 % long (tt): the model's absolute frequencies carry that, its loop dynamics do not
+  depend on it. (The loop bench's own fits run at its 10 ps step.) The converter's delay of every code comes from the blocks bench's
   converter decks (fine and scan runs), the detector's offset from its part.
 - **Oscillator** (`model/dco.va`, compiled by OpenVAF): the phase in ring cycles is the
   integral of 1/T while enabled, parked just below a rising edge while stopped. The divider's
@@ -578,7 +577,8 @@ own corner on transistors and runs the whole PLL from reset with the RTL in the 
 - **Figures.** `lock_time_us` at N = 9.375 from reset, band search included: the later of the
   lock flag rising and holding to the end and the timing error staying within 50 ps, with no
   cycle slip after it. `spur_dbc` at N = 9 + 1/64 (FRAC 1024): 5120 reference cycles from
-  reset with the converter gain started 5 % above the fitted 16·T/LSB and LMS at MU 4, then the
+  reset with the converter gain started 5 % above the fitted 16·T/LSB and LMS at MU 4 (steps of
+  MU << gear, and MU/4 after 2048 updates in lock), then the
   worst harmonic of 781.25 kHz in the phase over the last three windows of 512 cycles (bins of
   97.7 kHz, eight between harmonics), once the LMS gain has come within a fifth of its start's
   offset from where it ends before those windows begin and its window means lie within 0.1 %
@@ -590,18 +590,21 @@ own corner on transistors and runs the whole PLL from reset with the RTL in the 
   source is in the model yet, so its runs are deterministic.
 
 - **Agreement with the transistor loop** (loop bench, `logara/loop.py`, `model_agreement`).
-  The loop bench runs the same model, with its own fit's table as the ring (its band alone,
-  F1 folded in, the F2 and F3 steps around the stored word), its divider timing and a linear
-  converter, on the transistor run's start: the same codes, gains, gear 4, lock window 2 and
-  100 ps step written at cycle 6. Both runs' errors are taken in the detector's frame (the
-  transistor run's `ck` - ref less the detector's offset, measured beside it on its own part),
-  and the model's reference is placed so that its first judged error equals the transistor
-  run's; decisions start two cycles later. The response runs from the step's first edge
-  (cycle 8) to the first cycle from which every transistor error stays within three
-  proportional steps to the end of the run, with at least three such cycles; the figure,
-  printed only then, is the largest difference over it as a share of the step. Beside it:
-  the floor (the model against itself with 1 ps of detector offset, `model_floor_pct`) and
-  the model with Kp doubled against the nominal one (`model_kp2_pct`), over the same cycles.
+  The loop bench runs the same model, with the table read on the transistor run's own deck as
+  the ring (its band alone, F1 folded in, the F2 and F3 steps around the stored word, the
+  period at the stored code from the deck's open-loop run with `oe` high), the enable's shift
+  the transistor ring ran with in that run's own open-loop cycles (the codes as at the start,
+  `oe` low, before the first decision), its divider timing and a linear converter, on the
+  transistor run's start: the same codes, gains, gear 3, lock window 2 and a step of 5.2
+  settle bands (three proportional steps at gear 3, about 45 ps; the step about 240 ps)
+  written at cycle 6. Both runs' errors are taken in the detector's frame (the transistor
+  run's `ck` - ref less the detector's offset, measured beside it on its own part), and the
+  model's reference is placed so that its first judged error equals the transistor run's;
+  decisions start two cycles later. The two responses are compared in means over 8 cycles,
+  from the step's first edge (cycle 8) to the run's end (cycle 35), undershoot included: the
+  figure is the largest difference of those means as a share of the step. Beside it: the
+  floor (the model against itself with 1 ps of detector offset, `model_floor_pct`) and the
+  model with Kp doubled against the nominal one (`model_kp2_pct`), over the same means.
 - **Settling runs** (loop bench, `logara/loop.py`, `settle_run`). The loop bench's three
   settling runs are runs of this model's deck, with the loop bench's own table as the ring
   (as fitted, and shifted by +B and -B), its converter line and its detector offset measured on

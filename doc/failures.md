@@ -311,9 +311,17 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   ended once the transistor error stayed within three proportional steps (91 ps at gear 4),
   with a 100 ps step: at tt cycles 8 to 10, at ss and ff no window at all (sign-off run of
   811aa11). Fix: a step of 5.2 such bands at gear 3 (about 240 ps; the model's responses end by
-  cycle 32 at every corner), a 36-cycle transistor run, the model's ring shifted to the period
-  the transistor ring ran at in the run's own open-loop cycles, and the two compared in 8-cycle
-  means from the step's edge to the run's end.
+  cycle 32 at every corner), a longer transistor run (30 cycles; 36-cycle runs at 10 ps ended
+  their slew and undershoot by cycle 28), and the two compared in 8-cycle means from the
+  step's edge to the run's end.
+- **Matching the model's frequency to the transistor run's open-loop cycles moved the model
+  away at tt.** Those cycles run with `oe` low; the ring there ran 0.48 ps slower than the
+  table read on the same deck with `oe` high less the enable's shift of that deck's open-loop
+  run (-0.40 ps), and shifting every period of the model by it made the model slew about 5 ps a
+  cycle slower: agreement 25.0 % at tt (ss 14.1 %, ff 15.6 %; loop bench records of
+  2026-12-24, analysed again). Per cycle with `oe` high the ring lay within 0.16 ps of the
+  table. Fix: the table keeps the `oe`-high periods, and the open-loop cycles set only the
+  model's enable shift (0.08 / 0.05 / 0.15 ps): 6.2 / 14.1 / 4.0 %.
 - **LMS started 5 % off the fit was still moving after 5120 cycles** (model bench at tt, MU 1:
   the window means 0.27 % apart, against 0.1 %), so the spur run would be made again at 15360
   cycles. Fix: MU 4, as the benches write the register: converged in 21.7 µs at tt, 95.9 % of
@@ -341,10 +349,16 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   and the fine word's move are judged against the error less the detector's offset, measured
   on its part before the runs.
 - **The model bench failed at ff, and took its lock figure with it**, when LMS still moved
-  0.119 % between the spur windows after 15360 cycles (sign-off run of 0300254; the new logic
-  kicks the gear to 3 on long runs, and the LMS step scales with the gear). Fix, in part: the
-  lock figures stand and the spur rows read nothing; the spur at ff stays open
-  (`signoff/pending`, key `logara:spec:spur`).
+  0.119 % between the spur windows after 15360 cycles (sign-off run of 0300254). Fix, in part:
+  the lock figures stand and the spur rows read nothing.
+- **LMS wandered 0.3 % at its tracking step at ff.** The gain trace of that run (sign-off run
+  of 811aa11, ff) shows steps of 4 in lock throughout, with no gear kick: the window means
+  (512 cycles) moved between 19926 and 20047 around the fit's 19949, the sign-sign LMS's own
+  wander at that step. Quarter steps in lock from the start (two fraction bits below the gain)
+  held the windows within 0.016 % but took 108 µs to converge from 5 % off (model spur runs at
+  ff and tt, 15360 cycles, 2026-12-24). Fix: full steps for the first 2048 updates in lock,
+  then quarter steps, full again when lock falls: at ff the windows within 0.041 %, 96.7 % of
+  the offset removed in 27.4 µs, spur -53.8 dBc in 5120 cycles (the same runs).
 
 ## Blocks (from the blocks bench's development runs at tt, ss and ff)
 ### Coarse ring (dco_coarse)
