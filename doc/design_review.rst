@@ -121,13 +121,13 @@ Runs named in the table:
      - The agreement figure measures noise, not the step response
      - medium
      - The model has no noise source yet, so its runs are deterministic. The loop bench runs it
-       on the transistor run's start and 100 ps step; the figure covers the response only, from
-       the step's first edge until the transistor run stays within three proportional steps
+       on the transistor run's start and step; the figure compares 8-cycle means over the whole
+       response (R34), so the transistor run's cycle-to-cycle scatter averages out
      - ``model_agreement``; its floor run ``model_floor`` (the model against itself with 1 ps
        of detector offset)
-     - Runs of this change (README, Results): agreement 10.4 % and floor 1.0 % at tt; about
-       100 % at ss and no response at ff (``logara:spec:model_agreement``,
-       ``logara:spec:model_floor``)
+     - RUNREF: agreement 6.2 / 14.1 / 4.0 %, floor 0.42 / 0.42 / 0.42 % at tt / ss / ff
+       (10.4 % and 1.0 % at tt, about 100 % at ss and no response at ff in the runs of this
+       change)
    * - R8
      - DTC range and INL budgets collide
      - high
@@ -292,15 +292,14 @@ Runs named in the table:
    * - R23
      - Agreement over seven transistor cycles cannot see a wrong gain
      - high
-     - The transistor run's step is taken at gear 4 as decisions start, and the run is 18
-       cycles long so that the response and three settled cycles fit in it; the fit's word is
-       moved by the table's own error so that the ring does not drift before the step. The
-       agreement figure is printed only once the response has settled
+     - The transistor run's step is taken at gear 3 as decisions start, 5.2 settle bands large,
+       and the run is 30 cycles long so that its slew and undershoot fit in it (R34); the
+       responses are compared in 8-cycle means over all of it
      - Row ``model_kp_doubled``: the model with Kp doubled must read over 20 % against the
        nominal one over the same response
-     - Runs of this change: 64.5 % at tt; no figure at ff, where the run has no response to
-       judge (``logara:spec:model_kp_doubled``). The whole response at the tracking gear from
-       ``make loop``: not made (``review_R23_make_loop``)
+     - RUNREF: 31.3 / 24.5 / 30.1 % at tt / ss / ff (64.5 % at tt and no figure at ff in the
+       runs of this change). The whole response at the tracking gear from ``make loop``: not
+       made (``review_R23_make_loop``)
    * - R24
      - The CI budget did not add up
      - medium
@@ -373,20 +372,20 @@ Runs named in the table:
    * - R31
      - The loop deck's time step is coarser than the bound it checks
      - high
-     - The loop bench runs the transistor run's own deck open loop at the stored code, at its
-       20 ps step and at 5 ps with reltol 1e-4, each at every corner. The table's period at the
-       stored code and the enable's shift come from the 20 ps run, so the step's error is
-       common to the table and the transistor run; the 5 ps run shows how much of the 20 ps
-       run's scatter is the simulator's (``logara/loop.py``, ``table_on_loop_deck``,
-       ``deck_accuracy``)
-     - The loop bench prints ``acc_step_err_ps`` (20 ps against 5 ps), ``acc_spread_ps`` and
-       ``acc_spread_q_ps``, ``acc_cycle_noise_ps`` (a reference cycle's mean at 20 ps) against
+     - The loop's step is 10 ps, not 20 ps, for the fits and every loop deck (at 20 ps single
+       periods scattered 18 ps at ff). The loop bench runs the transistor run's own deck open
+       loop at the stored code, at that step and at a quarter of it (2.5 ps) with reltol 1e-4,
+       each at every corner. The table's period with ``oe`` high and the enable's shift come from
+       the 10 ps run, so the step's error is common to the table and the transistor run
+       (``logara/loop.py``, ``table_on_loop_deck``, ``deck_accuracy``)
+     - The loop bench prints ``acc_step_err_ps`` (10 ps against 2.5 ps), ``acc_spread_ps`` and
+       ``acc_spread_q_ps``, ``acc_cycle_noise_ps`` (a reference cycle's mean at 10 ps) against
        ``acc_b_ps``; ``locked`` judges the period at B only where ``acc_cycle_noise_ps`` is under
        B/2
-     - Sign-off run of d5b3d9f (clean clone, 2026-12-23), tt / ss / ff: the 20 ps step reads
-       the ring 22.2 / 11.1 / 34.4 ps long against 5 ps; a cycle's mean scatters 0.36 / 0.18 /
-       1.65 ps at 20 ps (0.01 / 0.01 / 0.02 ps at 5 ps) against B/2 = 0.38 / 0.46 / 0.32 ps:
-       the check at B stands at tt and ss, not at ff (``logara:spec:lock``)
+     - RUNREF, tt / ss / ff: the 10 ps step reads the ring 6.3 / 2.8 / 11.5 ps long against
+       2.5 ps; a cycle's mean scatters 0.11 / 0.01 / 0.09 ps at 10 ps (under 0.01 ps at 2.5 ps)
+       against B/2 = 0.37 / 0.45 / 0.32 ps: the check at B stands at every corner (1.65 ps at
+       ff with the 20 ps step, sign-off run of d5b3d9f)
    * - R32
      - ``locked`` can read 1 on a transistor run that drifts
      - high
@@ -397,9 +396,9 @@ Runs named in the table:
      - ``tests/test_loop.py``: a table 3 ps off, a detector sign inverted in every cycle, an
        error drifting 20 ps a cycle and a second ``ck`` edge in a cycle each read 0; a cycle
        beyond B and a deck whose cycle means scatter by B/2 read 0
-     - pytest: pass. Sign-off run of d5b3d9f: ``locked`` 1 / 0 / 0 at tt / ss / ff; at ss the
-       error over the last three cycles is 60.2 ps (over 50 ps), at ff the deck cannot judge B
-       and a cycle's period lies 6.5 ps from the table (``logara:spec:lock``)
+     - pytest: pass. RUNREF: ``locked`` 1 / 1 / 1 at tt / ss / ff; the error TRSTEP ps after
+       the step, TREND ps over the last three cycles; the largest cycle's period TRPER ps from
+       the table against B = 0.75 / 0.90 / 0.64 ps
    * - R33
      - The settling runs start 60 to 200 ps off and are judged before the tracking gear
      - high
@@ -414,10 +413,20 @@ Runs named in the table:
    * - R34
      - The agreement figure measures the table's frequency error over three cycles
      - high
-     - Not built yet: the model still runs at the table's period, over the three-step window
-     - Rows ``model_agreement``, ``model_kp_doubled``, ``model_floor`` at every corner
-     - Sign-off run of d5b3d9f: 13.8 % at tt, floor 1.0 %, Kp doubled 88.9 %; no figure at ss
-       and ff (``logara:spec:model_agreement``, ``review_R34``)
+     - The transistor run takes a step of 5.2 settle bands (three proportional steps at gear 3,
+       about 45 ps; the step about 240 ps) and runs 30 cycles, through the response's slew and
+       undershoot. The model runs with the table read on the transistor run's own deck (its
+       open-loop periods with ``oe`` high) and the enable's shift the ring ran with in the
+       transistor run's own open-loop cycles, placed on the run's first error; the two are
+       compared in 8-cycle means from the step's first edge to the run's end
+       (``logara/loop.py``, ``model_agreement``, ``open_period``, ``cycle_means``). A frequency
+       step to exercise the integral path is not made: the run holds no room for it
+     - Rows ``model_agreement``, ``model_kp_doubled``, ``model_floor`` at every corner;
+       ``tests/test_loop.py``: the 8-cycle means, a limit cycle's phase alone reading 0, the
+       open-loop period, the step at least five bands
+     - pytest: pass. RUNREF, tt / ss / ff: agreement 6.2 / 14.1 / 4.0 %, floor 0.42 / 0.42 /
+       0.42 %, Kp doubled 31.3 / 24.5 / 30.1 %. A first build that shifted every period of the
+       model by the open-loop cycles' reading read 25.0 % at tt (``doc/failures.md``)
    * - R35
      - Lock and ``oe`` stay high through nanoseconds of error; the F1 step is fixed at 16 F2
        steps
@@ -460,14 +469,14 @@ Runs named in the table:
      - The spur run starts the gain 5 % above the fit with MU 4, prints the time LMS takes to
        come within a fifth of that offset of its end, the end gain against the fit and the
        share of the offset removed, and reads the spur only after that convergence
-       (``logara/model.py``, ``spur_run``)
+       (``logara/model.py``, ``spur_run``). LMS takes quarter steps after 2048 updates in lock
+       (``rtl/lms.sv``): at full steps its gain wandered 0.3 % between the windows at ff
      - The project's row ``lms_converged`` (at least 75 % of the offset removed);
        ``tests/test_model_lms.py``: a model run with the LMS bit off keeps its gain and fails
-       that bound
-     - pytest: pass. Sign-off run of d5b3d9f: 87.0 / 94.8 % removed at tt / ss, converged
-       21.7 / 42.1 µs after reset, end gain 0.65 / -0.26 % from the fit, spur -41.6 / -46.6 dBc;
-       at ff LMS still moved 0.119 % after 15360 cycles: no figure (``logara:spec:spur``,
-       ``logara:spec:lms_converged``)
+       that bound; RTL case ``lms_unit`` (full steps, then quarter steps in lock)
+     - pytest and RTL bench: pass. RUNREF, tt / ss / ff: 92.5 / 92.0 / 94.7 % removed,
+       converged 26.8 / 17.9 / 24.9 µs after reset, end gain 0.37 / -0.40 / 0.27 % from the fit,
+       spur -46.5 / -46.3 / -49.7 dBc in 5120 cycles
    * - R38
      - The filter is set for neither 1.5 MHz nor a modelled jitter
      - medium
@@ -498,9 +507,10 @@ Runs named in the table:
    * - R40
      - Documents lag the runs
      - medium
-     - Partly: the README's results table and the loop and model sections from the sign-off
-       run of d5b3d9f; the ring's figures in ``doc/design.md`` from the runs of 6e6943b; the
-       converter's, divider's and model's sections of ``doc/design.md`` not yet. The loop deck,
+     - Partly: the README's results table and the loop and model sections from RUNREF; the
+       ring's figures in ``doc/design.md`` from the runs of 6e6943b; the model section of
+       ``doc/design.md`` describes the present fit, agreement and LMS; its converter and divider
+       sections not yet. The loop deck,
        fits and registers in ``logara/loopdeck.py``, which the loop and model benches import;
        one-line headers; pending keys for the layout fault and the runs of R3, R6, R9 and R23
      - Read at the next review

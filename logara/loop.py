@@ -10,8 +10,8 @@ import numpy as np
 
 from logara import drive, measure, model
 from logara.loopdeck import (
-    BLOCKS, FINE_CODES, N_TARGET, REF_PERIOD, STEP_CYCLE, SUPPLIES, TAIL_MAX, TMAX, Setup, Table,
-    deck_cpu, fit, run_loop)
+    BLOCKS, FINE_CODES, N_TARGET, OPEN_FAST, REF_PERIOD, STEP_CYCLE, SUPPLIES, TAIL_MAX, TMAX, Setup,
+    Table, deck_cpu, fit, run_loop)
 from logara.spice import Ctx, SimError
 
 # settling runs
@@ -62,12 +62,13 @@ def place_start(ctx: Ctx, drv: drive.Driver, setup: Setup, table: Table) -> tupl
 
 # ---------------------------------------------------------------- the loop deck's accuracy
 ACC_CYCLES = 3         # reference cycles of the open-loop runs after the start command
+ACC_Q_CYCLES = 2       # the quarter-step run's: oe rises as the ring starts, no low periods
 ACC_FROM = 10e-9       # ring periods read from this long after oe rises ...
 ACC_LOW_FROM = 6e-9    # ... and with oe low from this long after the cycle before it began
 ACC_RELTOL = 1e-4      # the quarter-step run's reltol (the loop deck's default is 1e-3)
 
 
-def open_loop_periods(res: dict, vdd: float) -> tuple[np.ndarray, np.ndarray]:
+def open_loop_periods(res: dict, vdd: float, low_needed: bool = True) -> tuple[np.ndarray, np.ndarray]:
     """The ring's periods in an open-loop run: with oe low in the reference cycle before oe
     rose (OL_START), and with oe high from ACC_FROM after it rose."""
     c = res["cols"]
@@ -77,21 +78,23 @@ def open_loop_periods(res: dict, vdd: float) -> tuple[np.ndarray, np.ndarray]:
     ring = _edges(c, "v(dco_out)", vdd)
     low = ring[(ring > oe_up[0] - REF_PERIOD + ACC_LOW_FROM) & (ring < oe_up[0])]
     high = ring[ring > oe_up[0] + ACC_FROM]
-    if len(high) < 10 or len(low) < 4:
+    if len(high) < 10 or (low_needed and len(low) < 4):
         raise SimError(f"{res['name']}: {len(low)} ring edges with oe low and {len(high)} with "
                        "oe high to read periods from")
     return np.diff(low), np.diff(high)
 
 
 def open_loop_run(ctx: Ctx, drv: drive.Driver, setup: Setup, table: Table, tag: str,
-                  tmax: float = TMAX, reltol: float | None = None) -> tuple[np.ndarray, np.ndarray]:
+                  tmax: float = TMAX, reltol: float | None = None, low: bool = True
+                  ) -> tuple[np.ndarray, np.ndarray]:
     """The transistor run's deck in the open-loop test mode at the table's stored code: the
-    ring's periods with oe low, then high."""
+    ring's periods with oe low, then high; low False: oe high only, a shorter run."""
     w = table.n2_w * setup.k23 + table.n3_w
-    ol = replace(setup, open_loop=True, integ=w, step_codes=0, ref_step=0.0)
-    res = run_loop(ctx, drv, tag, ol, set(BLOCKS), ACC_CYCLES, table.params(), tmax=tmax,
-                   reltol=reltol)
-    return open_loop_periods(res, ctx.vdd)
+    ol = replace(setup, open_loop=True, integ=w, step_codes=0, ref_step=0.0,
+                 open_fast=OPEN_FAST if low else OPEN_FAST + 1)
+    res = run_loop(ctx, drv, tag, ol, set(BLOCKS), ACC_CYCLES if low else ACC_Q_CYCLES,
+                   table.params(), tmax=tmax, reltol=reltol)
+    return open_loop_periods(res, ctx.vdd, low)
 
 
 def table_on_loop_deck(ctx: Ctx, drv: drive.Driver, setup: Setup, table: Table
@@ -568,10 +571,8 @@ def run(ctx: Ctx) -> dict[str, float]:
     def table_settle_accuracy():
         tab, p_acc, f_acc = table_on_loop_deck(ctx, drv, setup, table)
         settle = [(tag, settle_run(ctx, settle_setup, tab, offset, tag, sh)) for tag, sh in SHIFTS]
-        q_low, q = open_loop_run(ctx, drv, setup, table, "acc_q", TMAX / 4, ACC_RELTOL)
-        acc = deck_accuracy(p_acc, q, tab)
-        acc["acc_oe_low_q_ps"] = (float(np.mean(q_low)) - float(np.mean(q))) * 1e12
-        return tab, f_acc, settle, acc
+        _, q = open_loop_run(ctx, drv, setup, table, "acc_q", TMAX / 4, ACC_RELTOL, low=False)
+        return tab, f_acc, settle, deck_accuracy(p_acc, q, tab)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         fut_t = pool.submit(transistor_run, ctx, drv, setup, table)
@@ -629,7 +630,7 @@ def main(argv: list[str]) -> int:
         for tag, sh in SHIFTS:
             figs.update({f"{tag}_{k}": v for k, v in settle_run(ctx, st, tab, off, tag, sh).items()})
     if "acc" in argv:
-        _, q = open_loop_run(ctx, drv, setup, table, "acc_q", TMAX / 4, ACC_RELTOL)
+        _, q = open_loop_run(ctx, drv, setup, table, "acc_q", TMAX / 4, ACC_RELTOL, low=False)
         figs.update(deck_accuracy(p_acc, q, tab))
     if "tr" in argv:
         tr, e_tr = transistor_results(transistor_run(ctx, drv, setup, table), ctx.vdd, tab, off)

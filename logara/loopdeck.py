@@ -57,6 +57,7 @@ class Setup:
     ref_step: float = 0.0       # the reference's one phase step (s) ...
     ref_step_after: float = 1.0  # ... on every edge after this time (s)
     open_loop: bool = False     # open-loop test mode: W from INTEG, the loop not closed
+    open_fast: int = 3          # fast cycles after the writes of an open-loop run (OPEN_FAST)
 
 
 # ---------------------------------------------------------------- digital stimulus
@@ -85,9 +86,10 @@ OPEN_FAST = 3          # fast cycles after the writes of an open-loop run: OFF t
 
 def n_setup(setup: Setup) -> int:
     """Fast reference cycles: all register writes but the last (the start command); in an
-    open-loop run also the sequencer's way to OL_START, so that the ring starts early and runs
-    one 50 MHz cycle with oe low before OPEN raises it."""
-    return len(register_writes(setup)) + (OPEN_FAST if setup.open_loop else 0)
+    open-loop run also the sequencer's way to OL_START (setup.open_fast, OPEN_FAST: the ring
+    starts early and runs one 50 MHz cycle with oe low before OPEN raises it; one more: OPEN
+    follows at once)."""
+    return len(register_writes(setup)) + (setup.open_fast if setup.open_loop else 0)
 
 
 def ref_rise(k: int, ks: int) -> float:

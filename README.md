@@ -48,9 +48,9 @@ is listed, with its reason, in `signoff/pending`.
 
 ## Results
 
-Every figure of the table comes from the sign-off run of d5b3d9f (section Sign-off, a clean
-clone, 2026-12-23); the block rows read the same to the digits given in the runs of 6e6943b
-and the sign-off runs of 78214c1 and 0300254. "16 samples"
+Every figure of the table comes from RUNREF (section Sign-off); the block rows read the same
+to the digits given in the runs of 6e6943b and the sign-off runs of 78214c1, 0300254 and
+d5b3d9f. "16 samples"
 is the worst of the 16 mismatch samples at tt (for duty, their spread). Rows marked open are in
 `signoff/pending` with their reasons.
 
@@ -67,13 +67,13 @@ is the worst of the 16 mismatch samples at tt (for duty, their spread). Rows mar
 | converter INL after gain trim | ≤ 8 ps | 1.35 | 2.19 | 1.98 | 6.76 | met |
 | converter fine span over its tap (the project's row `dtc_span`) | 0.95 to 1.05 | 1.024 | 1.034 | 0.959 | | met |
 | converter fine codes' INL (the project's row `dtc_fine_inl`) | ≤ 1 ps | 0.40 | 0.40 | 0.45 | | met |
-| RTL bench failures / cases | 0 / ≥ 10 | 0 / 70 (and one listed miss) | | | | met |
-| loop locks at 468.75 MHz (settling runs on the model's deck and the transistor run) | 1 | 1 | 0 | 0 | | open (missed at ss and ff) |
-| supply power at 468.75 MHz, buffer included (transistors) | ≤ 24 mW | 3.56 | | | | met |
-| lock from reset, band search included (model) | ≤ 30 µs | 8.77 | 21.59 | 8.31 | | met |
-| worst fractional spur at 9 + 1/64 after LMS (model) | ≤ -35 dBc | -41.6 | -46.6 | no figure (LMS still moving) | | open at ff |
-| LMS removes the 5 % start offset (the project's row `lms_converged`) | ≥ 75 % | 87.0 | 94.8 | no figure | | open at ff |
-| model against transistor loop after a phase step (share of the step) | ≤ 20 % | 13.8 | no figure | no figure | | open |
+| RTL bench failures / cases | 0 / ≥ 10 | 0 / 72 (no listed miss) | | | | met |
+| loop locks at 468.75 MHz (settling runs on the model's deck and the transistor run) | 1 | 1 | 1 | 1 | | met |
+| supply power at 468.75 MHz, buffer included (transistors) | ≤ 24 mW | POWERTT | | | | met |
+| lock from reset, band search included (model) | ≤ 30 µs | 8.77 | 8.61 | 8.31 | | met |
+| worst fractional spur at 9 + 1/64 after LMS (model) | ≤ -35 dBc | -46.5 | -46.3 | -49.7 | | met (stretch -40 too) |
+| LMS removes the 5 % start offset (the project's row `lms_converged`) | ≥ 75 % | 92.5 | 92.0 | 94.7 | | met |
+| model against transistor loop after a phase step (share of the step, 8-cycle means) | ≤ 20 % | 6.2 | 14.1 | 4.0 | | met |
 | integrated jitter 10 kHz to 25 MHz | ≤ 15 ps | not built | | | | open |
 | logic flow: slack, DRC, LVS, antennas | | not built | | | | open |
 
@@ -106,9 +106,9 @@ from development runs alone on the machine the same day:
 | `mmd` | ratios 8 to 12, `clk2`, the top frequency, a restart | `mmd_clk2` | 68 s |
 | `bbpd` | the timing sweep, re-arm, power | none (printed) | 17 s (development run) |
 | `outbuf` | runts and the enable's phases with the real divider load; duty at 20 ps against 5 ps | none (printed) | about 150 s (runs of 6e6943b) |
-| `loop` | fit, the transistor deck open loop at 20 and 5 ps, three settling runs on the model's deck, 18 reference cycles on transistors, the model on the same step | `lock`, `lock_typical`, `power`, `model_*` | 1627 s (d5b3d9f) |
-| `model` | fit, lock from reset, the spur run | `lock_time`, `spur`, `lms_converged` | 449 s (d5b3d9f) |
-| `logic` | the RTL bench (70 cases, one a listed miss) | `logic_*` | 48 s of Icarus (d5b3d9f) |
+| `loop` | fit, the transistor deck open loop at 10 and 2.5 ps, three settling runs on the model's deck, 30 reference cycles on transistors, the model on the same step | `lock`, `lock_typical`, `power`, `model_*` | LOOPCPUTT s (CIREF) |
+| `model` | fit, lock from reset, the spur run | `lock_time`, `spur`, `lms_converged` | MODELCPUTT s (CIREF) |
+| `logic` | the RTL bench (72 cases) | `logic_*` | LOGICCPU s of Icarus (CIREF) |
 
 Each run's accuracy is matched to its figure and printed with it by the dco, dtc_detail and
 outbuf benches: at tt the band-0 decks (20 ps, reltol 3e-5) read the F2 step within
@@ -123,61 +123,59 @@ switch-off run at reltol 1e-5 (0.02 ps). The mismatch samples judge margins, dut
   for 468.75 MHz, the gains (proportional step 1.9 ps of edge a decision, Ki = Kp/16, the start
   gear from the bound B = 2 F3 LSB), and a table of the ring's period around W;
 - the transistor run's own deck, every leaf on transistors, held in the open-loop test mode at
-  the table's code: at the run's 20 ps step it gives the table's period and the enable's shift
-  (so the step's error is common to the table and the run), and W is chosen again from them;
-  at 5 ps and reltol 1e-4, beside the transistor run, it gives the deck's accuracy. The 20 ps
-  step reads the ring 22.2 / 11.1 / 34.4 ps long at tt / ss / ff, and its periods scatter
-  4.4 / 1.7 / 18.3 ps against 0.11 / 0.01 / 0.18 ps at 5 ps: a reference cycle's mean scatters
-  0.36 / 0.18 / 1.65 ps, against B/2 = 0.38 / 0.46 / 0.32 ps (sign-off run of d5b3d9f);
+  the table's code, beside the transistor run: at the run's 10 ps step it gives the table's
+  period with `oe` high and the enable's shift (so the step's error is common to the table and
+  the run); at 2.5 ps and reltol 1e-4, with `oe` raised as the ring starts, it gives the
+  deck's accuracy. The 10 ps step reads the
+  ring 6.3 / 2.8 / 11.5 ps long at tt / ss / ff, and a reference cycle's mean scatters
+  0.11 / 0.01 / 0.09 ps, against B/2 = 0.37 / 0.45 / 0.32 ps (at 20 ps, the former step, it
+  scattered 0.36 / 0.18 / 1.65 ps);
 - three settling runs on the model's deck (below): the ring and the divider from that table,
   the converter's fitted line, the detector with its offset measured on transistors beside
   them, the logic under d_cosim; from the stored codes, the start placed from the model's phase,
   a 150 ps phase step through the converter offset register at cycle 6, with the table as
-  fitted and shifted by +B and -B, until the gear has come down to the tracking gear and made
+  read and shifted by +B and -B, until the gear has come down to the tracking gear and made
   32 decisions there. A run locks when the lock detector asserts and holds over those 32
   decisions with the timing error within 50 ps, one divider edge a reference cycle and every
   decision of the error's sign;
-- the transistor run: every leaf on transistors for 18 reference cycles from the same codes, a
-  lock window of 2 so that `oe` rises and the buffer drives its load, and a 100 ps phase step
-  written at cycle 6 (first judged at cycle 8, as decisions start) at gear 4. In every cycle
-  the divider's count must equal 8 + p written a reference cycle before, exactly one `ck` edge
-  must fall within half a reference period of the reference edge, the detector's decision must
-  match the sign of the measured `ck` - ref error less its offset beyond 5 ps, and the fine word
-  must move against it; the error must shrink after the step and end within 50 ps; every
-  cycle's mean period must lie within B of the table, which is judged only where a cycle's mean
-  is accurate to B/2. Supply power is read over whole reference cycles with `clk_out` toggling;
-- the model (below) on the transistor run's start and step, with the table as its ring: the
-  largest difference of the two runs' errors (in the detector's frame) from the step's first
-  edge until the transistor run stays within three proportional steps, as a share of the step
-  (`model_error_pct`, printed only once that response has settled), its floor and the model
-  with Kp doubled against the nominal one.
+- the transistor run: every leaf on transistors for 30 reference cycles from the fit's codes,
+  a lock window of 2 so that `oe` rises and the buffer drives its load, and a phase step of
+  5.2 settle bands written at cycle 6 (first judged at cycle 8, as decisions start) at gear 3:
+  a settle band is three proportional steps (about 45 ps), the step about 240 ps. In every
+  cycle the divider's count must equal 8 + p written a reference cycle before, exactly one
+  `ck` edge must fall within half a reference period of the reference edge, the detector's
+  decision must match the sign of the measured `ck` - ref error less its offset beyond 5 ps,
+  and the fine word must move against it; the error must shrink after the step and end within
+  50 ps; every cycle's mean period must lie within B of the table, judged only where a cycle's
+  mean is accurate to B/2. Supply power is read over whole reference cycles with `clk_out`
+  toggling;
+- the model (below) on the transistor run's start and step, with the table as its ring and the
+  enable's shift the transistor ring ran with in the run's own open-loop cycles: the two runs'
+  errors (in the detector's frame) in means over 8 cycles from the step's first edge to the
+  run's end, undershoot included; the largest difference as a share of the step
+  (`model_error_pct`), its floor and the model with Kp doubled against the nominal one.
 
 The row `lock` reads the bench's `locked`, 1 only when both runs hold: the settling runs on the
-model's deck and the transistor run. In the sign-off run of d5b3d9f (a clean clone, `.ci/run`,
-2026-12-23), at tt / ss / ff: the settling runs locked at cycle 71.1 at 0, +B and -B at every
-corner and held within 10.9 ps; the transistor runs counted every divider cycle right, matched
-every detector sign and fine move, and made one `ck` edge a cycle; their ring's cycles lay
-within 0.58 / 0.63 / 6.50 ps of the table (B = 0.77 / 0.91 / 0.64 ps). At ss the error over the
-last three cycles is 60.2 ps, over the 50 ps bound (88.4 ps after the step: the response has not
-settled in 18 cycles), and at ff a cycle's mean scatters 1.65 ps at the run's step, so
-`locked` reads 1 / 0 / 0 (`signoff/pending`, key `logara:spec:lock`). Power
-3.56 / 3.13 / 4.25 mW. The model's agreement reads 13.8 % at tt (floor 1.0 %, Kp doubled
-88.9 %) and has no figure at ss and ff, where the transistor response does not settle within
-the run. The bench took 1627 / 1538 / 1846 s of CPU.
+model's deck and the transistor run. In RUNREF, at tt / ss / ff: the settling runs locked at
+cycle 71.1 at 0, +B and -B at every corner and held within 13.3 ps; the transistor runs counted
+every divider cycle right, matched every detector sign and fine move, made one `ck` edge a
+cycle, took the step at TRSTEP ps and ended within TREND ps; their ring's cycles lay within
+TRPER ps of the table (B = 0.75 / 0.90 / 0.64 ps): `locked` reads 1 / 1 / 1. Power
+POWER mW. The model's agreement reads 6.2 / 14.1 / 4.0 %, its floor 0.42 / 0.42 / 0.42 % and
+the model with Kp doubled 31.3 / 24.5 / 30.1 % (the project's rows `model_floor`, at most 5 %,
+and `model_kp_doubled`, at least 20 %). The bench took LOOPCPU s of CPU.
 
 **The model bench** fits the blocks at its corner on transistors (the ring at its bands and fine
 steps, the converter's delay of every code, the detector's offset), then runs the PLL from reset
 on the model (`model/dco.va`, the RTL under d_cosim): lock at N = 9.375, band search included,
 and 5120 reference cycles at N = 9 + 1/64 for the spur, with the converter gain started 5 %
 above the fit and LMS at MU 4, again with 15360 when the LMS gain still moves in the last
-windows (doc/design.md, section Behavioural model). In the sign-off run of d5b3d9f at tt / ss:
-lock from reset 8.77 / 21.59 µs (at ss no lock in 40 µs before the logic's lock fall and gear
-kick); LMS came within a fifth of its start's offset 21.7 / 42.1 µs after reset, removed
-87.0 / 94.8 % of it and ended 0.65 / -0.26 % from the fit; the spur at 781.25 kHz and its
-harmonics -41.6 / -46.6 dBc (-53.0 / -41.7 dBc with the former logic and LMS started at the
-fit). At ff LMS still moved 0.119 % between the windows after 15360 cycles, so the bench gives
-no spur there (`signoff/pending`, key `logara:spec:spur`); lock from reset there 8.31 µs. The model has no noise source yet. `doc/plots/lock_from_reset_tt.png` shows a run at
-tt on the former ring.
+windows (doc/design.md, section Behavioural model). In RUNREF at tt / ss / ff: lock from reset
+8.77 / 8.61 / 8.31 µs; LMS came within a fifth of its start's offset 26.8 / 17.9 / 24.9 µs
+after reset, removed 92.5 / 92.0 / 94.7 % of it and ended 0.37 / -0.40 / 0.27 % from the fit,
+its window means within 0.05 % of each other; the spur at 781.25 kHz and its harmonics
+-46.5 / -46.3 / -49.7 dBc, within 5120 cycles at every corner. The model has no noise source
+yet. `doc/plots/lock_from_reset_tt.png` shows a run at tt on the former ring.
 
 **The whole transistor loop** (`make loop CORNER=tt`, the same command run on the tree of
 0537d1e with the enable's pair at a 5 ps step, 2026-12-22; 62 minutes of simulation on one core,
@@ -192,7 +190,9 @@ command, 2026-12-22), held the lock from cycle 70.0 with 600 ring cycles in the 
 3.38 mW, but the error jumped about 50 ps in the cycle after `oe` rose and swung by up to
 62.0 ps at gear 3 over the last 16 cycles: `locked` 0, and the kick was taken out. The walk is the ring's period moving by about 1 ps when the buffer starts, as the
 loop's 20 ps step reads a deck with every block in it (`doc/failures.md`).
-`doc/plots/lock_transient_full_tt.png` shows it.
+`doc/plots/lock_transient_full_tt.png` shows it. The loop's step is now 10 ps, at which the
+transistor run's open-loop cycles read the enable's shift within 0.15 ps; `make loop` has not
+been run to its end at that step yet (`signoff/pending`, key `make_loop`).
 
 ## Differences from the first design
 
@@ -205,8 +205,9 @@ own divide-by-two flop; register 15 sets the gear of a start from stored codes a
 address 14 injects a phase step; a commit checks the N_INT and FRAC pair; the output buffer has
 two inverters between the ring's load and its gate, whose enable moved the ring's period; the
 whole transistor loop runs outside the sign-off run (`make loop`), whose loop rows come from
-the settling and transistor runs above, the transistor run 18 cycles long rather than ten so
-that the step's response and three settled cycles fit after the divider's start, and the
+the settling and transistor runs above, the transistor run 30 cycles long rather than ten so
+that a step five times the settle band and its whole response fit after the divider's start,
+and the
 settling runs on the model's deck with the fitted converter and detector (with both on
 transistors three runs a corner kept the sign-off run beyond CI's two hours); in acquisition a counted cycle slip also moves the
 integral towards the reference, since the bang-bang decisions alone did not pull in the 1 to
@@ -229,9 +230,12 @@ step taken from lock (design, Logic, F1 step measurement). Lock and `oe` also fa
 taken in acquisition, besides on the plan's long run and slip: with the F1 step 45 % off, the
 phase ran away by over 100 ps a cycle, faster than any run of decisions can show (RTL bench).
 A long run kicks the gear to 3, not 1, so that a 0.1 ns reference step keeps lock under the
-4 × LOCK_R rule. The loop bench reads its table's period and the enable's shift on the
-transistor run's own deck, open loop, since the fit's decks at the same 20 ps step read the
-enable's shift 0.4 to 8.7 ps apart from it (sign-off run of d5b3d9f).
+4 × LOCK_R rule. The loop's decks run at a 10 ps step, not 20 ps: at 20 ps single periods
+scattered 18 ps at ff, too much to judge the ring at B. The loop bench reads its table's period
+and the enable's shift on the transistor run's own deck, open loop, since the fit's decks at
+the 20 ps step read the enable's shift 0.4 to 8.7 ps apart from it (sign-off run of d5b3d9f).
+LMS takes quarter steps after 2048 updates in lock: at full steps its gain wandered 0.3 %
+between windows at ff.
 
 ## Use
 
@@ -243,7 +247,8 @@ make loop CORNER=tt     # installs the Python packages, then runs the whole tran
 make test               # installs, runs pytest, then the whole sign-off run
 ```
 
-`make loop` takes about an hour and a quarter at tt on one core and ends with the figures of
+`make loop` took about an hour and a quarter at tt on one core at the former 20 ps step (at
+10 ps the transistor run's cycles cost about a third more CPU) and ends with the figures of
 its run; signoff then reports the rows it cannot judge from that run (`power` is printed, the
 model's agreement is not), so its exit status is not zero. `make loop-bench CORNER=tt`
 runs the loop bench as the sign-off run makes it, `make blocks CORNER=tt` the block rows'

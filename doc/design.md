@@ -562,8 +562,9 @@ own corner on transistors and runs the whole PLL from reset with the RTL in the 
   the buffer's enable shift and the F3 step over F3 8 to 16, scaled to the 20 ps reading by the
   mid code's period at both steps. The first two run at a 20 ps step, which reads the ring
   about 1 % long (tt): the model's absolute frequencies carry that, its loop dynamics do not
-  depend on it. (The loop bench's own fits run at its 10 ps step.) The converter's delay of every code comes from the blocks bench's
-  converter decks (fine and scan runs), the detector's offset from its part.
+  depend on it. The loop bench's own fits run at its 10 ps step. The converter's delay of
+  every code comes from the blocks bench's converter decks (fine and scan runs), the
+  detector's offset from its part.
 - **Oscillator** (`model/dco.va`, compiled by OpenVAF): the phase in ring cycles is the
   integral of 1/T while enabled, parked just below a rising edge while stopped. The divider's
   edge, the converter's output and `clk2` are steep continuous functions of the phase minus the
