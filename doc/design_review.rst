@@ -125,7 +125,7 @@ Runs named in the table:
        response (R34), so the transistor run's cycle-to-cycle scatter averages out
      - ``model_agreement``; its floor run ``model_floor`` (the model against itself with 1 ps
        of detector offset)
-     - RUNREF: agreement 6.2 / 14.1 / 4.0 %, floor 0.42 / 0.42 / 0.42 % at tt / ss / ff
+     - Sign-off run of 98e9279 (clean clone, 2026-12-24): agreement 6.2 / 14.1 / 4.0 %, floor 0.42 / 0.42 / 0.42 % at tt / ss / ff
        (10.4 % and 1.0 % at tt, about 100 % at ss and no response at ff in the runs of this
        change)
    * - R8
@@ -297,7 +297,7 @@ Runs named in the table:
        responses are compared in 8-cycle means over all of it
      - Row ``model_kp_doubled``: the model with Kp doubled must read over 20 % against the
        nominal one over the same response
-     - RUNREF: 31.3 / 24.5 / 30.1 % at tt / ss / ff (64.5 % at tt and no figure at ff in the
+     - Sign-off run of 98e9279 (clean clone, 2026-12-24): 31.3 / 24.5 / 30.1 % at tt / ss / ff (64.5 % at tt and no figure at ff in the
        runs of this change). The whole response at the tracking gear from ``make loop``: not
        made (``review_R23_make_loop``)
    * - R24
@@ -382,7 +382,7 @@ Runs named in the table:
        ``acc_spread_q_ps``, ``acc_cycle_noise_ps`` (a reference cycle's mean at 10 ps) against
        ``acc_b_ps``; ``locked`` judges the period at B only where ``acc_cycle_noise_ps`` is under
        B/2
-     - RUNREF, tt / ss / ff: the 10 ps step reads the ring 6.3 / 2.8 / 11.5 ps long against
+     - Sign-off run of 98e9279 (clean clone, 2026-12-24), tt / ss / ff: the 10 ps step reads the ring 6.3 / 2.8 / 11.5 ps long against
        2.5 ps; a cycle's mean scatters 0.11 / 0.01 / 0.09 ps at 10 ps (under 0.01 ps at 2.5 ps)
        against B/2 = 0.37 / 0.45 / 0.32 ps: the check at B stands at every corner (1.65 ps at
        ff with the 20 ps step, sign-off run of d5b3d9f)
@@ -396,8 +396,8 @@ Runs named in the table:
      - ``tests/test_loop.py``: a table 3 ps off, a detector sign inverted in every cycle, an
        error drifting 20 ps a cycle and a second ``ck`` edge in a cycle each read 0; a cycle
        beyond B and a deck whose cycle means scatter by B/2 read 0
-     - pytest: pass. RUNREF: ``locked`` 1 / 1 / 1 at tt / ss / ff; the error TRSTEP ps after
-       the step, TREND ps over the last three cycles; the largest cycle's period TRPER ps from
+     - pytest: pass. Sign-off run of 98e9279 (clean clone, 2026-12-24): ``locked`` 1 / 1 / 1 at tt / ss / ff; the error 246 / 235 / 245 ps after
+       the step, 17.9 / 20.1 / 20.8 ps over the last three cycles; the largest cycle's period 0.43 / 0.07 / 0.28 ps from
        the table against B = 0.75 / 0.90 / 0.64 ps
    * - R33
      - The settling runs start 60 to 200 ps off and are judged before the tracking gear
@@ -424,7 +424,7 @@ Runs named in the table:
      - Rows ``model_agreement``, ``model_kp_doubled``, ``model_floor`` at every corner;
        ``tests/test_loop.py``: the 8-cycle means, a limit cycle's phase alone reading 0, the
        open-loop period, the step at least five bands
-     - pytest: pass. RUNREF, tt / ss / ff: agreement 6.2 / 14.1 / 4.0 %, floor 0.42 / 0.42 /
+     - pytest: pass. Sign-off run of 98e9279 (clean clone, 2026-12-24), tt / ss / ff: agreement 6.2 / 14.1 / 4.0 %, floor 0.42 / 0.42 /
        0.42 %, Kp doubled 31.3 / 24.5 / 30.1 %. A first build that shifted every period of the
        model by the open-loop cycles' reading read 25.0 % at tt (``doc/failures.md``)
    * - R35
@@ -474,7 +474,7 @@ Runs named in the table:
      - The project's row ``lms_converged`` (at least 75 % of the offset removed);
        ``tests/test_model_lms.py``: a model run with the LMS bit off keeps its gain and fails
        that bound; RTL case ``lms_unit`` (full steps, then quarter steps in lock)
-     - pytest and RTL bench: pass. RUNREF, tt / ss / ff: 92.5 / 92.0 / 94.7 % removed,
+     - pytest and RTL bench: pass. Sign-off run of 98e9279 (clean clone, 2026-12-24), tt / ss / ff: 92.5 / 92.0 / 94.7 % removed,
        converged 26.8 / 17.9 / 24.9 µs after reset, end gain 0.37 / -0.40 / 0.27 % from the fit,
        spur -46.5 / -46.3 / -49.7 dBc in 5120 cycles
    * - R38
@@ -498,16 +498,18 @@ Runs named in the table:
      - Every bench prints ``bench_seconds``, ``bench_cpu_s``, ``bench_ngspice_cpu_s``,
        ``bench_circuit_ns`` and ``bench_core_wait_s``; ``.ci/run`` prints its minutes and
        core-minutes
-     - ``.ci/run`` on a clean clone of 811aa11 (8 cores, empty HOME, 2026-12-24): 28 minutes
-       and 172.7 core-minutes, SIGNOFF OPEN; of d5b3d9f: 29 minutes and 180.6; of 0631930: 31
-       minutes and 165.7 core-minutes;
-       within 60 minutes and 300 core-minutes. Before
+     - ``.ci/run`` on a clean clone of 98e9279 (8 cores, empty HOME, 2026-12-24): 49 minutes
+       and 261.3 core-minutes, SIGNOFF OPEN, the loop bench at its 10 ps step 164 of them; of
+       811aa11 (the loop at 20 ps): 28 minutes and 172.7; of d5b3d9f: 29 minutes and 180.6; of
+       0631930: 31 minutes and 165.7 core-minutes; within 60 minutes and 300 core-minutes, not
+       within 120 minutes on two cores (an estimate of 131). Of 7273d25: 54 minutes and 296.3
+       core-minutes, SIGNOFF FAIL (a planted fault's patch did not apply). Before
        the core limit: 66 minutes and 346.4 core-minutes on 1a12661, 78 minutes and 429.7
        core-minutes on b104992
    * - R40
      - Documents lag the runs
      - medium
-     - Partly: the README's results table and the loop and model sections from RUNREF; the
+     - Partly: the README's results table and the loop and model sections from the sign-off run of 98e9279; the
        ring's figures in ``doc/design.md`` from the runs of 6e6943b; the model section of
        ``doc/design.md`` describes the present fit, agreement and LMS; its converter and divider
        sections not yet. The loop deck,

@@ -465,13 +465,12 @@ def cycle_errors(res: dict, vdd: float) -> dict[int, float]:
 
 # ---------------------------------------------------------------- the model on the same step
 # The model (logara/model.py) runs the transistor run's start from the same codes, gains and
-# step, with the loop deck's table as its ring (its open-loop periods with oe high) and the
+# step, with the loop deck's table as its ring (its open-loop periods with oe high), the
 # enable's shift the transistor ring ran with in the run's own open-loop cycles, and the fit's
-# divider and converter. Both runs' errors
-# are taken in the detector's frame (ck - ref less the detector's flip offset) and the model's
-# reference is placed so that its first judged error equals the transistor run's; decisions
-# start after it. The runs are compared in 8-cycle means over the whole response, from the
-# step's edge to the run's end.
+# divider and converter. Both runs' errors are taken in the detector's frame (ck - ref less the
+# detector's flip offset) and the model's reference is placed so that its first judged error
+# equals the transistor run's; decisions start after it. The runs are compared in 8-cycle
+# means over the whole response, from the step's edge to the run's end.
 SETTLE_PROP = 3       # the settle band: this many proportional steps at the run's gear
 MEAN_CYCLES = 8       # the responses are compared in means over this many cycles
 KP_FACTOR = 2         # the project's check: Kp doubled must read over 20 % against nominal

@@ -48,7 +48,7 @@ is listed, with its reason, in `signoff/pending`.
 
 ## Results
 
-Every figure of the table comes from RUNREF (section Sign-off); the block rows read the same
+Every figure of the table comes from the sign-off run of 98e9279 (section Sign-off, a clean clone, 2026-12-24); the block rows read the same
 to the digits given in the runs of 6e6943b and the sign-off runs of 78214c1, 0300254 and
 d5b3d9f. "16 samples"
 is the worst of the 16 mismatch samples at tt (for duty, their spread). Rows marked open are in
@@ -69,7 +69,7 @@ is the worst of the 16 mismatch samples at tt (for duty, their spread). Rows mar
 | converter fine codes' INL (the project's row `dtc_fine_inl`) | ≤ 1 ps | 0.40 | 0.40 | 0.45 | | met |
 | RTL bench failures / cases | 0 / ≥ 10 | 0 / 72 (no listed miss) | | | | met |
 | loop locks at 468.75 MHz (settling runs on the model's deck and the transistor run) | 1 | 1 | 1 | 1 | | met |
-| supply power at 468.75 MHz, buffer included (transistors) | ≤ 24 mW | POWERTT | | | | met |
+| supply power at 468.75 MHz, buffer included (transistors) | ≤ 24 mW | 3.50 | | | | met |
 | lock from reset, band search included (model) | ≤ 30 µs | 8.77 | 8.61 | 8.31 | | met |
 | worst fractional spur at 9 + 1/64 after LMS (model) | ≤ -35 dBc | -46.5 | -46.3 | -49.7 | | met (stretch -40 too) |
 | LMS removes the 5 % start offset (the project's row `lms_converged`) | ≥ 75 % | 92.5 | 92.0 | 94.7 | | met |
@@ -94,8 +94,8 @@ met, fmax 656.2 MHz with ss transistors at -40 °C.
 and planted faults rerun only what their rows need. The sign-off run makes only the benches
 whose figures a row reads; `dco`, `dtc_detail`, `bbpd` and `outbuf` print figures no row reads
 and run through `make block-benches`. CPU at tt is the bench's own with every process it
-started, from the sign-off run of 0631930 (clean clone, 2026-12-23) where it ran there, else
-from development runs alone on the machine the same day:
+started, from the sign-off run of 0631930 (clean clone, 2026-12-23) or the one named in its
+row where it ran there, else from development runs alone on the machine the same day:
 
 | bench | what it runs | rows | CPU at tt |
 |---|---|---|---|
@@ -106,9 +106,9 @@ from development runs alone on the machine the same day:
 | `mmd` | ratios 8 to 12, `clk2`, the top frequency, a restart | `mmd_clk2` | 68 s |
 | `bbpd` | the timing sweep, re-arm, power | none (printed) | 17 s (development run) |
 | `outbuf` | runts and the enable's phases with the real divider load; duty at 20 ps against 5 ps | none (printed) | about 150 s (runs of 6e6943b) |
-| `loop` | fit, the transistor deck open loop at 10 and 2.5 ps, three settling runs on the model's deck, 30 reference cycles on transistors, the model on the same step | `lock`, `lock_typical`, `power`, `model_*` | LOOPCPUTT s (CIREF) |
-| `model` | fit, lock from reset, the spur run | `lock_time`, `spur`, `lms_converged` | MODELCPUTT s (CIREF) |
-| `logic` | the RTL bench (72 cases) | `logic_*` | LOGICCPU s of Icarus (CIREF) |
+| `loop` | fit, the transistor deck open loop at 10 and 2.5 ps, three settling runs on the model's deck, 30 reference cycles on transistors, the model on the same step | `lock`, `lock_typical`, `power`, `model_*` | 3288 s (98e9279) |
+| `model` | fit, lock from reset, the spur run | `lock_time`, `spur`, `lms_converged` | 496 s (98e9279) |
+| `logic` | the RTL bench (72 cases) | `logic_*` | 67 s of Icarus (98e9279) |
 
 Each run's accuracy is matched to its figure and printed with it by the dco, dtc_detail and
 outbuf benches: at tt the band-0 decks (20 ps, reltol 3e-5) read the F2 step within
@@ -156,26 +156,26 @@ switch-off run at reltol 1e-5 (0.02 ps). The mismatch samples judge margins, dut
   (`model_error_pct`), its floor and the model with Kp doubled against the nominal one.
 
 The row `lock` reads the bench's `locked`, 1 only when both runs hold: the settling runs on the
-model's deck and the transistor run. In RUNREF, at tt / ss / ff: the settling runs locked at
+model's deck and the transistor run. In the sign-off run of 98e9279 (a clean clone, `.ci/run`, 2026-12-24), at tt / ss / ff: the settling runs locked at
 cycle 71.1 at 0, +B and -B at every corner and held within 13.3 ps; the transistor runs counted
 every divider cycle right, matched every detector sign and fine move, made one `ck` edge a
-cycle, took the step at TRSTEP ps and ended within TREND ps; their ring's cycles lay within
-TRPER ps of the table (B = 0.75 / 0.90 / 0.64 ps): `locked` reads 1 / 1 / 1. Power
-POWER mW. The model's agreement reads 6.2 / 14.1 / 4.0 %, its floor 0.42 / 0.42 / 0.42 % and
+cycle, took the step at 246 / 235 / 245 ps and ended within 17.9 / 20.1 / 20.8 ps; their ring's cycles lay within
+0.43 / 0.07 / 0.28 ps of the table (B = 0.75 / 0.90 / 0.64 ps): `locked` reads 1 / 1 / 1. Power
+3.50 / 3.15 / 4.24 mW. The model's agreement reads 6.2 / 14.1 / 4.0 %, its floor 0.42 / 0.42 / 0.42 % and
 the model with Kp doubled 31.3 / 24.5 / 30.1 % (the project's rows `model_floor`, at most 5 %,
-and `model_kp_doubled`, at least 20 %). The bench took LOOPCPU s of CPU.
+and `model_kp_doubled`, at least 20 %). The bench took 3288 / 3177 / 3401 s of CPU, 2452 / 2144 / 2428 s of wall time.
 
 **The model bench** fits the blocks at its corner on transistors (the ring at its bands and fine
 steps, the converter's delay of every code, the detector's offset), then runs the PLL from reset
 on the model (`model/dco.va`, the RTL under d_cosim): lock at N = 9.375, band search included,
 and 5120 reference cycles at N = 9 + 1/64 for the spur, with the converter gain started 5 %
 above the fit and LMS at MU 4, again with 15360 when the LMS gain still moves in the last
-windows (doc/design.md, section Behavioural model). In RUNREF at tt / ss / ff: lock from reset
+windows (doc/design.md, section Behavioural model). In the sign-off run of 98e9279 at tt / ss / ff: lock from reset
 8.77 / 8.61 / 8.31 µs; LMS came within a fifth of its start's offset 26.8 / 17.9 / 24.9 µs
 after reset, removed 92.5 / 92.0 / 94.7 % of it and ended 0.37 / -0.40 / 0.27 % from the fit,
 its window means within 0.05 % of each other; the spur at 781.25 kHz and its harmonics
 -46.5 / -46.3 / -49.7 dBc, within 5120 cycles at every corner. The model has no noise source
-yet. `doc/plots/lock_from_reset_tt.png` shows a run at tt on the former ring.
+yet. `doc/plots/lock_from_reset_tt.png` shows the run at tt of that sign-off run.
 
 **The whole transistor loop** (`make loop CORNER=tt`, the same command run on the tree of
 0537d1e with the enable's pair at a 5 ps step, 2026-12-22; 62 minutes of simulation on one core,
@@ -264,12 +264,13 @@ machines). `signoff run signoff/logara.toml` judges every row of the customer's 
 (`signoff/logara.limits.toml`, a locked copy); its last line is the verdict. Only `SIGNOFF PASS`
 is signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending`, which CI
 prints; this release ends OPEN. On a clean clone with 8 cores and an empty HOME, `.ci/run` of
-811aa11 took 28 minutes and 172.7 core-minutes of CPU (2026-12-24: pytest 254 passed, spec
-checks 1554 s, planted faults 4 of 4 caught in 124 s, SIGNOFF OPEN, every figure as in the run
-of d5b3d9f), within the 60 minutes and 300 core-minutes CI is held to; that of d5b3d9f 29
-minutes and 180.6 core-minutes, that of 0631930, before the loop bench's accuracy runs, 31
-minutes and 165.7 core-minutes. A 2-core machine would need at least 90 minutes of the 120 CI
-allows (180.6 core-minutes over two cores: an estimate, not run on two cores). A bench runs at
+98e9279 took 49 minutes and 261.3 core-minutes of CPU (2026-12-24: pytest 255 passed, spec
+checks 2758 s, planted faults 4 of 4 caught in 158 s, SIGNOFF OPEN), within the 60 minutes and
+300 core-minutes CI is held to; the loop bench, at a 10 ps step with a 30-cycle transistor run,
+is 164 of those core-minutes. That of 811aa11, with the loop at 20 ps and 18 cycles, took 28
+minutes and 172.7 core-minutes. A 2-core machine would need at least 131 minutes (261.3
+core-minutes over two cores: an estimate, not run on two cores), beyond the 120 CI allows.
+A bench runs at
 most two ngspice at once (about 1 GB each with the kit's models), and the machine at most one
 ngspice run a core, whatever the number of benches signoff runs at once: each deck waits for a
 free core (`logara/spice.py`; `LOGARA_CORES` sets the count) and prints its wait. Before that
@@ -287,6 +288,7 @@ limit, sixteen runs shared eight cores and CI took
 - `doc/plots/`: generated by `logara/plots.py` (`make plots`) from the runs named in each
   title: `dco_tuning_tt.png`, the tuning curve at tt from the blocks bench run of 6e6943b;
   `lock_transient_tt.png`, the detector timing error of the settling and transistor runs of a
-  loop bench run at tt; `lock_transient_full_tt.png`, the whole transistor loop of `make loop`;
-  `lock_from_reset_tt.png`, the model bench's lock from reset at tt (band search, acquisition,
-  lock).
+  loop bench run at tt; `step_model_tt.png`, the transistor run and the model (nominal and
+  Kp doubled) on the same phase step at tt; `lock_transient_full_tt.png`, the whole transistor
+  loop of `make loop` at the former 20 ps step; `lock_from_reset_tt.png`, the model bench's lock
+  from reset at tt (band search, acquisition, lock).

@@ -8,6 +8,10 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   Cause: ngspice's truncation-error control is loose at the default `trtol`, so the step size
   caps the accuracy. Fix: benches give a maximum step of about a fifth of a gate delay (5 ps:
   1.431 ns, 0.3 % long) and the loop's fits use the same step as the loop they feed.
+- **A planted fault stopped applying.** CI of 7273d25 (clean clone, 2026-12-24) ended SIGNOFF
+  FAIL: `tests/faults/lms_old_sign.patch` no longer matched `rtl/lms.sv` once the LMS gained
+  its quarter steps, so the fault run could not start. Fix: the patch made again against the
+  present module (the same wrong sign), in the change that moved the module.
 - **Two benches stopped at ss in the sign-off run of c7ae6c0.** The converter's fine deck ended
   1 ns after its last input edge, and with the divider's output stage now in front of the
   converter that edge reached the row's last tap later than that at ss; the loop bench's table
