@@ -39,6 +39,9 @@ MODE_FRAC, MODE_OPEN = 1, 3
 CTRL_START, CTRL_COMMIT, CTRL_RUN, CTRL_LMS = 1 << 2, 1 << 3, 1 << 4, 1 << 5
 
 
+OPEN_FAST = 3          # fast cycles after the writes of an open-loop run: OFF to OL_START
+
+
 @dataclass
 class Setup:
     """What a loop run starts from: stored codes, gains and the run's stimulus."""
@@ -57,7 +60,7 @@ class Setup:
     ref_step: float = 0.0       # the reference's one phase step (s) ...
     ref_step_after: float = 1.0  # ... on every edge after this time (s)
     open_loop: bool = False     # open-loop test mode: W from INTEG, the loop not closed
-    open_fast: int = 3          # fast cycles after the writes of an open-loop run (OPEN_FAST)
+    open_fast: int = OPEN_FAST  # fast cycles after the writes of an open-loop run
 
 
 # ---------------------------------------------------------------- digital stimulus
@@ -79,9 +82,6 @@ def register_writes(setup: Setup) -> list[tuple[int, int]]:
 
 SETUP_PERIOD = 2e-9    # reference period while the registers are written (see ref_rise)
 EDGE = 50e-12          # the reference's 0-100 % edge
-
-
-OPEN_FAST = 3          # fast cycles after the writes of an open-loop run: OFF to OL_START
 
 
 def n_setup(setup: Setup) -> int:

@@ -126,10 +126,9 @@ switch-off run at reltol 1e-5 (0.02 ps). The mismatch samples judge margins, dut
   the table's code, beside the transistor run: at the run's 10 ps step it gives the table's
   period with `oe` high and the enable's shift (so the step's error is common to the table and
   the run); at 2.5 ps and reltol 1e-4, with `oe` raised as the ring starts, it gives the
-  deck's accuracy. The 10 ps step reads the
-  ring 6.3 / 2.8 / 11.5 ps long at tt / ss / ff, and a reference cycle's mean scatters
-  0.11 / 0.01 / 0.09 ps, against B/2 = 0.37 / 0.45 / 0.32 ps (at 20 ps, the former step, it
-  scattered 0.36 / 0.18 / 1.65 ps);
+  deck's accuracy. The 10 ps step reads the ring 6.3 / 2.8 / 11.5 ps long at tt / ss / ff,
+  and a reference cycle's mean scatters 0.11 / 0.01 / 0.09 ps, against B/2 = 0.37 / 0.45 /
+  0.32 ps (at the former 20 ps step 0.36 / 0.18 / 1.65 ps, sign-off run of d5b3d9f);
 - three settling runs on the model's deck (below): the ring and the divider from that table,
   the converter's fitted line, the detector with its offset measured on transistors beside
   them, the logic under d_cosim; from the stored codes, the start placed from the model's phase,
