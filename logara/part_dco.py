@@ -290,7 +290,9 @@ def input_stage(text: str, stage: InputStage, name: str) -> str:
 @dataclass
 class Ring:
     """What one ring deck runs: the band, whole or pruned, the sequencer's states and clock,
-    the probes written out, the settings and the ring's supply offset."""
+    the probes written out, the settings and the ring's supply offset. en_changes and
+    oe_changes are (time, level) after the start (ramps begin at the time); with end_at the run
+    ends there, not at the sequencer's last state."""
     name: str
     band: int
     states: list[State]
@@ -301,12 +303,15 @@ class Ring:
     guard_period: float             # a bound on one period (tstop only)
     supply_offset: float = 0.0
     whole_loads: tuple[str, ...] = ()   # loads simulated whole; the others as input stages
+    en_changes: tuple[tuple[float, int], ...] = ()
+    oe_changes: tuple[tuple[float, int], ...] = ()
+    end_at: float | None = None
 
 
 def node(ring: Ring, name: str) -> str:
     """A probe's node name in the deck: csel and the coarse taps sit under xdco when whole.
     Internal nodes read: `csel` (spice/dco.sp), `tap_0` to `tap_47` (dco_coarse)."""
-    if name in ("out", "en", "clk_out"):
+    if name in ("out", "en", "oe", "clk_out"):
         return name
     if ring.pruned:
         return name if name == "csel" else f"xcoarse.{name}"
@@ -398,7 +403,7 @@ def ring_body(ctx: Ctx, drv: drive.Driver, ring: Ring, out_file: str) -> str:
          f"Vload {LOAD_SUPPLY} 0 {{vdd}}",
          f"V{BUF_SUPPLY} {BUF_SUPPLY} 0 {{vdd}}",
          drv.comment().rstrip(),
-         drv.drive("en", drv.pwl([(EN_AT, 1)], 0, start=True)).rstrip()]
+         drv.drive("en", drv.pwl([(EN_AT, 1), *ring.en_changes], 0, start=True)).rstrip()]
     for name, level in band_levels(ring.band).items():
         L.append(drv.drive(name, drv.pwl([], level)).rstrip())
     codes = fine_names()
@@ -424,7 +429,7 @@ def ring_body(ctx: Ctx, drv: drive.Driver, ring: Ring, out_file: str) -> str:
         L.append(drv.drive(f"p_{i}", drv.pwl([], bit)).rstrip())
     L += [f"Xmmd out rst p_0 p_1 p_2 fdiv clk2 {LOAD_SUPPLY} 0 {leaf['mmd']}",
           routes.route("fdiv").rstrip(), routes.route("clk2").rstrip(),
-          drv.drive("oe", drv.pwl([], 1)).rstrip(),
+          drv.drive("oe", drv.pwl(list(ring.oe_changes), 1, start=True)).rstrip(),
           f"Xbuf out oe clk_out {BUF_SUPPLY} 0 {leaf['outbuf']}",
           f"Cload clk_out 0 {CLOCK_TREE_F:.3g} $ the clock tree (specification)",
           routes.route("dco_out", "out").rstrip()]
@@ -432,15 +437,18 @@ def ring_body(ctx: Ctx, drv: drive.Driver, ring: Ring, out_file: str) -> str:
                          drv.ramp_rise, drv.ramp_fall, SEQ_ON_AT)
     for c in codes:
         L.append(drv.series(f"{c}_src", c).rstrip())
-    tstop = EN_AT + ring.guard_period * (len(ring.states) + 2)
+    tstop = ring.end_at
+    if tstop is None:
+        tstop = EN_AT + ring.guard_period * (len(ring.states) + 2)
     vecs = " ".join(probe_vector(ring, p) for p in ring.probes + ["seq_count"])
     L += ring.sim.lines(tstop)
     L += [".control",
           f"save {vecs}",
-          "set wr_singlescale",
-          # the stop prints "doAnalyses: Too many iterations without convergence" as it halts
-          f"stop when v(seq_count) > {len(ring.states) - 1.5:.1f}",
-          "run",
+          "set wr_singlescale"]
+    if ring.end_at is None:
+        # the stop prints "doAnalyses: Too many iterations without convergence" as it halts
+        L.append(f"stop when v(seq_count) > {len(ring.states) - 1.5:.1f}")
+    L += ["run",
           f"wrdata {out_file} {vecs}",
           ".endc"]
     return "\n".join(L) + "\n"
@@ -464,7 +472,11 @@ def run_ring(ctx: Ctx, drv: drive.Driver, ring: Ring) -> Run:
         raise SimError(f"{ring.name}: expected {len(cols) + 1} columns, got {data.shape[1]}")
     wave = {c: data[:, i + 1] for i, c in enumerate(cols)}
     t = data[:, 0]
-    if wave["seq_count"][-1] < len(ring.states) - 1.5:
+    if ring.end_at is not None:
+        if t[-1] < ring.end_at * (1 - 1e-9):
+            raise SimError(f"{ring.name}: the run ended at {t[-1] * 1e9:.4g} ns, before "
+                           f"{ring.end_at * 1e9:.4g} ns")
+    elif wave["seq_count"][-1] < len(ring.states) - 1.5:
         raise SimError(f"{ring.name}: the sequencer did not reach its last state by "
                        f"{t[-1] * 1e9:.3g} ns (ring stopped or too slow)")
     return Run(t, wave, ring.states, ctx.vdd, ring.name)

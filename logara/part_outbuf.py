@@ -1,6 +1,8 @@
 """Output buffer parts: duty at the 0.5 pF load on the real ring (blocks), the oe gate (outbuf)."""
 from __future__ import annotations
 
+from dataclasses import dataclass
+
 import numpy as np
 
 from logara import drive, part_dco, routes
@@ -21,6 +23,17 @@ RUNT_FRACTION = 0.4            # a pulse shorter than this share of a period is 
 N_TOGGLES = 16
 TOGGLE_PERIODS = 3 + 1.0 / 16  # oe toggles every this many ring periods
 GATE_MAX_STEP = 5e-12
+# oe and the ring's enable falling: the real ring, near 468.75 MHz
+STOP_BAND = 6                  # at mid fine band 0 is 1.317 ns at tt and band 7 2.311 ns
+STOP_PERIOD_GUESS = 2.17e-9    # band 6 at tt: schedules the order deck only
+STOP_PHASES = 8                # restarts of the together deck, one an eighth of a period apart
+ORDER_PHASES = 4               # oe falls of the order deck, a quarter of a period apart
+OE_ON_PERIODS = 2              # oe rises this long after a start
+FALL_PERIODS = 5               # the first fall after a start
+ORDER_TOGGLE_PERIODS = 6       # oe falls this often in the order deck, plus the phase step
+PARKED = 4e-9                  # the ring stands stopped before the next start
+REF_CYCLE = 20e-9              # the logic's 50 MHz reference
+ORDER_DELAY = 2 * REF_CYCLE    # the enable falls two reference cycles after oe
 
 
 # ------------------------------------------------------------------ codes (tested)
@@ -132,6 +145,103 @@ def input_cap_ff(t, i_in, vdd: float, t0: float, t1: float) -> float:
     return 1e15 * q / vdd
 
 
+@dataclass
+class Schedule:
+    """Level changes of the ring's enable and of oe after the first start (ramps begin at each
+    time), the end of each segment (one oe fall a segment) and the run's end."""
+    en_changes: list[tuple[float, int]]
+    oe_changes: list[tuple[float, int]]
+    ends: list[float]
+    end_at: float
+
+
+def together_schedule(period: float, start: float, n: int = STOP_PHASES) -> Schedule:
+    """n starts of the ring. After each, oe rises OE_ON_PERIODS later, then oe and the enable
+    fall at once FALL_PERIODS + k/n periods after the start; the ring stands PARKED, and the
+    segment ends at the next start."""
+    en, oe, ends = [], [], []
+    for k in range(n):
+        fall = start + (FALL_PERIODS + k / n) * period
+        if k:
+            en.append((start, 1))
+        oe += [(start + OE_ON_PERIODS * period, 1), (fall, 0)]
+        en.append((fall, 0))
+        start = fall + PARKED
+        ends.append(start)
+    return Schedule(en, oe, ends, start)
+
+
+def order_schedule(period: float, start: float, n: int = ORDER_PHASES) -> Schedule:
+    """One run of the ring. oe falls n times, ORDER_TOGGLE_PERIODS + 1/n periods apart, and rises
+    again OE_ON_PERIODS after each fall but the last; the enable falls ORDER_DELAY after the
+    last, and the ring stands PARKED."""
+    oe, ends = [], []
+    for k in range(n):
+        fall = start + (FALL_PERIODS + k * (ORDER_TOGGLE_PERIODS + 1 / n)) * period
+        oe.append((fall, 0))
+        if k < n - 1:
+            rise = fall + OE_ON_PERIODS * period
+            oe.append((rise, 1))
+            ends.append(rise)
+    stop = oe[-1][0] + ORDER_DELAY
+    ends.append(stop + PARKED)
+    return Schedule([(stop, 0)], oe, ends, stop + PARKED)
+
+
+def stop_segments(t, v_in, v_out, v_oe, v_en, vdd: float, period: float, ends) -> list[dict]:
+    """For each fall of oe (one a segment, each segment ending at `ends`): its phase after the
+    ring's last rising edge, the runts at the output from 1.5 periods before it, the output's
+    edges after it, the output's level at the segment's end, and the enable's fall after oe's
+    (None when the enable did not fall within the segment). Each segment must show an output
+    pulse in the two periods before oe fell, and a segment in which the enable fell must end with
+    the ring stopped (no ring edge in the second half of the time from the enable's fall)."""
+    ends = np.asarray(ends, dtype=float)
+    if t[-1] < ends[-1] * (1 - 1e-9):
+        raise ValueError(f"the run ends at {t[-1]:.6g} s, before its last segment "
+                         f"({ends[-1]:.6g} s)")
+    oe_falls = M.crossings(t, v_oe, vdd / 2, "fall")
+    if oe_falls.size != ends.size:
+        raise ValueError(f"oe fell {oe_falls.size} times, {ends.size} planned")
+    en_falls = M.crossings(t, v_en, vdd / 2, "fall")
+    in_edges = M.crossings(t, v_in, vdd / 2, "both")
+    out_rises = M.crossings(t, v_out, vdd / 2, "rise")
+    out_edges = M.crossings(t, v_out, vdd / 2, "both")
+    phases = toggle_phases(oe_falls, M.crossings(t, v_in, vdd / 2, "rise"), period)
+    out = []
+    for a, b, phase in zip(oe_falls, ends, phases):
+        if not b > a:
+            raise ValueError(f"oe fell at {a:.6g} s, after its segment's end {b:.6g} s")
+        if not np.any((out_rises > a - 2 * period) & (out_rises < a)):
+            raise ValueError(f"no output pulse in the two periods before oe fell at {a:.6g} s")
+        en = en_falls[(en_falls > a - 1e-9) & (en_falls < b)]
+        if en.size > 1:
+            raise ValueError(f"the enable fell {en.size} times in the segment from {a:.6g} s")
+        if en.size and np.any((in_edges > 0.5 * (en[0] + b)) & (in_edges <= b)):
+            raise ValueError(f"the ring still runs {b - en[0]:.3g} s after its enable fell")
+        out.append({"phase": float(phase),
+                    "runts": count_runts(t, v_out, vdd, period, a - 1.5 * period, b),
+                    "edges": int(((out_edges > a) & (out_edges <= b)).sum()),
+                    "end_v": float(np.interp(b, t, v_out)),
+                    "en_after": float(en[0] - a) if en.size else None})
+    return out
+
+
+def stop_figures(segments: list[dict], vdd: float, n_phases: int) -> dict[str, float]:
+    """Runts in all, the highest end level and the count of high ends over the segments whose
+    enable fell, the most edges after an oe fall, the n_phases-ths of a period the oe falls
+    covered, and the largest distance from oe's fall to the enable's."""
+    stopped = [s for s in segments if s["en_after"] is not None]
+    if not stopped:
+        raise ValueError("the enable fell in no segment")
+    phases = np.array([s["phase"] for s in segments])
+    return {"runts": float(sum(s["runts"] for s in segments)),
+            "end_v": max(s["end_v"] for s in stopped),
+            "high_ends": float(sum(s["end_v"] > vdd / 2 for s in stopped)),
+            "edges": float(max(s["edges"] for s in segments)),
+            "phases": float(np.unique(np.floor(phases * n_phases + 1e-9) % n_phases).size),
+            "en_after": max(abs(s["en_after"]) for s in stopped)}
+
+
 # ------------------------------------------------------------------ decks
 def divider_load(node: str, drv: drive.Driver) -> list[str]:
     """Deck lines: the real divider on the ring node, running at N = 9, and the routes."""
@@ -218,17 +328,36 @@ def ring_at(name: str, band: int, code: dict, period: float, sim) -> "part_dco.R
                          sim, 1.1 * period, whole_loads=("outbuf",))
 
 
+def _run_figures(ctx: Ctx, run) -> dict[str, float]:
+    w = run.wave
+    try:
+        return ring_figures(run.t, w["out"], w["clk_out"], -w["i_buf"],
+                            [(part_dco.EN_AT, run.t[-1])], ctx.vdd)
+    except ValueError as err:
+        raise SimError(f"{run.name}: {err}") from err
+
+
 def _ring_figures(ctx: Ctx, drv: drive.Driver, rings: list) -> list[dict[str, float]]:
-    runs = part_dco.run_all(ctx, drv, rings)
-    out = []
-    for run in runs:
-        w = run.wave
-        try:
-            out.append(ring_figures(run.t, w["out"], w["clk_out"], -w["i_buf"],
-                                    [(part_dco.EN_AT, run.t[-1])], ctx.vdd))
-        except ValueError as err:
-            raise SimError(f"{run.name}: {err}") from err
-    return out
+    return [_run_figures(ctx, run) for run in part_dco.run_all(ctx, drv, rings)]
+
+
+def stop_ring(name: str, schedule: Schedule, period: float) -> "part_dco.Ring":
+    """The ring at STOP_BAND, mid fine, its enable and oe as scheduled, the buffer whole."""
+    states = [part_dco.State(MID["f1"], MID["f2"], MID["f3"], "run") for _ in range(2)]
+    return part_dco.Ring(name, STOP_BAND, states, True, ("out", "rise"),
+                         ["out", "clk_out", "oe", "en"], RING_SIM, period,
+                         whole_loads=("outbuf",), en_changes=tuple(schedule.en_changes),
+                         oe_changes=tuple(schedule.oe_changes), end_at=schedule.end_at)
+
+
+def _stop_figures(ctx: Ctx, run, schedule: Schedule, period: float, n_phases: int) -> dict:
+    w = run.wave
+    try:
+        segments = stop_segments(run.t, w["out"], w["clk_out"], w["oe"], w["en"], ctx.vdd,
+                                 period, schedule.ends)
+        return stop_figures(segments, ctx.vdd, n_phases)
+    except ValueError as err:
+        raise SimError(f"{run.name}: {err}") from err
 
 
 def duty(ctx: Ctx, results: dict) -> dict[str, float]:
@@ -287,10 +416,32 @@ def detail(ctx: Ctx, results: dict) -> dict[str, float]:
         out = gate_figures(g[:, 0], g[:, 1], g[:, 2], g[:, 3], g[:, 4], period, t_first, ctx.vdd)
     except ValueError as err:
         raise SimError(f"outbuf gate run: {err}") from err
-    # the fastest band at mid fine, at the duty run's settings and at a quarter step
+    # the fastest band at mid fine, at the duty run's settings and at a quarter step;
+    # beside them the new order: oe falls, the enable two reference cycles later
     mid = dict(MID)
-    coarse, fine = _ring_figures(ctx, drv, [ring_at("outbuf_acc", 0, mid, 2.0e-9, RING_SIM),
-                                            ring_at("outbuf_acc_fine", 0, mid, 2.0e-9, FINE_SIM)])
+    order = order_schedule(STOP_PERIOD_GUESS, part_dco.EN_AT)
+    runs = part_dco.run_all(ctx, drv, [ring_at("outbuf_acc", 0, mid, 2.0e-9, RING_SIM),
+                                       ring_at("outbuf_acc_fine", 0, mid, 2.0e-9, FINE_SIM),
+                                       stop_ring("outbuf_order", order, STOP_PERIOD_GUESS)])
+    coarse, fine = (_run_figures(ctx, run) for run in runs[:2])
     out["outbuf_duty_step_error_pct"] = coarse["duty_0"] - fine["duty_0"]
     out["outbuf_period_step_error_pct"] = 100.0 * (coarse["period_0"] / fine["period_0"] - 1.0)
+    # the ring's period before oe first fell places the together deck's falls
+    r = runs[2]
+    try:
+        stop_period = M.mean_period(r.t, r.wave["out"], ctx.vdd / 2,
+                                    part_dco.EN_AT + OE_ON_PERIODS * STOP_PERIOD_GUESS,
+                                    order.oe_changes[0][0], min_cycles=2)
+    except ValueError as err:
+        raise SimError(f"outbuf_order: {err}") from err
+    figs = {"order": _stop_figures(ctx, r, order, stop_period, ORDER_PHASES)}
+    together = together_schedule(stop_period, part_dco.EN_AT)
+    run = part_dco.run_ring(ctx, drv, stop_ring("outbuf_stop", together, stop_period))
+    figs["stop"] = _stop_figures(ctx, run, together, stop_period, STOP_PHASES)
+    out["outbuf_stop_period_ns"] = 1e9 * stop_period
+    for tag, f in (("stop", figs["stop"]), ("order", figs["order"])):
+        for key in ("runts", "end_v", "high_ends", "edges", "phases"):
+            out[f"outbuf_{tag}_{key}"] = f[key]
+    out["outbuf_stop_skew_ps"] = 1e12 * figs["stop"]["en_after"]
+    out["outbuf_order_en_after_ns"] = 1e9 * figs["order"]["en_after"]
     return out

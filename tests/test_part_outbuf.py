@@ -225,3 +225,132 @@ def test_gate_deck_toggles_oe_at_the_planned_times():
     mid = np.flatnonzero(np.diff(np.sign(v - VDD / 2)) != 0)
     cross = t[mid] + (VDD / 2 - v[mid]) * (t[mid + 1] - t[mid]) / (v[mid + 1] - v[mid])
     assert cross == pytest.approx(tog, abs=1e-15)
+
+
+# ---- oe and the ring's enable falling -----------------------------------------------------------
+def test_together_schedule_falls_at_eighths_of_a_period():
+    T = 2.0 * NS
+    s = po.together_schedule(T, 0.3 * NS, 8)
+    oe_falls = [x for x, level in s.oe_changes if level == 0]
+    en_falls = [x for x, level in s.en_changes if level == 0]
+    en_rises = [0.3 * NS] + [x for x, level in s.en_changes if level == 1]
+    assert oe_falls == en_falls and len(oe_falls) == 8
+    # each fall sits 5 + k/8 periods after its start; the next start is 4 ns later
+    assert np.array(oe_falls) - np.array(en_rises) == pytest.approx(
+        (5 + np.arange(8) / 8) * T, abs=1e-18)
+    assert s.ends == pytest.approx(list(np.array(oe_falls) + 4 * NS), abs=1e-18)
+    assert en_rises[1:] == pytest.approx(s.ends[:-1], abs=1e-18)
+    assert s.end_at == s.ends[-1]
+    # oe rises two periods after each start
+    oe_rises = [x for x, level in s.oe_changes if level == 1]
+    assert np.array(oe_rises) - np.array(en_rises) == pytest.approx(2 * T, abs=1e-18)
+
+
+def test_order_schedule_stops_two_reference_cycles_after_oe():
+    T = 2.0 * NS
+    s = po.order_schedule(T, 0.3 * NS, 4)
+    falls = np.array([x for x, level in s.oe_changes if level == 0])
+    rises = np.array([x for x, level in s.oe_changes if level == 1])
+    assert falls == pytest.approx(0.3 * NS + (5 + 6.25 * np.arange(4)) * T, abs=1e-18)
+    assert rises == pytest.approx(falls[:3] + 2 * T, abs=1e-18)
+    assert s.en_changes == [(pytest.approx(falls[-1] + 40 * NS, abs=1e-18), 0)]
+    assert s.ends == pytest.approx(list(rises) + [falls[-1] + 44 * NS], abs=1e-18)
+    assert s.end_at == s.ends[-1]
+
+
+def _ramps(t, changes, initial, edge=20 * PS):
+    """A logic level with linear edges of `edge` centred on each change time."""
+    v = np.full_like(t, VDD * initial)
+    level = initial
+    for x, new in changes:
+        step = np.clip((t - x + edge / 2) / edge, 0, 1)
+        v = v + VDD * (new - level) * step
+        level = new
+    return v
+
+
+def _trap(t, a, b, edge=20 * PS):
+    """A pulse of VDD from a to b at mid-rail, linear edges of `edge`."""
+    return VDD * np.interp(t, [a - edge / 2, a + edge / 2, b - edge / 2, b + edge / 2],
+                           [0, 1, 1, 0], left=0, right=0)
+
+
+def _stop_case():
+    """Two segments of a 2 ns ring (rises 10 ps after 2 + 2k ns, then 15 + 2k ns) that parks
+    high 0.5 ns after a rise once its enable falls; oe falls at 10.3 ns (phase 0.145) and 21.6 ns
+    (phase 0.295), the enable 10 ps later; segments end at 14 ns and 26 ns.
+    clean: the output follows the ring and ends with one fall after each oe fall, then low.
+    faulty: the output is the ring itself (high once parked) with a 0.3 ns low glitch from
+    21.9 ns: two high ends, one runt, 0 and 2 edges after oe fell."""
+    T = 2.0 * NS
+    t = np.arange(0, 26 * NS + PS, 2 * PS)
+    ring = np.where(t < 14.2 * NS, _square(t, T, T / 2, 2 * NS), _square(t, T, T / 2, 15 * NS))
+    ring[((t > 10.5 * NS) & (t < 14.2 * NS)) | (t > 21.5 * NS)] = VDD
+    clean = np.where(t < 14.2 * NS, _square(t, T, T / 2, 2.05 * NS),
+                     _square(t, T, T / 2, 15.05 * NS))
+    clean[((t > 11.1 * NS) & (t < 14.2 * NS)) | (t > 22.1 * NS)] = 0.0
+    faulty = ring - np.where(t > 21.5 * NS, _trap(t, 21.9 * NS, 22.2 * NS), 0.0)
+    oe = _ramps(t, [(10.3 * NS, 0), (14.5 * NS, 1), (21.6 * NS, 0)], 1)
+    en = _ramps(t, [(0.2 * NS, 1), (10.31 * NS, 0), (14.1 * NS, 1), (21.61 * NS, 0)], 0)
+    return t, T, ring, clean, faulty, oe, en, [14 * NS, 26 * NS]
+
+
+def test_stop_segments_of_a_clean_gate():
+    t, T, ring, clean, _, oe, en, ends = _stop_case()
+    seg = po.stop_segments(t, ring, clean, oe, en, VDD, T, ends)
+    assert [s["phase"] for s in seg] == pytest.approx([0.145, 0.295], abs=1e-4)
+    assert [s["runts"] for s in seg] == [0, 0]
+    assert [s["edges"] for s in seg] == [1, 1]
+    assert [s["end_v"] for s in seg] == [0.0, 0.0]
+    assert [s["en_after"] for s in seg] == pytest.approx([10 * PS, 10 * PS], abs=0.1 * PS)
+    f = po.stop_figures(seg, VDD, 8)
+    assert f == {"runts": 0, "end_v": 0.0, "high_ends": 0, "edges": 1, "phases": 2,
+                 "en_after": pytest.approx(10 * PS, abs=0.1 * PS)}
+
+
+def test_stop_segments_of_a_stuck_output_with_a_runt():
+    t, T, ring, _, faulty, oe, en, ends = _stop_case()
+    seg = po.stop_segments(t, ring, faulty, oe, en, VDD, T, ends)
+    assert [s["runts"] for s in seg] == [0, 1]
+    assert [s["edges"] for s in seg] == [0, 2]
+    assert [s["end_v"] for s in seg] == [VDD, VDD]
+    f = po.stop_figures(seg, VDD, 8)
+    assert (f["runts"], f["end_v"], f["high_ends"], f["edges"]) == (1, VDD, 2, 2)
+
+
+def test_stop_segments_refuse_what_cannot_be_read():
+    t, T, ring, clean, _, oe, en, ends = _stop_case()
+    with pytest.raises(ValueError, match="oe fell 2 times, 3 planned"):
+        po.stop_segments(t, ring, clean, oe, en, VDD, T, [14 * NS, 20 * NS, 26 * NS])
+    with pytest.raises(ValueError, match="before its last segment"):
+        po.stop_segments(t, ring, clean, oe, en, VDD, T, [14 * NS, 27 * NS])
+    running = _square(t, T, T / 2, 2 * NS)        # the ring never stops
+    with pytest.raises(ValueError, match="still runs"):
+        po.stop_segments(t, running, clean, oe, en, VDD, T, ends)
+    with pytest.raises(ValueError, match="no output pulse"):
+        po.stop_segments(t, ring, np.zeros_like(t), oe, en, VDD, T, ends)
+    with pytest.raises(ValueError, match="after its segment's end"):
+        po.stop_segments(t, ring, clean, oe, en, VDD, T, [10 * NS, 26 * NS])
+
+
+def test_stop_figures_read_the_end_only_where_the_enable_fell():
+    seg = [{"phase": 0.05, "runts": 0, "edges": 3, "end_v": 1.2, "en_after": None},
+           {"phase": 0.30, "runts": 2, "edges": 1, "end_v": 0.1, "en_after": 40 * NS},
+           {"phase": 0.55, "runts": 0, "edges": 2, "end_v": 0.0, "en_after": None},
+           {"phase": 0.80, "runts": 0, "edges": 2, "end_v": 0.0, "en_after": None}]
+    f = po.stop_figures(seg, VDD, 4)
+    assert f == {"runts": 2, "end_v": 0.1, "high_ends": 0, "edges": 3, "phases": 4,
+                 "en_after": 40 * NS}
+    assert po.stop_figures(seg, VDD, 8)["phases"] == 4
+    with pytest.raises(ValueError, match="enable fell in no segment"):
+        po.stop_figures([seg[0]], VDD, 4)
+
+
+def test_stop_ring_drives_en_and_oe_as_scheduled():
+    T = 2.0 * NS
+    s = po.together_schedule(T, 0.3 * NS, 8)
+    ring = po.stop_ring("x", s, T)
+    assert ring.band == po.STOP_BAND and ring.pruned and ring.whole_loads == ("outbuf",)
+    assert ring.en_changes == tuple(s.en_changes) and ring.oe_changes == tuple(s.oe_changes)
+    assert ring.end_at == s.end_at
+    assert {"out", "clk_out", "oe", "en"} <= set(ring.probes)
