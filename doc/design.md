@@ -339,6 +339,21 @@ the clock output, and the 0.5 pF clock tree lives in the bench.
   2.4 fF is the charge drawn over an edge (blocks bench, `outbuf_cin_ff`). The P/N ratios are
   trimmed so that rising and falling edges cross the chain in nearly equal times.
 
+**Stopping the ring under the gate.** The ring parks with its output high, and the gate closes
+only on a falling edge of the ring, so `oe` must fall while the ring still runs. The outbuf bench
+holds two decks of the real ring at band 6 and mid fine (2.169 ns at tt) with the buffer whole
+(commit 4bb4092, 2026-12-24, at tt). In `outbuf_stop`, `oe` and the ring's enable fall within
+15 ps of each other, once after each of eight starts, an eighth of a period apart. In
+`outbuf_order`, `oe` falls at four phases a quarter of a period apart, and the enable falls two
+reference cycles (40 ns) after the last.
+
+| deck | runts at `clk_out` | `clk_out` after the stop | ends high | most edges after `oe` fell | phases |
+|---|---|---|---|---|---|
+| `outbuf_stop` (together) | 1 (0.77 ns at phase 0.11) | 1.80 V | 8 of 8 | 3 | 8 of 8 |
+| `outbuf_order` (new order) | 0 | 0.5 uV | 0 of 1 | 3 | 4 of 4 |
+
+Only the new order stops cleanly (Design failures). The two decks cost 69 s of ngspice CPU at tt.
+
 ## Logic
 
 The logic runs on `clk_ref` (50 MHz) with the asynchronous active-low reset `rst_n`. Two

@@ -491,6 +491,15 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   NOR latch, then delayed shunt devices beside the input pair (hysteresis 0.14 ps).
 - **Buffer rise 150 ps at ss, then +3 % duty skew after widening.** Fix: driver and NAND resized
   with new P/N ratios.
+- **`clk_out` stays high when `oe` and the ring's enable fall together** (outbuf bench at tt,
+  commit 4bb4092, 2026-12-24, deck `outbuf_stop`: band 6, 2.169 ns, eight phases 15 ps or less
+  apart). The ring parks with its output high, and the gate's second flop takes `oe` only on a
+  falling edge of the ring, so the gate stays open on the stopped ring: `clk_out` ended at 1.80 V
+  at all eight phases. At phase 0.11 the enable also cut the ring's last low pulse to 0.77 ns,
+  and `clk_out` showed it, a runt of 0.35 of a period. Fix: the logic lowers `oe` first and the
+  ring's enable two reference cycles later. The deck `outbuf_order` runs that order and reads no
+  runt and `clk_out` at 0.5 uV. The buffer itself still cannot stop cleanly on a ring stopped
+  under an open gate.
 - **The second transistor loop run did not pull in** (loop bench, tt, commit 2bf3eb3, run of
   20:50, record to cycle 20 when this was written). It started 150.7 ps off as designed and
   crossed zero at cycle 5, then ran away at about 30 ps a cycle, to -314 ps at cycle 20: the
