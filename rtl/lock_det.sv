@@ -12,7 +12,7 @@ module lock_det #(
   input  logic        clear,
   input  logic        en,          // a valid decision this cycle
   input  logic        acq_en,      // lock may be declared
-  input  logic        run_loss,    // a run of 4 x rmax loses lock (loop closed, not slewing)
+  input  logic        run_loss,    // a run of 4 x rmax loses lock (loop closed)
   input  logic        late,
   input  logic [23:0] integ,
   input  logic        sat,

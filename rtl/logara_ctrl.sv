@@ -66,7 +66,7 @@ module logara_ctrl #(
   logic cold, bsearch, bs_start, bs_measure, bs_abort, f1_up, f1_dn, mon_en, cal_fail_seq;
   logic step_measurable, acq_done, top_ok, bot_ok, k1_measured, k1_measuring, k1_step_up;
   logic [2:0] cal_cause_seq;
-  logic acq, slew;
+  logic acq;
   logic seq_dco_en, seq_oe, seq_mmd_rst, locked_q;
   logic [GEAR_W-1:0] gear, gear_start;
   logic [2:0]        gear_stored;   // register GEAR: the gear at a start from stored codes
@@ -129,7 +129,7 @@ module logara_ctrl #(
     .ref_lost(ref_lost_s), .lms_clamp, .slip, .bs_done, .bs_fail,
     .state, .dco_en(seq_dco_en), .oe(seq_oe), .mmd_rst(seq_mmd_rst), .load_codes,
     .load_coarse, .cold, .bsearch, .bs_start, .bs_measure, .bs_abort, .open_loop, .div_run,
-    .loop_upd, .f1_up, .f1_dn, .acq, .slew, .hold, .lms_upd, .lock_clear, .lock_en, .lock_acq,
+    .loop_upd, .f1_up, .f1_dn, .acq, .hold, .lms_upd, .lock_clear, .lock_en, .lock_acq,
     .run_loss, .gear_load, .gear_start, .sat_watch, .mon_en, .cal_fail(cal_fail_seq),
     .cal_cause(cal_cause_seq), .step_measurable, .acq_done
   );
@@ -176,7 +176,7 @@ module logara_ctrl #(
     .clk(clk_ref), .rst_n,
     .force_en(load_codes || open_loop || bsearch),
     .w_force({(use_mid ? w_mid : integ_reg), 8'd0}),
-    .freeze(hold), .upd(loop_upd), .p_only(slew), .i_shift, .late, .kp, .ki, .w_max,
+    .freeze(hold), .upd(loop_upd), .p_only(1'b0), .i_shift, .late, .kp, .ki, .w_max,
     .gear_load, .gear_start,
     .w_up, .w_dn, .w, .integ, .sat(int_sat), .gear
   );

@@ -15,7 +15,7 @@ module seq #(
   parameter int GEAR_COLD   = 7,      // gear at the start of acquisition after band search or
                                       // a ratio commit in a closed state
   parameter int GEAR_RAIL   = 4,      // gear kick near a rail, after a slip in ACQ
-  parameter int GEAR_HOLD   = 4,      // gear leaving hold, slewing on the proportional path
+  parameter int GEAR_HOLD   = 4,      // gear of the acquisition after a hold
   parameter int GEAR_F1     = 6,      // gear kick at an F1 step while K1 is not measured
   parameter int ACQ_QUIET   = 32,     // decisions at gear 0 with no F1 step that end ACQ
   parameter int F1_GAP      = 8,      // decisions between two F1 steps
@@ -68,7 +68,6 @@ module seq #(
   output logic              f1_up,
   output logic              f1_dn,
   output logic              acq,          // ACQ, decisions valid: slips move the integral
-  output logic              slew,         // after hold: integral held until the first flip
   output logic              hold,
   output logic              lms_upd,
   output logic              lock_clear,
@@ -111,15 +110,14 @@ module seq #(
   state_t st, nx;
   logic start_pending, cold_pending, meas_pending, lock_valid, first_acq, hold_stopped;
   logic ref_hold, resync;    // hold through a lost reference; divider restarted on leaving
-  logic late_q;
+  logic hold_commit;         // a ratio or mode committed in hold
   logic run_q, hs_nx;
   logic [3:0] settle;
   logic [5:0] quiet, step_gap;
   logic [6:0] rail_hits;
-  logic settled, closed, can_top, can_bot, rail, acq_end, leave_hold;
+  logic settled, closed, can_top, can_bot, rail, acq_end, leave_hold, hold_exit;
   logic f1_step, end_zone, rail_stuck, rail_retry;
   logic from_lock;     // ACQ entered from lock at a rail, no F1 step or slip since
-  logic [1:0] slew_n;
 
   assign state   = st;
   assign settled = (settle >= 4'(SETTLE));
@@ -129,6 +127,7 @@ module seq #(
   assign rail    = settled && (can_top || can_bot);
   assign acq_end = (gear == '0) && (quiet >= 6'(ACQ_QUIET));
   assign leave_hold = (mode != M_HOLD) && !ref_lost;
+  assign hold_exit = (st == S_HOLD) && (nx == S_ACQ);
   assign f1_step = f1_up || f1_dn;
   assign end_zone = (near_top && f1c == 3'd4) || (near_bot && f1c == 3'd0);
   assign rail_stuck = closed && loop_upd && rail_end && (rail_hits == 7'(RAIL_WAIT - 1));
@@ -166,8 +165,7 @@ module seq #(
         else if (!run || cmd_start || mode == M_OPEN || (leave_hold && first_acq))
                                                         nx = S_STOP;
         else if (leave_hold && ref_hold)                nx = S_START;    // divider realigned
-        else if (leave_hold && lock_valid)              nx = S_LOCKED;
-        else if (leave_hold)                            nx = S_TRACK;
+        else if (leave_hold)                            nx = S_ACQ;      // drifted: oe low
       end
       S_STOP:     if (meas_pending) nx = S_OL_MEAS;
                   else              nx = S_OFF;
@@ -195,7 +193,7 @@ module seq #(
       st <= S_OFF;
       start_pending <= 1'b0; cold_pending <= 1'b0; meas_pending <= 1'b0;
       lock_valid <= 1'b0; first_acq <= 1'b0; hold_stopped <= 1'b0; cold <= 1'b0;
-      ref_hold <= 1'b0; resync <= 1'b0; slew <= 1'b0; slew_n <= 2'd0; late_q <= 1'b0;
+      ref_hold <= 1'b0; resync <= 1'b0; hold_commit <= 1'b0;
       run_q <= 1'b0; settle <= 4'd0; quiet <= 6'd0; step_gap <= 6'd0;
       rail_hits <= 7'd0; rail_retry <= 1'b0; from_lock <= 1'b0;
       dco_en <= 1'b0; oe <= 1'b0; mmd_rst <= 1'b1; mon_en <= 1'b0;
@@ -205,26 +203,19 @@ module seq #(
       hold_stopped <= hs_nx;
       if (nx != S_HOLD)                     ref_hold <= 1'b0;
       else if (ref_lost && !hs_nx)          ref_hold <= 1'b1;
+      if (st != S_HOLD)                     hold_commit <= 1'b0;
+      else if (pair_changed)                hold_commit <= 1'b1;
       if (st == S_HOLD && nx == S_START)    resync <= 1'b1;
       else if (st == S_START)               resync <= 1'b0;
-
-      // leaving hold the divider's phase has drifted: slew it on the proportional path alone,
-      // so the integral does not wind up, until the first decision of the other sign
-      if (loop_upd) late_q <= late;
-      if (st == S_HOLD && (nx == S_TRACK || nx == S_LOCKED)) begin
-        slew <= 1'b1; slew_n <= 2'd0;
-      end else if (!closed || (slew && loop_upd && late != late_q && slew_n == 2'd3)) begin
-        slew <= 1'b0;
-      end else if (slew && loop_upd && slew_n != 2'd3) begin
-        slew_n <= slew_n + 2'd1;
-      end
 
       if (cmd_start)         start_pending <= 1'b1;
       else if (nx == S_LOAD && st == S_OFF) start_pending <= 1'b0;
 
-      // cold start: RUN raised without START; again on leaving a hold of the first acquisition
+      // cold start: RUN raised without START, another mode written in open loop, or leaving
+      // a hold of the first acquisition
       if (!run || cmd_start || nx == S_BSEARCH)       cold_pending <= 1'b0;
       else if (run && !run_q && mode != M_OPEN)       cold_pending <= 1'b1;
+      else if (open_loop && mode != M_OPEN)           cold_pending <= 1'b1;
       else if (st == S_HOLD && first_acq && leave_hold && mode != M_OPEN)
                                                        cold_pending <= 1'b1;
       else if (rail_stuck)                             cold_pending <= 1'b1;
@@ -240,9 +231,9 @@ module seq #(
       else if (nx == S_LOCKED || (nx == S_LOAD && st == S_OFF) || nx == S_OFF)
                                                        first_acq <= 1'b0;
 
-      if (nx == S_LOCKED && st != S_HOLD)                  lock_valid <= 1'b1;
+      if (nx == S_LOCKED)                                  lock_valid <= 1'b1;
       if (nx == S_STOP || nx == S_OFF || pair_changed || lost || ref_lost || f1_step ||
-          nx == S_LOAD || nx == S_OL_LOAD || nx == S_BSEARCH) lock_valid <= 1'b0;
+          nx == S_LOAD || nx == S_OL_LOAD || nx == S_BSEARCH || hold_exit) lock_valid <= 1'b0;
 
       // rail watchdog: decisions at a rail that F1 cannot relieve while the integral stays
       // within 1/8 of it; the integral leaves the rail for a while each time the phase wraps
@@ -253,7 +244,7 @@ module seq #(
 
       // F1 step measurement: only from a settled integral
       if (nx != S_ACQ || f1_step || slip || pair_changed) from_lock <= 1'b0;
-      else if (st != S_ACQ && locked && rail)             from_lock <= 1'b1;
+      else if (closed && st != S_ACQ && locked && rail)   from_lock <= 1'b1;
 
       // decisions count from the divider's start; kept across the closed states and HOLD
       if (nx == S_TRACK || nx == S_LOCKED || nx == S_HOLD || nx == S_ACQ) begin
@@ -278,7 +269,7 @@ module seq #(
       // oe falls at the edge where locked falls
       oe      <= ((nx == S_LOCKED) && !losing) || (nx == S_OPEN) ||
                  ((nx == S_HOLD || nx == S_ACQ) && lock_valid && !pair_changed && !lost &&
-                  !losing && !ref_lost && !f1_step && !hs_nx);
+                  !losing && !ref_lost && !f1_step && !hs_nx && !hold_exit);
       mon_en  <= (nx == S_TRACK || nx == S_LOCKED || nx == S_ACQ || (nx == S_HOLD && !hs_nx));
     end
   end
@@ -307,10 +298,11 @@ module seq #(
   assign lms_upd     = (st == S_TRACK || st == S_LOCKED) && settled && lms_en && mode == M_FRAC;
   // an F1 step's true size is not known: lock restarts from the next window
   assign lock_clear  = (st == S_LOAD || st == S_START || st == S_OFF || st == S_STOP ||
-                        st == S_BSEARCH || st == S_FAIL || pair_changed || ref_lost || f1_step);
+                        st == S_BSEARCH || st == S_FAIL || pair_changed || ref_lost || f1_step ||
+                        hold_exit);
   assign lock_en     = (closed || (st == S_HOLD && !hold_stopped)) && settled;
   assign lock_acq    = (st == S_TRACK || st == S_LOCKED);
-  assign run_loss    = closed && !slew;     // leaving hold the held phase drift is slewed out
+  assign run_loss    = closed;
   assign sat_watch   = (st == S_TRACK || st == S_LOCKED) && settled;
   assign cal_fail    = closed && nx == S_FAIL;
   assign cal_cause   = lms_clamp ? CAUSE_LMS : CAUSE_RAIL;
@@ -318,10 +310,10 @@ module seq #(
   assign acq_done    = (st == S_ACQ) && (nx == S_TRACK || nx == S_LOCKED);
 
   // gear: GEAR_COLD after band search and on a ratio commit in a closed state, the register
-  // GEAR at a start from stored codes, GEAR_RAIL near a rail, after a slip in ACQ and on
-  // leaving hold, GEAR_F1 at an F1 step with K1 not measured, GEAR_REACQ on every decision of
-  // a long run, so the gear does not shift down while the phase runs away (a kick never lowers
-  // the gear)
+  // GEAR at a start from stored codes, GEAR_RAIL near a rail and after a slip in ACQ,
+  // GEAR_HOLD on leaving hold (GEAR_COLD after a commit in it), GEAR_F1 at an F1 step with K1
+  // not measured, GEAR_REACQ on every decision of a long run, so the gear does not shift down
+  // while the phase runs away (a kick never lowers the gear)
   always_comb begin
     gear_load  = 1'b0;
     gear_start = gear_stored;
@@ -340,8 +332,11 @@ module seq #(
     end else if (f1_step && !k1_measured) begin
       gear_load  = (gear < GEAR_W'(GEAR_F1));
       gear_start = GEAR_W'(GEAR_F1);
-    end else if (st == S_HOLD && (nx == S_TRACK || nx == S_LOCKED)) begin
-      gear_load  = (gear < GEAR_W'(GEAR_HOLD));     // the divider drifted during hold
+    end else if (hold_exit && (pair_changed || hold_commit)) begin
+      gear_load  = (gear < GEAR_W'(GEAR_COLD));
+      gear_start = GEAR_W'(GEAR_COLD);
+    end else if (hold_exit) begin
+      gear_load  = (gear < GEAR_W'(GEAR_HOLD));
       gear_start = GEAR_W'(GEAR_HOLD);
     end else if (closed && run_over) begin
       gear_load  = (gear < GEAR_W'(GEAR_REACQ));
