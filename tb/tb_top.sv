@@ -24,9 +24,15 @@ module automatic tb_top;
   logic clk2 = 1'b0, fdiv = 1'b0;
   bit   ref_on = 1'b1;
   longint tick = 0;
-  // reference: rising edges stay on the 10 ns + 20 k ns grid; low while ref_on is 0
+  real  grid_step = 0.0;     // ns added once to the next half period: the whole grid moves
+  real  grid_ps = 0.0;       // the grid's shift so far, ps
+  real  half = 10.0;
+  // reference: rising edges on the 10 ns + 20 k ns grid (plus grid_ps); low while ref_on is 0
   always begin
-    #10;
+    half = 10.0 + grid_step;
+    grid_ps = grid_ps + 1000.0 * grid_step;
+    grid_step = 0.0;
+    #(half);
     tick++;
     clk = ref_on && (tick % 2 == 1);
   end
@@ -79,7 +85,7 @@ module automatic tb_top;
   //   DTC         t_ck = t_div + D0 + code * lsb_dtc, lsb_dtc = T_target * 16 / G0
   //   detector    armed on the reference's falling edge, decided by the first ck after it:
   //               late = (ck + noise after the reference's rising edge nearest it, shifted by
-  //               ref_shift), so the error wraps at half a reference period; retimed on the
+  //               ref_shift and grid_ps), so the error wraps at half a reference period; retimed on the
   //               next falling edge + 0.5 ns, taken by the logic at the rising edge after
   real T_BAND = 65.0, T_F1 = 30.0, A3 = 0.2, R23 = 8.3;     // changed by one case only
   localparam real D0 = 400.0;
@@ -136,7 +142,7 @@ module automatic tb_top;
     n_ck++;
     if (!armed) return;
     armed = 1'b0;
-    e = tc - ref_shift - 10000.0;
+    e = tc - ref_shift - grid_ps - 10000.0;
     e = e - 20000.0 * $floor(e / 20000.0 + 0.5);
     noise = sigma * $dist_normal(seed, 0, 1000) / 1000.0;
     last_err = e;
@@ -642,6 +648,96 @@ module automatic tb_top;
                        nn, oe_pre, gear_acq, bs_n, n, limit, dut.band, popcount(64'(f1)), w_word[23:8], m, r));
   endtask
 
+  // ------------------------------------------------------------------ leaving hold after drift
+  // lock at 9.375, hold, the ring's period ramped to ppm_end over 150 cycles, fractional mode
+  // written again with the drift kept: ACQ from the held codes, oe low until lock returns
+  task automatic hold_drift_case(input string name, input real ppm_end, input int bound);
+    int n, oe_bad0, drop, oe_big, k_back, st_at, oe_at, lk_at, gear_at, bs_seen, f1_steps, f1_q;
+    real e_exit, e_hold, e_oe, e_max, m, r;
+    case_begin(name);
+    reset_dut();
+    model_setup(9.375, 140.4);
+    start_loop(1, 9, 24576, 138, 16000, 1'b0, 2);
+    wait_lock(4000, n, oe_bad0);
+    check(n >= 0, "no lock at 9.375");
+    cycles(300);
+    reg_write(A_CTRL, 2 | CTRL_RUN);
+    drop = 0; e_hold = 0.0;
+    for (int i = 0; i < 150; i++) begin
+      ppm = ppm_end * (i + 1) / 150.0;
+      @(posedge clk); #2;
+      drop += !dco_en;
+      if (oe && $abs(last_err) > e_hold) e_hold = $abs(last_err);
+    end
+    check(state == 4'(S_HOLD), $sformatf("state %0d at the end of the hold", state));
+    e_exit = last_err;
+    f1_q = popcount(64'(f1));
+    reg_write(A_CTRL, 1 | CTRL_RUN);                 // sampled at R_w: the mode at R_(w+1)
+    @(posedge clk); #2;                              // the edge leaving hold
+    st_at = state; oe_at = oe; lk_at = locked; gear_at = dut.gear;
+    oe_big = 0; k_back = -1; e_oe = 0.0; e_max = 0.0; bs_seen = 0; f1_steps = 0;
+    for (int i = 0; i < 4000; i++) begin
+      if (i > 0) begin @(posedge clk); #2; end
+      drop += !dco_en;
+      if (oe && $abs(last_err) > 100.0) oe_big++;
+      if (oe && $abs(last_err) > e_oe) e_oe = $abs(last_err);
+      if ($abs(last_err) > e_max) e_max = $abs(last_err);
+      bs_seen |= (state == 4'(S_BSEARCH)) || (state == 4'(S_FAIL));
+      if (popcount(64'(f1)) != f1_q) begin f1_steps++; f1_q = popcount(64'(f1)); end
+      if (k_back < 0 && locked && oe && state == 4'(S_LOCKED)) k_back = i;
+      if (k_back >= 0 && i > k_back + 500) break;
+    end
+    err_stats(300, m, r);
+    check(st_at == S_ACQ && oe_at == 0 && lk_at == 0 && gear_at == 4,
+          $sformatf("at the exit: state %0d, oe %0d, locked %0d, gear %0d", st_at, oe_at, lk_at, gear_at));
+    check(oe_big == 0, $sformatf("oe high in %0d cycles with the error above 100 ps (largest %0.1f ps)", oe_big, e_oe));
+    check(drop == 0, $sformatf("ring stopped %0d cycles", drop));
+    check(bs_seen == 0, "band search or FAIL after the hold");
+    check(k_back >= 0 && k_back <= bound, $sformatf("lock back %0d cycles after the exit, bound %0d", k_back, bound));
+    check(locked && oe && $abs(m) < 10.0, $sformatf("not locked at the end, error mean %0.2f ps", m));
+    case_end($sformatf("ring ramped to %0.0f ppm over 150 cycles of hold (oe high there, error up to %0.0f ps), then fractional mode with the drift kept: error %0.0f ps at the exit, ACQ at gear %0d with locked and oe low at that edge; largest error after it %0.0f ps, %0d F1 steps; lock and oe back %0d cycles after the exit (bound %0d), largest error with oe high %0.1f ps; ring kept, no band search; error mean %0.2f rms %0.2f ps",
+                       ppm_end, e_hold, e_exit, gear_at, e_max, f1_steps, k_back, bound, e_oe, m, r));
+    ppm = 0.0;
+  endtask
+
+  // ------------------------------------------------------------------ open-loop mode writes
+  // open loop at `band` and INTEG `integ` (the model at 9.375 or 9.0), then CTRL `ctrl`: the
+  // ring stops (oe first), then band search or the stored codes, and lock
+  task automatic ol_write(input int band, input int integ, input real n_model, input int ctrl,
+                          output int stopped, output int searches, output int k_lock,
+                          output int oe_pre);
+    int n, st_q, oe_bad0;
+    logic bs_q;
+    reset_dut();
+    model_setup(n_model, 140.4);
+    reg_write(A_K23, 8);
+    reg_write(A_KP, 207);
+    reg_write(A_KI, 8);
+    reg_write(A_LOCKW, 32);
+    reg_write(A_LOCKR, 8);
+    reg_write(A_GAIN, 16000);
+    reg_write(A_NINT, 9);
+    reg_write(A_FRAC, 24576);
+    reg_write(A_CTRL, 1 | CTRL_COMMIT);
+    reg_write(A_BAND, band);
+    reg_write(A_F1, 2);
+    reg_write(A_INTEG, integ);
+    model_on = 1'b1;
+    reg_write(A_CTRL, 3 | CTRL_RUN);
+    cycles(10);
+    check(state == 4'(S_OPEN) && oe && dco_en, $sformatf("open loop not reached: state %0d", state));
+    reg_write(A_CTRL, ctrl);
+    stopped = 0; searches = 0; k_lock = -1; oe_pre = 0; bs_q = 1'b0;
+    for (int i = 0; i < 3000; i++) begin
+      @(posedge clk); #2;
+      if (state == 4'(S_OFF) && !oe && !dco_en) stopped = 1;
+      searches += (state == 4'(S_BSEARCH)) && !bs_q;
+      bs_q = (state == 4'(S_BSEARCH));
+      if (locked && state == 4'(S_LOCKED)) begin k_lock = i; break; end
+      oe_pre += oe;
+    end
+  endtask
+
   // =====================================================================================
   initial begin : main
     int d, n_lock, oe_bad, errs, cnt, cnt2, s;
@@ -864,19 +960,33 @@ module automatic tb_top;
       case_end($sformatf("2000 cycles at +100 ppm: band, F1, F2, W, g fixed, F3 %0d..%0d, oe kept", f3lo, f3hi));
     end
 
-    // ---- hold_exit: leaving hold re-enters tracking from the held codes, lock kept ----
+    // ---- hold_exit: leaving hold (the drift back at 0, the phase moved by the hold above)
+    // re-acquires from the held codes with locked and oe low until lock returns ----
     case_begin("hold_exit");
     begin
-      int lost_n;
-      reg_write(A_CTRL, 1 | CTRL_RUN);
-      cycles(2);
-      check(state == 4'(S_LOCKED), $sformatf("state %0d after hold", state));
-      lost_n = 0;
-      for (int i = 0; i < 1500; i++) begin cycles(1); lost_n += !oe || !dco_en; end
+      int drop, oe_big, k_back, st_at, oe_at, lk_at;
+      real e_exit, e_oe;
+      e_exit = last_err;
+      reg_write(A_CTRL, 1 | CTRL_RUN);                 // sampled at R_w: the mode at R_(w+1)
+      @(posedge clk); #2;                              // the edge leaving hold
+      st_at = state; oe_at = oe; lk_at = locked;
+      drop = !dco_en; oe_big = 0; k_back = -1; e_oe = 0.0;
+      for (int i = 0; i < 1500; i++) begin
+        if (i > 0) begin @(posedge clk); #2; end
+        drop += !dco_en;
+        if (oe && $abs(last_err) > 100.0) oe_big++;
+        if (oe && $abs(last_err) > e_oe) e_oe = $abs(last_err);
+        if (k_back < 0 && locked && oe && state == 4'(S_LOCKED)) k_back = i;
+      end
       err_stats(500, m, r);
-      check(lost_n == 0, "oe or ring dropped after hold");
-      check($abs(m) < 10.0, $sformatf("error mean %0.2f ps", m));
-      case_end($sformatf("back to LOCKED, oe kept; error mean %0.2f rms %0.2f ps", m, r));
+      check(st_at == S_ACQ && oe_at == 0 && lk_at == 0,
+            $sformatf("at the exit: state %0d, oe %0d, locked %0d", st_at, oe_at, lk_at));
+      check(oe_big == 0, $sformatf("oe high in %0d cycles with the error above 100 ps", oe_big));
+      check(drop == 0, $sformatf("ring stopped %0d cycles", drop));
+      check(k_back >= 0 && k_back <= 600, $sformatf("lock back %0d cycles after the exit, bound 600", k_back));
+      check(locked && oe && $abs(m) < 10.0, $sformatf("not locked at the end, error mean %0.2f ps", m));
+      case_end($sformatf("error %0.0f ps at the exit: ACQ with locked and oe low at that edge; lock and oe back %0d cycles after it (bound 600), largest error with oe high %0.1f ps, ring kept; error mean %0.2f rms %0.2f ps",
+                         e_exit, k_back, e_oe, m, r));
     end
 
     // ---- hold_before_lock: hold before any lock keeps oe low and never locks ----
@@ -946,10 +1056,21 @@ module automatic tb_top;
       cycles(3);
       check(popcount(64'(f2)) == 15 && popcount(64'(f3)) == 0 && dco_en,
             "INTEG not applied live");
-      reg_write(A_CTRL, 1 | CTRL_RUN);
-      cycles(4);
-      check(state == 4'(S_OFF) && !oe && !dco_en, "leaving open loop did not stop");
-      case_end("oe high in OPEN; band 10 -> 30 only with ring and oe off; INTEG live");
+      // fractional mode written: the ring stops (oe first), then a cold start (no ring in
+      // this case's model, so the search ends in FAIL; case open_loop_mode_writes locks)
+      begin
+        int stopped, bs_seen;
+        stopped = 0; bs_seen = 0;
+        reg_write(A_CTRL, 1 | CTRL_RUN);
+        for (int i = 0; i < 8; i++) begin
+          cycles(1);
+          if (state == 4'(S_OFF) && !oe && !dco_en) stopped = 1;
+          if (stopped && state == 4'(S_BSEARCH)) bs_seen = 1;
+        end
+        check(stopped == 1, "leaving open loop did not stop");
+        check(bs_seen == 1, "no band search after the stop");
+      end
+      case_end("oe high in OPEN; band 10 -> 30 only with ring and oe off; INTEG live; fractional mode written: stopped, then band search");
     end
 
     // ---- dtc_offset_write: DTC_OFFSET from the cycle after its write, integer and fractional ----
@@ -1772,6 +1893,200 @@ module automatic tb_top;
     lms_case("lms_24576_low",  24576, 0.97, 6000);
     lms_case("lms_1024_high",  1024,  1.03, 6000);
     lms_case("lms_1024_low",   1024,  0.97, 6000);
+
+    // ---- leaving hold with the ring drifted: ACQ, oe low until lock returns ----
+    hold_drift_case("hold_exit_drift_1000", 1000.0, 600);
+    hold_drift_case("hold_exit_drift_1300", 1300.0, 600);
+    hold_drift_case("hold_exit_drift_1500", 1500.0, 600);
+    hold_drift_case("hold_exit_drift_2000", 2000.0, 600);
+
+    // ---- open_loop_mode_writes: fractional, integer, fractional with START and hold written
+    // with RUN in open loop: the ring stops, then a cold start (stored codes with START; hold
+    // waits stopped in OFF until a closed mode is written) ----
+    case_begin("open_loop_mode_writes");
+    begin
+      int stp[4], bs[4], kl[4], oep[4], d, hold_en, hold_oe, hold_st, kl_h, bs_h, oep_h;
+      logic bs_q;
+      ol_write(10, 100, 9.375, 1 | CTRL_RUN, stp[0], bs[0], kl[0], oep[0]);
+      check(stp[0] == 1 && bs[0] == 1 && kl[0] >= 0 && kl[0] <= 1000 && oep[0] == 0,
+            $sformatf("fractional: stopped %0d, %0d searches, lock %0d, oe before lock %0d", stp[0], bs[0], kl[0], oep[0]));
+      ol_write(10, 100, 9.0, 0 | CTRL_RUN, stp[1], bs[1], kl[1], oep[1]);
+      check(stp[1] == 1 && bs[1] == 1 && kl[1] >= 0 && kl[1] <= 1000 && oep[1] == 0,
+            $sformatf("integer: stopped %0d, %0d searches, lock %0d, oe before lock %0d", stp[1], bs[1], kl[1], oep[1]));
+      check(dtc_code == 0 && p == 3'd1, $sformatf("integer: DTC code %0d, p %0d", dtc_code, p));
+      ol_write(24, 138, 9.375, 1 | CTRL_RUN | CTRL_START, stp[2], bs[2], kl[2], oep[2]);
+      check(stp[2] == 1 && bs[2] == 0 && kl[2] >= 0 && kl[2] <= 1000 && oep[2] == 0,
+            $sformatf("fractional with START: stopped %0d, %0d searches, lock %0d, oe before lock %0d", stp[2], bs[2], kl[2], oep[2]));
+      // hold written: stopped in OFF, then fractional starts the search
+      ol_write(10, 100, 9.375, 2 | CTRL_RUN, stp[3], bs[3], kl[3], oep[3]);
+      hold_en = 0; hold_oe = 0; hold_st = 0;
+      for (int i = 0; i < 100; i++) begin
+        cycles(1);
+        hold_en += dco_en; hold_oe += oe; hold_st += (state != 4'(S_OFF));
+      end
+      reg_read(A_STATUS, d);
+      check(stp[3] == 1 && bs[3] == 0 && kl[3] < 0 && hold_en == 0 && hold_oe == 0 && hold_st == 0,
+            $sformatf("hold: stopped %0d, %0d searches, lock %0d; then 100 cycles with the ring on %0d, oe %0d, not OFF %0d",
+                      stp[3], bs[3], kl[3], hold_en, hold_oe, hold_st));
+      reg_write(A_CTRL, 1 | CTRL_RUN);
+      kl_h = -1; bs_h = 0; oep_h = 0; bs_q = 1'b0;
+      for (int i = 0; i < 3000; i++) begin
+        @(posedge clk); #2;
+        bs_h += (state == 4'(S_BSEARCH)) && !bs_q;
+        bs_q = (state == 4'(S_BSEARCH));
+        if (locked && state == 4'(S_LOCKED)) begin kl_h = i; break; end
+        oep_h += oe;
+      end
+      check(bs_h == 1 && kl_h >= 0 && kl_h <= 1000 && oep_h == 0,
+            $sformatf("hold then fractional: %0d searches, lock %0d, oe before lock %0d", bs_h, kl_h, oep_h));
+      case_end($sformatf("from OPEN (band 10): fractional + RUN: ring stopped, %0d band search, lock %0d cycles after the write; integer + RUN: %0d search, lock %0d cycles; fractional + RUN + START (band 24): %0d searches, lock %0d cycles; hold + RUN: ring stopped, OFF and oe low for 100 cycles (STATUS state %0d), then fractional + RUN: %0d search, lock %0d cycles; oe low from each write to its lock (bound 1000)",
+                         bs[0], kl[0], bs[1], kl[1], bs[2], kl[2], d[4:1], bs_h, kl_h));
+    end
+
+    // ---- ref_step_grid: the whole reference (clk_ref and the detector's reference) 5 ns later
+    // at once in lock, then 5 ns earlier (back on the grid) (R9) ----
+    case_begin("ref_step_grid");
+    begin
+      real steps[2] = '{5.0, -5.0};
+      int drop[2], oe_big[2], lost_k[2], k_back[2], bs[2], fail[2], slips[2], acq[2], n;
+      real peak[2], e_oe[2];
+      reset_dut();
+      model_setup(9.375, 140.4);
+      start_loop(1, 9, 24576, 138, 16000, 1'b0, 2);
+      wait_lock(4000, n, oe_bad);
+      check(n >= 0, "no lock at 9.375");
+      cycles(300);
+      foreach (steps[j]) begin
+        grid_step = steps[j];                       // the next low half period, at R + 10 ns
+        drop[j] = 0; oe_big[j] = 0; lost_k[j] = -1; k_back[j] = -1; bs[j] = 0; fail[j] = 0;
+        slips[j] = 0; acq[j] = 0; peak[j] = 0.0; e_oe[j] = 0.0;
+        for (int i = 0; i < 4000; i++) begin
+          @(posedge clk); #2;
+          drop[j] += !dco_en;
+          if (oe && $abs(last_err) > 100.0) oe_big[j]++;
+          if (oe && $abs(last_err) > e_oe[j]) e_oe[j] = $abs(last_err);
+          if ($abs(last_err) > peak[j]) peak[j] = $abs(last_err);
+          bs[j] += (state == 4'(S_BSEARCH));
+          fail[j] += (state == 4'(S_FAIL));
+          slips[j] += dut.slip;
+          acq[j] |= (state == 4'(S_ACQ));
+          if (lost_k[j] < 0 && !locked) lost_k[j] = i;
+          if (lost_k[j] >= 0 && k_back[j] < 0 && locked && oe && state == 4'(S_LOCKED)) k_back[j] = i;
+          if (k_back[j] >= 0 && i > k_back[j] + 300) break;
+        end
+      end
+      err_stats(300, m, r);
+      check(grid_ps == 0.0, $sformatf("grid %0.0f ps off at the end", grid_ps));
+      foreach (steps[j]) begin
+        check(drop[j] == 0, $sformatf("%0.0f ns: ring stopped %0d cycles", steps[j], drop[j]));
+        check(oe_big[j] == 0, $sformatf("%0.0f ns: oe high in %0d cycles with the error above 100 ps (largest %0.0f)", steps[j], oe_big[j], e_oe[j]));
+        check(bs[j] == 0 && fail[j] == 0, $sformatf("%0.0f ns: band search %0d, FAIL %0d cycles", steps[j], bs[j], fail[j]));
+        check(k_back[j] >= 0 && k_back[j] <= 1000, $sformatf("%0.0f ns: lock back %0d cycles after the step, bound 1000", steps[j], k_back[j]));
+      end
+      check(locked && oe && $abs(m) < 10.0, $sformatf("not locked at the end, mean %0.2f ps", m));
+      case_end($sformatf("+5 ns: peak %0.0f ps, locked and oe fell %0d cycles after the step (oe high in %0d cycles with the error above 100 ps, largest %0.0f ps), %0d slips, ACQ seen %0d, lock and oe back %0d cycles after the step (bound 1000); -5 ns (back on the grid): peak %0.0f ps, fell after %0d (oe high over 100 ps %0d cycles, largest %0.0f ps), %0d slips, ACQ seen %0d, back after %0d; ring kept, no band search; error mean %0.2f rms %0.2f ps after",
+                         peak[0], lost_k[0], oe_big[0], e_oe[0], slips[0], acq[0], k_back[0], peak[1], lost_k[1], oe_big[1], e_oe[1], slips[1], acq[1], k_back[1], m, r));
+    end
+
+    // ---- ref_runt_return: the reference stopped 5 us in lock comes back with a 1 ns runt
+    // ending on a falling edge of its grid, then full cycles (R9) ----
+    case_begin("ref_runt_return");
+    begin
+      int n, x0, hold_n, fail_n, drop, oe_big, k_back, d, st_first, bs_n;
+      real e_oe;
+      reset_dut();
+      model_setup(9.375, 140.4);
+      start_loop(1, 9, 24576, 138, 16000, 1'b0, 2);
+      wait_lock(4000, n, oe_bad);
+      check(n >= 0, "no lock at 9.375");
+      cycles(300);
+      x0 = x_seen;
+      @(negedge clk);                              // a falling edge of the grid
+      ref_on = 1'b0;
+      #4999;                                       // 9 ns after a rising edge of the grid
+      check(!locked && !oe && dco_en,
+            $sformatf("stopped reference: locked %0d, oe %0d, ring %0d", locked, oe, dco_en));
+      clk = 1'b1; ref_on = 1'b1;                   // the runt; the grid's falling edge ends it
+      #1.5;
+      st_first = state;
+      hold_n = 0; fail_n = 0; drop = 0; oe_big = 0; k_back = -1; e_oe = 0.0; bs_n = 0;
+      for (int i = 0; i < 3000; i++) begin
+        @(posedge clk); #2;
+        hold_n += (state == 4'(S_HOLD));
+        fail_n += (state == 4'(S_FAIL));
+        bs_n += (state == 4'(S_BSEARCH));
+        drop += !dco_en;
+        if (oe && $abs(last_err) > 100.0) oe_big++;
+        if (oe && $abs(last_err) > e_oe) e_oe = $abs(last_err);
+        if (k_back < 0 && locked && oe && state == 4'(S_LOCKED)) k_back = i;
+        if (k_back >= 0 && i > k_back + 300) break;
+      end
+      err_stats(300, m, r);
+      reg_read(A_STATUS, d);
+      check(x_seen == x0, $sformatf("X or Z after the runt: %s", x_first));
+      check(fail_n == 0 && bs_n == 0, $sformatf("FAIL %0d, band search %0d cycles", fail_n, bs_n));
+      check(hold_n >= 64, $sformatf("%0d cycles in HOLD after the runt", hold_n));
+      check(drop == 0, $sformatf("ring stopped %0d cycles", drop));
+      check(oe_big == 0, $sformatf("oe high in %0d cycles with the error above 100 ps", oe_big));
+      check(k_back >= 0 && k_back <= 1000, $sformatf("lock back %0d cycles after the runt, bound 1000", k_back));
+      check(locked && oe && $abs(m) < 10.0, $sformatf("not locked at the end, mean %0.2f ps", m));
+      case_end($sformatf("reference stopped 5 us (locked and oe low, ring running, logic without a clock), back with a 1 ns runt: state %0d after it, %0d cycles in HOLD, no X, no FAIL, no band search, ring kept; lock and oe back %0d cycles after the runt (bound 1000), largest error with oe high %0.1f ps; STATUS %h; error mean %0.2f rms %0.2f ps",
+                         st_first, hold_n, k_back, e_oe, d, m, r));
+    end
+
+    // ---- hold_200us_100ppm: 10000 cycles of hold with the ring 100 ppm slow: codes frozen,
+    // ring running, no band search; the drift's first slip drops locked and oe for the rest
+    // of the hold (R9). hold_drift_oe_100ps then judges oe against the error in that run ----
+    begin
+      logic [46:0] cd0; logic [7:0] s10; logic [5:0] s20; logic [3:0] f10; logic [31:0] f20;
+      logic [23:0] w0; logic [15:0] g0;
+      int n, moved, f3lo, f3hi, st_bad, bs_n, drop, k_slip, n_slip, k_oe, k_lk, oe_back, oe_big, k_100, d;
+      real e_oe, e_slip;
+      case_begin("hold_200us_100ppm");
+      reset_dut();
+      model_setup(9.375, 140.4);
+      start_loop(1, 9, 24576, 138, 16000, 1'b0, 2);
+      wait_lock(4000, n, oe_bad);
+      check(n >= 0, "no lock at 9.375");
+      cycles(300);
+      reg_write(A_CTRL, 2 | CTRL_RUN);
+      cycles(2);
+      cd0 = cdis; s10 = s1; s20 = s2; f10 = f1; f20 = f2; w0 = w_word; g0 = g_gain;
+      moved = 0; f3lo = 99; f3hi = -1; st_bad = 0; bs_n = 0; drop = 0; k_slip = -1; n_slip = 0;
+      k_oe = -1; k_lk = -1; oe_back = 0; oe_big = 0; k_100 = -1; e_oe = 0.0; e_slip = 0.0;
+      ppm = 100.0;
+      for (int i = 0; i < 10000; i++) begin
+        @(posedge clk); #2;
+        moved += (cdis != cd0) || (s1 != s10) || (s2 != s20) || (f1 != f10) || (f2 != f20)
+                 || (w_word != w0) || (g_gain != g0);
+        if (popcount(64'(f3)) < f3lo) f3lo = popcount(64'(f3));
+        if (popcount(64'(f3)) > f3hi) f3hi = popcount(64'(f3));
+        st_bad += (state != 4'(S_HOLD));
+        bs_n += (state == 4'(S_BSEARCH));
+        drop += !dco_en;
+        if (dut.slip) begin n_slip++; if (k_slip < 0) begin k_slip = i; e_slip = last_err; end end
+        if (k_oe < 0 && !oe) k_oe = i;
+        if (k_lk < 0 && !locked) k_lk = i;
+        if (k_oe >= 0 && oe) oe_back++;
+        if (oe && $abs(last_err) > 100.0) begin oe_big++; if (k_100 < 0) k_100 = i; end
+        if (oe && $abs(last_err) > e_oe) e_oe = $abs(last_err);
+      end
+      ppm = 0.0;
+      reg_read(A_STATUS, d);
+      check(moved == 0, $sformatf("codes moved in %0d of 10000 hold cycles", moved));
+      check(f3hi - f3lo <= 1, $sformatf("F3 spread %0d..%0d", f3lo, f3hi));
+      check(st_bad == 0 && bs_n == 0, $sformatf("left HOLD %0d cycles, band search %0d", st_bad, bs_n));
+      check(drop == 0, $sformatf("ring stopped %0d cycles", drop));
+      check(k_slip >= 0 && k_oe == k_slip + 1 && k_lk == k_slip + 1 && oe_back == 0,
+            $sformatf("first slip at %0d, oe fell at %0d, locked at %0d, oe high again %0d cycles", k_slip, k_oe, k_lk, oe_back));
+      check(d[14] == 1'b1 && d[10] == 1'b1, $sformatf("STATUS %h: slip or lock_lost not recorded", d));
+      case_end($sformatf("10000 cycles (200 us) of hold with the ring 100 ppm slow: band, F1, F2, W, g fixed, F3 %0d..%0d, ring kept, no band search; first slip counted at cycle %0d (%0.1f us, detector error %0.0f ps, wrapped at 10 ns): locked and oe fell at the next edge and stayed low, hold kept; %0d slips counted in all (the divider edge dithers across the reference's falling edge)",
+                         f3lo, f3hi, k_slip, k_slip * 0.02, e_slip, n_slip));
+      case_begin("hold_drift_oe_100ps");
+      check(oe_big == 0, $sformatf("oe high in %0d hold cycles with the error above 100 ps, the first at cycle %0d, largest %0.0f ps", oe_big, k_100, e_oe));
+      case_end($sformatf("hold at 100 ppm (run of hold_200us_100ppm): oe high with the error above 100 ps in %0d cycles, from cycle %0d (%0.2f us), largest %0.0f ps",
+                         oe_big, k_100, k_100 * 0.02, e_oe));
+    end
 
     done();
     $finish(0);
