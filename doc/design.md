@@ -357,7 +357,7 @@ nodes, `clk2` at index 24 and `fdiv` at 25 (`logara/ctrl_ports.py`).
 | `frac_acc` | 16-bit first-order accumulator. `p` carries the next cycle's carry |
 | `dtc_map` | code = clamp((g·acc >> 20) + DTC_OFFSET, 0, 2303), launched on the falling edge |
 | `lms` | sign-sign trim of the DTC gain g, each decision paired with the residue that coded its edge; steps of MU << gear, and MU/4 after 2048 updates in lock |
-| `lock_det` | lock over a window of decisions. Lock is lost on a saturated integral, a counted slip or a run of 4 × LOCK_R equal decisions with the loop closed (not in hold, nor in the slew after it); `oe` falls at the same edge |
+| `lock_det` | lock over a window of decisions. Lock is lost on a saturated integral, a counted slip or a run of 4 × LOCK_R equal decisions with the loop closed (not in hold); `oe` falls at the same edge |
 | `ref_mon` | reference edges counted in each divider cycle: a lost reference, and cycle slips with their direction |
 | `f1_cal` | K1, the F1 step in F3 LSBs, measured from the integral's move after an F1 step taken from lock |
 
@@ -521,21 +521,21 @@ to 12.0, write N_INT = 12, then FRAC = 0, then commit (RTL bench cases `commit_p
 |---|---|
 | integer | α = 0. The DTC code is DTC_OFFSET alone and the LMS is off |
 | fractional | accumulator, DTC cancellation, and the LMS when `lms_en` is set. A change between integer and fractional takes effect as a ratio commit: re-acquisition at gear 7 with `oe` low until lock returns (case `integer_mode_in_lock`) |
-| hold | integral, W, gain and F1/F2 frozen. The ΣΔ keeps dithering F3. Divider and accumulator run. The lock detector reports but never declares lock. Leaving hold slews the drifted phase on the proportional path alone at gear 4 (the integral and the gear stay until the first decision of the other sign), then tracks from the held codes. A hold entered during band search stops the ring. A hold entered during band search or the first acquisition keeps `oe` low and runs band search again on leaving |
-| open-loop test | codes from the registers (W = INTEG, F1 live), `oe` high. A BAND write goes through stop, change, start. CTRL measure counts `clk2` over 24 cycles with `oe` low and the ring stopped before the count is read, then returns to OPEN |
+| hold | integral, W, gain and F1/F2 frozen. The ΣΔ keeps dithering F3. Divider and accumulator run. The lock detector reports but never declares lock. `oe` stays high after a lock with the present band and ratio while the phase drifts freely. When the drift slips a cycle (at about 10 ns of error, 96 µs at 100 ppm) the slip is counted, and `locked` and `oe` fall for the rest of the hold. The codes stay frozen, with no band search and no relock. Leaving hold enters ACQ from the held codes at gear 4 (gear 7 after a commit in hold), with the integral live and `locked` and `oe` low until lock returns. A hold entered during band search stops the ring. A hold entered during band search or the first acquisition keeps `oe` low and runs band search again on leaving |
+| open-loop test | codes from the registers (W = INTEG, F1 live), `oe` high. A BAND write goes through stop, change, start. CTRL measure counts `clk2` over 24 cycles with `oe` low and the ring stopped before the count is read, then returns to OPEN. Integer or fractional mode written with RUN stops the ring and makes a cold start, or starts from the stored codes when START is in the same write. Hold written with RUN stops the ring and waits in OFF, and a closed mode written then makes a cold start |
 
 | code | state | ring | `oe` |
 |---|---|---|---|
-| 0 | OFF: after reset and after every stop. Leaves on `run` with open loop, a pending start_stored, or a pending cold start (not in hold mode) | stopped | 0 |
+| 0 | OFF: after reset and after every stop. Leaves on `run` with open loop, a pending start_stored, or a pending cold start (RUN raised, or a closed mode written in open loop; not in hold mode) | stopped | 0 |
 | 1 | BSEARCH: band search owns `dco_en` and `mmd_rst`. Done: LOAD. Failed: FAIL | trials | 0 |
 | 2 | LOAD: band and F1 loaded at the edge entering it (from the registers, or after a search the search's band and F1 = 2), then INTEG (or mid-range W) and GAIN | stopped | 0 |
 | 3 | START: divider in reset, then the gear is loaded (GEAR, 7 after a search, 4 after a lost reference) | running | 0 |
 | 4 | TRACK: loop closed, F1 frozen. The first 3 decisions after the divider starts are not used. A slip, a committed ratio or the integral within 1/8 of a rail that F1 can relieve goes to ACQ | running | 0 |
 | 5 | LOCKED: as TRACK. Loss of lock (saturated integral, slip, or a run of 4 × LOCK_R equal decisions) goes back to TRACK with `oe` low. A committed ratio or mode, or the integral near a rail, goes to ACQ. A run longer than LOCK_R kicks the gear up to 3 (a 0.1 ns reference step keeps lock; a 1 ns step drops it and the ring runs on: case `phase_step`) | running | 1 |
-| 6 | HOLD: mode 2, or a lost reference | running, or stopped when entered from BSEARCH | 1 only after a lock with the present band and ratio, and with the reference present |
+| 6 | HOLD: mode 2, or a lost reference. Left for ACQ, for START after a lost reference, or for a cold start after a hold of the first acquisition | running, or stopped when entered from BSEARCH | 1 only after a lock with the present band and ratio, with the reference present and no slip since |
 | 7 | STOP: one cycle before every stop of a running ring | running | 0 |
 | 8, 9, 10 | OL_LOAD, OL_START, OPEN: open-loop test | stopped, running, running | 1 in OPEN |
-| 11 | ACQ: loop closed, F1 live, slips move the integral. Entered after band search (gear 7), on a ratio or mode commit (gear 7), near a rail or on a slip in TRACK (gear 4). Ends at gear 0 after 32 quiet decisions. Near a rail with F1 at its end for 64 decisions: band search again (then FAIL, cause 4) | running | 1 only if entered from LOCKED, lock holds and F1 has not stepped |
+| 11 | ACQ: loop closed, F1 live, slips move the integral. Entered after band search (gear 7), on a ratio or mode commit (gear 7), near a rail or on a slip in TRACK (gear 4), on leaving hold (gear 4, or 7 after a commit in hold; `locked` cleared). Ends at gear 0 after 32 quiet decisions. Near a rail with F1 at its end for 64 decisions: band search again (then FAIL, cause 4) | running | 1 only if entered from LOCKED, lock holds and F1 has not stepped |
 | 12 | FAIL: a calibration that cannot succeed (target outside every band, no count, LMS gain at a rail, a fine range that cannot reach the target twice). STATUS err_cal and its cause are set. Leaves on `run` = 0 or start_stored | stopped | 0 |
 | 13 | OL_MEAS: the open-loop count | trial | 0 |
 
@@ -546,7 +546,19 @@ A start_stored command or open-loop mode in a running closed-loop state stops fi
 
 A lost reference forces HOLD from TRACK, LOCKED or ACQ. When it ends, the divider is restarted
 in START (its phase has drifted without a reference) and acquisition runs at gear 4 (case
-`ref_lost`: locked again 231 cycles after the reference came back).
+`ref_lost`: locked again 263 cycles after the reference came back, RTL bench at a83e190).
+
+RTL bench at a83e190 (2026-12-24), the bench's ring, divider and detector, lock at 9.375:
+
+| case | what is done | result |
+|---|---|---|
+| `hold_exit_drift_1000`, `_1300`, `_1500`, `_2000` | hold, the ring's period ramped by that many ppm over 150 cycles, fractional mode written with the drift kept | error at the exit 1471 / 1911 / 2207 / 2962 ps; lock and `oe` back 257 / 289 / 321 / 417 cycles after it; largest error with `oe` high 5.9 / 8.1 / 6.4 / 7.5 ps |
+| `hold_exit` | the same after 2000 cycles of hold at 100 ppm, drift back at 0 | error 3659 ps at the exit, lock back after 417 cycles, largest error with `oe` high 7.1 ps |
+| `open_loop_mode_writes` | from OPEN: fractional, integer, fractional with START, hold then fractional | lock 432, 432, 135 and 430 cycles after the write; one band search each but with START; `oe` low until lock |
+| `ref_step_grid` | the whole reference (`clk_ref` with it) 5 ns later in lock, then back | listed miss: `locked` and `oe` fall only at the run of 4 × LOCK_R, 30 cycles after the step, with up to 5.0 ns of error (7.1 ns for the step back). The ring runs on, no band search, lock back after 499 and 498 cycles |
+| `ref_runt_return` | reference stopped 5 µs, back with a 1 ns runt | no X, no FAIL: the runt clocks the logic once, hold for 66 cycles, lock back 263 cycles after the runt |
+| `hold_200us_100ppm` | 10000 cycles of hold, ring 100 ppm slow | codes frozen (F3 4..5), ring running, no band search. First slip counted at cycle 4785 (95.7 µs), where `locked` and `oe` fall for good; 497 slips in all, as the divider edge dithers across the reference's falling edge |
+| `hold_drift_oe_100ps` | `oe` against the error in that run | listed miss: the error passes 100 ps with `oe` high 51 cycles (1 µs) into the hold, up to 10 ns before the slip. `hold_freezes_codes` requires `oe` kept over 2000 cycles of hold at 100 ppm |
 
 ## Behavioural model
 

@@ -363,6 +363,18 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   ff and tt, 15360 cycles, 2026-12-24). Fix: full steps for the first 2048 updates in lock,
   then quarter steps, full again when lock falls: at ff the windows within 0.041 %, 96.7 % of
   the offset removed in 27.4 µs, spur -53.8 dBc in 5120 cycles (the same runs).
+- **Leaving hold after a drift kept `oe` high through nanoseconds of error.** Leaving hold
+  went straight back to LOCKED (TRACK without a lock) and slewed the drifted phase on the
+  proportional path alone, with the integral held and loss of lock off until the decisions
+  flipped. With the ring's period ramped by 1300 ppm over 150 cycles of hold and the drift
+  kept, the slew never caught it: `locked` and `oe` stayed high with the error at a mean of
+  3.2 ns at the end, peak 4.4 ns (1500 ppm: 6.7 ns, 2000 ppm: 10 ns; 1000 ppm: 1.5 ns with
+  `oe` high). Cause: the integral stayed frozen while the frequency error needed it, and a
+  proportional step cannot follow a drift. (RTL cases `hold_exit_drift_*` on the sequencer of
+  f98102a, 2026-12-24; `hold_exit` set the drift back to 0 before leaving hold.) Fix: leaving
+  hold enters acquisition from the held codes at gear 4 with the integral live, `locked`
+  cleared and `oe` low until lock returns. Lock comes back 257 to 417 cycles after the exit,
+  with at most 8.1 ps of error while `oe` is high (RTL bench at a83e190).
 
 ## Blocks (from the blocks bench's development runs at tt, ss and ff)
 ### Coarse ring (dco_coarse)
