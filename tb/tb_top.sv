@@ -1900,6 +1900,48 @@ module automatic tb_top;
     hold_drift_case("hold_exit_drift_1500", 1500.0, 600);
     hold_drift_case("hold_exit_drift_2000", 2000.0, 600);
 
+    // ---- hold_commit_exit: 9.375 -> 9.5 committed in hold, then fractional mode: ACQ at
+    // gear 7 from the held codes, oe low until the lock at 9.5 ----
+    case_begin("hold_commit_exit");
+    begin
+      int n, gear_at, st_at, oe_at, drop, oe_big, bs_seen, k_back;
+      real e_oe;
+      reset_dut();
+      model_setup(9.375, 140.4);
+      start_loop(1, 9, 24576, 138, 16000, 1'b0, 2);
+      wait_lock(4000, n, oe_bad);
+      check(n >= 0, "no lock at 9.375");
+      cycles(200);
+      reg_write(A_CTRL, 2 | CTRL_RUN);
+      cycles(20);
+      reg_write(A_FRAC, 32768);
+      t_target = 20000.0 / 9.5;
+      reg_write(A_CTRL, 2 | CTRL_RUN | CTRL_COMMIT);
+      cycles(20);
+      check(state == 4'(S_HOLD) && !oe, $sformatf("after the commit in hold: state %0d, oe %0d", state, oe));
+      reg_write(A_CTRL, 1 | CTRL_RUN);
+      @(posedge clk); #2;
+      st_at = state; oe_at = oe; gear_at = dut.gear;
+      drop = !dco_en; oe_big = 0; bs_seen = 0; k_back = -1; e_oe = 0.0;
+      for (int i = 0; i < 4000; i++) begin
+        if (i > 0) begin @(posedge clk); #2; end
+        drop += !dco_en;
+        bs_seen |= (state == 4'(S_BSEARCH));
+        if (oe && $abs(last_err) > 100.0) oe_big++;
+        if (oe && $abs(last_err) > e_oe) e_oe = $abs(last_err);
+        if (k_back < 0 && locked && oe && state == 4'(S_LOCKED)) begin k_back = i; break; end
+      end
+      err_stats(300, m, r);
+      check(st_at == S_ACQ && oe_at == 0 && gear_at == 7,
+            $sformatf("at the exit: state %0d, oe %0d, gear %0d", st_at, oe_at, gear_at));
+      check(oe_big == 0 && drop == 0 && bs_seen == 0,
+            $sformatf("oe over 100 ps %0d cycles, ring off %0d, band search %0d", oe_big, drop, bs_seen));
+      check(k_back >= 0 && k_back <= 2000 && $abs(m) < 10.0,
+            $sformatf("lock back %0d cycles after the exit (bound 2000), mean %0.2f ps", k_back, m));
+      case_end($sformatf("9.375 -> 9.5 committed in hold (oe low from the commit), then fractional mode: ACQ at gear %0d, lock and oe back %0d cycles after the exit (bound 2000), largest error with oe high %0.1f ps, ring kept, no band search; error mean %0.2f rms %0.2f ps",
+                         gear_at, k_back, e_oe, m, r));
+    end
+
     // ---- open_loop_mode_writes: fractional, integer, fractional with START and hold written
     // with RUN in open loop: the ring stops, then a cold start (stored codes with START; hold
     // waits stopped in OFF until a closed mode is written) ----
