@@ -521,7 +521,7 @@ to 12.0, write N_INT = 12, then FRAC = 0, then commit (RTL bench cases `commit_p
 |---|---|
 | integer | α = 0. The DTC code is DTC_OFFSET alone and the LMS is off |
 | fractional | accumulator, DTC cancellation, and the LMS when `lms_en` is set. A change between integer and fractional takes effect as a ratio commit: re-acquisition at gear 7 with `oe` low until lock returns (case `integer_mode_in_lock`) |
-| hold | integral, W, gain and F1/F2 frozen. The ΣΔ keeps dithering F3. Divider and accumulator run. The lock detector reports but never declares lock. `oe` stays high after a lock with the present band and ratio while the phase drifts freely. When the drift slips a cycle (at about 10 ns of error, 96 µs at 100 ppm) the slip is counted, and `locked` and `oe` fall for the rest of the hold. The codes stay frozen, with no band search and no relock. Leaving hold enters ACQ from the held codes at gear 4 (gear 7 after a commit in hold), with the integral live and `locked` and `oe` low until lock returns. A hold entered during band search stops the ring. A hold entered during band search or the first acquisition keeps `oe` low and runs band search again on leaving |
+| hold | integral, W, gain and F1/F2 frozen. The ΣΔ keeps dithering F3. Divider and accumulator run. The lock detector reports but never declares lock. `oe` stays high after a lock with the present band and ratio while the phase drifts freely. When the drift slips a cycle (at about 10 ns of error, 108 µs into a hold at 100 ppm) the slip is counted, and `locked` and `oe` fall for the rest of the hold. The codes stay frozen, with no band search and no relock. Leaving hold enters ACQ from the held codes at gear 4 (gear 7 after a commit in hold), with the integral live and `locked` and `oe` low until lock returns. A hold entered during band search stops the ring. A hold entered during band search or the first acquisition keeps `oe` low and runs band search again on leaving |
 | open-loop test | codes from the registers (W = INTEG, F1 live), `oe` high. A BAND write goes through stop, change, start. CTRL measure counts `clk2` over 24 cycles with `oe` low and the ring stopped before the count is read, then returns to OPEN. Integer or fractional mode written with RUN stops the ring and makes a cold start, or starts from the stored codes when START is in the same write. Hold written with RUN stops the ring and waits in OFF, and a closed mode written then makes a cold start |
 
 | code | state | ring | `oe` |
@@ -546,19 +546,20 @@ A start_stored command or open-loop mode in a running closed-loop state stops fi
 
 A lost reference forces HOLD from TRACK, LOCKED or ACQ. When it ends, the divider is restarted
 in START (its phase has drifted without a reference) and acquisition runs at gear 4 (case
-`ref_lost`: locked again 263 cycles after the reference came back, RTL bench at a83e190).
+`ref_lost`: locked again 263 cycles after the reference came back, RTL bench at 5b1bedd).
 
-RTL bench at a83e190 (2026-12-24), the bench's ring, divider and detector, lock at 9.375:
+RTL bench at 5b1bedd (2026-12-24), the bench's ring, divider and detector, lock at 9.375:
 
 | case | what is done | result |
 |---|---|---|
 | `hold_exit_drift_1000`, `_1300`, `_1500`, `_2000` | hold, the ring's period ramped by that many ppm over 150 cycles, fractional mode written with the drift kept | error at the exit 1471 / 1911 / 2207 / 2962 ps; lock and `oe` back 257 / 289 / 321 / 417 cycles after it; largest error with `oe` high 5.9 / 8.1 / 6.4 / 7.5 ps |
 | `hold_exit` | the same after 2000 cycles of hold at 100 ppm, drift back at 0 | error 3659 ps at the exit, lock back after 417 cycles, largest error with `oe` high 7.1 ps |
+| `hold_commit_exit` | 9.375 to 9.5 committed in hold, then fractional mode | ACQ at gear 7, lock back 509 cycles after the exit, largest error with `oe` high 2.4 ps |
 | `open_loop_mode_writes` | from OPEN: fractional, integer, fractional with START, hold then fractional | lock 432, 432, 135 and 430 cycles after the write; one band search each but with START; `oe` low until lock |
-| `ref_step_grid` | the whole reference (`clk_ref` with it) 5 ns later in lock, then back | listed miss: `locked` and `oe` fall only at the run of 4 × LOCK_R, 30 cycles after the step, with up to 5.0 ns of error (7.1 ns for the step back). The ring runs on, no band search, lock back after 499 and 498 cycles |
+| `ref_step_grid` | the whole reference (`clk_ref` with it) 5 ns later in lock, then back | listed miss: `locked` and `oe` fall only at the run of 4 × LOCK_R, 29 and 30 cycles after the steps, with up to 5.0 ns of error (7.1 ns for the step back). The ring runs on, no band search, lock back after 499 and 498 cycles |
 | `ref_runt_return` | reference stopped 5 µs, back with a 1 ns runt | no X, no FAIL: the runt clocks the logic once, hold for 66 cycles, lock back 263 cycles after the runt |
-| `hold_200us_100ppm` | 10000 cycles of hold, ring 100 ppm slow | codes frozen (F3 4..5), ring running, no band search. First slip counted at cycle 4785 (95.7 µs), where `locked` and `oe` fall for good; 497 slips in all, as the divider edge dithers across the reference's falling edge |
-| `hold_drift_oe_100ps` | `oe` against the error in that run | listed miss: the error passes 100 ps with `oe` high 51 cycles (1 µs) into the hold, up to 10 ns before the slip. `hold_freezes_codes` requires `oe` kept over 2000 cycles of hold at 100 ppm |
+| `hold_200us_100ppm` | 10000 cycles of hold, ring 100 ppm slow | codes frozen (F3 4..5), ring running, no band search. First slip counted at cycle 5417 (108.3 µs), where `locked` and `oe` fall for good; 561 slips in all, as the divider edge dithers across the reference's falling edge |
+| `hold_drift_oe_100ps` | `oe` against the error in that run | listed miss: the error passes 100 ps with `oe` high 60 cycles (1.2 µs) into the hold, up to 10 ns before the slip. `hold_freezes_codes` requires `oe` kept over 2000 cycles of hold at 100 ppm |
 
 ## Behavioural model
 

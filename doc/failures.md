@@ -374,7 +374,7 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   f98102a, 2026-12-24; `hold_exit` set the drift back to 0 before leaving hold.) Fix: leaving
   hold enters acquisition from the held codes at gear 4 with the integral live, `locked`
   cleared and `oe` low until lock returns. Lock comes back 257 to 417 cycles after the exit,
-  with at most 8.1 ps of error while `oe` is high (RTL bench at a83e190).
+  with at most 8.1 ps of error while `oe` is high (RTL bench at 5b1bedd).
 
 ## Blocks (from the blocks bench's development runs at tt, ss and ff)
 ### Coarse ring (dco_coarse)
