@@ -5,7 +5,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG := signoff/logara.toml
 
-.PHONY: setup loop loop-bench model blocks block-benches logic test pytest signoff model budget layout sweeps datasheet plots
+.PHONY: timing setup loop loop-bench model blocks block-benches logic test pytest signoff model budget layout sweeps datasheet plots
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -24,6 +24,10 @@ block-benches: setup
 
 logic: setup
 	signoff sim $(CONFIG) logic --corner tt
+
+# Logic synthesis and setup timing at both slow Liberty files (not part of the sign-off run).
+timing:
+	$(PYTHON) -m logara.timing
 
 pytest: setup
 	$(PYTHON) -m pytest -q
