@@ -57,7 +57,8 @@ module logara_ctrl #(
   logic [5:0]  band_reg;
   logic [2:0]  f1n;
   logic [7:0]  lock_w, lock_r, mu;
-  logic [4:0]  k23;
+  logic [4:0]  k23;         // written K23
+  logic [4:0]  k23_applied;  // applied at a load
   logic [9:0]  k1;          // F1 step in F3 LSBs, measured
 
   // sequencer controls
@@ -135,7 +136,7 @@ module logara_ctrl #(
   );
 
   f1_cal #(.K12(K12)) u_f1cal (
-    .clk(clk_ref), .rst_n, .k23, .range_top(wtop_i), .rail_zone(rail_i), .f1_up, .f1_dn,
+    .clk(clk_ref), .rst_n, .k23(k23_applied), .range_top(wtop_i), .rail_zone(rail_i), .f1_up, .f1_dn,
     .measurable(step_measurable), .acq(state == 4'd11), .acq_done, .pair_changed,
     .loop_upd, .integ(integ[23:8]), .k1, .measured(k1_measured), .measuring(k1_measuring),
     .step_was_up(k1_step_up)
@@ -154,6 +155,14 @@ module logara_ctrl #(
   assign dco_en  = seq_dco_en | bs_dco_en;
   assign mmd_rst = seq_mmd_rst & bs_mmd_rst;
 
+  // K23 written in a closed state would move the F2:F3 join under the running loop: it is
+  // applied only as the ring is stopped for a load (OFF into LOAD, OL_LOAD or BSEARCH, and
+  // band search into LOAD), where K1 is remeasured
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n)                        k23_applied <= 5'd8;
+    else if (load_coarse || bs_start)  k23_applied <= k23;
+  end
+
   // trial band during a search, the search's band after it, else the register
   logic [5:0]  band_in;
   logic [2:0]  f1_in;
@@ -168,7 +177,7 @@ module logara_ctrl #(
   // other way; a slip by two F2 steps << gear/2 towards the reference
   logic signed [11:0] k1_s, ks, i_shift;
   assign k1_s = signed'({2'd0, k1});
-  assign ks = signed'({6'd0, k23, 1'b0}) <<< (gear >> 1);
+  assign ks = signed'({6'd0, k23_applied, 1'b0}) <<< (gear >> 1);
   assign i_shift = (f1_up ? -k1_s : 12'sd0) + (f1_dn ? k1_s : 12'sd0)
                  + ((acq && slip_fast) ? ks : 12'sd0) - ((acq && slip_slow) ? ks : 12'sd0);
 
@@ -182,7 +191,7 @@ module logara_ctrl #(
   );
 
   dco_map u_dco (
-    .clk(clk_ref), .rst_n, .w_up, .w_dn, .late, .w_frac(w[7:0]), .k23,
+    .clk(clk_ref), .rst_n, .w_up, .w_dn, .late, .w_frac(w[7:0]), .k23(k23_applied),
     .load_coarse(load_coarse || bs_load), .f1_live(open_loop && !bsearch), .f1_up, .f1_dn,
     .band_in, .f1n_in(f1_in),
     .w_max, .band, .cdis, .s1, .s2, .f1, .f1c, .f2, .f3, .f2_count, .f3_count

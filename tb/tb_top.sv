@@ -524,6 +524,7 @@ module automatic tb_top;
   // the next F1 step, taken with the measured K1
   task automatic f1_measure_case(input string name, input real scale, input bit up,
                                  input real tol, input bit second);
+    int k1_before, k1_written;
     int n, oe_bad0, k1_0, k1_1, k1_k23, k_step, k_back, n_steps, f1_q, w0, f1_after, oe_low;
     int k2_step, k2_back;
     real k1_true, m, r, peak1, peak2;
@@ -572,8 +573,12 @@ module automatic tb_top;
       end
     end
     err_stats(300, m, r);
-    // a K23 write forgets the measurement
+    // a K23 write waits for the next load, which forgets the measurement
+    read_p1(P1_K1, k1_before, 1 | CTRL_RUN);
     reg_write(A_K23, 10);
+    read_p1(P1_K1, k1_written, 1 | CTRL_RUN);
+    reg_write(A_CTRL, 1 | CTRL_RUN | CTRL_START);
+    cycles(8);
     read_p1(P1_K1, k1_k23, 1 | CTRL_RUN);
     check(k1_0 == 144, $sformatf("K1 %0d before the step, want K12 * K23 = 144", k1_0));
     check(k_step >= 0 && n_steps == 1, $sformatf("%0d F1 steps (first at %0d), want one", n_steps, k_step));
@@ -589,11 +594,65 @@ module automatic tb_top;
       check(peak2 <= 100.0, $sformatf("error peak %0.1f ps after the second step, bound 100", peak2));
     end
     check($abs(m) < 10.0, $sformatf("error mean %0.2f ps after", m));
-    check(k1_k23 == 180, $sformatf("K1 %0d after K23 = 10, want 180", k1_k23));
+    check(k1_written == k1_before,
+          $sformatf("K1 %0d after K23 = 10 written in lock, want %0d kept", k1_written, k1_before));
+    check(k1_k23 == 180, $sformatf("K1 %0d after K23 = 10 and a start, want 180", k1_k23));
     case_end($sformatf("true F1 step %0.1f ps (%0.1f fine-word LSBs), F1 2 -> %0d at integral %0d, %0d step(s): K1 %0d before, %0d measured (tolerance %0.0f); error peak %0.1f ps, lock back %0d cycles after the step; then 2000 cycles with %0d F1 steps, oe low %0d; the next step with the measured K1: error peak %0.1f ps (bound 100), lock back %0d cycles after it; error mean %0.2f rms %0.2f ps; K1 %0d after K23 = 10",
                        T_F1, k1_true, up ? 3 : 1, w0, n_steps, k1_0, k1_1, tol, peak1,
                        k_back - k_step, f1_after, oe_low, peak2, k2_back - k2_step, m, r, k1_k23));
     T_F1 = 30.0; ppm = 0.0;
+  endtask
+
+  // ------------------------------------------------------------------ K23 written in lock
+  // K23 written in lock: codes joined by K23 = 8, lock and oe kept, error within the limit
+  // cycle of the 1000 cycles before; a start from stored codes then applies it (F2:F3 split
+  // by the new K23, K1 back to K12 * K23)
+  task automatic k23_in_lock_case(input string name, input int k_new);
+    int n_lock, oe_bad, d, lost_n, join_bad, join_new, k1_new, st_bad;
+    real peak0, peak1;
+    case_begin(name);
+    reset_dut();
+    model_setup(9.375, 136.0);
+    start_loop(1, 9, 24576, 136, 16000, 1'b0, 2);
+    wait_lock(4000, n_lock, oe_bad);
+    check(n_lock >= 0 && oe_bad == 0, $sformatf("lock after %0d cycles, oe bad %0d", n_lock, oe_bad));
+    cycles(500);
+    peak0 = 0.0;
+    for (int i = 0; i < 1000; i++) begin
+      @(posedge clk); #2;
+      if ($abs(last_err) > peak0) peak0 = $abs(last_err);
+    end
+    reg_write(A_K23, k_new);
+    reg_read(A_K23, d);
+    check(d == k_new, $sformatf("K23 reads %0d after writing %0d", d, k_new));
+    peak1 = 0.0; lost_n = 0; join_bad = 0; st_bad = 0;
+    for (int i = 0; i < 1000; i++) begin
+      @(posedge clk); #2;
+      if ($abs(last_err) > peak1) peak1 = $abs(last_err);
+      lost_n += !locked || !oe || !dco_en;
+      st_bad += (state != 4'(S_LOCKED));
+      d = 8 * popcount(64'(f2)) + popcount(64'(f3)) - int'(w_word[23:8]);
+      join_bad += (d != 0 && d != 1);
+    end
+    check(lost_n == 0 && st_bad == 0,
+          $sformatf("lock, oe or ring lost %0d, state left LOCKED %0d of 1000 cycles", lost_n, st_bad));
+    check(join_bad == 0, $sformatf("%0d cycles with codes not joined by K23 = 8", join_bad));
+    check(peak1 <= 1.25 * peak0 + 5.0,
+          $sformatf("error peak %0.1f ps after the write, %0.1f ps before", peak1, peak0));
+    // a start from stored codes applies it
+    reg_write(A_CTRL, 1 | CTRL_RUN | CTRL_START);
+    for (int i = 0; i < 40 && state != 4'(S_START); i++) cycles(1);
+    cycles(1);
+    d = k_new * popcount(64'(f2)) + popcount(64'(f3)) - int'(w_word[23:8]);
+    join_new = d;
+    read_p1(P1_K1, k1_new, 1 | CTRL_RUN);
+    check(join_new == 0 || join_new == 1,
+          $sformatf("after the start: %0d F2 x K23 %0d + %0d F3 against W %0d", popcount(64'(f2)),
+                    k_new, popcount(64'(f3)), w_word[23:8]));
+    check(k1_new == 18 * k_new, $sformatf("K1 %0d after the start, want %0d", k1_new, 18 * k_new));
+    case_end($sformatf("K23 = %0d written in lock: lock, oe, LOCKED kept 1000 cycles, codes joined by 8, error peak %0.1f ps (%0.1f before); at the start F2 %0d x %0d + F3 %0d for W %0d, K1 %0d",
+                       k_new, peak1, peak0, popcount(64'(f2)), k_new, popcount(64'(f3)),
+                       w_word[23:8], k1_new));
   endtask
 
   // ------------------------------------------------------------------ commit in lock
@@ -1772,6 +1831,10 @@ module automatic tb_top;
     lms_case("lms_24576_low",  24576, 0.97, 6000);
     lms_case("lms_1024_high",  1024,  1.03, 6000);
     lms_case("lms_1024_low",   1024,  0.97, 6000);
+
+    // ---- K23 written in lock waits for the next load ----
+    k23_in_lock_case("k23_9_in_lock", 9);
+    k23_in_lock_case("k23_16_in_lock", 16);
 
     done();
     $finish(0);
