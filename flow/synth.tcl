@@ -8,6 +8,7 @@ set rtl [lsort [glob $::env(RTL_DIR)/*.sv]]
 read_slang {*}$rtl --top logara_ctrl
 hierarchy -check -top logara_ctrl
 synth -top logara_ctrl -flatten
+yosys rename -wire -suffix _reg {t:$_*DFF*}
 dfflibmap -liberty $lib
 abc -D 20000 -liberty $lib
 opt_clean

@@ -45,11 +45,25 @@ module band_search #(
   // ---- clk2 counter: its own clock domain, timed at the fastest band / 2 of each corner
   // (about 750 MHz at ff). Cleared while the ring is stopped, read on clk_ref only after the
   // ring has stopped, so the count needs no synchroniser.
-  logic [CNT_W-1:0] cnt2;
+  // Two halves: the upper one steps at the edge after the lower one reaches all ones, from a
+  // registered flag, so no carry runs through all bits within a clk2 period.
+  localparam int LO_W = CNT_W / 2;
+  logic [LO_W-1:0]       cnt2_lo;
+  logic [CNT_W-LO_W-1:0] cnt2_hi;
+  logic [CNT_W-1:0]      cnt2;
+  logic                  lo_full;     // cnt2_lo is all ones
   always_ff @(posedge clk2 or posedge cnt_clr) begin
-    if (cnt_clr) cnt2 <= '0;
-    else         cnt2 <= cnt2 + 1'b1;
+    if (cnt_clr) begin
+      cnt2_lo <= '0;
+      cnt2_hi <= '0;
+      lo_full <= 1'b0;
+    end else begin
+      cnt2_lo <= cnt2_lo + 1'b1;
+      lo_full <= (cnt2_lo == LO_W'((1 << LO_W) - 2));
+      if (lo_full) cnt2_hi <= cnt2_hi + 1'b1;
+    end
   end
+  assign cnt2 = {cnt2_hi, cnt2_lo};
 
   // ---- target 12 * N in 1/65536 counts (M = 24)
   logic [27:0] target, cnt_s, err_d;
