@@ -412,7 +412,7 @@ large, the step from F1 2 to 1 at integral 32 shifts the integral to 176, the lo
 243, and K1 becomes 211. Slips during the measurement are the loop's own correction and keep it
 valid. A commit, a hold, a stop or 1023 decisions without the end abandon it. Steps after band
 search or a commit start from an integral far from its lock point, so they are not measured. A
-K23 write returns K1 to K12 · K23. Two rules use K1. An F1 step is taken only where the integral
+K23 write is applied at the next load, and there K1 returns to K12 · K23. Two rules use K1. An F1 step is taken only where the integral
 lands clear of the other rail zone: with the true step 45 % large, 210 F3 LSBs against the 204
 between the zones, F1 would otherwise hunt between them. And while K1 is not measured, an F1
 step kicks the gear to 6, so an error of tens of F3 LSBs is pulled in before the phase slips (at
@@ -446,6 +446,32 @@ running, where the divider runs near the reference's rate. In the RTL bench (run
 2026-12-22) `locked` and `oe` were low 80 ns after the reference stopped at its falling edge
 (case `ref_lost`, which looks every 10 ns): the first divider edge comes about 8 ns after it
 and three more follow, up to 21.3 ns apart while the accumulator stands.
+
+### Timing of the logic
+
+`make timing` (`logara/timing.py`, with `flow/synth.tcl` and `flow/logara.sdc`) synthesises
+`logara_ctrl` with Yosys on each slow Liberty file of the kit's `sky130_fd_sc_hd` (`synth
+-flatten`, `dfflibmap`, `abc -D 20000`, no buffering or resizing) and times it in OpenSTA with
+a 5 % late derate. `clk_ref` has a 20 ns period; `clk2` and `fdiv` are their own clocks at the
+ss fastest band (675.5 MHz) divided by 2 and by 8, asynchronous to `clk_ref` (the count is
+read after the ring has stopped). `late` arrives 1 ns after the falling edge. The SDC states
+what each analog leaf needs from its outputs. The runner prints the worst setup slack of
+full-cycle and half-cycle paths. It is not part of the sign-off run.
+
+| commit (run of 2026-12-24) | Liberty file | full cycle | half cycle | cells | flops |
+|---|---|---|---|---|---|
+| f98102a | ss_100C_1v60 | -41.87 ns | 1.29 ns | 6749 | 751 |
+| f98102a | ss_n40C_1v76 | -30.76 ns | 2.63 ns | 6749 | 751 |
+| cb7aeb3 | ss_100C_1v60 | -41.18 ns | 1.54 ns | 6803 | 757 |
+| cb7aeb3 | ss_n40C_1v76 | -29.02 ns | 2.85 ns | 6803 | 757 |
+
+The logic does not meet 50 MHz at either slow Liberty file. At cb7aeb3 the worst endpoints at
+ss_100C_1v60 are `f3` and `f2` (-41.2 and -40.1 ns), the filter's W (-21.7 ns), the DTC code
+(-12.6 ns), the integral (-11.9 ns) and band search's evaluation (-8.3 ns); `clk2` meets with
+1.05 ns. The
+synthesis maps every add and compare to a ripple chain of full adders, about 1 ns a bit at
+ss_100C_1v60, and nets of high fanout are slow without buffering: a 27-bit add alone takes
+about 26 ns (Design failures, Logic).
 
 ## Timing at the reference edges
 
@@ -490,7 +516,7 @@ read live values. Writes never depend on the page. The reset values are design v
 | 8 | KI | [15:0] | integral step, same unit, 0..1023. Above 1023 is refused. 7 is KP/16 | 7 |
 | 9 | LOCK_W | [7:0] | lock window in decisions, 1..255. 0 is refused | 32 |
 | 10 | LOCK_R | [7:0] | longest run of equal decisions allowed in a window, 1..255. 0 is refused | 8 |
-| 11 | K23 | [4:0] | F2 step in F3 LSBs, 1..16. Other values are refused | 8 |
+| 11 | K23 | [4:0] | F2 step in F3 LSBs, 1..16. Other values are refused. Reads return the written value. It is applied only as the ring stops for a load (OFF into LOAD, OL_LOAD or band search, and band search into LOAD), where K1 returns to K12 · K23. Until then the F2:F3 join, the range and K1 keep the applied value (RTL cases `k23_9_in_lock`, `k23_16_in_lock`) | 8 |
 | 12 | MU | [7:0] | LMS step in LSBs of g, 0..255. Above 255 is refused | 2 |
 | 13 | STATUS | read | [0] locked, [4:1] sequencer state, [5] oe, [6] dco_en, [7] integral at a rail, [8] err_pair, [9] err_range, [10] lock_lost, [11] sat_seen, [12] ref_lost now, [13] ref_lost seen, [14] slip seen, [15] err_cal (8..11 and 13..15 sticky) | |
 | | | write | a 1 in bits 8..11 or 13..15 clears that bit. Clearing bit 15 also clears the cause | |

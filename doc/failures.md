@@ -501,3 +501,19 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   too slow for a 3 ps period error. Not fixed yet: the next run needs a fit that reads the fine
   steps away from F2 switching (or from the blocks bench's method), a band and F1 that leave W
   mid-range, and a start gear that lets the integral absorb the fit's error.
+
+## Logic
+- **The path to the fine codes takes 61.5 ns at ss, three cycles** (`make timing`, run of
+  2026-12-24 on f98102a: slack -41.9 ns at ss_100C_1v60, -30.8 ns at ss_n40C_1v76). The path
+  runs from the sequencer's state through the rail compares and the F1 step decision (19 ns),
+  the integral shift and the filter's two clamped adds, then the division of W by K23 in
+  `dco_map` (five dependent compare-subtract steps on 10 bits) to `f2` and `f3`. Each add or
+  compare synthesises to a ripple chain at about 1 ns a bit at ss, with no buffering. Not fixed
+  yet. A trial that kept W's F2:F3 split beside the binary words, stepped with split constants,
+  removed the division but still read -36.9 ns: the binary 27-bit adds and the sequencer's path
+  into them remain. The fix needs every add in the loop's cycle short (split words or carry
+  select), the rail compares made on the split word, and the DTC's product pipelined.
+- **K23 written in lock took effect at once.** The F2:F3 join moved under the running loop:
+  K23 = 9 gave errors up to 535 ps with `oe` high. Fix: K23 is applied only at the next load,
+  where K1 returns to K12 · K23 (RTL cases `k23_9_in_lock`, `k23_16_in_lock`).
+
