@@ -12,6 +12,7 @@ module band_search #(
 ) (
   input  logic             clk,
   input  logic             rst_n,
+  input  logic             ring_hold,    // first edge of a reset: the ring keeps running
   input  logic             clk2,
   input  logic             start,        // pulse: full search
   input  logic             measure,      // pulse: one trial at band_fix
@@ -93,7 +94,7 @@ module band_search #(
       st <= B_IDLE; run_n <= 5'd0; lo <= 6'd0; hi <= 6'd47; band_try <= 6'd23;
       single <= 1'b0; tried47 <= 1'b0; first <= 1'b1; best <= 6'd23; best_err <= '1;
       count <= '0; done <= 1'b0; fail <= 1'b0; cause <= 2'd0;
-      dco_en <= 1'b0; mmd_rst <= 1'b1; cnt_clr <= 1'b1;
+      mmd_rst <= 1'b1; cnt_clr <= 1'b1;
     end else begin
       st   <= nx;
       done <= 1'b0;
@@ -125,10 +126,12 @@ module band_search #(
       end
 
       // registered ring controls from the next state
-      dco_en  <= (nx == B_RUN);
       mmd_rst <= !(nx == B_REL || nx == B_RUN || nx == B_READ);
       cnt_clr <= (nx == B_IDLE || nx == B_STOP);
     end
   end
+
+  // the ring's enable runs on at the first edge of a reset (no reset of its own)
+  always_ff @(posedge clk) dco_en <= (nx == B_RUN) || (dco_en && ring_hold);
 
 endmodule

@@ -17,6 +17,7 @@ module dco_map (
   input  logic [7:0]  w_frac,       // fraction of the applied word: the modulator's input
   input  logic [4:0]  k23,
   input  logic        load_coarse,
+  input  logic        coarse_clear, // after a reset has stopped the ring
   input  logic        f1_live,
   input  logic        f1_up,        // acquisition: one F1 cell more (period longer)
   input  logic        f1_dn,
@@ -115,21 +116,26 @@ module dco_map (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      f1   <= 4'd0;
+      f1c  <= 3'd0;
+    end else begin
+      f1c <= f1c_nx;
+      for (int i = 0; i < 4; i++) f1[i] <= (3'(i) < f1c_nx);
+    end
+  end
+
+  // coarse codes: not reset at once, since the ring runs on through a reset's first edge
+  always_ff @(posedge clk) begin
+    if (load_coarse) begin
+      band <= band_c;
+      for (int i = 0; i < 47; i++) cdis[i] <= (i >= band_c);
+      s1 <= 8'd1 << band_c[2:0];
+      s2 <= 6'd1 << band_c[5:3];
+    end else if (coarse_clear) begin
       band <= 6'd0;
       cdis <= '1;
       s1   <= 8'd1;
       s2   <= 6'd1;
-      f1   <= 4'd0;
-      f1c  <= 3'd0;
-    end else begin
-      if (load_coarse) begin
-        band <= band_c;
-        for (int i = 0; i < 47; i++) cdis[i] <= (i >= band_c);
-        s1 <= 8'd1 << band_c[2:0];
-        s2 <= 6'd1 << band_c[5:3];
-      end
-      f1c <= f1c_nx;
-      for (int i = 0; i < 4; i++) f1[i] <= (3'(i) < f1c_nx);
     end
   end
 

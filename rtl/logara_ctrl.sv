@@ -4,6 +4,8 @@
 // reference monitor and F1 step measurement. The logic runs on clk_ref (50 MHz, rising edge,
 // the DTC controls on the falling edge) with the asynchronous active-low reset rst_n. The
 // band-search counter runs on clk2 and the reference monitor on fdiv, from the divider leaf.
+// A reset clears oe at once; the ring runs on for two reference cycles and its coarse codes
+// clear a cycle after it stops.
 
 module logara_ctrl #(
   parameter int          GEAR_W      = 3,
@@ -89,6 +91,20 @@ module logara_ctrl #(
   /* verilator lint_on UNUSEDSIGNAL */
   logic        frac_mode;
 
+  // reset order: oe and the rest of the logic at once, the ring's enable at the second edge of
+  // the reset, the coarse codes at the third. Plain flops sample the reset, so at power-up the
+  // enable is unknown until the second edge and the coarse codes until the third
+  logic       reset_seen_n;    // low from rst_n's fall to the first edge with rst_n high
+  logic [1:0] reset_delay;
+  logic       ring_hold, coarse_clear;
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) reset_seen_n <= 1'b0;
+    else        reset_seen_n <= 1'b1;
+  end
+  always_ff @(posedge clk_ref) reset_delay <= {reset_delay[0], reset_seen_n};
+  assign ring_hold    = !reset_seen_n && reset_delay[0];
+  assign coarse_clear = !reset_delay[0] && !reset_delay[1];
+
   regs u_regs (
     .clk(clk_ref), .rst_n, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
     .mode, .frac_mode, .run, .lms_en, .cmd_start, .cmd_measure, .pair_changed, .n_int, .frac,
@@ -122,10 +138,10 @@ module logara_ctrl #(
   seq #(.GEAR_W(GEAR_W), .SETTLE(SETTLE), .GEAR_REACQ(GEAR_REACQ),
         .GEAR_COLD(GEAR_COLD), .GEAR_RAIL(GEAR_RAIL), .GEAR_HOLD(GEAR_HOLD),
         .GEAR_F1(GEAR_F1)) u_seq (
-    .clk(clk_ref), .rst_n, .mode, .run, .lms_en, .cmd_start, .cmd_measure, .band_written,
-    .pair_changed, .gear_stored(GEAR_W'(gear_stored)),
+    .clk(clk_ref), .rst_n, .ring_hold, .mode, .run, .lms_en, .cmd_start, .cmd_measure,
+    .band_written, .pair_changed, .gear_stored(GEAR_W'(gear_stored)),
     .locked(locked_q), .late, .long_run, .run_over, .lost, .losing, .gear, .near_top,
-    .near_bot, .f1c, .rail_end, .top_ok, .bot_ok, .k1_measured,
+    .near_bot, .f1c, .band, .rail_end, .top_ok, .bot_ok, .k1_measured,
     .ref_lost(ref_lost_s), .lms_clamp, .slip, .bs_done, .bs_fail,
     .state, .dco_en(seq_dco_en), .oe(seq_oe), .mmd_rst(seq_mmd_rst), .load_codes,
     .load_coarse, .cold, .bsearch, .bs_start, .bs_measure, .bs_abort, .open_loop, .div_run,
@@ -142,8 +158,8 @@ module logara_ctrl #(
   );
 
   band_search u_bs (
-    .clk(clk_ref), .rst_n, .clk2, .start(bs_start), .measure(bs_measure), .abort(bs_abort),
-    .n_int, .frac(frac_mode ? frac : 16'd0), .band_fix(band_reg),
+    .clk(clk_ref), .rst_n, .ring_hold, .clk2, .start(bs_start), .measure(bs_measure),
+    .abort(bs_abort), .n_int, .frac(frac_mode ? frac : 16'd0), .band_fix(band_reg),
     .busy(bs_busy), .done(bs_done), .fail(bs_fail), .cause(bs_cause), .band_try(bs_band),
     .load(bs_load), .dco_en(bs_dco_en), .mmd_rst(bs_mmd_rst), .best(bs_best),
     .count(bs_count)
@@ -183,7 +199,8 @@ module logara_ctrl #(
 
   dco_map u_dco (
     .clk(clk_ref), .rst_n, .w_up, .w_dn, .late, .w_frac(w[7:0]), .k23,
-    .load_coarse(load_coarse || bs_load), .f1_live(open_loop && !bsearch), .f1_up, .f1_dn,
+    .load_coarse((load_coarse || bs_load) && reset_seen_n), .coarse_clear,
+    .f1_live(open_loop && !bsearch), .f1_up, .f1_dn,
     .band_in, .f1n_in(f1_in),
     .w_max, .band, .cdis, .s1, .s2, .f1, .f1c, .f2, .f3, .f2_count, .f3_count
   );

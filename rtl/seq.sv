@@ -4,8 +4,9 @@
 // LOCKED, in OPEN, and in HOLD or ACQ while a lock reached with the present band and ratio
 // holds; an F1 step ends that lock. A cold start (RUN raised without START) runs band search,
 // then acquisition with F1 live, while START loads the stored codes and tracks at once. An
-// integral held at a rail that F1 cannot relieve restarts band search, and fails the second
-// time without a lock between. An F1 step is taken only where it lands clear of the other
+// integral held at a rail that F1 cannot relieve restarts band search, and fails at a later
+// rail stop without a lock between only when the search kept the band it left, or the end
+// band on that side, or after RAIL_TRIES searches. An F1 step is taken only where it lands clear of the other
 // rail zone; while K1 is not measured it kicks the gear to GEAR_F1.
 
 module seq #(
@@ -19,10 +20,12 @@ module seq #(
   parameter int GEAR_F1     = 6,      // gear kick at an F1 step while K1 is not measured
   parameter int ACQ_QUIET   = 32,     // decisions at gear 0 with no F1 step that end ACQ
   parameter int F1_GAP      = 8,      // decisions between two F1 steps
-  parameter int RAIL_WAIT   = 64      // decisions at a rail F1 cannot relieve: band search
+  parameter int RAIL_WAIT   = 64,     // decisions at a rail F1 cannot relieve: band search
+  parameter int RAIL_TRIES  = 4       // band searches after rail stops without a lock between
 ) (
   input  logic              clk,
   input  logic              rst_n,
+  input  logic              ring_hold,     // first edge of a reset: the ring keeps running
   input  logic [1:0]        mode,
   input  logic              run,
   input  logic              lms_en,
@@ -41,6 +44,7 @@ module seq #(
   input  logic              near_top,      // integral within 1/8 of the top of the F2:F3 range
   input  logic              near_bot,
   input  logic [2:0]        f1c,           // F1 cells on
+  input  logic [5:0]        band,          // coarse band in use
   input  logic              rail_end,      // integral at a rail, F1 at its end on that side
   input  logic              top_ok,        // an F1 step up lands clear of the bottom zone and
                                            // does not undo a step being measured
@@ -106,7 +110,7 @@ module seq #(
 
   // causes of err_cal raised here; band search raises 1 and 2
   localparam logic [2:0] CAUSE_LMS  = 3'd3,    // LMS gain at a rail
-                         CAUSE_RAIL = 3'd4;    // fine range cannot reach the target, twice
+                         CAUSE_RAIL = 3'd4;    // fine range cannot reach the target
 
   state_t st, nx;
   logic start_pending, cold_pending, meas_pending, lock_valid, first_acq, hold_stopped;
@@ -117,7 +121,9 @@ module seq #(
   logic [5:0] quiet, step_gap;
   logic [6:0] rail_hits;
   logic settled, closed, can_top, can_bot, rail, acq_end, leave_hold;
-  logic f1_step, end_zone, rail_stuck, rail_retry;
+  logic f1_step, end_zone, rail_stuck, rail_hopeless;
+  logic [5:0] rail_band;     // the band left at the last rail stop
+  logic [2:0] rail_tries;    // rail stops since the last lock
   logic from_lock;     // ACQ entered from lock at a rail, no F1 step or slip since
   logic [1:0] slew_n;
 
@@ -132,6 +138,11 @@ module seq #(
   assign f1_step = f1_up || f1_dn;
   assign end_zone = (near_top && f1c == 3'd4) || (near_bot && f1c == 3'd0);
   assign rail_stuck = closed && loop_upd && rail_end && (rail_hits == 7'(RAIL_WAIT - 1));
+  // a repeated search that kept the band it left, or the end band on the side the integral
+  // presses (47 the slowest), cannot help
+  assign rail_hopeless = (rail_tries != 3'd0 &&
+                          (band == rail_band || band == (near_top ? 6'd47 : 6'd0))) ||
+                         (rail_tries >= 3'(RAIL_TRIES));
 
   // next state
   always_comb begin
@@ -151,7 +162,7 @@ module seq #(
         if (!run || cmd_start || mode == M_OPEN)        nx = S_STOP;
         else if (lms_clamp)                             nx = S_FAIL;
         else if (mode == M_HOLD || ref_lost)            nx = S_HOLD;
-        else if (rail_stuck && rail_retry)              nx = S_FAIL;
+        else if (rail_stuck && rail_hopeless)           nx = S_FAIL;
         else if (rail_stuck)                            nx = S_STOP;     // band search again
         else if (st == S_ACQ && acq_end && locked && lock_valid) nx = S_LOCKED;
         else if (st == S_ACQ && acq_end)                nx = S_TRACK;
@@ -197,8 +208,8 @@ module seq #(
       lock_valid <= 1'b0; first_acq <= 1'b0; hold_stopped <= 1'b0; cold <= 1'b0;
       ref_hold <= 1'b0; resync <= 1'b0; slew <= 1'b0; slew_n <= 2'd0; late_q <= 1'b0;
       run_q <= 1'b0; settle <= 4'd0; quiet <= 6'd0; step_gap <= 6'd0;
-      rail_hits <= 7'd0; rail_retry <= 1'b0; from_lock <= 1'b0;
-      dco_en <= 1'b0; oe <= 1'b0; mmd_rst <= 1'b1; mon_en <= 1'b0;
+      rail_hits <= 7'd0; rail_tries <= 3'd0; rail_band <= 6'd0; from_lock <= 1'b0;
+      oe <= 1'b0; mmd_rst <= 1'b1; mon_en <= 1'b0;
     end else begin
       st <= nx;
       run_q <= run;
@@ -248,8 +259,9 @@ module seq #(
       // within 1/8 of it; the integral leaves the rail for a while each time the phase wraps
       if (!closed || !end_zone || pair_changed || rail_stuck) rail_hits <= 7'd0;
       else if (loop_upd && rail_end)                   rail_hits <= rail_hits + 7'd1;
-      if (!run || cmd_start || pair_changed || nx == S_LOCKED) rail_retry <= 1'b0;
-      else if (rail_stuck)                             rail_retry <= 1'b1;
+      if (!run || cmd_start || pair_changed || nx == S_LOCKED) rail_tries <= 3'd0;
+      else if (rail_stuck && rail_tries != 3'd7)       rail_tries <= rail_tries + 3'd1;
+      if (rail_stuck)                                  rail_band <= band;
 
       // F1 step measurement: only from a settled integral
       if (nx != S_ACQ || f1_step || slip || pair_changed) from_lock <= 1'b0;
@@ -271,8 +283,6 @@ module seq #(
       else if (loop_upd && step_gap != 6'd63)          step_gap <= step_gap + 6'd1;
 
       // registered outputs from the next state (glitch-free)
-      dco_en  <= !(nx == S_OFF || nx == S_LOAD || nx == S_OL_LOAD || nx == S_BSEARCH ||
-                   nx == S_FAIL || nx == S_OL_MEAS || hs_nx);
       mmd_rst <= !(nx == S_TRACK || nx == S_LOCKED || nx == S_ACQ || nx == S_OPEN ||
                    (nx == S_HOLD && !hs_nx));
       // oe falls at the edge where locked falls
@@ -281,6 +291,13 @@ module seq #(
                   !losing && !ref_lost && !f1_step && !hs_nx);
       mon_en  <= (nx == S_TRACK || nx == S_LOCKED || nx == S_ACQ || (nx == S_HOLD && !hs_nx));
     end
+  end
+
+  // the ring's enable has no reset of its own: it runs on at the first edge of a reset and
+  // stops at the second (unknown at power-up until then)
+  always_ff @(posedge clk) begin
+    dco_en <= !(nx == S_OFF || nx == S_LOAD || nx == S_OL_LOAD || nx == S_BSEARCH ||
+                nx == S_FAIL || nx == S_OL_MEAS || hs_nx) || (dco_en && ring_hold);
   end
 
   // datapath controls from the present state

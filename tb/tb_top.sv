@@ -89,7 +89,7 @@ module automatic tb_top;
   bit     model_on = 1'b0, dec_q = 1'b0, armed = 1'b0, ring_stuck = 1'b0;
   real    last_err = 0.0, t_cur = 2000.0, t_lastR = 0.0;
   int     seed = 20240611;
-  longint n_dec = 0, n_fdiv = 0, n_ck = 0;
+  longint n_dec = 0, n_fdiv = 0, n_ck = 0, n_ring = 0;
 
   function automatic real period();
     int nb;
@@ -162,6 +162,7 @@ module automatic tb_top;
     while (model_on && dco_en && !ring_stuck) begin
       #((t_ring + t_cur - now_ps()) / 1000.0);
       t_ring = t_ring + t_cur;
+      n_ring++;
       if (fdiv) fdiv = 1'b0;
       if (mmd_rst) begin
         was_rst = 1'b1;
@@ -296,8 +297,10 @@ module automatic tb_top;
 
 
 
-  // X or Z on any output, at both clock edges from the first edge after reset is applied
-  int   x_seen = 0, x_checks = 0;
+  // X or Z on any output, at both clock edges from the first edge after reset is applied;
+  // dco_en from the second rising edge and the coarse codes from the third, when the reset
+  // delay's plain flops have filled
+  int   x_seen = 0, x_checks = 0, x_rises = 0;
   bit   x_armed = 1'b0;
   string x_first = "";
   // any X or Z bit makes the reduction XOR unknown
@@ -305,13 +308,15 @@ module automatic tb_top;
     return (^v) === 1'bx;
   endfunction
 
+  always @(posedge clk) x_rises++;
   always @(clk) begin
     #0.2;
     if (x_armed) begin
       string where;
       x_checks++;
-      where = {xz({dco_en, oe, mmd_rst, p}) ? "dco_en/oe/mmd_rst/p " : "",
-               xz({cdis, s1, s2}) ? "coarse " : "", xz({f1, f2, f3}) ? "fine " : "",
+      where = {xz({oe, mmd_rst, p}) ? "oe/mmd_rst/p " : "",
+               (x_rises >= 2 && xz(dco_en)) ? "dco_en " : "",
+               (x_rises >= 3 && xz({cdis, s1, s2})) ? "coarse " : "", xz({f1, f2, f3}) ? "fine " : "",
                xz({dsel1, dsel2, dcap, dtc_code}) ? "dtc " : "",
                xz({locked, state, int_sat}) ? "status " : "",
                xz({w_word, g_gain, acc_res}) ? "debug " : "",
@@ -345,7 +350,7 @@ module automatic tb_top;
   always @(posedge clk) en_before = dco_en | oe;      // before the edge's updates
   always @(cdis or s1 or s2) begin
     #0.5;
-    if (rst_n && (dco_en || oe || en_before)) coarse_bad++;
+    if (dco_en || oe || en_before) coarse_bad++;
   end
 
   // oe rising without lock outside open loop and hold
@@ -642,6 +647,100 @@ module automatic tb_top;
                        nn, oe_pre, gear_acq, bs_n, n, limit, dut.band, popcount(64'(f1)), w_word[23:8], m, r));
   endtask
 
+
+  // ------------------------------------------------------------------ drift after lock
+  // lock at 9.375 (band 24, lock point W 140.4), then the ring's period ramped linearly by
+  // ppm_end over ramp_n cycles and held there, run_n cycles in all from the ramp's start, then
+  // up to 6000 more for lock. oe must be low in every cycle whose detector error exceeds 100 ps
+  // (the error read 2 ns after the edge, as everywhere in this bench), and FAIL never comes
+  task automatic ramp_case(input string name, input string what, input real ppm_end,
+                           input int ramp_n, input int run_n);
+    int n, oe_bad0, oe_big, oe_low, searches, losses, f1_steps, fail_seen, k_back, k_end;
+    int band0, f1_q;
+    int bands[$];
+    bit bs_q, lk_q;
+    real err_oe, err_max, m, r;
+    string band_list, lock_text;
+    case_begin(name);
+    reset_dut();
+    model_setup(9.375, 140.4);
+    start_loop(1, 9, 24576, 138, 16000, 1'b0, 2);
+    wait_lock(4000, n, oe_bad0);
+    check(n >= 0, "no lock at 9.375");
+    cycles(200);
+    band0 = dut.band; f1_q = popcount(64'(f1));
+    oe_big = 0; oe_low = 0; searches = 0; losses = 0; f1_steps = 0; fail_seen = 0;
+    k_back = -1; err_oe = 0.0; err_max = 0.0; bs_q = 1'b0; lk_q = 1'b1; k_end = -1;
+    bands.push_back(band0);
+    for (int i = 0; i < run_n + 6000; i++) begin
+      ppm = (i < ramp_n) ? ppm_end * (i + 1) / ramp_n : ppm_end;
+      @(posedge clk); #2;
+      if (oe && $abs(last_err) > 100.0) oe_big++;
+      if (oe && $abs(last_err) > err_oe) err_oe = $abs(last_err);
+      if (dco_en && $abs(last_err) > err_max) err_max = $abs(last_err);
+      oe_low += !oe;
+      if (state == 4'(S_BSEARCH) && !bs_q) searches++;
+      bs_q = (state == 4'(S_BSEARCH));
+      if (!locked && lk_q) losses++;
+      lk_q = locked;
+      if (popcount(64'(f1)) != f1_q) begin f1_steps++; f1_q = popcount(64'(f1)); end
+      if (dut.band != bands[$] && (state == 4'(S_ACQ) || state == 4'(S_TRACK) ||
+                                   state == 4'(S_LOCKED))) bands.push_back(dut.band);
+      fail_seen |= (state == 4'(S_FAIL));
+      if (locked && state == 4'(S_LOCKED)) begin
+        if (k_back < 0) k_back = i;
+      end else begin
+        k_back = -1;
+      end
+      if (i >= run_n && k_back >= 0 && i - k_back >= 300) begin k_end = i; break; end
+    end
+    err_stats(300, m, r);
+    band_list = "";
+    lock_text = "lock kept";
+    if (losses > 0) lock_text = $sformatf("last lock from cycle %0d of the run", k_back);
+    foreach (bands[j]) band_list = {band_list, (j == 0) ? "" : ">", $sformatf("%0d", bands[j])};
+    check(fail_seen == 0, "FAIL reached");
+    check(oe_big == 0, $sformatf("oe high in %0d cycles with the error above 100 ps (largest %0.1f ps)",
+                                 oe_big, err_oe));
+    check(k_end >= 0 && locked && oe && state == 4'(S_LOCKED),
+          $sformatf("not locked at the end (state %0d, locked %0d)", state, locked));
+    check($abs(m) < 10.0, $sformatf("error mean %0.2f ps after", m));
+    case_end($sformatf("%s: period %0.0f ppm over %0d cycles (%0.0f us), run %0d cycles (%0.0f us): bands %s, %0d band search(es), %0d F1 step(s), %0d lock loss(es), oe low %0d cycles; largest error %0.1f ps with the ring running, %0.1f ps with oe high (bound 100), oe high above 100 ps in %0d cycles; %s; error mean %0.2f rms %0.2f ps after",
+                       what, ppm_end, ramp_n, ramp_n * 0.02, run_n, run_n * 0.02, band_list,
+                       searches, f1_steps, losses, oe_low, err_max, err_oe, oe_big, lock_text,
+                       m, r));
+    ppm = 0.0;
+  endtask
+
+  // ------------------------------------------------------------------ reset in lock
+  // rst_n low at t0 = R_0 + 1 ns for `width` ns: oe falls at once, the ring runs to R_2, the
+  // coarse codes change at R_3 or later, nothing unknown after R_2 (coarse after R_3)
+  task automatic reset_lock_part(input real width, output real t_oe, output real t_en,
+                                 output real t_coarse, output longint ring_edges,
+                                 output int xz_after);
+    real t0;
+    longint ring0;
+    logic [46:0] cd0;
+    cd0 = cdis;
+    @(posedge clk); #1;
+    t0 = now_ps();
+    ring0 = n_ring;
+    rst_n = 1'b0;
+    #0.01;
+    t_oe = -1.0; t_en = -1.0; t_coarse = -1.0; xz_after = 0;
+    for (int i = 0; i < 1400; i++) begin                     // 140 ns in 0.1 ns steps
+      if (t_oe < 0 && oe === 1'b0) t_oe = now_ps() - t0;
+      if (t_en < 0 && dco_en === 1'b0) begin t_en = now_ps() - t0; ring_edges = n_ring - ring0; end
+      if (t_coarse < 0 && cdis !== cd0) t_coarse = now_ps() - t0;
+      if (now_ps() - t0 >= width && rst_n === 1'b0) rst_n = 1'b1;
+      if (now_ps() - t0 > 40000.0 && xz({dco_en, oe, mmd_rst, p, f1, f2, f3, locked, state}))
+        xz_after++;
+      if (now_ps() - t0 > 60000.0 && xz({cdis, s1, s2})) xz_after++;
+      #0.1;
+    end
+    rst_n = 1'b1;
+  endtask
+
   // =====================================================================================
   initial begin : main
     int d, n_lock, oe_bad, errs, cnt, cnt2, s;
@@ -669,7 +768,7 @@ module automatic tb_top;
       reg_write(A_CTRL, 1 | CTRL_RUN);
       check(x_seen == 0, $sformatf("%0d checks with X or Z, first %s", x_seen, x_first));
       check(locked, "no lock within 700 cycles of the cold start");
-      case_end($sformatf("%0d checks at both clock edges (reset, band search, acquisition, lock; every register on both pages): X or Z in %0d",
+      case_end($sformatf("%0d checks at both clock edges (reset, band search, acquisition, lock; every register on both pages): X or Z in %0d; every output from the first edge with reset applied, except dco_en from the second and the coarse codes from the third (the reset delay's plain flops fill)",
                          x_checks, x_seen));
     end
 
@@ -1724,6 +1823,60 @@ module automatic tb_top;
         case_end($sformatf("ACQ entered from LOCKED near the rail, F1 %0d: a missing reference edge drops locked and oe at the same edge %0d cycles later, before any F1 step, slip and lock_lost in STATUS; HOLD: the same, %0d cycles later, hold and ring kept; lock %0d cycles after leaving hold",
                            f1_0, k_fall, kf, k_back));
       end
+    end
+
+    // ---- droop_5pct_100us, droop_5pct_1ms, rise_5pct_100us: the supply 90 mV (5 %) down or
+    // up after lock; at -866 ppm/mV the ring's period moves +77940 ppm down and -77940 ppm up.
+    // A droop needs faster bands, and the rail watchdog's band searches must not end in FAIL
+    // while the target stays reachable ----
+    ramp_case("droop_5pct_100us", "supply -90 mV", 77940.0, 5000, 7000);
+    ramp_case("droop_5pct_1ms", "supply -90 mV", 77940.0, 50000, 52000);
+    ramp_case("rise_5pct_100us", "supply +90 mV", -77940.0, 5000, 7000);
+
+    // ---- drift_temp_up, drift_temp_down: the period drifting 1 % a millisecond after lock for
+    // 1.5 ms (15000 ppm), past a rail zone of the F2:F3 range (about 1 % from its middle) ----
+    ramp_case("drift_temp_up", "period +1 %/ms", 15000.0, 75000, 75000);
+    ramp_case("drift_temp_down", "period -1 %/ms", -15000.0, 75000, 75000);
+
+    // ---- reset_in_lock: rst_n low 100 ns in LOCKED: oe falls at once, the ring runs two more
+    // reference cycles, the coarse codes clear a whole cycle after dco_en falls, no X after the
+    // delay, and the loop locks again; then a 5 ns pulse between two edges: the ring still runs
+    // to the second edge, the coarse codes are kept ----
+    case_begin("reset_in_lock");
+    begin
+      real t_oe[2], t_en[2], t_cd[2];
+      longint edges[2];
+      int xz_n[2], n, cb0, band_after;
+      cb0 = coarse_bad;
+      reset_dut();
+      model_setup(9.375, 140.4);
+      start_loop(1, 9, 24576, 138, 16000, 1'b0, 2);
+      wait_lock(4000, n, oe_bad);
+      check(n >= 0, "no lock at 9.375");
+      cycles(200);
+      check(oe && dco_en && dut.band == 24, "not locked in band 24 with oe high");
+      reset_lock_part(100000.0, t_oe[0], t_en[0], t_cd[0], edges[0], xz_n[0]);
+      band_after = dut.band;
+      check(t_oe[0] >= 0.0 && t_oe[0] <= 10.0, $sformatf("100 ns reset: oe fell %0.2f ns after rst_n", t_oe[0] / 1000.0));
+      check(t_en[0] > 38000.0 && t_en[0] < 40000.0,
+            $sformatf("100 ns reset: dco_en fell %0.2f ns after rst_n, want at R_2 (39 ns)", t_en[0] / 1000.0));
+      check(t_cd[0] >= t_en[0] + 20000.0 - 1.0 && cdis == '1 && band_after == 0,
+            $sformatf("100 ns reset: coarse codes changed %0.2f ns after rst_n (band %0d), want a whole cycle after dco_en fell", t_cd[0] / 1000.0, band_after));
+      check(xz_n[0] == 0, $sformatf("100 ns reset: X or Z in %0d samples after the delay", xz_n[0]));
+      start_loop(1, 9, 24576, 138, 16000, 1'b0, 2);
+      wait_lock(4000, n, oe_bad);
+      check(n >= 0 && oe_bad == 0, $sformatf("no lock after the reset (%0d), oe early %0d", n, oe_bad));
+      cycles(200);
+      reset_lock_part(5000.0, t_oe[1], t_en[1], t_cd[1], edges[1], xz_n[1]);
+      check(t_oe[1] >= 0.0 && t_oe[1] <= 10.0, $sformatf("5 ns pulse: oe fell %0.2f ns after rst_n", t_oe[1] / 1000.0));
+      check(t_en[1] > 38000.0 && t_en[1] < 40000.0,
+            $sformatf("5 ns pulse: dco_en fell %0.2f ns after rst_n, want at R_2", t_en[1] / 1000.0));
+      check(t_cd[1] < 0.0 && dut.band == 24, $sformatf("5 ns pulse: coarse codes changed (%0.2f ns, band %0d)", t_cd[1] / 1000.0, dut.band));
+      check(xz_n[1] == 0, $sformatf("5 ns pulse: X or Z in %0d samples", xz_n[1]));
+      check(coarse_bad == cb0, $sformatf("%0d coarse changes with the ring or oe on", coarse_bad - cb0));
+      case_end($sformatf("100 ns reset at R_0 + 1 ns (R_2 39 ns later, R_3 59 ns): oe low %0.2f ns after rst_n, dco_en low %0.2f ns after, %0d ring periods between, coarse codes to band 0 %0.2f ns after, X or Z in %0d samples after the delay, lock again %0d cycles after the next start; 5 ns pulse: oe low %0.2f ns after, dco_en low %0.2f ns after (%0d ring periods), coarse codes kept at band %0d; coarse changes with the ring or oe on %0d",
+                         t_oe[0] / 1000.0, t_en[0] / 1000.0, edges[0], t_cd[0] / 1000.0, xz_n[0], n,
+                         t_oe[1] / 1000.0, t_en[1] / 1000.0, edges[1], dut.band, coarse_bad - cb0));
     end
 
     // ---- no_x_anywhere: the X check kept on over every case above ----

@@ -64,7 +64,7 @@ module automatic tb_units;
 
   dco_map u_dm (
     .clk, .rst_n, .w_up(dm_wup), .w_dn(dm_wdn), .late(dm_late), .w_frac(dm_frac),
-    .k23(dm_k23), .load_coarse(dm_load), .f1_live(dm_f1live), .f1_up(dm_f1up),
+    .k23(dm_k23), .load_coarse(dm_load), .coarse_clear(!rst_n), .f1_live(dm_f1live), .f1_up(dm_f1up),
     .f1_dn(dm_f1dn), .band_in(dm_bandin),
     .f1n_in(dm_f1n), .w_max(dm_wmax), .band(dm_band), .cdis(dm_cdis), .s1(dm_s1),
     .s2(dm_s2), .f1(dm_f1), .f1c(dm_f1c), .f2(dm_f2), .f3(dm_f3), .f2_count(dm_c2),
@@ -137,7 +137,7 @@ module automatic tb_units;
   bit          bs_dead = 0;
 
   band_search u_bs (
-    .clk, .rst_n, .clk2(bs_clk2), .start(bs_start), .measure(bs_meas), .abort(bs_abort),
+    .clk, .rst_n, .ring_hold(1'b0), .clk2(bs_clk2), .start(bs_start), .measure(bs_meas), .abort(bs_abort),
     .n_int(bs_nint), .frac(bs_frac), .band_fix(bs_fix), .busy(bs_busy), .done(bs_done),
     .fail(bs_fail), .cause(bs_cause), .band_try(bs_try), .load(bs_load), .dco_en(bs_en),
     .mmd_rst(bs_mrst), .best(bs_best), .count(bs_count)
