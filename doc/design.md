@@ -393,13 +393,56 @@ no slip and no run of equal decisions longer than LOCK_R (`quiet` clears on ever
 of a run beyond LOCK_R). F1 then freezes and tracking starts. An F1 step taken in acquisition
 drops lock and `oe` at that edge: an F1 step other than K1 makes the phase run away, by over
 100 ps a cycle with the true step 45 % above K1; the ring keeps running. An integral within 1/8 of a rail with F1 at its end on
-that side for 64 decisions means the band cannot reach the target: band search runs again,
-and a second such failure without a lock between ends in FAIL with cause 4 (cases
-`commit_9375_to_10`, `rail_watchdog_fail`). In the RTL bench (run of 2026-12-22, its behavioural ring and detector) a start from
+that side for 64 decisions means the band cannot reach the target: band search runs again
+(case `commit_9375_to_10`). A later rail stop without a lock between ends in FAIL with cause 4
+only when the search before it kept the band it left, or the band is the end band on the side
+the integral presses (47 at the top rail, 0 at the bottom), or four searches have run since
+the last lock (case `rail_watchdog_fail`: band 0 twice). Otherwise band search runs again, so a
+supply droop that moves the ring while a search runs still relocks. Four searches cover a 5 %
+supply move, 7.8 % of the period, which is 2.6 of the bench's 3.0 % bands and 1.5 of the ring's
+110 ps coarse steps at tt, with one spare. In the RTL bench (run of 2026-12-22, its behavioural ring and detector) a start from
 reset at N = 9.375 locks 431 cycles (8.6 µs) after RUN, band search included (case
 `lock_from_reset`). It takes as long with the coarse, F1 and F3 steps measured at tt, ss and
 ff, the reset gains, and targets up to half a band from a mid-fine period (case
 `cold_lock_corner_steps`). Most of it is the gear schedule: 7 gears of 32 decisions.
+
+**Drift after lock.** The RTL bench ramps its ring's period linearly after lock at 9.375 in band
+24. A supply step of 90 mV (5 %) at -866 ppm/mV moves the period +77940 ppm down and -77940 ppm
+up. A temperature-like drift of 1 % a millisecond runs 1.5 ms, which takes the integral past a
+rail zone of the F2:F3 range (about 1 % from its middle) but not past a band. Each case counts
+every cycle with `oe` high and the detector error above 100 ps, and must end locked without
+FAIL. RTL bench on 26a13b8 (2026-12-24):
+
+| case | period ramp | bands | searches | F1 steps | largest error with `oe` high | end |
+|---|---|---|---|---|---|---|
+| `droop_5pct_100us` | +77940 ppm in 100 µs | 24, 23, 22 | 2 | 7 | 58.3 ps | locked from cycle 5474 |
+| `droop_5pct_1ms` | +77940 ppm in 1 ms | 24, 23, 22 | 2 | 7 | 50.8 ps | locked from cycle 50372 |
+| `rise_5pct_100us` | -77940 ppm in 100 µs | 24, 26 | 1 | 6 | 72.6 ps | locked from cycle 5119 |
+| `drift_temp_up` | +15000 ppm in 1.5 ms | 24 | 0 | 1 | 52.2 ps | locked from cycle 52495 |
+| `drift_temp_down` | -15000 ppm in 1.5 ms | 24 | 0 | 1 | 51.8 ps | locked from cycle 47684 |
+
+`oe` was never high with the error above 100 ps. These are the logic's half of the drift: the
+ring's own tables at both ends of a supply or temperature ramp are not measured yet.
+
+**Reset order.** `rst_n` is asynchronous and active low. It clears `oe` and the rest of the
+logic at once, except the ring's enable and the coarse codes. `dco_en` has no reset of its own:
+at the first rising edge of `clk_ref` after `rst_n` falls it keeps its value, and at the second
+it takes the sequencer's, which is 0 in OFF. The coarse codes (`cdis`, `s1`, `s2`) clear to
+band 0 at the third edge, a whole cycle after the ring stopped. So the ring runs while the
+buffer's gate closes on the ring's own edges, and the coarse codes never change in a running
+ring. A flop cleared by `rst_n` and two plain flops behind it on `clk_ref` make the delay. A
+pulse between two edges also keeps the ring to the second edge, and it leaves the coarse codes
+as they were. The term that holds the enable is two gates from that first flop, while the
+sequencer's own enable falls through its state decode, so the flow must keep the first path the
+shorter. At power-up the plain flops are unknown until they fill: `dco_en` is unknown (and with
+it STATUS bit 6) until the second rising edge of `clk_ref` after `rst_n` first falls, and the
+coarse codes until the third, whether or not `rst_n` has risen by then; `oe` is 0 from the
+start. In silicon the ring may therefore run for up to two reference cycles at power-up, with
+unknown codes and `oe` low. The rest of the logic leaves reset at once when `rst_n` rises, as
+before. RTL bench case `reset_in_lock` on 26a13b8 (2026-12-24): `oe` low 0.01 ns after `rst_n`,
+`dco_en` 39.01 ns after (19 ring periods), the coarse codes 59.01 ns after. Case `reset_no_x`
+checks every output from the first edge with reset applied, `dco_en` from the second and the
+coarse codes from the third.
 
 **F1 step measurement.** K1 starts at K12 · K23 F3 LSBs (K12 = 18 F2 steps, the F1 cells
 measure 18.0 to 18.7) and is measured from the loop's own codes (`rtl/f1_cal.sv`). An F1 step
@@ -508,7 +551,7 @@ Read page 1 (CTRL[7] = 1). Other addresses read as on page 0.
 | 6 | [15:0] the DTC gain g now |
 | 7 | [9:0] the last count of band search or of an open-loop measurement |
 | 11 | [9:0] K1, the F1 step in F3 LSBs: K12 · K23 until measured (Logic, F1 step measurement) |
-| 15 | [2:0] the cause of `err_cal`: 1 target outside every band, 2 no count from the ring, 3 LMS gain at a rail, 4 the fine range cannot reach the target after a second band search |
+| 15 | [2:0] the cause of `err_cal`: 1 target outside every band, 2 no count from the ring, 3 LMS gain at a rail, 4 the fine range cannot reach the target: a repeated band search kept the band it left or an end band, or four searches ran without a lock |
 
 Commit check. Only the pair is checked: N_INT must be 8..12, and 12 needs FRAC = 0. An invalid
 pair refuses the whole commit and sets `err_pair`, and the active pair stays. To go from 9.375
@@ -526,7 +569,7 @@ to 12.0, write N_INT = 12, then FRAC = 0, then commit (RTL bench cases `commit_p
 
 | code | state | ring | `oe` |
 |---|---|---|---|
-| 0 | OFF: after reset and after every stop. Leaves on `run` with open loop, a pending start_stored, or a pending cold start (not in hold mode) | stopped | 0 |
+| 0 | OFF: after reset (the ring stops at the reset's second edge) and after every stop. Leaves on `run` with open loop, a pending start_stored, or a pending cold start (not in hold mode) | stopped | 0 |
 | 1 | BSEARCH: band search owns `dco_en` and `mmd_rst`. Done: LOAD. Failed: FAIL | trials | 0 |
 | 2 | LOAD: band and F1 loaded at the edge entering it (from the registers, or after a search the search's band and F1 = 2), then INTEG (or mid-range W) and GAIN | stopped | 0 |
 | 3 | START: divider in reset, then the gear is loaded (GEAR, 7 after a search, 4 after a lost reference) | running | 0 |
@@ -535,13 +578,14 @@ to 12.0, write N_INT = 12, then FRAC = 0, then commit (RTL bench cases `commit_p
 | 6 | HOLD: mode 2, or a lost reference | running, or stopped when entered from BSEARCH | 1 only after a lock with the present band and ratio, and with the reference present |
 | 7 | STOP: one cycle before every stop of a running ring | running | 0 |
 | 8, 9, 10 | OL_LOAD, OL_START, OPEN: open-loop test | stopped, running, running | 1 in OPEN |
-| 11 | ACQ: loop closed, F1 live, slips move the integral. Entered after band search (gear 7), on a ratio or mode commit (gear 7), near a rail or on a slip in TRACK (gear 4). Ends at gear 0 after 32 quiet decisions. Near a rail with F1 at its end for 64 decisions: band search again (then FAIL, cause 4) | running | 1 only if entered from LOCKED, lock holds and F1 has not stepped |
-| 12 | FAIL: a calibration that cannot succeed (target outside every band, no count, LMS gain at a rail, a fine range that cannot reach the target twice). STATUS err_cal and its cause are set. Leaves on `run` = 0 or start_stored | stopped | 0 |
+| 11 | ACQ: loop closed, F1 live, slips move the integral. Entered after band search (gear 7), on a ratio or mode commit (gear 7), near a rail or on a slip in TRACK (gear 4). Ends at gear 0 after 32 quiet decisions. Near a rail with F1 at its end for 64 decisions: band search again, or FAIL with cause 4 when the last search kept the band it left, the band is the end band on that side, or four searches ran without a lock | running | 1 only if entered from LOCKED, lock holds and F1 has not stepped |
+| 12 | FAIL: a calibration that cannot succeed (target outside every band, no count, LMS gain at a rail, a fine range that cannot reach the target from its band, as in ACQ). STATUS err_cal and its cause are set. Leaves on `run` = 0 or start_stored | stopped | 0 |
 | 13 | OL_MEAS: the open-loop count | trial | 0 |
 
 Coarse codes change only while `dco_en` and `oe` have been low for a whole cycle: at the edge
-from OFF into LOAD or OL_LOAD, at each band-search trial, and at the edge from BSEARCH into
-LOAD (RTL bench case `coarse_only_stopped` watches every case). `run` = 0 stops from any state.
+from OFF into LOAD or OL_LOAD, at each band-search trial, at the edge from BSEARCH into LOAD,
+and at the third edge of a reset (RTL bench case `coarse_only_stopped` watches every case,
+resets included). `run` = 0 stops from any state.
 A start_stored command or open-loop mode in a running closed-loop state stops first.
 
 A lost reference forces HOLD from TRACK, LOCKED or ACQ. When it ends, the divider is restarted

@@ -363,6 +363,31 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   ff and tt, 15360 cycles, 2026-12-24). Fix: full steps for the first 2048 updates in lock,
   then quarter steps, full again when lock falls: at ff the windows within 0.041 %, 96.7 % of
   the offset removed in 27.4 µs, spur -53.8 dBc in 5120 cycles (the same runs).
+- **A 5 % supply droop over 100 µs ended in FAIL with the ring stopped** (RTL bench case
+  `droop_5pct_100us` on the logic of f98102a, 2026-12-24). The ring's period rose 77940 ppm
+  (90 mV at -866 ppm/mV) over 5000 cycles after lock in band 24. The integral reached its rail
+  with F1 at its end, band search picked band 23 while the ramp still ran, the integral reached
+  the rail again, and the second rail stop without a lock between ended in FAIL with cause 4,
+  though band 22 reaches the target. Cause: the rail watchdog failed on any second rail stop.
+  Fix: a later rail stop fails only when the search before it kept the band it left, or the
+  band is the end band on the side the integral presses (47 at the top rail, 0 at the bottom),
+  or four searches have run since the last lock. Four, because a 5 % supply move is 7.8 % of the
+  period, 2.6 of the bench's 3.0 % bands (1.5 of the ring's 110 ps steps at tt), and each search
+  lands within half a band of the period at its time. RTL bench on 26a13b8 (2026-12-24): bands
+  24, 23, 22 with two searches, lock from cycle 5474 of the run; the same droop over 1 ms also
+  ends in band 22; `rail_watchdog_fail` still fails with cause 4 (band 0 kept).
+- **A reset in lock changed the coarse codes in the instant the ring stopped** (RTL bench case
+  `reset_in_lock` on the logic of f98102a, 2026-12-24). With `rst_n` pulled low, `oe`,
+  `dco_en` and the coarse codes (band 24 to 0) all changed 0.01 ns after it, with no ring
+  period between. The buffer retimes `oe` on the ring's own edges, so a runt from the selector's
+  change could reach the clock tree. The bench did not see it: its coarse-code watcher skipped
+  every change while `rst_n` was low. Fix: `oe` still clears at once. `dco_en` has no reset of
+  its own and stops at the reset's second reference edge, and the coarse codes clear at the
+  third, from plain flops that sample the reset. The watcher now checks during reset too. RTL
+  bench on 26a13b8: `dco_en` fell 39.01 ns after `rst_n` (19 ring periods), the coarse codes
+  59.01 ns after it. A 5 ns pulse between two edges also keeps the ring running to the second
+  edge. At power-up `dco_en` is unknown until the second edge and the coarse codes until the
+  third (Logic, reset order).
 
 ## Blocks (from the blocks bench's development runs at tt, ss and ff)
 ### Coarse ring (dco_coarse)
