@@ -85,9 +85,14 @@ module model_top (
     wire [95:0] q = {5'd0, cj, cn, dj_fs, tp_fs, g2, mmd_rst, dco_en};
     assign {q2, q1, q0} = q;
 
-    // one line a reference cycle for the bench
-    always @(posedge clk_ref)
-        $display("trace %0.4f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", $realtime,
-                 state, locked, late_b, u_ctrl.g_gain, u_ctrl.dtc_code, u_ctrl.w_word,
-                 band, ones(f1), ones(f2), ones(f3), oe, dco_en);
+    // one line a reference cycle for the bench, from the third edge: dco_en is unknown until
+    // the logic's reset delay has filled (the second edge)
+    integer rises = 0;
+    always @(posedge clk_ref) begin
+        rises = rises + 1;
+        if (rises >= 3)
+            $display("trace %0.4f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", $realtime,
+                     state, locked, late_b, u_ctrl.g_gain, u_ctrl.dtc_code, u_ctrl.w_word,
+                     band, ones(f1), ones(f2), ones(f3), oe, dco_en);
+    end
 endmodule
