@@ -442,7 +442,9 @@ unknown codes and `oe` low. The rest of the logic leaves reset at once when `rst
 before. RTL bench case `reset_in_lock` on 26a13b8 (2026-12-24): `oe` low 0.01 ns after `rst_n`,
 `dco_en` 39.01 ns after (19 ring periods), the coarse codes 59.01 ns after. Case `reset_no_x`
 checks every output from the first edge with reset applied, `dco_en` from the second and the
-coarse codes from the third.
+coarse codes from the third. The model bench's trace starts at the third edge for the same
+reason; at tt it read a lock time of 8.77 µs and a spur of -46.46 dBc with this reset (model
+bench on fb6e1b0, 2026-12-24).
 
 **F1 step measurement.** K1 starts at K12 · K23 F3 LSBs (K12 = 18 F2 steps, the F1 cells
 measure 18.0 to 18.7) and is measured from the loop's own codes (`rtl/f1_cal.sv`). An F1 step
