@@ -86,6 +86,7 @@ module logara_ctrl #(
   logic [9:0]  bs_count;
   logic        bs_busy, bs_done, bs_fail, bs_load, bs_dco_en, bs_mmd_rst;
   logic        ref_lost, ref_lost_s, slip, slip_fast, slip_slow, lms_clamp;
+  logic        lms_fine;      // LMS in quarter steps
   /* verilator lint_on UNUSEDSIGNAL */
   logic        frac_mode;
 
@@ -200,7 +201,8 @@ module logara_ctrl #(
 
   lms #(.GEAR_W(GEAR_W)) u_lms (
     .clk(clk_ref), .rst_n, .load(load_codes), .g_load(gain_reg), .shift(div_run),
-    .upd(lms_upd), .late, .locked(locked_q), .acc, .mu, .gear, .g, .acc_j
+    .upd(lms_upd), .late, .locked(locked_q), .pair_changed, .mode, .acc, .mu, .gear, .g,
+    .acc_j, .fine(lms_fine)
   );
 
   lock_det #(.DRIFT_MAX(DRIFT_MAX)) u_lock (

@@ -112,16 +112,28 @@ module automatic tb_units;
   );
 
   // ---------------- lms ----------------
-  logic        lm_load = 0, lm_shift = 0, lm_upd = 0, lm_late = 0, lm_locked = 0;
+  logic        lm_load = 0, lm_shift = 0, lm_upd = 0, lm_late = 0, lm_locked = 0, lm_pair = 0;
+  logic [1:0]  lm_mode = 2'd1;
   logic [15:0] lm_gload = 0, lm_acc = 0, lm_g, lm_accj;
   logic [7:0]  lm_mu = 8'd4;
   logic [2:0]  lm_gear = 0;
+  logic        lm_fine;
 
   lms #(.GEAR_W(3)) u_lm (
     .clk, .rst_n, .load(lm_load), .g_load(lm_gload), .shift(lm_shift), .upd(lm_upd),
-    .late(lm_late), .locked(lm_locked), .acc(lm_acc), .mu(lm_mu), .gear(lm_gear), .g(lm_g),
-    .acc_j(lm_accj)
+    .late(lm_late), .locked(lm_locked), .pair_changed(lm_pair), .mode(lm_mode), .acc(lm_acc),
+    .mu(lm_mu), .gear(lm_gear), .g(lm_g), .acc_j(lm_accj), .fine(lm_fine)
   );
+
+  // n updates with acc_j above 2^15: up (dir 1), down (dir -1), or alternating from up (dir 0)
+  task automatic lm_run(input int n, input int dir);
+    for (int k = 0; k < n; k++) begin
+      lm_upd = 1;
+      lm_late = (dir < 0) || (dir == 0 && k % 2 == 1);
+      tick();
+    end
+    lm_upd = 0; lm_late = 0;
+  endtask
 
 
   // ---------------- band_search, with a clk2 from a ring of period P0 + 65 ps a band ----------------
@@ -675,17 +687,61 @@ module automatic tb_units;
       lm_mu = 8'd10; lm_acc = 16'd50000; lm_upd = 1; lm_late = 1; tick(4);
       check(lm_g == 16'd0, $sformatf("g = %0d, not clamped at 0", lm_g));
       lm_upd = 0;
-      // in lock: full steps for 2048 updates, then quarter steps; out of lock full again
+      // in lock, moving one way: full steps still after 2048 updates
       lm_gload = 16'd30000; lm_load = 1; tick(); lm_load = 0;
       lm_mu = 8'd4; lm_locked = 1; lm_acc = 16'd50000; lm_late = 0; lm_upd = 1;
       tick(2048);
       check(lm_g == 16'd30000 + 16'd8192, $sformatf("g = %0d after 2048 steps of +4, want 38192", lm_g));
       tick(8);
-      check(lm_g == 16'd38192 + 16'd8, $sformatf("g = %0d after 8 quarter steps of +4, want 38200", lm_g));
-      lm_locked = 0; lm_upd = 0; tick(1); lm_locked = 1; lm_upd = 1; tick(1);
-      check(lm_g == 16'd38204, $sformatf("g = %0d, full steps not back after lock fell", lm_g));
+      check(lm_g == 16'd38192 + 16'd32 && !lm_fine,
+            $sformatf("g = %0d after 8 more steps of +4, want 38224 (fine %0d)", lm_g, lm_fine));
       lm_upd = 0; lm_locked = 0; lm_shift = 0;
-      case_end("22 updates of -4, 4 of +16 at gear 2, clamp at 0; 2048 full steps in lock, then quarter steps, full again after lock falls");
+      case_end("22 updates of -4, 4 of +16 at gear 2, clamp at 0; 2056 full steps one way in lock, none of them quarter");
+    end
+
+    // ---- lms_switch: quarter steps once the net move over 256 updates is within 2 mu; full
+    // again on a lock fall, a commit, a mode change and a load ----
+    case_begin("lms_switch");
+    begin
+      int g0;
+      string det;
+      lm_mu = 8'd4; lm_gear = 0; lm_shift = 1; lm_acc = 16'd50000; lm_locked = 1;
+      lm_gload = 16'd30000; lm_load = 1; tick(); lm_load = 0; tick(1);
+      // net +4 (3 steps up, the 256th up): full steps kept
+      lm_run(252, 0); lm_run(4, 1);
+      check(!lm_fine && lm_g == 16'd30016, $sformatf("net +4: fine %0d, g %0d, want 0, 30016", lm_fine, lm_g));
+      // a window broken by gear 1 starts again at gear 0
+      lm_gear = 3'd1; lm_run(100, 0); lm_gear = 0;
+      lm_run(255, 0);
+      check(!lm_fine, "quarter steps after 255 updates at gear 0");
+      lm_run(1, 1);                                          // net +2, the 256th up
+      check(lm_fine && lm_g == 16'd30024, $sformatf("net +2 at the 256th update: fine %0d, g %0d, want 1, 30024", lm_fine, lm_g));
+      lm_run(8, 1);
+      check(lm_g == 16'd30032, $sformatf("g = %0d after 8 quarter steps of +1, want 30032", lm_g));
+      lm_run(300, -1);                                       // a large move keeps quarter steps
+      check(lm_fine && lm_g == 16'd29732, $sformatf("300 quarter steps down: fine %0d, g %0d, want 1, 29732", lm_fine, lm_g));
+      // each event: full steps, then a window of net +2 or -2 at full steps switches again
+      det = "";
+      for (int e = 0; e < 3; e++) begin
+        if (e == 0) begin lm_locked = 0; tick(); lm_locked = 1; end
+        if (e == 1) begin lm_pair = 1; tick(); lm_pair = 0; end
+        if (e == 2) begin lm_mode = 2'd2; tick(); lm_mode = 2'd1; tick(); end
+        check(!lm_fine, $sformatf("quarter steps kept after event %0d", e));
+        g0 = lm_g;
+        lm_run(252, 0);
+        if (e == 1) begin lm_run(3, -1); lm_run(1, 1); end  // net -2, the 256th up
+        else        begin lm_run(3, 1); lm_run(1, -1); end  // net +2, the 256th down
+        check(lm_fine && lm_g == 16'(g0 + (e == 1 ? -8 : 8)),
+              $sformatf("event %0d: fine %0d, g %0d -> %0d over a window of net %0d full steps", e, lm_fine, g0, lm_g, e == 1 ? -2 : 2));
+        det = {det, $sformatf("%0d>%0d ", g0, lm_g)};
+      end
+      lm_gload = 16'd30000; lm_load = 1; tick(); lm_load = 0;
+      check(!lm_fine, "quarter steps kept after a load");
+      lm_locked = 0; lm_run(256, 0);
+      check(!lm_fine, "quarter steps out of lock");
+      lm_locked = 0; lm_shift = 0; lm_acc = 0;
+      case_end($sformatf("mu 4: net +4 over 256 updates keeps full steps; a window broken by gear 1 restarts; net +2 switches at the 256th update, not the 255th; quarter steps kept over 300 one way; lock fall, commit, mode change each give full steps again, then a window of net +-2 at full steps (g %s) switches; a load gives full steps; none out of lock",
+                         det));
     end
 
 
