@@ -461,6 +461,48 @@ module automatic tb_top;
                        frac, int'(G0), g_init, g_end, e0, e1, n_run + 1000));
   endtask
 
+  // ------------------------------------------------------------------ LMS convergence
+  // from rel times the answer G0 at step mu: the cycle quarter steps begin and the gain then,
+  // the gain over n_quarter cycles in quarter steps after
+  task automatic lms_conv_case(input string name, input int frac, input real rel, input int mu,
+                               input int n_quarter);
+    int   g_init, n_lock, oe_bad, n_switch, g_switch, g_min, g_max, fell, limit;
+    real  nn, e_switch, e_end;
+    nn = 9.0 + frac / 65536.0;
+    limit = 40000;
+    case_begin(name);
+    reset_dut();
+    model_setup(nn, 140.4);
+    g_init = int'(G0 * rel);
+    start_loop(1, 9, frac, 140, g_init, 1'b1, mu);
+    wait_lock(3000, n_lock, oe_bad);
+    check(n_lock >= 0, "no lock within 3000 cycles");
+    n_switch = -1;
+    for (int i = 0; i < limit; i++) begin
+      cycles(1);
+      if (dut.lms_fine) begin n_switch = i; break; end
+    end
+    g_switch = g_gain;
+    e_switch = 100.0 * (g_switch - G0) / G0;
+    check(n_switch >= 0, $sformatf("no quarter steps within %0d cycles of lock (g %0d)", limit, g_switch));
+    check($abs(e_switch) <= 0.3, $sformatf("g %0d at the switch, %0.2f %% off", g_switch, e_switch));
+    g_min = g_gain; g_max = g_gain; fell = 0;
+    for (int i = 0; i < n_quarter; i++) begin
+      cycles(1);
+      fell += !dut.lms_fine;
+      if (g_gain < g_min) g_min = g_gain;
+      if (g_gain > g_max) g_max = g_gain;
+    end
+    e_end = 100.0 * (g_gain - G0) / G0;
+    check(fell == 0, $sformatf("full steps again in %0d of %0d cycles", fell, n_quarter));
+    check(100.0 * (g_max - G0) / G0 <= 0.3 && 100.0 * (g_min - G0) / G0 >= -0.3,
+          $sformatf("g %0d to %0d in quarter steps, beyond 0.3 %%", g_min, g_max));
+    check(locked, "lock lost");
+    case_end($sformatf("FRAC %0d, MU %0d, g0 %0d: from %0d (%0.2f) locked after %0d cycles; quarter steps %0d cycles after lock at g %0d (%+0.3f %%); over %0d cycles in quarter steps g %0d to %0d, %0d at the end (%+0.3f %%)",
+                       frac, mu, int'(G0), g_init, rel, n_lock, n_switch, g_switch, e_switch,
+                       n_quarter, g_min, g_max, g_gain, e_end));
+  endtask
+
   // ------------------------------------------------------------------ large F1 step
   // lock at 9.375 (W 60), then the true F1 step 45 % above K1 (the present period kept), and a
   // drift of 1 ppm a cycle until the lock point at F1 1 is w1_end: F1 steps 2 -> 1 in ACQ
@@ -1772,6 +1814,16 @@ module automatic tb_top;
     lms_case("lms_24576_low",  24576, 0.97, 6000);
     lms_case("lms_1024_high",  1024,  1.03, 6000);
     lms_case("lms_1024_low",   1024,  0.97, 6000);
+
+    // ---- LMS from the converter's corner spread, 0.76 and 1.32 times the answer ----
+    lms_conv_case("lms_conv_24576_076_mu1", 24576, 0.76, 1, 8000);
+    lms_conv_case("lms_conv_24576_132_mu1", 24576, 1.32, 1, 8000);
+    lms_conv_case("lms_conv_24576_076_mu2", 24576, 0.76, 2, 8000);
+    lms_conv_case("lms_conv_24576_132_mu2", 24576, 1.32, 2, 8000);
+    lms_conv_case("lms_conv_1024_076_mu1",  1024,  0.76, 1, 8000);
+    lms_conv_case("lms_conv_1024_132_mu1",  1024,  1.32, 1, 8000);
+    lms_conv_case("lms_conv_1024_076_mu2",  1024,  0.76, 2, 8000);
+    lms_conv_case("lms_conv_1024_132_mu2",  1024,  1.32, 2, 8000);
 
     done();
     $finish(0);
