@@ -29,7 +29,7 @@ HOLD_MIN = 16                     # a lock must hold at least this many cycles t
 TMAX = 2e-9                       # the step follows the reference and the edges (dco.va bounds it there)
 FIT_TMAX = 20e-12                 # the fit's ring runs
 G_DRIFT_MAX = 1e-3                # LMS converged: the windows' gain means within 0.1 % of the last
-LMS_START = 1.05                  # the spur run's converter gain, against the fitted one
+LMS_STARTS = {"high": 1.05, "low": 0.95}     # the spur runs' converter gains, against the fitted one
 LMS_NEAR = 0.2                    # converged: within this share of the start's offset from the end
 SAMPLE_AFTER = 1e-12 + 1e-16       # the decision bridge's delay, and 0.1 fs
 SIGN_FLOOR = 0.05e-12             # decisions judged against the phase beyond this error
@@ -633,6 +633,19 @@ def spur_run(ctx: Ctx, f: Fit, s: Start, g_fit: float, name: str = "spur",
     return out
 
 
+def worse_start(runs: dict[str, dict[str, float]]) -> dict[str, float]:
+    """The rows' figures over the spur runs of every start: the lowest share of its offset that
+    LMS removed and the highest spur, so that no start hides behind another."""
+    if not runs:
+        raise ValueError("no spur run to judge")
+    for tag, r in runs.items():
+        for key in ("spur_lms_removed_pct", "spur_dbc"):
+            if not math.isfinite(r.get(key, math.nan)):
+                raise ValueError(f"start {tag}: no finite {key}")
+    return {"spur_lms_removed_pct": min(r["spur_lms_removed_pct"] for r in runs.values()),
+            "spur_dbc": max(r["spur_dbc"] for r in runs.values())}
+
+
 def fit_from_table(table: "loopdeck.Table", pd_offset: float = 0.0, loop_step: bool = False) -> Fit:
     """A Fit from the loop bench's table: its band alone (the next one a nominal 0.1 ns longer,
     never used from stored codes), F1 folded into the band's period, the converter linear.
@@ -695,41 +708,55 @@ def place_start(ctx: Ctx, f: Fit, s: Start, name: str) -> Start:
 
 def run(ctx: Ctx, cold: bool = True) -> dict[str, float]:
     """The model bench at this corner: the fit, lock from reset at 9.375 (band search included),
-    the spur at 9 + 1/64. cold=False (development) starts both runs from stored codes and
-    prints the lock figure as lock_time_stored_us, never as lock from reset. The model has no
-    noise sources yet: every run is deterministic."""
+    the spur at 9 + 1/64 from a converter gain above and one below the fit. cold=False
+    (development) starts every run from stored codes and prints the lock figure as
+    lock_time_stored_us, never as lock from reset. The model has no noise sources yet: every
+    run is deterministic."""
     t0 = time.time()
     drv = drive.measure(ctx)
     f = fit(ctx, drv, REF_PERIOD / (LOCK_RATIO[0] + LOCK_RATIO[1] / 65536))
     figs = dict(f.figs)
     s_lock = settings(f, *LOCK_RATIO, cold=cold)
-    s_spur = settings(f, *SPUR_RATIO, cold=cold)
-    g_fit = float(s_spur.gain)
-    s_spur = replace(s_spur, gain=int(round(LMS_START * g_fit)))
+    s_fit = settings(f, *SPUR_RATIO, cold=cold)
+    g_fit = float(s_fit.gain)
+    starts = {tag: replace(s_fit, gain=int(round(rel * g_fit))) for tag, rel in LMS_STARTS.items()}
+    names = {tag: "spur" if tag == "high" else f"spur_{tag}" for tag in starts}
     with ThreadPoolExecutor(max_workers=2) as pool:
         if not cold:
-            placed = [pool.submit(place_start, ctx, f, s, f"start_{tag}")
-                      for s, tag in ((s_lock, "lock"), (s_spur, "spur"))]
-            s_lock, s_spur = (p.result() for p in placed)
+            placed = {tag: pool.submit(place_start, ctx, f, s, f"start_{names.get(tag, tag)}")
+                      for tag, s in [("lock", s_lock), *starts.items()]}
+            s_lock = placed.pop("lock").result()
+            starts = {tag: p.result() for tag, p in placed.items()}
         fl = pool.submit(lock_run, ctx, f, s_lock)
-        fs = pool.submit(spur_run, ctx, f, s_spur, g_fit)
+        fs = {tag: pool.submit(spur_run, ctx, f, s, g_fit, names[tag]) for tag, s in starts.items()}
         lk = fl.result()
-        try:
-            sp = fs.result()
-        except LmsMoving as err:
-            # no spur after convergence to print: the lock figures stand, the spur rows read
-            # nothing and fail
-            print(f"# model: no spur figure: {err}", flush=True)
-            sp = {"spur_lms_moving_pct" if math.isfinite(err.drift) else "spur_lms_unconverged":
-                  err.drift * 100 if math.isfinite(err.drift) else 1.0, "sec_per_us": 0.0}
+        sp: dict[str, dict[str, float]] = {}
+        for tag, fut in fs.items():
+            try:
+                sp[tag] = fut.result()
+            except LmsMoving as err:
+                # no spur after convergence from this start: the rows read nothing and fail
+                print(f"# model: no spur figure from the start {tag}: {err}", flush=True)
+                figs[f"spur_{tag}_lms_moving_pct" if math.isfinite(err.drift) else f"spur_{tag}_lms_unconverged"] = \
+                    err.drift * 100 if math.isfinite(err.drift) else 1.0
     figs["cold_start"] = float(cold)
     if not cold:
         lk["lock_time_stored_us"] = lk.pop("lock_time_us")
     figs.update({(k if k.startswith("lock") or k == "band_search_us" else "lock_" + k): v for k, v in lk.items()})
-    figs.update({(k if k.startswith("spur") else "spur_" + k): v for k, v in sp.items()})
-    figs["sec_per_us"] = max(lk["sec_per_us"], sp["sec_per_us"])
+    for tag, out in sp.items():
+        figs.update({f"spur_{tag}_" + k.removeprefix("spur_"): v for k, v in out.items()})
+        print(f"# model: spur run from {LMS_STARTS[tag]:.2f} of the fit: converged "
+              f"{out['spur_lms_converge_us']:.2f} us after reset, end gain {out['spur_lms_gain_err_pct']:+.3f} % "
+              f"from the fit, {out['spur_lms_removed_pct']:.1f} % of the offset removed, spur "
+              f"{out['spur_dbc']:.1f} dBc", flush=True)
+    if len(sp) == len(starts):
+        figs.update(worse_start(sp))
+    figs["spur_gain_fit"] = g_fit
+    figs["sec_per_us"] = max([lk["sec_per_us"]] + [out["sec_per_us"] for out in sp.values()])
     figs["lock_ngspice_cpu_s"] = loopdeck.deck_cpu(["lock", "start_lock"])
-    figs["spur_ngspice_cpu_s"] = loopdeck.deck_cpu(["spur", "spur_long", "start_spur"])
+    for tag, name in names.items():
+        figs[f"spur_{tag}_ngspice_cpu_s"] = loopdeck.deck_cpu([name, name + "_long", "start_" + name])
+    figs["spur_ngspice_cpu_s"] = sum(figs[f"spur_{tag}_ngspice_cpu_s"] for tag in names)
     figs["seconds"] = time.time() - t0
     return figs
 

@@ -1,9 +1,11 @@
-"""The model run with LMS off: the converter gain stays where it started (row lms_converged)."""
+"""The model run with LMS off: the converter gain stays where it started (row lms_converged);
+the rows' figures over the spur runs' starts."""
 from __future__ import annotations
 
 from dataclasses import replace
 
 import numpy as np
+import pytest
 
 from logara import model
 from logara.spice import Ctx
@@ -29,16 +31,37 @@ def _ctx(tmp_path) -> Ctx:
     return Ctx(header=header, netlist=netlist, dir=tmp_path, corner="tt", vdd=1.8, temp=27.0, seed="")
 
 
-def test_gain_stays_with_lms_off(tmp_path):
-    """From stored codes with the gain 5 % above the fit and the LMS bit off: the gain stays
-    where it started, so the convergence figure fails its row."""
+@pytest.mark.parametrize("tag", sorted(model.LMS_STARTS))
+def test_gain_stays_with_lms_off(tmp_path, tag):
+    """From stored codes with the gain 5 % above or below the fit and the LMS bit off: the gain
+    stays where it started, so the convergence figure fails its row."""
     f = _fit()
     s = model.settings(f, *model.SPUR_RATIO, cold=False)
     g_fit = float(s.gain)
-    s = replace(s, gain=int(round(model.LMS_START * g_fit)), lms=False)
+    s = replace(s, gain=int(round(model.LMS_STARTS[tag] * g_fit)), lms=False)
     res = model.run_model(_ctx(tmp_path), f, s, 400, "lms")
     tr = res["trace"]
     g_end = float(tr["g"][-1])
     out = model.lms_convergence(tr, s.gain, g_fit, g_end, res["t_rel"])
     assert g_end == s.gain
     assert out["lms_removed_pct"] < LMS_CONVERGED_MIN and out["lms_converge_us"] == -1.0
+
+
+def test_starts_above_and_below_the_fit():
+    assert model.LMS_STARTS["high"] > 1.0 > model.LMS_STARTS["low"]
+
+
+def test_worse_start_takes_each_rows_worse_figure():
+    """The lower removed share and the higher spur, each from whichever start gave it."""
+    runs = {"high": {"spur_lms_removed_pct": 92.5, "spur_dbc": -48.1},
+            "low": {"spur_lms_removed_pct": 96.0, "spur_dbc": -46.5}}
+    assert model.worse_start(runs) == {"spur_lms_removed_pct": 92.5, "spur_dbc": -46.5}
+    # a start that moved nothing fails the row whatever the other did
+    runs["low"]["spur_lms_removed_pct"] = 0.0
+    assert model.worse_start(runs)["spur_lms_removed_pct"] == 0.0
+    with pytest.raises(ValueError):
+        model.worse_start({})
+    with pytest.raises(ValueError):
+        model.worse_start({"high": {"spur_lms_removed_pct": 90.0, "spur_dbc": float("nan")}})
+    with pytest.raises(ValueError):
+        model.worse_start({"low": {"spur_dbc": -50.0}})
