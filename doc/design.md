@@ -356,7 +356,7 @@ nodes, `clk2` at index 24 and `fdiv` at 25 (`logara/ctrl_ports.py`).
 | `dco_map` | W to the F2/F3 thermometer codes. F2:F3 are joined by K23 and a first-order ΣΔ puts W's fraction onto F3. Band to `cdis`, `s1`, `s2`. F1 count, stepped in acquisition |
 | `frac_acc` | 16-bit first-order accumulator. `p` carries the next cycle's carry |
 | `dtc_map` | code = clamp((g·acc >> 20) + DTC_OFFSET, 0, 2303), launched on the falling edge |
-| `lms` | sign-sign trim of the DTC gain g, each decision paired with the residue that coded its edge; steps of MU << gear, and MU/4 after 2048 updates in lock |
+| `lms` | sign-sign trim of the DTC gain g, each decision paired with the residue that coded its edge; steps of MU << gear, and MU/4 once the net move over a window of 256 updates in lock at gear 0 is within 2·MU, full again on a lock fall, a commit, a mode change or a load. From 0.76 and 1.32 times the answer at MU 1 and 2, quarter steps began within 0.13 % of it at 9.375 and 0.33 % at 9 + 1/64 (seven of eight within 0.3 %, `lms_conv_1024_132_mu1` a listed miss at +0.331 %), and stayed within 0.19 % over the 8000 cycles after (RTL bench cases `lms_conv_*`, 4b5f7ce, 2026-12-24) |
 | `lock_det` | lock over a window of decisions. Lock is lost on a saturated integral, a counted slip or a run of 4 × LOCK_R equal decisions with the loop closed (not in hold, nor in the slew after it); `oe` falls at the same edge |
 | `ref_mon` | reference edges counted in each divider cycle: a lost reference, and cycle slips with their direction |
 | `f1_cal` | K1, the F1 step in F3 LSBs, measured from the integral's move after an F1 step taken from lock |
@@ -579,14 +579,20 @@ own corner on transistors and runs the whole PLL from reset with the RTL in the 
   lock flag rising and holding to the end and the timing error staying within 50 ps, with no
   cycle slip after it. `spur_dbc` at N = 9 + 1/64 (FRAC 1024): 5120 reference cycles from
   reset with the converter gain started 5 % above the fitted 16·T/LSB and LMS at MU 4 (steps of
-  MU << gear, and MU/4 after 2048 updates in lock), then the
+  MU << gear, MU/4 once its net move over 256 updates is within 2·MU), run again from 5 %
+  below; for each start the
   worst harmonic of 781.25 kHz in the phase over the last three windows of 512 cycles (bins of
   97.7 kHz, eight between harmonics), once the LMS gain has come within a fifth of its start's
   offset from where it ends before those windows begin and its window means lie within 0.1 %
   of the last; a run whose gain still moves is made again at 15360 cycles. Beside it: the time
   from reset to that convergence (`spur_lms_converge_us`), the end gain against the fit
   (`spur_lms_gain_err_pct`) and the share of the start's offset LMS removed
-  (`spur_lms_removed_pct`, the project's row `lms_converged`: at least 75 %). A model run with
+  (`spur_lms_removed_pct`, the project's row `lms_converged`: at least 75 %), each printed per
+  start (`spur_high_*`, `spur_low_*`); the rows read the lower removed share and the higher
+  spur of the two. At tt both starts needed the 15360-cycle run: the switch came 0.4 % and 1 %
+  short of where the gain ends and quarter steps closed the rest in about 10000 cycles (92.3 /
+  92.2 % removed, spur -46.2 / -46.4 dBc from above / below, 2387 s of CPU for the bench; model
+  bench at tt on 4b5f7ce, 2026-12-24). A model run with
   the LMS bit off keeps its gain, and so fails that row (`tests/test_model_lms.py`). No noise
   source is in the model yet, so its runs are deterministic.
 

@@ -330,6 +330,16 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   the window means 0.27 % apart, against 0.1 %), so the spur run would be made again at 15360
   cycles. Fix: MU 4, as the benches write the register: converged in 21.7 µs at tt, 95.9 % of
   the offset removed, spur -50.4 dBc (model bench at tt on the tree of e75207f, 2026-12-23).
+- **LMS dropped to quarter steps by count, far from its answer.** After 2048 updates in lock it
+  took quarter steps whatever its error; started 0.76 or 1.32 times its answer (the converter's
+  LSB over the corners) at MU 1, the gain was 9.6 % and 18.1 % off at the switch at 9.375 and
+  still 5.7 % off 8000 cycles later (the `lms_conv_*` cases on the old rule, scratch run,
+  2026-12-24; five of eight failed). Cause: the switch knew nothing of convergence. Fix: quarter
+  steps once the net move over a window of 256 updates in lock is within 2·MU, full steps
+  again on a lock fall, a commit, a mode change or a load. Left: at 9 + 1/64 the loop follows
+  most of the 64-cycle pattern, so the gain's pull near its answer is weak and the switch can
+  come 0.3 % off in the RTL bench (one listed case at +0.331 %) and 0.4 to 1 % off in the model
+  bench, whose spur runs then need 15360 cycles (see the design, Model).
 - **An F1 step 45 % larger than the logic's, near a rail, makes F1 hunt** (RTL bench case
   `f1_step_large_near_rail`, 2026-12-23): the step is wider than the gap between the two
   near-rail zones, so each F1 step lands in the other zone; once the error reaches half a
