@@ -356,7 +356,7 @@ nodes, `clk2` at index 24 and `fdiv` at 25 (`logara/ctrl_ports.py`).
 | `dco_map` | W to the F2/F3 thermometer codes. F2:F3 are joined by K23 and a first-order ΣΔ puts W's fraction onto F3. Band to `cdis`, `s1`, `s2`. F1 count, stepped in acquisition |
 | `frac_acc` | 16-bit first-order accumulator. `p` carries the next cycle's carry |
 | `dtc_map` | code = clamp((g·acc >> 20) + DTC_OFFSET, 0, 2303), launched on the falling edge |
-| `lms` | sign-sign trim of the DTC gain g, each decision paired with the residue that coded its edge; steps of MU << gear, and MU/4 once the net move over a window of 256 updates in lock at gear 0 is within 2·MU, full again on a lock fall, a commit, a mode change or a load. From 0.76 and 1.32 times the answer at MU 1 and 2, quarter steps began within 0.13 % of it at 9.375 and 0.33 % at 9 + 1/64 (seven of eight within 0.3 %, `lms_conv_1024_132_mu1` a listed miss at +0.331 %), and stayed within 0.19 % over the 8000 cycles after (RTL bench cases `lms_conv_*`, 4b5f7ce, 2026-12-24) |
+| `lms` | sign-sign trim of the DTC gain g, each decision paired with the residue that coded its edge; steps of MU << gear, and MU/4 once the net move over a window of 256 updates in lock at gear 0 is within 2·MU, full again on a lock fall, a commit, a mode change or a load. From 0.76 and 1.32 times the answer at MU 1 and 2, quarter steps began within 0.10 % of it at 9.375 and within 0.23 % at 9 + 1/64 in three of four runs, and the gain stayed within 0.24 % over the 8000 cycles after; `lms_conv_1024_132_mu1` is a listed miss, switching at +0.331 % (RTL bench cases `lms_conv_*`, 445ee5f, 2026-12-24) |
 | `lock_det` | lock over a window of decisions. Lock is lost on a saturated integral, a counted slip or a run of 4 × LOCK_R equal decisions with the loop closed (not in hold, nor in the slew after it); `oe` falls at the same edge |
 | `ref_mon` | reference edges counted in each divider cycle: a lost reference, and cycle slips with their direction |
 | `f1_cal` | K1, the F1 step in F3 LSBs, measured from the integral's move after an F1 step taken from lock |
@@ -592,7 +592,7 @@ own corner on transistors and runs the whole PLL from reset with the RTL in the 
   spur of the two. At tt both starts needed the 15360-cycle run: the switch came 0.4 % and 1 %
   short of where the gain ends and quarter steps closed the rest in about 10000 cycles (92.3 /
   92.2 % removed, spur -46.2 / -46.4 dBc from above / below, 2387 s of CPU for the bench; model
-  bench at tt on 4b5f7ce, 2026-12-24). A model run with
+  bench at tt on f3de756, 2026-12-24). A model run with
   the LMS bit off keeps its gain, and so fails that row (`tests/test_model_lms.py`). No noise
   source is in the model yet, so its runs are deterministic.
 
