@@ -285,10 +285,12 @@ module seq #(
   end
 
   // the ring's enable has no reset of its own: it runs on at the first edge of a reset and
-  // stops at the second (unknown at power-up until then)
+  // stops at the second (unknown at power-up until then). FAIL from a closed state keeps the
+  // ring a cycle more, so oe has fallen before it stops (the buffer closes on ring edges)
   always_ff @(posedge clk) begin
     dco_en <= !(nx == S_OFF || nx == S_LOAD || nx == S_OL_LOAD || nx == S_BSEARCH ||
-                nx == S_FAIL || nx == S_OL_MEAS || hs_nx) || (dco_en && ring_hold);
+                nx == S_FAIL || nx == S_OL_MEAS || hs_nx) || (dco_en && ring_hold) ||
+              (nx == S_FAIL && closed);
   end
 
   // datapath controls from the present state

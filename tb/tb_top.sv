@@ -359,6 +359,13 @@ module automatic tb_top;
     if (dco_en || oe || en_before) coarse_bad++;
   end
 
+  // the ring stops only with oe already low before that edge: the buffer closes its gate on
+  // the ring's own edges, so oe falling at the edge that stops the ring leaves clk_out high
+  int   stop_with_oe = 0;
+  logic oe_before = 1'b0;
+  always @(posedge clk) oe_before = oe;               // before the edge's updates
+  always @(negedge dco_en) if (oe_before === 1'b1) stop_with_oe++;
+
   // oe rising without lock outside open loop and hold
   int   oe_unlocked = 0;
   always @(posedge oe) begin
@@ -2396,6 +2403,41 @@ module automatic tb_top;
     lms_conv_case("lms_conv_1024_132_mu1",  1024,  1.32, 1, 8000);
     lms_conv_case("lms_conv_1024_076_mu2",  1024,  0.76, 2, 8000);
     lms_conv_case("lms_conv_1024_132_mu2",  1024,  1.32, 2, 8000);
+
+    // ---- lms_clamp_locked: lock with the gain right, then the converter's LSB made small so
+    // that the gain wanted is 90000 > 65535: FAIL from a closed state with oe high, the ring
+    // stopping only after oe has fallen ----
+    case_begin("lms_clamp_locked");
+    begin
+      int n, n_lock, oe_bad, st_before, oe_before_fail, en_at_fail, en_after, c;
+      reset_dut();
+      model_setup(9.375, 140.4);
+      start_loop(1, 9, 24576, 138, 16000, 1'b1, 2);
+      wait_lock(4000, n_lock, oe_bad);
+      check(n_lock >= 0, "no lock at 9.375");
+      cycles(200);
+      lsb_dtc = t_target * 16.0 / 90000.0;
+      reg_write(A_MU, 255);
+      n = -1; st_before = -1; oe_before_fail = 0;
+      for (int i = 0; i < 20000; i++) begin
+        st_before = state; oe_before_fail = oe;
+        cycles(1);
+        if (state == 4'(S_FAIL)) begin n = i; break; end
+      end
+      en_at_fail = dco_en;
+      cycles(2);
+      en_after = dco_en;
+      read_p1(P1_CAUSE, c, 1 | CTRL_RUN | CTRL_LMS);
+      check(n >= 0 && c == 3, $sformatf("no FAIL with cause 3 (state %0d, cause %0d)", state, c));
+      check(!oe && !en_after, $sformatf("after FAIL: oe %0d, ring %0d", oe, en_after));
+      case_end($sformatf("FAIL %0d cycles after the change, cause %0d, from state %0d with oe %0d; ring on at the FAIL edge %0d, off two edges later",
+                         n, c, st_before, oe_before_fail, en_at_fail));
+    end
+
+    // ---- stop_after_oe: over every case above ----
+    case_begin("stop_after_oe");
+    check(stop_with_oe == 0, $sformatf("the ring stopped %0d times at the edge where oe fell", stop_with_oe));
+    case_end($sformatf("ring stops with oe high until that edge: %0d", stop_with_oe));
 
     done();
     $finish(0);

@@ -573,3 +573,10 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   K23 = 9 gave errors up to 535 ps with `oe` high. Fix: K23 is applied only at the next load,
   where K1 returns to K12 · K23 (RTL cases `k23_9_in_lock`, `k23_16_in_lock`).
 
+- **An LMS gain at its rail in lock stopped the ring at the edge where `oe` fell** (RTL case
+  `lms_clamp_locked` on 4399233, 2026-12-24: lock at 9.375, then the converter's LSB made small
+  so that the gain wanted is 90000). LOCKED went to FAIL in one edge, and `dco_en` and `oe` are
+  both registered from the next state, so they fell together; the buffer, which closes its gate
+  on the ring's own edges, then keeps `clk_out` high (decks `outbuf_stop`). The bench's new
+  watcher `stop_after_oe` counted it once. Fix: FAIL entered from a closed state keeps the ring
+  running one more cycle; the watcher reads 0 over every case.
