@@ -1,7 +1,7 @@
 Logara: review table
 ====================
 
-This table lists every design-review finding, R1 to R41, and every case of the second review,
+This table lists the design-review findings R1 to R41, R44, R46 to R49 and R53, and every case of the second review,
 S1 to S5. Each row gives the failing case in short, its severity, the fix as built or the
 reason there is none, the test or run that covers it, and that test's last result. A key in
 ``signoff/pending`` means the test is not built yet or its figure is not met, and the reason
@@ -163,10 +163,14 @@ Runs named in the table:
        a slip, counted into the lock detector
      - RTL bench ``phase_step``, ``hold_freezes_codes``, ``hold_exit``, ``hold_before_lock``,
        ``ref_mon_unit``, ``ref_lost``, ``slip``
-     - RTL bench: pass. 0.1 and 1 ns steps keep lock and the ring; reference stopped 5 µs:
-       ``locked`` and ``oe`` low after 80 ns, codes kept, relock from hold after it returns;
-       one missing reference edge: a slip, lock lost and regained. A 5 ns step, a runt as the
-       reference returns and 200 µs of hold at 100 ppm: not written (``review_R9_cases``)
+     - RTL bench on 786044a (2026-12-24): pass. 0.1 and 1 ns steps keep the ring; reference
+       stopped 5 µs: ``locked`` and ``oe`` low at once, codes kept, relock from hold after it
+       returns; one missing reference edge: a slip, lock lost and regained. ``ref_runt_return``
+       (a 1 ns runt as the reference returns): pass, lock back 263 cycles after it.
+       ``hold_200us_100ppm``: pass, codes frozen, no band search, the first drift slip at
+       108 µs drops ``locked`` and ``oe`` for the rest of the hold. ``ref_step_grid`` (5 ns step
+       of the whole grid, ``clk_ref`` too): listed miss, ``oe`` high 32 cycles through up to
+       5.0 ns before the run of 4 × LOCK_R drops it (``rtl_ref_step_grid``)
    * - R10
      - The transistor loop does not fit CI
      - high
@@ -470,7 +474,7 @@ Runs named in the table:
        come within a fifth of that offset of its end, the end gain against the fit and the
        share of the offset removed, and reads the spur only after that convergence
        (``logara/model.py``, ``spur_run``). LMS takes quarter steps after 2048 updates in lock
-       (``rtl/lms.sv``): at full steps its gain wandered 0.3 % between the windows at ff
+       (``rtl/lms.sv``), now once it has converged (R44)
      - The project's row ``lms_converged`` (at least 75 % of the offset removed);
        ``tests/test_model_lms.py``: a model run with the LMS bit off keeps its gain and fails
        that bound; RTL case ``lms_unit`` (full steps, then quarter steps in lock)
@@ -523,6 +527,71 @@ Runs named in the table:
      - Not built yet (16 samples at ss belong to ``make sweeps``)
      - The sweep
      - not run yet (``review_R41``)
+   * - R44
+     - LMS drops to quarter steps by count, not by convergence: from 1.32 times its answer the
+       gain is still 18 % off at the switch
+     - medium
+     - Quarter steps once the gain's net move over a block of 256 updates in lock at gear 0 is
+       within 2·MU; full steps again on a lock fall, a commit, a mode change or a load
+       (``rtl/lms.sv``). The spur run also starts 5 % below the fit, and the rows read the
+       worse start (``logara/model.py``)
+     - RTL ``lms_switch`` and eight ``lms_conv_*`` cases (9.375 and 9 + 1/64, 0.76 and 1.32
+       times, MU 1 and 2, within 0.3 % at the switch); ``lms_converged`` and ``spur`` from both
+       starts
+     - RTL bench on 786044a: pass; ``lms_conv_1024_132_mu1`` listed as marginal (+0.331 % on
+       445ee5f, +0.163 % on 786044a; ``rtl_lms_conv_1024_132_mu1``). Model bench at tt on
+       f3de756: 92.3 / 92.2 % removed from +5 / -5 %, spur -46.2 / -46.4 dBc
+   * - R46
+     - Leaving hold goes straight to LOCKED: after 1300 ppm of drift ``oe`` stays high through
+       5 ns of error
+     - high
+     - Leaving hold enters ACQ from the held codes at gear 4 (7 after a commit in hold), the
+       integral live, ``locked`` cleared and ``oe`` low until lock returns; the proportional
+       slew is gone (``rtl/seq.sv``)
+     - RTL ``hold_exit`` (drift 0) and ``hold_exit_drift_1000/1300/1500/2000``,
+       ``hold_commit_exit``: ``oe`` never high with the error over 100 ps, lock back within 600
+       cycles
+     - RTL bench on 786044a: pass, lock back 257 to 417 cycles after the exit, at most 8.1 ps
+       of error with ``oe`` high. Hold itself keeps ``oe`` high while drift moves the phase
+       (``rtl_hold_drift_oe_100ps``, a rule the design does not take)
+   * - R47
+     - K23 written in lock takes effect at once: 535 ps of error with ``oe`` high
+     - medium
+     - K23 is a shadow applied at the next load (OFF into LOAD, OL_LOAD or band search), where
+       K1 returns to K12 · K23 (``rtl/logara_ctrl.sv``, ``rtl/f1_cal.sv``)
+     - RTL ``k23_9_in_lock``, ``k23_16_in_lock``
+     - RTL bench on 786044a: pass, lock, ``oe`` and the codes kept 1000 cycles, the new join
+       applied at the next start
+   * - R48
+     - A 5 % supply droop over 100 µs ends in FAIL though its band is reachable
+     - medium
+     - A later rail stop fails only when the search before it kept the band it left, or the
+       band is the end band on the side the integral presses, or four searches ran since the
+       last lock (``rtl/seq.sv``)
+     - RTL ``droop_5pct_100us``, ``droop_5pct_1ms``, ``rise_5pct_100us``, ``drift_temp_up``,
+       ``drift_temp_down``; ``rail_watchdog_fail`` unchanged
+     - RTL bench on 786044a: pass, bands 24, 23, 22 with two searches for both droops, no
+       FAIL, ``oe`` never high above 100 ps of error; ``rail_watchdog_fail`` ends in cause 4
+   * - R49
+     - Reset in lock changes the coarse codes in the delta in which ``dco_en`` and ``oe`` fall
+     - medium
+     - ``oe`` clears at once; ``dco_en`` stops at the reset's second reference edge and the
+       coarse codes clear at the third (``rtl/logara_ctrl.sv``, ``rtl/seq.sv``,
+       ``rtl/dco_map.sv``). FAIL from a closed state also keeps the ring a cycle after ``oe``
+       falls
+     - RTL ``reset_in_lock``, ``reset_no_x``, watchers ``coarse_only_stopped`` and
+       ``stop_after_oe``, ``lms_clamp_locked``. outbuf decks ``outbuf_stop`` (``oe`` and the
+       enable together at eight phases) and ``outbuf_order`` (the new order)
+     - RTL bench on 786044a: pass, ``dco_en`` 39 ns and the coarse codes 59 ns after ``rst_n``.
+       outbuf bench at tt on 4bb4092: together, ``clk_out`` stays high on the stopped ring at
+       8 of 8 phases with one runt; in the new order no runt and ``clk_out`` low
+   * - R53
+     - The filter-to-fine-code path is three times too slow for the slow corner
+     - high
+     - R53_FIX
+     - ``make timing`` (Yosys and OpenSTA at ss_100C_1v60 and ss_n40C_1v76, 5 % late derate,
+       full- and half-cycle paths)
+     - R53_RESULT
    * - S1
      - ``clk2`` is not clk/2 at odd ratios: a count at N = 9 reads 11 % low
      - high
@@ -541,10 +610,12 @@ Runs named in the table:
    * - S3
      - The fine range cannot follow supply and temperature drift
      - high
-     - None yet. It needs a bench that ramps supply and temperature after lock, and, if that
-       fails, a wider first fine stage
-     - Ramp bench after lock
-     - not run yet (``review_case3_drift``)
+     - The logic relocks through the drift: F1 steps in acquisition, band search again at a
+       rail with the retries of R48, ``oe`` low through large errors. The ring's tables at the
+       ramp's ends are not measured yet
+     - RTL ``droop_5pct_100us``, ``droop_5pct_1ms``, ``rise_5pct_100us``, ``drift_temp_up``,
+       ``drift_temp_down``; the tables in ``make sweeps``
+     - RTL bench on 786044a: pass. Tables: not run (``review_case3_drift_tables``)
    * - S4
      - Hold entered during band search shows a trial frequency
      - medium
@@ -591,8 +662,11 @@ S3: the fine range cannot follow supply and temperature drift
 
 Every row keeps supply and temperature constant within a run. A locked loop must still ride a
 5 % supply change and a temperature ramp on the fine stages alone, since coarse codes change
-only with the ring stopped. Still open: it needs a bench that ramps supply and temperature
-after lock, and, if that fails, a wider first fine stage.
+only with the ring stopped. A coarse step is not needed: at a rail the logic stops the ring
+and searches the band again. The RTL bench ramps the ring's period by 5 % both ways over 100 µs,
+by 5 % over 1 ms and by 1 %/ms both ways, and the loop relocks each time with ``oe`` low
+through every error over 100 ps. Still open: the ring's tables at the ramp's ends, left to
+``make sweeps``.
 
 S4: hold entered during band search shows a trial frequency
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
