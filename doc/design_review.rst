@@ -588,10 +588,14 @@ Runs named in the table:
    * - R53
      - The filter-to-fine-code path is three times too slow for the slow corner
      - high
-     - R53_FIX
+     - Not fixed. ``make timing`` makes the review's run at both slow Liberty files. K23 now
+       applies only at a load, a first step towards a split kept across cycles. Two trials of a
+       mixed-radix F2:F3 word are in the failure notes (Logic); neither was kept
      - ``make timing`` (Yosys and OpenSTA at ss_100C_1v60 and ss_n40C_1v76, 5 % late derate,
        full- and half-cycle paths)
-     - R53_RESULT
+     - ``make timing`` on the RTL of 786044a (2026-12-24): worst setup slack -41.41 ns at
+       ss_100C_1v60 and -30.60 ns at ss_n40C_1v76 (full cycle), half cycle +0.76 / +2.01 ns
+       (``review_R53_timing``)
    * - S1
      - ``clk2`` is not clk/2 at odd ratios: a count at N = 9 reads 11 % low
      - high

@@ -524,6 +524,8 @@ full-cycle and half-cycle paths. It is not part of the sign-off run.
 | f98102a | ss_n40C_1v76 | -30.76 ns | 2.63 ns | 6749 | 751 |
 | cb7aeb3 | ss_100C_1v60 | -41.18 ns | 1.54 ns | 6803 | 757 |
 | cb7aeb3 | ss_n40C_1v76 | -29.02 ns | 2.85 ns | 6803 | 757 |
+| 786044a | ss_100C_1v60 | -41.41 ns | 0.76 ns | 6797 | 774 |
+| 786044a | ss_n40C_1v76 | -30.60 ns | 2.01 ns | 6797 | 774 |
 
 The logic does not meet 50 MHz at either slow Liberty file. At cb7aeb3 the worst endpoints at
 ss_100C_1v60 are `f3` and `f2` (-41.2 and -40.1 ns), the filter's W (-21.7 ns), the DTC code
@@ -531,7 +533,8 @@ ss_100C_1v60 are `f3` and `f2` (-41.2 and -40.1 ns), the filter's W (-21.7 ns), 
 1.05 ns. The
 synthesis maps every add and compare to a ripple chain of full adders, about 1 ns a bit at
 ss_100C_1v60, and nets of high fanout are slow without buffering: a 27-bit add alone takes
-about 26 ns (Design failures, Logic).
+about 26 ns. Two trials of a mixed-radix F2:F3 word, the second reaching -11.1 ns, are in the
+failure notes (Logic); neither was kept.
 
 ## Timing at the reference edges
 

@@ -567,8 +567,19 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   compare synthesises to a ripple chain at about 1 ns a bit at ss, with no buffering. Not fixed
   yet. A trial that kept W's F2:F3 split beside the binary words, stepped with split constants,
   removed the division but still read -36.9 ns: the binary 27-bit adds and the sequencer's path
-  into them remain. The fix needs every add in the loop's cycle short (split words or carry
-  select), the rail compares made on the split word, and the DTC's product pipelined.
+  into them remain. A second trial (2026-12-24, on 4399233) kept W and the integral as 18-bit
+  binary words beside their split (F2 steps q, F3 LSBs r below K23), stepped in 4-bit
+  carry-select blocks and clamped on small compares, with ki<<gear and (kp+ki)<<gear split by
+  a pipelined divider from the gear's next value, the F1 step a cycle after its decision (a
+  shift cycle applying the shift alone) and rail compares against registered bounds. It read
+  -11.1 ns at ss_100C_1v60 and -7.1 ns at ss_n40C_1v76 (half cycle +3.0 ns, 11311 cells, 2150
+  flops), the division gone from the path to `f2` and `f3` (-0.9 ns there); the worst path ran
+  from the sequencer's state through the gear kick into the 8-way constant mux (-11.1 ns),
+  then the DTC code (-4.4 ns) and band search's evaluation (-4.3 ns). Acquisition failed in it
+  (`cold_lock_corner_steps`, `acq_moves_f1`, `reacq_near_rail` did not lock), so it was not
+  kept. Next: a registered gear kick, a unit reference of the mixed-radix step against exact
+  integers, the DTC product as a carry-save tree with the final add in the half cycle before its
+  launch, band search's target registered and its error compare split.
 - **K23 written in lock took effect at once.** The F2:F3 join moved under the running loop:
   K23 = 9 gave errors up to 535 ps with `oe` high. Fix: K23 is applied only at the next load,
   where K1 returns to K12 · K23 (RTL cases `k23_9_in_lock`, `k23_16_in_lock`).
