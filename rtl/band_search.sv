@@ -3,7 +3,8 @@
 // the ring, loads the band with the fine codes at mid, runs the ring for exactly M reference
 // cycles while a counter on clk2 counts, and reads the count after the ring has stopped. The
 // band kept is the trial band whose count is nearest M * N / 2. A count below CNT_MIN, or a
-// nearest band more than 1/16 off the target, fails with its cause.
+// nearest band more than 1/16 off the target, fails with its cause. Each trial's error is
+// compared with the best a cycle later, so a full search ends a cycle after its last trial.
 
 module band_search #(
   parameter int M       = 24,
@@ -33,14 +34,14 @@ module band_search #(
 );
 
   typedef enum logic [2:0] {
-    B_IDLE = 3'd0, B_STOP = 3'd1, B_REL = 3'd2, B_RUN = 3'd3, B_READ = 3'd4, B_EVAL = 3'd5
+    B_IDLE = 3'd0, B_STOP = 3'd1, B_REL = 3'd2, B_RUN = 3'd3, B_READ = 3'd4, B_EVAL = 3'd5,
+    B_DONE = 3'd6
   } bstate_t;
 
   bstate_t st, nx;
   logic [4:0] run_n;
   logic [5:0] lo, hi;
   logic       single, tried47, first;
-  logic [27:0] best_err;
   logic       cnt_clr;
 
   // ---- clk2 counter: its own clock domain, timed at the fastest band / 2 of each corner
@@ -66,20 +67,31 @@ module band_search #(
   end
   assign cnt2 = {cnt2_hi, cnt2_lo};
 
-  // ---- target 12 * N in 1/65536 counts (M = 24)
-  logic [27:0] target, cnt_s, err_d;
-  logic signed [28:0] diff;
+  // ---- target 12 * N in 1/65536 counts (M = 24), registered: n_int and frac are static
+  localparam int TGT_W = 20 + $clog2(M / 2 + 1);
+  localparam int ERR_W = (CNT_W + 16 > TGT_W) ? CNT_W + 16 : TGT_W;
+  logic [TGT_W-1:0] target_q;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) target_q <= '0;
+    else        target_q <= TGT_W'(M / 2) * TGT_W'({n_int, frac});
+
+  // ---- trial error |count - target|, registered with its band
+  logic [ERR_W-1:0] cnt_s, target_e, err_d, err_q, best_err, thr;
+  logic [5:0] band_q;
   logic [5:0] lo_nx, hi_nx;
-  logic       too_fast, stuck, too_far;
-  assign target = 28'(M / 2) * {8'd0, n_int, frac};
-  assign cnt_s  = 28'({count, 16'd0});
-  assign diff   = signed'({1'b0, cnt_s}) - signed'({1'b0, target});
-  assign err_d  = diff[28] ? 28'(-diff) : diff[27:0];
-  assign too_fast = !diff[28] && (diff != 0);    // count above the target: a slower band
-  assign stuck  = count < CNT_W'(CNT_MIN);
-  assign lo_nx  = too_fast ? band_try + 6'd1 : lo;
-  assign hi_nx  = too_fast ? hi : band_try;
-  assign too_far = (((err_d < best_err) || first) ? err_d : best_err) > (target >> 4);
+  logic       too_fast, stuck, better, too_far, err_new;
+  assign cnt_s    = ERR_W'({count, 16'd0});
+  assign target_e = ERR_W'(target_q);
+  assign too_fast = ERR_W'(count) > ERR_W'(target_q >> 16);  // above the target: slower band
+  assign err_d    = too_fast ? cnt_s - target_e : target_e - cnt_s;
+  assign stuck    = count < CNT_W'(CNT_MIN);
+  assign lo_nx    = too_fast ? band_try + 6'd1 : lo;
+  assign hi_nx    = too_fast ? hi : band_try;
+
+  // ---- best so far, a cycle after each trial
+  assign thr     = target_e >> 4;
+  assign better  = (err_q < best_err) || first;
+  assign too_far = (err_q > thr) && (first || (best_err > thr));
 
   always_comb begin
     nx = st;
@@ -93,8 +105,9 @@ module band_search #(
         if (single || stuck)                          nx = B_IDLE;
         else if (lo_nx < hi_nx)                       nx = B_STOP;
         else if (lo_nx == 6'd47 && !tried47)          nx = B_STOP;
-        else                                          nx = B_IDLE;
+        else                                          nx = B_DONE;
       end
+      B_DONE:  nx = B_IDLE;
       default: nx = B_IDLE;
     endcase
     if (abort) nx = B_IDLE;
@@ -108,12 +121,31 @@ module band_search #(
       st <= B_IDLE; run_n <= 5'd0; lo <= 6'd0; hi <= 6'd47; band_try <= 6'd23;
       single <= 1'b0; tried47 <= 1'b0; first <= 1'b1; best <= 6'd23; best_err <= '1;
       count <= '0; done <= 1'b0; fail <= 1'b0; cause <= 2'd0;
+      err_q <= '0; band_q <= 6'd0; err_new <= 1'b0;
       mmd_rst <= 1'b1; cnt_clr <= 1'b1;
     end else begin
       st   <= nx;
       done <= 1'b0;
       fail <= 1'b0;
       run_n <= (st == B_RUN) ? run_n + 5'd1 : 5'd0;
+      err_q  <= err_d;
+      band_q <= band_try;
+      err_new <= (st == B_EVAL) && !abort && !single;
+
+      // the last trial's error against the best
+      if (err_new) begin
+        first <= 1'b0;
+        if (better) begin
+          best <= band_q; best_err <= err_q;
+        end
+      end
+      if (st == B_DONE && !abort) begin
+        if (too_far) begin
+          fail <= 1'b1; cause <= 2'd1;
+        end else begin
+          done <= 1'b1;
+        end
+      end
 
       if (st == B_IDLE && (start || measure) && !abort) begin
         single <= measure && !start;
@@ -124,24 +156,18 @@ module band_search #(
       if (st == B_READ) count <= cnt2;        // ring stopped a cycle ago: the count is frozen
 
       if (st == B_EVAL && !abort) begin
-        first <= 1'b0;
-        if (!single && ((err_d < best_err) || first)) begin
-          best <= band_try; best_err <= err_d;
-        end
         lo <= lo_nx; hi <= hi_nx;
         band_try <= (lo_nx < hi_nx) ? 6'((7'(lo_nx) + 7'(hi_nx)) >> 1) : 6'd47;
         if (stuck && !single) begin
           fail <= 1'b1; cause <= 2'd2;
-        end else if (nx == B_IDLE && !single && too_far) begin
-          fail <= 1'b1; cause <= 2'd1;
-        end else if (nx == B_IDLE) begin
+        end else if (single) begin
           done <= 1'b1;
         end
       end
 
       // registered ring controls from the next state
       mmd_rst <= !(nx == B_REL || nx == B_RUN || nx == B_READ);
-      cnt_clr <= (nx == B_IDLE || nx == B_STOP);
+      cnt_clr <= (nx == B_IDLE || nx == B_STOP || nx == B_DONE);
     end
   end
 
