@@ -589,8 +589,10 @@ Runs named in the table:
      - The filter-to-fine-code path is three times too slow for the slow corner
      - high
      - Not fixed. ``make timing`` makes the review's run at both slow Liberty files. K23 now
-       applies only at a load, a first step towards a split kept across cycles. Two trials of a
-       mixed-radix F2:F3 word are in the failure notes (Logic); neither was kept
+       applies only at a load, a first step towards a split kept across cycles. Band search
+       registers its target and compares a trial's error a cycle later (3c488c3). Three trials
+       are in the failure notes (Logic), the best at -8.80 / -3.64 ns with the DTC product
+       alone failing; none was kept
      - ``make timing`` (Yosys and OpenSTA at ss_100C_1v60 and ss_n40C_1v76, 5 % late derate,
        full- and half-cycle paths)
      - ``make timing`` on the RTL of 786044a (2026-12-24): worst setup slack -41.41 ns at

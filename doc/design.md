@@ -390,8 +390,8 @@ is cleared while the ring is stopped. The target is 12·N (24 cycles of 20 ns ag
 periods a count), so one count is 1/(12·N) of the period, 0.9 % at N = 9.375. Band 0 is the
 fastest, so a count above the target moves the search to slower bands. The search keeps the
 trial band whose count is nearest the target. A 48-band binary search tries at most 6 bands,
-plus band 47 when every trial was too fast. A trial takes 28 cycles, so the search takes 169
-cycles (3.4 µs) in the RTL bench (run of 2026-12-22). It fails with a named cause when a count is below 16 (no
+plus band 47 when every trial was too fast. A trial takes 28 cycles, and a trial's error is compared with the best a cycle after it, so
+the search takes 170 cycles (3.4 µs) in the RTL bench (run on 3c488c3, 2026-12-24). It fails with a named cause when a count is below 16 (no
 ring) or when the nearest band is more than 1/16 of the target away (the target is outside
 every band). The counter is timed at the fastest band's `clk2` at each corner, about 750 MHz
 at ff.
@@ -416,7 +416,7 @@ the last lock (case `rail_watchdog_fail`: band 0 twice). Otherwise band search r
 supply droop that moves the ring while a search runs still relocks. Four searches cover a 5 %
 supply move, 7.8 % of the period, which is 2.6 of the bench's 3.0 % bands and 1.5 of the ring's
 110 ps coarse steps at tt, with one spare. In the RTL bench (run of 2026-12-22, its behavioural ring and detector) a start from
-reset at N = 9.375 locks 431 cycles (8.6 µs) after RUN, band search included (case
+reset at N = 9.375 locks 432 cycles (8.6 µs) after RUN, band search included (case
 `lock_from_reset`). It takes as long with the coarse, F1 and F3 steps measured at tt, ss and
 ff, the reset gains, and targets up to half a band from a mid-fine period (case
 `cold_lock_corner_steps`). Most of it is the gear schedule: 7 gears of 32 decisions.
@@ -530,7 +530,8 @@ full-cycle and half-cycle paths. It is not part of the sign-off run.
 The logic does not meet 50 MHz at either slow Liberty file. At cb7aeb3 the worst endpoints at
 ss_100C_1v60 are `f3` and `f2` (-41.2 and -40.1 ns), the filter's W (-21.7 ns), the DTC code
 (-12.6 ns), the integral (-11.9 ns) and band search's evaluation (-8.3 ns); `clk2` meets with
-1.05 ns. The
+1.05 ns. Band search now registers its target and compares each trial's error with the best a
+cycle later: its registers meet with 3.6 ns or more at ss_100C_1v60 (3c488c3). The
 synthesis maps every add and compare to a ripple chain of full adders, about 1 ns a bit at
 ss_100C_1v60, and nets of high fanout are slow without buffering: a 27-bit add alone takes
 about 26 ns. Two trials of a mixed-radix F2:F3 word, the second reaching -11.1 ns, are in the
@@ -645,7 +646,7 @@ RTL bench at 5b1bedd (2026-12-24), the bench's ring, divider and detector, lock 
 | `hold_exit_drift_1000`, `_1300`, `_1500`, `_2000` | hold, the ring's period ramped by that many ppm over 150 cycles, fractional mode written with the drift kept | error at the exit 1471 / 1911 / 2207 / 2962 ps; lock and `oe` back 257 / 289 / 321 / 417 cycles after it; largest error with `oe` high 5.9 / 8.1 / 6.4 / 7.5 ps |
 | `hold_exit` | the same after 2000 cycles of hold at 100 ppm, drift back at 0 | error 3659 ps at the exit, lock back after 417 cycles, largest error with `oe` high 7.1 ps |
 | `hold_commit_exit` | 9.375 to 9.5 committed in hold, then fractional mode | ACQ at gear 7, lock back 509 cycles after the exit, largest error with `oe` high 2.4 ps |
-| `open_loop_mode_writes` | from OPEN: fractional, integer, fractional with START, hold then fractional | lock 432, 432, 135 and 430 cycles after the write; one band search each but with START; `oe` low until lock |
+| `open_loop_mode_writes` | from OPEN: fractional, integer, fractional with START, hold then fractional | lock 433, 433, 135 and 431 cycles after the write; one band search each but with START; `oe` low until lock |
 | `ref_step_grid` | the whole reference (`clk_ref` with it) 5 ns later in lock, then back | listed miss: `locked` and `oe` fall only at the run of 4 × LOCK_R, 29 and 30 cycles after the steps, with up to 5.0 ns of error (7.1 ns for the step back). The ring runs on, no band search, lock back after 499 and 498 cycles |
 | `ref_runt_return` | reference stopped 5 µs, back with a 1 ns runt | no X, no FAIL: the runt clocks the logic once, hold for 66 cycles, lock back 263 cycles after the runt |
 | `hold_200us_100ppm` | 10000 cycles of hold, ring 100 ppm slow | codes frozen (F3 4..5), ring running, no band search. First slip counted at cycle 5417 (108.3 µs), where `locked` and `oe` fall for good; 561 slips in all, as the divider edge dithers across the reference's falling edge |

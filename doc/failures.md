@@ -580,6 +580,22 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   kept. Next: a registered gear kick, a unit reference of the mixed-radix step against exact
   integers, the DTC product as a carry-save tree with the final add in the half cycle before its
   launch, band search's target registered and its error compare split.
+- **A third trial kept every add of the cycle short but changed the loop's timing** (run of
+  2026-12-24 on 3c488c3's logic with the change; not kept). The filter registered each
+  candidate word's integer part as sum and carry vectors, computed from the next integral,
+  shift and gain; `dco_map` compared both candidates and the word without a decision with the
+  32 registered multiples of K23 at once (F2 from the compares, the remainder from the one
+  multiple below, exact against integers for K23 1 to 16); adds became parallel-prefix trees;
+  the filter's controls, the forced word, K23's multiples and the F1 landing bounds were
+  registered; K23 was applied in OFF. The fine-code path then met with +1.7 ns at ss_100C_1v60
+  and +2.4 ns at ss_n40C_1v76, and only the DTC product still failed (-8.80 and -3.64 ns,
+  10364 cells, 1106 flops). Its costs: a gear kick acted a cycle after it was given and an F1
+  step with its shift two cycles after the decision, which moved 7 RTL cases' gear checks and
+  gave `f1_measure_large` two F1 steps; and Icarus slowed 100-fold on the prefix trees, so
+  simulators took plain sums. Neither the model nor the loop bench ran on it. Next: keep the
+  gear kick's timing by registering the gains for both the kicked and the decayed gear, find
+  why the larger F1 step stepped twice, and pipeline the DTC product (its code is known a
+  cycle ahead).
 - **K23 written in lock took effect at once.** The F2:F3 join moved under the running loop:
   K23 = 9 gave errors up to 535 ps with `oe` high. Fix: K23 is applied only at the next load,
   where K1 returns to K12 · K23 (RTL cases `k23_9_in_lock`, `k23_16_in_lock`).
