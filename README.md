@@ -233,8 +233,8 @@ A long run kicks the gear to 3, not 1, so that a 0.1 ns reference step keeps loc
 scattered 18 ps at ff, too much to judge the ring at B. The loop bench reads its table's period
 and the enable's shift on the transistor run's own deck, open loop, since the fit's decks at
 the 20 ps step read the enable's shift 0.4 to 8.7 ps apart from it (sign-off run of d5b3d9f).
-LMS takes quarter steps after 2048 updates in lock: at full steps its gain wandered 0.3 %
-between windows at ff.
+LMS takes quarter steps once the gain's net move over 256 updates in lock at gear 0 is within
+2·MU, not after a count of updates (design, Logic).
 
 ## Use
 

@@ -589,13 +589,15 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   the filter's controls, the forced word, K23's multiples and the F1 landing bounds were
   registered; K23 was applied in OFF. The fine-code path then met with +1.7 ns at ss_100C_1v60
   and +2.4 ns at ss_n40C_1v76, and only the DTC product still failed (-8.80 and -3.64 ns,
-  10364 cells, 1106 flops). Its costs: a gear kick acted a cycle after it was given and an F1
-  step with its shift two cycles after the decision, which moved 7 RTL cases' gear checks and
-  gave `f1_measure_large` two F1 steps; and Icarus slowed 100-fold on the prefix trees, so
-  simulators took plain sums. Neither the model nor the loop bench ran on it. Next: keep the
-  gear kick's timing by registering the gains for both the kicked and the decayed gear, find
-  why the larger F1 step stepped twice, and pipeline the DTC product (its code is known a
-  cycle ahead).
+  10364 cells, 1106 flops). A gear kick acts a cycle after it is given and an F1 step with
+  its shift two cycles after the decision; 7 RTL cases read the gear at the kick's edge and
+  were moved to read the gear given. `f1_measure_large` stepped F1 twice: the registered
+  landing bounds lagged K1's measurement by a cycle, and the loop re-entered ACQ in it; with
+  the bounds registered from K1's next value the RTL bench read 102 cases, 0 failures, the
+  same two listed misses (non-DTC paths +1.0 / +1.4 ns). Simulators take plain sums, since
+  Icarus ran the prefix trees far slower, and a test compares the unit bench in both forms.
+  It was not merged: neither the model nor the loop bench ran on it before the stop. Next:
+  those benches on it, and the DTC product pipelined (its code is known a cycle ahead).
 - **K23 written in lock took effect at once.** The F2:F3 join moved under the running loop:
   K23 = 9 gave errors up to 535 ps with `oe` high. Fix: K23 is applied only at the next load,
   where K1 returns to K12 · K23 (RTL cases `k23_9_in_lock`, `k23_16_in_lock`).
