@@ -48,7 +48,7 @@ is listed, with its reason, in `signoff/pending`.
 
 ## Results
 
-Every figure of the table comes from the sign-off run of 98e9279 (section Sign-off, a clean clone, 2026-12-24); the block rows read the same
+Every figure of the table comes from the sign-off run of 98e9279 (section Sign-off, a clean clone, 2026-12-24), but the RTL bench, lock, spur and LMS rows, which come from that of 1bad4c8 (clean clone, 2026-12-24); the block rows read the same
 to the digits given in the runs of 6e6943b and the sign-off runs of 78214c1, 0300254 and
 d5b3d9f. "16 samples"
 is the worst of the 16 mismatch samples at tt (for duty, their spread). Rows marked open are in
@@ -67,12 +67,12 @@ is the worst of the 16 mismatch samples at tt (for duty, their spread). Rows mar
 | converter INL after gain trim | ≤ 8 ps | 1.35 | 2.19 | 1.98 | 6.76 | met |
 | converter fine span over its tap (the project's row `dtc_span`) | 0.95 to 1.05 | 1.024 | 1.034 | 0.959 | | met |
 | converter fine codes' INL (the project's row `dtc_fine_inl`) | ≤ 1 ps | 0.40 | 0.40 | 0.45 | | met |
-| RTL bench failures / cases | 0 / ≥ 10 | 0 / 72 (no listed miss) | | | | met |
+| RTL bench failures / cases | 0 / ≥ 10 | 0 / 101 (2 listed misses) | | | | met |
 | loop locks at 468.75 MHz (settling runs on the model's deck and the transistor run) | 1 | 1 | 1 | 1 | | met |
 | supply power at 468.75 MHz, buffer included (transistors) | ≤ 24 mW | 3.50 | | | | met |
-| lock from reset, band search included (model) | ≤ 30 µs | 8.77 | 8.61 | 8.31 | | met |
-| worst fractional spur at 9 + 1/64 after LMS (model) | ≤ -35 dBc | -46.5 | -46.3 | -49.7 | | met (stretch -40 too) |
-| LMS removes the 5 % start offset (the project's row `lms_converged`) | ≥ 75 % | 92.5 | 92.0 | 94.7 | | met |
+| lock from reset, band search included (model) | ≤ 30 µs | 8.79 | 8.63 | 8.33 | | met |
+| worst fractional spur at 9 + 1/64 after LMS (model, worse of the two starts) | ≤ -35 dBc | -43.4 | -43.3 | -51.7 | | met (stretch -40 too) |
+| LMS removes a 5 % start offset, from above and below (the project's row `lms_converged`) | ≥ 75 % | 89.3 | 87.3 | 96.2 | | met |
 | model against transistor loop after a phase step (share of the step, 8-cycle means) | ≤ 20 % | 6.2 | 14.1 | 4.0 | | met |
 | integrated jitter 10 kHz to 25 MHz | ≤ 15 ps | not built | | | | open |
 | logic flow: slack, DRC, LVS, antennas | | not built | | | | open |
@@ -107,8 +107,8 @@ row where it ran there, else from development runs alone on the machine the same
 | `bbpd` | the timing sweep, re-arm, power | none (printed) | 17 s (development run) |
 | `outbuf` | runts and the enable's phases with the real divider load; duty at 20 ps against 5 ps | none (printed) | about 150 s (runs of 6e6943b) |
 | `loop` | fit, the transistor deck open loop at 10 and 2.5 ps, three settling runs on the model's deck, 30 reference cycles on transistors, the model on the same step | `lock`, `lock_typical`, `power`, `model_*` | 3288 s (98e9279) |
-| `model` | fit, lock from reset, the spur run | `lock_time`, `spur`, `lms_converged` | 496 s (98e9279) |
-| `logic` | the RTL bench (72 cases) | `logic_*` | 67 s of Icarus (98e9279) |
+| `model` | fit, lock from reset, the spur run from 5 % above and below the fit | `lock_time`, `spur`, `lms_converged` | 1537 s (1bad4c8) |
+| `logic` | the RTL bench (101 cases) | `logic_*` | 314 s of Icarus (1bad4c8) |
 
 Each run's accuracy is matched to its figure and printed with it by the dco, dtc_detail and
 outbuf benches: at tt the band-0 decks (20 ps, reltol 3e-5) read the F2 step within
