@@ -263,11 +263,13 @@ machines). `signoff run signoff/logara.toml` judges every row of the customer's 
 (`signoff/logara.limits.toml`, a locked copy); its last line is the verdict. Only `SIGNOFF PASS`
 is signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending`, which CI
 prints; this release ends OPEN. On a clean clone with 8 cores and an empty HOME, `.ci/run` of
-98e9279 took 49 minutes and 261.3 core-minutes of CPU (2026-12-24: pytest 255 passed, spec
-checks 2758 s, planted faults 4 of 4 caught in 158 s, SIGNOFF OPEN), within the 60 minutes and
-300 core-minutes CI is held to; the loop bench, at a 10 ps step with a 30-cycle transistor run,
-is 164 of those core-minutes. That of 811aa11, with the loop at 20 ps and 18 cycles, took 28
-minutes and 172.7 core-minutes. A 2-core machine would need at least 131 minutes (261.3
+1bad4c8 took 66 minutes and 305.3 core-minutes of CPU (2026-12-24: pytest 275 passed, spec
+checks 3499 s, planted faults 4 of 4 caught in 456 s, SIGNOFF OPEN), over the 200
+core-minutes CI is held to (`ci_core_minutes` in `signoff/pending`); the model bench's spur run
+from both sides of the fit added about 50 core-minutes at the three corners, the loop bench,
+at a 10 ps step with a 30-cycle transistor run, is about 170. That of 98e9279 took 49 minutes
+and 261.3 core-minutes. That of 811aa11, with the loop at 20 ps and 18 cycles, took 28
+minutes and 172.7 core-minutes. A 2-core machine would need at least 153 minutes (305.3
 core-minutes over two cores: an estimate, not run on two cores), beyond the 120 CI allows.
 A bench runs at
 most two ngspice at once (about 1 GB each with the kit's models), and the machine at most one
