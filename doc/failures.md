@@ -596,8 +596,11 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   the bounds registered from K1's next value the RTL bench read 102 cases, 0 failures, the
   same two listed misses (non-DTC paths +1.0 / +1.4 ns). Simulators take plain sums, since
   Icarus ran the prefix trees far slower, and a test compares the unit bench in both forms.
-  It was not merged: neither the model nor the loop bench ran on it before the stop. Next:
-  those benches on it, and the DTC product pipelined (its code is known a cycle ahead).
+  It was not merged: neither the model nor the loop bench ran on it before the stop. A
+  separate trial of the DTC product (an accumulator register a cycle ahead, the product as
+  carry-save rows and one prefix add) met on its own with +3.64 / +6.60 ns and read 0 RTL
+  failures of 101, but the first code after a commit changing FRAC took the old alpha; not
+  merged either. Next: both together, then the model and loop benches on them.
 - **K23 written in lock took effect at once.** The F2:F3 join moved under the running loop:
   K23 = 9 gave errors up to 535 ps with `oe` high. Fix: K23 is applied only at the next load,
   where K1 returns to K12 · K23 (RTL cases `k23_9_in_lock`, `k23_16_in_lock`).
