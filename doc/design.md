@@ -391,7 +391,7 @@ periods a count), so one count is 1/(12·N) of the period, 0.9 % at N = 9.375. B
 fastest, so a count above the target moves the search to slower bands. The search keeps the
 trial band whose count is nearest the target. A 48-band binary search tries at most 6 bands,
 plus band 47 when every trial was too fast. A trial takes 28 cycles, and a trial's error is compared with the best a cycle after it, so
-the search takes 170 cycles (3.4 µs) in the RTL bench (run on 3c488c3, 2026-12-24). It fails with a named cause when a count is below 16 (no
+the search takes 170 cycles (3.4 µs) in the RTL bench (sign-off run of 1bad4c8, 2026-12-24). It fails with a named cause when a count is below 16 (no
 ring) or when the nearest band is more than 1/16 of the target away (the target is outside
 every band). The counter is timed at the fastest band's `clk2` at each corner, about 750 MHz
 at ff.
@@ -534,8 +534,8 @@ ss_100C_1v60 are `f3` and `f2` (-41.2 and -40.1 ns), the filter's W (-21.7 ns), 
 cycle later: its registers meet with 3.6 ns or more at ss_100C_1v60 (3c488c3). The
 synthesis maps every add and compare to a ripple chain of full adders, about 1 ns a bit at
 ss_100C_1v60, and nets of high fanout are slow without buffering: a 27-bit add alone takes
-about 26 ns. Two trials of a mixed-radix F2:F3 word, the second reaching -11.1 ns, are in the
-failure notes (Logic); neither was kept.
+about 26 ns. Three trials are in the failure notes (Logic), the best reaching -8.80 ns with
+the DTC product alone failing; none was kept.
 
 ## Timing at the reference edges
 
