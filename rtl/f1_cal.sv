@@ -35,9 +35,12 @@ module f1_cal #(
   logic [CW-1:0] count;
   logic signed [17:0] move;
 
-  assign nominal = 10'(K12) * {5'd0, k23};
+  // K12 * K23 and the clamp's top, registered (K23 and the range change with the ring stopped)
+  always_ff @(posedge clk) begin
+    nominal <= 10'(K12) * {5'd0, k23};
+    k1_max  <= 10'(range_top - rail_zone);
+  end
   assign k1_min  = nominal >> 1;
-  assign k1_max  = 10'(range_top - rail_zone);
   assign k1      = measured ? k1_value : nominal;
 
   // integral's move since the step, in the step's direction

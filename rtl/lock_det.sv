@@ -4,7 +4,9 @@
 // saturated integral, a counted slip, or, while run_loss is high, a run of 4 x rmax equal
 // decisions. With acq_en low (hold) it keeps its windows but never declares lock.
 
-module lock_det #(
+module lock_det
+  import logara_arith::*;
+#(
   parameter logic [23:0] DRIFT_MAX = 24'd512     // 2 F3 LSBs
 ) (
   input  logic        clk,
@@ -31,6 +33,15 @@ module lock_det #(
   logic [9:0]  run_new, rmax_w, loss_len;
   logic        last, bad, bad_new, win_end, first, run_out, run_full;
   logic [23:0] imin, imax, imin_new, imax_new;
+  logic        below, above, drift_ok;
+
+  // a - b - c < 0, words below 2^24
+  function automatic logic short3(input logic [23:0] a, input logic [23:0] b,
+                                  input logic [23:0] c);
+    logic [27:0] d;
+    d = sum3({4'd0, a}, ~{4'd0, b}, ~{4'd0, c}, 1'b1, 1'b1);
+    short3 = d[27];
+  endfunction
 
   // 10 bits: 4 x 255 fits
   assign rmax_w   = {2'd0, rmax};
@@ -45,8 +56,14 @@ module lock_det #(
     // a new run is 1 long, below 4 x rmax: late only selects
     run_full = (run_len == 10'h3FF) || (run_len + 10'd1 >= loss_len);
     run_out  = run_loss && en && !first && (late == last) && run_full;
-    imin_new = (cnt == 8'd0 || integ < imin) ? integ : imin;
-    imax_new = (cnt == 8'd0 || integ > imax) ? integ : imax;
+    below    = short3(integ, imin, 24'd0);
+    above    = short3(imax, integ, 24'd0);
+    imin_new = (cnt == 8'd0 || below) ? integ : imin;
+    imax_new = (cnt == 8'd0 || above) ? integ : imax;
+    // the window's spread max(imax, I) - min(imin, I) below DRIFT_MAX, as three parallel
+    // differences
+    drift_ok = (cnt == 8'd0) || (short3(imax, imin, DRIFT_MAX) &&
+               short3(integ, imin, DRIFT_MAX) && short3(imax, integ, DRIFT_MAX));
     win_end  = (cnt + 8'd1 >= win);
   end
 
@@ -68,7 +85,7 @@ module lock_det #(
         run_len  <= run_new;
         long_run <= (run_new == rmax_w + 10'd1) && (run_new != run_len);
         if (win_end) begin
-          if (acq_en && !bad_new && (imax_new - imin_new) < DRIFT_MAX)
+          if (acq_en && !bad_new && drift_ok)
             locked <= 1'b1;
           cnt <= 8'd0;
           bad <= 1'b0;

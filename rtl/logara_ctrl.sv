@@ -7,7 +7,9 @@
 // A reset clears oe at once; the ring runs on for two reference cycles and its coarse codes
 // clear a cycle after it stops.
 
-module logara_ctrl #(
+module logara_ctrl
+  import logara_arith::*;
+#(
   parameter int          GEAR_W      = 3,
   parameter int          GEAR_DWELL  = 32,
   parameter int          GEAR_REACQ  = 3,       // a 0.1 ns step's run stays under 4 x LOCK_R
@@ -77,7 +79,11 @@ module logara_ctrl #(
 
   // datapath (some nets are kept for debugging and the bench only)
   /* verilator lint_off UNUSEDSIGNAL */
-  logic [23:0] w_up, w_dn, w, integ, w_max;
+  logic [23:0] w_up, w_dn, w, integ, w_max, p_op;
+  logic [11:0] xs_up, xc_up, xs_dn, xc_dn;
+  logic        hi_up, lo_up, hi_dn, lo_dn, hi_p, decide, shift_ok, force_r, upd_r, use_mid_r;
+  logic        force_nx, use_mid_nx;
+  logic [15:0] wf_nx, wf_q;          // the forced word, registered
   logic [15:0] acc, acc_next, acc_j, g;
   logic        carry, long_run, run_over, lost, losing;
   logic [5:0]  band, f2_count;
@@ -120,21 +126,33 @@ module logara_ctrl #(
     .k1_cur(k1)
   );
 
-  // near a rail of the F2:F3 range: within 1/8 of it
-  logic [15:0] wtop_i, rail_i;
+  // near a rail of the F2:F3 range: within 1/8 of it. The bounds are registered (K23 and K1
+  // change at least a cycle before they are used), and each compare is one parallel add
+  logic [15:0] wtop_i, rail_i, top_zone;
+  logic [17:0] up_floor, dn_ceil;   // landing bounds of an F1 step, signed
   logic        near_top, near_bot, rail_end;
   assign wtop_i   = w_max[23:8];
   assign rail_i   = wtop_i >> 3;
-  assign near_top = integ[23:8] > wtop_i - rail_i;
-  assign near_bot = integ[23:8] < rail_i;
+  always_ff @(posedge clk_ref) begin
+    top_zone <= wtop_i - rail_i;
+    up_floor <= {2'd0, rail_i} + {8'd0, k1};      // a step up lands at or above rail_i
+    dn_ceil  <= {2'd0, top_zone} - {8'd0, k1};    // a step down lands at or below top_zone
+  end
+  // a >= b on 18 bits, signed
+  function automatic logic ge18(input logic [17:0] a, input logic [17:0] b);
+    logic [27:0] d;
+    d = add28({{10{a[17]}}, a}, ~{{10{b[17]}}, b}, 1'b1);
+    ge18 = !d[27];
+  endfunction
+  logic [17:0] integ_s;
+  assign integ_s  = {2'd0, integ[23:8]};
+  assign near_top = !ge18({2'd0, top_zone}, integ_s);
+  assign near_bot = !ge18(integ_s, {2'd0, rail_i});
   // an F1 step must land clear of the other zone, and must not undo a step being measured
-  logic [16:0] land_up, land_dn;
-  assign land_up = {1'b0, integ[23:8]} - {7'd0, k1};
-  assign land_dn = {1'b0, integ[23:8]} + {7'd0, k1};
-  assign top_ok  = !land_up[16] && land_up[15:0] >= rail_i && !(k1_measuring && !k1_step_up);
-  assign bot_ok  = land_dn <= {1'b0, wtop_i - rail_i} && !(k1_measuring && k1_step_up);
+  assign top_ok  = ge18(integ_s, up_floor) && !(k1_measuring && !k1_step_up);
+  assign bot_ok  = ge18(dn_ceil, integ_s) && !(k1_measuring && k1_step_up);
   // at a rail with F1 at its end on that side: the fine range cannot reach the target
-  assign rail_end = (integ >= w_max && f1c == 3'd4) || (integ == 24'd0 && f1c == 3'd0);
+  assign rail_end = (int_sat && integ != 24'd0 && f1c == 3'd4) || (integ == 24'd0 && f1c == 3'd0);
   assign lms_clamp = lms_upd && (g == 16'd0 || g == 16'hFFFF);
 
   seq #(.GEAR_W(GEAR_W), .SETTLE(SETTLE), .GEAR_REACQ(GEAR_REACQ),
@@ -149,7 +167,8 @@ module logara_ctrl #(
     .load_coarse, .cold, .bsearch, .bs_start, .bs_measure, .bs_abort, .open_loop, .div_run,
     .loop_upd, .f1_up, .f1_dn, .acq, .hold, .lms_upd, .lock_clear, .lock_en, .lock_acq,
     .run_loss, .gear_load, .gear_start, .sat_watch, .mon_en, .cal_fail(cal_fail_seq),
-    .cal_cause(cal_cause_seq), .step_measurable, .acq_done
+    .cal_cause(cal_cause_seq), .step_measurable, .acq_done, .upd_next(shift_ok), .force_r,
+    .upd_r, .use_mid_r, .force_nx, .use_mid_nx
   );
 
   f1_cal #(.K12(K12)) u_f1cal (
@@ -173,11 +192,11 @@ module logara_ctrl #(
   assign mmd_rst = seq_mmd_rst & bs_mmd_rst;
 
   // K23 written in a closed state would move the F2:F3 join under the running loop: it is
-  // applied only as the ring is stopped for a load (OFF into LOAD, OL_LOAD or BSEARCH, and
-  // band search into LOAD), where K1 is remeasured
+  // applied only in OFF, with the ring stopped, before a load or a band search; K1 is
+  // remeasured after it
   always_ff @(posedge clk_ref or negedge rst_n) begin
-    if (!rst_n)                        k23_applied <= 5'd8;
-    else if (load_coarse || bs_start)  k23_applied <= k23;
+    if (!rst_n)                k23_applied <= 5'd8;
+    else if (state == 4'd0)    k23_applied <= k23;
   end
 
   // trial band during a search, the search's band after it, else the register
@@ -189,6 +208,12 @@ module logara_ctrl #(
   assign band_in = bs_busy ? bs_band : ((state == 4'd1) ? bs_best : band_reg);
   assign f1_in   = use_mid ? 3'd2 : f1n;
   assign w_mid   = wtop_i >> 1;
+  // a write of INTEG reaches a forced word a cycle later
+  assign wf_nx   = use_mid_nx ? w_mid : integ_reg;
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) wf_q <= 16'd0;
+    else        wf_q <= wf_nx;
+  end
 
   // integral shifts in acquisition: an F1 step by K1, the measured F1 step in F3 LSBs, the
   // other way; a slip by two F2 steps << gear/2 towards the reference
@@ -200,17 +225,31 @@ module logara_ctrl #(
 
   pi_filter #(.GEAR_W(GEAR_W), .GEAR_DWELL(GEAR_DWELL)) u_pi (
     .clk(clk_ref), .rst_n,
-    .force_en(load_codes || open_loop || bsearch),
-    .w_force({(use_mid ? w_mid : integ_reg), 8'd0}),
-    .freeze(hold), .upd(loop_upd), .p_only(1'b0), .i_shift, .late, .kp, .ki, .w_max,
+    .force_en(force_r),
+    .w_force({wf_q, 8'd0}), .force_nx, .w_force_nx({wf_nx, 8'd0}),
+    .freeze(hold), .upd(upd_r), .p_only(1'b0), .i_shift, .shift_ok, .late, .kp, .ki, .w_max,
     .gear_load, .gear_start,
-    .w_up, .w_dn, .w, .integ, .sat(int_sat), .gear
+    .w_up, .w_dn, .w, .integ, .sat(int_sat), .gear,
+    .xs_up, .xc_up, .xs_dn, .xc_dn, .p_op, .hi_up, .lo_up, .hi_dn, .lo_dn, .hi_p, .decide
   );
 
+  // an F1 step acts with its integral shift, two cycles after the decision
+  logic [1:0] f1_up_q, f1_dn_q;
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      f1_up_q <= 2'd0; f1_dn_q <= 2'd0;
+    end else begin
+      f1_up_q <= {f1_up_q[0], f1_up && shift_ok};
+      f1_dn_q <= {f1_dn_q[0], f1_dn && shift_ok};
+    end
+  end
+
   dco_map u_dco (
-    .clk(clk_ref), .rst_n, .w_up, .w_dn, .late, .w_frac(w[7:0]), .k23(k23_applied),
+    .clk(clk_ref), .rst_n, .xs_up, .xc_up, .xs_dn, .xc_dn, .p_op, .hi_up, .lo_up, .hi_dn, .lo_dn,
+    .hi_p, .decide, .late,
+    .w_frac(w[7:0]), .k23(k23_applied),
     .load_coarse((load_coarse || bs_load) && reset_seen_n), .coarse_clear,
-    .f1_live(open_loop && !bsearch), .f1_up, .f1_dn,
+    .f1_live(open_loop && !bsearch), .f1_up(f1_up_q[1]), .f1_dn(f1_dn_q[1]),
     .band_in, .f1n_in(f1_in),
     .w_max, .band, .cdis, .s1, .s2, .f1, .f1c, .f2, .f3, .f2_count, .f3_count
   );

@@ -85,7 +85,13 @@ module seq #(
   output logic              cal_fail,     // pulse: calibration failed, cause below
   output logic [2:0]        cal_cause,
   output logic              step_measurable, // an F1 step now starts from a settled integral
-  output logic              acq_done      // ACQ ends into TRACK or LOCKED
+  output logic              acq_done,     // ACQ ends into TRACK or LOCKED
+  output logic              upd_next,     // the next cycle decides (a decision now is settled)
+  output logic              force_r,      // the filter's word forced (LOAD, open loop, search)
+  output logic              upd_r,        // loop_upd, registered from the next state
+  output logic              use_mid_r,    // the forced word is mid-range (BSEARCH, LOAD cold)
+  output logic              force_nx,     // force_r and use_mid_r at the next edge
+  output logic              use_mid_nx
 );
 
   typedef enum logic [3:0] {
@@ -111,7 +117,7 @@ module seq #(
   localparam logic [2:0] CAUSE_LMS  = 3'd3,    // LMS gain at a rail
                          CAUSE_RAIL = 3'd4;    // fine range cannot reach the target
 
-  state_t st, nx;
+  state_t st, nx, nx_o, nx_c;   // next state; from an open (not closed) state; from a closed one
   logic start_pending, cold_pending, meas_pending, lock_valid, first_acq, hold_stopped;
   logic ref_hold, resync;    // hold through a lost reference; divider restarted on leaving
   logic hold_commit;         // a ratio or mode committed in hold
@@ -143,52 +149,59 @@ module seq #(
                           (band == rail_band || band == (near_top ? 6'd47 : 6'd0))) ||
                          (rail_tries >= 3'(RAIL_TRIES));
 
-  // next state
+  // next state: the closed states apart, so the controls of the forced states do not wait
+  // for the loop's decisions
   always_comb begin
-    nx = st;
+    nx_c = st;
+    if (!run || cmd_start || mode == M_OPEN)        nx_c = S_STOP;
+    else if (lms_clamp)                             nx_c = S_FAIL;
+    else if (mode == M_HOLD || ref_lost)            nx_c = S_HOLD;
+    else if (rail_stuck && rail_hopeless)           nx_c = S_FAIL;
+    else if (rail_stuck)                            nx_c = S_STOP;     // band search again
+    else if (st == S_ACQ && acq_end && locked && lock_valid) nx_c = S_LOCKED;
+    else if (st == S_ACQ && acq_end)                nx_c = S_TRACK;
+    else if (st != S_ACQ && (rail || pair_changed)) nx_c = S_ACQ;      // re-acquisition
+    else if (st == S_TRACK && slip && settled)      nx_c = S_ACQ;
+    else if (st == S_LOCKED && lost)                nx_c = S_TRACK;    // loss of lock: oe low
+    else if (st == S_TRACK && locked)               nx_c = S_LOCKED;
+  end
+  always_comb begin
+    if (closed) nx = nx_c;
+    else        nx = nx_o;
+  end
+
+  always_comb begin
+    nx_o = st;
     case (st)
-      S_OFF:      if (run && mode == M_OPEN)                         nx = S_OL_LOAD;
-                  else if (run && start_pending)                     nx = S_LOAD;
-                  else if (run && cold_pending && mode != M_HOLD)    nx = S_BSEARCH;
-      S_BSEARCH:  if (!run || cmd_start || mode == M_OPEN)           nx = S_OFF;
-                  else if (mode == M_HOLD)                           nx = S_HOLD;
-                  else if (bs_fail)                                  nx = S_FAIL;
-                  else if (bs_done)                                  nx = S_LOAD;
-      S_LOAD:     nx = S_START;
-      S_START:    if (cold || resync) nx = S_ACQ;
-                  else                nx = S_TRACK;
-      S_TRACK, S_LOCKED, S_ACQ: begin
-        if (!run || cmd_start || mode == M_OPEN)        nx = S_STOP;
-        else if (lms_clamp)                             nx = S_FAIL;
-        else if (mode == M_HOLD || ref_lost)            nx = S_HOLD;
-        else if (rail_stuck && rail_hopeless)           nx = S_FAIL;
-        else if (rail_stuck)                            nx = S_STOP;     // band search again
-        else if (st == S_ACQ && acq_end && locked && lock_valid) nx = S_LOCKED;
-        else if (st == S_ACQ && acq_end)                nx = S_TRACK;
-        else if (st != S_ACQ && (rail || pair_changed)) nx = S_ACQ;      // re-acquisition
-        else if (st == S_TRACK && slip && settled)      nx = S_ACQ;
-        else if (st == S_LOCKED && lost)                nx = S_TRACK;    // loss of lock: oe low
-        else if (st == S_TRACK && locked)               nx = S_LOCKED;
-      end
+      S_OFF:      if (run && mode == M_OPEN)                         nx_o = S_OL_LOAD;
+                  else if (run && start_pending)                     nx_o = S_LOAD;
+                  else if (run && cold_pending && mode != M_HOLD)    nx_o = S_BSEARCH;
+      S_BSEARCH:  if (!run || cmd_start || mode == M_OPEN)           nx_o = S_OFF;
+                  else if (mode == M_HOLD)                           nx_o = S_HOLD;
+                  else if (bs_fail)                                  nx_o = S_FAIL;
+                  else if (bs_done)                                  nx_o = S_LOAD;
+      S_LOAD:     nx_o = S_START;
+      S_START:    if (cold || resync) nx_o = S_ACQ;
+                  else                nx_o = S_TRACK;
       S_HOLD: begin
         if ((!run || cmd_start || mode == M_OPEN || (leave_hold && first_acq)) && hold_stopped)
-                                                        nx = S_OFF;
+                                                        nx_o = S_OFF;
         else if (!run || cmd_start || mode == M_OPEN || (leave_hold && first_acq))
-                                                        nx = S_STOP;
-        else if (leave_hold && ref_hold)                nx = S_START;    // divider realigned
-        else if (leave_hold)                            nx = S_ACQ;      // drifted: oe low
+                                                        nx_o = S_STOP;
+        else if (leave_hold && ref_hold)                nx_o = S_START;    // divider realigned
+        else if (leave_hold)                            nx_o = S_ACQ;      // drifted: oe low
       end
-      S_STOP:     if (meas_pending) nx = S_OL_MEAS;
-                  else              nx = S_OFF;
-      S_OL_LOAD:  nx = S_OL_START;
-      S_OL_START: if (run && mode == M_OPEN) nx = S_OPEN;
-                  else                         nx = S_STOP;
-      S_OPEN:     if (!run || mode != M_OPEN || band_written || cmd_start) nx = S_STOP;
-                  else if (cmd_measure)                                    nx = S_STOP;
-      S_OL_MEAS:  if (!run || mode != M_OPEN || cmd_start) nx = S_OFF;
-                  else if (bs_done || bs_fail)               nx = S_OL_START;
-      S_FAIL:     if (!run || cmd_start)                     nx = S_OFF;
-      default:    nx = S_OFF;
+      S_STOP:     if (meas_pending) nx_o = S_OL_MEAS;
+                  else              nx_o = S_OFF;
+      S_OL_LOAD:  nx_o = S_OL_START;
+      S_OL_START: if (run && mode == M_OPEN) nx_o = S_OPEN;
+                  else                         nx_o = S_STOP;
+      S_OPEN:     if (!run || mode != M_OPEN || band_written || cmd_start) nx_o = S_STOP;
+                  else if (cmd_measure)                                    nx_o = S_STOP;
+      S_OL_MEAS:  if (!run || mode != M_OPEN || cmd_start) nx_o = S_OFF;
+                  else if (bs_done || bs_fail)               nx_o = S_OL_START;
+      S_FAIL:     if (!run || cmd_start)                     nx_o = S_OFF;
+      default:    nx_o = S_OFF;
     endcase
   end
 
@@ -298,10 +311,13 @@ module seq #(
   // the band and F1 change at the edge OFF -> LOAD (or OL_LOAD): dco_en has been low for
   // the whole OFF cycle and stays low through LOAD, so no coarse code changes within a
   // cycle of the ring stopping or starting; after band search the ring has stopped a cycle ago
-  assign load_coarse = ((st == S_OFF) && (nx == S_LOAD || nx == S_OL_LOAD)) ||
-                       ((st == S_BSEARCH) && (nx == S_LOAD));
+  // (the transitions of the next-state table, written out: they feed wide enables)
+  assign load_coarse = ((st == S_OFF) && run && (mode == M_OPEN || start_pending)) ||
+                       ((st == S_BSEARCH) && run && !cmd_start && mode != M_OPEN &&
+                        mode != M_HOLD && !bs_fail && bs_done);
   assign bsearch     = (st == S_BSEARCH || st == S_OL_MEAS);
-  assign bs_start    = (st == S_OFF) && (nx == S_BSEARCH);
+  assign bs_start    = (st == S_OFF) && run && mode != M_OPEN && !start_pending &&
+                       cold_pending && mode != M_HOLD;
   assign bs_measure  = (st == S_STOP) && (nx == S_OL_MEAS);
   assign bs_abort    = bsearch && (nx != st);
   assign open_loop   = (st == S_OL_LOAD || st == S_OL_START || st == S_OPEN || st == S_OL_MEAS);
@@ -327,6 +343,31 @@ module seq #(
   assign cal_cause   = lms_clamp ? CAUSE_LMS : CAUSE_RAIL;
   assign step_measurable = (st == S_ACQ) && from_lock;
   assign acq_done    = (st == S_ACQ) && (nx == S_TRACK || nx == S_LOCKED);
+  assign upd_next    = (nx == S_TRACK || nx == S_LOCKED || nx == S_ACQ);
+
+  // the filter's controls as flops: the same values as the decodes of the state. A closed
+  // state never goes to a forced one
+  assign force_nx   = !closed && (nx_o == S_LOAD || nx_o == S_BSEARCH || nx_o == S_OL_LOAD ||
+                                  nx_o == S_OL_START || nx_o == S_OPEN || nx_o == S_OL_MEAS);
+  assign use_mid_nx = !closed && (nx_o == S_BSEARCH || (nx_o == S_LOAD && cold && st != S_OFF));
+  logic [3:0] settle_nx;
+  always_comb begin
+    if (nx == S_TRACK || nx == S_LOCKED || nx == S_HOLD || nx == S_ACQ)
+      settle_nx = settled ? settle : settle + 4'd1;
+    else
+      settle_nx = 4'd0;
+  end
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      force_r <= 1'b0;
+      upd_r   <= 1'b0;
+      use_mid_r <= 1'b0;
+    end else begin
+      use_mid_r <= use_mid_nx;
+      force_r <= force_nx;
+      upd_r   <= upd_next && settle_nx >= 4'(SETTLE);
+    end
+  end
 
   // gear: GEAR_COLD after band search and on a ratio commit in a closed state, the register
   // GEAR at a start from stored codes, GEAR_RAIL near a rail and after a slip in ACQ,

@@ -23,15 +23,18 @@ module automatic tb_units;
   logic [23:0] pi_wforce = 0, pi_wmax = 24'd69632;   // (32*8+16) << 8
   logic [15:0] pi_kp = 0, pi_ki = 0;
   logic [2:0]  pi_gstart = 0, pi_gear;
-  logic [23:0] pi_wup, pi_wdn, pi_w, pi_i;
-  logic        pi_sat;
+  logic [23:0] pi_wup, pi_wdn, pi_w, pi_i, pi_p;
+  logic [11:0] pi_xsu, pi_xcu, pi_xsd, pi_xcd;
+  logic        pi_sat, pi_hiu, pi_lou, pi_hid, pi_lod, pi_hip, pi_decide_o;
 
   pi_filter #(.GEAR_W(3), .GEAR_DWELL(4)) u_pi (
     .clk, .rst_n, .force_en(pi_force), .w_force(pi_wforce), .freeze(pi_freeze),
-    .upd(pi_upd), .p_only(1'b0), .i_shift(pi_shift), .late(pi_late), .kp(pi_kp), .ki(pi_ki),
-    .w_max(pi_wmax),
+    .upd(pi_upd), .p_only(1'b0), .i_shift(pi_shift), .shift_ok(1'b1), .late(pi_late),
+    .kp(pi_kp), .ki(pi_ki), .w_max(pi_wmax), .force_nx(pi_force), .w_force_nx(pi_wforce),
     .gear_load(pi_gload), .gear_start(pi_gstart), .w_up(pi_wup), .w_dn(pi_wdn), .w(pi_w),
-    .integ(pi_i), .sat(pi_sat), .gear(pi_gear)
+    .integ(pi_i), .sat(pi_sat), .gear(pi_gear), .xs_up(pi_xsu), .xc_up(pi_xcu),
+    .xs_dn(pi_xsd), .xc_dn(pi_xcd), .p_op(pi_p), .hi_up(pi_hiu), .lo_up(pi_lou),
+    .hi_dn(pi_hid), .lo_dn(pi_lod), .hi_p(pi_hip), .decide(pi_decide_o)
   );
 
   task automatic pi_load(input logic [23:0] v);
@@ -47,7 +50,15 @@ module automatic tb_units;
   endtask
 
   // ---------------- dco_map ----------------
+  // words given whole as the sum vector (carry vector 0) unless a case sets the vectors
   logic [23:0] dm_wup = 0, dm_wdn = 0, dm_wmax;
+  logic [11:0] dm_xsu, dm_xcu, dm_xsd, dm_xcd = 0;
+  logic        dm_vec = 0, dm_decide = 1, dm_hiu = 0, dm_lou = 0, dm_hid = 0, dm_lod = 0;
+  logic        dm_hip = 0;
+  logic [11:0] dm_vsu = 0, dm_vcu = 0;
+  assign dm_xsu = dm_vec ? dm_vsu : dm_wup[19:8];
+  assign dm_xcu = dm_vec ? dm_vcu : 12'd0;
+  assign dm_xsd = dm_wdn[19:8];
   logic        dm_late = 0, dm_load = 0, dm_f1live = 0, dm_f1up = 0, dm_f1dn = 0;
   logic [2:0]  dm_f1c;
   logic [7:0]  dm_frac = 0;
@@ -63,7 +74,9 @@ module automatic tb_units;
   logic [4:0]  dm_c3;
 
   dco_map u_dm (
-    .clk, .rst_n, .w_up(dm_wup), .w_dn(dm_wdn), .late(dm_late), .w_frac(dm_frac),
+    .clk, .rst_n, .xs_up(dm_xsu), .xc_up(dm_xcu), .xs_dn(dm_xsd), .xc_dn(dm_xcd),
+    .p_op(dm_wup), .hi_up(dm_hiu), .lo_up(dm_lou), .hi_dn(dm_hid), .lo_dn(dm_lod),
+    .hi_p(dm_hip), .decide(dm_decide), .late(dm_late), .w_frac(dm_frac),
     .k23(dm_k23), .load_coarse(dm_load), .coarse_clear(!rst_n), .f1_live(dm_f1live), .f1_up(dm_f1up),
     .f1_dn(dm_f1dn), .band_in(dm_bandin),
     .f1n_in(dm_f1n), .w_max(dm_wmax), .band(dm_band), .cdis(dm_cdis), .s1(dm_s1),
@@ -278,6 +291,7 @@ module automatic tb_units;
     pi_kp = 16'd256; pi_ki = 16'd0;
     pi_load(24'd25600);
     pi_gload = 1; pi_gstart = 3'd3; tick(); pi_gload = 0;
+    tick();                                               // a kick acts a cycle later
     for (int n = 1; n <= 16; n++) begin
       int want;
       want = (n <= 4) ? 2048 : (n <= 8) ? 1024 : (n <= 12) ? 512 : 256;
@@ -298,7 +312,7 @@ module automatic tb_units;
         kk = k23s[j];
         dm_k23 = 5'(kk); dm_frac = 0; dm_late = 0;
         top = 32 * kk + 16;
-        #1;
+        tick();                        // K23's multiples and top are registered
         check(dm_wmax == 24'(top << 8), $sformatf("K23=%0d: w_max=%0d", kk, dm_wmax));
         prev_c2 = 0; carries = 0;
         for (int w = 0; w <= top; w++) begin
@@ -325,7 +339,7 @@ module automatic tb_units;
       end
       check(worst_back <= 1, $sformatf("backward step %0d F3 LSB", worst_back));
       // late selects the candidate
-      dm_k23 = 5'd8; dm_wup = 24'd50 << 8; dm_wdn = 24'd20 << 8; dm_late = 1; tick();
+      dm_k23 = 5'd8; tick(); dm_wup = 24'd50 << 8; dm_wdn = 24'd20 << 8; dm_late = 1; tick();
       check(dm_c2 * 8 + dm_c3 == 20, "late = 1 did not take w_dn");
       dm_late = 0; tick();
       check(dm_c2 * 8 + dm_c3 == 50, "late = 0 did not take w_up");
@@ -333,12 +347,56 @@ module automatic tb_units;
                          carries_total, worst_back));
     end
 
+    // ---- dco_map_split_ref: carry-save candidates, the word without a decision and the
+    // rail flags against exact integers, K23 1 to 16 ----
+    case_begin("dco_map_split_ref");
+    begin
+      int unsigned seed = 32'd12345;
+      int n_ok = 0;
+      dm_frac = 0; dm_late = 0;
+      for (int kk = 1; kk <= 16; kk++) begin
+        int top;
+        dm_k23 = 5'(kk); tick();
+        top = 32 * kk + 16;
+        for (int n = 0; n < 64; n++) begin
+          int w, q, r;
+          seed = seed * 32'd1664525 + 32'd1013904223;
+          w = (n == 0) ? 0 : (n == 1) ? top : int'((seed >> 8) % (top + 1));
+          seed = seed * 32'd1664525 + 32'd1013904223;
+          dm_vcu = 12'(seed >> 12);
+          dm_vsu = 12'(w) - dm_vcu;               // sum and carry vectors give w modulo 4096
+          dm_vec = 1; dm_decide = 1; tick();
+          q = (w >= 32 * kk) ? 32 : w / kk;
+          r = w - q * kk;
+          check(dm_c2 == q && dm_c3 == r && popcount(64'(dm_f2)) == q &&
+                popcount(64'(dm_f3)) == r,
+                $sformatf("K23=%0d W=%0d (carry-save): f2=%0d f3=%0d, want %0d %0d", kk, w,
+                          dm_c2, dm_c3, q, r));
+          // the same word without a decision
+          dm_wup = 24'(w << 8); dm_decide = 0; dm_vec = 0; tick();
+          check(dm_c2 == q && dm_c3 == r, $sformatf("K23=%0d W=%0d (P): f2=%0d f3=%0d", kk, w,
+                                                    dm_c2, dm_c3));
+          if (dm_c2 == q && dm_c3 == r) n_ok++;
+        end
+      end
+      // rail flags
+      dm_k23 = 5'd8; tick(); dm_decide = 1; dm_vec = 1; dm_vsu = 12'd3000; dm_vcu = 12'd0;
+      dm_hiu = 1; tick();
+      check(dm_f2 == '1 && dm_f3 == '1, "high rail flag did not give full codes");
+      dm_hiu = 0; dm_lou = 1; tick();
+      check(dm_f2 == '0 && dm_f3 == '0, "low rail flag did not give zero codes");
+      dm_lou = 0; dm_decide = 0; dm_hip = 1; tick();
+      check(dm_f2 == '1 && dm_f3 == '1, "high flag of P did not give full codes");
+      dm_hip = 0; dm_vec = 0; dm_decide = 1; dm_wup = 0; dm_wdn = 0;
+      case_end($sformatf("%0d words of 16 K23 values, carry-save and P, exact; rail flags", n_ok));
+    end
+
     // ---- sigma_delta_mean: the fraction reaches F3 exactly on average ----
     case_begin("sigma_delta_mean");
     begin
       int fr[3] = '{77, 1, 255};
       string det = "";
-      dm_k23 = 5'd8;
+      dm_k23 = 5'd8; tick();
       foreach (fr[j]) begin
         int sum3, lo, hi, f2c;
         sum3 = 0; lo = 99; hi = -1;
@@ -745,26 +803,29 @@ module automatic tb_units;
     end
 
 
-    // ---- pi_shift: an integral shift applies with the decision; p_only holds integral and gear ----
+    // ---- pi_shift: an integral shift applies at the decision two cycles on; p_only holds integral and gear ----
     case_begin("pi_shift");
     begin
       logic [23:0] i0;
       pi_kp = 16'd256; pi_ki = 16'd16; pi_gstart = 3'd2; pi_gload = 1; tick(); pi_gload = 0;
       pi_load(24'd25600);                                  // 100 LSB
-      pi_shift = -12'sd40; pi_decide(0); pi_shift = 0;     // 100 - 40 + ki<<2
+      pi_shift = -12'sd40; tick(); pi_shift = 0; tick();
+      pi_decide(0);                                        // 100 - 40 + ki<<2
       check(pi_i == 24'd25600 - 24'd10240 + 24'd64, $sformatf("I = %0d after a -40 shift", pi_i));
-      pi_shift = 12'sd100; pi_decide(1); pi_shift = 0;
+      pi_shift = 12'sd100; tick(); pi_shift = 0; tick();
+      pi_decide(1);
       check(pi_i == 24'd25600 - 24'd10240 + 24'd64 + 24'd25600 - 24'd64,
             $sformatf("I = %0d after a +100 shift", pi_i));
       i0 = pi_i;
       pi_gstart = 3'd3; pi_gload = 1; tick(); pi_gload = 0;
       force u_pi.p_only = 1'b1;
+      tick();
       for (int k = 0; k < 8; k++) pi_decide(k % 2);
       check(pi_i == i0 && pi_gear == 3'd3, $sformatf("p_only: I %0d (was %0d), gear %0d", pi_i, i0, pi_gear));
       pi_decide(0);
       check(pi_w == i0 + (24'd256 << 3), $sformatf("p_only: W %0d, want I + kp << 3", pi_w));
       release u_pi.p_only;
-      case_end("shift -40 and +100 LSB with the decision; p_only keeps I and gear 3 over 8 decisions, W = I + kp << 3");
+      case_end("shift -40 and +100 LSB two cycles on; p_only keeps I and gear 3 over 8 decisions, W = I + kp << 3");
     end
 
     // ---- dco_map_f1_step: F1 one cell a step, held at 0 and 4, load wins ----
