@@ -82,7 +82,7 @@ module logara_ctrl
   logic [23:0] w_up, w_dn, w, integ, w_max, p_op;
   logic [11:0] xs_up, xc_up, xs_dn, xc_dn;
   logic        hi_up, lo_up, hi_dn, lo_dn, hi_p, decide, shift_ok, force_r, upd_r, use_mid_r;
-  logic        force_nx, use_mid_nx;
+  logic        force_nx, use_mid_nx, hold_r;
   logic [15:0] wf_nx, wf_q;          // the forced word, registered
   logic [15:0] acc, acc_next, acc_j, g;
   logic        carry, long_run, run_over, lost, losing;
@@ -168,7 +168,7 @@ module logara_ctrl
     .loop_upd, .f1_up, .f1_dn, .acq, .hold, .lms_upd, .lock_clear, .lock_en, .lock_acq,
     .run_loss, .gear_load, .gear_start, .sat_watch, .mon_en, .cal_fail(cal_fail_seq),
     .cal_cause(cal_cause_seq), .step_measurable, .acq_done, .upd_next(shift_ok), .force_r,
-    .upd_r, .use_mid_r, .force_nx, .use_mid_nx
+    .upd_r, .use_mid_r, .force_nx, .use_mid_nx, .hold_r
   );
 
   f1_cal #(.K12(K12)) u_f1cal (
@@ -217,17 +217,23 @@ module logara_ctrl
 
   // integral shifts in acquisition: an F1 step by K1, the measured F1 step in F3 LSBs, the
   // other way; a slip by two F2 steps << gear/2 towards the reference
-  logic signed [11:0] k1_s, ks, i_shift;
-  assign k1_s = signed'({2'd0, k1});
-  assign ks = signed'({6'd0, k23_applied, 1'b0}) <<< (gear >> 1);
-  assign i_shift = (f1_up ? -k1_s : 12'sd0) + (f1_dn ? k1_s : 12'sd0)
-                 + ((acq && slip_fast) ? ks : 12'sd0) - ((acq && slip_slow) ? ks : 12'sd0);
+  // (the step sizes and their negatives registered: the gear's reaches a slip a cycle late)
+  logic signed [11:0] k1_s, nk1_s, ks, nks, sh_f1, sh_slip, i_shift;
+  always_ff @(posedge clk_ref) begin
+    k1_s  <= signed'({2'd0, k1});
+    nk1_s <= -signed'({2'd0, k1});
+    ks    <= signed'({6'd0, k23_applied, 1'b0}) <<< (gear >> 1);
+    nks   <= -(signed'({6'd0, k23_applied, 1'b0}) <<< (gear >> 1));
+  end
+  assign sh_f1   = f1_up ? nk1_s : (f1_dn ? k1_s : 12'sd0);
+  assign sh_slip = (acq && slip_fast) ? ks : ((acq && slip_slow) ? nks : 12'sd0);
+  assign i_shift = add12(sh_f1, sh_slip, 1'b0);
 
   pi_filter #(.GEAR_W(GEAR_W), .GEAR_DWELL(GEAR_DWELL)) u_pi (
     .clk(clk_ref), .rst_n,
     .force_en(force_r),
     .w_force({wf_q, 8'd0}), .force_nx, .w_force_nx({wf_nx, 8'd0}),
-    .freeze(hold), .upd(upd_r), .p_only(1'b0), .i_shift, .shift_ok, .late, .kp, .ki, .w_max,
+    .freeze(hold_r), .upd(upd_r), .p_only(1'b0), .i_shift, .shift_ok, .late, .kp, .ki, .w_max,
     .gear_load, .gear_start,
     .w_up, .w_dn, .w, .integ, .sat(int_sat), .gear,
     .xs_up, .xc_up, .xs_dn, .xc_dn, .p_op, .hi_up, .lo_up, .hi_dn, .lo_dn, .hi_p, .decide

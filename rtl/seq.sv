@@ -91,7 +91,8 @@ module seq #(
   output logic              upd_r,        // loop_upd, registered from the next state
   output logic              use_mid_r,    // the forced word is mid-range (BSEARCH, LOAD cold)
   output logic              force_nx,     // force_r and use_mid_r at the next edge
-  output logic              use_mid_nx
+  output logic              use_mid_nx,
+  output logic              hold_r        // HOLD, registered from the next state
 );
 
   typedef enum logic [3:0] {
@@ -361,10 +362,12 @@ module seq #(
     if (!rst_n) begin
       force_r <= 1'b0;
       upd_r   <= 1'b0;
+      hold_r  <= 1'b0;
       use_mid_r <= 1'b0;
     end else begin
       use_mid_r <= use_mid_nx;
       force_r <= force_nx;
+      hold_r  <= (nx == S_HOLD);
       upd_r   <= upd_next && settle_nx >= 4'(SETTLE);
     end
   end
