@@ -5,7 +5,7 @@ yosys -import
 set lib $::env(LIBERTY)
 set rtl [lsort [glob $::env(RTL_DIR)/*.sv]]
 
-read_slang {*}$rtl --top logara_ctrl
+read_slang -D SYNTHESIS {*}$rtl --top logara_ctrl
 hierarchy -check -top logara_ctrl
 synth -top logara_ctrl -flatten
 yosys rename -wire -suffix _reg {t:$_*DFF*}

@@ -1,11 +1,14 @@
 `timescale 1ns/1ps
 // Logara arithmetic: parallel-prefix adds and carry-save steps, so no add is a ripple chain.
+// Simulators take the plain sums (the same values); synthesis, which defines SYNTHESIS, takes
+// the prefix trees.
 
 package logara_arith;
 
   // Kogge-Stone sum of two 28-bit words and a carry in
   function automatic logic [27:0] add28(input logic [27:0] a, input logic [27:0] b,
                                         input logic cin);
+`ifdef SYNTHESIS
     logic [27:0] g, p, gn, pn, c;
     g = a & b;
     p = a ^ b;
@@ -20,11 +23,15 @@ package logara_arith;
     end
     c = {g[26:0], cin};                       // carry into each bit
     add28 = a ^ b ^ c;
+`else
+    add28 = a + b + {27'd0, cin};
+`endif
   endfunction
 
   // Kogge-Stone sum of two 12-bit words and a carry in
   function automatic logic [11:0] add12(input logic [11:0] a, input logic [11:0] b,
                                         input logic cin);
+`ifdef SYNTHESIS
     logic [11:0] g, p, gn, pn, c;
     g = a & b;
     p = a ^ b;
@@ -39,10 +46,14 @@ package logara_arith;
     end
     c = {g[10:0], cin};
     add12 = a ^ b ^ c;
+`else
+    add12 = a + b + {11'd0, cin};
+`endif
   endfunction
 
   // carry out of an 8-bit add
   function automatic logic carry8(input logic [7:0] a, input logic [7:0] b, input logic cin);
+`ifdef SYNTHESIS
     logic [7:0] g, p, gn, pn;
     g = a & b;
     p = a ^ b;
@@ -56,6 +67,9 @@ package logara_arith;
       g = gn; p = pn;
     end
     carry8 = g[7];
+`else
+    carry8 = ({1'b0, a} + {1'b0, b} + {8'd0, cin}) >> 8;
+`endif
   endfunction
 
   // a + b + c + cin0 + cin1 on 28 bits: one carry-save step, then one add

@@ -7,7 +7,8 @@
 // sum and a carry vector, and is compared with every multiple of K23 at once: the compares
 // are the F2 code, and the one multiple below W gives the remainder. The retimed `late` only
 // selects between the two maps; without a decision the word P is mapped. An F1 step is taken
-// only at a decision.
+// only at a decision. Simulators divide instead of comparing (the same values, without the
+// compare bank's cost); synthesis, which defines SYNTHESIS, builds the compares.
 
 module dco_map (
   input  logic        clk,
@@ -73,6 +74,7 @@ module dco_map (
 
   function automatic split_t split(input logic [11:0] x1, input logic [11:0] yy,
                                    input logic [32:1][9:0] mm);
+`ifdef SYNTHESIS
     logic [11:0] x2, y2, ws, xm;
     logic [32:1][4:0] low;   // W - m * K23, low bits
     logic [32:1] ge;
@@ -96,6 +98,17 @@ module dco_map (
     for (int m = 1; m <= 32; m++) r = r | (oh[m] ? low[m] : 5'd0);
     split.ge = ge;
     split.rem = r;
+`else
+    // simulators: the same quotient and remainder by division
+    logic [11:0] w;
+    logic [32:1] g;
+    int q;
+    w = x1 + yy;
+    q = (w >= 12'(mm[32])) ? 32 : int'(w) / int'(mm[1]);
+    for (int m = 1; m <= 32; m++) g[m] = (m <= q);
+    split.ge = g;
+    split.rem = 5'(int'(w) - q * int'(mm[1]));
+`endif
   endfunction
 
   split_t sp_up, sp_dn, sp_p, sp;
@@ -110,10 +123,11 @@ module dco_map (
   logic [5:0]  f3_sum;
   logic [4:0]  f3c_nx;
 
+  assign sp_up = split(xs_up, xc_up, mult);
+  assign sp_dn = split(xs_dn, xc_dn, mult);
+  assign sp_p  = split(p_op[19:8], 12'd0, mult);
+
   always_comb begin
-    sp_up  = split(xs_up, xc_up, mult);
-    sp_dn  = split(xs_dn, xc_dn, mult);
-    sp_p   = split(p_op[19:8], 12'd0, mult);
     sp     = !decide ? sp_p : (late ? sp_dn : sp_up);
     hi     = !decide ? hi_p : (late ? hi_dn : hi_up);
     lo     = decide && (late ? lo_dn : lo_up);

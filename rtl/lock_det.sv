@@ -49,6 +49,13 @@ module lock_det
   assign run_over = (run_len > rmax_w);
   assign losing   = !clear && locked && (sat || slip || run_out);
 
+  assign below = short3(integ, imin, 24'd0);
+  assign above = short3(imax, integ, 24'd0);
+  // the window's spread max(imax, I) - min(imin, I) below DRIFT_MAX, as three parallel
+  // differences
+  assign drift_ok = (cnt == 8'd0) || (short3(imax, imin, DRIFT_MAX) &&
+                    short3(integ, imin, DRIFT_MAX) && short3(imax, integ, DRIFT_MAX));
+
   always_comb begin
     run_new  = (first || late != last) ? 10'd1
              : ((run_len == 10'h3FF) ? 10'h3FF : run_len + 10'd1);
@@ -56,14 +63,8 @@ module lock_det
     // a new run is 1 long, below 4 x rmax: late only selects
     run_full = (run_len == 10'h3FF) || (run_len + 10'd1 >= loss_len);
     run_out  = run_loss && en && !first && (late == last) && run_full;
-    below    = short3(integ, imin, 24'd0);
-    above    = short3(imax, integ, 24'd0);
     imin_new = (cnt == 8'd0 || below) ? integ : imin;
     imax_new = (cnt == 8'd0 || above) ? integ : imax;
-    // the window's spread max(imax, I) - min(imin, I) below DRIFT_MAX, as three parallel
-    // differences
-    drift_ok = (cnt == 8'd0) || (short3(imax, imin, DRIFT_MAX) &&
-               short3(integ, imin, DRIFT_MAX) && short3(imax, integ, DRIFT_MAX));
     win_end  = (cnt + 8'd1 >= win);
   end
 

@@ -86,16 +86,17 @@ module pi_filter #(
   assign wmax_e  = {4'd0, w_max};
   assign nwmax_e = ~wmax_e;
 
+  assign iu_raw = sum3(i_e, s_e, ki_e, 1'b0, 1'b0);
+  assign id_raw = sum3(i_e, s_e, ~ki_e, 1'b0, 1'b1);
+  assign wu_raw = sum3(i_e, s_e, kw_e, 1'b0, 1'b0);
+  assign wd_raw = sum3(i_e, s_e, ~kw_e, 1'b0, 1'b1);
+  // beyond w_max: v - w_max - 1 >= 0
+  assign iu_top = sum4(i_e, s_e, ki_e, nwmax_e, 1'b0, 1'b0, 1'b0);
+  assign id_top = sum4(i_e, s_e, ~ki_e, nwmax_e, 1'b0, 1'b0, 1'b1);
+  assign wu_top = sum4(i_e, s_e, kw_e, nwmax_e, 1'b0, 1'b0, 1'b0);
+  assign wd_top = sum4(i_e, s_e, ~kw_e, nwmax_e, 1'b0, 1'b0, 1'b1);
+
   always_comb begin
-    iu_raw = sum3(i_e, s_e, ki_e, 1'b0, 1'b0);
-    id_raw = sum3(i_e, s_e, ~ki_e, 1'b0, 1'b1);
-    wu_raw = sum3(i_e, s_e, kw_e, 1'b0, 1'b0);
-    wd_raw = sum3(i_e, s_e, ~kw_e, 1'b0, 1'b1);
-    // beyond w_max: v - w_max - 1 >= 0
-    iu_top = sum4(i_e, s_e, ki_e, nwmax_e, 1'b0, 1'b0, 1'b0);
-    id_top = sum4(i_e, s_e, ~ki_e, nwmax_e, 1'b0, 1'b0, 1'b1);
-    wu_top = sum4(i_e, s_e, kw_e, nwmax_e, 1'b0, 1'b0, 1'b0);
-    wd_top = sum4(i_e, s_e, ~kw_e, nwmax_e, 1'b0, 1'b0, 1'b1);
     iu_hi  = !iu_top[27];
     id_hi  = !id_top[27];
     wu_hi  = !wu_top[27];
@@ -121,6 +122,7 @@ module pi_filter #(
   logic [23:0] integ_nx;
   logic [26:0] kw_nx;
   logic [11:0] xs_up_nx, xc_up_nx, xs_dn_nx, xc_dn_nx;
+  logic        cf_up_nx, cf_dn_nx;
   always_comb begin
     integ_nx = integ;
     if (force_en)            integ_nx = w_force_c;
@@ -128,11 +130,13 @@ module pi_filter #(
     kw_nx = p_only ? 27'({11'd0, kp} << gear_nx) : 27'(({11'd0, kp} + {11'd0, ki}) << gear_nx);
     xs_up_nx = integ_nx[19:8] ^ shift_a ^ kw_nx[19:8];
     xc_up_nx = {(integ_nx[18:8] & shift_a[10:0]) | (integ_nx[18:8] & kw_nx[18:8]) |
-                (shift_a[10:0] & kw_nx[18:8]), carry8(integ_nx[7:0], kw_nx[7:0], 1'b0)};
+                (shift_a[10:0] & kw_nx[18:8]), cf_up_nx};
     xs_dn_nx = integ_nx[19:8] ^ shift_a ^ ~kw_nx[19:8];
     xc_dn_nx = {(integ_nx[18:8] & shift_a[10:0]) | (integ_nx[18:8] & ~kw_nx[18:8]) |
-                (shift_a[10:0] & ~kw_nx[18:8]), carry8(integ_nx[7:0], ~kw_nx[7:0], 1'b1)};
+                (shift_a[10:0] & ~kw_nx[18:8]), cf_dn_nx};
   end
+  assign cf_up_nx = carry8(integ_nx[7:0], kw_nx[7:0], 1'b0);
+  assign cf_dn_nx = carry8(integ_nx[7:0], ~kw_nx[7:0], 1'b1);
 
   // P a cycle ahead: the forced word, or the integral
   always_ff @(posedge clk or negedge rst_n) begin

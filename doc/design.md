@@ -367,8 +367,9 @@ nodes, `clk2` at index 24 and `fdiv` at 25 (`logara/ctrl_ports.py`).
 | `regs` | register port and settings, the N_INT/FRAC pair checked at commit, range checks, sticky errors, the live values of read page 1 |
 | `seq` | start-up and mode sequencer: `dco_en`, `oe`, `mmd_rst` and the datapath's enables |
 | `band_search` | binary search over the 48 bands by counting `clk2` over 24 reference cycles, and the open-loop count |
-| `pi_filter` | saturating PI filter on the fine word W (Q16.8 in F3 LSBs) with a gear shift: the gains start 2^gear higher and halve every 32 decisions |
+| `pi_filter` | saturating PI filter on the fine word W (Q16.8 in F3 LSBs) with a gear shift: the gains start 2^gear higher and halve every 32 decisions. W = clamp(I + S ± (Kp + Ki) << gear), the integral I = clamp(I + S ± Ki << gear); without a decision W = I. A gear kick acts a cycle after it is given |
 | `dco_map` | W to the F2/F3 thermometer codes. F2:F3 are joined by K23 and a first-order ΣΔ puts W's fraction onto F3. Band to `cdis`, `s1`, `s2`. F1 count, stepped in acquisition |
+| `arith` | parallel-prefix adds and carry-save steps shared by the modules |
 | `frac_acc` | 16-bit first-order accumulator. `p` carries the next cycle's carry |
 | `dtc_map` | code = clamp((g·acc >> 20) + DTC_OFFSET, 0, 2303), launched on the falling edge |
 | `lms` | sign-sign trim of the DTC gain g, each decision paired with the residue that coded its edge; steps of MU << gear, and MU/4 once the net move over a window of 256 updates in lock at gear 0 is within 2·MU, full again on a lock fall, a commit, a mode change or a load. From 0.76 and 1.32 times the answer at MU 1 and 2, quarter steps began within 0.10 % of it at 9.375 and within 0.23 % at 9 + 1/64 in three of four runs, and the gain stayed within 0.24 % over the 8000 cycles after; `lms_conv_1024_132_mu1` is a listed miss, switching at +0.331 % (RTL bench cases `lms_conv_*`, 445ee5f, 2026-12-24) |
@@ -380,7 +381,12 @@ nodes, `clk2` at index 24 and `fdiv` at 25 (`logara/ctrl_ports.py`).
 f3 = min(Wint − f2·K23 + d, 16), where d is the ΣΔ bit. The tracking range is Wint = 0 to
 32·K23 + 16. Each step of Wint adds one F3 LSB, and at each multiple of K23 one F2 cell
 replaces K23 F3 cells. For a true F2/F3 ratio within K23 ± 1, the period therefore never
-steps back by more than one F3 LSB (RTL bench case `dco_map_tracking`).
+steps back by more than one F3 LSB (RTL bench case `dco_map_tracking`). No division is made:
+the filter registers each candidate word's integer part as a sum and a carry vector, computed
+from the next integral, shift and gain, and `dco_map` compares both candidates (and W without a
+decision) with all 32 multiples of K23 at once; the compares are the F2 thermometer and the one
+multiple below W gives the remainder (case `dco_map_split_ref`, exact against integers for
+K23 1 to 16). The multiples are registered a cycle after K23 is applied.
 
 **Band search.** Each trial stops the ring, loads the band with F1 = 2 and W at the middle of
 the tracking range (16·K23 + 8), releases the divider, runs the ring for exactly 24 reference
@@ -390,8 +396,8 @@ is cleared while the ring is stopped. The target is 12·N (24 cycles of 20 ns ag
 periods a count), so one count is 1/(12·N) of the period, 0.9 % at N = 9.375. Band 0 is the
 fastest, so a count above the target moves the search to slower bands. The search keeps the
 trial band whose count is nearest the target. A 48-band binary search tries at most 6 bands,
-plus band 47 when every trial was too fast. A trial takes 28 cycles, so the search takes 169
-cycles (3.4 µs) in the RTL bench (run of 2026-12-22). It fails with a named cause when a count is below 16 (no
+plus band 47 when every trial was too fast. A trial takes 28 cycles, and the best band is updated a cycle after each trial, so the search
+takes 170 cycles (3.4 µs) in the RTL bench. It fails with a named cause when a count is below 16 (no
 ring) or when the nearest band is more than 1/16 of the target away (the target is outside
 every band). The counter is timed at the fastest band's `clk2` at each corner, about 750 MHz
 at ff.
@@ -399,7 +405,8 @@ at ff.
 **Acquisition.** After band search the loop starts at gear 7 from the mid-fine codes. F1 is
 live: when the integral comes within 1/8 of a rail of the tracking range, F1 steps one cell
 that way and the integral moves back by K1 F3 LSBs, the F1 step as measured (below); an F1
-cell is 18.0 to 18.7 F2 steps (section `dco_fine`). F1 steps at most
+cell is 18.0 to 18.7 F2 steps (section `dco_fine`). The F1 cell and the integral's shift act
+together at the decision two cycles after the step is decided, as does a slip's shift. F1 steps at most
 once in 8 decisions. A bang-bang detector alone pulls in only a small frequency error, so
 the reference monitor's slips also act: each slip moves the integral by 2·K23 << (gear/2)
 F3 LSBs towards the reference (a divider cycle with no reference edge means the ring is fast)
@@ -472,7 +479,8 @@ large, the step from F1 2 to 1 at integral 32 shifts the integral to 176, the lo
 243, and K1 becomes 211. Slips during the measurement are the loop's own correction and keep it
 valid. A commit, a hold, a stop or 1023 decisions without the end abandon it. Steps after band
 search or a commit start from an integral far from its lock point, so they are not measured. A
-K23 write is applied at the next load, and there K1 returns to K12 · K23. Two rules use K1. An F1 step is taken only where the integral
+K23 write is applied in OFF, with the ring stopped, before the next load or band search, and
+K1 returns to K12 · K23. Two rules use K1. An F1 step is taken only where the integral
 lands clear of the other rail zone: with the true step 45 % large, 210 F3 LSBs against the 204
 between the zones, F1 would otherwise hunt between them. And while K1 is not measured, an F1
 step kicks the gear to 6, so an error of tens of F3 LSBs is pulled in before the phase slips (at
@@ -579,7 +587,7 @@ read live values. Writes never depend on the page. The reset values are design v
 | 8 | KI | [15:0] | integral step, same unit, 0..1023. Above 1023 is refused. 7 is KP/16 | 7 |
 | 9 | LOCK_W | [7:0] | lock window in decisions, 1..255. 0 is refused | 32 |
 | 10 | LOCK_R | [7:0] | longest run of equal decisions allowed in a window, 1..255. 0 is refused | 8 |
-| 11 | K23 | [4:0] | F2 step in F3 LSBs, 1..16. Other values are refused. Reads return the written value. It is applied only as the ring stops for a load (OFF into LOAD, OL_LOAD or band search, and band search into LOAD), where K1 returns to K12 · K23. Until then the F2:F3 join, the range and K1 keep the applied value (RTL cases `k23_9_in_lock`, `k23_16_in_lock`) | 8 |
+| 11 | K23 | [4:0] | F2 step in F3 LSBs, 1..16. Other values are refused. Reads return the written value. It is applied only in OFF, with the ring stopped, before a load or band search, and K1 returns to K12 · K23. Until then the F2:F3 join, the range and K1 keep the applied value (RTL cases `k23_9_in_lock`, `k23_16_in_lock`) | 8 |
 | 12 | MU | [7:0] | LMS step in LSBs of g, 0..255. Above 255 is refused | 2 |
 | 13 | STATUS | read | [0] locked, [4:1] sequencer state, [5] oe, [6] dco_en, [7] integral at a rail, [8] err_pair, [9] err_range, [10] lock_lost, [11] sat_seen, [12] ref_lost now, [13] ref_lost seen, [14] slip seen, [15] err_cal (8..11 and 13..15 sticky) | |
 | | | write | a 1 in bits 8..11 or 13..15 clears that bit. Clearing bit 15 also clears the cause | |
