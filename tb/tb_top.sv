@@ -51,6 +51,11 @@ module automatic tb_top;
   localparam int CTRL_START = 4, CTRL_COMMIT = 8, CTRL_RUN = 16, CTRL_LMS = 32;
 
   // ------------------------------------------------------------------ register port
+  // the gear in force from the next edge: a kick given at this edge acts at the next
+  function automatic int gear_given();
+    return dut.u_pi.kick ? int'(dut.u_pi.gear_kick) : int'(dut.gear);
+  endfunction
+
   task automatic reg_write(input int a, input int d);
     @(negedge clk); #1;
     reg_we = 1'b1; reg_addr = 4'(a); reg_wdata = 16'(d);
@@ -739,7 +744,7 @@ module automatic tb_top;
       cycles(1);
       if (locked && state == 4'(S_LOCKED)) begin n = i; break; end
       if (i > 0) oe_pre += oe;                                // oe falls at R_(w+1)
-      if (gear_acq < 0 && state == 4'(S_ACQ)) gear_acq = dut.gear;
+      if (gear_acq < 0 && state == 4'(S_ACQ)) gear_acq = gear_given();
       bs_n += (state == 4'(S_BSEARCH)) && !bs_q;
       bs_q = (state == 4'(S_BSEARCH));
       fail_seen |= (state == 4'(S_FAIL));
@@ -787,7 +792,7 @@ module automatic tb_top;
     f1_q = popcount(64'(f1));
     reg_write(A_CTRL, 1 | CTRL_RUN);                 // sampled at R_w: the mode at R_(w+1)
     @(posedge clk); #2;                              // the edge leaving hold
-    st_at = state; oe_at = oe; lk_at = locked; gear_at = dut.gear;
+    st_at = state; oe_at = oe; lk_at = locked; gear_at = gear_given();
     oe_big = 0; k_back = -1; e_oe = 0.0; e_max = 0.0; bs_seen = 0; f1_steps = 0;
     for (int i = 0; i < 4000; i++) begin
       if (i > 0) begin @(posedge clk); #2; end
@@ -1888,7 +1893,7 @@ module automatic tb_top;
         if (k_oe < 0 && !oe) k_oe = i;
         if (locked && state == 4'(S_LOCKED)) begin n = i; break; end
         if (k_oe > 0) oe_pre += oe;
-        if (gear_acq < 0 && state == 4'(S_ACQ)) gear_acq = dut.gear;
+        if (gear_acq < 0 && state == 4'(S_ACQ)) gear_acq = gear_given();
         bs_n += (state == 4'(S_BSEARCH)) && !bs_q;
         bs_q = (state == 4'(S_BSEARCH));
       end
@@ -2182,7 +2187,7 @@ module automatic tb_top;
       check(state == 4'(S_HOLD) && !oe, $sformatf("after the commit in hold: state %0d, oe %0d", state, oe));
       reg_write(A_CTRL, 1 | CTRL_RUN);
       @(posedge clk); #2;
-      st_at = state; oe_at = oe; gear_at = dut.gear;
+      st_at = state; oe_at = oe; gear_at = gear_given();
       drop = !dco_en; oe_big = 0; bs_seen = 0; k_back = -1; e_oe = 0.0;
       for (int i = 0; i < 4000; i++) begin
         if (i > 0) begin @(posedge clk); #2; end

@@ -535,14 +535,26 @@ full-cycle and half-cycle paths. It is not part of the sign-off run.
 | 786044a | ss_100C_1v60 | -41.41 ns | 0.76 ns | 6797 | 774 |
 | 786044a | ss_n40C_1v76 | -30.60 ns | 2.01 ns | 6797 | 774 |
 
-The logic does not meet 50 MHz at either slow Liberty file. At cb7aeb3 the worst endpoints at
-ss_100C_1v60 are `f3` and `f2` (-41.2 and -40.1 ns), the filter's W (-21.7 ns), the DTC code
-(-12.6 ns), the integral (-11.9 ns) and band search's evaluation (-8.3 ns); `clk2` meets with
-1.05 ns. The
-synthesis maps every add and compare to a ripple chain of full adders, about 1 ns a bit at
-ss_100C_1v60, and nets of high fanout are slow without buffering: a 27-bit add alone takes
-about 26 ns. Two trials of a mixed-radix F2:F3 word, the second reaching -11.1 ns, are in the
-failure notes (Logic); neither was kept.
+At cb7aeb3 the worst endpoints at ss_100C_1v60 were `f3` and `f2` (-41.2 and -40.1 ns), the
+filter's W (-21.7 ns), the DTC code (-12.6 ns), the integral (-11.9 ns) and band search's
+evaluation (-8.3 ns). The synthesis maps a plain add to a ripple chain of full adders, about
+1 ns a bit at ss_100C_1v60, and a net of 60 loads costs about 5 ns without buffering. The logic
+now keeps every cycle's arithmetic short:
+
+- adds and compares in one cycle are parallel-prefix trees (`rtl/arith.sv`), after at most two
+  carry-save steps; simulators take the plain sums, synthesis (SYNTHESIS defined) the trees, and
+  a test holds the unit bench's results equal in both forms;
+- the F2:F3 split is a bank of compares with the 32 registered multiples of K23, fed by each
+  candidate word's integer part as registered sum and carry vectors (Logic, fine map);
+- the filter's controls (force, decide, hold, the forced word) are flops set from the next
+  state, and the gains at the gear are registered; a gear kick acts a cycle after it is given,
+  an F1 step and its integral shift two cycles after the decision;
+- K23's multiples, the range's bounds and the F1 step's landing bounds are registered;
+- band search registers its target and compares each trial's error with the best a cycle
+  later (a search ends a cycle later, 170 cycles);
+- the lock detector's drift is three parallel differences.
+
+Two trials of a mixed-radix F2:F3 word came before this one (failure notes, Logic).
 
 ## Timing at the reference edges
 
