@@ -22,6 +22,7 @@ module f1_cal #(
   input  logic        loop_upd,
   input  logic [15:0] integ,          // integral, integer part
   output logic [9:0]  k1,
+  output logic [9:0]  k1_nx,          // K1 after this edge
   output logic        measured,       // K1 is a measured value
   output logic        measuring,
   output logic        step_was_up     // direction of the step being measured
@@ -41,6 +42,17 @@ module f1_cal #(
     k1_max  <= 10'(range_top - rail_zone);
   end
   assign k1_min  = nominal >> 1;
+
+  logic [9:0] k1_meas;
+  always_comb begin
+    if (move < 18'(signed'({8'd0, k1_min})))      k1_meas = k1_min;
+    else if (move > 18'(signed'({8'd0, k1_max}))) k1_meas = k1_max;
+    else                                          k1_meas = move[9:0];
+    if (k23 != k23_q)                k1_nx = 10'(K12) * {5'd0, k23};
+    else if (measuring && acq_done)  k1_nx = k1_meas;
+    else if (measured)               k1_nx = k1_value;
+    else                             k1_nx = 10'(K12) * {5'd0, k23};
+  end
   assign k1      = measured ? k1_value : nominal;
 
   // integral's move since the step, in the step's direction
@@ -58,9 +70,7 @@ module f1_cal #(
         measuring <= 1'b0;
       end else if (measuring && acq_done) begin
         // measured step, clamped
-        if (move < 18'(signed'({8'd0, k1_min})))      k1_value <= k1_min;
-        else if (move > 18'(signed'({8'd0, k1_max}))) k1_value <= k1_max;
-        else                                          k1_value <= move[9:0];
+        k1_value  <= k1_meas;
         measured  <= 1'b1;
         measuring <= 1'b0;
       end else if (f1_up || f1_dn) begin

@@ -63,7 +63,7 @@ module logara_ctrl
   logic [7:0]  lock_w, lock_r, mu;
   logic [4:0]  k23;         // written K23
   logic [4:0]  k23_applied;  // applied at a load
-  logic [9:0]  k1;          // F1 step in F3 LSBs, measured
+  logic [9:0]  k1, k1_nx;   // F1 step in F3 LSBs, measured; its value after this edge
 
   // sequencer controls
   logic load_codes, load_coarse, open_loop, div_run, loop_upd, hold, lms_upd;
@@ -135,8 +135,8 @@ module logara_ctrl
   assign rail_i   = wtop_i >> 3;
   always_ff @(posedge clk_ref) begin
     top_zone <= wtop_i - rail_i;
-    up_floor <= {2'd0, rail_i} + {8'd0, k1};      // a step up lands at or above rail_i
-    dn_ceil  <= {2'd0, top_zone} - {8'd0, k1};    // a step down lands at or below top_zone
+    up_floor <= {2'd0, rail_i} + {8'd0, k1_nx};    // a step up lands at or above rail_i
+    dn_ceil  <= {2'd0, top_zone} - {8'd0, k1_nx};  // a step down lands at or below top_zone
   end
   // a >= b on 18 bits, signed
   function automatic logic ge18(input logic [17:0] a, input logic [17:0] b);
@@ -174,7 +174,7 @@ module logara_ctrl
   f1_cal #(.K12(K12)) u_f1cal (
     .clk(clk_ref), .rst_n, .k23(k23_applied), .range_top(wtop_i), .rail_zone(rail_i), .f1_up, .f1_dn,
     .measurable(step_measurable), .acq(state == 4'd11), .acq_done, .pair_changed,
-    .loop_upd, .integ(integ[23:8]), .k1, .measured(k1_measured), .measuring(k1_measuring),
+    .loop_upd, .integ(integ[23:8]), .k1, .k1_nx, .measured(k1_measured), .measuring(k1_measuring),
     .step_was_up(k1_step_up)
   );
 
