@@ -14,6 +14,7 @@ module frac_acc (
   input  logic [15:0] frac,
   output logic [15:0] acc,          // acc_k during cycle k
   output logic [15:0] acc_next,     // the value acc takes at the next edge
+  output logic [15:0] acc_ahead,    // acc_next from a register, for the DTC
   output logic        carry,
   output logic [2:0]  p
 );
@@ -43,6 +44,15 @@ module frac_acc (
       carry <= 1'b0;
       p     <= n_int[2:0];      // N_int - 8 for N_int 8..12
     end
+  end
+
+  // acc_next a cycle early, from this cycle's alpha. It equals acc_next whenever the next
+  // cycle runs in fractional mode, except in the cycle after a commit that changes alpha: it
+  // then holds acc_k with the old alpha, the one p applied to cycle k
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)                 acc_ahead <= 16'd0;
+    else if (run && frac_mode)  acc_ahead <= sum_ahead[15:0];
+    else                        acc_ahead <= frac;
   end
 
 endmodule

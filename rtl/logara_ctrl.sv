@@ -78,7 +78,7 @@ module logara_ctrl #(
   // datapath (some nets are kept for debugging and the bench only)
   /* verilator lint_off UNUSEDSIGNAL */
   logic [23:0] w_up, w_dn, w, integ, w_max;
-  logic [15:0] acc, acc_next, acc_j, g;
+  logic [15:0] acc, acc_next, acc_ahead, acc_j, g;
   logic        carry, long_run, run_over, lost, losing;
   logic [5:0]  band, f2_count;
   logic [4:0]  f3_count;
@@ -217,12 +217,12 @@ module logara_ctrl #(
 
   frac_acc u_acc (
     .clk(clk_ref), .rst_n, .run(div_run), .frac_mode, .n_int, .frac,
-    .acc, .acc_next, .carry, .p
+    .acc, .acc_next, .acc_ahead, .carry, .p
   );
 
   dtc_map u_dtc (
-    .clk(clk_ref), .rst_n, .en(frac_mode && div_run), .g, .acc_next, .offset(dtc_offset),
-    .code(dtc_code), .dsel1, .dsel2, .dcap
+    .clk(clk_ref), .rst_n, .en(frac_mode && div_run), .g, .acc_next(acc_ahead),
+    .offset(dtc_offset), .code(dtc_code), .dsel1, .dsel2, .dcap
   );
 
   lms #(.GEAR_W(GEAR_W)) u_lms (
