@@ -29,25 +29,16 @@ module dtc_map (
     csa_carry = ((a & b) | (a & c) | (b & c)) << 1;
   endfunction
 
-  // Kogge-Stone add
+  // Kogge-Stone add (the spans reaching bit 0 need no propagate)
   function automatic logic [W-1:0] ks_add(input logic [W-1:0] a, b);
-    logic [W-1:0] gen, prop, gen_next, prop_next;
+    logic [W-1:0] gen, prop;
     gen  = a & b;
     prop = a | b;
     for (int d = 1; d < W; d = d * 2) begin
-      for (int i = 0; i < W; i++) begin
-        if (i >= d) begin
-          gen_next[i]  = gen[i] | (prop[i] & gen[i - d]);
-          prop_next[i] = prop[i] & prop[i - d];
-        end else begin
-          gen_next[i]  = gen[i];
-          prop_next[i] = prop[i];
-        end
-      end
-      gen  = gen_next;
-      prop = prop_next;
+      gen  = gen | (prop & (gen << d));
+      prop = prop & (prop << d);
     end
-    ks_add = a ^ b ^ {gen[W-2:0], 1'b0};
+    ks_add = a ^ b ^ (gen << 1);
   endfunction
 
   logic [W-1:0] rows17 [17];
