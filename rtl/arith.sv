@@ -76,16 +76,21 @@ package logara_arith;
   function automatic logic [27:0] sum3(input logic [27:0] a, input logic [27:0] b,
                                        input logic [27:0] c, input logic cin0,
                                        input logic cin1);
+`ifdef SYNTHESIS
     logic [27:0] s, k;
     s = a ^ b ^ c;
     k = (a & b) | (a & c) | (b & c);
     sum3 = add28(s, {k[26:0], cin0}, cin1);
+`else
+    sum3 = a + b + c + {27'd0, cin0} + {27'd0, cin1};
+`endif
   endfunction
 
   // a + b + c + d + cin0 + cin1 + cin2 on 28 bits: two carry-save steps, then one add
   function automatic logic [27:0] sum4(input logic [27:0] a, input logic [27:0] b,
                                        input logic [27:0] c, input logic [27:0] d,
                                        input logic cin0, input logic cin1, input logic cin2);
+`ifdef SYNTHESIS
     logic [27:0] s, k, s2, k2, kk;
     s  = a ^ b ^ c;
     k  = (a & b) | (a & c) | (b & c);
@@ -93,6 +98,9 @@ package logara_arith;
     s2 = s ^ kk ^ d;
     k2 = (s & kk) | (s & d) | (kk & d);
     sum4 = add28(s2, {k2[26:0], cin1}, cin2);
+`else
+    sum4 = a + b + c + d + {27'd0, cin0} + {27'd0, cin1} + {27'd0, cin2};
+`endif
   endfunction
 
 endpackage

@@ -1,9 +1,10 @@
 `timescale 1ns/1ps
 // Logara DTC code map: code = clamp((g * acc >> 20) + offset, 0, 2303), decoded to tap row,
-// tap column and 5-bit fine load. The code is computed a cycle ahead from registers, the product
-// as carry-save rows and one prefix add, then registered at R_k and launched on the falling edge
-// R_k + 10 ns, so no DTC control changes at a rising edge. With en = 0 (integer mode, divider
-// held) the code is the offset alone; en comes late in the cycle and only selects.
+// tap column and 5-bit fine load. The code is computed a cycle ahead from registers (the product
+// as carry-save rows and one prefix add in synthesis, a plain product in simulation), registered
+// at R_k and launched on the falling edge R_k + 10 ns, so no DTC control changes at a rising
+// edge. With en = 0 (integer mode, divider held) the code is the offset alone; en comes late in
+// the cycle and only selects.
 
 module dtc_map (
   input  logic        clk,
@@ -54,6 +55,7 @@ module dtc_map (
   logic [11:0]  code_c, code_pre;
   logic [6:0]   tap;
 
+`ifdef SYNTHESIS
   // product rows and the offset row
   always_comb begin
     for (int i = 0; i < 16; i++)
@@ -90,6 +92,9 @@ module dtc_map (
 
   assign total = ks_add(csa_sum(rows3[0], rows3[1], rows3[2]),
                         csa_carry(rows3[0], rows3[1], rows3[2]));
+`else
+  assign total = W'(g) * W'(acc_next) + (W'(signed'(offset)) << 20);
+`endif
   assign sum   = en ? total[37:20] : {{2{offset[15]}}, offset};
 
   // clamp
