@@ -588,16 +588,18 @@ Runs named in the table:
    * - R53
      - The filter-to-fine-code path is three times too slow for the slow corner
      - high
-     - Not fixed. ``make timing`` makes the review's run at both slow Liberty files. K23 now
-       applies only at a load, a first step towards a split kept across cycles. Band search
-       registers its target and compares a trial's error a cycle later (3c488c3). Three trials
-       are in the failure notes (Logic), the best at -8.80 / -3.64 ns with the DTC product
-       alone failing; none was kept
+     - No division in a cycle: the F2:F3 split is a compare bank over K23's 32 registered
+       multiples (K23 applied only at a load), fed by the candidate words' integer parts in
+       carry-save form registered from the next integral, shift and gain; prefix adds; the
+       filter's controls, gains and bounds registered; band search's target registered; the DTC
+       product from a residue registered a cycle ahead. A gear kick acts a cycle late, an F1
+       step two cycles after its decision
      - ``make timing`` (Yosys and OpenSTA at ss_100C_1v60 and ss_n40C_1v76, 5 % late derate,
-       full- and half-cycle paths)
-     - ``make timing`` on the RTL of 786044a (2026-12-24): worst setup slack -41.41 ns at
-       ss_100C_1v60 and -30.60 ns at ss_n40C_1v76 (full cycle), half cycle +0.76 / +2.01 ns
-       (``review_R53_timing``)
+       full- and half-cycle paths); ``tests/test_rtl_synth_form.py`` (the synthesis form
+       against the simulation form)
+     - ``make timing`` on e30e0b6 (2026-12-24): worst setup slack +0.98 ns at ss_100C_1v60 and
+       +1.45 ns at ss_n40C_1v76, half cycle +2.96 / +3.17 ns (-41.41 / -30.60 ns on 786044a).
+       RTL bench 102 cases, 0 failures; model and loop benches at tt as before
    * - S1
      - ``clk2`` is not clk/2 at odd ratios: a count at N = 9 reads 11 % low
      - high

@@ -534,12 +534,16 @@ full-cycle and half-cycle paths. It is not part of the sign-off run.
 | cb7aeb3 | ss_n40C_1v76 | -29.02 ns | 2.85 ns | 6803 | 757 |
 | 786044a | ss_100C_1v60 | -41.41 ns | 0.76 ns | 6797 | 774 |
 | 786044a | ss_n40C_1v76 | -30.60 ns | 2.01 ns | 6797 | 774 |
+| e30e0b6 | ss_100C_1v60 | +0.98 ns | 2.96 ns | 10528 | 1123 |
+| e30e0b6 | ss_n40C_1v76 | +1.45 ns | 3.17 ns | 10528 | 1123 |
 
 At cb7aeb3 the worst endpoints at ss_100C_1v60 were `f3` and `f2` (-41.2 and -40.1 ns), the
 filter's W (-21.7 ns), the DTC code (-12.6 ns), the integral (-11.9 ns) and band search's
 evaluation (-8.3 ns). The synthesis maps a plain add to a ripple chain of full adders, about
-1 ns a bit at ss_100C_1v60, and a net of 60 loads costs about 5 ns without buffering. The logic
-now keeps every cycle's arithmetic short:
+1 ns a bit at ss_100C_1v60, and a net of 60 loads costs about 5 ns without buffering. Since
+e30e0b6 every path meets at both files, the worst being `clk2`'s band-search counter (+0.98 ns
+at ss_100C_1v60); the logic keeps every cycle's arithmetic short, at the cost of 55 % more cells
+and 50 % more flops:
 
 - adds and compares in one cycle are parallel-prefix trees (`rtl/arith.sv`), after at most two
   carry-save steps; simulators take the plain sums, synthesis (SYNTHESIS defined) the trees, and
@@ -552,9 +556,16 @@ now keeps every cycle's arithmetic short:
 - K23's multiples, the range's bounds and the F1 step's landing bounds are registered;
 - band search registers its target and compares each trial's error with the best a cycle
   later (a search ends a cycle later, 170 cycles);
-- the lock detector's drift is three parallel differences.
+- the lock detector's drift is three parallel differences;
+- the DTC code comes from the accumulator's residue registered a cycle ahead (`acc_ahead`), its
+  product as sixteen carry-save rows and one prefix add; en only selects the offset. In the
+  cycle after a commit that changes FRAC the code uses the old FRAC, as the divider's carry of
+  that cycle does.
 
-Two trials of a mixed-radix F2:F3 word came before this one (failure notes, Logic).
+With these, at tt: the RTL bench 102 cases, 0 failures (run of 0b3dec9's RTL); the model bench
+and the loop bench read as before within their scatter (runs of e30e0b6, `doc/benches.md`).
+Two trials of a mixed-radix F2:F3 word and one of carry-select blocks came before this one
+(failure notes, Logic).
 
 ## Timing at the reference edges
 
@@ -777,3 +788,20 @@ sources.
 - **The transistor loop runs outside the sign-off run.** At about 1900 transistors it ran at
   about 10 ns of circuit time a minute on one core, which is over two hours a corner (README,
   Results).
+
+Further departures, from the measured circuits: the coarse step is about 120 ps of period at tt, not
+60-70 ps, and the fine stages are sized against it; F3 sits beside F2 on one node and its LSB is
+0.44 ps at tt, not 0.25 ps, since F3's PMOS is at the kit's minimum; the divider applies a ratio
+one cycle after it is written, so the logic writes the next cycle's carry; `clk2` comes from its
+own divide-by-two flop; register 15 sets the gear of a start from stored codes and a write to
+address 14 injects a phase step; a commit checks the N_INT and FRAC pair; the output buffer has
+two inverters between the ring's load and its gate, whose enable moved the ring's period; the
+whole transistor loop runs outside the sign-off run (`make loop`), whose loop rows come from
+the loop bench's settling and transistor runs, the transistor run 30 cycles long rather than ten so
+that a step five times the settle band and its whole response fit after the divider's start,
+and the settling runs on the model's deck with the fitted converter and detector (with both on
+transistors three runs a corner kept the sign-off run beyond CI's two hours); in acquisition a counted cycle slip also moves the
+integral towards the reference, since the bang-bang decisions alone did not pull in the 1 to
+3 % frequency error that band search leaves (RTL bench); and the reference monitor declares the
+reference lost at the fourth divider edge after its last edge, so that `locked` and `oe` fall
+within 100 ns (80 ns in the RTL bench).

@@ -564,9 +564,9 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   runs from the sequencer's state through the rail compares and the F1 step decision (19 ns),
   the integral shift and the filter's two clamped adds, then the division of W by K23 in
   `dco_map` (five dependent compare-subtract steps on 10 bits) to `f2` and `f3`. Each add or
-  compare synthesises to a ripple chain at about 1 ns a bit at ss, with no buffering. Not fixed
-  yet. A trial that kept W's F2:F3 split beside the binary words, stepped with split constants,
-  removed the division but still read -36.9 ns: the binary 27-bit adds and the sequencer's path
+  compare synthesises to a ripple chain at about 1 ns a bit at ss, with no buffering. Fixed by
+  the third trial below. A trial that kept W's F2:F3 split beside the binary words, stepped with
+  split constants, removed the division but still read -36.9 ns: the binary 27-bit adds and the sequencer's path
   into them remain. A second trial (2026-12-24, on 4399233) kept W and the integral as 18-bit
   binary words beside their split (F2 steps q, F3 LSBs r below K23), stepped in 4-bit
   carry-select blocks and clamped on small compares, with ki<<gear and (kp+ki)<<gear split by
@@ -580,8 +580,8 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   kept. Next: a registered gear kick, a unit reference of the mixed-radix step against exact
   integers, the DTC product as a carry-save tree with the final add in the half cycle before its
   launch, band search's target registered and its error compare split.
-- **A third trial kept every add of the cycle short but changed the loop's timing** (run of
-  2026-12-24 on 3c488c3's logic with the change; not kept). The filter registered each
+- **A third trial kept every add of the cycle short and met, the DTC product aside** (run of
+  2026-12-24 on 3c488c3's logic with the change; kept since e30e0b6). The filter registered each
   candidate word's integer part as sum and carry vectors, computed from the next integral,
   shift and gain; `dco_map` compared both candidates and the word without a decision with the
   32 registered multiples of K23 at once (F2 from the compares, the remainder from the one
@@ -600,7 +600,11 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   separate trial of the DTC product (an accumulator register a cycle ahead, the product as
   carry-save rows and one prefix add) met on its own with +3.64 / +6.60 ns and read 0 RTL
   failures of 101, but the first code after a commit changing FRAC took the old alpha; not
-  merged either. Next: both together, then the model and loop benches on them.
+  merged either. Fix: both together (e30e0b6): `make timing` +0.98 ns at ss_100C_1v60 and
+  +1.45 ns at ss_n40C_1v76 (10528 cells, 1123 flops); RTL bench 102 cases, 0 failures; model
+  and loop benches at tt as before (`doc/benches.md`). Icarus still ran the carry-save sums
+  and the DTC product's rows 52 % slower than the plain RTL (tb_top 401 s against 264 s);
+  plain sums for both in simulation brought it to 346 s, and the RTL bench to 314 s (0b3dec9).
 - **K23 written in lock took effect at once.** The F2:F3 join moved under the running loop:
   K23 = 9 gave errors up to 535 ps with `oe` high. Fix: K23 is applied only at the next load,
   where K1 returns to K12 · K23 (RTL cases `k23_9_in_lock`, `k23_16_in_lock`).
