@@ -28,48 +28,19 @@ package logara_arith;
 `endif
   endfunction
 
-  // Kogge-Stone sum of two 12-bit words and a carry in
+  // sum of two 12-bit words and a carry in (the 28-bit tree; the zero bits drop out)
   function automatic logic [11:0] add12(input logic [11:0] a, input logic [11:0] b,
                                         input logic cin);
-`ifdef SYNTHESIS
-    logic [11:0] g, p, gn, pn, c;
-    g = a & b;
-    p = a ^ b;
-    g[0] = g[0] | (p[0] & cin);
-    for (int d = 1; d < 12; d = d * 2) begin
-      gn = g; pn = p;
-      for (int i = d; i < 12; i++) begin
-        gn[i] = g[i] | (p[i] & g[i - d]);
-        pn[i] = p[i] & p[i - d];
-      end
-      g = gn; p = pn;
-    end
-    c = {g[10:0], cin};
-    add12 = a ^ b ^ c;
-`else
-    add12 = a + b + {11'd0, cin};
-`endif
+    logic [27:0] s;
+    s = add28({16'd0, a}, {16'd0, b}, cin);
+    add12 = s[11:0];
   endfunction
 
   // carry out of an 8-bit add
   function automatic logic carry8(input logic [7:0] a, input logic [7:0] b, input logic cin);
-`ifdef SYNTHESIS
-    logic [7:0] g, p, gn, pn;
-    g = a & b;
-    p = a ^ b;
-    g[0] = g[0] | (p[0] & cin);
-    for (int d = 1; d < 8; d = d * 2) begin
-      gn = g; pn = p;
-      for (int i = d; i < 8; i++) begin
-        gn[i] = g[i] | (p[i] & g[i - d]);
-        pn[i] = p[i] & p[i - d];
-      end
-      g = gn; p = pn;
-    end
-    carry8 = g[7];
-`else
-    carry8 = ({1'b0, a} + {1'b0, b} + {8'd0, cin}) >> 8;
-`endif
+    logic [27:0] s;
+    s = add28({20'd0, a}, {20'd0, b}, cin);
+    carry8 = s[8];
   endfunction
 
   // a + b + c + cin0 + cin1 on 28 bits: one carry-save step, then one add
