@@ -597,8 +597,8 @@ Runs named in the table:
      - ``make timing`` (Yosys and OpenSTA at ss_100C_1v60 and ss_n40C_1v76, 5 % late derate,
        full- and half-cycle paths); ``tests/test_rtl_synth_form.py`` (the synthesis form
        against the simulation form)
-     - ``make timing`` on e30e0b6 (2026-12-24): worst setup slack +0.98 ns at ss_100C_1v60 and
-       +1.45 ns at ss_n40C_1v76, half cycle +2.96 / +3.17 ns (-41.41 / -30.60 ns on 786044a).
+     - ``make timing`` on 64a5e5f (2026-12-24): worst setup slack +1.04 ns at ss_100C_1v60 and
+       +1.47 ns at ss_n40C_1v76, half cycle +1.67 / +2.88 ns (-41.41 / -30.60 ns on 786044a).
        RTL bench 102 cases, 0 failures; model and loop benches at tt as before
    * - S1
      - ``clk2`` is not clk/2 at odd ratios: a count at N = 9 reads 11 % low

@@ -536,13 +536,15 @@ full-cycle and half-cycle paths. It is not part of the sign-off run.
 | 786044a | ss_n40C_1v76 | -30.60 ns | 2.01 ns | 6797 | 774 |
 | e30e0b6 | ss_100C_1v60 | +0.98 ns | 2.96 ns | 10528 | 1123 |
 | e30e0b6 | ss_n40C_1v76 | +1.45 ns | 3.17 ns | 10528 | 1123 |
+| 64a5e5f | ss_100C_1v60 | +1.04 ns | 1.67 ns | 10668 | 1123 |
+| 64a5e5f | ss_n40C_1v76 | +1.47 ns | 2.88 ns | 10668 | 1123 |
 
 At cb7aeb3 the worst endpoints at ss_100C_1v60 were `f3` and `f2` (-41.2 and -40.1 ns), the
 filter's W (-21.7 ns), the DTC code (-12.6 ns), the integral (-11.9 ns) and band search's
 evaluation (-8.3 ns). The synthesis maps a plain add to a ripple chain of full adders, about
 1 ns a bit at ss_100C_1v60, and a net of 60 loads costs about 5 ns without buffering. Since
-e30e0b6 every path meets at both files, the worst being `clk2`'s band-search counter (+0.98 ns
-at ss_100C_1v60); the logic keeps every cycle's arithmetic short, at the cost of 55 % more cells
+e30e0b6 every path meets at both files (64a5e5f: +1.04 ns at ss_100C_1v60, +1.47 ns at
+ss_n40C_1v76); the logic keeps every cycle's arithmetic short, at the cost of 57 % more cells
 and 50 % more flops:
 
 - adds and compares in one cycle are parallel-prefix trees (`rtl/arith.sv`), after at most two
