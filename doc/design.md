@@ -791,19 +791,12 @@ sources.
   about 10 ns of circuit time a minute on one core, which is over two hours a corner (README,
   Results).
 
-Further departures, from the measured circuits: the coarse step is about 120 ps of period at tt, not
-60-70 ps, and the fine stages are sized against it; F3 sits beside F2 on one node and its LSB is
-0.44 ps at tt, not 0.25 ps, since F3's PMOS is at the kit's minimum; the divider applies a ratio
-one cycle after it is written, so the logic writes the next cycle's carry; `clk2` comes from its
-own divide-by-two flop; register 15 sets the gear of a start from stored codes and a write to
-address 14 injects a phase step; a commit checks the N_INT and FRAC pair; the output buffer has
-two inverters between the ring's load and its gate, whose enable moved the ring's period; the
-whole transistor loop runs outside the sign-off run (`make loop`), whose loop rows come from
-the loop bench's settling and transistor runs, the transistor run 30 cycles long rather than ten so
-that a step five times the settle band and its whole response fit after the divider's start,
-and the settling runs on the model's deck with the fitted converter and detector (with both on
-transistors three runs a corner kept the sign-off run beyond CI's two hours); in acquisition a counted cycle slip also moves the
-integral towards the reference, since the bang-bang decisions alone did not pull in the 1 to
-3 % frequency error that band search leaves (RTL bench); and the reference monitor declares the
-reference lost at the fourth divider edge after its last edge, so that `locked` and `oe` fall
-within 100 ns (80 ns in the RTL bench).
+Further departures, from the measured circuits: F3 sits beside F2 on one node and its LSB is
+0.38 ps at tt, not 0.25 ps, since F3's PMOS is at the kit's minimum; the output buffer has two
+inverters between the ring's load and its gate, whose enable moved the ring's period; the
+loop bench's transistor run is 30 cycles long rather than ten, so that a step five times the
+settle band and its whole response fit after the divider's start; in acquisition a counted
+cycle slip also moves the integral towards the reference, since the bang-bang decisions alone
+did not pull in the 1 to 3 % frequency error that band search leaves (RTL bench); and the
+reference monitor declares the reference lost at the fourth divider edge after its last edge,
+so that `locked` and `oe` fall within 100 ns (80 ns in the RTL bench).
