@@ -16,36 +16,36 @@ Runs named in the table:
 
 - **sign-off run of 78214c1**: ``.ci/run`` on a clean clone, 2026-12-23, 8 cores: every
   bench at tt, ss and ff, the blocks bench's 16 samples, the four planted faults (all
-  caught); SIGNOFF FAIL, since ``lock`` at ff had no pending row then. README, Results.
+  caught); SIGNOFF FAIL, since ``lock`` at ff had no pending row then. README's results and doc/benches.md.
 - **runs of 6e6943b**: ``signoff sim signoff/logara.toml B --corner C --samples 0`` on commit
   6e6943b and its successor 840dcdf (no change to the benches these runs used), 2026-12-23:
   ``blocks`` and ``dco`` at tt, ss and ff, ``model`` at tt, ss and ff, ``logic``; the loop
   bench at tt on a6306c9 (the same ring and loop bench, the logic's F1 step at 16 F2 steps).
-  README, Results.
+  README's results and doc/benches.md.
 - **crossing runs of 2026-12-23**: the block benches at four other pairings of process,
   supply, temperature and passives, on 6e6943b (``doc/crossings.md``).
 
 - **sign-off run of 77f6019**: ``.ci/run`` on a clean clone, 2026-12-22: every bench at tt, ss
   and ff and the blocks bench's 16 samples, then the four planted faults; the blocks' figures
-  equal those of c7ae6c0's run to the digits given. README, Results.
+  equal those of c7ae6c0's run to the digits given. README's results and doc/benches.md.
 - **sign-off run**: ``.ci/run`` (``signoff run signoff/logara.toml -j 8``) of commit c7ae6c0
   on a clean clone, 2026-12-22: the blocks bench at tt, ss and ff and 16 mismatch samples at
   tt, the loop bench at tt, ss and ff, the RTL bench and the planted fault. Its figures are in
-  README, Results.
+  README's results and doc/benches.md.
 - **RTL bench**: ``python3 -m logara.logic bench`` on commit 0537d1e, 2026-12-22: 0 failures
   of 61 cases (the sign-off run of c7ae6c0 ran 34).
 - **make loop**: the whole transistor loop at tt, 100 reference cycles, on 0537d1e with the
-  enable's pair at a 5 ps step, 2026-12-22 (an earlier run on cb1baf5 is in the failure notes) (README,
-  Results).
+  enable's pair at a 5 ps step, 2026-12-22 (an earlier run on cb1baf5 is in the failure notes) (benches,
+  The whole transistor loop).
 - **model bench runs of 2026-12-22**: ``signoff sim signoff/logara.toml model --corner C`` on
-  28dad2d at tt, ss and ff; README, Results.
+  28dad2d at tt, ss and ff; README's results and doc/benches.md.
 - **runs of this change**: the loop bench at tt, ss and ff on its tree (18-cycle transistor
   run), the transistor run and the model at each corner with 24 cycles, the planted faults'
   runs, and the sign-off run of de1ba78 (24-cycle transistor run: lock row failed at tt);
-  README, Results.
+  README's results and doc/benches.md.
 - **loop bench runs of 2026-12-22**: ``signoff sim signoff/logara.toml loop --corner C`` on the
   tree of a47f522 at ss and ff, and at tt on 0537d1e with the buffer's enable pair at a 5 ps
-  step (the first half of a47f522's change); README, Results.
+  step (the first half of a47f522's change); README's results and doc/benches.md.
 
 .. list-table::
    :header-rows: 1
@@ -263,7 +263,7 @@ Runs named in the table:
        the converter and detector on transistors in the settling runs where they fit; at about
        21 minutes a run, three a corner, they did not
      - Rows ``lock``, ``lock_typical``, ``power``, ``model_agreement`` in every sign-off run
-     - Sign-off run of 78214c1 (README, Results): ``locked`` 1 / 1 / 0 at tt / ss / ff
+     - Sign-off run of 78214c1 (README's results, doc/benches.md): ``locked`` 1 / 1 / 0 at tt / ss / ff
        (``logara:spec:lock``), power 3.56 mW at tt; ``model_agreement`` 24.5 % at tt, no
        figure at ss and ff
    * - R20

@@ -788,8 +788,8 @@ sources.
   detector's offset measured at the corner; the transistor run keeps every block on
   transistors.
 - **The transistor loop runs outside the sign-off run.** At about 1900 transistors it ran at
-  about 10 ns of circuit time a minute on one core, which is over two hours a corner (README,
-  Results).
+  about 10 ns of circuit time a minute on one core, which is over two hours a corner (benches,
+  The whole transistor loop).
 
 Further departures, from the measured circuits: F3 sits beside F2 on one node and its LSB is
 0.38 ps at tt, not 0.25 ps, since F3's PMOS is at the kit's minimum; the output buffer has two

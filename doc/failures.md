@@ -83,7 +83,7 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   decks run its coarse leaf pruned to the elements that switch in the band (the dco bench holds
   the pruned ring to the whole one); the converter's quarter-step check in a bench no fault
   reruns; the loop and model fits on four sequenced ring decks instead of 17 and 14; the spur
-  run 5120 cycles instead of 15360. Figures in README, Sign-off.
+  run 5120 cycles instead of 15360. Figures in doc/benches.md, CI time.
 - **The converter's fine deck kept a trace of the previous code at ss** when its edges came
   1.25 ns apart with 0.3 ns pulses and codes set 0.55 ns ahead: code 16 timed twice read
   0.227 ps apart (2.5 ps step) against 0.026 ps before. Fix: back to 1.5 ns, 0.4 ns and 0.75 ns.
