@@ -18,10 +18,11 @@ LOCK_RATIO = (9, 24576)           # N = 9.375
 SPUR_RATIO = (9, 1024)            # N = 9 + 1/64, spur at 781.25 kHz
 SPUR_PERIOD = 64                  # reference cycles of the accumulator's pattern at FRAC 1024
 LOCK_CYCLES = 2000                # 40 us from reset
-# the spur run: lock from reset (about 450 cycles), the LMS gain's settling, then the windows.
-# At tt the gain stays within 0.06 % of its start from lock on (model bench run of 15360
-# cycles); a run whose gain still moves is made again at the long length
-SPUR_CYCLES = 5120
+# the spur runs: lock from reset (about 450 cycles), the LMS gain's settling, then the windows.
+# From above the gain settles by cycle 2000; from below the quarter steps take it on through
+# the fit to where it settles, by cycle 9200 (tt, model bench run of 15360 cycles on 45165b3's
+# logic). A run whose gain still moves in its windows is made again at the long length
+SPUR_CYCLES = {"high": 5120, "low": 10752}
 SPUR_CYCLES_LONG = 15360
 SPUR_WINDOW = 512                 # reference cycles a window (8 patterns): 97.7 kHz bins, 8 a harmonic
 SPUR_WINDOWS = 3                  # the last three windows are analysed
@@ -606,11 +607,10 @@ def spur_windows(res: dict, n: float) -> dict[str, float]:
             "spur_resolution_khz": 1e-3 / (SPUR_WINDOW * REF_PERIOD)}
 
 
-def spur_run(ctx: Ctx, f: Fit, s: Start, g_fit: float, name: str = "spur",
-             cycles: int = SPUR_CYCLES) -> dict[str, float]:
+def spur_run(ctx: Ctx, f: Fit, s: Start, g_fit: float, name: str, cycles: int) -> dict[str, float]:
     """The worst spur at N = 9 + 1/64 over the last windows, once LMS has taken the gain from its
-    start (s.gain) to where it settles. A run whose gain still moves in the windows is made again
-    at SPUR_CYCLES_LONG (the model is deterministic: its first cycles repeat)."""
+    start (s.gain) to where it settles, in a run of cycles reference cycles. A run whose gain
+    still moves in the windows is made again at SPUR_CYCLES_LONG."""
     res = run_model(ctx, f, s, cycles, name)
     try:
         out = spur_windows(res, s.n)
@@ -728,13 +728,15 @@ def run(ctx: Ctx, cold: bool = True) -> dict[str, float]:
                       for tag, s in [("lock", s_lock), *starts.items()]}
             s_lock = placed.pop("lock").result()
             starts = {tag: p.result() for tag, p in placed.items()}
+        # longest first
+        fs = {tag: pool.submit(spur_run, ctx, f, s, g_fit, names[tag], SPUR_CYCLES[tag])
+              for tag, s in sorted(starts.items(), key=lambda x: -SPUR_CYCLES[x[0]])}
         fl = pool.submit(lock_run, ctx, f, s_lock)
-        fs = {tag: pool.submit(spur_run, ctx, f, s, g_fit, names[tag]) for tag, s in starts.items()}
         lk = fl.result()
         sp: dict[str, dict[str, float]] = {}
-        for tag, fut in fs.items():
+        for tag in starts:
             try:
-                sp[tag] = fut.result()
+                sp[tag] = fs[tag].result()
             except LmsMoving as err:
                 # no spur after convergence from this start: the rows read nothing and fail
                 print(f"# model: no spur figure from the start {tag}: {err}", flush=True)
