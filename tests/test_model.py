@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from logara import loop, loopdeck, measure, model
-from logara.spice import SimError
+from logara.spice import Ctx, SimError
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.8
@@ -261,6 +261,25 @@ def test_fit_decks_hold_their_codes():
     fine = model.fine_holds()
     assert [h.oe for h in fine] == [0, 1, 1] and fine[2].f3 == model.F3_END
     assert fine[0].unread == 0 and all(h.read >= 1 for h in fine)
+
+
+def test_spur_runs_sized_by_start():
+    """Each start's run holds whole windows beyond them, and the long run is longer."""
+    assert set(model.SPUR_CYCLES) == set(model.LMS_STARTS)
+    for cycles in model.SPUR_CYCLES.values():
+        assert cycles % model.SPUR_WINDOW == 0
+        assert model.SPUR_WINDOWS * model.SPUR_WINDOW < cycles < model.SPUR_CYCLES_LONG
+
+
+def test_deck_bridges_every_output_bit_once():
+    """One dac bridge a bit, from q_i to a_i, for every bit the oscillator reads."""
+    f = model.fit_from_table(loop.Table(band=6, f1=1, t_w=2.135e-9, n2_w=23, n3_w=1, d_f2=3.3e-12,
+                                        d_f3=0.5e-12, oe_low=0.4e-12, t_first=2e-9, mmd_td=0.3e-9,
+                                        mmd_first=9, dtc_td0=0.45e-9, dtc_lsb=2.4e-12, shift=1e-12))
+    ctx = Ctx(header=Path("h"), netlist=Path("n"), dir=Path("."), corner="tt", vdd=VDD, temp=27.0, seed="")
+    body, _ = model.deck(ctx, f, model.Start(n_int=9, frac=1024, cold=True), 10)
+    dacs = [ln.split() for ln in body.splitlines() if ln.startswith("Adac")]
+    assert [d[1:] for d in dacs] == [[f"[q_{i}]", f"[a_{i}]", "dac_n"] for i in range(model.N_OUT)]
 
 
 def _spur_res(cycles, gain):
