@@ -28,6 +28,9 @@ SPUR_WINDOW = 512                 # reference cycles a window (8 patterns): 97.7
 SPUR_WINDOWS = 3                  # the last three windows are analysed
 HOLD_MIN = 16                     # a lock must hold at least this many cycles to the end
 TMAX = 2e-9                       # the step follows the reference and the edges (dco.va bounds it there)
+# At a quarter of TMAX and of dco.va's hstep the spur run from above read -48.1 dBc against
+# -46.1 (tt, 5120 cycles on 49dbc78): decisions within fractions of a ps flip, the LMS path
+# differs, and the spur moves with it. Lock from reset read the same 8.79 us
 FIT_TMAX = 20e-12                 # the fit's ring runs
 G_DRIFT_MAX = 1e-3                # LMS converged: the windows' gain means within 0.1 % of the last
 LMS_STARTS = {"high": 1.05, "low": 0.95}     # the spur runs' converter gains, against the fitted one
