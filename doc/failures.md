@@ -134,6 +134,14 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   ngspice run a core on the machine, each deck waiting for a free core (a lock file a core);
   each deck prints its wait, each bench its CPU with every process it started. CI then took
   31 minutes and 165.7 core-minutes (clean-clone run of 0631930).
+- **The model's decisions stuck at ss.** In the model bench at ss on the logic of 45165b3
+  (`signoff sim`, 2026-12-24), the spur run from 5 % above the fit read every decision as 0
+  from cycle 4189 (83.8 µs) on, while the phase error grew from -0.15 ps to -2.3 ns; the loop
+  ran away, lost lock at 85.0 µs and the bench printed no figure. Every decision before that
+  cycle matched the error's sign. The deck with one dac bridge for all 91 bits failed at the
+  same cycle; no run at tt showed it (5120 and 10752 cycles). At that cycle the judged edge
+  came 0.15 ps after the reference's breakpoint, inside the sampling's 1 ps. Cause not found;
+  open.
 
 ## Loop
 The order of closing: every analog block a behavioural stand-in (`model/loop_top.sv`, the logic
