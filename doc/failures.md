@@ -139,9 +139,13 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   from cycle 4189 (83.8 µs) on, while the phase error grew from -0.15 ps to -2.3 ns; the loop
   ran away, lost lock at 85.0 µs and the bench printed no figure. Every decision before that
   cycle matched the error's sign. The deck with one dac bridge for all 91 bits failed at the
-  same cycle; no run at tt showed it (5120 and 10752 cycles). At that cycle the judged edge
-  came 0.15 ps after the reference's breakpoint, inside the sampling's 1 ps. Cause not found;
-  open.
+  same cycle; no run at tt showed it (5120 and 10752 cycles). The deck's decision was right: a
+  rerun to 84 µs with the event nodes written (`eprvcd`) shows the flop's `d_dec` rise at
+  83790.003 ns and stay high, as the error stayed negative, while the logic's retimed `late`
+  read 0 from then on. The logic never took that one input change, and with `dec` steady no
+  later change put it right. At that edge the judged edge came 0.15 ps after the reference's
+  breakpoint, and `d_late_raw` fell in the same picosecond as the sampling clock rose. Why
+  d_cosim lost the change is not found; open.
 
 ## Loop
 The order of closing: every analog block a behavioural stand-in (`model/loop_top.sv`, the logic
