@@ -115,6 +115,12 @@ its window means within 0.05 % of each other; the spur at 781.25 kHz and its har
 -46.5 / -46.3 / -49.7 dBc, within 5120 cycles at every corner. The model has no noise source
 yet. `doc/plots/lock_from_reset_tt.png` shows the run at tt of that sign-off run.
 
+Since 3aca1ac the deck has one dac bridge a bit (a shared bridge cost half the deck's CPU) and
+each spur run is sized by its start (5120 cycles from above, 10752 from below): at tt the bench
+took 700.7 s of CPU against 1709 s, every figure the same but the spur from below (-47.7
+against -47.2 dBc). At ss it prints no figure yet: the co-simulated logic lost one input change
+(failure notes, Bench and simulator; `signoff/pending`).
+
 On the logic of e30e0b6 (registered fine-code path and DTC code; model bench at tt alone,
 `signoff sim`, 2026-12-24): lock from reset 8.79 µs, the spur -46.1 dBc from 5 % above the fit
 and -47.2 dBc from below (15360 cycles), LMS removed 92.5 and 93.4 % of the offset, 1709 s of

@@ -145,7 +145,10 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   read 0 from then on. The logic never took that one input change, and with `dec` steady no
   later change put it right. At that edge the judged edge came 0.15 ps after the reference's
   breakpoint, and `d_late_raw` fell in the same picosecond as the sampling clock rose. Why
-  d_cosim lost the change is not found; open.
+  d_cosim lost the change is not found; open. The same ss run on the logic of 1bad4c8 (before
+  the registered fine-code path) read -43.3 dBc (its CI): the new logic moved the run's
+  decisions onto this coincidence. The model rows stand pending at ss until the deck passes
+  the decision so that a lost change cannot persist.
 
 ## Loop
 The order of closing: every analog block a behavioural stand-in (`model/loop_top.sv`, the logic
