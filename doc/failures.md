@@ -145,10 +145,17 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   read 0 from then on. The logic never took that one input change, and with `dec` steady no
   later change put it right. At that edge the judged edge came 0.15 ps after the reference's
   breakpoint, and `d_late_raw` fell in the same picosecond as the sampling clock rose. Why
-  d_cosim lost the change is not found; open. The same ss run on the logic of 1bad4c8 (before
-  the registered fine-code path) read -43.3 dBc (its CI): the new logic moved the run's
-  decisions onto this coincidence. The model rows stand pending at ss until the deck passes
-  the decision so that a lost change cannot persist.
+  d_cosim lost the change: it queues the inputs of a timestep, and when one of them makes an
+  output that cuts the timestep short it drops the inputs queued after it (d_cosim's code model,
+  ngspice sources); the timestep is then taken again with the decision already at its new value,
+  so no change is seen. The same ss run on the logic of 1bad4c8 read -43.3 dBc: the new logic
+  moved the run's decisions onto this coincidence. Trial, not yet in the sign-off run: each
+  decision a pulse on a late or an early line, cleared after the logic takes it, the flops'
+  outputs 5 ns after the sample where no other input of the logic is queued. The model bench
+  (`signoff sim`, 2026-12-24) then read at ss lock 8.67 µs, spur -52.4 / -43.3 dBc from above and
+  below, LMS 97.6 / 87.7 %, no decision wrong; tt and ff as before (8.79 / 8.33 µs, -46.1 /
+  -47.1 dBc). With the pulses alone the lost change cost one decision, which the bench's check
+  caught. The loop bench's settling runs, on the same deck, have not run on it yet.
 
 ## Loop
 The order of closing: every analog block a behavioural stand-in (`model/loop_top.sv`, the logic
