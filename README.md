@@ -48,7 +48,7 @@ is listed, with its reason, in `signoff/pending`.
 
 ## Results
 
-Every figure of the table comes from the sign-off run of 98e9279 (section Sign-off, a clean clone, 2026-12-24), but the RTL bench, lock, spur and LMS rows, which come from that of 1bad4c8 (clean clone, 2026-12-24); the block rows read the same
+Every figure of the table comes from the sign-off run of 98e9279 (section Sign-off, a clean clone, 2026-12-24), but the RTL bench, loop, lock, spur and LMS rows, which come from that of 75017ca (clean clone, 2026-12-24); the block rows read the same
 to the digits given in the runs of 6e6943b and the sign-off runs of 78214c1, 0300254 and
 d5b3d9f. "16 samples"
 is the worst of the 16 mismatch samples at tt (for duty, their spread). Rows marked open are in
@@ -67,13 +67,13 @@ is the worst of the 16 mismatch samples at tt (for duty, their spread). Rows mar
 | converter INL after gain trim | ≤ 8 ps | 1.35 | 2.19 | 1.98 | 6.76 | met |
 | converter fine span over its tap (the project's row `dtc_span`) | 0.95 to 1.05 | 1.024 | 1.034 | 0.959 | | met |
 | converter fine codes' INL (the project's row `dtc_fine_inl`) | ≤ 1 ps | 0.40 | 0.40 | 0.45 | | met |
-| RTL bench failures / cases | 0 / ≥ 10 | 0 / 101 (2 listed misses) | | | | met |
+| RTL bench failures / cases | 0 / ≥ 10 | 0 / 102 (2 listed misses) | | | | met |
 | loop locks at 468.75 MHz (settling runs on the model's deck and the transistor run) | 1 | 1 | 1 | 1 | | met |
 | supply power at 468.75 MHz, buffer included (transistors) | ≤ 24 mW | 3.50 | | | | met |
-| lock from reset, band search included (model) | ≤ 30 µs | 8.79 | 8.63 | 8.33 | | met |
-| worst fractional spur at 9 + 1/64 after LMS (model, worse of the two starts) | ≤ -35 dBc | -43.4 | -43.3 | -51.7 | | met (stretch -40 too) |
-| LMS removes a 5 % start offset, from above and below (the project's row `lms_converged`) | ≥ 75 % | 89.3 | 87.3 | 96.2 | | met |
-| model against transistor loop after a phase step (share of the step, 8-cycle means) | ≤ 20 % | 6.2 | 14.1 | 4.0 | | met |
+| lock from reset, band search included (model) | ≤ 30 µs | 8.79 | open | 8.33 | | open at ss (`signoff/pending`) |
+| worst fractional spur at 9 + 1/64 after LMS (model, worse of the two starts) | ≤ -35 dBc | -46.1 | open | -47.1 | | open at ss (stretch -40 met at tt, ff) |
+| LMS removes a 5 % start offset, from above and below (the project's row `lms_converged`) | ≥ 75 % | 92.5 | open | 92.4 | | open at ss |
+| model against transistor loop after a phase step (share of the step, 8-cycle means) | ≤ 20 % | 6.1 | 13.8 | 2.5 | | met |
 | integrated jitter 10 kHz to 25 MHz | ≤ 15 ps | not built | | | | open |
 | logic flow: slack, DRC, LVS, antennas | | not built | | | | open |
 
@@ -123,8 +123,8 @@ The project needs `signoff`, the sign-off tool of this workplace (on `PATH` on t
 machines). `signoff run signoff/logara.toml` judges every row of the customer's specification
 (`signoff/logara.limits.toml`, a locked copy); its last line is the verdict. Only `SIGNOFF PASS`
 is signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending`, which CI
-prints; this release ends OPEN. `.ci/run` on a clean clone of 1bad4c8 (8 cores, empty HOME,
-2026-12-24) took 66 minutes and 305.3 core-minutes, over the 150 core-minutes CI is held to
+prints; this release ends OPEN. `.ci/run` on a clean clone of 75017ca (8 cores, empty HOME,
+2026-12-24, other runs beside it) took 67 minutes and 315.0 core-minutes, over the 150 core-minutes CI is held to
 before the layout, budget and flow join (`ci_core_minutes` in `signoff/pending`;
 `doc/benches.md`, CI time).
 

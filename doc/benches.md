@@ -171,6 +171,12 @@ LMS takes quarter steps once the gain's net move over 256 updates in lock at gea
 
 ## CI time
 
+`.ci/run` of 75017ca on a clean clone (8 cores, empty HOME, 2026-12-24, with other benches
+running beside it): exit 0, pytest 278 passed, spec checks 3453 s (26 of 35 items; open: the
+six unbuilt budget and flow rows, and lock time, spur and LMS at ss), planted faults 4 of 4 in
+478 s, SIGNOFF OPEN; 67 minutes and 315.0 core-minutes. Bench CPU there: loop 3833 / 3694 /
+3984 s at tt / ss / ff, model 704 / - / 704 s (ss failed at its spur run), logic 356 s.
+
 On a clean clone with 8 cores and an empty HOME, `.ci/run` of
 1bad4c8 took 66 minutes and 305.3 core-minutes of CPU (2026-12-24: pytest 275 passed, spec
 checks 3499 s, planted faults 4 of 4 caught in 456 s, SIGNOFF OPEN), over the 200
