@@ -565,7 +565,9 @@ and 50 % more flops:
   that cycle does.
 
 With these, at tt: the RTL bench 102 cases, 0 failures (run of 0b3dec9's RTL); the model bench
-and the loop bench read as before within their scatter (runs of e30e0b6, `doc/benches.md`).
+and the loop bench read as before within their scatter (runs of e30e0b6, `doc/benches.md`). At
+ss the model bench's co-simulation lost one decision in a spur run and printed no figure
+(failure notes, Bench and simulator; `signoff/pending`).
 Two trials of a mixed-radix F2:F3 word and one of carry-select blocks came before this one
 (failure notes, Logic).
 

@@ -148,8 +148,8 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   d_cosim lost the change: it queues the inputs of a timestep, and when one of them makes an
   output that cuts the timestep short it drops the inputs queued after it (d_cosim's code model,
   ngspice sources); the timestep is then taken again with the decision already at its new value,
-  so no change is seen. The same ss run on the logic of 1bad4c8 read -43.3 dBc: the new logic
-  moved the run's decisions onto this coincidence. Trial, not yet in the sign-off run: each
+  so no change is seen. The same ss bench on the logic of 1bad4c8 read -43.3 dBc (its CI, the
+  worse of two starts): the new logic moved the run's decisions onto this coincidence. Trial, not yet in the sign-off run: each
   decision a pulse on a late or an early line, cleared after the logic takes it, the flops'
   outputs 5 ns after the sample where no other input of the logic is queued. The model bench
   (`signoff sim`, 2026-12-24) then read at ss lock 8.67 µs, spur -52.4 / -43.3 dBc from above and
@@ -588,8 +588,8 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   `dco_map` (five dependent compare-subtract steps on 10 bits) to `f2` and `f3`. Each add or
   compare synthesises to a ripple chain at about 1 ns a bit at ss, with no buffering. Fixed by
   the third trial below. A trial that kept W's F2:F3 split beside the binary words, stepped with
-  split constants, removed the division but still read -36.9 ns: the binary 27-bit adds and the sequencer's path
-  into them remain. A second trial (2026-12-24, on 4399233) kept W and the integral as 18-bit
+  split constants, removed the division but still read -36.9 ns: the binary 27-bit adds and the
+  sequencer's path into them remain. A second trial (2026-12-24, on 4399233) kept W and the integral as 18-bit
   binary words beside their split (F2 steps q, F3 LSBs r below K23), stepped in 4-bit
   carry-select blocks and clamped on small compares, with ki<<gear and (kp+ki)<<gear split by
   a pipelined divider from the gear's next value, the F1 step a cycle after its decision (a
