@@ -18,12 +18,10 @@ LOCK_RATIO = (9, 24576)           # N = 9.375
 SPUR_RATIO = (9, 1024)            # N = 9 + 1/64, spur at 781.25 kHz
 SPUR_PERIOD = 64                  # reference cycles of the accumulator's pattern at FRAC 1024
 LOCK_CYCLES = 2000                # 40 us from reset
-# the spur runs: lock from reset (about 450 cycles), the LMS gain's settling, then the windows.
-# From above the gain settles by cycle 2000; from below the quarter steps take it on through
-# the fit to where it settles, by cycle 9200 (tt, model bench run of 15360 cycles on 45165b3's
-# logic). A run whose gain still moves in its windows is made again at the long length
-SPUR_CYCLES = {"high": 5120, "low": 10752}
-SPUR_CYCLES_LONG = 15360
+# the spur run: lock from reset (about 750 cycles), the LMS gain's settling, then the windows.
+# A run whose gain still moves in its windows is made again at the long length
+SPUR_CYCLES = 5120
+SPUR_CYCLES_LONG = 10240
 SPUR_WINDOW = 512                 # reference cycles a window (8 patterns): 97.7 kHz bins, 8 a harmonic
 SPUR_WINDOWS = 3                  # the last three windows are analysed
 HOLD_MIN = 16                     # a lock must hold at least this many cycles to the end
@@ -33,7 +31,6 @@ TMAX = 2e-9                       # the step follows the reference and the edges
 # differs, and the spur moves with it. Lock from reset read the same 8.79 us
 FIT_TMAX = 20e-12                 # the fit's ring runs
 G_DRIFT_MAX = 1e-3                # LMS converged: the windows' gain means within 0.1 % of the last
-LMS_STARTS = {"high": 1.05, "low": 0.95}     # the spur runs' converter gains, against the fitted one
 LMS_NEAR = 0.2                    # converged: within this share of the start's offset from the end
 SAMPLE_AFTER = 1e-12 + 1e-16       # the decision bridge's delay, and 0.1 fs
 SIGN_FLOOR = 0.05e-12             # decisions judged against the phase beyond this error
@@ -165,6 +162,8 @@ def fit(ctx: Ctx, drv: drive.Driver, target: float) -> Fit:
 
 
 # ---------------------------------------------------------------- settings of a run
+# register reset values (rtl/regs.sv): a start from reset runs with these
+RESET = {"gain": 16000, "kp": 118, "ki": 7, "k23": 8, "lock_w": 32, "lock_r": 16, "mu": 2}
 @dataclass
 class Start:
     n_int: int
@@ -185,6 +184,7 @@ class Start:
     ref_step_after: float = 1.0   # ... on every edge after this time (s)
     step_codes: int = 0           # converter offset written for cycle loopdeck.STEP_CYCLE (a phase step)
     lms: bool = True              # register CTRL's LMS bit
+    user: bool = False            # only the writes a user makes: ratio, commit, mode, RUN, LMS
 
     @property
     def n(self) -> float:
@@ -212,13 +212,26 @@ def settings(f: Fit, n_int: int, frac: int, cold: bool) -> Start:
     return s
 
 
+def reset_start(n_int: int, frac: int) -> Start:
+    """A start from reset as a user makes it: the ratio, a commit, then fractional mode with RUN
+    and LMS; every other register keeps its reset value."""
+    return Start(n_int=n_int, frac=frac, cold=True, user=True, **RESET)
+
+
 def register_writes(s: Start) -> list[tuple[int, int]]:
-    """Register writes of a run, in order. A cold start sets the ratio and gains and sets RUN
-    without START; a start from stored codes also writes the codes and START."""
-    w = [(loopdeck.R_NINT, s.n_int), (loopdeck.R_FRAC, s.frac), (loopdeck.R_CTRL, loopdeck.MODE_FRAC | loopdeck.CTRL_COMMIT),
+    """Register writes of a run, in order. A user's start from reset writes the ratio, commits
+    it and sets RUN; another cold start also writes the gains; a start from stored codes also
+    writes the codes and START."""
+    ratio = [(loopdeck.R_NINT, s.n_int), (loopdeck.R_FRAC, s.frac),
+             (loopdeck.R_CTRL, loopdeck.MODE_FRAC | loopdeck.CTRL_COMMIT)]
+    run = loopdeck.MODE_FRAC | loopdeck.CTRL_RUN | (loopdeck.CTRL_LMS if s.lms else 0)
+    if s.user:
+        if not s.cold:
+            raise ValueError("a user's start is a start from reset")
+        return ratio + [(loopdeck.R_CTRL, run)]
+    w = ratio + [
          (loopdeck.R_GAIN, s.gain), (loopdeck.R_KP, s.kp), (loopdeck.R_KI, s.ki), (loopdeck.R_LOCKW, s.lock_w),
          (loopdeck.R_LOCKR, s.lock_r), (loopdeck.R_K23, s.k23), (loopdeck.R_MU, s.mu)]
-    run = loopdeck.MODE_FRAC | loopdeck.CTRL_RUN | (loopdeck.CTRL_LMS if s.lms else 0)
     if s.cold:
         return w + [(loopdeck.R_CTRL, run)]
     return w + [(loopdeck.R_BAND, s.band), (loopdeck.R_F1, s.f1), (loopdeck.R_INTEG, s.integ), (loopdeck.R_GEAR, s.gear),
@@ -553,8 +566,12 @@ def lms_drift(trace: dict, edges: np.ndarray) -> float:
 
 # ---------------------------------------------------------------- the runs
 def lock_run(ctx: Ctx, f: Fit, s: Start, name: str = "lock", cycles: int = LOCK_CYCLES) -> dict[str, float]:
-    """Lock at N = 9.375: from reset through band search, or from stored codes."""
-    res = run_model(ctx, f, s, cycles, name)
+    """Lock at s's ratio: from reset through band search, or from stored codes."""
+    return lock_figures(ctx, s, run_model(ctx, f, s, cycles, name))
+
+
+def lock_figures(ctx: Ctx, s: Start, res: dict) -> dict[str, float]:
+    """The lock of a model run: its time from reset release, held to the run's end."""
     tr, rec, rises = res["trace"], res["rec"], res["rises"]
     t_rel, t_stop = res["t_rel"], res["t_stop"]
     # lock: the flag rises and holds, no cycle slips from then on, and the timing error
@@ -611,10 +628,12 @@ def spur_windows(res: dict, n: float) -> dict[str, float]:
 
 
 def spur_run(ctx: Ctx, f: Fit, s: Start, g_fit: float, name: str, cycles: int) -> dict[str, float]:
-    """The worst spur at N = 9 + 1/64 over the last windows, once LMS has taken the gain from its
-    start (s.gain) to where it settles, in a run of cycles reference cycles. A run whose gain
-    still moves in the windows is made again at SPUR_CYCLES_LONG."""
+    """At N = 9 + 1/64 from s: its lock (lock_figures), and the worst spur over the last windows
+    once LMS has taken the gain from its start (s.gain) to where it settles, in a run of cycles
+    reference cycles. A run whose gain still moves in the windows is made again at
+    SPUR_CYCLES_LONG; one that moves there gives its lock figures and the drift alone."""
     res = run_model(ctx, f, s, cycles, name)
+    lk = lock_figures(ctx, s, res)
     try:
         out = spur_windows(res, s.n)
         conv = lms_convergence(res["trace"], s.gain, g_fit, out["spur_gain"], res["t_rel"])
@@ -622,32 +641,17 @@ def spur_run(ctx: Ctx, f: Fit, s: Start, g_fit: float, name: str, cycles: int) -
         if s.lms and not 0 <= conv["lms_converge_us"] * 1e-6 <= first_window - res["t_rel"]:
             raise LmsMoving("the gain had not converged when the spur windows began")
     except LmsMoving as err:
-        if cycles >= SPUR_CYCLES_LONG:
-            raise
-        print(f"# model: {err} after {cycles} cycles; the spur run again at {SPUR_CYCLES_LONG}", flush=True)
-        return spur_run(ctx, f, s, g_fit, name + "_long", SPUR_CYCLES_LONG)
+        if cycles < SPUR_CYCLES_LONG:
+            print(f"# model: {err} after {cycles} cycles; the spur run again at {SPUR_CYCLES_LONG}", flush=True)
+            return spur_run(ctx, f, s, g_fit, name + "_long", SPUR_CYCLES_LONG)
+        print(f"# model: no spur figure: {err} after {cycles} cycles", flush=True)
+        return {**lk, "spur_lms_moving_pct": err.drift * 100 if math.isfinite(err.drift) else -1.0,
+                "spur_cycles": float(cycles)}
     out.update({f"spur_{k}": v for k, v in conv.items()})
     out["spur_gain_fit"] = g_fit
-    checked, wrong = decision_errors(res["rec"], res["trace"], res["rises"], res["t_start"])
-    sim_us = res["t_stop"] * 1e6
     out.update({"spur_gain_start": float(s.gain), "spur_cycles": float(cycles),
-                "spur_windows_from_us": (first_window - res["t_rel"]) * 1e6,
-                "det_checked": float(checked), "det_sign_errors": float(wrong),
-                "seconds": res["seconds"], "sim_us": sim_us, "sec_per_us": res["seconds"] / sim_us})
-    return out
-
-
-def worse_start(runs: dict[str, dict[str, float]]) -> dict[str, float]:
-    """The rows' figures over the spur runs of every start: the lowest share of its offset that
-    LMS removed and the highest spur, so that no start hides behind another."""
-    if not runs:
-        raise ValueError("no spur run to judge")
-    for tag, r in runs.items():
-        for key in ("spur_lms_removed_pct", "spur_dbc"):
-            if not math.isfinite(r.get(key, math.nan)):
-                raise ValueError(f"start {tag}: no finite {key}")
-    return {"spur_lms_removed_pct": min(r["spur_lms_removed_pct"] for r in runs.values()),
-            "spur_dbc": max(r["spur_dbc"] for r in runs.values())}
+                "spur_windows_from_us": (first_window - res["t_rel"]) * 1e6})
+    return {**lk, **out}
 
 
 def fit_from_table(table: "loopdeck.Table", pd_offset: float = 0.0, loop_step: bool = False) -> Fit:
@@ -710,68 +714,41 @@ def place_start(ctx: Ctx, f: Fit, s: Start, name: str) -> Start:
     return replace(s, ref_step=float(ck[0] - r), ref_step_after=float(r - REF_PERIOD / 4))
 
 
-def run(ctx: Ctx, cold: bool = True) -> dict[str, float]:
-    """The model bench at this corner: the fit, lock from reset at 9.375 (band search included),
-    the spur at 9 + 1/64 from a converter gain above and one below the fit. cold=False
-    (development) starts every run from stored codes and prints the lock figure as
-    lock_time_stored_us, never as lock from reset. The model has no noise sources yet: every
-    run is deterministic."""
+def run(ctx: Ctx) -> dict[str, float]:
+    """The model bench at this corner: the fit, then two starts from reset as a user makes them
+    (reset_start): lock at 9.375, band search included, and at 9 + 1/64 a run long enough for
+    the LMS gain to settle, whose lock is timed too and whose last windows give the spur. The
+    model has no noise sources yet: every run is deterministic."""
     t0 = time.time()
     drv = drive.measure(ctx)
     f = fit(ctx, drv, REF_PERIOD / (LOCK_RATIO[0] + LOCK_RATIO[1] / 65536))
     figs = dict(f.figs)
-    s_lock = settings(f, *LOCK_RATIO, cold=cold)
-    s_fit = settings(f, *SPUR_RATIO, cold=cold)
-    g_fit = float(s_fit.gain)
-    starts = {tag: replace(s_fit, gain=int(round(rel * g_fit))) for tag, rel in LMS_STARTS.items()}
-    names = {tag: "spur" if tag == "high" else f"spur_{tag}" for tag in starts}
+    s_lock, s_spur = reset_start(*LOCK_RATIO), reset_start(*SPUR_RATIO)
+    g_fit = 16 * REF_PERIOD / s_spur.n / f.dtc_lsb
     with ThreadPoolExecutor(max_workers=2) as pool:
-        if not cold:
-            placed = {tag: pool.submit(place_start, ctx, f, s, f"start_{names.get(tag, tag)}")
-                      for tag, s in [("lock", s_lock), *starts.items()]}
-            s_lock = placed.pop("lock").result()
-            starts = {tag: p.result() for tag, p in placed.items()}
-        # longest first
-        fs = {tag: pool.submit(spur_run, ctx, f, s, g_fit, names[tag], SPUR_CYCLES[tag])
-              for tag, s in sorted(starts.items(), key=lambda x: -SPUR_CYCLES[x[0]])}
+        fs = pool.submit(spur_run, ctx, f, s_spur, g_fit, "spur", SPUR_CYCLES)     # the longer first
         fl = pool.submit(lock_run, ctx, f, s_lock)
-        lk = fl.result()
-        sp: dict[str, dict[str, float]] = {}
-        for tag in starts:
-            try:
-                sp[tag] = fs[tag].result()
-            except LmsMoving as err:
-                # no spur after convergence from this start: the rows read nothing and fail
-                print(f"# model: no spur figure from the start {tag}: {err}", flush=True)
-                figs[f"spur_{tag}_lms_moving_pct" if math.isfinite(err.drift) else f"spur_{tag}_lms_unconverged"] = \
-                    err.drift * 100 if math.isfinite(err.drift) else 1.0
-    figs["cold_start"] = float(cold)
-    if not cold:
-        lk["lock_time_stored_us"] = lk.pop("lock_time_us")
-    figs.update({(k if k.startswith("lock") or k == "band_search_us" else "lock_" + k): v for k, v in lk.items()})
-    for tag, out in sp.items():
-        figs.update({f"spur_{tag}_" + k.removeprefix("spur_"): v for k, v in out.items()})
-        print(f"# model: spur run from {LMS_STARTS[tag]:.2f} of the fit: converged "
-              f"{out['spur_lms_converge_us']:.2f} us after reset, end gain {out['spur_lms_gain_err_pct']:+.3f} % "
-              f"from the fit, {out['spur_lms_removed_pct']:.1f} % of the offset removed, spur "
-              f"{out['spur_dbc']:.1f} dBc", flush=True)
-    if len(sp) == len(starts):
-        figs.update(worse_start(sp))
-    figs["spur_gain_fit"] = g_fit
-    figs["sec_per_us"] = max([lk["sec_per_us"]] + [out["sec_per_us"] for out in sp.values()])
-    figs["lock_ngspice_cpu_s"] = loopdeck.deck_cpu(["lock", "start_lock"])
-    for tag, name in names.items():
-        figs[f"spur_{tag}_ngspice_cpu_s"] = loopdeck.deck_cpu([name, name + "_long", "start_" + name])
-    figs["spur_ngspice_cpu_s"] = sum(figs[f"spur_{tag}_ngspice_cpu_s"] for tag in names)
+        lk, sp = fl.result(), fs.result()
+    figs.update({"lock_9375_" + k.removeprefix("lock_"): v for k, v in lk.items()})
+    figs.update({"lock_frac64_" + k.removeprefix("lock_"): v for k, v in sp.items() if not k.startswith("spur_")})
+    figs.update({k: v for k, v in sp.items() if k.startswith("spur_")})
+    if "spur_dbc" in sp:
+        print(f"# model: spur run from the reset gain {s_spur.gain}, {100 * (s_spur.gain / g_fit - 1):+.1f} % "
+              f"from the fit: converged {sp['spur_lms_converge_us']:.2f} us after reset, end gain "
+              f"{sp['spur_lms_gain_err_pct']:+.3f} % from the fit, {sp['spur_lms_removed_pct']:.1f} % of "
+              f"the offset removed, spur {sp['spur_dbc']:.1f} dBc", flush=True)
+    figs["lock_time_us"] = max(lk["lock_time_us"], sp["lock_time_us"])
+    figs["sec_per_us"] = max(lk["sec_per_us"], sp["sec_per_us"])
+    figs["lock_ngspice_cpu_s"] = loopdeck.deck_cpu(["lock"])
+    figs["spur_ngspice_cpu_s"] = loopdeck.deck_cpu(["spur", "spur_long"])
     figs["seconds"] = time.time() - t0
     return figs
 
 
 def main(argv: list[str]) -> int:
-    """Development entry: python3 -m logara.model [stored|cold], under signoff's variables."""
+    """Development entry: python3 -m logara.model, under signoff's variables."""
     ctx = Ctx.from_env()
-    cold = not argv or argv[0] == "cold"
-    for k, v in run(ctx, cold=cold).items():
+    for k, v in run(ctx).items():
         print(f"{k} = {v:.6g}")
     return 0
 

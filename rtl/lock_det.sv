@@ -24,13 +24,14 @@ module lock_det
   output logic        locked,
   output logic        long_run,    // pulse: a run just exceeded rmax
   output logic        run_over,    // the present run is longer than rmax
+  output logic        run_far,     // the present run is longer than 2 x rmax
   output logic        lost,        // pulse: lock lost
   output logic        losing,      // lock is lost at this edge (for oe)
   output logic [9:0]  run_len
 );
 
   logic [7:0]  cnt;
-  logic [9:0]  run_new, rmax_w, loss_len;
+  logic [9:0]  run_new, rmax_w, loss_len, far_len;
   logic        last, bad, bad_new, win_end, first, run_out, run_full;
   logic [23:0] imin, imax, imin_new, imax_new;
   logic        below, above, drift_ok;
@@ -46,7 +47,9 @@ module lock_det
   // 10 bits: 4 x 255 fits
   assign rmax_w   = {2'd0, rmax};
   assign loss_len = {rmax, 2'b00};
+  assign far_len  = {1'b0, rmax, 1'b0};
   assign run_over = (run_len > rmax_w);
+  assign run_far  = (run_len > far_len);
   assign losing   = !clear && locked && (sat || slip || run_out);
 
   assign below = short3(integ, imin, 24'd0);

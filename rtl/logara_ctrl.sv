@@ -85,7 +85,7 @@ module logara_ctrl
   logic        force_nx, use_mid_nx, hold_r;
   logic [15:0] wf_nx, wf_q;          // the forced word, registered
   logic [15:0] acc, acc_next, acc_ahead, acc_j, g;
-  logic        carry, long_run, run_over, lost, losing;
+  logic        carry, long_run, run_over, run_far, lost, losing;
   logic [5:0]  band, f2_count;
   logic [4:0]  f3_count;
   logic [9:0]  run_len;
@@ -96,6 +96,7 @@ module logara_ctrl
   logic        bs_busy, bs_done, bs_fail, bs_load, bs_dco_en, bs_mmd_rst;
   logic        ref_lost, ref_lost_s, slip, slip_fast, slip_slow, lms_clamp;
   logic        lms_fine;      // LMS in quarter steps
+  logic        lms_coarse;    // LMS gear above its lock bound
   /* verilator lint_on UNUSEDSIGNAL */
   logic        frac_mode;
 
@@ -160,9 +161,9 @@ module logara_ctrl
         .GEAR_F1(GEAR_F1)) u_seq (
     .clk(clk_ref), .rst_n, .ring_hold, .mode, .run, .lms_en, .cmd_start, .cmd_measure,
     .band_written, .pair_changed, .gear_stored(GEAR_W'(gear_stored)),
-    .locked(locked_q), .late, .long_run, .run_over, .lost, .losing, .gear, .near_top,
+    .locked(locked_q), .late, .long_run, .run_over, .run_far, .lost, .losing, .gear, .near_top,
     .near_bot, .f1c, .band, .rail_end, .top_ok, .bot_ok, .k1_measured,
-    .ref_lost(ref_lost_s), .lms_clamp, .slip, .bs_done, .bs_fail,
+    .ref_lost(ref_lost_s), .lms_clamp, .lms_coarse, .slip, .bs_done, .bs_fail,
     .state, .dco_en(seq_dco_en), .oe(seq_oe), .mmd_rst(seq_mmd_rst), .load_codes,
     .load_coarse, .cold, .bsearch, .bs_start, .bs_measure, .bs_abort, .open_loop, .div_run,
     .loop_upd, .f1_up, .f1_dn, .acq, .hold, .lms_upd, .lock_clear, .lock_en, .lock_acq,
@@ -215,10 +216,36 @@ module logara_ctrl
     else        wf_q <= wf_nx;
   end
 
+  // run midpoint: the integral at a run's first decision, or where the last shift landed in it,
+  // and half its move since, registered a decision late
+  logic [15:0]        run_i0;
+  logic signed [16:0] run_move;
+  logic signed [11:0] half_back;
+  logic               dec_q, over_q, run_new, run_mid, shift_evt;
+  logic [1:0]         land_wait;    // cycles until an issued shift is in the integral
+  assign shift_evt = f1_up || f1_dn || (acq && (slip_fast || slip_slow)) || run_mid;
+  assign run_new   = dec_q && run_len == 10'd1;
+  assign run_mid   = acq && run_new && over_q && land_wait == 2'd0 && !(slip_fast || slip_slow);
+  assign run_move  = signed'({1'b0, run_i0}) - signed'({1'b0, integ[23:8]});
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      run_i0 <= 16'd0; half_back <= 12'sd0; dec_q <= 1'b0; over_q <= 1'b0; land_wait <= 2'd0;
+    end else begin
+      dec_q     <= lock_en;
+      over_q    <= run_over;
+      half_back <= run_move[12:1];
+      if (shift_evt)              land_wait <= 2'd3;
+      else if (land_wait != 2'd0) land_wait <= land_wait - 2'd1;
+      if ((run_new && land_wait == 2'd0 && !shift_evt) || land_wait == 2'd1)
+        run_i0 <= integ[23:8];
+    end
+  end
+
   // integral shifts in acquisition: an F1 step by K1, the measured F1 step in F3 LSBs, the
-  // other way; a slip by two F2 steps << gear/2 towards the reference
+  // other way; a slip by two F2 steps << gear/2 towards the reference; the end of a run longer
+  // than LOCK_R back by half the integral's move over that run, its midpoint
   // (the step sizes and their negatives registered: the gear's reaches a slip a cycle late)
-  logic signed [11:0] k1_s, nk1_s, ks, nks, sh_f1, sh_slip, i_shift;
+  logic signed [11:0] k1_s, nk1_s, ks, nks, sh_f1, sh_slip, sh_run, i_shift;
   always_ff @(posedge clk_ref) begin
     k1_s  <= signed'({2'd0, k1});
     nk1_s <= -signed'({2'd0, k1});
@@ -227,7 +254,7 @@ module logara_ctrl
   end
   assign sh_f1   = f1_up ? nk1_s : (f1_dn ? k1_s : 12'sd0);
   assign sh_slip = (acq && slip_fast) ? ks : ((acq && slip_slow) ? nks : 12'sd0);
-  assign i_shift = add12(sh_f1, sh_slip, 1'b0);
+  assign i_shift = add12(sh_f1, run_mid ? half_back : sh_slip, 1'b0);
 
   pi_filter #(.GEAR_W(GEAR_W), .GEAR_DWELL(GEAR_DWELL)) u_pi (
     .clk(clk_ref), .rst_n,
@@ -271,15 +298,15 @@ module logara_ctrl
   );
 
   lms #(.GEAR_W(GEAR_W)) u_lms (
-    .clk(clk_ref), .rst_n, .load(load_codes), .g_load(gain_reg), .shift(div_run),
-    .upd(lms_upd), .late, .locked(locked_q), .pair_changed, .mode, .acc, .mu, .gear, .g,
-    .acc_j, .fine(lms_fine)
+    .clk(clk_ref), .rst_n, .load(load_codes), .cold, .g_load(gain_reg), .shift(div_run),
+    .upd(lms_upd), .late, .locked(locked_q), .run_over, .pair_changed, .mode, .acc, .mu, .gear, .g,
+    .acc_j, .fine(lms_fine), .coarse(lms_coarse)
   );
 
   lock_det #(.DRIFT_MAX(DRIFT_MAX)) u_lock (
     .clk(clk_ref), .rst_n, .clear(lock_clear), .en(lock_en), .acq_en(lock_acq), .run_loss,
     .late, .integ, .sat(int_sat), .slip, .win(lock_w), .rmax(lock_r),
-    .locked(locked_q), .long_run, .run_over, .lost, .losing, .run_len
+    .locked(locked_q), .long_run, .run_over, .run_far, .lost, .losing, .run_len
   );
 
   ref_mon u_mon (

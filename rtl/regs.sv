@@ -124,7 +124,7 @@ module regs (
       n_int_sh <= 4'd9; frac_sh <= 16'd24576;
       n_int <= 4'd9; frac <= 16'd24576;
       band <= 6'd24; f1n <= 3'd2; integ <= 16'd136; gain <= 16'd16000;
-      kp <= 16'd118; ki <= 16'd7; lock_w <= 8'd32; lock_r <= 8'd8;
+      kp <= 16'd118; ki <= 16'd7; lock_w <= 8'd32; lock_r <= 8'd16;
       k23 <= 5'd8; mu <= 8'd2; gear_stored <= 3'd0; dtc_offset <= 16'd0;
       err_pair <= 1'b0; err_range <= 1'b0; lost_seen <= 1'b0; sat_seen <= 1'b0;
       ref_seen <= 1'b0; slip_seen <= 1'b0; err_cal <= 1'b0; cause <= C_NONE;

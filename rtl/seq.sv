@@ -13,6 +13,8 @@ module seq #(
   parameter int GEAR_W      = 3,
   parameter int SETTLE      = 3,      // decisions skipped after the divider starts
   parameter int GEAR_REACQ  = 3,      // least gear through a long run
+  parameter int GEAR_ESC    = 6,      // highest gear a very long run in ACQ raises
+  parameter int ESC_STEP    = 16,     // decisions of such a run a gear step
   parameter int GEAR_COLD   = 7,      // gear at the start of acquisition after band search or
                                       // a ratio commit in a closed state
   parameter int GEAR_RAIL   = 4,      // gear kick near a rail, after a slip in ACQ
@@ -38,6 +40,7 @@ module seq #(
   input  logic              late,
   input  logic              long_run,
   input  logic              run_over,      // the present run is longer than LOCK_R
+  input  logic              run_far,       // the present run is longer than 2 x LOCK_R
   input  logic              lost,
   input  logic              losing,        // lock is lost at this edge
   input  logic [GEAR_W-1:0] gear,
@@ -52,6 +55,7 @@ module seq #(
   input  logic              k1_measured,   // the F1 step K1 has been measured
   input  logic              ref_lost,      // reference monitor, synchronised
   input  logic              lms_clamp,     // DTC gain at a rail while the LMS runs
+  input  logic              lms_coarse,    // the LMS gear is above 0
   input  logic              slip,          // counted slip (reference monitor)
   input  logic              bs_done,
   input  logic              bs_fail,
@@ -125,6 +129,8 @@ module seq #(
   logic run_q, hs_nx;
   logic [3:0] settle;
   logic [5:0] quiet, step_gap;
+  logic [3:0] esc_count;     // decisions of a very long run in ACQ since the last gear step
+  logic       esc_kick;
   logic [6:0] rail_hits;
   logic settled, closed, can_top, can_bot, rail, acq_end, leave_hold, hold_exit;
   logic f1_step, end_zone, rail_stuck, rail_hopeless;
@@ -219,7 +225,7 @@ module seq #(
       start_pending <= 1'b0; cold_pending <= 1'b0; meas_pending <= 1'b0;
       lock_valid <= 1'b0; first_acq <= 1'b0; hold_stopped <= 1'b0; cold <= 1'b0;
       ref_hold <= 1'b0; resync <= 1'b0; hold_commit <= 1'b0;
-      run_q <= 1'b0; settle <= 4'd0; quiet <= 6'd0; step_gap <= 6'd0;
+      run_q <= 1'b0; settle <= 4'd0; quiet <= 6'd0; step_gap <= 6'd0; esc_count <= 4'd0;
       rail_hits <= 7'd0; rail_tries <= 3'd0; rail_band <= 6'd0; from_lock <= 1'b0;
       oe <= 1'b0; mmd_rst <= 1'b1; mon_en <= 1'b0;
     end else begin
@@ -282,6 +288,8 @@ module seq #(
       // decisions in ACQ since it was entered or F1 last stepped; a long run keeps ACQ on
       if (st != S_ACQ || f1_step || slip || run_over)  quiet <= 6'd0;
       else if (loop_upd && quiet != 6'd63)             quiet <= quiet + 6'd1;
+      if (st != S_ACQ || !run_far)                     esc_count <= 4'd0;
+      else if (loop_upd)                               esc_count <= esc_count + 4'd1;
       // the gap between F1 steps: restarts where a long run begins. Slips come every few
       // cycles when the ratio is far beyond the fine range, and F1 must still reach its end
       if (st != S_ACQ || f1_step || long_run)          step_gap <= 6'd0;
@@ -331,13 +339,16 @@ module seq #(
                        nx == S_ACQ;
   assign acq         = (st == S_ACQ) && settled;
   assign hold        = (st == S_HOLD);
-  assign lms_upd     = (st == S_TRACK || st == S_LOCKED) && settled && lms_en && mode == M_FRAC;
+  // in ACQ from the gear of a long run down
+  assign lms_upd     = (st == S_TRACK || st == S_LOCKED || (st == S_ACQ && gear <= GEAR_W'(GEAR_REACQ))) &&
+                       settled && lms_en && mode == M_FRAC;
   // an F1 step's true size is not known: lock restarts from the next window
   assign lock_clear  = (st == S_LOAD || st == S_START || st == S_OFF || st == S_STOP ||
                         st == S_BSEARCH || st == S_FAIL || pair_changed || ref_lost || f1_step ||
                         hold_exit);
   assign lock_en     = (closed || (st == S_HOLD && !hold_stopped)) && settled;
-  assign lock_acq    = (st == S_TRACK || st == S_LOCKED);
+  // no lock while the LMS gain is still coarse
+  assign lock_acq    = (st == S_TRACK || st == S_LOCKED) && !(lms_coarse && lms_en && mode == M_FRAC);
   assign run_loss    = closed;
   assign sat_watch   = (st == S_TRACK || st == S_LOCKED) && settled;
   assign cal_fail    = closed && nx == S_FAIL;
@@ -377,6 +388,8 @@ module seq #(
   // GEAR_HOLD on leaving hold (GEAR_COLD after a commit in it), GEAR_F1 at an F1 step with K1
   // not measured, GEAR_REACQ on every decision of a long run, so the gear does not shift down
   // while the phase runs away (a kick never lowers the gear)
+  assign esc_kick = (st == S_ACQ) && run_far && loop_upd && esc_count == 4'(ESC_STEP - 1) &&
+                    gear < GEAR_W'(GEAR_ESC);
   always_comb begin
     gear_load  = 1'b0;
     gear_start = gear_stored;
@@ -401,6 +414,9 @@ module seq #(
     end else if (hold_exit) begin
       gear_load  = (gear < GEAR_W'(GEAR_HOLD));
       gear_start = GEAR_W'(GEAR_HOLD);
+    end else if (esc_kick) begin
+      gear_load  = 1'b1;
+      gear_start = gear + 1'b1;
     end else if (closed && run_over) begin
       gear_load  = (gear < GEAR_W'(GEAR_REACQ));
       gear_start = GEAR_W'(GEAR_REACQ);

@@ -526,6 +526,44 @@ module automatic tb_top;
                        n_quarter, g_min, g_max, g_gain, e_end));
   endtask
 
+  // ------------------------------------------------------------------ lock from reset
+  // after reset only N_INT, FRAC, a commit and fractional mode with RUN and LMS are written;
+  // the converter's gain wanted is rel times the reset GAIN. Lock within 1500 cycles (30 us)
+  // of RUN, then 300 cycles within 50 ps with lock and oe held
+  task automatic reset_lock_case(input string name, input int frac, input real rel);
+    int   n_lock, oe_bad, oe_early, k_acq, lost;
+    real  nn, e_max, g_want;
+    nn = 9.0 + frac / 65536.0;
+    case_begin(name);
+    reset_dut();
+    model_setup(nn, 140.4);
+    lsb_dtc = lsb_dtc / rel;
+    g_want = G0 * rel;
+    reg_write(A_NINT, 9);
+    reg_write(A_FRAC, frac);
+    reg_write(A_CTRL, 1 | CTRL_COMMIT);
+    model_on = 1'b1;
+    reg_write(A_CTRL, 1 | CTRL_RUN | CTRL_LMS);
+    n_lock = -1; oe_early = 0; k_acq = -1;
+    for (int i = 0; i < 1500; i++) begin
+      cycles(1);
+      if (k_acq < 0 && state == 4'(S_ACQ)) k_acq = i;
+      if (oe && $abs(last_err) > 50.0) oe_early++;
+      if (locked && oe && state == 4'(S_LOCKED)) begin n_lock = i; break; end
+    end
+    check(n_lock >= 0, $sformatf("no lock within 1500 cycles (state %0d, g %0d, want %0.0f)", state, g_gain, g_want));
+    e_max = 0.0; lost = 0;
+    for (int i = 0; i < 300; i++) begin
+      cycles(1);
+      if ($abs(last_err) > e_max) e_max = $abs(last_err);
+      lost += !(locked && oe);
+    end
+    check(e_max <= 50.0 && lost == 0, $sformatf("after lock: error up to %0.1f ps, lock or oe low %0d cycles", e_max, lost));
+    check(oe_early == 0, $sformatf("oe high with the error above 50 ps in %0d cycles", oe_early));
+    case_end($sformatf("N = %0.5f, gain wanted %0.0f (%0.3f of the reset GAIN): ACQ from cycle %0d, lock and oe %0d cycles after RUN (%0.1f us), g %0d then (%+0.1f %%); largest error over the next 300 cycles %0.1f ps",
+                       nn, g_want, rel, k_acq, n_lock, n_lock * 0.02, g_gain, 100.0 * (g_gain / g_want - 1.0), e_max));
+  endtask
+
   // ------------------------------------------------------------------ large F1 step
   // lock at 9.375 (W 60), then the true F1 step 45 % above K1 (the present period kept), and a
   // drift of 1 ppm a cycle until the lock point at F1 1 is w1_end: F1 steps 2 -> 1 in ACQ
@@ -1063,7 +1101,7 @@ module automatic tb_top;
       reg_write(A_K23, 0);    reg_read(A_K23, d);   bad_kept += (d == 8);
       reg_write(A_K23, 17);   reg_read(A_K23, d);   bad_kept += (d == 8);
       reg_write(A_LOCKW, 0);  reg_read(A_LOCKW, d); bad_kept += (d == 32);
-      reg_write(A_LOCKR, 0);  reg_read(A_LOCKR, d); bad_kept += (d == 8);
+      reg_write(A_LOCKR, 0);  reg_read(A_LOCKR, d); bad_kept += (d == 16);
       check(bad_kept == 6, $sformatf("%0d of 6 refused writes kept the old value", bad_kept));
       reg_read(A_STATUS, d); check(d[9] == 1'b1, "err_range not set");
       reg_write(A_BAND, 47); reg_read(A_BAND, d); check(d == 47, "BAND 47 refused");
@@ -2408,6 +2446,12 @@ module automatic tb_top;
     lms_conv_case("lms_conv_1024_132_mu1",  1024,  1.32, 1, 8000);
     lms_conv_case("lms_conv_1024_076_mu2",  1024,  0.76, 2, 8000);
     lms_conv_case("lms_conv_1024_132_mu2",  1024,  1.32, 2, 8000);
+
+    // ---- lock from reset with only a user's writes, the converter's LSB off the reset gain ----
+    reset_lock_case("reset_lock_1024_071", 1024, 0.714);
+    reset_lock_case("reset_lock_1024_125", 1024, 1.247);
+    reset_lock_case("reset_lock_24576_069", 24576, 0.687);
+    reset_lock_case("reset_lock_24576_120", 24576, 1.199);
 
     // ---- lms_clamp_locked: lock with the gain right, then the converter's LSB made small so
     // that the gain wanted is 90000 > 65535: FAIL from a closed state with oe high, the ring

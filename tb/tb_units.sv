@@ -126,6 +126,7 @@ module automatic tb_units;
 
   // ---------------- lms ----------------
   logic        lm_load = 0, lm_shift = 0, lm_upd = 0, lm_late = 0, lm_locked = 0, lm_pair = 0;
+  logic        lm_cold = 0, lm_over = 0, lm_coarse;
   logic [1:0]  lm_mode = 2'd1;
   logic [15:0] lm_gload = 0, lm_acc = 0, lm_g, lm_accj;
   logic [7:0]  lm_mu = 8'd4;
@@ -133,9 +134,10 @@ module automatic tb_units;
   logic        lm_fine;
 
   lms #(.GEAR_W(3)) u_lm (
-    .clk, .rst_n, .load(lm_load), .g_load(lm_gload), .shift(lm_shift), .upd(lm_upd),
-    .late(lm_late), .locked(lm_locked), .pair_changed(lm_pair), .mode(lm_mode), .acc(lm_acc),
-    .mu(lm_mu), .gear(lm_gear), .g(lm_g), .acc_j(lm_accj), .fine(lm_fine)
+    .clk, .rst_n, .load(lm_load), .cold(lm_cold), .g_load(lm_gload), .shift(lm_shift), .upd(lm_upd),
+    .late(lm_late), .locked(lm_locked), .run_over(lm_over), .pair_changed(lm_pair), .mode(lm_mode),
+    .acc(lm_acc), .mu(lm_mu), .gear(lm_gear), .g(lm_g), .acc_j(lm_accj), .fine(lm_fine),
+    .coarse(lm_coarse)
   );
 
   // n updates with acc_j above 2^15: up (dir 1), down (dir -1), or alternating from up (dir 0)
@@ -757,6 +759,51 @@ module automatic tb_units;
       case_end("22 updates of -4, 4 of +16 at gear 2, clamp at 0; 2056 full steps one way in lock, none of them quarter");
     end
 
+    // ---- lms_gear: the LMS gear after a cold load, its windows, long runs, zero residue ----
+    case_begin("lms_gear");
+    begin
+      int g0, g1;
+      int det_g[5];
+      lm_mu = 8'd2; lm_gear = 0; lm_shift = 1; lm_acc = 16'd50000; lm_locked = 0;
+      lm_gload = 16'd16000; lm_load = 1; lm_cold = 1; tick(); lm_load = 0; lm_cold = 0; tick(1);
+      check(u_lm.lgear == 3'd5 && lm_coarse, $sformatf("LMS gear %0d after a cold load, want 5", u_lm.lgear));
+      g0 = lm_g; lm_run(1, 1);
+      check(lm_g == 16'(g0 + 64), $sformatf("one update at LMS gear 5: g %0d -> %0d, want +64", g0, lm_g));
+      lm_run(63, 1);                                         // 64 one way: held at 5
+      det_g[0] = u_lm.lgear;
+      lm_run(64, 0);                                         // net 0: down to 4
+      det_g[1] = u_lm.lgear;
+      lm_run(56, 1); lm_run(8, 0);                           // net +56: up to 5
+      det_g[2] = u_lm.lgear;
+      lm_run(36, 1); lm_run(28, 0);                          // net +36, as the last: held
+      det_g[3] = u_lm.lgear;
+      lm_run(36, -1); lm_run(28, 0);                         // net -36, turned: down to 4
+      det_g[4] = u_lm.lgear;
+      check(det_g[0] == 5 && det_g[1] == 4 && det_g[2] == 5 && det_g[3] == 5 && det_g[4] == 4,
+            $sformatf("LMS gear after the windows %0d %0d %0d %0d %0d, want 5 4 5 5 4",
+                      det_g[0], det_g[1], det_g[2], det_g[3], det_g[4]));
+      // a long run: steps of mu << gear, the window kept
+      lm_over = 1; g0 = lm_g; lm_run(100, 1); g1 = lm_g; lm_over = 0;
+      check(g1 == g0 + 200 && u_lm.lgear == 3'd4 && u_lm.lwin == 6'd0,
+            $sformatf("100 updates in a long run: g +%0d (want +200), LMS gear %0d, window %0d", g1 - g0, u_lm.lgear, u_lm.lwin));
+      // a zero residue moves nothing
+      lm_acc = 16'd0; tick(2); g0 = lm_g; lm_run(10, 1);
+      check(lm_g == 16'(g0) && u_lm.lwin == 6'd0, $sformatf("zero residue: g %0d -> %0d", g0, lm_g));
+      lm_acc = 16'd50000; tick(2);
+      // four windows of net 0 to 0, not coarse from 2 down
+      lm_run(128, 0);
+      check(u_lm.lgear == 3'd2 && !lm_coarse, $sformatf("LMS gear %0d (coarse %0d) after two more windows", u_lm.lgear, lm_coarse));
+      lm_run(128, 0);
+      check(u_lm.lgear == 3'd0, $sformatf("LMS gear %0d at the end", u_lm.lgear));
+      // a load of stored codes: gear 0
+      lm_pair = 1; tick(); lm_pair = 0;
+      lm_load = 1; tick(); lm_load = 0;
+      check(u_lm.lgear == 3'd0, "a load of stored codes kept the LMS gear");
+      lm_shift = 0; lm_acc = 0;
+      case_end($sformatf("mu 2: LMS gear 5 after a cold load, +64 an update; windows of net +64, 0, +56, +36 (as the last), -36 (turned) give %0d %0d %0d %0d %0d; 100 updates in a long run +200 with the window kept; a zero residue moves nothing; gear 0 at a load of stored codes",
+                         det_g[0], det_g[1], det_g[2], det_g[3], det_g[4]));
+    end
+
     // ---- lms_switch: quarter steps once the net move over 256 updates is within 2 mu; full
     // again on a lock fall, a commit, a mode change and a load ----
     case_begin("lms_switch");
@@ -782,7 +829,13 @@ module automatic tb_units;
       det = "";
       for (int e = 0; e < 3; e++) begin
         if (e == 0) begin lm_locked = 0; tick(); lm_locked = 1; end
-        if (e == 1) begin lm_pair = 1; tick(); lm_pair = 0; end
+        if (e == 1) begin
+          // a commit starts the LMS gear at 5; five windows of net 0 bring it to 0
+          lm_pair = 1; tick(); lm_pair = 0;
+          check(u_lm.lgear == 3'd5 && lm_coarse, $sformatf("LMS gear %0d after a commit, want 5", u_lm.lgear));
+          lm_run(320, 0);
+          check(u_lm.lgear == 3'd0 && !lm_coarse, $sformatf("LMS gear %0d after five windows of net 0", u_lm.lgear));
+        end
         if (e == 2) begin lm_mode = 2'd2; tick(); lm_mode = 2'd1; tick(); end
         check(!lm_fine, $sformatf("quarter steps kept after event %0d", e));
         g0 = lm_g;
@@ -798,7 +851,7 @@ module automatic tb_units;
       lm_locked = 0; lm_run(256, 0);
       check(!lm_fine, "quarter steps out of lock");
       lm_locked = 0; lm_shift = 0; lm_acc = 0;
-      case_end($sformatf("mu 4: net +4 over 256 updates keeps full steps; a window broken by gear 1 restarts; net +2 switches at the 256th update, not the 255th; quarter steps kept over 300 one way; lock fall, commit, mode change each give full steps again, then a window of net +-2 at full steps (g %s) switches; a load gives full steps; none out of lock",
+      case_end($sformatf("mu 4: net +4 over 256 updates keeps full steps; a window broken by gear 1 restarts; net +2 switches at the 256th update, not the 255th; quarter steps kept over 300 one way; lock fall, commit (after its LMS gear has come down), mode change each give full steps again, then a window of net +-2 at full steps (g %s) switches; a load gives full steps; none out of lock",
                          det));
     end
 

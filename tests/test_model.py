@@ -263,12 +263,11 @@ def test_fit_decks_hold_their_codes():
     assert fine[0].unread == 0 and all(h.read >= 1 for h in fine)
 
 
-def test_spur_runs_sized_by_start():
-    """Each start's run holds whole windows beyond them, and the long run is longer."""
-    assert set(model.SPUR_CYCLES) == set(model.LMS_STARTS)
-    for cycles in model.SPUR_CYCLES.values():
+def test_spur_run_sized_in_windows():
+    """The spur run holds whole windows beyond the analysed ones, and the long run is longer."""
+    for cycles in (model.SPUR_CYCLES, model.SPUR_CYCLES_LONG):
         assert cycles % model.SPUR_WINDOW == 0
-        assert model.SPUR_WINDOWS * model.SPUR_WINDOW < cycles < model.SPUR_CYCLES_LONG
+    assert model.SPUR_WINDOWS * model.SPUR_WINDOW < model.SPUR_CYCLES < model.SPUR_CYCLES_LONG
 
 
 def test_deck_bridges_every_output_bit_once():

@@ -1,14 +1,15 @@
 """The model run with LMS off: the converter gain stays where it started (row lms_converged);
-the rows' figures over the spur runs' starts."""
+the start from reset writes only what a user writes, and runs with the logic's reset values."""
 from __future__ import annotations
 
+import re
 from dataclasses import replace
 
 import numpy as np
 import pytest
 
-from logara import model
-from logara.spice import Ctx
+from logara import loopdeck, model
+from logara.spice import ROOT, Ctx
 
 LMS_CONVERGED_MIN = 75.0       # the row lms_converged's bound (signoff/logara.toml), %
 
@@ -31,37 +32,37 @@ def _ctx(tmp_path) -> Ctx:
     return Ctx(header=header, netlist=netlist, dir=tmp_path, corner="tt", vdd=1.8, temp=27.0, seed="")
 
 
-@pytest.mark.parametrize("tag", sorted(model.LMS_STARTS))
-def test_gain_stays_with_lms_off(tmp_path, tag):
-    """From stored codes with the gain 5 % above or below the fit and the LMS bit off: the gain
-    stays where it started, so the convergence figure fails its row."""
+def test_gain_stays_with_lms_off(tmp_path):
+    """From reset with the LMS bit off: the gain stays at its reset value, so the convergence
+    figure fails its row."""
     f = _fit()
-    s = model.settings(f, *model.SPUR_RATIO, cold=False)
-    g_fit = float(s.gain)
-    s = replace(s, gain=int(round(model.LMS_STARTS[tag] * g_fit)), lms=False)
+    s = replace(model.reset_start(*model.SPUR_RATIO), lms=False)
+    g_fit = 16 * model.REF_PERIOD / s.n / f.dtc_lsb
     res = model.run_model(_ctx(tmp_path), f, s, 400, "lms")
     tr = res["trace"]
     g_end = float(tr["g"][-1])
     out = model.lms_convergence(tr, s.gain, g_fit, g_end, res["t_rel"])
-    assert g_end == s.gain
+    assert g_end == model.RESET["gain"]
     assert out["lms_removed_pct"] < LMS_CONVERGED_MIN and out["lms_converge_us"] == -1.0
 
 
-def test_starts_above_and_below_the_fit():
-    assert model.LMS_STARTS["high"] > 1.0 > model.LMS_STARTS["low"]
+def test_reset_start_writes_only_what_a_user_writes():
+    """The ratio, a commit, then fractional mode with RUN and LMS; the gains keep their reset."""
+    writes = model.register_writes(model.reset_start(9, 1024))
+    assert [a for a, _ in writes] == [loopdeck.R_NINT, loopdeck.R_FRAC, loopdeck.R_CTRL, loopdeck.R_CTRL]
+    assert writes[:2] == [(loopdeck.R_NINT, 9), (loopdeck.R_FRAC, 1024)]
+    assert writes[2][1] == loopdeck.MODE_FRAC | loopdeck.CTRL_COMMIT
+    assert writes[3][1] == loopdeck.MODE_FRAC | loopdeck.CTRL_RUN | loopdeck.CTRL_LMS
+    with pytest.raises(ValueError):
+        model.register_writes(replace(model.reset_start(9, 1024), cold=False))
 
 
-def test_worse_start_takes_each_rows_worse_figure():
-    """The lower removed share and the higher spur, each from whichever start gave it."""
-    runs = {"high": {"spur_lms_removed_pct": 92.5, "spur_dbc": -48.1},
-            "low": {"spur_lms_removed_pct": 96.0, "spur_dbc": -46.5}}
-    assert model.worse_start(runs) == {"spur_lms_removed_pct": 92.5, "spur_dbc": -46.5}
-    # a start that moved nothing fails the row whatever the other did
-    runs["low"]["spur_lms_removed_pct"] = 0.0
-    assert model.worse_start(runs)["spur_lms_removed_pct"] == 0.0
-    with pytest.raises(ValueError):
-        model.worse_start({})
-    with pytest.raises(ValueError):
-        model.worse_start({"high": {"spur_lms_removed_pct": 90.0, "spur_dbc": float("nan")}})
-    with pytest.raises(ValueError):
-        model.worse_start({"low": {"spur_dbc": -50.0}})
+def test_reset_values_are_the_logics():
+    """RESET holds the register block's reset values (rtl/regs.sv)."""
+    text = (ROOT / "rtl" / "regs.sv").read_text()
+    names = {"gain": "gain", "kp": "kp", "ki": "ki", "k23": "k23", "lock_w": "lock_w",
+             "lock_r": "lock_r", "mu": "mu"}
+    for key, reg in names.items():
+        m = re.search(rf"\b{reg} <= \d+'d(\d+);", text)
+        assert m, f"no reset of {reg} in rtl/regs.sv"
+        assert int(m.group(1)) == model.RESET[key], key
