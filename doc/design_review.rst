@@ -470,17 +470,9 @@ Runs named in the table:
    * - R37
      - LMS starts at its answer
      - high
-     - The spur run starts the gain 5 % above the fit with MU 4, prints the time LMS takes to
-       come within a fifth of that offset of its end, the end gain against the fit and the
-       share of the offset removed, and reads the spur only after that convergence
-       (``logara/model.py``, ``spur_run``). LMS takes quarter steps after 2048 updates in lock
-       (``rtl/lms.sv``), now once it has converged (R44)
-     - The project's row ``lms_converged`` (at least 75 % of the offset removed);
-       ``tests/test_model_lms.py``: a model run with the LMS bit off keeps its gain and fails
-       that bound; RTL case ``lms_unit`` (full steps, then quarter steps in lock)
-     - pytest and RTL bench: pass. Sign-off run of 98e9279 (clean clone, 2026-12-24), tt / ss / ff: 92.5 / 92.0 / 94.7 % removed,
-       converged 26.8 / 17.9 / 24.9 µs after reset, end gain 0.37 / -0.40 / 0.27 % from the fit,
-       spur -46.5 / -46.3 / -49.7 dBc in 5120 cycles
+     - Spur run from reset, gain 16000; LMS from acquisition
+     - ``lms_converged``, ``lock_reset_*``; ``tests/test_model_lms.py``; RTL ``lms_gear``
+     - Model bench on 5d9146e: 89.1 / 97.5 / 97.5 % removed (tt / ss / ff)
    * - R38
      - The filter is set for neither 1.5 MHz nor a modelled jitter
      - medium
@@ -533,11 +525,11 @@ Runs named in the table:
      - medium
      - Quarter steps once the gain's net move over a block of 256 updates in lock at gear 0 is
        within 2·MU; full steps again on a lock fall, a commit, a mode change or a load
-       (``rtl/lms.sv``). The spur run also starts 5 % below the fit, and the rows read the
-       worse start (``logara/model.py``)
+       (``rtl/lms.sv``). The spur run starts from the reset gain, above the fit at tt and ss and
+       below it at ff (``logara/model.py``)
      - RTL ``lms_switch`` and eight ``lms_conv_*`` cases (9.375 and 9 + 1/64, 0.76 and 1.32
-       times, MU 1 and 2, within 0.3 % at the switch); ``lms_converged`` and ``spur`` from both
-       starts
+       times, MU 1 and 2, within 0.3 % at the switch); ``lms_converged`` and ``spur`` at each
+       corner
      - RTL bench on 786044a: pass; ``lms_conv_1024_132_mu1`` listed as marginal (+0.331 % on
        445ee5f, +0.163 % on 786044a; ``rtl_lms_conv_1024_132_mu1``). Model bench at tt on
        f3de756: 92.3 / 92.2 % removed from +5 / -5 %, spur -46.2 / -46.4 dBc

@@ -191,27 +191,6 @@ class Start:
         return self.n_int + self.frac / 65536
 
 
-def settings(f: Fit, n_int: int, frac: int, cold: bool) -> Start:
-    """Gains from the fit (as the loop bench sets them) and, for a start from stored codes, the
-    band, F1 and fine word nearest the target period."""
-    n = n_int + frac / 65536
-    target = REF_PERIOD / n
-    k23 = min(16, max(2, int(round(f.d_f2 / f.d_f3))))
-    kp = int(round(256 * loopdeck.PROP_STEP_PS * 1e-12 / (n * f.d_f3)))
-    s = Start(n_int=n_int, frac=frac, cold=cold, gain=int(round(16 * target / f.dtc_lsb)), kp=kp,
-              ki=max(1, kp // loopdeck.KI_RATIO), k23=k23, gear=loopdeck.start_gear(2 * f.d_f3))
-    if cold:
-        return s
-    band = int(np.argmin(np.abs(f.t_mid(np.arange(48)) - target)))
-    f1 = min(range(5), key=lambda x: abs(f.period(band, x, *MID[1:]) - target))
-    words = range(32 * k23 + k23)
-    w = min(words, key=lambda x: abs(f.period(band, f1, *divmod(x, k23)) - target))
-    if abs(f.period(band, f1, *divmod(w, k23)) - target) > f.d_f2:
-        raise SimError(f"target {target * 1e12:.1f} ps outside the fine range at band {band}")
-    s.band, s.f1, s.integ = band, f1, w
-    return s
-
-
 def reset_start(n_int: int, frac: int) -> Start:
     """A start from reset as a user makes it: the ratio, a commit, then fractional mode with RUN
     and LMS; every other register keeps its reset value."""

@@ -107,7 +107,7 @@ def lock_from_reset(folder: Path, title: str, out: Path = OUT / "lock_from_reset
         for a in (a1, a2):
             a.axvline((tr["t"][np.argmax(lk)] - t0) * 1e6, color="C3", ls=":", lw=0.8)
     a2.set_ylabel("timing error (ps)")
-    a2.set_xlim(0, min(15.0, (tr["t"][-1] - t0) * 1e6))
+    a2.set_xlim(0, min(20.0, (tr["t"][-1] - t0) * 1e6))
     a2.set_xlabel("time from the start of the run (us; dotted: lock flag)")
     a1.set_title(title, fontsize=9)
     fig.tight_layout()

@@ -216,8 +216,8 @@ module logara_ctrl
     else        wf_q <= wf_nx;
   end
 
-  // run midpoint: the integral at a run's first decision, or where the last shift landed in it,
-  // and half its move since, registered a decision late
+  // run midpoint: the integral at a run's first decision (or where a shift landed in it) and
+  // half its move since, registered a decision late
   logic [15:0]        run_i0;
   logic signed [16:0] run_move;
   logic signed [11:0] half_back;
@@ -243,9 +243,9 @@ module logara_ctrl
 
   // integral shifts in acquisition: an F1 step by K1, the measured F1 step in F3 LSBs, the
   // other way; a slip by two F2 steps << gear/2 towards the reference; the end of a run longer
-  // than LOCK_R back by half the integral's move over that run, its midpoint
+  // than LOCK_R back to the run's midpoint
   // (the step sizes and their negatives registered: the gear's reaches a slip a cycle late)
-  logic signed [11:0] k1_s, nk1_s, ks, nks, sh_f1, sh_slip, sh_run, i_shift;
+  logic signed [11:0] k1_s, nk1_s, ks, nks, sh_f1, sh_slip, i_shift;
   always_ff @(posedge clk_ref) begin
     k1_s  <= signed'({2'd0, k1});
     nk1_s <= -signed'({2'd0, k1});

@@ -55,7 +55,7 @@ module seq #(
   input  logic              k1_measured,   // the F1 step K1 has been measured
   input  logic              ref_lost,      // reference monitor, synchronised
   input  logic              lms_clamp,     // DTC gain at a rail while the LMS runs
-  input  logic              lms_coarse,    // the LMS gear is above 0
+  input  logic              lms_coarse,    // the LMS gear is above its lock bound
   input  logic              slip,          // counted slip (reference monitor)
   input  logic              bs_done,
   input  logic              bs_fail,
@@ -340,7 +340,8 @@ module seq #(
   assign acq         = (st == S_ACQ) && settled;
   assign hold        = (st == S_HOLD);
   // in ACQ from the gear of a long run down
-  assign lms_upd     = (st == S_TRACK || st == S_LOCKED || (st == S_ACQ && gear <= GEAR_W'(GEAR_REACQ))) &&
+  assign lms_upd     = (st == S_TRACK || st == S_LOCKED ||
+                        (st == S_ACQ && gear <= GEAR_W'(GEAR_REACQ))) &&
                        settled && lms_en && mode == M_FRAC;
   // an F1 step's true size is not known: lock restarts from the next window
   assign lock_clear  = (st == S_LOAD || st == S_START || st == S_OFF || st == S_STOP ||
@@ -387,7 +388,8 @@ module seq #(
   // GEAR at a start from stored codes, GEAR_RAIL near a rail and after a slip in ACQ,
   // GEAR_HOLD on leaving hold (GEAR_COLD after a commit in it), GEAR_F1 at an F1 step with K1
   // not measured, GEAR_REACQ on every decision of a long run, so the gear does not shift down
-  // while the phase runs away (a kick never lowers the gear)
+  // while the phase runs away (a kick never lowers the gear), and in ACQ one gear more every
+  // ESC_STEP decisions of a run beyond 2 x LOCK_R, up to GEAR_ESC
   assign esc_kick = (st == S_ACQ) && run_far && loop_upd && esc_count == 4'(ESC_STEP - 1) &&
                     gear < GEAR_W'(GEAR_ESC);
   always_comb begin

@@ -48,7 +48,7 @@ is listed, with its reason, in `signoff/pending`.
 
 ## Results
 
-Every figure of the table comes from the sign-off run of 98e9279 (section Sign-off, a clean clone, 2026-12-24), but the RTL bench, loop, lock, spur and LMS rows, which come from that of 75017ca (clean clone, 2026-12-24); the block rows read the same
+Every figure of the table comes from the sign-off run of 98e9279 (section Sign-off, a clean clone, 2026-12-24), but the RTL bench and loop rows, from that of 75017ca (clean clone, 2026-12-24), and the lock, spur and LMS rows, from the model bench of 5d9146e (`signoff sim`, 2026-12-25); the block rows read the same
 to the digits given in the runs of 6e6943b and the sign-off runs of 78214c1, 0300254 and
 d5b3d9f. "16 samples"
 is the worst of the 16 mismatch samples at tt (for duty, their spread). Rows marked open are in
@@ -70,9 +70,9 @@ is the worst of the 16 mismatch samples at tt (for duty, their spread). Rows mar
 | RTL bench failures / cases | 0 / ≥ 10 | 0 / 102 (2 listed misses) | | | | met |
 | loop locks at 468.75 MHz (settling runs on the model's deck and the transistor run) | 1 | 1 | 1 | 1 | | met |
 | supply power at 468.75 MHz, buffer included (transistors) | ≤ 24 mW | 3.50 | | | | met |
-| lock from reset, band search included (model) | ≤ 30 µs | 8.79 | open | 8.33 | | open at ss (`signoff/pending`) |
-| worst fractional spur at 9 + 1/64 after LMS (model, worse of the two starts) | ≤ -35 dBc | -46.1 | open | -47.1 | | open at ss (stretch -40 met at tt, ff) |
-| LMS removes a 5 % start offset, from above and below (the project's row `lms_converged`) | ≥ 75 % | 92.5 | open | 92.4 | | open at ss |
+| lock from reset at 9.375 / 9 + 1/64, reset values (model) | ≤ 30 µs | 13.9 / 14.1 | 16.2 / 18.4 | 13.3 / 14.6 | | met |
+| worst fractional spur at 9 + 1/64 after LMS (model, from reset) | ≤ -35 dBc | -43.1 | -39.5 | -44.6 | | met (stretch -40 open at ss) |
+| LMS removes the reset gain's offset (+5.6 / +40 / -20 % of the fit; the project's row `lms_converged`) | ≥ 75 % | 89.1 | 97.5 | 97.5 | | met |
 | model against transistor loop after a phase step (share of the step, 8-cycle means) | ≤ 20 % | 6.1 | 13.8 | 2.5 | | met |
 | integrated jitter 10 kHz to 25 MHz | ≤ 15 ps | not built | | | | open |
 | logic flow: slack, DRC, LVS, antennas | | not built | | | | open |
@@ -94,6 +94,9 @@ section Where the build departs from the first design values; `doc/failures.md`)
   fall at an F1 step taken in acquisition; a long run kicks the gear to 3;
 - the nominal F1 step is 18 F2 steps, and the logic measures the true one from lock;
 - LMS takes quarter steps once its gain has stopped moving, not after a count of updates;
+- a cold start learns the converter's gain in acquisition (LMS with a gear of its own, lock
+  waiting for it); a long run's integral returns to its midpoint, a very long run raises the
+  gear, and LOCK_R resets to 16;
 - the logic meets 50 MHz at the slow Liberty files by keeping every cycle's arithmetic short:
   no division (a compare bank over K23's registered multiples), carry-save candidate words,
   prefix adds, and the DTC product from a residue registered a cycle ahead (`make timing`);

@@ -37,7 +37,7 @@ row where it ran there, else from development runs alone on the machine the same
 | `bbpd` | the timing sweep, re-arm, power | none (printed) | 17 s (development run) |
 | `outbuf` | runts and the enable's phases with the real divider load; duty at 20 ps against 5 ps | none (printed) | about 150 s (runs of 6e6943b) |
 | `loop` | fit, the transistor deck open loop at 10 and 2.5 ps, three settling runs on the model's deck, 30 reference cycles on transistors, the model on the same step | `lock`, `lock_typical`, `power`, `model_*` | 3288 s (98e9279) |
-| `model` | fit, lock from reset, the spur run from 5 % above and below the fit | `lock_time`, `spur`, `lms_converged` | 1537 s (1bad4c8) |
+| `model` | fit, lock from reset at 9.375, the spur run from reset at 9 + 1/64 | `lock_time`, `lock_reset_*`, `spur`, `lms_converged` | 222 to 244 s (5d9146e) |
 | `logic` | the RTL bench (101 cases) | `logic_*` | 314 s of Icarus (1bad4c8) |
 
 Each run's accuracy is matched to its figure and printed with it by the dco, dtc_detail and
@@ -105,26 +105,17 @@ settling runs locked at cycle 71.1 and held within 8.2 ps, the transistor run to
 
 The model bench fits the blocks at its corner on transistors (the ring at its bands and fine
 steps, the converter's delay of every code, the detector's offset), then runs the PLL from reset
-on the model (`model/dco.va`, the RTL under d_cosim): lock at N = 9.375, band search included,
-and 5120 reference cycles at N = 9 + 1/64 for the spur, with the converter gain started 5 %
-above the fit and LMS at MU 4, again with 15360 when the LMS gain still moves in the last
-windows (doc/design.md, section Behavioural model). In the sign-off run of 98e9279 at tt / ss / ff: lock from reset
-8.77 / 8.61 / 8.31 µs; LMS came within a fifth of its start's offset 26.8 / 17.9 / 24.9 µs
-after reset, removed 92.5 / 92.0 / 94.7 % of it and ended 0.37 / -0.40 / 0.27 % from the fit,
-its window means within 0.05 % of each other; the spur at 781.25 kHz and its harmonics
--46.5 / -46.3 / -49.7 dBc, within 5120 cycles at every corner. The model has no noise source
-yet. `doc/plots/lock_from_reset_tt.png` shows the run at tt of that sign-off run.
-
-Since 3aca1ac the deck has one dac bridge a bit (a shared bridge cost half the deck's CPU) and
-each spur run is sized by its start (5120 cycles from above, 10752 from below): at tt the bench
-took 700.7 s of CPU against 1709 s, every figure the same but the spur from below (-47.7
-against -47.2 dBc). At ss it prints no figure yet: the co-simulated logic lost one input change
-(failure notes, Bench and simulator; `signoff/pending`).
-
-On the logic of e30e0b6 (registered fine-code path and DTC code; model bench at tt alone,
-`signoff sim`, 2026-12-24): lock from reset 8.79 µs, the spur -46.1 dBc from 5 % above the fit
-and -47.2 dBc from below (15360 cycles), LMS removed 92.5 and 93.4 % of the offset, 1709 s of
-CPU.
+on the model (`model/dco.va`, the RTL under d_cosim), as a user starts it: the ratio, a commit,
+then fractional mode with RUN and LMS, every other register at its reset value. Lock at
+N = 9.375 in 2000 reference cycles, band search included, and 5120 cycles at N = 9 + 1/64,
+again 10240 when the LMS gain still moves in the last windows, for its lock and the spur
+(doc/design.md, section Behavioural model). Model bench on 5d9146e (`signoff sim`,
+2026-12-25), tt / ss / ff: lock 13.85 / 16.23 / 13.31 µs at 9.375 and 14.11 / 18.35 / 14.57 µs
+at 9 + 1/64; LMS came within a fifth of the reset gain's offset 16.5 / 12.6 / 9.6 µs after reset,
+removed 89.1 / 97.5 / 97.5 % of it and ended +0.61 / -0.99 / -0.50 % from the fit; the spur at
+781.25 kHz and its harmonics -43.1 / -39.5 / -44.6 dBc, within 5120 cycles at every corner; every
+decision against the error's sign right; 222 / 227 / 244 s of wall time. The model has no noise
+source yet. `doc/plots/lock_from_reset_tt.png` shows the run at 9.375 at tt.
 
 ## The whole transistor loop
 

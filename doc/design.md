@@ -372,7 +372,7 @@ nodes, `clk2` at index 24 and `fdiv` at 25 (`logara/ctrl_ports.py`).
 | `arith` | parallel-prefix adds and carry-save steps shared by the modules |
 | `frac_acc` | 16-bit first-order accumulator. `p` carries the next cycle's carry |
 | `dtc_map` | code = clamp((g·acc >> 20) + DTC_OFFSET, 0, 2303), launched on the falling edge |
-| `lms` | sign-sign trim of the DTC gain g, each decision paired with the residue that coded its edge; steps of MU << gear, and MU/4 once the net move over a window of 256 updates in lock at gear 0 is within 2·MU, full again on a lock fall, a commit, a mode change or a load. From 0.76 and 1.32 times the answer at MU 1 and 2, quarter steps began within 0.10 % of it at 9.375 and within 0.23 % at 9 + 1/64 in three of four runs, and the gain stayed within 0.24 % over the 8000 cycles after; `lms_conv_1024_132_mu1` is a listed miss, switching at +0.331 % (RTL bench cases `lms_conv_*`, 445ee5f, 2026-12-24) |
+| `lms` | sign-sign trim of the DTC gain g, each decision paired with the residue that coded its edge (a zero residue moves nothing); steps of MU << max(gear, LMS gear). The LMS gear starts at 5 after band search or a commit (0 at a start from stored codes) and follows windows of 64 updates outside long runs: down one when their net move is zero or turns against the last window's, up one when it is 48 or more. At LMS gear 0, MU/4 once the net move over a window of 256 updates in lock at gear 0 is within 2·MU, full again on a lock fall, a commit, a mode change or a load. RTL cases `lms_gear`, `lms_switch`, `lms_conv_*` |
 | `lock_det` | lock over a window of decisions. Lock is lost on a saturated integral, a counted slip or a run of 4 × LOCK_R equal decisions with the loop closed (not in hold); `oe` falls at the same edge |
 | `ref_mon` | reference edges counted in each divider cycle: a lost reference, and cycle slips with their direction |
 | `f1_cal` | K1, the F1 step in F3 LSBs, measured from the integral's move after an F1 step taken from lock |
@@ -412,7 +412,12 @@ the reference monitor's slips also act: each slip moves the integral by 2·K23 <
 F3 LSBs towards the reference (a divider cycle with no reference edge means the ring is fast)
 and kicks the gear back to 4. Acquisition ends at gear 0 after 32 decisions with no F1 step,
 no slip and no run of equal decisions longer than LOCK_R (`quiet` clears on every decision
-of a run beyond LOCK_R). F1 then freezes and tracking starts. An F1 step taken in acquisition
+of a run beyond LOCK_R). A run beyond LOCK_R that ends moves the integral back by half its
+move over the run, to the midpoint of the swing, with the integral shifts' timing; a run with
+an F1 step or a slip counts from where that shift landed. A run beyond twice LOCK_R raises the
+gear by one every 16 decisions, up to 6. Without both, a cold start swung at gear 3 with runs
+of up to 300 decisions and errors of 8 ns (failure notes, Logic). LMS runs in acquisition from
+gear 3 down, and lock is not declared while the LMS gear is above 2. F1 then freezes and tracking starts. An F1 step taken in acquisition
 drops lock and `oe` at that edge: an F1 step other than K1 makes the phase run away, by over
 100 ps a cycle with the true step 45 % above K1; the ring keeps running. An integral within 1/8 of a rail with F1 at its end on
 that side for 64 decisions means the band cannot reach the target: band search runs again
@@ -613,7 +618,7 @@ read live values. Writes never depend on the page. The reset values are design v
 | 7 | KP | [15:0] | proportional step, 1/256 F3 LSB a decision, 1..4095. 0 and above 4095 are refused. 118 gives 1.9 ps of edge movement a decision at N = 9.375 with the F3 LSB of 0.44 ps at tt: 256·1.9 / (9.375·0.44) | 118 |
 | 8 | KI | [15:0] | integral step, same unit, 0..1023. Above 1023 is refused. 7 is KP/16 | 7 |
 | 9 | LOCK_W | [7:0] | lock window in decisions, 1..255. 0 is refused | 32 |
-| 10 | LOCK_R | [7:0] | longest run of equal decisions allowed in a window, 1..255. 0 is refused | 8 |
+| 10 | LOCK_R | [7:0] | longest run of equal decisions allowed in a window, 1..255. 0 is refused. At 8, runs of 9 to 12 decisions from the residue's ramp at 9 + 1/64 kept acquisition from ending | 16 |
 | 11 | K23 | [4:0] | F2 step in F3 LSBs, 1..16. Other values are refused. Reads return the written value. It is applied only in OFF, with the ring stopped, before a load or band search, and K1 returns to K12 · K23. Until then the F2:F3 join, the range and K1 keep the applied value (RTL cases `k23_9_in_lock`, `k23_16_in_lock`) | 8 |
 | 12 | MU | [7:0] | LMS step in LSBs of g, 0..255. Above 255 is refused | 2 |
 | 13 | STATUS | read | [0] locked, [4:1] sequencer state, [5] oe, [6] dco_en, [7] integral at a rail, [8] err_pair, [9] err_range, [10] lock_lost, [11] sat_seen, [12] ref_lost now, [13] ref_lost seen, [14] slip seen, [15] err_cal (8..11 and 13..15 sticky) | |
@@ -713,25 +718,26 @@ own corner on transistors and runs the whole PLL from reset with the RTL in the 
 - **Logic** (`model/model_top.sv` around `rtl/logara_cosim.sv`, Icarus under d_cosim): the RTL
   as it is, the divider's counts with the one-cycle ratio latency, and the period T(codes) and
   the converter's delay as numbers from the fitted tables.
-- **Figures.** `lock_time_us` at N = 9.375 from reset, band search included: the later of the
-  lock flag rising and holding to the end and the timing error staying within 50 ps, with no
-  cycle slip after it. `spur_dbc` at N = 9 + 1/64 (FRAC 1024): 5120 reference cycles from
-  reset with the converter gain started 5 % above the fitted 16·T/LSB and LMS at MU 4 (steps of
-  MU << gear, MU/4 once its net move over 256 updates is within 2·MU), run again from 5 %
-  below; for each start the
-  worst harmonic of 781.25 kHz in the phase over the last three windows of 512 cycles (bins of
-  97.7 kHz, eight between harmonics), once the LMS gain has come within a fifth of its start's
-  offset from where it ends before those windows begin and its window means lie within 0.1 %
-  of the last; a run whose gain still moves is made again at 15360 cycles. Beside it: the time
-  from reset to that convergence (`spur_lms_converge_us`), the end gain against the fit
-  (`spur_lms_gain_err_pct`) and the share of the start's offset LMS removed
-  (`spur_lms_removed_pct`, the project's row `lms_converged`: at least 75 %), each printed per
-  start (`spur_high_*`, `spur_low_*`); the rows read the lower removed share and the higher
-  spur of the two. At tt both starts needed the 15360-cycle run: the switch came 0.4 % and 1 %
-  short of where the gain ends and quarter steps closed the rest in about 10000 cycles (92.3 /
-  92.2 % removed, spur -46.2 / -46.4 dBc from above / below, 2387 s of CPU for the bench; model
-  bench at tt on f3de756, 2026-12-24). A model run with
-  the LMS bit off keeps its gain, and so fails that row (`tests/test_model_lms.py`). No noise
+- **Figures.** Two runs start from reset as a user starts the IP: N_INT and FRAC written, a
+  commit, then fractional mode with RUN and LMS; every other register keeps its reset value
+  (GAIN 16000, KP 118, KI 7, K23 8, LOCK_W 32, LOCK_R 16, MU 2). Lock time is the later of the
+  lock flag rising and holding to the run's end and the timing error staying within 50 ps, with
+  no cycle slip after it: `lock_9375_time_us` from a 2000-cycle run at N = 9.375,
+  `lock_frac64_time_us` from the spur run at N = 9 + 1/64 (FRAC 1024), and `lock_time_us` the
+  later of the two (the project's rows `lock_reset_9375` and `lock_reset_frac64`, the
+  specification's `lock_time`). The spur run lasts 5120 reference cycles, again 10240 when the
+  LMS gain still moves; `spur_dbc` is the worst harmonic of 781.25 kHz in the phase over its
+  last three windows of 512 cycles (bins of 97.7 kHz, eight between harmonics), once the gain
+  has come within a fifth of its start's offset from where it ends before those windows begin
+  and its window means lie within 0.1 % of the last. Beside it: the time from reset to that
+  convergence (`spur_lms_converge_us`), the end gain against the fitted 16·T/LSB
+  (`spur_lms_gain_err_pct`) and the share of the reset gain's offset LMS removed
+  (`spur_lms_removed_pct`, the project's row `lms_converged`: at least 75 %). The reset gain
+  lies 5.6 % above the fit at tt, 40 % above at ss and 20 % below at ff. Model bench on 5d9146e
+  (`signoff sim`, 2026-12-25), tt / ss / ff: lock 13.85 / 16.23 / 13.31 µs at 9.375 and
+  14.11 / 18.35 / 14.57 µs at 9 + 1/64; 89.1 / 97.5 / 97.5 % of the offset removed, ending
+  +0.61 / -0.99 / -0.50 % from the fit; spur -43.1 / -39.5 / -44.6 dBc. A model run with the
+  LMS bit off keeps its gain, and so fails that row (`tests/test_model_lms.py`). No noise
   source is in the model yet, so its runs are deterministic.
 
 - **Agreement with the transistor loop** (loop bench, `logara/loop.py`, `model_agreement`).
@@ -801,4 +807,7 @@ settle band and its whole response fit after the divider's start; in acquisition
 cycle slip also moves the integral towards the reference, since the bang-bang decisions alone
 did not pull in the 1 to 3 % frequency error that band search leaves (RTL bench); and the
 reference monitor declares the reference lost at the fourth divider edge after its last edge,
-so that `locked` and `oe` fall within 100 ns (80 ns in the RTL bench).
+so that `locked` and `oe` fall within 100 ns (80 ns in the RTL bench). A start from reset
+with the register's reset gain needs the converter's gain learnt before lock: LMS runs in
+acquisition with its own gear, a long run's integral returns to its midpoint, a very long run
+raises the gear, and LOCK_R resets to 16 (section Logic, Acquisition).

@@ -149,13 +149,11 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   output that cuts the timestep short it drops the inputs queued after it (d_cosim's code model,
   ngspice sources); the timestep is then taken again with the decision already at its new value,
   so no change is seen. The same ss bench on the logic of 1bad4c8 read -43.3 dBc (its CI, the
-  worse of two starts): the new logic moved the run's decisions onto this coincidence. Trial, not yet in the sign-off run: each
-  decision a pulse on a late or an early line, cleared after the logic takes it, the flops'
-  outputs 5 ns after the sample where no other input of the logic is queued. The model bench
-  (`signoff sim`, 2026-12-24) then read at ss lock 8.67 µs, spur -52.4 / -43.3 dBc from above and
-  below, LMS 97.6 / 87.7 %, no decision wrong; tt and ff as before (8.79 / 8.33 µs, -46.1 /
-  -47.1 dBc). With the pulses alone the lost change cost one decision, which the bench's check
-  caught. The loop bench's settling runs, on the same deck, have not run on it yet.
+  worse of two starts): the new logic moved the run's decisions onto this coincidence. A trial
+  deck passing each decision as a pulse 5 ns after the sample read every row at ss (model bench,
+  2026-12-24), but its branch was not kept. Not mended in the deck: since the runs start from
+  reset (5d9146e) no model run has met the coincidence, and the bench's check of every decision
+  against the error's sign fails a run that does.
 
 ## Loop
 The order of closing: every analog block a behavioural stand-in (`model/loop_top.sv`, the logic
@@ -299,8 +297,8 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   limit cycle with runs of up to 700 equal decisions. With the logic's nominal step at 18, ff
   locks in 8.31 µs (21.75 µs at 16 in a model bench run during the ring's rework) and tt in
   8.87 µs, but at ss acquisition leaves the ring at F1 3 and F2 24 to 26, 14 to 22 ps of period
-  long, and long runs send tracking back to acquisition until the end. Not mended: listed in
-  `signoff/pending` (key `logara:spec:lock_time`); a measured F1 step is the review's fix.
+  long, and long runs send tracking back to acquisition until the end. Fix: the F1 step measured
+  from lock (`rtl/f1_cal.sv`); lock from reset at ss then read 8.61 µs (sign-off run of 98e9279).
 
 - **The transistor run at ff left its ring 1.82 ps from the fit's table** (sign-off run of
   78214c1), beyond B = 0.64 ps, so `locked` read 0 at ff; the former ring read -0.52 ps there.
@@ -638,3 +636,34 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   on the ring's own edges, then keeps `clk_out` high (decks `outbuf_stop`). The bench's new
   watcher `stop_after_oe` counted it once. Fix: FAIL entered from a closed state keeps the ring
   running one more cycle; the watcher reads 0 over every case.
+
+- **Lock from reset needed a converter gain no user can write** (model deck of 391f589 at each
+  corner's fit, from reset with every register at its reset value, 2000 cycles, development
+  runs of 2026-12-25). At 9 + 1/64 the
+  loop locked at tt only after 30.7 µs and never at ss and ff; at 9.375 ss declared lock at
+  19.1 µs with 800 ps of error and ff settled at 31.1 µs. The model bench had written GAIN as
+  16·T/LSB from its own fit, with fitted gains, LOCK_R 16 and MU 4; the reset gain 16000 is
+  5.6 % above the fit at tt, 40 % above at ss and 20 % below at ff. Causes, from the runs'
+  traces: LMS ran only after acquisition, and at 9 + 1/64 the uncancelled residue kept runs
+  over LOCK_R, so acquisition never ended; at gear 3 a run of equal decisions swung the
+  integral through a relay oscillation of 6 ns and 200 to 300 decisions a half swing, damped
+  only by the proportional step (tt and ss); LOCK_R 8 let the residue's
+  ramp at 9 + 1/64 restart acquisition with runs of 9 to 12. Attempts, each run at tt, ss and
+  ff at both ratios: LMS in acquisition from gear 3 down with an LMS gear of its own (ss at
+  9.375 never within 50 ps in 40 µs, ff at 9 + 1/64 37.8 µs: the relay swings outlasted the
+  LMS gear); with a long run's integral moved back to its midpoint (worst 30.1 µs, ff at
+  9 + 1/64); with LOCK_R 16 (all within 23.4 µs); with the LMS window kept through long runs and
+  lock held back while the LMS gear is above 2 (within 17.0 µs; 39.6 µs at ss, 9 + 1/64, with
+  LOCK_R 8). In fractional mode at FRAC 0 the LMS then walked the gain to 0 and FAIL: a zero
+  residue now moves nothing. Skipping every decision of a long run slowed LMS at 9 + 1/64 to
+  39.3 µs at ff, so those decisions step at the filter's gear instead. With the band periods
+  moved 0.6 % or the converter's LSB 15 % either way, three of 24 runs read 35.8 to 39.6 µs at
+  9 + 1/64. Raising the gear through runs over twice LOCK_R mended one. An LMS gear that drops
+  after a window whose net move is under 8 or turns left three at 33 to 34 µs (the gain 1.5 to
+  2 % off, the wrap's error just over 50 ps); one that drops only on a zero net move or a turn
+  left one, 33.2 µs (ss, periods 0.6 % short, gain 1.5 % low). The last rule
+  costs the spur at ss: -39.5 dBc against -43.4 with windows under 8 also dropping the gear. Model
+  bench on 5d9146e (`signoff sim`, 2026-12-25): lock 13.85 / 16.23 / 13.31 µs at 9.375 and
+  14.11 / 18.35 / 14.57 µs at 9 + 1/64 (tt / ss / ff), spur -43.1 / -39.5 / -44.6 dBc. RTL
+  cases `reset_lock_*`, from the reset values with the bench's converter 0.69 to 1.25 times the
+  reset gain, lock in 13.8 to 21.4 µs.
