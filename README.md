@@ -10,12 +10,12 @@ by 8 to 12, and an inverter buffer drives the 0.5 pF clock tree. The analog bloc
 hand-written SPICE on the kit's devices; the logic is synthesisable SystemVerilog; the benches
 are plain ngspice decks driven by Python.
 
-This release starts from reset: the logic is whole (band search over the 48 bands, acquisition
-over the three fine stages, tracking, hold, open loop, a reference monitor and slip counting),
-a behavioural model fitted to the blocks at each corner measures lock from reset and the
-fractional spur, and the sign-off run measures the loop's rows at every corner from two runs
-side by side (below). Every leaf carries its junction geometry. What is not met or not built yet
-is listed, with its reason, in `signoff/pending`.
+This release starts from reset with the register's reset values: the logic is whole (band
+search over the 48 bands, acquisition over the three fine stages, tracking, hold, open loop, a
+reference monitor, slip counting, LMS), a behavioural model fitted to the blocks at each corner
+measures lock from reset and the fractional spur, and the sign-off run measures the loop's rows
+at every corner from two runs side by side (below). What is not met or not built yet is listed,
+with its reason, in `signoff/pending`.
 
 ## Block diagram
 
@@ -41,18 +41,17 @@ is listed, with its reason, in `signoff/pending`.
 | `spice/bbpd.sp` | StrongARM sense amplifier, SR latch, retiming flop |
 | `spice/outbuf.sp` | glitch-free `oe` gate, tapered inverters |
 | `spice/dco.sp`, `spice/logara.sp` | the levels above the leaves (instances only) |
-| `rtl/` | the logic, top `logara_ctrl` (sequencer, band search, PI filter, DCO map with ΣΔ, accumulator, DTC map, LMS, lock detector, reference monitor, registers); `rtl/logara_cosim.sv` wraps it for ngspice's d_cosim |
+| `rtl/` | the logic, top `logara_ctrl` (modules in `doc/design.md`, Logic); `rtl/logara_cosim.sv` wraps it for ngspice's d_cosim |
 | `model/dco.va`, `model/model_top.sv` | the behavioural model: the oscillator's phase and the edges it sets (Verilog-A), the logic with the divider's counts (d_cosim) |
 | `model/loop_top.sv` | the loop bench's co-simulated top: the logic, and the fitted stand-ins of its start-up run |
-| `logara/` | benches (`bench.py`): blocks (`part_*.py`), loop (`loop.py`), model (`model.py`), logic (`logic.py`); the loop deck, ring fits and registers the loop and model benches share (`loopdeck.py`); measurements (`measure.py`) |
+| `logara/` | benches (`bench.py`): blocks (`part_*.py`), loop, model, logic; the shared loop deck and fits (`loopdeck.py`); measurements (`measure.py`) |
 
 ## Results
 
-Every figure of the table comes from the sign-off run of 98e9279 (section Sign-off, a clean clone, 2026-12-24), but the RTL bench and loop rows, from that of 75017ca (clean clone, 2026-12-24), and the lock, spur and LMS rows, from the model bench of 5d9146e (`signoff sim`, 2026-12-25); the block rows read the same
-to the digits given in the runs of 6e6943b and the sign-off runs of 78214c1, 0300254 and
-d5b3d9f. "16 samples"
-is the worst of the 16 mismatch samples at tt (for duty, their spread). Rows marked open are in
-`signoff/pending` with their reasons.
+Every figure of the table comes from the sign-off run of 0c8e4a4 (section Sign-off, a clean
+clone, 2026-12-25); the block rows read the same to the digits given in the sign-off runs of
+98e9279, 78214c1, 0300254 and d5b3d9f. "16 samples" is the worst of the 16 mismatch samples at
+tt (for duty, their spread). Rows marked open are in `signoff/pending` with their reasons.
 
 | specification row | limit | tt | ss | ff | 16 samples | state |
 |---|---|---|---|---|---|---|
@@ -67,13 +66,13 @@ is the worst of the 16 mismatch samples at tt (for duty, their spread). Rows mar
 | converter INL after gain trim | ≤ 8 ps | 1.35 | 2.19 | 1.98 | 6.76 | met |
 | converter fine span over its tap (the project's row `dtc_span`) | 0.95 to 1.05 | 1.024 | 1.034 | 0.959 | | met |
 | converter fine codes' INL (the project's row `dtc_fine_inl`) | ≤ 1 ps | 0.40 | 0.40 | 0.45 | | met |
-| RTL bench failures / cases | 0 / ≥ 10 | 0 / 102 (2 listed misses) | | | | met |
+| RTL bench failures / cases | 0 / ≥ 10 | 0 / 107 (2 listed misses) | | | | met |
 | loop locks at 468.75 MHz (settling runs on the model's deck and the transistor run) | 1 | 1 | 1 | 1 | | met |
 | supply power at 468.75 MHz, buffer included (transistors) | ≤ 24 mW | 3.50 | | | | met |
 | lock from reset at 9.375 / 9 + 1/64, reset values (model) | ≤ 30 µs | 13.9 / 14.1 | 16.2 / 18.4 | 13.3 / 14.6 | | met |
 | worst fractional spur at 9 + 1/64 after LMS (model, from reset) | ≤ -35 dBc | -43.1 | -39.5 | -44.6 | | met (stretch -40 open at ss) |
 | LMS removes the reset gain's offset (+5.6 / +40 / -20 % of the fit; the project's row `lms_converged`) | ≥ 75 % | 89.1 | 97.5 | 97.5 | | met |
-| model against transistor loop after a phase step (share of the step, 8-cycle means) | ≤ 20 % | 6.1 | 13.8 | 2.5 | | met |
+| model against transistor loop after a phase step (share of the step, 8-cycle means) | ≤ 20 % | 6.1 | 1.8 | 2.5 | | met |
 | integrated jitter 10 kHz to 25 MHz | ≤ 15 ps | not built | | | | open |
 | logic flow: slack, DRC, LVS, antennas | | not built | | | | open |
 
@@ -126,10 +125,9 @@ The project needs `signoff`, the sign-off tool of this workplace (on `PATH` on t
 machines). `signoff run signoff/logara.toml` judges every row of the customer's specification
 (`signoff/logara.limits.toml`, a locked copy); its last line is the verdict. Only `SIGNOFF PASS`
 is signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending`, which CI
-prints; this release ends OPEN. `.ci/run` on a clean clone of 75017ca (8 cores, empty HOME,
-2026-12-24, other runs beside it) took 67 minutes and 315.0 core-minutes, over the 150 core-minutes CI is held to
-before the layout, budget and flow join (`ci_core_minutes` in `signoff/pending`;
-`doc/benches.md`, CI time).
+prints; this release ends OPEN. `.ci/run` on a clean clone of 0c8e4a4 (8 cores, empty HOME,
+2026-12-25) took 64 minutes and 299.9 core-minutes, over the 150 CI is held to before the
+layout, budget and flow join (`ci_core_minutes`; `doc/benches.md`, CI time).
 
 ## Documents
 

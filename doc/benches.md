@@ -37,7 +37,7 @@ row where it ran there, else from development runs alone on the machine the same
 | `bbpd` | the timing sweep, re-arm, power | none (printed) | 17 s (development run) |
 | `outbuf` | runts and the enable's phases with the real divider load; duty at 20 ps against 5 ps | none (printed) | about 150 s (runs of 6e6943b) |
 | `loop` | fit, the transistor deck open loop at 10 and 2.5 ps, three settling runs on the model's deck, 30 reference cycles on transistors, the model on the same step | `lock`, `lock_typical`, `power`, `model_*` | 3288 s (98e9279) |
-| `model` | fit, lock from reset at 9.375, the spur run from reset at 9 + 1/64 | `lock_time`, `lock_reset_*`, `spur`, `lms_converged` | 222 to 244 s (5d9146e) |
+| `model` | fit, lock from reset at 9.375, the spur run from reset at 9 + 1/64 | `lock_time`, `lock_reset_*`, `spur`, `lms_converged` | 322 to 351 s (0c8e4a4) |
 | `logic` | the RTL bench (101 cases) | `logic_*` | 314 s of Icarus (1bad4c8) |
 
 Each run's accuracy is matched to its figure and printed with it by the dco, dtc_detail and
@@ -96,10 +96,9 @@ cycle, took the step at 246 / 235 / 245 ps and ended within 17.9 / 20.1 / 20.8 p
 the model with Kp doubled 31.3 / 24.5 / 30.1 % (the project's rows `model_floor`, at most 5 %,
 and `model_kp_doubled`, at least 20 %). The bench took 3288 / 3177 / 3401 s of CPU, 2452 / 2144 / 2428 s of wall time.
 
-On the logic of e30e0b6 (loop bench at tt alone, `signoff sim`, 2026-12-24): `locked` 1, the
-settling runs locked at cycle 71.1 and held within 8.2 ps, the transistor run took the step at
-246 ps and ended within 17.9 ps, power 3.50 mW, the model's agreement 6.1 % (Kp doubled
-31.3 %, floor 0.42 %), 3264 s of CPU.
+In the sign-off run of 0c8e4a4 (a clean clone, `.ci/run`, 2026-12-25), at tt / ss / ff:
+`locked` 1 / 1 / 1, power 3.50 / 3.15 / 4.24 mW, the model's agreement 6.1 / 1.8 / 2.5 %, its
+floor 0.42 / 0.42 / 0.42 %, Kp doubled 31.3 / 24.5 / 30.1 %; 3824 / 3767 / 4054 s of CPU.
 
 ## Model bench
 
@@ -162,11 +161,12 @@ LMS takes quarter steps once the gain's net move over 256 updates in lock at gea
 
 ## CI time
 
-`.ci/run` of 75017ca on a clean clone (8 cores, empty HOME, 2026-12-24, with other benches
-running beside it): exit 0, pytest 278 passed, spec checks 3453 s (26 of 35 items; open: the
-six unbuilt budget and flow rows, and lock time, spur and LMS at ss), planted faults 4 of 4 in
-478 s, SIGNOFF OPEN; 67 minutes and 315.0 core-minutes. Bench CPU there: loop 3833 / 3694 /
-3984 s at tt / ss / ff, model 704 / - / 704 s (ss failed at its spur run), logic 356 s.
+`.ci/run` of 0c8e4a4 on a clean clone (8 cores, empty HOME, 2026-12-25): exit 0, pytest 277
+passed, spec checks 3242 s (31 of 37 items; open: the six unbuilt budget and flow rows), planted
+faults 4 of 4 in 529 s, SIGNOFF OPEN; 64 minutes and 299.9 core-minutes. Bench CPU there: loop
+3824 / 3767 / 4054 s at tt / ss / ff, model 322 / 338 / 351 s, logic 340 s. The model bench's
+two runs from reset cost about a third of its former three. That of 75017ca (with other runs
+beside it) took 67 minutes and 315.0 core-minutes.
 
 On a clean clone with 8 cores and an empty HOME, `.ci/run` of
 1bad4c8 took 66 minutes and 305.3 core-minutes of CPU (2026-12-24: pytest 275 passed, spec
