@@ -96,7 +96,7 @@ module logara_ctrl
   logic        bs_busy, bs_done, bs_fail, bs_load, bs_dco_en, bs_mmd_rst;
   logic        ref_lost, ref_lost_s, slip, slip_fast, slip_slow, lms_clamp;
   logic        lms_fine;      // LMS in quarter steps
-  logic        lms_coarse;    // LMS gear above its lock bound
+  logic        lms_coarse;    // LMS gear above its lock bound (FRAC 0: no residue to learn from)
   /* verilator lint_on UNUSEDSIGNAL */
   logic        frac_mode;
 
@@ -163,7 +163,8 @@ module logara_ctrl
     .band_written, .pair_changed, .gear_stored(GEAR_W'(gear_stored)),
     .locked(locked_q), .late, .long_run, .run_over, .run_far, .lost, .losing, .gear, .near_top,
     .near_bot, .f1c, .band, .rail_end, .top_ok, .bot_ok, .k1_measured,
-    .ref_lost(ref_lost_s), .lms_clamp, .lms_coarse, .slip, .bs_done, .bs_fail,
+    .ref_lost(ref_lost_s), .lms_clamp, .lms_coarse(lms_coarse && frac != 16'd0), .slip,
+    .bs_done, .bs_fail,
     .state, .dco_en(seq_dco_en), .oe(seq_oe), .mmd_rst(seq_mmd_rst), .load_codes,
     .load_coarse, .cold, .bsearch, .bs_start, .bs_measure, .bs_abort, .open_loop, .div_run,
     .loop_upd, .f1_up, .f1_dn, .acq, .hold, .lms_upd, .lock_clear, .lock_en, .lock_acq,

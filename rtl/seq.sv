@@ -349,7 +349,8 @@ module seq #(
                         hold_exit);
   assign lock_en     = (closed || (st == S_HOLD && !hold_stopped)) && settled;
   // no lock while the LMS gain is still coarse
-  assign lock_acq    = (st == S_TRACK || st == S_LOCKED) && !(lms_coarse && lms_en && mode == M_FRAC);
+  assign lock_acq    = (st == S_TRACK || st == S_LOCKED) &&
+                       !(lms_coarse && lms_en && mode == M_FRAC);
   assign run_loss    = closed;
   assign sat_watch   = (st == S_TRACK || st == S_LOCKED) && settled;
   assign cal_fail    = closed && nx == S_FAIL;

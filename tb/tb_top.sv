@@ -2452,6 +2452,7 @@ module automatic tb_top;
     reset_lock_case("reset_lock_1024_125", 1024, 1.247);
     reset_lock_case("reset_lock_24576_069", 24576, 0.687);
     reset_lock_case("reset_lock_24576_120", 24576, 1.199);
+    reset_lock_case("reset_lock_0_100", 0, 1.0);        // FRAC 0: no residue for LMS
 
     // ---- lms_clamp_locked: lock with the gain right, then the converter's LSB made small so
     // that the gain wanted is 90000 > 65535: FAIL from a closed state with oe high, the ring
