@@ -49,7 +49,7 @@ with its reason, in `signoff/pending`.
 ## Results
 
 Every figure of the table comes from the sign-off run of 0c8e4a4 (section Sign-off, a clean
-clone, 2026-12-25); the block rows read the same to the digits given in the sign-off runs of
+clone, 2026-12-25), but the RTL bench row, from the logic bench of 31dc564; the block rows read the same to the digits given in the sign-off runs of
 98e9279, 78214c1, 0300254 and d5b3d9f. "16 samples" is the worst of the 16 mismatch samples at
 tt (for duty, their spread). Rows marked open are in `signoff/pending` with their reasons.
 
@@ -66,7 +66,7 @@ tt (for duty, their spread). Rows marked open are in `signoff/pending` with thei
 | converter INL after gain trim | ≤ 8 ps | 1.35 | 2.19 | 1.98 | 6.76 | met |
 | converter fine span over its tap (the project's row `dtc_span`) | 0.95 to 1.05 | 1.024 | 1.034 | 0.959 | | met |
 | converter fine codes' INL (the project's row `dtc_fine_inl`) | ≤ 1 ps | 0.40 | 0.40 | 0.45 | | met |
-| RTL bench failures / cases | 0 / ≥ 10 | 0 / 107 (2 listed misses) | | | | met |
+| RTL bench failures / cases | 0 / ≥ 10 | 0 / 108 (2 listed misses) | | | | met |
 | loop locks at 468.75 MHz (settling runs on the model's deck and the transistor run) | 1 | 1 | 1 | 1 | | met |
 | supply power at 468.75 MHz, buffer included (transistors) | ≤ 24 mW | 3.50 | | | | met |
 | lock from reset at 9.375 / 9 + 1/64, reset values (model) | ≤ 30 µs | 13.9 / 14.1 | 16.2 / 18.4 | 13.3 / 14.6 | | met |

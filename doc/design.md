@@ -417,7 +417,8 @@ move over the run, to the midpoint of the swing, with the integral shifts' timin
 an F1 step or a slip counts from where that shift landed. A run beyond twice LOCK_R raises the
 gear by one every 16 decisions, up to 6. Without both, a cold start swung at gear 3 with runs
 of up to 300 decisions and errors of 8 ns (failure notes, Logic). LMS runs in acquisition from
-gear 3 down, and lock is not declared while the LMS gear is above 2. F1 then freezes and tracking starts. An F1 step taken in acquisition
+gear 3 down, and lock is not declared while the LMS gear is above 2, but at FRAC 0, where no
+residue moves the gain (RTL case `reset_lock_0_100`). F1 then freezes and tracking starts. An F1 step taken in acquisition
 drops lock and `oe` at that edge: an F1 step other than K1 makes the phase run away, by over
 100 ps a cycle with the true step 45 % above K1; the ring keeps running. An integral within 1/8 of a rail with F1 at its end on
 that side for 64 decisions means the band cannot reach the target: band search runs again
@@ -543,12 +544,14 @@ full-cycle and half-cycle paths. It is not part of the sign-off run.
 | e30e0b6 | ss_n40C_1v76 | +1.45 ns | 3.17 ns | 10528 | 1123 |
 | 64a5e5f | ss_100C_1v60 | +1.04 ns | 1.67 ns | 10668 | 1123 |
 | 64a5e5f | ss_n40C_1v76 | +1.47 ns | 2.88 ns | 10668 | 1123 |
+| 31dc564 (2026-12-25) | ss_100C_1v60 | +1.05 ns | 2.96 ns | 11116 | 1188 |
+| 31dc564 (2026-12-25) | ss_n40C_1v76 | +1.48 ns | 3.17 ns | 11116 | 1188 |
 
 At cb7aeb3 the worst endpoints at ss_100C_1v60 were `f3` and `f2` (-41.2 and -40.1 ns), the
 filter's W (-21.7 ns), the DTC code (-12.6 ns), the integral (-11.9 ns) and band search's
 evaluation (-8.3 ns). The synthesis maps a plain add to a ripple chain of full adders, about
 1 ns a bit at ss_100C_1v60, and a net of 60 loads costs about 5 ns without buffering. Since
-e30e0b6 every path meets at both files (64a5e5f: +1.04 ns at ss_100C_1v60, +1.47 ns at
+e30e0b6 every path meets at both files (31dc564: +1.05 ns at ss_100C_1v60, +1.48 ns at
 ss_n40C_1v76); the logic keeps every cycle's arithmetic short, at the cost of 57 % more cells
 and 50 % more flops:
 

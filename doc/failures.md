@@ -666,4 +666,7 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   bench on 5d9146e (`signoff sim`, 2026-12-25): lock 13.85 / 16.23 / 13.31 µs at 9.375 and
   14.11 / 18.35 / 14.57 µs at 9 + 1/64 (tt / ss / ff), spur -43.1 / -39.5 / -44.6 dBc. RTL
   cases `reset_lock_*`, from the reset values with the bench's converter 0.69 to 1.25 times the
-  reset gain, lock in 13.8 to 21.4 µs.
+  reset gain, lock in 13.8 to 21.4 µs. Fractional mode at FRAC 0 with LMS on then never declared
+  lock (model run at 12 + 0 from reset, no flag in 40 µs): no residue moves the gain, so the LMS
+  gear never came down. Fix (31dc564): lock waits for the LMS gear only at a nonzero FRAC (RTL
+  case `reset_lock_0_100`: lock in 8.6 µs).
