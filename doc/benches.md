@@ -161,10 +161,11 @@ LMS takes quarter steps once the gain's net move over 256 updates in lock at gea
 
 ## CI time
 
-`.ci/run` of 0c8e4a4 on a clean clone (8 cores, empty HOME, 2026-12-25): exit 0, pytest 277
-passed, spec checks 3242 s (31 of 37 items; open: the six unbuilt budget and flow rows), planted
-faults 4 of 4 in 529 s, SIGNOFF OPEN; 64 minutes and 299.9 core-minutes. Bench CPU there: loop
-3824 / 3767 / 4054 s at tt / ss / ff, model 322 / 338 / 351 s, logic 340 s. The model bench's
+`.ci/run` of 673876e on a clean clone (8 cores, empty HOME, 2026-12-25): exit 0, pytest 277
+passed, spec checks 2737 s (31 of 37 items; open: the six unbuilt budget and flow rows), planted
+faults 4 of 4 in 396 s, SIGNOFF OPEN; 53 minutes and 268.1 core-minutes. Bench CPU there: loop
+3429 / 3290 / 3533 s at tt / ss / ff, model 378 / 380 / 373 s, logic 378 s (108 cases). That of
+0c8e4a4, the same figures with 107 RTL cases, took 64 minutes and 299.9 core-minutes. The model bench's
 two runs from reset cost about a third of its former three. That of 75017ca (with other runs
 beside it) took 67 minutes and 315.0 core-minutes.
 
