@@ -43,7 +43,7 @@ PAGE1 = {"BAND_USED": 3, "F1_USED": 4, "INTEG_NOW": 5, "GAIN_NOW": 6, "COUNT": 7
          "K1": 11, "CAL_CAUSE": 15}
 
 # RTL sources in compile order (the wrapper last).
-RTL_FILES = ["arith.sv", "regs.sv", "pi_filter.sv", "dco_map.sv", "frac_acc.sv", "dtc_map.sv", "lms.sv",
+RTL_FILES = ["arith.sv", "regs.sv", "pi_filter.sv", "dco_map.sv", "frac_acc.sv", "dtc_map.sv", "lms.sv", "gain_scale.sv",
              "lock_det.sv", "band_search.sv", "ref_mon.sv", "seq.sv", "f1_cal.sv",
              "logara_ctrl.sv"]
 

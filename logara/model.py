@@ -18,6 +18,12 @@ LOCK_RATIO = (9, 24576)           # N = 9.375
 SPUR_RATIO = (9, 1024)            # N = 9 + 1/64, spur at 781.25 kHz
 SPUR_PERIOD = 64                  # reference cycles of the accumulator's pattern at FRAC 1024
 LOCK_CYCLES = 2000                # 40 us from reset
+# long accumulator patterns (1024 and 256 cycles): the gain shows only at a wrap, so each run
+# lasts for two wraps after a lock near 20 us
+LONG_RATIOS = {"9p1024": (9, 64), "9p256": (9, 256)}
+LONG_CYCLES = 3200
+# 8 + 1/64: at ff the reset GAIN lies furthest below the fit there (-29 %)
+SHORT_RATIOS = {"8p64": (8, 1024)}
 # the spur run: lock from reset (about 750 cycles), the LMS gain's settling, then the windows.
 # A run whose gain still moves in its windows is made again at the long length
 SPUR_CYCLES = 5120
@@ -33,6 +39,10 @@ FIT_TMAX = 20e-12                 # the fit's ring runs
 G_DRIFT_MAX = 1e-3                # LMS converged: the windows' gain means within 0.1 % of the last
 LMS_NEAR = 0.2                    # converged: within this share of the start's offset from the end
 SAMPLE_AFTER = 1e-12 + 1e-16       # the decision bridge's delay, and 0.1 fs
+# d_cosim drops the inputs queued in a timestep after one whose output cuts it short: a decision
+# that reached the logic with the reference edge was lost so (doc/failures.md); it is passed on
+# 5 ns later, before the logic reads it at the falling edge
+RETIME = 5e-9
 SIGN_FLOOR = 0.05e-12             # decisions judged against the phase beyond this error
 SETTLE_TOL = loopdeck.TAIL_MAX        # settled: every timing error within 50 ps to the end
 
@@ -252,6 +262,13 @@ def sample_clock(rises: np.ndarray) -> str:
     return "\n".join(lines) + "\n"
 
 
+def retime_clock(rises: np.ndarray) -> str:
+    """d_source lines of the clock that passes each decision to the logic RETIME after its
+    reference edge, where the logic's clock makes no output change."""
+    lines = ["0 0s"] + [f"{r + RETIME:.15e} 1s\n{r + RETIME + 5e-9:.15e} 0s" for r in rises]
+    return "\n".join(lines) + "\n"
+
+
 # ---------------------------------------------------------------- the logic and the oscillator
 N_OUT = 91                        # en, rst, g2, tp[24], dj[24], cn[20], cj[20]
 FIELDS = {"tp": (3, 24), "dj": (27, 24), "cn": (51, 20), "cj": (71, 20)}
@@ -318,7 +335,7 @@ def deck(ctx: Ctx, f: Fit, s: Start, cycles: int) -> tuple[str, dict]:
     vdd = ctx.vdd
     vth = 0.4713 * vdd            # the loop bench's clock threshold (doc/failures.md)
     din = (["d_clk_ref", "d_rst_n", "d_late", "d_we"] + [f"d_a{i}" for i in range(4)]
-           + [f"d_w{i}" for i in range(16)] + ["d_dec", "d_pre", "d_fdiv", "d_ck", "d_clk2", "d_adv"])
+           + [f"d_w{i}" for i in range(16)] + ["d_dec2", "d_pre", "d_fdiv", "d_ck", "d_clk2", "d_adv"])
     q = [f"q_{i}" for i in range(96)]
     qnodes = []
     for port in range(3):
@@ -333,6 +350,7 @@ def deck(ctx: Ctx, f: Fit, s: Start, cycles: int) -> tuple[str, dict]:
          ".model pulldown d_pulldown",
          '.model stim d_source input_file="stim.txt"',
          '.model samp d_source input_file="samp.txt"',
+         '.model retime d_source input_file="retime.txt"',
          '.model logic d_cosim simulation="ivlng" sim_args=["model.vvp"] delay=1e-12',
          "Aref [ref] [d_clk_ref] adc_th",
          "Astim [" + " ".join(din[1:2] + din[3:24]) + "] stim",
@@ -341,6 +359,8 @@ def deck(ctx: Ctx, f: Fit, s: Start, cycles: int) -> tuple[str, dict]:
          "Aedges [pre fdiv ck clk2 adv] [d_pre d_fdiv d_ck d_clk2 d_adv] adc_m",
          "Alate [late] [d_late_raw] adc_s",
          "Adff d_late_raw d_samp null null d_dec d_dec_b dff",
+         "Aretime [d_rt] retime",
+         "Adff2 d_dec d_rt null null d_dec2 d_dec2_b dff",
          "Alogic [" + " ".join(reversed(din)) + "] [" + " ".join(qnodes) + "] logic",
          "* one bridge a bit: one bridge over all 91 costs ngspice 91 x 91 partials a load",
          *[f"Adac{i} [{q[i]}] [a_{i}] dac_n" for i in range(N_OUT)],
@@ -359,8 +379,8 @@ def deck(ctx: Ctx, f: Fit, s: Start, cycles: int) -> tuple[str, dict]:
          "set wr_vecnames",
          "wrdata model.txt v(phi) v(base) v(cj) v(dj) v(tp) v(ck) v(fdiv) v(a_1)",
          ".endc"]
-    info = {"stim": stim, "samp": samp, "t_rel": t_rel, "t_start": t_start, "t_stop": t_stop,
-            "rises": rises}
+    info = {"stim": stim, "samp": samp, "retime": retime_clock(rises), "t_rel": t_rel,
+            "t_start": t_start, "t_stop": t_stop, "rises": rises}
     return "\n".join(L) + "\n", info
 
 
@@ -371,6 +391,7 @@ def run_model(ctx: Ctx, f: Fit, s: Start, cycles: int, name: str) -> dict:
     body, info = deck(ctx, f, s, cycles)
     (folder / "stim.txt").write_text(info["stim"])
     (folder / "samp.txt").write_text(info["samp"])
+    (folder / "retime.txt").write_text(info["retime"])
     (folder / "model.txt").unlink(missing_ok=True)
     t0 = time.time()
     run_deck(ctx, name, body)
@@ -469,6 +490,14 @@ def settle_time(errors: np.ndarray, rises: np.ndarray, tol: float = SETTLE_TOL) 
     return float(rises[out[-1] + 1]) if out[-1] + 1 < len(rises) else float("inf")
 
 
+def oe_error(trace: dict, errors: np.ndarray, rises: np.ndarray) -> float:
+    """The largest timing error (s) at a reference edge where oe was high in the trace's cycle
+    before it; 0 when oe never was."""
+    i = np.searchsorted(trace["t"], rises, side="right") - 1
+    oe = (i >= 0) & (trace["oe"][np.maximum(i, 0)] > 0.5)
+    return float(np.abs(errors[oe]).max()) if oe.any() else 0.0
+
+
 def decision_errors(rec: dict, trace: dict, rises: np.ndarray, t_from: float,
                     floor: float = SIGN_FLOOR) -> tuple[int, int]:
     """Decisions against the sign of the phase error at their reference edge: (checked, wrong).
@@ -559,14 +588,16 @@ def lock_figures(ctx: Ctx, s: Start, res: dict) -> dict[str, float]:
     fdiv = measure.crossings(rec["time"], rec["v(fdiv)"], ctx.vdd / 2, "rise")
     n_slip = slips(fdiv, rises[:-1], t_rel + t_flag) if held else -1
     judged = rises[:-1][rises[:-1] > res["t_start"]]
-    t_settle = settle_time(timing_errors(rec, judged), judged) - t_rel
+    errors = timing_errors(rec, judged)
+    t_settle = settle_time(errors, judged) - t_rel
     held = held and n_slip == 0 and math.isfinite(t_settle)
     t_lock = max(t_flag, t_settle) if held else t_stop - t_rel
     checked, wrong = decision_errors(rec, tr, rises, res["t_start"])
     sim_us = t_stop * 1e6
     out = {"lock_time_us": t_lock * 1e6, "lock_held": float(held), "lock_flag_us": t_flag * 1e6,
            "lock_settle_us": t_settle * 1e6 if math.isfinite(t_settle) else -1.0,
-           "lock_slips": float(n_slip), "det_checked": float(checked), "det_sign_errors": float(wrong),
+           "lock_slips": float(n_slip), "lock_oe_err_ps": oe_error(tr, errors, judged) * 1e12,
+           "det_checked": float(checked), "det_sign_errors": float(wrong),
            "seconds": res["seconds"], "sim_us": sim_us, "sec_per_us": res["seconds"] / sim_us}
     if s.cold:
         bs = tr["t"][tr["state"] == S_BSEARCH]
@@ -693,22 +724,39 @@ def place_start(ctx: Ctx, f: Fit, s: Start, name: str) -> Start:
     return replace(s, ref_step=float(ck[0] - r), ref_step_after=float(r - REF_PERIOD / 4))
 
 
+def gain_lock_run(ctx: Ctx, f: Fit, s: Start, name: str, cycles: int) -> dict[str, float]:
+    """lock_run, with the LMS gain at the run's end against the fit's 16 T / LSB."""
+    res = run_model(ctx, f, s, cycles, name)
+    out = lock_figures(ctx, s, res)
+    out["gain_err_pct"] = 100 * (res["trace"]["g"][-1] / (16 * REF_PERIOD / s.n / f.dtc_lsb) - 1)
+    return out
+
+
 def run(ctx: Ctx) -> dict[str, float]:
-    """The model bench at this corner: the fit, then two starts from reset as a user makes them
-    (reset_start): lock at 9.375, band search included, and at 9 + 1/64 a run long enough for
-    the LMS gain to settle, whose lock is timed too and whose last windows give the spur. The
-    model has no noise sources yet: every run is deterministic."""
+    """The model bench at this corner: the fit, then starts from reset as a user makes them
+    (reset_start): lock at 9.375, band search included; at 9 + 1/64 a run long enough for the
+    LMS gain to settle, whose lock is timed too and whose last windows give the spur; lock at
+    the long patterns of 9 + 1/1024 and 9 + 1/256, and at 8 + 1/64. The model has no noise
+    sources yet: every run is deterministic."""
     t0 = time.time()
     drv = drive.measure(ctx)
     f = fit(ctx, drv, REF_PERIOD / (LOCK_RATIO[0] + LOCK_RATIO[1] / 65536))
     figs = dict(f.figs)
     s_lock, s_spur = reset_start(*LOCK_RATIO), reset_start(*SPUR_RATIO)
     g_fit = 16 * REF_PERIOD / s_spur.n / f.dtc_lsb
+    others = {**LONG_RATIOS, **SHORT_RATIOS}
     with ThreadPoolExecutor(max_workers=2) as pool:
         fs = pool.submit(spur_run, ctx, f, s_spur, g_fit, "spur", SPUR_CYCLES)     # the longer first
+        fo = {k: pool.submit(gain_lock_run, ctx, f, reset_start(*r), "lock_" + k,
+                             LONG_CYCLES if k in LONG_RATIOS else LOCK_CYCLES) for k, r in others.items()}
         fl = pool.submit(lock_run, ctx, f, s_lock)
         lk, sp = fl.result(), fs.result()
+        lo = {k: v.result() for k, v in fo.items()}
     figs.update({"lock_9375_" + k.removeprefix("lock_"): v for k, v in lk.items()})
+    for name, r in lo.items():
+        figs.update({f"lock_{name}_" + k.removeprefix("lock_"): v for k, v in r.items()})
+        print(f"# model: lock from reset at {name}: {r['lock_time_us']:.2f} us, largest error with oe high "
+              f"{r['lock_oe_err_ps']:.1f} ps, end gain {r['gain_err_pct']:+.2f} % from the fit", flush=True)
     figs.update({"lock_frac64_" + k.removeprefix("lock_"): v for k, v in sp.items() if not k.startswith("spur_")})
     figs.update({k: v for k, v in sp.items() if k.startswith("spur_")})
     if "spur_dbc" in sp:
@@ -716,9 +764,9 @@ def run(ctx: Ctx) -> dict[str, float]:
               f"from the fit: converged {sp['spur_lms_converge_us']:.2f} us after reset, end gain "
               f"{sp['spur_lms_gain_err_pct']:+.3f} % from the fit, {sp['spur_lms_removed_pct']:.1f} % of "
               f"the offset removed, spur {sp['spur_dbc']:.1f} dBc", flush=True)
-    figs["lock_time_us"] = max(lk["lock_time_us"], sp["lock_time_us"])
-    figs["sec_per_us"] = max(lk["sec_per_us"], sp["sec_per_us"])
-    figs["lock_ngspice_cpu_s"] = loopdeck.deck_cpu(["lock"])
+    figs["lock_time_us"] = max([lk["lock_time_us"], sp["lock_time_us"]] + [r["lock_time_us"] for r in lo.values()])
+    figs["sec_per_us"] = max([lk["sec_per_us"], sp["sec_per_us"]] + [r["sec_per_us"] for r in lo.values()])
+    figs["lock_ngspice_cpu_s"] = loopdeck.deck_cpu(["lock"] + ["lock_" + k for k in lo])
     figs["spur_ngspice_cpu_s"] = loopdeck.deck_cpu(["spur", "spur_long"])
     figs["seconds"] = time.time() - t0
     return figs

@@ -2,8 +2,9 @@
 // Logara sign-sign LMS trim of the DTC gain: g <- g - mu << max(gear, lgear) when the decision
 // and its residue acc_j agree in sign about 2^15, else the other way; a zero residue moves nothing.
 // The LMS gear lgear starts at LGEAR_COLD after band search or a commit and follows windows of
-// 64 updates: down when their net move is none or turns, up when it is large. At lgear 0 the
-// steps drop to mu / 4 once the net move over 256 updates in lock is within 2 mu.
+// 64 updates (32 when quick, on the calibration pattern): down when their net move is none or
+// turns, up when it is large. At lgear 0 the steps drop to mu / 4 once the net move over 256
+// updates in lock is within 2 mu.
 
 module lms #(
   parameter int GEAR_W     = 3,
@@ -19,6 +20,7 @@ module lms #(
   input  logic              upd,
   input  logic              late,
   input  logic              locked,
+  input  logic              quick,     // windows of 32 updates
   input  logic              run_over,  // a run of equal decisions longer than LOCK_R
   input  logic              pair_changed,
   input  logic [1:0]        mode,
@@ -28,7 +30,8 @@ module lms #(
   output logic [15:0]       g,
   output logic [15:0]       acc_j,     // the residue paired with this cycle's decision
   output logic              fine,      // quarter steps
-  output logic              coarse     // lgear above LGEAR_LOCK
+  output logic              coarse,    // lgear above LGEAR_LOCK
+  output logic              settled    // lgear 0
 );
 
   // gain in quarter LSBs
@@ -54,9 +57,11 @@ module lms #(
   assign step_gear = (lgear > gear && !run_over) ? lgear : gear;
   assign step_q = fine ? {9'd0, mu} : 17'(({9'd0, mu} << step_gear) << 2);
   assign coarse = (lgear > GEAR_W'(LGEAR_LOCK));
+  assign settled = (lgear == '0);
   // the window's net steps with this update: 48 or more; none, or the other way than the last
   // window's. Both outcomes come from registers; late only selects
-  assign trend  = down ? (lnet <= -8'sd47 || lnet >= 8'sd49) : (lnet >= 8'sd47 || lnet <= -8'sd49);
+  assign trend  = quick ? (down ? (lnet <= -8'sd23 || lnet >= 8'sd25) : (lnet >= 8'sd23 || lnet <= -8'sd25))
+                 : (down ? (lnet <= -8'sd47 || lnet >= 8'sd49) : (lnet >= 8'sd47 || lnet <= -8'sd49));
   assign net_up = down ? (lnet >= 8'sd2) : (lnet >= 8'sd0);
   assign steady = (down ? (lnet == 8'sd1) : (lnet == -8'sd1)) || (net_up != last_up);
   assign down   = (late == acc_j[15]);       // s(late) * s(acc_j - 2^15) = +1
@@ -103,7 +108,8 @@ module lms #(
         lnet  <= 8'sd0;
       end else if (take && !run_over && lgear != '0) begin
         lwin <= lwin + 6'd1;
-        if (lwin == 6'd63) begin
+        if (lwin == 6'd63 || (quick && lwin == 6'd31)) begin
+          lwin <= 6'd0;
           last_up <= net_up;
           if (trend) begin
             if (lgear != GEAR_W'(LGEAR_COLD)) lgear <= lgear + 1'b1;

@@ -19,6 +19,7 @@ module logara_ctrl
   parameter int          GEAR_HOLD   = 4,
   parameter int          GEAR_F1     = 6,       // an unmeasured step's error pulled in fast
   parameter int          K12         = 18,      // nominal F1 step in F2 steps (18.0 to 18.7)
+  parameter int          CAL_B       = 12,      // calibration FRAC a multiple of 2^CAL_B
   parameter logic [23:0] DRIFT_MAX   = 24'd512
 ) (
   input  logic        clk_ref,
@@ -97,8 +98,30 @@ module logara_ctrl
   logic        ref_lost, ref_lost_s, slip, slip_fast, slip_slow, lms_clamp;
   logic        lms_fine;      // LMS in quarter steps
   logic        lms_coarse;    // LMS gear above its lock bound (FRAC 0: no residue to learn from)
+  logic        lms_settled;   // LMS gear 0
   /* verilator lint_on UNUSEDSIGNAL */
   logic        frac_mode;
+
+  // calibration pattern: FRAC to the nearest multiple of 2^CAL_B (1 to 2^(16 - CAL_B) - 1 of
+  // them), used while the LMS learns the gain at a FRAC that is no such multiple (a pattern
+  // longer than 2^(16 - CAL_B) cycles). Registered: cal rises at least a cycle after a commit
+  localparam int CAL_N = 16 - CAL_B;
+  logic             cal, cal_go, cal_busy, cal_done, frac_long;
+  logic [CAL_N:0]   cal_q;
+  logic [CAL_N-1:0] cal_m;
+  logic [15:0]      frac_cal, frac_use, g_carried;
+  logic signed [11:0] w_carried;  // the integral's shift to the ratio's period
+  logic [12:0]      cal_diff;      // FRAC less the calibration FRAC, below 2^CAL_B
+  assign cal_q     = {1'b0, frac[15:CAL_B]} + {{CAL_N{1'b0}}, frac[CAL_B-1]};
+  assign cal_m     = (cal_q == '0) ? CAL_N'(1)
+                   : (cal_q[CAL_N] ? {CAL_N{1'b1}} : cal_q[CAL_N-1:0]);
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) frac_cal <= 16'd0;
+    else        frac_cal <= {cal_m, {CAL_B{1'b0}}};
+  end
+  assign cal_diff  = frac[12:0] - frac_cal[12:0];
+  assign frac_long = (frac[CAL_B-1:0] != '0);
+  assign frac_use  = cal ? frac_cal : frac;
 
   // reset order: oe and the rest of the logic at once, the ring's enable at the second edge of
   // the reset, the coarse codes at the third. Plain flops sample the reset, so at power-up the
@@ -163,9 +186,9 @@ module logara_ctrl
     .band_written, .pair_changed, .gear_stored(GEAR_W'(gear_stored)),
     .locked(locked_q), .late, .long_run, .run_over, .run_far, .lost, .losing, .gear, .near_top,
     .near_bot, .f1c, .band, .rail_end, .top_ok, .bot_ok, .k1_measured,
-    .ref_lost(ref_lost_s), .lms_clamp, .lms_coarse(lms_coarse && frac != 16'd0), .slip,
-    .bs_done, .bs_fail,
-    .state, .dco_en(seq_dco_en), .oe(seq_oe), .mmd_rst(seq_mmd_rst), .load_codes,
+    .ref_lost(ref_lost_s), .lms_clamp, .lms_coarse(lms_coarse && frac != 16'd0), .frac_long,
+    .lms_settled, .cal_busy, .cal_done, .slip, .bs_done, .bs_fail,
+    .state, .cal, .cal_go, .dco_en(seq_dco_en), .oe(seq_oe), .mmd_rst(seq_mmd_rst), .load_codes,
     .load_coarse, .cold, .bsearch, .bs_start, .bs_measure, .bs_abort, .open_loop, .div_run,
     .loop_upd, .f1_up, .f1_dn, .acq, .hold, .lms_upd, .lock_clear, .lock_en, .lock_acq,
     .run_loss, .gear_load, .gear_start, .sat_watch, .mon_en, .cal_fail(cal_fail_seq),
@@ -244,7 +267,8 @@ module logara_ctrl
 
   // integral shifts in acquisition: an F1 step by K1, the measured F1 step in F3 LSBs, the
   // other way; a slip by two F2 steps << gear/2 towards the reference; the end of a run longer
-  // than LOCK_R back to the run's midpoint
+  // than LOCK_R back to the run's midpoint; and at the hand-over from the calibration pattern
+  // by the estimated move to the ratio's period
   // (the step sizes and their negatives registered: the gear's reaches a slip a cycle late)
   logic signed [11:0] k1_s, nk1_s, ks, nks, sh_f1, sh_slip, i_shift;
   always_ff @(posedge clk_ref) begin
@@ -255,7 +279,7 @@ module logara_ctrl
   end
   assign sh_f1   = f1_up ? nk1_s : (f1_dn ? k1_s : 12'sd0);
   assign sh_slip = (acq && slip_fast) ? ks : ((acq && slip_slow) ? nks : 12'sd0);
-  assign i_shift = add12(sh_f1, run_mid ? half_back : sh_slip, 1'b0);
+  assign i_shift = add12(sh_f1, run_mid ? half_back : (cal_done ? w_carried : sh_slip), 1'b0);
 
   pi_filter #(.GEAR_W(GEAR_W), .GEAR_DWELL(GEAR_DWELL)) u_pi (
     .clk(clk_ref), .rst_n,
@@ -289,7 +313,7 @@ module logara_ctrl
   );
 
   frac_acc u_acc (
-    .clk(clk_ref), .rst_n, .run(div_run), .frac_mode, .n_int, .frac,
+    .clk(clk_ref), .rst_n, .run(div_run), .frac_mode, .n_int, .frac(frac_use),
     .acc, .acc_next, .acc_ahead, .carry, .p
   );
 
@@ -298,10 +322,16 @@ module logara_ctrl
     .offset(dtc_offset), .code(dtc_code), .dsel1, .dsel2, .dcap
   );
 
+  gain_scale u_scale (
+    .clk(clk_ref), .rst_n, .start(cal_go), .g, .delta(signed'(cal_diff)), .n_int,
+    .frac_hi(frac[15:14]), .busy(cal_busy), .done(cal_done), .g_out(g_carried), .w_out(w_carried)
+  );
+
   lms #(.GEAR_W(GEAR_W)) u_lms (
-    .clk(clk_ref), .rst_n, .load(load_codes), .cold, .g_load(gain_reg), .shift(div_run),
-    .upd(lms_upd), .late, .locked(locked_q), .run_over, .pair_changed, .mode, .acc, .mu, .gear, .g,
-    .acc_j, .fine(lms_fine), .coarse(lms_coarse)
+    .clk(clk_ref), .rst_n, .load(load_codes || cal_done), .cold(cold && !cal_done),
+    .g_load(cal_done ? g_carried : gain_reg), .shift(div_run),
+    .upd(lms_upd), .late, .locked(locked_q), .quick(cal), .run_over, .pair_changed, .mode, .acc, .mu, .gear, .g,
+    .acc_j, .fine(lms_fine), .coarse(lms_coarse), .settled(lms_settled)
   );
 
   lock_det #(.DRIFT_MAX(DRIFT_MAX)) u_lock (

@@ -7,7 +7,9 @@
 // integral held at a rail that F1 cannot relieve restarts band search, and fails at a later
 // rail stop without a lock between only when the search kept the band it left, or the end
 // band on that side, or after RAIL_TRIES searches. An F1 step is taken only where it lands clear of the other
-// rail zone; while K1 is not measured it kicks the gear to GEAR_F1.
+// rail zone; while K1 is not measured it kicks the gear to GEAR_F1. At a FRAC whose pattern is
+// longer than 16 cycles the LMS gain is learnt on a nearby pattern of at most 16 cycles, then
+// carried to the ratio's period before the loop acquires the ratio itself.
 
 module seq #(
   parameter int GEAR_W      = 3,
@@ -20,6 +22,7 @@ module seq #(
   parameter int GEAR_RAIL   = 4,      // gear kick near a rail, after a slip in ACQ
   parameter int GEAR_HOLD   = 4,      // gear of the acquisition after a hold
   parameter int GEAR_F1     = 6,      // gear kick at an F1 step while K1 is not measured
+  parameter int GEAR_CAL    = 3,      // gear kick at the hand-over from the calibration pattern
   parameter int ACQ_QUIET   = 32,     // decisions at gear 0 with no F1 step that end ACQ
   parameter int F1_GAP      = 8,      // decisions between two F1 steps
   parameter int RAIL_WAIT   = 64,     // decisions at a rail F1 cannot relieve: band search
@@ -56,10 +59,16 @@ module seq #(
   input  logic              ref_lost,      // reference monitor, synchronised
   input  logic              lms_clamp,     // DTC gain at a rail while the LMS runs
   input  logic              lms_coarse,    // the LMS gear is above its lock bound
+  input  logic              frac_long,     // FRAC's pattern is longer than 16 cycles
+  input  logic              lms_settled,   // the LMS gear is 0
+  input  logic              cal_busy,      // the gain is being carried to the ratio's period
+  input  logic              cal_done,      // pulse: the carried gain is loaded
   input  logic              slip,          // counted slip (reference monitor)
   input  logic              bs_done,
   input  logic              bs_fail,
   output logic [3:0]        state,
+  output logic              cal,          // the accumulator runs the calibration pattern
+  output logic              cal_go,       // pulse: carry the gain to the ratio's period
   output logic              dco_en,
   output logic              oe,
   output logic              mmd_rst,
@@ -167,7 +176,7 @@ module seq #(
     else if (rail_stuck)                            nx_c = S_STOP;     // band search again
     else if (st == S_ACQ && acq_end && locked && lock_valid) nx_c = S_LOCKED;
     else if (st == S_ACQ && acq_end)                nx_c = S_TRACK;
-    else if (st != S_ACQ && (rail || pair_changed)) nx_c = S_ACQ;      // re-acquisition
+    else if (st != S_ACQ && (rail || pair_changed || cal_done)) nx_c = S_ACQ;   // re-acquisition
     else if (st == S_TRACK && slip && settled)      nx_c = S_ACQ;
     else if (st == S_LOCKED && lost)                nx_c = S_TRACK;    // loss of lock: oe low
     else if (st == S_TRACK && locked)               nx_c = S_LOCKED;
@@ -223,7 +232,7 @@ module seq #(
     if (!rst_n) begin
       st <= S_OFF;
       start_pending <= 1'b0; cold_pending <= 1'b0; meas_pending <= 1'b0;
-      lock_valid <= 1'b0; first_acq <= 1'b0; hold_stopped <= 1'b0; cold <= 1'b0;
+      lock_valid <= 1'b0; first_acq <= 1'b0; hold_stopped <= 1'b0; cold <= 1'b0; cal <= 1'b0;
       ref_hold <= 1'b0; resync <= 1'b0; hold_commit <= 1'b0;
       run_q <= 1'b0; settle <= 4'd0; quiet <= 6'd0; step_gap <= 6'd0; esc_count <= 4'd0;
       rail_hits <= 7'd0; rail_tries <= 3'd0; rail_band <= 6'd0; from_lock <= 1'b0;
@@ -257,6 +266,10 @@ module seq #(
 
       if (nx == S_BSEARCH)                             cold <= 1'b1;
       else if (nx == S_LOAD && st == S_OFF)            cold <= 1'b0;
+
+      // calibration pattern: from a cold start or a commit at a long pattern to the hand-over
+      if ((!closed && st != S_START) || mode != M_FRAC || !lms_en || cal_done) cal <= 1'b0;
+      else if ((st == S_START && cold) || (closed && pair_changed))           cal <= frac_long;
 
       if (nx == S_BSEARCH)                             first_acq <= 1'b1;
       else if (nx == S_LOCKED || (nx == S_LOAD && st == S_OFF) || nx == S_OFF)
@@ -339,18 +352,21 @@ module seq #(
                        nx == S_ACQ;
   assign acq         = (st == S_ACQ) && settled;
   assign hold        = (st == S_HOLD);
-  // in ACQ from the gear of a long run down
+  // in ACQ from the gear of a long run down, but at a long pattern, which shows the gain only at
+  // a wrap, off the calibration pattern (acquisition's runs look like the gain's error there)
   assign lms_upd     = (st == S_TRACK || st == S_LOCKED ||
-                        (st == S_ACQ && gear <= GEAR_W'(GEAR_REACQ))) &&
-                       settled && lms_en && mode == M_FRAC;
+                        (st == S_ACQ && gear <= GEAR_W'(GEAR_REACQ) && (cal || !frac_long))) &&
+                       settled && lms_en && mode == M_FRAC && !cal_busy;
   // an F1 step's true size is not known: lock restarts from the next window
   assign lock_clear  = (st == S_LOAD || st == S_START || st == S_OFF || st == S_STOP ||
                         st == S_BSEARCH || st == S_FAIL || pair_changed || ref_lost || f1_step ||
-                        hold_exit);
+                        hold_exit || cal_done);
   assign lock_en     = (closed || (st == S_HOLD && !hold_stopped)) && settled;
-  // no lock while the LMS gain is still coarse
+  // no lock while the LMS gain is still coarse or learnt on the calibration pattern
   assign lock_acq    = (st == S_TRACK || st == S_LOCKED) &&
-                       !(lms_coarse && lms_en && mode == M_FRAC);
+                       !(lms_coarse && lms_en && mode == M_FRAC) && !cal;
+  // the hand-over once the LMS gear is 0 on the calibration pattern
+  assign cal_go      = cal && st == S_TRACK && settled && lms_settled && !cal_busy && !cal_done;
   assign run_loss    = closed;
   assign sat_watch   = (st == S_TRACK || st == S_LOCKED) && settled;
   assign cal_fail    = closed && nx == S_FAIL;
@@ -388,7 +404,8 @@ module seq #(
   // gear: GEAR_COLD after band search and on a ratio commit in a closed state, the register
   // GEAR at a start from stored codes, GEAR_RAIL near a rail and after a slip in ACQ,
   // GEAR_HOLD on leaving hold (GEAR_COLD after a commit in it), GEAR_F1 at an F1 step with K1
-  // not measured, GEAR_REACQ on every decision of a long run, so the gear does not shift down
+  // not measured, GEAR_CAL at the hand-over from the calibration pattern, GEAR_REACQ on every
+  // decision of a long run, so the gear does not shift down
   // while the phase runs away (a kick never lowers the gear), and in ACQ one gear more every
   // ESC_STEP decisions of a run beyond 2 x LOCK_R, up to GEAR_ESC
   assign esc_kick = (st == S_ACQ) && run_far && loop_upd && esc_count == 4'(ESC_STEP - 1) &&
@@ -399,6 +416,9 @@ module seq #(
     if (st == S_START) begin
       gear_load  = 1'b1;
       gear_start = cold ? GEAR_W'(GEAR_COLD) : (resync ? GEAR_W'(GEAR_RAIL) : gear_stored);
+    end else if (cal_done) begin
+      gear_load  = (gear < GEAR_W'(GEAR_CAL));
+      gear_start = GEAR_W'(GEAR_CAL);
     end else if (st != S_ACQ && closed && nx == S_ACQ && pair_changed) begin
       gear_load  = (gear < GEAR_W'(GEAR_COLD));
       gear_start = GEAR_W'(GEAR_COLD);

@@ -529,17 +529,18 @@ module automatic tb_top;
   // ------------------------------------------------------------------ lock from reset
   // after reset only N_INT, FRAC, a commit and fractional mode with RUN and LMS are written;
   // the converter's gain wanted is rel times the reset GAIN. Lock within 1500 cycles (30 us)
-  // of RUN, then 300 cycles within 50 ps with lock and oe held
-  task automatic reset_lock_case(input string name, input int frac, input real rel);
+  // of RUN, then `after` cycles within 50 ps with lock and oe held
+  task automatic reset_lock_case(input string name, input int n_int, input int frac, input real rel,
+                                 input int after = 300);
     int   n_lock, oe_bad, oe_early, k_acq, lost;
     real  nn, e_max, g_want;
-    nn = 9.0 + frac / 65536.0;
+    nn = n_int + frac / 65536.0;
     case_begin(name);
     reset_dut();
     model_setup(nn, 140.4);
     lsb_dtc = lsb_dtc / rel;
     g_want = G0 * rel;
-    reg_write(A_NINT, 9);
+    reg_write(A_NINT, n_int);
     reg_write(A_FRAC, frac);
     reg_write(A_CTRL, 1 | CTRL_COMMIT);
     model_on = 1'b1;
@@ -553,15 +554,15 @@ module automatic tb_top;
     end
     check(n_lock >= 0, $sformatf("no lock within 1500 cycles (state %0d, g %0d, want %0.0f)", state, g_gain, g_want));
     e_max = 0.0; lost = 0;
-    for (int i = 0; i < 300; i++) begin
+    for (int i = 0; i < after; i++) begin
       cycles(1);
       if ($abs(last_err) > e_max) e_max = $abs(last_err);
       lost += !(locked && oe);
     end
     check(e_max <= 50.0 && lost == 0, $sformatf("after lock: error up to %0.1f ps, lock or oe low %0d cycles", e_max, lost));
     check(oe_early == 0, $sformatf("oe high with the error above 50 ps in %0d cycles", oe_early));
-    case_end($sformatf("N = %0.5f, gain wanted %0.0f (%0.3f of the reset GAIN): ACQ from cycle %0d, lock and oe %0d cycles after RUN (%0.1f us), g %0d then (%+0.1f %%); largest error over the next 300 cycles %0.1f ps",
-                       nn, g_want, rel, k_acq, n_lock, n_lock * 0.02, g_gain, 100.0 * (g_gain / g_want - 1.0), e_max));
+    case_end($sformatf("N = %0.5f, gain wanted %0.0f (%0.3f of the reset GAIN): ACQ from cycle %0d, lock and oe %0d cycles after RUN (%0.1f us), g %0d then (%+0.1f %%); largest error over the next %0d cycles %0.1f ps",
+                       nn, g_want, rel, k_acq, n_lock, n_lock * 0.02, g_gain, 100.0 * (g_gain / g_want - 1.0), after, e_max));
   endtask
 
   // ------------------------------------------------------------------ large F1 step
@@ -2448,11 +2449,18 @@ module automatic tb_top;
     lms_conv_case("lms_conv_1024_132_mu2",  1024,  1.32, 2, 8000);
 
     // ---- lock from reset with only a user's writes, the converter's LSB off the reset gain ----
-    reset_lock_case("reset_lock_1024_071", 1024, 0.714);
-    reset_lock_case("reset_lock_1024_125", 1024, 1.247);
-    reset_lock_case("reset_lock_24576_069", 24576, 0.687);
-    reset_lock_case("reset_lock_24576_120", 24576, 1.199);
-    reset_lock_case("reset_lock_0_100", 0, 1.0);        // FRAC 0: no residue for LMS
+    reset_lock_case("reset_lock_1024_071", 9, 1024, 0.714);
+    reset_lock_case("reset_lock_1024_125", 9, 1024, 1.247);
+    reset_lock_case("reset_lock_24576_069", 9, 24576, 0.687);
+    reset_lock_case("reset_lock_24576_120", 9, 24576, 1.199);
+    reset_lock_case("reset_lock_0_100", 9, 0, 1.0);        // FRAC 0: no residue for LMS
+    // long patterns: the gain learnt on a nearby pattern, held over two wraps after lock
+    reset_lock_case("reset_lock_64_071", 9, 64, 0.714, 2200);
+    reset_lock_case("reset_lock_64_125", 9, 64, 1.247, 2200);
+    reset_lock_case("reset_lock_256_125", 9, 256, 1.247, 600);
+    reset_lock_case("reset_lock_8_1024_140", 8, 1024, 1.40);
+    reset_lock_case("reset_lock_11_65472_056", 11, 65472, 0.56, 2200);
+    reset_lock_case("reset_lock_8_1_140", 8, 1, 1.40, 2000);
 
     // ---- lms_clamp_locked: lock with the gain right, then the converter's LSB made small so
     // that the gain wanted is 90000 > 65535: FAIL from a closed state with oe high, the ring

@@ -126,18 +126,30 @@ module automatic tb_units;
 
   // ---------------- lms ----------------
   logic        lm_load = 0, lm_shift = 0, lm_upd = 0, lm_late = 0, lm_locked = 0, lm_pair = 0;
-  logic        lm_cold = 0, lm_over = 0, lm_coarse;
+  logic        lm_cold = 0, lm_over = 0, lm_coarse, lm_settled;
   logic [1:0]  lm_mode = 2'd1;
   logic [15:0] lm_gload = 0, lm_acc = 0, lm_g, lm_accj;
   logic [7:0]  lm_mu = 8'd4;
   logic [2:0]  lm_gear = 0;
   logic        lm_fine;
 
+  // gain_scale
+  logic               gs_start = 0, gs_busy, gs_done;
+  logic [15:0]        gs_g = 0, gs_out;
+  logic signed [11:0] gs_w;
+  logic signed [12:0] gs_delta = 0;
+  logic [3:0]         gs_n = 4'd9;
+  logic [1:0]         gs_hi = 0;
+  gain_scale u_gs (
+    .clk, .rst_n, .start(gs_start), .g(gs_g), .delta(gs_delta), .n_int(gs_n), .frac_hi(gs_hi),
+    .busy(gs_busy), .done(gs_done), .g_out(gs_out), .w_out(gs_w)
+  );
+
   lms #(.GEAR_W(3)) u_lm (
     .clk, .rst_n, .load(lm_load), .cold(lm_cold), .g_load(lm_gload), .shift(lm_shift), .upd(lm_upd),
-    .late(lm_late), .locked(lm_locked), .run_over(lm_over), .pair_changed(lm_pair), .mode(lm_mode),
+    .late(lm_late), .locked(lm_locked), .quick(1'b0), .run_over(lm_over), .pair_changed(lm_pair), .mode(lm_mode),
     .acc(lm_acc), .mu(lm_mu), .gear(lm_gear), .g(lm_g), .acc_j(lm_accj), .fine(lm_fine),
-    .coarse(lm_coarse)
+    .coarse(lm_coarse), .settled(lm_settled)
   );
 
   // n updates with acc_j above 2^15: up (dir 1), down (dir -1), or alternating from up (dir 0)
@@ -970,6 +982,36 @@ module automatic tb_units;
       check(n_back >= 64 && n_back <= 66, $sformatf("ref_lost ended after %0d reference edges", n_back));
       case_end($sformatf("200 cycles in step: no slip; missing divider edge: 1 slow slip; extra: 1 fast slip; reference stopped: ref_lost at divider cycle %0d, ended %0d edges after it came back",
                          t_lost, n_back));
+    end
+
+    // ---- gain_scale: g carried from the calibration FRAC to FRAC, against the exact factor ----
+    case_begin("gain_scale");
+    begin
+      int gg[6] = '{16000, 11447, 19982, 65535, 30000, 15000};
+      int dd[6] = '{-960, -3840, 2048, -4095, 4095, 0};
+      int nn[6] = '{9, 9, 8, 8, 11, 10};
+      int ff[6] = '{64, 256, 31232, 1, 65535, 5};
+      int n_cyc, worst_i;
+      real want, err, worst, w_want;
+      worst = 0.0; worst_i = 0;
+      for (int i = 0; i < 6; i++) begin
+        gs_g = gg[i]; gs_delta = dd[i]; gs_n = nn[i]; gs_hi = ff[i] >> 14;
+        @(negedge clk) gs_start = 1;
+        @(negedge clk) gs_start = 0;
+        n_cyc = 1;
+        while (!gs_done && n_cyc < 100) begin @(negedge clk); n_cyc++; end
+        want = gg[i] * (1.0 - dd[i] / (65536.0 * (nn[i] + ff[i] / 65536.0)));
+        if (want > 65535.0) want = 65535.0;
+        err = $abs(gs_out - want);
+        check(gs_done && n_cyc == 30, $sformatf("case %0d: done after %0d cycles", i, n_cyc));
+        check(err <= 1.0 + 1e-4 * want, $sformatf("case %0d: g %0d -> %0d, want %0.2f", i, gg[i], gs_out, want));
+        w_want = -dd[i] * 0.82 / ((nn[i] + ff[i] / 65536.0) ** 2);
+        check($abs(gs_w - w_want) <= 0.6 + 0.03 * $abs(w_want),
+              $sformatf("case %0d: integral shift %0d, want %0.2f", i, gs_w, w_want));
+        if (err > worst) begin worst = err; worst_i = i; end
+      end
+      case_end($sformatf("six cases, |delta| up to 4095, N_int 8 to 11, one at the top rail: done 30 cycles after start, largest gain error %0.2f LSB (case %0d), integral shifts within 3 %% + 0.6",
+                         worst, worst_i));
     end
 
     done();

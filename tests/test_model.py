@@ -333,3 +333,20 @@ def test_lms_bit_follows_the_start():
     writes = model.register_writes(model.Start(n_int=9, frac=1024, cold=True, lms=False))
     ctrl = [d for a, d in writes if a == loopdeck.R_CTRL][-1]
     assert not ctrl & loopdeck.CTRL_LMS and ctrl & loopdeck.CTRL_RUN
+
+
+def test_oe_error_reads_only_cycles_with_oe_high():
+    rises = np.arange(1.0, 6.0)
+    trace = {"t": np.arange(0.5, 6.0), "oe": np.array([0, 0, 1, 1, 0, 1.0])}
+    errors = np.array([90, -80, 30, -45, 70]) * 1e-12        # oe before each rise: 0, 0, 1, 1, 0
+    assert model.oe_error(trace, errors, rises) == pytest.approx(45e-12)
+    assert model.oe_error({"t": trace["t"], "oe": 0 * trace["oe"]}, errors, rises) == 0.0
+
+
+def test_retime_clock_rises_between_the_reference_edges():
+    rises = model.ref_rise(np.arange(3))
+    lines = model.retime_clock(rises).split()
+    ups = [float(t) for t, v in zip(lines[::2], lines[1::2]) if v == "1s"]
+    downs = [float(t) for t, v in zip(lines[::2], lines[1::2]) if v == "0s"][1:]
+    assert ups == pytest.approx(list(rises + model.RETIME))
+    assert all(u < d < r + model.REF_PERIOD for u, d, r in zip(ups, downs, rises))
