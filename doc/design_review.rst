@@ -470,9 +470,12 @@ Runs named in the table:
    * - R37
      - LMS starts at its answer
      - high
-     - Spur run from reset, gain 16000; LMS from acquisition
-     - ``lms_converged``, ``lock_reset_*``; ``tests/test_model_lms.py``; RTL ``lms_gear``
-     - Model bench on 5d9146e: 89.1 / 97.5 / 97.5 % removed (tt / ss / ff)
+     - Spur run from reset, gain 16000; LMS from acquisition; a pattern over 16 cycles learns
+       the gain on the nearest shorter one, then carries it to the ratio
+     - ``lms_converged``, ``lock_reset_*``; ``tests/test_model_lms.py``; RTL ``lms_gear``,
+       ``gain_scale``, ``reset_lock_*``
+     - Model bench on 813bf19: 96.6 / 98.2 / 98.7 % removed (tt / ss / ff); lock from reset at
+       five ratios within 22.8 µs
    * - R38
      - The filter is set for neither 1.5 MHz nor a modelled jitter
      - medium

@@ -10,12 +10,11 @@ by 8 to 12, and an inverter buffer drives the 0.5 pF clock tree. The analog bloc
 hand-written SPICE on the kit's devices; the logic is synthesisable SystemVerilog; the benches
 are plain ngspice decks driven by Python.
 
-This release starts from reset with the register's reset values: the logic is whole (band
-search over the 48 bands, acquisition over the three fine stages, tracking, hold, open loop, a
-reference monitor, slip counting, LMS), a behavioural model fitted to the blocks at each corner
-measures lock from reset and the fractional spur, and the sign-off run measures the loop's rows
-at every corner from two runs side by side (below). What is not met or not built yet is listed,
-with its reason, in `signoff/pending`.
+This release starts from reset with the registers' reset values. The logic is whole (band
+search, acquisition, tracking, hold, open loop, reference monitor, slip counting, LMS); a
+behavioural model fitted to the blocks at each corner measures lock from reset and the spur;
+the sign-off run measures the loop's rows at every corner from two runs side by side. What is
+not met or not built yet is in `signoff/pending`, with its reason.
 
 ## Block diagram
 
@@ -44,14 +43,14 @@ with its reason, in `signoff/pending`.
 | `rtl/` | the logic, top `logara_ctrl` (modules in `doc/design.md`, Logic); `rtl/logara_cosim.sv` wraps it for ngspice's d_cosim |
 | `model/dco.va`, `model/model_top.sv` | the behavioural model: the oscillator's phase and the edges it sets (Verilog-A), the logic with the divider's counts (d_cosim) |
 | `model/loop_top.sv` | the loop bench's co-simulated top: the logic, and the fitted stand-ins of its start-up run |
-| `logara/` | benches (`bench.py`): blocks (`part_*.py`), loop, model, logic; the shared loop deck and fits (`loopdeck.py`); measurements (`measure.py`) |
+| `logara/` | benches (`bench.py`): blocks (`part_*.py`), loop, model, logic; the loop deck and fits (`loopdeck.py`) |
 
 ## Results
 
 Every figure of the table comes from the sign-off run of 673876e (section Sign-off, a clean
-clone, 2026-12-25); the block rows read the same to the digits given in the sign-off runs of
-98e9279, 78214c1, 0300254 and d5b3d9f. "16 samples" is the worst of the 16 mismatch samples at
-tt (for duty, their spread). Rows marked open are in `signoff/pending` with their reasons.
+clone, 2026-12-25); the block rows read the same in the sign-off runs of 98e9279, 78214c1,
+0300254 and d5b3d9f. "16 samples" is the worst of the 16 mismatch samples at tt (for duty,
+their spread).
 
 | specification row | limit | tt | ss | ff | 16 samples | state |
 |---|---|---|---|---|---|---|
@@ -66,23 +65,23 @@ tt (for duty, their spread). Rows marked open are in `signoff/pending` with thei
 | converter INL after gain trim | ≤ 8 ps | 1.35 | 2.19 | 1.98 | 6.76 | met |
 | converter fine span over its tap (the project's row `dtc_span`) | 0.95 to 1.05 | 1.024 | 1.034 | 0.959 | | met |
 | converter fine codes' INL (the project's row `dtc_fine_inl`) | ≤ 1 ps | 0.40 | 0.40 | 0.45 | | met |
-| RTL bench failures / cases | 0 / ≥ 10 | 0 / 108 (2 listed misses) | | | | met |
+| RTL bench failures / cases | 0 / ≥ 10 | 0 / 115 (2 listed misses) | | | | met |
 | loop locks at 468.75 MHz (settling runs on the model's deck and the transistor run) | 1 | 1 | 1 | 1 | | met |
 | supply power at 468.75 MHz, buffer included (transistors) | ≤ 24 mW | 3.50 | | | | met |
-| lock from reset at 9.375 / 9 + 1/64, reset values (model) | ≤ 30 µs | 13.9 / 14.1 | 16.2 / 18.4 | 13.3 / 14.6 | | met |
-| worst fractional spur at 9 + 1/64 after LMS (model, from reset) | ≤ -35 dBc | -43.1 | -39.5 | -44.6 | | met (stretch -40 open at ss) |
-| LMS removes the reset gain's offset (+5.6 / +40 / -20 % of the fit; the project's row `lms_converged`) | ≥ 75 % | 89.1 | 97.5 | 97.5 | | met |
+| lock from reset at 9.375 / 9 + 1/64, reset values (model) | ≤ 30 µs | 13.9 / 16.6 | 16.2 / 17.0 | 13.3 / 17.1 | | met |
+| the same at 9 + 1/1024 and 9 + 1/256 / 8 + 1/64 (model) | ≤ 30 µs | 17.2 / 18.4 | 17.0 / 18.9 | 17.7 / 22.8 | | met |
+| worst fractional spur at 9 + 1/64 after LMS (model, from reset) | ≤ -35 dBc | -51.7 | -42.1 | -49.2 | | met (stretch -40 too) |
+| LMS removes the reset gain's offset (+5.6 / +40 / -20 % of the fit; the project's row `lms_converged`) | ≥ 75 % | 96.6 | 98.2 | 98.7 | | met |
 | model against transistor loop after a phase step (share of the step, 8-cycle means) | ≤ 20 % | 6.1 | 1.8 | 2.5 | | met |
 | integrated jitter 10 kHz to 25 MHz | ≤ 15 ps | not built | | | | open |
 | logic flow: slack, DRC, LVS, antennas | | not built | | | | open |
 
-Other figures of these runs, each bench's work and CPU, and the whole transistor loop's run are
-in `doc/benches.md`.
+Other figures, each bench's CPU and the whole transistor loop's run: `doc/benches.md`.
 
 ## Differences from the first design
 
-Measured circuits moved the build away from the first design in these places (`doc/design.md`,
-section Where the build departs from the first design values; `doc/failures.md`):
+Measured circuits moved the build from the first design here (`doc/design.md`, section Where
+the build departs from the first design values; `doc/failures.md`):
 
 - the coarse step is about 120 ps of period at tt, not 60-70 ps, and the fine stages are sized
   against it; F3 sits beside F2 on one node, with a 0.38 ps LSB at tt, not 0.25 ps;
@@ -94,13 +93,14 @@ section Where the build departs from the first design values; `doc/failures.md`)
 - the nominal F1 step is 18 F2 steps, and the logic measures the true one from lock;
 - LMS takes quarter steps once its gain has stopped moving, not after a count of updates;
 - a cold start learns the converter's gain in acquisition (LMS with a gear of its own, lock
-  waiting for it); a long run's integral returns to its midpoint, a very long run raises the
-  gear, and LOCK_R resets to 16;
-- the logic meets 50 MHz at the slow Liberty files by keeping every cycle's arithmetic short:
-  no division (a compare bank over K23's registered multiples), carry-save candidate words,
-  prefix adds, and the DTC product from a residue registered a cycle ahead (`make timing`);
-- the benches keep the specification's `blocks` bench for its block rows, one bench a block
-  beside it, and the ring's decks there load it with the divider's and buffer's input stages.
+  waiting for it); at a fractional pattern over 16 cycles it learns it on the nearest shorter
+  pattern and carries it to the ratio's period; a long run's integral returns to its midpoint,
+  a very long run raises the gear, and LOCK_R resets to 16;
+- the logic meets 50 MHz at the slow Liberty files with short arithmetic each cycle: no
+  division, carry-save candidate words, prefix adds, the DTC product from a residue registered
+  a cycle ahead (`make timing`);
+- one bench a block stands beside the specification's `blocks` bench; the ring's decks load it
+  with the divider's and buffer's input stages.
 
 ## Use
 
@@ -136,5 +136,4 @@ layout, budget and flow join (`ci_core_minutes`; `doc/benches.md`, CI time).
 - `doc/design_review.rst`: every design-review finding, its fix, its test and last result.
 - `doc/failures.md`: every design failure met, its cause and its fix.
 - `doc/crossings.md`: the blocks at four crossings outside the sign-off corners, run once.
-- `doc/plots/`: generated by `logara/plots.py` (`make plots`) from the runs named in each
-  title: tuning curve, lock transients, the model against the transistor run, lock from reset.
+- `doc/plots/`: made by `logara/plots.py` (`make plots`) from the runs their titles name.

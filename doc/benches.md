@@ -37,7 +37,7 @@ row where it ran there, else from development runs alone on the machine the same
 | `bbpd` | the timing sweep, re-arm, power | none (printed) | 17 s (development run) |
 | `outbuf` | runts and the enable's phases with the real divider load; duty at 20 ps against 5 ps | none (printed) | about 150 s (runs of 6e6943b) |
 | `loop` | fit, the transistor deck open loop at 10 and 2.5 ps, three settling runs on the model's deck, 30 reference cycles on transistors, the model on the same step | `lock`, `lock_typical`, `power`, `model_*` | 3288 s (98e9279) |
-| `model` | fit, lock from reset at 9.375, the spur run from reset at 9 + 1/64 | `lock_time`, `lock_reset_*`, `spur`, `lms_converged` | 322 to 351 s (0c8e4a4) |
+| `model` | fit, lock from reset at 9.375, 8 + 1/64, 9 + 1/1024 and 9 + 1/256, the spur run from reset at 9 + 1/64 | `lock_time`, `lock_reset_*`, `spur`, `lms_converged` | 837 to 873 s (813bf19) |
 | `logic` | the RTL bench (101 cases) | `logic_*` | 314 s of Icarus (1bad4c8) |
 
 Each run's accuracy is matched to its figure and printed with it by the dco, dtc_detail and
@@ -106,15 +106,21 @@ The model bench fits the blocks at its corner on transistors (the ring at its ba
 steps, the converter's delay of every code, the detector's offset), then runs the PLL from reset
 on the model (`model/dco.va`, the RTL under d_cosim), as a user starts it: the ratio, a commit,
 then fractional mode with RUN and LMS, every other register at its reset value. Lock at
-N = 9.375 in 2000 reference cycles, band search included, and 5120 cycles at N = 9 + 1/64,
-again 10240 when the LMS gain still moves in the last windows, for its lock and the spur
-(doc/design.md, section Behavioural model). Model bench on 5d9146e (`signoff sim`,
-2026-12-25), tt / ss / ff: lock 13.85 / 16.23 / 13.31 µs at 9.375 and 14.11 / 18.35 / 14.57 µs
-at 9 + 1/64; LMS came within a fifth of the reset gain's offset 16.5 / 12.6 / 9.6 µs after reset,
-removed 89.1 / 97.5 / 97.5 % of it and ended +0.61 / -0.99 / -0.50 % from the fit; the spur at
-781.25 kHz and its harmonics -43.1 / -39.5 / -44.6 dBc, within 5120 cycles at every corner; every
-decision against the error's sign right; 222 / 227 / 244 s of wall time. The model has no noise
-source yet. `doc/plots/lock_from_reset_tt.png` shows the run at 9.375 at tt.
+N = 9.375 and 8 + 1/64 in 2000 reference cycles, band search included; at 9 + 1/1024 and
+9 + 1/256 in 3200, two wraps of the longer pattern after the lock; and 5120 cycles at
+N = 9 + 1/64, again 10240 when the LMS gain still moves in the last windows, for its lock and
+the spur (doc/design.md, section Behavioural model). Beside each lock it prints the largest
+timing error with `oe` high. The deck passes each decision to the logic 5 ns after its
+reference edge, away from the logic's clock (failure notes, Bench and simulator). Model bench
+on 813bf19 (`signoff sim`, 2026-12-25), tt / ss / ff: lock 13.85 / 16.23 / 13.31 µs at 9.375,
+16.59 / 16.99 / 17.05 µs at 9 + 1/64, 17.23 / 16.99 / 17.69 µs at 9 + 1/1024 and at 9 + 1/256,
+18.39 / 18.85 / 22.77 µs at 8 + 1/64; after lock at most 28.5 ps of error with `oe` high (8 + 1/64
+at tt) and 17.1 ps at the long patterns, with the gain within 0.64 % of the fit; LMS came within
+a fifth of the reset gain's offset 10.6 / 7.7 / 6.8 µs after reset, removed 96.6 / 98.2 / 98.7 %
+of it and ended +0.19 / -0.73 / -0.26 % from the fit; the spur at 781.25 kHz and its harmonics
+-51.7 / -42.1 / -49.2 dBc, within 5120 cycles at every corner; every decision against the
+error's sign right; 837 / 857 / 873 s of CPU, 485 / 491 / 517 s of wall time. The model has no
+noise source yet. `doc/plots/lock_from_reset_tt.png` shows the run at 9.375 at tt.
 
 ## The whole transistor loop
 

@@ -370,9 +370,10 @@ nodes, `clk2` at index 24 and `fdiv` at 25 (`logara/ctrl_ports.py`).
 | `pi_filter` | saturating PI filter on the fine word W (Q16.8 in F3 LSBs) with a gear shift: the gains start 2^gear higher and halve every 32 decisions. W = clamp(I + S ± (Kp + Ki) << gear), the integral I = clamp(I + S ± Ki << gear); without a decision W = I. A gear kick acts a cycle after it is given |
 | `dco_map` | W to the F2/F3 thermometer codes. F2:F3 are joined by K23 and a first-order ΣΔ puts W's fraction onto F3. Band to `cdis`, `s1`, `s2`. F1 count, stepped in acquisition |
 | `arith` | parallel-prefix adds and carry-save steps shared by the modules |
-| `frac_acc` | 16-bit first-order accumulator. `p` carries the next cycle's carry |
+| `frac_acc` | 16-bit first-order accumulator. `p` carries the next cycle's carry. It runs the calibration FRAC while the gain is learnt at a long pattern (Long patterns, below) |
 | `dtc_map` | code = clamp((g·acc >> 20) + DTC_OFFSET, 0, 2303), launched on the falling edge |
-| `lms` | sign-sign trim of the DTC gain g, each decision paired with the residue that coded its edge (a zero residue moves nothing); steps of MU << max(gear, LMS gear). The LMS gear starts at 5 after band search or a commit (0 at a start from stored codes) and follows windows of 64 updates outside long runs: down one when their net move is zero or turns against the last window's, up one when it is 48 or more. At LMS gear 0, MU/4 once the net move over a window of 256 updates in lock at gear 0 is within 2·MU, full again on a lock fall, a commit, a mode change or a load. RTL cases `lms_gear`, `lms_switch`, `lms_conv_*` |
+| `lms` | sign-sign trim of the DTC gain g, each decision paired with the residue that coded its edge (a zero residue moves nothing); steps of MU << max(gear, LMS gear). The LMS gear starts at 5 after band search or a commit (0 at a start from stored codes) and follows windows of 64 updates outside long runs (32 on the calibration pattern): down one when their net move is zero or turns against the last window's, up one when it is 48 or more (24). At LMS gear 0, MU/4 once the net move over a window of 256 updates in lock at gear 0 is within 2·MU, full again on a lock fall, a commit, a mode change or a load. At a pattern over 16 cycles it updates in LOCKED alone, but on the calibration pattern. RTL cases `lms_gear`, `lms_switch`, `lms_conv_*` |
+| `gain_scale` | the gain learnt on the calibration pattern carried to the ratio's period, g·(1 − Δ / (2^16·(N_INT + α))), and the integral's estimated move, −Δ·0.82 / (N_INT + α)² F3 LSBs, Δ being FRAC less the calibration FRAC: serial multiplies by tables on N_INT and FRAC's top two bits, 30 cycles. RTL case `gain_scale` |
 | `lock_det` | lock over a window of decisions. Lock is lost on a saturated integral, a counted slip or a run of 4 × LOCK_R equal decisions with the loop closed (not in hold); `oe` falls at the same edge |
 | `ref_mon` | reference edges counted in each divider cycle: a lost reference, and cycle slips with their direction |
 | `f1_cal` | K1, the F1 step in F3 LSBs, measured from the integral's move after an F1 step taken from lock |
@@ -433,6 +434,24 @@ reset at N = 9.375 locks 432 cycles (8.6 µs) after RUN, band search included (c
 `lock_from_reset`). It takes as long with the coarse, F1 and F3 steps measured at tt, ss and
 ff, the reset gains, and targets up to half a band from a mid-fine period (case
 `cold_lock_corner_steps`). Most of it is the gear schedule: 7 gears of 32 decisions.
+
+**Long patterns.** At a FRAC whose pattern is longer than 16 cycles (not a multiple of 4096)
+the residue ramps slowly, and a gain error mostly ramps the converter's delay, which the
+integral follows as a frequency offset: the decisions stay balanced, and the gain shows only
+in the recovery from a wrap. A cold start or a commit at such a FRAC therefore runs the
+accumulator on the calibration FRAC, FRAC rounded to the nearest multiple of 4096 (1/16 to
+15/16: a pattern of at most 16 cycles, at most 0.8 % of frequency away), through acquisition
+and tracking with LMS windows of 32 updates until the LMS gear is 0, with lock held back. Then
+`gain_scale` carries the gain to the ratio's period and estimates the integral's move there,
+taking the F3 LSB as 0.37 ps of period (0.31 to 0.45 ps over the corners in the model's fits);
+at its end the accumulator takes FRAC, the LMS gain is loaded with the LMS gear at 0, the
+integral shifts, and acquisition restarts at gear 3 (`GEAR_CAL`). At such a FRAC LMS skips
+acquisition after that: a transient's runs there meet residues of one sign and walked the gain
+off (failure notes, Logic). Model bench (figures, below): lock from reset at 9 + 1/1024,
+9 + 1/256, 9 + 1/64 and 8 + 1/64 within 30 µs at each corner, two wraps after the lock at the
+longest. RTL cases `reset_lock_64_*`, `reset_lock_256_125`, `reset_lock_8_1024_140`,
+`reset_lock_11_65472_056` and `reset_lock_8_1_140` start at 0.56 to 1.40 times the reset gain
+with the bench's F3 LSB of 0.2 ps.
 
 **Drift after lock.** The RTL bench ramps its ring's period linearly after lock at 9.375 in band
 24. A supply step of 90 mV (5 %) at -866 ppm/mV moves the period +77940 ppm down and -77940 ppm
@@ -546,12 +565,14 @@ full-cycle and half-cycle paths. It is not part of the sign-off run.
 | 64a5e5f | ss_n40C_1v76 | +1.47 ns | 2.88 ns | 10668 | 1123 |
 | 31dc564 (2026-12-25) | ss_100C_1v60 | +1.05 ns | 2.96 ns | 11116 | 1188 |
 | 31dc564 (2026-12-25) | ss_n40C_1v76 | +1.48 ns | 3.17 ns | 11116 | 1188 |
+| 813bf19 (2026-12-25) | ss_100C_1v60 | +0.98 ns | 2.61 ns | 12120 | 1364 |
+| 813bf19 (2026-12-25) | ss_n40C_1v76 | +1.45 ns | 2.92 ns | 12120 | 1364 |
 
 At cb7aeb3 the worst endpoints at ss_100C_1v60 were `f3` and `f2` (-41.2 and -40.1 ns), the
 filter's W (-21.7 ns), the DTC code (-12.6 ns), the integral (-11.9 ns) and band search's
 evaluation (-8.3 ns). The synthesis maps a plain add to a ripple chain of full adders, about
 1 ns a bit at ss_100C_1v60, and a net of 60 loads costs about 5 ns without buffering. Since
-e30e0b6 every path meets at both files (31dc564: +1.05 ns at ss_100C_1v60, +1.48 ns at
+e30e0b6 every path meets at both files (813bf19: +0.98 ns at ss_100C_1v60, +1.45 ns at
 ss_n40C_1v76); the logic keeps every cycle's arithmetic short, at the cost of 57 % more cells
 and 50 % more flops:
 
@@ -721,27 +742,31 @@ own corner on transistors and runs the whole PLL from reset with the RTL in the 
 - **Logic** (`model/model_top.sv` around `rtl/logara_cosim.sv`, Icarus under d_cosim): the RTL
   as it is, the divider's counts with the one-cycle ratio latency, and the period T(codes) and
   the converter's delay as numbers from the fitted tables.
-- **Figures.** Two runs start from reset as a user starts the IP: N_INT and FRAC written, a
+- **Figures.** Every run starts from reset as a user starts the IP: N_INT and FRAC written, a
   commit, then fractional mode with RUN and LMS; every other register keeps its reset value
   (GAIN 16000, KP 118, KI 7, K23 8, LOCK_W 32, LOCK_R 16, MU 2). Lock time is the later of the
   lock flag rising and holding to the run's end and the timing error staying within 50 ps, with
-  no cycle slip after it: `lock_9375_time_us` from a 2000-cycle run at N = 9.375,
-  `lock_frac64_time_us` from the spur run at N = 9 + 1/64 (FRAC 1024), and `lock_time_us` the
-  later of the two (the project's rows `lock_reset_9375` and `lock_reset_frac64`, the
-  specification's `lock_time`). The spur run lasts 5120 reference cycles, again 10240 when the
-  LMS gain still moves; `spur_dbc` is the worst harmonic of 781.25 kHz in the phase over its
-  last three windows of 512 cycles (bins of 97.7 kHz, eight between harmonics), once the gain
-  has come within a fifth of its start's offset from where it ends before those windows begin
-  and its window means lie within 0.1 % of the last. Beside it: the time from reset to that
-  convergence (`spur_lms_converge_us`), the end gain against the fitted 16·T/LSB
-  (`spur_lms_gain_err_pct`) and the share of the reset gain's offset LMS removed
+  no cycle slip after it; the largest error with `oe` high is printed beside it. Runs:
+  `lock_9375_time_us` at N = 9.375 and `lock_8p64_time_us` at 8 + 1/64 (2000 cycles; at ff the
+  reset gain lies 29 % below the fit there), `lock_9p1024_time_us` and `lock_9p256_time_us` at
+  9 + 1/1024 and 9 + 1/256 (3200 cycles, two wraps of the longer pattern after the lock), and
+  `lock_frac64_time_us` from the spur run at 9 + 1/64; `lock_time_us` is the latest (the
+  project's rows `lock_reset_*`, the specification's `lock_time`). The spur run lasts 5120
+  reference cycles, again 10240 when the LMS gain still moves; `spur_dbc` is the worst harmonic
+  of 781.25 kHz in the phase over its last three windows of 512 cycles (bins of 97.7 kHz, eight
+  between harmonics), once the gain has come within a fifth of its start's offset from where it
+  ends before those windows begin and its window means lie within 0.1 % of the last. Beside it:
+  the time from reset to that convergence (`spur_lms_converge_us`), the end gain against the
+  fitted 16·T/LSB (`spur_lms_gain_err_pct`) and the share of the reset gain's offset LMS removed
   (`spur_lms_removed_pct`, the project's row `lms_converged`: at least 75 %). The reset gain
-  lies 5.6 % above the fit at tt, 40 % above at ss and 20 % below at ff. Model bench on 5d9146e
-  (`signoff sim`, 2026-12-25), tt / ss / ff: lock 13.85 / 16.23 / 13.31 µs at 9.375 and
-  14.11 / 18.35 / 14.57 µs at 9 + 1/64; 89.1 / 97.5 / 97.5 % of the offset removed, ending
-  +0.61 / -0.99 / -0.50 % from the fit; spur -43.1 / -39.5 / -44.6 dBc. A model run with the
-  LMS bit off keeps its gain, and so fails that row (`tests/test_model_lms.py`). No noise
-  source is in the model yet, so its runs are deterministic.
+  lies 5.6 % above the fit at tt, 40 % above at ss and 20 % below at ff. Model bench on 813bf19
+  (`signoff sim`, 2026-12-25), tt / ss / ff: lock 13.85 / 16.23 / 13.31 µs at 9.375,
+  16.59 / 16.99 / 17.05 µs at 9 + 1/64, 17.23 / 16.99 / 17.69 µs at 9 + 1/1024 and 9 + 1/256,
+  18.39 / 18.85 / 22.77 µs at 8 + 1/64, at most 28.5 ps of error with `oe` high after any lock;
+  96.6 / 98.2 / 98.7 % of the offset removed, ending +0.19 / -0.73 / -0.26 % from the fit; spur
+  -51.7 / -42.1 / -49.2 dBc. A model run with the LMS bit off keeps its gain, and so fails that
+  row (`tests/test_model_lms.py`). No noise source is in the model yet, so its runs are
+  deterministic.
 
 - **Agreement with the transistor loop** (loop bench, `logara/loop.py`, `model_agreement`).
   The loop bench runs the same model, with the table read on the transistor run's own deck as
@@ -813,4 +838,7 @@ reference monitor declares the reference lost at the fourth divider edge after i
 so that `locked` and `oe` fall within 100 ns (80 ns in the RTL bench). A start from reset
 with the register's reset gain needs the converter's gain learnt before lock: LMS runs in
 acquisition with its own gear, a long run's integral returns to its midpoint, a very long run
-raises the gear, and LOCK_R resets to 16 (section Logic, Acquisition).
+raises the gear, and LOCK_R resets to 16 (section Logic, Acquisition). At a FRAC whose pattern
+is longer than 16 cycles the gain is learnt on the nearest pattern of 16 cycles or fewer and
+carried to the ratio's period, with the integral's estimated move, before the ratio is acquired
+(section Logic, Long patterns): at the ratio itself LMS saw the gain only at the wraps.

@@ -151,9 +151,11 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   so no change is seen. The same ss bench on the logic of 1bad4c8 read -43.3 dBc (its CI, the
   worse of two starts): the new logic moved the run's decisions onto this coincidence. A trial
   deck passing each decision as a pulse 5 ns after the sample read every row at ss (model bench,
-  2026-12-24), but its branch was not kept. Not mended in the deck: since the runs start from
-  reset (5d9146e) no model run has met the coincidence, and the bench's check of every decision
-  against the error's sign fails a run that does.
+  2026-12-24), but its branch was not kept. The runs from reset at 9 + 1/1024 met the
+  coincidence again at ss (78 of 3006 decisions against the error's sign, development runs of
+  2026-12-25), which the bench's check of every decision failed. Fix: a second flop passes each
+  decision to the logic 5 ns after its reference edge (`RETIME` in `logara/model.py`), where
+  the logic's clock makes no output change; those runs then read every decision right.
 
 ## Loop
 The order of closing: every analog block a behavioural stand-in (`model/loop_top.sv`, the logic
@@ -670,3 +672,33 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   lock (model run at 12 + 0 from reset, no flag in 40 µs): no residue moves the gain, so the LMS
   gear never came down. Fix (31dc564): lock waits for the LMS gear only at a nonzero FRAC (RTL
   case `reset_lock_0_100`: lock in 8.6 µs).
+
+- **Lock from reset at a long accumulator pattern left the gain untrimmed** (model deck of
+  3dc1a2b from reset, the fit at each corner, 3200 cycles). At 9 + 1/1024 the flag rose at 10.7
+  to 12.8 µs with the gain 8.7 % (tt), 41 % (ss) and -16 % (ff) off, and each wrap put 197 to
+  918 ps of error under `oe`; at 9 + 1/256 (ss) the gain wandered and the error never stayed
+  within 50 ps. Cause: between wraps a gain error only ramps the delay, which the integral
+  follows as a frequency offset, so the decisions stay balanced and the LMS gear falls; the
+  gain shows only in a wrap's recovery, a few decisions in hundreds, and at 256 cycles that
+  recovery meets residues of both signs. LMS in acquisition also took the gain the wrong way
+  on a transient's runs. Attempts, development runs of 2026-12-25 on the working tree, the
+  model deck at 9 + 1/1024 unless named: LMS on the nearest pattern of at most 32 cycles, the
+  gain carried to the ratio's period when the LMS gear fell to 2, then acquisition again at
+  gear 4 (tt 23.7 µs, +0.9 %; the ss runs stopped on a lost decision, below); at most 64
+  cycles (ff: -2.3 %, 51 ps at each wrap, lock 53 µs); the carry at LMS gear 0 (tt 28.8 µs; ff
+  -1.7 %, 45 ps: a 64-cycle pattern pulls the gain weakly); at most 32 cycles (ss 30.5 µs, most
+  of it acquisition again after the frequency step); the integral shifted by the step's
+  estimated move and tracking kept (the RTL bench, whose F3 LSB is 0.2 ps against the 0.37 the
+  estimate takes, hunted 17 µs in tracking, and LMS in tracking walked the gain 5.4 % off on
+  the transient's runs); at most 16 cycles with acquisition again from gear 3 (within 24.8 µs
+  at both long ratios). The first bench run of the row at 8 + 1/64, a 64-cycle pattern that
+  took no calibration, read 34.3 µs at tt: lock came at LMS gear 2 with the gain 1.4 % low, 65
+  ps at each wrap. With every pattern over 16 cycles calibrated, 8 + 1/64 took 35.1 µs at ff,
+  18 µs of it waiting for the LMS gear to come down from 29 % off. Fix: the calibration at
+  every pattern over 16 cycles, LMS windows of 32 updates on it, the carry at LMS gear 0 with
+  the integral's estimated move, acquisition again from gear 3, and no LMS in acquisition off
+  the calibration pattern at such a FRAC (LMS in LOCKED alone had stopped the `lms_conv_1024`
+  cases, whose starts from stored codes drop lock on the gain's error). Model bench at each
+  corner on the working tree (`signoff sim`, 2026-12-25): every lock from reset within
+  22.8 µs, the gain within 0.62 % and at most 29 ps under `oe` after lock; the spur at
+  9 + 1/64 -52.0 / -39.5 / -51.9 dBc (tt / ss / ff).
