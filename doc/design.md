@@ -595,8 +595,9 @@ and 50 % more flops:
 
 With these, at tt: the RTL bench 102 cases, 0 failures (run of 0b3dec9's RTL); the model bench
 and the loop bench read as before within their scatter (runs of e30e0b6, `doc/benches.md`). At
-ss the model bench's co-simulation lost one decision in a spur run and printed no figure
-(failure notes, Bench and simulator; `signoff/pending`).
+ss the model bench's co-simulation then lost one decision in a spur run and printed no figure;
+the deck now passes each decision to the logic 5 ns after its edge (failure notes, Bench and
+simulator).
 Two trials of a mixed-radix F2:F3 word and one of carry-select blocks came before this one
 (failure notes, Logic).
 
@@ -683,12 +684,12 @@ to 12.0, write N_INT = 12, then FRAC = 0, then commit (RTL bench cases `commit_p
 | 1 | BSEARCH: band search owns `dco_en` and `mmd_rst`. Done: LOAD. Failed: FAIL | trials | 0 |
 | 2 | LOAD: band and F1 loaded at the edge entering it (from the registers, or after a search the search's band and F1 = 2), then INTEG (or mid-range W) and GAIN | stopped | 0 |
 | 3 | START: divider in reset, then the gear is loaded (GEAR, 7 after a search, 4 after a lost reference) | running | 0 |
-| 4 | TRACK: loop closed, F1 frozen. The first 3 decisions after the divider starts are not used. A slip, a committed ratio or the integral within 1/8 of a rail that F1 can relieve goes to ACQ | running | 0 |
+| 4 | TRACK: loop closed, F1 frozen. The first 3 decisions after the divider starts are not used. A slip, a committed ratio or the integral within 1/8 of a rail that F1 can relieve goes to ACQ. On the calibration pattern it waits for the LMS gear 0, then hands over to FRAC and ACQ (Logic, Long patterns) | running | 0 |
 | 5 | LOCKED: as TRACK. Loss of lock (saturated integral, slip, or a run of 4 × LOCK_R equal decisions) goes back to TRACK with `oe` low. A committed ratio or mode, or the integral near a rail, goes to ACQ. A run longer than LOCK_R kicks the gear up to 3 (a 0.1 ns reference step keeps lock; a 1 ns step drops it and the ring runs on: case `phase_step`) | running | 1 |
 | 6 | HOLD: mode 2, or a lost reference. Left for ACQ, for START after a lost reference, or for a cold start after a hold of the first acquisition | running, or stopped when entered from BSEARCH | 1 only after a lock with the present band and ratio, with the reference present and no slip since |
 | 7 | STOP: one cycle before every stop of a running ring | running | 0 |
 | 8, 9, 10 | OL_LOAD, OL_START, OPEN: open-loop test | stopped, running, running | 1 in OPEN |
-| 11 | ACQ: loop closed, F1 live, slips move the integral. Entered after band search (gear 7), on a ratio or mode commit (gear 7), near a rail or on a slip in TRACK (gear 4), on leaving hold (gear 4, or 7 after a commit in hold; `locked` cleared). Ends at gear 0 after 32 quiet decisions. Near a rail with F1 at its end for 64 decisions: band search again, or FAIL with cause 4 when the last search kept the band it left, the band is the end band on that side, or four searches ran without a lock | running | 1 only if entered from LOCKED, lock holds and F1 has not stepped |
+| 11 | ACQ: loop closed, F1 live, slips move the integral. Entered after band search (gear 7), on a ratio or mode commit (gear 7), near a rail or on a slip in TRACK (gear 4), on leaving hold (gear 4, or 7 after a commit in hold; `locked` cleared), at the hand-over from the calibration pattern (gear 3). Ends at gear 0 after 32 quiet decisions. Near a rail with F1 at its end for 64 decisions: band search again, or FAIL with cause 4 when the last search kept the band it left, the band is the end band on that side, or four searches ran without a lock | running | 1 only if entered from LOCKED, lock holds and F1 has not stepped |
 | 12 | FAIL: a calibration that cannot succeed (target outside every band, no count, LMS gain at a rail, a fine range that cannot reach the target from its band, as in ACQ). STATUS err_cal and its cause are set. Leaves on `run` = 0 or start_stored | stopped | 0 |
 | 13 | OL_MEAS: the open-loop count | trial | 0 |
 

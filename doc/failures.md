@@ -3,6 +3,11 @@
 Each entry: what failed, its cause, its fix. Newest last. Figures name the run that made them.
 
 ## Bench and simulator
+- **The RTL bench overran its 10 minutes in CI.** `.ci/run` of ea3240c (2026-12-25) stopped the
+  logic bench at 10 minutes, beside the loop benches at three corners, and the planted LMS
+  fault's rerun too: SIGNOFF FAIL, the logic rows unmeasured. The bench held 115 cases, seven
+  more than before, whose long runs of a wrap or two cost about half a minute. Fix: the bench
+  may take 20 minutes (`signoff/logara.toml`).
 - **Ring period read 19 % long.** A 31-inverter ring at tt read 1.699 ns with `.tran 50p`
   against 1.426 ns at 1 ps steps (ngspice 45, trap, default tolerances, one run a step size).
   Cause: ngspice's truncation-error control is loose at the default `trtol`, so the step size
@@ -698,7 +703,7 @@ ff, and the whole transistor loop at tt. The failures met on the way, in order:
   every pattern over 16 cycles, LMS windows of 32 updates on it, the carry at LMS gear 0 with
   the integral's estimated move, acquisition again from gear 3, and no LMS in acquisition off
   the calibration pattern at such a FRAC (LMS in LOCKED alone had stopped the `lms_conv_1024`
-  cases, whose starts from stored codes drop lock on the gain's error). Model bench at each
-  corner on the working tree (`signoff sim`, 2026-12-25): every lock from reset within
-  22.8 µs, the gain within 0.62 % and at most 29 ps under `oe` after lock; the spur at
-  9 + 1/64 -52.0 / -39.5 / -51.9 dBc (tt / ss / ff).
+  cases, whose starts from stored codes drop lock on the gain's error). Model bench on 813bf19
+  at each corner (`signoff sim`, 2026-12-25): every lock from reset within 22.8 µs, the gain
+  within 0.64 % and at most 28.5 ps under `oe` after lock; the spur at 9 + 1/64
+  -51.7 / -42.1 / -49.2 dBc (tt / ss / ff).
