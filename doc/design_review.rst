@@ -497,8 +497,9 @@ Runs named in the table:
      - Every bench prints ``bench_seconds``, ``bench_cpu_s``, ``bench_ngspice_cpu_s``,
        ``bench_circuit_ns`` and ``bench_core_wait_s``; ``.ci/run`` prints its minutes and
        core-minutes
-     - ``.ci/run`` on a clean clone of 673876e (2026-12-25): 53 minutes and 268.1 core-minutes,
-       SIGNOFF OPEN. Of 98e9279 (8 cores, empty HOME, 2026-12-24): 49 minutes
+     - ``.ci/run`` on a clean clone of fa60428 (2026-12-25): 87 minutes and 470.6 core-minutes,
+       SIGNOFF OPEN, the loop bench 5044 to 5440 s of CPU a corner. Of 673876e: 53 minutes and
+       268.1 core-minutes, SIGNOFF OPEN. Of 98e9279 (8 cores, empty HOME, 2026-12-24): 49 minutes
        and 261.3 core-minutes, SIGNOFF OPEN, the loop bench at its 10 ps step 164 of them; of
        811aa11 (the loop at 20 ps): 28 minutes and 172.7; of d5b3d9f: 29 minutes and 180.6; of
        0631930: 31 minutes and 165.7 core-minutes; within 60 minutes and 300 core-minutes, not

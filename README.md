@@ -47,7 +47,7 @@ not met or not built yet is in `signoff/pending`, with its reason.
 
 ## Results
 
-Every figure of the table comes from the sign-off run of 673876e (section Sign-off, a clean
+Every figure of the table comes from the sign-off run of fa60428 (section Sign-off, a clean
 clone, 2026-12-25); the block rows read the same in the sign-off runs of 98e9279, 78214c1,
 0300254 and d5b3d9f. "16 samples" is the worst of the 16 mismatch samples at tt (for duty,
 their spread).
@@ -125,8 +125,8 @@ The project needs `signoff`, the sign-off tool of this workplace (on `PATH` on t
 machines). `signoff run signoff/logara.toml` judges every row of the customer's specification
 (`signoff/logara.limits.toml`, a locked copy); its last line is the verdict. Only `SIGNOFF PASS`
 is signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending`, which CI
-prints; this release ends OPEN. `.ci/run` on a clean clone of 673876e (8 cores, empty HOME,
-2026-12-25) took 53 minutes and 268.1 core-minutes, over the 150 CI is held to before the
+prints; this release ends OPEN. `.ci/run` on a clean clone of fa60428 (8 cores, empty HOME,
+2026-12-25) took 87 minutes and 470.6 core-minutes, over the 150 CI is held to before the
 layout, budget and flow join (`ci_core_minutes`; `doc/benches.md`, CI time).
 
 ## Documents

@@ -112,7 +112,7 @@ N = 9 + 1/64, again 10240 when the LMS gain still moves in the last windows, for
 the spur (doc/design.md, section Behavioural model). Beside each lock it prints the largest
 timing error with `oe` high. The deck passes each decision to the logic 5 ns after its
 reference edge, away from the logic's clock (failure notes, Bench and simulator). Model bench
-on 813bf19 (`signoff sim`, 2026-12-25), tt / ss / ff: lock 13.85 / 16.23 / 13.31 µs at 9.375,
+on 813bf19 (`signoff sim`, 2026-12-25; the sign-off run of fa60428 read the same), tt / ss / ff: lock 13.85 / 16.23 / 13.31 µs at 9.375,
 16.59 / 16.99 / 17.05 µs at 9 + 1/64, 17.23 / 16.99 / 17.69 µs at 9 + 1/1024 and at 9 + 1/256,
 18.39 / 18.85 / 22.77 µs at 8 + 1/64; after lock at most 28.5 ps of error with `oe` high (8 + 1/64
 at tt) and 17.1 ps at the long patterns, with the gain within 0.64 % of the fit; LMS came within
@@ -166,6 +166,15 @@ LMS takes quarter steps once the gain's net move over 256 updates in lock at gea
 2·MU, not after a count of updates (design, Logic).
 
 ## CI time
+
+`.ci/run` of fa60428 on a clean clone (8 cores, empty HOME, 2026-12-25): exit 0, pytest 279
+passed, spec checks 4451 s (34 of 40 items; open: the six unbuilt budget and flow rows), planted
+faults 4 of 4 in 710 s, SIGNOFF OPEN; 87 minutes and 470.6 core-minutes. Bench CPU there: loop
+5292 / 5044 / 5440 s at tt / ss / ff (the same decks took 3290 to 3533 s in the run of 673876e),
+model 824 / 826 / 863 s, logic 635 s (115 cases, 708 s of wall time). The figures of every row
+equal those of the bench runs named in this document and in README to the digits given. The run
+of ea3240c (the logic bench held to 10 minutes) ended SIGNOFF FAIL after 83 minutes and 428.0
+core-minutes: the logic bench overran (failure notes, Bench and simulator).
 
 `.ci/run` of 673876e on a clean clone (8 cores, empty HOME, 2026-12-25): exit 0, pytest 277
 passed, spec checks 2737 s (31 of 37 items; open: the six unbuilt budget and flow rows), planted
